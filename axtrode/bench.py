@@ -1,0 +1,74 @@
+"""`python -m axtrode.bench`: run the benches and write their records (results contract).
+
+Each module in axtrode/benchlib/ declares BENCHES, a list of Bench. A bench's run(mode, view)
+returns a list of records (axtrode.results.record); a measurement that could not be made
+is a record with value None and an error, never an omitted row.
+mode: 'ci' (CI corners, short Monte Carlo) or 'full' (45 corners, >=200 MC samples).
+view: 'schematic' or 'extracted' (a bench on the extracted view needs build/pex/<cell>.spice).
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import pkgutil
+import sys
+import time
+import traceback
+from dataclasses import dataclass
+from typing import Callable
+
+from . import results
+
+
+@dataclass
+class Bench:
+    name: str
+    block: str
+    run: Callable[[str, str], list]
+    views: tuple = ("schematic", "extracted")
+
+
+def discover() -> list[Bench]:
+    from . import benchlib
+    out = []
+    for m in sorted(pkgutil.iter_modules(benchlib.__path__), key=lambda m: m.name):
+        mod = importlib.import_module(f"{benchlib.__name__}.{m.name}")
+        out += list(getattr(mod, "BENCHES", []))
+    return out
+
+
+def run_bench(b: Bench, mode: str, view: str) -> list:
+    t = time.time()
+    try:
+        recs = b.run(mode, view)
+    except Exception as e:
+        traceback.print_exc()
+        recs = [results.record(b.block, f"{b.name}_run", view, "-", None, "count",
+                               error=f"bench crashed: {type(e).__name__}: {e}")]
+    results.write(f"{b.name}__{view}", recs)
+    bad = sum(r["value"] is None for r in recs)
+    print(f"bench {b.name:24} {view:10} {len(recs):4} records, {bad} unmeasured, {time.time() - t:6.1f} s")
+    return recs
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m axtrode.bench")
+    ap.add_argument("--mode", choices=("ci", "full"), default="ci")
+    ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic")
+    ap.add_argument("--only", action="append", help="run only benches whose name contains this")
+    ap.add_argument("--block", action="append")
+    a = ap.parse_args(argv)
+    benches = [b for b in discover() if a.view in b.views
+               and (not a.only or any(s in b.name for s in a.only))
+               and (not a.block or b.block in a.block)]
+    if not benches:
+        print("bench: no bench matched", file=sys.stderr)
+        return 2
+    bad = 0
+    for b in benches:
+        bad += sum(r["value"] is None for r in run_bench(b, a.mode, a.view))
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

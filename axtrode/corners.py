@@ -1,0 +1,78 @@
+"""Corner set loader: spec/corners.yaml is the one place corners are defined."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from itertools import product
+
+import yaml
+
+from .paths import SPEC
+
+CORNERS_FILE = SPEC / "corners.yaml"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+class CornerError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    temp: float
+    vdd: float
+
+    @property
+    def name(self) -> str:
+        return corner_name(self.process, self.temp, self.vdd)
+
+    def lib_section(self, mismatch: bool = False) -> str:
+        return self.process + ("_mm" if mismatch else "")
+
+
+def corner_name(process: str, temp: float, vdd: float) -> str:
+    return f"{process}_{int(round(temp))}C_{vdd:.1f}".replace(".", "v")
+
+
+def _load(path=CORNERS_FILE) -> dict:
+    try:
+        data = yaml.safe_load(open(path))
+    except (OSError, yaml.YAMLError) as e:
+        raise CornerError(f"{path}: cannot read corner file: {e}") from e
+    for key in ("process", "temperature_C", "supply_V", "ci", "monte_carlo"):
+        if key not in data:
+            raise CornerError(f"{path}: missing field '{key}'")
+    for p in data["process"]:
+        if p not in PROCESSES:
+            raise CornerError(f"{path}: field 'process': unknown model corner '{p}' (kit has {PROCESSES})")
+    return data
+
+
+def ci_corners(path=CORNERS_FILE) -> list[Corner]:
+    data = _load(path)
+    out = []
+    for name, c in data["ci"].items():
+        if c.get("process") not in PROCESSES:
+            raise CornerError(f"{path}: ci.{name}.process: unknown model corner {c.get('process')!r}")
+        corner = Corner(c["process"], float(c["temp"]), float(c["vdd"]))
+        if corner.name != name:
+            raise CornerError(f"{path}: ci.{name}: name does not match its conditions ({corner.name})")
+        out.append(corner)
+    return out
+
+
+def full_corners(path=CORNERS_FILE) -> list[Corner]:
+    data = _load(path)
+    return [Corner(p, float(t), float(v))
+            for p, t, v in product(data["process"], data["temperature_C"], data["supply_V"])]
+
+
+def by_name(name: str, path=CORNERS_FILE) -> Corner:
+    for c in ci_corners(path) + full_corners(path):
+        if c.name == name:
+            return c
+    raise CornerError(f"{path}: no corner named {name!r}")
+
+
+def monte_carlo(path=CORNERS_FILE) -> dict:
+    return _load(path)["monte_carlo"]

@@ -1,0 +1,1 @@
+"""Planted faults, one module per capability; each declares FAULTS (see axtrode.faults)."""

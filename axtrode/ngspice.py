@@ -1,0 +1,64 @@
+"""Run ngspice decks in batch and read back measurements.
+
+Decks are written under build/sim/<name>/ and run there (a .spiceinit beside them keeps
+ngspice from reading the user's). Measurements are read from lines `name = value` that
+.meas / meas / print / echo produce; a failed .meas gives no value, so it comes back as
+None and the caller records a FAIL.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+from .corners import Corner
+from .paths import BUILD, model_lib
+
+SIM = BUILD / "sim"
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_MEAS = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUM})", re.M)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner_header(corner: Corner, mismatch: bool = False) -> str:
+    """Model section, temperature and supply for a corner: the only place decks get them."""
+    return (f".lib \"{model_lib()}\" {corner.lib_section(mismatch)}\n"
+            f".temp {corner.temp:g}\n"
+            f".param vdd_val={corner.vdd:g}\n")
+
+
+def run(deck: str, name: str, timeout: int = 900) -> tuple[dict, str]:
+    """Run one deck; return ({measurement: value}, stdout). Raises SimError on a tool error."""
+    d = SIM / name
+    d.mkdir(parents=True, exist_ok=True)
+    (d / ".spiceinit").write_text("set ngbehavior=hsa\nset skywaterpdk\noption noinit\n")
+    cir = d / f"{name}.cir"
+    cir.write_text(deck)
+    try:
+        p = subprocess.run(["ngspice", "-b", cir.name], cwd=d, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as e:
+        raise SimError("ngspice not on PATH") from e
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"{cir}: ngspice timed out after {timeout} s") from e
+    out = p.stdout + "\n" + p.stderr
+    (d / f"{name}.out").write_text(out)
+    fatal = [l for l in out.splitlines() if re.search(r"(?i)\berror\b.*(unknown|could not|not found|syntax|fatal)|"
+                                                       r"doAnalyses: TRAN:  Timestep too small|"
+                                                       r"no such (vector|function)|cannot open", l)]
+    if p.returncode != 0 and not _MEAS.search(out):
+        raise SimError(f"{cir}: ngspice exited {p.returncode}: " + " | ".join((fatal or out.splitlines()[-5:])[:5]))
+    meas = {}
+    for m in _MEAS.finditer(out):
+        try:
+            meas[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return meas, out
+
+
+def get(meas: dict, key: str):
+    """A measurement or None (missing = failed)."""
+    return meas.get(key.lower())

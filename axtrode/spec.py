@@ -1,0 +1,185 @@
+"""The specification table as data (spec/spec.yaml), validated on load.
+
+A malformed table stops with an error naming the file, the row and the field; nothing
+downstream (check, datasheet) runs on a table that failed to load.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from .corners import CornerError, ci_corners, full_corners, monte_carlo
+from .paths import SPEC
+
+SPEC_FILE = SPEC / "spec.yaml"
+UNITS = {"nA", "uA", "mA", "V", "mV", "uV", "mV/s", "mVrms", "uVrms", "%", "deg", "dB",
+         "Hz", "kHz", "MHz", "us", "ms", "s", "um", "um2", "fF", "pF", "count", "mV/pH", "ratio"}
+VIEWS = {"schematic", "extracted", "layout"}
+BRIEF_ROWS = range(1, 9)      # the brief's eight rows; every one must stay in the table
+REQUIRED = ("block", "parameter", "unit", "brief", "limit", "conditions", "bench", "views",
+            "corners", "revised")
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass
+class Row:
+    block: str
+    parameter: str
+    unit: str
+    brief: dict
+    limit_min: float | None
+    limit_max: float | None
+    conditions: str
+    bench: str
+    views: list
+    corners: list
+    revised: dict | None
+    extra: dict = field(default_factory=dict)
+
+    @property
+    def key(self):
+        return (self.block, self.parameter)
+
+    @property
+    def brief_text(self) -> str:
+        return self.brief.get("text") or f"(added: {self.brief.get('added')})"
+
+    def holds(self, value) -> bool:
+        if value is None:
+            return False
+        if self.limit_min is not None and value < self.limit_min:
+            return False
+        if self.limit_max is not None and value > self.limit_max:
+            return False
+        return True
+
+    def margin(self, value):
+        """Distance to the nearest limit, positive when inside (same unit)."""
+        if value is None:
+            return None
+        m = [value - self.limit_min] if self.limit_min is not None else []
+        m += [self.limit_max - value] if self.limit_max is not None else []
+        return min(m) if m else None
+
+    def required_corners(self, mode: str = "ci") -> list[str]:
+        """Corner names at which this row must have a measurement in `mode` (ci or full)."""
+        names = []
+        for c in self.corners:
+            if c == "ci":
+                names += [k.name for k in ci_corners()]
+            elif c == "full":
+                names += [k.name for k in (full_corners() if mode == "full" else ci_corners())]
+            elif c == "mc":
+                names.append("mc_" + monte_carlo()["corner"])
+            else:
+                names.append(c)
+        if mode == "full" and "ci" in self.corners:
+            names += [k.name for k in full_corners()]
+        return list(dict.fromkeys(names))
+
+
+def _num(path, where, name, v):
+    if v is None:
+        return None
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise SpecError(f"{path}: {where}: field '{name}' must be a number, got {v!r}")
+    return float(v)
+
+
+def load(path: Path | str = SPEC_FILE) -> list[Row]:
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise SpecError(f"{path}: cannot read specification: {e}") from e
+    if not isinstance(data, dict) or not isinstance(data.get("parameters"), list):
+        raise SpecError(f"{path}: no 'parameters' list")
+    known_corners = None
+    rows, seen, brief_seen = [], set(), set()
+    for i, r in enumerate(data["parameters"]):
+        where = f"row {i + 1} ({r.get('block', '?')}/{r.get('parameter', '?')})" if isinstance(r, dict) else f"row {i + 1}"
+        if not isinstance(r, dict):
+            raise SpecError(f"{path}: {where}: not a mapping")
+        for k in REQUIRED:
+            if k not in r:
+                raise SpecError(f"{path}: {where}: missing field '{k}'")
+        if r["unit"] not in UNITS:
+            raise SpecError(f"{path}: {where}: field 'unit': unknown unit {r['unit']!r}")
+        brief = r["brief"]
+        if not isinstance(brief, dict) or not (brief.get("text") or brief.get("added")):
+            raise SpecError(f"{path}: {where}: field 'brief': needs the brief's figure (text) or 'added: <reason>'")
+        if "row" in brief:
+            if brief["row"] not in BRIEF_ROWS:
+                raise SpecError(f"{path}: {where}: field 'brief.row': {brief['row']!r} is not a brief row (1-8)")
+            if not brief.get("text"):
+                raise SpecError(f"{path}: {where}: field 'brief.text': missing brief figure")
+            brief_seen.add(brief["row"])
+        lim = r["limit"]
+        if not isinstance(lim, dict) or not ({"min", "max"} & set(lim)):
+            raise SpecError(f"{path}: {where}: field 'limit': needs min and/or max")
+        lo, hi = _num(path, where, "limit.min", lim.get("min")), _num(path, where, "limit.max", lim.get("max"))
+        if lo is not None and hi is not None and lo > hi:
+            raise SpecError(f"{path}: {where}: field 'limit': min {lo} > max {hi}")
+        # A limit other than the brief's own bound needs the written M1 revision.
+        b_lo, b_hi = _num(path, where, "brief.min", brief.get("min")), _num(path, where, "brief.max", brief.get("max"))
+        differs = "row" in brief and ((lo, hi) != (b_lo, b_hi))
+        rev = r["revised"]
+        if rev in (False, "no", None):
+            rev = None
+        elif not isinstance(rev, dict) or not str(rev.get("reason", "")).strip():
+            raise SpecError(f"{path}: {where}: field 'revised': a revision needs {{milestone: M1, reason: ...}}")
+        elif rev.get("milestone") != "M1":
+            raise SpecError(f"{path}: {where}: field 'revised.milestone': limits may be revised only once, at M1")
+        if differs and rev is None:
+            raise SpecError(f"{path}: {where}: field 'limit': differs from the brief's figure "
+                            f"({brief.get('text')}) without a written reason in 'revised'")
+        views = r["views"]
+        if not isinstance(views, list) or not views or not set(views) <= VIEWS:
+            raise SpecError(f"{path}: {where}: field 'views': must be a non-empty subset of {sorted(VIEWS)}")
+        if known_corners is None:
+            try:
+                known_corners = {c.name for c in ci_corners() + full_corners()} | {"ci", "full", "mc", "layout"}
+            except CornerError as e:
+                raise SpecError(str(e)) from e
+        for c in r["corners"]:
+            if c not in known_corners:
+                raise SpecError(f"{path}: {where}: field 'corners': unknown corner {c!r}")
+        key = (r["block"], r["parameter"])
+        if key in seen:
+            raise SpecError(f"{path}: {where}: duplicate row {key}")
+        seen.add(key)
+        rows.append(Row(r["block"], r["parameter"], r["unit"], brief, lo, hi, str(r["conditions"]),
+                        str(r["bench"]), list(views), list(r["corners"]), rev,
+                        {k: v for k, v in r.items() if k not in REQUIRED and k != "limit"}))
+    missing = set(BRIEF_ROWS) - brief_seen
+    if missing:
+        raise SpecError(f"{path}: brief row(s) {sorted(missing)} missing: every row of the brief must stay")
+    return rows
+
+
+def loads(path: Path | str = SPEC_FILE) -> dict:
+    return yaml.safe_load(Path(path).read_text())["loads"]
+
+
+def electrolyte(path: Path | str = SPEC_FILE) -> dict:
+    return yaml.safe_load(Path(path).read_text())["electrolyte"]
+
+
+def fmt(v) -> str:
+    return "" if v is None else f"{v:.4g}"
+
+
+def table_markdown(rows: list[Row]) -> str:
+    out = ["| block | parameter | brief's figure | limit min | limit max | unit | bench | views | corners | revised |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        rev = f"yes: {r.revised['reason']}" if r.revised else "no"
+        out.append(f"| {r.block} | {r.parameter} | {r.brief_text} | {fmt(r.limit_min)} | "
+                   f"{fmt(r.limit_max)} | {r.unit} | {r.bench} | {', '.join(r.views)} | "
+                   f"{', '.join(r.corners)} | {rev} |")
+    return "\n".join(out)

@@ -1,0 +1,224 @@
+# axtrode specification table: the one place for every limit.
+#
+# Each row: block, parameter, unit, the brief's figure (brief: text + the brief's own bound,
+# or `added: <why>` for rows the designers added), our limit (min/max), conditions, the bench
+# that measures it, the views it is held on, the corners (names from spec/corners.yaml, or
+# the sets `ci`, `full`, `mc`), and `revised`.
+# A limit that differs from the brief's bound must carry `revised: {milestone: M1, reason: ...}`.
+# Limits may be revised once, at M1 (from docs/sizing.md's hand analysis); they are fixed after.
+#
+# View names: schematic (pre-layout netlist), extracted (Magic PEX netlist), layout (sign-off).
+# Corner sets: ci = the four CI corners of spec/corners.yaml; full = all 45 (process x T x VDD);
+#              mc = fixed-seed Monte Carlo at the MC corner (reported as mc_<corner>).
+
+loads:
+  # The buffer drives a column line shared by 8 pixels (phase 2) and then a bond pad.
+  column_line: {C_pF: 2.0, R_ohm: 1000, why: "8-pixel column of met1 about 600 um long at ~0.2 fF/um plus 8 mux junctions ~1.5 pF total; 2 pF with margin; 1 kOhm series for the mux switch and met1"}
+  pad:         {C_pF: 12.0, R_load_Mohm: 10, why: "bond pad + ESD ~2 pF, package/board trace ~5 pF and the off-chip ADC sample cap ~5 pF; 10 MOhm DC path (ADC input/probe leakage) to mid-supply"}
+  min_load:    {C_pF: 2.0, R_ohm: 1000, why: "column only, pad unloaded: lightest load, least damping of the output pole"}
+  max_load:    {C_pF: 14.0, R_ohm: 1000, R_load_Mohm: 10, why: "column + pad + off-chip: heaviest load, lowest output pole"}
+
+electrolyte:
+  # The paper's macro-model, eq. 1 of ../shared/references/000_dd2b563ac0a15be0.txt:
+  # V(fg side) = Vref_electrode - Vchem - Vtc, coupled through the passivation cap Cp.
+  ph_sensitivity_mV_per_pH: 42.1     # paper Table IV / Section IV-C (input-referred, Si3N4)
+  reference_electrode_V: 1.65
+
+parameters:
+  # ---------------- the brief's rows ----------------
+  - {block: isfet_pixel, parameter: pixel_bias_current, unit: nA,
+     brief: {row: 1, text: "100 nA", nominal: 100},
+     limit: {min: 90, max: 110},
+     conditions: "ISFET drain current in sense phase, ibias pin fed 100 nA ideal reference (bench only)",
+     bench: pixel_quiescent, views: [schematic, extracted], corners: [ci, mc],
+     revised: {milestone: M1, reason: "The brief gives a nominal only. +/-10 % is the mirror's 3-sigma error budget at the mirror area of docs/sizing.md plus the supply/temperature spread of the cascode-less mirror; tighter needs a trimmed reference, not this block."}}
+
+  - {block: isfet_frontend, parameter: total_quiescent_current, unit: uA,
+     brief: {row: 2, text: "2 uA (pixel + buffer)", max: 2.0},
+     limit: {max: 2.0},
+     conditions: "IDD of pixel + buffer, sense phase, output at mid-supply, no load current; bias references excluded",
+     bench: frontend_quiescent, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_pixel, parameter: gain_error, unit: "%",
+     brief: {row: 3, text: "gain Cp/Cf within 3 % of design", min: -3, max: 3},
+     limit: {min: -3, max: 3},
+     conditions: "(Vout amplitude / tone amplitude) / (Cp/Cf design) - 1, 100 mVpp 100 Hz on the reference electrode (paper Section IV-B); Cp at design value; MIM at its nominal (RC) corner, since an absolute MIM or passivation shift is calibrated out with the pH buffer (paper Section IV-B)",
+     bench: pixel_gain, views: [schematic, extracted], corners: [ci, mc], revised: no}
+
+  - {block: isfet_pixel, parameter: output_noise, unit: mVrms,
+     brief: {row: 4, text: "1 mVrms, 2 mHz - 3.5 Hz", max: 1.0},
+     limit: {max: 1.0},
+     conditions: "electronic output noise, .noise in sense phase integrated 2 mHz - 3.5 Hz (chemical noise excluded)",
+     bench: pixel_noise, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_pixel, parameter: leakage_drift, unit: mV/s,
+     brief: {row: 5, text: "1 mV/s", max: 1.0},
+     limit: {max: 1.0},
+     conditions: "|dVout/dt| from a linear fit over a hold of several seconds at constant pH, gmin 1e-22, all junction areas given",
+     bench: pixel_leakage, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: classab_buffer, parameter: offset_3sigma, unit: mV,
+     brief: {row: 6, text: "buffer 3-sigma offset 2 mV", max: 2.0},
+     limit: {max: 2.0},
+     conditions: "3 x sigma of Vout - Vin, fixed-seed Monte Carlo (*_mm), worst of Vin = 0.4 V, 1.65 V, 2.9 V (n pair, both, p pair)",
+     bench: buffer_offset, views: [schematic, extracted], corners: [mc], revised: no}
+
+  - {block: classab_buffer, parameter: output_swing_low, unit: V,
+     brief: {row: 7, text: "output swing 0.2 V to 3.1 V", max: 0.2},
+     limit: {max: 0.2},
+     conditions: "lowest output reached with |Vout - Vin| <= 10 mV, DC sweep at max load",
+     bench: buffer_swing, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: classab_buffer, parameter: output_swing_high, unit: V,
+     brief: {row: 7, text: "output swing 0.2 V to 3.1 V", min: 3.1},
+     limit: {min: 3.1},
+     conditions: "highest output reached with |Vout - Vin| <= 10 mV, DC sweep at max load; at 3.0 V supply the top is VDD - 0.2 V",
+     bench: buffer_swing, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_pixel, parameter: pixel_width, unit: um,
+     brief: {row: 8, text: "pixel no larger than 60 x 70 um2", max: 60},
+     limit: {max: 60},
+     conditions: "bounding box of the isfet_pixel cell (all layers)",
+     bench: signoff, views: [layout], corners: [layout], revised: no}
+
+  - {block: isfet_pixel, parameter: pixel_height, unit: um,
+     brief: {row: 8, text: "pixel no larger than 60 x 70 um2", max: 70},
+     limit: {max: 70},
+     conditions: "bounding box of the isfet_pixel cell (all layers)",
+     bench: signoff, views: [layout], corners: [layout], revised: no}
+
+  - {block: isfet_pixel, parameter: area, unit: um2,
+     brief: {row: 8, text: "pixel no larger than 60 x 70 um2", max: 4200},
+     limit: {max: 4200},
+     conditions: "bounding-box area of the isfet_pixel cell",
+     bench: signoff, views: [layout], corners: [layout], revised: no}
+
+  # ---------------- rows added to sign the block off ----------------
+  - {block: isfet_pixel, parameter: pixel_quiescent_current, unit: nA,
+     brief: {added: "budget split of brief row 2: pixel share of the 2 uA"},
+     limit: {max: 400},
+     conditions: "IDD of one pixel in sense phase (ISFET + OTA + bias mirrors)",
+     bench: pixel_quiescent, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_pixel, parameter: reset_phase_margin, unit: deg,
+     brief: {added: "loop stability in reset (paper eq. 3-4)"},
+     limit: {min: 45},
+     conditions: "loop gain broken at the ISFET drain (paper Fig. 5), phi1 closed, bench Cp",
+     bench: pixel_stability, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_pixel, parameter: sense_phase_margin, unit: deg,
+     brief: {added: "loop stability in sense (paper eq. 3-4)"},
+     limit: {min: 45},
+     conditions: "loop gain broken at the ISFET drain (paper Fig. 5), phi1 open, Cf feedback, bench Cp",
+     bench: pixel_stability, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_pixel, parameter: reset_settling_time, unit: us,
+     brief: {added: "phi1 must be long enough: 100 us reset window"},
+     limit: {max: 100},
+     conditions: "time from phi1 rising until Vout within 1 mV of its final reset level, from a 100 mV disturbance",
+     bench: pixel_reset_track, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_pixel, parameter: reset_level_difference, unit: mV,
+     brief: {added: "paper Fig. 4: two pixels 20 mV apart reset to one level"},
+     limit: {max: 1.0},
+     conditions: "|Vout1 - Vout2| at the end of phi1, two pixels whose trapped-charge Vtc differ by 20 mV, no mismatch",
+     bench: pixel_reset_track, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_pixel, parameter: reset_level_difference_3sigma, unit: mV,
+     brief: {added: "two-pixel reset level with device mismatch"},
+     limit: {max: 20},
+     conditions: "3 x sigma of Vout1 - Vout2 at end of phi1, fixed-seed Monte Carlo; set by the ISFET/OTA pair mismatch, which the differential readout (phase 2) subtracts",
+     bench: pixel_reset_track, views: [schematic], corners: [mc], revised: no}
+
+  - {block: isfet_pixel, parameter: tracking_error, unit: mV,
+     brief: {added: "paper Fig. 4: both pixels track the same reaction"},
+     limit: {max: 2.0},
+     conditions: "max |(Vout1 - Vout1_reset) - (Vout2 - Vout2_reset)| over a reaction waveform of 2.6 pH (paper Fig. 16) after reset",
+     bench: pixel_reset_track, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_pixel, parameter: ph_sensitivity_error, unit: "%",
+     brief: {added: "paper Table IV: pH steps at 42.1 mV/pH"},
+     limit: {min: -3, max: 3},
+     conditions: "(fitted mV/pH over pH 5..9 after reset at pH 7) / (42.1 mV/pH x Cp/Cf design) - 1",
+     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_pixel, parameter: ph_linearity_error, unit: mV,
+     brief: {added: "paper Fig. 12 calibration line"},
+     limit: {max: 2.0},
+     conditions: "max deviation of the pH 5..9 step outputs from their straight-line fit",
+     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: classab_buffer, parameter: buffer_quiescent_current, unit: uA,
+     brief: {added: "budget split of brief row 2: buffer share"},
+     limit: {max: 1.5},
+     conditions: "IDD of the buffer, output at mid-supply, no load current",
+     bench: buffer_quiescent, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: classab_buffer, parameter: phase_margin_min_load, unit: deg,
+     brief: {added: "stability at the lightest load"},
+     limit: {min: 45},
+     conditions: "loop gain by a two-injection probe (Tian), min load of `loads`",
+     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: classab_buffer, parameter: phase_margin_max_load, unit: deg,
+     brief: {added: "stability at the heaviest load"},
+     limit: {min: 45},
+     conditions: "loop gain by a two-injection probe (Tian), max load of `loads`",
+     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: classab_buffer, parameter: gain_margin_max_load, unit: dB,
+     brief: {added: "stability at the heaviest load"},
+     limit: {min: 10},
+     conditions: "loop gain by a two-injection probe (Tian), max load",
+     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: classab_buffer, parameter: unity_gain_frequency, unit: kHz,
+     brief: {added: "settles a multiplexed 8-pixel column in time"},
+     limit: {min: 10},
+     conditions: "loop gain unity crossing, max load",
+     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: classab_buffer, parameter: settling_time, unit: us,
+     brief: {added: "8-pixel column scanned at 100 frames/s leaves 1.25 ms a pixel"},
+     limit: {max: 500},
+     conditions: "input step 1.0 V, max load, to within 1 mV of final",
+     bench: buffer_step, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: classab_buffer, parameter: overshoot, unit: "%",
+     brief: {added: "clean step response"},
+     limit: {max: 15},
+     conditions: "100 mV input step, min load",
+     bench: buffer_step, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: classab_buffer, parameter: peak_source_current, unit: uA,
+     brief: {added: "class-AB: source many times the quiescent current"},
+     limit: {min: 10},
+     conditions: "output current sourced with Vout 100 mV below Vin (load step)",
+     bench: buffer_step, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: classab_buffer, parameter: peak_sink_current, unit: uA,
+     brief: {added: "class-AB: sink many times the quiescent current"},
+     limit: {min: 10},
+     conditions: "output current sunk with Vout 100 mV above Vin (load step)",
+     bench: buffer_step, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: classab_buffer, parameter: thd, unit: "%",
+     brief: {added: "paper Table V: dynamic range at 1 % THD"},
+     limit: {max: 1.0},
+     conditions: "1.92 Vpp sine (the paper's dynamic range) at 10 Hz around 1.65 V, max load",
+     bench: buffer_swing, views: [schematic, extracted], corners: [ci], revised: no}
+
+  # ---------------- sign-off, per laid-out cell ----------------
+  - &signoff {block: isfet_pixel, parameter: drc_magic, unit: count, brief: {added: "sign-off: Magic drc(full)"},
+     limit: {max: 0}, conditions: "Magic drc(full) error count", bench: signoff, views: [layout], corners: [layout], revised: no}
+  - {<<: *signoff, parameter: drc_klayout, brief: {added: "sign-off: KLayout sky130A_mr.drc feol beol offgrid floating_met"}, conditions: "KLayout sky130A_mr.drc error count"}
+  - {<<: *signoff, parameter: lvs, brief: {added: "sign-off: netgen LVS"}, conditions: "0 = unique match, no property or pin errors"}
+  - {<<: *signoff, parameter: antenna, brief: {added: "sign-off: Magic antennacheck"}, conditions: "antenna violations"}
+  - {<<: *signoff, parameter: guard_ring, brief: {added: "sign-off: our ring check"}, conditions: "MOS devices outside a guard ring of the right type"}
+  - {<<: *signoff, block: classab_buffer, parameter: drc_magic}
+  - {<<: *signoff, block: classab_buffer, parameter: drc_klayout, brief: {added: "sign-off: KLayout sky130A_mr.drc feol beol offgrid floating_met"}, conditions: "KLayout sky130A_mr.drc error count"}
+  - {<<: *signoff, block: classab_buffer, parameter: lvs, brief: {added: "sign-off: netgen LVS"}, conditions: "0 = unique match, no property or pin errors"}
+  - {<<: *signoff, block: classab_buffer, parameter: antenna, brief: {added: "sign-off: Magic antennacheck"}, conditions: "antenna violations"}
+  - {<<: *signoff, block: classab_buffer, parameter: guard_ring, brief: {added: "sign-off: our ring check"}, conditions: "MOS devices outside a guard ring of the right type"}
+  - {block: classab_buffer, parameter: area, unit: um2, brief: {added: "column-level buffer; a 60 um column pitch x 400 um"},
+     limit: {max: 24000}, conditions: "bounding-box area of the classab_buffer cell", bench: signoff, views: [layout], corners: [layout], revised: no}
