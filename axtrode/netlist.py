@@ -1,0 +1,68 @@
+"""Render the block netlists from their templates with the sizes of spec/sizing.yaml.
+
+netlist/<cell>.spice.in is SPICE with ${section.key} placeholders (SPICE's own {expr}
+braces pass through untouched); the rendered netlist goes to build/netlist/<cell>.spice. A placeholder with no
+size, or a size that is not a number on the 5 nm grid where the key says um, is an error
+naming the template and the field.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import yaml
+
+from .paths import BUILD, NETLIST, SIZING_FILE
+
+OUT = BUILD / "netlist"
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def sizes(path: Path = SIZING_FILE) -> dict:
+    try:
+        return yaml.safe_load(Path(path).read_text()) or {}
+    except (OSError, yaml.YAMLError) as e:
+        raise NetlistError(f"{path}: cannot read sizing file: {e}") from e
+
+
+def _lookup(tree: dict, dotted: str, where: str):
+    node = tree
+    for part in dotted.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise NetlistError(f"{where}: no size '{dotted}' in {SIZING_FILE.name}")
+        node = node[part]
+    return node
+
+
+def _check_grid(name: str, v, where: str):
+    # lengths in um (W, L, cap sides) must sit on the 5 nm manufacturing grid
+    if re.search(r"(^|_)(w|l|width|length|side)(_um)?$", name.split(".")[-1]):
+        if not isinstance(v, (int, float)) or isinstance(v, bool):
+            raise NetlistError(f"{where}: size '{name}' = {v!r} is not a number")
+        if abs(round(v / 0.005) * 0.005 - v) > 1e-9:
+            raise NetlistError(f"{where}: size '{name}' = {v} um is off the 5 nm grid")
+
+
+_PLACE = re.compile(r"\$\{([A-Za-z_][\w.]*)\}")
+
+
+def render_text(template: str, where: str, tree: dict) -> str:
+    def sub(m):
+        v = _lookup(tree, m.group(1), where)
+        _check_grid(m.group(1), v, where)
+        return f"{v:g}" if isinstance(v, float) else str(v)
+    return _PLACE.sub(sub, template)
+
+
+def render(cell: str, tree: dict | None = None, out_dir: Path = OUT) -> Path:
+    tpl = NETLIST / f"{cell}.spice.in"
+    if not tpl.is_file():
+        raise NetlistError(f"{tpl}: no netlist template for cell {cell!r}")
+    text = render_text(tpl.read_text(), str(tpl), sizes() if tree is None else tree)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    dest = out_dir / f"{cell}.spice"
+    dest.write_text(text)
+    return dest
