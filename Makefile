@@ -44,7 +44,10 @@ check: $(STAMP)
 faults: doctor
 	$(PY) -m axtrode.faults
 
+# the datasheet reports FAILs too, so it runs on the summary whatever check's verdict
 datasheet: $(STAMP)
+	@mkdir -p build
+	-$(PY) -m axtrode.check --mode $(MODE) > build/check.txt
 	$(PY) -m axtrode.datasheet --mode $(MODE)
 
 full:

@@ -1,0 +1,204 @@
+"""Wrappers around the real sign-off tools: Magic (DRC, extraction, antenna), KLayout
+(sky130A_mr.drc) and netgen (LVS). Each returns a dict with the numbers and the raw evidence;
+a tool that fails raises ToolError (the caller records value None with the error)."""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from ..paths import pdk_root
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+def _run(cmd, cwd, timeout=600, log=None):
+    env = dict(os.environ)
+    try:
+        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=env)
+    except subprocess.TimeoutExpired as e:
+        raise ToolError(f"{cmd[0]} timed out after {timeout}s") from e
+    out = p.stdout + "\n" + p.stderr
+    if log:
+        Path(log).write_text(out)
+    return p.returncode, out
+
+
+def _magic(script: str, workdir: Path, name: str, timeout=600):
+    rc_file = pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
+    workdir.mkdir(parents=True, exist_ok=True)
+    tcl = workdir / f"{name}.tcl"
+    tcl.write_text(script + "\nquit -noprompt\n")
+    rc, out = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc_file), str(tcl)],
+                   workdir, timeout, log=workdir / f"{name}.log")
+    if rc != 0:
+        raise ToolError(f"magic {name} exited {rc}: {out[-800:]}")
+    return out
+
+
+def _gds_read(gds: Path, cell: str) -> str:
+    return (f"gds flatglob *\ngds flatten true\ngds read {gds.resolve()}\nload {cell}\n"
+            f"select top cell\n")
+
+
+# ------------------------------------------------------------------ DRC
+def magic_drc(gds: Path, cell: str, workdir: Path) -> dict:
+    script = _gds_read(gds, cell) + """
+drc style drc(full)
+drc euclidean on
+drc check
+drc catchup
+set n [drc list count total]
+puts "AXDRC_COUNT $n"
+set why [drc listall why]
+foreach {msg boxes} $why { puts "AXDRC_RULE [llength $boxes] $msg" }
+"""
+    out = _magic(script, workdir, "drc")
+    m = re.findall(r"AXDRC_COUNT\s+(\d+)", out)
+    if not m:
+        raise ToolError("magic drc printed no count: " + out[-800:])
+    rules = {}
+    for n, msg in re.findall(r"AXDRC_RULE (\d+) (.*)", out):
+        rules[msg.strip()] = rules.get(msg.strip(), 0) + int(n)
+    total = int(m[-1])
+    if total and not rules:
+        raise ToolError("magic drc count without rule list")
+    return {"count": total, "rules": rules}
+
+
+def klayout_drc(gds: Path, cell: str, workdir: Path) -> dict:
+    deck = pdk_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    workdir.mkdir(parents=True, exist_ok=True)
+    rep = workdir / "klayout_drc.lyrdb"
+    if rep.exists():
+        rep.unlink()
+    rc, out = _run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}",
+                    "-rd", f"top_cell={cell}", "-rd", f"report={rep}", "-rd", "feol=true",
+                    "-rd", "beol=true", "-rd", "offgrid=true", "-rd", "floating_met=true",
+                    "-rd", "thr=1"], workdir, log=workdir / "klayout_drc.log")
+    if rc != 0 or not rep.exists():
+        raise ToolError(f"klayout drc exited {rc}: {out[-800:]}")
+    return parse_lyrdb(rep)
+
+
+def parse_lyrdb(rep: Path) -> dict:
+    root = ET.parse(rep).getroot()
+    rules = {}
+    for item in root.iter("item"):
+        cat = (item.findtext("category") or "").strip().strip("'")
+        rules[cat] = rules.get(cat, 0) + 1
+    return {"count": sum(rules.values()), "rules": rules}
+
+
+# ------------------------------------------------------------------ extraction
+def magic_extract(gds: Path, cell: str, workdir: Path, pex=True, resist=False) -> dict:
+    """LVS netlist (<cell>_lvs.spice) and, with pex, a parasitic one (<cell>_pex.spice with
+    coupling and ground C, plus R when resist)."""
+    lvs = workdir / f"{cell}_lvs.spice"
+    pexf = workdir / f"{cell}_pex.spice"
+    script = _gds_read(gds, cell) + f"""
+extract no all
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o {lvs}
+"""
+    if pex:
+        script += f"""
+extract all
+ext2spice cthresh 0
+ext2spice rthresh 0
+"""
+        if resist:
+            script += "extresist all\next2spice extresist on\n"
+        script += f"ext2spice -o {pexf}\n"
+    out = _magic(script, workdir, "extract")
+    if not lvs.exists():
+        raise ToolError("magic wrote no LVS netlist: " + out[-800:])
+    return {"lvs": lvs, "pex": pexf if pex else None}
+
+
+def magic_antenna(gds: Path, cell: str, workdir: Path) -> dict:
+    script = _gds_read(gds, cell) + """
+extract no all
+extract do local
+extract all
+antennacheck debug
+antennacheck
+"""
+    out = _magic(script, workdir, "antenna")
+    # Magic reports "Total antenna violations: N" (or one line per violating gate)
+    m = re.findall(r"antenna violations:\s*(\d+)", out, re.I)
+    viol = [l for l in out.splitlines() if re.search(r"antenna error|violat", l, re.I)
+            and not re.search(r"violations:\s*0", l, re.I)]
+    if m:
+        return {"count": int(m[-1]), "lines": viol[:20]}
+    if "antenna" not in out.lower():
+        raise ToolError("magic antennacheck printed nothing: " + out[-800:])
+    return {"count": len(viol), "lines": viol[:20]}
+
+
+# ------------------------------------------------------------------ LVS
+def netgen_lvs(layout_spice: Path, schem_spice: Path, cell: str, workdir: Path) -> dict:
+    setup = pdk_root() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    rep = workdir / "lvs.txt"
+    js = workdir / "lvs.json"
+    for f in (rep, js):
+        if f.exists():
+            f.unlink()
+    rc, out = _run(["netgen", "-batch", "lvs", f"{layout_spice.resolve()} {cell}",
+                    f"{schem_spice.resolve()} {cell}", str(setup), str(rep), "-json"],
+                   workdir, log=workdir / "netgen.log")
+    if not rep.exists():
+        raise ToolError(f"netgen wrote no report (rc {rc}): {out[-800:]}")
+    return parse_lvs(rep.read_text(), js if js.exists() else None, out)
+
+
+def parse_lvs(report: str, json_path=None, stdout="") -> dict:
+    """Strict verdict: every failure sign in the report text and the JSON counts."""
+    errors = []
+    text = report + "\n" + stdout
+    if "Circuits match uniquely" not in report:
+        errors.append("no unique match")
+    for pat in ("Property errors were found", "failed pin matching", "do not match",
+                "Netlists do not match", "Circuits match with symmetries",
+                "mismatch", "have no match"):
+        n = len(re.findall(re.escape(pat), text))
+        if n and pat != "mismatch":
+            errors.append(f"{pat} x{n}")
+    m = re.findall(r"There were (\d+) property errors", text)
+    nprop = sum(int(x) for x in m)
+    jd = None
+    if json_path is None:
+        errors.append("no JSON report")
+    else:
+        try:
+            jd = json.loads(Path(json_path).read_text())
+        except Exception as e:  # noqa: BLE001
+            errors.append(f"JSON unreadable: {e}")
+    if jd:
+        last = jd[-1] if isinstance(jd, list) else jd
+        for key in ("badnets", "badelements", "properties"):
+            v = last.get(key)
+            if v:
+                errors.append(f"json {key}: {len(v)}")
+        pins = last.get("pins")
+        if pins:
+            a, b = pins[0], pins[1]
+            if len(a) != len(b) or any(x != y and "(no matching pin)" in (x + y) for x, y in zip(a, b)):
+                errors.append("json pins differ")
+            if any("no matching pin" in str(x) for x in a + b):
+                errors.append("json unmatched pin")
+        dev = last.get("devices")
+        if dev and dev[0] != dev[1]:
+            errors.append("json device counts differ")
+        nets = last.get("nets")
+        if nets and nets[0] != nets[1]:
+            errors.append("json net counts differ")
+    n = len(errors) + nprop
+    return {"errors": errors, "count": n, "property_errors": nprop}

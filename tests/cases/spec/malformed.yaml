@@ -1,0 +1,34 @@
+# Malformed specification tables: each case edits one row of the real spec/spec.yaml
+# (set: field -> value, or remove: true) and states what the loader's error must say.
+- case: missing brief figure
+  row: output_noise
+  set: {brief: {row: 4}}
+  expect: "isfet_pixel/output_noise): field 'brief'"
+- case: unknown unit
+  row: leakage_drift
+  set: {unit: mV/hour}
+  expect: "isfet_pixel/leakage_drift): field 'unit': unknown unit 'mV/hour'"
+- case: limit changed without a reason
+  row: offset_3sigma
+  set: {limit: {max: 3.0}}
+  expect: "classab_buffer/offset_3sigma): field 'limit': differs from the brief"
+- case: a brief row removed
+  row: output_noise
+  remove: true
+  expect: "brief row(s) [4] missing"
+- case: a second revision after M1
+  row: pixel_bias_current
+  set: {revised: {milestone: M2, reason: wanted wider}}
+  expect: "limits may be revised only once, at M1"
+- case: a limit that is not a number
+  row: thd
+  set: {limit: {max: one}}
+  expect: "field 'limit.max' must be a number"
+- case: an unknown corner
+  row: thd
+  set: {corners: [xx_27C_3v3]}
+  expect: "field 'corners': unknown corner 'xx_27C_3v3'"
+- case: a revision with no reason
+  row: pixel_bias_current
+  set: {revised: {milestone: M1}}
+  expect: "isfet_pixel/pixel_bias_current): field 'revised'"

@@ -1,0 +1,113 @@
+"""The specification table loader, the corner file and `make check`'s contract."""
+import json
+from pathlib import Path
+
+import pytest
+import yaml
+
+from axtrode import check, corners, results, spec
+
+CASES = Path(__file__).parent / "cases" / "spec"
+
+
+def test_table_loads_with_every_brief_row():
+    rows = spec.load()
+    brief_rows = {r.brief["row"] for r in rows if "row" in r.brief}
+    assert brief_rows == set(range(1, 9))
+    for r in rows:
+        assert r.brief_text and r.unit in spec.UNITS
+        assert r.limit_min is not None or r.limit_max is not None
+
+
+def test_brief_figures_as_given():
+    """The brief's figures are printed beside our limits; they must be the brief's."""
+    rows = {r.key: r for r in spec.load()}
+    assert rows["isfet_frontend", "total_quiescent_current"].brief["max"] == 2.0
+    assert rows["isfet_pixel", "output_noise"].brief["max"] == 1.0
+    assert rows["isfet_pixel", "leakage_drift"].brief["max"] == 1.0
+    assert rows["classab_buffer", "offset_3sigma"].brief["max"] == 2.0
+    assert rows["classab_buffer", "output_swing_low"].brief["max"] == 0.2
+    assert rows["classab_buffer", "output_swing_high"].brief["min"] == 3.1
+    assert rows["isfet_pixel", "gain_error"].brief["min"] == -3
+    assert rows["isfet_pixel", "area"].brief["max"] == 60 * 70
+
+
+MALFORMED = yaml.safe_load((CASES / "malformed.yaml").read_text())
+
+
+@pytest.mark.parametrize("case", MALFORMED, ids=[c["case"] for c in MALFORMED])
+def test_malformed_table_rejected_naming_row(case, tmp_path):
+    data = yaml.safe_load(spec.SPEC_FILE.read_text())
+    row = next(r for r in data["parameters"] if r["parameter"] == case["row"])
+    if case.get("remove"):
+        data["parameters"].remove(row)
+    row.update(case.get("set", {}))
+    bad = tmp_path / "bad_spec.yaml"
+    bad.write_text(yaml.safe_dump(data, sort_keys=False))
+    with pytest.raises(spec.SpecError) as e:
+        spec.load(bad)
+    assert case["expect"] in str(e.value)
+    assert "bad_spec.yaml" in str(e.value)          # the error names the file
+
+
+def test_check_fails_on_planted_out_of_limit_record(tmp_path):
+    rows = spec.load()
+    recs = [results.record(r.block, r.parameter, v, c,
+                           r.limit_max if r.limit_max is not None else r.limit_min, r.unit)
+            for r in rows for v in r.views for c in r.required_corners("ci")]
+    results.write("all", recs, tmp_path)
+    summ = tmp_path / "summary.json"
+    assert check.main(["--results", str(tmp_path), "--summary", str(summ)]) == 0
+    recs[0]["value"] = (rows[0].limit_max or 0) * 2 + 1000
+    results.write("all", recs, tmp_path)
+    assert check.main(["--results", str(tmp_path), "--summary", str(summ)]) == 1
+    s = json.loads(summ.read_text())
+    assert set(s[0]) >= {"block", "parameter", "view", "corner", "value", "unit",
+                         "limit_min", "limit_max", "brief", "pass"}
+    assert sum(not x["pass"] for x in s) == 1
+
+
+def test_check_fails_on_missing_and_unmeasured(tmp_path):
+    rows = spec.load()
+    r = rows[0]
+    results.write("one", [results.record(r.block, r.parameter, "schematic", "tt_27C_3v3", None, r.unit,
+                                         error="no convergence")], tmp_path)
+    assert check.main(["--results", str(tmp_path), "--summary", str(tmp_path / "s.json")]) == 1
+    s = json.loads((tmp_path / "s.json").read_text())
+    assert not any(x["pass"] for x in s)
+    assert any(x.get("error") == "no convergence" for x in s)
+    assert any(x.get("error") == "missing measurement" for x in s)
+
+
+def test_check_rejects_unknown_parameter(tmp_path):
+    results.write("x", [results.record("isfet_pixel", "made_up", "schematic", "tt_27C_3v3", 1.0, "V")], tmp_path)
+    summary = check.collate(spec.load(), results.read_all(tmp_path), blocks=["isfet_pixel"])
+    bad = [s for s in summary if s["parameter"] == "made_up"]
+    assert bad and not bad[0]["pass"]
+
+
+def test_results_write_is_atomic_on_bad_record(tmp_path):
+    results.write("b", [results.record("isfet_pixel", "gain_error", "schematic", "tt_27C_3v3", 0.1, "%")], tmp_path)
+    before = (tmp_path / "b.json").read_text()
+    with pytest.raises(ValueError):
+        results.write("b", [{"block": "isfet_pixel"}], tmp_path)
+    assert (tmp_path / "b.json").read_text() == before
+
+
+def test_corner_sets():
+    ci = corners.ci_corners()
+    names = [c.name for c in ci]
+    assert "tt_27C_3v3" in names and len(ci) >= 3
+    assert {c.process for c in ci} >= {"tt", "ss", "ff"}
+    assert len(corners.full_corners()) == 5 * 3 * 3
+    mc = corners.monte_carlo()
+    assert mc["full_samples"] >= 200 and isinstance(mc["seed"], int) and mc["seed"] != 0
+
+
+def test_corner_file_unknown_process(tmp_path):
+    data = yaml.safe_load(corners.CORNERS_FILE.read_text())
+    data["process"].append("xx")
+    p = tmp_path / "corners.yaml"
+    p.write_text(yaml.safe_dump(data))
+    with pytest.raises(corners.CornerError, match="process.*xx"):
+        corners.full_corners(p)

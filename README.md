@@ -1,0 +1,61 @@
+# axtrode — SKY130 ISFET pH front-end IP
+
+One SKY130 IP block for a point-of-care pH reader:
+
+- **isfet_pixel** — the capacitive-feedback floating-gate ISFET front-end of Hu & Georgiou
+  (`../shared/references/000_dd2b563ac0a15be0.txt`, Fig. 3): a `pfet_g5v0d10v5` ISFET whose gate
+  runs to a met5 sense plate, a `cap_mim_m3_1` feedback cap `Cf` from that gate to the output of a
+  single-stage OTA, and a low-leakage reset switch closed during `phi1`.
+- **classab_buffer** — a rail-to-rail class-AB unity-gain buffer (g5v0d10v5, 3.3 V) driving the
+  column line and a pad.
+- **isfet_frontend** — both, laid out whole (phase 2: reference pixel, 8-pixel column).
+
+## The two commands
+
+```sh
+make          # main job: sizing -> netlists -> benches -> layout -> sign-off -> extracted benches -> datasheet -> check
+make test     # the tests: pytest (equations, spec loader, benches' short forms, layout kit) + every planted fault
+```
+
+`make MODE=full` (or `make full`) runs the datasheet sweep: 5 process corners x 3 temperatures x 3
+supplies and >= 200 Monte Carlo samples. The default (`MODE=ci`) holds every figure at the four CI
+corners of `spec/corners.yaml` and a short fixed-seed Monte Carlo. CI (`.ci/run`) runs `make test`.
+
+Both commands first build a virtualenv in `.venv` (numpy, PyYAML, klayout, matplotlib, pytest from
+PyPI) and then check the machine: they stop with a message naming what is missing among
+`ngspice`, `magic`, `netgen`, `klayout` and `$PDK_ROOT/sky130A`.
+
+Other targets: `make sizing` (hand analysis -> `spec/sizing.yaml`, `docs/sizing.md`), `make benches`,
+`make layout`, `make signoff`, `make pex-benches`, `make check` (every figure against the table; exits
+non-zero on any FAIL or missing measurement; writes `build/summary.json`), `make faults` (plants every
+fault and shows its check catches it; writes `build/faults.json`), `make datasheet`.
+
+## Where things are (the flow, left to right)
+
+| folder | what |
+|---|---|
+| `spec/` | `spec.yaml` — the specification table (brief's figure beside our limit, conditions, bench, views, corners, revision); `corners.yaml` — the corner set and Monte Carlo seed; `sizing.yaml` — sizes written by the sizing script, read by the netlists |
+| `axtrode/sizing/` | hand analysis from the paper's equations (`equations.py`, cited by number) and the kit's own parameters (`axtrode/pdk.py`) |
+| `netlist/` | SPICE templates of the blocks (`${section.key}` = a size from `spec/sizing.yaml`) |
+| `axtrode/benchlib/`, `bench/` | ngspice benches; each writes records under `build/results/` |
+| `axtrode/layout/` | klayout.db generators, common-centroid placer, router |
+| `axtrode/signoff/` | Magic DRC, KLayout DRC, extraction, netgen LVS, antenna, guard-ring check |
+| `axtrode/check.py`, `axtrode/datasheet.py` | the results contract: `make check`, `docs/datasheet_<block>.md` |
+| `axtrode/faultlib/` | planted faults, each with the check that must catch it |
+| `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere |
+| `docs/` | sizing, spec table, block reports, datasheets |
+
+Everything generated (GDS, waveforms, extraction, logs, results) goes to `build/` and is never committed.
+
+## Results contract
+
+Benches and sign-off write lists of records `{block, parameter, view, corner, value, unit}` to
+`build/results/*.json`. `make check` joins them with `spec/spec.yaml` and prints, per row, view and
+corner: measured value, limit, the brief's figure, margin, PASS/FAIL; a measurement that could not be
+made (non-convergence, missing `.meas`, tool error) is a FAIL, never a skip. `build/summary.json` holds
+the same as records with keys `block, parameter, view, corner, value, unit, limit_min, limit_max, brief, pass`.
+
+## Tools and packages
+
+ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 and sky130A at `$PDK_ROOT` as installed on the
+machine; Python 3.10+. The `klayout` Python module comes from PyPI's `klayout` package.
