@@ -113,7 +113,7 @@ class MosCore:
         self.dstrap_y1 = snap(self.bar_y2 + 0.2)
         self.dstrap_y2 = snap(self.dstrap_y1 + self.strap_h)
         # below: dummy gate pads, then the source strap
-        self.pad_y2 = snap(-self.bar_gap)
+        self.pad_y2 = snap(min(-self.bar_gap, R("licon.diff.enc") - R("li.licon.enc") - R("li.s")))
         self.pad_y1 = snap(self.pad_y2 - (2 * R("licon.poly.enc") + R("licon.w")))
         self.sstrap_y2 = snap(self.pad_y1 - 0.25)
         self.sstrap_y1 = snap(self.sstrap_y2 - self.strap_h)
@@ -170,6 +170,14 @@ class MosCore:
                 cv.rect("npc", min(x1, cx - lw / 2 - R("npc.enc")), self.pad_y1 - 0.02,
                         max(x2, cx + lw / 2 + R("npc.enc")), self.pad_y2 + 0.02)
                 cv.rect("li", cx - lw / 2 - le, ring_y, cx + lw / 2 + le, cy + lw / 2 + le, "B")
+        # li block joining the bulk columns and dummy pads of each end (same net, no li.3 slivers)
+        for side in (range(0, self.dum), range(self.dum + self.nreal, self.F)):
+            side = list(side)
+            if not side:
+                continue
+            xs = [v for g in side for v in self.gates[g]] + [v for c in range(side[0], side[-1] + 2)
+                                                            if self.col_net(c) == "B" for v in self.cols[c]]
+            cv.rect("li", min(xs) - le, ring_y, max(xs) + le, self.pad_y2, "B")
         # gate bar over the real gates
         gx1, gx2 = self.gates[real[0]][0], self.gates[real[-1]][1]
         cv.rect("poly", gx1, self.bar_y1, gx2, self.bar_y2)

@@ -52,7 +52,7 @@ RULES = {
     "licon.tap.enc": 0.12,     # licon.7 (directional, used all round)
     "licon.gate.s": 0.055,     # licon.11
     "licon.poly.enc": 0.08,    # licon.8/8a
-    "polycon.diff.s": 0.19,    # licon.14 poly licon to diff
+    "polycon.diff.s": 0.235,   # licon.14 (0.19) / Magic licon.9+psdm.5a to p-diff (0.235)
     "npc.enc": 0.10,           # licon.15 npc enclosure of poly licon
     "npc.w": 0.27,             # npc.1
     "impl.enc": 0.125,         # nsd/psd.5 implant enclosure of diff/tap

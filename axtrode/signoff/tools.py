@@ -38,12 +38,17 @@ def _magic(script: str, workdir: Path, name: str, timeout=600):
                    workdir, timeout, log=workdir / f"{name}.log")
     if rc != 0:
         raise ToolError(f"magic {name} exited {rc}: {out[-800:]}")
+    b = re.findall(r"AXBOX ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", out)
+    if not b or float(b[-1][2]) <= float(b[-1][0]) or float(b[-1][3]) <= float(b[-1][1]):
+        raise ToolError(f"magic {name}: the cell did not load (empty box): {out[-600:]}")
     return out
 
 
 def _gds_read(gds: Path, cell: str) -> str:
-    return (f"gds flatglob *\ngds flatten true\ngds read {gds.resolve()}\nload {cell}\n"
-            f"select top cell\n")
+    # our GDS is flat (no cut instances), so no flatglob: `gds flatglob *` empties the top
+    # cell (Magic then DRCs and extracts nothing); the box count below proves it is loaded
+    return (f"gds read {gds.resolve()}\nload {cell}\nselect top cell\n"
+            f"puts \"AXBOX [box values]\"\n")
 
 
 # ------------------------------------------------------------------ DRC
@@ -102,7 +107,6 @@ def magic_extract(gds: Path, cell: str, workdir: Path, pex=True, resist=False) -
     lvs = workdir / f"{cell}_lvs.spice"
     pexf = workdir / f"{cell}_pex.spice"
     script = _gds_read(gds, cell) + f"""
-extract no all
 extract do local
 extract all
 ext2spice lvs
@@ -125,7 +129,6 @@ ext2spice rthresh 0
 
 def magic_antenna(gds: Path, cell: str, workdir: Path) -> dict:
     script = _gds_read(gds, cell) + """
-extract no all
 extract do local
 extract all
 antennacheck debug
