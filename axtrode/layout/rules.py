@@ -73,7 +73,8 @@ RULES = {
     "via2.w": 0.20, "via2.s": 0.20, "met2.via2.enc": 0.085, "met3.via2.enc": 0.085,
     "met3.w": 0.30, "met3.s": 0.30,
     "via3.w": 0.20, "via3.s": 0.20, "met3.via3.enc": 0.09, "met4.via3.enc": 0.065,
-    "met4.w": 0.30, "met4.s": 0.30,
+    "met4.w": 0.30, "met4.s": 0.30, "met4.s.wide": 0.40, "met4.area": 0.24,
+    "met4.pad": 0.50,          # met4 landing pad side (meets met4.4a area)
     "via4.w": 0.80, "via4.s": 0.80, "met4.via4.enc": 0.19, "met5.via4.enc": 0.31,
     "met5.w": 1.60, "met5.s": 1.60, "met5.area": 4.0,
     # --- MIM (cap_mim_m3_1)
