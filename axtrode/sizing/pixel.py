@@ -1,0 +1,272 @@
+"""Sizing of the isfet_pixel (Hu & Georgiou Fig. 3) from eq. 2 and 5-10 of the paper.
+
+Design choices are the constants below; every kit number is read from the kit
+(axtrode.pdk) or measured by a small ngspice run here, never retyped.
+"""
+from __future__ import annotations
+
+import math
+
+from .. import ngspice, pdk
+from ..corners import ci_corners, Corner
+from . import equations as eq
+
+SECTION = "pixel"
+
+# ---------------- design choices (each one argued in the report) ----------------
+PLATE_SIDE = 54.0          # met5 sensing plate, um (pixel 60 x 70; met5 width/space 1.6)
+MET5_T = 1.26              # met5 thickness, um (SkyWater metal stack, for eq. 10 fringe terms)
+# ASSUMPTION (lead's working assumption): SkyWater's published metal stack puts ~0.54 um of
+# nitride (eps_r ~7.5) over met5; the kit files carry no passivation thickness. Uncertainty:
+# thickness and eps_r each ~+/-15 %, so Cp is known to ~+/-20 % (paper Sec. IV-B: +/-20 % die
+# to die too); the pH calibration removes it (spec gain_error conditions).
+PASS_D = 0.54
+PASS_EPS = 7.5
+GAIN_TARGET = 1.26         # paper's measured mean ~1.26-1.28
+CF_UNITS = 4               # common-centroid 2x2 of Cf units (+ dummies in layout)
+CC_TARGET_FF = 200.0       # Miller cap out -> ISFET drain
+CC_UNITS = 2
+I_PIXEL_NA = 100.0         # ISFET bias (brief row 1)
+UNIT_NA = 10.0             # one nfet mirror unit
+TAIL_NA = 20.0             # OTA tail
+REPLICA_NA = 50.0          # replica ISFET at half width, same current density
+ISFET_W, ISFET_L = 10.0, 5.0
+MIRROR_W, MIRROR_L = 1.0, 8.0
+OTA_IN_W, OTA_IN_L = 4.0, 4.0
+OTA_LD_W, OTA_LD_L = 2.0, 8.0
+SW_W, SW_L = 0.42, 1.0
+DIFF_EXT = 0.58            # contacted source/drain diffusion length (licon 0.17 + 2 x 0.06 enc. + poly space), um
+COPY_ERR_MV = 2.0          # budget for |fg - vx| in hold (replica error), mV
+F_LO, F_HI = 2e-3, 3.5     # noise band, Hz (brief row 4)
+
+
+def _grid(x):
+    return round(round(x / 0.005) * 0.005, 3)
+
+
+def _diff(w):
+    return {"ad": round(w * DIFF_EXT, 4), "pd": round(2 * (w + DIFF_EXT), 4)}
+
+
+def _unit_side(c_ff):
+    """Square cap_mim_m3_1 side giving c_ff with the model's own formula C = ca (s+dw)^2."""
+    s = math.sqrt(c_ff / pdk.mim_ca_fF_per_um2()) - pdk.mim_dw_um()
+    return _grid(s)
+
+
+def _kit_runs():
+    """Small ngspice runs: ISFET Vsg/gm/gds and flicker, OTA gm, switch leakages per corner."""
+    tt = ci_corners()[0]
+    a, p = _diff(ISFET_W), _diff(OTA_IN_W)
+    deck = f"""* pixel sizing: device facts at {tt.name}
+{ngspice.corner_header(tt)}
+vdd vdd 0 {tt.vdd}
+* ISFET at {I_PIXEL_NA} nA, drain held at vdd-1.0 by a bench source (vref choice)
+xp d g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={ISFET_W} l={ISFET_L} ad={a['ad']} as={a['ad']} pd={a['pd']} ps={a['pd']}
+vd d 0 {tt.vdd - 1.0}
+hsense nout 0 vd 1
+vg g 0 dc 2.3 ac 1
+* OTA input device at half the tail
+xn dn gn sn 0 sky130_fd_pr__nfet_g5v0d10v5 w={OTA_IN_W} l={OTA_IN_L} ad={p['ad']} as={p['ad']} pd={p['pd']} ps={p['pd']}
+in sn 0 {TAIL_NA / 2}n
+vgn gn 0 {tt.vdd - 1.0}
+vdn dn 0 {tt.vdd - 1.0}
+.control
+save all @m.xp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gds]
++ @m.xp.msky130_fd_pr__pfet_g5v0d10v5[cgg] @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gds]
+dc vg 1.5 3.0 0.002
+let idp = abs(@m.xp.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas dc vg_bias find v(g) when idp={I_PIXEL_NA}n
+alter vg dc = $&vg_bias
+op
+print vg_bias
+let gm_isfet = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let gds_isfet = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let cgg_isfet = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[cgg]
+let gm_ota = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let gds_ota = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gds]
+print gm_isfet gds_isfet cgg_isfet gm_ota gds_ota
+noise v(nout) vg dec 20 {F_LO} {F_HI}
+setplot noise2
+print inoise_total
+.endc
+.end
+"""
+    m, _ = ngspice.run(deck, "sizing_pixel_devices")
+    need = ("vg_bias", "gm_isfet", "gds_isfet", "cgg_isfet", "gm_ota", "gds_ota", "inoise_total")
+    miss = [k for k in need if k not in m]
+    if miss:
+        raise RuntimeError(f"sizing: pixel device run gave no {miss} (build/sim/sizing_pixel_devices)")
+    # leakage of the fg-side switch device per corner: hold with |fg - mid| = COPY_ERR_MV
+    # (T-switch) vs. a plain switch whose well is at vdd and Vds = 100 mV (fg to a moving out)
+    s = _diff(SW_W)
+    leak = {}
+    for c in ci_corners():
+        vfg = m["vg_bias"] - tt.vdd + c.vdd
+        dv = COPY_ERR_MV * 1e-3
+        d = f"""* switch leakage at {c.name}
+{ngspice.corner_header(c)}
+.option gmin=1e-22
+vdd vdd 0 {c.vdd}
+* T-switch inner device: drain = fg, source = body = mid (fg - {COPY_ERR_MV} mV), gate at vdd
+xt fgt vdd mid mid sky130_fd_pr__pfet_g5v0d10v5 w={SW_W} l={SW_L} ad={s['ad']} as={s['ad']} pd={s['pd']} ps={s['pd']}
+vfgt fgt 0 {vfg}
+vmid mid 0 {vfg - dv}
+* plain switch: body at vdd, Vds = 0.1 V
+xs fgs vdd o vdd sky130_fd_pr__pfet_g5v0d10v5 w={SW_W} l={SW_L} ad={s['ad']} as={s['ad']} pd={s['pd']} ps={s['pd']}
+vfgs fgs 0 {vfg}
+vo o 0 {vfg - 0.1}
+.control
+op
+let i_tsw = abs(i(vfgt))
+let i_plain = abs(i(vfgs))
+print i_tsw i_plain
+.endc
+.end
+"""
+        lm, _ = ngspice.run(d, f"sizing_pixel_leak_{c.name}")
+        if "i_tsw" not in lm:
+            raise RuntimeError(f"sizing: leakage run at {c.name} gave no current")
+        leak[c.name] = (c, lm["i_tsw"], lm["i_plain"])
+    return m, leak
+
+
+def size(rows, earlier):
+    # ---- Cp from the plate (eq. 10 plate term with the stated coefficient), fringe cross-check
+    area, perim = PLATE_SIDE ** 2, 4 * PLATE_SIDE
+    cp = eq.parallel_plate_cap(area, PASS_D, PASS_EPS)
+    cp_fringe = eq.passivation_cap(area, perim, MET5_T, PASS_D, PASS_EPS)
+    coef = cp / area * 1e15  # fF/um^2
+    # ---- Cf units for the gain (eq. 2)
+    cf_unit_side = _unit_side(cp / GAIN_TARGET / CF_UNITS * 1e15)
+    cf_unit = pdk.mim_cap_fF(cf_unit_side, cf_unit_side) * 1e-15
+    cf = CF_UNITS * cf_unit
+    gain = eq.gain(cp, cf)
+    cc_side = _unit_side(CC_TARGET_FF / CC_UNITS)
+    cc = CC_UNITS * pdk.mim_cap_fF(cc_side, cc_side) * 1e-15
+    # ---- device facts
+    m, leak = _kit_runs()
+    vn_a = m["inoise_total"]                   # V rms at the ISFET gate, 2 mHz - 3.5 Hz
+    cg = m["cgg_isfet"]
+    vn_o = eq.output_noise_from_amp(vn_a, cp + cg, cf)   # eq. 5 (gate cap counted with Cp)
+    vn_i = eq.input_noise_from_amp(vn_a, cp, cf)         # eq. 6
+    mcf = pdk.mim_mismatch_pct_um()
+    sigma_cf = mcf / math.sqrt(CF_UNITS * (cf_unit_side + pdk.mim_dw_um()) ** 2)
+    avt = pdk.avt_mV_um("pfet_g5v0d10v5")
+    sig_pair = math.sqrt(2) * eq.pelgrom_sigma(avt, ISFET_W, ISFET_L)
+    # ---- sense/reset stability (eq. 4), two-stage model: stage 1 OTA (gm1, G_L1), stage 2 ISFET
+    gm1, gl1 = m["gm_ota"], 2 * m["gds_ota"]
+    gm2, gl2 = m["gm_isfet"], 2 * m["gds_isfet"]
+    a2 = gm2 / gl2
+    cl1_sense = 20e-15 + cf * (cp + cg) / (cf + cp + cg)
+    cl1_reset = 20e-15 + cp + cg
+    cl2 = 30e-15
+    pm = {}
+    for phase, cfx, cl1 in (("reset", 1e3, cl1_reset), ("sense", cf, cl1_sense)):
+        p1, p2, z1 = eq.sense_poles(gl1, a2, cc, cfx, cp + cg, gm2, cl1, cl2, 0.0)
+        k = (cfx + cp + cg) / cfx
+        ugf = gm1 / cc
+        ph = 90 - math.degrees(math.atan(ugf / abs(p2))) - math.degrees(math.atan(ugf / abs(z1)))
+        pm[phase] = (ph, ugf / 2 / math.pi, abs(p2) / 2 / math.pi, abs(z1) / 2 / math.pi, k)
+    iq = I_PIXEL_NA + TAIL_NA + REPLICA_NA
+    i_budget = 1e-3 * cf   # 1 mV/s x Cf, A
+    sw, mr, ota_i, ota_l = _diff(SW_W), _diff(ISFET_W / 2), _diff(OTA_IN_W), _diff(OTA_LD_W)
+    mi, isf = _diff(MIRROR_W), _diff(ISFET_W)
+    cf_lines = "\n".join(f"XCf_{i + 1} fg out sky130_fd_pr__cap_mim_m3_1 w={cf_unit_side:g} l={cf_unit_side:g}"
+                         for i in range(CF_UNITS))
+    cc_lines = "\n".join(f"XCc_{i + 1} d out sky130_fd_pr__cap_mim_m3_1 w={cc_side:g} l={cc_side:g}"
+                         for i in range(CC_UNITS))
+    values = {
+        "isfet_w": ISFET_W, "isfet_l": ISFET_L, "isfet_ad": isf["ad"], "isfet_pd": isf["pd"],
+        "replica_w": _grid(ISFET_W * REPLICA_NA / I_PIXEL_NA), "replica_ad": mr["ad"], "replica_pd": mr["pd"],
+        "unit_current_nA": UNIT_NA, "mirror_w": MIRROR_W, "mirror_l": MIRROR_L, "mirror_ad": mi["ad"], "mirror_pd": mi["pd"],
+        "bias_m": int(I_PIXEL_NA / UNIT_NA), "load_m": int(I_PIXEL_NA / UNIT_NA),
+        "tail_m": int(TAIL_NA / UNIT_NA), "replica_m": int(REPLICA_NA / UNIT_NA),
+        "ota_in_w": OTA_IN_W, "ota_in_l": OTA_IN_L, "ota_in_ad": ota_i["ad"], "ota_in_pd": ota_i["pd"],
+        "ota_ld_w": OTA_LD_W, "ota_ld_l": OTA_LD_L, "ota_ld_ad": ota_l["ad"], "ota_ld_pd": ota_l["pd"],
+        "sw_w": SW_W, "sw_l": SW_L, "sw_ad": sw["ad"], "sw_pd": sw["pd"],
+        "cf_unit_side": cf_unit_side, "cf_units": CF_UNITS, "cf_fF": round(cf * 1e15, 3),
+        "cc_unit_side": cc_side, "cc_units": CC_UNITS, "cc_fF": round(cc * 1e15, 3),
+        "cf_lines": cf_lines, "cc_lines": cc_lines,
+        "cp_fF": round(cp * 1e15, 3), "cp_fringe_fF": round(cp_fringe * 1e15, 3),
+        "gain_design": round(gain, 5), "plate_side": PLATE_SIDE,
+        "vref_below_vdd_V": 1.0, "ibias_nA": I_PIXEL_NA,
+    }
+    drift_rows, preds = [], []
+    for name, (c, i_t, i_p) in leak.items():
+        d_t = eq.output_drift(i_t, cf) * 1e3
+        d_p = eq.output_drift(i_p, cf) * 1e3
+        drift_rows.append(f"| {name} | {c.temp:g} | {i_t * 1e18:.4g} | {d_t:.3g} | {i_p * 1e18:.4g} | {d_p:.3g} | "
+                          f"{(eq.sdr(cp, i_t, 42.1e-3 * 2.6 / 8) if i_t > 0 else math.inf):.3g} |")
+        preds.append({"block": "isfet_pixel", "parameter": "leakage_drift", "value": d_t, "unit": "mV/s",
+                      "equation": f"eq. 8 at {name}: I_leak(T-switch, {COPY_ERR_MV} mV copy error)/Cf"})
+    preds += [
+        {"block": "isfet_pixel", "parameter": "gain_error", "value": 100 * 3 * sigma_cf / 100,
+         "unit": "%", "equation": "eq. 2; 3-sigma Cf unit mismatch (Cp ideal in bench)"},
+        {"block": "isfet_pixel", "parameter": "output_noise", "value": vn_o * 1e3, "unit": "mVrms",
+         "equation": "eq. 5 with ISFET flicker (ngspice .noise)"},
+        {"block": "isfet_pixel", "parameter": "pixel_bias_current", "value": I_PIXEL_NA, "unit": "nA",
+         "equation": "1:1 mirror of ibias"},
+        {"block": "isfet_pixel", "parameter": "pixel_quiescent_current", "value": iq, "unit": "nA",
+         "equation": "ISFET + OTA tail + replica"},
+        {"block": "isfet_pixel", "parameter": "reset_phase_margin", "value": pm["reset"][0], "unit": "deg",
+         "equation": "eq. 4, Cf -> inf (switch closed)"},
+        {"block": "isfet_pixel", "parameter": "sense_phase_margin", "value": pm["sense"][0], "unit": "deg",
+         "equation": "eq. 4"},
+        {"block": "isfet_pixel", "parameter": "reset_level_difference_3sigma", "value": 3 * sig_pair, "unit": "mV",
+         "equation": "Pelgrom, ISFET pair"},
+    ]
+    rep = f"""## Pixel (isfet_pixel)
+
+Topology (paper Fig. 3): pfet_g5v0d10v5 ISFET MP0 (source/bulk at vdd, gate = floating node `fg`),
+100 nA nfet-mirror load, a 5-transistor nfet-input OTA holding the ISFET drain at `vref`
+(ISFET drain on the OTA's non-inverting input: fg up -> drain down -> out down, a negative loop),
+Miller capacitor Cc from `out` to the ISFET drain (paper Fig. 5 Yc), feedback capacitor Cf
+fg -> out, and a T reset switch (MS2 out-mid, MS1 mid-fg with its own n-well on `mid`; in hold
+MS3 ties `mid` to `vx`, a half-width replica ISFET diode at half the current, i.e. a copy of the
+fg level, so MS1 has Vds ~ 0 and an unbiased drain junction, paper ref. [16]). The OTA drives
+`out` directly (no in-pixel buffer: the column class-AB buffer follows; the Miller cap makes the
+OTA output the dominant pole in both phases).
+
+**Passivation capacitance.** Plate {PLATE_SIDE:g} x {PLATE_SIDE:g} um of met5 (fits 60 x 70 um,
+met5 width/space 1.6 um). The kit has no passivation thickness: ASSUMPTION (lead's working
+assumption, from SkyWater's published metal stack) ~{PASS_D} um nitride, eps_r ~{PASS_EPS} over met5,
+each uncertain by ~15 %, so Cp is uncertain by ~20 % (calibrated out by the pH buffer, paper IV-B).
+Coefficient eps0 eps_r / d = {coef:.4g} fF/um^2 (paper's AMS foundry figure: 0.02265 fF/um^2 -- ours
+is thinner nitride). Plate term: **Cp = {cp * 1e15:.1f} fF** (design value, used by the benches).
+Eq. 10 (Sakurai-Tamaru, met5 T = {MET5_T} um) cross-check: {cp_fringe * 1e15:.1f} fF
+({100 * (cp_fringe / cp - 1):+.0f} %: fringe of a plate 100x wider than d; the benches use the plate value).
+
+**Gain (eq. 2).** Cf = {CF_UNITS} x cap_mim_m3_1 {cf_unit_side:g} x {cf_unit_side:g} um
+({cf_unit * 1e15:.2f} fF each, kit formula ca (s+dw)^2, ca = {pdk.mim_ca_fF_per_um2():g} fF/um^2,
+dw = {pdk.mim_dw_um():g} um) = {cf * 1e15:.1f} fF; **A = Cp/Cf = {gain:.4f}** (target {GAIN_TARGET}).
+Cf unit mismatch (sw_mm_cmim = {mcf:.3g} %um): sigma(Cf) = {sigma_cf:.3g} % -> 3 sigma {3 * sigma_cf:.2g} % of the 3 % gain budget.
+
+**ISFET.** W/L = {ISFET_W:g}/{ISFET_L:g} at {I_PIXEL_NA:g} nA: Vgs bias {m['vg_bias'] - ci_corners()[0].vdd:.3f} V
+(fg = {m['vg_bias']:.3f} V at 3.3 V), gm = {gm2 * 1e6:.3g} uS, gds = {m['gds_isfet'] * 1e9:.3g} nS,
+Cgg = {cg * 1e15:.1f} fF. Input-referred noise, ngspice .noise {F_LO:g}-{F_HI:g} Hz: Vn,a = {vn_a * 1e6:.3g} uVrms.
+Eq. 5 (gate cap added to Cp): Vn,o = {vn_o * 1e6:.3g} uVrms; eq. 6: Vn,i = {vn_i * 1e6:.3g} uVrms (limit 1 mVrms: the
+ISFET size is set by matching, not noise). Pair mismatch sigma = {sig_pair:.2f} mV (AVt {avt:g} mV um) ->
+reset-level 3 sigma {3 * sig_pair:.1f} mV (limit 20 mV).
+
+**Bias.** nfet mirror units W/L {MIRROR_W:g}/{MIRROR_L:g}, {UNIT_NA:g} nA each: reference {int(I_PIXEL_NA / UNIT_NA)} units,
+ISFET load {int(I_PIXEL_NA / UNIT_NA)}, OTA tail {int(TAIL_NA / UNIT_NA)} ({TAIL_NA:g} nA), replica {int(REPLICA_NA / UNIT_NA)} ({REPLICA_NA:g} nA).
+Quiescent from vdd ~ {iq:g} nA (limit 400 nA; ibias is supplied by the reference, excluded).
+`vref` is set by the benches at vdd - 1.0 V so the ISFET's Vsd equals the replica diode's Vsg
+(the copy `vx` then equals fg up to mismatch).
+
+**Stability (eq. 3/4).** OTA gm1 = {gm1 * 1e6:.3g} uS, G_L1 = {gl1 * 1e9:.3g} nS; ISFET gm2 = {gm2 * 1e6:.3g} uS,
+A2 = {a2:.0f}. Cc = {CC_UNITS} x {cc_side:g} um MIM = {cc * 1e15:.1f} fF. Unity-gain {pm['reset'][1]:.3g} Hz; reset:
+p2 = {pm['reset'][2]:.3g} Hz, RHP zero {pm['reset'][3]:.3g} Hz -> PM ~ {pm['reset'][0]:.0f} deg; sense ((Cf+Cp)/Cf = {pm['sense'][4]:.2f}):
+p2 = {pm['sense'][2]:.3g} Hz, zero {pm['sense'][3]:.3g} Hz -> PM ~ {pm['sense'][0]:.0f} deg (Rc = 0; estimates with guessed
+node parasitics 20-30 fF -- the stability bench is the authority).
+
+**Leakage (eq. 7-9).** Budget 1 mV/s x Cf = {i_budget * 1e18:.0f} aA. Switch MS1 W/L {SW_W}/{SW_L}, AD = {sw['ad']} um^2,
+PD = {sw['pd']} um, gmin 1e-22, ngspice OP per CI corner; T-switch with a {COPY_ERR_MV:g} mV fg-copy error vs a plain
+pfet switch (well at vdd, Vds = 100 mV):
+
+| corner | T (C) | T-switch leak (aA) | drift (mV/s) | plain switch (aA) | drift (mV/s) | SDR (eq. 9, Fig. 16 slope) |
+|---|---|---|---|---|---|---|
+""" + "\n".join(drift_rows) + "\n"
+    from .__main__ import Sized
+    return Sized(values, rep, preds)

@@ -1,0 +1,52 @@
+# Written by `python -m axtrode.sizing` from docs/sizing.md's hand analysis. Do not edit.
+pixel:
+  isfet_w: 10.0
+  isfet_l: 5.0
+  isfet_ad: 5.8
+  isfet_pd: 21.16
+  replica_w: 5.0
+  replica_ad: 2.9
+  replica_pd: 11.16
+  unit_current_nA: 10.0
+  mirror_w: 1.0
+  mirror_l: 8.0
+  mirror_ad: 0.58
+  mirror_pd: 3.16
+  bias_m: 10
+  load_m: 10
+  tail_m: 2
+  replica_m: 5
+  ota_in_w: 4.0
+  ota_in_l: 4.0
+  ota_in_ad: 2.32
+  ota_in_pd: 9.16
+  ota_ld_w: 2.0
+  ota_ld_l: 8.0
+  ota_ld_ad: 1.16
+  ota_ld_pd: 5.16
+  sw_w: 0.42
+  sw_l: 1.0
+  sw_ad: 0.2436
+  sw_pd: 2.0
+  cf_unit_side: 5.815
+  cf_units: 4
+  cf_fF: 284.65
+  cc_unit_side: 6.92
+  cc_units: 2
+  cc_fF: 199.94
+  cf_lines: 'XCf_1 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815
+
+    XCf_2 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815
+
+    XCf_3 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815
+
+    XCf_4 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815'
+  cc_lines: 'XCc_1 d out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+    XCc_2 d out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92'
+  cp_fF: 358.595
+  cp_fringe_fF: 436.895
+  gain_design: 1.25977
+  plate_side: 54.0
+  vref_below_vdd_V: 1.0
+  ibias_nA: 100.0

@@ -1,0 +1,75 @@
+# Sizing (hand analysis)
+
+Written by `python -m axtrode.sizing`; do not edit by hand. Equations are cited from `../shared/references/000_dd2b563ac0a15be0.txt` (Hu & Georgiou) by number; device parameters are read from the kit under `$PDK_ROOT` or measured by small ngspice runs. Sizes land in `spec/sizing.yaml`, the one place the netlists read them from.
+
+## Pixel (isfet_pixel)
+
+Topology (paper Fig. 3): pfet_g5v0d10v5 ISFET MP0 (source/bulk at vdd, gate = floating node `fg`),
+100 nA nfet-mirror load, a 5-transistor nfet-input OTA holding the ISFET drain at `vref`
+(ISFET drain on the OTA's non-inverting input: fg up -> drain down -> out down, a negative loop),
+Miller capacitor Cc from `out` to the ISFET drain (paper Fig. 5 Yc), feedback capacitor Cf
+fg -> out, and a T reset switch (MS2 out-mid, MS1 mid-fg with its own n-well on `mid`; in hold
+MS3 ties `mid` to `vx`, a half-width replica ISFET diode at half the current, i.e. a copy of the
+fg level, so MS1 has Vds ~ 0 and an unbiased drain junction, paper ref. [16]). The OTA drives
+`out` directly (no in-pixel buffer: the column class-AB buffer follows; the Miller cap makes the
+OTA output the dominant pole in both phases).
+
+**Passivation capacitance.** Plate 54 x 54 um of met5 (fits 60 x 70 um,
+met5 width/space 1.6 um). The kit has no passivation thickness: ASSUMPTION (lead's working
+assumption, from SkyWater's published metal stack) ~0.54 um nitride, eps_r ~7.5 over met5,
+each uncertain by ~15 %, so Cp is uncertain by ~20 % (calibrated out by the pH buffer, paper IV-B).
+Coefficient eps0 eps_r / d = 0.123 fF/um^2 (paper's AMS foundry figure: 0.02265 fF/um^2 -- ours
+is thinner nitride). Plate term: **Cp = 358.6 fF** (design value, used by the benches).
+Eq. 10 (Sakurai-Tamaru, met5 T = 1.26 um) cross-check: 436.9 fF
+(+22 %: fringe of a plate 100x wider than d; the benches use the plate value).
+
+**Gain (eq. 2).** Cf = 4 x cap_mim_m3_1 5.815 x 5.815 um
+(71.16 fF each, kit formula ca (s+dw)^2, ca = 2 fF/um^2,
+dw = 0.15 um) = 284.6 fF; **A = Cp/Cf = 1.2598** (target 1.26).
+Cf unit mismatch (sw_mm_cmim = 0.47 %um): sigma(Cf) = 0.0394 % -> 3 sigma 0.12 % of the 3 % gain budget.
+
+**ISFET.** W/L = 10/5 at 100 nA: Vgs bias -1.018 V
+(fg = 2.282 V at 3.3 V), gm = 1.8 uS, gds = 5.07 nS,
+Cgg = 65.5 fF. Input-referred noise, ngspice .noise 0.002-3.5 Hz: Vn,a = 2.02 uVrms.
+Eq. 5 (gate cap added to Cp): Vn,o = 5.02 uVrms; eq. 6: Vn,i = 3.62 uVrms (limit 1 mVrms: the
+ISFET size is set by matching, not noise). Pair mismatch sigma = 2.40 mV (AVt 12 mV um) ->
+reset-level 3 sigma 7.2 mV (limit 20 mV).
+
+**Bias.** nfet mirror units W/L 1/8, 10 nA each: reference 10 units,
+ISFET load 10, OTA tail 2 (20 nA), replica 5 (50 nA).
+Quiescent from vdd ~ 170 nA (limit 400 nA; ibias is supplied by the reference, excluded).
+`vref` is set by the benches at vdd - 1.0 V so the ISFET's Vsd equals the replica diode's Vsg
+(the copy `vx` then equals fg up to mismatch).
+
+**Stability (eq. 3/4).** OTA gm1 = 0.2 uS, G_L1 = 0.419 nS; ISFET gm2 = 1.8 uS,
+A2 = 178. Cc = 2 x 6.92 um MIM = 199.9 fF. Unity-gain 1.59e+05 Hz; reset:
+p2 = 5.31e+05 Hz, RHP zero 1.43e+06 Hz -> PM ~ 67 deg; sense ((Cf+Cp)/Cf = 2.49):
+p2 = 4.63e+05 Hz, zero 5.76e+05 Hz -> PM ~ 56 deg (Rc = 0; estimates with guessed
+node parasitics 20-30 fF -- the stability bench is the authority).
+
+**Leakage (eq. 7-9).** Budget 1 mV/s x Cf = 285 aA. Switch MS1 W/L 0.42/1.0, AD = 0.2436 um^2,
+PD = 2.0 um, gmin 1e-22, ngspice OP per CI corner; T-switch with a 2 mV fg-copy error vs a plain
+pfet switch (well at vdd, Vds = 100 mV):
+
+| corner | T (C) | T-switch leak (aA) | drift (mV/s) | plain switch (aA) | drift (mV/s) | SDR (eq. 9, Fig. 16 slope) |
+|---|---|---|---|---|---|---|
+| tt_27C_3v3 | 27 | 0.4337 | 0.00152 | 8.24 | 0.0289 | 1.13e+04 |
+| ss_85C_3v0 | 85 | 340 | 1.19 | 6982 | 24.5 | 14.4 |
+| ff_-40C_3v6 | -40 | 0 | 0 | 0 | 0 | inf |
+| ff_85C_3v6 | 85 | 340 | 1.19 | 6982 | 24.5 | 14.4 |
+
+## Predicted margins against the specification
+
+| block | parameter | predicted | unit | limit | brief | margin | from |
+|---|---|---|---|---|---|---|---|
+| isfet_pixel | leakage_drift | 0.001524 | mV/s | ..1 | 1 mV/s | +0.998 | eq. 8 at tt_27C_3v3: I_leak(T-switch, 2.0 mV copy error)/Cf |
+| isfet_pixel | leakage_drift | 1.194 | mV/s | ..1 | 1 mV/s | -0.194 | eq. 8 at ss_85C_3v0: I_leak(T-switch, 2.0 mV copy error)/Cf |
+| isfet_pixel | leakage_drift | 0 | mV/s | ..1 | 1 mV/s | +1 | eq. 8 at ff_-40C_3v6: I_leak(T-switch, 2.0 mV copy error)/Cf |
+| isfet_pixel | leakage_drift | 1.194 | mV/s | ..1 | 1 mV/s | -0.194 | eq. 8 at ff_85C_3v6: I_leak(T-switch, 2.0 mV copy error)/Cf |
+| isfet_pixel | gain_error | 0.1182 | % | -3..3 | gain Cp/Cf within 3 % of design | +2.88 | eq. 2; 3-sigma Cf unit mismatch (Cp ideal in bench) |
+| isfet_pixel | output_noise | 0.005023 | mVrms | ..1 | 1 mVrms, 2 mHz - 3.5 Hz | +0.995 | eq. 5 with ISFET flicker (ngspice .noise) |
+| isfet_pixel | pixel_bias_current | 100 | nA | 90..110 | 100 nA | +10 | 1:1 mirror of ibias |
+| isfet_pixel | pixel_quiescent_current | 170 | nA | ..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | +230 | ISFET + OTA tail + replica |
+| isfet_pixel | reset_phase_margin | 66.94 | deg | 45.. | (added: loop stability in reset (paper eq. 3-4)) | +21.9 | eq. 4, Cf -> inf (switch closed) |
+| isfet_pixel | sense_phase_margin | 55.53 | deg | 45.. | (added: loop stability in sense (paper eq. 3-4)) | +10.5 | eq. 4 |
+| isfet_pixel | reset_level_difference_3sigma | 7.2 | mV | ..20 | (added: two-pixel reset level with device mismatch) | +12.8 | Pelgrom, ISFET pair |
