@@ -80,7 +80,7 @@ class Canvas:
 
     # ------------------------------------------------------------- placement
     def place(self, other: "Canvas", dx=0.0, dy=0.0, mirror_x=False, netmap=None, prefix=None,
-              keep_ports=False):
+              keep_ports=False, mirror_y=False):
         """Copy another canvas in at (dx, dy), optionally mirrored about x=0 first.
 
         Nets are renamed through netmap; nets not in it get `prefix/` (default the
@@ -97,18 +97,23 @@ class Canvas:
         def tx(x):
             return -x if mirror_x else x
 
+        def ty(y):
+            return -y if mirror_y else y
+
         for r in other.rects:
             xa, xb = sorted((tx(r.x1), tx(r.x2)))
-            self.rects.append(Rect(r.layer, snap(xa + dx), snap(r.y1 + dy), snap(xb + dx),
-                                   snap(r.y2 + dy), n(r.net)))
+            ya, yb = sorted((ty(r.y1), ty(r.y2)))
+            self.rects.append(Rect(r.layer, snap(xa + dx), snap(ya + dy), snap(xb + dx),
+                                   snap(yb + dy), n(r.net)))
         for d in other.devices:
             self.devices.append(Device(f"{prefix}_{d.name}".replace("/", "_"), d.model,
                                        [n(t) for t in d.terms], d.params, d.group))
         placed = {}
         for p in other.ports.values():
             xa, xb = sorted((tx(p.box[0]), tx(p.box[2])))
-            placed[p.name] = Port(p.name, p.layer, (snap(xa + dx), snap(p.box[1] + dy),
-                                                    snap(xb + dx), snap(p.box[3] + dy)), n(p.net))
+            ya, yb = sorted((ty(p.box[1]), ty(p.box[3])))
+            placed[p.name] = Port(p.name, p.layer, (snap(xa + dx), snap(ya + dy),
+                                                    snap(xb + dx), snap(yb + dy)), n(p.net))
             if keep_ports:
                 self.ports[p.name] = placed[p.name]
         return placed

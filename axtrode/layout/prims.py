@@ -90,7 +90,10 @@ class MosCore:
             raise ValueError(f"finger width {wf} below minimum")
         self.kind, self.w, self.l, self.nf, self.m, self.dum = kind, w, l, nf, m, dummies
         self.wf = wf
-        self.nreal = nf * m
+        self.nreal = nf * m          # m=0: a dummy-only unit (all fingers tied to bulk)
+        if self.nreal == 0:
+            dummies = max(dummies, 1)
+            self.dum = dummies
         self.F = self.nreal + 2 * dummies
         self.sd = snap(R("licon.w") + 2 * R("licon.gate.s"))
         self.end = snap(max(R("diff.ext"), R("licon.gate.s") + R("licon.w") + R("licon.diff.enc")))
@@ -122,7 +125,7 @@ class MosCore:
 
     def col_net(self, c):
         k = c - self.dum
-        if k < 0 or k > self.nreal:
+        if self.nreal == 0 or k < 0 or k > self.nreal:
             return "B"
         return "S" if k % 2 == 0 else "D"
 
@@ -178,6 +181,11 @@ class MosCore:
             xs = [v for g in side for v in self.gates[g]] + [v for c in range(side[0], side[-1] + 2)
                                                             if self.col_net(c) == "B" for v in self.cols[c]]
             cv.rect("li", min(xs) - le, ring_y, max(xs) + le, self.pad_y2, "B")
+        model = NFET if k == "n" else PFET
+        if not real:
+            for g in range(self.F):
+                cv.device(f"DUM{g}", model, ["B", "B", "B", "B"], {"w": wf, "l": l}, group="dummy")
+            return {}
         # gate bar over the real gates
         gx1, gx2 = self.gates[real[0]][0], self.gates[real[-1]][1]
         cv.rect("poly", gx1, self.bar_y1, gx2, self.bar_y2)
@@ -200,8 +208,6 @@ class MosCore:
             "S": ("met1", (min(scols) - h, self.sstrap_y1, max(scols) + h, self.sstrap_y2)),
         }
         # schematic: one instance per finger (Magic extracts each finger as a device)
-        model = NFET if k == "n" else PFET
-        cols = self.cols
         for g in range(self.F):
             a, b = self.col_net(g), self.col_net(g + 1)
             if self.gate_real(g):
