@@ -86,13 +86,18 @@ def cc_mos_pair(name, kind, w, l, nf=1, pattern=("ABBA",), dummy_fingers=2, rout
                                                        "S": "S", "B": "B"}
             for d in sub.devices:
                 d.group = letter if letter != "D" else "dummy"
-            cv.place(sub, dx=x0, dy=yoff2 if mir else 0.0, mirror_y=mir, netmap=netmap,
-                     prefix=f"u{ri}_{ci}")
+            # units right of the axis are mirrored so the whole cell is mirror-symmetric
+            mx = x0 + core.xmax / 2 > total / 2
+            dx = x0 + core.xmax if mx else x0
+            cv.place(sub, dx=dx, dy=yoff2 if mir else 0.0, mirror_y=mir, mirror_x=mx,
+                     netmap=netmap, prefix=f"u{ri}_{ci}")
             for pn, (layer, box) in ports.items():
                 x1, y1, x2, y2 = box
                 if mir:
                     y1, y2 = yoff2 - y2, yoff2 - y1
-                terms[netmap[pn]].append((layer, (x1 + x0, y1, x2 + x0, y2)))
+                if mx:
+                    x1, x2 = -x2, -x1
+                terms[netmap[pn]].append((layer, (x1 + dx, y1, x2 + dx, y2)))
     outer, _ = guard_ring(cv, *ring_in, "p" if kind == "n" else "n", "B")
     wells(cv, kind, outer)
     if route:

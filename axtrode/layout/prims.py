@@ -154,7 +154,7 @@ class MosCore:
             cv.rect("li", cx - lw / 2 - le, ly1, cx + lw / 2 + le, ly2, net)
             # mcons and a met1 column to its strap
             mw = R("mcon.w")
-            cut_array(cv, "mcon", cx - mw / 2, ly1, cx + mw / 2, ly2, net=net)
+            cut_array(cv, "mcon", cx - mw / 2, ly1 + me, cx + mw / 2, ly2 - me, net=net)
             if net == "D":
                 cv.rect("met1", cx - mw / 2 - me, ly1 - 0.0, cx + mw / 2 + me, self.dstrap_y2, "D")
             else:
@@ -293,3 +293,29 @@ def mos(name, kind, w, l, nf=1, m=1, dummies=0) -> Canvas:
     h = R("mcon.w") / 2 + R("met1.mcon.enc")
     cv.port("B", "met1", (X1 + tw / 2 - h, cyb - h, X2 - tw / 2 + h, cyb + h))
     return cv
+
+
+def met5_plate(cv: Canvas, x1, y1, x2, y2, net, via_at=None):
+    """The met5 sense plate: a met5 rectangle, landed by via4 on a met4 pad at via_at
+    (centre, um). Width and area are checked against met5.w / met5.area."""
+    if min(x2 - x1, y2 - y1) < R("met5.w") or (x2 - x1) * (y2 - y1) < R("met5.area"):
+        raise ValueError("met5 plate below met5 width/area rules")
+    r = cv.rect("met5", x1, y1, x2, y2, net)
+    if via_at is not None:
+        via(cv, "via4", via_at[0], via_at[1], net)
+    return r
+
+
+def via_stack_pads(cv: Canvas, lo, hi, cx, cy, net):
+    """via_stack plus metal landing pads wide enough for every layer's area rule."""
+    out = via_stack(cv, lo, hi, cx, cy, net)
+    for layer in ROUTING[ROUTING.index(lo) + 1:ROUTING.index(hi)]:
+        a = RULES_AREA.get(layer)
+        if a:
+            h = snap_up(math.sqrt(a) / 2 + 0.005)
+            cv.rect(layer, cx - h, cy - h, cx + h, cy + h, net)
+    return out
+
+
+RULES_AREA = {"met1": R("met1.area"), "met2": R("met2.area"), "met3": R("met3.area"),
+              "met4": R("met4.area")}

@@ -92,8 +92,46 @@ class Router:
         vias = []
         for k in range(len(self.layers) - 1):
             a, b = self.layers[k], self.layers[k + 1]
-            vias.append(pad_up[a] | pad_dn[b] | wire[a] | wire[b])
+            cut = CUT_ABOVE[a]
+            m = pad_up[a] | pad_dn[b] | wire[a] | wire[b]
+            # any existing cut (own net too) closer than the cut spacing blocks a new cut
+            cm = np.zeros((self.nx, self.ny), bool)
+            for r in self.cv.rects:
+                if r.layer == cut:
+                    self._block(cm, r.box(), R(f"{cut}.s") + R(f"{cut}.w") / 2)
+            vias.append(m | cm)
         return wire, vias
+
+    def _fill_gaps(self, net):
+        """Bridge same-net shapes closer than the layer spacing (notches, parallel runs):
+        extra metal between two shapes of one net never comes nearer another net than they do."""
+        for L in self.layers:
+            s = R(f"{L}.s")
+            rs = [r for r in self.cv.rects if r.layer == L and r.net == net]
+            add = []
+            for i, a in enumerate(rs):
+                for b in rs[i + 1:]:
+                    dx = max(b.x1 - a.x2, a.x1 - b.x2)
+                    dy = max(b.y1 - a.y2, a.y1 - b.y2)
+                    if 0 < dx < s - 1e-9 and dy < 0:
+                        x1, x2 = (a.x2, b.x1) if b.x1 >= a.x2 else (b.x2, a.x1)
+                        add.append((x1, max(a.y1, b.y1), x2, min(a.y2, b.y2)))
+                    elif 0 < dy < s - 1e-9 and dx < 0:
+                        y1, y2 = (a.y2, b.y1) if b.y1 >= a.y2 else (b.y2, a.y1)
+                        add.append((max(a.x1, b.x1), y1, min(a.x2, b.x2), y2))
+                    elif dx > 0 and dy > 0 and dx * dx + dy * dy < s * s:
+                        # corner to corner: a block overlapping both corners
+                        lo, hi = (a, b) if a.y2 <= b.y1 else (b, a)
+                        ey = min(lo.y2 - lo.y1, hi.y2 - hi.y1, s)
+                        if hi.x1 >= lo.x2:
+                            ex = min(lo.x2 - lo.x1, hi.x2 - hi.x1, s)
+                            add.append((lo.x2 - ex, lo.y2 - ey, hi.x1 + ex, hi.y1 + ey))
+                        else:
+                            ex = min(lo.x2 - lo.x1, hi.x2 - hi.x1, s)
+                            add.append((hi.x2 - ex, lo.y2 - ey, lo.x1 + ex, hi.y1 + ey))
+            for x1, y1, x2, y2 in add:
+                if x2 > x1 and y2 > y1:
+                    self.cv.rect(L, x1, y1, x2, y2, net)
 
     def _points(self, layer, box, wire):
         """Free grid points of `layer` inside box."""
@@ -224,6 +262,12 @@ class Router:
             if abs(self.x0 + ia * self.p - axis) > 1e-6:
                 raise RouteError(net, "symmetry axis is not on the routing grid")
             imax = ia
+            for k in range(len(vias)):
+                cut = CUT_ABOVE[self.layers[k]]
+                near = int(math.ceil((R(f"{cut}.w") + R(f"{cut}.s")) / 2 / self.p))
+                for d in range(1, near):
+                    if 0 <= ia - d:
+                        vias[k][ia - d, :] = True
             left = [p for p in pts if any(q[1] <= ia for q in p)]
             pts = [{q for q in p if q[1] <= ia} for p in left]
             straddle = [p for p in pts if any(q[1] == ia for q in p)]
@@ -259,4 +303,5 @@ class Router:
             self._draw(path, net)
             if axis is not None:
                 self._draw(path, net, mirror_i=imax)
+        self._fill_gaps(net)
         return paths

@@ -71,7 +71,7 @@ RULES = {
     "via.w": 0.15, "via.s": 0.17, "met1.via.enc": 0.085, "met2.via.enc": 0.085,
     "met2.w": 0.14, "met2.s": 0.14, "met2.area": 0.0676,
     "via2.w": 0.20, "via2.s": 0.20, "met2.via2.enc": 0.085, "met3.via2.enc": 0.085,
-    "met3.w": 0.30, "met3.s": 0.30,
+    "met3.w": 0.30, "met3.s": 0.30, "met3.area": 0.24,
     "via3.w": 0.20, "via3.s": 0.20, "met3.via3.enc": 0.09, "met4.via3.enc": 0.065,
     "met4.w": 0.30, "met4.s": 0.30, "met4.s.wide": 0.40, "met4.area": 0.24,
     "met4.pad": 0.50,          # met4 landing pad side (meets met4.4a area)
