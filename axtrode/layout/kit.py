@@ -21,12 +21,13 @@ from .rules import R, snap
 LAYOUT_DIR = BUILD / "layout"
 
 
-def sense_cell(name="kit_sense", plate=12.0) -> Canvas:
+def sense_cell(name="kit_sense", plate=12.0, reset_switch=True, sense_wl=(0.5, 0.5)) -> Canvas:
     """ISFET-style sense device: an nfet whose gate net runs up a li->met5 via stack to a met5
     plate, with a reset switch nfet whose drain is on the same net (the diffusion that keeps
-    the plate antenna-safe). Routed by our router. Nets PLATE OUT S RST VREF B."""
+    the plate antenna-safe). Routed by our router. Nets PLATE OUT S RST VREF B.
+    reset_switch=False leaves the plate on a bare gate (an antenna violation, for tests)."""
     cv = Canvas(name)
-    sense = MosCore("n", 2.0, 1.0, 2, 1, 1)
+    sense = MosCore("n", sense_wl[0], sense_wl[1], 1, 1, 1)
     sw = MosCore("n", 0.5, 0.5, 1, 1, 0)
     gap = 1.5
     xs = [0.0, sense.xmax + gap]
@@ -36,8 +37,10 @@ def sense_cell(name="kit_sense", plate=12.0) -> Canvas:
     ring_in = (-0.8, ybot - 1.5, xs[1] + sw.xmax + 0.8, ytop + 0.5)
     ring_li = ring_in[1] - tw / 2
     terms = defaultdict(list)
-    for core, x0, nm in ((sense, xs[0], {"D": "OUT", "G": "PLATE", "S": "S", "B": "B"}),
-                         (sw, xs[1], {"D": "PLATE", "G": "RST", "S": "VREF", "B": "B"})):
+    placed = [(sense, xs[0], {"D": "OUT", "G": "PLATE", "S": "S", "B": "B"})]
+    if reset_switch:
+        placed.append((sw, xs[1], {"D": "PLATE", "G": "RST", "S": "VREF", "B": "B"}))
+    for core, x0, nm in placed:
         sub = Canvas("u")
         ports = core.draw(sub, ring_y=ring_li)
         cv.place(sub, dx=x0, netmap=nm, prefix=f"u{int(x0)}")
@@ -57,6 +60,8 @@ def sense_cell(name="kit_sense", plate=12.0) -> Canvas:
     cx, cy = sx, snap((outer[1] + outer[3]) / 2)
     met5_plate(cv, cx - plate / 2, cy - plate / 2, cx + plate / 2, cy + plate / 2, "PLATE")
     for net in ("OUT", "S", "RST", "VREF"):
+        if net not in terms:
+            continue
         layer, box = terms[net][0]
         cv.port(net, layer, box)
     cv.port("PLATE", "met5", (cx - 1, cy - 1, cx + 1, cy + 1))

@@ -119,7 +119,8 @@ def cc_mos_pair(name, kind, w, l, nf=1, pattern=("ABBA",), dummy_fingers=2, rout
 # ---------------------------------------------------------------- centroid checker
 _CONNECT = [("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
             ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
-            ("met3", "via3"), ("via3", "met4"), ("capm", "via3"), ("met4", "via4"),
+            ("met3", "via3"), ("via3", "met4"), ("capm", "via3cap"), ("via3cap", "met4"),
+            ("met4", "via4"),
             ("via4", "met5")]
 
 
@@ -133,10 +134,19 @@ def centroids(gds: Path, cell: str, what="mos") -> dict:
     top = ly.cell(cell)
     if top is None:
         raise ValueError(f"{gds}: no cell {cell}")
+    # a via3 over capm lands on the capm, not on the met3 under it: split via3 in two
+    v3 = kdb.Region(top.begin_shapes_rec(ly.layer(*LAYERS["via3"])))
+    cm = kdb.Region(top.begin_shapes_rec(ly.layer(*LAYERS["capm"])))
+    extra = {"via3": v3 - cm, "via3cap": v3 & cm}
+    lidx = {}
+    for k, reg in extra.items():
+        lidx[k] = ly.layer(1000 + len(lidx), 0)
+        top.shapes(lidx[k]).insert(reg)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
     regs = {}
     for name in {a for c in _CONNECT for a in c} | {"diff"}:
-        regs[name] = l2n.make_layer(ly.layer(*LAYERS[name]), name)
+        li = lidx[name] if name in lidx else ly.layer(*LAYERS[name])
+        regs[name] = l2n.make_layer(li, name)
     for a, b in _CONNECT:
         l2n.connect(regs[a], regs[b])
     for name in regs:

@@ -135,15 +135,12 @@ antennacheck debug
 antennacheck
 """
     out = _magic(script, workdir, "antenna")
-    # Magic reports "Total antenna violations: N" (or one line per violating gate)
-    m = re.findall(r"antenna violations:\s*(\d+)", out, re.I)
-    viol = [l for l in out.splitlines() if re.search(r"antenna error|violat", l, re.I)
-            and not re.search(r"violations:\s*0", l, re.I)]
-    if m:
-        return {"count": int(m[-1]), "lines": viol[:20]}
-    if "antenna" not in out.lower():
-        raise ToolError("magic antennacheck printed nothing: " + out[-800:])
-    return {"count": len(viol), "lines": viol[:20]}
+    if "antennacheck finished" not in out:
+        raise ToolError("magic antennacheck did not finish: " + out[-800:])
+    viol = re.findall(r"Antenna violation detected at plane (\S+).*?\n\s*Effective antenna ratio ([\d.]+)",
+                      out, re.S)
+    n = len(re.findall(r"Antenna violation detected", out))
+    return {"count": n, "violations": [f"{p}: ratio {r}" for p, r in viol][:20]}
 
 
 # ------------------------------------------------------------------ LVS
