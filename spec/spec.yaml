@@ -11,6 +11,15 @@
 # Corner sets: ci = the four CI corners of spec/corners.yaml; full = all 45 (process x T x VDD);
 #              mc = fixed-seed Monte Carlo at the MC corner (reported as mc_<corner>).
 
+m1_review:
+  # The one revision point (first milestone), from the hand analysis in docs/sizing.md.
+  date: 2026-12-16
+  outcome: >
+    Every brief limit confirmed as given, except pixel_bias_current, where the brief gives a nominal
+    and the +/-10 % tolerance is written below. The hand analysis predicts leakage_drift 1.19 mV/s at
+    the 85 C corners (T-switch with a 2 mV fg-copy error, docs/sizing.md): the limit is NOT moved;
+    the design must close it or the datasheet reports the miss. Limits are fixed from here on.
+
 loads:
   # The buffer drives a column line shared by 8 pixels (phase 2) and then a bond pad.
   column_line: {C_pF: 2.0, R_ohm: 1000, why: "8-pixel column of met1 about 600 um long at ~0.2 fF/um plus 8 mux junctions ~1.5 pF total; 2 pF with margin; 1 kOhm series for the mux switch and met1"}
