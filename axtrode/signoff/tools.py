@@ -29,7 +29,7 @@ def _run(cmd, cwd, timeout=600, log=None):
     return p.returncode, out
 
 
-def _magic(script: str, workdir: Path, name: str, timeout=600):
+def _magic(script: str, workdir: Path, name: str, timeout=600, expect_bbox=None):
     rc_file = pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
     workdir.mkdir(parents=True, exist_ok=True)
     tcl = workdir / f"{name}.tcl"
@@ -39,9 +39,27 @@ def _magic(script: str, workdir: Path, name: str, timeout=600):
     if rc != 0:
         raise ToolError(f"magic {name} exited {rc}: {out[-800:]}")
     b = re.findall(r"AXBOX ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", out)
-    if not b or float(b[-1][2]) <= float(b[-1][0]) or float(b[-1][3]) <= float(b[-1][1]):
-        raise ToolError(f"magic {name}: the cell did not load (empty box): {out[-600:]}")
+    if "couldn't be read" in out or not b:
+        raise ToolError(f"magic {name}: the cell did not load: {out[-600:]}")
+    if expect_bbox is not None:
+        # Magic's box (internal unit 5 nm here; some implant/well layers are not in it) must
+        # span most of the GDS cell: an unread cell comes back as a 1x1 unit box
+        got = [float(v) * 0.005 for v in b[-1]]
+        ew, eh = expect_bbox[2] - expect_bbox[0], expect_bbox[3] - expect_bbox[1]
+        if got[2] - got[0] < 0.5 * ew or got[3] - got[1] < 0.5 * eh:
+            raise ToolError(f"magic {name}: loaded box {got} is not the GDS cell {expect_bbox}")
     return out
+
+
+def gds_bbox(gds: Path, cell: str):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        raise ToolError(f"{gds}: no cell {cell!r}")
+    b = c.dbbox()
+    return (b.left, b.bottom, b.right, b.top)
 
 
 def _gds_read(gds: Path, cell: str) -> str:
@@ -63,7 +81,7 @@ puts "AXDRC_COUNT $n"
 set why [drc listall why]
 foreach {msg boxes} $why { puts "AXDRC_RULE [llength $boxes] $msg" }
 """
-    out = _magic(script, workdir, "drc")
+    out = _magic(script, workdir, "drc", expect_bbox=gds_bbox(gds, cell))
     m = re.findall(r"AXDRC_COUNT\s+(\d+)", out)
     if not m:
         raise ToolError("magic drc printed no count: " + out[-800:])
@@ -121,7 +139,7 @@ ext2spice rthresh 0
         if resist:
             script += "extresist all\next2spice extresist on\n"
         script += f"ext2spice -o {pexf}\n"
-    out = _magic(script, workdir, "extract")
+    out = _magic(script, workdir, "extract", expect_bbox=gds_bbox(gds, cell))
     if not lvs.exists():
         raise ToolError("magic wrote no LVS netlist: " + out[-800:])
     return {"lvs": lvs, "pex": pexf if pex else None}
@@ -134,7 +152,7 @@ extract all
 antennacheck debug
 antennacheck
 """
-    out = _magic(script, workdir, "antenna")
+    out = _magic(script, workdir, "antenna", expect_bbox=gds_bbox(gds, cell))
     if "antennacheck finished" not in out:
         raise ToolError("magic antennacheck did not finish: " + out[-800:])
     viol = re.findall(r"Antenna violation detected at plane (\S+).*?\n\s*Effective antenna ratio ([\d.]+)",
