@@ -45,7 +45,12 @@ def _atomic(path: Path, text: str):
     os.replace(tmp, path)
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m axtrode.sizing")
+    ap.add_argument("--sizing-file", default=str(SIZING_FILE))
+    ap.add_argument("--doc", default=str(DOCS / "sizing.md"))
+    a = ap.parse_args(argv)
     rows = spec.load()
     by_key = {r.key: r for r in rows}
     values, reports, preds = {}, [], []
@@ -71,9 +76,9 @@ def main() -> int:
         lines.append(f"| {row.block} | {row.parameter} | {p['value']:.4g} | {row.unit} | {lim} | {row.brief_text} | "
                      f"{m:+.3g} | {p['equation']} |")
     header = "# Written by `python -m axtrode.sizing` from docs/sizing.md's hand analysis. Do not edit.\n"
-    _atomic(SIZING_FILE, header + yaml.safe_dump(values, sort_keys=False))
-    _atomic(DOCS / "sizing.md", "\n".join(lines) + "\n")
-    print(f"sizing: wrote {SIZING_FILE} and {DOCS / 'sizing.md'}")
+    _atomic(Path(a.sizing_file), header + yaml.safe_dump(values, sort_keys=False))
+    _atomic(Path(a.doc), "\n".join(lines) + "\n")
+    print(f"sizing: wrote {a.sizing_file} and {a.doc}")
     return 0
 
 
