@@ -4,7 +4,7 @@ pixel:
   isfet_l: 5.0
   isfet_ad: 5.8
   isfet_pd: 21.16
-  replica_w: 5.0
+  replica_w: 10.0
   replica_ad: 2.9
   replica_pd: 11.16
   unit_current_nA: 10.0
@@ -15,7 +15,7 @@ pixel:
   bias_m: 10
   load_m: 10
   tail_m: 2
-  replica_m: 5
+  replica_m: 10
   ota_in_w: 4.0
   ota_in_l: 4.0
   ota_in_ad: 2.32
@@ -31,9 +31,9 @@ pixel:
   cf_unit_side: 5.815
   cf_units: 4
   cf_fF: 284.65
-  cc_unit_side: 6.92
+  cc_unit_side: 9.85
   cc_units: 2
-  cc_fF: 199.94
+  cc_fF: 400.0
   cf_lines: 'XCf_1 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815
 
     XCf_2 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815
@@ -41,12 +41,57 @@ pixel:
     XCf_3 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815
 
     XCf_4 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815'
-  cc_lines: 'XCc_1 d out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+  cc_lines: 'XCc_1 d out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-    XCc_2 d out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92'
+    XCc_2 d out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85'
   cp_fF: 358.595
   cp_fringe_fF: 436.895
   gain_design: 1.25977
   plate_side: 54.0
   vref_below_vdd_V: 1.0
   ibias_nA: 100.0
+buffer:
+  bias_n_w: 2.0
+  bias_n_l: 10.0
+  bias_p_w: 2.0
+  bias_p_l: 10.0
+  top_w: 3.3
+  top_l: 20.0
+  bot_w: 2.5
+  bot_l: 20.0
+  vcp_w: 0.5
+  vcp_l: 20.0
+  vcn_w: 0.42
+  vcn_l: 20.0
+  casp_w: 10.0
+  casp_l: 1.0
+  casn_w: 10.0
+  casn_l: 1.0
+  fsp_w: 4.0
+  fsp_l: 2.0
+  abp_w: 2.0
+  abp_l: 2.0
+  abn_w: 2.0
+  abn_l: 2.0
+  outp_w: 8.0
+  outp_l: 2.0
+  outn_w: 4.0
+  outn_l: 2.0
+  ibias_nA: 50.0
+  pd1_w: 1.0
+  pd1_l: 2.0
+  nd1_w: 0.5
+  nd1_l: 2.0
+  pd2_w: 4.0
+  pd2_l: 2.0
+  nd2_w: 4.0
+  nd2_l: 2.0
+  top_m: 3
+  pair_n_m: 3
+  pair_p_m: 5
+  pair_p_w: 20.0
+  pair_p_l: 20.0
+  pair_n_w: 20.0
+  pair_n_l: 10.0
+  cc_w: 36.0
+  cc_l: 36.0

@@ -1,0 +1,651 @@
+"""Benches of the class-AB buffer (classab_buffer) and the pixel + buffer quiescent total.
+
+Every bench builds ngspice decks (one per corner, several instances and analyses per deck),
+runs the corners in parallel processes (at most 4) and reads the waveforms back with numpy.
+A deck that fails, or a figure that cannot be found in its waveforms, gives a record with
+value None and the error: nothing passes by default.
+
+Benches (the `bench` field of the spec rows):
+  buffer_quiescent   IDD at mid-supply, no load current                         (ci corners)
+  buffer_loopgain    Tian two-injection probe in the internal feedback wire;
+                     UGF, PM at min and max load, GM at max load; Bode PNG       (ci corners)
+  buffer_step        1 V input step (max load) settling to 1 mV, 100 mV step (min
+                     load) overshoot, +-10 uA load steps and their recovery, DC
+                     source/sink current at 100 mV error                         (ci corners)
+  buffer_swing       DC input sweep, |Vout-Vin| <= 10 mV range; THD of 1.92 Vpp
+                     10 Hz at max load                                          (ci corners)
+  buffer_offset      fixed-seed Monte Carlo (*_mm, setseed + mc_source per sample)
+                     at Vin = 0.4, 1.65, 2.9 V                                   (mc corner)
+  frontend_quiescent IDD of the pixel + buffer (needs netlist/isfet_pixel.spice.in)
+"""
+from __future__ import annotations
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .. import corners as corners_mod
+from .. import netlist as netlist_mod
+from .. import ngspice, spec
+from ..bench import Bench
+from ..paths import BUILD, DOCS, NETLIST
+from ..results import record
+
+BLOCK = "classab_buffer"
+CELL = "classab_buffer"
+PEX = BUILD / "pex" / f"{CELL}.spice"
+WORKERS = 4
+
+# Bench conditions that are not in spec/spec.yaml's conditions text are stated here, once.
+SETTLE_BAND_V = 1e-3          # settling_time: "to within 1 mV of final"
+STEP_BIG_V = 1.0              # settling_time: "input step 1.0 V"
+STEP_SMALL_V = 0.1            # overshoot: "100 mV input step"
+PEAK_ERR_V = 0.1              # peak currents: "Vout 100 mV below/above Vin"
+LOAD_STEP_A = 10e-6           # load steps of the peak-current limit's size (recovery figure)
+SWING_ERR_V = 10e-3           # output_swing: "|Vout - Vin| <= 10 mV"
+THD_VPP, THD_F = 1.92, 10.0   # thd: "1.92 Vpp sine at 10 Hz around 1.65 V"
+OFFSET_CM = (0.4, 1.65, 2.9)  # offset: "Vin = 0.4 V, 1.65 V, 2.9 V"
+
+
+# ------------------------------------------------------------------ shared pieces
+def sizes() -> dict:
+    return netlist_mod.sizes().get("buffer", {})
+
+
+def ibias_A() -> float:
+    return float(sizes()["ibias_nA"]) * 1e-9
+
+
+def dut_netlist(view: str) -> Path | None:
+    """The netlist of the view: rendered template (schematic) or the PEX netlist (extracted)."""
+    if view == "extracted":
+        return PEX if PEX.is_file() else None
+    return netlist_mod.render(CELL)
+
+
+def none_records(params, view, corners, error):
+    return [record(BLOCK, p, view, c, None, u, error=error) for p, u in params for c in corners]
+
+
+def load_text(tag: str, node: str, which: str) -> str:
+    """The `loads:` entry of spec/spec.yaml (min_load or max_load) hung on `node`."""
+    ld = spec.loads()[which]
+    lines = [f"Rs_{tag} {node} l_{tag} {ld.get('R_ohm', 0) or 1e-3:g}",
+             f"Cl_{tag} l_{tag} 0 {ld['C_pF']:g}p"]
+    if ld.get("R_load_Mohm"):
+        lines.append(f"Rl_{tag} l_{tag} vmid {ld['R_load_Mohm']:g}meg")
+    return "\n".join(lines) + "\n"
+
+
+def header(corner, netlist: Path, mismatch=False) -> str:
+    return (f"* axtrode buffer bench\n{ngspice.corner_header(corner, mismatch)}"
+            f".include \"{netlist}\"\n"
+            "Vdd vdd 0 {vdd_val}\nVmid vmid 0 {vdd_val/2}\n")
+
+
+def parallel(fn, items):
+    with ThreadPoolExecutor(max_workers=min(WORKERS, len(items) or 1)) as ex:
+        return list(ex.map(fn, items))
+
+
+def corner_list(mode):
+    return corners_mod.ci_corners() if mode == "ci" else corners_mod.full_corners()
+
+
+def read_wr(path: Path, ncols: int) -> np.ndarray:
+    """wrdata with wr_singlescale: columns scale, v1, v2, ..."""
+    if not path.is_file():
+        raise ngspice.SimError(f"{path.name}: no waveform written (analysis failed)")
+    a = np.loadtxt(path, ndmin=2, skiprows=1)   # first line: vector names
+    if a.shape[0] < 2 or a.shape[1] < ncols:
+        raise ngspice.SimError(f"{path.name}: waveform has {a.shape} entries, expected >= {ncols} columns")
+    return a
+
+
+def simdir(name):
+    return ngspice.SIM / name
+
+
+# ------------------------------------------------------------------ quiescent
+def _quiescent_deck(corner, net):
+    h = header(corner, net)
+    return h + f"""Ib vdd ib {ibias_A():g}
+Vin in 0 {{vdd_val/2}}
+Vsup vdd vdut 0
+X1 vdut 0 ib in out {CELL}
+{load_text('q', 'out', 'max_load')}
+.control
+op
+let iq_total = i(vsup) + {ibias_A():g}
+print iq_total
+let iq_dut = i(vsup)
+print iq_dut
+let vout_q = v(out)
+print vout_q
+.endc
+.end
+"""
+
+
+def _quiescent_one(corner, net, view):
+    name = f"buf_q_{view}_{corner.name}"
+    try:
+        m, _ = ngspice.run(_quiescent_deck(corner, net), name)
+    except ngspice.SimError as e:
+        return record(BLOCK, "buffer_quiescent_current", view, corner.name, None, "uA", error=str(e))
+    itot = ngspice.get(m, "iq_total")
+    # Vsup's current flows vdd -> vdut: positive i(vsup) is current drawn by the buffer's vdd pin
+    # Vsup sits between vdd and the buffer's vdd pin: i(vsup) > 0 is current drawn by the buffer
+    val = None if itot is None else ngspice.get(m, "iq_dut") * 1e6 + ibias_A() * 1e6
+    return record(BLOCK, "buffer_quiescent_current", view, corner.name, val, "uA",
+                  error=None if val is not None else "op failed: no supply current",
+                  vdd_pin_uA=None if itot is None else ngspice.get(m, "iq_dut") * 1e6,
+                  ibias_uA=ibias_A() * 1e6, vout_V=ngspice.get(m, "vout_q"),
+                  note="value = vdd-pin current + the ibias reference current (the reference counted too)")
+
+
+def run_quiescent(mode, view):
+    cs = corner_list(mode)
+    net = dut_netlist(view)
+    if net is None:
+        return none_records([("buffer_quiescent_current", "uA")], view, [c.name for c in cs], "no extracted netlist")
+    return parallel(lambda c: _quiescent_one(c, net, view), cs)
+
+
+# ------------------------------------------------------------------ loop gain (Tian)
+def open_loop_subckt(net: Path) -> str:
+    """The DUT with its feedback wire brought out: the gates of the inverting-input devices
+    (XMN2, XMP2) move from `out` to a new port `fb`, so a probe can sit in the wire."""
+    text = net.read_text()
+    head = re.compile(rf"^\.subckt\s+{CELL}\s+vdd\s+vss\s+ibias\s+in\s+out\s*$", re.M | re.I)
+    if not head.search(text):
+        raise ngspice.SimError(f"{net}: cannot find the .subckt {CELL} line to open the loop")
+    text = head.sub(f".subckt {CELL}_lg vdd vss ibias in out fb", text)
+    n = 0
+    for dev in ("XMN2", "XMP2"):
+        rx = re.compile(rf"^({dev}\s+\S+\s+)out(\s)", re.M | re.I)
+        text, k = rx.subn(r"\1fb\2", text)
+        n += k
+    if n != 2:
+        raise ngspice.SimError(f"{net}: feedback devices XMN2/XMP2 not found: cannot place the probe")
+    return text
+
+
+def _loopgain_deck(corner, lgfile):
+    h = header(corner, lgfile)
+    inst = ""
+    for tag, which in (("mn", "min_load"), ("mx", "max_load")):
+        inst += f"""Ib_{tag} vdd ib_{tag} {ibias_A():g}
+X{tag} vdd 0 ib_{tag} in o_{tag} fb_{tag} {CELL}_lg
+* Tian probe: voltage injection in series in the feedback wire, current injection at its driven end
+Vi_{tag} o_{tag} fb_{tag} dc 0 ac 1
+Ii_{tag} 0 o_{tag} dc 0 ac 0
+{load_text(tag, f'o_{tag}', which)}"""
+    return h + inst + f"""Vin in 0 {{vdd_val/2}}
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1 100meg
+alter vi_mn acmag=0
+alter vi_mx acmag=0
+alter ii_mn acmag=1
+alter ii_mx acmag=1
+ac dec 40 1 100meg
+let tmn = -1/(1-1/(2*(ac1.i(vi_mn)*ac2.v(o_mn)-ac1.v(o_mn)*ac2.i(vi_mn))+ac1.v(o_mn)+ac2.i(vi_mn)))
+let tmx = -1/(1-1/(2*(ac1.i(vi_mx)*ac2.v(o_mx)-ac1.v(o_mx)*ac2.i(vi_mx))+ac1.v(o_mx)+ac2.i(vi_mx)))
+let tmn_re = real(tmn)
+let tmn_im = imag(tmn)
+let tmx_re = real(tmx)
+let tmx_im = imag(tmx)
+wrdata lg.dat tmn_re tmn_im tmx_re tmx_im
+.endc
+.end
+"""
+
+
+def loop_figures(f, t):
+    """UGF (Hz), PM (deg), GM (dB, None when the phase never reaches -180 deg), from T(f)."""
+    mag = 20 * np.log10(np.abs(t))
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    ph = ph - 360 * np.round(ph[0] / 360)       # start near 0 deg (negative feedback, T > 0 at DC)
+    if mag[0] <= 0:
+        raise ngspice.SimError(f"loop gain {mag[0]:.1f} dB at {f[0]:g} Hz: no unity crossing")
+    idx = np.where((mag[:-1] > 0) & (mag[1:] <= 0))[0]
+    if not len(idx):
+        raise ngspice.SimError("loop gain never crosses 0 dB below 100 MHz")
+    i = idx[0]
+    k = mag[i] / (mag[i] - mag[i + 1])
+    lf = np.log10(f[i]) + k * (np.log10(f[i + 1]) - np.log10(f[i]))
+    ugf = 10 ** lf
+    pm = 180 + ph[i] + k * (ph[i + 1] - ph[i])
+    gm, f180 = None, None
+    j = np.where((ph[:-1] > -180) & (ph[1:] <= -180))[0]
+    if len(j):
+        j = j[0]
+        kk = (ph[j] + 180) / (ph[j] - ph[j + 1])
+        gm = -(mag[j] + kk * (mag[j + 1] - mag[j]))
+        f180 = 10 ** (np.log10(f[j]) + kk * (np.log10(f[j + 1]) - np.log10(f[j])))
+    return dict(ugf=ugf, pm=pm, gm=gm, f180=f180, dc_gain_dB=mag[0], mag=mag, ph=ph)
+
+
+def _loopgain_one(corner, lgfile, view):
+    name = f"buf_lg_{view}_{corner.name}"
+    params = [("phase_margin_min_load", "deg"), ("phase_margin_max_load", "deg"),
+              ("gain_margin_max_load", "dB"), ("unity_gain_frequency", "kHz")]
+    try:
+        (simdir(name) / "lg.dat").unlink(missing_ok=True)
+        ngspice.run(_loopgain_deck(corner, lgfile), name)
+        a = read_wr(simdir(name) / "lg.dat", 5)
+        f = a[:, 0]
+        mn = loop_figures(f, a[:, 1] + 1j * a[:, 2])
+        mx = loop_figures(f, a[:, 3] + 1j * a[:, 4])
+    except (ngspice.SimError, ValueError) as e:
+        return none_records(params, view, [corner.name], str(e)), None
+    c = corner.name
+    det = lambda d: dict(ugf_kHz=d["ugf"] / 1e3, pm_deg=d["pm"], gm_dB=d["gm"],
+                         f_minus180_Hz=d["f180"], dc_loop_gain_dB=d["dc_gain_dB"])
+    gm_err = None if mx["gm"] is not None else "phase never reaches -180 deg below 100 MHz: no gain-margin crossing found"
+    recs = [record(BLOCK, "phase_margin_min_load", view, c, mn["pm"], "deg", **det(mn)),
+            record(BLOCK, "phase_margin_max_load", view, c, mx["pm"], "deg", **det(mx)),
+            record(BLOCK, "gain_margin_max_load", view, c, mx["gm"], "dB", error=gm_err, **det(mx)),
+            record(BLOCK, "unity_gain_frequency", view, c, mx["ugf"] / 1e3, "kHz",
+                   min_load_ugf_kHz=mn["ugf"] / 1e3, **det(mx))]
+    return recs, (f, mn, mx)
+
+
+def bode_png(curves: dict, path: Path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True, dpi=80)
+    for cname, (f, mn, mx) in curves.items():
+        for lab, d, ls in (("min load", mn, "--"), ("max load", mx, "-")):
+            a1.semilogx(f, d["mag"], ls, lw=1, label=f"{cname} {lab}")
+            a2.semilogx(f, d["ph"], ls, lw=1)
+    a1.axhline(0, color="k", lw=0.5)
+    a2.axhline(-180, color="k", lw=0.5)
+    a1.set_ylabel("|T| (dB)")
+    a2.set_ylabel("phase T (deg)")
+    a2.set_xlabel("frequency (Hz)")
+    a1.legend(fontsize=6, ncol=2)
+    a1.set_title("classab_buffer loop gain (Tian probe)", fontsize=9)
+    a1.grid(True, which="both", lw=0.3)
+    a2.grid(True, which="both", lw=0.3)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def run_loopgain(mode, view):
+    cs = corner_list(mode)
+    params = [("phase_margin_min_load", "deg"), ("phase_margin_max_load", "deg"),
+              ("gain_margin_max_load", "dB"), ("unity_gain_frequency", "kHz")]
+    net = dut_netlist(view)
+    if net is None:
+        return none_records(params, view, [c.name for c in cs], "no extracted netlist")
+    try:
+        lg = BUILD / "netlist" / f"{CELL}_lg_{view}.spice"
+        lg.parent.mkdir(parents=True, exist_ok=True)
+        lg.write_text(open_loop_subckt(net))
+    except ngspice.SimError as e:
+        return none_records(params, view, [c.name for c in cs], str(e))
+    outs = parallel(lambda c: _loopgain_one(c, lg, view), cs)
+    recs, curves = [], {}
+    for c, (r, cur) in zip(cs, outs):
+        recs += r
+        if cur is not None and mode == "ci":
+            curves[c.name] = cur
+    if curves and view == "schematic":
+        bode_png(curves, BUILD / "img" / "buffer_loopgain.png")   # copied to docs/img by hand-off
+    return recs
+
+
+# ------------------------------------------------------------------ steps and peak currents
+T_STEP = 100e-6
+T_END = 1.2e-3
+T_LOAD_OFF = 600e-6
+
+
+def _step_deck(corner):
+    vmid = corner.vdd / 2
+    lo, hi = vmid - STEP_BIG_V / 2, vmid + STEP_BIG_V / 2
+    inst = ""
+    # A: 1 V input step at max load; B: 100 mV step at min load; C: +10 uA source load step
+    # (drawn out of the output), D: +10 uA sink load step; E: DC load-current sweep for the
+    # peak currents (max load); every instance has its own ibias reference.
+    for tag, which, vin in (("a", "max_load", f"PWL(0 {lo:g} {T_STEP:g} {lo:g} {T_STEP + 1e-6:g} {hi:g})"),
+                            ("b", "min_load", f"PWL(0 {vmid:g} {T_STEP:g} {vmid:g} {T_STEP + 1e-6:g} {vmid + STEP_SMALL_V:g})"),
+                            ("c", "max_load", f"{vmid:g}"), ("d", "max_load", f"{vmid:g}"), ("e", "max_load", f"{vmid:g}")):
+        inst += f"""Ib_{tag} vdd ib_{tag} {ibias_A():g}
+Vin_{tag} in_{tag} 0 {vin}
+Vs_{tag} vdd vd_{tag} 0
+X{tag} vd_{tag} 0 ib_{tag} in_{tag} o_{tag} {CELL}
+{load_text(tag, f'o_{tag}', which)}"""
+    pw = f"PWL(0 0 {T_STEP:g} 0 {T_STEP + 1e-6:g} {LOAD_STEP_A:g} {T_LOAD_OFF:g} {LOAD_STEP_A:g} {T_LOAD_OFF + 1e-6:g} 0)"
+    inst += f"Il_c o_c 0 {pw}\nIl_d 0 o_d {pw}\nIl_e o_e 0 0\n"
+    return inst + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-4
+tran 0.2u {T_END:g} 0 0.5u
+wrdata step.dat v(o_a) v(in_a) v(o_b) v(in_b) v(o_c) v(in_c) v(o_d) v(in_d) i(vs_c) i(vs_d)
+dc Il_e -2m 2m 2u
+let err_e = v(o_e) - v(in_e)
+wrdata peak.dat err_e
+.endc
+.end
+"""
+
+
+def settle_time(t, v, t0, band):
+    """Time from t0 until v stays within band of its final value (None if never)."""
+    final = v[-1]
+    out = np.abs(v - final) > band
+    after = t >= t0
+    bad = np.where(out & after)[0]
+    if not len(bad):
+        return 0.0
+    last = bad[-1]
+    if last >= len(t) - 2:
+        return None
+    return t[last + 1] - t0
+
+
+def _step_one(corner, net, view):
+    name = f"buf_step_{view}_{corner.name}"
+    params = [("settling_time", "us"), ("overshoot", "%"), ("peak_source_current", "uA"), ("peak_sink_current", "uA")]
+    c = corner.name
+    try:
+        for f in ("step.dat", "peak.dat"):
+            (simdir(name) / f).unlink(missing_ok=True)
+        ngspice.run(header(corner, net) + _step_deck(corner), name)
+        s = read_wr(simdir(name) / "step.dat", 11)
+        p = read_wr(simdir(name) / "peak.dat", 2)
+    except (ngspice.SimError, ValueError) as e:
+        return none_records(params, view, [c], str(e))
+    t = s[:, 0]
+    recs = []
+    # settling: 1 V step at max load, to within 1 mV of final
+    ts = settle_time(t[t < T_END], s[:, 1][t < T_END], T_STEP, SETTLE_BAND_V)
+    fin_a = s[-1, 1]
+    recs.append(record(BLOCK, "settling_time", view, c, None if ts is None else ts * 1e6, "us",
+                       error=None if ts is not None else "output not settled to 1 mV by the end of the run",
+                       step_V=STEP_BIG_V, band_mV=SETTLE_BAND_V * 1e3, final_error_mV=(fin_a - s[-1, 2]) * 1e3))
+    # overshoot: 100 mV step, min load
+    vb = s[:, 3]
+    pre = vb[np.searchsorted(t, T_STEP) - 1]
+    fin = vb[-1]
+    step = fin - pre
+    if abs(step) < 0.5 * STEP_SMALL_V:
+        recs.append(record(BLOCK, "overshoot", view, c, None, "%", error=f"output moved {step * 1e3:.1f} mV for a 100 mV step"))
+    else:
+        ov = max(0.0, (vb[t > T_STEP].max() - fin) / step * 100)
+        ts_b = settle_time(t, vb, T_STEP, SETTLE_BAND_V)
+        recs.append(record(BLOCK, "overshoot", view, c, ov, "%", settle_1mV_us=None if ts_b is None else ts_b * 1e6))
+    # load steps (10 uA source / sink at max load): deviation and recovery to 1 mV
+    det = {}
+    for tag, col, icol in (("source", 5, 9), ("sink", 7, 10)):
+        vo, vi = s[:, col], s[:, col + 1]
+        err = vo - vi
+        on = (t > T_STEP) & (t < T_LOAD_OFF)
+        base = err[np.searchsorted(t, T_STEP) - 1]
+        dev = np.abs(err[on] - base).max() * 1e3
+        rec = settle_time(t[t < T_LOAD_OFF], vo[t < T_LOAD_OFF], T_STEP, SETTLE_BAND_V)
+        rec_off = settle_time(t, vo, T_LOAD_OFF, SETTLE_BAND_V)
+        idd_end = s[-1, icol] * 1e6
+        det[tag] = dict(step_uA=LOAD_STEP_A * 1e6, peak_deviation_mV=dev,
+                        recovery_us=None if rec is None else rec * 1e6,
+                        recovery_after_release_us=None if rec_off is None else rec_off * 1e6,
+                        dc_error_under_load_mV=(err[on][-1] - base) * 1e3,
+                        idd_vdd_pin_after_release_uA=idd_end)
+    # peak currents: DC sweep of the load current (positive = drawn out of the output)
+    il, err = p[:, 0], p[:, 1]
+    err0 = err[np.argmin(np.abs(il))]
+    for par, sign, tag in (("peak_source_current", 1, "source"), ("peak_sink_current", -1, "sink")):
+        sel = il * sign >= 0
+        x, e = np.abs(il[sel]), (err[sel] - err0) * -sign   # error in the losing direction, from its zero-load value
+        order = np.argsort(x)
+        x, e = x[order], e[order]
+        hit = np.where(e >= PEAK_ERR_V)[0]
+        if not len(hit):
+            recs.append(record(BLOCK, par, view, c, None, "uA",
+                               error=f"error stayed below {PEAK_ERR_V * 1e3:.0f} mV up to {x[-1] * 1e6:.0f} uA (sweep end)",
+                               load_step=det[tag]))
+            continue
+        k = hit[0]
+        if k == 0:
+            val = 0.0
+        else:
+            val = x[k - 1] + (PEAK_ERR_V - e[k - 1]) / (e[k] - e[k - 1]) * (x[k] - x[k - 1])
+        recs.append(record(BLOCK, par, view, c, val * 1e6, "uA", load_step=det[tag],
+                           note="error measured from its zero-load value (offset removed)"))
+    return recs
+
+
+def run_step(mode, view):
+    cs = corner_list(mode)
+    net = dut_netlist(view)
+    if net is None:
+        return none_records([("settling_time", "us"), ("overshoot", "%"), ("peak_source_current", "uA"),
+                             ("peak_sink_current", "uA")], view, [c.name for c in cs], "no extracted netlist")
+    return sum(parallel(lambda c: _step_one(c, net, view), cs), [])
+
+
+# ------------------------------------------------------------------ swing and THD
+def _swing_deck(corner):
+    vmid = corner.vdd / 2
+    per = 1 / THD_F
+    inst = ""
+    for tag, vin in (("s", f"{vmid:g}"), ("h", f"SIN({vmid:g} {THD_VPP / 2:g} {THD_F:g})")):
+        inst += f"""Ib_{tag} vdd ib_{tag} {ibias_A():g}
+Vin_{tag} in_{tag} 0 {vin}
+X{tag} vdd 0 ib_{tag} in_{tag} o_{tag} {CELL}
+{load_text(tag, f'o_{tag}', 'max_load')}"""
+    return inst + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+dc Vin_s 0 {corner.vdd:g} 2m
+let err_s = v(o_s) - v(in_s)
+wrdata swing.dat v(o_s) err_s
+tran {per / 2000:g} {2 * per:g} 0 {per / 2000:g}
+wrdata thd.dat v(o_h)
+.endc
+.end
+"""
+
+
+def thd_pct(t, v, f0, t_start):
+    per = 1 / f0
+    n = 4096
+    tt = t_start + np.arange(n) * per / n
+    y = np.interp(tt, t, v)
+    spec_ = np.fft.rfft(y - y.mean()) / n * 2
+    h1 = abs(spec_[1])
+    hs = np.abs(spec_[2:11])
+    return float(np.sqrt((hs ** 2).sum()) / h1 * 100), float(h1)
+
+
+def _swing_one(corner, net, view):
+    name = f"buf_swing_{view}_{corner.name}"
+    c = corner.name
+    params = [("output_swing_low", "V"), ("output_swing_high", "V"), ("thd", "%")]
+    try:
+        for f in ("swing.dat", "thd.dat"):
+            (simdir(name) / f).unlink(missing_ok=True)
+        ngspice.run(header(corner, net) + _swing_deck(corner), name)
+        s = read_wr(simdir(name) / "swing.dat", 3)
+        h = read_wr(simdir(name) / "thd.dat", 2)
+    except (ngspice.SimError, ValueError) as e:
+        return none_records(params, view, [c], str(e))
+    vin, vout, err = s[:, 0], s[:, 1], s[:, 2]
+    recs = []
+    mid = np.argmin(np.abs(vin - corner.vdd / 2))
+    ok = np.abs(err) <= SWING_ERR_V
+    if not ok[mid]:
+        recs += none_records(params[:2], view, [c], f"|Vout-Vin| = {abs(err[mid]) * 1e3:.1f} mV at mid-supply: no tracking range")
+    else:
+        lo = mid
+        while lo > 0 and ok[lo - 1]:
+            lo -= 1
+        hi = mid
+        while hi < len(ok) - 1 and ok[hi + 1]:
+            hi += 1
+        recs.append(record(BLOCK, "output_swing_low", view, c, vout[lo], "V", vin_V=vin[lo],
+                           error_mV=err[lo] * 1e3, vdd=corner.vdd))
+        recs.append(record(BLOCK, "output_swing_high", view, c, vout[hi], "V", vin_V=vin[hi],
+                           error_mV=err[hi] * 1e3, vdd=corner.vdd, headroom_V=corner.vdd - vout[hi],
+                           note="spec: at 3.0 V supply the top is VDD - 0.2 V"))
+    t, v = h[:, 0], h[:, 1]
+    if t[-1] < 2 / THD_F * 0.999:
+        recs.append(record(BLOCK, "thd", view, c, None, "%", error=f"transient stopped at {t[-1]:g} s"))
+    else:
+        thd, a1 = thd_pct(t, v, THD_F, 1 / THD_F)
+        recs.append(record(BLOCK, "thd", view, c, thd, "%", fundamental_Vpk=a1, vpp_in=THD_VPP, f_Hz=THD_F))
+    return recs
+
+
+def run_swing(mode, view):
+    cs = corner_list(mode)
+    net = dut_netlist(view)
+    if net is None:
+        return none_records([("output_swing_low", "V"), ("output_swing_high", "V"), ("thd", "%")],
+                            view, [c.name for c in cs], "no extracted netlist")
+    return sum(parallel(lambda c: _swing_one(c, net, view), cs), [])
+
+
+# ------------------------------------------------------------------ offset Monte Carlo
+def _offset_deck(corner, net, n, seed):
+    h = header(corner, net, mismatch=True)
+    lines = [f"Ib vdd ib {ibias_A():g}", "Vin in 0 1.65", f"X1 vdd 0 ib in out {CELL}",
+             load_text("o", "out", "max_load"), ".control", "option reltol=1e-5"]
+    lines.append("let k = 0")
+    lines.append(f"while k < {n}")
+    lines.append(f"  setseed {{ {seed} + k }}")
+    lines.append("  mc_source")
+    for j, v in enumerate(OFFSET_CM):
+        lines += [f"  alter vin dc={v:g}", "  op",
+                  f"  let off = v(out) - v(in)", f"  echo mcoff_{j} = $&off"]
+    lines += ["  let k = k + 1", "end", ".endc", ".end"]
+    return h + "\n".join(lines) + "\n"
+
+
+def run_offset(mode, view):
+    mc = corners_mod.monte_carlo()
+    cname = "mc_" + mc["corner"]
+    n = int(mc["ci_samples"] if mode == "ci" else mc["full_samples"])
+    net = dut_netlist(view)
+    if net is None:
+        return [record(BLOCK, "offset_3sigma", view, cname, None, "mV", error="no extracted netlist")]
+    corner = corners_mod.by_name(mc["corner"])
+    try:
+        m, out = ngspice.run(_offset_deck(corner, net, n, int(mc["seed"])), f"buf_offset_{view}_{mode}")
+    except ngspice.SimError as e:
+        return [record(BLOCK, "offset_3sigma", view, cname, None, "mV", error=str(e))]
+    det, worst, worst_cm, missing = {}, None, None, []
+    # one `mcoff_<cm> = value` line per sample and common mode, in sample order
+    found = {j: [float(x) for x in re.findall(rf"^mcoff_{j} = (\S+)\s*$", out, re.M)] for j in range(len(OFFSET_CM))}
+    for j, v in enumerate(OFFSET_CM):
+        xs = found[j] + [None] * (n - len(found[j]))
+        got = np.array([x for x in xs if x is not None]) * 1e3
+        missing += [f"sample {k} at {v} V" for k, x in enumerate(xs) if x is None]
+        if len(got) < 2:
+            continue
+        s3 = 3 * got.std(ddof=1)
+        det[f"vin_{v:g}V"] = dict(mean_mV=float(got.mean()), sigma_mV=float(got.std(ddof=1)),
+                                  three_sigma_mV=float(s3), samples=int(len(got)))
+        if worst is None or s3 > worst:
+            worst, worst_cm = s3, v
+    err = None
+    if missing:
+        err, worst = f"{len(missing)} Monte Carlo points failed ({', '.join(missing[:3])})", None
+    elif worst is None:
+        err = "no Monte Carlo sample measured"
+    return [record(BLOCK, "offset_3sigma", view, cname, worst, "mV", error=err, worst_vin_V=worst_cm,
+                   seed=int(mc["seed"]), samples=n, per_common_mode=det,
+                   note="sigma with ddof=1; mean (systematic offset) reported, not in the 3-sigma")]
+
+
+# ------------------------------------------------------------------ pixel + buffer
+PIXEL_TPL = NETLIST / "isfet_pixel.spice.in"
+
+
+def run_frontend(mode, view):
+    cs = corner_list(mode) if mode == "ci" else corners_mod.ci_corners()
+    names = [c.name for c in cs]
+    P = [("total_quiescent_current", "uA")]
+    blk = "isfet_frontend"
+    if not PIXEL_TPL.is_file():
+        return [record(blk, "total_quiescent_current", view, c, None, "uA", error="pixel netlist not yet available") for c in names]
+    if view == "extracted":
+        pix = BUILD / "pex" / "isfet_pixel.spice"
+        if not (pix.is_file() and PEX.is_file()):
+            return [record(blk, "total_quiescent_current", view, c, None, "uA", error="no extracted netlist") for c in names]
+    else:
+        try:
+            pix = netlist_mod.render("isfet_pixel")
+        except netlist_mod.NetlistError as e:
+            return [record(blk, "total_quiescent_current", view, c, None, "uA", error=f"pixel netlist: {e}") for c in names]
+    m = re.search(r"^\.subckt\s+isfet_pixel\s+([^\n]*)$", pix.read_text(), re.M | re.I)
+    if not m:
+        return [record(blk, "total_quiescent_current", view, c, None, "uA", error=f"{pix}: no .subckt isfet_pixel") for c in names]
+    pins = [p for p in m.group(1).split() if "=" not in p]
+    known = {"vdd", "vss", "ibias", "out", "vout"}
+    if not {"vdd", "vss", "ibias"} <= {p.lower() for p in pins} or not ({"out", "vout"} & {p.lower() for p in pins}):
+        return [record(blk, "total_quiescent_current", view, c, None, "uA",
+                       error=f"pixel pins {pins}: bench needs vdd, vss, ibias and out/vout; other pins: see docs/buffer.md") for c in names]
+    row = next(r for r in spec.load() if r.key == ("isfet_pixel", "pixel_bias_current"))
+    ipix = float(re.search(r"([\d.]+)\s*nA", row.conditions).group(1)) * 1e-9
+    net = dut_netlist(view)
+
+    def one(corner):
+        conn = []
+        extra = []
+        for p in pins:
+            pl = p.lower()
+            if pl in ("vdd", "vss", "ibias"):
+                conn.append({"vdd": "vdut", "vss": "0", "ibias": "ibp"}[pl])
+            elif pl in ("out", "vout"):
+                conn.append("pout")
+            else:
+                conn.append(f"p_{p}")
+                extra.append(p)
+        if extra:
+            return record(blk, "total_quiescent_current", view, corner.name, None, "uA",
+                          error=f"pixel pins {extra} have no stated sense-phase bias: bench cannot place the pixel")
+        deck = header(corner, net) + f""".include "{pix}"
+Vsup vdd vdut 0
+Ibp vdd ibp {ipix:g}
+Ib vdd ib {ibias_A():g}
+Xp {' '.join(conn)} isfet_pixel
+Xb vdut 0 ib pout out {CELL}
+{load_text('q', 'out', 'max_load')}
+.control
+op
+let itot = i(vsup)
+print itot
+.endc
+.end
+"""
+        try:
+            mm, _ = ngspice.run(deck, f"frontend_q_{view}_{corner.name}")
+        except ngspice.SimError as e:
+            return record(blk, "total_quiescent_current", view, corner.name, None, "uA", error=str(e))
+        v = ngspice.get(mm, "itot")
+        return record(blk, "total_quiescent_current", view, corner.name, None if v is None else v * 1e6, "uA",
+                      error=None if v is not None else "op failed", note="bias references excluded")
+    return parallel(one, cs)
+
+
+BENCHES = [
+    Bench("buffer_quiescent", BLOCK, run_quiescent),
+    Bench("buffer_loopgain", BLOCK, run_loopgain),
+    Bench("buffer_step", BLOCK, run_step),
+    Bench("buffer_swing", BLOCK, run_swing),
+    Bench("buffer_offset", BLOCK, run_offset),
+    Bench("frontend_quiescent", "isfet_frontend", run_frontend),
+]

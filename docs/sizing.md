@@ -9,7 +9,7 @@ Topology (paper Fig. 3): pfet_g5v0d10v5 ISFET MP0 (source/bulk at vdd, gate = fl
 (ISFET drain on the OTA's non-inverting input: fg up -> drain down -> out down, a negative loop),
 Miller capacitor Cc from `out` to the ISFET drain (paper Fig. 5 Yc), feedback capacitor Cf
 fg -> out, and a T reset switch (MS2 out-mid, MS1 mid-fg with its own n-well on `mid`; in hold
-MS3 ties `mid` to `vx`, a half-width replica ISFET diode at half the current, i.e. a copy of the
+MS3 ties `mid` to `vx`, an identical replica ISFET diode at the same current, i.e. a copy of the
 fg level, so MS1 has Vds ~ 0 and an unbiased drain junction, paper ref. [16]). The OTA drives
 `out` directly (no in-pixel buffer: the column class-AB buffer follows; the Miller cap makes the
 OTA output the dominant pole in both phases).
@@ -36,15 +36,15 @@ ISFET size is set by matching, not noise). Pair mismatch sigma = 2.40 mV (AVt 12
 reset-level 3 sigma 7.2 mV (limit 20 mV).
 
 **Bias.** nfet mirror units W/L 1/8, 10 nA each: reference 10 units,
-ISFET load 10, OTA tail 2 (20 nA), replica 5 (50 nA).
-Quiescent from vdd ~ 170 nA (limit 400 nA; ibias is supplied by the reference, excluded).
+ISFET load 10, OTA tail 2 (20 nA), replica 10 (100 nA).
+Quiescent from vdd ~ 220 nA (limit 400 nA; ibias is supplied by the reference, excluded).
 `vref` is set by the benches at vdd - 1.0 V so the ISFET's Vsd equals the replica diode's Vsg
 (the copy `vx` then equals fg up to mismatch).
 
 **Stability (eq. 3/4).** OTA gm1 = 0.2 uS, G_L1 = 0.419 nS; ISFET gm2 = 1.8 uS,
-A2 = 178. Cc = 2 x 6.92 um MIM = 199.9 fF. Unity-gain 1.59e+05 Hz; reset:
-p2 = 5.31e+05 Hz, RHP zero 1.43e+06 Hz -> PM ~ 67 deg; sense ((Cf+Cp)/Cf = 2.49):
-p2 = 4.63e+05 Hz, zero 5.76e+05 Hz -> PM ~ 56 deg (Rc = 0; estimates with guessed
+A2 = 178. Cc = 2 x 9.85 um MIM = 400.0 fF. Unity-gain 7.97e+04 Hz; reset:
+p2 = 5.65e+05 Hz, RHP zero 7.17e+05 Hz -> PM ~ 76 deg; sense ((Cf+Cp)/Cf = 2.49):
+p2 = 4.91e+05 Hz, zero 2.88e+05 Hz -> PM ~ 65 deg (Rc = 0; estimates with guessed
 node parasitics 20-30 fF -- the stability bench is the authority).
 
 **Leakage (eq. 7-9).** Budget 1 mV/s x Cf = 285 aA. Switch MS1 W/L 0.42/1.0, AD = 0.2436 um^2,
@@ -58,6 +58,39 @@ pfet switch (well at vdd, Vds = 100 mV):
 | ff_-40C_3v6 | -40 | 0 | 0 | 0 | 0 | inf |
 | ff_85C_3v6 | 85 | 340 | 1.19 | 6982 | 24.5 | 14.4 |
 
+## Class-AB buffer (`classab_buffer`)
+
+Topology and reasons: docs/buffer.md. Sizes below are written to `spec/sizing.yaml` section `buffer`.
+
+**Quiescent budget.** Budget = min(buffer row 1.5 uA,
+front-end total 2 uA - pixel 400 nA
+[pixel_quiescent_current limit (pixel section gives no quiescent_nA)]) = 1500 nA. Every bias branch is one ibias unit I_u = 50 nA:
+ibias reference diode MNB 1, pfet bias diode MPB1 1, n-pair tail 2, p-pair tail 2, top-source diode MPB2 1, top sources MPS1+MPS2 6, cascode bias vcp 1, cascode bias vcn 1, class-AB stack (p) 1, class-AB stack (n) 1 = 17 units = 850 nA.
+Output quiescent by the translinear class-AB loop Vsg(MOP) + Vsg(MABP) = Vsg(MPD1) + Vsg(MPD2)
+with MPD2 = 2 x MABP (same current density at half the stack current) and MOP = 8 x MPD1:
+I_q,out = 8 x I_u = 400 nA. Total I_Q = 1250 nA (incl. the ibias reference).
+
+**Offset (3 sigma).** Kit mismatch A_Vt (sw_mm_vth0, per device): nfet 8.20, pfet 12.00 mV um.
+gm measured by ngspice (tt, 27 C, diode-connected copies at their currents):
+p pair device 0.970 uS and n pair device 0.885 uS at 50 nA,
+top source (composite 12 x 3.3/20.0, m=3) 0.584 uS at 150 nA,
+bottom mirror (composite 10 x 2.5/20.0) 0.636 uS at 200 nA.
+sigma_Vt (Pelgrom): top 0.246 mV, bottom 0.367 mV.
+Input-referred: sigma_in^2 = 2 sigma_pair^2 + 2 (sigma_top gm_top/gm_in)^2 + 2 (sigma_bot gm_bot/gm_in)^2,
+held at 85% of the limit (1.70 mV 3 sigma) at each edge of the common-mode range (one pair alone):
+p pair 5 x 20/20 (sigma_Vt 0.268 mV), n pair 3 x 20/10
+(sigma_Vt 0.335 mV); gate area of the pairs 5200 um2.
+Predicted 3 sigma: low CM (p pair) 1.65 mV, mid 1.04 mV, high CM (n pair) 1.68 mV.
+gm variation over the common mode: (gm_p + gm_n)/max(gm_p, gm_n) = 1.91 (no constant-gm circuit; UGF and offset are sized at the edges).
+
+**Compensation.** Output gm = 13.67 uS at 400 nA; output pole at max load
+(14 pF) 155 kHz. For PM 60 deg with 10 deg lost to
+the bottom-mirror doublet, UGF <= 56.6 kHz, so C_c,total = 5.22 pF as two MIM caps
+36.0 x 36.0 um (2.61 pF each, out to the cascode sources t2 and b2: cascode (Ahuja)
+compensation, so no right-half-plane zero at gm_out/C_c, which with gm_out this low would sit near the UGF).
+The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensation only pushes up: it is conservative. Predicted UGF 56.5 kHz
+(mid common mode; 26.9 kHz with one pair), PM 60 deg at max load, 77 deg at min load.
+
 ## Predicted margins against the specification
 
 | block | parameter | predicted | unit | limit | brief | margin | from |
@@ -69,7 +102,12 @@ pfet switch (well at vdd, Vds = 100 mV):
 | isfet_pixel | gain_error | 0.1182 | % | -3..3 | gain Cp/Cf within 3 % of design | +2.88 | eq. 2; 3-sigma Cf unit mismatch (Cp ideal in bench) |
 | isfet_pixel | output_noise | 0.005023 | mVrms | ..1 | 1 mVrms, 2 mHz - 3.5 Hz | +0.995 | eq. 5 with ISFET flicker (ngspice .noise) |
 | isfet_pixel | pixel_bias_current | 100 | nA | 90..110 | 100 nA | +10 | 1:1 mirror of ibias |
-| isfet_pixel | pixel_quiescent_current | 170 | nA | ..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | +230 | ISFET + OTA tail + replica |
-| isfet_pixel | reset_phase_margin | 66.94 | deg | 45.. | (added: loop stability in reset (paper eq. 3-4)) | +21.9 | eq. 4, Cf -> inf (switch closed) |
-| isfet_pixel | sense_phase_margin | 55.53 | deg | 45.. | (added: loop stability in sense (paper eq. 3-4)) | +10.5 | eq. 4 |
+| isfet_pixel | pixel_quiescent_current | 220 | nA | ..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | +180 | ISFET + OTA tail + replica |
+| isfet_pixel | reset_phase_margin | 75.64 | deg | 45.. | (added: loop stability in reset (paper eq. 3-4)) | +30.6 | eq. 4, Cf -> inf (switch closed) |
+| isfet_pixel | sense_phase_margin | 65.32 | deg | 45.. | (added: loop stability in sense (paper eq. 3-4)) | +20.3 | eq. 4 |
 | isfet_pixel | reset_level_difference_3sigma | 7.2 | mV | ..20 | (added: two-pixel reset level with device mismatch) | +12.8 | Pelgrom, ISFET pair |
+| classab_buffer | offset_3sigma | 1.675 | mV | ..2 | buffer 3-sigma offset 2 mV | +0.325 | Pelgrom, pair + mirrors referred by gm ratio, worst CM edge |
+| classab_buffer | buffer_quiescent_current | 1.25 | uA | ..1.5 | (added: budget split of brief row 2: buffer share) | +0.25 | sum of ibias units + OUT_RATIO x I_u |
+| classab_buffer | unity_gain_frequency | 56.5 | kHz | 10.. | (added: settles a multiplexed 8-pixel column in time) | +46.5 | (gm_p+gm_n)/(2 pi C_c,total) |
+| classab_buffer | phase_margin_max_load | 60.02 | deg | 45.. | (added: stability at the heaviest load) | +15 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
+| classab_buffer | phase_margin_min_load | 77.03 | deg | 45.. | (added: stability at the lightest load) | +32 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
