@@ -24,12 +24,12 @@ PASS_D = 0.54
 PASS_EPS = 7.5
 GAIN_TARGET = 1.26         # paper's measured mean ~1.26-1.28
 CF_UNITS = 4               # common-centroid 2x2 of Cf units (+ dummies in layout)
-CC_TARGET_FF = 200.0       # Miller cap out -> ISFET drain
+CC_TARGET_FF = 400.0       # Miller cap out -> ISFET drain
 CC_UNITS = 2
 I_PIXEL_NA = 100.0         # ISFET bias (brief row 1)
 UNIT_NA = 10.0             # one nfet mirror unit
 TAIL_NA = 20.0             # OTA tail
-REPLICA_NA = 50.0          # replica ISFET at half width, same current density
+REPLICA_NA = 100.0         # replica ISFET: identical device at the same current (a half-width copy sat 8 mV off: W binning)
 ISFET_W, ISFET_L = 10.0, 5.0
 MIRROR_W, MIRROR_L = 1.0, 8.0
 OTA_IN_W, OTA_IN_L = 4.0, 4.0
@@ -223,7 +223,7 @@ Topology (paper Fig. 3): pfet_g5v0d10v5 ISFET MP0 (source/bulk at vdd, gate = fl
 (ISFET drain on the OTA's non-inverting input: fg up -> drain down -> out down, a negative loop),
 Miller capacitor Cc from `out` to the ISFET drain (paper Fig. 5 Yc), feedback capacitor Cf
 fg -> out, and a T reset switch (MS2 out-mid, MS1 mid-fg with its own n-well on `mid`; in hold
-MS3 ties `mid` to `vx`, a half-width replica ISFET diode at half the current, i.e. a copy of the
+MS3 ties `mid` to `vx`, an identical replica ISFET diode at the same current, i.e. a copy of the
 fg level, so MS1 has Vds ~ 0 and an unbiased drain junction, paper ref. [16]). The OTA drives
 `out` directly (no in-pixel buffer: the column class-AB buffer follows; the Miller cap makes the
 OTA output the dominant pole in both phases).

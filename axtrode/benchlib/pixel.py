@@ -1,0 +1,580 @@
+"""Benches of the isfet_pixel (issue 3). Each bench builds ngspice decks around the rendered
+pixel netlist (schematic: netlist/isfet_pixel.spice.in + spec/sizing.yaml; extracted:
+build/pex/isfet_pixel.spice), runs the CI corners in parallel processes and returns records.
+
+The electrolyte is the paper's macro-model (eq. 1): reference electrode source `re`
+(1.65 V, spec `electrolyte`), in series a Vchem source (42.1 mV/pH, relative to pH 7) and a
+trapped-charge Vtc source, then the passivation capacitor Cp (design value from the sizing)
+into the pin `fg`. Ideal sources and Cp live only here, in the benches.
+
+Sense-phase small-signal analyses (noise, stability, Monte Carlo gain) need a DC point for
+the floating gate, which has no DC path with the switch open. We keep phi1 low (switch open)
+and connect fg to out through a 1e19 H inductor (bench only): at DC it is a short, so the
+operating point is exactly the reset point (fg = out, ISFET drain = vref), which is the state
+the charge on fg holds right after phi1 opens; at 2 mHz its impedance is >400x that of Cf
+and the L-C resonance sits at ~0.1 mHz, below the band. A resistor cannot do this: to stay
+negligible against Cf at 2 mHz it must exceed ~1e16 Ohm, and then the hot switch junction
+(~1e-13 S at 85 C) pins fg instead and the OTA rails. gmin is 1e-20 in these decks.
+(Solving the op with the switch closed and pinning fg to the printed value fails too: the
+loop's ~1e6 DC gain turns the print's 1 uV rounding into a railed OTA.)
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .. import netlist, ngspice, results, spec
+from ..bench import Bench
+from ..corners import Corner, by_name, ci_corners, monte_carlo
+from ..paths import BUILD, DOCS
+
+BLOCK = "isfet_pixel"
+CELL = "isfet_pixel"
+PEX = BUILD / "pex" / f"{CELL}.spice"
+DEV_P = "msky130_fd_pr__pfet_g5v0d10v5"
+WORKERS = max(1, min(4, os.cpu_count() or 1))
+
+
+# ---------------------------------------------------------------- helpers
+def sizes() -> dict:
+    s = netlist.sizes().get("pixel")
+    if not s:
+        raise netlist.NetlistError("spec/sizing.yaml: no section 'pixel' (run python -m axtrode.sizing)")
+    return s
+
+
+def electrolyte() -> dict:
+    import yaml
+    return yaml.safe_load(spec.SPEC_FILE.read_text())["electrolyte"]
+
+
+def netlist_for(view: str) -> Path | None:
+    if view == "extracted":
+        return PEX if PEX.is_file() else None
+    return netlist.render(CELL)
+
+
+def _none(param, view, corner, unit, err):
+    return results.record(BLOCK, param, view, corner, None, unit, error=err)
+
+
+def _no_netlist(params, view, corners):
+    return [_none(p, view, c, u, "no extracted netlist") for p, u in params for c in corners]
+
+
+def header(c: Corner, net: Path, mismatch=False, gmin=None) -> str:
+    g = f".option gmin={gmin:g}\n" if gmin else ""
+    return (f"* isfet_pixel bench at {c.name}\n{ngspice.corner_header(c, mismatch)}{g}"
+            f".include \"{net}\"\n"
+            f"vdd vdd 0 {c.vdd:g}\nvss vss 0 0\n"
+            f"vref vref 0 {c.vdd - sizes()['vref_below_vdd_V']:g}\n")
+
+
+def pixel(k: int, vchem: str = "0", vtc: float = 0.0, phi1="vphi1", phi1b="vphi1b",
+          subckt=CELL, extra_pins="") -> str:
+    """One pixel k with its electrolyte branch: re - Vchem - Vtc - Cp - fg_k."""
+    cp = sizes()["cp_fF"]
+    return (f"vchem{k} re a{k} {vchem}\n"
+            f"vtc{k} a{k} e{k} dc {vtc:g}\n"
+            f"cp{k} e{k} fg{k} {cp:g}f\n"
+            f"ib{k} 0 ibias{k} dc {sizes()['ibias_nA']:g}n\n"
+            f"x{k} vdd vss vref ibias{k} {phi1} {phi1b} fg{k} out{k} {extra_pins} {subckt}\n")
+
+
+def clocks(c: Corner, pwl_high: list[tuple[float, float]] | None, dc_high: bool = True) -> str:
+    """phi1/phi1b sources; pwl_high = [(t_on, t_off), ...] windows where phi1 is high (1 us edges)."""
+    if pwl_high is None:
+        v = c.vdd if dc_high else 0.0
+        return f"vp1 vphi1 0 dc {v:g}\nvp1b vphi1b 0 dc {c.vdd - v:g}\n"
+    pts, pts_b = [], []
+    tr = 1e-6
+    level = 0.0
+    t0 = 0.0
+    pts.append((0.0, c.vdd if pwl_high[0][0] <= 0 else 0.0))
+    for on, off in pwl_high:
+        if on > 0:
+            pts += [(on, 0.0), (on + tr, c.vdd)]
+        pts += [(off, c.vdd), (off + tr, 0.0)]
+    a = " ".join(f"{t:.9g} {v:g}" for t, v in pts)
+    b = " ".join(f"{t:.9g} {c.vdd - v:g}" for t, v in pts)
+    return f"vp1 vphi1 0 pwl({a})\nvp1b vphi1b 0 pwl({b})\n"
+
+
+def sense_dc(nodes: list[str], c: Corner) -> str:
+    """Netlist lines for the sense-phase DC point (see module docstring): switch open (phi1
+    low), fg tied to out through a 1e19 H inductor."""
+    return "".join(f"lbig{n} fg{n} out{n} 1e19\n" for n in nodes)
+
+
+def run_corners(fn, corners, *args):
+    """fn(corner, *args) -> list of records, run in parallel (<= 4 processes)."""
+    if len(corners) == 1 or WORKERS == 1:
+        return sum((fn(c, *args) for c in corners), [])
+    with ProcessPoolExecutor(max_workers=min(WORKERS, len(corners))) as ex:
+        futs = [ex.submit(fn, c, *args) for c in corners]
+        return sum((f.result() for f in futs), [])
+
+
+def _safe(fn, params, view, corner_name):
+    """Run fn(); on a simulator failure return value-None records for every (param, unit)."""
+    try:
+        return fn()
+    except Exception as e:  # non-convergence, missing measurement, tool error: FAIL, never pass
+        return [_none(p, view, corner_name, u, f"{type(e).__name__}: {e}") for p, u in params]
+
+
+def _wr(path: Path) -> np.ndarray:
+    return np.loadtxt(path, ndmin=2)
+
+
+def _mc_name():
+    return "mc_" + monte_carlo()["corner"]
+
+
+def _samples(mode):
+    mc = monte_carlo()
+    return mc["full_samples"] if mode == "full" else mc["ci_samples"]
+
+
+# ---------------------------------------------------------------- 7. quiescent + bias
+Q_PARAMS = [("pixel_quiescent_current", "nA"), ("pixel_bias_current", "nA")]
+
+
+def _quiescent_corner(c: Corner, net: Path, view: str):
+    def go():
+        deck = (header(c, net, gmin=1e-20) + clocks(c, None, dc_high=False) + "vre re 0 dc 1.65\n" + pixel(1) +
+                sense_dc(["1"], c) + f".control\nsave all @m.x1.xmp0.{DEV_P}[id]\nop\n"
+                f"let iq = -i(vdd)*1e9\nlet ib = abs(@m.x1.xmp0.{DEV_P}[id])*1e9\n"
+                f"print iq ib\nprint v(fg1) v(out1) v(x1.vx) v(x1.d)\n.endc\n.end\n")
+        m, _ = ngspice.run(deck, f"pixel_quiescent_{c.name}")
+        out = []
+        for (p, u), key in zip(Q_PARAMS, ("iq", "ib")):
+            v = ngspice.get(m, key)
+            out.append(results.record(BLOCK, p, view, c.name, v, u, error=None if v is not None else f"no {key}",
+                                      vfg=ngspice.get(m, "v(fg1)"), vout=ngspice.get(m, "v(out1)")))
+        return out
+    return _safe(go, Q_PARAMS, view, c.name)
+
+
+def _bias_mc(net: Path, view: str, mode: str, seed: int):
+    c = by_name(monte_carlo()["corner"])
+    n = _samples(mode)
+
+    def go():
+        loop = "\n".join(
+            f"setseed {seed + i}\nmc_source\nop\nlet ibs[{i}] = abs(@m.x1.xmp0.{DEV_P}[id])*1e9\n"
+            f"let lvd[{i}] = v(out1) - v(out2)"
+            for i in range(n))
+        deck = (header(c, net, mismatch=True) + clocks(c, None) + "vre re 0 dc 1.65\n" + pixel(1) +
+                pixel(2, vtc=0.020) +
+                f".control\nsave all @m.x1.xmp0.{DEV_P}[id]\nlet ibs = vector({n})\nlet lvd = vector({n})\n{loop}\n"
+                "let bmean = mean(ibs)\nlet bdev = sqrt(mean((ibs-bmean)^2))\n"
+                "let dmean = mean(lvd)\nlet ddev = sqrt(mean((lvd-dmean)^2))\n"
+                "let bmin = vecmin(ibs)\nlet bmax = vecmax(ibs)\n"
+                "print bmean bdev bmin bmax dmean ddev\n.endc\n.end\n")
+        m, _ = ngspice.run(deck, "pixel_bias_mc")
+        return m
+    return go
+
+
+# ---------------------------------------------------------------- benches
+def _corners(mode):
+    return ci_corners()
+
+
+def bench_quiescent(mode: str, view: str, net: Path | None = None) -> list:
+    corners = _corners(mode)
+    net = net or netlist_for(view)
+    mcn = _mc_name()
+    if net is None:
+        return _no_netlist(Q_PARAMS, view, [c.name for c in corners]) + \
+            [_none("pixel_bias_current", view, mcn, "nA", "no extracted netlist")]
+    recs = run_corners(_quiescent_corner, corners, net, view)
+    try:
+        m = _bias_mc(net, view, mode, monte_carlo()["seed"])()
+        mean, dev = m.get("bmean"), m.get("bdev")
+        if mean is None or dev is None:
+            raise ngspice.SimError("Monte Carlo gave no bias statistics")
+        # the row's limit holds the bias current itself: report the worst 3-sigma edge
+        worst = mean + 3 * dev if abs(mean + 3 * dev - 100) > abs(mean - 3 * dev - 100) else mean - 3 * dev
+        recs.append(results.record(BLOCK, "pixel_bias_current", view, mcn, worst, "nA",
+                                   mean=mean, sigma=dev, samples=_samples(mode), seed=monte_carlo()["seed"],
+                                   sample_min=m.get("bmin"), sample_max=m.get("bmax"),
+                                   statistic="mean +/- 3 sigma, the edge farther from 100 nA"))
+    except Exception as e:
+        recs.append(_none("pixel_bias_current", view, mcn, "nA", f"{type(e).__name__}: {e}"))
+    return recs
+
+# ---------------------------------------------------------------- 6. stability (Tian probe)
+S_PARAMS = [("reset_phase_margin", "deg"), ("sense_phase_margin", "deg")]
+
+
+def probe_netlist(net: Path, dest_dir: Path) -> Path:
+    """Loop-break copy of the pixel (bench only): subckt isfet_pixel_lp with the ISFET drain `d`
+    and the OTA's non-inverting input `lp_i` as two extra pins (substitution on the OTA input
+    device XM1's gate, `XM1 o1 d ...` -> `XM1 o1 lp_i ...`)."""
+    t = net.read_text()
+    t, n1 = re.subn(r"(?im)^\.subckt\s+isfet_pixel\s+(.*)$", r".subckt isfet_pixel_lp \1 d lp_i", t)
+    t, n2 = re.subn(r"(?im)^(XM1\s+\S+)\s+d\s", r"\1 lp_i ", t)
+    if n1 != 1 or n2 != 1:
+        raise ngspice.SimError(f"{net}: cannot break the loop at the ISFET drain (subckt {n1}, XM1 {n2} matches)")
+    dest_dir.mkdir(parents=True, exist_ok=True)
+    out = dest_dir / f"{net.stem}_lp.spice"
+    out.write_text(t)
+    return out
+
+
+def _pm(f, t):
+    """Phase margin (deg), unity-gain frequency and DC gain of loop gain T (complex array)."""
+    mag = np.abs(t)
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    if mag[0] <= 1:
+        raise ngspice.SimError(f"loop gain below 1 at {f[0]:g} Hz")
+    if abs(ph[0]) > 90:
+        raise ngspice.SimError(f"loop gain phase {ph[0]:.0f} deg at {f[0]:g} Hz: positive feedback")
+    i = int(np.argmax(mag < 1))
+    if i == 0:
+        raise ngspice.SimError("no unity-gain crossing in the swept band")
+    a = (np.log(mag[i - 1])) / (np.log(mag[i - 1]) - np.log(mag[i]))
+    fu = f[i - 1] * (f[i] / f[i - 1]) ** a
+    phu = ph[i - 1] + a * (ph[i] - ph[i - 1])
+    return 180 + phu - 360 * round((ph[0]) / 360), fu, mag[0]
+
+
+def _stability_corner(c: Corner, net: Path, view: str):
+    def go():
+        d = SIM_DIR / f"pixel_stability_{c.name}"
+        lp = probe_netlist(net, d)
+        deck = (header(c, lp, gmin=1e-20) + "vre re 0 dc 1.65\n" +
+                pixel(1, phi1="vdd", phi1b="vss", subckt="isfet_pixel_lp", extra_pins="d1 lp1") +
+                pixel(2, phi1="vss", phi1b="vdd", subckt="isfet_pixel_lp", extra_pins="d2 lp2") + sense_dc(["2"], c) +
+                "vpr1 lp1 d1 dc 0 ac 1\nipr1 0 lp1 dc 0 ac 0\nvpr2 lp2 d2 dc 0 ac 1\nipr2 0 lp2 dc 0 ac 0\n"
+                ".control\nset wr_singlescale\nop\nprint v(d1) v(d2) v(out1) v(out2)\n"
+                "ac dec 40 1 1e8\n"
+                "alter vpr1 acmag=0\nalter vpr2 acmag=0\nalter ipr1 acmag=1\nalter ipr2 acmag=1\n"
+                "ac dec 40 1 1e8\n"
+                "let tv1 = -ac1.v(d1)/ac1.v(lp1)\nlet tv2 = -ac1.v(d2)/ac1.v(lp2)\n"
+                "let ix1 = ac2.i(vpr1)\nlet ix2 = ac2.i(vpr2)\n"
+                "let ti1 = ix1/(1-ix1)\nlet ti2 = ix2/(1-ix2)\n"
+                "let t1 = (tv1*ti1-1)/(tv1+ti1+2)\nlet t2 = (tv2*ti2-1)/(tv2+ti2+2)\n"
+                "wrdata loop.txt real(t1) imag(t1) real(t2) imag(t2)\n.endc\n.end\n")
+        ngspice.run(deck, f"pixel_stability_{c.name}")
+        data = _wr(d / "loop.txt")
+        f = data[:, 0]
+        out = []
+        for k, (p, u) in enumerate(S_PARAMS):
+            try:
+                pm, fu, t0 = _pm(f, data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k])
+                out.append(results.record(BLOCK, p, view, c.name, pm, u, unity_gain_Hz=fu, loop_gain_1Hz=t0,
+                                          probe="Tian two-injection at the ISFET drain"))
+            except Exception as e:
+                out.append(_none(p, view, c.name, u, f"{type(e).__name__}: {e}"))
+        return out
+    return _safe(go, S_PARAMS, view, c.name)
+
+
+# ---------------------------------------------------------------- 5. noise
+N_PARAMS = [("output_noise", "mVrms")]
+
+
+def _noise_corner(c: Corner, net: Path, view: str):
+    def go():
+        deck = (header(c, net, gmin=1e-20) + clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" + pixel(1) +
+                sense_dc(["1"], c) + ".control\nop\nnoise v(out1) vre dec 20 2m 3.5\nsetplot noise2\n"
+                "let vno = onoise_total*1e3\nprint vno\n.endc\n.end\n")
+        m, _ = ngspice.run(deck, f"pixel_noise_{c.name}")
+        v = ngspice.get(m, "vno")
+        return [results.record(BLOCK, "output_noise", view, c.name, v, "mVrms",
+                               error=None if v is not None else "no onoise_total", band="2 mHz - 3.5 Hz")]
+    return _safe(go, N_PARAMS, view, c.name)
+
+
+# ---------------------------------------------------------------- 2. gain (100 mVpp 100 Hz tone)
+G_PARAMS = [("gain_error", "%")]
+
+
+def _sine_amp(t, v, f0):
+    a = np.column_stack([np.sin(2 * np.pi * f0 * t), np.cos(2 * np.pi * f0 * t), np.ones_like(t), t])
+    x, *_ = np.linalg.lstsq(a, v, rcond=None)
+    return math.hypot(x[0], x[1])
+
+
+def _gain_corner(c: Corner, net: Path, view: str):
+    def go():
+        d = SIM_DIR / f"pixel_gain_{c.name}"
+        gd = sizes()["gain_design"]
+        deck = (header(c, net, gmin=1e-20) + clocks(c, [(0, 0.5e-3)]) +
+                "vre re 0 sin(1.65 0.05 100 1m)\n" + pixel(1) +
+                ".control\nset wr_singlescale\ntran 10u 51m 0 20u\n"
+                "linearize v(out1) v(re)\nwrdata tone.txt v(out1) v(re)\n.endc\n.end\n")
+        ngspice.run(deck, f"pixel_gain_{c.name}")
+        data = _wr(d / "tone.txt")
+        sel = data[:, 0] >= 21e-3
+        t = data[sel, 0]
+        ao, ai = _sine_amp(t, data[sel, 1], 100.0), _sine_amp(t, data[sel, 2], 100.0)
+        g = ao / ai
+        return [results.record(BLOCK, "gain_error", view, c.name, 100 * (g / gd - 1), "%",
+                               gain=g, gain_design=gd, out_amplitude_mV=ao * 1e3, tone_amplitude_mV=ai * 1e3)]
+    return _safe(go, G_PARAMS, view, c.name)
+
+
+def _mc_op_deck(c, net, body_ctl_per_sample, n, seed, prelude_net, post):
+    loop = "\n".join(f"setseed {seed + i}\nmc_source\n" + body_ctl_per_sample(i) for i in range(n))
+    return (header(c, net, mismatch=True, gmin=1e-20) + prelude_net + ".control\n" + loop + "\n" + post + "\n.endc\n.end\n")
+
+
+def _gain_mc(net: Path, view: str, mode: str):
+    mc = monte_carlo()
+    c = by_name(mc["corner"])
+    n = _samples(mode)
+    gd = sizes()["gain_design"]
+    name = _mc_name()
+    try:
+        deck = _mc_op_deck(
+            c, net, lambda i: f"ac lin 1 100 100\nlet gs[{i}] = abs(v(out1))", n, mc["seed"],
+            clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" + pixel(1) + sense_dc(["1"], c),
+            f"let gs = gs\n")
+        deck = deck.replace(".control\n", f".control\nlet gs = vector({n})\n", 1).replace(
+            "let gs = gs\n", "let gmean = mean(gs)\nlet gdev = sqrt(mean((gs-gmean)^2))\nprint gmean gdev\n")
+        m, _ = ngspice.run(deck, "pixel_gain_mc")
+        gm_, gs_ = m.get("gmean"), m.get("gdev")
+        if gm_ is None or gs_ is None:
+            raise ngspice.SimError("Monte Carlo gave no gain statistics")
+        lo, hi = 100 * ((gm_ - 3 * gs_) / gd - 1), 100 * ((gm_ + 3 * gs_) / gd - 1)
+        worst = lo if abs(lo) > abs(hi) else hi
+        return [results.record(BLOCK, "gain_error", view, name, worst, "%", gain_mean=gm_, gain_sigma=gs_,
+                               samples=n, seed=mc["seed"], method="ac 100 Hz in sense phase per sample",
+                               statistic="mean +/- 3 sigma, the edge farther from 0")]
+    except Exception as e:
+        return [_none("gain_error", view, name, "%", f"{type(e).__name__}: {e}")]
+
+
+# ---------------------------------------------------------------- 3. pH steps
+P_PARAMS = [("ph_sensitivity_error", "%"), ("ph_linearity_error", "mV")]
+PH_STEPS = (5, 6, 8, 9)
+PH_WIN = 4e-3
+
+
+def _ph_corner(c: Corner, net: Path, view: str):
+    def go():
+        s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
+        gd = sizes()["gain_design"]
+        win = [(i * PH_WIN, i * PH_WIN + 0.2e-3) for i in range(len(PH_STEPS))]
+        pts = [(0.0, 0.0)]
+        meas = []
+        for i, ph in enumerate(PH_STEPS):
+            t0 = i * PH_WIN
+            v = s * (ph - 7)
+            pts += [(t0 + 0.5e-3, 0.0), (t0 + 0.51e-3, v), (t0 + 3.5e-3, v), (t0 + 3.51e-3, 0.0)]
+            meas.append(f"meas tran b{i} find v(out1) at={t0 + 0.45e-3:.6g}\nmeas tran s{i} find v(out1) at={t0 + 3.4e-3:.6g}")
+        pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
+        deck = (header(c, net, gmin=1e-20) + clocks(c, win) + "vre re 0 dc 1.65\n" +
+                pixel(1, vchem=f"pwl({pwl})") +
+                f".control\ntran 5u {len(PH_STEPS) * PH_WIN:.6g} 0 20u\n" + "\n".join(meas) + "\n.endc\n.end\n")
+        m, _ = ngspice.run(deck, f"pixel_ph_{c.name}")
+        dv = []
+        for i in range(len(PH_STEPS)):
+            b, e = m.get(f"b{i}"), m.get(f"s{i}")
+            if b is None or e is None:
+                raise ngspice.SimError(f"pH step {PH_STEPS[i]}: measurement missing")
+            dv.append(e - b)
+        x = np.array((7,) + PH_STEPS, float)
+        y = np.array([0.0] + dv) * 1e3
+        slope, icpt = np.polyfit(x, y, 1)
+        lin = float(np.max(np.abs(y - (slope * x + icpt))))
+        err = 100 * (slope / (s * 1e3 * gd) - 1)
+        det = dict(mV_per_pH=slope, expected_mV_per_pH=s * 1e3 * gd, sign="out rises with pH" if slope > 0 else "INVERTED",
+                   steps_mV={int(p): round(v * 1e3, 4) for p, v in zip(PH_STEPS, dv)})
+        return [results.record(BLOCK, "ph_sensitivity_error", view, c.name, err, "%", **det),
+                results.record(BLOCK, "ph_linearity_error", view, c.name, lin, "mV", **det)]
+    return _safe(go, P_PARAMS, view, c.name)
+
+
+# ---------------------------------------------------------------- 4. leakage hold
+L_PARAMS = [("leakage_drift", "mV/s")]
+HOLD_S = 5.0
+FIT_FROM_S = 0.01   # from 9 ms after the switch opens (the charge-injection pedestal settles in us)
+LEAK_OPTS = ".option gmin=1e-22 abstol=1e-18 reltol=1e-5 vntol=1e-9 method=gear\n"
+
+
+def _leak_corner(c: Corner, net: Path, view: str):
+    """Hold at constant pH: reset until 1 ms, then open and hold HOLD_S s. gmin 1e-22 S (far
+    below the ~1e-16..1e-13 S of the real junctions), abstol 1e-18 A so aA currents are resolved
+    (1e-15 gives the same slope to 4 digits), every device has AD/AS/PD/PS (sizing).
+    Drift = |slope| of a linear fit over FIT_FROM_S..HOLD_S. A stuck (railed) output would show
+    no drift, so after the hold a pH step worth 100 mV of output is applied and the drift is
+    only reported if the pixel answers it within 20 %."""
+    def go():
+        d = SIM_DIR / f"pixel_leak_{c.name}"
+        gd = sizes()["gain_design"]
+        step = 0.1 / gd
+        te = HOLD_S + 0.3
+        deck = (header(c, net) + LEAK_OPTS + clocks(c, [(0, 1e-3)]) + "vre re 0 dc 1.65\n" +
+                pixel(1, vchem=f"pwl(0 0 {HOLD_S + 0.01:g} 0 {HOLD_S + 0.011:g} {step:.6g})") +
+                f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\n"
+                f"meas tran vbefore find v(out1) at={HOLD_S:g}\nmeas tran vafter find v(out1) at={te - 0.01:g}\n"
+                f"linearize v(out1)\nwrdata hold.txt v(out1)\n.endc\n.end\n")
+        m, _ = ngspice.run(deck, f"pixel_leak_{c.name}", timeout=1200)
+        data = _wr(d / "hold.txt")
+        sel = (data[:, 0] >= FIT_FROM_S) & (data[:, 0] <= HOLD_S)
+        if sel.sum() < 10:
+            raise ngspice.SimError("hold transient too short to fit")
+        slope, _ = np.polyfit(data[sel, 0], data[sel, 1], 1)
+        b, a = m.get("vbefore"), m.get("vafter")
+        resp = None if a is None or b is None else (a - b) * 1e3
+        det = dict(signed_mV_per_s=slope * 1e3, fit=f"{FIT_FROM_S:g}-{HOLD_S:g} s", gmin=1e-22,
+                   step_response_mV=resp, step_expected_mV=100.0, v_hold=b)
+        if resp is None or abs(resp - 100.0) > 20.0:
+            return [results.record(BLOCK, "leakage_drift", view, c.name, None, "mV/s",
+                                   error=f"pixel not tracking after the hold (100 mV step gave {resp} mV)", **det)]
+        return [results.record(BLOCK, "leakage_drift", view, c.name, abs(slope) * 1e3, "mV/s", **det)]
+    return _safe(go, L_PARAMS, view, c.name)
+
+
+# ---------------------------------------------------------------- 1. reset and track
+R_PARAMS = [("reset_settling_time", "us"), ("reset_level_difference", "mV"), ("tracking_error", "mV")]
+T_OPEN, T_RESET, T_RESET_END, T_REACT = 0.2e-3, 1.0e-3, 1.2e-3, 1.5e-3
+REACT_S, REACT_PH = 8.0, 2.6
+
+
+def _reaction(s_v: float) -> str:
+    """Paper Fig. 16: pH falls 2.6 over 8 s along a sigmoid (amplification reaction)."""
+    ts = np.linspace(0, REACT_S, 41)
+    ph = -REACT_PH / (1 + np.exp(-(ts - REACT_S / 2) / (REACT_S / 10)))
+    ph -= ph[0]
+    ph *= REACT_PH / abs(ph[-1])
+    return ts, ph
+
+
+def _reset_corner(c: Corner, net: Path, view: str, png: bool = False):
+    def go():
+        d = SIM_DIR / f"pixel_reset_{c.name}"
+        s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
+        gd = sizes()["gain_design"]
+        dist = 0.1 / gd                       # a pH step that moves the output by 100 mV
+        ts, ph = _reaction(s)
+        pts = [(0, 0), (0.3e-3, 0), (0.31e-3, dist), (T_REACT, dist)]
+        pts += [(T_REACT + t, dist + s * p) for t, p in zip(ts[1:], ph[1:])]
+        pwl = " ".join(f"{t:.9g} {v:.6g}" for t, v in pts)
+        tend = T_REACT + REACT_S
+        deck = (header(c, net, gmin=1e-20) + clocks(c, [(0, T_OPEN), (T_RESET, T_RESET_END)]) + "vre re 0 dc 1.65\n" +
+                pixel(1, vchem=f"pwl({pwl})") + pixel(2, vchem=f"pwl({pwl})", vtc=0.020) +
+                f".control\nset wr_singlescale\ntran 1u {tend:.9g} 0 5m\n"
+                f"wrdata rt.txt v(out1) v(out2) v(vphi1)\n.endc\n.end\n")
+        deck = deck.replace("tran 1u", "tran 1u", 1)
+        ngspice.run(deck, f"pixel_reset_{c.name}", timeout=1200)
+        data = _wr(d / "rt.txt")
+        t, v1, v2 = data[:, 0], data[:, 1], data[:, 2]
+        iend = int(np.searchsorted(t, T_RESET_END - 1e-6)) - 1
+        r1, r2 = v1[iend], v2[iend]
+        w = (t >= T_RESET) & (t <= T_RESET_END - 1e-6)
+        settle = []
+        for v, r in ((v1, r1), (v2, r2)):
+            bad = np.nonzero(w & (np.abs(v - r) > 1e-3))[0]
+            settle.append((t[bad[-1]] - T_RESET) * 1e6 if len(bad) else 0.0)
+        tr = t >= T_REACT
+        terr = float(np.max(np.abs((v1[tr] - r1) - (v2[tr] - r2)))) * 1e3
+        swing = float(np.max(np.abs(v1[tr] - r1))) * 1e3
+        if png:
+            _plot(t, v1, v2, r1, r2, c)
+        return [results.record(BLOCK, "reset_settling_time", view, c.name, max(settle), "us",
+                               window_us=(T_RESET_END - T_RESET) * 1e6, disturbance_mV=100),
+                results.record(BLOCK, "reset_level_difference", view, c.name, abs(r1 - r2) * 1e3, "mV",
+                               reset_level_V=r1, vtc_difference_mV=20),
+                results.record(BLOCK, "tracking_error", view, c.name, terr, "mV", output_swing_mV=swing,
+                               reaction=f"{REACT_PH} pH in {REACT_S:g} s")]
+    return _safe(go, R_PARAMS, view, c.name)
+
+
+def _plot(t, v1, v2, r1, r2, c):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(1, 2, figsize=(8, 3), dpi=80, gridspec_kw={"width_ratios": [1, 2]})
+    z = t < T_REACT
+    ax[0].plot(t[z] * 1e3, v1[z], label="pixel 1 (Vtc 0)")
+    ax[0].plot(t[z] * 1e3, v2[z], "--", label="pixel 2 (Vtc +20 mV)")
+    ax[0].axvspan(0, T_OPEN * 1e3, color="0.9")
+    ax[0].axvspan(T_RESET * 1e3, T_RESET_END * 1e3, color="0.9")
+    ax[0].set_xlabel("time (ms)"); ax[0].set_ylabel("Vout (V)"); ax[0].set_title("reset (grey = phi1)", fontsize=9)
+    ax[0].legend(fontsize=7)
+    r = t >= T_REACT
+    ax[1].plot(t[r] - T_REACT, v1[r], label="pixel 1")
+    ax[1].plot(t[r] - T_REACT, v2[r], "--", label="pixel 2")
+    ax[1].set_xlabel("time after reset (s)"); ax[1].set_title(f"tracking {REACT_PH} pH in {REACT_S:g} s, {c.name}", fontsize=9)
+    ax[1].legend(fontsize=7)
+    fig.tight_layout()
+    out = DOCS / "img" / "pixel_reset_track.png"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def _reset_mc(net: Path, view: str, mode: str):
+    mc = monte_carlo()
+    c = by_name(mc["corner"])
+    n = _samples(mode)
+    name = _mc_name()
+    try:
+        deck = _mc_op_deck(c, net, lambda i: f"op\nlet lvd[{i}] = v(out1) - v(out2)", n, mc["seed"],
+                           clocks(c, None) + "vre re 0 dc 1.65\n" + pixel(1) + pixel(2, vtc=0.020), "POST")
+        deck = deck.replace(".control\n", f".control\nlet lvd = vector({n})\n", 1).replace(
+            "POST", "let dmean = mean(lvd)\nlet ddev = sqrt(mean((lvd-dmean)^2))\nprint dmean ddev\n")
+        m, _ = ngspice.run(deck, "pixel_reset_mc")
+        dev = m.get("ddev")
+        if dev is None:
+            raise ngspice.SimError("Monte Carlo gave no reset-level statistics")
+        return [results.record(BLOCK, "reset_level_difference_3sigma", view, name, 3 * dev * 1e3, "mV",
+                               mean_mV=m.get("dmean", math.nan) * 1e3, sigma_mV=dev * 1e3, samples=n, seed=mc["seed"],
+                               method="op in reset (phi1 closed) per sample; charge injection not sampled")]
+    except Exception as e:
+        return [_none("reset_level_difference_3sigma", view, name, "mV", f"{type(e).__name__}: {e}")]
+
+
+SIM_DIR = ngspice.SIM
+
+
+# ---------------------------------------------------------------- bench entry points
+def _simple(params, corner_fn, mc_fn=None, mc_param=None, extra=None):
+    def run(mode: str, view: str, net: Path | None = None, corners=None) -> list:
+        corners = corners or _corners(mode)
+        net = net or netlist_for(view)
+        if net is None:
+            recs = _no_netlist(params, view, [c.name for c in corners])
+            if mc_fn:
+                recs += [_none(mc_param[0], view, _mc_name(), mc_param[1], "no extracted netlist")]
+            return recs
+        recs = run_corners(corner_fn, corners, net, view, *(extra or ()))
+        if mc_fn:
+            recs += mc_fn(net, view, mode)
+        return recs
+    return run
+
+
+def _reset_corner_png(c, net, view):
+    return _reset_corner(c, net, view, png=(c.name == ci_corners()[0].name and view == "schematic"))
+
+
+bench_gain = _simple(G_PARAMS, _gain_corner, _gain_mc, ("gain_error", "%"))
+bench_gain_nominal = _simple(G_PARAMS, _gain_corner)  # no Monte Carlo (used by the planted faults)
+bench_noise = _simple(N_PARAMS, _noise_corner)
+bench_leakage = _simple(L_PARAMS, _leak_corner)
+bench_stability = _simple(S_PARAMS, _stability_corner)
+bench_ph = _simple(P_PARAMS, _ph_corner)
+bench_reset = _simple(R_PARAMS, _reset_corner_png, _reset_mc, ("reset_level_difference_3sigma", "mV"))
+
+BENCHES = [
+    Bench("pixel_quiescent", BLOCK, bench_quiescent),
+    Bench("pixel_gain", BLOCK, bench_gain),
+    Bench("pixel_noise", BLOCK, bench_noise),
+    Bench("pixel_leakage", BLOCK, bench_leakage),
+    Bench("pixel_stability", BLOCK, bench_stability),
+    Bench("pixel_reset_track", BLOCK, bench_reset),
+    Bench("pixel_ph_step", BLOCK, bench_ph),
+]
