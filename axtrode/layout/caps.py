@@ -13,7 +13,7 @@ from .canvas import Canvas
 from .prims import MIM, cut_array, via
 from .rules import R, snap
 
-UNIT_GAP = 2.0   # capm edge to capm edge inside an array: two met4 tracks per channel (>= 1.95)
+UNIT_GAP = R("plan.cap.gap")   # capm edge to capm edge: two met4 tracks per channel
 
 
 def _top_vias(cv, x1, y1, x2, y2, net):
@@ -107,7 +107,7 @@ def cc_cap_array(name, pattern, w=2.0, l=2.0, gap=UNIT_GAP) -> Canvas:
                 vx = x0 + w + tie_x
                 v = _bottom_tap(cv, vx, y0 + l / 2, "BOT")
                 h = R("met4.pad") / 2
-                cv.rect("met4", x0 + w - pe - 0.01,
+                cv.rect("met4", x0 + w - pe - R("plan.overlap"),
                         y0 + l / 2 - h, v["met4"].x2, y0 + l / 2 + h, "BOT")
         if xs_a:
             yt = y0 + l + lo_off

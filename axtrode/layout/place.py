@@ -51,24 +51,22 @@ def cc_mos_pair(name, kind, w, l, nf=1, pattern=("ABBA",), dummy_fingers=2, rout
     cv = Canvas(name)
     unit = MosCore(kind, w, l, nf, 1, 0)
     dum = MosCore(kind, snap(w / nf), l, 1, 0, dummy_fingers // 2 or 1) if dummy_fingers else None
-    gap = snap(max(R("diff.s"), 2 * R("impl.enc") + R("impl.w"), 0.7))
+    gap = snap(max(R("diff.s"), 2 * R("impl.enc") + R("impl.w"), R("plan.unit.gap")))
     widths = ([dum.xmax] if dum else []) + [unit.xmax] * len(rows[0]) + ([dum.xmax] if dum else [])
     total = sum(widths) + gap * (len(widths) - 1)
-    if round(total / 0.005) % 2:
-        gap = snap(gap + 0.005 / max(1, len(widths) - 1)) if False else gap
-        total = sum(widths) + gap * (len(widths) - 1)
     xs, x = [], 0.0
     for wd in widths:
         xs.append(snap(x))
         x += wd + gap
-    chan = 2.0                                   # routing channel between rows
+    chan = R("plan.row.chan")                   # routing channel between rows
     tw = snap(R("licon.w") + 2 * R("licon.tap.enc"))
-    ring_gap_y = 0.3 + 1.2                       # room for routes above/below
+    ring_gap_y = R("plan.ring.gap.y") + R("plan.route.margin")   # room for routes
     ybot = unit.ybot
     ytop = unit.ytop
     yoff2 = 2 * ytop + chan                      # row 2 mirrored: Y = yoff2 - y
     top_content = ytop if len(rows) == 1 else yoff2 - ybot
-    ring_in = (-0.4 - 0.4, ybot - ring_gap_y, total + 0.8, top_content + ring_gap_y)
+    gx = R("plan.ring.gap.x") + R("plan.route.margin") / 3
+    ring_in = (-gx, ybot - ring_gap_y, total + gx, top_content + ring_gap_y)
     ring_bot_li = ring_in[1] - tw / 2
     ring_top_li = ring_in[3] + tw / 2
     terms = defaultdict(list)

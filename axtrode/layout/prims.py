@@ -7,7 +7,7 @@ from __future__ import annotations
 import math
 
 from .canvas import Canvas
-from .rules import CUT_ABOVE, ROUTING, R, snap, snap_up
+from .rules import CUT_ABOVE, GRID, ROUTING, R, snap, snap_up
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -108,17 +108,17 @@ class MosCore:
         self.xmax = self.cols[-1][1]
         # vertical plan above the diffusion
         self.bar_gap = snap(max(R("poly.diff.s"), R("polycon.diff.s") - R("licon.poly.enc"),
-                                R("li.s") - R("li.licon.enc") + R("licon.diff.enc") - R("li.licon.enc") + 0.0))
-        self.bar_gap = max(self.bar_gap, 0.15)
+                                R("li.s") - R("li.licon.enc") + R("licon.diff.enc") - R("li.licon.enc"),
+                                R("plan.bar.gap")))
         self.bar_y1 = snap(wf + self.bar_gap)
         self.bar_y2 = snap(self.bar_y1 + 2 * R("licon.poly.enc") + R("licon.w"))
-        self.strap_h = 0.30
-        self.dstrap_y1 = snap(self.bar_y2 + 0.2)
+        self.strap_h = R("plan.strap.h")
+        self.dstrap_y1 = snap(self.bar_y2 + R("plan.strap.gap"))
         self.dstrap_y2 = snap(self.dstrap_y1 + self.strap_h)
         # below: dummy gate pads, then the source strap
         self.pad_y2 = snap(min(-self.bar_gap, R("licon.diff.enc") - R("li.licon.enc") - R("li.s")))
         self.pad_y1 = snap(self.pad_y2 - (2 * R("licon.poly.enc") + R("licon.w")))
-        self.sstrap_y2 = snap(self.pad_y1 - 0.25)
+        self.sstrap_y2 = snap(self.pad_y1 - R("plan.pad.strap.gap"))
         self.sstrap_y1 = snap(self.sstrap_y2 - self.strap_h)
         self.ytop = self.dstrap_y2
         self.ybot = self.sstrap_y1
@@ -156,7 +156,7 @@ class MosCore:
             mw = R("mcon.w")
             cut_array(cv, "mcon", cx - mw / 2, ly1 + me, cx + mw / 2, ly2 - me, net=net)
             if net == "D":
-                cv.rect("met1", cx - mw / 2 - me, ly1 - 0.0, cx + mw / 2 + me, self.dstrap_y2, "D")
+                cv.rect("met1", cx - mw / 2 - me, ly1, cx + mw / 2 + me, self.dstrap_y2, "D")
             else:
                 cv.rect("met1", cx - mw / 2 - me, self.sstrap_y1, cx + mw / 2 + me, ly2, "S")
         # gates
@@ -170,8 +170,8 @@ class MosCore:
                 cx = (x1 + x2) / 2
                 cy = (self.pad_y1 + self.pad_y2) / 2
                 cv.rect("licon", cx - lw / 2, cy - lw / 2, cx + lw / 2, cy + lw / 2)
-                cv.rect("npc", min(x1, cx - lw / 2 - R("npc.enc")), self.pad_y1 - 0.02,
-                        max(x2, cx + lw / 2 + R("npc.enc")), self.pad_y2 + 0.02)
+                cv.rect("npc", min(x1, cx - lw / 2 - R("npc.enc")), self.pad_y1 - R("plan.npc.ext"),
+                        max(x2, cx + lw / 2 + R("npc.enc")), self.pad_y2 + R("plan.npc.ext"))
                 cv.rect("li", cx - lw / 2 - le, ring_y, cx + lw / 2 + le, cy + lw / 2 + le, "B")
         # li block joining the bulk columns and dummy pads of each end (same net, no li.3 slivers)
         for side in (range(0, self.dum), range(self.dum + self.nreal, self.F)):
@@ -194,7 +194,7 @@ class MosCore:
             cx = sum(self.gates[g]) / 2
             cv.rect("licon", cx - lw / 2, cy - lw / 2, cx + lw / 2, cy + lw / 2)
         n = R("npc.enc")
-        cv.rect("npc", gx1 - 0.0, cy - lw / 2 - n, gx2, cy + lw / 2 + n)
+        cv.rect("npc", gx1, cy - lw / 2 - n, gx2, cy + lw / 2 + n)
         cv.rect("li", gx1, cy - lw / 2, gx2, cy + lw / 2 + le, "G")
         # straps (met1) over the real columns of each net
         dcols = [sum(self.cols[c]) / 2 for c in range(self.F + 1) if self.col_net(c) == "D"]
@@ -249,7 +249,7 @@ def guard_ring(cv: Canvas, x1, y1, x2, y2, kind, net="B", width=None):
     cut_array(cv, "licon", X1 + tw / 2 - lw / 2, cyt - lw / 2, X2 - tw / 2 + lw / 2, cyt + lw / 2)
     cut_array(cv, "mcon", X1 + tw / 2 - mw / 2, cyb - mw / 2, X2 - tw / 2 + mw / 2, cyb + mw / 2, net=net)
     cut_array(cv, "mcon", X1 + tw / 2 - mw / 2, cyt - mw / 2, X2 - tw / 2 + mw / 2, cyt + mw / 2, net=net)
-    gap = 0.4
+    gap = R("plan.ring.cut.gap")
     for cx in (cxl, cxr):
         cut_array(cv, "licon", cx - lw / 2, cyb + lw / 2 + gap, cx + lw / 2, cyt - lw / 2 - gap)
         cut_array(cv, "mcon", cx - mw / 2, cyb + mw / 2 + gap, cx + mw / 2, cyt - mw / 2 - gap, net=net)
@@ -259,9 +259,10 @@ def guard_ring(cv: Canvas, x1, y1, x2, y2, kind, net="B", width=None):
 def ring_around_mos(cv: Canvas, cores_box, kind, net="B"):
     """Ring sized to content: gap from diffusion and metal obeys diff-to-tap and metal rules."""
     x1, y1, x2, y2 = cores_box
-    g = snap(max(R("diff.tap.s"), 0.4))
+    g = snap(max(R("diff.tap.s"), R("plan.ring.gap.x")))
     kind_ring = "p" if kind == "n" else "n"
-    outer, cyb = guard_ring(cv, x1 - g, y1 - 0.3, x2 + g, y2 + 0.3, kind_ring, net)
+    gy = R("plan.ring.gap.y")
+    outer, cyb = guard_ring(cv, x1 - g, y1 - gy, x2 + g, y2 + gy, kind_ring, net)
     return outer, cyb
 
 
@@ -280,7 +281,7 @@ def mos(name, kind, w, l, nf=1, m=1, dummies=0) -> Canvas:
     """A complete 5 V MOS primitive: finger row + guard ring (+ nwell/HVI). Ports D G S B."""
     cv = Canvas(name)
     core = MosCore(kind, w, l, nf, m, dummies)
-    ring_gap = 0.3
+    ring_gap = R("plan.ring.gap.y")
     cyb_ring = core.ybot - ring_gap - snap(R("licon.w") + 2 * R("licon.tap.enc")) / 2
     ports = core.draw(cv, ring_y=cyb_ring)
     outer, cyb = ring_around_mos(cv, (0, core.ybot, core.xmax, core.ytop), kind)
@@ -312,7 +313,7 @@ def via_stack_pads(cv: Canvas, lo, hi, cx, cy, net):
     for layer in ROUTING[ROUTING.index(lo) + 1:ROUTING.index(hi)]:
         a = RULES_AREA.get(layer)
         if a:
-            h = snap_up(math.sqrt(a) / 2 + 0.005)
+            h = snap_up(math.sqrt(a) / 2 + GRID)
             cv.rect(layer, cx - h, cy - h, cx + h, cy + h, net)
     return out
 

@@ -86,6 +86,21 @@ RULES = {
     "capm.met3.s": 0.50,       # capm.11 (Magic wants 1.34 from other met3; see below)
     "capm.othermet3.s": 1.34,  # Magic: met3 not under the capm
     "botplate.s": 1.2,         # capm.2b
+    # --- layout plan choices of the generators (not process rules, but kept here too so no
+    #     generator carries a literal): straps, gaps, channels
+    "plan.bar.gap": 0.15,      # diff to gate-contact bar (>= poly.diff.s and licon rules)
+    "plan.strap.h": 0.30,      # met1 source/drain strap height
+    "plan.strap.gap": 0.20,    # gate bar to drain strap
+    "plan.pad.strap.gap": 0.25,  # dummy gate pads to source strap
+    "plan.npc.ext": 0.02,      # npc beyond a dummy gate pad
+    "plan.ring.gap.x": 0.40,   # content to ring, sideways
+    "plan.ring.gap.y": 0.30,   # content to ring, above/below
+    "plan.ring.cut.gap": 0.40, # ring side cuts kept off the corners
+    "plan.unit.gap": 0.70,     # diff to diff between placed MOS units
+    "plan.row.chan": 2.0,      # routing channel between two rows of a 2-D pair
+    "plan.route.margin": 1.2,  # extra room inside a ring for routes
+    "plan.cap.gap": 2.0,       # capm to capm in an array (two met4 tracks: >= 1.95)
+    "plan.overlap": 0.01,      # overlap of abutting same-net shapes
     # --- routing defaults (wider than minimum so wires are robust)
     "route.w.li": 0.17, "route.w.met1": 0.20, "route.w.met2": 0.20,
     "route.w.met3": 0.30, "route.w.met4": 0.30,
