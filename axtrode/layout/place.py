@@ -24,7 +24,6 @@ def cc_pattern(n_units: int, rows: int = 1) -> list[str]:
     if rows == 1:
         if n_units % 2:
             raise ValueError("one-row common centroid needs an even unit count per device")
-        half = "".join("AB"[(i % 2)] if i % 2 == 0 else "BA"[0] for i in range(n_units))
         row = ("AB" * n_units)[:n_units]
         return [row + row[::-1]]
     if rows == 2:
