@@ -79,3 +79,17 @@ def test_signoff_records_a_tool_failure_as_none(tmp_path):
     from axtrode.signoff.flow import signoff_cell
     recs = signoff_cell("kit_missing", tmp_path / "missing.gds", tmp_path / "x.spice", tmp_path / "w")
     assert recs and all(r["value"] is None and r["error"] for r in recs)
+
+
+@pytest.mark.parametrize("cell", [n for n in sweep_names(full=FULL)
+                                  if "pair" in n or "cap_ab" in n or "cf_" in n])
+def test_kit_matched_groups_share_a_centroid(signoff_records, cell):
+    from axtrode.layout.place import centroid_mismatch, centroids
+    meta = json.loads((LAYOUT_DIR / f"{cell}.json").read_text())
+    c = centroids(LAYOUT_DIR / f"{cell}.gds", cell, what="cap" if meta["kind"] == "cap" else "mos")
+    groups = meta["groups"]
+    if len(groups) == 2:
+        assert centroid_mismatch(c, tuple(groups)) < 1e-3, c
+    else:   # a Cf block inside its dummy ring: Cf centroid at the array centre
+        dummies = c["BOT"]
+        assert abs(c[groups[0]][0] - dummies[0]) < 1e-3 and abs(c[groups[0]][1] - dummies[1]) < 1e-3
