@@ -132,3 +132,15 @@ def test_lvs_parser_fails_property_errors_under_a_match_last_line():
 
 def test_lvs_parser_fails_an_open():
     assert parse_lvs(*_case("lvs_open"))["count"] > 0
+
+
+def test_symmetric_routing_mirrors_every_matched_net():
+    cv = cc_mos_pair("p", "n", 1.0, 0.5, pattern=["ABBA", "BAAB"])
+    xs = [r for r in cv.rects]
+    axis = (min(r.x1 for r in cv.rects if r.layer == "diff") + max(r.x2 for r in cv.rects if r.layer == "diff")) / 2
+    for net in ("GA", "GB", "DA", "DB", "S"):
+        boxes = {(r.layer, round(r.x1, 3), round(r.y1, 3), round(r.x2, 3), round(r.y2, 3))
+                 for r in xs if r.net == net}
+        mirrored = {(L, round(2 * axis - x2, 3), y1, round(2 * axis - x1, 3), y2)
+                    for L, x1, y1, x2, y2 in boxes}
+        assert boxes == mirrored, net
