@@ -1,0 +1,214 @@
+"""Shared pieces of the block generators: MOS groups (rows of kit MosCores inside one guard
+ring), MIM unit rows with dummies, via stacks, and the LVS-side schematic writer.
+
+Everything is drawn with the kit primitives (axtrode.layout.prims / route); rule values come
+from the one table (axtrode.layout.rules.R).
+"""
+from __future__ import annotations
+
+import re
+from collections import defaultdict
+from pathlib import Path
+
+from ..canvas import Canvas
+from ..prims import MIM, MosCore, cut_array, guard_ring, via, via_stack, wells
+from ..rules import R, snap
+
+TW = snap(R("licon.w") + 2 * R("licon.tap.enc"))        # tap ring width
+
+
+def unit_gap():
+    return snap(max(R("diff.s"), 2 * R("impl.enc") + R("impl.w"), R("plan.unit.gap")))
+
+
+class Group:
+    """MOS cores in one or two rows inside one guard ring (row 2 mirrored in y, so the bulk
+    stubs of each row run to the nearest ring side). rows: [[(name, core, {D,G,S: net}), ...], ...].
+    Draws into a fresh Canvas at the origin; place it with Group.place(cv, dx, dy)."""
+
+    def __init__(self, name, kind, rows, bulk, chan=None, xpad=0.0, ypad=0.0, width=None):
+        self.name, self.kind, self.bulk = name, kind, bulk
+        cv = self.cv = Canvas(name)
+        gap = unit_gap()
+        chan = R("plan.row.chan") if chan is None else chan
+        ybot = rows[0][0][1].ybot
+        tops = [max(c.ytop for _, c, _ in r) for r in rows]
+        widths = [sum(c.xmax for _, c, _ in r) + gap * (len(r) - 1) for r in rows]
+        total = max(widths) if width is None else width
+        gx = R("plan.ring.gap.x") + R("plan.route.margin") / 3 + xpad
+        gy = R("plan.ring.gap.y") + R("plan.route.margin") + ypad
+        yoff2 = tops[0] + chan + (tops[1] if len(rows) > 1 else 0)
+        top_content = tops[0] if len(rows) == 1 else yoff2 - ybot
+        ring_in = (-gx, ybot - gy, total + gx, top_content + gy)
+        bot_li, top_li = ring_in[1] - TW / 2, ring_in[3] + TW / 2
+        self.terms = defaultdict(list)
+        for ri, row in enumerate(rows):
+            mir = ri == 1
+            x = snap((total - widths[ri]) / 2)
+            for uname, core, nm in row:
+                sub = Canvas(uname)
+                ports = core.draw(sub, ring_y=(yoff2 - top_li) if mir else bot_li)
+                netmap = {"B": bulk, **nm}
+                cv.place(sub, dx=x, dy=yoff2 if mir else 0.0, mirror_y=mir, netmap=netmap,
+                         prefix=f"{name}_{uname}")
+                for pn, (layer, (x1, y1, x2, y2)) in ports.items():
+                    if mir:
+                        y1, y2 = yoff2 - y2, yoff2 - y1
+                    self.terms[netmap[pn]].append((layer, (x1 + x, y1, x2 + x, y2)))
+                x = snap(x + core.xmax + gap)
+        self.outer, _ = guard_ring(cv, *ring_in, "p" if kind == "n" else "n", bulk)
+        wells(cv, kind, self.outer)
+        X1, Y1, X2, Y2 = self.outer
+        h = R("mcon.w") / 2 + R("met1.mcon.enc")
+        self.ring_bot = (X1 + TW / 2 - h, bot_li - h, X2 - TW / 2 + h, bot_li + h)
+        self.ring_top = (X1 + TW / 2 - h, top_li - h, X2 - TW / 2 + h, top_li + h)
+        self.ring_in = ring_in
+        # ring met1 as bulk terminals
+        self.terms[bulk].append(("met1", self.ring_bot))
+        self.terms[bulk].append(("met1", self.ring_top))
+        self.w = X2 - X1
+        self.h = Y2 - Y1
+
+    def place(self, top: Canvas, dx, dy, terms):
+        """Place so that the ring's outer lower-left corner lands at (dx, dy)."""
+        ox, oy = dx - self.outer[0], dy - self.outer[1]
+        top.place(self.cv, dx=ox, dy=oy, netmap=_identity(self.cv), prefix=self.name)
+        for net, ts in self.terms.items():
+            for layer, (a, b, c, d) in ts:
+                terms[net].append((layer, (snap(a + ox), snap(b + oy), snap(c + ox), snap(d + oy))))
+        return (dx, dy, dx + self.w, dy + self.h)
+
+
+def _identity(cv):
+    nets = {r.net for r in cv.rects if r.net} | {t for d in cv.devices for t in d.terms}
+    return {n: n for n in nets}
+
+
+# ------------------------------------------------------------------ MIM rows
+def cap_row(cv: Canvas, x0, y0, pattern, w, top, bot, dummy_net, ext=None, tag="C"):
+    """A row of w x w cap_mim_m3_1 units from a pattern ('A' = real unit, 'D' = dummy).
+    Real units share one met3 bottom plate (net bot) and have their met4 top plates (net
+    top) bridged on met4 across the gaps; each dummy is a shorted unit on its own met3
+    island tied to dummy_net. Both plates are reached from below: via2 rows in a met3
+    extension `ext` below the units. Returns dict with 'top' (met4 boxes), 'bot'/'dummy'
+    (met3 contact centres for via stacks from met2)."""
+    gap = R("plan.cap.gap")
+    e3 = R("capm.met3.enc")
+    pe = R("capm.via3.enc") - R("met4.via3.enc")
+    ext = ext if ext is not None else snap(R("capm.met3.s") + 2 * R("via2.w") + R("met3.via2.enc"))
+    pitch = w + gap
+    idx_a = [j for j, c in enumerate(pattern) if c == "A"]
+    if idx_a != list(range(idx_a[0], idx_a[-1] + 1)):
+        raise ValueError("real units must be contiguous in a cap row")
+    out = {"top": [], "bot": [], "dummy": []}
+    # shared bottom plate of the real units
+    xa1, xa2 = x0 + idx_a[0] * pitch, x0 + idx_a[-1] * pitch + w
+    cv.rect("met3", xa1 - e3, y0 - ext, xa2 + e3, y0 + w + e3, bot)
+    vy = snap(y0 - ext / 2 - e3 / 2)
+    tie = R("capm.via3.s") + R("via3.w") / 2
+    padh = R("met4.pad") / 2
+    for j, c in enumerate(pattern):
+        x = snap(x0 + j * pitch)
+        cv.rect("capm", x, y0, x + w, y0 + w)
+        net = top if c == "A" else dummy_net
+        e = R("capm.via3.enc")
+        cut_array(cv, "via3", x + e, y0 + e, x + w - e, y0 + w - e, net=net)
+        m4 = cv.rect("met4", x + pe, y0 + pe, x + w - pe, y0 + w - pe, net)
+        cv.device(f"{tag}{'u' if c == 'A' else 'dum'}{j}", MIM, [net, bot if c == "A" else dummy_net],
+                  {"w": w, "l": w}, group="C" if c == "A" else "dummy")
+        if c == "A":
+            out["top"].append(m4.box())
+            if j + 1 < len(pattern) and pattern[j + 1] == "A":
+                bh = snap(w / 4)
+                cv.rect("met4", x + w - pe - R("plan.overlap"), y0 + w / 2 - bh,
+                        x + pitch + pe + R("plan.overlap"), y0 + w / 2 + bh, top)
+        else:
+            # dummy: own met3 island, top tied to it beside the capm on the outer side
+            left = j < idx_a[0]
+            vx = x - tie if left else x + w + tie
+            isl_x1 = min(x - e3, vx - R("via3.w") / 2 - R("met3.via3.enc"))
+            isl_x2 = max(x + w + e3, vx + R("via3.w") / 2 + R("met3.via3.enc"))
+            cv.rect("met3", isl_x1, y0 - ext, isl_x2, y0 + w + e3, dummy_net)
+            via(cv, "via3", vx, y0 + w / 2, dummy_net)
+            cv.rect("met4", min(vx - padh, x + pe), y0 + w / 2 - padh,
+                    max(vx + padh, x + w - pe), y0 + w / 2 + padh, dummy_net)
+            out["dummy"].append((snap(x + w / 2), vy))
+    out["bot"] = [(snap((xa1 + xa2) / 2), vy)]
+    out["box"] = (x0 - e3 - 1, y0 - ext, x0 + (len(pattern) - 1) * pitch + w + e3 + 1, y0 + w + e3)
+    return out
+
+
+def stack_down(cv: Canvas, x, y, top_layer, net, n=2):
+    """Cuts from met2 up to top_layer at (x, y): via2 (n x 1 array) and, for met4, via3 too.
+    Draws the met2 landing pad and returns it as a router terminal."""
+    boxes = via(cv, "via2", x, y, net, nx=n, ny=1)
+    if top_layer == "met4":
+        b3 = via(cv, "via3", x, y, net, nx=n, ny=1)
+        h = R("met4.pad") / 2
+        cv.rect("met4", x - max(h, b3["met4"].x2 - x), y - h, x + max(h, b3["met4"].x2 - x), y + h, net)
+    return ("met2", boxes["met2"].box())
+
+
+# ------------------------------------------------------------------ LVS schematic
+def lvs_schematic(rendered: Path, cell: str, cv: Canvas, dest: Path) -> Path:
+    """The rendered block netlist with the dummies the layout carries added, the same way the
+    kit writes them (D=<net of the end column>, G=S=B=bulk; shorted MIM dummies). Written to
+    build/ only: the template is not touched."""
+    text = Path(rendered).read_text()
+    dums = [d for d in cv.devices if d.group == "dummy"]
+    lines = [f"* dummies added for LVS by axtrode.layout.blocks ({len(dums)} devices)"]
+    for d in dums:
+        ps = " ".join(f"{k}={v:g}" for k, v in d.params.items())
+        lines.append(f"XLVSDUM_{d.name} {' '.join(d.terms)} {d.model} {ps}")
+    pat = re.compile(rf"^\.ends\s+{cell}\s*$", re.M | re.I)
+    if not pat.search(text):
+        raise ValueError(f"{rendered}: no .ends {cell}")
+    text = pat.sub("\n".join(lines) + f"\n.ends {cell}\n", text, count=1)
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.write_text(text)
+    return dest
+
+
+def subckt_pins(rendered: Path, cell: str) -> list:
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", Path(rendered).read_text(), re.M | re.I)
+    if not m:
+        raise ValueError(f"{rendered}: no .subckt {cell}")
+    return m.group(1).split()
+
+
+def drop_close_cuts(cv: Canvas, cuts=("mcon", "via", "via2", "via3")) -> int:
+    """The router blocks new cuts near existing ones, but not two new cuts of one path:
+    where two same-net cuts of a layer sit closer than the cut spacing, their metal pads
+    overlap on both layers, so one cut is redundant; drop it. Returns the number dropped."""
+    dropped = 0
+    for cut in cuts:
+        s = R(f"{cut}.s")
+        rs = [r for r in cv.rects if r.layer == cut]
+        keep = []
+        gone = set()
+        for i, a in enumerate(rs):
+            if id(a) in gone:
+                continue
+            for b in rs[i + 1:]:
+                if id(b) in gone or b.net != a.net or a.net is None:
+                    continue
+                dx = max(b.x1 - a.x2, a.x1 - b.x2)
+                dy = max(b.y1 - a.y2, a.y1 - b.y2)
+                d = (max(dx, 0) ** 2 + max(dy, 0) ** 2) ** 0.5 if (dx > 0 or dy > 0) else 0
+                if (dx > 0 or dy > 0) and d < s - 1e-9 and max(dx, dy) < s:
+                    gone.add(id(b))
+            keep.append(a)
+        if gone:
+            dropped += len(gone)
+            cv.rects = [r for r in cv.rects if id(r) not in gone]
+    return dropped
+
+
+def hvi_cover(cv: Canvas, boxes):
+    """One HVI rectangle over all MOS groups (closes hvi.2a gaps between neighbours)."""
+    e = R("hvi.enc") + R("nwell.enc.mv")
+    x1 = min(b[0] for b in boxes) - e
+    y1 = min(b[1] for b in boxes) - e
+    x2 = max(b[2] for b in boxes) + e
+    y2 = max(b[3] for b in boxes) + e
+    cv.rect("hvi", x1, y1, x2, y2)

@@ -1,0 +1,176 @@
+"""isfet_pixel: the floating-gate ISFET pixel, laid out with the kit (docs/layout_blocks.md).
+
+Sizes come from spec/sizing.yaml (section pixel) through axtrode.netlist.sizes(); nets and
+devices follow netlist/isfet_pixel.spice.in. Floorplan (x right, y up, um):
+  bottom   nfet current mirror (MNB/MN0/MNT/MNR, 2-finger units interleaved) in three
+           stacked p+ rings; Cf row (D A A A A D, fg over out) on met3/met4 above its
+           lower edge, outside the met5 plate, so no out metal faces the plate there
+  middle   OTA input pair M1/M2 (cross-coupled AB/BA, p+ ring), the vdd pfets (ISFET MP0,
+           replica MR, loads M3/M4, switches MS2/MS3) in one n+ ring, MS1 in its own
+           nwell on `mid`; Cc row (D A A D, d over out) on met3/met4 above them
+  top      the met5 sense plate (fg), landed by via4 on the Cf top-plate strap
+MOS routing is li/met1/met2 by the kit router; met3/met4 only in the cap rows and stacks.
+"""
+from __future__ import annotations
+
+from collections import defaultdict
+
+from ... import netlist
+from ..canvas import Canvas
+from ..prims import MosCore, met5_plate, via
+from ..route import Router
+from ..rules import R, snap
+from .common import TW, Group, cap_row, drop_close_cuts, hvi_cover, stack_down
+
+CELL = "isfet_pixel"
+PINS = ["vdd", "vss", "vref", "ibias", "phi1", "phi1b", "fg", "out"]
+
+
+def _pair_cores(kind, w, l, m, dname, nets):
+    """m fingers of (w, l) as 2-finger cores (drain column shared) + one 1-finger core if odd."""
+    out = []
+    k = 0
+    while m - 2 * k >= 2:
+        out.append((f"{dname}{k}", MosCore(kind, 2 * w, l, nf=2), nets))
+        k += 1
+    if m % 2:
+        out.append((f"{dname}{k}", MosCore(kind, w, l, nf=1), nets))
+    return out
+
+
+def build(name=CELL, sz=None) -> Canvas:
+    s = (sz or netlist.sizes())["pixel"]
+    cv = Canvas(name)
+    terms = defaultdict(list)
+
+    # ------------------------------------------------ nfet mirror: 2-finger units, interleaved
+    mw, ml = s["mirror_w"], s["mirror_l"]
+    devs = {"MNB": ("ibias", s["bias_m"]), "MN0": ("d", s["load_m"]),
+            "MNR": ("vx", s["replica_m"]), "MNT": ("tail", s["tail_m"])}
+    units = {k: _pair_cores("n", mw, ml, m, k, {"D": dn, "G": "ibias", "S": "vss"})
+             for k, (dn, m) in devs.items()}
+    seq = []
+    big = ["MNB", "MN0", "MNR"]
+    while any(units[k] for k in big):
+        for k in big:
+            if units[k]:
+                seq.append(units[k].pop(0))
+    mid = len(seq) // 2
+    seq[mid:mid] = units["MNT"]
+    per_row = 3
+    nslot = -(-len(seq) // per_row)
+    nslot += nslot % 2                              # rows come in ring pairs
+    nd = nslot * per_row - len(seq)
+    dum = MosCore("n", mw, ml, 1, 0, 1)
+    dummies = [(f"DM{i}", dum, {}) for i in range(nd)]
+    # dummies at the two ends of the sequence
+    seq = dummies[: nd // 2] + seq + dummies[nd // 2:]
+    rows = [seq[i:i + per_row] for i in range(0, len(seq), per_row)]
+    mirror = [Group(f"mir{i}", "n", rows[2 * i:2 * i + 2], "vss") for i in range(len(rows) // 2)]
+    W = max(g.w for g in mirror)
+    mirror = [Group(f"mir{i}", "n", rows[2 * i:2 * i + 2], "vss",
+                    width=max(sum(c.xmax for _, c, _ in r) for r in rows) + 2 * 0.7)
+              for i in range(len(rows) // 2)]
+    W = mirror[0].w
+    cell_w = 60.0
+    x0 = snap((cell_w - W) / 2)
+    y = 0.5
+    boxes = {}
+    for i, g in enumerate(mirror):
+        boxes[g.name] = g.place(cv, x0, y, terms)
+        y = snap(y + g.h - TW)                       # stacked rings share a tap side
+    y_mir_top = y + TW
+
+    # ------------------------------------------------ OTA pair M1/M2, cross-coupled
+    iw, il = s["ota_in_w"], s["ota_in_l"]
+    ua = MosCore("n", iw / 2, il, 1)
+    A = {"D": "o1", "G": "d", "S": "tail"}
+    B = {"D": "out", "G": "vref", "S": "tail"}
+    ota = Group("ota", "n", [[("M1a", ua, A), ("M2a", ua, B)], [("M2b", ua, B), ("M1b", ua, A)]],
+                "vss")
+    # ------------------------------------------------ vdd pfets in one nwell
+    isf = MosCore("p", s["isfet_w"], s["isfet_l"], nf=2)
+    rep = MosCore("p", s["replica_w"], s["isfet_l"], nf=2)
+    ld = MosCore("p", s["ota_ld_w"], s["ota_ld_l"], nf=1)
+    sw = MosCore("p", s["sw_w"], s["sw_l"], nf=1)
+    pf = Group("pf", "p", [[("MP0", isf, {"D": "d", "G": "fg", "S": "vdd"}),
+                            ("MR", rep, {"D": "vx", "G": "vx", "S": "vdd"})],
+                           [("M3", ld, {"D": "o1", "G": "o1", "S": "vdd"}),
+                            ("M4", ld, {"D": "out", "G": "o1", "S": "vdd"}),
+                            ("MS2", sw, {"D": "mid", "G": "phi1b", "S": "out"}),
+                            ("MS3", sw, {"D": "mid", "G": "phi1", "S": "vx"})]], "vdd")
+    ms1 = Group("ms1", "p", [[("MS1", sw, {"D": "fg", "G": "phi1b", "S": "mid"})]], "mid")
+    yg = snap(y_mir_top + 1.0)
+    nw_s = R("nwell.s.mv") + 2 * R("nwell.enc.mv") + 0.1
+    xa = 0.8
+    boxes["ota"] = ota.place(cv, xa, yg, terms)
+    xb = snap(boxes["ota"][2] + 1.5)
+    boxes["pf"] = pf.place(cv, xb, yg, terms)
+    xc = snap(boxes["pf"][2] + nw_s)
+    boxes["ms1"] = ms1.place(cv, xc, yg, terms)
+    top_mos = max(b[3] for b in boxes.values())
+
+    # ------------------------------------------------ caps
+    cf_side, cc_side = s["cf_unit_side"], s["cc_unit_side"]
+    cf_pat = "D" + "A" * int(s["cf_units"]) + "D"
+    cc_pat = "D" + "A" * int(s["cc_units"]) + "D"
+    gap = R("plan.cap.gap")
+    cf_w = len(cf_pat) * cf_side + (len(cf_pat) - 1) * gap
+    cfx = snap((cell_w - cf_w) / 2)
+    cf = cap_row(cv, cfx, 2.5, cf_pat, cf_side, "fg", "out", "vss", tag="Cf")
+    cc_w = len(cc_pat) * cc_side + (len(cc_pat) - 1) * gap
+    ccx = snap((cell_w - cc_w) / 2)
+    ccy = snap(top_mos + 2.0)
+    cc = cap_row(cv, ccx, ccy, cc_pat, cc_side, "d", "out", "vss", tag="Cc")
+    # ------------------------------------------------ cap connections (all from met2 below)
+    for x, yv in cf["bot"] + cc["bot"]:
+        terms["out"].append(stack_down(cv, x, yv, "met3", "out", n=3))
+    for x, yv in cf["dummy"] + cc["dummy"]:
+        terms["vss"].append(stack_down(cv, x, yv, "met3", "vss", n=2))
+    hw4 = R("met4.pad")
+    plate_y1 = snap(ccy + cc_side + 4.5 - s["plate_side"])
+    # fg: met4 strap up from the middle Cf unit past the capm/met3 keep-out to a stack
+    # (met2 below, via4 + met5 plate above)
+    ta = cf["top"][len(cf["top"]) // 2]
+    fx = snap((ta[0] + ta[2]) / 2)
+    fy = snap(max(ta[3] + R("capm.othermet3.s") + 1.0, plate_y1 + 1.0))
+    cv.rect("met4", fx - hw4, ta[3] - 0.5, fx + hw4, fy + hw4, "fg")
+    terms["fg"].append(stack_down(cv, fx, fy, "met4", "fg", n=2))
+    via(cv, "via4", fx, fy, "fg")
+    # d: met4 strap down from the first Cc unit to a stack below the Cc bottom plate
+    tc = cc["top"][0]
+    dx_ = snap((tc[0] + tc[2]) / 2)
+    dy_ = snap(cc["box"][1] - R("capm.othermet3.s") - 0.6)
+    cv.rect("met4", dx_ - hw4, dy_ - hw4, dx_ + hw4, tc[1] + 0.5, "d")
+    terms["d"].append(stack_down(cv, dx_, dy_, "met4", "d", n=2))
+
+    # ------------------------------------------------ route (li/met1/met2)
+    bb = cv.bbox()
+    rt = Router(cv, layers=("li", "met1", "met2"), region=bb, margin=0.3)
+    order = ["vss", "vdd", "mid", "tail", "o1", "vx", "ibias", "d", "out", "fg", "vref",
+             "phi1", "phi1b"]
+    for net in order:
+        rt.route(net, terms[net])
+    drop_close_cuts(cv)
+    hvi_cover(cv, list(boxes.values()))
+
+    # ------------------------------------------------ plate and pins
+    px1 = snap((cell_w - s["plate_side"]) / 2)
+    met5_plate(cv, px1, plate_y1, px1 + s["plate_side"], plate_y1 + s["plate_side"], "fg")
+    for p in PINS:
+        if p == "fg":
+            c = (px1 + s["plate_side"] / 2, plate_y1 + s["plate_side"] / 2)
+            cv.port("fg", "met5", (c[0] - 1, c[1] - 1, c[0] + 1, c[1] + 1))
+            continue
+        layer, box = sorted(terms[p], key=lambda t: ("met1", "met2", "li").index(t[0])
+                            if t[0] in ("met1", "met2", "li") else 9)[0]
+        cv.port(p, layer, box)
+    cv.meta = {"boxes": boxes, "plate": (px1, plate_y1, s["plate_side"])}
+    return cv
+
+
+if __name__ == "__main__":
+    import time
+    t = time.time()
+    cv = build()
+    print(cv.bbox(), time.time() - t)
