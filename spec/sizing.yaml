@@ -9,7 +9,7 @@ pixel:
   replica_pd: 11.16
   unit_current_nA: 10.0
   mirror_w: 1.0
-  mirror_l: 8.0
+  mirror_l: 16.0
   mirror_ad: 0.58
   mirror_pd: 3.16
   bias_m: 10

@@ -60,6 +60,17 @@ def netlist_for(view: str) -> Path | None:
     return netlist.render(CELL)
 
 
+def _tag(net: Path) -> str:
+    """Deck-name suffix: '' for the rendered schematic, '_pex' for the extracted view, else a
+    hash of the path (faulted copies), so runs on different netlists never share a folder."""
+    if net == netlist.OUT / f"{CELL}.spice":
+        return ""
+    if net == PEX:
+        return "_pex"
+    import hashlib
+    return "_" + hashlib.sha1(str(net).encode()).hexdigest()[:8]
+
+
 def _none(param, view, corner, unit, err):
     return results.record(BLOCK, param, view, corner, None, unit, error=err)
 
@@ -152,7 +163,7 @@ def _quiescent_corner(c: Corner, net: Path, view: str):
                 sense_dc(["1"], c) + f".control\nsave all @m.x1.xmp0.{DEV_P}[id]\nop\n"
                 f"let iq = -i(vdd)*1e9\nlet ib = abs(@m.x1.xmp0.{DEV_P}[id])*1e9\n"
                 f"print iq ib\nprint v(fg1) v(out1) v(x1.vx) v(x1.d)\n.endc\n.end\n")
-        m, _ = ngspice.run(deck, f"pixel_quiescent_{c.name}")
+        m, _ = ngspice.run(deck, f"pixel_quiescent_{c.name}{_tag(net)}")
         out = []
         for (p, u), key in zip(Q_PARAMS, ("iq", "ib")):
             v = ngspice.get(m, key)
@@ -178,7 +189,7 @@ def _bias_mc(net: Path, view: str, mode: str, seed: int):
                 "let dmean = mean(lvd)\nlet ddev = sqrt(mean((lvd-dmean)^2))\n"
                 "let bmin = vecmin(ibs)\nlet bmax = vecmax(ibs)\n"
                 "print bmean bdev bmin bmax dmean ddev\n.endc\n.end\n")
-        m, _ = ngspice.run(deck, "pixel_bias_mc")
+        m, _ = ngspice.run(deck, f"pixel_bias_mc{_tag(net)}")
         return m
     return go
 
@@ -249,7 +260,7 @@ def _pm(f, t):
 
 def _stability_corner(c: Corner, net: Path, view: str):
     def go():
-        d = SIM_DIR / f"pixel_stability_{c.name}"
+        d = SIM_DIR / f"pixel_stability_{c.name}{_tag(net)}"
         lp = probe_netlist(net, d)
         deck = (header(c, lp, gmin=1e-20) + "vre re 0 dc 1.65\n" +
                 pixel(1, phi1="vdd", phi1b="vss", subckt="isfet_pixel_lp", extra_pins="d1 lp1") +
@@ -264,7 +275,7 @@ def _stability_corner(c: Corner, net: Path, view: str):
                 "let ti1 = ix1/(1-ix1)\nlet ti2 = ix2/(1-ix2)\n"
                 "let t1 = (tv1*ti1-1)/(tv1+ti1+2)\nlet t2 = (tv2*ti2-1)/(tv2+ti2+2)\n"
                 "wrdata loop.txt real(t1) imag(t1) real(t2) imag(t2)\n.endc\n.end\n")
-        ngspice.run(deck, f"pixel_stability_{c.name}")
+        ngspice.run(deck, f"pixel_stability_{c.name}{_tag(net)}")
         data = _wr(d / "loop.txt")
         f = data[:, 0]
         out = []
@@ -288,7 +299,7 @@ def _noise_corner(c: Corner, net: Path, view: str):
         deck = (header(c, net, gmin=1e-20) + clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" + pixel(1) +
                 sense_dc(["1"], c) + ".control\nop\nnoise v(out1) vre dec 20 2m 3.5\nsetplot noise2\n"
                 "let vno = onoise_total*1e3\nprint vno\n.endc\n.end\n")
-        m, _ = ngspice.run(deck, f"pixel_noise_{c.name}")
+        m, _ = ngspice.run(deck, f"pixel_noise_{c.name}{_tag(net)}")
         v = ngspice.get(m, "vno")
         return [results.record(BLOCK, "output_noise", view, c.name, v, "mVrms",
                                error=None if v is not None else "no onoise_total", band="2 mHz - 3.5 Hz")]
@@ -307,13 +318,13 @@ def _sine_amp(t, v, f0):
 
 def _gain_corner(c: Corner, net: Path, view: str):
     def go():
-        d = SIM_DIR / f"pixel_gain_{c.name}"
+        d = SIM_DIR / f"pixel_gain_{c.name}{_tag(net)}"
         gd = sizes()["gain_design"]
         deck = (header(c, net, gmin=1e-20) + clocks(c, [(0, 0.5e-3)]) +
                 "vre re 0 sin(1.65 0.05 100 1m)\n" + pixel(1) +
                 ".control\nset wr_singlescale\ntran 10u 51m 0 20u\n"
                 "linearize v(out1) v(re)\nwrdata tone.txt v(out1) v(re)\n.endc\n.end\n")
-        ngspice.run(deck, f"pixel_gain_{c.name}")
+        ngspice.run(deck, f"pixel_gain_{c.name}{_tag(net)}")
         data = _wr(d / "tone.txt")
         sel = data[:, 0] >= 21e-3
         t = data[sel, 0]
@@ -342,7 +353,7 @@ def _gain_mc(net: Path, view: str, mode: str):
             f"let gs = gs\n")
         deck = deck.replace(".control\n", f".control\nlet gs = vector({n})\n", 1).replace(
             "let gs = gs\n", "let gmean = mean(gs)\nlet gdev = sqrt(mean((gs-gmean)^2))\nprint gmean gdev\n")
-        m, _ = ngspice.run(deck, "pixel_gain_mc")
+        m, _ = ngspice.run(deck, f"pixel_gain_mc{_tag(net)}")
         gm_, gs_ = m.get("gmean"), m.get("gdev")
         if gm_ is None or gs_ is None:
             raise ngspice.SimError("Monte Carlo gave no gain statistics")
@@ -377,7 +388,7 @@ def _ph_corner(c: Corner, net: Path, view: str):
         deck = (header(c, net, gmin=1e-20) + clocks(c, win) + "vre re 0 dc 1.65\n" +
                 pixel(1, vchem=f"pwl({pwl})") +
                 f".control\ntran 5u {len(PH_STEPS) * PH_WIN:.6g} 0 20u\n" + "\n".join(meas) + "\n.endc\n.end\n")
-        m, _ = ngspice.run(deck, f"pixel_ph_{c.name}")
+        m, _ = ngspice.run(deck, f"pixel_ph_{c.name}{_tag(net)}")
         dv = []
         for i in range(len(PH_STEPS)):
             b, e = m.get(f"b{i}"), m.get(f"s{i}")
@@ -411,7 +422,7 @@ def _leak_corner(c: Corner, net: Path, view: str):
     no drift, so after the hold a pH step worth 100 mV of output is applied and the drift is
     only reported if the pixel answers it within 20 %."""
     def go():
-        d = SIM_DIR / f"pixel_leak_{c.name}"
+        d = SIM_DIR / f"pixel_leak_{c.name}{_tag(net)}"
         gd = sizes()["gain_design"]
         step = 0.1 / gd
         te = HOLD_S + 0.3
@@ -420,7 +431,7 @@ def _leak_corner(c: Corner, net: Path, view: str):
                 f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\n"
                 f"meas tran vbefore find v(out1) at={HOLD_S:g}\nmeas tran vafter find v(out1) at={te - 0.01:g}\n"
                 f"linearize v(out1)\nwrdata hold.txt v(out1)\n.endc\n.end\n")
-        m, _ = ngspice.run(deck, f"pixel_leak_{c.name}", timeout=1200)
+        m, _ = ngspice.run(deck, f"pixel_leak_{c.name}{_tag(net)}", timeout=1200)
         data = _wr(d / "hold.txt")
         sel = (data[:, 0] >= FIT_FROM_S) & (data[:, 0] <= HOLD_S)
         if sel.sum() < 10:
@@ -454,7 +465,7 @@ def _reaction(s_v: float) -> str:
 
 def _reset_corner(c: Corner, net: Path, view: str, png: bool = False):
     def go():
-        d = SIM_DIR / f"pixel_reset_{c.name}"
+        d = SIM_DIR / f"pixel_reset_{c.name}{_tag(net)}"
         s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
         gd = sizes()["gain_design"]
         dist = 0.1 / gd                       # a pH step that moves the output by 100 mV
@@ -468,7 +479,7 @@ def _reset_corner(c: Corner, net: Path, view: str, png: bool = False):
                 f".control\nset wr_singlescale\ntran 1u {tend:.9g} 0 5m\n"
                 f"wrdata rt.txt v(out1) v(out2) v(vphi1)\n.endc\n.end\n")
         deck = deck.replace("tran 1u", "tran 1u", 1)
-        ngspice.run(deck, f"pixel_reset_{c.name}", timeout=1200)
+        ngspice.run(deck, f"pixel_reset_{c.name}{_tag(net)}", timeout=1200)
         data = _wr(d / "rt.txt")
         t, v1, v2 = data[:, 0], data[:, 1], data[:, 2]
         iend = int(np.searchsorted(t, T_RESET_END - 1e-6)) - 1
@@ -526,7 +537,7 @@ def _reset_mc(net: Path, view: str, mode: str):
                            clocks(c, None) + "vre re 0 dc 1.65\n" + pixel(1) + pixel(2, vtc=0.020), "POST")
         deck = deck.replace(".control\n", f".control\nlet lvd = vector({n})\n", 1).replace(
             "POST", "let dmean = mean(lvd)\nlet ddev = sqrt(mean((lvd-dmean)^2))\nprint dmean ddev\n")
-        m, _ = ngspice.run(deck, "pixel_reset_mc")
+        m, _ = ngspice.run(deck, f"pixel_reset_mc{_tag(net)}")
         dev = m.get("ddev")
         if dev is None:
             raise ngspice.SimError("Monte Carlo gave no reset-level statistics")

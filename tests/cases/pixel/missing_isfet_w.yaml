@@ -1,0 +1,3 @@
+field: isfet_w
+value: DELETE
+why: a size the template needs is missing

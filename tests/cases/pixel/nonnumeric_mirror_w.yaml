@@ -1,0 +1,3 @@
+field: mirror_w
+value: "wide"
+why: a width that is not a number

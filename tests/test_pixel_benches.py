@@ -1,0 +1,25 @@
+"""Every pixel bench, short (ci) form: every record must carry a measured value. The pass/fail
+against the specification is `make check`'s job; this fails on a missing measurement."""
+import pytest
+
+from axtrode.benchlib import pixel
+from axtrode import spec
+
+
+@pytest.mark.parametrize("bench", pixel.BENCHES, ids=lambda b: b.name)
+def test_pixel_bench_measures_everything(bench):
+    recs = bench.run("ci", "schematic")
+    assert recs, f"{bench.name}: no records"
+    bad = [(r["parameter"], r["corner"], r.get("error")) for r in recs if r["value"] is None]
+    assert not bad, f"{bench.name}: unmeasured {bad}"
+    # every spec row this bench owns is measured at every required schematic corner
+    want = {(r.parameter, c) for r in spec.load() if r.block == "isfet_pixel" and r.bench == bench.name
+            and "schematic" in r.views for c in r.required_corners("ci")}
+    got = {(r["parameter"], r["corner"]) for r in recs}
+    assert want <= got, f"{bench.name}: missing {sorted(want - got)}"
+
+
+def test_extracted_view_without_netlist_fails_loudly(tmp_path, monkeypatch):
+    monkeypatch.setattr(pixel, "PEX", tmp_path / "absent.spice")
+    recs = pixel.bench_noise("ci", "extracted")
+    assert recs and all(r["value"] is None and r["error"] == "no extracted netlist" for r in recs)

@@ -1,0 +1,35 @@
+"""The pixel netlist renders only from a complete, well-formed sizing: a missing or malformed
+size is an error naming the template and the field."""
+from pathlib import Path
+
+import pytest
+import yaml
+
+from axtrode import netlist
+
+CASES = Path(__file__).parent / "cases" / "pixel"
+
+
+def _tree():
+    return netlist.sizes()
+
+
+def test_pixel_renders(tmp_path):
+    out = netlist.render("isfet_pixel", out_dir=tmp_path)
+    text = out.read_text()
+    assert ".subckt isfet_pixel" in text and "${" not in text
+    assert text.count("XCf_") == _tree()["pixel"]["cf_units"]
+
+
+@pytest.mark.parametrize("case", sorted(p.name for p in CASES.glob("*.yaml")))
+def test_pixel_bad_size_is_named(case, tmp_path):
+    c = yaml.safe_load((CASES / case).read_text())
+    tree = _tree()
+    if c["value"] == "DELETE":
+        del tree["pixel"][c["field"]]
+    else:
+        tree["pixel"][c["field"]] = c["value"]
+    with pytest.raises(netlist.NetlistError) as e:
+        netlist.render("isfet_pixel", tree=tree, out_dir=tmp_path)
+    msg = str(e.value)
+    assert "isfet_pixel.spice.in" in msg and f"pixel.{c['field']}" in msg, msg

@@ -35,7 +35,7 @@ Eq. 5 (gate cap added to Cp): Vn,o = 5.02 uVrms; eq. 6: Vn,i = 3.62 uVrms (limit
 ISFET size is set by matching, not noise). Pair mismatch sigma = 2.40 mV (AVt 12 mV um) ->
 reset-level 3 sigma 7.2 mV (limit 20 mV).
 
-**Bias.** nfet mirror units W/L 1/8, 10 nA each: reference 10 units,
+**Bias.** nfet mirror units W/L 1/16, 10 nA each: reference 10 units,
 ISFET load 10, OTA tail 2 (20 nA), replica 10 (100 nA).
 Quiescent from vdd ~ 220 nA (limit 400 nA; ibias is supplied by the reference, excluded).
 `vref` is set by the benches at vdd - 1.0 V so the ISFET's Vsd equals the replica diode's Vsg
