@@ -101,6 +101,14 @@ RULES = {
     "plan.route.margin": 1.2,  # extra room inside a ring for routes
     "plan.cap.gap": 2.0,       # capm to capm in an array (two met4 tracks: >= 1.95)
     "plan.overlap": 0.01,      # overlap of abutting same-net shapes
+    "plan.pixel.w": 60.0,      # blocks: isfet_pixel cell width budget (spec pixel_width)
+    "plan.pixel.edge": 0.2,    # blocks: ring to cell edge
+    "plan.pixel.ypad": -0.9,   # blocks: pixel rings hug their rows (route room above/below)
+    "plan.pixel.chan": 1.2,    # blocks: channel between the two rows of a pixel ring
+    "plan.pixel.group.gap": 0.8,  # blocks: mirror rings to the OTA/pfet groups
+    "plan.pixel.cf.y": 2.5,    # blocks: Cf row capm bottom edge (below the plate)
+    "plan.pixel.cc.top": 3.0,  # blocks: Cc row capm top to the plate top
+    "plan.cap.bus": 1.2,       # blocks: capm top edge to the top of a unit-row met4 bus
     # --- routing defaults (wider than minimum so wires are robust)
     "route.w.li": 0.17, "route.w.met1": 0.20, "route.w.met2": 0.20,
     "route.w.met3": 0.30, "route.w.met4": 0.30,

@@ -12,7 +12,8 @@ from pathlib import Path
 
 from ..canvas import Canvas
 from ..prims import MIM, MosCore, cut_array, guard_ring, via, via_stack, wells
-from ..rules import R, snap
+from ..route import Router
+from ..rules import GRID, R, snap
 
 TW = snap(R("licon.w") + 2 * R("licon.tap.enc"))        # tap ring width
 
@@ -85,7 +86,8 @@ def _identity(cv):
 
 
 # ------------------------------------------------------------------ MIM rows
-def cap_row(cv: Canvas, x0, y0, pattern, w, top, bot, dummy_net, ext=None, tag="C"):
+def cap_row(cv: Canvas, x0, y0, pattern, w, top, bot, dummy_net, ext=None, tag="C", comb=True,
+            shield=False):
     """A row of w x w cap_mim_m3_1 units from a pattern ('A' = real unit, 'D' = dummy).
     Real units share one met3 bottom plate (net bot) and have their met4 top plates (net
     top) bridged on met4 across the gaps; each dummy is a shorted unit on its own met3
@@ -111,15 +113,18 @@ def cap_row(cv: Canvas, x0, y0, pattern, w, top, bot, dummy_net, ext=None, tag="
         x = snap(x0 + j * pitch)
         cv.rect("capm", x, y0, x + w, y0 + w)
         net = top if c == "A" else dummy_net
-        e = R("capm.via3.enc")
-        cut_array(cv, "via3", x + e, y0 + e, x + w - e, y0 + w - e, net=net)
-        m4 = cv.rect("met4", x + pe, y0 + pe, x + w - pe, y0 + w - pe, net)
+        if c == "A" and comb:
+            m4 = _tap_top(cv, x, y0, w, net)
+        else:
+            e = R("capm.via3.enc")
+            cut_array(cv, "via3", x + e, y0 + e, x + w - e, y0 + w - e, net=net)
+            m4 = cv.rect("met4", x + pe, y0 + pe, x + w - pe, y0 + w - pe, net)
         cv.device(f"{tag}{'u' if c == 'A' else 'dum'}{j}", MIM, [net, bot if c == "A" else dummy_net],
                   {"w": w, "l": w}, group="C" if c == "A" else "dummy")
         if c == "A":
             out["top"].append(m4.box())
-            if j + 1 < len(pattern) and pattern[j + 1] == "A":
-                bh = snap(w / 4)
+            if j + 1 < len(pattern) and pattern[j + 1] == "A" and not comb:
+                bh = R("met4.pad") / 2
                 cv.rect("met4", x + w - pe - R("plan.overlap"), y0 + w / 2 - bh,
                         x + pitch + pe + R("plan.overlap"), y0 + w / 2 + bh, top)
         else:
@@ -133,9 +138,32 @@ def cap_row(cv: Canvas, x0, y0, pattern, w, top, bot, dummy_net, ext=None, tag="
             cv.rect("met4", min(vx - padh, x + pe), y0 + w / 2 - padh,
                     max(vx + padh, x + w - pe), y0 + w / 2 + padh, dummy_net)
             out["dummy"].append((snap(x + w / 2), vy))
+    if comb:   # bus above the row joining the top-plate taps (over no bottom-plate metal)
+        t = out["top"]
+        cv.rect("met4", t[0][0], t[0][3] - R("met4.pad"), t[-1][2], t[0][3], top)
+    if shield:
+        # top-plate met4 over the whole shared bottom plate: nothing above (a met5 plate)
+        # sees the bottom-plate net
+        cv.rect("met4", xa1 - e3, y0 - ext, xa2 + e3, y0 + w + e3, top)
     out["bot"] = [(snap((xa1 + xa2) / 2), vy)]
     out["box"] = (x0 - e3 - 1, y0 - ext, x0 + (len(pattern) - 1) * pitch + w + e3 + 1, y0 + w + e3)
     return out
+
+
+def _tap_top(cv, x, y0, w, net):
+    """Top-plate contact as a small via3 cluster at the top edge of the capm with a met4 strap
+    straight up off the unit: hardly any met4 over the capm. (Magic counts met4 over met3
+    inside a MIM - area and edge fringe - as top-to-bottom parasitic although the capm
+    screens it; in the pixel that would land on fg-out.) Returns the strap rect, which
+    reaches `plan.cap.bus` above the capm."""
+    e = R("capm.via3.enc")
+    v, s3, m = R("via3.w"), R("via3.s"), R("met4.via3.enc")
+    cx = snap(x + w / 2)
+    a = 2 * v + s3
+    y2 = y0 + w - e
+    cut_array(cv, "via3", cx - a / 2, y2 - a, cx + a / 2, y2, net=net)
+    hw = a / 2 + m + GRID
+    return cv.rect("met4", cx - hw, y2 - a - m, cx + hw, y0 + w + R("plan.cap.bus"), net)
 
 
 def stack_down(cv: Canvas, x, y, top_layer, net, n=2):
@@ -206,9 +234,112 @@ def drop_close_cuts(cv: Canvas, cuts=("mcon", "via", "via2", "via3")) -> int:
 
 def hvi_cover(cv: Canvas, boxes):
     """One HVI rectangle over all MOS groups (closes hvi.2a gaps between neighbours)."""
-    e = R("hvi.enc") + R("nwell.enc.mv")
+    e = R("hvi.enc")
     x1 = min(b[0] for b in boxes) - e
     y1 = min(b[1] for b in boxes) - e
     x2 = max(b[2] for b in boxes) + e
     y2 = max(b[3] for b in boxes) + e
     cv.rect("hvi", x1, y1, x2, y2)
+
+
+def bridge_pairs(cv: Canvas, layers=("li", "met1", "met2")) -> int:
+    """Same-net shapes closer than the layer spacing are joined by a bridge at least the
+    layer width wide: across a gap where they face each other over a span >= width, else
+    over the union of both extents (so no neck); corner to corner, a block over both
+    corners. Returns rectangles added."""
+    n = 0
+    for L in layers:
+        s, w = R(f"{L}.s"), R(f"{L}.w")
+        nets = defaultdict(list)
+        for r in cv.rects:
+            if r.layer == L and r.net is not None:
+                nets[r.net].append(r)
+        for net, rs in nets.items():
+            add = []
+            for i, a in enumerate(rs):
+                for b in rs[i + 1:]:
+                    dx = max(b.x1 - a.x2, a.x1 - b.x2)
+                    dy = max(b.y1 - a.y2, a.y1 - b.y2)
+                    if dx >= s or dy >= s or (dx <= 0 and dy <= 0):
+                        continue
+                    if dx > 0 and dy > 0 and dx * dx + dy * dy >= s * s:
+                        continue
+                    if dy > 0 and dx <= 0:          # one above the other
+                        lo, hi = (a, b) if a.y2 <= b.y1 else (b, a)
+                        ox1, ox2 = max(a.x1, b.x1), min(a.x2, b.x2)
+                        add.append([(x1, lo.y2, x2, hi.y1) for x1, x2 in _spans(ox1, ox2, a.x1, a.x2, b.x1, b.x2, w)])
+                    elif dx > 0 and dy <= 0:        # side by side
+                        le, ri = (a, b) if a.x2 <= b.x1 else (b, a)
+                        oy1, oy2 = max(a.y1, b.y1), min(a.y2, b.y2)
+                        add.append([(le.x2, y1, ri.x1, y2) for y1, y2 in _spans(oy1, oy2, a.y1, a.y2, b.y1, b.y2, w)])
+                    else:                           # corner to corner
+                        lo, hi = (a, b) if a.y2 <= b.y1 else (b, a)
+                        ey = min(w, lo.y2 - lo.y1, hi.y2 - hi.y1)
+                        ex = min(w, lo.x2 - lo.x1, hi.x2 - hi.x1)
+                        if hi.x1 >= lo.x2:
+                            add.append([(lo.x2 - ex, lo.y2 - ey, hi.x1 + ex, hi.y1 + ey)])
+                        else:
+                            add.append([(hi.x2 - ex, lo.y2 - ey, lo.x1 + ex, hi.y1 + ey)])
+            foreign = [r.box() for r in cv.rects if r.layer == L and r.net != net]
+            for cands in add:
+                cands = [c for c in cands if c[2] > c[0] and c[3] > c[1]]
+                if not cands:
+                    continue
+                ok = [c for c in cands if not any(_closer(c, f, s) for f in foreign)]
+                cv.rect(L, *(ok or cands)[0], net)
+                n += 1
+    return n
+
+
+def _spans(o1, o2, a1, a2, b1, b2, w):
+    """Candidate extents for a bridge across a facing overlap (o1, o2): the overlap if wide
+    enough, else (o2 - w, o1 + w), which overlaps each shape by w (no neck at the joint),
+    else the overlap widened to w (centred, flush with either end), else the union."""
+    if o2 - o1 >= w:
+        return [(o1, o2)]
+    c = (o1 + o2) / 2
+    lo, hi = min(a1, b1), max(a2, b2)
+    out = [(snap(o2 - w), snap(o1 + w)),
+           (snap(c - w / 2 - GRID / 2), snap(c + w / 2 + GRID / 2)), (o1, snap(o1 + w)),
+           (snap(o2 - w), o2), (lo, hi)]
+    return [(x1, x2) for x1, x2 in out if x1 >= lo - 1e-9 and x2 <= hi + 1e-9]
+
+
+def _closer(b, f, s):
+    dx = max(f[0] - b[2], b[0] - f[2], 0)
+    dy = max(f[1] - b[3], b[1] - f[3], 0)
+    return dx * dx + dy * dy < s * s - 1e-9
+
+
+
+
+class BlockRouter(Router):
+    """The kit router without its per-net rectangle gap fill (whose corner case can leave a
+    neck narrower than the width rule or reach towards another net); close_gaps() below
+    does the same-net filling once all nets are routed, on merged geometry."""
+
+    def _fill_gaps(self, net):
+        return None
+
+
+def close_gaps(cv: Canvas, layers=("li", "met1", "met2")) -> int:
+    """Per net and layer: morphological closing by half the layer spacing, so every gap or
+    notch narrower than the spacing between shapes of one net is filled. Added metal lies
+    only in such gaps, where no other net's metal can be. Returns rectangles added."""
+    import klayout.db as kdb
+    n = 0
+    for L in layers:
+        h = int(round((R(f"{L}.s") / 2 + GRID) / 0.001))
+        nets = defaultdict(list)
+        for r in cv.rects:
+            if r.layer == L and r.net is not None:
+                nets[r.net].append(r)
+        for net, rs in nets.items():
+            reg = kdb.Region([kdb.Box(*(int(round(v * 1000)) for v in r.box())) for r in rs]).merged()
+            extra = (reg.sized(h, h, 2).sized(-h, -h, 2) - reg).merged()
+            for p in extra.each():
+                for t in p.decompose_trapezoids(0):
+                    b = t.bbox()
+                    cv.rect(L, b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000, net)
+                    n += 1
+    return n

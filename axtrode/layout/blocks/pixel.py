@@ -18,9 +18,8 @@ from collections import defaultdict
 from ... import netlist
 from ..canvas import Canvas
 from ..prims import MosCore, met5_plate, via
-from ..route import Router
 from ..rules import R, snap
-from .common import TW, Group, cap_row, drop_close_cuts, hvi_cover, stack_down
+from .common import TW, unit_gap, Group, cap_row, BlockRouter, bridge_pairs, close_gaps, drop_close_cuts, hvi_cover, stack_down
 
 CELL = "isfet_pixel"
 PINS = ["vdd", "vss", "vref", "ibias", "phi1", "phi1b", "fg", "out"]
@@ -43,38 +42,37 @@ def build(name=CELL, sz=None) -> Canvas:
     cv = Canvas(name)
     terms = defaultdict(list)
 
-    # ------------------------------------------------ nfet mirror: 2-finger units, interleaved
+    # ------------------------------------------------ nfet mirror: 1-finger units, interleaved
+    cell_w = R("plan.pixel.w")
     mw, ml = s["mirror_w"], s["mirror_l"]
     devs = {"MNB": ("ibias", s["bias_m"]), "MN0": ("d", s["load_m"]),
             "MNR": ("vx", s["replica_m"]), "MNT": ("tail", s["tail_m"])}
-    units = {k: _pair_cores("n", mw, ml, m, k, {"D": dn, "G": "ibias", "S": "vss"})
-             for k, (dn, m) in devs.items()}
+    unit = MosCore("n", mw, ml, nf=1)
+    gap = unit_gap()
+    ring_x = 2 * (R("plan.ring.gap.x") + R("plan.route.margin") / 3 + TW) + 2 * R("plan.pixel.edge")
+    per_row = int((cell_w - ring_x + gap) // (unit.xmax + gap))
+    queues = {k: [(f"{k}_{i}", unit, {"D": dn, "G": "ibias", "S": "vss"}) for i in range(m)]
+              for k, (dn, m) in devs.items()}
+    order = sorted(devs, key=lambda k: -devs[k][1])
     seq = []
-    big = ["MNB", "MN0", "MNR"]
-    while any(units[k] for k in big):
-        for k in big:
-            if units[k]:
-                seq.append(units[k].pop(0))
-    mid = len(seq) // 2
-    seq[mid:mid] = units["MNT"]
-    per_row = 3
-    nslot = -(-len(seq) // per_row)
-    nslot += nslot % 2                              # rows come in ring pairs
-    nd = nslot * per_row - len(seq)
-    dum = MosCore("n", mw, ml, 1, 0, 1)
-    dummies = [(f"DM{i}", dum, {}) for i in range(nd)]
-    # dummies at the two ends of the sequence
-    seq = dummies[: nd // 2] + seq + dummies[nd // 2:]
-    rows = [seq[i:i + per_row] for i in range(0, len(seq), per_row)]
-    mirror = [Group(f"mir{i}", "n", rows[2 * i:2 * i + 2], "vss") for i in range(len(rows) // 2)]
-    W = max(g.w for g in mirror)
-    mirror = [Group(f"mir{i}", "n", rows[2 * i:2 * i + 2], "vss",
-                    width=max(sum(c.xmax for _, c, _ in r) for r in rows) + 2 * 0.7)
-              for i in range(len(rows) // 2)]
+    while any(queues.values()):
+        for k in order:
+            if queues[k]:
+                seq.append(queues[k].pop(0))
+    nrows = -(-len(seq) // per_row)
+    nrows += nrows % 2
+    # spread the units evenly over the rows (centred rows)
+    rows = [[] for _ in range(nrows)]
+    for i, u in enumerate(seq):
+        rows[i % nrows].append(u)
+    width = max(len(r) for r in rows) * (unit.xmax + gap) - gap
+    ypad = R("plan.pixel.ypad")
+    mirror = [Group(f"mir{i}", "n", rows[2 * i:2 * i + 2], "vss", width=width, ypad=ypad,
+                    chan=R("plan.pixel.chan"))
+              for i in range(nrows // 2)]
     W = mirror[0].w
-    cell_w = 60.0
     x0 = snap((cell_w - W) / 2)
-    y = 0.5
+    y = R("plan.pixel.edge")
     boxes = {}
     for i, g in enumerate(mirror):
         boxes[g.name] = g.place(cv, x0, y, terms)
@@ -87,7 +85,7 @@ def build(name=CELL, sz=None) -> Canvas:
     A = {"D": "o1", "G": "d", "S": "tail"}
     B = {"D": "out", "G": "vref", "S": "tail"}
     ota = Group("ota", "n", [[("M1a", ua, A), ("M2a", ua, B)], [("M2b", ua, B), ("M1b", ua, A)]],
-                "vss")
+                "vss", ypad=ypad, chan=R("plan.pixel.chan"))
     # ------------------------------------------------ vdd pfets in one nwell
     isf = MosCore("p", s["isfet_w"], s["isfet_l"], nf=2)
     rep = MosCore("p", s["replica_w"], s["isfet_l"], nf=2)
@@ -98,9 +96,10 @@ def build(name=CELL, sz=None) -> Canvas:
                            [("M3", ld, {"D": "o1", "G": "o1", "S": "vdd"}),
                             ("M4", ld, {"D": "out", "G": "o1", "S": "vdd"}),
                             ("MS2", sw, {"D": "mid", "G": "phi1b", "S": "out"}),
-                            ("MS3", sw, {"D": "mid", "G": "phi1", "S": "vx"})]], "vdd")
+                            ("MS3", sw, {"D": "mid", "G": "phi1", "S": "vx"})]], "vdd",
+               ypad=ypad, chan=R("plan.pixel.chan"))
     ms1 = Group("ms1", "p", [[("MS1", sw, {"D": "fg", "G": "phi1b", "S": "mid"})]], "mid")
-    yg = snap(y_mir_top + 1.0)
+    yg = snap(y_mir_top + R("plan.pixel.group.gap"))
     nw_s = R("nwell.s.mv") + 2 * R("nwell.enc.mv") + 0.1
     xa = 0.8
     boxes["ota"] = ota.place(cv, xa, yg, terms)
@@ -117,18 +116,21 @@ def build(name=CELL, sz=None) -> Canvas:
     gap = R("plan.cap.gap")
     cf_w = len(cf_pat) * cf_side + (len(cf_pat) - 1) * gap
     cfx = snap((cell_w - cf_w) / 2)
-    cf = cap_row(cv, cfx, 2.5, cf_pat, cf_side, "fg", "out", "vss", tag="Cf")
+    cf = cap_row(cv, cfx, R("plan.pixel.cf.y"), cf_pat, cf_side, "fg", "out", "vss", tag="Cf")
     cc_w = len(cc_pat) * cc_side + (len(cc_pat) - 1) * gap
     ccx = snap((cell_w - cc_w) / 2)
-    ccy = snap(top_mos + 2.0)
-    cc = cap_row(cv, ccx, ccy, cc_pat, cc_side, "d", "out", "vss", tag="Cc")
+    cf_top = R("plan.pixel.cf.y") + cf_side + R("plan.cap.bus")
+    plate_top = snap(max(top_mos, cf_top + R("capm.othermet3.s") + 2.0 + s["plate_side"]))
+    plate_y1 = snap(plate_top - s["plate_side"])
+    ccy = snap(plate_top - cc_side - R("plan.pixel.cc.top"))
+    cc = cap_row(cv, ccx, ccy, cc_pat, cc_side, "d", "out", "vss", tag="Cc", comb=False,
+                 shield=True)
     # ------------------------------------------------ cap connections (all from met2 below)
     for x, yv in cf["bot"] + cc["bot"]:
         terms["out"].append(stack_down(cv, x, yv, "met3", "out", n=3))
     for x, yv in cf["dummy"] + cc["dummy"]:
         terms["vss"].append(stack_down(cv, x, yv, "met3", "vss", n=2))
     hw4 = R("met4.pad")
-    plate_y1 = snap(ccy + cc_side + 4.5 - s["plate_side"])
     # fg: met4 strap up from the middle Cf unit past the capm/met3 keep-out to a stack
     # (met2 below, via4 + met5 plate above)
     ta = cf["top"][len(cf["top"]) // 2]
@@ -146,12 +148,14 @@ def build(name=CELL, sz=None) -> Canvas:
 
     # ------------------------------------------------ route (li/met1/met2)
     bb = cv.bbox()
-    rt = Router(cv, layers=("li", "met1", "met2"), region=bb, margin=0.3)
+    rt = BlockRouter(cv, layers=("li", "met1", "met2"), region=bb, margin=0.3)
     order = ["vss", "vdd", "mid", "tail", "o1", "vx", "ibias", "d", "out", "fg", "vref",
              "phi1", "phi1b"]
     for net in order:
         rt.route(net, terms[net])
     drop_close_cuts(cv)
+    bridge_pairs(cv)
+    close_gaps(cv)
     hvi_cover(cv, list(boxes.values()))
 
     # ------------------------------------------------ plate and pins
