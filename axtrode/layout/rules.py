@@ -107,8 +107,10 @@ RULES = {
     "plan.pixel.chan": 1.2,    # blocks: channel between the two rows of a pixel ring
     "plan.pixel.group.gap": 0.8,  # blocks: mirror rings to the OTA/pfet groups
     "plan.pixel.cf.y": 2.5,    # blocks: Cf row capm bottom edge (below the plate)
-    "plan.pixel.cc.top": 3.0,  # blocks: Cc row capm top to the plate top
-    "plan.cap.bus": 1.2,       # blocks: capm top edge to the top of a unit-row met4 bus
+    "plan.pixel.cc.top": 3.0,  # blocks: Cc row capm top below the mirror's top
+    "plan.pixel.fg.x": 4.0,    # blocks: x of the fg met4 riser at the pixel's left edge
+    "plan.pixel.fg.dy": 0.45,  # blocks: fg stack centre below the pfet group's ring
+    "plan.cap.bus": 2.0,       # blocks: capm top edge to the top of a unit-row met4 bus
     # --- routing defaults (wider than minimum so wires are robust)
     "route.w.li": 0.17, "route.w.met1": 0.20, "route.w.met2": 0.20,
     "route.w.met3": 0.30, "route.w.met4": 0.30,

@@ -122,7 +122,8 @@ def build(name=CELL, sz=None) -> Canvas:
     cf_top = R("plan.pixel.cf.y") + cf_side + R("plan.cap.bus")
     plate_top = snap(max(top_mos, cf_top + R("capm.othermet3.s") + 2.0 + s["plate_side"]))
     plate_y1 = snap(plate_top - s["plate_side"])
-    ccy = snap(plate_top - cc_side - R("plan.pixel.cc.top"))
+    # Cc over the mirror (away from the fg devices, so no fg wire runs under its out plate)
+    ccy = snap(y_mir_top - cc_side - R("plan.pixel.cc.top"))
     cc = cap_row(cv, ccx, ccy, cc_pat, cc_side, "d", "out", "vss", tag="Cc", comb=False,
                  shield=True)
     # ------------------------------------------------ cap connections (all from met2 below)
@@ -131,12 +132,17 @@ def build(name=CELL, sz=None) -> Canvas:
     for x, yv in cf["dummy"] + cc["dummy"]:
         terms["vss"].append(stack_down(cv, x, yv, "met3", "vss", n=2))
     hw4 = R("met4.pad")
-    # fg: met4 strap up from the middle Cf unit past the capm/met3 keep-out to a stack
-    # (met2 below, via4 + met5 plate above)
-    ta = cf["top"][len(cf["top"]) // 2]
-    fx = snap((ta[0] + ta[2]) / 2)
-    fy = snap(max(ta[3] + R("capm.othermet3.s") + 1.0, plate_y1 + 1.0))
-    cv.rect("met4", fx - hw4, ta[3] - 0.5, fx + hw4, fy + hw4, "fg")
+    # fg: the Cf top-plate bus runs left, up the cell edge on met4 (beside the Cc row) and
+    # over to a stack just below the ISFET gate (met2 below, via4 + met5 plate above), so
+    # the fg wiring on li/met1/met2 stays short and under no out metal
+    bus_y2 = cf["top"][0][3]
+    xl = R("plan.pixel.fg.x")
+    g_mp0 = [b for L, b in terms["fg"] if L == "li"][0]
+    fx = snap((g_mp0[0] + g_mp0[2]) / 2)
+    fy = snap(boxes["pf"][1] - R("plan.pixel.fg.dy"))
+    cv.rect("met4", xl - hw4 / 2, bus_y2 - hw4, cf["top"][0][0] + hw4, bus_y2, "fg")
+    cv.rect("met4", xl - hw4 / 2, bus_y2 - hw4, xl + hw4 / 2, fy + hw4 / 2, "fg")
+    cv.rect("met4", xl - hw4 / 2, fy - hw4 / 2, fx + hw4 / 2, fy + hw4 / 2, "fg")
     terms["fg"].append(stack_down(cv, fx, fy, "met4", "fg", n=2))
     via(cv, "via4", fx, fy, "fg")
     # d: met4 strap down from the first Cc unit to a stack below the Cc bottom plate
