@@ -16,7 +16,7 @@ from pathlib import Path
 from .. import results
 from ..paths import BUILD, RESULTS, require_tools
 from ..layout.kit import LAYOUT_DIR
-from .flow import signoff_cell
+from .flow import PEX_CELLS, block_pex, signoff_cell
 
 KIT_RESULTS = BUILD / "kit_results"
 
@@ -56,12 +56,20 @@ def main(argv=None):
         for cell, recs in ex.map(one, jobs):
             dest = Path(a.results) if a.results else (KIT_RESULTS if cell.startswith("kit_") else RESULTS)
             results.write(f"signoff_{cell}", recs, dest)
+            if cell in PEX_CELLS:                 # a block: publish its PEX netlist
+                sch = next(j[2] for j in jobs if j[0] == cell)
+                try:
+                    p = block_pex(cell, recs, sch)
+                    print(f"{cell}: PEX netlist {p if p else 'NOT written (LVS not clean)'}")
+                except Exception as e:  # noqa: BLE001
+                    bad += 1
+                    print(f"{cell}: PEX netlist failed: {e}")
             line = []
             for r in recs:
                 v = r["value"]
-                if r["parameter"] != "area" and (v is None or v != 0):
+                if r["unit"] == "count" and (v is None or v != 0) or v is None:
                     bad += 1
-                line.append(f"{r['parameter']}={'ERR' if v is None else (round(v, 1) if r['parameter'] == 'area' else int(v))}")
+                line.append(f"{r['parameter']}={'ERR' if v is None else (round(v, 1) if r['unit'] != 'count' else int(v))}")
             print(f"{cell:32} " + " ".join(line))
     print(f"sign-off: {len(jobs)} cell(s), {bad} failing figure(s)")
     return 1 if bad else 0
