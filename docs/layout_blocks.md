@@ -1,0 +1,91 @@
+# Block layouts (issue 6): isfet_pixel, classab_buffer
+
+Drawn with the layout kit only (`axtrode/layout/`, see docs/layout_kit.md): kit `MosCore`
+finger rows, `guard_ring`, `wells`, `via`, `met5_plate`, the kit router. The block code is in
+`axtrode/layout/blocks/`. Sizes are read from spec/sizing.yaml through `axtrode.netlist.sizes()`
+(nothing retyped); nets and devices follow the templates in netlist/.
+
+    python -m axtrode.layout [--cell isfet_pixel]    # kit sweep + blocks -> build/layout/
+    python -m axtrode.signoff --cell isfet_pixel     # -> build/results/signoff_isfet_pixel.json
+                                                     #    + build/pex/isfet_pixel.spice
+    python -m axtrode.bench --view extracted         # the designers' benches on the PEX netlist
+
+`make layout` and `make signoff` run these (the blocks are generated and signed off together
+with the kit sweep). Test: tests/test_block_layout.py (only blocks that sign off clean).
+
+## LVS schematic
+
+LVS compares against the rendered template (`axtrode.netlist.render(cell)`), with the
+dummies the layout carries appended before `.ends` (`XLVSDUM_*` lines), written to
+build/layout/<cell>.spice; the template is not touched. MOS dummies are written the kit's way
+(D = end-column net, G = S = B = bulk); the MIM dummies are shorted units on `vss`.
+`m=`/`mult=` need no handling: netgen's sky130A setup deletes `mult` and merges parallel
+devices (W added), so a schematic `w=1 m=10` matches ten 1-finger devices, and `w=4` matches
+two `w=2` halves of a cross-coupled pair. The test checks every device line of the rendered
+template is in the LVS schematic and that everything extra is a dummy.
+
+## isfet_pixel
+
+![isfet_pixel](img/layout_isfet_pixel.png)
+
+Floorplan (x right, y up; 56.4 x 69.6 um bounding box):
+
+| region | what |
+|---|---|
+| y 0.2 - 54 | nfet current mirror MNB/MN0/MNR/MNT: 32 one-finger W=1 L=16 units, interleaved (B N R B N R .., MNT in the middle), three per row, 12 rows in six stacked p+ ring pairs (neighbouring rings share their tap side; each row's bulk stubs run to the nearest ring side). Two slots are empty. |
+| y 55 - 69.6, left | OTA input pair M1/M2 cross-coupled (rows AB / BA, each W=4 device as two W=2 halves), p+ ring |
+| y 55 - 69.6, middle | one nwell, n+ ring on vdd: ISFET MP0 and replica MR (W=10 as 2 x 5 fingers, L=5) in row 1; loads M3/M4 and switches MS2/MS3 in row 2 |
+| y 55 - 61, right | MS1 in its own nwell, n+ ring on `mid` (its bulk) |
+| met3/met4, y 2.5 - 10 | Cf row D A A A A D (5.815 um units): top plates (fg) tapped by a 2x2 via3 cluster at the capm's top edge, met4 bus above the row; shared met3 bottom plate (out); dummies are shorted units on their own met3 islands tied to vss. Below the met5 plate's lower edge. |
+| met3/met4, y ~41 - 51 | Cc row D A A D (9.85 um units) over the mirror: top plates d, a d-net met4 shield over the whole out bottom plate, dummies as in Cf |
+| met4 | fg riser: Cf bus -> left cell edge (x = 4) -> stack under the ISFET gate (via2/via3 down to met2, via4 up to the plate) |
+| met5 | the 54 x 54 um sense plate on fg (x 3 - 57, y 15.4 - 69.4), pin `fg` |
+
+MOS wiring is li/met1/met2 by the kit's maze router (`BlockRouter`: the kit router without
+its per-net rectangle gap fill; after all nets, `bridge_pairs` joins same-net shapes closer
+than the spacing with bridges that overlap each shape by the layer width, and `close_gaps`
+fills sub-spacing notches per net; redundant stacked cuts of one path are dropped). Pins are
+labels/pins on the first router terminal of each net (met1 where there is one), fg on met5.
+
+Antenna: the plate (2916 um^2 met5) sits on the ISFET gate (50 um^2) and MS1's drain
+diffusion, which is the antenna diode: Magic antennacheck clean.
+
+### Sign-off (build/results/signoff_isfet_pixel.json)
+
+| check | result |
+|---|---|
+| Magic drc(full) | 0 |
+| KLayout sky130A_mr.drc (feol, beol, offgrid, floating_met) | 0 |
+| netgen LVS | 0 (unique match, no property errors, 8/8 pins) |
+| Magic antenna | 0 |
+| guard-ring check | 0 (all 46 gates in a ring of the right type) |
+| width x height | 56.4 x 69.6 um (spec <= 60 x 70) |
+| area | 3922 um^2 (spec <= 4200) |
+
+### PEX and fg-out coupling
+
+build/pex/isfet_pixel.spice: Magic extraction with coupling and ground C (`cthresh 0`),
+subckt `isfet_pixel` with the schematic's pin order, Magic's substrate node VSUBS mapped to
+vss. The extracted fg-out capacitance is 4.5 fF (+1.6 % on Cf = 284.65 fF); the designers'
+gain bench on the extracted view gives gain_error -1.60 % (tt) .. -1.71 % (mc) against
+-0.007 % on the schematic (spec +-3 %).
+
+Where it comes from and what was done:
+- MIM top-plate metal: Magic counts met4 over met3 inside a MIM (area 84 aF/um^2 and a 70 aF/um
+  edge fringe) as top-to-bottom parasitic, although the capm in between screens it; with the
+  kit's full met4 top plate this alone was ~12 fF fg-out. The Cf units are therefore
+  contacted by a 2x2 via3 cluster at the capm's top edge with the met4 bus off the capm
+  (~1 fF left).
+- The out bottom plate of Cc under the fg plate is covered by a d-net met4 shield (it adds
+  to Cc instead, ~+3 %, not to Cf). Cf lies outside the plate.
+- No fg wire runs under an out plate (Cc moved over the mirror; the fg riser on met4 runs
+  up the cell edge to a stack beside the ISFET gate).
+- What is left (~2.4 fF): out wiring on met1/met2 under the plate (M2/M4/MS2 drains to the
+  Cc and Cf bottom plates), edge fringe to met5. A further step would be to run the out
+  trunk in the 3 um strip outside the plate or under a vss met3/met4 shield; or the sizing
+  can absorb the measured +1.6 % in Cf.
+
+Stability bench on the extracted view: its loop break edits the line `XM1 o1 d ...`; the PEX
+netlist names devices X0.. and the internal net d is unnamed, and M1 is two cross-coupled
+halves, so that bench cannot break the loop in the PEX netlist as written (the designers'
+bench would need to break every device whose gate is the ISFET drain net).
