@@ -58,7 +58,7 @@ diffusion, which is the antenna diode: Magic antennacheck clean.
 | KLayout sky130A_mr.drc (feol, beol, offgrid, floating_met) | 0 |
 | netgen LVS | 0 (unique match, no property errors, 8/8 pins) |
 | Magic antenna | 0 |
-| guard-ring check | 0 (all 46 gates in a ring of the right type) |
+| guard-ring check | 0 (all 45 gates in a ring of the right type) |
 | width x height | 56.4 x 69.6 um (spec <= 60 x 70) |
 | area | 3922 um^2 (spec <= 4200) |
 
@@ -77,7 +77,10 @@ Where it comes from and what was done:
   contacted by a 2x2 via3 cluster at the capm's top edge with the met4 bus off the capm
   (~1 fF left).
 - The out bottom plate of Cc under the fg plate is covered by a d-net met4 shield (it adds
-  to Cc instead, ~+3 %, not to Cf). Cf lies outside the plate.
+  to Cc instead: d-out 24.6 fF, +6 % on Cc = 400 fF, not to Cf). Cf lies outside the plate.
+  The price is d-fg 23 fF (Cc top plate under the plate): a capacitance from fg to the
+  OTA input node, which the loop holds, so it loads fg but does not set the gain (the
+  extracted gain error matches the fg-out figure alone).
 - No fg wire runs under an out plate (Cc moved over the mirror; the fg riser on met4 runs
   up the cell edge to a stack beside the ISFET gate).
 - What is left (~2.4 fF): out wiring on met1/met2 under the plate (M2/M4/MS2 drains to the
