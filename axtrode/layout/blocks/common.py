@@ -22,6 +22,14 @@ def unit_gap():
     return snap(max(R("diff.s"), 2 * R("impl.enc") + R("impl.w"), R("plan.unit.gap")))
 
 
+def dummy_core(kind, w, l) -> MosCore:
+    """A one-finger dummy (gate, both columns and bulk on the bulk net) of a (w, l) unit: the
+    kit's m=0 unit is two fingers wide; this fills a single unit slot of a row."""
+    core = MosCore(kind, w, l, nf=1)
+    core.nreal = 0
+    return core
+
+
 class Group:
     """MOS cores in one or two rows inside one guard ring (row 2 mirrored in y, so the bulk
     stubs of each row run to the nearest ring side). rows: [[(name, core, {D,G,S: net}), ...], ...].

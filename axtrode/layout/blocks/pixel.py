@@ -19,7 +19,7 @@ from ... import netlist
 from ..canvas import Canvas
 from ..prims import MosCore, met5_plate, via
 from ..rules import R, snap
-from .common import TW, unit_gap, Group, cap_row, BlockRouter, bridge_pairs, close_gaps, drop_close_cuts, hvi_cover, stack_down
+from .common import TW, dummy_core, unit_gap, Group, cap_row, BlockRouter, bridge_pairs, close_gaps, drop_close_cuts, hvi_cover, stack_down
 
 CELL = "isfet_pixel"
 PINS = ["vdd", "vss", "vref", "ibias", "phi1", "phi1b", "fg", "out"]
@@ -65,6 +65,18 @@ def build(name=CELL, sz=None) -> Canvas:
     rows = [[] for _ in range(nrows)]
     for i, u in enumerate(seq):
         rows[i % nrows].append(u)
+    # fill every row to per_row with one-finger dummies at alternating row ends, so each
+    # unit has the same neighbours left and right
+    dum = dummy_core("n", mw, ml)
+    for i, r in enumerate(rows):
+        k = 0
+        while len(r) < per_row:
+            d = (f"DUM{i}_{k}", dum, {})
+            if (i + k) % 2:
+                r.insert(0, d)
+            else:
+                r.append(d)
+            k += 1
     width = max(len(r) for r in rows) * (unit.xmax + gap) - gap
     ypad = R("plan.pixel.ypad")
     mirror = [Group(f"mir{i}", "n", rows[2 * i:2 * i + 2], "vss", width=width, ypad=ypad,
