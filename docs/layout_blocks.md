@@ -32,7 +32,7 @@ Floorplan (x right, y up; 56.4 x 69.6 um bounding box):
 
 | region | what |
 |---|---|
-| y 0.2 - 54 | nfet current mirror MNB/MN0/MNR/MNT: 32 one-finger W=1 L=16 units, interleaved (B N R B N R .., MNT in the middle), three per row, 12 rows in six stacked p+ ring pairs (neighbouring rings share their tap side; each row's bulk stubs run to the nearest ring side). Two slots are empty. |
+| y 0.2 - 54 | nfet current mirror MNB/MN0/MNR/MNT: 32 one-finger W=1 L=16 units, interleaved (B N R B N R .., MNT in the middle), three per row, 12 rows in six stacked p+ ring pairs (neighbouring rings share their tap side; each row's bulk stubs run to the nearest ring side). The four spare slots hold one-finger dummies (gate, source, drain on vss) at alternating row ends, so every row is full. |
 | y 55 - 69.6, left | OTA input pair M1/M2 cross-coupled (rows AB / BA, each W=4 device as two W=2 halves), p+ ring |
 | y 55 - 69.6, middle | one nwell, n+ ring on vdd: ISFET MP0 and replica MR (W=10 as 2 x 5 fingers, L=5) in row 1; loads M3/M4 and switches MS2/MS3 in row 2 |
 | y 55 - 61, right | MS1 in its own nwell, n+ ring on `mid` (its bulk) |
@@ -58,7 +58,7 @@ diffusion, which is the antenna diode: Magic antennacheck clean.
 | KLayout sky130A_mr.drc (feol, beol, offgrid, floating_met) | 0 |
 | netgen LVS | 0 (unique match, no property errors, 8/8 pins) |
 | Magic antenna | 0 |
-| guard-ring check | 0 (all 45 gates in a ring of the right type) |
+| guard-ring check | 0 (all 49 gates, dummies included, in a ring of the right type) |
 | width x height | 56.4 x 69.6 um (spec <= 60 x 70) |
 | area | 3922 um^2 (spec <= 4200) |
 
@@ -92,3 +92,25 @@ Stability bench on the extracted view: its loop break edits the line `XM1 o1 d .
 netlist names devices X0.. and the internal net d is unnamed, and M1 is two cross-coupled
 halves, so that bench cannot break the loop in the PEX netlist as written (the designers'
 bench would need to break every device whose gate is the ISFET drain net).
+
+## classab_buffer: not laid out yet
+
+No layout, no sign-off records, no build/pex/classab_buffer.spice (the extracted-view buffer
+benches keep reporting "no extracted netlist"). The pixel took the time, and the buffer does
+not fit the 24000 um^2 row with the kit's primitives as they are. Estimate from the kit's
+geometry (every MosCore row carries ~3.05 um of gate bar, straps and pads beside its W):
+
+- gate area alone is ~12 100 um^2: the series stacks MPB2/MPS1/MPS2 (12 x L=20, MPS at
+  3 x W=3.3) and MNS1/MNS2 (10 x L=20) ~6 500, the p pair 2 x 5 x 20 x 20 = 4 000, the n pair
+  1 200, the rest ~400; plus 2 x 36 x 36 um MIM (over the MOS on met3/met4) and, in the
+  current working copy of the template, two more Miller MIMs (CMP/CMN).
+- with one kit finger row per unit, the L=20, W=2.5-3.3 stack units are ~45 % gate; the
+  estimate for the whole block is ~34 000 um^2 at a 130 um width (what the p pair needs for
+  ABBA rows of W=10 half units with one dummy at each row end) or ~28 000 um^2 at 60 um.
+
+What it needs: series stacks drawn as one diffusion with n gates and uncontacted (or
+contacted, unconnected) interior columns, folded over rows (netgen matches the chain device by
+device, intermediate nets need no routing); the pairs as W/2 half units (odd m) in ABBA/BAAB
+rows (cc_mos_pair's dummy unit is two fingers wide; `blocks.common.dummy_core` is the
+one-finger dummy used in the pixel); the LVS schematic needs the same dummy wrapper (the
+template's `ad={W*0.29}` brace expressions may need stripping for netgen).
