@@ -77,6 +77,8 @@ buffer:
   outp_l: 2.0
   outn_w: 4.0
   outn_l: 2.0
+  cm_w: 10.0
+  cm_l: 10.0
   ibias_nA: 50.0
   pd1_w: 1.0
   pd1_l: 2.0

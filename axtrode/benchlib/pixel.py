@@ -82,9 +82,51 @@ def _no_netlist(params, view, corners):
 def header(c: Corner, net: Path, mismatch=False, gmin=None) -> str:
     g = f".option gmin={gmin:g}\n" if gmin else ""
     return (f"* isfet_pixel bench at {c.name}\n{ngspice.corner_header(c, mismatch)}{g}"
-            f".include \"{net}\"\n"
+            f".include \"{net}\"\n{_wrappers(net)}"
             f"vdd vdd 0 {c.vdd:g}\nvss vss 0 0\n"
             f"vref vref 0 {c.vdd - sizes()['vref_below_vdd_V']:g}\n")
+
+
+PINS = ["vdd", "vss", "vref", "ibias", "phi1", "phi1b", "fg", "out"]
+
+
+_ISFET = re.compile(r"(?im)^(X\S+)\s+(\S+)\s+fg\s+(\S+)\s+vdd\s+sky130_fd_pr__pfet_g5v0d10v5\b")
+
+
+def isfet_devices(net: Path) -> tuple[list[str], str]:
+    """The ISFET's instance(s) (all fingers: pfets with gate on fg, bulk on vdd and one of
+    drain/source on vdd -- extraction may swap them) and its drain net, found by connectivity
+    so the extracted netlist's own names work too."""
+    hits = [(i, s if d.lower() == "vdd" else d) for i, d, s in _ISFET.findall(net.read_text())
+            if "vdd" in (d.lower(), s.lower())]
+    drains = {d for _, d in hits}
+    if not hits or len(drains) != 1:
+        raise ngspice.SimError(f"{net}: cannot identify the ISFET (pfet gate=fg, b=vdd, s or d=vdd): {hits}")
+    return [i.lower() for i, _ in hits], drains.pop()
+
+
+def isfet_current(net: Path, k: int = 1) -> tuple[str, str]:
+    """(save line, expression) for the ISFET drain current of pixel k, summed over fingers."""
+    vecs = [f"@m.x{k}.xw.{i}.{DEV_P}[id]" for i in isfet_devices(net)[0]]
+    return "save all " + " ".join(vecs), "(" + " + ".join(f"abs({v})" for v in vecs) + ")"
+
+
+def _wrappers(net: Path) -> str:
+    """Wrap every isfet_pixel* subckt of the netlist in <name>_w with the bench's pin order
+    (PINS + any extra pins), connecting by pin NAME: an extracted netlist may order its pins
+    differently. A netlist lacking one of PINS is an error, never a silent miswire."""
+    out = []
+    for m in re.finditer(r"(?im)^\.subckt\s+(isfet_pixel\w*)\s+([^\n]*)$", net.read_text()):
+        name, pins = m.group(1), [p for p in m.group(2).split() if "=" not in p]
+        low = [p.lower() for p in pins]
+        miss = [p for p in PINS if p not in low]
+        if miss:
+            raise ngspice.SimError(f"{net}: subckt {name} lacks pin(s) {miss}")
+        order = PINS + [p for p in low if p not in PINS]
+        out.append(f".subckt {name}_w {' '.join(order)}\nxw {' '.join(low)} {name}\n.ends {name}_w\n")
+    if not out:
+        raise ngspice.SimError(f"{net}: no isfet_pixel subckt")
+    return "".join(out)
 
 
 def pixel(k: int, vchem: str = "0", vtc: float = 0.0, phi1="vphi1", phi1b="vphi1b",
@@ -95,7 +137,7 @@ def pixel(k: int, vchem: str = "0", vtc: float = 0.0, phi1="vphi1", phi1b="vphi1
             f"vtc{k} a{k} e{k} dc {vtc:g}\n"
             f"cp{k} e{k} fg{k} {cp:g}f\n"
             f"ib{k} 0 ibias{k} dc {sizes()['ibias_nA']:g}n\n"
-            f"x{k} vdd vss vref ibias{k} {phi1} {phi1b} fg{k} out{k} {extra_pins} {subckt}\n")
+            f"x{k} vdd vss vref ibias{k} {phi1} {phi1b} fg{k} out{k} {extra_pins} {subckt}_w\n")
 
 
 def clocks(c: Corner, pwl_high: list[tuple[float, float]] | None, dc_high: bool = True) -> str:
@@ -160,9 +202,9 @@ Q_PARAMS = [("pixel_quiescent_current", "nA"), ("pixel_bias_current", "nA")]
 def _quiescent_corner(c: Corner, net: Path, view: str):
     def go():
         deck = (header(c, net, gmin=1e-20) + clocks(c, None, dc_high=False) + "vre re 0 dc 1.65\n" + pixel(1) +
-                sense_dc(["1"], c) + f".control\nsave all @m.x1.xmp0.{DEV_P}[id]\nop\n"
-                f"let iq = -i(vdd)*1e9\nlet ib = abs(@m.x1.xmp0.{DEV_P}[id])*1e9\n"
-                f"print iq ib\nprint v(fg1) v(out1) v(x1.vx) v(x1.d)\n.endc\n.end\n")
+                sense_dc(["1"], c) + f".control\n{isfet_current(net)[0]}\nop\n"
+                f"let iq = -i(vdd)*1e9\nlet ib = {isfet_current(net)[1]}*1e9\n"
+                f"print iq ib\nprint v(fg1) v(out1) v(x1.xw.vx) v(x1.xw.d)\n.endc\n.end\n")
         m, _ = ngspice.run(deck, f"pixel_quiescent_{c.name}{_tag(net)}")
         out = []
         for (p, u), key in zip(Q_PARAMS, ("iq", "ib")):
@@ -179,12 +221,12 @@ def _bias_mc(net: Path, view: str, mode: str, seed: int):
 
     def go():
         loop = "\n".join(
-            f"setseed {seed + i}\nmc_source\nop\nlet ibs[{i}] = abs(@m.x1.xmp0.{DEV_P}[id])*1e9\n"
+            f"setseed {seed + i}\nmc_source\nop\nlet ibs[{i}] = {isfet_current(net)[1]}*1e9\n"
             f"let lvd[{i}] = v(out1) - v(out2)"
             for i in range(n))
         deck = (header(c, net, mismatch=True) + clocks(c, None) + "vre re 0 dc 1.65\n" + pixel(1) +
                 pixel(2, vtc=0.020) +
-                f".control\nsave all @m.x1.xmp0.{DEV_P}[id]\nlet ibs = vector({n})\nlet lvd = vector({n})\n{loop}\n"
+                f".control\n{isfet_current(net)[0]}\nlet ibs = vector({n})\nlet lvd = vector({n})\n{loop}\n"
                 "let bmean = mean(ibs)\nlet bdev = sqrt(mean((ibs-bmean)^2))\n"
                 "let dmean = mean(lvd)\nlet ddev = sqrt(mean((lvd-dmean)^2))\n"
                 "let bmin = vecmin(ibs)\nlet bmax = vecmax(ibs)\n"
@@ -227,14 +269,17 @@ S_PARAMS = [("reset_phase_margin", "deg"), ("sense_phase_margin", "deg")]
 
 
 def probe_netlist(net: Path, dest_dir: Path) -> Path:
-    """Loop-break copy of the pixel (bench only): subckt isfet_pixel_lp with the ISFET drain `d`
-    and the OTA's non-inverting input `lp_i` as two extra pins (substitution on the OTA input
-    device XM1's gate, `XM1 o1 d ...` -> `XM1 o1 lp_i ...`)."""
+    """Loop-break copy of the pixel (bench only): subckt isfet_pixel_lp with the ISFET drain net
+    and the OTA's input `lp_i` as two extra pins: every nfet whose gate is on the ISFET drain
+    (the OTA input device, all fingers) gets its gate moved to lp_i. Found by connectivity, so
+    it works on the rendered and on the extracted netlist."""
     t = net.read_text()
-    t, n1 = re.subn(r"(?im)^\.subckt\s+isfet_pixel\s+(.*)$", r".subckt isfet_pixel_lp \1 d lp_i", t)
-    t, n2 = re.subn(r"(?im)^(XM1\s+\S+)\s+d\s", r"\1 lp_i ", t)
-    if n1 != 1 or n2 != 1:
-        raise ngspice.SimError(f"{net}: cannot break the loop at the ISFET drain (subckt {n1}, XM1 {n2} matches)")
+    _, dnet = isfet_devices(net)
+    t, n1 = re.subn(r"(?im)^\.subckt\s+isfet_pixel\s+(.*)$", lambda m: f".subckt isfet_pixel_lp {m.group(1)} {dnet} lp_i", t)
+    t, n2 = re.subn(rf"(?im)^(X\S+\s+\S+\s+){re.escape(dnet)}(\s+\S+\s+\S+\s+sky130_fd_pr__nfet_g5v0d10v5\b)",
+                    r"\1lp_i\2", t)
+    if n1 != 1 or n2 < 1:
+        raise ngspice.SimError(f"{net}: cannot break the loop at the ISFET drain {dnet} (subckt {n1}, OTA input {n2} matches)")
     dest_dir.mkdir(parents=True, exist_ok=True)
     out = dest_dir / f"{net.stem}_lp.spice"
     out.write_text(t)
@@ -589,3 +634,21 @@ BENCHES = [
     Bench("pixel_reset_track", BLOCK, bench_reset),
     Bench("pixel_ph_step", BLOCK, bench_ph),
 ]
+
+
+def summary_table(path: Path = BUILD / "summary.json") -> str:
+    """Markdown table of the isfet_pixel rows of build/summary.json (for docs/pixel.md)."""
+    import json
+    rows = [r for r in json.loads(Path(path).read_text()) if r["block"] == BLOCK]
+    f = lambda v: "-" if v is None else f"{v:.4g}"
+    out = ["| parameter | view | corner | measured | unit | limit | brief | margin | result |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        out.append(f"| {r['parameter']} | {r['view']} | {r['corner']} | {f(r['value'])} | {r['unit']} | "
+                   f"{f(r['limit_min'])}..{f(r['limit_max'])} | {r['brief']} | {f(r.get('margin'))} | "
+                   f"{'PASS' if r['pass'] else 'FAIL'}{' (' + r['error'] + ')' if r.get('error') else ''} |")
+    return "\n".join(out)
+
+
+if __name__ == "__main__":   # python -m axtrode.benchlib.pixel  -> the table for docs/pixel.md
+    print(summary_table())

@@ -36,7 +36,7 @@ OTA_IN_W, OTA_IN_L = 4.0, 4.0
 OTA_LD_W, OTA_LD_L = 2.0, 8.0
 SW_W, SW_L = 0.42, 1.0
 DIFF_EXT = 0.58            # contacted source/drain diffusion length (licon 0.17 + 2 x 0.06 enc. + poly space), um
-COPY_ERR_MV = 2.0          # budget for |fg - vx| in hold (replica error), mV
+COPY_ERR_MV = 0.5          # nominal |fg - vx| in hold: identical replica, residual Vds/mirror error (bench: 0.06-0.44 mV), mV
 F_LO, F_HI = 2e-3, 3.5     # noise band, Hz (brief row 4)
 
 
@@ -263,7 +263,9 @@ node parasitics 20-30 fF -- the stability bench is the authority).
 
 **Leakage (eq. 7-9).** Budget 1 mV/s x Cf = {i_budget * 1e18:.0f} aA. Switch MS1 W/L {SW_W}/{SW_L}, AD = {sw['ad']} um^2,
 PD = {sw['pd']} um, gmin 1e-22, ngspice OP per CI corner; T-switch with a {COPY_ERR_MV:g} mV fg-copy error vs a plain
-pfet switch (well at vdd, Vds = 100 mV):
+pfet switch (well at vdd, Vds = 100 mV). The copy error is nominal only: with mismatch the
+ISFET-replica pair has sigma(Vt) = {math.sqrt(2) * eq.pelgrom_sigma(avt, ISFET_W, ISFET_L):.2f} mV, and the hot junction current
+scales ~linearly with it (see docs/pixel.md):
 
 | corner | T (C) | T-switch leak (aA) | drift (mV/s) | plain switch (aA) | drift (mV/s) | SDR (eq. 9, Fig. 16 slope) |
 |---|---|---|---|---|---|---|
