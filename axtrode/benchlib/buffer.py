@@ -46,7 +46,8 @@ PEAK_ERR_V = 0.1              # peak currents: "Vout 100 mV below/above Vin"
 LOAD_STEP_A = 10e-6           # load steps of the peak-current limit's size (recovery figure)
 SWING_ERR_V = 10e-3           # output_swing: "|Vout - Vin| <= 10 mV"
 THD_VPP, THD_F = 1.92, 10.0   # thd: "1.92 Vpp sine at 10 Hz around 1.65 V"
-OFFSET_CM = (0.4, 1.65, 2.9)  # offset: "Vin = 0.4 V, 1.65 V, 2.9 V"
+OFFSET_CM = (0.4, 1.65, 2.9)
+SWING_RAMP_S = 0.1            # swing: input ramped 0 -> VDD in 100 ms (33 V/s), sampled every 0.1 ms (3.3 mV)  # offset: "Vin = 0.4 V, 1.65 V, 2.9 V"
 
 
 # ------------------------------------------------------------------ shared pieces
@@ -304,38 +305,39 @@ def run_loopgain(mode, view):
 
 
 # ------------------------------------------------------------------ steps and peak currents
-T_STEP = 100e-6
-T_END = 1.2e-3
-T_LOAD_OFF = 600e-6
+T_STEP = 20e-6            # input steps and load steps start here
+T_LOAD_OFF = 150e-6       # load steps released here; the peak-current ramps run from here
+T_END = 300e-6
+EDGE = 1e-6               # rise time of the steps
+RAMP_A = 1e-3             # peak-current ramps go to 1 mA (far beyond the 10 uA limit)
 
 
 def _step_deck(corner):
     vmid = corner.vdd / 2
     lo, hi = vmid - STEP_BIG_V / 2, vmid + STEP_BIG_V / 2
+    e = T_STEP + EDGE
     inst = ""
-    # A: 1 V input step at max load; B: 100 mV step at min load; C: +10 uA source load step
-    # (drawn out of the output), D: +10 uA sink load step; E: DC load-current sweep for the
-    # peak currents (max load); every instance has its own ibias reference.
-    for tag, which, vin in (("a", "max_load", f"PWL(0 {lo:g} {T_STEP:g} {lo:g} {T_STEP + 1e-6:g} {hi:g})"),
-                            ("b", "min_load", f"PWL(0 {vmid:g} {T_STEP:g} {vmid:g} {T_STEP + 1e-6:g} {vmid + STEP_SMALL_V:g})"),
-                            ("c", "max_load", f"{vmid:g}"), ("d", "max_load", f"{vmid:g}"), ("e", "max_load", f"{vmid:g}")):
+    # a: 1 V input step at max load; b: 100 mV input step at min load; c / d: 10 uA source /
+    # sink load steps (max load) released at T_LOAD_OFF, then a slow (quasi-static) ramp of the
+    # load current to RAMP_A on the same instance: the current at 100 mV error is the peak.
+    for tag, which, vin in (("a", "max_load", f"PWL(0 {lo:g} {T_STEP:g} {lo:g} {e:g} {hi:g})"),
+                            ("b", "min_load", f"PWL(0 {vmid:g} {T_STEP:g} {vmid:g} {e:g} {vmid + STEP_SMALL_V:g})"),
+                            ("c", "max_load", f"{vmid:g}"), ("d", "max_load", f"{vmid:g}")):
         inst += f"""Ib_{tag} vdd ib_{tag} {ibias_A():g}
 Vin_{tag} in_{tag} 0 {vin}
 Vs_{tag} vdd vd_{tag} 0
 X{tag} vd_{tag} 0 ib_{tag} in_{tag} o_{tag} {CELL}
 {load_text(tag, f'o_{tag}', which)}"""
-    pw = f"PWL(0 0 {T_STEP:g} 0 {T_STEP + 1e-6:g} {LOAD_STEP_A:g} {T_LOAD_OFF:g} {LOAD_STEP_A:g} {T_LOAD_OFF + 1e-6:g} 0)"
-    inst += f"Il_c o_c 0 {pw}\nIl_d 0 o_d {pw}\nIl_e o_e 0 0\n"
+    off = T_LOAD_OFF
+    pw = (f"PWL(0 0 {T_STEP:g} 0 {e:g} {LOAD_STEP_A:g} {off:g} {LOAD_STEP_A:g} {off + EDGE:g} 0 "
+          f"{off + 20e-6:g} 0 {T_END:g} {RAMP_A:g})")
+    inst += f"Il_c o_c 0 {pw}\nIl_d 0 o_d {pw}\n"
     return inst + f"""
 .control
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-4
-tran 0.2u {T_END:g} 0 0.5u
-wrdata step.dat v(o_a) v(in_a) v(o_b) v(in_b) v(o_c) v(in_c) v(o_d) v(in_d) i(vs_c) i(vs_d)
-dc Il_e -2m 2m 2u
-let err_e = v(o_e) - v(in_e)
-wrdata peak.dat err_e
+tran 0.5u {T_END:g}
+wrdata step.dat v(o_a) v(in_a) v(o_b) v(in_b) v(o_c) v(in_c) v(o_d) v(in_d) i(vs_c) i(vs_d) i(vs_a)
 .endc
 .end
 """
@@ -360,22 +362,22 @@ def _step_one(corner, net, view):
     params = [("settling_time", "us"), ("overshoot", "%"), ("peak_source_current", "uA"), ("peak_sink_current", "uA")]
     c = corner.name
     try:
-        for f in ("step.dat", "peak.dat"):
-            (simdir(name) / f).unlink(missing_ok=True)
+        (simdir(name) / "step.dat").unlink(missing_ok=True)
         ngspice.run(header(corner, net) + _step_deck(corner), name)
-        s = read_wr(simdir(name) / "step.dat", 11)
-        p = read_wr(simdir(name) / "peak.dat", 2)
+        s = read_wr(simdir(name) / "step.dat", 12)
     except (ngspice.SimError, ValueError) as e:
         return none_records(params, view, [c], str(e))
     t = s[:, 0]
+    if t[-1] < T_END * 0.999:
+        return none_records(params, view, [c], f"transient stopped at {t[-1]:g} s")
     recs = []
-    # settling: 1 V step at max load, to within 1 mV of final
-    ts = settle_time(t[t < T_END], s[:, 1][t < T_END], T_STEP, SETTLE_BAND_V)
-    fin_a = s[-1, 1]
+    # settling: 1 V step at max load, to within 1 mV of the final value
+    ts = settle_time(t, s[:, 1], T_STEP, SETTLE_BAND_V)
     recs.append(record(BLOCK, "settling_time", view, c, None if ts is None else ts * 1e6, "us",
                        error=None if ts is not None else "output not settled to 1 mV by the end of the run",
-                       step_V=STEP_BIG_V, band_mV=SETTLE_BAND_V * 1e3, final_error_mV=(fin_a - s[-1, 2]) * 1e3))
-    # overshoot: 100 mV step, min load
+                       step_V=STEP_BIG_V, band_mV=SETTLE_BAND_V * 1e3, final_error_mV=(s[-1, 1] - s[-1, 2]) * 1e3,
+                       run_us=(T_END - T_STEP) * 1e6))
+    # overshoot: 100 mV step at min load
     vb = s[:, 3]
     pre = vb[np.searchsorted(t, T_STEP) - 1]
     fin = vb[-1]
@@ -386,43 +388,38 @@ def _step_one(corner, net, view):
         ov = max(0.0, (vb[t > T_STEP].max() - fin) / step * 100)
         ts_b = settle_time(t, vb, T_STEP, SETTLE_BAND_V)
         recs.append(record(BLOCK, "overshoot", view, c, ov, "%", settle_1mV_us=None if ts_b is None else ts_b * 1e6))
-    # load steps (10 uA source / sink at max load): deviation and recovery to 1 mV
-    det = {}
-    for tag, col, icol in (("source", 5, 9), ("sink", 7, 10)):
+    # load steps (10 uA, max load): deviation, recovery to 1 mV, recovery after release, and
+    # then the quasi-static ramp for the peak current at 100 mV error
+    i0 = np.searchsorted(t, T_STEP) - 1
+    t_ramp = T_LOAD_OFF + 20e-6
+    win = (t >= T_STEP) & (t < T_LOAD_OFF)
+    rel = (t >= T_LOAD_OFF) & (t < t_ramp)
+    ramp = t >= t_ramp
+    for par, col, icol, sign, tag in (("peak_source_current", 5, 10, 1, "source"), ("peak_sink_current", 7, 11, -1, "sink")):
         vo, vi = s[:, col], s[:, col + 1]
         err = vo - vi
-        on = (t > T_STEP) & (t < T_LOAD_OFF)
-        base = err[np.searchsorted(t, T_STEP) - 1]
-        dev = np.abs(err[on] - base).max() * 1e3
-        rec = settle_time(t[t < T_LOAD_OFF], vo[t < T_LOAD_OFF], T_STEP, SETTLE_BAND_V)
-        rec_off = settle_time(t, vo, T_LOAD_OFF, SETTLE_BAND_V)
-        idd_end = s[-1, icol] * 1e6
-        det[tag] = dict(step_uA=LOAD_STEP_A * 1e6, peak_deviation_mV=dev,
-                        recovery_us=None if rec is None else rec * 1e6,
-                        recovery_after_release_us=None if rec_off is None else rec_off * 1e6,
-                        dc_error_under_load_mV=(err[on][-1] - base) * 1e3,
-                        idd_vdd_pin_after_release_uA=idd_end)
-    # peak currents: DC sweep of the load current (positive = drawn out of the output)
-    il, err = p[:, 0], p[:, 1]
-    err0 = err[np.argmin(np.abs(il))]
-    for par, sign, tag in (("peak_source_current", 1, "source"), ("peak_sink_current", -1, "sink")):
-        sel = il * sign >= 0
-        x, e = np.abs(il[sel]), (err[sel] - err0) * -sign   # error in the losing direction, from its zero-load value
-        order = np.argsort(x)
-        x, e = x[order], e[order]
-        hit = np.where(e >= PEAK_ERR_V)[0]
+        base = err[i0]
+        rec = settle_time(t[win], vo[win], T_STEP, SETTLE_BAND_V)
+        rec_off = settle_time(t[rel], vo[rel], T_LOAD_OFF, SETTLE_BAND_V)
+        det = dict(step_uA=LOAD_STEP_A * 1e6, peak_deviation_mV=float(np.abs(err[win] - base).max() * 1e3),
+                   recovery_us=None if rec is None else rec * 1e6,
+                   recovery_after_release_us=None if rec_off is None else rec_off * 1e6,
+                   dc_error_under_load_mV=float((err[win][-1] - base) * 1e3),
+                   idd_quiescent_before_uA=float(s[i0, icol] * 1e6),
+                   idd_quiescent_after_release_uA=float(s[rel][-1, icol] * 1e6))
+        tr, er = t[ramp], err[ramp]
+        cur = (tr - t_ramp) / (T_END - t_ramp) * RAMP_A
+        lost = (er[0] - er) * sign           # output falls when sourcing, rises when sinking
+        hit = np.where(lost >= PEAK_ERR_V)[0]
         if not len(hit):
-            recs.append(record(BLOCK, par, view, c, None, "uA",
-                               error=f"error stayed below {PEAK_ERR_V * 1e3:.0f} mV up to {x[-1] * 1e6:.0f} uA (sweep end)",
-                               load_step=det[tag]))
+            recs.append(record(BLOCK, par, view, c, None, "uA", load_step=det,
+                               error=f"error stayed below {PEAK_ERR_V * 1e3:.0f} mV up to the ramp end ({RAMP_A * 1e6:.0f} uA)"))
             continue
         k = hit[0]
-        if k == 0:
-            val = 0.0
-        else:
-            val = x[k - 1] + (PEAK_ERR_V - e[k - 1]) / (e[k] - e[k - 1]) * (x[k] - x[k - 1])
-        recs.append(record(BLOCK, par, view, c, val * 1e6, "uA", load_step=det[tag],
-                           note="error measured from its zero-load value (offset removed)"))
+        val = cur[k] if k == 0 else cur[k - 1] + (PEAK_ERR_V - lost[k - 1]) / (lost[k] - lost[k - 1]) * (cur[k] - cur[k - 1])
+        recs.append(record(BLOCK, par, view, c, val * 1e6, "uA", load_step=det,
+                           note=f"load current ramped 0 -> {RAMP_A * 1e3:g} mA in {(T_END - t_ramp) * 1e6:.0f} us "
+                                "(quasi-static); error counted from its zero-load value"))
     return recs
 
 
@@ -437,10 +434,14 @@ def run_step(mode, view):
 
 # ------------------------------------------------------------------ swing and THD
 def _swing_deck(corner):
+    """One transient: instance s gets a slow input ramp 0 -> VDD (quasi-static DC sweep: a
+    point-by-point .dc needed gmin stepping at every point and took minutes per corner),
+    instance h the THD sine. Ramp lag = (dV/dt)/(2 pi UGF), recorded in the detail."""
     vmid = corner.vdd / 2
     per = 1 / THD_F
+    t_end = 1.25 * per
     inst = ""
-    for tag, vin in (("s", f"{vmid:g}"), ("h", f"SIN({vmid:g} {THD_VPP / 2:g} {THD_F:g})")):
+    for tag, vin in (("s", f"PWL(0 0 {SWING_RAMP_S:g} {corner.vdd:g})"), ("h", f"SIN({vmid:g} {THD_VPP / 2:g} {THD_F:g})")):
         inst += f"""Ib_{tag} vdd ib_{tag} {ibias_A():g}
 Vin_{tag} in_{tag} 0 {vin}
 X{tag} vdd 0 ib_{tag} in_{tag} o_{tag} {CELL}
@@ -449,11 +450,9 @@ X{tag} vdd 0 ib_{tag} in_{tag} o_{tag} {CELL}
 .control
 set wr_singlescale
 set wr_vecnames
-dc Vin_s 0 {corner.vdd:g} 2m
+tran {per / 1000:g} {t_end:g} 0 {per / 1000:g}
 let err_s = v(o_s) - v(in_s)
-wrdata swing.dat v(o_s) err_s
-tran {per / 2000:g} {2 * per:g} 0 {per / 2000:g}
-wrdata thd.dat v(o_h)
+wrdata swing.dat v(in_s) v(o_s) err_s v(o_h)
 .endc
 .end
 """
@@ -475,17 +474,20 @@ def _swing_one(corner, net, view):
     c = corner.name
     params = [("output_swing_low", "V"), ("output_swing_high", "V"), ("thd", "%")]
     try:
-        for f in ("swing.dat", "thd.dat"):
-            (simdir(name) / f).unlink(missing_ok=True)
+        (simdir(name) / "swing.dat").unlink(missing_ok=True)
         ngspice.run(header(corner, net) + _swing_deck(corner), name)
-        s = read_wr(simdir(name) / "swing.dat", 3)
-        h = read_wr(simdir(name) / "thd.dat", 2)
+        a = read_wr(simdir(name) / "swing.dat", 5)
     except (ngspice.SimError, ValueError) as e:
         return none_records(params, view, [c], str(e))
-    vin, vout, err = s[:, 0], s[:, 1], s[:, 2]
+    t = a[:, 0]
+    if t[-1] < 1.25 / THD_F * 0.999:
+        return none_records(params, view, [c], f"transient stopped at {t[-1]:g} s")
+    r = t <= SWING_RAMP_S
+    vin, vout, err = a[r, 1], a[r, 2], a[r, 3]
     recs = []
     mid = np.argmin(np.abs(vin - corner.vdd / 2))
     ok = np.abs(err) <= SWING_ERR_V
+    lag_mV = corner.vdd / SWING_RAMP_S / (2 * np.pi * 30e3) * 1e3
     if not ok[mid]:
         recs += none_records(params[:2], view, [c], f"|Vout-Vin| = {abs(err[mid]) * 1e3:.1f} mV at mid-supply: no tracking range")
     else:
@@ -495,17 +497,16 @@ def _swing_one(corner, net, view):
         hi = mid
         while hi < len(ok) - 1 and ok[hi + 1]:
             hi += 1
+        note = (f"quasi-static ramp {corner.vdd / SWING_RAMP_S:.0f} V/s: tracking lag about {lag_mV:.2f} mV at a 30 kHz UGF; "
+                "limit = last sample inside 10 mV")
         recs.append(record(BLOCK, "output_swing_low", view, c, vout[lo], "V", vin_V=vin[lo],
-                           error_mV=err[lo] * 1e3, vdd=corner.vdd))
+                           error_mV=err[lo] * 1e3, error_mid_mV=err[mid] * 1e3, vdd=corner.vdd, note=note))
         recs.append(record(BLOCK, "output_swing_high", view, c, vout[hi], "V", vin_V=vin[hi],
-                           error_mV=err[hi] * 1e3, vdd=corner.vdd, headroom_V=corner.vdd - vout[hi],
-                           note="spec: at 3.0 V supply the top is VDD - 0.2 V"))
-    t, v = h[:, 0], h[:, 1]
-    if t[-1] < 2 / THD_F * 0.999:
-        recs.append(record(BLOCK, "thd", view, c, None, "%", error=f"transient stopped at {t[-1]:g} s"))
-    else:
-        thd, a1 = thd_pct(t, v, THD_F, 1 / THD_F)
-        recs.append(record(BLOCK, "thd", view, c, thd, "%", fundamental_Vpk=a1, vpp_in=THD_VPP, f_Hz=THD_F))
+                           error_mV=err[hi] * 1e3, vdd=corner.vdd, headroom_V=corner.vdd - vout[hi], note=note
+                           + "; spec: at 3.0 V supply the top is VDD - 0.2 V"))
+    thd, a1 = thd_pct(t, a[:, 4], THD_F, 0.25 / THD_F)
+    recs.append(record(BLOCK, "thd", view, c, thd, "%", fundamental_Vpk=a1, vpp_in=THD_VPP, f_Hz=THD_F,
+                       note="the sine starts at its mid value; the period 25..125 ms is analysed (harmonics 2-10)"))
     return recs
 
 

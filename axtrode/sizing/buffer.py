@@ -40,6 +40,10 @@ FIXED = dict(
     casp_w=10.0, casp_l=1.0, casn_w=10.0, casn_l=1.0, fsp_w=4.0, fsp_l=2.0,
     abp_w=2.0, abp_l=2.0, abn_w=2.0, abn_l=2.0,
     outp_w=8.0, outp_l=2.0, outn_w=4.0, outn_l=2.0,
+    # direct gate-out Miller caps (about 0.2 pF): damp the inner loop of the cascode
+    # compensation (out -> C_c -> cascode source -> gate -> out), which rings at a few MHz when a
+    # load current raises gm_out; found by the loop-gain probe at +-10 uA load (docs/buffer.md)
+    cm_w=10.0, cm_l=10.0,
 )
 NF, PF = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
 
