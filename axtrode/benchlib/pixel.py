@@ -367,11 +367,11 @@ def _gain_corner(c: Corner, net: Path, view: str):
         gd = sizes()["gain_design"]
         deck = (header(c, net, gmin=1e-20) + clocks(c, [(0, 0.5e-3)]) +
                 "vre re 0 sin(1.65 0.05 100 1m)\n" + pixel(1) +
-                ".control\nset wr_singlescale\ntran 10u 51m 0 20u\n"
+                ".control\nset wr_singlescale\ntran 10u 31m 0 25u\n"
                 "linearize v(out1) v(re)\nwrdata tone.txt v(out1) v(re)\n.endc\n.end\n")
         ngspice.run(deck, f"pixel_gain_{c.name}{_tag(net)}")
         data = _wr(d / "tone.txt")
-        sel = data[:, 0] >= 21e-3
+        sel = data[:, 0] >= 11e-3   # two full periods, 10 ms after the tone starts
         t = data[sel, 0]
         ao, ai = _sine_amp(t, data[sel, 1], 100.0), _sine_amp(t, data[sel, 2], 100.0)
         g = ao / ai
@@ -639,7 +639,8 @@ BENCHES = [
 def summary_table(path: Path = BUILD / "summary.json") -> str:
     """Markdown table of the isfet_pixel rows of build/summary.json (for docs/pixel.md)."""
     import json
-    rows = [r for r in json.loads(Path(path).read_text()) if r["block"] == BLOCK]
+    rows = [r for r in json.loads(Path(path).read_text())
+            if r["block"] == BLOCK and r["view"] in ("schematic", "extracted")]
     f = lambda v: "-" if v is None else f"{v:.4g}"
     out = ["| parameter | view | corner | measured | unit | limit | brief | margin | result |",
            "|---|---|---|---|---|---|---|---|---|"]

@@ -1,0 +1,240 @@
+# isfet_pixel — capacitive-feedback floating-gate ISFET pixel (SKY130)
+
+Reference: Hu & Georgiou, `../shared/references/000_dd2b563ac0a15be0.txt` (Fig. 3-5, eq. 1-10).
+Sources: `netlist/isfet_pixel.spice.in` (sizes from `spec/sizing.yaml`, section `pixel`, written by
+`python -m axtrode.sizing` from `axtrode/sizing/pixel.py`; hand analysis in `docs/sizing.md`),
+benches `axtrode/benchlib/pixel.py`, planted faults `axtrode/faultlib/pixel_faults.py`,
+tests `tests/test_pixel_*.py`.
+
+## Topology and why
+
+```
+            vdd                          vdd        vdd
+             |                            |          |
+ Cp (bench)  MP0 pfet 10/5 (ISFET)     XM3 XM4 pfet mirror (2/8)
+ e ──||── fg ─┤                          |    |
+          │   d ──────── XM1 (+) nfet 4/4   XM2 (−) ── vref
+          │   │  └─ XMN0 100 nA         └─tail 20 nA (XMNT)
+          │   └──||── Cc 2x MIM (400 fF) ─────────────── out
+          ├──||── Cf 4x MIM 5.815 um (285 fF) ────────── out
+          └─ MS1 (own n-well = mid) ── mid ── MS2 ── out     (phi1b low = reset)
+                                        └─ MS3 ── vx  (phi1 low = hold)
+ vx = replica MR (pfet 10/5 diode, 100 nA) = copy of the fg level
+```
+
+* **ISFET MP0** `pfet_g5v0d10v5` W/L 10/5, source and bulk at vdd, gate = pin `fg` (the met5 plate's
+  net; Cp is outside the cell, supplied by the bench). All four terminals are held: drain at `vref`
+  by the loop, gate at its reset value, so there is no capacitive division of gm (paper II-B).
+* **OTA**: single stage, 5-transistor, nfet input pair 4/4, pfet mirror 2/8, 20 nA tail. The ISFET
+  drain goes to the **non-inverting** input: fg up -> ISFET current down -> drain down -> out down ->
+  fg down: a negative loop. No in-pixel buffer (variant of Fig. 3): the OTA drives `out` directly,
+  which sees only Cf, the column buffer's gate and (in reset) Cp; the colleague's class-AB buffer
+  follows at the column.
+* **Compensation**: Miller Cc = 2 MIM units (400 fF) from `out` to the ISFET drain (the paper's Yc
+  of Fig. 5; Rc = 0). The OTA output is the dominant pole in both phases; the sense phase divides
+  the ISFET stage by (Cf+Cp+Cg)/Cf ~ 2.5 (eq. 4), which is what sets the margin (58-61 deg).
+* **Cf** = 4 identical `cap_mim_m3_1` units (Cf_1..Cf_4, top plate on fg) for a 2x2 common centroid;
+  A = Cp/Cf = 1.2598 (target: the paper's ~1.26).
+* **Reset switch**: a T switch of three minimum pfets (0.42/1.0). MS1 (fg side) sits in its own
+  n-well tied to `mid`; in hold MS3 drives `mid` to `vx`, the gate level of an identical replica
+  ISFET diode at the same 100 nA, so MS1 sees Vds ~ 0 and an unbiased drain junction (paper ref.
+  [16]). pfets because they leak ~100x less than nfets here. MS1's drain is the only diffusion on
+  fg and doubles as the met5 plate's antenna diode. A half-width replica at half current sat 8 mV
+  off (width binning) and would have failed drift at 85 C; the identical replica costs 50 nA more.
+* **Bias**: nfet mirror of unit devices W/L 1/16 (10 nA each) from the `ibias` pin (100 nA
+  reference from the bench): ISFET load 10 units, OTA tail 2, replica 10. Every device has
+  AD/AS/PD/PS.
+* Pins: `vdd vss vref ibias phi1 phi1b fg out`. The benches set `vref = vdd - 1.0 V`, which puts the
+  ISFET at the replica diode's Vsd (so `vx` copies fg); on chip this comes from the array's bias
+  block.
+
+## Benches (all in `axtrode/benchlib/pixel.py`, CI corners in parallel, <= 4 processes)
+
+Electrolyte (eq. 1): reference electrode source (1.65 V) - Vchem (42.1 mV/pH relative to pH 7) -
+Vtc - Cp (358.6 fF design) into `fg`. Sense-phase small-signal analyses get their DC point from a
+1e19 H inductor fg-out (DC short = the reset point, > 400x |Z(Cf)| at 2 mHz; a 1e15-1e17 Ohm resistor
+was tried and fails: the hot switch junction pins fg instead and the OTA rails).
+
+| bench | what |
+|---|---|
+| pixel_quiescent | op in sense phase: IDD and the ISFET drain current; MC (30 samples, seed 20261216) of the bias current, reported as the mean +/- 3 sigma edge farther from 100 nA |
+| pixel_gain | 100 mVpp 100 Hz on the reference electrode after a reset, sine fit of out over two periods; gain/(Cp/Cf) - 1. MC: ac at 100 Hz per sample, mean +/- 3 sigma edge |
+| pixel_noise | .noise of out in sense phase, 2 mHz - 3.5 Hz (electronic only) |
+| pixel_leakage | reset, open, hold 5 s at constant pH; gmin 1e-22 (far below the junctions' 1e-16..1e-13 S), abstol 1e-18; linear fit 10 ms - 5 s; then a 100 mV-worth pH step must be followed (a railed pixel would show no drift) |
+| pixel_stability | Tian/Middlebrook two-injection probe at the ISFET drain (loop-break copy made by connectivity), reset (phi1 high) and sense (inductor DC) |
+| pixel_reset_track | two pixels with Vtc 0 and +20 mV: 100 mV disturbance, 200 us reset window (settling to 1 mV), then the paper's 2.6 pH in 8 s reaction (sigmoid); MC of the reset-level difference (op in reset per sample) |
+| pixel_ph_step | reset at pH 7, steps to 5, 6, 8, 9 (Table IV); fitted mV/pH vs 42.1 x Cp/Cf, linearity |
+
+![reset and track](img/pixel_reset_track.png)
+
+Reset at pH 7+1.9 (a 100 mV output disturbance), then both pixels (20 mV apart in Vtc) reset to
+the same level and track the reaction identically. The ~8 mV step when phi1 opens is MS1's charge
+injection, common to both pixels (it is inside the reset level the readout subtracts).
+
+## Planted faults (`python -m axtrode.faults --only pixel`)
+
+| fault | substitution on the rendered netlist | check | result |
+|---|---|---|---|
+| pixel_cf_halved | delete XCf_k for k > N/2 (Cf halves) | pixel_gain gain_error at tt_27C_3v3 | CAUGHT (gain error ~ +100 %) |
+| pixel_switch_leaky_diode | `XMS1 fg phi1b mid mid` -> `XMS1 fg phi1b mid vdd` (MS1's drain diode on fg reverse-biased to vdd) | pixel_leakage leakage_drift at ff_85C_3v6 | CAUGHT (24.5 mV/s vs 0.26 real) |
+
+The brief's "leaky diode-connected device" was tried literally first (diode-connected pfet/nfet
+between fg and out/mid): its Vgs ~ 0 channel clamps fg to out and the pixel becomes a slow
+high-pass with *no* drift (0.0003 mV/s), so it is not a drift fault; the planted fault is the leaky
+diode on fg. A railed or dead pixel cannot pass the drift check either (step-response guard).
+
+## Measured figures
+
+Run 2026-12-16 02:25-02:54 UTC (`python -m axtrode.bench --only pixel --view schematic|extracted`,
+gain re-run 02:50 after shortening its transient, then `python -m axtrode.check --block isfet_pixel`);
+table generated from `build/summary.json` by `python -m axtrode.benchlib.pixel`. The extracted view
+is the layout colleague's `build/pex/isfet_pixel.spice` of 02:21 (the benches find the ISFET and
+the loop-break point by connectivity and wire the cell by pin name). Margin = distance to the
+nearest limit. MC statistics (gain, bias current): mean +/- 3 sigma, the edge farther from the
+target; reset-level: 3 sigma.
+
+| parameter | view | corner | measured | unit | limit | brief | margin | result |
+|---|---|---|---|---|---|---|---|---|
+| pixel_bias_current | schematic | tt_27C_3v3 | 101.3 | nA | 90..110 | 100 nA | 8.686 | PASS |
+| pixel_bias_current | schematic | ss_85C_3v0 | 101.1 | nA | 90..110 | 100 nA | 8.92 | PASS |
+| pixel_bias_current | schematic | ff_-40C_3v6 | 101.7 | nA | 90..110 | 100 nA | 8.327 | PASS |
+| pixel_bias_current | schematic | ff_85C_3v6 | 101.6 | nA | 90..110 | 100 nA | 8.429 | PASS |
+| pixel_bias_current | schematic | mc_tt_27C_3v3 | 106.4 | nA | 90..110 | 100 nA | 3.567 | PASS |
+| pixel_bias_current | extracted | tt_27C_3v3 | 101.3 | nA | 90..110 | 100 nA | 8.686 | PASS |
+| pixel_bias_current | extracted | ss_85C_3v0 | 101.1 | nA | 90..110 | 100 nA | 8.92 | PASS |
+| pixel_bias_current | extracted | ff_-40C_3v6 | 101.7 | nA | 90..110 | 100 nA | 8.327 | PASS |
+| pixel_bias_current | extracted | ff_85C_3v6 | 101.6 | nA | 90..110 | 100 nA | 8.429 | PASS |
+| pixel_bias_current | extracted | mc_tt_27C_3v3 | 105.7 | nA | 90..110 | 100 nA | 4.328 | PASS |
+| gain_error | schematic | tt_27C_3v3 | -0.00655 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
+| gain_error | schematic | ss_85C_3v0 | -0.007057 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
+| gain_error | schematic | ff_-40C_3v6 | -0.00606 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.994 | PASS |
+| gain_error | schematic | ff_85C_3v6 | -0.007062 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
+| gain_error | schematic | mc_tt_27C_3v3 | -0.141 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.859 | PASS |
+| gain_error | extracted | tt_27C_3v3 | -1.598 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.402 | PASS |
+| gain_error | extracted | ss_85C_3v0 | -1.602 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.398 | PASS |
+| gain_error | extracted | ff_-40C_3v6 | -1.594 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.406 | PASS |
+| gain_error | extracted | ff_85C_3v6 | -1.6 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.4 | PASS |
+| gain_error | extracted | mc_tt_27C_3v3 | -1.715 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.285 | PASS |
+| output_noise | schematic | tt_27C_3v3 | 0.01276 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9872 | PASS |
+| output_noise | schematic | ss_85C_3v0 | 0.06157 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9384 | PASS |
+| output_noise | schematic | ff_-40C_3v6 | 0.01152 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9885 | PASS |
+| output_noise | schematic | ff_85C_3v6 | 0.06071 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9393 | PASS |
+| output_noise | extracted | tt_27C_3v3 | 0.01452 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9855 | PASS |
+| output_noise | extracted | ss_85C_3v0 | 0.03706 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9629 | PASS |
+| output_noise | extracted | ff_-40C_3v6 | 0.01309 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9869 | PASS |
+| output_noise | extracted | ff_85C_3v6 | 0.03644 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9636 | PASS |
+| leakage_drift | schematic | tt_27C_3v3 | 0.001999 | mV/s | -..1 | 1 mV/s | 0.998 | PASS |
+| leakage_drift | schematic | ss_85C_3v0 | 0.07912 | mV/s | -..1 | 1 mV/s | 0.9209 | PASS |
+| leakage_drift | schematic | ff_-40C_3v6 | 0.004851 | mV/s | -..1 | 1 mV/s | 0.9951 | PASS |
+| leakage_drift | schematic | ff_85C_3v6 | 0.2451 | mV/s | -..1 | 1 mV/s | 0.7549 | PASS |
+| leakage_drift | extracted | tt_27C_3v3 | 0.003666 | mV/s | -..1 | 1 mV/s | 0.9963 | PASS |
+| leakage_drift | extracted | ss_85C_3v0 | 0.0515 | mV/s | -..1 | 1 mV/s | 0.9485 | PASS |
+| leakage_drift | extracted | ff_-40C_3v6 | 0.0006825 | mV/s | -..1 | 1 mV/s | 0.9993 | PASS |
+| leakage_drift | extracted | ff_85C_3v6 | 0.1457 | mV/s | -..1 | 1 mV/s | 0.8543 | PASS |
+| pixel_quiescent_current | schematic | tt_27C_3v3 | 222.7 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.3 | PASS |
+| pixel_quiescent_current | schematic | ss_85C_3v0 | 222.3 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.7 | PASS |
+| pixel_quiescent_current | schematic | ff_-40C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
+| pixel_quiescent_current | schematic | ff_85C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
+| pixel_quiescent_current | extracted | tt_27C_3v3 | 222.7 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.3 | PASS |
+| pixel_quiescent_current | extracted | ss_85C_3v0 | 222.3 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.7 | PASS |
+| pixel_quiescent_current | extracted | ff_-40C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
+| pixel_quiescent_current | extracted | ff_85C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
+| reset_phase_margin | schematic | tt_27C_3v3 | 70.55 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 25.55 | PASS |
+| reset_phase_margin | schematic | ss_85C_3v0 | 71.21 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 26.21 | PASS |
+| reset_phase_margin | schematic | ff_-40C_3v6 | 69.31 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 24.31 | PASS |
+| reset_phase_margin | schematic | ff_85C_3v6 | 70.92 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 25.92 | PASS |
+| reset_phase_margin | extracted | tt_27C_3v3 | 68.57 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 23.57 | PASS |
+| reset_phase_margin | extracted | ss_85C_3v0 | 69.3 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 24.3 | PASS |
+| reset_phase_margin | extracted | ff_-40C_3v6 | 67.2 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 22.2 | PASS |
+| reset_phase_margin | extracted | ff_85C_3v6 | 68.96 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 23.96 | PASS |
+| sense_phase_margin | schematic | tt_27C_3v3 | 60.32 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 15.32 | PASS |
+| sense_phase_margin | schematic | ss_85C_3v0 | 61.36 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 16.36 | PASS |
+| sense_phase_margin | schematic | ff_-40C_3v6 | 58.31 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 13.31 | PASS |
+| sense_phase_margin | schematic | ff_85C_3v6 | 60.84 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 15.84 | PASS |
+| sense_phase_margin | extracted | tt_27C_3v3 | 58.76 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 13.76 | PASS |
+| sense_phase_margin | extracted | ss_85C_3v0 | 59.91 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 14.91 | PASS |
+| sense_phase_margin | extracted | ff_-40C_3v6 | 56.63 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 11.63 | PASS |
+| sense_phase_margin | extracted | ff_85C_3v6 | 59.24 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 14.24 | PASS |
+| reset_settling_time | schematic | tt_27C_3v3 | 4.178 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.82 | PASS |
+| reset_settling_time | schematic | ss_85C_3v0 | 5.68 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.32 | PASS |
+| reset_settling_time | schematic | ff_-40C_3v6 | 3.308 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 96.69 | PASS |
+| reset_settling_time | schematic | ff_85C_3v6 | 4.965 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.04 | PASS |
+| reset_settling_time | extracted | tt_27C_3v3 | 4.295 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.7 | PASS |
+| reset_settling_time | extracted | ss_85C_3v0 | 4.096 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.9 | PASS |
+| reset_settling_time | extracted | ff_-40C_3v6 | 4.007 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.99 | PASS |
+| reset_settling_time | extracted | ff_85C_3v6 | 5.193 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.81 | PASS |
+| reset_level_difference | schematic | tt_27C_3v3 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
+| reset_level_difference | schematic | ss_85C_3v0 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
+| reset_level_difference | schematic | ff_-40C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
+| reset_level_difference | schematic | ff_85C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
+| reset_level_difference | extracted | tt_27C_3v3 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
+| reset_level_difference | extracted | ss_85C_3v0 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
+| reset_level_difference | extracted | ff_-40C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
+| reset_level_difference | extracted | ff_85C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
+| reset_level_difference_3sigma | schematic | mc_tt_27C_3v3 | 7.247 | mV | -..20 | (added: two-pixel reset level with device mismatch) | 12.75 | PASS |
+| tracking_error | schematic | tt_27C_3v3 | 0.00597 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.994 | PASS |
+| tracking_error | schematic | ss_85C_3v0 | 0.00555 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.994 | PASS |
+| tracking_error | schematic | ff_-40C_3v6 | 0.00527 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
+| tracking_error | schematic | ff_85C_3v6 | 0.00544 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
+| tracking_error | extracted | tt_27C_3v3 | 0.00162 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.998 | PASS |
+| tracking_error | extracted | ss_85C_3v0 | 0.0052 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
+| tracking_error | extracted | ff_-40C_3v6 | 0.00403 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.996 | PASS |
+| tracking_error | extracted | ff_85C_3v6 | 0.00196 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.998 | PASS |
+| ph_sensitivity_error | schematic | tt_27C_3v3 | -0.006443 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.994 | PASS |
+| ph_sensitivity_error | schematic | ss_85C_3v0 | -0.007197 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.993 | PASS |
+| ph_sensitivity_error | schematic | ff_-40C_3v6 | -0.0055 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.994 | PASS |
+| ph_sensitivity_error | schematic | ff_85C_3v6 | -0.007574 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.992 | PASS |
+| ph_sensitivity_error | extracted | tt_27C_3v3 | -1.598 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.402 | PASS |
+| ph_sensitivity_error | extracted | ss_85C_3v0 | -1.602 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.398 | PASS |
+| ph_sensitivity_error | extracted | ff_-40C_3v6 | -1.594 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.406 | PASS |
+| ph_sensitivity_error | extracted | ff_85C_3v6 | -1.6 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.4 | PASS |
+| ph_linearity_error | schematic | tt_27C_3v3 | 0.002 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.998 | PASS |
+| ph_linearity_error | schematic | ss_85C_3v0 | 0.0022 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.998 | PASS |
+| ph_linearity_error | schematic | ff_-40C_3v6 | 0.0284 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.972 | PASS |
+| ph_linearity_error | schematic | ff_85C_3v6 | 0.01 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.99 | PASS |
+| ph_linearity_error | extracted | tt_27C_3v3 | 0.0048 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.995 | PASS |
+| ph_linearity_error | extracted | ss_85C_3v0 | 0.005 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.995 | PASS |
+| ph_linearity_error | extracted | ff_-40C_3v6 | 0.0014 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.999 | PASS |
+| ph_linearity_error | extracted | ff_85C_3v6 | 0.0003 | mV | -..2 | (added: paper Fig. 12 calibration line) | 2 | PASS |
+
+## Sizing prediction vs bench (tt, schematic)
+
+| figure | hand analysis (`docs/sizing.md`) | bench |
+|---|---|---|
+| gain | Cp/Cf = 1.2598 | 1.2597 (-0.007 %); extracted -1.6 % (routing adds to Cf, paper Table I saw +4 fF too) |
+| output noise | 0.005 mVrms (ISFET flicker only, eq. 5) | 0.013 mVrms (OTA and mirror add) |
+| phase margin reset / sense | 76 / 65 deg (eq. 4, guessed parasitics) | 70.6 / 60.3 deg |
+| drift at 85 C | 0.30 mV/s at a 0.5 mV copy error | 0.25 (ff) / 0.08 (ss) mV/s |
+| reset-level 3 sigma | 7.2 mV (Pelgrom, ISFET pair) | 8.3 mV (MC, 30 samples) |
+
+## What misses, what is marginal, and why
+
+* **No spec row fails** on the schematic (51 figures) or the extracted view.
+* **Drift with mismatch at 85 C (not a spec corner, a real risk).** The hold leakage is the MS1
+  drain junction forward/reverse-biased by the fg-to-copy error. Nominally that error is 0.06-0.44 mV
+  and the drift 0.25 mV/s at ff_85C_3v6, but the ISFET-replica pair mismatch is sigma ~2.4 mV
+  (AVt 12 mV um per device, W L = 50 um^2), and the junction current is ~linear in it: a 1-sigma
+  pixel drifts ~1.3 mV/s at 85 C, i.e. a large fraction of hot pixels would exceed 1 mV/s. The
+  spec holds drift only at the CI corners without mismatch, so this passes `make check`; it is
+  not solved. Fixes, in order of cost: a larger ISFET/replica pair (sigma ~ 1/sqrt(WL)); an
+  auto-zeroed copy (sample fg onto mid during phi1 instead of a replica); or a drift Monte Carlo row.
+* **Pixel bias MC** 105.7-106.4 nA at the +3 sigma edge (limit 110): mirror mismatch plus a
+  +1.3 % systematic from the diode's lower Vds; 3.6 nA margin.
+* **Sense-phase margin** 58.3 deg at ff_-40C_3v6 (13 deg margin): set by the (Cf+Cp)/Cf division
+  of the ISFET stage (eq. 4). Cc was doubled from 200 fF (45.6 deg) to get there.
+* **Gain** is measured against an ideal bench Cp; the absolute passivation capacitance (nitride
+  thickness/permittivity over met5 is an assumption, ~+/-20 %) moves the real gain by the same
+  amount, which the spec's conditions leave to the pH calibration.
+* **Reset level difference is exactly 0** at every corner without mismatch: by construction the
+  reset level does not depend on Vtc (the point of paper Fig. 4); with mismatch it is 8.3 mV
+  3 sigma (ISFET pair), which the differential readout subtracts. Charge injection is not sampled
+  in the MC (op-based).
+* `vref` is a bench source at vdd - 1.0 V; the array needs a generator for it (a replica diode
+  column) - not in this cell.
+
+## CI time
+
+Measured with `taskset -c 0,1` on a shared 8-core host under heavy load from other teams (load
+average 8-22): `pytest tests/test_pixel_*.py` (every pixel bench, ci form) 5 min 10 s; planted
+faults 20 s; the benches on both views ~10 min each. One deck costs ~5 s on an idle core (model
+loading dominates), 31 decks per view, so an idle 2-core runner needs ~2-3 min per view.
