@@ -204,7 +204,7 @@ target; reset-level: 3 sigma.
 | gain | Cp/Cf = 1.2598 | 1.2597 (-0.007 %); extracted -1.6 % (routing adds to Cf, paper Table I saw +4 fF too) |
 | output noise | 0.005 mVrms (ISFET flicker only, eq. 5) | 0.013 mVrms (OTA and mirror add) |
 | phase margin reset / sense | 76 / 65 deg (eq. 4, guessed parasitics) | 70.6 / 60.3 deg |
-| drift at 85 C | 0.30 mV/s at a 0.5 mV copy error | 0.25 (ff) / 0.08 (ss) mV/s |
+| drift at 85 C | 0.29 mV/s at a 0.5 mV copy error | 0.25 (ff) / 0.08 (ss) mV/s |
 | reset-level 3 sigma | 7.2 mV (Pelgrom, ISFET pair) | 8.3 mV (MC, 30 samples) |
 
 ## What misses, what is marginal, and why
@@ -216,7 +216,9 @@ target; reset-level: 3 sigma.
   (AVt 12 mV um per device, W L = 50 um^2), and the junction current is ~linear in it: a 1-sigma
   pixel drifts ~1.3 mV/s at 85 C, i.e. a large fraction of hot pixels would exceed 1 mV/s. The
   spec holds drift only at the CI corners without mismatch, so this passes `make check`; it is
-  not solved. Fixes, in order of cost: a larger ISFET/replica pair (sigma ~ 1/sqrt(WL)); an
+  not solved. A one-off check (12 fixed-seed samples, ff_mm at 85 C / 3.6 V, 3 s hold, script not
+  in CI) gave drifts of -2.39 .. +2.68 mV/s, mean |drift| 0.93 mV/s, 4 of 12 above 1 mV/s.
+  Fixes, in order of cost: a larger ISFET/replica pair (sigma ~ 1/sqrt(WL)); an
   auto-zeroed copy (sample fg onto mid during phi1 instead of a replica); or a drift Monte Carlo row.
 * **Pixel bias MC** 105.7-106.4 nA at the +3 sigma edge (limit 110): mirror mismatch plus a
   +1.3 % systematic from the diode's lower Vds; 3.6 nA margin.
