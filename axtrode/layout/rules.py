@@ -110,6 +110,9 @@ RULES = {
     "plan.pixel.cc.top": 3.0,  # blocks: Cc row capm top below the mirror's top
     "plan.pixel.fg.x": 4.0,    # blocks: x of the fg met4 riser at the pixel's left edge
     "plan.pixel.fg.dy": 0.45,  # blocks: fg stack centre below the pfet group's ring
+    "plan.stack.pad": 0.8,     # blocks: met2 landing pad height under a cap/plate stack
+    "plan.buffer.coarse": 60.0,  # blocks: buffer nets spanning more route on a 0.1 um grid
+    "plan.buffer.row": 127.0,  # blocks: classab_buffer row content width
     "plan.cap.bus": 2.0,       # blocks: capm top edge to the top of a unit-row met4 bus
     # --- routing defaults (wider than minimum so wires are robust)
     "route.w.li": 0.17, "route.w.met1": 0.20, "route.w.met2": 0.20,

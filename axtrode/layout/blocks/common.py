@@ -182,7 +182,11 @@ def stack_down(cv: Canvas, x, y, top_layer, net, n=2):
         b3 = via(cv, "via3", x, y, net, nx=n, ny=1)
         h = R("met4.pad") / 2
         cv.rect("met4", x - max(h, b3["met4"].x2 - x), y - h, x + max(h, b3["met4"].x2 - x), y + h, net)
-    return ("met2", boxes["met2"].box())
+    # landing pad tall enough that a router grid point (0.1 um grid) sits inside it with a
+    # via pad around it
+    m = boxes["met2"]
+    pad = cv.rect("met2", m.x1, snap(y - R("plan.stack.pad") / 2), m.x2, snap(y + R("plan.stack.pad") / 2), net)
+    return ("met2", pad.box())
 
 
 # ------------------------------------------------------------------ LVS schematic
@@ -326,7 +330,60 @@ class BlockRouter(Router):
     neck narrower than the width rule or reach towards another net); close_gaps() below
     does the same-net filling once all nets are routed, on merged geometry."""
 
+    max_pops = None       # give up a connection after this many A* expansions
+
     def _fill_gaps(self, net):
+        return None
+
+    def _astar(self, sources, targets, wire, vias, imax=None):
+        if self.max_pops is None:
+            return super()._astar(sources, targets, wire, vias, imax)
+        import heapq
+        tk = set(targets)
+        ti = [t[1] for t in tk]
+        tj = [t[2] for t in tk]
+        bx = (min(ti), max(ti), min(tj), max(tj))
+
+        def h(i, j):
+            return max(bx[0] - i, 0, i - bx[1]) + max(bx[2] - j, 0, j - bx[3])
+
+        from .. import route as _r
+        dist, prev, heap = {}, {}, []
+        for s_ in sources:
+            dist[s_] = 0
+            heapq.heappush(heap, (h(s_[1], s_[2]), 0, s_))
+        nl = len(self.layers)
+        pops = 0
+        while heap:
+            f, g, s_ = heapq.heappop(heap)
+            pops += 1
+            if pops > self.max_pops:
+                return None
+            if g > dist.get(s_, 1e18):
+                continue
+            if s_ in tk:
+                path = [s_]
+                while path[-1] in prev:
+                    path.append(prev[path[-1]])
+                return path[::-1]
+            k, i, j = s_
+            L = self.layers[k]
+            cx, cy = _r.DIR_COST[L]
+            nbrs = []
+            for di, dj, c in ((1, 0, cx), (-1, 0, cx), (0, 1, cy), (0, -1, cy)):
+                ii, jj = i + di, j + dj
+                if 0 <= ii < self.nx and 0 <= jj < self.ny and not wire[L][ii, jj]:
+                    nbrs.append(((k, ii, jj), c))
+            if k + 1 < nl and not vias[k][i, j]:
+                nbrs.append(((k + 1, i, j), _r.VIA_COST))
+            if k > 0 and not vias[k - 1][i, j]:
+                nbrs.append(((k - 1, i, j), _r.VIA_COST))
+            for t, c in nbrs:
+                ng = g + c
+                if ng < dist.get(t, 1e18):
+                    dist[t] = ng
+                    prev[t] = s_
+                    heapq.heappush(heap, (ng + h(t[1], t[2]), ng, t))
         return None
 
 
