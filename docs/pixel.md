@@ -237,6 +237,7 @@ target; reset-level: 3 sigma.
 ## CI time
 
 Measured with `taskset -c 0,1` on a shared 8-core host under heavy load from other teams (load
-average 8-22): `pytest tests/test_pixel_*.py` (every pixel bench, ci form) 5 min 10 s; planted
-faults 20 s; the benches on both views ~10 min each. One deck costs ~5 s on an idle core (model
-loading dominates), 31 decks per view, so an idle 2-core runner needs ~2-3 min per view.
+average 8-22): `pytest tests/test_pixel_*.py` (every pixel bench, ci form) 5 min 10 s at load ~8,
+11 min 58 s at load ~13; planted faults 20-32 s; the benches on both views ~10 min each. One deck costs ~5 s on an idle core (model
+loading dominates), 31 decks per view, so an idle 2-core runner needs ~2-3 min per view. If CI runners are as loaded as this host the
+15 min budget is nearly used up; the next saving is one deck per corner for the op/ac/noise benches.
