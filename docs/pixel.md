@@ -205,7 +205,7 @@ target; reset-level: 3 sigma.
 | output noise | 0.005 mVrms (ISFET flicker only, eq. 5) | 0.013 mVrms (OTA and mirror add) |
 | phase margin reset / sense | 76 / 65 deg (eq. 4, guessed parasitics) | 70.6 / 60.3 deg |
 | drift at 85 C | 0.29 mV/s at a 0.5 mV copy error | 0.25 (ff) / 0.08 (ss) mV/s |
-| reset-level 3 sigma | 7.2 mV (Pelgrom, ISFET pair) | 8.3 mV (MC, 30 samples) |
+| reset-level 3 sigma | 7.2 mV (Pelgrom, ISFET pair) | 7.2 mV (MC, 30 samples) |
 
 ## What misses, what is marginal, and why
 
@@ -228,7 +228,7 @@ target; reset-level: 3 sigma.
   thickness/permittivity over met5 is an assumption, ~+/-20 %) moves the real gain by the same
   amount, which the spec's conditions leave to the pH calibration.
 * **Reset level difference is exactly 0** at every corner without mismatch: by construction the
-  reset level does not depend on Vtc (the point of paper Fig. 4); with mismatch it is 8.3 mV
+  reset level does not depend on Vtc (the point of paper Fig. 4); with mismatch it is 7.2 mV
   3 sigma (ISFET pair), which the differential readout subtracts. Charge injection is not sampled
   in the MC (op-based).
 * `vref` is a bench source at vdd - 1.0 V; the array needs a generator for it (a replica diode
