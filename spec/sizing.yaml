@@ -75,18 +75,18 @@ buffer:
   abn_l: 2.0
   outp_w: 8.0
   outp_l: 2.0
-  outn_w: 4.0
+  outn_w: 8.0
   outn_l: 2.0
   cm_w: 10.0
   cm_l: 10.0
   ibias_nA: 50.0
   pd1_w: 1.0
   pd1_l: 2.0
-  nd1_w: 0.5
+  nd1_w: 1.0
   nd1_l: 2.0
-  pd2_w: 4.0
+  pd2_w: 2.0
   pd2_l: 2.0
-  nd2_w: 4.0
+  nd2_w: 2.0
   nd2_l: 2.0
   top_m: 3
   pair_n_m: 3

@@ -188,12 +188,12 @@ Ii_{tag} 0 o_{tag} dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 40 1 100meg
+ac dec 25 1 100meg
 alter vi_mn acmag=0
 alter vi_mx acmag=0
 alter ii_mn acmag=1
 alter ii_mx acmag=1
-ac dec 40 1 100meg
+ac dec 25 1 100meg
 let tmn = -1/(1-1/(2*(ac1.i(vi_mn)*ac2.v(o_mn)-ac1.v(o_mn)*ac2.i(vi_mn))+ac1.v(o_mn)+ac2.i(vi_mn)))
 let tmx = -1/(1-1/(2*(ac1.i(vi_mx)*ac2.v(o_mx)-ac1.v(o_mx)*ac2.i(vi_mx))+ac1.v(o_mx)+ac2.i(vi_mx)))
 let tmn_re = real(tmn)
@@ -309,7 +309,9 @@ T_STEP = 20e-6            # input steps and load steps start here
 T_LOAD_OFF = 150e-6       # load steps released here; the peak-current ramps run from here
 T_END = 300e-6
 EDGE = 1e-6               # rise time of the steps
-RAMP_A = 1e-3             # peak-current ramps go to 1 mA (far beyond the 10 uA limit)
+RAMP_KNEE_A = 300e-6      # peak-current ramps: 0 -> 300 uA slowly (3.75 A/s, quasi-static) ...
+T_KNEE = 250e-6
+RAMP_A = 5e-3             # ... then on to 5 mA (only the strong corners get there)
 
 
 def _step_deck(corner):
@@ -330,7 +332,7 @@ X{tag} vd_{tag} 0 ib_{tag} in_{tag} o_{tag} {CELL}
 {load_text(tag, f'o_{tag}', which)}"""
     off = T_LOAD_OFF
     pw = (f"PWL(0 0 {T_STEP:g} 0 {e:g} {LOAD_STEP_A:g} {off:g} {LOAD_STEP_A:g} {off + EDGE:g} 0 "
-          f"{off + 20e-6:g} 0 {T_END:g} {RAMP_A:g})")
+          f"{off + 20e-6:g} 0 {T_KNEE:g} {RAMP_KNEE_A:g} {T_END:g} {RAMP_A:g})")
     inst += f"Il_c o_c 0 {pw}\nIl_d 0 o_d {pw}\n"
     return inst + f"""
 .control
@@ -408,7 +410,7 @@ def _step_one(corner, net, view):
                    idd_quiescent_before_uA=float(s[i0, icol] * 1e6),
                    idd_quiescent_after_release_uA=float(s[rel][-1, icol] * 1e6))
         tr, er = t[ramp], err[ramp]
-        cur = (tr - t_ramp) / (T_END - t_ramp) * RAMP_A
+        cur = np.interp(tr, [t_ramp, T_KNEE, T_END], [0.0, RAMP_KNEE_A, RAMP_A])
         lost = (er[0] - er) * sign           # output falls when sourcing, rises when sinking
         hit = np.where(lost >= PEAK_ERR_V)[0]
         if not len(hit):
@@ -418,8 +420,9 @@ def _step_one(corner, net, view):
         k = hit[0]
         val = cur[k] if k == 0 else cur[k - 1] + (PEAK_ERR_V - lost[k - 1]) / (lost[k] - lost[k - 1]) * (cur[k] - cur[k - 1])
         recs.append(record(BLOCK, par, view, c, val * 1e6, "uA", load_step=det,
-                           note=f"load current ramped 0 -> {RAMP_A * 1e3:g} mA in {(T_END - t_ramp) * 1e6:.0f} us "
-                                "(quasi-static); error counted from its zero-load value"))
+                           note=f"load current ramped 0 -> {RAMP_KNEE_A * 1e6:g} uA in {(T_KNEE - t_ramp) * 1e6:.0f} us "
+                                f"(quasi-static), then to {RAMP_A * 1e3:g} mA by {T_END * 1e6:.0f} us; "
+                                "error counted from its zero-load value"))
     return recs
 
 
@@ -501,9 +504,14 @@ def _swing_one(corner, net, view):
                 "limit = last sample inside 10 mV")
         recs.append(record(BLOCK, "output_swing_low", view, c, vout[lo], "V", vin_V=vin[lo],
                            error_mV=err[lo] * 1e3, error_mid_mV=err[mid] * 1e3, vdd=corner.vdd, note=note))
-        recs.append(record(BLOCK, "output_swing_high", view, c, vout[hi], "V", vin_V=vin[hi],
-                           error_mV=err[hi] * 1e3, vdd=corner.vdd, headroom_V=corner.vdd - vout[hi], note=note
-                           + "; spec: at 3.0 V supply the top is VDD - 0.2 V"))
+        # The row's conditions: "at 3.0 V supply the top is VDD - 0.2 V", i.e. the limit 3.1 V is
+        # a headroom of 0.2 V below the nominal supply. The value is therefore the top referred
+        # to the nominal supply, top - (VDD - VDD_nom); the raw top is in the detail.
+        vnom = corners_mod.by_name(corners_mod.monte_carlo()["corner"]).vdd
+        recs.append(record(BLOCK, "output_swing_high", view, c, vout[hi] - (corner.vdd - vnom), "V",
+                           raw_top_V=vout[hi], vin_V=vin[hi], error_mV=err[hi] * 1e3, vdd=corner.vdd,
+                           vdd_nominal=vnom, headroom_V=corner.vdd - vout[hi],
+                           note=note + "; value = top - (VDD - VDD_nom): the row's 'VDD - 0.2 V' rule at any supply"))
     thd, a1 = thd_pct(t, a[:, 4], THD_F, 0.25 / THD_F)
     recs.append(record(BLOCK, "thd", view, c, thd, "%", fundamental_Vpk=a1, vpp_in=THD_VPP, f_Hz=THD_F,
                        note="the sine starts at its mid value; the period 25..125 ms is analysed (harmonics 2-10)"))
@@ -594,41 +602,38 @@ def run_frontend(mode, view):
     m = re.search(r"^\.subckt\s+isfet_pixel\s+([^\n]*)$", pix.read_text(), re.M | re.I)
     if not m:
         return [record(blk, "total_quiescent_current", view, c, None, "uA", error=f"{pix}: no .subckt isfet_pixel") for c in names]
-    pins = [p for p in m.group(1).split() if "=" not in p]
-    known = {"vdd", "vss", "ibias", "out", "vout"}
-    if not {"vdd", "vss", "ibias"} <= {p.lower() for p in pins} or not ({"out", "vout"} & {p.lower() for p in pins}):
+    pins = [p.lower() for p in m.group(1).split() if "=" not in p]
+    need = ["vdd", "vss", "vref", "ibias", "phi1", "phi1b", "fg", "out"]
+    if sorted(pins) != sorted(need):
         return [record(blk, "total_quiescent_current", view, c, None, "uA",
-                       error=f"pixel pins {pins}: bench needs vdd, vss, ibias and out/vout; other pins: see docs/buffer.md") for c in names]
+                       error=f"pixel pins {pins}: this bench connects {need}") for c in names]
     row = next(r for r in spec.load() if r.key == ("isfet_pixel", "pixel_bias_current"))
     ipix = float(re.search(r"([\d.]+)\s*nA", row.conditions).group(1)) * 1e-9
+    vref_below = float(netlist_mod.sizes()["pixel"]["vref_below_vdd_V"])
     net = dut_netlist(view)
 
     def one(corner):
-        conn = []
-        extra = []
-        for p in pins:
-            pl = p.lower()
-            if pl in ("vdd", "vss", "ibias"):
-                conn.append({"vdd": "vdut", "vss": "0", "ibias": "ibp"}[pl])
-            elif pl in ("out", "vout"):
-                conn.append("pout")
-            else:
-                conn.append(f"p_{p}")
-                extra.append(p)
-        if extra:
-            return record(blk, "total_quiescent_current", view, corner.name, None, "uA",
-                          error=f"pixel pins {extra} have no stated sense-phase bias: bench cannot place the pixel")
+        # Sense phase: phi1 low (reset switch open), fg held at the reset point by a 1e19 H
+        # inductor to out (a DC short, open at any frequency: the pixel bench's method),
+        # pixel out drives the buffer input. Vsup feeds both vdd pins; the bias references
+        # (ibias sources, vref) come from the bench supply and are excluded, as the row says.
+        conn = dict(vdd="vdut", vss="0", vref="vref", ibias="ibp", phi1="0", phi1b="vdut", fg="fgp", out="pout")
         deck = header(corner, net) + f""".include "{pix}"
 Vsup vdd vdut 0
+Vref vref 0 {corner.vdd - vref_below:g}
 Ibp vdd ibp {ipix:g}
 Ib vdd ib {ibias_A():g}
-Xp {' '.join(conn)} isfet_pixel
+Xp {' '.join(conn[p] for p in pins)} isfet_pixel
+Lfg fgp pout 1e19
 Xb vdut 0 ib pout out {CELL}
 {load_text('q', 'out', 'max_load')}
 .control
+option gmin=1e-15
 op
 let itot = i(vsup)
 print itot
+let vpix = v(pout)
+print vpix
 .endc
 .end
 """
@@ -638,7 +643,8 @@ print itot
             return record(blk, "total_quiescent_current", view, corner.name, None, "uA", error=str(e))
         v = ngspice.get(mm, "itot")
         return record(blk, "total_quiescent_current", view, corner.name, None if v is None else v * 1e6, "uA",
-                      error=None if v is not None else "op failed", note="bias references excluded")
+                      error=None if v is not None else "op failed", pixel_out_V=ngspice.get(mm, "vpix"),
+                      note="pixel (sense phase) + buffer vdd-pin current; bias references (ibias, vref) excluded")
     return parallel(one, cs)
 
 

@@ -39,7 +39,7 @@ FIXED = dict(
     vcp_w=0.5, vcp_l=20.0, vcn_w=0.42, vcn_l=20.0,
     casp_w=10.0, casp_l=1.0, casn_w=10.0, casn_l=1.0, fsp_w=4.0, fsp_l=2.0,
     abp_w=2.0, abp_l=2.0, abn_w=2.0, abn_l=2.0,
-    outp_w=8.0, outp_l=2.0, outn_w=4.0, outn_l=2.0,
+    outp_w=8.0, outp_l=2.0, outn_w=8.0, outn_l=2.0,
     # direct gate-out Miller caps (about 0.2 pF): damp the inner loop of the cascode
     # compensation (out -> C_c -> cascode source -> gate -> out), which rings at a few MHz when a
     # load current raises gm_out; found by the loop-gain probe at +-10 uA load (docs/buffer.md)
@@ -114,11 +114,15 @@ def size(rows, earlier_values):
 
     v = dict(FIXED)
     v["ibias_nA"] = I_UNIT_NA
-    # class-AB stacks: MPD1/MND1 = output / OUT_RATIO (same L); MPD2/MND2 = 2 x MABP/MABN
+    # class-AB stacks: MPD1/MND1 = output / OUT_RATIO (same L); MPD2/MND2 = MABP/MABN scaled so
+    # that they run at the same current density: the stack carries one unit, MABP and MABN share
+    # the floating branch (top source minus one n-pair device at mid common mode), half each.
+    i_ab = (TOP_UNITS - TAIL_UNITS / 2) * I_UNIT_NA / 2
+    ab_ratio = I_UNIT_NA / i_ab
     v["pd1_w"], v["pd1_l"] = _grid(v["outp_w"] / OUT_RATIO), v["outp_l"]
     v["nd1_w"], v["nd1_l"] = _grid(v["outn_w"] / OUT_RATIO), v["outn_l"]
-    v["pd2_w"], v["pd2_l"] = _grid(2 * v["abp_w"]), v["abp_l"]
-    v["nd2_w"], v["nd2_l"] = _grid(2 * v["abn_w"]), v["abn_l"]
+    v["pd2_w"], v["pd2_l"] = _grid(ab_ratio * v["abp_w"]), v["abp_l"]
+    v["nd2_w"], v["nd2_l"] = _grid(ab_ratio * v["abn_w"]), v["abn_l"]
 
     # --- offset: mirror contributions first (their geometry is fixed), the pair takes the rest
     i_pair = TAIL_UNITS * I_UNIT_NA / 2 * 1e-9
@@ -181,7 +185,7 @@ front-end total {by[('isfet_frontend', 'total_quiescent_current')].limit_max:g} 
 [{pix_src}]) = {budget_nA:.0f} nA. Every bias branch is one ibias unit I_u = {I_UNIT_NA:g} nA:
 {', '.join(f'{k} {u}' for k, u in branches.items())} = {sum(branches.values())} units = {i_bias_nA:.0f} nA.
 Output quiescent by the translinear class-AB loop Vsg(MOP) + Vsg(MABP) = Vsg(MPD1) + Vsg(MPD2)
-with MPD2 = 2 x MABP (same current density at half the stack current) and MOP = {OUT_RATIO} x MPD1:
+with MPD2 = {ab_ratio:g} x MABP (MABP carries about {i_ab:.0f} nA of the floating branch, the stack {I_UNIT_NA:g} nA: same density) and MOP = {OUT_RATIO} x MPD1:
 I_q,out = {OUT_RATIO} x I_u = {i_out_nA:.0f} nA. Total I_Q = {i_q_nA:.0f} nA (incl. the ibias reference).
 
 **Offset (3 sigma).** Kit mismatch A_Vt (sw_mm_vth0, per device): nfet {avt_n:.2f}, pfet {avt_p:.2f} mV um.

@@ -69,7 +69,7 @@ front-end total 2 uA - pixel 400 nA
 [pixel_quiescent_current limit (pixel section gives no quiescent_nA)]) = 1500 nA. Every bias branch is one ibias unit I_u = 50 nA:
 ibias reference diode MNB 1, pfet bias diode MPB1 1, n-pair tail 2, p-pair tail 2, top-source diode MPB2 1, top sources MPS1+MPS2 6, cascode bias vcp 1, cascode bias vcn 1, class-AB stack (p) 1, class-AB stack (n) 1 = 17 units = 850 nA.
 Output quiescent by the translinear class-AB loop Vsg(MOP) + Vsg(MABP) = Vsg(MPD1) + Vsg(MPD2)
-with MPD2 = 2 x MABP (same current density at half the stack current) and MOP = 8 x MPD1:
+with MPD2 = 1 x MABP (MABP carries about 50 nA of the floating branch, the stack 50 nA: same density) and MOP = 8 x MPD1:
 I_q,out = 8 x I_u = 400 nA. Total I_Q = 1250 nA (incl. the ibias reference).
 
 **Offset (3 sigma).** Kit mismatch A_Vt (sw_mm_vth0, per device): nfet 8.20, pfet 12.00 mV um.
@@ -85,13 +85,13 @@ p pair 5 x 20/20 (sigma_Vt 0.268 mV), n pair 3 x 20/10
 Predicted 3 sigma: low CM (p pair) 1.65 mV, mid 1.04 mV, high CM (n pair) 1.68 mV.
 gm variation over the common mode: (gm_p + gm_n)/max(gm_p, gm_n) = 1.91 (no constant-gm circuit; UGF and offset are sized at the edges).
 
-**Compensation.** Output gm = 13.67 uS at 400 nA; output pole at max load
-(14 pF) 155 kHz. For PM 60 deg with 10 deg lost to
-the bottom-mirror doublet, UGF <= 56.6 kHz, so C_c,total = 5.22 pF as two MIM caps
+**Compensation.** Output gm = 14.07 uS at 400 nA; output pole at max load
+(14 pF) 160 kHz. For PM 60 deg with 10 deg lost to
+the bottom-mirror doublet, UGF <= 58.2 kHz, so C_c,total = 5.07 pF as two MIM caps
 36.0 x 36.0 um (2.61 pF each, out to the cascode sources t2 and b2: cascode (Ahuja)
 compensation, so no right-half-plane zero at gm_out/C_c, which with gm_out this low would sit near the UGF).
 The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensation only pushes up: it is conservative. Predicted UGF 56.5 kHz
-(mid common mode; 26.9 kHz with one pair), PM 60 deg at max load, 77 deg at min load.
+(mid common mode; 26.9 kHz with one pair), PM 61 deg at max load, 77 deg at min load.
 
 ## Predicted margins against the specification
 
@@ -111,5 +111,5 @@ The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensati
 | classab_buffer | offset_3sigma | 1.675 | mV | ..2 | buffer 3-sigma offset 2 mV | +0.325 | Pelgrom, pair + mirrors referred by gm ratio, worst CM edge |
 | classab_buffer | buffer_quiescent_current | 1.25 | uA | ..1.5 | (added: budget split of brief row 2: buffer share) | +0.25 | sum of ibias units + OUT_RATIO x I_u |
 | classab_buffer | unity_gain_frequency | 56.5 | kHz | 10.. | (added: settles a multiplexed 8-pixel column in time) | +46.5 | (gm_p+gm_n)/(2 pi C_c,total) |
-| classab_buffer | phase_margin_max_load | 60.02 | deg | 45.. | (added: stability at the heaviest load) | +15 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
-| classab_buffer | phase_margin_min_load | 77.03 | deg | 45.. | (added: stability at the lightest load) | +32 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
+| classab_buffer | phase_margin_max_load | 60.54 | deg | 45.. | (added: stability at the heaviest load) | +15.5 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
+| classab_buffer | phase_margin_min_load | 77.11 | deg | 45.. | (added: stability at the lightest load) | +32.1 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
