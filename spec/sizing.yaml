@@ -73,15 +73,15 @@ buffer:
   abp_l: 2.0
   abn_w: 2.0
   abn_l: 2.0
-  outp_w: 8.0
-  outp_l: 2.0
+  outp_w: 4.2
+  outp_l: 6.0
   outn_w: 8.0
   outn_l: 2.0
   cm_w: 10.0
   cm_l: 10.0
   ibias_nA: 50.0
-  pd1_w: 1.0
-  pd1_l: 2.0
+  pd1_w: 0.525
+  pd1_l: 6.0
   nd1_w: 1.0
   nd1_l: 2.0
   pd2_w: 2.0
@@ -95,5 +95,5 @@ buffer:
   pair_p_l: 20.0
   pair_n_w: 20.0
   pair_n_l: 10.0
-  cc_w: 36.0
-  cc_l: 36.0
+  cc_w: 40.0
+  cc_l: 40.0

@@ -39,7 +39,9 @@ FIXED = dict(
     vcp_w=0.5, vcp_l=20.0, vcn_w=0.42, vcn_l=20.0,
     casp_w=10.0, casp_l=1.0, casn_w=10.0, casn_l=1.0, fsp_w=4.0, fsp_l=2.0,
     abp_w=2.0, abp_l=2.0, abn_w=2.0, abn_l=2.0,
-    outp_w=8.0, outp_l=2.0, outn_w=8.0, outn_l=2.0,
+    # output pfet: sized for the 10 uA peak-source row with about 2x margin at ss_85C_3v0 (19 uA
+    # measured), not 10x: the weaker (pfet) side is the one that sets the row; outn keeps 8/2.
+    outp_w=4.2, outp_l=6.0, outn_w=8.0, outn_l=2.0,
     # direct gate-out Miller caps (about 0.2 pF): damp the inner loop of the cascode
     # compensation (out -> C_c -> cascode source -> gate -> out), which rings at a few MHz when a
     # load current raises gm_out; found by the loop-gain probe at +-10 uA load (docs/buffer.md)

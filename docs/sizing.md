@@ -85,13 +85,13 @@ p pair 5 x 20/20 (sigma_Vt 0.268 mV), n pair 3 x 20/10
 Predicted 3 sigma: low CM (p pair) 1.65 mV, mid 1.04 mV, high CM (n pair) 1.68 mV.
 gm variation over the common mode: (gm_p + gm_n)/max(gm_p, gm_n) = 1.91 (no constant-gm circuit; UGF and offset are sized at the edges).
 
-**Compensation.** Output gm = 14.07 uS at 400 nA; output pole at max load
-(14 pF) 160 kHz. For PM 60 deg with 10 deg lost to
-the bottom-mirror doublet, UGF <= 58.2 kHz, so C_c,total = 5.07 pF as two MIM caps
-36.0 x 36.0 um (2.61 pF each, out to the cascode sources t2 and b2: cascode (Ahuja)
+**Compensation.** Output gm = 11.60 uS at 400 nA; output pole at max load
+(14 pF) 132 kHz. For PM 60 deg with 10 deg lost to
+the bottom-mirror doublet, UGF <= 48.0 kHz, so C_c,total = 6.15 pF as two MIM caps
+40.0 x 40.0 um (3.22 pF each, out to the cascode sources t2 and b2: cascode (Ahuja)
 compensation, so no right-half-plane zero at gm_out/C_c, which with gm_out this low would sit near the UGF).
-The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensation only pushes up: it is conservative. Predicted UGF 56.5 kHz
-(mid common mode; 26.9 kHz with one pair), PM 61 deg at max load, 77 deg at min load.
+The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensation only pushes up: it is conservative. Predicted UGF 45.8 kHz
+(mid common mode; 21.8 kHz with one pair), PM 61 deg at max load, 77 deg at min load.
 
 ## Predicted margins against the specification
 
@@ -110,6 +110,6 @@ The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensati
 | isfet_pixel | reset_level_difference_3sigma | 7.2 | mV | ..20 | (added: two-pixel reset level with device mismatch) | +12.8 | Pelgrom, ISFET pair |
 | classab_buffer | offset_3sigma | 1.675 | mV | ..2 | buffer 3-sigma offset 2 mV | +0.325 | Pelgrom, pair + mirrors referred by gm ratio, worst CM edge |
 | classab_buffer | buffer_quiescent_current | 1.25 | uA | ..1.5 | (added: budget split of brief row 2: buffer share) | +0.25 | sum of ibias units + OUT_RATIO x I_u |
-| classab_buffer | unity_gain_frequency | 56.5 | kHz | 10.. | (added: settles a multiplexed 8-pixel column in time) | +46.5 | (gm_p+gm_n)/(2 pi C_c,total) |
-| classab_buffer | phase_margin_max_load | 60.54 | deg | 45.. | (added: stability at the heaviest load) | +15.5 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
-| classab_buffer | phase_margin_min_load | 77.11 | deg | 45.. | (added: stability at the lightest load) | +32.1 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
+| classab_buffer | unity_gain_frequency | 45.8 | kHz | 10.. | (added: settles a multiplexed 8-pixel column in time) | +35.8 | (gm_p+gm_n)/(2 pi C_c,total) |
+| classab_buffer | phase_margin_max_load | 60.85 | deg | 45.. | (added: stability at the heaviest load) | +15.8 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
+| classab_buffer | phase_margin_min_load | 77.16 | deg | 45.. | (added: stability at the lightest load) | +32.2 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
