@@ -3,7 +3,7 @@ build/layout/ (GDS + schematic)."""
 import argparse
 import sys
 
-from .blocks import BLOCKS
+from .blocks import BLOCKS, WIP
 from .blocks import generate as generate_blocks
 from .kit import LAYOUT_DIR, generate
 
@@ -14,7 +14,7 @@ def main(argv=None):
     ap.add_argument("--cell", action="append", help="only this cell (repeatable)")
     ap.add_argument("--no-blocks", action="store_true", help="only the kit sweep")
     a = ap.parse_args(argv)
-    kit_only = [c for c in a.cell if c not in BLOCKS] if a.cell else None
+    kit_only = [c for c in a.cell if c not in BLOCKS + WIP] if a.cell else None
     if not a.cell or kit_only:
         for g in generate(full=a.full, only=kit_only):
             print(f"wrote {g}")

@@ -305,6 +305,17 @@ def build(name=CELL, text=None) -> Canvas:
         if _VERBOSE:
             print(f"routed {net:10} {len(terms[net]):3} terminals {_t.time() - _t0:6.1f} s"
                   f"{'' if ok else ' FAILED ' + why}", flush=True)
+    # last resort for the long nets that failed: the whole cell, coarse grid, bigger budget
+    for net in list(unrouted):
+        rt = BlockRouter(cv, layers=layers, region=bb, margin=0.3, pitch=0.1)
+        rt.max_pops = 12_000_000
+        try:
+            rt.route(net, terms[net])
+            unrouted.remove(net)
+        except RouteError:
+            pass
+        if _VERBOSE:
+            print(f"retry  {net:10} {'ok' if net not in unrouted else 'FAILED'}", flush=True)
     ids = {id(b) for b in blockers}
     cv.rects = [r for r in cv.rects if id(r) not in ids]
     drop_close_cuts(cv)

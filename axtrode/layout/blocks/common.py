@@ -235,8 +235,8 @@ def drop_close_cuts(cv: Canvas, cuts=("mcon", "via", "via2", "via3")) -> int:
                 dx = max(b.x1 - a.x2, a.x1 - b.x2)
                 dy = max(b.y1 - a.y2, a.y1 - b.y2)
                 d = (max(dx, 0) ** 2 + max(dy, 0) ** 2) ** 0.5 if (dx > 0 or dy > 0) else 0
-                if (dx > 0 or dy > 0) and d < s - 1e-9 and max(dx, dy) < s:
-                    gone.add(id(b))
+                if d < s - 1e-9 and max(dx, dy) < s:     # closer than the spacing, or
+                    gone.add(id(b))                       # touching / overlapping
             keep.append(a)
         if gone:
             dropped += len(gone)
@@ -298,8 +298,9 @@ def bridge_pairs(cv: Canvas, layers=("li", "met1", "met2")) -> int:
                 if not cands:
                     continue
                 ok = [c for c in cands if not any(_closer(c, f, s) for f in foreign)]
-                cv.rect(L, *(ok or cands)[0], net)
-                n += 1
+                if ok:                   # never bridge towards another net
+                    cv.rect(L, *ok[0], net)
+                    n += 1
     return n
 
 
