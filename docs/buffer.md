@@ -39,6 +39,9 @@ analysis is in `docs/sizing.md`). Benches: `axtrode/benchlib/buffer.py`. Planted
   0 dB at 3–6 MHz once a ±10 uA load current raised gm_out (it oscillated in the sink-step
   transient); with them the loop gain has a single 0 dB crossing at every corner and load
   current tried (0, ±10, ±60 uA, min and max load).
+* **Output devices**: the pfet MOP is 4.2/6 — sized for the 10 uA peak-source row with about
+  2× margin at ss_85C_3v0 (19 uA), not 10×, so that the row actually constrains it (an 8/2
+  pfet sourced 145 uA at ss and still passed with W/10). MON is 8/2 (sinks 400 uA at ss).
 * **Offset**: long composite mirror devices (series stacks of L = 20 um units: the model bins
   stop at L ≈ 20 um) because the summing-circuit current sources referred to the input
   (σVt · gm_mirror / gm_pair) dominate; the pairs take the rest of the budget (p: 5 × 20/20,
@@ -52,38 +55,39 @@ Limits from `spec/spec.yaml`; "brief" = the brief's figure. Loads from `spec/spe
 
 | parameter | limit | brief | tt_27C_3v3 | ss_85C_3v0 | ff_-40C_3v6 | ff_85C_3v6 | worst margin |
 |---|---|---|---|---|---|---|---|
-| buffer_quiescent_current (uA) | ≤ 1.5 | (budget split) | 1.075 | 1.102 | 1.040 | 1.062 | 0.40 |
-| total_quiescent_current pixel+buffer (uA) | ≤ 2.0 | 2 uA | 1.289 | 1.309 | 1.261 | 1.298 | 0.69 |
-| phase_margin_min_load (deg) | ≥ 45 | – | 57.5 | 57.8 | 57.0 | 57.3 | 12.0 |
-| phase_margin_max_load (deg) | ≥ 45 | – | 55.8 | 56.1 | 54.9 | 54.7 | 9.7 |
-| gain_margin_max_load (dB) | ≥ 10 | – | 15.9 | 16.6 | 15.6 | 16.6 | 5.6 |
-| unity_gain_frequency, max load (kHz) | ≥ 10 | – | 42.3 | 36.1 | 53.1 | 37.2 | 26 |
-| settling_time, 1 V step, 1 mV band, max load (us) | ≤ 500 | – | 50.2 | 54.6 | 45.7 | 53.7 | 445 |
-| overshoot, 100 mV step, min load (%) | ≤ 15 | – | 10.2 | 10.3 | 9.9 | 10.7 | 4.3 |
-| peak_source_current at 100 mV error (uA) | ≥ 10 | – | 249 | 145 | 350 | 275 | 135 |
-| peak_sink_current at 100 mV error (uA) | ≥ 10 | – | 695 | 402 | 1253 | 696 | 392 |
+| buffer_quiescent_current (uA) | ≤ 1.5 | (budget split) | 1.069 | 1.096 | 1.037 | 1.055 | 0.40 |
+| total_quiescent_current pixel+buffer (uA) | ≤ 2.0 | 2 uA | 1.283 | 1.303 | 1.257 | 1.291 | 0.70 |
+| phase_margin_min_load (deg) | ≥ 45 | – | 60.0 | 60.3 | 59.5 | 59.7 | 14.5 |
+| phase_margin_max_load (deg) | ≥ 45 | – | 58.2 | 58.4 | 57.3 | 57.1 | 12.1 |
+| gain_margin_max_load (dB) | ≥ 10 | – | 16.5 | 17.0 | 16.1 | 17.0 | 6.1 |
+| unity_gain_frequency, max load (kHz) | ≥ 10 | – | 36.6 | 31.2 | 46.0 | 32.0 | 21 |
+| settling_time, 1 V step, 1 mV band, max load (us) | ≤ 500 | – | 51.6 | 54.9 | 48.5 | 53.9 | 445 |
+| overshoot, 100 mV step, min load (%) | ≤ 15 | – | 7.5 | 7.7 | 7.2 | 8.1 | 6.9 |
+| peak_source_current at 100 mV error (uA) | ≥ 10 | – | 33.7 | 19.1 | 61.6 | 39.6 | 9.1 |
+| peak_sink_current at 100 mV error (uA) | ≥ 10 | – | 694 | 404 | 1253 | 698 | 394 |
 | output_swing_low (V) | ≤ 0.2 | 0.2 V | 0.0002 | 0.0003 | 0.0002 | 0.0003 | 0.20 |
-| output_swing_high, referred to 3.3 V (V) | ≥ 3.1 | 3.1 V | 3.298 | 3.298 (raw 2.998) | 3.298 (raw 3.598) | 3.297 (raw 3.597) | 0.20 |
-| thd, 1.92 Vpp 10 Hz, max load (%) | ≤ 1 | – | 0.0027 | 0.0061 | 0.0023 | 0.0048 | 0.99 |
+| output_swing_high, referred to 3.3 V (V) | ≥ 3.1 | 3.1 V | 3.296 | 3.295 (raw 2.995) | 3.297 (raw 3.597) | 3.295 (raw 3.595) | 0.19 |
+| thd, 1.92 Vpp 10 Hz, max load (%) | ≤ 1 | – | 0.0033 | 0.0054 | 0.0022 | 0.0027 | 0.99 |
 
 Offset (fixed-seed Monte Carlo, `tt_mm`, seed 20261216, `setseed seed+k; mc_source` per sample,
 all three common modes per sample):
 
 | run | Vin = 0.4 V (p pair) 3σ | 1.65 V (both) 3σ | 2.9 V (n pair) 3σ | record (worst) | limit |
 |---|---|---|---|---|---|
-| ci, 30 samples | 1.71 mV | 1.15 mV | 1.95 mV | 1.95 mV | ≤ 2.0 mV (brief 2 mV) |
-| full, 200 samples | 1.90 mV | 1.22 mV | 1.88 mV | 1.90 mV | ≤ 2.0 mV |
+| ci, 30 samples | 1.69 mV | 1.08 mV | 1.77 mV | 1.77 mV | ≤ 2.0 mV (brief 2 mV) |
+| full, 200 samples | 1.84 mV | 1.17 mV | 1.94 mV | 1.94 mV | ≤ 2.0 mV |
 
 Means (systematic offset) are below 0.25 mV at every common mode. Hand prediction
 (`docs/sizing.md`): 1.65 / 1.04 / 1.68 mV, i.e. the simulation is about 13 % above it: the hand
 analysis counts the pairs and the two summing-circuit current sources only; the cascodes, the
-floating source MFP and the class-AB stacks add the rest. The margin is thin (0.10 mV at 200
+floating source MFP and the class-AB stacks add the rest. The margin is thin (0.06 mV at 200
 samples); the next step, if layout area allows, is about twice the pair area (predicted
 3σ ≈ 1.75 mV).
 
-Load steps (±10 uA at max load, tt): peak deviation 49 mV (source) / 54 mV (sink), recovery to
-1 mV in 15 us, recovery after release 15 us; IDD before 1.02 uA, 20 us after release 1.02 uA
-(source) / 1.07 uA (sink, still recovering; quiescent limit 1.5 uA).
+Load steps (±10 uA at max load, tt): peak deviation 102 mV (source; the 10 uA step is a third
+of the pfet's 34 uA drive at tt) / 55 mV (sink), recovery to 1 mV in 19 / 16 us, after release
+18 / 15 us; IDD before 1.02 / 0.98 uA, 20 us after release 1.02 / 1.06 uA (quiescent limit 1.5 uA).
+Output quiescent current 0.31 uA per output device at tt.
 
 Bode plot (all CI corners, min and max load), `docs/img/buffer_loopgain.png`:
 
@@ -132,7 +136,7 @@ Bode plot (all CI corners, min and max load), `docs/img/buffer_loopgain.png`:
 ## Planted fault
 
 `buffer_output_pfet_w_div10`: on a copy of the rendered netlist, the line `XMOP …` gets
-`W=8 → W=0.8` (AD/AS/PD/PS untouched). Check: `buffer_step` at the four CI corners held
+`W=4.2 → W=0.42` (AD/AS/PD/PS untouched). Check: `buffer_step` at the four CI corners held
 against the spec rows. Result (2026-12-16): real netlist all PASS; faulted: FAULTRESULT.
 
 ## CI time
@@ -141,13 +145,15 @@ CITIME
 
 ## What misses, open points
 
-* Nothing misses its limit on the schematic view. Thin margins: offset 3σ (30 samples: 1.95 vs
-  2.0 mV; the 30-sample σ has about ±13 % (1σ) statistical uncertainty), PM ≈ 55° and GM ≈ 16 dB.
+* Nothing misses its limit on the schematic view. Thin margins: offset 3σ (CI, 30 samples: 1.77 mV;
+  200 samples: 1.94 mV against 2.0 mV; a 30-sample σ carries about ±13 % (1σ) statistical
+  uncertainty), peak source current at ss_85C_3v0 (19 vs 10 uA).
 * output_swing_high is referred to the nominal supply (above). A cleaner table would state the
   row as a headroom (VDD − top ≤ 0.2 V); that is a spec change for the table's owner, not mine.
 * No constant-gm input stage: gm (so UGF) changes ≈ 1.9× over the common mode; measured UGF is
   at mid-supply only (the row's conditions do not give a common mode).
-* Output quiescent current measured ≈ 0.32 uA per device at tt (designed 0.4 uA): MABP/MABN
+* Output quiescent current measured ≈ 0.31 uA per device at tt (designed 0.4 uA): MABP/MABN
   share the floating branch unevenly (≈ 14/86 nA), so the translinear loop settles below the
   design ratio; harmless for the figures above.
+* The peak-source margin is 9 uA at ss_85C_3v0 (19.1 vs 10 uA), deliberately (see output devices).
 * Extracted view: not run (no layout yet).
