@@ -137,11 +137,20 @@ Bode plot (all CI corners, min and max load), `docs/img/buffer_loopgain.png`:
 
 `buffer_output_pfet_w_div10`: on a copy of the rendered netlist, the line `XMOP …` gets
 `W=4.2 → W=0.42` (AD/AS/PD/PS untouched). Check: `buffer_step` at the four CI corners held
-against the spec rows. Result (2026-12-16): real netlist all PASS; faulted: FAULTRESULT.
+against the spec rows. Result (2026-12-16): real netlist all PASS; faulted netlist
+FAILS peak_source_current at all four corners (4.7 / 4.3 / 7.5 / 4.5 uA at tt / ss_85C_3v0 /
+ff_-40C_3v6 / ff_85C_3v6, limit ≥ 10 uA): **caught**. (Before the output pfet was resized from
+8/2 to 4.2/6 the same fault was *not* caught: 12 uA at ss, above the limit.)
 
 ## CI time
 
-CITIME
+Measured 2026-12-16 with `taskset -c 0,1` on the shared machine (load average ~8 from other
+sessions): `pytest tests/test_buffer_benches.py` (all six benches in ci form + 7 quick tests)
+3 min 49 s wall (7 min 22 s CPU); `python -m axtrode.faults --only buffer` 1 min 49 s wall
+(3 min 34 s CPU). Together about 5.6 min, within the 10 min share. Corners run in ≤ 4 parallel
+ngspice processes, one deck per corner and bench, several instances per deck; the offset
+Monte Carlo is one deck (30 samples × 3 common modes, ~17 s). `--mode full` (45 corners,
+200 MC samples) is not in CI.
 
 ## What misses, open points
 
