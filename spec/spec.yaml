@@ -45,7 +45,7 @@ parameters:
   - {block: isfet_frontend, parameter: total_quiescent_current, unit: uA,
      brief: {row: 2, text: "2 uA (pixel + buffer)", max: 2.0},
      limit: {max: 2.0},
-     conditions: "IDD of pixel + buffer, sense phase, output at mid-supply, no load current; bias references excluded",
+     conditions: "IDD of pixel + buffer, sense phase, the pixel at its reset level (2.0-2.7 V over corners) driving the buffer input, no load current; bias references excluded",
      bench: frontend_quiescent, views: [schematic, extracted], corners: [ci], revised: no}
 
   - {block: isfet_pixel, parameter: gain_error, unit: "%",
@@ -81,7 +81,7 @@ parameters:
   - {block: classab_buffer, parameter: output_swing_high, unit: V,
      brief: {row: 7, text: "output swing 0.2 V to 3.1 V", min: 3.1},
      limit: {min: 3.1},
-     conditions: "highest output reached with |Vout - Vin| <= 10 mV, DC sweep at max load; at 3.0 V supply the top is VDD - 0.2 V",
+     conditions: "highest output reached with |Vout - Vin| <= 10 mV, slow input ramp at max load; the brief's 3.1 V is at the nominal 3.3 V supply, so at other supplies the value recorded is the top referred to 3.3 V, top - (VDD - 3.3 V), i.e. a 0.2 V headroom held at every supply (raw top in the record's detail)",
      bench: buffer_swing, views: [schematic, extracted], corners: [ci], revised: no}
 
   - {block: isfet_pixel, parameter: pixel_width, unit: um,
