@@ -9,8 +9,6 @@ view: 'schematic' or 'extracted' (a bench on the extracted view needs build/pex/
 from __future__ import annotations
 
 import argparse
-import importlib
-import pkgutil
 import sys
 import time
 import traceback
@@ -18,6 +16,7 @@ from dataclasses import dataclass
 from typing import Callable
 
 from . import results
+from .plugins import collect
 
 
 @dataclass
@@ -30,11 +29,7 @@ class Bench:
 
 def discover() -> list[Bench]:
     from . import benchlib
-    out = []
-    for m in sorted(pkgutil.iter_modules(benchlib.__path__), key=lambda m: m.name):
-        mod = importlib.import_module(f"{benchlib.__name__}.{m.name}")
-        out += list(getattr(mod, "BENCHES", []))
-    return out
+    return collect(benchlib, "BENCHES")
 
 
 def run_bench(b: Bench, mode: str, view: str) -> list:

@@ -8,15 +8,14 @@ Writes build/faults.json: [{fault, check, caught}], exits 1 unless every fault i
 from __future__ import annotations
 
 import argparse
-import importlib
 import json
-import pkgutil
 import sys
 import traceback
 from dataclasses import dataclass
 from typing import Callable
 
 from .paths import BUILD
+from .plugins import collect
 
 
 @dataclass
@@ -30,11 +29,7 @@ class Fault:
 
 def discover() -> list[Fault]:
     from . import faultlib
-    out = []
-    for m in sorted(pkgutil.iter_modules(faultlib.__path__), key=lambda m: m.name):
-        mod = importlib.import_module(f"{faultlib.__name__}.{m.name}")
-        out += list(getattr(mod, "FAULTS", []))
-    return out
+    return collect(faultlib, "FAULTS")
 
 
 def main(argv=None) -> int:
