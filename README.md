@@ -55,6 +55,14 @@ corner: measured value, limit, the brief's figure, margin, PASS/FAIL; a measurem
 made (non-convergence, missing `.meas`, tool error) is a FAIL, never a skip. `build/summary.json` holds
 the same as records with keys `block, parameter, view, corner, value, unit, limit_min, limit_max, brief, pass`.
 
+## What CI proves and what `make check` proves
+
+`make test` (CI) asserts that every bench runs and *measures* (a bench that cannot produce a figure
+fails its test), that the sizing file is what the hand analysis gives, that the layout kit and the
+pixel sign off clean, and that every planted fault (`make faults`) is caught by its check. Whether each
+figure meets its limit is `make check`'s verdict on the whole table (schematic, extracted and layout
+views); it is printed by `make` and summarised in `docs/datasheet_<block>.md`, not hidden behind CI.
+
 ## Tools and packages
 
 ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 and sky130A at `$PDK_ROOT` as installed on the
