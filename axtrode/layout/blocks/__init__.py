@@ -31,8 +31,9 @@ def generate(only=None, folder: Path = LAYOUT_DIR):
     for cell in BLOCKS + WIP:
         if (only and cell not in only) or (not only and cell in WIP):
             continue
-        rendered = netlist.render(cell)
-        cv = _builder(cell)(cell)
+        # one rendering for layout and LVS schematic (the sizes may change meanwhile)
+        rendered = netlist.render(cell).read_text()
+        cv = _builder(cell)(cell, text=rendered) if cell == "classab_buffer" else _builder(cell)(cell)
         pins = subckt_pins(rendered, cell)
         missing = sorted(set(pins) - set(cv.ports))
         if missing:

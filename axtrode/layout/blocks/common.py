@@ -194,7 +194,7 @@ def lvs_schematic(rendered: Path, cell: str, cv: Canvas, dest: Path) -> Path:
     """The rendered block netlist with the dummies the layout carries added, the same way the
     kit writes them (D=<net of the end column>, G=S=B=bulk; shorted MIM dummies). Written to
     build/ only: the template is not touched."""
-    text = Path(rendered).read_text()
+    text = rendered if isinstance(rendered, str) else Path(rendered).read_text()
     dums = [d for d in cv.devices if d.group == "dummy"]
     lines = [f"* dummies added for LVS by axtrode.layout.blocks ({len(dums)} devices)"]
     for d in dums:
@@ -209,8 +209,9 @@ def lvs_schematic(rendered: Path, cell: str, cv: Canvas, dest: Path) -> Path:
     return dest
 
 
-def subckt_pins(rendered: Path, cell: str) -> list:
-    m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", Path(rendered).read_text(), re.M | re.I)
+def subckt_pins(rendered, cell: str) -> list:
+    text = rendered if isinstance(rendered, str) else Path(rendered).read_text()
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
     if not m:
         raise ValueError(f"{rendered}: no .subckt {cell}")
     return m.group(1).split()
