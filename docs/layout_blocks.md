@@ -10,8 +10,10 @@ finger rows, `guard_ring`, `wells`, `via`, `met5_plate`, the kit router. The blo
                                                      #    + build/pex/isfet_pixel.spice
     python -m axtrode.bench --view extracted         # the designers' benches on the PEX netlist
 
-`make layout` and `make signoff` run these (the blocks are generated and signed off together
-with the kit sweep). Test: tests/test_block_layout.py (only blocks that sign off clean).
+`make layout` and `make signoff` run these: the pixel is generated and signed off together
+with the kit sweep, and its PEX netlist is written; the buffer (work in progress, ~15 min to
+generate) only when named with `--cell classab_buffer`. Test: tests/test_block_layout.py
+(only blocks that sign off clean: the pixel; ~50-85 s on 2 cores).
 
 ## LVS schematic
 
@@ -93,24 +95,32 @@ netlist names devices X0.. and the internal net d is unnamed, and M1 is two cros
 halves, so that bench cannot break the loop in the PEX netlist as written (the designers'
 bench would need to break every device whose gate is the ISFET drain net).
 
-## classab_buffer: not laid out yet
+## classab_buffer: laid out, not signed off (work in progress)
 
-No layout, no sign-off records, no build/pex/classab_buffer.spice (the extracted-view buffer
-benches keep reporting "no extracted netlist"). The pixel took the time, and the buffer does
-not fit the 24000 um^2 row with the kit's primitives as they are. Estimate from the kit's
-geometry (every MosCore row carries ~3.05 um of gate bar, straps and pads beside its W):
+![classab_buffer](img/layout_classab_buffer.png)
 
-- gate area alone is ~12 100 um^2: the series stacks MPB2/MPS1/MPS2 (12 x L=20, MPS at
-  3 x W=3.3) and MNS1/MNS2 (10 x L=20) ~6 500, the p pair 2 x 5 x 20 x 20 = 4 000, the n pair
-  1 200, the rest ~400; plus 2 x 36 x 36 um MIM (over the MOS on met3/met4) and, in the
-  current working copy of the template, two more Miller MIMs (CMP/CMN).
-- with one kit finger row per unit, the L=20, W=2.5-3.3 stack units are ~45 % gate; the
-  estimate for the whole block is ~34 000 um^2 at a 130 um width (what the p pair needs for
-  ABBA rows of W=10 half units with one dummy at each row end) or ~28 000 um^2 at 60 um.
+`axtrode/layout/blocks/buffer.py` builds the buffer from the rendered netlist itself (device
+lines parsed; no device list in the code), so template and sizing changes are followed:
 
-What it needs: series stacks drawn as one diffusion with n gates and uncontacted (or
-contacted, unconnected) interior columns, folded over rows (netgen matches the chain device by
-device, intermediate nets need no routing); the pairs as W/2 half units (odd m) in ABBA/BAAB
-rows (cc_mos_pair's dummy unit is two fingers wide; `blocks.common.dummy_core` is the
-one-finger dummy used in the pixel); the LVS schematic needs the same dummy wrapper (the
-template's `ad={W*0.29}` brace expressions may need stripping for netgen).
+| region (bottom up, 130 um wide) | what |
+|---|---|
+| nfet groups (vss rings) | series stacks MNS1/MNS2 (10 x L=20) and MVCN drawn as one diffusion per fold row (`SeriesCore`: the interior diffusion columns are the stack's intermediate nets, contacted but unrouted; only fold ends are routed), bias mirrors, cascodes, class-AB and output nfets; rows packed first-fit, tallest first |
+| n input pair MN1/MN2 | W=20 m=3 as W=10 half units, rows ABBA / BAAB / ABBA (common centroid in x and y), a one-finger dummy at each row end, vss ring |
+| p input pair MP1/MP2 | W=20 m=5 as W=10 half units, five rows ABBA / BAAB / BAAB / ABBA ..., one-finger dummies at row ends, own nwell and ring on tp (their bulk) |
+| pfet groups (vdd ring) | stacks MPB2/MPS1/MPS2 (12 x L=20; MPS at W = 3 x 3.3 drawn as one 9.9 um finger), MVCP, bias, cascodes, floating source, class-AB, output pfet |
+| met3/met4 over the rows | CCP, CCN (Ahuja compensation) and CMP, CMN (Miller): square MIM units with the met4 top plate tied down by a met4 strap to a via3/via2 stack; bottom plate via2 rows |
+
+Routing: li/met1/met2/met3 by the kit router, one net at a time in a window around its
+terminals (0.1 um grid for nets spanning more than 60 um), with an expansion cap and a
+last-resort whole-cell pass; temporary met3 blockers keep routed met3 1.34 um from every
+capm (Magic's rule). Generating the buffer takes ~15 min, so `make layout` does not build it
+by default: `python -m axtrode.layout --cell classab_buffer`, then
+`python -m axtrode.signoff --cell classab_buffer`.
+
+Status (BUFFER_STATUS)
+
+The remaining gap to the spec row is area: 129.6 x 223.9 um = 29 100 um^2 against
+24 000 um^2. With one kit finger row per unit, the L=20, W=2.5-3.3 stack units are ~45 %
+gate; the p pair with one-finger L=20 dummies at both ends of each ABBA row sets the width.
+What would close it: stacked fold rows sharing source/drain straps, the pairs' dummies as a
+shared dummy column, and packing the short devices into the ends of the long-L rows.
