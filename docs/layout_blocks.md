@@ -117,10 +117,24 @@ capm (Magic's rule). Generating the buffer takes ~15 min, so `make layout` does 
 by default: `python -m axtrode.layout --cell classab_buffer`, then
 `python -m axtrode.signoff --cell classab_buffer`.
 
-Status (BUFFER_STATUS)
+Status of the last generated buffer (build/results/signoff_classab_buffer.json):
 
-The remaining gap to the spec row is area: 129.6 x 223.9 um = 29 100 um^2 against
-24 000 um^2. With one kit finger row per unit, the L=20, W=2.5-3.3 stack units are ~45 %
+| check | result |
+|---|---|
+| Magic drc(full) | **2**: met3.3d, met3 wider than 3 um (a MIM bottom plate) needs 0.4 um to other met3; a routed met3 wire keeps only 0.3 um there (the capm blockers cover the capm + 1.04 um, not the wide plate's 0.4 um rule at its via2 extension) |
+| KLayout sky130A_mr.drc | **2**: m3.3cd, the same two places |
+| netgen LVS | 0 (unique match, no property errors, 5/5 pins; 96 devices after merging) |
+| Magic antenna | 0 |
+| guard-ring check | 0 |
+| width x height | 130.1 x 226.1 um |
+| area | **29 408 um^2 (spec <= 24 000): fails** |
+
+The PEX netlist build/pex/classab_buffer.spice is written (LVS is clean), so the buffer
+benches can run on the extracted view; it is from a layout that is not DRC clean. Not in
+tests/test_block_layout.py. The fix for the two DRC errors: make the router's met3 blockers
+cover the whole MIM bottom plate + 0.4 um (not only the capm + 1.04 um).
+
+The remaining gap to the spec row is area: 29 408 um^2 against 24 000 um^2. With one kit finger row per unit, the L=20, W=2.5-3.3 stack units are ~45 %
 gate; the p pair with one-finger L=20 dummies at both ends of each ABBA row sets the width.
 What would close it: stacked fold rows sharing source/drain straps, the pairs' dummies as a
 shared dummy column, and packing the short devices into the ends of the long-L rows.
