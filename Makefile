@@ -7,7 +7,7 @@ PY      := $(VENV)/bin/python
 MODE    ?= ci
 STAMP   := $(VENV)/.installed
 
-.PHONY: all doctor venv sizing benches layout signoff pex-benches check faults datasheet full test clean
+.PHONY: all doctor venv sizing benches layout signoff pex-benches check faults datasheet full test flow-ci pytest-all clean
 
 all: doctor sizing benches layout signoff pex-benches datasheet check
 
@@ -53,9 +53,26 @@ datasheet: $(STAMP)
 full:
 	$(MAKE) all MODE=full
 
+# CI: unit tests, then the short form of the whole flow on both views held against the table
+# (`check` fails on any FAIL or unmeasured figure), then every planted fault. Each step runs even
+# when an earlier one failed, so a failing row never hides a fault that is no longer caught; the
+# target fails if any step failed. Tests marked `pipeline` repeat what the flow itself runs and
+# asserts (benches measure, blocks sign off), so CI leaves them to the flow: `make pytest-all` runs them.
 test: doctor
+	@rc=0; \
+	$(PY) -m pytest -q -m "not pipeline" || rc=1; \
+	$(MAKE) --no-print-directory flow-ci || rc=1; \
+	mkdir -p build; $(PY) -m axtrode.check --mode $(MODE) | tee build/check.txt; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
+	$(PY) -m axtrode.faults || rc=1; \
+	echo "make test: $$([ $$rc -eq 0 ] && echo PASSED || echo FAILED)"; exit $$rc
+
+# the main job's measuring steps, without the datasheet; every step runs, failures collected
+flow-ci: doctor
+	@rc=0; for t in benches layout signoff pex-benches; do $(MAKE) --no-print-directory $$t || rc=1; done; exit $$rc
+
+pytest-all: doctor
 	$(PY) -m pytest -q
-	$(PY) -m axtrode.faults
 
 clean:
 	rm -rf build

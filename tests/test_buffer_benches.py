@@ -9,6 +9,7 @@ from axtrode.benchlib import buffer as bb
 from axtrode.faultlib import buffer_faults
 
 
+@pytest.mark.pipeline  # `make benches` runs it and `make check` fails on an unmeasured figure
 @pytest.mark.parametrize("bench", bb.BENCHES, ids=lambda b: b.name)
 def test_buffer_bench_measures_everything(bench):
     recs = bench.run("ci", "schematic")

@@ -6,6 +6,7 @@ from axtrode.benchlib import pixel
 from axtrode import spec
 
 
+@pytest.mark.pipeline  # `make benches` runs it and `make check` fails on an unmeasured figure
 @pytest.mark.parametrize("bench", pixel.BENCHES, ids=lambda b: b.name)
 def test_pixel_bench_measures_everything(bench):
     recs = bench.run("ci", "schematic")
