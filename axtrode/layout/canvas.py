@@ -143,13 +143,30 @@ class Canvas:
         for r in self.rects:
             top.shapes(li(LAYERS[r.layer])).insert(kdb.DBox(r.x1, r.y1, r.x2, r.y2))
         for p in self.ports.values():
-            x1, y1, x2, y2 = p.box
+            x1, y1, x2, y2 = p.box = self._pin_on_drawing(p)
             top.shapes(li(pin_layer(p.layer))).insert(kdb.DBox(*p.box))
             top.shapes(li(pin_layer(p.layer))).insert(
                 kdb.DText(p.name, kdb.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
             top.shapes(li(label_layer(p.layer))).insert(
                 kdb.DText(p.name, kdb.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
         return ly, top
+
+    def _pin_on_drawing(self, p: Port) -> tuple:
+        """The pin box clipped to the drawn shapes of its layer (the kit's pin-label deck
+        flags pin area outside the drawing; a terminal box may poke a grid step past its
+        metal). Kept whole when the drawing covers it, or when nothing drawn overlaps it."""
+        def ib(b):
+            return kdb.Box(*(int(round(v / DBU)) for v in b))
+        pin = kdb.Region(ib(p.box))
+        drawn = kdb.Region([ib(r.box()) for r in self.rects if r.layer == p.layer
+                            and r.x1 < p.box[2] and r.x2 > p.box[0] and r.y1 < p.box[3] and r.y2 > p.box[1]])
+        inside = (pin & drawn).merged()
+        if inside.is_empty() or (pin - drawn).is_empty():
+            return p.box
+        # the largest rectangle of the clipped pin (for a terminal box: the box minus its sliver)
+        best = max((t.bbox() for q in inside.each() for t in q.decompose_trapezoids(0)),
+                   key=lambda b: b.area())
+        return tuple(snap(v * DBU) for v in (best.left, best.bottom, best.right, best.top))
 
     def write_gds(self, path):
         ly, top = self.to_layout()

@@ -1,8 +1,10 @@
 """`python -m axtrode.signoff`: sign off every generated GDS cell (or --cell / --gds).
 
-Per cell: Magic drc(full), KLayout sky130A_mr.drc (feol, beol, offgrid, floating_met),
-Magic extraction (LVS + parasitic netlists), netgen LVS against the schematic netlist
-(strict), Magic antenna check, our guard-ring check, area. Records go to the results
+Per cell: Magic drc(full), KLayout sky130A_mr.drc (feol, beol, offgrid, floating_met), the
+kit's pin-label and zero-area decks, Magic extraction (LVS + parasitic netlists: C everywhere,
+R on the cell's PEX_NETS), netgen LVS against the schematic netlist (strict), Magic antenna
+check, our guard-ring check, area. A block's PEX netlist (build/pex/) is published only when
+every count is zero. Records go to the results
 contract: kit cells (kit_*) to build/kit_results/, others to build/results/.
 Exit status 1 when any count is non-zero or any tool failed.
 """
@@ -16,7 +18,7 @@ from pathlib import Path
 from .. import results
 from ..paths import BUILD, RESULTS, require_tools
 from ..layout.kit import LAYOUT_DIR
-from .flow import PEX_CELLS, block_pex, signoff_cell
+from .flow import PEX_CELLS, block_pex, failing_counts, signoff_cell
 
 KIT_RESULTS = BUILD / "kit_results"
 
@@ -28,7 +30,8 @@ def main(argv=None):
     ap.add_argument("--schematic", help="schematic SPICE netlist (default: <gds>.spice)")
     ap.add_argument("--dir", default=str(LAYOUT_DIR), help="folder of generated cells")
     ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--resist", action="store_true", help="extract R into the parasitic netlist")
+    ap.add_argument("--resist", choices=("default", "all", "none"), default="default",
+                    help="wiring R in the parasitic netlist: default = the cell's PEX_NETS list")
     ap.add_argument("--results", help="results folder (default: by cell kind)")
     a = ap.parse_args(argv)
     require_tools(("magic", "netgen", "klayout"))
@@ -49,7 +52,8 @@ def main(argv=None):
 
     def one(job):
         cell, gds, sch = job
-        return cell, signoff_cell(cell, gds, sch, BUILD / "signoff" / cell, resist=a.resist)
+        resist = {"default": "default", "all": "all", "none": None}[a.resist]
+        return cell, signoff_cell(cell, gds, sch, BUILD / "signoff" / cell, resist=resist)
 
     bad = 0
     with ThreadPoolExecutor(max(1, a.jobs)) as ex:
@@ -60,7 +64,8 @@ def main(argv=None):
                 sch = next(j[2] for j in jobs if j[0] == cell)
                 try:
                     p = block_pex(cell, recs, sch)
-                    print(f"{cell}: PEX netlist {p if p else 'NOT written (LVS not clean)'}")
+                    print(f"{cell}: PEX netlist {p}" if p else
+                          f"{cell}: PEX netlist NOT published (not signed off: {'; '.join(failing_counts(recs))})")
                 except Exception as e:  # noqa: BLE001
                     bad += 1
                     print(f"{cell}: PEX netlist failed: {e}")

@@ -12,7 +12,7 @@ from ..paths import BUILD
 from . import tools
 from .ringcheck import ring_check
 
-STEPS = ("drc_magic", "drc_klayout", "lvs", "antenna", "guard_ring")
+STEPS = ("drc_magic", "drc_klayout", "drc_pin_label", "drc_zeroarea", "lvs", "antenna", "guard_ring")
 
 
 def _rec(cell, param, value, unit="count", error=None, **detail):
@@ -29,7 +29,11 @@ def cell_area(gds: Path, cell: str) -> float:
 # laid-out blocks (not kit cells): extra size rows and the PEX netlist for the benches
 BLOCK_DIMS = {"isfet_pixel": ("pixel_width", "pixel_height")}
 PEX_DIR = BUILD / "pex"
-PEX_CELLS = ("isfet_pixel", "classab_buffer")
+# blocks whose PEX netlist the extracted benches use, with the nets whose wiring R Magic's
+# extresist adds (C is extracted everywhere): the high-impedance gate (fg) and the outputs
+# that drive the caps and the column line
+PEX_NETS = {"isfet_pixel": ("fg", "out"), "classab_buffer": ("out",)}
+PEX_CELLS = tuple(PEX_NETS)
 
 
 def cell_dims(gds: Path, cell: str):
@@ -67,7 +71,10 @@ def write_pex(cell: str, pex: Path, schematic: Path, dest_dir: Path = None) -> P
     return dest
 
 
-def signoff_cell(cell, gds: Path, schematic: Path, work: Path, resist=False, steps=STEPS) -> list:
+def signoff_cell(cell, gds: Path, schematic: Path, work: Path, resist="default", steps=STEPS) -> list:
+    """resist: "default" = the cell's PEX_NETS list (none for kit cells), "all", or a list/None."""
+    if resist == "default":
+        resist = PEX_NETS.get(cell)
     work.mkdir(parents=True, exist_ok=True)
     recs = []
 
@@ -87,6 +94,9 @@ def signoff_cell(cell, gds: Path, schematic: Path, work: Path, resist=False, ste
         step("drc_magic", lambda: tools.magic_drc(gds, cell, work / "drc_magic"))
     if "drc_klayout" in steps:
         step("drc_klayout", lambda: tools.klayout_drc(gds, cell, work / "drc_klayout"))
+    for p in tools.KIT_DECKS:
+        if p in steps:
+            step(p, lambda p=p: tools.klayout_kit_deck(gds, cell, work / p, p))
     if "lvs" in steps:
         def lvs():
             if not Path(schematic).is_file():
@@ -115,14 +125,81 @@ def signoff_cell(cell, gds: Path, schematic: Path, work: Path, resist=False, ste
     return recs
 
 
-def block_pex(cell, recs, schematic: Path) -> Path | None:
-    """After a clean LVS, publish the PEX netlist of a block for the extracted-view benches;
-    a cell that did not match LVS publishes nothing (and an old file is removed)."""
-    dest = PEX_DIR / f"{cell}.spice"
+def failing_counts(recs) -> list:
+    """Every sign-off figure of a cell that is not a clean zero: a count above zero, or a
+    step that did not run (value None)."""
+    bad = []
+    for r in recs:
+        if r["value"] is None:
+            bad.append(f"{r['parameter']}: not measured ({r.get('error', 'no value')})")
+        elif r["unit"] == "count" and r["value"] != 0:
+            bad.append(f"{r['parameter']} = {int(r['value'])}")
+    missing = [p for p in STEPS if not any(r["parameter"] == p for r in recs)]
+    return bad + [f"{p}: not run" for p in missing]
+
+
+def block_pex(cell, recs, schematic: Path, dest_dir: Path = None) -> Path | None:
+    """Publish the PEX netlist of a block for the extracted-view benches only when EVERY
+    sign-off count of the cell is zero (both DRC decks, the kit's extra decks, LVS, antenna,
+    ring check): the benches must never run on a layout that is not signed off. Otherwise any
+    old netlist is removed. build/pex/<cell>.json says what was published, or why not."""
+    dest_dir = Path(dest_dir or PEX_DIR)
+    dest = dest_dir / f"{cell}.spice"
+    info = dest_dir / f"{cell}.json"
     lvs = next((r for r in recs if r["parameter"] == "lvs"), None)
     pex = (lvs or {}).get("detail", {}).get("pex")
-    if not lvs or lvs["value"] != 0 or not pex or not Path(pex).is_file():
+    why = failing_counts(recs)
+    if not why and (not pex or not Path(pex).is_file()):
+        why = ["no parasitic netlist from the extraction"]
+    dest_dir.mkdir(parents=True, exist_ok=True)
+    if why:
         if dest.exists():
             dest.unlink()
+        info.write_text(json.dumps({"cell": cell, "published": False, "why": why}, indent=1))
         return None
-    return write_pex(cell, Path(pex), schematic)
+    p = write_pex(cell, Path(pex), schematic, dest_dir)
+    meta = {"cell": cell, "published": True, "netlist": str(p), "resist_nets": list(PEX_NETS.get(cell, ()))}
+    meta.update(pex_summary(p.read_text()))
+    info.write_text(json.dumps(meta, indent=1))
+    return p
+
+
+def _base_net(n: str) -> str:
+    # extresist splits a net into <net>.t<k> (terminals) and <net>.n<k> (internal nodes)
+    return re.sub(r"\.[nt]\d+$", "", n)
+
+
+def _value(tok: str) -> float:
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", tok)
+    mult = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(m.group(1)) * mult[m.group(2).lower()]
+
+
+def pex_summary(text: str, pair=("fg", "out")) -> dict:
+    """Figures of a parasitic netlist: R and C element counts, and the capacitance between the
+    two nets of `pair` (for the pixel: Cf), drawn (MIM devices, the model's formula) plus
+    parasitic (extracted C elements between the two nets, any node of each)."""
+    from ..pdk import mim_cap_fF
+    a, b = pair
+    drawn = par = 0.0
+    nr = nc = 0
+    for line in text.splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if t[0][0] in "Rr":
+            nr += 1
+        elif t[0][0] in "Cc" and len(t) >= 4:
+            nc += 1
+            if {_base_net(t[1]), _base_net(t[2])} == {a, b}:
+                par += _value(t[3]) * 1e15
+        elif t[0][0] in "Xx" and any("cap_mim" in x for x in t):
+            if {_base_net(t[1]), _base_net(t[2])} == {a, b}:
+                kv = dict(x.split("=", 1) for x in t if "=" in x)
+                m = _value(kv.get("m", kv.get("mult", "1")))
+                drawn += m * mim_cap_fF(_value(kv["w"]), _value(kv["l"]))
+    out = {"resistors": nr, "capacitors": nc}
+    if drawn:
+        out.update({f"C_{a}_{b}_drawn_fF": round(drawn, 3), f"C_{a}_{b}_parasitic_fF": round(par, 3),
+                    f"C_{a}_{b}_fF": round(drawn + par, 3)})
+    return out

@@ -109,6 +109,40 @@ def klayout_drc(gds: Path, cell: str, workdir: Path) -> dict:
     return parse_lyrdb(rep)
 
 
+# the kit's other KLayout decks that apply to a block (beside sky130A_mr.drc)
+KIT_DECKS = {"drc_pin_label": "pin_label_purposes_overlapping_drawing.rb.drc",
+             "drc_zeroarea": "zeroarea.rb.drc"}
+
+
+def klayout_kit_deck(gds: Path, cell: str, workdir: Path, param: str) -> dict:
+    """One of KIT_DECKS on the cell: pin/label boxes outside their drawing layer, or zero-area
+    shapes / zero-length paths. Count = report items (+ zero-length paths, which the
+    zero-area deck prints but does not put in its report)."""
+    deck = pdk_root() / "libs.tech" / "klayout" / "drc" / KIT_DECKS[param]
+    workdir.mkdir(parents=True, exist_ok=True)
+    rep = workdir / f"{param}.lyrdb"
+    if rep.exists():
+        rep.unlink()
+    # the decks read $input/$top_cell_name/$report; their exit status is the rule count
+    rc, out = _run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}",
+                    "-rd", f"top_cell_name={cell}", "-rd", f"top_cell={cell}", "-rd", f"report={rep}",
+                    "-rd", "threads=1"], workdir, log=workdir / f"{param}.log")
+    if rc == 1 or rc >= 128 or not rep.exists():
+        raise ToolError(f"klayout {deck.name} exited {rc}: {out[-800:]}")
+    if param == "drc_pin_label" and f"cell: {cell}" not in out:
+        raise ToolError(f"klayout {deck.name} did not check cell {cell}: {out[-800:]}")
+    r = parse_lyrdb(rep)
+    m = re.search(r"(\d+) zero-length paths", out)
+    if m and int(m.group(1)):
+        r["rules"]["zero-length path"] = int(m.group(1))
+        r["count"] += int(m.group(1))
+    if param == "drc_zeroarea" and not re.search(r"total zero-area objects", out):
+        raise ToolError(f"klayout {deck.name} printed no total: {out[-800:]}")
+    if rc and not r["count"]:
+        raise ToolError(f"klayout {deck.name} exited {rc} with an empty report")
+    return r
+
+
 def parse_lyrdb(rep: Path) -> dict:
     root = ET.parse(rep).getroot()
     rules = {}
@@ -119,11 +153,15 @@ def parse_lyrdb(rep: Path) -> dict:
 
 
 # ------------------------------------------------------------------ extraction
-def magic_extract(gds: Path, cell: str, workdir: Path, pex=True, resist=False) -> dict:
+def magic_extract(gds: Path, cell: str, workdir: Path, pex=True, resist=None) -> dict:
     """LVS netlist (<cell>_lvs.spice) and, with pex, a parasitic one (<cell>_pex.spice with
-    coupling and ground C, plus R when resist)."""
+    coupling and ground C everywhere, cthresh 0). resist: nets whose wiring R Magic's
+    `extresist` adds (a list of names; "all" for every net; None/empty for none)."""
     lvs = workdir / f"{cell}_lvs.spice"
     pexf = workdir / f"{cell}_pex.spice"
+    for f in (lvs, pexf):
+        if f.exists():
+            f.unlink()
     script = _gds_read(gds, cell) + f"""
 extract do local
 extract all
@@ -131,18 +169,27 @@ ext2spice lvs
 ext2spice -o {lvs}
 """
     if pex:
-        script += f"""
-extract all
-ext2spice cthresh 0
-ext2spice rthresh 0
-"""
+        script += "extract all\n"
         if resist:
-            script += "extresist all\next2spice extresist on\n"
+            # extresist works on the .sim view of the extraction
+            script += "ext2sim labels on\next2sim\nextresist tolerance 10\n"
+            if resist != "all":
+                script += "".join(f"extresist include {n}\n" for n in resist)
+            script += "extresist all\n"
+        script += "ext2spice cthresh 0\next2spice rthresh 0\n"
+        script += f"ext2spice extresist {'on' if resist else 'off'}\n"
         script += f"ext2spice -o {pexf}\n"
     out = _magic(script, workdir, "extract", expect_bbox=gds_bbox(gds, cell))
     if not lvs.exists():
         raise ToolError("magic wrote no LVS netlist: " + out[-800:])
-    return {"lvs": lvs, "pex": pexf if pex else None}
+    if pex and not pexf.exists():
+        raise ToolError("magic wrote no parasitic netlist: " + out[-800:])
+    if pex and resist and resist != "all":
+        got = set(re.findall(r"Adding\s+(\S+?);?\s", out))
+        miss = [n for n in resist if n not in got]
+        if miss:
+            raise ToolError(f"extresist found no net {miss} (named in the cell's R list)")
+    return {"lvs": lvs, "pex": pexf if pex else None, "resist": resist}
 
 
 def magic_antenna(gds: Path, cell: str, workdir: Path) -> dict:
