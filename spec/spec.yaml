@@ -224,10 +224,14 @@ parameters:
   - {<<: *signoff, parameter: lvs, brief: {added: "sign-off: netgen LVS"}, conditions: "0 = unique match, no property or pin errors"}
   - {<<: *signoff, parameter: antenna, brief: {added: "sign-off: Magic antennacheck"}, conditions: "antenna violations"}
   - {<<: *signoff, parameter: guard_ring, brief: {added: "sign-off: our ring check"}, conditions: "MOS devices outside a guard ring of the right type"}
+  - {<<: *signoff, parameter: drc_pin_label, brief: {added: "sign-off: kit pin_label_purposes_overlapping_drawing.rb.drc"}, conditions: "pin/label boxes not over their drawing layer"}
+  - {<<: *signoff, parameter: drc_zeroarea, brief: {added: "sign-off: kit zeroarea.rb.drc"}, conditions: "zero-area shapes and zero-length paths"}
   - {<<: *signoff, block: classab_buffer, parameter: drc_magic}
   - {<<: *signoff, block: classab_buffer, parameter: drc_klayout, brief: {added: "sign-off: KLayout sky130A_mr.drc feol beol offgrid floating_met"}, conditions: "KLayout sky130A_mr.drc error count"}
   - {<<: *signoff, block: classab_buffer, parameter: lvs, brief: {added: "sign-off: netgen LVS"}, conditions: "0 = unique match, no property or pin errors"}
   - {<<: *signoff, block: classab_buffer, parameter: antenna, brief: {added: "sign-off: Magic antennacheck"}, conditions: "antenna violations"}
   - {<<: *signoff, block: classab_buffer, parameter: guard_ring, brief: {added: "sign-off: our ring check"}, conditions: "MOS devices outside a guard ring of the right type"}
+  - {<<: *signoff, block: classab_buffer, parameter: drc_pin_label, brief: {added: "sign-off: kit pin_label_purposes_overlapping_drawing.rb.drc"}, conditions: "pin/label boxes not over their drawing layer"}
+  - {<<: *signoff, block: classab_buffer, parameter: drc_zeroarea, brief: {added: "sign-off: kit zeroarea.rb.drc"}, conditions: "zero-area shapes and zero-length paths"}
   - {block: classab_buffer, parameter: area, unit: um2, brief: {added: "column-level buffer; a 60 um column pitch x 400 um"},
      limit: {max: 24000}, conditions: "bounding-box area of the classab_buffer cell", bench: signoff, views: [layout], corners: [layout], revised: no}

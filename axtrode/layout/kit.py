@@ -10,7 +10,7 @@ import json
 from collections import defaultdict
 from pathlib import Path
 
-from ..paths import BUILD
+from ..paths import BUILD, ROOT
 from .canvas import Canvas
 from .caps import cc_cap_array, cf_array, mim_unit
 from .place import cc_mos_pair
@@ -19,6 +19,18 @@ from .route import Router
 from .rules import R, snap
 
 LAYOUT_DIR = BUILD / "layout"
+# LVS references of the kit cells, written by hand from each cell's definition (not from
+# the drawing code, whose own record of what it drew would match a mis-drawn primitive)
+KIT_REFS = ROOT / "netlist" / "kit"
+
+
+def lvs_reference(cv: Canvas) -> tuple[str, str]:
+    """(netlist text, source) for LVS of a kit cell: the hand reference netlist/kit/<name>.spice
+    when there is one, else the generator's record of its devices (cells made up in tests)."""
+    ref = KIT_REFS / f"{cv.name}.spice"
+    if ref.is_file():
+        return ref.read_text(), "hand"
+    return cv.schematic(), "generator"
 
 
 def sense_cell(name="kit_sense", plate=12.0, reset_switch=True, sense_wl=(0.5, 0.5)) -> Canvas:
@@ -120,9 +132,10 @@ def write_cell(cv: Canvas, folder: Path, meta=None) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     gds = folder / f"{cv.name}.gds"
     cv.write_gds(gds)
-    (folder / f"{cv.name}.spice").write_text(cv.schematic())
+    text, source = lvs_reference(cv)
+    (folder / f"{cv.name}.spice").write_text(text)
     (folder / f"{cv.name}.json").write_text(json.dumps(
-        {"cell": cv.name, **(meta or {}), "ports": sorted(cv.ports),
+        {"cell": cv.name, **(meta or {}), "lvs_reference": source, "ports": sorted(cv.ports),
          "devices": len(cv.devices)}, indent=1))
     return gds
 
