@@ -90,7 +90,8 @@ def header(c: Corner, net: Path, mismatch=False, gmin=None) -> str:
 PINS = ["vdd", "vss", "vref", "ibias", "phi1", "phi1b", "fg", "out"]
 
 
-_ISFET = re.compile(r"(?im)^(X\S+)\s+(\S+)\s+fg\s+(\S+)\s+vdd\s+sky130_fd_pr__pfet_g5v0d10v5\b")
+# fg(.tN): the gate terminal node when extresist splits fg into its wiring R network
+_ISFET = re.compile(r"(?im)^(X\S+)\s+(\S+)\s+fg(?:\.t\d+)?\s+(\S+)\s+vdd\s+sky130_fd_pr__pfet_g5v0d10v5\b")
 
 
 def isfet_devices(net: Path) -> tuple[list[str], str]:
