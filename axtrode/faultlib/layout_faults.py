@@ -1,7 +1,10 @@
 """Planted layout faults: each made from a real kit cell by a documented geometry edit, and
 each must make its check fail while the clean cell passes the same check.
 
-Base cell: mos("flt_nfet", "n", W=4, L=0.5, nf=4, dummies=1) (two drain columns, ring).
+Base cell: mos("flt_nfet", "n", W=4, L=0.5, nf=4, dummies=1) (two drain columns, ring). Its
+LVS reference is written by hand (tests/cases/layout/flt_nfet.spice), like the kit cells'
+(netlist/kit/): the generator's own record of what it drew would match a mis-drawn primitive,
+which kit_primitive_missized shows.
 """
 from __future__ import annotations
 
@@ -10,10 +13,11 @@ import functools
 from pathlib import Path
 
 from ..faults import Fault
-from ..paths import BUILD
+from ..paths import BUILD, ROOT
 
 WORK = BUILD / "faults" / "layout"
 CELL = "flt_nfet"
+REF = ROOT / "tests" / "cases" / "layout" / "flt_nfet.spice"
 
 
 def _base(w=4.0):
@@ -21,14 +25,12 @@ def _base(w=4.0):
     return mos(CELL, "n", w, 0.5, nf=4, dummies=1)
 
 
-def _write(cv, tag, schematic_from=None):
+def _write(cv, tag):
     d = WORK / tag
     d.mkdir(parents=True, exist_ok=True)
     gds = d / f"{CELL}.gds"
     cv.write_gds(gds)
-    sch = d / f"{CELL}.spice"
-    sch.write_text((schematic_from or cv).schematic())
-    return gds, sch, d
+    return gds, REF, d
 
 
 # ---------------------------------------------------------------- the checks
@@ -67,13 +69,13 @@ def _clean_passes(check_name) -> bool:
     return not check(*_write(_base(), f"clean_{check_name}"))
 
 
-def _plant(check_name, edit, tag, schematic_from=None):
+def _plant(check_name, edit, tag):
     check = {"ring": _ring_fails, "drc": _drc_fails, "lvs": _lvs_fails,
              "lvsprop": _lvs_property_fails}[check_name]
     if not _clean_passes(check_name):
         return False                 # a check that fails the clean cell proves nothing
     cv = edit(copy.deepcopy(_base()))
-    return check(*_write(cv, tag, schematic_from))
+    return check(*_write(cv, tag))
 
 
 # ---------------------------------------------------------------- the edits
@@ -115,6 +117,32 @@ def _missize(cv):
     return _base(6.0)
 
 
+def _kit_primitive_missized() -> bool:
+    """A kit primitive that draws the wrong size: kit_nfet_w1_l0p5 drawn at W=1.2. The
+    generator's record of what it drew says W=1.2 too, so LVS against that record matches
+    (the old kit flow); against the hand reference netlist/kit/kit_nfet_w1_l0p5.spice it must
+    fail with a property error. Caught = record matches AND hand reference fails."""
+    from ..layout.kit import KIT_REFS
+    from ..layout.prims import mos
+    from ..signoff import tools
+    name = "kit_nfet_w1_l0p5"
+    d = WORK / "kit_primitive_missized"
+    d.mkdir(parents=True, exist_ok=True)
+    cv = mos(name, "n", 1.2, 0.5)
+    gds = cv.write_gds(d / f"{name}.gds")
+    rec = d / f"{name}_record.spice"
+    rec.write_text(cv.schematic())
+    ex = tools.magic_extract(gds, name, d / "extract", pex=False)
+    for sub in ("lvs_record", "lvs_hand"):
+        (d / sub).mkdir(exist_ok=True)
+    by_record = tools.netgen_lvs(ex["lvs"], rec, name, d / "lvs_record")
+    by_hand = tools.netgen_lvs(ex["lvs"], KIT_REFS / f"{name}.spice", name, d / "lvs_hand")
+    print(f"  {name} drawn W=1.2: LVS vs generator record {by_record['count']} error(s), "
+          f"vs hand reference {by_hand['count']} ({by_hand['errors'][:3]})")
+    return by_record["count"] == 0 and by_hand["count"] > 0 and (
+        by_hand["property_errors"] > 0 or any("Property" in e for e in by_hand["errors"]))
+
+
 FAULTS = [
     Fault("layout_missing_guard_ring", "guard-ring check (axtrode.signoff.ringcheck)",
           lambda: _plant("ring", _drop_ring, "missing_ring"),
@@ -129,6 +157,9 @@ FAULTS = [
           lambda: _plant("lvs", _open, "open"),
           "flt_nfet: met1 of the rightmost drain column deleted (drain opened)"),
     Fault("layout_device_missized", "LVS property check (netgen)",
-          lambda: _plant("lvsprop", _missize, "missized", schematic_from=_base()),
-          "flt_nfet drawn W=6 um against its W=4 um schematic"),
+          lambda: _plant("lvsprop", _missize, "missized"),
+          "flt_nfet drawn W=6 um against its hand-written W=4 um reference"),
+    Fault("kit_primitive_missized", "kit-cell LVS against the hand reference (netlist/kit/)",
+          _kit_primitive_missized,
+          "kit_nfet_w1_l0p5 drawn at W=1.2: matches the generator's record, fails the hand reference"),
 ]
