@@ -15,7 +15,7 @@ from axtrode.layout.kit import LAYOUT_DIR
 from axtrode.paths import BUILD, RESULTS, ROOT
 
 CLEAN_BLOCKS = ["isfet_pixel"]
-COUNTS = ("drc_magic", "drc_klayout", "lvs", "antenna", "guard_ring")
+COUNTS = ("drc_magic", "drc_klayout", "drc_pin_label", "drc_zeroarea", "lvs", "antenna", "guard_ring")
 
 
 @pytest.fixture(scope="module")
@@ -75,3 +75,14 @@ def test_pex_netlist_for_the_benches(signed_off, cell):
     caps = [l for l in pex.splitlines() if re.match(r"C\d+\s", l)]
     assert caps, "no parasitic capacitors"
     assert "VSUBS" not in pex
+
+
+@pytest.mark.parametrize("cell", CLEAN_BLOCKS)
+def test_pex_has_wiring_r_on_the_named_nets(signed_off, cell):
+    from axtrode.signoff.flow import PEX_NETS
+    pex = (BUILD / "pex" / f"{cell}.spice").read_text()
+    for net in PEX_NETS.get(cell, ()):
+        assert re.search(rf"(?m)^R\S*\s+{net}\.[nt]\d+\s", pex) or \
+            re.search(rf"(?m)^R\S*\s+\S+\s+{net}\.[nt]\d+\s", pex), f"no extresist R on {net}"
+    info = json.loads((BUILD / "pex" / f"{cell}.json").read_text())
+    assert info["published"] is True

@@ -15,7 +15,7 @@ from axtrode.signoff import tools
 from axtrode.signoff.__main__ import KIT_RESULTS
 
 FULL = os.environ.get("AXTRODE_LAYOUT_FULL") == "1"
-PARAMS = ("drc_magic", "drc_klayout", "lvs", "antenna", "guard_ring")
+PARAMS = ("drc_magic", "drc_klayout", "drc_pin_label", "drc_zeroarea", "lvs", "antenna", "guard_ring")
 
 
 @pytest.fixture(scope="module")
@@ -93,3 +93,12 @@ def test_kit_matched_groups_share_a_centroid(signoff_records, cell):
     else:   # a Cf block inside its dummy ring: Cf centroid at the array centre
         dummies = c["BOT"]
         assert abs(c[groups[0]][0] - dummies[0]) < 1e-3 and abs(c[groups[0]][1] - dummies[1]) < 1e-3
+
+
+@pytest.mark.parametrize("cell", sweep_names(full=True))
+def test_kit_lvs_reference_is_written_by_hand(cell):
+    """Every kit cell has a hand-written LVS reference (netlist/kit/), not the generator's record."""
+    from axtrode.layout.kit import KIT_REFS, build, lvs_reference
+    assert (KIT_REFS / f"{cell}.spice").is_file()
+    text, source = lvs_reference(build(cell))
+    assert source == "hand" and "written by axtrode.layout" not in text
