@@ -49,6 +49,7 @@ datasheet: $(STAMP)
 	@mkdir -p build
 	-$(PY) -m axtrode.check --mode $(MODE) > build/check.txt
 	$(PY) -m axtrode.datasheet --mode $(MODE)
+	$(PY) -m axtrode.signoff.report --png
 
 full:
 	$(MAKE) all MODE=full

@@ -36,10 +36,10 @@ fault and shows its check catches it; writes `build/faults.json`), `make datashe
 |---|---|
 | `spec/` | `spec.yaml` — the specification table (brief's figure beside our limit, conditions, bench, views, corners, revision); `corners.yaml` — the corner set and Monte Carlo seed; `sizing.yaml` — sizes written by the sizing script, read by the netlists |
 | `axtrode/sizing/` | hand analysis from the paper's equations (`equations.py`, cited by number) and the kit's own parameters (`axtrode/pdk.py`) |
-| `netlist/` | SPICE templates of the blocks (`${section.key}` = a size from `spec/sizing.yaml`) |
+| `netlist/` | SPICE templates of the blocks (`${section.key}` = a size from `spec/sizing.yaml`); `netlist/kit/` the kit cells' LVS references, written by hand |
 | `axtrode/benchlib/`, `bench/` | ngspice benches; each writes records under `build/results/` |
 | `axtrode/layout/` | klayout.db generators, common-centroid placer, router |
-| `axtrode/signoff/` | Magic DRC, KLayout DRC, extraction, netgen LVS, antenna, guard-ring check |
+| `axtrode/signoff/` | Magic DRC, KLayout DRC (`sky130A_mr.drc` and the kit's pin-label and zero-area decks), extraction (C everywhere, `extresist` R on each block's named nets), netgen LVS, antenna, guard-ring check; a block's PEX netlist is published only when every count is zero; `report.py` writes `docs/signoff.md` |
 | `axtrode/check.py`, `axtrode/datasheet.py` | the results contract: `make check`, `docs/datasheet_<block>.md` |
 | `axtrode/faultlib/` | planted faults, each with the check that must catch it |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere |
