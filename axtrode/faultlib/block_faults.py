@@ -41,7 +41,7 @@ METALS = ("li", "met1", "met2", "met3", "met4", "met5")
 @dataclass
 class BlockTargets:
     cell: str
-    ring_group: str                   # MOS group (key of the generator's meta["boxes"]) whose ring goes
+    ring_box: object                  # (Canvas) -> outer box of the MOS group ring to delete
     ring_what: str                    # e.g. "p+ ring around the OTA input pair"
     spacing: tuple                    # (layer, net_a, net_b)
     short: tuple                      # (layer, net_a, net_b)
@@ -69,7 +69,7 @@ def drop_ring(cv, box):
                                            and r.x2 <= x2 + 1e-6 and r.y2 <= y2 + 1e-6)]
     if len(cv.rects) == n0:
         raise ValueError(f"{cv.name}: no tap rectangle inside {box}")
-    return f"{n0 - len(cv.rects)} tap rectangles deleted inside {box}"
+    return f"{n0 - len(cv.rects)} tap rectangles deleted inside ({', '.join(f'{v:.3f}' for v in box)})"
 
 
 def stub_towards(cv, layer, net_a, net_b, leave):
@@ -175,19 +175,23 @@ def cut_net(cv, nets, layers=("met1", "met2")):
 
 # ---------------------------------------------------------------- the real block
 def _build(cell, sz=None):
-    """The block's Canvas from its real generator (as `make layout` calls it)."""
+    """The block's Canvas from its real generator (as `make layout` calls it). sz: sizes to
+    draw with instead of spec/sizing.yaml (the generators read them through netlist.sizes(),
+    which is swapped for the call: no generator change needed)."""
     from .. import netlist
     from ..layout.blocks import _builder
     fn = _builder(cell)
     kw = {}
-    params = inspect.signature(fn).parameters
-    if "text" in params:
+    if "text" in inspect.signature(fn).parameters:
         kw["text"] = netlist.render(cell).read_text()
-    if sz is not None:
-        if "sz" not in params:
-            raise TypeError(f"{cell}: the generator takes no sizes (sz); cannot redraw a device off-size")
-        kw["sz"] = sz
-    return fn(cell, **kw)
+    if sz is None:
+        return fn(cell, **kw)
+    real = netlist.sizes
+    netlist.sizes = lambda *a, **k: sz
+    try:
+        return fn(cell, **kw)
+    finally:
+        netlist.sizes = real
 
 
 @functools.lru_cache(maxsize=None)
@@ -200,8 +204,13 @@ def _schematic(cell) -> Path:
     """The block's real LVS schematic: the rendered netlist plus the clean layout's dummies."""
     from .. import netlist
     from ..layout.blocks.common import lvs_schematic
-    return lvs_schematic(netlist.render(cell).read_text(), cell, _clean(cell),
-                         WORK / cell / "schematic" / f"{cell}.spice")
+    dest = WORK / cell / "schematic" / f"{cell}.spice"
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    lvs = getattr(_clean(cell), "meta", {}).get("lvs")
+    if lvs:                 # a block of blocks (isfet_frontend) carries its own LVS text
+        dest.write_text(lvs)
+        return dest
+    return lvs_schematic(netlist.render(cell).read_text(), cell, _clean(cell), dest)
 
 
 def _write(cv, cell, tag):
@@ -289,7 +298,7 @@ def _missized(t: BlockTargets):
 
 def faults_for(t: BlockTargets) -> list:
     c = t.cell
-    ring = lambda cv: drop_ring(cv, cv.meta["boxes"][t.ring_group])        # noqa: E731
+    ring = lambda cv: drop_ring(cv, t.ring_box(cv))                         # noqa: E731
     sp = lambda cv: stub_towards(cv, *t.spacing, leave=_half_space(t.spacing[0]))  # noqa: E731
     sh = lambda cv: stub_towards(cv, *t.short, leave=-_into(t.short[0]))   # noqa: E731
     op = lambda cv: cut_net(cv, t.open_nets)                                # noqa: E731
@@ -323,8 +332,19 @@ def _into(layer):
 
 
 # ---------------------------------------------------------------- the blocks
+def _pixel_ota(cv):
+    return cv.meta["boxes"]["ota"]
+
+
+def _frontend_pixel_ota(cv):
+    """The pixel's OTA-pair ring box, moved to where the front-end placed the pixel."""
+    x1, y1, x2, y2 = _clean("isfet_pixel").meta["boxes"]["ota"]
+    dx, dy = cv.meta["pixel_at"]
+    return (x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+
+
 TARGETS = [
-    BlockTargets("isfet_pixel", ring_group="ota", ring_what="p+ ring around the OTA input pair M1/M2",
+    BlockTargets("isfet_pixel", ring_box=_pixel_ota, ring_what="p+ ring around the OTA input pair M1/M2",
                  spacing=("met1", "tail", "out"), short=("met1", "out", "vref"),
                  open_nets=("out", "o1", "d"), missize=("pixel", "ota_in_w", 0.5),
                  missize_what="OTA input pair W (ota_in_w)"),
@@ -340,10 +360,12 @@ def _has_generator(cell):
         return False
 
 
-# the front-end, once its generator lands (branch `frontend`): same five faults, its own targets
-FRONTEND = BlockTargets("isfet_frontend", ring_group="ota", ring_what="p+ ring around the pixel's OTA input pair",
-                        spacing=("met1", "tail", "out"), short=("met1", "out", "vref"),
-                        open_nets=("out", "o1", "d"), missize=("pixel", "ota_in_w", 0.5),
+# the front-end (branch `frontend`): the same five faults in the pixel placed inside it
+# (pixel nets not on a front-end pin carry the instance prefix Xpix/; its out is pix_out)
+FRONTEND = BlockTargets("isfet_frontend", ring_box=_frontend_pixel_ota,
+                        ring_what="p+ ring around the pixel's OTA input pair",
+                        spacing=("met1", "Xpix/tail", "pix_out"), short=("met1", "pix_out", "vref"),
+                        open_nets=("pix_out", "Xpix/o1", "Xpix/d"), missize=("pixel", "ota_in_w", 0.5),
                         missize_what="pixel OTA input pair W (ota_in_w)")
 if _has_generator(FRONTEND.cell):
     TARGETS.append(FRONTEND)
