@@ -13,14 +13,14 @@ device generator or macro is used. Only sky130A under `$PDK_ROOT`.
 | `layout/route.py` | our maze router (A*, 50 nm grid, li/met1/met2(/met3)), blocks every grid point where a wire or via pad of another net would come closer than the layer spacing, never crosses another net on a layer; existing cuts block new cuts closer than cut spacing; same-net gaps below spacing are bridged; `axis=` routes a net on the left half and mirrors it (matched pairs). Raises `RouteError` naming the net when it cannot finish, drawing nothing for it. |
 | `layout/kit.py` | the sweep (10 cells in CI, 19 with `--full`), `sense_cell` (sense nfet + reset switch, routed, li→met5 stack, 12×12 µm met5 plate). |
 | `layout/render.py` | PNGs with `klayout.lay.LayoutView`. |
-| `signoff/tools.py` | Magic drc(full) count + rule list; KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met) count per rule from the .lyrdb; Magic extraction (LVS netlist, parasitic netlist with coupling/ground C, R with `--resist`); netgen LVS parsed strictly (text AND JSON); Magic antennacheck. Magic runs fail loudly when the cell did not load. |
+| `signoff/tools.py` | Magic drc(full) count + rule list; KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met) count per rule from the .lyrdb; Magic extraction (LVS netlist, parasitic netlist with coupling/ground C, R by `extresist` on the cell's PEX_NETS, `--resist all|none` to change); the kit's `pin_label_purposes_overlapping_drawing.rb.drc` and `zeroarea.rb.drc`; netgen LVS parsed strictly (text AND JSON); Magic antennacheck. Magic runs fail loudly when the cell did not load. |
 | `signoff/ringcheck.py` | every gate (poly∧diff) of an nfet lies in the hole of a closed p+ tap ring, every pfet gate in the hole of an n+ ring in nwell; lists each device that does not. |
-| `signoff/flow.py`, `__main__.py` | one cell through all steps → result records (`view=layout, corner=layout`: drc_magic, drc_klayout, lvs, antenna, guard_ring counts; area µm²). A tool failure is a record with value None and the error. |
+| `signoff/flow.py`, `__main__.py` | one cell through all steps → result records (`view=layout, corner=layout`: drc_magic, drc_klayout, drc_pin_label, drc_zeroarea, lvs, antenna, guard_ring counts; area µm²); a block's PEX netlist published only when every count is zero (`build/pex/<cell>.json` says why not). A tool failure is a record with value None and the error. |
 
 ## Commands
 
     python -m axtrode.layout [--full] [--cell NAME]      # -> build/layout/<cell>.gds/.spice/.json
-    python -m axtrode.signoff [--cell NAME] [--gds F --schematic S] [--jobs N] [--resist]
+    python -m axtrode.signoff [--cell NAME] [--gds F --schematic S] [--jobs N] [--resist default|all|none]
     python -m axtrode.faults --only layout               # the five planted layout faults
 
 Kit cells (`kit_*`) write to `build/kit_results/signoff_<cell>.json` (not in the spec table);
@@ -43,8 +43,12 @@ signs off the long sweep.
   "Property errors were found". The parser fails on either sign in the text or in the JSON
   (badnets, badelements, properties, pins, device/net counts), and fails when the JSON is
   missing.
-- The schematic writes one instance per finger (`w=W/nf l=L`), as Magic extracts them; dummies
-  are `D=<end column> G=S=B=bulk`.
+- The canvas's own schematic writes one instance per finger (`w=W/nf l=L`), as Magic extracts
+  them; dummies are `D=<end column> G=S=B=bulk`. It is NOT the kit cells' LVS reference: that
+  is `netlist/kit/<cell>.spice`, written by hand from each cell's definition (one device of
+  the total W per side; netgen adds parallel fingers), because the generator's record of what
+  it drew matches a mis-drawn primitive (fault `kit_primitive_missized`: kit_nfet_w1_l0p5
+  drawn at W=1.2 matches its record, fails the hand reference with a property error).
 - Antenna: the 12×12 µm met5 plate on a 0.5/0.5 gate gives ratio 683 > 400 without a
   diffusion on the net (test `test_antenna_check_fails_a_plate_on_a_bare_gate`); the reset
   switch drain on the plate net clears it (`kit_sense`).
@@ -53,8 +57,13 @@ signs off the long sweep.
 
 ## Planted faults (`axtrode/faultlib/layout_faults.py`)
 
-Base cell `mos("flt_nfet", "n", W=4, L=0.5, nf=4, dummies=1)`; each check must pass the
-clean cell and fail the edited one.
+Base cell `mos("flt_nfet", "n", W=4, L=0.5, nf=4, dummies=1)` against its hand-written
+reference `tests/cases/layout/flt_nfet.spice`; each check must pass the clean cell and fail
+the edited one. The same five faults are planted in the real blocks by
+`axtrode/faultlib/block_faults.py` (generic over a cell and named targets: isfet_pixel, and
+isfet_frontend once its generator is there); see docs/signoff.md for what each planted and
+counted. In the pixel, the p+ ring around the OTA pair deleted leaves Magic and KLayout DRC
+at 0: only the ring check catches it.
 
 | fault | edit | check |
 |---|---|---|
@@ -62,7 +71,8 @@ clean cell and fail the edited one.
 | layout_spacing_cut | source met1 strap pulled to 0.07 µm from the ring met1 | Magic AND KLayout DRC (m1.2) |
 | layout_net_short | met1 bar from an interior source column into the drain strap | LVS |
 | layout_net_open | met1 of the rightmost drain column deleted | LVS |
-| layout_device_missized | drawn W=6 against the W=4 schematic | LVS property error |
+| layout_device_missized | drawn W=6 against the W=4 reference | LVS property error |
+| kit_primitive_missized | kit_nfet_w1_l0p5 drawn W=1.2 | LVS vs netlist/kit/ (property error; passes vs the generator record) |
 
 ![common-centroid pair](img/kit_cc_pair.png)
 
