@@ -102,6 +102,12 @@ parameters:
      conditions: "bounding-box area of the isfet_pixel cell",
      bench: signoff, views: [layout], corners: [layout], revised: no}
 
+  - {block: isfet_frontend, parameter: gain_error, unit: "%",
+     brief: {row: 3, text: "gain Cp/Cf within 3 % of design", min: -3, max: 3},
+     limit: {min: -3, max: 3},
+     conditions: "end to end: (buffer-output amplitude / tone amplitude) / (Cp/Cf design) - 1, 100 mVpp 100 Hz on the reference electrode, buffer driving max_load (column + pad); Cp at design value, MIM at its nominal (RC) corner",
+     bench: frontend_gain, views: [schematic, extracted], corners: [ci], revised: no}
+
   # ---------------- rows added to sign the block off ----------------
   - {block: isfet_pixel, parameter: pixel_quiescent_current, unit: nA,
      brief: {added: "budget split of brief row 2: pixel share of the 2 uA"},
@@ -231,3 +237,43 @@ parameters:
   - {<<: *signoff, block: classab_buffer, parameter: guard_ring, brief: {added: "sign-off: our ring check"}, conditions: "MOS devices outside a guard ring of the right type"}
   - {block: classab_buffer, parameter: area, unit: um2, brief: {added: "column-level buffer; a 60 um column pitch x 400 um"},
      limit: {max: 24000}, conditions: "bounding-box area of the classab_buffer cell", bench: signoff, views: [layout], corners: [layout], revised: no}
+
+  # ---------------- isfet_frontend (pixel + buffer as one cell) ----------------
+  - {block: isfet_frontend, parameter: ph_sensitivity_error, unit: "%",
+     brief: {added: "paper Table IV: pH steps at 42.1 mV/pH, end to end at the buffer output"},
+     limit: {min: -3, max: 3},
+     conditions: "(fitted mV/pH over pH 5..9 after reset at pH 7, at the buffer output driving max_load) / (42.1 mV/pH x Cp/Cf design) - 1",
+     bench: frontend_ph_step, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_frontend, parameter: ph_linearity_error, unit: mV,
+     brief: {added: "paper Fig. 12 calibration line, end to end at the buffer output"},
+     limit: {max: 2.0},
+     conditions: "max deviation of the pH 5..9 step outputs (buffer output, max_load) from their straight-line fit",
+     bench: frontend_ph_step, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_frontend, parameter: cf_gain_error, unit: "%",
+     brief: {added: "the share of brief row 3 (gain within 3 %) that the drawn + parasitic Cf causes"},
+     limit: {min: -3, max: 3},
+     conditions: "Cf = MIM units between fg and the pixel output (model value) + the coupling C extracted between those two nets (coupling and ground C everywhere, extresist); value = Cf_design / Cf - 1 (gain = Cp/Cf); MIM at its nominal (RC) corner; Cf in fF in the record",
+     bench: frontend_cf, views: [schematic, extracted], corners: [tt_27C_3v3], revised: no}
+
+  - {<<: *signoff, block: isfet_frontend, parameter: drc_magic}
+  - {<<: *signoff, block: isfet_frontend, parameter: drc_klayout, brief: {added: "sign-off: KLayout sky130A_mr.drc feol beol offgrid floating_met"}, conditions: "KLayout sky130A_mr.drc error count"}
+  - {<<: *signoff, block: isfet_frontend, parameter: lvs, brief: {added: "sign-off: netgen LVS against the front-end netlist (pixel + buffer subcircuits)"}, conditions: "0 = unique match, no property or pin errors"}
+  - {<<: *signoff, block: isfet_frontend, parameter: antenna, brief: {added: "sign-off: Magic antennacheck"}, conditions: "antenna violations"}
+  - {<<: *signoff, block: isfet_frontend, parameter: guard_ring, brief: {added: "sign-off: our ring check"}, conditions: "MOS devices outside a guard ring of the right type"}
+  - {block: isfet_frontend, parameter: area, unit: um2,
+     brief: {added: "no brief figure (-): the pixel's 4200 um2 + the buffer's 24000 um2 budgets + the join"},
+     limit: {max: 30000},
+     conditions: "bounding-box area of the isfet_frontend cell; the limit is the two block budgets (28200 um2) plus ~6 % for the 3 um gap between them and the routing that joins them",
+     bench: signoff, views: [layout], corners: [layout], revised: no}
+  - {block: isfet_frontend, parameter: frontend_width, unit: um,
+     brief: {added: "no brief figure (-): a column of 60 um pixels; the buffer sits at the column foot"},
+     limit: {max: 135},
+     conditions: "bounding-box width of the isfet_frontend cell: the buffer's row width (plan.buffer.row 127 um) + its rings, which set the width since the 60 um pixel sits above it",
+     bench: signoff, views: [layout], corners: [layout], revised: no}
+  - {block: isfet_frontend, parameter: frontend_height, unit: um,
+     brief: {added: "no brief figure (-): pixel height budget + buffer height at the area row"},
+     limit: {max: 260},
+     conditions: "bounding-box height of the isfet_frontend cell: the pixel's 70 um + the 3 um gap + the buffer at 24000 um2 over its ~130 um width (~185 um)",
+     bench: signoff, views: [layout], corners: [layout], revised: no}

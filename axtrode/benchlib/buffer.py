@@ -1,4 +1,4 @@
-"""Benches of the class-AB buffer (classab_buffer) and the pixel + buffer quiescent total.
+"""Benches of the class-AB buffer (classab_buffer).
 
 Every bench builds ngspice decks (one per corner, several instances and analyses per deck),
 runs the corners in parallel processes (at most 4) and reads the waveforms back with numpy.
@@ -16,7 +16,7 @@ Benches (the `bench` field of the spec rows):
                      10 Hz at max load                                          (ci corners)
   buffer_offset      fixed-seed Monte Carlo (*_mm, setseed + mc_source per sample)
                      at Vin = 0.4, 1.65, 2.9 V                                   (mc corner)
-  frontend_quiescent IDD of the pixel + buffer (needs netlist/isfet_pixel.spice.in)
+  (the pixel + buffer benches are in benchlib/frontend.py)
 """
 from __future__ import annotations
 
@@ -579,80 +579,10 @@ def run_offset(mode, view):
                    note="sigma with ddof=1; mean (systematic offset) reported, not in the 3-sigma")]
 
 
-# ------------------------------------------------------------------ pixel + buffer
-PIXEL_TPL = NETLIST / "isfet_pixel.spice.in"
-
-
-def run_frontend(mode, view):
-    cs = corner_list(mode) if mode == "ci" else corners_mod.ci_corners()
-    names = [c.name for c in cs]
-    P = [("total_quiescent_current", "uA")]
-    blk = "isfet_frontend"
-    if not PIXEL_TPL.is_file():
-        return [record(blk, "total_quiescent_current", view, c, None, "uA", error="pixel netlist not yet available") for c in names]
-    if view == "extracted":
-        pix = BUILD / "pex" / "isfet_pixel.spice"
-        if not (pix.is_file() and PEX.is_file()):
-            return [record(blk, "total_quiescent_current", view, c, None, "uA", error="no extracted netlist") for c in names]
-    else:
-        try:
-            pix = netlist_mod.render("isfet_pixel")
-        except netlist_mod.NetlistError as e:
-            return [record(blk, "total_quiescent_current", view, c, None, "uA", error=f"pixel netlist: {e}") for c in names]
-    m = re.search(r"^\.subckt\s+isfet_pixel\s+([^\n]*)$", pix.read_text(), re.M | re.I)
-    if not m:
-        return [record(blk, "total_quiescent_current", view, c, None, "uA", error=f"{pix}: no .subckt isfet_pixel") for c in names]
-    pins = [p.lower() for p in m.group(1).split() if "=" not in p]
-    need = ["vdd", "vss", "vref", "ibias", "phi1", "phi1b", "fg", "out"]
-    if sorted(pins) != sorted(need):
-        return [record(blk, "total_quiescent_current", view, c, None, "uA",
-                       error=f"pixel pins {pins}: this bench connects {need}") for c in names]
-    row = next(r for r in spec.load() if r.key == ("isfet_pixel", "pixel_bias_current"))
-    ipix = float(re.search(r"([\d.]+)\s*nA", row.conditions).group(1)) * 1e-9
-    vref_below = float(netlist_mod.sizes()["pixel"]["vref_below_vdd_V"])
-    net = dut_netlist(view)
-
-    def one(corner):
-        # Sense phase: phi1 low (reset switch open), fg held at the reset point by a 1e19 H
-        # inductor to out (a DC short, open at any frequency: the pixel bench's method),
-        # pixel out drives the buffer input. Vsup feeds both vdd pins; the bias references
-        # (ibias sources, vref) come from the bench supply and are excluded, as the row says.
-        conn = dict(vdd="vdut", vss="0", vref="vref", ibias="ibp", phi1="0", phi1b="vdut", fg="fgp", out="pout")
-        deck = header(corner, net) + f""".include "{pix}"
-Vsup vdd vdut 0
-Vref vref 0 {corner.vdd - vref_below:g}
-Ibp vdd ibp {ipix:g}
-Ib vdd ib {ibias_A():g}
-Xp {' '.join(conn[p] for p in pins)} isfet_pixel
-Lfg fgp pout 1e19
-Xb vdut 0 ib pout out {CELL}
-{load_text('q', 'out', 'max_load')}
-.control
-option gmin=1e-15
-op
-let itot = i(vsup)
-print itot
-let vpix = v(pout)
-print vpix
-.endc
-.end
-"""
-        try:
-            mm, _ = ngspice.run(deck, f"frontend_q_{view}_{corner.name}")
-        except ngspice.SimError as e:
-            return record(blk, "total_quiescent_current", view, corner.name, None, "uA", error=str(e))
-        v = ngspice.get(mm, "itot")
-        return record(blk, "total_quiescent_current", view, corner.name, None if v is None else v * 1e6, "uA",
-                      error=None if v is not None else "op failed", pixel_out_V=ngspice.get(mm, "vpix"),
-                      note="pixel (sense phase) + buffer vdd-pin current; bias references (ibias, vref) excluded")
-    return parallel(one, cs)
-
-
 BENCHES = [
     Bench("buffer_quiescent", BLOCK, run_quiescent),
     Bench("buffer_loopgain", BLOCK, run_loopgain),
     Bench("buffer_step", BLOCK, run_step),
     Bench("buffer_swing", BLOCK, run_swing),
     Bench("buffer_offset", BLOCK, run_offset),
-    Bench("frontend_quiescent", "isfet_frontend", run_frontend),
 ]

@@ -417,36 +417,55 @@ PH_STEPS = (5, 6, 8, 9)
 PH_WIN = 4e-3
 
 
+def ph_stimulus():
+    """The pH-step stimulus (shared with the front-end bench): reset windows (phi1 high at the
+    start of each step slot), the Vchem PWL and the (before, settled) sample times per step."""
+    s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
+    win = [(i * PH_WIN, i * PH_WIN + 0.2e-3) for i in range(len(PH_STEPS))]
+    pts = [(0.0, 0.0)]
+    times = []
+    for i, ph in enumerate(PH_STEPS):
+        t0 = i * PH_WIN
+        v = s * (ph - 7)
+        pts += [(t0 + 0.5e-3, 0.0), (t0 + 0.51e-3, v), (t0 + 3.5e-3, v), (t0 + 3.51e-3, 0.0)]
+        times.append((t0 + 0.45e-3, t0 + 3.4e-3))
+    return win, " ".join(f"{t:.6g} {v:.6g}" for t, v in pts), times
+
+
+def ph_meas(node: str, times) -> str:
+    return "\n".join(f"meas tran b{i} find v({node}) at={tb:.6g}\nmeas tran s{i} find v({node}) at={ts:.6g}"
+                     for i, (tb, ts) in enumerate(times))
+
+
+def ph_figures(m: dict):
+    """(sensitivity error %, linearity error mV, detail) from the b<i>/s<i> measurements."""
+    s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
+    gd = sizes()["gain_design"]
+    dv = []
+    for i in range(len(PH_STEPS)):
+        b, e = m.get(f"b{i}"), m.get(f"s{i}")
+        if b is None or e is None:
+            raise ngspice.SimError(f"pH step {PH_STEPS[i]}: measurement missing")
+        dv.append(e - b)
+    x = np.array((7,) + PH_STEPS, float)
+    y = np.array([0.0] + dv) * 1e3
+    slope, icpt = np.polyfit(x, y, 1)
+    lin = float(np.max(np.abs(y - (slope * x + icpt))))
+    err = 100 * (slope / (s * 1e3 * gd) - 1)
+    det = dict(mV_per_pH=slope, expected_mV_per_pH=s * 1e3 * gd, sign="out rises with pH" if slope > 0 else "INVERTED",
+               steps_mV={int(p): round(v * 1e3, 4) for p, v in zip(PH_STEPS, dv)})
+    return err, lin, det
+
+
 def _ph_corner(c: Corner, net: Path, view: str):
     def go():
-        s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
-        gd = sizes()["gain_design"]
-        win = [(i * PH_WIN, i * PH_WIN + 0.2e-3) for i in range(len(PH_STEPS))]
-        pts = [(0.0, 0.0)]
-        meas = []
-        for i, ph in enumerate(PH_STEPS):
-            t0 = i * PH_WIN
-            v = s * (ph - 7)
-            pts += [(t0 + 0.5e-3, 0.0), (t0 + 0.51e-3, v), (t0 + 3.5e-3, v), (t0 + 3.51e-3, 0.0)]
-            meas.append(f"meas tran b{i} find v(out1) at={t0 + 0.45e-3:.6g}\nmeas tran s{i} find v(out1) at={t0 + 3.4e-3:.6g}")
-        pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
+        win, pwl, times = ph_stimulus()
         deck = (header(c, net, gmin=1e-20) + clocks(c, win) + "vre re 0 dc 1.65\n" +
                 pixel(1, vchem=f"pwl({pwl})") +
-                f".control\ntran 5u {len(PH_STEPS) * PH_WIN:.6g} 0 20u\n" + "\n".join(meas) + "\n.endc\n.end\n")
+                f".control\ntran 5u {len(PH_STEPS) * PH_WIN:.6g} 0 20u\n" + ph_meas("out1", times) +
+                "\n.endc\n.end\n")
         m, _ = ngspice.run(deck, f"pixel_ph_{c.name}{_tag(net)}")
-        dv = []
-        for i in range(len(PH_STEPS)):
-            b, e = m.get(f"b{i}"), m.get(f"s{i}")
-            if b is None or e is None:
-                raise ngspice.SimError(f"pH step {PH_STEPS[i]}: measurement missing")
-            dv.append(e - b)
-        x = np.array((7,) + PH_STEPS, float)
-        y = np.array([0.0] + dv) * 1e3
-        slope, icpt = np.polyfit(x, y, 1)
-        lin = float(np.max(np.abs(y - (slope * x + icpt))))
-        err = 100 * (slope / (s * 1e3 * gd) - 1)
-        det = dict(mV_per_pH=slope, expected_mV_per_pH=s * 1e3 * gd, sign="out rises with pH" if slope > 0 else "INVERTED",
-                   steps_mV={int(p): round(v * 1e3, 4) for p, v in zip(PH_STEPS, dv)})
+        err, lin, det = ph_figures(m)
         return [results.record(BLOCK, "ph_sensitivity_error", view, c.name, err, "%", **det),
                 results.record(BLOCK, "ph_linearity_error", view, c.name, lin, "mV", **det)]
     return _safe(go, P_PARAMS, view, c.name)

@@ -113,7 +113,8 @@ RULES = {
     "plan.stack.pad": 0.8,     # blocks: met2 landing pad height under a cap/plate stack
     "plan.buffer.coarse": 60.0,  # blocks: buffer nets spanning more route on a 0.1 um grid
     "plan.buffer.row": 127.0,  # blocks: classab_buffer row content width
-    "plan.cap.bus": 2.0,       # blocks: capm top edge to the top of a unit-row met4 bus
+    "plan.cap.bus": 2.0,
+    "plan.frontend.gap": 3.0,  # blocks: buffer ring to pixel ring in isfet_frontend (> nwell.s.mv)       # blocks: capm top edge to the top of a unit-row met4 bus
     # --- routing defaults (wider than minimum so wires are robust)
     "route.w.li": 0.17, "route.w.met1": 0.20, "route.w.met2": 0.20,
     "route.w.met3": 0.30, "route.w.met4": 0.30,

@@ -1,0 +1,104 @@
+"""isfet_frontend: the pixel and its buffer as one laid-out cell (docs/layout_blocks.md).
+
+Both blocks come from their own generators (blocks/pixel.py, blocks/buffer.py, built from the
+same rendered netlists the benches simulate) and are copied in flat, their internal nets
+kept apart by a prefix; only the front-end nets (axtrode.frontend.PIN_MAP) join. Floorplan:
+the buffer at the bottom, the pixel above it (its met5 sense plate on top, free of other
+metal), a gap of `plan.frontend.gap` between the two so wells, HVI and rings of the blocks
+stay apart. The kit router joins vdd, vss and pix_out (pixel out -> buffer in) on li..met3,
+keeping met3 1.34 um off every capm (Magic's rule) with temporary blockers, as the buffer
+generator does. The LVS schematic is the rendered front-end netlist with each block's
+dummies added inside its own subcircuit.
+"""
+from __future__ import annotations
+
+from ... import frontend as fe
+from ... import netlist
+from ..canvas import Canvas
+from ..route import RouteError
+from ..rules import R, snap
+from .common import BlockRouter, bridge_pairs, close_gaps, drop_close_cuts, lvs_schematic
+
+CELL = fe.CELL
+JOIN = ("vdd", "vss", "pix_out")     # nets routed between the two blocks
+LAYERS = ("li", "met1", "met2", "met3")
+
+
+def _netmap(sub: Canvas, cell: str):
+    """Sub-cell pins -> front-end nets; every other net gets the instance prefix."""
+    m = {p: fe.PIN_MAP[cell].get(p, p) for p in sub.ports}
+    return m
+
+
+def build(name=CELL, texts=None):
+    """texts: {cell: rendered netlist text} of the two blocks (rendered here if None).
+    Returns the Canvas; cv.meta['lvs'] holds the LVS schematic text."""
+    from . import block_canvas
+    from .pixel import build as build_pixel
+    texts = texts or {c: netlist.render(c).read_text() for c in (fe.PIXEL, fe.BUFFER)}
+    pix = build_pixel(fe.PIXEL)
+    buf = block_canvas(fe.BUFFER, texts[fe.BUFFER])
+    cv = Canvas(name)
+    bb = buf.bbox()
+    pb = pix.bbox()
+    gap = R("plan.frontend.gap")
+    # buffer with its lower-left at the origin; pixel above, its `out` over the buffer's `in`
+    bx, by = -bb[0], -bb[1]
+    pin_in = buf.ports["in"].box
+    pin_out = pix.ports["out"].box
+    want = (pin_in[0] + pin_in[2]) / 2 + bx - (pin_out[0] + pin_out[2]) / 2
+    px = snap(min(max(want, bb[0] + bx - pb[0]), bb[2] + bx - pb[2]))
+    py = snap(bb[3] + by + gap - pb[1])
+    ports = {}
+    for sub, cell, dx, dy in ((buf, fe.BUFFER, snap(bx), snap(by)), (pix, fe.PIXEL, px, py)):
+        nm = _netmap(sub, cell)
+        placed = cv.place(sub, dx=dx, dy=dy, netmap=nm, prefix=fe.INST[cell])
+        for p, port in placed.items():
+            ports.setdefault(nm[p], []).append(port)
+    # join the shared nets: one terminal (the block's pin) per block
+    ko = R("capm.othermet3.s") - R("met3.s")
+    blockers = [cv.rect("met3", r.x1 - ko, r.y1 - ko, r.x2 + ko, r.y2 + ko, "__capm_keepout__")
+                for r in list(cv.rects) if r.layer == "capm"]
+    unrouted = []
+    for net in JOIN:
+        terms = [(p.layer, p.box) for p in ports[net]]
+        x1 = min(b[0] for _, b in terms)
+        y1 = min(b[1] for _, b in terms)
+        x2 = max(b[2] for _, b in terms)
+        y2 = max(b[3] for _, b in terms)
+        ok = False
+        for margin, pitch in ((6.0, 0.1), (6.0, 0.05), (20.0, 0.05)):
+            rt = BlockRouter(cv, layers=LAYERS, region=(x1, y1, x2, y2), margin=margin, pitch=pitch)
+            rt.max_pops = 6_000_000
+            try:
+                rt.route(net, terms)
+                ok = True
+                break
+            except RouteError:
+                continue
+        if not ok:
+            unrouted.append(net)
+    ids = {id(b) for b in blockers}
+    cv.rects = [r for r in cv.rects if id(r) not in ids]
+    drop_close_cuts(cv)
+    bridge_pairs(cv, layers=LAYERS)
+    close_gaps(cv, layers=LAYERS)
+    if unrouted:
+        raise RouteError(",".join(unrouted), "front-end join failed")
+    # pins: every front-end pin on one of its blocks' pin shapes
+    for p in fe.subckt_pins(netlist.render(CELL).read_text(), CELL):
+        if p not in ports:
+            raise ValueError(f"{CELL}: no block pin for front-end pin {p}")
+        port = ports[p][-1]            # the pixel's where both blocks have it
+        cv.port(p, port.layer, port.box)
+    # LVS schematic: each block's rendered netlist with its own dummies, then the top cell
+    import tempfile
+    from pathlib import Path
+    parts = {}
+    with tempfile.TemporaryDirectory() as d:
+        for sub, cell in ((pix, fe.PIXEL), (buf, fe.BUFFER)):
+            parts[cell] = lvs_schematic(texts[cell], cell, sub, Path(d) / f"{cell}.spice").read_text()
+    cv.meta = {"lvs": parts[fe.PIXEL] + "\n" + parts[fe.BUFFER] + "\n" + fe.top_text(texts),
+               "pixel_at": (px, py), "buffer_at": (bx, by), "unrouted": unrouted,
+               "buffer_unrouted": buf.meta.get("unrouted")}
+    return cv
