@@ -27,12 +27,9 @@ def cell_area(gds: Path, cell: str) -> float:
 
 
 # laid-out blocks (not kit cells): extra size rows and the PEX netlist for the benches
-BLOCK_DIMS = {"isfet_pixel": ("pixel_width", "pixel_height"),
-              "isfet_frontend": ("frontend_width", "frontend_height")}
+BLOCK_DIMS = {"isfet_pixel": ("pixel_width", "pixel_height")}
 PEX_DIR = BUILD / "pex"
-PEX_CELLS = ("isfet_pixel", "classab_buffer", "isfet_frontend")
-# cells whose PEX netlist carries R too (extresist): the front-end's fg, pixel out and buffer out
-RESIST_CELLS = ("isfet_frontend",)
+PEX_CELLS = ("isfet_pixel", "classab_buffer")
 
 
 def cell_dims(gds: Path, cell: str):
@@ -94,8 +91,7 @@ def signoff_cell(cell, gds: Path, schematic: Path, work: Path, resist=False, ste
         def lvs():
             if not Path(schematic).is_file():
                 raise FileNotFoundError(f"no schematic netlist {schematic}")
-            ex = tools.magic_extract(gds, cell, work / "extract", pex=True,
-                                     resist=resist or cell in RESIST_CELLS)
+            ex = tools.magic_extract(gds, cell, work / "extract", pex=True, resist=resist)
             r = tools.netgen_lvs(ex["lvs"], schematic, cell, work / "extract")
             r["pex"] = str(ex["pex"])
             return r
