@@ -266,6 +266,8 @@ parameters:
   - {<<: *signoff, block: isfet_frontend, parameter: lvs, brief: {added: "sign-off: netgen LVS against the front-end netlist (pixel + buffer subcircuits)"}, conditions: "0 = unique match, no property or pin errors"}
   - {<<: *signoff, block: isfet_frontend, parameter: antenna, brief: {added: "sign-off: Magic antennacheck"}, conditions: "antenna violations"}
   - {<<: *signoff, block: isfet_frontend, parameter: guard_ring, brief: {added: "sign-off: our ring check"}, conditions: "MOS devices outside a guard ring of the right type"}
+  - {<<: *signoff, block: isfet_frontend, parameter: drc_pin_label, brief: {added: "sign-off: kit pin_label_purposes_overlapping_drawing.rb.drc"}, conditions: "pin/label boxes not over their drawing layer"}
+  - {<<: *signoff, block: isfet_frontend, parameter: drc_zeroarea, brief: {added: "sign-off: kit zeroarea.rb.drc"}, conditions: "zero-area shapes and zero-length paths"}
   - {block: isfet_frontend, parameter: area, unit: um2,
      brief: {added: "no brief figure (-): the pixel's 4200 um2 + the buffer's 24000 um2 budgets + the join"},
      limit: {max: 30000},
