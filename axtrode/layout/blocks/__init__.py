@@ -29,13 +29,17 @@ def _builder(cell):
     raise KeyError(f"no block generator {cell!r}")
 
 
-def _source_hash(text: str) -> str:
-    """The rendered netlist and every layout source file: a canvas cached under this key is
-    what the generator would draw now."""
+_MODULE = {"isfet_pixel": "pixel.py", "classab_buffer": "buffer.py", "isfet_frontend": "frontend.py"}
+
+
+def _source_hash(cell: str, text: str) -> str:
+    """The rendered netlist, the kit's sources and the cell's own generator: a canvas cached
+    under this key is what the generator would draw now (other blocks' generators left out)."""
     import hashlib
+    here = Path(__file__).resolve().parent
     h = hashlib.sha1(text.encode())
-    for f in sorted(Path(__file__).resolve().parent.parent.rglob("*.py")):
-        if f.name != "frontend.py":          # the top cell does not change its blocks
+    for f in sorted(here.parent.rglob("*.py")):
+        if f.parent != here or f.name in ("common.py", _MODULE[cell]):
             h.update(f.read_bytes())
     return h.hexdigest()[:16]
 
@@ -44,7 +48,7 @@ def block_canvas(cell, text: str):
     """The block's Canvas from its generator, cached in build/layout/.cache by source hash:
     the buffer takes ~15 min to route and isfet_frontend places the same canvas again."""
     import pickle
-    cache = LAYOUT_DIR / ".cache" / f"{cell}_{_source_hash(text)}.pkl"
+    cache = LAYOUT_DIR / ".cache" / f"{cell}_{_source_hash(cell, text)}.pkl"
     if cache.is_file():
         return pickle.loads(cache.read_bytes())
     cv = _builder(cell)(cell, text=text) if cell == "classab_buffer" else _builder(cell)(cell)

@@ -43,14 +43,14 @@ def build(name=CELL, texts=None):
     pb = pix.bbox()
     gap = R("plan.frontend.gap")
     # buffer with its lower-left at the origin; pixel above, its `out` over the buffer's `in`
-    bx, by = -bb[0], -bb[1]
+    bx, by = snap(-bb[0]), snap(-bb[1])
     pin_in = buf.ports["in"].box
     pin_out = pix.ports["out"].box
     want = (pin_in[0] + pin_in[2]) / 2 + bx - (pin_out[0] + pin_out[2]) / 2
     px = snap(min(max(want, bb[0] + bx - pb[0]), bb[2] + bx - pb[2]))
     py = snap(bb[3] + by + gap - pb[1])
     ports = {}
-    for sub, cell, dx, dy in ((buf, fe.BUFFER, snap(bx), snap(by)), (pix, fe.PIXEL, px, py)):
+    for sub, cell, dx, dy in ((buf, fe.BUFFER, bx, by), (pix, fe.PIXEL, px, py)):
         nm = _netmap(sub, cell)
         placed = cv.place(sub, dx=dx, dy=dy, netmap=nm, prefix=fe.INST[cell])
         for p, port in placed.items():
@@ -60,8 +60,26 @@ def build(name=CELL, texts=None):
     blockers = [cv.rect("met3", r.x1 - ko, r.y1 - ko, r.x2 + ko, r.y2 + ko, "__capm_keepout__")
                 for r in list(cv.rects) if r.layer == "capm"]
     unrouted = []
+    # of each block's own router terminals of the net, the pair nearest each other (short
+    # joins; the blocks keep their internal routing); a block without terminals: its pin
+    def cands(sub, cell, dx, dy, net):
+        inv = {v: k for k, v in fe.PIN_MAP[cell].items()}
+        own = inv.get(net, net)
+        ts = [(L, (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy))
+              for L, b in getattr(sub, "terms", {}).get(own, []) if L in LAYERS]
+        if not ts:
+            p = sub.ports[own]
+            ts = [(p.layer, (p.box[0] + dx, p.box[1] + dy, p.box[2] + dx, p.box[3] + dy))]
+        return ts
+
+    def dist(a, b):
+        return (abs((a[1][0] + a[1][2]) / 2 - (b[1][0] + b[1][2]) / 2) +
+                abs((a[1][1] + a[1][3]) / 2 - (b[1][1] + b[1][3]) / 2))
+
     for net in JOIN:
-        terms = [(p.layer, p.box) for p in ports[net]]
+        tb = cands(buf, fe.BUFFER, bx, by, net)
+        tp = cands(pix, fe.PIXEL, px, py, net)
+        terms = list(min(((a, b) for a in tp for b in tb), key=lambda ab: dist(*ab)))
         x1 = min(b[0] for _, b in terms)
         y1 = min(b[1] for _, b in terms)
         x2 = max(b[2] for _, b in terms)

@@ -188,6 +188,7 @@ def build(name=CELL, sz=None) -> Canvas:
                             if t[0] in ("met1", "met2", "li") else 9)[0]
         cv.port(p, layer, box)
     cv.meta = {"boxes": boxes, "plate": (px1, plate_y1, s["plate_side"])}
+    cv.terms = terms          # router terminals by net (isfet_frontend joins the nearest)
     return cv
 
 
