@@ -143,13 +143,31 @@ class Canvas:
         for r in self.rects:
             top.shapes(li(LAYERS[r.layer])).insert(kdb.DBox(r.x1, r.y1, r.x2, r.y2))
         for p in self.ports.values():
-            x1, y1, x2, y2 = p.box
+            x1, y1, x2, y2 = p.box = self.pin_box(p)
             top.shapes(li(pin_layer(p.layer))).insert(kdb.DBox(*p.box))
             top.shapes(li(pin_layer(p.layer))).insert(
                 kdb.DText(p.name, kdb.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
             top.shapes(li(label_layer(p.layer))).insert(
                 kdb.DText(p.name, kdb.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
         return ly, top
+
+    def pin_box(self, p: Port):
+        """The port's box clipped to the drawn shape of its layer that overlaps it most, so
+        the pin lies inside its drawing (the kit deck pin_label_purposes_overlapping_drawing
+        flags a pin poking out; a terminal box and the metal it came from can differ by a
+        grid step after placement snapping)."""
+        x1, y1, x2, y2 = p.box
+        best, area = None, 0.0
+        for r in self.rects:
+            if r.layer != p.layer:
+                continue
+            ix1, iy1, ix2, iy2 = max(x1, r.x1), max(y1, r.y1), min(x2, r.x2), min(y2, r.y2)
+            a = (ix2 - ix1) * (iy2 - iy1) if ix2 > ix1 and iy2 > iy1 else 0.0
+            if a > area:
+                best, area = (ix1, iy1, ix2, iy2), a
+        if best is None:
+            raise ValueError(f"{self.name}: pin {p.name} has no {p.layer} drawing under it")
+        return best
 
     def write_gds(self, path):
         ly, top = self.to_layout()

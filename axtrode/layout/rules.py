@@ -72,6 +72,8 @@ RULES = {
     "met2.w": 0.14, "met2.s": 0.14, "met2.area": 0.0676,
     "via2.w": 0.20, "via2.s": 0.20, "met2.via2.enc": 0.085, "met3.via2.enc": 0.085,
     "met3.w": 0.30, "met3.s": 0.30, "met3.area": 0.24,
+    "met3.wide": 3.0,          # met3.3d: met3 wider than this (a MIM bottom plate) ...
+    "met3.s.wide": 0.40,       # ... keeps this far from other met3 (Magic met3.3d, KLayout m3.3cd)
     "via3.w": 0.20, "via3.s": 0.20, "met3.via3.enc": 0.09, "met4.via3.enc": 0.065,
     "met4.w": 0.30, "met4.s": 0.30, "met4.s.wide": 0.40, "met4.area": 0.24,
     "met4.pad": 0.50,          # met4 landing pad side (meets met4.4a area)
@@ -112,7 +114,8 @@ RULES = {
     "plan.pixel.fg.dy": 0.45,  # blocks: fg stack centre below the pfet group's ring
     "plan.stack.pad": 0.8,     # blocks: met2 landing pad height under a cap/plate stack
     "plan.buffer.coarse": 60.0,  # blocks: buffer nets spanning more route on a 0.1 um grid
-    "plan.buffer.row": 127.0,  # blocks: classab_buffer row content width
+    "plan.buffer.row.min": 40.0,  # blocks: classab_buffer row width floor (else the pair rows set it)
+    "plan.pair.dummy.l": 1.5,  # blocks: L of a short end dummy of a long-L input-pair row
     "plan.cap.bus": 2.0,       # blocks: capm top edge to the top of a unit-row met4 bus
     # --- routing defaults (wider than minimum so wires are robust)
     "route.w.li": 0.17, "route.w.met1": 0.20, "route.w.met2": 0.20,

@@ -78,6 +78,10 @@ class SeriesCore(MosCore):
     def __init__(self, kind, w, l, n):
         super().__init__(kind, w * n, l, nf=n)   # geometry of n fingers of width w
         self.n = n
+        # no dummy gate pads below a stack: its source strap moves up into their place
+        self.sstrap_y2 = self.pad_y2
+        self.sstrap_y1 = snap(self.sstrap_y2 - self.strap_h)
+        self.ybot = self.sstrap_y1
 
     def col_net(self, c):
         return f"N{c}"
@@ -131,12 +135,57 @@ def _fits(w, l, nf):
 def build(name=CELL, text=None) -> Canvas:
     text = text if text is not None else netlist.render(CELL).read_text()
     pins, devs = parse(text)
-    wmax = R("plan.buffer.row")
     gap = unit_gap()
     cv = Canvas(name)
     terms = defaultdict(list)
     units = defaultdict(list)        # (kind, bulk) -> [(uname, core, netmap)]
     used = set()
+    # input pairs first: their common-centroid rows set the block width (wmax)
+    pair_groups = []
+    plans = []
+    for a, b in PAIRS:
+        if a not in devs or b not in devs:
+            continue
+        da, db = devs[a], devs[b]
+        used |= {a, b}
+        m = da["m"]
+        half = m % 2 == 1
+        uw = snap(da["w"] / 2) if half else da["w"]
+        cnt = 2 * m if half else m                     # units per device (even)
+        core = MosCore(da["kind"], uw, da["l"], 1)
+        # rows of 6 (ABBAAB / BAABBA, an even number of rows) when that fills the rows
+        # evenly, else rows of 4 (ABBA / BAAB): common centroid in x and y either way
+        per = 6 if (2 * cnt) % 12 == 0 else 4
+        nrows = 2 * cnt // per
+        if per == 6:
+            pats = ["ABBAAB" if r % 2 == 0 else "BAABBA" for r in range(nrows)]
+        else:
+            pats = ["ABBA" if (r % 4) in (0, 3) else "BAAB" for r in range(nrows)]
+        plans.append((a, b, da, db, uw, core, pats))
+
+    def row_w(core, per, dum):
+        return per * core.xmax + 2 * dum.xmax + (per + 1) * gap
+    # end dummies: a full unit (same W and L) where the row still fits the widest pair row
+    # with short dummies; otherwise a dummy gate of the same W and L = plan.pair.dummy.l,
+    # which gives the end unit the same neighbour (diffusion and poly edge at unit_gap) as
+    # the inner units have, without a whole L=20 unit of dead gate at each row end
+    short = {a: dummy_core(da["kind"], uw, min(da["l"], R("plan.pair.dummy.l")))
+             for a, b, da, db, uw, core, pats in plans}
+    wmax = max([R("plan.buffer.row.min")] +
+               [row_w(core, len(pats[0]), short[a]) for a, b, da, db, uw, core, pats in plans])
+    for a, b, da, db, uw, core, pats in plans:
+        full = dummy_core(da["kind"], uw, da["l"])
+        dum = full if row_w(core, len(pats[0]), full) <= wmax else short[a]
+        na = {"D": da["nets"][0], "G": da["nets"][1], "S": da["nets"][2]}
+        nb = {"D": db["nets"][0], "G": db["nets"][1], "S": db["nets"][2]}
+        rows = []
+        for r, p in enumerate(pats):
+            row = [(f"{a[1:]}d{r}L", dum, {})]
+            for j, ch in enumerate(p):
+                row.append((f"{(a if ch == 'A' else b)[1:]}u{r}_{j}", core, na if ch == "A" else nb))
+            row.append((f"{a[1:]}d{r}R", dum, {}))
+            rows.append(row)
+        pair_groups.append((a, da["kind"], da["nets"][3], rows))
     # series stacks, folded into rows of as many gates as fit
     for base, (lst, nodes) in chains(devs).items():
         d0 = lst[0]
@@ -154,41 +203,23 @@ def build(name=CELL, text=None) -> Canvas:
             units[(d0["kind"], d0["nets"][3])].append((f"{base[1:]}r{i}", core, nm))
             k0 += sz
         used |= {d["name"] for d in lst}
-    # input pairs: half-width units (even counts), ABBA/BAAB rows, one-finger dummies at ends
-    pair_groups = []
-    for a, b in PAIRS:
-        if a not in devs or b not in devs:
-            continue
-        da, db = devs[a], devs[b]
-        used |= {a, b}
-        m = da["m"]
-        half = m % 2 == 1
-        uw = snap(da["w"] / 2) if half else da["w"]
-        cnt = 2 * m if half else m
-        core = MosCore(da["kind"], uw, da["l"], 1)
-        dum = dummy_core(da["kind"], uw, da["l"])
-        per = 4 if cnt % 2 == 0 else 2
-        nrows = cnt * 2 // per
-        pats = []
-        for r in range(nrows):
-            pats.append("ABBA" if (r % 4) in (0, 3) else "BAAB")
-        na = {"D": da["nets"][0], "G": da["nets"][1], "S": da["nets"][2]}
-        nb = {"D": db["nets"][0], "G": db["nets"][1], "S": db["nets"][2]}
-        rows = []
-        for r, p in enumerate(pats):
-            row = [(f"{a[1:]}d{r}L", dum, {})]
-            for j, ch in enumerate(p):
-                row.append((f"{(a if ch == 'A' else b)[1:]}u{r}_{j}", core, na if ch == "A" else nb))
-            row.append((f"{a[1:]}d{r}R", dum, {}))
-            rows.append(row)
-        pair_groups.append((a, da["kind"], da["nets"][3], rows))
     # every other MOS device: m fingers of w (or one finger of w*m if that does not fit)
     for n, d in devs.items():
         if n in used or d["kind"] == "c":
             continue
         k, w, l, m = d["kind"], d["w"], d["l"], d["m"]
         nm = {"D": d["nets"][0], "G": d["nets"][1], "S": d["nets"][2]}
-        core = MosCore(k, w * m, l, nf=m)
+        # fold into more fingers until a finger is no taller than the stack rows of its
+        # well, so it fills the end of a stack row instead of making that row taller
+        tall = max([u[1].wf for u in units[(k, d["nets"][3])]] + [R("diff.w")])
+        nf = m
+        while snap(w * m / nf) > tall or not _fits(w * m, l, nf):
+            if snap(w * m / (nf + 1)) < R("diff.w") + 0.01 or nf > 16:
+                break
+            nf += 1
+        if not _fits(w * m, l, nf) or snap(w * m / nf) < R("licon.w") + 2 * R("licon.diff.enc"):
+            nf = m
+        core = MosCore(k, w * m, l, nf=nf)
         if core.xmax > wmax:
             core = MosCore(k, w * m, l, nf=1)
         units[(k, d["nets"][3])].append((n[1:], core, nm))
@@ -221,6 +252,11 @@ def build(name=CELL, text=None) -> Canvas:
         return (0 if (k == "n" and not nm.startswith("pair")) else
                 1 if k == "n" else 2 if nm.startswith("pair") else 3)
     groups.sort(key=key)
+    if _VERBOSE:
+        for nm, k, bulk, rows in groups:
+            for r in rows:
+                print(nm, round(sum(c.xmax for _, c, _ in r) + gap * (len(r) - 1), 1),
+                      [(u, round(c.xmax, 1), round(c.wf, 2)) for u, c, _ in r])
     y = R("plan.pixel.edge")
     boxes = {}
     prev = None
@@ -271,15 +307,50 @@ def build(name=CELL, text=None) -> Canvas:
     cv.terms = terms
     if _NOROUTE:
         nets = []
-    import time as _t
-    unrouted = []
     bb = cv.bbox()
     # met3 routes too (horizontal preferred); Magic keeps other met3 1.34 um from a capm:
     # temporary met3 blockers around every capm make the router keep that distance
     ko = R("capm.othermet3.s") - R("met3.s")
     blockers = [cv.rect("met3", r.x1 - ko, r.y1 - ko, r.x2 + ko, r.y2 + ko, "__capm_keepout__")
                 for r in list(cv.rects) if r.layer == "capm"]
+    # and wide met3 (the MIM bottom plates, incl. their via2 extension) keeps met3.s.wide
+    kw = R("met3.s.wide") - R("met3.s")
+    blockers += [cv.rect("met3", r.x1 - kw, r.y1 - kw, r.x2 + kw, r.y2 + kw, "__capm_keepout__")
+                 for r in list(cv.rects)
+                 if r.layer == "met3" and min(r.x2 - r.x1, r.y2 - r.y1) > R("met3.wide")]
     layers = ("li", "met1", "met2", "met3")
+    base = list(cv.rects)
+    for attempt in range(3):
+        unrouted = _route_all(cv, nets, terms, bb, layers)
+        if not unrouted:
+            break
+        # rip up and route again with the failed nets first (a long net routed last can find
+        # every channel taken by the short ones)
+        if _VERBOSE:
+            print(f"pass {attempt}: unrouted {unrouted}; ripping up", flush=True)
+        nets = unrouted + [n for n in nets if n not in unrouted]
+        if attempt < 2:
+            cv.rects = list(base)
+    ids = {id(b) for b in blockers}
+    cv.rects = [r for r in cv.rects if id(r) not in ids]
+    drop_close_cuts(cv)
+    bridge_pairs(cv, layers=("li", "met1", "met2", "met3"))
+    close_gaps(cv, layers=("li", "met1", "met2", "met3"))
+    hvi_cover(cv, list(boxes.values()))
+    for p in pins:
+        cand = sorted(terms[p], key=lambda t: ("met1", "met2", "li").index(t[0]) if t[0] in ("met1", "met2", "li") else 9)
+        if not cand:
+            raise ValueError(f"pin {p} has no terminal")
+        cv.port(p, *cand[0])
+    cv.meta = {"boxes": boxes, "groups": [g[0] for g in groups], "unrouted": unrouted}
+    return cv
+
+
+def _route_all(cv, nets, terms, bb, layers):
+    """Route the nets in order (each in a window around its terminals, then the whole cell);
+    return the nets that found no path."""
+    import time as _t
+    unrouted = []
     for net in nets:
         _t0 = _t.time()
         if len(terms[net]) < 2:
@@ -316,19 +387,7 @@ def build(name=CELL, text=None) -> Canvas:
             pass
         if _VERBOSE:
             print(f"retry  {net:10} {'ok' if net not in unrouted else 'FAILED'}", flush=True)
-    ids = {id(b) for b in blockers}
-    cv.rects = [r for r in cv.rects if id(r) not in ids]
-    drop_close_cuts(cv)
-    bridge_pairs(cv, layers=("li", "met1", "met2", "met3"))
-    close_gaps(cv, layers=("li", "met1", "met2", "met3"))
-    hvi_cover(cv, list(boxes.values()))
-    for p in pins:
-        cand = sorted(terms[p], key=lambda t: ("met1", "met2", "li").index(t[0]) if t[0] in ("met1", "met2", "li") else 9)
-        if not cand:
-            raise ValueError(f"pin {p} has no terminal")
-        cv.port(p, *cand[0])
-    cv.meta = {"boxes": boxes, "groups": [g[0] for g in groups], "unrouted": unrouted}
-    return cv
+    return unrouted
 
 
 def _bbox(ts):

@@ -13,7 +13,7 @@ from pathlib import Path
 from ..canvas import Canvas
 from ..prims import MIM, MosCore, cut_array, guard_ring, via, via_stack, wells
 from ..route import Router
-from ..rules import GRID, R, snap
+from ..rules import GRID, R, snap, snap_up
 
 TW = snap(R("licon.w") + 2 * R("licon.tap.enc"))        # tap ring width
 
@@ -40,14 +40,15 @@ class Group:
         cv = self.cv = Canvas(name)
         gap = unit_gap()
         chan = R("plan.row.chan") if chan is None else chan
-        ybot = rows[0][0][1].ybot
+        ybots = [min(c.ybot for _, c, _ in r) for r in rows]   # lowest strap of each row
+        ybot = ybots[0]
         tops = [max(c.ytop for _, c, _ in r) for r in rows]
         widths = [sum(c.xmax for _, c, _ in r) + gap * (len(r) - 1) for r in rows]
         total = max(widths) if width is None else width
         gx = R("plan.ring.gap.x") + R("plan.route.margin") / 3 + xpad
         gy = R("plan.ring.gap.y") + R("plan.route.margin") + ypad
         yoff2 = tops[0] + chan + (tops[1] if len(rows) > 1 else 0)
-        top_content = tops[0] if len(rows) == 1 else yoff2 - ybot
+        top_content = tops[0] if len(rows) == 1 else yoff2 - ybots[1]
         ring_in = (-gx, ybot - gy, total + gx, top_content + gy)
         bot_li, top_li = ring_in[1] - TW / 2, ring_in[3] + TW / 2
         self.terms = defaultdict(list)
@@ -280,11 +281,17 @@ def bridge_pairs(cv: Canvas, layers=("li", "met1", "met2")) -> int:
                     if dy > 0 and dx <= 0:          # one above the other
                         lo, hi = (a, b) if a.y2 <= b.y1 else (b, a)
                         ox1, ox2 = max(a.x1, b.x1), min(a.x2, b.x2)
-                        add.append([(x1, lo.y2, x2, hi.y1) for x1, x2 in _spans(ox1, ox2, a.x1, a.x2, b.x1, b.x2, w)])
+                        sp = _spans(ox1, ox2, a.x1, a.x2, b.x1, b.x2, w)
+                        e = _into(ox2 - ox1, dy, w)
+                        add.append([(x1, lo.y2 - e, x2, hi.y1 + e) for x1, x2 in sp if e] +
+                                   [(x1, lo.y2, x2, hi.y1) for x1, x2 in sp])
                     elif dx > 0 and dy <= 0:        # side by side
                         le, ri = (a, b) if a.x2 <= b.x1 else (b, a)
                         oy1, oy2 = max(a.y1, b.y1), min(a.y2, b.y2)
-                        add.append([(le.x2, y1, ri.x1, y2) for y1, y2 in _spans(oy1, oy2, a.y1, a.y2, b.y1, b.y2, w)])
+                        sp = _spans(oy1, oy2, a.y1, a.y2, b.y1, b.y2, w)
+                        e = _into(oy2 - oy1, dx, w)
+                        add.append([(le.x2 - e, y1, ri.x1 + e, y2) for y1, y2 in sp if e] +
+                                   [(le.x2, y1, ri.x1, y2) for y1, y2 in sp])
                     else:                           # corner to corner
                         lo, hi = (a, b) if a.y2 <= b.y1 else (b, a)
                         ey = min(w, lo.y2 - lo.y1, hi.y2 - hi.y1)
@@ -303,6 +310,15 @@ def bridge_pairs(cv: Canvas, layers=("li", "met1", "met2")) -> int:
                     cv.rect(L, *ok[0], net)
                     n += 1
     return n
+
+
+def _into(overlap, gap, w):
+    """Where two shapes face each other over less than the width w, a bridge only as long as
+    the gap leaves a diagonal neck (bridge edge below one shape to bridge edge above the
+    other, one gap apart): reach into both shapes so the bridge is >= w long as well."""
+    if overlap >= w or gap >= w:
+        return 0.0
+    return snap_up((w - gap) / 2)
 
 
 def _spans(o1, o2, a1, a2, b1, b2, w):
