@@ -168,6 +168,24 @@ class Canvas:
                    key=lambda b: b.area())
         return tuple(snap(v * DBU) for v in (best.left, best.bottom, best.right, best.top))
 
+    def pin_box(self, p: Port):
+        """The port's box clipped to the drawn shape of its layer that overlaps it most, so
+        the pin lies inside its drawing (the kit deck pin_label_purposes_overlapping_drawing
+        flags a pin poking out; a terminal box and the metal it came from can differ by a
+        grid step after placement snapping)."""
+        x1, y1, x2, y2 = p.box
+        best, area = None, 0.0
+        for r in self.rects:
+            if r.layer != p.layer:
+                continue
+            ix1, iy1, ix2, iy2 = max(x1, r.x1), max(y1, r.y1), min(x2, r.x2), min(y2, r.y2)
+            a = (ix2 - ix1) * (iy2 - iy1) if ix2 > ix1 and iy2 > iy1 else 0.0
+            if a > area:
+                best, area = (ix1, iy1, ix2, iy2), a
+        if best is None:
+            raise ValueError(f"{self.name}: pin {p.name} has no {p.layer} drawing under it")
+        return best
+
     def write_gds(self, path):
         ly, top = self.to_layout()
         ly.write(str(path))
