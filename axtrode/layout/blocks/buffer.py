@@ -78,10 +78,12 @@ class SeriesCore(MosCore):
     def __init__(self, kind, w, l, n):
         super().__init__(kind, w * n, l, nf=n)   # geometry of n fingers of width w
         self.n = n
-        # no dummy gate pads below a stack: its source strap moves up into their place
+        # no dummy gate pads below a stack: its end-column straps (both ends; they are far
+        # apart in x) sit just below the diffusion, nothing above the gate bar
         self.sstrap_y2 = self.pad_y2
         self.sstrap_y1 = snap(self.sstrap_y2 - self.strap_h)
         self.ybot = self.sstrap_y1
+        self.ytop = self.bar_y2
 
     def col_net(self, c):
         return f"N{c}"
@@ -100,10 +102,7 @@ class SeriesCore(MosCore):
             cv.rect("li", cx - lw / 2 - le, ly1, cx + lw / 2 + le, ly2, net)
             if c in (0, n):
                 cut_array(cv, "mcon", cx - mw / 2, ly1 + me, cx + mw / 2, ly2 - me, net=net)
-                if c == n:
-                    cv.rect("met1", cx - mw / 2 - me, ly1, cx + mw / 2 + me, self.dstrap_y2, net)
-                else:
-                    cv.rect("met1", cx - mw / 2 - me, self.sstrap_y1, cx + mw / 2 + me, ly2, net)
+                cv.rect("met1", cx - mw / 2 - me, self.sstrap_y1, cx + mw / 2 + me, ly2, net)
         ec = R("poly.endcap")
         for g, (x1, x2) in enumerate(self.gates):
             cv.rect("poly", x1, -ec, x2, self.bar_y1)
@@ -118,13 +117,13 @@ class SeriesCore(MosCore):
         h = mw / 2 + me
         c0, cn = sum(self.cols[0]) / 2, sum(self.cols[n]) / 2
         cv.rect("met1", c0 - h, self.sstrap_y1, c0 + h, self.sstrap_y2, "N0")
-        cv.rect("met1", cn - h, self.dstrap_y1, cn + h, self.dstrap_y2, f"N{n}")
+        cv.rect("met1", cn - h, self.sstrap_y1, cn + h, self.sstrap_y2, f"N{n}")
         model = NFET if k == "n" else PFET
         for g in range(n):
             cv.device(f"M{g}", model, [f"N{g + 1}", "G", f"N{g}", "B"], {"w": wf, "l": l}, group="real")
         return {"G": ("li", (gx1, cy - lw / 2, gx2, cy + lw / 2 + le)),
                 "N0": ("met1", (c0 - h, self.sstrap_y1, c0 + h, self.sstrap_y2)),
-                f"N{n}": ("met1", (cn - h, self.dstrap_y1, cn + h, self.dstrap_y2))}
+                f"N{n}": ("met1", (cn - h, self.sstrap_y1, cn + h, self.sstrap_y2))}
 
 
 def _fits(w, l, nf):
@@ -229,7 +228,8 @@ def build(name=CELL, text=None) -> Canvas:
         rows, widths = [], []
         for u in lst:
             for i, wd in enumerate(widths):
-                if wd + gap + u[1].xmax <= wmax:
+                if wd + gap + u[1].xmax <= wmax and \
+                        isinstance(u[1], SeriesCore) == isinstance(rows[i][0][1], SeriesCore):
                     rows[i].append(u)
                     widths[i] += gap + u[1].xmax
                     break
