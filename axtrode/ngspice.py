@@ -7,8 +7,10 @@ None and the caller records a FAIL.
 """
 from __future__ import annotations
 
+import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .corners import Corner
@@ -38,7 +40,10 @@ def run(deck: str, name: str, timeout: int = 900) -> tuple[dict, str]:
     cir = d / f"{name}.cir"
     cir.write_text(deck)
     try:
-        p = subprocess.run(["ngspice", "-b", cir.name], cwd=d, capture_output=True, text=True, timeout=timeout)
+        # one thread: the 2-core budget is spent on parallel decks, and no run depends on thread timing
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        p = subprocess.run(["ngspice", "-b", cir.name], cwd=d, capture_output=True, text=True, timeout=timeout,
+                           env=env)
     except FileNotFoundError as e:
         raise SimError("ngspice not on PATH") from e
     except subprocess.TimeoutExpired as e:
@@ -62,3 +67,31 @@ def run(deck: str, name: str, timeout: int = 900) -> tuple[dict, str]:
 def get(meas: dict, key: str):
     """A measurement or None (missing = failed)."""
     return meas.get(key.lower())
+
+
+# ------------------------------------------------------------------ fixed-seed Monte Carlo
+MC_WORKERS = 2
+
+
+def mc_control(seed: int, samples, body) -> str:
+    """Control lines of a fixed-seed Monte Carlo over the sample indices `samples`: for each i a
+    literal `setseed <seed + i>`, `mc_source`, then body(i). Literal, unrolled: ngspice's setseed
+    takes no expression (`setseed {seed + k}` in a while loop drew new numbers on every run), and
+    seeding every sample by its own index makes sample i the same whichever deck or worker runs it."""
+    return "".join(f"setseed {int(seed) + i}\nmc_source\n{body(i)}\n" for i in samples)
+
+
+def mc_chunks(n: int, workers: int = MC_WORKERS) -> list[range]:
+    """Sample indices 0..n-1 cut into contiguous chunks, one deck each (at most `workers`)."""
+    k = max(1, min(workers, n))
+    edges = [round(j * n / k) for j in range(k + 1)]
+    return [range(a, b) for a, b in zip(edges, edges[1:]) if b > a]
+
+
+def run_mc(deck_of, name: str, n: int, workers: int = MC_WORKERS) -> list[str]:
+    """Run deck_of(samples) for the chunks of 0..n-1 in parallel; the outputs in sample order.
+    The figures do not depend on `workers` (each sample carries its own seed)."""
+    chunks = mc_chunks(n, workers)
+    with ThreadPoolExecutor(max_workers=len(chunks)) as ex:
+        outs = list(ex.map(lambda jc: run(deck_of(jc[1]), f"{name}_{jc[0]}")[1], enumerate(chunks)))
+    return outs

@@ -65,7 +65,7 @@ buffer:
   vcn_l: 20.0
   casp_w: 10.0
   casp_l: 1.0
-  casn_w: 10.0
+  casn_w: 30.0
   casn_l: 1.0
   fsp_w: 4.0
   fsp_l: 2.0
@@ -89,8 +89,8 @@ buffer:
   nd2_w: 2.0
   nd2_l: 2.0
   top_m: 3
-  pair_n_m: 3
-  pair_p_m: 5
+  pair_n_m: 6
+  pair_p_m: 8
   pair_p_w: 20.0
   pair_p_l: 20.0
   pair_n_w: 20.0

@@ -528,55 +528,74 @@ def run_swing(mode, view):
 
 
 # ------------------------------------------------------------------ offset Monte Carlo
-def _offset_deck(corner, net, n, seed):
+MC_BLOCK = 1                  # buffer copies per mc_source (each draws its own mismatch); 1: an op of
+                              # 25 copies needed gmin stepping and cost more than 25 re-parses
+
+
+def _offset_deck(corner, net, blocks, seed):
+    """Blocks of MC_BLOCK buffer copies on one input; block b drawn with seed + b
+    (ngspice.mc_control); one op per input level. Sample i = block i // MC_BLOCK, copy i % MC_BLOCK."""
     h = header(corner, net, mismatch=True)
-    lines = [f"Ib vdd ib {ibias_A():g}", "Vin in 0 1.65", f"X1 vdd 0 ib in out {CELL}",
-             load_text("o", "out", "max_load"), ".control", "option reltol=1e-5"]
-    lines.append("let k = 0")
-    lines.append(f"while k < {n}")
-    lines.append(f"  setseed {{ {seed} + k }}")
-    lines.append("  mc_source")
+    inst = "".join(f"Ib{k} vdd ib{k} {ibias_A():g}\nX{k} vdd 0 ib{k} in out{k} {CELL}\n"
+                   + load_text(f"o{k}", f"out{k}", "max_load") for k in range(MC_BLOCK))
+    body = lambda b: "".join(
+        f"alter vin dc={v:g}\nop\n" + "".join(f"let off = v(out{k}) - v(in)\necho mcoff_{b * MC_BLOCK + k}_{j} = $&off\n"
+                                              for k in range(MC_BLOCK))
+        for j, v in enumerate(OFFSET_CM))
+    return (h + "Vin in 0 1.65\n" + inst + ".control\noption reltol=1e-5\n"
+            + ngspice.mc_control(seed, blocks, body) + ".endc\n.end\n")
+
+
+def offset_corners():
+    """The mismatch corners of the offset row: spec/corners.yaml monte_carlo.offset_corners."""
+    return [corners_mod.by_name(c) for c in corners_mod.monte_carlo()["offset_corners"]]
+
+
+def offset_samples(corner, net, n, seed, name, workers=ngspice.MC_WORKERS):
+    """Offsets (mV), array [sample, input level]; NaN where a point gave no value."""
+    if n % MC_BLOCK:
+        raise ngspice.SimError(f"offset Monte Carlo: {n} samples is not a multiple of the block of {MC_BLOCK}")
+    outs = ngspice.run_mc(lambda blk: _offset_deck(corner, net, blk, seed), name, n // MC_BLOCK, workers)
+    got = {(int(i), int(j)): float(x) for o in outs
+           for i, j, x in re.findall(r"^mcoff_(\d+)_(\d+) = (\S+)\s*$", o, re.M)}
+    return np.array([[got.get((i, j), np.nan) * 1e3 for j in range(len(OFFSET_CM))] for i in range(n)])
+
+
+def offset_figure(x):
+    """Worst over the input levels of |mean| + 3 sigma (ddof=1), and the per-level detail."""
+    det = {}
     for j, v in enumerate(OFFSET_CM):
-        lines += [f"  alter vin dc={v:g}", "  op",
-                  f"  let off = v(out) - v(in)", f"  echo mcoff_{j} = $&off"]
-    lines += ["  let k = k + 1", "end", ".endc", ".end"]
-    return h + "\n".join(lines) + "\n"
+        m, s = float(x[:, j].mean()), float(x[:, j].std(ddof=1))
+        det[f"vin_{v:g}V"] = dict(mean_mV=m, sigma_mV=s, three_sigma_mV=3 * s, abs_mean_plus_3sigma_mV=abs(m) + 3 * s,
+                                  max_abs_mV=float(np.abs(x[:, j]).max()))
+    worst = max(det, key=lambda k: det[k]["abs_mean_plus_3sigma_mV"])
+    return det[worst]["abs_mean_plus_3sigma_mV"], worst, det
 
 
 def run_offset(mode, view):
     mc = corners_mod.monte_carlo()
-    cname = "mc_" + mc["corner"]
-    n = int(mc["ci_samples"] if mode == "ci" else mc["full_samples"])
+    n, seed = int(mc["ci_samples"] if mode == "ci" else mc["full_samples"]), int(mc["seed"])
+    cs = offset_corners()
     net = dut_netlist(view)
     if net is None:
-        return [record(BLOCK, "offset_3sigma", view, cname, None, "mV", error="no extracted netlist")]
-    corner = corners_mod.by_name(mc["corner"])
-    try:
-        m, out = ngspice.run(_offset_deck(corner, net, n, int(mc["seed"])), f"buf_offset_{view}_{mode}")
-    except ngspice.SimError as e:
-        return [record(BLOCK, "offset_3sigma", view, cname, None, "mV", error=str(e))]
-    det, worst, worst_cm, missing = {}, None, None, []
-    # one `mcoff_<cm> = value` line per sample and common mode, in sample order
-    found = {j: [float(x) for x in re.findall(rf"^mcoff_{j} = (\S+)\s*$", out, re.M)] for j in range(len(OFFSET_CM))}
-    for j, v in enumerate(OFFSET_CM):
-        xs = found[j] + [None] * (n - len(found[j]))
-        got = np.array([x for x in xs if x is not None]) * 1e3
-        missing += [f"sample {k} at {v} V" for k, x in enumerate(xs) if x is None]
-        if len(got) < 2:
+        return [record(BLOCK, "offset_3sigma", view, "mc_" + c.name, None, "mV", error="no extracted netlist") for c in cs]
+    recs = []
+    for c in cs:      # corners one after another, each split over the MC workers
+        try:
+            x = offset_samples(c, net, n, seed, f"buf_offset_{view}_{mode}_{c.name}")
+        except ngspice.SimError as e:
+            recs.append(record(BLOCK, "offset_3sigma", view, "mc_" + c.name, None, "mV", error=str(e)))
             continue
-        s3 = 3 * got.std(ddof=1)
-        det[f"vin_{v:g}V"] = dict(mean_mV=float(got.mean()), sigma_mV=float(got.std(ddof=1)),
-                                  three_sigma_mV=float(s3), samples=int(len(got)))
-        if worst is None or s3 > worst:
-            worst, worst_cm = s3, v
-    err = None
-    if missing:
-        err, worst = f"{len(missing)} Monte Carlo points failed ({', '.join(missing[:3])})", None
-    elif worst is None:
-        err = "no Monte Carlo sample measured"
-    return [record(BLOCK, "offset_3sigma", view, cname, worst, "mV", error=err, worst_vin_V=worst_cm,
-                   seed=int(mc["seed"]), samples=n, per_common_mode=det,
-                   note="sigma with ddof=1; mean (systematic offset) reported, not in the 3-sigma")]
+        bad = np.argwhere(np.isnan(x))
+        if len(bad):
+            recs.append(record(BLOCK, "offset_3sigma", view, "mc_" + c.name, None, "mV",
+                               error=f"{len(bad)} Monte Carlo points failed (sample, level) {bad[:3].tolist()}"))
+            continue
+        val, worst, det = offset_figure(x)
+        recs.append(record(BLOCK, "offset_3sigma", view, "mc_" + c.name, val, "mV", worst_vin=worst,
+                           seed=seed, samples=n, section=c.lib_section(True), per_input_level=det,
+                           note="|mean| + 3 sigma (ddof=1), worst of the three input levels"))
+    return recs
 
 
 # ------------------------------------------------------------------ pixel + buffer

@@ -26,7 +26,11 @@ TOP_UNITS = 3             # each top summing source: n-pair tail + one unit left
                           # most (n pair steered), 2 units at balance: the cascode gm damps the
                           # Ahuja-compensation complex pole pair (2 units gave ~9 dB gain margin)
 OUT_RATIO = 8             # class-AB: output quiescent = OUT_RATIO x the stack current (W ratio)
-N_TOP_SERIES, N_BOT_SERIES = 12, 10  # composite long mirror devices (the template's stacks)
+N_TOP_SERIES, N_BOT_SERIES = 12, 15  # composite long mirror devices (the template's stacks); the bottom
+                          # mirror grew 10 -> 15 units: its offset share goes as 1/L (strong inversion)
+# pair multiplicities (docs/buffer.md, "Offset"): at least what the Pelgrom budget below asks, and
+# raised to hold |mean| + 3 sigma at every *_mm section with margin (Monte Carlo, 200 samples)
+PAIR_P_M, PAIR_N_M = 8, 6
 OFFSET_MARGIN = 0.85      # size for 85 % of the 3-sigma limit (gm estimates, layout gradients)
 PM_TARGET_DEG = 60.0
 DOUBLET_DEG = 10.0        # phase lost to the bottom mirror's pole-zero doublet (signal in one half)
@@ -37,7 +41,9 @@ FIXED = dict(
     bias_n_w=2.0, bias_n_l=10.0, bias_p_w=2.0, bias_p_l=10.0,
     top_w=3.3, top_l=20.0, bot_w=2.5, bot_l=20.0,
     vcp_w=0.5, vcp_l=20.0, vcn_w=0.42, vcn_l=20.0,
-    casp_w=10.0, casp_l=1.0, casn_w=10.0, casn_l=1.0, fsp_w=4.0, fsp_l=2.0,
+    # casn 30/1 (was 10/1): the bottom mirror runs near triode, so its cascodes' Vt mismatch reaches
+    # the output (a third of the offset variance at ff -40 C, Vin 0.4 V, with 10/1)
+    casp_w=10.0, casp_l=1.0, casn_w=30.0, casn_l=1.0, fsp_w=4.0, fsp_l=2.0,
     abp_w=2.0, abp_l=2.0, abn_w=2.0, abn_l=2.0,
     # output pfet: sized for the 10 uA peak-source row with about 2x margin at ss_85C_3v0 (19 uA
     # measured), not 10x: the weaker (pfet) side is the one that sets the row; outn keeps 8/2.
@@ -148,8 +154,8 @@ def size(rows, earlier_values):
         if min(room_p, room_n) <= 0:
             raise SystemExit("sizing/buffer: the summing-circuit mirrors alone exceed the offset target")
         sp, sn = math.sqrt(room_p / 2), math.sqrt(room_n / 2)       # per pair device
-        v["pair_p_m"] = max(1, math.ceil((avt_p / sp) ** 2 / (W_PAIR_P * L_PAIR_P)))
-        v["pair_n_m"] = max(1, math.ceil((avt_n / sn) ** 2 / (W_PAIR_N * L_PAIR_N)))
+        v["pair_p_m"] = max(PAIR_P_M, math.ceil((avt_p / sp) ** 2 / (W_PAIR_P * L_PAIR_P)))
+        v["pair_n_m"] = max(PAIR_N_M, math.ceil((avt_n / sn) ** 2 / (W_PAIR_N * L_PAIR_N)))
     v["pair_p_w"], v["pair_p_l"], v["pair_n_w"], v["pair_n_l"] = W_PAIR_P, L_PAIR_P, W_PAIR_N, L_PAIR_N
     s_pp = pelgrom_sigma(avt_p, W_PAIR_P, L_PAIR_P, v["pair_p_m"])
     s_pn = pelgrom_sigma(avt_n, W_PAIR_N, L_PAIR_N, v["pair_n_m"])
