@@ -66,3 +66,24 @@ def render(cell: str, tree: dict | None = None, out_dir: Path = OUT) -> Path:
     dest = out_dir / f"{cell}.spice"
     dest.write_text(text)
     return dest
+
+
+_MOS = r"sky130_fd_pr__[np]fet_\w+"
+
+
+def move_gates(text: str, net: str, new: str, model: str = _MOS) -> tuple[str, list[str]]:
+    """Loop-break helper for benches: every MOS instance (`X<name> d g s b <model> ...`) whose
+    GATE is on `net` gets its gate moved to `new`. Found by connectivity, never by device name,
+    so it works on the rendered netlist and on an extracted one (Magic renames devices).
+    Returns the new text and the models of the instances moved (caller checks the count)."""
+    rx = re.compile(rf"(?im)^(X\S+\s+\S+\s+){re.escape(net)}(\s+\S+\s+\S+\s+)({model})\b")
+    moved = [m.group(3).lower() for m in rx.finditer(text)]
+    return rx.sub(lambda m: f"{m.group(1)}{new}{m.group(2)}{m.group(3)}", text), moved
+
+
+def subckt_pins(text: str, cell: str) -> list[str]:
+    """Pin names of `.subckt cell` (continuation lines included), lower case."""
+    m = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+((?:[^\n]*)(?:\n\+[^\n]*)*)", text)
+    if not m:
+        raise NetlistError(f"no .subckt {cell}")
+    return [p.lower() for p in m.group(1).replace("\n+", " ").split() if "=" not in p]

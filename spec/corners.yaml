@@ -16,6 +16,9 @@ ci:
 
 monte_carlo:
   corner: tt_27C_3v3       # mismatch sampled around typical with the *_mm section
-  seed: 20261216           # fixed, so CI is reproducible (setseed N; mc_source)
+  # rows with corner `mismatch` (buffer offset) are held at every process section's *_mm twin,
+  # each at its temperature of largest spread (docs/buffer.md, "Offset")
+  mismatch_corners: [tt_27C_3v3, ss_-40C_3v3, ff_-40C_3v3, sf_-40C_3v3, fs_-40C_3v3]
+  seed: 20261216           # fixed: sample i is drawn with `setseed seed+i; mc_source` (axtrode/ngspice.py)
   ci_samples: 30
   full_samples: 200

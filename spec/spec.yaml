@@ -69,8 +69,8 @@ parameters:
   - {block: classab_buffer, parameter: offset_3sigma, unit: mV,
      brief: {row: 6, text: "buffer 3-sigma offset 2 mV", max: 2.0},
      limit: {max: 2.0},
-     conditions: "3 x sigma of Vout - Vin, fixed-seed Monte Carlo (*_mm), worst of Vin = 0.4 V, 1.65 V, 2.9 V (n pair, both, p pair)",
-     bench: buffer_offset, views: [schematic, extracted], corners: [mc], revised: no}
+     conditions: "statistic |mean| + 3 sigma (ddof=1) of Vout - Vin over N fixed-seed Monte Carlo samples (N = 200 in the full run, monte_carlo.ci_samples in CI; seed of corners.yaml), at each process section's *_mm twin (monte_carlo.mismatch_corners), worst of Vin = 0.4 V, 1.65 V, 2.9 V (p pair, both, n pair), max load",
+     bench: buffer_offset, views: [schematic, extracted], corners: [mismatch], revised: no}
 
   - {block: classab_buffer, parameter: output_swing_low, unit: V,
      brief: {row: 7, text: "output swing 0.2 V to 3.1 V", max: 0.2},
@@ -167,25 +167,25 @@ parameters:
      brief: {added: "stability at the lightest load"},
      limit: {min: 45},
      conditions: "loop gain by a two-injection probe (Tian), min load of `loads`",
-     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci], revised: no}
+     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6], revised: no}
 
   - {block: classab_buffer, parameter: phase_margin_max_load, unit: deg,
      brief: {added: "stability at the heaviest load"},
      limit: {min: 45},
      conditions: "loop gain by a two-injection probe (Tian), max load of `loads`",
-     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci], revised: no}
+     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6], revised: no}
 
   - {block: classab_buffer, parameter: gain_margin_max_load, unit: dB,
      brief: {added: "stability at the heaviest load"},
      limit: {min: 10},
      conditions: "loop gain by a two-injection probe (Tian), max load",
-     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci], revised: no}
+     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6], revised: no}
 
   - {block: classab_buffer, parameter: unity_gain_frequency, unit: kHz,
      brief: {added: "settles a multiplexed 8-pixel column in time"},
      limit: {min: 10},
      conditions: "loop gain unity crossing, max load",
-     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci], revised: no}
+     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6], revised: no}
 
   - {block: classab_buffer, parameter: settling_time, unit: us,
      brief: {added: "8-pixel column scanned at 100 frames/s leaves 1.25 ms a pixel"},
@@ -197,7 +197,7 @@ parameters:
      brief: {added: "clean step response"},
      limit: {max: 15},
      conditions: "100 mV input step, min load",
-     bench: buffer_step, views: [schematic, extracted], corners: [ci], revised: no}
+     bench: buffer_step, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6], revised: no}
 
   - {block: classab_buffer, parameter: peak_source_current, unit: uA,
      brief: {added: "class-AB: source many times the quiescent current"},

@@ -42,6 +42,8 @@ WORKERS = 4
 SETTLE_BAND_V = 1e-3          # settling_time: "to within 1 mV of final"
 STEP_BIG_V = 1.0              # settling_time: "input step 1.0 V"
 STEP_SMALL_V = 0.1            # overshoot: "100 mV input step"
+STEP_TINY_V = 0.01            # overshoot_max_load / small_step_settling: "10 mV input step, max load"
+TINY_BAND = 0.01              # small_step_settling: "to within 1 % of the step" (0.1 mV)
 PEAK_ERR_V = 0.1              # peak currents: "Vout 100 mV below/above Vin"
 LOAD_STEP_A = 10e-6           # load steps of the peak-current limit's size (recovery figure)
 SWING_ERR_V = 10e-3           # output_swing: "|Vout - Vin| <= 10 mV"
@@ -91,8 +93,18 @@ def parallel(fn, items):
         return list(ex.map(fn, items))
 
 
-def corner_list(mode):
-    return corners_mod.ci_corners() if mode == "ci" else corners_mod.full_corners()
+def corner_list(mode, bench=None):
+    """The mode's corners, plus any corner a spec row of `bench` names beside `ci` (e.g. the sf/fs
+    corners of the stability rows, where phase margin is lowest)."""
+    cs = corners_mod.ci_corners() if mode == "ci" else corners_mod.full_corners()
+    if bench:
+        have = {c.name for c in cs}
+        for r in spec.load():
+            for n in r.required_corners(mode):
+                if r.bench == bench and n not in have and not n.startswith("mc_") and n != "layout":
+                    cs.append(corners_mod.by_name(n))
+                    have.add(n)
+    return cs
 
 
 def read_wr(path: Path, ncols: int) -> np.ndarray:
@@ -156,30 +168,36 @@ def run_quiescent(mode, view):
 
 
 # ------------------------------------------------------------------ loop gain (Tian)
-def open_loop_subckt(net: Path) -> str:
-    """The DUT with its feedback wire brought out: the gates of the inverting-input devices
-    (XMN2, XMP2) move from `out` to a new port `fb`, so a probe can sit in the wire."""
+def open_loop_subckt(net: Path) -> tuple[str, list[str]]:
+    """The DUT with its feedback wire brought out: every MOS gate on the output pin `out` (the
+    inverting inputs of both pairs, found by connectivity, not by name: Magic renames devices)
+    moves to a new pin `fb`, so a probe can sit in the wire. Returns the text of subckt
+    <cell>_lg and its pin list (the netlist's own pins + fb)."""
     text = net.read_text()
-    head = re.compile(rf"^\.subckt\s+{CELL}\s+vdd\s+vss\s+ibias\s+in\s+out\s*$", re.M | re.I)
-    if not head.search(text):
-        raise ngspice.SimError(f"{net}: cannot find the .subckt {CELL} line to open the loop")
-    text = head.sub(f".subckt {CELL}_lg vdd vss ibias in out fb", text)
-    n = 0
-    for dev in ("XMN2", "XMP2"):
-        rx = re.compile(rf"^({dev}\s+\S+\s+)out(\s)", re.M | re.I)
-        text, k = rx.subn(r"\1fb\2", text)
-        n += k
-    if n != 2:
-        raise ngspice.SimError(f"{net}: feedback devices XMN2/XMP2 not found: cannot place the probe")
-    return text
+    try:
+        pins = netlist_mod.subckt_pins(text, CELL)
+    except netlist_mod.NetlistError as e:
+        raise ngspice.SimError(f"{net}: {e}: cannot open the loop") from e
+    if "out" not in pins or "fb" in pins:
+        raise ngspice.SimError(f"{net}: pins {pins}: need an `out` pin and no `fb` pin")
+    text = re.sub(rf"(?im)^\.subckt\s+{CELL}\b", f".subckt {CELL}_lg", text, count=1)
+    text = re.sub(rf"(?im)^(\.subckt\s+{CELL}_lg\s+(?:[^\n]*)(?:\n\+[^\n]*)*)", r"\1 fb", text, count=1)
+    text = re.sub(rf"(?im)^\.ends\s+{CELL}\s*$", f".ends {CELL}_lg", text)
+    text, moved = netlist_mod.move_gates(text, "out", "fb")
+    if not any("nfet" in m for m in moved) or not any("pfet" in m for m in moved):
+        raise ngspice.SimError(f"{net}: gates on `out` found on {moved or 'no device'}: need the n and p "
+                               "inverting inputs to place the probe")
+    return text, pins + ["fb"]
 
 
-def _loopgain_deck(corner, lgfile):
+def _loopgain_deck(corner, lgfile, pins):
     h = header(corner, lgfile)
     inst = ""
     for tag, which in (("mn", "min_load"), ("mx", "max_load")):
+        conn = dict(vdd="vdd", vss="0", ibias=f"ib_{tag}", out=f"o_{tag}", fb=f"fb_{tag}")
+        conn["in"] = "in"
         inst += f"""Ib_{tag} vdd ib_{tag} {ibias_A():g}
-X{tag} vdd 0 ib_{tag} in o_{tag} fb_{tag} {CELL}_lg
+X{tag} {' '.join(conn[p] for p in pins)} {CELL}_lg
 * Tian probe: voltage injection in series in the feedback wire, current injection at its driven end
 Vi_{tag} o_{tag} fb_{tag} dc 0 ac 1
 Ii_{tag} 0 o_{tag} dc 0 ac 0
@@ -231,13 +249,13 @@ def loop_figures(f, t):
     return dict(ugf=ugf, pm=pm, gm=gm, f180=f180, dc_gain_dB=mag[0], mag=mag, ph=ph)
 
 
-def _loopgain_one(corner, lgfile, view):
+def _loopgain_one(corner, lgfile, pins, view):
     name = f"buf_lg_{view}_{corner.name}"
     params = [("phase_margin_min_load", "deg"), ("phase_margin_max_load", "deg"),
               ("gain_margin_max_load", "dB"), ("unity_gain_frequency", "kHz")]
     try:
         (simdir(name) / "lg.dat").unlink(missing_ok=True)
-        ngspice.run(_loopgain_deck(corner, lgfile), name)
+        ngspice.run(_loopgain_deck(corner, lgfile, pins), name)
         a = read_wr(simdir(name) / "lg.dat", 5)
         f = a[:, 0]
         mn = loop_figures(f, a[:, 1] + 1j * a[:, 2])
@@ -281,7 +299,7 @@ def bode_png(curves: dict, path: Path):
 
 
 def run_loopgain(mode, view):
-    cs = corner_list(mode)
+    cs = corner_list(mode, "buffer_loopgain")
     params = [("phase_margin_min_load", "deg"), ("phase_margin_max_load", "deg"),
               ("gain_margin_max_load", "dB"), ("unity_gain_frequency", "kHz")]
     net = dut_netlist(view)
@@ -290,10 +308,13 @@ def run_loopgain(mode, view):
     try:
         lg = BUILD / "netlist" / f"{CELL}_lg_{view}.spice"
         lg.parent.mkdir(parents=True, exist_ok=True)
-        lg.write_text(open_loop_subckt(net))
+        text, pins = open_loop_subckt(net)
+        lg.write_text(text)
+        if set(pins) != {"vdd", "vss", "ibias", "in", "out", "fb"}:
+            raise ngspice.SimError(f"{net}: pins {pins}: this bench connects vdd vss ibias in out")
     except ngspice.SimError as e:
         return none_records(params, view, [c.name for c in cs], str(e))
-    outs = parallel(lambda c: _loopgain_one(c, lg, view), cs)
+    outs = parallel(lambda c: _loopgain_one(c, lg, pins, view), cs)
     recs, curves = [], {}
     for c, (r, cur) in zip(cs, outs):
         recs += r
@@ -324,7 +345,8 @@ def _step_deck(corner):
     # load current to RAMP_A on the same instance: the current at 100 mV error is the peak.
     for tag, which, vin in (("a", "max_load", f"PWL(0 {lo:g} {T_STEP:g} {lo:g} {e:g} {hi:g})"),
                             ("b", "min_load", f"PWL(0 {vmid:g} {T_STEP:g} {vmid:g} {e:g} {vmid + STEP_SMALL_V:g})"),
-                            ("c", "max_load", f"{vmid:g}"), ("d", "max_load", f"{vmid:g}")):
+                            ("c", "max_load", f"{vmid:g}"), ("d", "max_load", f"{vmid:g}"),
+                            ("e", "max_load", f"PWL(0 {vmid:g} {T_STEP:g} {vmid:g} {e:g} {vmid + STEP_TINY_V:g})")):
         inst += f"""Ib_{tag} vdd ib_{tag} {ibias_A():g}
 Vin_{tag} in_{tag} 0 {vin}
 Vs_{tag} vdd vd_{tag} 0
@@ -339,7 +361,7 @@ X{tag} vd_{tag} 0 ib_{tag} in_{tag} o_{tag} {CELL}
 set wr_singlescale
 set wr_vecnames
 tran 0.5u {T_END:g}
-wrdata step.dat v(o_a) v(in_a) v(o_b) v(in_b) v(o_c) v(in_c) v(o_d) v(in_d) i(vs_c) i(vs_d) i(vs_a)
+wrdata step.dat v(o_a) v(in_a) v(o_b) v(in_b) v(o_c) v(in_c) v(o_d) v(in_d) i(vs_c) i(vs_d) i(vs_a) v(o_e)
 .endc
 .end
 """
@@ -359,14 +381,18 @@ def settle_time(t, v, t0, band):
     return t[last + 1] - t0
 
 
+STEP_PARAMS = [("settling_time", "us"), ("overshoot", "%"), ("peak_source_current", "uA"), ("peak_sink_current", "uA"),
+               ("overshoot_max_load", "%"), ("small_step_settling", "us")]
+
+
 def _step_one(corner, net, view):
     name = f"buf_step_{view}_{corner.name}"
-    params = [("settling_time", "us"), ("overshoot", "%"), ("peak_source_current", "uA"), ("peak_sink_current", "uA")]
+    params = STEP_PARAMS
     c = corner.name
     try:
         (simdir(name) / "step.dat").unlink(missing_ok=True)
         ngspice.run(header(corner, net) + _step_deck(corner), name)
-        s = read_wr(simdir(name) / "step.dat", 12)
+        s = read_wr(simdir(name) / "step.dat", 13)
     except (ngspice.SimError, ValueError) as e:
         return none_records(params, view, [c], str(e))
     t = s[:, 0]
@@ -390,6 +416,20 @@ def _step_one(corner, net, view):
         ov = max(0.0, (vb[t > T_STEP].max() - fin) / step * 100)
         ts_b = settle_time(t, vb, T_STEP, SETTLE_BAND_V)
         recs.append(record(BLOCK, "overshoot", view, c, ov, "%", settle_1mV_us=None if ts_b is None else ts_b * 1e6))
+    # small step at max load: overshoot and settling to 1 % of the step (the column + pad's own ringing)
+    ve = s[:, 12]
+    pre, fin = ve[np.searchsorted(t, T_STEP) - 1], ve[np.searchsorted(t, T_LOAD_OFF) - 1]
+    step = fin - pre
+    if abs(step) < 0.5 * STEP_TINY_V:
+        recs += none_records(STEP_PARAMS[4:], view, [c], f"output moved {step * 1e3:.2f} mV for a 10 mV step")
+    else:
+        w = (t > T_STEP) & (t < T_LOAD_OFF)
+        ov = max(0.0, (ve[w].max() - fin) / step * 100)
+        ts_e = settle_time(t[t < T_LOAD_OFF], ve[t < T_LOAD_OFF], T_STEP, TINY_BAND * STEP_TINY_V)
+        recs.append(record(BLOCK, "overshoot_max_load", view, c, ov, "%", step_mV=STEP_TINY_V * 1e3))
+        recs.append(record(BLOCK, "small_step_settling", view, c, None if ts_e is None else ts_e * 1e6, "us",
+                           error=None if ts_e is not None else "10 mV step not settled to 1 % in 130 us",
+                           band_mV=TINY_BAND * STEP_TINY_V * 1e3, overshoot_pct=ov))
     # load steps (10 uA, max load): deviation, recovery to 1 mV, recovery after release, and
     # then the quasi-static ramp for the peak current at 100 mV error
     i0 = np.searchsorted(t, T_STEP) - 1
@@ -427,11 +467,10 @@ def _step_one(corner, net, view):
 
 
 def run_step(mode, view):
-    cs = corner_list(mode)
+    cs = corner_list(mode, "buffer_step")
     net = dut_netlist(view)
     if net is None:
-        return none_records([("settling_time", "us"), ("overshoot", "%"), ("peak_source_current", "uA"),
-                             ("peak_sink_current", "uA")], view, [c.name for c in cs], "no extracted netlist")
+        return none_records(STEP_PARAMS, view, [c.name for c in cs], "no extracted netlist")
     return sum(parallel(lambda c: _step_one(c, net, view), cs), [])
 
 
@@ -547,8 +586,8 @@ def _offset_deck(corner, net, blocks, seed):
 
 
 def offset_corners():
-    """The mismatch corners of the offset row: spec/corners.yaml monte_carlo.offset_corners."""
-    return [corners_mod.by_name(c) for c in corners_mod.monte_carlo()["offset_corners"]]
+    """The mismatch corners of the offset row: spec/corners.yaml monte_carlo.mismatch_corners."""
+    return [corners_mod.by_name(c) for c in corners_mod.monte_carlo()["mismatch_corners"]]
 
 
 def offset_samples(corner, net, n, seed, name, workers=ngspice.MC_WORKERS):

@@ -276,8 +276,8 @@ def probe_netlist(net: Path, dest_dir: Path) -> Path:
     t = net.read_text()
     _, dnet = isfet_devices(net)
     t, n1 = re.subn(r"(?im)^\.subckt\s+isfet_pixel\s+(.*)$", lambda m: f".subckt isfet_pixel_lp {m.group(1)} {dnet} lp_i", t)
-    t, n2 = re.subn(rf"(?im)^(X\S+\s+\S+\s+){re.escape(dnet)}(\s+\S+\s+\S+\s+sky130_fd_pr__nfet_g5v0d10v5\b)",
-                    r"\1lp_i\2", t)
+    t, moved = netlist.move_gates(t, dnet, "lp_i", "sky130_fd_pr__nfet_g5v0d10v5")
+    n2 = len(moved)
     if n1 != 1 or n2 < 1:
         raise ngspice.SimError(f"{net}: cannot break the loop at the ISFET drain {dnet} (subckt {n1}, OTA input {n2} matches)")
     dest_dir.mkdir(parents=True, exist_ok=True)

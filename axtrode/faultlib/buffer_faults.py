@@ -1,56 +1,76 @@
-"""Planted faults of the class-AB buffer.
+"""Planted faults of the class-AB buffer: each output device undersized.
 
-output_pfet_w_div10: the output pfet (XMOP) drawn at a tenth of its width. Planted by a text
-substitution on a copy of the rendered real netlist (build/netlist/classab_buffer.spice):
-in the one line starting `XMOP `, `W=<w>` becomes `W=<w/10>` (its AD/AS/PD/PS expressions keep
-the old width: the fault is the drawn gate width). The check is the load-step bench
-(buffer_step: settling, overshoot, peak source/sink current) at the CI corners, held against
-the spec rows exactly as `make check` holds them. Caught = every figure passed on the real
-netlist and at least one failed (or was not measured) on the faulted one.
+output_{pfet,nfet}_w_div{4,10}: the output pfet (XMOP) or nfet (XMON) drawn at a quarter or a
+tenth of its width. Planted by a text substitution on a copy of the rendered real netlist
+(build/netlist/classab_buffer.spice): in the one line starting `XMOP ` / `XMON `, `W=<w>` becomes
+`W=<w/k>` (its AD/AS/PD/PS expressions keep the old width: the fault is the drawn gate width).
+The check is the user-facing figures of the buffer at the CI corners (plus the rows' own sf/fs
+corners): loop gain (phase margin, gain margin, UGF) and the step bench (settling, overshoot at
+min and max load, small-step settling, source/sink current), held against the spec rows exactly
+as `make check` holds them. Caught = every figure passed on the real netlist and at least one
+failed (or was not measured) on the faulted one.
 """
 from __future__ import annotations
 
 import re
+from functools import lru_cache
 
-from .. import corners, spec
+from .. import spec
 from ..benchlib import buffer as bb
 from ..faults import Fault
 from ..paths import BUILD
 
-SUBST = r"line `XMOP ...`: W=<w> -> W=<w/10> on a copy of build/netlist/classab_buffer.spice"
+SUBST = r"line `{dev} ...`: W=<w> -> W=<w/{k}> on a copy of build/netlist/classab_buffer.spice"
 
 
-def plant_w_div10(text: str, device: str = "XMOP") -> str:
+def plant_w_div(text: str, device: str = "XMOP", k: float = 10) -> str:
     rx = re.compile(rf"^({device}\s.*?\sW=)([0-9.]+)", re.M)
     m = rx.findall(text)
     if len(m) != 1:
         raise ValueError(f"{device}: expected one instance line with W=, found {len(m)}")
-    return rx.sub(lambda k: f"{k.group(1)}{float(k.group(2)) / 10:g}", text)
+    return rx.sub(lambda g: f"{g.group(1)}{float(g.group(2)) / k:g}", text)
 
 
-def step_check(net, tag) -> tuple[bool, list]:
-    """Run buffer_step on `net` at the CI corners; (all held, records)."""
+def plant_w_div10(text: str, device: str = "XMOP") -> str:
+    return plant_w_div(text, device, 10)
+
+
+def figure_check(net, tag) -> tuple[bool, list, list]:
+    """Loop gain + steps on `net` at the rows' corners; (all held, records, failing descriptions)."""
     rows = {r.key: r for r in spec.load()}
-    recs = sum(bb.parallel(lambda c: bb._step_one(c, net, tag), corners.ci_corners()), [])
-    ok = bool(recs) and all(rows[(r["block"], r["parameter"])].holds(r["value"]) and not r.get("error") for r in recs)
-    return ok, recs
+    lg_text, pins = bb.open_loop_subckt(net)
+    lg = BUILD / "faults" / f"{net.stem}_lg.spice"
+    lg.parent.mkdir(parents=True, exist_ok=True)
+    lg.write_text(lg_text)
+    recs = []
+    for r, _ in bb.parallel(lambda c: bb._loopgain_one(c, lg, pins, tag), bb.corner_list("ci", "buffer_loopgain")):
+        recs += r
+    recs += sum(bb.parallel(lambda c: bb._step_one(c, net, tag), bb.corner_list("ci", "buffer_step")), [])
+    fails = [f"{r['parameter']}@{r['corner']}={r['value'] if r['value'] is None else round(r['value'], 3)}"
+             for r in recs if r.get("error") or not rows[(r["block"], r["parameter"])].holds(r["value"])]
+    return bool(recs) and not fails, recs, fails
 
 
-def _output_pfet_div10() -> bool:
-    real = bb.dut_netlist("schematic")
-    bad = BUILD / "faults" / "classab_buffer_outp_div10.spice"
-    bad.parent.mkdir(parents=True, exist_ok=True)
-    bad.write_text(plant_w_div10(real.read_text(), "XMOP"))
-    ok_real, r_real = step_check(real, "fault_real")
-    ok_bad, r_bad = step_check(bad, "fault_outp_div10")
-    rows = {r.key: r for r in spec.load()}
-    fails = [f"{r['parameter']}@{r['corner']}={r['value']}" for r in r_bad
-             if r.get("error") or not rows[(r["block"], r["parameter"])].holds(r["value"])]
-    print(f"  buffer fault output_pfet_w_div10: real {'PASS' if ok_real else 'FAIL'}, "
-          f"faulted {'PASS' if ok_bad else 'FAIL'}; failing on the faulted netlist: {', '.join(fails) or 'none'}")
-    return ok_real and not ok_bad
+@lru_cache(maxsize=1)
+def _real():
+    ok, _, fails = figure_check(bb.dut_netlist("schematic"), "fault_real")
+    return ok, tuple(fails)
 
 
-FAULTS = [
-    Fault("buffer_output_pfet_w_div10", "buffer_step (load step) vs spec", _output_pfet_div10, SUBST),
-]
+def _make(device, k):
+    def run() -> bool:
+        real = bb.dut_netlist("schematic")
+        bad = BUILD / "faults" / f"classab_buffer_{device.lower()}_div{k}.spice"
+        bad.parent.mkdir(parents=True, exist_ok=True)
+        bad.write_text(plant_w_div(real.read_text(), device, k))
+        ok_real, real_fails = _real()
+        ok_bad, _, fails = figure_check(bad, f"fault_{device.lower()}_div{k}")
+        print(f"  buffer fault {device} W/{k}: real {'PASS' if ok_real else 'FAIL ' + ', '.join(real_fails)}, "
+              f"faulted {'PASS' if ok_bad else 'FAIL'}; failing on the faulted netlist: {', '.join(fails) or 'none'}")
+        return ok_real and not ok_bad
+    return run
+
+
+FAULTS = [Fault(f"buffer_output_{'pfet' if d == 'XMOP' else 'nfet'}_w_div{k}", "buffer loop gain + steps vs spec",
+                _make(d, k), SUBST.format(dev=d, k=k))
+          for d in ("XMOP", "XMON") for k in (4, 10)]
