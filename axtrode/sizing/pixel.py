@@ -35,7 +35,6 @@ MIRROR_W, MIRROR_L = 1.0, 16.0
 OTA_IN_W, OTA_IN_L = 4.0, 4.0
 OTA_LD_W, OTA_LD_L = 2.0, 8.0
 SW_W, SW_L = 0.42, 1.0
-DIFF_EXT = 0.58            # contacted source/drain diffusion length (licon 0.17 + 2 x 0.06 enc. + poly space), um
 COPY_ERR_MV = 0.5          # nominal |fg - vx| in hold: identical replica, residual Vds/mirror error (bench: 0.06-0.44 mV), mV
 F_LO, F_HI = 2e-3, 3.5     # noise band, Hz (brief row 4)
 
@@ -44,8 +43,22 @@ def _grid(x):
     return round(round(x / 0.005) * 0.005, 3)
 
 
-def _diff(w):
-    return {"ad": round(w * DIFF_EXT, 4), "pd": round(2 * (w + DIFF_EXT), 4)}
+def _diff(w, l=1.0, nf=1, cores=1):
+    """AD/AS/PD/PS as DRAWN by the layout generator (axtrode.layout.prims.MosCore): `cores`
+    identical cores of nf fingers each (W = total). Perimeter = the non-gate edges (top,
+    bottom, and the outer side of an end column). The schematic must carry what extraction
+    sees: with a generic 0.58 um diffusion the fg-side switch drain read 0.24 um^2 against
+    0.12 drawn, and the schematic hold drift was twice the extracted one (issue 9)."""
+    from ..layout.prims import MosCore
+    c = MosCore("p", _grid(w / cores), l, nf)
+    a, per = {"D": 0.0, "S": 0.0}, {"D": 0.0, "S": 0.0}
+    for i, (x1, x2) in enumerate(c.cols):
+        k = c.col_net(i)
+        if k in a:
+            a[k] += (x2 - x1) * c.wf
+            per[k] += 2 * (x2 - x1) + (c.wf if i in (0, c.F) else 0.0)
+    return {"ad": round(cores * a["D"], 4), "as": round(cores * a["S"], 4),
+            "pd": round(cores * per["D"], 4), "ps": round(cores * per["S"], 4)}
 
 
 def _unit_side(c_ff):
@@ -57,17 +70,17 @@ def _unit_side(c_ff):
 def _kit_runs():
     """Small ngspice runs: ISFET Vsg/gm/gds and flicker, OTA gm, switch leakages per corner."""
     tt = ci_corners()[0]
-    a, p = _diff(ISFET_W), _diff(OTA_IN_W)
+    a, p = _diff(ISFET_W, ISFET_L, nf=2), _diff(OTA_IN_W, OTA_IN_L, cores=2)
     deck = f"""* pixel sizing: device facts at {tt.name}
 {ngspice.corner_header(tt)}
 vdd vdd 0 {tt.vdd}
 * ISFET at {I_PIXEL_NA} nA, drain held at vdd-1.0 by a bench source (vref choice)
-xp d g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={ISFET_W} l={ISFET_L} ad={a['ad']} as={a['ad']} pd={a['pd']} ps={a['pd']}
+xp d g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={ISFET_W} l={ISFET_L} ad={a['ad']} as={a['as']} pd={a['pd']} ps={a['ps']}
 vd d 0 {tt.vdd - 1.0}
 hsense nout 0 vd 1
 vg g 0 dc 2.3 ac 1
 * OTA input device at half the tail
-xn dn gn sn 0 sky130_fd_pr__nfet_g5v0d10v5 w={OTA_IN_W} l={OTA_IN_L} ad={p['ad']} as={p['ad']} pd={p['pd']} ps={p['pd']}
+xn dn gn sn 0 sky130_fd_pr__nfet_g5v0d10v5 w={OTA_IN_W} l={OTA_IN_L} ad={p['ad']} as={p['as']} pd={p['pd']} ps={p['ps']}
 in sn 0 {TAIL_NA / 2}n
 vgn gn 0 {tt.vdd - 1.0}
 vdn dn 0 {tt.vdd - 1.0}
@@ -99,7 +112,7 @@ print inoise_total
         raise RuntimeError(f"sizing: pixel device run gave no {miss} (build/sim/sizing_pixel_devices)")
     # leakage of the fg-side switch device per corner: hold with |fg - mid| = COPY_ERR_MV
     # (T-switch) vs. a plain switch whose well is at vdd and Vds = 100 mV (fg to a moving out)
-    s = _diff(SW_W)
+    s = _diff(SW_W, SW_L)
     leak = {}
     for c in ci_corners():
         vfg = m["vg_bias"] - tt.vdd + c.vdd
@@ -109,11 +122,11 @@ print inoise_total
 .option gmin=1e-22
 vdd vdd 0 {c.vdd}
 * T-switch inner device: drain = fg, source = body = mid (fg - {COPY_ERR_MV} mV), gate at vdd
-xt fgt vdd mid mid sky130_fd_pr__pfet_g5v0d10v5 w={SW_W} l={SW_L} ad={s['ad']} as={s['ad']} pd={s['pd']} ps={s['pd']}
+xt fgt vdd mid mid sky130_fd_pr__pfet_g5v0d10v5 w={SW_W} l={SW_L} ad={s['ad']} as={s['as']} pd={s['pd']} ps={s['ps']}
 vfgt fgt 0 {vfg}
 vmid mid 0 {vfg - dv}
 * plain switch: body at vdd, Vds = 0.1 V
-xs fgs vdd o vdd sky130_fd_pr__pfet_g5v0d10v5 w={SW_W} l={SW_L} ad={s['ad']} as={s['ad']} pd={s['pd']} ps={s['pd']}
+xs fgs vdd o vdd sky130_fd_pr__pfet_g5v0d10v5 w={SW_W} l={SW_L} ad={s['ad']} as={s['as']} pd={s['pd']} ps={s['ps']}
 vfgs fgs 0 {vfg}
 vo o 0 {vfg - 0.1}
 .control
@@ -170,21 +183,24 @@ def size(rows, earlier):
         pm[phase] = (ph, ugf / 2 / math.pi, abs(p2) / 2 / math.pi, abs(z1) / 2 / math.pi, k)
     iq = I_PIXEL_NA + TAIL_NA + REPLICA_NA
     i_budget = 1e-3 * cf   # 1 mV/s x Cf, A
-    sw, mr, ota_i, ota_l = _diff(SW_W), _diff(ISFET_W / 2), _diff(OTA_IN_W), _diff(OTA_LD_W)
-    mi, isf = _diff(MIRROR_W), _diff(ISFET_W)
+    # as drawn by axtrode/layout/blocks/pixel.py: ISFET and replica 2 fingers, OTA input
+    # devices two 1-finger cores (cross-coupled), the rest 1 finger (mirror: per unit)
+    sw, ota_i, ota_l = _diff(SW_W, SW_L), _diff(OTA_IN_W, OTA_IN_L, cores=2), _diff(OTA_LD_W, OTA_LD_L)
+    mi, isf = _diff(MIRROR_W, MIRROR_L), _diff(ISFET_W, ISFET_L, nf=2)
+    mr = _diff(_grid(ISFET_W * REPLICA_NA / I_PIXEL_NA), ISFET_L, nf=2)
     cf_lines = "\n".join(f"XCf_{i + 1} fg out sky130_fd_pr__cap_mim_m3_1 w={cf_unit_side:g} l={cf_unit_side:g}"
                          for i in range(CF_UNITS))
     cc_lines = "\n".join(f"XCc_{i + 1} d out sky130_fd_pr__cap_mim_m3_1 w={cc_side:g} l={cc_side:g}"
                          for i in range(CC_UNITS))
     values = {
-        "isfet_w": ISFET_W, "isfet_l": ISFET_L, "isfet_ad": isf["ad"], "isfet_pd": isf["pd"],
-        "replica_w": _grid(ISFET_W * REPLICA_NA / I_PIXEL_NA), "replica_ad": mr["ad"], "replica_pd": mr["pd"],
-        "unit_current_nA": UNIT_NA, "mirror_w": MIRROR_W, "mirror_l": MIRROR_L, "mirror_ad": mi["ad"], "mirror_pd": mi["pd"],
+        "isfet_w": ISFET_W, "isfet_l": ISFET_L, "isfet_ad": isf["ad"], "isfet_as": isf["as"], "isfet_pd": isf["pd"], "isfet_ps": isf["ps"],
+        "replica_w": _grid(ISFET_W * REPLICA_NA / I_PIXEL_NA), "replica_ad": mr["ad"], "replica_as": mr["as"], "replica_pd": mr["pd"], "replica_ps": mr["ps"],
+        "unit_current_nA": UNIT_NA, "mirror_w": MIRROR_W, "mirror_l": MIRROR_L, "mirror_ad": mi["ad"], "mirror_as": mi["as"], "mirror_pd": mi["pd"], "mirror_ps": mi["ps"],
         "bias_m": int(I_PIXEL_NA / UNIT_NA), "load_m": int(I_PIXEL_NA / UNIT_NA),
         "tail_m": int(TAIL_NA / UNIT_NA), "replica_m": int(REPLICA_NA / UNIT_NA),
-        "ota_in_w": OTA_IN_W, "ota_in_l": OTA_IN_L, "ota_in_ad": ota_i["ad"], "ota_in_pd": ota_i["pd"],
-        "ota_ld_w": OTA_LD_W, "ota_ld_l": OTA_LD_L, "ota_ld_ad": ota_l["ad"], "ota_ld_pd": ota_l["pd"],
-        "sw_w": SW_W, "sw_l": SW_L, "sw_ad": sw["ad"], "sw_pd": sw["pd"],
+        "ota_in_w": OTA_IN_W, "ota_in_l": OTA_IN_L, "ota_in_ad": ota_i["ad"], "ota_in_as": ota_i["as"], "ota_in_pd": ota_i["pd"], "ota_in_ps": ota_i["ps"],
+        "ota_ld_w": OTA_LD_W, "ota_ld_l": OTA_LD_L, "ota_ld_ad": ota_l["ad"], "ota_ld_as": ota_l["as"], "ota_ld_pd": ota_l["pd"], "ota_ld_ps": ota_l["ps"],
+        "sw_w": SW_W, "sw_l": SW_L, "sw_ad": sw["ad"], "sw_as": sw["as"], "sw_pd": sw["pd"], "sw_ps": sw["ps"],
         "cf_unit_side": cf_unit_side, "cf_units": CF_UNITS, "cf_fF": round(cf * 1e15, 3),
         "cc_unit_side": cc_side, "cc_units": CC_UNITS, "cc_fF": round(cc * 1e15, 3),
         "cf_lines": cf_lines, "cc_lines": cc_lines,

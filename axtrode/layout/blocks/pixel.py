@@ -5,7 +5,7 @@ devices follow netlist/isfet_pixel.spice.in. Floorplan (x right, y up, um):
   bottom   nfet current mirror (MNB/MN0/MNT/MNR, 2-finger units interleaved) in three
            stacked p+ rings; Cf row (D A A A A D, fg over out) on met3/met4 above its
            lower edge, outside the met5 plate, so no out metal faces the plate there
-  middle   OTA input pair M1/M2 (cross-coupled AB/BA, p+ ring), the vdd pfets (ISFET MP0,
+  middle   OTA input pair M1/M2 (cross-coupled AB/BA, dummy at each row end, p+ ring), the vdd pfets (ISFET MP0,
            replica MR, loads M3/M4, switches MS2/MS3) in one n+ ring, MS1 in its own
            nwell on `mid`; Cc row (D A A D, d over out) on met3/met4 above them
   top      the met5 sense plate (fg), landed by via4 on the Cf top-plate strap
@@ -96,7 +96,11 @@ def build(name=CELL, sz=None) -> Canvas:
     ua = MosCore("n", iw / 2, il, 1)
     A = {"D": "o1", "G": "d", "S": "tail"}
     B = {"D": "out", "G": "vref", "S": "tail"}
-    ota = Group("ota", "n", [[("M1a", ua, A), ("M2a", ua, B)], [("M2b", ua, B), ("M1b", ua, A)]],
+    # one-finger dummies (gate, source, drain on the bulk) at both row ends, so each input
+    # finger sees the same neighbour on both sides (issue 8: dummies on the pair)
+    du = dummy_core("n", iw / 2, il)
+    ota = Group("ota", "n", [[("DMo0", du, {}), ("M1a", ua, A), ("M2a", ua, B), ("DMo1", du, {})],
+                             [("DMo2", du, {}), ("M2b", ua, B), ("M1b", ua, A), ("DMo3", du, {})]],
                 "vss", ypad=ypad, chan=R("plan.pixel.chan"))
     # ------------------------------------------------ vdd pfets in one nwell
     isf = MosCore("p", s["isfet_w"], s["isfet_l"], nf=2)
