@@ -76,6 +76,8 @@ class Row:
                 names += [k.name for k in (full_corners() if mode == "full" else ci_corners())]
             elif c == "mc":
                 names.append("mc_" + monte_carlo()["corner"])
+            elif c == "mc_drift":   # the hold-drift Monte Carlo corners (spec/corners.yaml)
+                names += ["mc_" + n for n in monte_carlo()["drift_corners"]]
             else:
                 names.append(c)
         if mode == "full" and "ci" in self.corners:
@@ -143,7 +145,7 @@ def load(path: Path | str = SPEC_FILE) -> list[Row]:
             raise SpecError(f"{path}: {where}: field 'views': must be a non-empty subset of {sorted(VIEWS)}")
         if known_corners is None:
             try:
-                known_corners = {c.name for c in ci_corners() + full_corners()} | {"ci", "full", "mc", "layout"}
+                known_corners = {c.name for c in ci_corners() + full_corners()} | {"ci", "full", "mc", "mc_drift", "layout"}
             except CornerError as e:
                 raise SpecError(str(e)) from e
         for c in r["corners"]:

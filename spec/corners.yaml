@@ -19,3 +19,6 @@ monte_carlo:
   seed: 20261216           # fixed, so CI is reproducible (setseed N; mc_source)
   ci_samples: 30
   full_samples: 200
+  # hold drift with mismatch (issue 9): the leakage-worst corner and the typical process, both
+  # hot; the pixel's junctions leak ~1000x more at 85 C than at 27 C
+  drift_corners: [ff_85C_3v6, tt_85C_3v3]

@@ -66,6 +66,12 @@ parameters:
      conditions: "|dVout/dt| from a linear fit over a hold of several seconds at constant pH, gmin 1e-22, all junction areas given",
      bench: pixel_leakage, views: [schematic, extracted], corners: [ci], revised: no}
 
+  - {block: isfet_pixel, parameter: leakage_drift_mc, unit: mV/s,
+     brief: {row: 5, text: "1 mV/s", max: 1.0},
+     limit: {max: 1.0},
+     conditions: "STATISTIC |mean| + 3 sigma of the signed dVout/dt over a fixed-seed Monte Carlo (*_mm section, one pixel per sample, seed and samples from spec/corners.yaml: >= 30 in CI, >= 200 full); each sample held >= 5 s at constant pH after a pH 7 reset, linear fit 10 ms..5 s, gmin 1e-22, drawn junction areas; every sample must then follow a 100 mV step",
+     bench: pixel_leakage, views: [schematic, extracted], corners: [mc_drift], revised: no}
+
   - {block: classab_buffer, parameter: offset_3sigma, unit: mV,
      brief: {row: 6, text: "buffer 3-sigma offset 2 mV", max: 2.0},
      limit: {max: 2.0},

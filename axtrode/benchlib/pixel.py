@@ -493,6 +493,86 @@ def _leak_corner(c: Corner, net: Path, view: str):
     return _safe(go, L_PARAMS, view, c.name)
 
 
+# ---------------------------------------------------------------- 4b. leakage hold, Monte Carlo
+MC_PARAM = ("leakage_drift_mc", "mV/s")
+MC_CHUNK = 50         # pixels (samples) per deck: the model load is paid once per deck
+MC_WORKERS = 2        # team rule: at most 2 simulation jobs
+# many pixels in one deck fail the initial point at abstol 1e-18; 1e-16 A still resolves the
+# aA-level slopes (the single-pixel bench gives the same slope to 4 digits at 1e-15)
+MC_OPTS = LEAK_OPTS.replace("abstol=1e-18", "abstol=1e-16")
+STEP_MV = 100.0
+
+
+def _hold_chunk(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S):
+    """n mismatched pixels in one deck (`*_mm` section, `.option seed`, each instance draws its
+    own threshold shifts): reset until 1 ms, hold `hold` s at pH 7, then a 100 mV-worth pH step.
+    Returns (signed drift mV/s, step response mV) per pixel."""
+    gd = sizes()["gain_design"]
+    step = STEP_MV * 1e-3 / gd
+    te = hold + 0.3
+    pwl = f"pwl(0 0 {hold + 0.01:g} 0 {hold + 0.011:g} {step:.6g})"
+    name = f"pixel_leak_mc_{c.name}_{seed}_{n}{_tag(net)}"
+    outs = " ".join(f"v(out{k})" for k in range(1, n + 1))
+    deck = (header(c, net, mismatch=True) + MC_OPTS + f".option seed={seed}\n" + clocks(c, [(0, 1e-3)]) +
+            "vre re 0 dc 1.65\n" + "".join(pixel(k, vchem=pwl) for k in range(1, n + 1)) +
+            f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\nwrdata hold.txt {outs}\n.endc\n.end\n")
+    ngspice.run(deck, name, timeout=3000)
+    data = _wr(SIM_DIR / name / "hold.txt")
+    t = data[:, 0]
+    if t[-1] < te * 0.99:
+        raise ngspice.SimError(f"{name}: transient stopped at {t[-1]:g} s")
+    tg = np.arange(FIT_FROM_S, hold, 1e-3)     # uniform grid: the solver's points bunch at edges
+    drift, resp = [], []
+    for k in range(1, n + 1):
+        v = data[:, k]
+        drift.append(np.polyfit(tg, np.interp(tg, t, v), 1)[0] * 1e3)
+        resp.append((np.interp(te - 0.01, t, v) - np.interp(hold, t, v)) * 1e3)
+    return np.array(drift), np.array(resp)
+
+
+def drift_mc(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S):
+    """Signed drifts and step responses of n samples: decks of MC_CHUNK pixels, deck j seeded
+    seed + j, so a run is reproducible whatever the number of workers."""
+    sizes_ = [min(MC_CHUNK, n - i) for i in range(0, n, MC_CHUNK)]
+    args = [(c, net, m, seed + j, hold) for j, m in enumerate(sizes_)]
+    if len(args) == 1:
+        parts = [_hold_chunk(*args[0])]
+    else:
+        with ProcessPoolExecutor(max_workers=MC_WORKERS) as ex:
+            parts = list(ex.map(_hold_chunk, *zip(*args)))
+    return np.concatenate([p[0] for p in parts]), np.concatenate([p[1] for p in parts])
+
+
+def drift_stats(d) -> dict:
+    m, s = float(np.mean(d)), float(np.sqrt(np.mean((d - np.mean(d)) ** 2)))
+    return dict(mean_mV_per_s=m, sigma_mV_per_s=s, max_abs_mV_per_s=float(np.max(np.abs(d))),
+                samples=len(d), over_1mV_per_s=int(np.sum(np.abs(d) > 1.0)))
+
+
+def _leak_mc(net: Path, view: str, mode: str):
+    mc = monte_carlo()
+    n = _samples(mode)
+    out = []
+    for cn in mc["drift_corners"]:
+        name = "mc_" + cn
+        try:
+            d, r = drift_mc(by_name(cn), net, n, mc["seed"])
+            st = drift_stats(d)
+            det = dict(st, seed=mc["seed"], statistic="|mean| + 3 sigma of the signed drift",
+                       hold_s=HOLD_S, fit=f"{FIT_FROM_S:g}-{HOLD_S:g} s",
+                       step_response_min_mV=float(np.min(r)), step_response_max_mV=float(np.max(r)))
+            bad = int(np.sum(np.abs(r - STEP_MV) > 0.2 * STEP_MV))
+            if bad:
+                out.append(results.record(BLOCK, MC_PARAM[0], view, name, None, MC_PARAM[1],
+                                          error=f"{bad} sample(s) not tracking a {STEP_MV:g} mV step after the hold", **det))
+            else:
+                out.append(results.record(BLOCK, MC_PARAM[0], view, name,
+                                          abs(st["mean_mV_per_s"]) + 3 * st["sigma_mV_per_s"], MC_PARAM[1], **det))
+        except Exception as e:
+            out.append(_none(MC_PARAM[0], view, name, MC_PARAM[1], f"{type(e).__name__}: {e}"))
+    return out
+
+
 # ---------------------------------------------------------------- 1. reset and track
 R_PARAMS = [("reset_settling_time", "us"), ("reset_level_difference", "mV"), ("tracking_error", "mV")]
 T_OPEN, T_RESET, T_RESET_END, T_REACT = 0.2e-3, 1.0e-3, 1.2e-3, 1.5e-3
@@ -604,7 +684,9 @@ def _simple(params, corner_fn, mc_fn=None, mc_param=None, extra=None):
         if net is None:
             recs = _no_netlist(params, view, [c.name for c in corners])
             if mc_fn:
-                recs += [_none(mc_param[0], view, _mc_name(), mc_param[1], "no extracted netlist")]
+                names = (["mc_" + n for n in monte_carlo()["drift_corners"]] if mc_param == MC_PARAM
+                         else [_mc_name()])
+                recs += [_none(mc_param[0], view, nm, mc_param[1], "no extracted netlist") for nm in names]
             return recs
         recs = run_corners(corner_fn, corners, net, view, *(extra or ()))
         if mc_fn:
@@ -620,7 +702,8 @@ def _reset_corner_png(c, net, view):
 bench_gain = _simple(G_PARAMS, _gain_corner, _gain_mc, ("gain_error", "%"))
 bench_gain_nominal = _simple(G_PARAMS, _gain_corner)  # no Monte Carlo (used by the planted faults)
 bench_noise = _simple(N_PARAMS, _noise_corner)
-bench_leakage = _simple(L_PARAMS, _leak_corner)
+bench_leakage = _simple(L_PARAMS, _leak_corner, _leak_mc, MC_PARAM)
+bench_leakage_nominal = _simple(L_PARAMS, _leak_corner)  # no Monte Carlo (planted faults)
 bench_stability = _simple(S_PARAMS, _stability_corner)
 bench_ph = _simple(P_PARAMS, _ph_corner)
 bench_reset = _simple(R_PARAMS, _reset_corner_png, _reset_mc, ("reset_level_difference_3sigma", "mV"))
