@@ -411,44 +411,62 @@ def _gain_mc(net: Path, view: str, mode: str):
         return [_none("gain_error", view, name, "%", f"{type(e).__name__}: {e}")]
 
 
-# ---------------------------------------------------------------- 3. pH steps
-P_PARAMS = [("ph_sensitivity_error", "%"), ("ph_linearity_error", "mV")]
-PH_STEPS = (5, 6, 8, 9)
-PH_WIN = 4e-3
+# ---------------------------------------------------------------- 3. pH staircase (Table IV)
+P_PARAMS = [("ph_sensitivity_error", "%"), ("ph_linearity_error", "mV"), ("ph_retention", "mV")]
+PH_SEQ = (7, 5, 6, 7, 8, 9)   # paper Table IV order, reset at pH 7
+PH_LEVEL_S = 5.0              # each level held as a reaction is read (>= 5 s)
+PH_RESET = 1e-3               # phi1 high 0..1 ms
+PH_SETTLE = 10e-3             # read a level's start 10 ms after its step (loop settled)
+
+
+def staircase(s_v: float):
+    """[(t_start, t_end, pH)] of the levels and the Vchem pwl (10 us edges)."""
+    lv, pts = [], [(0.0, 0.0)]
+    for i, ph in enumerate(PH_SEQ):
+        t0 = PH_RESET + i * PH_LEVEL_S
+        lv.append((t0, t0 + PH_LEVEL_S, ph))
+        if i:
+            pts += [(t0, s_v * (PH_SEQ[i - 1] - 7)), (t0 + 10e-6, s_v * (ph - 7))]
+    pts.append((lv[-1][1], s_v * (PH_SEQ[-1] - 7)))
+    return lv, " ".join(f"{t:.9g} {v:.6g}" for t, v in pts)
 
 
 def _ph_corner(c: Corner, net: Path, view: str):
+    """Reset at pH 7, then the staircase 7 -> 5 -> 6 -> 7 -> 8 -> 9, PH_LEVEL_S a level, with
+    the hold bench's leakage settings (gmin 1e-22). Each level is read at its END, so the hold
+    drift is inside the figures: output vs pH fitted by a line -> sensitivity error against
+    42.1 mV/pH x Cp/Cf and the largest residual (linearity); retention = largest change of the
+    output over a level that followed a 1 pH step (read PH_SETTLE after the step and at the end)."""
     def go():
         s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
         gd = sizes()["gain_design"]
-        win = [(i * PH_WIN, i * PH_WIN + 0.2e-3) for i in range(len(PH_STEPS))]
-        pts = [(0.0, 0.0)]
-        meas = []
-        for i, ph in enumerate(PH_STEPS):
-            t0 = i * PH_WIN
-            v = s * (ph - 7)
-            pts += [(t0 + 0.5e-3, 0.0), (t0 + 0.51e-3, v), (t0 + 3.5e-3, v), (t0 + 3.51e-3, 0.0)]
-            meas.append(f"meas tran b{i} find v(out1) at={t0 + 0.45e-3:.6g}\nmeas tran s{i} find v(out1) at={t0 + 3.4e-3:.6g}")
-        pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
-        deck = (header(c, net, gmin=1e-20) + clocks(c, win) + "vre re 0 dc 1.65\n" +
+        lv, pwl = staircase(s)
+        te = lv[-1][1]
+        name = f"pixel_ph_{c.name}{_tag(net)}"
+        deck = (header(c, net) + LEAK_OPTS_ROBUST + clocks(c, [(0, PH_RESET)]) + "vre re 0 dc 1.65\n" +
                 pixel(1, vchem=f"pwl({pwl})") +
-                f".control\ntran 5u {len(PH_STEPS) * PH_WIN:.6g} 0 20u\n" + "\n".join(meas) + "\n.endc\n.end\n")
-        m, _ = ngspice.run(deck, f"pixel_ph_{c.name}{_tag(net)}")
-        dv = []
-        for i in range(len(PH_STEPS)):
-            b, e = m.get(f"b{i}"), m.get(f"s{i}")
-            if b is None or e is None:
-                raise ngspice.SimError(f"pH step {PH_STEPS[i]}: measurement missing")
-            dv.append(e - b)
-        x = np.array((7,) + PH_STEPS, float)
-        y = np.array([0.0] + dv) * 1e3
+                f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\nwrdata ph.txt v(out1)\n.endc\n.end\n")
+        ngspice.run(deck, name, timeout=3000)
+        data = _wr(SIM_DIR / name / "ph.txt")
+        t, v = data[:, 0], data[:, 1]
+        if t[-1] < te * 0.999:
+            raise ngspice.SimError(f"staircase stopped at {t[-1]:g} s")
+        at = lambda x: float(np.interp(x, t, v))
+        base = at(PH_RESET + PH_SETTLE)
+        x = np.array([ph for _, _, ph in lv], float)
+        y = np.array([at(t1 - 1e-3) - base for _, t1, _ in lv]) * 1e3
         slope, icpt = np.polyfit(x, y, 1)
         lin = float(np.max(np.abs(y - (slope * x + icpt))))
         err = 100 * (slope / (s * 1e3 * gd) - 1)
+        ret = [(at(t1 - 1e-3) - at(t0 + PH_SETTLE)) * 1e3 for i, (t0, t1, ph) in enumerate(lv)
+               if i and abs(ph - lv[i - 1][2]) == 1]
+        worst = max(ret, key=abs)
         det = dict(mV_per_pH=slope, expected_mV_per_pH=s * 1e3 * gd, sign="out rises with pH" if slope > 0 else "INVERTED",
-                   steps_mV={int(p): round(v * 1e3, 4) for p, v in zip(PH_STEPS, dv)})
+                   sequence=list(PH_SEQ), level_s=PH_LEVEL_S, read="end of each level",
+                   levels_mV=[round(float(a), 4) for a in y], retention_per_1pH_level_mV=[round(r, 4) for r in ret])
         return [results.record(BLOCK, "ph_sensitivity_error", view, c.name, err, "%", **det),
-                results.record(BLOCK, "ph_linearity_error", view, c.name, lin, "mV", **det)]
+                results.record(BLOCK, "ph_linearity_error", view, c.name, lin, "mV", **det),
+                results.record(BLOCK, "ph_retention", view, c.name, abs(worst), "mV", signed_mV=worst, **det)]
     return _safe(go, P_PARAMS, view, c.name)
 
 
@@ -457,6 +475,10 @@ L_PARAMS = [("leakage_drift", "mV/s")]
 HOLD_S = 5.0
 FIT_FROM_S = 0.01   # from 9 ms after the switch opens (the charge-injection pedestal settles in us)
 LEAK_OPTS = ".option gmin=1e-22 abstol=1e-18 reltol=1e-5 vntol=1e-9 method=gear\n"
+# many pixels in one deck (Monte Carlo), and the staircase with the diode faults, fail the
+# initial point or a clock edge at abstol 1e-18; 1e-16 A still resolves the aA-level slopes
+# (the single-pixel hold gives the same slope to 4 digits at 1e-15)
+LEAK_OPTS_ROBUST = LEAK_OPTS.replace("abstol=1e-18", "abstol=1e-16")
 
 
 def _leak_corner(c: Corner, net: Path, view: str):
@@ -497,9 +519,7 @@ def _leak_corner(c: Corner, net: Path, view: str):
 MC_PARAM = ("leakage_drift_mc", "mV/s")
 MC_CHUNK = 50         # pixels (samples) per deck: the model load is paid once per deck
 MC_WORKERS = 2        # team rule: at most 2 simulation jobs
-# many pixels in one deck fail the initial point at abstol 1e-18; 1e-16 A still resolves the
-# aA-level slopes (the single-pixel bench gives the same slope to 4 digits at 1e-15)
-MC_OPTS = LEAK_OPTS.replace("abstol=1e-18", "abstol=1e-16")
+MC_OPTS = LEAK_OPTS_ROBUST
 STEP_MV = 100.0
 
 

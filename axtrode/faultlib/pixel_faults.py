@@ -5,14 +5,15 @@ check PASSED on the real netlist and FAILED on the faulted one.
 
 (a) pixel_cf_halved: delete the upper half of the Cf unit instances (XCf_k, k > N/2)
     -> Cf halves, the gain doubles -> gain_error (pixel_gain bench, tt_27C_3v3) must fail.
-(b) pixel_switch_leaky_diode: the T-switch's fg-side device `XMS1 fg phi1b mid mid <pfet>` loses
+(b) pixel_switch_diode_<nfet|pfet>_gate_<fg|out>: the brief's fault as written, "the switch
+    replaced by a leaky diode-connected device": MS1-MS3 replaced by ONE diode-connected
+    g5v0d10v5 between fg and out (four variants). None of them shows as drift at constant pH
+    (issue 9); the pH staircase catches each: gate on fg -> ph_sensitivity_error, gate on out
+    -> ph_retention (pixel_ph_step, ff_85C_3v6).
+(c) pixel_switch_well_to_vdd (extra): the T-switch's fg-side device `XMS1 fg phi1b mid mid <pfet>` loses
     its bootstrapped well: `XMS1 fg phi1b mid vdd <pfet>`. Its drain diode on fg is then a
     reverse-biased (~1 V) leaky junction to vdd, as in a plain switch -> leakage_drift
     (pixel_leakage bench, ff_85C_3v6, the leakage-worst CI corner) must fail.
-    Note: a literally diode-connected device (gate on a channel terminal) between fg and
-    out/mid is not a drift fault here: its Vgs ~ 0 channel clamps fg to out/mid and turns the
-    pixel into a slow high-pass (tried: 0.0003 mV/s), so the planted fault is the leaky diode
-    itself, which is what the drift check exists to catch.
 """
 from __future__ import annotations
 
@@ -53,13 +54,40 @@ def leaky_switch(text: str) -> str:
     return out
 
 
+# the brief's fault as written: "the switch replaced by a leaky diode-connected device". The
+# T switch (MS1-MS3) goes; one g5v0d10v5 of the switch's size sits between fg and out with
+# its gate on one of its channel terminals. (kind, gate net): the other channel terminal is
+# the other of fg/out; bulk on the kind's rail.
+DIODE_VARIANTS = [("nfet", "fg"), ("nfet", "out"), ("pfet", "fg"), ("pfet", "out")]
+
+
+def diode_switch(kind: str, gate: str):
+    def subst(text: str) -> str:
+        sw = re.findall(r"(?im)^XMS[123]\s.*$", text)
+        if len(sw) != 3:
+            raise ValueError(f"pixel netlist: expected the 3 T-switch devices XMS1-3, found {len(sw)}")
+        geo = re.search(r"(?i)\bw=\S+\s+l=\S+.*$", sw[0]).group(0)   # MS1's size and junctions
+        other = "out" if gate == "fg" else "fg"
+        bulk = "vss" if kind == "nfet" else "vdd"
+        dev = f"XMDIODE {gate} {gate} {other} {bulk} sky130_fd_pr__{kind}_g5v0d10v5 {geo}"
+        out = re.sub(r"(?im)^XMS[23]\s.*$\n?", "", text)
+        return re.sub(r"(?im)^XMS1\s.*$", dev, out)
+    return subst
+
+
+_REAL = {}
+
+
 def _plant(subst, bench, param, corner):
     real = netlist.render("isfet_pixel")
     c = by_name(corner)
+    key = (bench, corner, real.read_text())
+    if key not in _REAL:      # the real netlist's records, once per bench and corner
+        _REAL[key] = bench("ci", "schematic", net=real, corners=[c])
     with tempfile.TemporaryDirectory() as d:
         bad = Path(d) / "isfet_pixel.spice"
         bad.write_text(subst(real.read_text()))
-        ok_real = _passes(bench("ci", "schematic", net=real, corners=[c]), param)
+        ok_real = _passes(_REAL[key], param)
         ok_bad = _passes(bench("ci", "schematic", net=bad, corners=[c]), param)
     return ok_real and not ok_bad
 
@@ -69,12 +97,29 @@ def _cf():
 
 
 def _sw():
-    return _plant(leaky_switch, P.bench_leakage, "leakage_drift", "ff_85C_3v6")
+    return _plant(leaky_switch, P.bench_leakage_nominal, "leakage_drift", "ff_85C_3v6")
+
+
+# the check of each literal variant (measured at ff_85C_3v6, the leakage-worst CI corner): with
+# the gate on fg the device clamps fg to out and the output no longer answers pH (sensitivity
+# -100 %); with the gate on out the pixel answers a step and then loses it through the diode
+# within the 5 s level (retention 42-50 mV against 5 mV)
+DIODE_CHECK = {"fg": "ph_sensitivity_error", "out": "ph_retention"}
+
+
+def _diode(kind, gate):
+    return lambda: _plant(diode_switch(kind, gate), P.bench_ph, DIODE_CHECK[gate], "ff_85C_3v6")
 
 
 FAULTS = [
     Fault("pixel_cf_halved", "pixel_gain gain_error", _cf,
           "delete XCf_k for k > N/2 in the rendered isfet_pixel netlist"),
-    Fault("pixel_switch_leaky_diode", "pixel_leakage leakage_drift", _sw,
-          "XMS1 fg phi1b mid mid pfet -> XMS1 fg phi1b mid vdd pfet (drain diode on fg reverse-biased to vdd)"),
+] + [
+    Fault(f"pixel_switch_diode_{kind}_gate_{gate}", f"pixel_ph_step {DIODE_CHECK[gate]} at ff_85C_3v6",
+          _diode(kind, gate),
+          f"XMS1-XMS3 -> one diode-connected {kind}_g5v0d10v5 (MS1's size) between fg and out, gate on {gate}")
+    for kind, gate in DIODE_VARIANTS
+] + [
+    Fault("pixel_switch_well_to_vdd", "pixel_leakage leakage_drift", _sw,
+          "XMS1 fg phi1b mid mid pfet -> XMS1 fg phi1b mid vdd pfet (extra: drain diode on fg reverse-biased to vdd)"),
 ]
