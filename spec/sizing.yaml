@@ -4,20 +4,20 @@ pixel:
   isfet_l: 5.0
   isfet_ad: 1.4
   isfet_as: 2.85
-  isfet_pd: 0.56
-  isfet_ps: 11.14
+  isfet_pd: 10.56
+  isfet_ps: 21.14
   replica_w: 10.0
   replica_ad: 1.4
   replica_as: 2.85
-  replica_pd: 0.56
-  replica_ps: 11.14
+  replica_pd: 10.56
+  replica_ps: 21.14
   unit_current_nA: 10.0
   mirror_w: 1.0
   mirror_l: 16.0
   mirror_ad: 0.285
   mirror_as: 0.285
-  mirror_pd: 1.57
-  mirror_ps: 1.57
+  mirror_pd: 2.57
+  mirror_ps: 2.57
   bias_m: 10
   load_m: 10
   tail_m: 2
@@ -26,20 +26,20 @@ pixel:
   ota_in_l: 4.0
   ota_in_ad: 1.14
   ota_in_as: 1.14
-  ota_in_pd: 5.14
-  ota_in_ps: 5.14
+  ota_in_pd: 9.14
+  ota_in_ps: 9.14
   ota_ld_w: 2.0
   ota_ld_l: 8.0
   ota_ld_ad: 0.57
   ota_ld_as: 0.57
-  ota_ld_pd: 2.57
-  ota_ld_ps: 2.57
+  ota_ld_pd: 4.57
+  ota_ld_ps: 4.57
   sw_w: 0.42
   sw_l: 1.0
   sw_ad: 0.1197
   sw_as: 0.1197
-  sw_pd: 0.99
-  sw_ps: 0.99
+  sw_pd: 1.41
+  sw_ps: 1.41
   cf_unit_side: 5.815
   cf_units: 4
   cf_fF: 284.65

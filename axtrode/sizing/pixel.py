@@ -45,8 +45,9 @@ def _grid(x):
 
 def _diff(w, l=1.0, nf=1, cores=1):
     """AD/AS/PD/PS as DRAWN by the layout generator (axtrode.layout.prims.MosCore): `cores`
-    identical cores of nf fingers each (W = total). Perimeter = the non-gate edges (top,
-    bottom, and the outer side of an end column). The schematic must carry what extraction
+    identical cores of nf fingers each (W = total). Perimeter = the whole edge of each
+    diffusion column, gate edges included (BSIM4 perMod=1 subtracts them itself; Magic's
+    extraction reports the same). The schematic must carry what extraction
     sees: with a generic 0.58 um diffusion the fg-side switch drain read 0.24 um^2 against
     0.12 drawn, and the schematic hold drift was twice the extracted one (issue 9)."""
     from ..layout.prims import MosCore
@@ -56,7 +57,7 @@ def _diff(w, l=1.0, nf=1, cores=1):
         k = c.col_net(i)
         if k in a:
             a[k] += (x2 - x1) * c.wf
-            per[k] += 2 * (x2 - x1) + (c.wf if i in (0, c.F) else 0.0)
+            per[k] += 2 * (x2 - x1) + 2 * c.wf
     return {"ad": round(cores * a["D"], 4), "as": round(cores * a["S"], 4),
             "pd": round(cores * per["D"], 4), "ps": round(cores * per["S"], 4)}
 

@@ -48,17 +48,17 @@ p2 = 4.91e+05 Hz, zero 2.88e+05 Hz -> PM ~ 65 deg (Rc = 0; estimates with guesse
 node parasitics 20-30 fF -- the stability bench is the authority).
 
 **Leakage (eq. 7-9).** Budget 1 mV/s x Cf = 285 aA. Switch MS1 W/L 0.42/1.0, AD = 0.1197 um^2,
-PD = 0.99 um, gmin 1e-22, ngspice OP per CI corner; T-switch with a 0.5 mV fg-copy error vs a plain
+PD = 1.41 um, gmin 1e-22, ngspice OP per CI corner; T-switch with a 0.5 mV fg-copy error vs a plain
 pfet switch (well at vdd, Vds = 100 mV). The copy error is nominal only: with mismatch the
 ISFET-replica pair has sigma(Vt) = 2.40 mV, and the hot junction current
 scales ~linearly with it (see docs/pixel.md):
 
 | corner | T (C) | T-switch leak (aA) | drift (mV/s) | plain switch (aA) | drift (mV/s) | SDR (eq. 9, Fig. 16 slope) |
 |---|---|---|---|---|---|---|
-| tt_27C_3v3 | 27 | 0 | 0 | 3.036 | 0.0107 | inf |
-| ss_85C_3v0 | 85 | 35.13 | 0.123 | 2931 | 10.3 | 140 |
+| tt_27C_3v3 | 27 | 0.4337 | 0.00152 | 4.77 | 0.0168 | 1.13e+04 |
+| ss_85C_3v0 | 85 | 47.27 | 0.166 | 3949 | 13.9 | 104 |
 | ff_-40C_3v6 | -40 | 0 | 0 | 0 | 0 | inf |
-| ff_85C_3v6 | 85 | 35.56 | 0.125 | 2931 | 10.3 | 138 |
+| ff_85C_3v6 | 85 | 46.84 | 0.165 | 3949 | 13.9 | 105 |
 
 ## Class-AB buffer (`classab_buffer`)
 
@@ -97,10 +97,10 @@ The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensati
 
 | block | parameter | predicted | unit | limit | brief | margin | from |
 |---|---|---|---|---|---|---|---|
-| isfet_pixel | leakage_drift | 0 | mV/s | ..1 | 1 mV/s | +1 | eq. 8 at tt_27C_3v3: I_leak(T-switch, 0.5 mV copy error)/Cf |
-| isfet_pixel | leakage_drift | 0.1234 | mV/s | ..1 | 1 mV/s | +0.877 | eq. 8 at ss_85C_3v0: I_leak(T-switch, 0.5 mV copy error)/Cf |
+| isfet_pixel | leakage_drift | 0.001524 | mV/s | ..1 | 1 mV/s | +0.998 | eq. 8 at tt_27C_3v3: I_leak(T-switch, 0.5 mV copy error)/Cf |
+| isfet_pixel | leakage_drift | 0.1661 | mV/s | ..1 | 1 mV/s | +0.834 | eq. 8 at ss_85C_3v0: I_leak(T-switch, 0.5 mV copy error)/Cf |
 | isfet_pixel | leakage_drift | 0 | mV/s | ..1 | 1 mV/s | +1 | eq. 8 at ff_-40C_3v6: I_leak(T-switch, 0.5 mV copy error)/Cf |
-| isfet_pixel | leakage_drift | 0.1249 | mV/s | ..1 | 1 mV/s | +0.875 | eq. 8 at ff_85C_3v6: I_leak(T-switch, 0.5 mV copy error)/Cf |
+| isfet_pixel | leakage_drift | 0.1645 | mV/s | ..1 | 1 mV/s | +0.835 | eq. 8 at ff_85C_3v6: I_leak(T-switch, 0.5 mV copy error)/Cf |
 | isfet_pixel | gain_error | 0.1182 | % | -3..3 | gain Cp/Cf within 3 % of design | +2.88 | eq. 2; 3-sigma Cf unit mismatch (Cp ideal in bench) |
 | isfet_pixel | output_noise | 0.005023 | mVrms | ..1 | 1 mVrms, 2 mHz - 3.5 Hz | +0.995 | eq. 5 with ISFET flicker (ngspice .noise) |
 | isfet_pixel | pixel_bias_current | 100 | nA | 90..110 | 100 nA | +10 | 1:1 mirror of ibias |
