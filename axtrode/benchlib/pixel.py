@@ -754,5 +754,28 @@ def summary_table(path: Path = BUILD / "summary.json") -> str:
     return "\n".join(out)
 
 
-if __name__ == "__main__":   # python -m axtrode.benchlib.pixel  -> the table for docs/pixel.md
-    print(summary_table())
+def drift_distribution(n: int, net: Path, temps=(85.0, 65.0)) -> list[str]:
+    """Rows of the hold-drift Monte Carlo distribution (docs/pixel.md, issue 9) for a netlist:
+    the drift corners' process and supply at each temperature, fixed seed, n samples."""
+    seed = monte_carlo()["seed"]
+    rows = []
+    for cn in monte_carlo()["drift_corners"]:
+        for temp in temps:
+            b = by_name(cn)
+            c = Corner(b.process, temp, b.vdd)
+            st = drift_stats(drift_mc(c, net, n, seed)[0])
+            rows.append(f"| {net.name} | {c.process}_mm {temp:g} C {c.vdd:g} V | {st['mean_mV_per_s']:.3f} | "
+                        f"{st['sigma_mV_per_s']:.3f} | {st['max_abs_mV_per_s']:.3f} | {st['over_1mV_per_s']} | "
+                        f"{abs(st['mean_mV_per_s']) + 3 * st['sigma_mV_per_s']:.2f} |")
+    return rows
+
+
+if __name__ == "__main__":
+    # python -m axtrode.benchlib.pixel                      -> the table for docs/pixel.md
+    # python -m axtrode.benchlib.pixel drift N [netlist]    -> hold-drift MC distribution rows
+    import sys
+    if sys.argv[1:2] == ["drift"]:
+        net = Path(sys.argv[3]) if len(sys.argv) > 3 else netlist.render(CELL)
+        print("\n".join(drift_distribution(int(sys.argv[2]), net)))
+    else:
+        print(summary_table())

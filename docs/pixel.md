@@ -60,10 +60,10 @@ was tried and fails: the hot switch junction pins fg instead and the OTA rails).
 | pixel_quiescent | op in sense phase: IDD and the ISFET drain current; MC (30 samples, seed 20261216) of the bias current, reported as the mean +/- 3 sigma edge farther from 100 nA |
 | pixel_gain | 100 mVpp 100 Hz on the reference electrode after a reset, sine fit of out over two periods; gain/(Cp/Cf) - 1. MC: ac at 100 Hz per sample, mean +/- 3 sigma edge |
 | pixel_noise | .noise of out in sense phase, 2 mHz - 3.5 Hz (electronic only) |
-| pixel_leakage | reset, open, hold 5 s at constant pH; gmin 1e-22 (far below the junctions' 1e-16..1e-13 S), abstol 1e-18; linear fit 10 ms - 5 s; then a 100 mV-worth pH step must be followed (a railed pixel would show no drift) |
+| pixel_leakage | reset, open, hold 5 s at constant pH; gmin 1e-22 (far below the junctions' 1e-16..1e-13 S), abstol 1e-18; linear fit 10 ms - 5 s; then a 100 mV-worth pH step must be followed (a railed pixel would show no drift). **Monte Carlo (`leakage_drift_mc`, issue 9)**: the same hold with mismatch (`*_mm`) at the drift corners of `spec/corners.yaml` (ff_85C_3v6, tt_85C_3v3); up to 50 pixels (samples) per deck, deck j seeded `.option seed=<seed + j>` (reproducible bit for bit whatever the worker count), abstol 1e-16 (1e-18 fails the initial point with many pixels); statistic \|mean\| + 3 sigma of the signed slopes; every sample must follow the 100 mV step |
 | pixel_stability | Tian/Middlebrook two-injection probe at the ISFET drain (loop-break copy made by connectivity), reset (phi1 high) and sense (inductor DC) |
 | pixel_reset_track | two pixels with Vtc 0 and +20 mV: 100 mV disturbance, 200 us reset window (settling to 1 mV), then the paper's 2.6 pH in 8 s reaction (sigmoid); MC of the reset-level difference (op in reset per sample) |
-| pixel_ph_step | reset at pH 7, steps to 5, 6, 8, 9 (Table IV); fitted mV/pH vs 42.1 x Cp/Cf, linearity |
+| pixel_ph_step | reset at pH 7, then the staircase 7 -> 5 -> 6 -> 7 -> 8 -> 9 of Table IV with **5 s a level** (hold settings, gmin 1e-22); each level read at its END so the drift is inside the figures; fitted mV/pH vs 42.1 x Cp/Cf, linearity (largest residual), retention (largest change over a level that followed a 1 pH step, 10 ms after the step to the level's end) |
 
 ![reset and track](img/pixel_reset_track.png)
 
@@ -76,12 +76,18 @@ injection, common to both pixels (it is inside the reset level the readout subtr
 | fault | substitution on the rendered netlist | check | result |
 |---|---|---|---|
 | pixel_cf_halved | delete XCf_k for k > N/2 (Cf halves) | pixel_gain gain_error at tt_27C_3v3 | CAUGHT (gain error ~ +100 %) |
-| pixel_switch_leaky_diode | `XMS1 fg phi1b mid mid` -> `XMS1 fg phi1b mid vdd` (MS1's drain diode on fg reverse-biased to vdd) | pixel_leakage leakage_drift at ff_85C_3v6 | CAUGHT (24.5 mV/s vs 0.26 real) |
+| pixel_switch_diode_nfet_gate_fg | XMS1-XMS3 -> one diode-connected `nfet_g5v0d10v5` (MS1's size) `fg fg out vss` | pixel_ph_step ph_sensitivity_error at ff_85C_3v6 | CAUGHT (-100 %: the output no longer answers pH) |
+| pixel_switch_diode_nfet_gate_out | ... `out out fg vss` | pixel_ph_step ph_retention at ff_85C_3v6 | CAUGHT (49.9 mV lost over a 5 s level, limit 5) |
+| pixel_switch_diode_pfet_gate_fg | ... `pfet` `fg fg out vdd` | pixel_ph_step ph_sensitivity_error at ff_85C_3v6 | CAUGHT (-100 %) |
+| pixel_switch_diode_pfet_gate_out | ... `pfet` `out out fg vdd` | pixel_ph_step ph_retention at ff_85C_3v6 | CAUGHT (41.8 mV; sensitivity -64 %, linearity 24 mV too) |
+| pixel_switch_well_to_vdd (extra) | `XMS1 fg phi1b mid mid` -> `XMS1 fg phi1b mid vdd` (MS1's drain diode on fg reverse-biased to vdd) | pixel_leakage leakage_drift at ff_85C_3v6 | CAUGHT |
 
-The brief's "leaky diode-connected device" was tried literally first (diode-connected pfet/nfet
-between fg and out/mid): its Vgs ~ 0 channel clamps fg to out and the pixel becomes a slow
-high-pass with *no* drift (0.0003 mV/s), so it is not a drift fault; the planted fault is the leaky
-diode on fg. A railed or dead pixel cannot pass the drift check either (step-response guard).
+The brief's "switch replaced by a leaky diode-connected device" is planted as written (issue 9):
+one diode-connected g5v0d10v5 between fg and out in place of the whole T switch, four variants.
+None of them is a constant-pH drift fault (with the gate on fg the channel clamps fg to out, with
+the gate on out the pixel leaks only once the output moves), so the constant-pH drift bench
+cannot catch them; the Table IV staircase does, each by the row named above. The earlier
+well-bias fault stays as an extra for the drift rows.
 
 ## Measured figures
 
@@ -209,17 +215,54 @@ target; reset-level: 3 sigma.
 
 ## What misses, what is marginal, and why
 
-* **No spec row fails** on the schematic (51 figures) or the extracted view.
-* **Drift with mismatch at 85 C (not a spec corner, a real risk).** The hold leakage is the MS1
-  drain junction forward/reverse-biased by the fg-to-copy error. Nominally that error is 0.06-0.44 mV
-  and the drift 0.25 mV/s at ff_85C_3v6, but the ISFET-replica pair mismatch is sigma ~2.4 mV
-  (AVt 12 mV um per device, W L = 50 um^2), and the junction current is ~linear in it: a 1-sigma
-  pixel drifts ~1.3 mV/s at 85 C, i.e. a large fraction of hot pixels would exceed 1 mV/s. The
-  spec holds drift only at the CI corners without mismatch, so this passes `make check`; it is
-  not solved. A one-off check (12 fixed-seed samples, ff_mm at 85 C / 3.6 V, 3 s hold, script not
-  in CI) gave drifts of -2.39 .. +2.68 mV/s, mean |drift| 0.93 mV/s, 4 of 12 above 1 mV/s.
-  Fixes, in order of cost: a larger ISFET/replica pair (sigma ~ 1/sqrt(WL)); an
-  auto-zeroed copy (sample fg onto mid during phi1 instead of a replica); or a drift Monte Carlo row.
+* **`leakage_drift_mc` FAILS (issue 9 is not closed).** The hold leakage is MS1's fg-side drain
+  junction, biased by the error fg - vx between the ISFET and the replica path that drives `mid`.
+  With mismatch that error has a sigma of a few mV and the junction current is linear in it.
+  Monte Carlo, 200 samples each, seed 20261216 (`python -m axtrode.benchlib.pixel drift 200
+  [netlist]`; the 'before' netlist is main's c3a9d50 template rendered with its sizing), 5 s hold,
+  fit 10 ms..5 s, in mV/s:
+
+  | netlist | corner | mean | sigma | max abs | over 1 mV/s | abs(mean) + 3 sigma |
+  |---|---|---|---|---|---|---|
+  | before (main c3a9d50) | ff_mm 85 C 3.6 V | 0.362 | 1.624 | 4.541 | 113 | 5.24 |
+  | before | tt_mm 85 C 3.3 V | 0.278 | 1.617 | 4.438 | 116 | 5.13 |
+  | before | ff_mm 65 C 3.6 V | 0.037 | 0.207 | 0.568 | 0 | 0.66 |
+  | before | tt_mm 65 C 3.3 V | 0.027 | 0.206 | 0.557 | 0 | 0.65 |
+  | after (this branch) | ff_mm 85 C 3.6 V | 0.205 | 0.918 | 2.567 | 59 | 2.96 |
+  | after | tt_mm 85 C 3.3 V | 0.157 | 0.915 | 2.509 | 62 | 2.90 |
+  | after | ff_mm 65 C 3.6 V | 0.021 | 0.117 | 0.321 | 0 | 0.37 |
+  | after | tt_mm 65 C 3.3 V | AFTER_TT65 |
+
+  The only change that landed is that the schematic now carries the DRAWN junctions
+  (`axtrode/sizing/pixel.py:_diff` reads the layout generator's `MosCore` columns; Magic
+  extracts the same AD/AS/PD/PS, `tests/test_pixel_junctions.py`): MS1's fg-side drain is
+  0.1197 um^2 (the schematic said 0.2436), which halves the schematic drift and brings it in
+  line with the extracted view. It does not close the row: ~3x short at 85 C, and
+  passing at 65 C (the LAMP chamber temperature) with 2.7x margin.
+
+  What was tried and why it does not close (schematic, ff_mm 85 C, 30 samples, old junctions
+  unless said):
+  - *ISFET/replica with 4x area* (20/10 both): sigma 0.87 -> 0.53, mean 0.21, 3-sigma stat 1.79.
+    Replica alone 4x: sigma 0.78 but mean 1.50 (the L=10 replica no longer copies an L=5
+    ISFET). The variance splits roughly evenly between the ISFET, the replica, the MN0/MNR
+    mirror pair and the OTA offset (each ~0.3-0.45 mV/s rms), so closing by area needs about
+    10x area on all four: the ISFET's gate cap alone would then divide the sense loop by ~5
+    (eq. 4) and the pixel would not fit 60 x 70 um.
+  - *Offset-cancelled mid* (MS3, replica and its mirror removed; mid held on a 200 fF MIM to
+    vss, sampled = fg during phi1): mismatch disappears (sigma 0.009 mV/s) but every pixel
+    drifts -11 mV/s: MS2's mid-side diffusion, reverse-biased to its vdd well, charges the
+    floating mid by ~4 fA (~20 mV/s on 200 fF, 100 mV in 5 s), and MS1 then leaks in
+    proportion. A half-size injection dummy makes it -13. Any floating storage node here has
+    a junction time constant C/g of ~ a second (g ~ 6e-14 S per minimum junction at 85 C),
+    so a sampled copy needs a bootstrapped buffer and ~1 pF, which the pixel cannot hold.
+  - *MS1's well on fg itself* (no junction bias at all): rejected. It moves the leak to the
+    n-well/p-substrate junction, which the kit models with js = 4.2e-18 A/m^2
+    (`diode_ps2nw`), 16 orders below the MOS junctions, i.e. not modelled; it would pass
+    the bench on a model gap.
+  - *Larger Cp and Cf at the same ratio*: drift ~ 1/Cf, 3x needs a 3x plate (Cp is the
+    passivation over the 54 um plate), not in 60 x 70 um.
+  Left for the lead: a bootstrapped sample-and-hold of fg for `mid` (buffer + ~1 pF, second
+  order in the buffer offset), or a hold spec at the reaction temperature (65 C passes).
 * **Pixel bias MC** 105.7-106.4 nA at the +3 sigma edge (limit 110): mirror mismatch plus a
   +1.3 % systematic from the diode's lower Vds; 3.6 nA margin.
 * **Sense-phase margin** 58.3 deg at ff_-40C_3v6 (13 deg margin): set by the (Cf+Cp)/Cf division
