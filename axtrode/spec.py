@@ -183,5 +183,5 @@ def table_markdown(rows: list[Row]) -> str:
         rev = f"yes: {r.revised['reason']}" if r.revised else "no"
         out.append(f"| {r.block} | {r.parameter} | {r.brief_text} | {fmt(r.limit_min)} | "
                    f"{fmt(r.limit_max)} | {r.unit} | {r.bench} | {', '.join(r.views)} | "
-                   f"{', '.join(r.corners)} | {rev} |")
+                   f"{', '.join(r.corners)}{' (MC: ' + r.extra['statistic'] + ')' if r.extra.get('statistic') else ''} | {rev} |")
     return "\n".join(out)

@@ -39,6 +39,7 @@ parameters:
      brief: {row: 1, text: "100 nA", nominal: 100},
      limit: {min: 90, max: 110},
      conditions: "ISFET drain current in sense phase, ibias pin fed 100 nA ideal reference (bench only)",
+     statistic: "mean +/- 3 sigma, the edge farther from 100 nA",
      bench: pixel_quiescent, views: [schematic, extracted], corners: [ci, mc],
      revised: {milestone: M1, reason: "The brief gives a nominal only. +/-10 % is the mirror's 3-sigma error budget at the mirror area of docs/sizing.md plus the supply/temperature spread of the cascode-less mirror; tighter needs a trimmed reference, not this block."}}
 
@@ -52,6 +53,7 @@ parameters:
      brief: {row: 3, text: "gain Cp/Cf within 3 % of design", min: -3, max: 3},
      limit: {min: -3, max: 3},
      conditions: "(Vout amplitude / tone amplitude) / (Cp/Cf design) - 1, 100 mVpp 100 Hz on the reference electrode (paper Section IV-B); Cp at design value; MIM at its nominal (RC) corner, since an absolute MIM or passivation shift is calibrated out with the pH buffer (paper Section IV-B)",
+     statistic: "mean +/- 3 sigma, the edge farther from 0",
      bench: pixel_gain, views: [schematic, extracted], corners: [ci, mc], revised: no}
 
   - {block: isfet_pixel, parameter: output_noise, unit: mVrms,
@@ -69,7 +71,8 @@ parameters:
   - {block: isfet_pixel, parameter: leakage_drift_mc, unit: mV/s,
      brief: {row: 5, text: "1 mV/s", max: 1.0},
      limit: {max: 1.0},
-     conditions: "STATISTIC |mean| + 3 sigma of the signed dVout/dt over a fixed-seed Monte Carlo (*_mm section, one pixel per sample, seed and samples from spec/corners.yaml: >= 30 in CI, >= 200 full); each sample held >= 5 s at constant pH after a pH 7 reset, linear fit 10 ms..5 s, gmin 1e-22, drawn junction areas; every sample must then follow a 100 mV step",
+     conditions: "STATISTIC abs(mean) + 3 sigma of the signed dVout/dt over a fixed-seed Monte Carlo (*_mm section, one pixel per sample, seed and samples from spec/corners.yaml: >= 30 in CI, >= 200 full); each sample held >= 5 s at constant pH after a pH 7 reset, linear fit 10 ms..5 s, gmin 1e-22, drawn junction areas; every sample must then follow a 100 mV step",
+     statistic: "abs(mean) + 3 sigma of the signed drift",
      bench: pixel_leakage, views: [schematic, extracted], corners: [mc_drift], revised: no}
 
   - {block: classab_buffer, parameter: offset_3sigma, unit: mV,
@@ -143,6 +146,7 @@ parameters:
      brief: {added: "two-pixel reset level with device mismatch"},
      limit: {max: 20},
      conditions: "3 x sigma of Vout1 - Vout2 at end of phi1, fixed-seed Monte Carlo; set by the ISFET/OTA pair mismatch, which the differential readout (phase 2) subtracts",
+     statistic: "3 sigma",
      bench: pixel_reset_track, views: [schematic], corners: [mc], revised: no}
 
   - {block: isfet_pixel, parameter: tracking_error, unit: mV,

@@ -23,3 +23,16 @@ def test_extracted_view_without_netlist_fails_loudly(tmp_path, monkeypatch):
     monkeypatch.setattr(pixel, "PEX", tmp_path / "absent.spice")
     recs = pixel.bench_noise("ci", "extracted")
     assert recs and all(r["value"] is None and r["error"] == "no extracted netlist" for r in recs)
+
+
+def test_drift_monte_carlo_is_reproducible(monkeypatch):
+    """Same seed and sample count -> the same drifts to the last digit on every run, the decks
+    (seed + j each) spread over worker processes (short hold: only the draw matters)."""
+    from axtrode.corners import by_name, monte_carlo
+    c, net, seed = by_name(monte_carlo()["drift_corners"][0]), pixel.netlist_for("schematic"), monte_carlo()["seed"]
+    a, _ = pixel.drift_mc(c, net, 4, seed, hold=0.2)
+    monkeypatch.setattr(pixel, "MC_CHUNK", 2)
+    b1, _ = pixel.drift_mc(c, net, 4, seed, hold=0.2)
+    b2, _ = pixel.drift_mc(c, net, 4, seed, hold=0.2)
+    assert list(b1) == list(b2)
+    assert list(a[:2]) != list(a[2:])      # samples differ: mismatch is on

@@ -578,7 +578,7 @@ def _leak_mc(net: Path, view: str, mode: str):
         try:
             d, r = drift_mc(by_name(cn), net, n, mc["seed"])
             st = drift_stats(d)
-            det = dict(st, seed=mc["seed"], statistic="|mean| + 3 sigma of the signed drift",
+            det = dict(st, seed=mc["seed"], statistic="abs(mean) + 3 sigma of the signed drift",
                        hold_s=HOLD_S, fit=f"{FIT_FROM_S:g}-{HOLD_S:g} s",
                        step_response_min_mV=float(np.min(r)), step_response_max_mV=float(np.max(r)))
             bad = int(np.sum(np.abs(r - STEP_MV) > 0.2 * STEP_MV))

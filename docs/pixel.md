@@ -231,7 +231,7 @@ target; reset-level: 3 sigma.
   | after (this branch) | ff_mm 85 C 3.6 V | 0.205 | 0.918 | 2.567 | 59 | 2.96 |
   | after | tt_mm 85 C 3.3 V | 0.157 | 0.915 | 2.509 | 62 | 2.90 |
   | after | ff_mm 65 C 3.6 V | 0.021 | 0.117 | 0.321 | 0 | 0.37 |
-  | after | tt_mm 65 C 3.3 V | AFTER_TT65 |
+  | after | tt_mm 65 C 3.3 V | 0.015 | 0.117 | 0.315 | 0 | 0.37 |
 
   The only change that landed is that the schematic now carries the DRAWN junctions
   (`axtrode/sizing/pixel.py:_diff` reads the layout generator's `MosCore` columns; Magic

@@ -4,11 +4,12 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 
 | block | parameter | brief's figure | limit min | limit max | unit | bench | views | corners | revised |
 |---|---|---|---|---|---|---|---|---|---|
-| isfet_pixel | pixel_bias_current | 100 nA | 90 | 110 | nA | pixel_quiescent | schematic, extracted | ci, mc | yes: The brief gives a nominal only. +/-10 % is the mirror's 3-sigma error budget at the mirror area of docs/sizing.md plus the supply/temperature spread of the cascode-less mirror; tighter needs a trimmed reference, not this block. |
+| isfet_pixel | pixel_bias_current | 100 nA | 90 | 110 | nA | pixel_quiescent | schematic, extracted | ci, mc (MC: mean +/- 3 sigma, the edge farther from 100 nA) | yes: The brief gives a nominal only. +/-10 % is the mirror's 3-sigma error budget at the mirror area of docs/sizing.md plus the supply/temperature spread of the cascode-less mirror; tighter needs a trimmed reference, not this block. |
 | isfet_frontend | total_quiescent_current | 2 uA (pixel + buffer) |  | 2 | uA | frontend_quiescent | schematic, extracted | ci | no |
-| isfet_pixel | gain_error | gain Cp/Cf within 3 % of design | -3 | 3 | % | pixel_gain | schematic, extracted | ci, mc | no |
+| isfet_pixel | gain_error | gain Cp/Cf within 3 % of design | -3 | 3 | % | pixel_gain | schematic, extracted | ci, mc (MC: mean +/- 3 sigma, the edge farther from 0) | no |
 | isfet_pixel | output_noise | 1 mVrms, 2 mHz - 3.5 Hz |  | 1 | mVrms | pixel_noise | schematic, extracted | ci | no |
 | isfet_pixel | leakage_drift | 1 mV/s |  | 1 | mV/s | pixel_leakage | schematic, extracted | ci | no |
+| isfet_pixel | leakage_drift_mc | 1 mV/s |  | 1 | mV/s | pixel_leakage | schematic, extracted | mc_drift (MC: abs(mean) + 3 sigma of the signed drift) | no |
 | classab_buffer | offset_3sigma | buffer 3-sigma offset 2 mV |  | 2 | mV | buffer_offset | schematic, extracted | mc | no |
 | classab_buffer | output_swing_low | output swing 0.2 V to 3.1 V |  | 0.2 | V | buffer_swing | schematic, extracted | ci | no |
 | classab_buffer | output_swing_high | output swing 0.2 V to 3.1 V | 3.1 |  | V | buffer_swing | schematic, extracted | ci | no |
@@ -20,10 +21,11 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | isfet_pixel | sense_phase_margin | (added: loop stability in sense (paper eq. 3-4)) | 45 |  | deg | pixel_stability | schematic, extracted | ci | no |
 | isfet_pixel | reset_settling_time | (added: phi1 must be long enough: 100 us reset window) |  | 100 | us | pixel_reset_track | schematic, extracted | ci | no |
 | isfet_pixel | reset_level_difference | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) |  | 1 | mV | pixel_reset_track | schematic, extracted | ci | no |
-| isfet_pixel | reset_level_difference_3sigma | (added: two-pixel reset level with device mismatch) |  | 20 | mV | pixel_reset_track | schematic | mc | no |
+| isfet_pixel | reset_level_difference_3sigma | (added: two-pixel reset level with device mismatch) |  | 20 | mV | pixel_reset_track | schematic | mc (MC: 3 sigma) | no |
 | isfet_pixel | tracking_error | (added: paper Fig. 4: both pixels track the same reaction) |  | 2 | mV | pixel_reset_track | schematic, extracted | ci | no |
 | isfet_pixel | ph_sensitivity_error | (added: paper Table IV: pH steps at 42.1 mV/pH) | -3 | 3 | % | pixel_ph_step | schematic, extracted | ci | no |
 | isfet_pixel | ph_linearity_error | (added: paper Fig. 12 calibration line) |  | 2 | mV | pixel_ph_step | schematic, extracted | ci | no |
+| isfet_pixel | ph_retention | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) |  | 5 | mV | pixel_ph_step | schematic, extracted | ci | no |
 | classab_buffer | buffer_quiescent_current | (added: budget split of brief row 2: buffer share) |  | 1.5 | uA | buffer_quiescent | schematic, extracted | ci | no |
 | classab_buffer | phase_margin_min_load | (added: stability at the lightest load) | 45 |  | deg | buffer_loopgain | schematic, extracted | ci | no |
 | classab_buffer | phase_margin_max_load | (added: stability at the heaviest load) | 45 |  | deg | buffer_loopgain | schematic, extracted | ci | no |
