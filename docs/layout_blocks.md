@@ -35,7 +35,7 @@ Floorplan (x right, y up; 56.4 x 69.6 um bounding box):
 | region | what |
 |---|---|
 | y 0.2 - 54 | nfet current mirror MNB/MN0/MNR/MNT: 32 one-finger W=1 L=16 units, interleaved (B N R B N R .., MNT in the middle), three per row, 12 rows in six stacked p+ ring pairs (neighbouring rings share their tap side; each row's bulk stubs run to the nearest ring side). The four spare slots hold one-finger dummies (gate, source, drain on vss) at alternating row ends, so every row is full. |
-| y 55 - 69.6, left | OTA input pair M1/M2 cross-coupled (rows AB / BA, each W=4 device as two W=2 halves), p+ ring |
+| y 55 - 69.6, left | OTA input pair M1/M2 cross-coupled (rows AB / BA, each W=4 device as two W=2 halves) with a one-finger W=2 dummy (gate, source, drain on vss) at each row end, so every input finger has a same-size neighbour on both sides (issue 8), p+ ring |
 | y 55 - 69.6, middle | one nwell, n+ ring on vdd: ISFET MP0 and replica MR (W=10 as 2 x 5 fingers, L=5) in row 1; loads M3/M4 and switches MS2/MS3 in row 2 |
 | y 55 - 61, right | MS1 in its own nwell, n+ ring on `mid` (its bulk) |
 | met3/met4, y 2.5 - 10 | Cf row D A A A A D (5.815 um units): top plates (fg) tapped by a 2x2 via3 cluster at the capm's top edge, met4 bus above the row; shared met3 bottom plate (out); dummies are shorted units on their own met3 islands tied to vss. Below the met5 plate's lower edge. |
@@ -54,13 +54,15 @@ diffusion, which is the antenna diode: Magic antennacheck clean.
 
 ### Sign-off (build/results/signoff_isfet_pixel.json)
 
+Re-run 2026-12-16 07:07 UTC on branch `pixdrift` after the OTA pair dummies were added:
+
 | check | result |
 |---|---|
 | Magic drc(full) | 0 |
 | KLayout sky130A_mr.drc (feol, beol, offgrid, floating_met) | 0 |
 | netgen LVS | 0 (unique match, no property errors, 8/8 pins) |
 | Magic antenna | 0 |
-| guard-ring check | 0 (all 49 gates, dummies included, in a ring of the right type) |
+| guard-ring check | 0 (every gate, the four OTA dummies included, in a ring of the right type) |
 | width x height | 56.4 x 69.6 um (spec <= 60 x 70) |
 | area | 3922 um^2 (spec <= 4200) |
 
