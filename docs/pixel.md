@@ -43,7 +43,11 @@ tests `tests/test_pixel_*.py`.
   off (width binning) and would have failed drift at 85 C; the identical replica costs 50 nA more.
 * **Bias**: nfet mirror of unit devices W/L 1/16 (10 nA each) from the `ibias` pin (100 nA
   reference from the bench): ISFET load 10 units, OTA tail 2, replica 10. Every device has
-  AD/AS/PD/PS.
+  AD/AS/PD/PS, and they are the DRAWN ones (issue 9): `axtrode/sizing/pixel.py:_diff` measures
+  the layout generator's diffusion columns (perimeter with gate edges, as Magic extracts and
+  BSIM4 perMod=1 expects); `tests/test_pixel_junctions.py` compares them with the extraction.
+  MS1's fg-side drain: 0.1197 um^2 / 1.41 um (was 0.2436 / 2.0 from a generic 0.58 um
+  diffusion length: the schematic drift was twice the extracted one).
 * Pins: `vdd vss vref ibias phi1 phi1b fg out`. The benches set `vref = vdd - 1.0 V`, which puts the
   ISFET at the replica diode's Vsd (so `vx` copies fg); on chip this comes from the array's bias
   block.
@@ -284,3 +288,10 @@ average 8-22): `pytest tests/test_pixel_*.py` (every pixel bench, ci form) 5 min
 11 min 58 s at load ~13; planted faults 20-32 s; the benches on both views ~10 min each. One deck costs ~5 s on an idle core (model
 loading dominates), 31 decks per view, so an idle 2-core runner needs ~2-3 min per view. If CI runners are as loaded as this host the
 15 min budget is nearly used up; the next saving is one deck per corner for the op/ac/noise benches.
+
+Issue 9 adds (measured on this host, 2 cores, shared load): `pixel_leakage` Monte Carlo 2 decks of
+30 pixels, ~20 s each on the schematic (the bench went 67 -> 199 s with the 4 nominal holds under
+load); `pixel_ph_step` is now a 30 s transient per corner (~25 s each, 55 s for the four corners);
+the four literal diode faults 4 staircases (~25 s each) plus one real staircase; the
+reproducibility test 3 short decks (~30 s). The full-mode drift MC (200 samples = 4 decks of 50 per
+corner) costs ~1 min per corner on the schematic and ~4 min on the extracted netlist.
