@@ -170,7 +170,7 @@ parameters:
   - {block: isfet_pixel, parameter: ph_retention, unit: mV,
      brief: {added: "brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase"},
      limit: {max: 5.0},
-     conditions: "largest |change| of the output over a 5 s level that followed a 1 pH step (read 10 ms after the step and at the level's end), staircase of ph_linearity_error; 1 mV/s x 5 s",
+     conditions: "largest abs(change) of the output over a 5 s level that followed a 1 pH step (read 10 ms after the step and at the level's end), staircase of ph_linearity_error; 1 mV/s x 5 s",
      bench: pixel_ph_step, views: [schematic, extracted], corners: [ci], revised: no}
 
   - {block: classab_buffer, parameter: buffer_quiescent_current, unit: uA,

@@ -64,7 +64,7 @@ was tried and fails: the hot switch junction pins fg instead and the OTA rails).
 | pixel_quiescent | op in sense phase: IDD and the ISFET drain current; MC (30 samples, seed 20261216) of the bias current, reported as the mean +/- 3 sigma edge farther from 100 nA |
 | pixel_gain | 100 mVpp 100 Hz on the reference electrode after a reset, sine fit of out over two periods; gain/(Cp/Cf) - 1. MC: ac at 100 Hz per sample, mean +/- 3 sigma edge |
 | pixel_noise | .noise of out in sense phase, 2 mHz - 3.5 Hz (electronic only) |
-| pixel_leakage | reset, open, hold 5 s at constant pH; gmin 1e-22 (far below the junctions' 1e-16..1e-13 S), abstol 1e-18; linear fit 10 ms - 5 s; then a 100 mV-worth pH step must be followed (a railed pixel would show no drift). **Monte Carlo (`leakage_drift_mc`, issue 9)**: the same hold with mismatch (`*_mm`) at the drift corners of `spec/corners.yaml` (ff_85C_3v6, tt_85C_3v3); up to 50 pixels (samples) per deck, deck j seeded `.option seed=<seed + j>` (reproducible bit for bit whatever the worker count), abstol 1e-16 (1e-18 fails the initial point with many pixels); statistic \|mean\| + 3 sigma of the signed slopes; every sample must follow the 100 mV step |
+| pixel_leakage | reset, open, hold 5 s at constant pH; gmin 1e-22 (far below the junctions' 1e-16..1e-13 S), abstol 1e-18; linear fit 10 ms - 5 s; then a 100 mV-worth pH step must be followed (a railed pixel would show no drift). **Monte Carlo (`leakage_drift_mc`, issue 9)**: the same hold with mismatch (`*_mm`) at the drift corners of `spec/corners.yaml` (ff_85C_3v6, tt_85C_3v3); up to 50 pixels (samples) per deck, deck j seeded `.option seed=<seed + j>` (reproducible bit for bit whatever the worker count), abstol 1e-16 (1e-18 fails the initial point with many pixels); statistic abs(mean) + 3 sigma of the signed slopes; every sample must follow the 100 mV step |
 | pixel_stability | Tian/Middlebrook two-injection probe at the ISFET drain (loop-break copy made by connectivity), reset (phi1 high) and sense (inductor DC) |
 | pixel_reset_track | two pixels with Vtc 0 and +20 mV: 100 mV disturbance, 200 us reset window (settling to 1 mV), then the paper's 2.6 pH in 8 s reaction (sigmoid); MC of the reset-level difference (op in reset per sample) |
 | pixel_ph_step | reset at pH 7, then the staircase 7 -> 5 -> 6 -> 7 -> 8 -> 9 of Table IV with **5 s a level** (hold settings, gmin 1e-22); each level read at its END so the drift is inside the figures; fitted mV/pH vs 42.1 x Cp/Cf, linearity (largest residual), retention (largest change over a level that followed a 1 pH step, 10 ms after the step to the level's end) |
@@ -95,13 +95,14 @@ well-bias fault stays as an extra for the drift rows.
 
 ## Measured figures
 
-Run 2026-12-16 02:25-02:54 UTC (`python -m axtrode.bench --only pixel --view schematic|extracted`,
-gain re-run 02:50 after shortening its transient, then `python -m axtrode.check --block isfet_pixel`);
+Run 2026-12-16 07:35-07:52 UTC on branch `pixdrift` (`taskset -c 0,1 python -m axtrode.bench
+--block isfet_pixel --view schematic|extracted`, then `python -m axtrode.check --block isfet_pixel`);
 table generated from `build/summary.json` by `python -m axtrode.benchlib.pixel`. The extracted view
-is the layout colleague's `build/pex/isfet_pixel.spice` of 02:21 (the benches find the ISFET and
-the loop-break point by connectivity and wire the cell by pin name). Margin = distance to the
-nearest limit. MC statistics (gain, bias current): mean +/- 3 sigma, the edge farther from the
-target; reset-level: 3 sigma.
+is `build/pex/isfet_pixel.spice` re-extracted in this worktree after the OTA dummies (07:07).
+Margin = distance to the nearest limit. MC statistics: gain and bias current mean +/- 3 sigma, the
+edge farther from the target; reset level 3 sigma; hold drift abs(mean) + 3 sigma (30 samples in
+CI; the 200-sample figures are in "What misses" below: 2.96 / 2.90 mV/s schematic).
+117 of 121 figures pass; the 4 `leakage_drift_mc` figures FAIL.
 
 | parameter | view | corner | measured | unit | limit | brief | margin | result |
 |---|---|---|---|---|---|---|---|---|
@@ -114,33 +115,37 @@ target; reset-level: 3 sigma.
 | pixel_bias_current | extracted | ss_85C_3v0 | 101.1 | nA | 90..110 | 100 nA | 8.92 | PASS |
 | pixel_bias_current | extracted | ff_-40C_3v6 | 101.7 | nA | 90..110 | 100 nA | 8.327 | PASS |
 | pixel_bias_current | extracted | ff_85C_3v6 | 101.6 | nA | 90..110 | 100 nA | 8.429 | PASS |
-| pixel_bias_current | extracted | mc_tt_27C_3v3 | 105.7 | nA | 90..110 | 100 nA | 4.328 | PASS |
+| pixel_bias_current | extracted | mc_tt_27C_3v3 | 105.8 | nA | 90..110 | 100 nA | 4.222 | PASS |
 | gain_error | schematic | tt_27C_3v3 | -0.00655 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
-| gain_error | schematic | ss_85C_3v0 | -0.007057 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
+| gain_error | schematic | ss_85C_3v0 | -0.007065 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
 | gain_error | schematic | ff_-40C_3v6 | -0.00606 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.994 | PASS |
-| gain_error | schematic | ff_85C_3v6 | -0.007062 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
+| gain_error | schematic | ff_85C_3v6 | -0.007068 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
 | gain_error | schematic | mc_tt_27C_3v3 | -0.141 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.859 | PASS |
-| gain_error | extracted | tt_27C_3v3 | -1.598 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.402 | PASS |
-| gain_error | extracted | ss_85C_3v0 | -1.602 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.398 | PASS |
-| gain_error | extracted | ff_-40C_3v6 | -1.594 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.406 | PASS |
-| gain_error | extracted | ff_85C_3v6 | -1.6 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.4 | PASS |
-| gain_error | extracted | mc_tt_27C_3v3 | -1.715 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.285 | PASS |
+| gain_error | extracted | tt_27C_3v3 | -1.712 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.288 | PASS |
+| gain_error | extracted | ss_85C_3v0 | -1.715 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.285 | PASS |
+| gain_error | extracted | ff_-40C_3v6 | -1.707 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.293 | PASS |
+| gain_error | extracted | ff_85C_3v6 | -1.714 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.286 | PASS |
+| gain_error | extracted | mc_tt_27C_3v3 | -1.839 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.161 | PASS |
 | output_noise | schematic | tt_27C_3v3 | 0.01276 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9872 | PASS |
-| output_noise | schematic | ss_85C_3v0 | 0.06157 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9384 | PASS |
+| output_noise | schematic | ss_85C_3v0 | 0.03667 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9633 | PASS |
 | output_noise | schematic | ff_-40C_3v6 | 0.01152 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9885 | PASS |
-| output_noise | schematic | ff_85C_3v6 | 0.06071 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9393 | PASS |
-| output_noise | extracted | tt_27C_3v3 | 0.01452 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9855 | PASS |
-| output_noise | extracted | ss_85C_3v0 | 0.03706 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9629 | PASS |
-| output_noise | extracted | ff_-40C_3v6 | 0.01309 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9869 | PASS |
-| output_noise | extracted | ff_85C_3v6 | 0.03644 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9636 | PASS |
-| leakage_drift | schematic | tt_27C_3v3 | 0.001999 | mV/s | -..1 | 1 mV/s | 0.998 | PASS |
-| leakage_drift | schematic | ss_85C_3v0 | 0.07912 | mV/s | -..1 | 1 mV/s | 0.9209 | PASS |
-| leakage_drift | schematic | ff_-40C_3v6 | 0.004851 | mV/s | -..1 | 1 mV/s | 0.9951 | PASS |
-| leakage_drift | schematic | ff_85C_3v6 | 0.2451 | mV/s | -..1 | 1 mV/s | 0.7549 | PASS |
-| leakage_drift | extracted | tt_27C_3v3 | 0.003666 | mV/s | -..1 | 1 mV/s | 0.9963 | PASS |
-| leakage_drift | extracted | ss_85C_3v0 | 0.0515 | mV/s | -..1 | 1 mV/s | 0.9485 | PASS |
-| leakage_drift | extracted | ff_-40C_3v6 | 0.0006825 | mV/s | -..1 | 1 mV/s | 0.9993 | PASS |
-| leakage_drift | extracted | ff_85C_3v6 | 0.1457 | mV/s | -..1 | 1 mV/s | 0.8543 | PASS |
+| output_noise | schematic | ff_85C_3v6 | 0.03613 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9639 | PASS |
+| output_noise | extracted | tt_27C_3v3 | 0.01454 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9855 | PASS |
+| output_noise | extracted | ss_85C_3v0 | 0.03703 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.963 | PASS |
+| output_noise | extracted | ff_-40C_3v6 | 0.01311 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9869 | PASS |
+| output_noise | extracted | ff_85C_3v6 | 0.03641 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9636 | PASS |
+| leakage_drift | schematic | tt_27C_3v3 | 0.002671 | mV/s | -..1 | 1 mV/s | 0.9973 | PASS |
+| leakage_drift | schematic | ss_85C_3v0 | 0.0456 | mV/s | -..1 | 1 mV/s | 0.9544 | PASS |
+| leakage_drift | schematic | ff_-40C_3v6 | 0.004804 | mV/s | -..1 | 1 mV/s | 0.9952 | PASS |
+| leakage_drift | schematic | ff_85C_3v6 | 0.1408 | mV/s | -..1 | 1 mV/s | 0.8592 | PASS |
+| leakage_drift | extracted | tt_27C_3v3 | 0.003901 | mV/s | -..1 | 1 mV/s | 0.9961 | PASS |
+| leakage_drift | extracted | ss_85C_3v0 | 0.05524 | mV/s | -..1 | 1 mV/s | 0.9448 | PASS |
+| leakage_drift | extracted | ff_-40C_3v6 | 0.00366 | mV/s | -..1 | 1 mV/s | 0.9963 | PASS |
+| leakage_drift | extracted | ff_85C_3v6 | 0.1474 | mV/s | -..1 | 1 mV/s | 0.8526 | PASS |
+| leakage_drift_mc | schematic | mc_ff_85C_3v6 | 2.885 | mV/s | -..1 | 1 mV/s | -1.885 | FAIL |
+| leakage_drift_mc | schematic | mc_tt_85C_3v3 | 2.825 | mV/s | -..1 | 1 mV/s | -1.825 | FAIL |
+| leakage_drift_mc | extracted | mc_ff_85C_3v6 | 2.061 | mV/s | -..1 | 1 mV/s | -1.061 | FAIL |
+| leakage_drift_mc | extracted | mc_tt_85C_3v3 | 2.006 | mV/s | -..1 | 1 mV/s | -1.006 | FAIL |
 | pixel_quiescent_current | schematic | tt_27C_3v3 | 222.7 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.3 | PASS |
 | pixel_quiescent_current | schematic | ss_85C_3v0 | 222.3 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.7 | PASS |
 | pixel_quiescent_current | schematic | ff_-40C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
@@ -149,30 +154,30 @@ target; reset-level: 3 sigma.
 | pixel_quiescent_current | extracted | ss_85C_3v0 | 222.3 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.7 | PASS |
 | pixel_quiescent_current | extracted | ff_-40C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
 | pixel_quiescent_current | extracted | ff_85C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
-| reset_phase_margin | schematic | tt_27C_3v3 | 70.55 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 25.55 | PASS |
-| reset_phase_margin | schematic | ss_85C_3v0 | 71.21 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 26.21 | PASS |
-| reset_phase_margin | schematic | ff_-40C_3v6 | 69.31 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 24.31 | PASS |
-| reset_phase_margin | schematic | ff_85C_3v6 | 70.92 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 25.92 | PASS |
-| reset_phase_margin | extracted | tt_27C_3v3 | 68.57 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 23.57 | PASS |
-| reset_phase_margin | extracted | ss_85C_3v0 | 69.3 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 24.3 | PASS |
-| reset_phase_margin | extracted | ff_-40C_3v6 | 67.2 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 22.2 | PASS |
-| reset_phase_margin | extracted | ff_85C_3v6 | 68.96 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 23.96 | PASS |
-| sense_phase_margin | schematic | tt_27C_3v3 | 60.32 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 15.32 | PASS |
-| sense_phase_margin | schematic | ss_85C_3v0 | 61.36 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 16.36 | PASS |
-| sense_phase_margin | schematic | ff_-40C_3v6 | 58.31 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 13.31 | PASS |
-| sense_phase_margin | schematic | ff_85C_3v6 | 60.84 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 15.84 | PASS |
-| sense_phase_margin | extracted | tt_27C_3v3 | 58.76 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 13.76 | PASS |
-| sense_phase_margin | extracted | ss_85C_3v0 | 59.91 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 14.91 | PASS |
-| sense_phase_margin | extracted | ff_-40C_3v6 | 56.63 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 11.63 | PASS |
-| sense_phase_margin | extracted | ff_85C_3v6 | 59.24 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 14.24 | PASS |
-| reset_settling_time | schematic | tt_27C_3v3 | 4.178 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.82 | PASS |
-| reset_settling_time | schematic | ss_85C_3v0 | 5.68 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.32 | PASS |
-| reset_settling_time | schematic | ff_-40C_3v6 | 3.308 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 96.69 | PASS |
-| reset_settling_time | schematic | ff_85C_3v6 | 4.965 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.04 | PASS |
-| reset_settling_time | extracted | tt_27C_3v3 | 4.295 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.7 | PASS |
-| reset_settling_time | extracted | ss_85C_3v0 | 4.096 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.9 | PASS |
-| reset_settling_time | extracted | ff_-40C_3v6 | 4.007 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.99 | PASS |
-| reset_settling_time | extracted | ff_85C_3v6 | 5.193 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.81 | PASS |
+| reset_phase_margin | schematic | tt_27C_3v3 | 70.81 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 25.81 | PASS |
+| reset_phase_margin | schematic | ss_85C_3v0 | 71.5 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 26.5 | PASS |
+| reset_phase_margin | schematic | ff_-40C_3v6 | 69.54 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 24.54 | PASS |
+| reset_phase_margin | schematic | ff_85C_3v6 | 71.15 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 26.15 | PASS |
+| reset_phase_margin | extracted | tt_27C_3v3 | 68.56 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 23.56 | PASS |
+| reset_phase_margin | extracted | ss_85C_3v0 | 69.29 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 24.29 | PASS |
+| reset_phase_margin | extracted | ff_-40C_3v6 | 67.18 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 22.18 | PASS |
+| reset_phase_margin | extracted | ff_85C_3v6 | 68.95 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 23.95 | PASS |
+| sense_phase_margin | schematic | tt_27C_3v3 | 60.71 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 15.71 | PASS |
+| sense_phase_margin | schematic | ss_85C_3v0 | 61.79 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 16.79 | PASS |
+| sense_phase_margin | schematic | ff_-40C_3v6 | 58.66 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 13.66 | PASS |
+| sense_phase_margin | schematic | ff_85C_3v6 | 61.18 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 16.18 | PASS |
+| sense_phase_margin | extracted | tt_27C_3v3 | 58.72 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 13.72 | PASS |
+| sense_phase_margin | extracted | ss_85C_3v0 | 59.87 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 14.87 | PASS |
+| sense_phase_margin | extracted | ff_-40C_3v6 | 56.58 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 11.58 | PASS |
+| sense_phase_margin | extracted | ff_85C_3v6 | 59.2 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 14.2 | PASS |
+| reset_settling_time | schematic | tt_27C_3v3 | 4.214 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.79 | PASS |
+| reset_settling_time | schematic | ss_85C_3v0 | 3.813 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 96.19 | PASS |
+| reset_settling_time | schematic | ff_-40C_3v6 | 3.292 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 96.71 | PASS |
+| reset_settling_time | schematic | ff_85C_3v6 | 4.947 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.05 | PASS |
+| reset_settling_time | extracted | tt_27C_3v3 | 4.842 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.16 | PASS |
+| reset_settling_time | extracted | ss_85C_3v0 | 4.104 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.9 | PASS |
+| reset_settling_time | extracted | ff_-40C_3v6 | 4.07 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.93 | PASS |
+| reset_settling_time | extracted | ff_85C_3v6 | 5.287 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.71 | PASS |
 | reset_level_difference | schematic | tt_27C_3v3 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | schematic | ss_85C_3v0 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | schematic | ff_-40C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
@@ -182,30 +187,38 @@ target; reset-level: 3 sigma.
 | reset_level_difference | extracted | ff_-40C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | extracted | ff_85C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference_3sigma | schematic | mc_tt_27C_3v3 | 7.247 | mV | -..20 | (added: two-pixel reset level with device mismatch) | 12.75 | PASS |
-| tracking_error | schematic | tt_27C_3v3 | 0.00597 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.994 | PASS |
-| tracking_error | schematic | ss_85C_3v0 | 0.00555 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.994 | PASS |
-| tracking_error | schematic | ff_-40C_3v6 | 0.00527 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
-| tracking_error | schematic | ff_85C_3v6 | 0.00544 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
-| tracking_error | extracted | tt_27C_3v3 | 0.00162 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.998 | PASS |
-| tracking_error | extracted | ss_85C_3v0 | 0.0052 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
-| tracking_error | extracted | ff_-40C_3v6 | 0.00403 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.996 | PASS |
-| tracking_error | extracted | ff_85C_3v6 | 0.00196 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.998 | PASS |
-| ph_sensitivity_error | schematic | tt_27C_3v3 | -0.006443 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.994 | PASS |
-| ph_sensitivity_error | schematic | ss_85C_3v0 | -0.007197 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.993 | PASS |
-| ph_sensitivity_error | schematic | ff_-40C_3v6 | -0.0055 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.994 | PASS |
-| ph_sensitivity_error | schematic | ff_85C_3v6 | -0.007574 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.992 | PASS |
-| ph_sensitivity_error | extracted | tt_27C_3v3 | -1.598 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.402 | PASS |
-| ph_sensitivity_error | extracted | ss_85C_3v0 | -1.602 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.398 | PASS |
-| ph_sensitivity_error | extracted | ff_-40C_3v6 | -1.594 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.406 | PASS |
-| ph_sensitivity_error | extracted | ff_85C_3v6 | -1.6 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.4 | PASS |
-| ph_linearity_error | schematic | tt_27C_3v3 | 0.002 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.998 | PASS |
-| ph_linearity_error | schematic | ss_85C_3v0 | 0.0022 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.998 | PASS |
-| ph_linearity_error | schematic | ff_-40C_3v6 | 0.0284 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.972 | PASS |
-| ph_linearity_error | schematic | ff_85C_3v6 | 0.01 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.99 | PASS |
-| ph_linearity_error | extracted | tt_27C_3v3 | 0.0048 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.995 | PASS |
-| ph_linearity_error | extracted | ss_85C_3v0 | 0.005 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.995 | PASS |
-| ph_linearity_error | extracted | ff_-40C_3v6 | 0.0014 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.999 | PASS |
-| ph_linearity_error | extracted | ff_85C_3v6 | 0.0003 | mV | -..2 | (added: paper Fig. 12 calibration line) | 2 | PASS |
+| tracking_error | schematic | tt_27C_3v3 | 0.00115 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.999 | PASS |
+| tracking_error | schematic | ss_85C_3v0 | 0.00464 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
+| tracking_error | schematic | ff_-40C_3v6 | 0.00507 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
+| tracking_error | schematic | ff_85C_3v6 | 0.00458 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
+| tracking_error | extracted | tt_27C_3v3 | 0.00167 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.998 | PASS |
+| tracking_error | extracted | ss_85C_3v0 | 0.00518 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
+| tracking_error | extracted | ff_-40C_3v6 | 0.00408 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.996 | PASS |
+| tracking_error | extracted | ff_85C_3v6 | 0.00198 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.998 | PASS |
+| ph_sensitivity_error | schematic | tt_27C_3v3 | 0.01016 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.99 | PASS |
+| ph_sensitivity_error | schematic | ss_85C_3v0 | 0.4285 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.571 | PASS |
+| ph_sensitivity_error | schematic | ff_-40C_3v6 | 0.03088 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.969 | PASS |
+| ph_sensitivity_error | schematic | ff_85C_3v6 | 1.32 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.68 | PASS |
+| ph_sensitivity_error | extracted | tt_27C_3v3 | -1.669 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.331 | PASS |
+| ph_sensitivity_error | extracted | ss_85C_3v0 | -1.202 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.798 | PASS |
+| ph_sensitivity_error | extracted | ff_-40C_3v6 | -1.679 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.321 | PASS |
+| ph_sensitivity_error | extracted | ff_85C_3v6 | -0.3126 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.687 | PASS |
+| ph_linearity_error | schematic | tt_27C_3v3 | 0.02227 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.978 | PASS |
+| ph_linearity_error | schematic | ss_85C_3v0 | 0.5783 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.422 | PASS |
+| ph_linearity_error | schematic | ff_-40C_3v6 | 0.04629 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.954 | PASS |
+| ph_linearity_error | schematic | ff_85C_3v6 | 1.766 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.2344 | PASS |
+| ph_linearity_error | extracted | tt_27C_3v3 | 0.04612 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.954 | PASS |
+| ph_linearity_error | extracted | ss_85C_3v0 | 0.7 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.3 | PASS |
+| ph_linearity_error | extracted | ff_-40C_3v6 | 0.03884 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.961 | PASS |
+| ph_linearity_error | extracted | ff_85C_3v6 | 1.866 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.1344 | PASS |
+| ph_retention | schematic | tt_27C_3v3 | 0.01489 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.985 | PASS |
+| ph_retention | schematic | ss_85C_3v0 | 0.2345 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.765 | PASS |
+| ph_retention | schematic | ff_-40C_3v6 | 0.02332 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.977 | PASS |
+| ph_retention | schematic | ff_85C_3v6 | 0.7094 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.291 | PASS |
+| ph_retention | extracted | tt_27C_3v3 | 0.03273 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.967 | PASS |
+| ph_retention | extracted | ss_85C_3v0 | 0.2769 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.723 | PASS |
+| ph_retention | extracted | ff_-40C_3v6 | 0.02367 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.976 | PASS |
+| ph_retention | extracted | ff_85C_3v6 | 0.744 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.256 | PASS |
 
 ## Sizing prediction vs bench (tt, schematic)
 
@@ -214,7 +227,7 @@ target; reset-level: 3 sigma.
 | gain | Cp/Cf = 1.2598 | 1.2597 (-0.007 %); extracted -1.6 % (routing adds to Cf, paper Table I saw +4 fF too) |
 | output noise | 0.005 mVrms (ISFET flicker only, eq. 5) | 0.013 mVrms (OTA and mirror add) |
 | phase margin reset / sense | 76 / 65 deg (eq. 4, guessed parasitics) | 70.6 / 60.3 deg |
-| drift at 85 C | 0.29 mV/s at a 0.5 mV copy error | 0.25 (ff) / 0.08 (ss) mV/s |
+| drift at 85 C | 0.12 mV/s at a 0.5 mV copy error (drawn junctions) | 0.14 (ff) / 0.05 (ss) mV/s nominal; with mismatch abs(mean)+3 sigma 2.9 (FAIL) |
 | reset-level 3 sigma | 7.2 mV (Pelgrom, ISFET pair) | 7.2 mV (MC, 30 samples) |
 
 ## What misses, what is marginal, and why
