@@ -278,6 +278,10 @@ CI; the 200-sample figures are in "What misses" below: 2.96 / 2.90 mV/s schemati
     the bench on a model gap.
   - *Larger Cp and Cf at the same ratio*: drift ~ 1/Cf, 3x needs a 3x plate (Cp is the
     passivation over the 54 um plate), not in 60 x 70 um.
+  CI (30 samples) reads 2.89 / 2.83 mV/s on the schematic and 2.06 / 2.01 on the extracted
+  netlist: the extracted devices are listed in another order (and the ISFET as two fingers), so
+  the same seed gives other draws; at 30 samples sigma itself is known to ~+/-13 %. Both views
+  and both sample counts agree on the verdict (FAIL by ~2-3x).
   Left for the lead: a bootstrapped sample-and-hold of fg for `mid` (buffer + ~1 pF, second
   order in the buffer offset), or a hold spec at the reaction temperature (65 C passes).
 * **Pixel bias MC** 105.7-106.4 nA at the +3 sigma edge (limit 110): mirror mismatch plus a
