@@ -78,6 +78,8 @@ class Row:
                 names.append("mc_" + monte_carlo()["corner"])
             elif c == "mismatch":      # every process section's *_mm twin (corners.yaml)
                 names += ["mc_" + k for k in monte_carlo()["mismatch_corners"]]
+            elif c == "mc_drift":   # the hold-drift Monte Carlo corners (spec/corners.yaml)
+                names += ["mc_" + n for n in monte_carlo()["drift_corners"]]
             else:
                 names.append(c)
         if mode == "full" and "ci" in self.corners:
@@ -145,7 +147,7 @@ def load(path: Path | str = SPEC_FILE) -> list[Row]:
             raise SpecError(f"{path}: {where}: field 'views': must be a non-empty subset of {sorted(VIEWS)}")
         if known_corners is None:
             try:
-                known_corners = {c.name for c in ci_corners() + full_corners()} | {"ci", "full", "mc", "mismatch", "layout"}
+                known_corners = {c.name for c in ci_corners() + full_corners()} | {"ci", "full", "mc", "mismatch", "mc_drift", "layout"}
             except CornerError as e:
                 raise SpecError(str(e)) from e
         for c in r["corners"]:
@@ -183,5 +185,5 @@ def table_markdown(rows: list[Row]) -> str:
         rev = f"yes: {r.revised['reason']}" if r.revised else "no"
         out.append(f"| {r.block} | {r.parameter} | {r.brief_text} | {fmt(r.limit_min)} | "
                    f"{fmt(r.limit_max)} | {r.unit} | {r.bench} | {', '.join(r.views)} | "
-                   f"{', '.join(r.corners)} | {rev} |")
+                   f"{', '.join(r.corners)}{' (MC: ' + r.extra['statistic'] + ')' if r.extra.get('statistic') else ''} | {rev} |")
     return "\n".join(out)

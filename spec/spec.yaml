@@ -39,6 +39,7 @@ parameters:
      brief: {row: 1, text: "100 nA", nominal: 100},
      limit: {min: 90, max: 110},
      conditions: "ISFET drain current in sense phase, ibias pin fed 100 nA ideal reference (bench only)",
+     statistic: "mean +/- 3 sigma, the edge farther from 100 nA",
      bench: pixel_quiescent, views: [schematic, extracted], corners: [ci, mc],
      revised: {milestone: M1, reason: "The brief gives a nominal only. +/-10 % is the mirror's 3-sigma error budget at the mirror area of docs/sizing.md plus the supply/temperature spread of the cascode-less mirror; tighter needs a trimmed reference, not this block."}}
 
@@ -52,6 +53,7 @@ parameters:
      brief: {row: 3, text: "gain Cp/Cf within 3 % of design", min: -3, max: 3},
      limit: {min: -3, max: 3},
      conditions: "(Vout amplitude / tone amplitude) / (Cp/Cf design) - 1, 100 mVpp 100 Hz on the reference electrode (paper Section IV-B); Cp at design value; MIM at its nominal (RC) corner, since an absolute MIM or passivation shift is calibrated out with the pH buffer (paper Section IV-B)",
+     statistic: "mean +/- 3 sigma, the edge farther from 0",
      bench: pixel_gain, views: [schematic, extracted], corners: [ci, mc], revised: no}
 
   - {block: isfet_pixel, parameter: output_noise, unit: mVrms,
@@ -65,6 +67,13 @@ parameters:
      limit: {max: 1.0},
      conditions: "|dVout/dt| from a linear fit over a hold of several seconds at constant pH, gmin 1e-22, all junction areas given",
      bench: pixel_leakage, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_pixel, parameter: leakage_drift_mc, unit: mV/s,
+     brief: {row: 5, text: "1 mV/s", max: 1.0},
+     limit: {max: 1.0},
+     conditions: "STATISTIC abs(mean) + 3 sigma of the signed dVout/dt over a fixed-seed Monte Carlo (*_mm section, one pixel per sample, seed and samples from spec/corners.yaml: >= 30 in CI, >= 200 full); each sample held >= 5 s at constant pH after a pH 7 reset, linear fit 10 ms..5 s, gmin 1e-22, drawn junction areas; every sample must then follow a 100 mV step",
+     statistic: "abs(mean) + 3 sigma of the signed drift",
+     bench: pixel_leakage, views: [schematic, extracted], corners: [mc_drift], revised: no}
 
   - {block: classab_buffer, parameter: offset_3sigma, unit: mV,
      brief: {row: 6, text: "buffer 3-sigma offset 2 mV", max: 2.0},
@@ -143,6 +152,7 @@ parameters:
      brief: {added: "two-pixel reset level with device mismatch"},
      limit: {max: 20},
      conditions: "3 x sigma of Vout1 - Vout2 at end of phi1, fixed-seed Monte Carlo; set by the ISFET/OTA pair mismatch, which the differential readout (phase 2) subtracts",
+     statistic: "3 sigma",
      bench: pixel_reset_track, views: [schematic], corners: [mc], revised: no}
 
   - {block: isfet_pixel, parameter: tracking_error, unit: mV,
@@ -154,13 +164,19 @@ parameters:
   - {block: isfet_pixel, parameter: ph_sensitivity_error, unit: "%",
      brief: {added: "paper Table IV: pH steps at 42.1 mV/pH"},
      limit: {min: -3, max: 3},
-     conditions: "(fitted mV/pH over pH 5..9 after reset at pH 7) / (42.1 mV/pH x Cp/Cf design) - 1",
+     conditions: "(slope of the line fitted to the staircase outputs of ph_linearity_error, pH 5..9, read at the end of each 5 s level) / (42.1 mV/pH x Cp/Cf design) - 1",
      bench: pixel_ph_step, views: [schematic, extracted], corners: [ci], revised: no}
 
   - {block: isfet_pixel, parameter: ph_linearity_error, unit: mV,
      brief: {added: "paper Fig. 12 calibration line"},
      limit: {max: 2.0},
-     conditions: "max deviation of the pH 5..9 step outputs from their straight-line fit",
+     conditions: "max deviation from their straight-line fit of the outputs read at the END of each level of the staircase pH 7 -> 5 -> 6 -> 7 -> 8 -> 9 (paper Table IV order), reset at pH 7, 5 s a level: the hold drift is inside the figure",
+     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_pixel, parameter: ph_retention, unit: mV,
+     brief: {added: "brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase"},
+     limit: {max: 5.0},
+     conditions: "largest abs(change) of the output over a 5 s level that followed a 1 pH step (read 10 ms after the step and at the level's end), staircase of ph_linearity_error; 1 mV/s x 5 s",
      bench: pixel_ph_step, views: [schematic, extracted], corners: [ci], revised: no}
 
   - {block: classab_buffer, parameter: buffer_quiescent_current, unit: uA,

@@ -412,8 +412,27 @@ def _gain_mc(net: Path, view: str, mode: str):
         return [_none("gain_error", view, name, "%", f"{type(e).__name__}: {e}")]
 
 
-# ---------------------------------------------------------------- 3. pH steps
-P_PARAMS = [("ph_sensitivity_error", "%"), ("ph_linearity_error", "mV")]
+# ---------------------------------------------------------------- 3. pH staircase (Table IV)
+P_PARAMS = [("ph_sensitivity_error", "%"), ("ph_linearity_error", "mV"), ("ph_retention", "mV")]
+PH_SEQ = (7, 5, 6, 7, 8, 9)   # paper Table IV order, reset at pH 7
+PH_LEVEL_S = 5.0              # each level held as a reaction is read (>= 5 s)
+PH_RESET = 1e-3               # phi1 high 0..1 ms
+PH_SETTLE = 10e-3             # read a level's start 10 ms after its step (loop settled)
+
+
+def staircase(s_v: float):
+    """[(t_start, t_end, pH)] of the levels and the Vchem pwl (10 us edges)."""
+    lv, pts = [], [(0.0, 0.0)]
+    for i, ph in enumerate(PH_SEQ):
+        t0 = PH_RESET + i * PH_LEVEL_S
+        lv.append((t0, t0 + PH_LEVEL_S, ph))
+        if i:
+            pts += [(t0, s_v * (PH_SEQ[i - 1] - 7)), (t0 + 10e-6, s_v * (ph - 7))]
+    pts.append((lv[-1][1], s_v * (PH_SEQ[-1] - 7)))
+    return lv, " ".join(f"{t:.9g} {v:.6g}" for t, v in pts)
+
+
+# the front-end's short pH steps (reset before each step; the buffer path, not the hold, is measured)
 PH_STEPS = (5, 6, 8, 9)
 PH_WIN = 4e-3
 
@@ -459,16 +478,41 @@ def ph_figures(m: dict):
 
 
 def _ph_corner(c: Corner, net: Path, view: str):
+    """Reset at pH 7, then the staircase 7 -> 5 -> 6 -> 7 -> 8 -> 9, PH_LEVEL_S a level, with
+    the hold bench's leakage settings (gmin 1e-22). Each level is read at its END, so the hold
+    drift is inside the figures: output vs pH fitted by a line -> sensitivity error against
+    42.1 mV/pH x Cp/Cf and the largest residual (linearity); retention = largest change of the
+    output over a level that followed a 1 pH step (read PH_SETTLE after the step and at the end)."""
     def go():
-        win, pwl, times = ph_stimulus()
-        deck = (header(c, net, gmin=1e-20) + clocks(c, win) + "vre re 0 dc 1.65\n" +
+        s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
+        gd = sizes()["gain_design"]
+        lv, pwl = staircase(s)
+        te = lv[-1][1]
+        name = f"pixel_ph_{c.name}{_tag(net)}"
+        deck = (header(c, net) + LEAK_OPTS_ROBUST + clocks(c, [(0, PH_RESET)]) + "vre re 0 dc 1.65\n" +
                 pixel(1, vchem=f"pwl({pwl})") +
-                f".control\ntran 5u {len(PH_STEPS) * PH_WIN:.6g} 0 20u\n" + ph_meas("out1", times) +
-                "\n.endc\n.end\n")
-        m, _ = ngspice.run(deck, f"pixel_ph_{c.name}{_tag(net)}")
-        err, lin, det = ph_figures(m)
+                f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\nwrdata ph.txt v(out1)\n.endc\n.end\n")
+        ngspice.run(deck, name, timeout=3000)
+        data = _wr(SIM_DIR / name / "ph.txt")
+        t, v = data[:, 0], data[:, 1]
+        if t[-1] < te * 0.999:
+            raise ngspice.SimError(f"staircase stopped at {t[-1]:g} s")
+        at = lambda x: float(np.interp(x, t, v))
+        base = at(PH_RESET + PH_SETTLE)
+        x = np.array([ph for _, _, ph in lv], float)
+        y = np.array([at(t1 - 1e-3) - base for _, t1, _ in lv]) * 1e3
+        slope, icpt = np.polyfit(x, y, 1)
+        lin = float(np.max(np.abs(y - (slope * x + icpt))))
+        err = 100 * (slope / (s * 1e3 * gd) - 1)
+        ret = [(at(t1 - 1e-3) - at(t0 + PH_SETTLE)) * 1e3 for i, (t0, t1, ph) in enumerate(lv)
+               if i and abs(ph - lv[i - 1][2]) == 1]
+        worst = max(ret, key=abs)
+        det = dict(mV_per_pH=slope, expected_mV_per_pH=s * 1e3 * gd, sign="out rises with pH" if slope > 0 else "INVERTED",
+                   sequence=list(PH_SEQ), level_s=PH_LEVEL_S, read="end of each level",
+                   levels_mV=[round(float(a), 4) for a in y], retention_per_1pH_level_mV=[round(r, 4) for r in ret])
         return [results.record(BLOCK, "ph_sensitivity_error", view, c.name, err, "%", **det),
-                results.record(BLOCK, "ph_linearity_error", view, c.name, lin, "mV", **det)]
+                results.record(BLOCK, "ph_linearity_error", view, c.name, lin, "mV", **det),
+                results.record(BLOCK, "ph_retention", view, c.name, abs(worst), "mV", signed_mV=worst, **det)]
     return _safe(go, P_PARAMS, view, c.name)
 
 
@@ -477,6 +521,10 @@ L_PARAMS = [("leakage_drift", "mV/s")]
 HOLD_S = 5.0
 FIT_FROM_S = 0.01   # from 9 ms after the switch opens (the charge-injection pedestal settles in us)
 LEAK_OPTS = ".option gmin=1e-22 abstol=1e-18 reltol=1e-5 vntol=1e-9 method=gear\n"
+# many pixels in one deck (Monte Carlo), and the staircase with the diode faults, fail the
+# initial point or a clock edge at abstol 1e-18; 1e-16 A still resolves the aA-level slopes
+# (the single-pixel hold gives the same slope to 4 digits at 1e-15)
+LEAK_OPTS_ROBUST = LEAK_OPTS.replace("abstol=1e-18", "abstol=1e-16")
 
 
 def _leak_corner(c: Corner, net: Path, view: str):
@@ -511,6 +559,84 @@ def _leak_corner(c: Corner, net: Path, view: str):
                                    error=f"pixel not tracking after the hold (100 mV step gave {resp} mV)", **det)]
         return [results.record(BLOCK, "leakage_drift", view, c.name, abs(slope) * 1e3, "mV/s", **det)]
     return _safe(go, L_PARAMS, view, c.name)
+
+
+# ---------------------------------------------------------------- 4b. leakage hold, Monte Carlo
+MC_PARAM = ("leakage_drift_mc", "mV/s")
+MC_CHUNK = 50         # pixels (samples) per deck: the model load is paid once per deck
+MC_WORKERS = 2        # team rule: at most 2 simulation jobs
+MC_OPTS = LEAK_OPTS_ROBUST
+STEP_MV = 100.0
+
+
+def _hold_chunk(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S):
+    """n mismatched pixels in one deck (`*_mm` section, `.option seed`, each instance draws its
+    own threshold shifts): reset until 1 ms, hold `hold` s at pH 7, then a 100 mV-worth pH step.
+    Returns (signed drift mV/s, step response mV) per pixel."""
+    gd = sizes()["gain_design"]
+    step = STEP_MV * 1e-3 / gd
+    te = hold + 0.3
+    pwl = f"pwl(0 0 {hold + 0.01:g} 0 {hold + 0.011:g} {step:.6g})"
+    name = f"pixel_leak_mc_{c.name}_{seed}_{n}{_tag(net)}"
+    outs = " ".join(f"v(out{k})" for k in range(1, n + 1))
+    deck = (header(c, net, mismatch=True) + MC_OPTS + f".option seed={seed}\n" + clocks(c, [(0, 1e-3)]) +
+            "vre re 0 dc 1.65\n" + "".join(pixel(k, vchem=pwl) for k in range(1, n + 1)) +
+            f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\nwrdata hold.txt {outs}\n.endc\n.end\n")
+    ngspice.run(deck, name, timeout=3000)
+    data = _wr(SIM_DIR / name / "hold.txt")
+    t = data[:, 0]
+    if t[-1] < te * 0.99:
+        raise ngspice.SimError(f"{name}: transient stopped at {t[-1]:g} s")
+    tg = np.arange(FIT_FROM_S, hold, 1e-3)     # uniform grid: the solver's points bunch at edges
+    drift, resp = [], []
+    for k in range(1, n + 1):
+        v = data[:, k]
+        drift.append(np.polyfit(tg, np.interp(tg, t, v), 1)[0] * 1e3)
+        resp.append((np.interp(te - 0.01, t, v) - np.interp(hold, t, v)) * 1e3)
+    return np.array(drift), np.array(resp)
+
+
+def drift_mc(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S):
+    """Signed drifts and step responses of n samples: decks of MC_CHUNK pixels, deck j seeded
+    seed + j, so a run is reproducible whatever the number of workers."""
+    sizes_ = [min(MC_CHUNK, n - i) for i in range(0, n, MC_CHUNK)]
+    args = [(c, net, m, seed + j, hold) for j, m in enumerate(sizes_)]
+    if len(args) == 1:
+        parts = [_hold_chunk(*args[0])]
+    else:
+        with ProcessPoolExecutor(max_workers=MC_WORKERS) as ex:
+            parts = list(ex.map(_hold_chunk, *zip(*args)))
+    return np.concatenate([p[0] for p in parts]), np.concatenate([p[1] for p in parts])
+
+
+def drift_stats(d) -> dict:
+    m, s = float(np.mean(d)), float(np.sqrt(np.mean((d - np.mean(d)) ** 2)))
+    return dict(mean_mV_per_s=m, sigma_mV_per_s=s, max_abs_mV_per_s=float(np.max(np.abs(d))),
+                samples=len(d), over_1mV_per_s=int(np.sum(np.abs(d) > 1.0)))
+
+
+def _leak_mc(net: Path, view: str, mode: str):
+    mc = monte_carlo()
+    n = _samples(mode)
+    out = []
+    for cn in mc["drift_corners"]:
+        name = "mc_" + cn
+        try:
+            d, r = drift_mc(by_name(cn), net, n, mc["seed"])
+            st = drift_stats(d)
+            det = dict(st, seed=mc["seed"], statistic="abs(mean) + 3 sigma of the signed drift",
+                       hold_s=HOLD_S, fit=f"{FIT_FROM_S:g}-{HOLD_S:g} s",
+                       step_response_min_mV=float(np.min(r)), step_response_max_mV=float(np.max(r)))
+            bad = int(np.sum(np.abs(r - STEP_MV) > 0.2 * STEP_MV))
+            if bad:
+                out.append(results.record(BLOCK, MC_PARAM[0], view, name, None, MC_PARAM[1],
+                                          error=f"{bad} sample(s) not tracking a {STEP_MV:g} mV step after the hold", **det))
+            else:
+                out.append(results.record(BLOCK, MC_PARAM[0], view, name,
+                                          abs(st["mean_mV_per_s"]) + 3 * st["sigma_mV_per_s"], MC_PARAM[1], **det))
+        except Exception as e:
+            out.append(_none(MC_PARAM[0], view, name, MC_PARAM[1], f"{type(e).__name__}: {e}"))
+    return out
 
 
 # ---------------------------------------------------------------- 1. reset and track
@@ -624,7 +750,9 @@ def _simple(params, corner_fn, mc_fn=None, mc_param=None, extra=None):
         if net is None:
             recs = _no_netlist(params, view, [c.name for c in corners])
             if mc_fn:
-                recs += [_none(mc_param[0], view, _mc_name(), mc_param[1], "no extracted netlist")]
+                names = (["mc_" + n for n in monte_carlo()["drift_corners"]] if mc_param == MC_PARAM
+                         else [_mc_name()])
+                recs += [_none(mc_param[0], view, nm, mc_param[1], "no extracted netlist") for nm in names]
             return recs
         recs = run_corners(corner_fn, corners, net, view, *(extra or ()))
         if mc_fn:
@@ -640,7 +768,8 @@ def _reset_corner_png(c, net, view):
 bench_gain = _simple(G_PARAMS, _gain_corner, _gain_mc, ("gain_error", "%"))
 bench_gain_nominal = _simple(G_PARAMS, _gain_corner)  # no Monte Carlo (used by the planted faults)
 bench_noise = _simple(N_PARAMS, _noise_corner)
-bench_leakage = _simple(L_PARAMS, _leak_corner)
+bench_leakage = _simple(L_PARAMS, _leak_corner, _leak_mc, MC_PARAM)
+bench_leakage_nominal = _simple(L_PARAMS, _leak_corner)  # no Monte Carlo (planted faults)
 bench_stability = _simple(S_PARAMS, _stability_corner)
 bench_ph = _simple(P_PARAMS, _ph_corner)
 bench_reset = _simple(R_PARAMS, _reset_corner_png, _reset_mc, ("reset_level_difference_3sigma", "mV"))
@@ -671,5 +800,28 @@ def summary_table(path: Path = BUILD / "summary.json") -> str:
     return "\n".join(out)
 
 
-if __name__ == "__main__":   # python -m axtrode.benchlib.pixel  -> the table for docs/pixel.md
-    print(summary_table())
+def drift_distribution(n: int, net: Path, temps=(85.0, 65.0)) -> list[str]:
+    """Rows of the hold-drift Monte Carlo distribution (docs/pixel.md, issue 9) for a netlist:
+    the drift corners' process and supply at each temperature, fixed seed, n samples."""
+    seed = monte_carlo()["seed"]
+    rows = []
+    for cn in monte_carlo()["drift_corners"]:
+        for temp in temps:
+            b = by_name(cn)
+            c = Corner(b.process, temp, b.vdd)
+            st = drift_stats(drift_mc(c, net, n, seed)[0])
+            rows.append(f"| {net.name} | {c.process}_mm {temp:g} C {c.vdd:g} V | {st['mean_mV_per_s']:.3f} | "
+                        f"{st['sigma_mV_per_s']:.3f} | {st['max_abs_mV_per_s']:.3f} | {st['over_1mV_per_s']} | "
+                        f"{abs(st['mean_mV_per_s']) + 3 * st['sigma_mV_per_s']:.2f} |")
+    return rows
+
+
+if __name__ == "__main__":
+    # python -m axtrode.benchlib.pixel                      -> the table for docs/pixel.md
+    # python -m axtrode.benchlib.pixel drift N [netlist]    -> hold-drift MC distribution rows
+    import sys
+    if sys.argv[1:2] == ["drift"]:
+        net = Path(sys.argv[3]) if len(sys.argv) > 3 else netlist.render(CELL)
+        print("\n".join(drift_distribution(int(sys.argv[2]), net)))
+    else:
+        print(summary_table())
