@@ -7,9 +7,16 @@ PY      := $(VENV)/bin/python
 MODE    ?= ci
 STAMP   := $(VENV)/.installed
 
-.PHONY: all doctor venv sizing benches layout signoff pex-benches check faults datasheet full test flow-ci pytest-all clean
+JOBS    ?= $(shell nproc)
 
-all: doctor sizing benches layout signoff pex-benches datasheet check
+.PHONY: all doctor venv sizing benches layout signoff pex-benches check faults datasheet full test flow-ci pytest-all clean characterize
+
+# every measuring step runs even when an earlier one failed (a FAIL is reported, never hides the
+# rest); the datasheet is written from whatever was measured; the last screen is check's summary
+all: doctor
+	@rc=0; $(MAKE) --no-print-directory sizing || exit 1; \
+	for t in benches layout signoff pex-benches datasheet; do $(MAKE) --no-print-directory $$t || rc=1; done; \
+	$(PY) -m axtrode.check --mode $(MODE) --brief || rc=1; exit $$rc
 
 $(STAMP): pyproject.toml
 	@command -v python3 >/dev/null || { echo "axtrode: python3 is missing" >&2; exit 2; }
@@ -52,6 +59,13 @@ datasheet: $(STAMP)
 
 full:
 	$(MAKE) all MODE=full
+
+# not in CI: full corner set x both views + full Monte Carlo, one job per (bench, view, corner),
+# JOBS in parallel, every ngspice run cached by content (build/cache/): resumable, and a rerun
+# with nothing changed simulates nothing. Needs the extracted netlists of `make` (build/pex/).
+characterize: doctor
+	$(PY) -m axtrode.characterize --jobs $(JOBS)
+	$(PY) -m axtrode.datasheet --mode $(MODE)
 
 # CI: unit tests, then the short form of the whole flow on both views held against the table
 # (`check` fails on any FAIL or unmeasured figure), then every planted fault. Each step runs even

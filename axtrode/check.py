@@ -79,6 +79,38 @@ def print_table(summary, out=sys.stdout):
     print(f"\n{len(summary)} figures: {len(summary) - n_fail} pass, {n_fail} fail", file=out)
 
 
+def print_brief(summary, out=sys.stdout, lines=12):
+    """One screen: pass/fail per block and view, the worst margin and where, the first failures."""
+    print("\n== summary " + "=" * 60, file=out)
+    groups = {}
+    for s in summary:
+        groups.setdefault((s["block"], s["view"]), []).append(s)
+    for (block, view), ss in groups.items():
+        bad = sum(not s["pass"] for s in ss)
+        miss = sum(s["value"] is None for s in ss)
+        print(f"{block:15} {view:10} {len(ss) - bad:4} pass {bad:4} fail ({miss} unmeasured)", file=out)
+    measured = [s for s in summary if s.get("margin") is not None]
+    if measured:
+        w = min(measured, key=lambda s: s["margin"])
+        print(f"worst margin: {w['margin']:.4g} {w['unit'] or ''} -- {w['block']} {w['parameter']} "
+              f"{w['view']} {w['corner']} (value {_fmt(w['value'])}, limit {_fmt(w['limit_min'])}.."
+              f"{_fmt(w['limit_max'])})", file=out)
+    fails = [s for s in summary if not s["pass"]]
+    rows = {}
+    for s in fails:   # one line per failing row: its worst corner
+        k = (s["block"], s["parameter"], s["view"])
+        if k not in rows or (s.get("margin") is not None and (rows[k].get("margin") is None
+                                                               or s["margin"] < rows[k]["margin"])):
+            rows[k] = s
+    for s in list(rows.values())[:lines]:
+        why = s.get("error") or f"{_fmt(s['value'])} vs {_fmt(s['limit_min'])}..{_fmt(s['limit_max'])}"
+        print(f"  FAIL {s['block']}.{s['parameter']} [{s['view']}, {s['corner']}]: {why}"[:150], file=out)
+    if len(rows) > lines:
+        print(f"  ... and {len(rows) - lines} more failing rows (full table: build/check.txt)", file=out)
+    print(f"{len(summary)} figures: {len(summary) - len(fails)} pass, {len(fails)} fail"
+          f" -> {'PASS' if summary and not fails else 'FAIL'}", file=out)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m axtrode.check", description=__doc__)
     ap.add_argument("--mode", choices=("ci", "full"), default="ci")
@@ -87,6 +119,7 @@ def main(argv=None) -> int:
     ap.add_argument("--summary", default=str(BUILD / "summary.json"))
     ap.add_argument("--block", action="append", help="only these blocks")
     ap.add_argument("--view", action="append", help="only these views")
+    ap.add_argument("--brief", action="store_true", help="print only the one-screen summary")
     a = ap.parse_args(argv)
     try:
         rows = spec.load(a.spec)
@@ -95,7 +128,10 @@ def main(argv=None) -> int:
         print(f"check: {e}", file=sys.stderr)
         return 2
     summary = collate(rows, recs, a.mode, a.block, a.view)
-    print_table(summary)
+    if a.brief:
+        print_brief(summary)
+    else:
+        print_table(summary)
     Path(a.summary).parent.mkdir(parents=True, exist_ok=True)
     Path(a.summary).write_text(json.dumps(summary, indent=1))
     return 0 if summary and all(s["pass"] for s in summary) else 1

@@ -76,3 +76,23 @@ def by_name(name: str, path=CORNERS_FILE) -> Corner:
 
 def monte_carlo(path=CORNERS_FILE) -> dict:
     return _load(path)["monte_carlo"]
+
+
+# `make characterize` runs one (bench, view, corner) job per process: it restricts the corner
+# lists the benches draw from to that one corner ("mc_<corner>" = the bench's Monte Carlo only).
+_ONLY: set | None = None
+
+
+def only(names) -> None:
+    global _ONLY
+    _ONLY = set(names) if names is not None else None
+
+
+def for_mode(mode: str) -> list[Corner]:
+    """The corners a bench runs in `mode` (ci: the CI set; full: all 45), as restricted by only()."""
+    cs = ci_corners() if mode == "ci" else full_corners()
+    return [c for c in cs if _ONLY is None or c.name in _ONLY]
+
+
+def mc_wanted() -> bool:
+    return _ONLY is None or "mc_" + monte_carlo()["corner"] in _ONLY

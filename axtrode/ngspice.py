@@ -59,6 +59,11 @@ def run(deck: str, name: str, timeout: int = 900) -> tuple[dict, str]:
     return meas, out
 
 
+# every run goes through the content-addressed cache (axtrode/simcache.py; AXTRODE_SIMCACHE=0: off)
+from .simcache import cached as _cached  # noqa: E402
+run = _cached(run)
+
+
 def get(meas: dict, key: str):
     """A measurement or None (missing = failed)."""
     return meas.get(key.lower())

@@ -92,7 +92,7 @@ def parallel(fn, items):
 
 
 def corner_list(mode):
-    return corners_mod.ci_corners() if mode == "ci" else corners_mod.full_corners()
+    return corners_mod.for_mode(mode)
 
 
 def read_wr(path: Path, ncols: int) -> np.ndarray:
@@ -584,7 +584,7 @@ PIXEL_TPL = NETLIST / "isfet_pixel.spice.in"
 
 
 def run_frontend(mode, view):
-    cs = corner_list(mode) if mode == "ci" else corners_mod.ci_corners()
+    cs = corner_list(mode)
     names = [c.name for c in cs]
     P = [("total_quiescent_current", "uA")]
     blk = "isfet_frontend"

@@ -31,6 +31,7 @@ import numpy as np
 
 from .. import netlist, ngspice, results, spec
 from ..bench import Bench
+from .. import corners as corners_mod
 from ..corners import Corner, by_name, ci_corners, monte_carlo
 from ..paths import BUILD, DOCS
 
@@ -167,6 +168,8 @@ def sense_dc(nodes: list[str], c: Corner) -> str:
 
 def run_corners(fn, corners, *args):
     """fn(corner, *args) -> list of records, run in parallel (<= 4 processes)."""
+    if not corners:
+        return []
     if len(corners) == 1 or WORKERS == 1:
         return sum((fn(c, *args) for c in corners), [])
     with ProcessPoolExecutor(max_workers=min(WORKERS, len(corners))) as ex:
@@ -238,7 +241,7 @@ def _bias_mc(net: Path, view: str, mode: str, seed: int):
 
 # ---------------------------------------------------------------- benches
 def _corners(mode):
-    return ci_corners()
+    return corners_mod.for_mode(mode)
 
 
 def bench_quiescent(mode: str, view: str, net: Path | None = None) -> list:
@@ -247,8 +250,10 @@ def bench_quiescent(mode: str, view: str, net: Path | None = None) -> list:
     mcn = _mc_name()
     if net is None:
         return _no_netlist(Q_PARAMS, view, [c.name for c in corners]) + \
-            [_none("pixel_bias_current", view, mcn, "nA", "no extracted netlist")]
+            [_none("pixel_bias_current", view, mcn, "nA", "no extracted netlist")] * corners_mod.mc_wanted()
     recs = run_corners(_quiescent_corner, corners, net, view)
+    if not corners_mod.mc_wanted():
+        return recs
     try:
         m = _bias_mc(net, view, mode, monte_carlo()["seed"])()
         mean, dev = m.get("bmean"), m.get("bdev")
@@ -599,15 +604,15 @@ SIM_DIR = ngspice.SIM
 # ---------------------------------------------------------------- bench entry points
 def _simple(params, corner_fn, mc_fn=None, mc_param=None, extra=None):
     def run(mode: str, view: str, net: Path | None = None, corners=None) -> list:
-        corners = corners or _corners(mode)
+        corners = _corners(mode) if corners is None else corners
         net = net or netlist_for(view)
         if net is None:
             recs = _no_netlist(params, view, [c.name for c in corners])
-            if mc_fn:
+            if mc_fn and corners_mod.mc_wanted():
                 recs += [_none(mc_param[0], view, _mc_name(), mc_param[1], "no extracted netlist")]
             return recs
         recs = run_corners(corner_fn, corners, net, view, *(extra or ()))
-        if mc_fn:
+        if mc_fn and corners_mod.mc_wanted():
             recs += mc_fn(net, view, mode)
         return recs
     return run

@@ -1,0 +1,122 @@
+"""`make characterize`: every bench on every block over the full corner set and the full Monte
+Carlo, one (bench, view, corner) job per process, in parallel.
+
+Jobs: for each view and bench, one job per corner of spec/corners.yaml's full set (5 process x 3
+temperatures x 3 supplies) and one Monte Carlo job (corner "mc_<corner>", full_samples). A job
+restricts the bench's corner list to its one corner (axtrode.corners.only) and runs it in mode
+'full'. Every ngspice run goes through the content-addressed cache (axtrode/simcache.py), so an
+interrupted characterization resumes with only the decks that never finished, a changed netlist
+reruns exactly the decks that include it, and a second run with nothing changed simulates nothing.
+
+Writes build/characterize/results/<bench>__<view>__<corner>.json (the results contract),
+build/characterize/summary.json (check in mode full), build/characterize/timing.json (wall time
+per job, for the README's cost table) and prints one progress line per finished job.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import check, corners, results, simcache, spec
+from .bench import discover
+from .paths import BUILD
+
+OUT = BUILD / "characterize"
+
+
+def job_list(views, only=None, corner_names=None) -> list[tuple[str, str, str]]:
+    mc = "mc_" + corners.monte_carlo()["corner"]
+    names = [c.name for c in corners.full_corners()] + [mc]
+    if corner_names:
+        names = [n for n in names if any(s in n for s in corner_names)]
+    # typical and Monte Carlo first: the figures a reader looks at first are there soonest
+    typ = corners.ci_corners()[0].name
+    names.sort(key=lambda n: (n not in (typ, mc), n))
+    benches = [b for b in discover() if not only or any(s in b.name for s in only)]
+    return [(b.name, v, n) for n in names for v in views for b in benches if v in b.views]
+
+
+def _run_job(job):
+    bench, view, corner = job
+    corners.only([corner])
+    simcache.stats.update(hit=0, miss=0, sim_s=0.0)
+    b = next(x for x in discover() if x.name == bench)
+    t = time.time()
+    try:
+        recs = b.run("full", view)
+    except Exception as e:
+        traceback.print_exc()
+        recs = [results.record(b.block, f"{b.name}_run", view, corner, None, "count",
+                               error=f"bench crashed: {type(e).__name__}: {e}")]
+    if recs:
+        results.write(f"{bench}__{view}__{corner}", recs, OUT / "results")
+    return job, len(recs), sum(r["value"] is None for r in recs), time.time() - t, dict(simcache.stats)
+
+
+def _hms(s: float) -> str:
+    s = int(s)
+    return f"{s // 3600}:{s // 60 % 60:02d}:{s % 60:02d}"
+
+
+def run(jobs_list, workers: int) -> list[dict]:
+    total, done, t0, timing = len(jobs_list), 0, time.time(), []
+    print(f"characterize: {total} jobs on {workers} workers "
+          f"(cache {'on' if simcache.enabled() else 'OFF'}: {simcache.cache_dir()})", flush=True)
+    with ProcessPoolExecutor(max_workers=workers) as ex:
+        futs = [ex.submit(_run_job, j) for j in jobs_list]
+        for f in as_completed(futs):
+            (bench, view, corner), n, bad, dt, st = f.result()
+            done += 1
+            el = time.time() - t0
+            eta = el / done * (total - done)
+            timing.append(dict(bench=bench, view=view, corner=corner, records=n, unmeasured=bad,
+                               wall_s=round(dt, 2), decks_simulated=st["miss"], decks_cached=st["hit"]))
+            print(f"[{done}/{total}] {bench} {view} {corner}: {n} records, {bad} unmeasured, {dt:.1f} s "
+                  f"({st['miss']} decks simulated, {st['hit']} cached) | elapsed {_hms(el)}, "
+                  f"estimate {_hms(eta)} to go", flush=True)
+    return timing
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m axtrode.characterize", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel jobs (default: all cores)")
+    ap.add_argument("--view", action="append", choices=("schematic", "extracted"),
+                    help="views (default: extracted and schematic)")
+    ap.add_argument("--only", action="append", help="benches whose name contains this")
+    ap.add_argument("--corner", action="append", help="corners whose name contains this (a subset run)")
+    ap.add_argument("--list", action="store_true", help="print the jobs and stop")
+    a = ap.parse_args(argv)
+    views = a.view or ["extracted", "schematic"]
+    jl = job_list(views, a.only, a.corner)
+    if a.list:
+        print("\n".join(" ".join(j) for j in jl))
+        print(f"{len(jl)} jobs")
+        return 0
+    t0 = time.time()
+    timing = run(jl, max(1, a.jobs))
+    wall = time.time() - t0
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "timing.json").write_text(json.dumps(dict(jobs=a.jobs, wall_s=round(wall, 1), cores=os.cpu_count(),
+                                                     subset=dict(view=views, only=a.only, corner=a.corner),
+                                                     per_job=timing), indent=1))
+    rows = spec.load()
+    summary = check.collate(rows, results.read_all(OUT / "results"), "full", views=views)
+    (OUT / "summary.json").write_text(json.dumps(summary, indent=1))
+    with open(OUT / "check.txt", "w") as f:
+        check.print_table(summary, out=f)
+    sims = sum(t["decks_simulated"] for t in timing)
+    print(f"characterize: {len(jl)} jobs in {_hms(wall)} on {a.jobs} workers, {sims} decks simulated, "
+          f"{sum(t['decks_cached'] for t in timing)} from the cache; table: {OUT / 'check.txt'}")
+    check.print_brief(summary)
+    return 0 if summary and all(s["pass"] for s in summary) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
