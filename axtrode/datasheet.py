@@ -268,18 +268,15 @@ def plot_offset_hist(view="schematic") -> Path | None:
 
 
 def plot_waves(pattern, col, xlabel, ylabel, title, dest_name, xscale=1.0, yscale=1.0) -> Path | None:
-    files = sorted((BUILD / "sim").glob(pattern))
+    """pattern: a path under build/sim/ with {c} for the corner name; one curve per CI corner."""
+    files = [p for p in (BUILD / "sim" / pattern.format(c=c.name) for c in ci_corners()) if p.is_file()]
     if not files:
         return None
-    import numpy as np
     plt = _plt()
     fig, ax = plt.subplots(figsize=(5, 2.8), dpi=90)
     for p in files:
-        try:
-            a = np.loadtxt(p, ndmin=2)
-        except ValueError:
-            a = np.loadtxt(p, ndmin=2, skiprows=1)
-        ax.plot(a[:, 0] * xscale, a[:, col] * yscale, lw=1, label=p.parent.name.split("_", 2)[-1])
+        a = _load(p)
+        ax.plot(a[:, 0] * xscale, a[:, col] * yscale, lw=1, label=next(c.name for c in ci_corners() if c.name in p.parent.name))
     ax.set_xlabel(xlabel)
     ax.set_ylabel(ylabel)
     ax.set_title(title, fontsize=9)
@@ -291,18 +288,58 @@ def plot_waves(pattern, col, xlabel, ylabel, title, dest_name, xscale=1.0, yscal
     return dest
 
 
+def _load(p):
+    import numpy as np
+    try:
+        return np.loadtxt(p, ndmin=2)
+    except ValueError:                      # wr_singlescale files may start with the vector names
+        return np.loadtxt(p, ndmin=2, skiprows=1)
+
+
+def plot_pixel_bode() -> Path | None:
+    """Pixel loop gain (Tian probe, reset and sense) at the typical corner, both views."""
+    import numpy as np
+    typ = ci_corners()[0].name
+    files = [p for p in (BUILD / "sim" / f"pixel_stability_{typ}" / "loop.txt",
+                         BUILD / "sim" / f"pixel_stability_{typ}_pex" / "loop.txt") if p.is_file()]
+    if not files:
+        return None
+    plt = _plt()
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4), dpi=90, sharex=True)
+    for p in files:
+        a = _load(p)
+        for k, ph in ((1, "reset"), (3, "sense")):
+            t = a[:, k] + 1j * a[:, k + 1]
+            lab = f"{ph}, {'extracted' if p.parent.name.endswith('_pex') else 'schematic'}"
+            a1.semilogx(a[:, 0], 20 * np.log10(np.abs(t)), lw=1, label=lab)
+            a2.semilogx(a[:, 0], np.unwrap(np.angle(t)) * 180 / np.pi, lw=1)
+    a1.set_ylabel("|T| (dB)")
+    a2.set_ylabel("phase (deg)")
+    a2.set_xlabel("frequency (Hz)")
+    a1.legend(fontsize=6)
+    a1.set_title(f"pixel loop gain at {typ}", fontsize=9)
+    fig.tight_layout()
+    dest = IMG / "ds_pixel_loopgain.png"
+    fig.savefig(dest)
+    plt.close(fig)
+    return dest
+
+
 def plots(block) -> list[str]:
     IMG.mkdir(parents=True, exist_ok=True)
     made = []
     try:
         if block == "isfet_pixel":
-            made += [plot_waves("pixel_gain_*[0-9]/tone.txt", 1, "time (ms)", "Vout (V)",
+            made += [plot_waves("pixel_gain_{c}/tone.txt", 1, "time (ms)", "Vout (V)",
                                 "100 Hz, 100 mVpp tone on the reference electrode (schematic, CI corners)",
                                 "ds_pixel_tone.png", 1e3),
-                     plot_waves("pixel_leak_*C_*[0-9]/hold.txt", 1, "time (s)", "Vout (V)",
-                                "hold at constant pH (leakage drift), schematic, CI corners", "ds_pixel_hold.png")]
+                     plot_waves("pixel_leak_{c}/hold.txt", 1, "time (s)", "Vout (V)",
+                                "hold at constant pH (leakage drift), schematic, CI corners", "ds_pixel_hold.png"),
+                     plot_pixel_bode()]
         if block == "classab_buffer":
-            made.append(plot_offset_hist("schematic"))
+            made += [plot_offset_hist("schematic"),
+                     plot_waves("buf_step_schematic_{c}/step.dat", 1, "time (us)", "Vout (V)",
+                                "buffer step response, load a (schematic, CI corners)", "ds_buffer_step.png", 1e6)]
     except Exception as e:        # a plot is a courtesy; the tables carry the figures
         print(f"datasheet: plot for {block} skipped: {type(e).__name__}: {e}", file=sys.stderr)
     made = [p for p in made if p]

@@ -15,7 +15,25 @@ One SKY130 IP block for a point-of-care pH reader:
 ```sh
 make          # main job: sizing -> netlists -> benches -> layout -> sign-off -> extracted benches -> datasheet -> check
 make test     # the tests: pytest (equations, spec loader, benches' short forms, layout kit) + every planted fault
+make characterize   # not in CI: every bench on both views over all 45 corners + 200-sample Monte Carlo
 ```
+
+`make` runs every measuring step even when one fails, writes `docs/datasheet.md` from whatever was
+measured and ends with a one-screen summary (pass/fail per block and view, the worst margin and where,
+the failing rows); the full table is in `build/check.txt`.
+
+`make characterize` (`JOBS=n`, default all cores) runs one job per (bench, view, corner) -- 13 benches x
+2 views x (45 corners + the Monte Carlo) = 1196 jobs -- in parallel, prints a progress line per finished
+job (done/total, elapsed, estimate to go), writes `build/characterize/` (results, summary, `check.txt`,
+`timing.json`) and regenerates the datasheet. Every ngspice run of every command goes through a
+content-addressed cache (`axtrode/simcache.py`, `build/cache/sim/`): the key is the deck text plus the
+contents of every project file it includes (rendered and extracted netlists, probe copies) plus the
+model library's and ngspice's path, size and mtime; the entry holds the output and every waveform the
+run wrote. So an interrupted characterization resumes with only the decks that never finished, a changed
+netlist reruns exactly the decks that include it, and a second `make` or `make characterize` with nothing
+changed simulates nothing (layout and sign-off still rerun: they are minutes, not hours).
+`AXTRODE_SIMCACHE=0` turns the cache off; `python -m axtrode.characterize --corner ss_ --view extracted`
+runs a subset. Do not run `make` and `make characterize` at once in one worktree (they share `build/sim/`).
 
 `make MODE=full` (or `make full`) runs the datasheet sweep: 5 process corners x 3 temperatures x 3
 supplies and >= 200 Monte Carlo samples. The default (`MODE=ci`) holds every figure at the four CI
@@ -40,7 +58,7 @@ fault and shows its check catches it; writes `build/faults.json`), `make datashe
 | `axtrode/benchlib/`, `bench/` | ngspice benches; each writes records under `build/results/` |
 | `axtrode/layout/` | klayout.db generators, common-centroid placer, router |
 | `axtrode/signoff/` | Magic DRC, KLayout DRC, extraction, netgen LVS, antenna, guard-ring check |
-| `axtrode/check.py`, `axtrode/datasheet.py` | the results contract: `make check`, `docs/datasheet_<block>.md` |
+| `axtrode/check.py`, `axtrode/datasheet.py` | the results contract: `make check`, `docs/datasheet.md` |
 | `axtrode/faultlib/` | planted faults, each with the check that must catch it |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere |
 | `docs/` | sizing, spec table, block reports, datasheets |
@@ -61,7 +79,7 @@ the same as records with keys `block, parameter, view, corner, value, unit, limi
 fails its test), that the sizing file is what the hand analysis gives, that the layout kit and the
 pixel sign off clean, and that every planted fault (`make faults`) is caught by its check. Whether each
 figure meets its limit is `make check`'s verdict on the whole table (schematic, extracted and layout
-views); it is printed by `make` and summarised in `docs/datasheet_<block>.md`, not hidden behind CI.
+views); it is printed by `make` and summarised in `docs/datasheet.md`, not hidden behind CI.
 
 ## Tools and packages
 
