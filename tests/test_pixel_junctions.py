@@ -24,9 +24,10 @@ def _devices(text):
 
 def _fg_switch_side(devs):
     """(area, perimeter) of the diffusion on fg of the device gated by phi1b."""
+    fg = lambda n: n.split(".")[0] == "fg"      # extresist splits fg into fg, fg.t<n>, ...
     for x in devs:
-        if x["g"] == "phi1b" and "fg" in (x["d"], x["s"]):
-            return (x["ad"], x["pd"]) if x["d"] == "fg" else (x["as"], x["ps"])
+        if x["g"].split(".")[0] == "phi1b" and (fg(x["d"]) or fg(x["s"])):
+            return (x["ad"], x["pd"]) if fg(x["d"]) else (x["as"], x["ps"])
     raise AssertionError("no phi1b-gated device on fg")
 
 

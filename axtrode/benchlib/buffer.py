@@ -96,12 +96,13 @@ def parallel(fn, items):
 def corner_list(mode, bench=None):
     """The mode's corners, plus any corner a spec row of `bench` names beside `ci` (e.g. the sf/fs
     corners of the stability rows, where phase margin is lowest)."""
-    cs = corners_mod.ci_corners() if mode == "ci" else corners_mod.full_corners()
+    cs = corners_mod.for_mode(mode)
     if bench:
         have = {c.name for c in cs}
         for r in spec.load():
             for n in r.required_corners(mode):
-                if r.bench == bench and n not in have and not n.startswith("mc_") and n != "layout":
+                if r.bench == bench and n not in have and not n.startswith("mc_") and n != "layout" \
+                        and corners_mod.wanted(n):
                     cs.append(corners_mod.by_name(n))
                     have.add(n)
     return cs
@@ -587,7 +588,8 @@ def _offset_deck(corner, net, blocks, seed):
 
 def offset_corners():
     """The mismatch corners of the offset row: spec/corners.yaml monte_carlo.mismatch_corners."""
-    return [corners_mod.by_name(c) for c in corners_mod.monte_carlo()["mismatch_corners"]]
+    return [corners_mod.by_name(c) for c in corners_mod.monte_carlo()["mismatch_corners"]
+            if corners_mod.wanted("mc_" + c)]
 
 
 def offset_samples(corner, net, n, seed, name, workers=ngspice.MC_WORKERS):
