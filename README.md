@@ -14,7 +14,8 @@ One SKY130 IP block for a point-of-care pH reader:
 
 ```sh
 make          # main job: sizing -> netlists -> benches -> layout -> sign-off -> extracted benches -> datasheet -> check
-make test     # the tests: pytest (equations, spec loader, benches' short forms, layout kit) + every planted fault
+make test     # what CI runs: unit tests, then the CI flow on both views (benches, layout, sign-off,
+              # extracted benches), `make check` (fails on any FAIL or unmeasured row), then every planted fault
 make characterize   # not in CI: every bench on both views over all 45 corners + 200-sample Monte Carlo
 ```
 
@@ -37,7 +38,12 @@ runs a subset. Do not run `make` and `make characterize` at once in one worktree
 
 `make MODE=full` (or `make full`) runs the datasheet sweep: 5 process corners x 3 temperatures x 3
 supplies and >= 200 Monte Carlo samples. The default (`MODE=ci`) holds every figure at the four CI
-corners of `spec/corners.yaml` and a short fixed-seed Monte Carlo. CI (`.ci/run`) runs `make test`.
+corners of `spec/corners.yaml` and a short fixed-seed Monte Carlo. CI (`.ci/run`) runs `make test`:
+`pytest -m "not pipeline"` (unit tests; the tests that need a whole flow run are marked `pipeline` and
+run by `make pytest-all`), then `flow-ci` (benches, layout, sign-off, extracted benches -- every step runs,
+failures are collected), then `python -m axtrode.check` (every figure of every row against the table at
+the CI corners and the fixed-seed Monte Carlo; any FAIL or unmeasured figure fails), then `make faults`.
+It prints `make test: PASSED` or `FAILED` and exits accordingly.
 
 Both commands first build a virtualenv in `.venv` (numpy, PyYAML, klayout, matplotlib, pytest from
 PyPI) and then check the machine: they stop with a message naming what is missing among
