@@ -109,3 +109,12 @@ buffer:
   pair_n_l: 10.0
   cc_w: 40.0
   cc_l: 40.0
+column:
+  sw_w: 0.42
+  sw_l: 20.0
+  logic_l: 0.5
+  inv_n_w: 0.42
+  inv_p_w: 0.84
+  nand_n_w: 0.84
+  nand_p_w: 0.84
+  rows: 8

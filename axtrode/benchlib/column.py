@@ -1,0 +1,404 @@
+"""Benches of isfet_column (issue 11): eight pixels, pfet row switches, the static 3-to-8
+decoder and the column buffer, on the rendered column netlist (axtrode.column.render: the same
+pixel and buffer subcircuits the block benches simulate) and on the extracted one
+(build/pex/isfet_column.spice).
+
+One scan deck per corner (column_scan) gives every scan figure; a short supply-ramp deck
+(column_powerup) the power-up state.
+
+column_scan, after a common reset (phi1 high 0..0.2 ms, all rows at pH 7), rows scanned at
+100 frames/s (8 slots of 1.25 ms a frame) in Gray-code address order (one address bit changes a
+slot, so the static decoder has no decoding hazard), each row read at the END of its slot
+(10 us before the address changes) at the buffer output driving the pad load:
+  frame F0              all rows at pH 7: the baseline readings
+  +2 pH on row XT       (between frames, in a 1 ms gap)
+  frame F1              crosstalk: change of every other row's reading F0 -> F1
+  each other row its own pH step (gap)
+  frames F2, F3         step recovery (F2 - F0 against 42.1 mV/pH x Cp/Cf design x dpH);
+                        read error (each reading against the row's settled output)
+  dwell                 each row selected for DWELL_S in turn: its settled output (end of dwell)
+  unselected-row drift  per row, the slope of a line through its readings F2, F3 and its
+                        settled output (the row is unselected 7/8 of that time, the scan runs)
+  row-switch injection  the step on each pixel output from 10 us before its switch opens to
+                        INJ_AFTER_S after (the pedestal the switch leaves on a held row)
+  quiescent split       the three supply pins' currents mid-slot in F0 (sense phase, scan running,
+                        no address edge nearby): pixels (vdd, 8 rows + the switches' well),
+                        decoder (vdd_dec), buffer (vdd_buf); references excluded
+  select overlap        the longest time two or more row-select gates are below VDD/2 at once
+                        (from the last sample before to the first after: an upper bound); the
+                        decoder must never select two rows for longer than an address edge
+column_powerup: the three supplies ramp 0 -> VDD in 100 us with the address pins tied to the
+  decoder supply through the bench (address 7, row 8); 200 us after the ramp: the number of rows
+  selected (must be exactly 1, the addressed one) and, during the whole ramp above 1 V, the largest
+  number selected at once.
+
+The electrolyte of each row (re - Vchem_k - Cp - fg_k), the clocks, the pixel reference and the
+pad load come from the pixel and buffer bench helpers and spec/spec.yaml.
+"""
+from __future__ import annotations
+
+import hashlib
+from pathlib import Path
+
+import numpy as np
+
+from .. import column as colmod
+from .. import ngspice, results
+from ..bench import Bench
+from ..corners import Corner, ci_corners
+from ..paths import BUILD, DOCS
+from . import buffer as bl
+from . import pixel as px
+
+BLOCK = colmod.CELL
+PEX = BUILD / "pex" / f"{colmod.CELL}.spice"
+ROWS = colmod.ROWS
+PINS = (["vdd", "vdd_dec", "vdd_buf", "vss", "vref", "ibias_pix", "ibias_buf", "phi1", "phi1b", "a0", "a1", "a2"]
+        + [f"fg{k}" for k in range(1, ROWS + 1)] + ["col", "out"])
+GMIN = 1e-15          # fg floats in sense (as the front-end bench)
+OPTS = ".option reltol=1e-4 vntol=1e-7 abstol=1e-14 method=gear\n"
+
+SLOT = 1.25e-3        # 100 frames/s, 8 rows
+FRAME = ROWS * SLOT
+RESET = (0.0, 0.2e-3)
+T0 = 0.5e-3           # first frame
+GAP = 1e-3            # between F0/F1 and F1/F2: the pH steps land here
+STEP_AT = 0.2e-3      # into the gap
+DWELL_S = 2.0e-3
+EDGE = 50e-9          # address edges
+READ_BEFORE = 10e-6   # a row is read this long before its slot ends
+INJ_AFTER_S = 0.2e-3
+XT_ROW, XT_PH = 4, 2.0
+# each row's own pH step (from pH 7) for F2..: both signs, 0.5..2 pH, no two neighbours alike
+STEPS_PH = {1: -2.0, 2: 1.0, 3: -1.0, 4: XT_PH, 5: -1.5, 6: 1.5, 7: 0.5, 8: -0.5}
+EXTRA_FRAMES = 1      # F3
+LOAD = "max_load"     # the buffer's verified heaviest load (column + pad, 1 kOhm series): the pad side
+
+
+def gray(i: int) -> int:
+    return i ^ (i >> 1)
+
+
+def row_of(addr: int) -> int:
+    return addr + 1
+
+
+def netlist_for(view: str) -> Path | None:
+    if view == "extracted":
+        return PEX if PEX.is_file() else None
+    return colmod.render()
+
+
+def _tag(net: Path) -> str:
+    if net == PEX:
+        return "_pex"
+    if net == colmod.render.__defaults__ and False:
+        return ""
+    if net.parent == BUILD / "netlist":
+        return ""
+    return "_" + hashlib.sha1(str(net).encode()).hexdigest()[:8]
+
+
+def wrapper(net: Path) -> str:
+    pins = colmod.subckt_pins(net.read_text(), colmod.CELL)
+    miss = [p for p in PINS if p not in pins]
+    if miss or len(pins) != len(PINS):
+        raise ngspice.SimError(f"{net}: isfet_column pins {pins}, bench expects {PINS}")
+    return f".subckt col_w {' '.join(PINS)}\nxw {' '.join(pins)} {colmod.CELL}\n.ends col_w\n"
+
+
+def header(c: Corner, net: Path, supplies: str | None = None) -> str:
+    ps = px.sizes()
+    sup = supplies if supplies is not None else (
+        f"vdd vdd 0 {c.vdd:g}\nvdec vdd_dec 0 {c.vdd:g}\nvbuf vdd_buf 0 {c.vdd:g}\n")
+    return (f"* isfet_column bench at {c.name}\n{ngspice.corner_header(c)}.option gmin={GMIN:g}\n{OPTS}"
+            f".include \"{net}\"\n{wrapper(net)}"
+            f"{sup}vss vss 0 0\nvmid vmid 0 {c.vdd / 2:g}\n"
+            f"vref vref 0 {c.vdd - ps['vref_below_vdd_V']:g}\n"
+            f"ibp 0 ibias_pix dc {ROWS * ps['ibias_nA']:g}n\nibb 0 ibias_buf dc {bl.ibias_A():g}\n")
+
+
+def dut(vchem: dict) -> str:
+    """The column, each row's electrolyte branch (re - Vchem_k - Cp - fg_k), the pad on out."""
+    cp = px.sizes()["cp_fF"]
+    s = "".join(f"vchem{k} re a{k} {vchem.get(k, '0')}\ncp{k} a{k} fg{k} {cp:g}f\n" for k in range(1, ROWS + 1))
+    fgs = " ".join(f"fg{k}" for k in range(1, ROWS + 1))
+    return (s + f"x1 vdd vdd_dec vdd_buf vss vref ibias_pix ibias_buf vphi1 vphi1b va0 va1 va2 {fgs} col out col_w\n"
+            + bl.load_text("l", "out", LOAD))
+
+
+# ---------------------------------------------------------------- the scan schedule
+def schedule():
+    """[(t_start, t_end, row, tag)] of every address segment, frames tagged F0.., the gaps 'gap',
+    the dwells 'dwell'; plus the step times."""
+    seg = []
+    t = 0.0
+    seg.append((0.0, T0, row_of(gray(0)), "pre"))
+    t = T0
+    frames = 3 + EXTRA_FRAMES
+    steps = {}
+    for f in range(frames):
+        if f in (1, 2):              # gap before F1 and before F2: the pH steps
+            last = seg[-1][2]
+            seg.append((t, t + GAP, last, "gap"))
+            steps[f] = t + STEP_AT
+            t += GAP
+        for i in range(ROWS):
+            seg.append((t, t + SLOT, row_of(gray(i)), f"F{f}"))
+            t += SLOT
+    for k in range(1, ROWS + 1):
+        seg.append((t, t + DWELL_S, k, "dwell"))
+        t += DWELL_S
+    return seg, steps, t
+
+
+def address_pwl(seg, vdd: float) -> str:
+    out = []
+    for b in range(3):
+        pts = []
+        prev = None
+        for t0, t1, row, _ in seg:
+            v = vdd * (((row - 1) >> b) & 1)
+            if prev is None:
+                pts.append((0.0, v))
+            elif v != prev:
+                pts += [(t0, prev), (t0 + EDGE, v)]
+            prev = v
+        out.append(f"vadr{b} va{b} 0 pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in pts) + ")\n")
+    return "".join(out)
+
+
+def vchem_pwl(steps) -> dict:
+    s = px.electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
+    out = {}
+    for k in range(1, ROWS + 1):
+        t = steps[1] if k == XT_ROW else steps[2]
+        v = s * STEPS_PH[k]
+        out[k] = f"pwl(0 0 {t:.9g} 0 {t + 10e-6:.9g} {v:.6g})"
+    return out
+
+
+def expected_step_V(k: int) -> float:
+    return px.electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3 * px.sizes()["gain_design"] * STEPS_PH[k]
+
+
+# ---------------------------------------------------------------- scan
+S_PARAMS = [("scan_read_error", "mV"), ("scan_step_error", "%"), ("crosstalk", "mV"),
+            ("unselected_drift", "mV/s"), ("row_switch_injection", "mV"),
+            ("pixels_quiescent_current", "uA"), ("decoder_quiescent_current", "uA"),
+            ("buffer_quiescent_current", "uA"), ("total_quiescent_current", "uA"), ("select_overlap_time", "us")]
+
+
+def _scan_deck(c: Corner, net: Path):
+    seg, steps, tend = schedule()
+    vecs = ["v(out)", "v(col)", "i(vdd)", "i(vdec)", "i(vbuf)"] + \
+           [f"v(x1.xw.pix{k})" for k in range(1, ROWS + 1)] + [f"v(x1.xw.selb{k})" for k in range(1, ROWS + 1)]
+    deck = (header(c, net) + px.clocks(c, [RESET]) + "vre re 0 dc 1.65\n" + address_pwl(seg, c.vdd) +
+            dut(vchem_pwl(steps)) +
+            f".control\nset wr_singlescale\ntran 2u {tend:.9g} 0 20u\n"
+            f"wrdata scan.txt {' '.join(vecs)}\n.endc\n.end\n")
+    return deck, seg, steps, tend, vecs
+
+
+def run_scan(c: Corner, net: Path, name: str | None = None):
+    """Run the scan deck; returns (t, {vector: array}, seg, steps)."""
+    deck, seg, steps, tend, vecs = _scan_deck(c, net)
+    name = name or f"col_scan_{c.name}{_tag(net)}"
+    ngspice.run(deck, name, timeout=3000)
+    data = px._wr(ngspice.SIM / name / "scan.txt")
+    t = data[:, 0]
+    if t[-1] < tend * 0.999:
+        raise ngspice.SimError(f"{name}: transient stopped at {t[-1]:g} s of {tend:g} s")
+    # wr_singlescale: time, then one column per vector
+    w = {v: data[:, i + 1] for i, v in enumerate(vecs)}
+    return t, w, seg, steps
+
+
+def overlap_time(t, on, mask) -> float:
+    """Longest run (s) with two or more rows selected, from the sample before it starts to the
+    sample after it ends (an upper bound on the solver's grid)."""
+    worst, st = 0.0, None
+    for i in np.nonzero(mask)[0]:
+        if on[i] >= 2 and st is None:
+            st = max(i - 1, 0)
+        elif on[i] < 2 and st is not None:
+            worst = max(worst, t[i] - t[st])
+            st = None
+    if st is not None:
+        worst = max(worst, t[-1] - t[st])
+    return float(worst)
+
+
+def scan_figures(t, w, seg, c: Corner) -> tuple[dict, dict]:
+    """{parameter: value} and the detail, from the scan waveforms."""
+    at = lambda v, x: float(np.interp(x, t, w[v]))
+    reads = {}                                 # (frame, row) -> V
+    settled = {}
+    for t0, t1, row, tag in seg:
+        if tag.startswith("F"):
+            reads[(int(tag[1:]), row)] = at("v(out)", t1 - READ_BEFORE)
+        elif tag == "dwell":
+            settled[row] = at("v(out)", t1 - READ_BEFORE)
+    nf = 3 + EXTRA_FRAMES
+    # read error: every reading after the steps against the row's settled output
+    rerr = {k: max(abs(reads[(f, k)] - settled[k]) for f in range(2, nf)) * 1e3 for k in range(1, ROWS + 1)}
+    # step recovery
+    stp = {k: (reads[(2, k)] - reads[(0, k)]) for k in range(1, ROWS + 1)}
+    serr = {k: 100 * (stp[k] / expected_step_V(k) - 1) for k in stp}
+    worst_s = max(serr.values(), key=abs)
+    # crosstalk: the XT row's 2 pH step on the others' readings (F0 -> F1)
+    xt = {k: (reads[(1, k)] - reads[(0, k)]) * 1e3 for k in range(1, ROWS + 1) if k != XT_ROW}
+    neigh = [k for k in (XT_ROW - 1, XT_ROW + 1) if 1 <= k <= ROWS]
+    xt_n = max(abs(xt[k]) for k in neigh)
+    # unselected drift: line through F2.. readings and the settled output
+    drift = {}
+    t_read = {}
+    for t0, t1, row, tag in seg:
+        if tag.startswith("F") or tag == "dwell":
+            t_read.setdefault(row, []).append((tag, t1 - READ_BEFORE))
+    for k in range(1, ROWS + 1):
+        pts = [(tt, reads[(int(tag[1:]), k)]) for tag, tt in t_read[k] if tag.startswith("F") and int(tag[1:]) >= 2]
+        pts += [(tt, settled[k]) for tag, tt in t_read[k] if tag == "dwell"]
+        x, y = np.array(pts).T
+        drift[k] = float(np.polyfit(x, y, 1)[0]) * 1e3
+    # injection: each pixel output across its switch opening (frames F2.., dwell included)
+    inj = {}
+    for i, (t0, t1, row, tag) in enumerate(seg[:-1]):
+        nxt = seg[i + 1][2]
+        if nxt == row or t1 < seg[0][1]:
+            continue
+        if not (tag.startswith("F") and int(tag[1:]) >= 2 or tag == "dwell"):
+            continue
+        v = f"v(x1.xw.pix{row})"
+        d = (at(v, t1 + INJ_AFTER_S) - at(v, t1 - READ_BEFORE)) * 1e3
+        inj[row] = max(inj.get(row, 0.0), abs(d), key=abs)
+    # quiescent: mid-slot of F0 (no address edge within half a slot)
+    mids = [(t0 + t1) / 2 for t0, t1, row, tag in seg if tag == "F0"]
+    q = {p: float(np.median([-at(v, m) for m in mids])) * 1e6 for p, v in
+         (("pixels", "i(vdd)"), ("decoder", "i(vdec)"), ("buffer", "i(vbuf)"))}
+    # select overlap: rows whose select gate is below VDD/2 at once, after the reset
+    sel = np.stack([w[f"v(x1.xw.selb{k})"] for k in range(1, ROWS + 1)])
+    on = (sel < c.vdd / 2).sum(axis=0)
+    after = t > T0 / 2
+    overlap = overlap_time(t, on, after)
+    nsel_max = int(on[after].max())
+    vals = {"scan_read_error": max(rerr.values()), "scan_step_error": worst_s, "crosstalk": xt_n,
+            "unselected_drift": max(abs(v) for v in drift.values()),
+            "row_switch_injection": max(abs(v) for v in inj.values()),
+            "pixels_quiescent_current": q["pixels"], "decoder_quiescent_current": q["decoder"],
+            "buffer_quiescent_current": q["buffer"], "total_quiescent_current": sum(q.values()),
+            "select_overlap_time": overlap * 1e6}
+    det = dict(read_error_mV={k: round(v, 4) for k, v in rerr.items()},
+               steps_mV={k: round(v * 1e3, 3) for k, v in stp.items()},
+               expected_mV={k: round(expected_step_V(k) * 1e3, 3) for k in stp},
+               step_error_pct={k: round(v, 3) for k, v in serr.items()},
+               crosstalk_mV={k: round(v, 4) for k, v in xt.items()}, crosstalk_all_max_mV=max(abs(v) for v in xt.values()),
+               crosstalk_from=f"row {XT_ROW}, +{XT_PH:g} pH", drift_mV_per_s={k: round(v, 3) for k, v in drift.items()},
+               injection_mV={k: round(v, 4) for k, v in inj.items()},
+               settled_V={k: round(v, 5) for k, v in settled.items()},
+               rows_selected_max=nsel_max, scan="Gray-code address order, 1.25 ms slots, read 10 us before slot end",
+               load="pad")
+    return vals, det
+
+
+def _scan(c: Corner, net: Path, view: str, png: bool = False):
+    def go():
+        t, w, seg, steps = run_scan(c, net)
+        vals, det = scan_figures(t, w, seg, c)
+        if png:
+            plot_scan(t, w, seg, c)
+        return [results.record(BLOCK, p, view, c.name, vals[p], u, **det) for p, u in S_PARAMS]
+    return px._safe(go, S_PARAMS, view, c.name)
+
+
+def plot_scan(t, w, seg, c, out: Path = DOCS / "img" / "column_scan.png"):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(2, 1, figsize=(9, 5.5), dpi=80, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
+    ms = t * 1e3
+    for k in range(1, ROWS + 1):
+        ax[0].plot(ms, w[f"v(x1.xw.pix{k})"], lw=0.8, label=f"pixel {k} ({STEPS_PH[k]:+g} pH)")
+    ax[0].plot(ms, w["v(out)"], "k", lw=1.2, label="buffer out")
+    for t0, t1, row, tag in seg:
+        if tag.startswith("F") or tag == "dwell":
+            ax[0].plot([(t1 - READ_BEFORE) * 1e3], [np.interp(t1 - READ_BEFORE, t, w["v(out)"])], "k.", ms=3)
+    ax[0].set_ylabel("V")
+    ax[0].legend(fontsize=6, ncol=3, loc="lower left")
+    ax[0].set_title(f"isfet_column scan at {c.name}: common reset, F0 baseline, row {XT_ROW} +{XT_PH:g} pH, "
+                    f"then every row its own step; dots = readings", fontsize=9)
+    rows = np.zeros_like(t)
+    for t0, t1, row, tag in seg:
+        rows[(t >= t0) & (t < t1)] = row
+    ax[1].step(ms, rows, where="post", lw=0.8)
+    ax[1].set_ylabel("selected row")
+    ax[1].set_xlabel("time (ms)")
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out)
+    plt.close(fig)
+
+
+# ---------------------------------------------------------------- power-up
+U_PARAMS = [("powerup_rows_selected", "count"), ("powerup_overlap", "count")]
+RAMP_S = 100e-6
+ADDR_UP = 7
+
+
+def _powerup(c: Corner, net: Path, view: str):
+    def go():
+        tend = RAMP_S + 0.3e-3
+        ramp = f"pwl(0 0 {RAMP_S:g} {c.vdd:g})"
+        sup = f"vdd vdd 0 {ramp}\nvdec vdd_dec 0 {ramp}\nvbuf vdd_buf 0 {ramp}\n"
+        adr = "".join(f"vadr{b} va{b} 0 " + (f"{ramp}\n" if (ADDR_UP >> b) & 1 else "dc 0\n") for b in range(3))
+        clk = f"vp1 vphi1 0 dc 0\nvp1b vphi1b 0 {ramp}\n"
+        vecs = ["v(vdd_dec)"] + [f"v(x1.xw.selb{k})" for k in range(1, ROWS + 1)]
+        deck = (header(c, net, sup) + clk + "vre re 0 dc 1.65\n" + adr + dut({}) +
+                f".control\nset wr_singlescale\ntran 0.5u {tend:g} 0 1u uic\n"
+                f"wrdata up.txt {' '.join(vecs)}\n.endc\n.end\n")
+        name = f"col_powerup_{c.name}{_tag(net)}"
+        ngspice.run(deck, name)
+        data = px._wr(ngspice.SIM / name / "up.txt")
+        t = data[:, 0]
+        if t[-1] < tend * 0.999:
+            raise ngspice.SimError(f"{name}: transient stopped at {t[-1]:g} s")
+        vd = data[:, 1]
+        sel = np.stack([data[:, k + 1] for k in range(1, ROWS + 1)])
+        on = sel < vd / 2
+        up = vd > 1.0
+        end = np.searchsorted(t, tend - 1e-6)
+        selected = [k + 1 for k in range(ROWS) if on[k, end]]
+        n_end = len(selected)
+        ok = selected == [ADDR_UP + 1]
+        det = dict(rows_selected_at_end=selected, addressed_row=ADDR_UP + 1, ramp_us=RAMP_S * 1e6,
+                   note="supplies 0 -> VDD in 100 us, address pins follow the supply (address 7), phi1 low")
+        return [results.record(BLOCK, "powerup_rows_selected", view, c.name, n_end if ok else None, "count",
+                               error=None if ok else f"rows selected after power-up {selected}, addressed row {ADDR_UP + 1}", **det),
+                results.record(BLOCK, "powerup_overlap", view, c.name, int(on[:, up].sum(axis=0).max()), "count", **det)]
+    return px._safe(go, U_PARAMS, view, c.name)
+
+
+# ---------------------------------------------------------------- entry points
+def _run(params, fn):
+    def run(mode: str, view: str, net: Path | None = None, corners=None) -> list:
+        corners = corners or ci_corners()
+        net = net or netlist_for(view)
+        if net is None:
+            return [results.record(BLOCK, p, view, c.name, None, u, error="no extracted netlist")
+                    for p, u in params for c in corners]
+        return px.run_corners(fn, corners, net, view)
+    return run
+
+
+def _scan_png(c, net, view):
+    return _scan(c, net, view, png=(c.name == ci_corners()[0].name and view == "schematic"))
+
+
+bench_scan = _run(S_PARAMS, _scan_png)
+bench_scan_plain = _run(S_PARAMS, _scan)
+bench_powerup = _run(U_PARAMS, _powerup)
+
+BENCHES = [
+    Bench("column_scan", BLOCK, bench_scan),
+    Bench("column_powerup", BLOCK, bench_powerup),
+]

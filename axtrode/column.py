@@ -1,0 +1,65 @@
+"""isfet_column: eight pixels, row switches, decoder and the column buffer; one place for how
+they connect.
+
+netlist/isfet_column.spice.in holds the column's own cells (decoder gates) and the top cell;
+render() writes build/netlist/isfet_column.spice = rendered isfet_pixel + rendered
+classab_buffer + the column template, so the column benches and the LVS schematic use the
+very subcircuits the block benches simulate: a change of the pixel or buffer template or
+sizes is followed. Every instance of a pixel or of the buffer is checked against the
+sub-cell's pin NAMES (PIN_MAP), so a pin added or reordered in a block template fails here by
+name instead of miswiring.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from . import netlist
+
+CELL = "isfet_column"
+PIXEL, BUFFER = "isfet_pixel", "classab_buffer"
+ROWS = 8
+
+
+def pin_map(cell: str, k: int | None = None) -> dict:
+    """sub-cell pin -> column net for pixel row k (1..8) or the buffer."""
+    if cell == PIXEL:
+        return {"ibias": "ibias_pix", "fg": f"fg{k}", "out": f"pix{k}"}
+    return {"vdd": "vdd_buf", "ibias": "ibias_buf", "in": "col"}
+
+
+def instances() -> list:
+    """[(instance name, cell, row or None)]"""
+    return [(f"Xpix{k}", PIXEL, k) for k in range(1, ROWS + 1)] + [("Xbuf", BUFFER, None)]
+
+
+def subckt_pins(text: str, cell: str) -> list:
+    return netlist.subckt_pins(text, cell)
+
+
+def top_text(subs: dict, tree=None) -> str:
+    """The rendered column template, its block instances checked against the sub-cells' pins."""
+    top = netlist.render(CELL, tree).read_text()
+    pins = subckt_pins(top, CELL)
+    for inst, cell, k in instances():
+        want = [pin_map(cell, k).get(p, p) for p in subckt_pins(subs[cell], cell)]
+        m = re.search(rf"(?im)^{inst}\s+(.*?)\s+{cell}\s*$", top)
+        if not m:
+            raise netlist.NetlistError(f"{CELL}.spice.in: no instance {inst} of {cell}")
+        have = [n.lower() for n in m.group(1).split()]
+        if have != want:
+            raise netlist.NetlistError(f"{CELL}.spice.in: {inst} connects {have}, but {cell}'s pins give {want}")
+        internal = {f"pix{k}"} if k else set()
+        extra = [n for n in want if n not in pins and n not in internal]
+        if extra:
+            raise netlist.NetlistError(f"{CELL}.spice.in: {cell} nets {extra} are not column pins")
+    return top
+
+
+def render(tree=None, out_dir: Path = netlist.OUT) -> Path:
+    """build/netlist/isfet_column.spice: the two rendered blocks and the column."""
+    subs = {c: netlist.render(c, tree).read_text() for c in (PIXEL, BUFFER)}
+    text = subs[PIXEL] + "\n" + subs[BUFFER] + "\n" + top_text(subs, tree)
+    dest = Path(out_dir) / f"{CELL}.spice"
+    dest.write_text(text)
+    return dest

@@ -93,6 +93,18 @@ compensation, so no right-half-plane zero at gm_out/C_c, which with gm_out this 
 The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensation only pushes up: it is conservative. Predicted UGF 46.2 kHz
 (mid common mode; 21.9 kHz with one pair), PM 61 deg at max load, 77 deg at min load.
 
+## isfet_column (row switches and decoder)
+
+| device | W/L (um) | why |
+|---|---|---|
+| row switch XRS<k> (pfet, bulk vdd) | 0.42/20.0 | passes 1.9..2.8 V with the gate on vss; on-resistance ~2.1 MOhm (1/(kp W/L Vov), Vov ~0.9 V): isolates the column line's and buffer input's capacitance from the pixel loop (a 0.84/0.5 switch rang the pixel loop for ~1 ms a row change), while R x C ~2 us for ~1 pF stays far below the 1.25 ms slot |
+| decoder inverters | n 0.42/0.5, p 0.84/0.5 | address complement and true literals, one inverter load on each address pin |
+| decoder NAND3 | n 0.84/0.5 (x3 series), p 0.84/0.5 (x3 parallel) | active-low row select; the slow select (3 series nfets) against the fast deselect (one pfet) breaks before it makes |
+
+Charge injection estimate: half the switch's channel charge, ~41.6 fC, on the pixel output
+(held by the pixel's loop, recovered in microseconds) and on the column line (re-driven by the
+selected row); the benches measure what reaches the reading and the unselected rows' hold.
+
 ## Predicted margins against the specification
 
 | block | parameter | predicted | unit | limit | brief | margin | from |

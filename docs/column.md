@@ -1,0 +1,95 @@
+# isfet_column: eight pixels, one column line, one buffer (issue 11)
+
+Netlist: `netlist/isfet_column.spice.in`, rendered by `axtrode.column.render()` behind the
+rendered `isfet_pixel` and `classab_buffer` templates (the very subcircuits the pixel and buffer
+benches simulate, instances checked against their pin names), so a change of the pixel
+(branch pixdrift) or of the buffer sizes (branch bufbench) is followed without an edit here.
+Sizes of the column's own devices: `spec/sizing.yaml` section `column`
+(`axtrode/sizing/column.py`, docs/sizing.md). Benches: `axtrode/benchlib/column.py`.
+Faults: `axtrode/faultlib/column_faults.py`. Tests: `tests/test_column.py`.
+
+## Circuit
+
+```
+ fg1 -||- Xpix1 -- pix1 --[XRS1]--+
+ ...                               |
+ fg8 -||- Xpix8 -- pix8 --[XRS8]--+-- col -- Xbuf (classab_buffer) -- out (pad)
+                                   selb1..8 <- 3-to-8 static decoder <- a0 a1 a2
+```
+
+| part | what | why |
+|---|---|---|
+| pixels | 8 x `isfet_pixel`, each its own plate `fg<k>`, Cf and reset switch; `ibias_pix` one diode node for all rows (8 x 100 nA into the pin, every row's mirrors on one gate) | the single pixel's bias exactly; mirror mismatch no worse |
+| row switch `XRS<k>` | one pfet g5v0d10v5 W/L = 0.42/20, bulk vdd, gate on `selb<k>` | pixel outputs sit at 1.9..2.8 V: a pfet alone passes them (|Vgs| >= 1.9 V), no nfet half and no second select line. It is deliberately ~2 MOhm: with a 0.84/0.5 switch (~40 kOhm) the column line and the buffer's input capacitance hung on the pixel OTA's output and the pixel loop rang for ~1 ms after each row change (read errors up to 8 mV at tt). The long switch is the isolation resistor between the pixel loop and that load; the column still settles in microseconds (R x C ~ 2 us). |
+| decoder | static CMOS: address inverters (a -> an -> ap) and one NAND3 a row (active-low `selb<k>` drives the pfet's gate), g5v0d10v5 at 3.3 V, L = 0.5 | no clock and no state: the selected row is a function of the pins, so power-up needs no reset (below); leakage only when idle |
+| buffer | `classab_buffer`, input on `col`, output to the pad | the column's one buffer |
+| supplies | `vdd` pixels and the switches' n-well, `vdd_dec` decoder, `vdd_buf` buffer (one source in the benches) | the decoder's switching current stays off the pixels' supply; the quiescent current splits by pin |
+
+**Decoder, not shift register.** A shift register powers up in an unknown state (zero, one or
+several ones) and needs a reset and a clock in the pitch; a static decoder selects exactly the
+addressed row as soon as its supply is up, and a scan in Gray-code order changes one address
+bit per slot, so no decoding hazard can select a third row during an address edge. The slow
+select (three series nfets) against the fast deselect (one pfet) makes the edge break-before-make
+in practice: the bench sees at most ~1 ns with two gates below VDD/2 (upper bound of the solver
+grid).
+
+**phi1 resets all rows at once (one global phi1/phi1b pair), not one row.** The pixel is a
+continuous-time tracking front-end: its output follows pH for seconds after one reset
+(hold drift <= 1 mV/s), and a readout is non-destructive (selecting a row does not touch its
+floating gate), so there is nothing to reset per frame. A measurement is a difference from a
+common start: resetting all rows together gives every row the same time origin for the reaction
+(the scan's step recovery and the reference-pixel subtraction of phase 2a need that). A per-row
+reset would need a gated phi1 per row (more devices and lines in the pitch) and would put a
+reset transient on one row while its neighbours are being read. So `phi1` is a column (and
+array) signal, as `vref`.
+
+The reference pixel of phase 2a (branch refpixel) has not landed on main; the column has eight
+sensing rows. A ninth row is one more `Xpix`/`XRS`/`XDEC` triple and a 4-bit address.
+
+## Benches (schematic view, the four CI corners)
+
+One scan deck per corner (`column_scan`, ~60 ms simulated, ~4-6 min a corner) and one short
+supply-ramp deck (`column_powerup`). Scan: common reset (phi1 0..0.2 ms, all rows pH 7), frame F0
+(baseline), +2 pH on row 4, frame F1 (crosstalk), every other row its own step (-2, +1, -1, -1.5,
++1.5, +0.5, -0.5 pH on rows 1, 2, 3, 5..8), frames F2 and F3, then each row dwelt on for 2 ms
+(its settled output). 100 frames/s: 8 slots of 1.25 ms, Gray-code order (rows 1 2 4 3 7 8 6 5),
+a row read at the buffer output (max_load) 10 us before its slot ends.
+
+![column scan](img/column_scan.png)
+
+Measured (schematic, 2026-12-16; `build/results/column_*__schematic.json`):
+
+| row | tt_27C_3v3 | ss_85C_3v0 | ff_-40C_3v6 | ff_85C_3v6 | limit |
+|---|---|---|---|---|---|
+| scan_read_error (mV) | 0.00008 | 0.0013 | 0.00008 | 0.0040 | <= 1 |
+| scan_step_error (%) | -0.005 | +0.029 | -0.005 | +0.071 | +-3 |
+| crosstalk, rows 3/5 from row 4's +2 pH (mV) | 0.00001 | 0.0005 | 0.00003 | 0.0016 | <= 0.5 |
+| unselected_drift (mV/s) | 0.004 | 0.052 | 0.003 | 0.156 | <= 1 |
+| row_switch_injection (mV) | 0.00015 | 0.0001 | 0.0002 | 0.0018 | <= 1 |
+| select_overlap_time (us) | 0.0009 | 0.0011 | 0.0008 | 0.0010 | <= 0.01 |
+| pixels_quiescent_current (uA) | 1.782 | 1.778 | 1.787 | 1.787 | <= 3.2 |
+| decoder_quiescent_current (uA) | 0.00002 | 0.00016 | 0.0000009 | 0.0015 | <= 0.1 |
+| buffer_quiescent_current (uA) | 1.066 | 1.086 | 1.040 | 1.073 | <= 1.5 |
+| total_quiescent_current (uA) | 2.847 | 2.864 | 2.827 | 2.862 | <= 4.8 |
+| powerup_rows_selected | 1 | 1 | 1 | 1 | = 1 (the addressed row) |
+| powerup_overlap | 1 | 1 | 1 | 1 | <= 1 |
+
+What the small figures mean: the step error and read error are at the 10-100 uV level because
+the pixel outputs are static during the scan and the buffer reads them through a settled
+~2 MOhm switch; the drift figure over ~25 ms resolves ~0.05 mV/s (its ff_85C value includes the
+pixels' own junction leakage at 85 C). The schematic has no column-line wiring capacitance: the
+extracted view (once laid out) is the real test of crosstalk and settling.
+
+Planted faults (`make faults`, tt_27C_3v3): `column_row_switch_open` (XRS3's gate on vdd) must
+fail scan_read_error/scan_step_error; `column_two_rows_selected` (XDEC4 loses its a2 literal, so
+row 4 is also selected at address 7) must fail powerup_rows_selected. The third fault of the
+issue, a shorted column line in the layout (LVS), waits for the layout.
+
+## Layout (not done yet)
+
+Plan: the eight pixels stacked at the pixel's own 70 um pitch in one 60 um wide column, the row
+switches, decoder and buffer at the column foot, so no digital line runs past a sense plate (a
+select line toggling 3.3 V under a floating gate moves that row's output by 3.3 V x C/Cf:
+1.2 mV for 0.1 fF). The pixel outputs and the shared pixel nets (vdd, vss, vref, ibias_pix,
+phi1, phi1b) run down the 3.6 um strip beside the 56.4 um pixels on met2/met3, static analog
+lines only.
