@@ -31,7 +31,8 @@ PAPER = "../shared/references/000_dd2b563ac0a15be0.txt"
 IMG = DOCS / "img"
 CHAR = BUILD / "characterize"
 BLOCK_TITLE = {"isfet_pixel": "ISFET pixel (capacitive-feedback front-end)",
-               "classab_buffer": "class-AB unity-gain buffer", "isfet_frontend": "pixel + buffer"}
+               "classab_buffer": "class-AB unity-gain buffer", "isfet_frontend": "pixel + buffer",
+               "isfet_column": "8-pixel column: row switches, decoder, one buffer"}
 
 
 def _f(v, nd=4):

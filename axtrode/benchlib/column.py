@@ -45,6 +45,7 @@ import numpy as np
 from .. import column as colmod
 from .. import ngspice, results
 from ..bench import Bench
+from .. import corners as corners_mod
 from ..corners import Corner, ci_corners
 from ..paths import BUILD, DOCS
 from . import buffer as bl
@@ -381,7 +382,7 @@ def _powerup(c: Corner, net: Path, view: str):
 # ---------------------------------------------------------------- entry points
 def _run(params, fn):
     def run(mode: str, view: str, net: Path | None = None, corners=None) -> list:
-        corners = corners or ci_corners()
+        corners = corners or corners_mod.for_mode(mode)   # characterize: one corner a job
         net = net or netlist_for(view)
         if net is None:
             return [results.record(BLOCK, p, view, c.name, None, u, error="no extracted netlist")

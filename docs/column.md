@@ -80,10 +80,13 @@ the pixel outputs are static during the scan and the buffer reads them through a
 pixels' own junction leakage at 85 C). The schematic has no column-line wiring capacitance: the
 extracted view (once laid out) is the real test of crosstalk and settling.
 
-Planted faults (`make faults`, tt_27C_3v3): `column_row_switch_open` (XRS3's gate on vdd) must
-fail scan_read_error/scan_step_error; `column_two_rows_selected` (XDEC4 loses its a2 literal, so
-row 4 is also selected at address 7) must fail powerup_rows_selected. The third fault of the
-issue, a shorted column line in the layout (LVS), waits for the layout.
+Planted faults (`make faults`, tt_27C_3v3; both CAUGHT, 2026-12-16):
+
+| fault | substitution | check | faulted figure |
+|---|---|---|---|
+| `column_row_switch_open` | `XRS3 col selb3 pix3 vdd` -> `XRS3 col vdd pix3 vdd` | column_scan scan_read_error, scan_step_error | row 3 reads row 4's value: read error 51 mV, step error -291 % (crosstalk 102 mV too) |
+| `column_two_rows_selected` | `XDEC4 ... ap0 ap1 an2 selb4` -> `... ap0 ap1 vdd_dec selb4` | column_powerup powerup_rows_selected | rows 4 and 8 selected at address 7: recorded unmeasured (FAIL) |
+| shorted column line in layout | - | LVS | waits for the layout |
 
 ## Layout (not done yet)
 
