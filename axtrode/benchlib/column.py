@@ -57,7 +57,9 @@ ROWS = colmod.ROWS
 PINS = (["vdd", "vdd_dec", "vdd_buf", "vss", "vref", "ibias_pix", "ibias_buf", "phi1", "phi1b", "a0", "a1", "a2"]
         + [f"fg{k}" for k in range(1, ROWS + 1)] + ["col", "out"])
 GMIN = 1e-15          # fg floats in sense (as the front-end bench)
-OPTS = ".option reltol=1e-4 vntol=1e-7 abstol=1e-14 method=gear\n"
+# default tolerances with gear: ~40 % faster than reltol 1e-4 / vntol 1e-7 (CI cost) for the same
+# figures within ~0.002 mV (read error) and ~0.1 mV/s (drift) at tt and ff_85C (docs/column.md)
+OPTS = ".option method=gear\n"
 
 SLOT = 1.25e-3        # 100 frames/s, 8 rows
 FRAME = ROWS * SLOT

@@ -48,7 +48,7 @@ sensing rows. A ninth row is one more `Xpix`/`XRS`/`XDEC` triple and a 4-bit add
 
 ## Benches (schematic view, the four CI corners)
 
-One scan deck per corner (`column_scan`, ~60 ms simulated, ~4-6 min a corner) and one short
+One scan deck per corner (`column_scan`, ~60 ms simulated, ~3.5 min a corner) and one short
 supply-ramp deck (`column_powerup`). Scan: common reset (phi1 0..0.2 ms, all rows pH 7), frame F0
 (baseline), +2 pH on row 4, frame F1 (crosstalk), every other row its own step (-2, +1, -1, -1.5,
 +1.5, +0.5, -0.5 pH on rows 1, 2, 3, 5..8), frames F2 and F3, then each row dwelt on for 2 ms
@@ -61,12 +61,12 @@ Measured (schematic, 2026-12-16; `build/results/column_*__schematic.json`):
 
 | row | tt_27C_3v3 | ss_85C_3v0 | ff_-40C_3v6 | ff_85C_3v6 | limit |
 |---|---|---|---|---|---|
-| scan_read_error (mV) | 0.00008 | 0.0013 | 0.00008 | 0.0040 | <= 1 |
-| scan_step_error (%) | -0.005 | +0.029 | -0.005 | +0.071 | +-3 |
-| crosstalk, rows 3/5 from row 4's +2 pH (mV) | 0.00001 | 0.0005 | 0.00003 | 0.0016 | <= 0.5 |
-| unselected_drift (mV/s) | 0.004 | 0.052 | 0.003 | 0.156 | <= 1 |
-| row_switch_injection (mV) | 0.00015 | 0.0001 | 0.0002 | 0.0018 | <= 1 |
-| select_overlap_time (us) | 0.0009 | 0.0011 | 0.0008 | 0.0010 | <= 0.01 |
+| scan_read_error (mV) | 0.0016 | 0.0022 | 0.0023 | 0.0052 | <= 1 |
+| scan_step_error (%) | -0.008 | +0.029 | -0.007 | +0.072 | +-3 |
+| crosstalk, rows 3/5 from row 4's +2 pH (mV) | 0.0007 | 0.0010 | 0.0007 | 0.0025 | <= 0.5 |
+| unselected_drift (mV/s) | 0.075 | 0.097 | 0.113 | 0.259 | <= 1 |
+| row_switch_injection (mV) | 0.0002 | 0.0002 | 0.00007 | 0.0004 | <= 1 |
+| select_overlap_time (us) | 0.0009 | 0.0029 | 0.0005 | 0.0028 | <= 0.01 |
 | pixels_quiescent_current (uA) | 1.782 | 1.778 | 1.787 | 1.787 | <= 3.2 |
 | decoder_quiescent_current (uA) | 0.00002 | 0.00016 | 0.0000009 | 0.0015 | <= 0.1 |
 | buffer_quiescent_current (uA) | 1.066 | 1.086 | 1.040 | 1.073 | <= 1.5 |
@@ -74,9 +74,14 @@ Measured (schematic, 2026-12-16; `build/results/column_*__schematic.json`):
 | powerup_rows_selected | 1 | 1 | 1 | 1 | = 1 (the addressed row) |
 | powerup_overlap | 1 | 1 | 1 | 1 | <= 1 |
 
+Solver tolerances: the scan deck runs at ngspice's default tolerances with gear (~3.5 min a corner
+on a shared machine, ~40 % less than at reltol 1e-4 / vntol 1e-7). The tight run gave the same
+figures within 0.002 mV (read error), 0.1 mV/s (drift: 0.004 / 0.156 mV/s at tt / ff_85C against
+0.075 / 0.259 here) and 2 ns (overlap): the drift row's resolution is ~0.1 mV/s, a tenth of its limit.
+
 What the small figures mean: the step error and read error are at the 10-100 uV level because
 the pixel outputs are static during the scan and the buffer reads them through a settled
-~2 MOhm switch; the drift figure over ~25 ms resolves ~0.05 mV/s (its ff_85C value includes the
+~2 MOhm switch; the drift figure over ~25 ms resolves ~0.1 mV/s (its ff_85C value includes the
 pixels' own junction leakage at 85 C). The schematic has no column-line wiring capacitance: the
 extracted view (once laid out) is the real test of crosstalk and settling.
 
