@@ -142,6 +142,9 @@ class Canvas:
 
         for r in self.rects:
             top.shapes(li(LAYERS[r.layer])).insert(kdb.DBox(r.x1, r.y1, r.x2, r.y2))
+        # net labels without a pin (internal nets a bench probes by name in the extracted view)
+        for name, layer, (x, y) in getattr(self, "labels", []):
+            top.shapes(li(label_layer(layer))).insert(kdb.DText(name, kdb.DTrans(snap(x), snap(y))))
         for p in self.ports.values():
             x1, y1, x2, y2 = p.box = self._pin_on_drawing(p)
             top.shapes(li(pin_layer(p.layer))).insert(kdb.DBox(*p.box))

@@ -34,7 +34,7 @@ PEX_DIR = BUILD / "pex"
 # extresist adds (C is extracted everywhere): the high-impedance gate (fg) and the outputs
 # that drive the caps and the column line
 PEX_NETS = {"isfet_pixel": ("fg", "out"), "classab_buffer": ("out",),
-            "isfet_frontend": ("fg", "pix_out", "out")}
+            "isfet_frontend": ("fg", "pix_out", "out"), "isfet_column": ("col", "out")}
 PEX_CELLS = tuple(PEX_NETS)
 
 

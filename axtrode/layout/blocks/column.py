@@ -249,6 +249,17 @@ def build(name=CELL, texts=None, partial=False, rows=None):
         elif not partial:
             raise ValueError(f"{CELL}: no shape for pin {p}")
 
+    # labels on the internal nets the benches probe (pixel outputs, row selects)
+    cv.labels = []
+    for k in range(1, colmod.ROWS + 1):
+        if f"pix{k}" in bus:
+            r = bus[f"pix{k}"]
+            cv.labels.append((f"pix{k}", r.layer, ((r.x1 + r.x2) / 2, r.y1 + 0.5)))
+        ts = [t for t in terms.get(f"selb{k}", []) if t[0] in ("met1", "met2", "li")]
+        if ts:
+            L, b = ts[0]
+            cv.labels.append((f"selb{k}", L, ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)))
+
     # LVS schematic: each block's rendered netlist with its own dummies, then the column
     import tempfile
     from pathlib import Path

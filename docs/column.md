@@ -93,11 +93,29 @@ Planted faults (`make faults`, tt_27C_3v3; both CAUGHT, 2026-12-16):
 | `column_two_rows_selected` | `XDEC4 ... ap0 ap1 an2 selb4` -> `... ap0 ap1 vdd_dec selb4` | column_powerup powerup_rows_selected | rows 4 and 8 selected at address 7: recorded unmeasured (FAIL) |
 | shorted column line in layout | - | LVS | waits for the layout |
 
-## Layout (not done yet)
+## Layout (work in progress, not signed off)
 
-Plan: the eight pixels stacked at the pixel's own 70 um pitch in one 60 um wide column, the row
-switches, decoder and buffer at the column foot, so no digital line runs past a sense plate (a
-select line toggling 3.3 V under a floating gate moves that row's output by 3.3 V x C/Cf:
-1.2 mV for 0.1 fF). The pixel outputs and the shared pixel nets (vdd, vss, vref, ibias_pix,
-phi1, phi1b) run down the 3.6 um strip beside the 56.4 um pixels on met2/met3, static analog
-lines only.
+Generator: `axtrode/layout/blocks/column.py` (in `blocks.WIP`: built only on request,
+`python -m axtrode.layout --cell isfet_column`; not in `make layout`, so CI is untouched).
+
+| region (bottom up) | what |
+|---|---|
+| buffer | `classab_buffer` from its own generator (cached canvas), lower-left at the origin, `vdd` renamed `vdd_buf` |
+| foot | three rings 4 um apart: decoder nfets (vss), decoder pfets (vdd_dec), row switches (vdd), two rows each; devices parsed from the rendered column template (`XIN/XIP/XDEC/XRS`), so the sizes follow spec/sizing.yaml |
+| pixels | eight `isfet_pixel` canvases stacked at 70 um (the pixel is 56.4 x 69.6 um; two stacked at 70 um are Magic-DRC clean), x from 0 |
+| strip | vertical busses right of the pixels: the six shared pixel nets (vdd, vss, vref, ibias_pix, phi1, phi1b) on met3 from 1.34 um off the pixels' capm (x ~54) to the plate edge, then the eight pixel outputs on met3 (5) and met2 (3) outside the plate (x 57-60), all inside the 60 um pitch; no digital line runs past a sense plate |
+| routing | kit router (li..met3, capm keep-outs) from each pixel's terminal nearest the strip to its bus, and the foot's nets (decoder, selects, col to the buffer input, bus ends to switches and rings) |
+| labels | `pix1..8` and `selb1..8` carry net labels (new `Canvas.labels`), so the extracted netlist keeps the names the scan bench probes |
+
+State at the end of this session: a 2-row cut with a stand-in buffer routed every bus and
+pixel stub except some vref/ibias_pix/phi1 stubs (the terminal nearest the strip sits deep in
+the pixel's OTA region) and the foot's vss; the router is slow on this cell (~4 min a row with
+retries), so the full column was not generated, signed off or extracted in time. Next steps:
+dedicated pixel-side landing points for the six shared nets (a met2/met3 stub the pixel
+generator draws to its right edge would make the join a straight wire), then the foot, then
+sign-off (both DRC decks, LVS against `cv.meta['lvs']`, antenna, rings) and the extracted
+scan (`PEX_NETS` already lists `isfet_column`: col and out get extresist). The planted
+layout fault (a shorted column line -> LVS) needs the signed-off column first.
+
+Width: the buffer is 93 um wide, so the column foot is wider than the 60 um pitch; the pixel
+rows themselves keep the 60 x 70 um pitch.
