@@ -107,10 +107,15 @@ Generator: `axtrode/layout/blocks/column.py` (in `blocks.WIP`: built only on req
 | routing | kit router (li..met3, capm keep-outs) from each pixel's terminal nearest the strip to its bus, and the foot's nets (decoder, selects, col to the buffer input, bus ends to switches and rings) |
 | labels | `pix1..8` and `selb1..8` carry net labels (new `Canvas.labels`), so the extracted netlist keeps the names the scan bench probes |
 
-State at the end of this session: a 2-row cut with a stand-in buffer routed every bus and
-pixel stub except some vref/ibias_pix/phi1 stubs (the terminal nearest the strip sits deep in
-the pixel's OTA region) and the foot's vss; the router is slow on this cell (~4 min a row with
-retries), so the full column was not generated, signed off or extracted in time. Next steps:
+State at the end of this session: a 2-row cut with the real buffer (`build(rows=2,
+partial=True)`, 35 min) routed the whole foot (decoder, selects, col to the buffer input,
+supplies and rings) and every bus, but five pixel stubs failed (pixel 1: vref, ibias_pix, phi1;
+pixel 2: vss, ibias_pix): none of the four terminals nearest the strip reaches its bus through
+the pixel's own li..met2 wiring. Magic drc(full) on that cut: 44, all latch-up (LU.2 20, LU.3 24:
+diffusion farther than 15 um from a tap), not yet located. The full column was not generated,
+signed off or extracted in time.
+
+![isfet_column 2-row cut, WIP](img/layout_isfet_column_wip.png) Next steps:
 dedicated pixel-side landing points for the six shared nets (a met2/met3 stub the pixel
 generator draws to its right edge would make the join a straight wire), then the foot, then
 sign-off (both DRC decks, LVS against `cv.meta['lvs']`, antenna, rings) and the extracted
