@@ -87,3 +87,71 @@ def subckt_pins(text: str, cell: str) -> list[str]:
     if not m:
         raise NetlistError(f"no .subckt {cell}")
     return [p.lower() for p in m.group(1).replace("\n+", " ").split() if "=" not in p]
+
+
+def _logical_lines(text: str) -> list[tuple[int, int, str]]:
+    """(start, end, joined text) of each SPICE statement, `+` continuations joined."""
+    out, pos = [], 0
+    lines = text.split("\n")
+    i = 0
+    offs = []
+    for l in lines:
+        offs.append(pos)
+        pos += len(l) + 1
+    while i < len(lines):
+        j = i + 1
+        while j < len(lines) and lines[j].lstrip().startswith("+"):
+            j += 1
+        out.append((i, j, " ".join([lines[i]] + [l.lstrip()[1:] for l in lines[i + 1:j]])))
+        i = j
+    return out
+
+
+def subckt_body(text: str, cell: str) -> tuple[int, int]:
+    """Line range (first body line, .ends line) of `.subckt cell` in text.split('\\n')."""
+    lines = text.split("\n")
+    start = next((k for k, l in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{re.escape(cell)}\b", l)), None)
+    if start is None:
+        raise NetlistError(f"no .subckt {cell}")
+    end = next((k for k in range(start + 1, len(lines)) if re.match(r"(?i)^\.ends\b", lines[k])), None)
+    if end is None:
+        raise NetlistError(f".subckt {cell} has no .ends")
+    return start, end
+
+
+def resistive_net(text: str, cell: str, net: str) -> set[str]:
+    """Every node of `cell` joined to `net` through resistors (R elements): the whole wire of the
+    net in a parasitic netlist (extresist splits it into <net>.t<k>/<net>.n<k>; found here by the
+    resistors, not by those names). Lower case."""
+    s, e = subckt_body(text, cell)
+    lines = text.split("\n")
+    adj: dict[str, set[str]] = {}
+    for _, _, l in _logical_lines("\n".join(lines[s + 1:e])):
+        t = l.split()
+        if len(t) >= 3 and t[0][0] in "Rr":
+            a, b = t[1].lower(), t[2].lower()
+            adj.setdefault(a, set()).add(b)
+            adj.setdefault(b, set()).add(a)
+    seen, todo = {net.lower()}, [net.lower()]
+    while todo:
+        for m in adj.get(todo.pop(), ()):
+            if m not in seen:
+                seen.add(m)
+                todo.append(m)
+    return seen
+
+
+def break_gates(text: str, cell: str, nodes: set[str], new: str, model: str = _MOS) -> tuple[str, list[str]]:
+    """Inside `.subckt cell`: every MOS instance (`X<any name> d g s b <model> ...`, continuation
+    lines allowed) whose GATE is one of `nodes` gets its gate moved to `new`. By connectivity only
+    (Magic renames devices). Returns the new text and the models of the instances moved."""
+    s, e = subckt_body(text, cell)
+    lines = text.split("\n")
+    rx = re.compile(rf"(?i)^(X\S+\s+\S+\s+)(\S+)(\s+\S+\s+\S+\s+)({model})\b")
+    moved = []
+    for k in range(s + 1, e):
+        m = rx.match(lines[k])
+        if m and m.group(2).lower() in nodes:
+            lines[k] = m.group(1) + new + m.group(3) + m.group(4) + lines[k][m.end():]
+            moved.append(m.group(4).lower())
+    return "\n".join(lines), moved

@@ -69,7 +69,7 @@ buffer:
   bias_p_l: 10.0
   top_w: 3.3
   top_l: 20.0
-  bot_w: 2.5
+  bot_w: 5.0
   bot_l: 20.0
   vcp_w: 0.5
   vcp_l: 20.0

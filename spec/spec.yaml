@@ -221,6 +221,12 @@ parameters:
      conditions: "100 mV input step, min load",
      bench: buffer_step, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6], revised: no}
 
+  - {block: classab_buffer, parameter: overshoot_max_load, unit: "%",
+     brief: {added: "clean step response at the heaviest load (column + pad)"},
+     limit: {max: 15},
+     conditions: "10 mV input step (small: the loop stays linear, no slewing), max load of `loads` (column 2 pF + 1 kOhm, pad and off-chip ADC 12 pF, 10 MOhm); the same 15 % as the min-load row: the buffer's load is anywhere between min and max (pad bonded or not), so the clean-step requirement holds at both ends, and at the heaviest load the output pole is lowest (15 % of a second-order closed loop is a phase margin of about 50 deg)",
+     bench: buffer_step, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6], revised: no}
+
   - {block: classab_buffer, parameter: peak_source_current, unit: uA,
      brief: {added: "class-AB: source many times the quiescent current"},
      limit: {min: 10},

@@ -50,3 +50,38 @@ def test_fault_substitution_touches_one_width():
     assert len(diff) == 1 and diff[0][0].startswith("XMOP ")
     w = float(diff[0][0].split(" W=")[1].split()[0])
     assert f" W={w / 10:g} " in diff[0][1]
+
+
+def test_offset_monte_carlo_reproducible_any_worker_count(monkeypatch):
+    """Same seed and sample count -> the same offsets to the last printed digit, on a rerun and
+    for 1, 2 or 3 worker decks (each sample carries its own `setseed seed+i`). The simulation
+    cache is off, so every deck really runs again."""
+    from axtrode.corners import by_name, monte_carlo
+    monkeypatch.setenv("AXTRODE_SIMCACHE", "0")
+    mc = monte_carlo()
+    c, net, seed = by_name(mc["mismatch_corners"][0]), bb.dut_netlist("schematic"), int(mc["seed"])
+    runs = [bb.offset_samples(c, net, 4, seed, f"test_offset_repro_w{w}_{k}", workers=w)
+            for k, w in enumerate((1, 2, 3, 2))]
+    assert not np.isnan(runs[0]).any()
+    for x in runs[1:]:
+        assert x.tobytes() == runs[0].tobytes()
+    assert len({tuple(r) for r in runs[0].tolist()}) == 4        # samples differ: mismatch is on
+    # the figure too, to the last digit
+    assert {bb.offset_figure(x)[0] for x in runs} == {bb.offset_figure(runs[0])[0]}
+
+
+def test_loop_break_by_connectivity_on_extracted_like_netlist(tmp_path):
+    """The probe goes where `out` (the pin, and every node joined to it by resistors) meets MOS
+    gates, whatever the devices are called: on a Magic-style netlist (devices X0.., the out net
+    split by extresist, continuation lines) exactly the n and p inverting inputs move to `fb`."""
+    from pathlib import Path
+    src = Path(__file__).parent / "cases" / "buffer_extracted_like.spice"
+    text, pins = bb.open_loop_subckt(src)
+    assert pins == ["vdd", "vss", "ibias", "in", "out", "fb"]
+    got = {l.split()[0]: l.split()[2] for l in text.splitlines() if l.startswith("X")}
+    assert got["X1"] == "fb" and got["X3"] == "fb"                          # the inverting inputs
+    assert got["X0"] == "in" and got["X2"] == "in"                          # non-inverting: untouched
+    assert got["X6"] == "outb" and got["X7"] == "out.t9"                    # look-alike names: untouched
+    assert [l.split()[1] for l in text.splitlines() if l.startswith("X4")] == ["out"]   # output drains stay
+    assert ".subckt classab_buffer_lg" in text and text.rstrip().endswith(".ends classab_buffer_lg")
+    assert "+ out fb" in text

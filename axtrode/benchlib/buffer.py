@@ -36,14 +36,14 @@ from ..results import record
 BLOCK = "classab_buffer"
 CELL = "classab_buffer"
 PEX = BUILD / "pex" / f"{CELL}.spice"
-WORKERS = 4
+WORKERS = 2                   # parallel ngspice decks (the machine budget: 2 jobs)
 
 # Bench conditions that are not in spec/spec.yaml's conditions text are stated here, once.
 SETTLE_BAND_V = 1e-3          # settling_time: "to within 1 mV of final"
 STEP_BIG_V = 1.0              # settling_time: "input step 1.0 V"
 STEP_SMALL_V = 0.1            # overshoot: "100 mV input step"
-STEP_TINY_V = 0.01            # overshoot_max_load / small_step_settling: "10 mV input step, max load"
-TINY_BAND = 0.01              # small_step_settling: "to within 1 % of the step" (0.1 mV)
+STEP_TINY_V = 0.01            # overshoot_max_load: "10 mV input step, max load"
+TINY_BAND = 0.01              # its settling to 1 % of the step (0.1 mV), in the record's detail
 PEAK_ERR_V = 0.1              # peak currents: "Vout 100 mV below/above Vin"
 LOAD_STEP_A = 10e-6           # load steps of the peak-current limit's size (recovery figure)
 SWING_ERR_V = 10e-3           # output_swing: "|Vout - Vin| <= 10 mV"
@@ -170,24 +170,35 @@ def run_quiescent(mode, view):
 
 # ------------------------------------------------------------------ loop gain (Tian)
 def open_loop_subckt(net: Path) -> tuple[str, list[str]]:
-    """The DUT with its feedback wire brought out: every MOS gate on the output pin `out` (the
-    inverting inputs of both pairs, found by connectivity, not by name: Magic renames devices)
-    moves to a new pin `fb`, so a probe can sit in the wire. Returns the text of subckt
-    <cell>_lg and its pin list (the netlist's own pins + fb)."""
+    """The DUT with its feedback wire brought out, found by connectivity, never by device name
+    (Magic renames devices): the wire is the pin `out` plus every node joined to it through
+    resistors (the extracted out net split by extresist); every MOS whose gate is on that wire is
+    an inverting input (both pairs' out-side devices) and has its gate moved to a new pin `fb`,
+    so the probe sits in the output-to-inverting-input connection. The wire's R between the
+    output devices and those gates is thereby left on the driven side of the probe (gates draw
+    no DC current; ohms against a kOhm load). Returns the text of subckt <cell>_lg and its pins
+    (the netlist's own pins + fb)."""
     text = net.read_text()
     try:
         pins = netlist_mod.subckt_pins(text, CELL)
+        wire = netlist_mod.resistive_net(text, CELL, "out")
+        text, moved = netlist_mod.break_gates(text, CELL, wire, "fb")
     except netlist_mod.NetlistError as e:
         raise ngspice.SimError(f"{net}: {e}: cannot open the loop") from e
     if "out" not in pins or "fb" in pins:
         raise ngspice.SimError(f"{net}: pins {pins}: need an `out` pin and no `fb` pin")
-    text = re.sub(rf"(?im)^\.subckt\s+{CELL}\b", f".subckt {CELL}_lg", text, count=1)
-    text = re.sub(rf"(?im)^(\.subckt\s+{CELL}_lg\s+(?:[^\n]*)(?:\n\+[^\n]*)*)", r"\1 fb", text, count=1)
-    text = re.sub(rf"(?im)^\.ends\s+{CELL}\s*$", f".ends {CELL}_lg", text)
-    text, moved = netlist_mod.move_gates(text, "out", "fb")
     if not any("nfet" in m for m in moved) or not any("pfet" in m for m in moved):
-        raise ngspice.SimError(f"{net}: gates on `out` found on {moved or 'no device'}: need the n and p "
-                               "inverting inputs to place the probe")
+        raise ngspice.SimError(f"{net}: gates on the out wire ({len(wire)} nodes) found on {moved or 'no device'}: "
+                               "need the n and p inverting inputs to place the probe")
+    s0, e0 = netlist_mod.subckt_body(text, CELL)
+    lines = text.split("\n")
+    lines[s0] = re.sub(rf"(?i)^\.subckt\s+{CELL}\b", f".subckt {CELL}_lg", lines[s0])
+    k = s0
+    while k + 1 < e0 and lines[k + 1].lstrip().startswith("+"):
+        k += 1
+    lines[k] += " fb"                      # the new pin, after the last pin line
+    lines[e0] = f".ends {CELL}_lg"
+    text = "\n".join(lines)
     return text, pins + ["fb"]
 
 
@@ -383,7 +394,7 @@ def settle_time(t, v, t0, band):
 
 
 STEP_PARAMS = [("settling_time", "us"), ("overshoot", "%"), ("peak_source_current", "uA"), ("peak_sink_current", "uA"),
-               ("overshoot_max_load", "%"), ("small_step_settling", "us")]
+               ("overshoot_max_load", "%")]
 
 
 def _step_one(corner, net, view):
@@ -427,10 +438,9 @@ def _step_one(corner, net, view):
         w = (t > T_STEP) & (t < T_LOAD_OFF)
         ov = max(0.0, (ve[w].max() - fin) / step * 100)
         ts_e = settle_time(t[t < T_LOAD_OFF], ve[t < T_LOAD_OFF], T_STEP, TINY_BAND * STEP_TINY_V)
-        recs.append(record(BLOCK, "overshoot_max_load", view, c, ov, "%", step_mV=STEP_TINY_V * 1e3))
-        recs.append(record(BLOCK, "small_step_settling", view, c, None if ts_e is None else ts_e * 1e6, "us",
-                           error=None if ts_e is not None else "10 mV step not settled to 1 % in 130 us",
-                           band_mV=TINY_BAND * STEP_TINY_V * 1e3, overshoot_pct=ov))
+        recs.append(record(BLOCK, "overshoot_max_load", view, c, ov, "%", step_mV=STEP_TINY_V * 1e3,
+                           settle_1pct_us=None if ts_e is None else ts_e * 1e6,
+                           settle_band_mV=TINY_BAND * STEP_TINY_V * 1e3))
     # load steps (10 uA, max load): deviation, recovery to 1 mV, recovery after release, and
     # then the quasi-static ramp for the peak current at 100 mV error
     i0 = np.searchsorted(t, T_STEP) - 1
@@ -568,22 +578,47 @@ def run_swing(mode, view):
 
 
 # ------------------------------------------------------------------ offset Monte Carlo
-MC_BLOCK = 1                  # buffer copies per mc_source (each draws its own mismatch); 1: an op of
-                              # 25 copies needed gmin stepping and cost more than 25 re-parses
+# One buffer copy per input level (copy j on Vin = OFFSET_CM[j]), all drawn by the same
+# `setseed seed+i; mc_source` of sample i: the three levels' populations are independent draws,
+# each level's statistic is what the row holds. Every op starts from a .nodeset taken from the
+# deck's own nominal (non-mismatch) operating point, so Newton converges without gmin stepping
+# (an op from scratch needed dynamic gmin stepping on every sample: ~4x the time). The nodeset
+# is only a starting guess; it is part of the deck text, so every run starts from the same point.
+_NODE_LINE = re.compile(r"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*(\S+)\s*$", re.M)
 
 
-def _offset_deck(corner, net, blocks, seed):
-    """Blocks of MC_BLOCK buffer copies on one input; block b drawn with seed + b
-    (ngspice.mc_control); one op per input level. Sample i = block i // MC_BLOCK, copy i % MC_BLOCK."""
-    h = header(corner, net, mismatch=True)
-    inst = "".join(f"Ib{k} vdd ib{k} {ibias_A():g}\nX{k} vdd 0 ib{k} in out{k} {CELL}\n"
-                   + load_text(f"o{k}", f"out{k}", "max_load") for k in range(MC_BLOCK))
-    body = lambda b: "".join(
-        f"alter vin dc={v:g}\nop\n" + "".join(f"let off = v(out{k}) - v(in)\necho mcoff_{b * MC_BLOCK + k}_{j} = $&off\n"
-                                              for k in range(MC_BLOCK))
-        for j, v in enumerate(OFFSET_CM))
-    return (h + "Vin in 0 1.65\n" + inst + ".control\noption reltol=1e-5\n"
-            + ngspice.mc_control(seed, blocks, body) + ".endc\n.end\n")
+def _offset_circuit(corner, net, mismatch):
+    h = header(corner, net, mismatch=mismatch)
+    inst = "".join(f"Ib{j} vdd ib{j} {ibias_A():g}\nVin{j} in{j} 0 {v:g}\nX{j} vdd 0 ib{j} in{j} out{j} {CELL}\n"
+                   + load_text(f"o{j}", f"out{j}", "max_load") for j, v in enumerate(OFFSET_CM))
+    return h + inst
+
+
+def offset_nodeset(corner, net, name) -> str:
+    """`.nodeset` line from the nominal operating point of the offset circuit (section without
+    _mm, so deterministic); plain nodes only (no device-internal or branch vectors)."""
+    deck = _offset_circuit(corner, net, False) + ".control\noption reltol=1e-5\nop\nprint all\n.endc\n.end\n"
+    _, out = ngspice.run(deck, name)
+    vals = []
+    for k, v in _NODE_LINE.findall(out):
+        k = k.lower()
+        if "#" in k or k.startswith("m.") or "branch" in k or k in ("vdd", "vmid") or k.startswith("in"):
+            continue
+        try:
+            vals.append(f"v({k})={float(v):.6g}")
+        except ValueError:
+            continue
+    if not any(k.startswith("v(out0)") for k in vals):
+        raise ngspice.SimError(f"{name}: no operating point for the offset nodeset")
+    return "".join(f".nodeset {' '.join(vals[i:i + 8])}\n" for i in range(0, len(vals), 8))
+
+
+def _offset_deck(corner, net, samples, seed, nodeset):
+    """Samples `samples` (indices), sample i drawn with `setseed seed+i; mc_source`; one op each."""
+    body = lambda i: "op\n" + "".join(f"let off = v(out{j}) - v(in{j})\necho mcoff_{i}_{j} = $&off\n"
+                                       for j in range(len(OFFSET_CM)))
+    return (_offset_circuit(corner, net, True) + nodeset + ".control\noption reltol=1e-5\n"
+            + ngspice.mc_control(seed, samples, body) + ".endc\n.end\n")
 
 
 def offset_corners():
@@ -594,9 +629,8 @@ def offset_corners():
 
 def offset_samples(corner, net, n, seed, name, workers=ngspice.MC_WORKERS):
     """Offsets (mV), array [sample, input level]; NaN where a point gave no value."""
-    if n % MC_BLOCK:
-        raise ngspice.SimError(f"offset Monte Carlo: {n} samples is not a multiple of the block of {MC_BLOCK}")
-    outs = ngspice.run_mc(lambda blk: _offset_deck(corner, net, blk, seed), name, n // MC_BLOCK, workers)
+    ns = offset_nodeset(corner, net, f"{name}_nodeset")
+    outs = ngspice.run_mc(lambda blk: _offset_deck(corner, net, blk, seed, ns), name, n, workers)
     got = {(int(i), int(j)): float(x) for o in outs
            for i, j, x in re.findall(r"^mcoff_(\d+)_(\d+) = (\S+)\s*$", o, re.M)}
     return np.array([[got.get((i, j), np.nan) * 1e3 for j in range(len(OFFSET_CM))] for i in range(n)])

@@ -39,7 +39,11 @@ L_PAIR_N, W_PAIR_N = 10.0, 20.0
 
 FIXED = dict(
     bias_n_w=2.0, bias_n_l=10.0, bias_p_w=2.0, bias_p_l=10.0,
-    top_w=3.3, top_l=20.0, bot_w=2.5, bot_l=20.0,
+    top_w=3.3, top_l=20.0,
+    # bottom mirror 5/20 units (was 2.5/20): the stack's Vdsat falls, so its drains b1/b2 can sit low
+    # enough for the right cascode MNC2 to stay saturated under gn (= Vgs of MON, 0.6 V at 85 C
+    # fast-n); with 2.5 um the mirror ratio erred by 0.5-1 % hot: -1..-2 mV systematic at Vin = 0.4 V
+    bot_w=5.0, bot_l=20.0,
     vcp_w=0.5, vcp_l=20.0, vcn_w=0.42, vcn_l=20.0,
     # casn 30/1 (was 10/1): the bottom mirror runs near triode, so its cascodes' Vt mismatch reaches
     # the output (a third of the offset variance at ff -40 C, Vin 0.4 V, with 10/1)

@@ -76,13 +76,13 @@ I_q,out = 8 x I_u = 400 nA. Total I_Q = 1250 nA (incl. the ibias reference).
 gm measured by ngspice (tt, 27 C, diode-connected copies at their currents):
 p pair device 0.982 uS and n pair device 0.889 uS at 50 nA,
 top source (composite 12 x 3.3/20.0, m=3) 0.584 uS at 150 nA,
-bottom mirror (composite 15 x 2.5/20.0) 0.520 uS at 200 nA.
-sigma_Vt (Pelgrom): top 0.246 mV, bottom 0.299 mV.
+bottom mirror (composite 15 x 5.0/20.0) 0.740 uS at 200 nA.
+sigma_Vt (Pelgrom): top 0.246 mV, bottom 0.212 mV.
 Input-referred: sigma_in^2 = 2 sigma_pair^2 + 2 (sigma_top gm_top/gm_in)^2 + 2 (sigma_bot gm_bot/gm_in)^2,
 held at 85% of the limit (1.70 mV 3 sigma) at each edge of the common-mode range (one pair alone):
 p pair 8 x 20/20 (sigma_Vt 0.212 mV), n pair 6 x 20/10
 (sigma_Vt 0.237 mV); gate area of the pairs 8800 um2.
-Predicted 3 sigma: low CM (p pair) 1.28 mV, mid 0.79 mV, high CM (n pair) 1.27 mV.
+Predicted 3 sigma: low CM (p pair) 1.29 mV, mid 0.79 mV, high CM (n pair) 1.27 mV.
 gm variation over the common mode: (gm_p + gm_n)/max(gm_p, gm_n) = 1.90 (no constant-gm circuit; UGF and offset are sized at the edges).
 
 **Compensation.** Output gm = 11.60 uS at 400 nA; output pole at max load
@@ -108,7 +108,7 @@ The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensati
 | isfet_pixel | reset_phase_margin | 75.64 | deg | 45.. | (added: loop stability in reset (paper eq. 3-4)) | +30.6 | eq. 4, Cf -> inf (switch closed) |
 | isfet_pixel | sense_phase_margin | 65.32 | deg | 45.. | (added: loop stability in sense (paper eq. 3-4)) | +20.3 | eq. 4 |
 | isfet_pixel | reset_level_difference_3sigma | 7.2 | mV | ..20 | (added: two-pixel reset level with device mismatch) | +12.8 | Pelgrom, ISFET pair |
-| classab_buffer | offset_3sigma | 1.284 | mV | ..2 | buffer 3-sigma offset 2 mV | +0.716 | Pelgrom, pair + mirrors referred by gm ratio, worst CM edge |
+| classab_buffer | offset_3sigma | 1.286 | mV | ..2 | buffer 3-sigma offset 2 mV | +0.714 | Pelgrom, pair + mirrors referred by gm ratio, worst CM edge |
 | classab_buffer | buffer_quiescent_current | 1.25 | uA | ..1.5 | (added: budget split of brief row 2: buffer share) | +0.25 | sum of ibias units + OUT_RATIO x I_u |
 | classab_buffer | unity_gain_frequency | 46.17 | kHz | 10.. | (added: settles a multiplexed 8-pixel column in time) | +36.2 | (gm_p+gm_n)/(2 pi C_c,total) |
 | classab_buffer | phase_margin_max_load | 60.71 | deg | 45.. | (added: stability at the heaviest load) | +15.7 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
