@@ -17,10 +17,16 @@ ci:
 monte_carlo:
   corner: tt_27C_3v3       # mismatch sampled around typical with the *_mm section
   # rows with corner `mismatch` (buffer offset) are held at every process section's *_mm twin,
-  # each at its temperature of largest spread (docs/buffer.md, "Offset")
-  mismatch_corners: [tt_27C_3v3, ss_-40C_3v3, ff_-40C_3v3, sf_-40C_3v3, fs_-40C_3v3]
+  # each at its temperature of largest |mean| + 3 sigma (200 samples at 85 C and -40 C; docs/buffer.md,
+  # "Offset"): hot for ss/ff/sf/fs (the systematic part grows hot), tt at 27 C
+  mismatch_corners: [tt_27C_3v3, ss_85C_3v3, ff_85C_3v3, sf_85C_3v3, fs_85C_3v3]
   seed: 20261216           # fixed: sample i is drawn with `setseed seed+i; mc_source` (axtrode/ngspice.py)
   ci_samples: 30
+  # buffer offset in CI: 60 samples (the first 60 of the 200, same seeds). At the worst corner
+  # (ff_mm 85 C: |mean| + 3 sigma = 1.65 mV at 200, sigma 0.41 mV) the figure's 95 % half-width at
+  # N = 60 is 1.96 sigma sqrt(1/N + 9/(2(N-1))) = 0.24 mV < the 0.35 mV margin, so the CI verdict
+  # is the 200-sample one; 95 % interval of sigma at N = 60: [0.85, 1.22] x the estimate
+  offset_ci_samples: 60
   full_samples: 200
   # hold drift with mismatch (issue 9): the leakage-worst corner and the typical process, both
   # hot; the pixel's junctions leak ~1000x more at 85 C than at 27 C

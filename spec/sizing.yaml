@@ -107,5 +107,5 @@ buffer:
   pair_p_l: 20.0
   pair_n_w: 20.0
   pair_n_l: 10.0
-  cc_w: 40.0
-  cc_l: 40.0
+  cc_w: 48.0
+  cc_l: 48.0

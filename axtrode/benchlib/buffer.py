@@ -649,7 +649,8 @@ def offset_figure(x):
 
 def run_offset(mode, view):
     mc = corners_mod.monte_carlo()
-    n, seed = int(mc["ci_samples"] if mode == "ci" else mc["full_samples"]), int(mc["seed"])
+    n = int(mc.get("offset_ci_samples", mc["ci_samples"]) if mode == "ci" else mc["full_samples"])
+    seed = int(mc["seed"])
     cs = offset_corners()
     net = dut_netlist(view)
     if net is None:
@@ -668,7 +669,7 @@ def run_offset(mode, view):
             continue
         val, worst, det = offset_figure(x)
         recs.append(record(BLOCK, "offset_3sigma", view, "mc_" + c.name, val, "mV", worst_vin=worst,
-                           seed=seed, samples=n, section=c.lib_section(True), per_input_level=det,
+                           seed=seed, samples=n, section=c.lib_section(True), per_common_mode=det,
                            note="|mean| + 3 sigma (ddof=1), worst of the three input levels"))
     return recs
 

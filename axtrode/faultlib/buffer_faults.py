@@ -6,12 +6,13 @@ tenth of its width. Planted by a text substitution on a copy of the rendered rea
 `W=<w/k>` (its AD/AS/PD/PS expressions keep the old width: the fault is the drawn gate width).
 The check is the user-facing figures of the buffer at the CI corners (plus the rows' own sf/fs
 corners): loop gain (phase margin, gain margin, UGF) and the step bench (settling, overshoot at
-min and max load, small-step settling, source/sink current), held against the spec rows exactly
+min and max load, source/sink current), held against the spec rows exactly
 as `make check` holds them. Caught = every figure passed on the real netlist and at least one
 failed (or was not measured) on the faulted one.
 """
 from __future__ import annotations
 
+import json
 import re
 from functools import lru_cache
 
@@ -53,7 +54,9 @@ def figure_check(net, tag) -> tuple[bool, list, list]:
 
 @lru_cache(maxsize=1)
 def _real():
-    ok, _, fails = figure_check(bb.dut_netlist("schematic"), "fault_real")
+    ok, recs, fails = figure_check(bb.dut_netlist("schematic"), "fault_real")
+    (BUILD / "faults" / "buffer_real.json").write_text(json.dumps(
+        [{k: r.get(k) for k in ("parameter", "corner", "value", "unit", "error")} for r in recs], indent=1))
     return ok, tuple(fails)
 
 
@@ -64,7 +67,9 @@ def _make(device, k):
         bad.parent.mkdir(parents=True, exist_ok=True)
         bad.write_text(plant_w_div(real.read_text(), device, k))
         ok_real, real_fails = _real()
-        ok_bad, _, fails = figure_check(bad, f"fault_{device.lower()}_div{k}")
+        ok_bad, recs, fails = figure_check(bad, f"fault_{device.lower()}_div{k}")
+        (BUILD / "faults" / f"buffer_{device.lower()}_div{k}.json").write_text(json.dumps(
+            [{kk: r.get(kk) for kk in ("parameter", "corner", "value", "unit", "error")} for r in recs], indent=1))
         print(f"  buffer fault {device} W/{k}: real {'PASS' if ok_real else 'FAIL ' + ', '.join(real_fails)}, "
               f"faulted {'PASS' if ok_bad else 'FAIL'}; failing on the faulted netlist: {', '.join(fails) or 'none'}")
         return ok_real and not ok_bad

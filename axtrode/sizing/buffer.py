@@ -33,7 +33,9 @@ N_TOP_SERIES, N_BOT_SERIES = 12, 15  # composite long mirror devices (the templa
 PAIR_P_M, PAIR_N_M = 8, 6
 OFFSET_MARGIN = 0.85      # size for 85 % of the 3-sigma limit (gm estimates, layout gradients)
 PM_TARGET_DEG = 60.0
-DOUBLET_DEG = 10.0        # phase lost to the bottom mirror's pole-zero doublet (signal in one half)
+DOUBLET_DEG = 16.0        # phase lost to the bottom mirror's pole-zero doublet (signal in one half); 10 deg gave
+                          # PM 52-54 deg measured at max load (target 60): the mirror (pairs 8/6, casn 30/1, bottom
+                          # 5/20 units) loses ~6 deg more than budgeted, so the budget follows the measurement
 L_PAIR_P, W_PAIR_P = 20.0, 20.0
 L_PAIR_N, W_PAIR_N = 10.0, 20.0
 

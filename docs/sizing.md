@@ -86,12 +86,12 @@ Predicted 3 sigma: low CM (p pair) 1.29 mV, mid 0.79 mV, high CM (n pair) 1.27 m
 gm variation over the common mode: (gm_p + gm_n)/max(gm_p, gm_n) = 1.90 (no constant-gm circuit; UGF and offset are sized at the edges).
 
 **Compensation.** Output gm = 11.60 uS at 400 nA; output pole at max load
-(14 pF) 132 kHz. For PM 60 deg with 10 deg lost to
-the bottom-mirror doublet, UGF <= 48.0 kHz, so C_c,total = 6.20 pF as two MIM caps
-40.0 x 40.0 um (3.22 pF each, out to the cascode sources t2 and b2: cascode (Ahuja)
+(14 pF) 132 kHz. For PM 60 deg with 16 deg lost to
+the bottom-mirror doublet, UGF <= 32.9 kHz, so C_c,total = 9.05 pF as two MIM caps
+48.0 x 48.0 um (4.64 pF each, out to the cascode sources t2 and b2: cascode (Ahuja)
 compensation, so no right-half-plane zero at gm_out/C_c, which with gm_out this low would sit near the UGF).
-The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensation only pushes up: it is conservative. Predicted UGF 46.2 kHz
-(mid common mode; 21.9 kHz with one pair), PM 61 deg at max load, 77 deg at min load.
+The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensation only pushes up: it is conservative. Predicted UGF 32.1 kHz
+(mid common mode; 15.2 kHz with one pair), PM 60 deg at max load, 72 deg at min load.
 
 ## Predicted margins against the specification
 
@@ -110,6 +110,6 @@ The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensati
 | isfet_pixel | reset_level_difference_3sigma | 7.2 | mV | ..20 | (added: two-pixel reset level with device mismatch) | +12.8 | Pelgrom, ISFET pair |
 | classab_buffer | offset_3sigma | 1.286 | mV | ..2 | buffer 3-sigma offset 2 mV | +0.714 | Pelgrom, pair + mirrors referred by gm ratio, worst CM edge |
 | classab_buffer | buffer_quiescent_current | 1.25 | uA | ..1.5 | (added: budget split of brief row 2: buffer share) | +0.25 | sum of ibias units + OUT_RATIO x I_u |
-| classab_buffer | unity_gain_frequency | 46.17 | kHz | 10.. | (added: settles a multiplexed 8-pixel column in time) | +36.2 | (gm_p+gm_n)/(2 pi C_c,total) |
-| classab_buffer | phase_margin_max_load | 60.71 | deg | 45.. | (added: stability at the heaviest load) | +15.7 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
-| classab_buffer | phase_margin_min_load | 77.14 | deg | 45.. | (added: stability at the lightest load) | +32.1 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
+| classab_buffer | unity_gain_frequency | 32.1 | kHz | 10.. | (added: settles a multiplexed 8-pixel column in time) | +22.1 | (gm_p+gm_n)/(2 pi C_c,total) |
+| classab_buffer | phase_margin_max_load | 60.32 | deg | 45.. | (added: stability at the heaviest load) | +15.3 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
+| classab_buffer | phase_margin_min_load | 72.01 | deg | 45.. | (added: stability at the lightest load) | +27 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
