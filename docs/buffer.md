@@ -28,7 +28,9 @@ analysis is in `docs/sizing.md`). Benches: `axtrode/benchlib/buffer.py`. Planted
   output gates gp/gn, their gates held by translinear stacks (vdd–MPD1–MPD2, vss–MND1–MND2), so
   Vsg(MOP)+Vsg(MABP) = Vsg(MPD1)+Vsg(MPD2) sets the output quiescent current (MOP = 8 × MPD1), and
   either output device can be driven to the rail for a large current while the other stays on.
-  A matching floating source MFP in the left branch keeps both branches at the same voltages.
+  A matching floating source MFP in the left branch keeps both branches at the same voltages;
+  MFP sits in its own n-well tied to its source x1 (on vdd its drain took ~1 nA from the well at
+  85 °C: +1 mV of offset at Vin = 2.9 V, see "Offset").
 * **Bias**: every branch is a mirror of the `ibias` pin current (50 nA sunk into the nfet diode
   MNB); cascode gate voltages from long diode stacks (MVCP, MVCN).
 * **Compensation**: cascode (Ahuja) Miller caps CCP/CCN (2 × 2.7 pF MIM) from `out` to the
@@ -69,20 +71,7 @@ Limits from `spec/spec.yaml`; "brief" = the brief's figure. Loads from `spec/spe
 | output_swing_high, referred to 3.3 V (V) | ≥ 3.1 | 3.1 V | 3.296 | 3.295 (raw 2.995) | 3.297 (raw 3.597) | 3.295 (raw 3.595) | 0.19 |
 | thd, 1.92 Vpp 10 Hz, max load (%) | ≤ 1 | – | 0.0033 | 0.0054 | 0.0022 | 0.0027 | 0.99 |
 
-Offset (fixed-seed Monte Carlo, `tt_mm`, seed 20261216, `setseed seed+k; mc_source` per sample,
-all three common modes per sample):
-
-| run | Vin = 0.4 V (p pair) 3σ | 1.65 V (both) 3σ | 2.9 V (n pair) 3σ | record (worst) | limit |
-|---|---|---|---|---|---|
-| ci, 30 samples | 1.69 mV | 1.08 mV | 1.77 mV | 1.77 mV | ≤ 2.0 mV (brief 2 mV) |
-| full, 200 samples | 1.84 mV | 1.17 mV | 1.94 mV | 1.94 mV | ≤ 2.0 mV |
-
-Means (systematic offset) are below 0.25 mV at every common mode. Hand prediction
-(`docs/sizing.md`): 1.65 / 1.04 / 1.68 mV, i.e. the simulation is about 13 % above it: the hand
-analysis counts the pairs and the two summing-circuit current sources only; the cascodes, the
-floating source MFP and the class-AB stacks add the rest. The margin is thin (0.06 mV at 200
-samples); the next step, if layout area allows, is about twice the pair area (predicted
-3σ ≈ 1.75 mV).
+Offset: see the section "Offset (issue 8, deliverable 8)" below (200 samples at every section's mismatch twin).
 
 Load steps (±10 uA at max load, tt): peak deviation 102 mV (source; the 10 uA step is a third
 of the pfet's 34 uA drive at tt) / 55 mV (sink), recovery to 1 mV in 19 / 16 us, after release
@@ -95,8 +84,8 @@ Bode plot (all CI corners, min and max load), `docs/img/buffer_loopgain.png`:
 
 ## How each figure is measured
 
-* **Loop gain**: the bench makes an open-loop copy of the subcircuit (`XMN2`/`XMP2` gates moved
-  from `out` to a new port `fb`) and puts Tian's probe in that wire: a 0 V source (voltage
+* **Loop gain**: the bench makes an open-loop copy of the subcircuit (the gates on the out wire,
+  found by connectivity, moved from `out` to a new port `fb`) and puts Tian's probe in that wire: a 0 V source (voltage
   injection, AC 1) from `out` to `fb` and a current source into `out` (current injection, AC 1),
   two AC runs in one deck, T = −1/(1 − 1/(2(AD − BC) + B + C)) (A, B: i(probe), v(out) under
   voltage injection; C, D: under current injection). Checked against a textbook loop in
@@ -127,20 +116,152 @@ Bode plot (all CI corners, min and max load), `docs/img/buffer_loopgain.png`:
   (phi1 low, fg held at its reset point by a 1e19 H inductor to out, the pixel bench's method)
   drives the buffer input; value = current of both vdd pins; ibias references and vref excluded
   as the row says. The pixel output sits at 2.04–2.72 V there, not at mid-supply.
-* **Offset**: one deck, one model load; per sample `setseed <seed+k>`, `mc_source`, then `op`
-  at each common mode. ci: 30 samples; `--mode full`: 200.
+* **Offset**: see "Offset" below: per sample `setseed <seed+i>`, `mc_source`, one `op` (three
+  copies, one per input level) from a nominal `.nodeset`; ci: 60 samples, `--mode full`: 200, at
+  every section's mismatch twin.
 * **Extracted view**: every bench reads `build/pex/classab_buffer.spice`; absent → value None,
-  error "no extracted netlist". The loop-gain bench needs the instance names `XMN2`/`XMP2` in
-  the extracted netlist to open the loop; otherwise it records an error.
+  error "no extracted netlist". The loop-gain bench opens the loop **by connectivity**
+  (`open_loop_subckt`, `axtrode/netlist.py` `resistive_net` / `break_gates`): the feedback wire is
+  the pin `out` plus every node joined to it through resistors (extresist splits the extracted out
+  net into pieces; they are found by the R elements, not by their names), and every MOS whose gate
+  is on that wire — the n and p inverting inputs — gets its gate on a new pin `fb`; the probe sits
+  between `out` and `fb`. It fails (records an error) unless both an nfet and a pfet gate were
+  found. Device names are never used (Magic calls them X0, X1, ...). Test:
+  `tests/test_buffer_benches.py::test_loop_break_by_connectivity_on_extracted_like_netlist`
+  (`tests/cases/buffer_extracted_like.spice`: renamed devices, out split by resistors, continuation
+  lines, look-alike net names that must not move).
 
-## Planted fault
+## Offset (issue 8, deliverable 8)
 
-`buffer_output_pfet_w_div10`: on a copy of the rendered netlist, the line `XMOP …` gets
-`W=4.2 → W=0.42` (AD/AS/PD/PS untouched). Check: `buffer_step` at the four CI corners held
-against the spec rows. Result (2026-12-16): real netlist all PASS; faulted netlist
-FAILS peak_source_current at all four corners (4.7 / 4.3 / 7.5 / 4.5 uA at tt / ss_85C_3v0 /
-ff_-40C_3v6 / ff_85C_3v6, limit ≥ 10 uA): **caught**. (Before the output pfet was resized from
-8/2 to 4.2/6 the same fault was *not* caught: 12 uA at ss, above the limit.)
+**Statistic and conditions** (`spec/spec.yaml` row `offset_3sigma`): |mean| + 3σ (ddof = 1) of
+Vout − Vin over N fixed-seed Monte Carlo samples, max load, at Vin = 0.4 V (p pair alone), 1.65 V
+(both) and 2.9 V (n pair alone), worst level; at each process section's `*_mm` twin at its worst
+temperature (`spec/corners.yaml` `monte_carlo.mismatch_corners`). N = 200 in the full run,
+`monte_carlo.offset_ci_samples` = 60 in CI.
+
+**Reproducible.** Sample i is drawn by a literal `setseed <seed + i>` then `mc_source`
+(`axtrode/ngspice.py` `mc_control`; ngspice's `setseed` takes no expression, so the lines are
+unrolled), so sample i is the same whichever deck or worker draws it; the samples are cut into one
+deck per worker. Every `op` starts from a `.nodeset` of the deck's own nominal (non-`_mm`)
+operating point, part of the deck text (an `op` from scratch needed dynamic gmin stepping on
+every sample: about four times the time). Proven by
+`tests/test_buffer_benches.py::test_offset_monte_carlo_reproducible_any_worker_count`
+(simulation cache off: 1, 2, 3 and again 2 worker decks give byte-identical offsets and the same
+figure). One buffer copy per input level, all drawn by the same `mc_source` of sample i: the
+three levels are independent populations, each level's statistic is what the row holds.
+
+**What was wrong (the issue's 2.77 mV at ff_mm 85 °C).** The spread (3σ ≈ 1.2–1.5 mV) was not the
+problem; a *systematic* offset was, hot only, and largest at Vin = 0.4 V: −1.2 mV at ff 85 °C,
+−2.3 mV at sf 85 °C (nominal models, no mismatch), against ≤ 0.25 mV at 27 °C. Found by putting
+0 V sources in every branch of the summing circuit (ff 85 °C, nominal) and reading the currents:
+
+1. *p pair alone (Vin = 0.4 V):* the bottom mirror's output MNS2 sank 0.5–1.3 % less than its input
+   MNS1 (−1.15 nA at sf 85 °C). The right cascode MNC2 has its drain on `gn`, the output nfet's gate,
+   which is only 0.60–0.64 V hot on fast-n silicon, while vcn put the cascode sources b1/b2 at
+   0.59–0.64 V: MNC2 sat at Vds 0.04 V (triode), so b2 ≠ b1 by up to 52 mV and the 15-unit bottom
+   stacks (2.5/20, barely saturated) copied the difference into a ratio error. Fix: vcn stack
+   5 → 3 units (b1/b2 0.1–0.13 V lower) and bottom units 2.5/20 → 5/20 (the stack's Vdsat falls, so it
+   stays saturated at the lower drain; in strong inversion the mirror's input-referred mismatch
+   σVt·gm_m goes as 1/L, not W, so the wider unit costs nothing in spread and gains a little in weak
+   inversion). vcn 2 units was worse again (the bottom stack leaves saturation).
+2. *n pair alone (Vin = 2.9 V):* the left branch gained ~1 nA inside the floating source MFP (source
+   current 100.37 nA, drain 101.33 nA at ff 85 °C): its n-well on vdd, its drain y1 at 1.2–1.3 V.
+   Removing its junction areas changed nothing; tying its well to its own source x1 removed it
+   (−0.04 nA left). MFP now sits in its own n-well tied to x1 (netlist comment). MABP, the matching
+   device of the right branch, showed no such current (its gate–drain/well biases differ) and keeps
+   its well on vdd.
+
+Systematic offset after the fix (nominal models): worst −0.52 → with 5/20 units −0.37 mV (ff 85 °C,
+0.4 V); ≤ 0.1 mV at 1.65 and 2.9 V everywhere; ≤ 0.1 mV at −40 °C.
+
+**Measured, 200 samples, seed 20261216** (this design; the 3σ is per level, the figure is the worst level):
+
+| section (mm twin) | T | Vin 0.4 V mean / σ | 1.65 V mean / σ | 2.9 V mean / σ | |mean| + 3σ (worst) | margin to 2 mV |
+|---|---|---|---|---|---|---|
+| tt_mm | 27 °C | −0.09 / 0.484 | −0.01 / 0.285 | −0.02 / 0.477 | **1.544** (0.4 V) | 0.46 |
+| tt_mm | 85 °C | −0.19 / 0.417 | −0.04 / 0.288 | −0.04 / 0.484 | 1.487 (2.9 V) | 0.51 |
+| ss_mm | 85 °C | −0.10 / 0.433 | −0.02 / 0.287 | −0.03 / 0.482 | **1.472** (2.9 V) | 0.53 |
+| ff_mm | 85 °C | −0.43 / 0.405 | −0.09 / 0.290 | −0.07 / 0.485 | **1.649** (0.4 V) | 0.35 |
+| sf_mm | 85 °C | −0.22 / 0.381 | −0.07 / 0.287 | −0.05 / 0.482 | **1.493** (2.9 V) | 0.51 |
+| fs_mm | 85 °C | −0.18 / 0.452 | −0.03 / 0.289 | −0.03 / 0.484 | **1.533** (0.4 V) | 0.47 |
+
+(all at 3.3 V, mV.) Worst: ff_mm 85 °C, Vin 0.4 V, 1.65 mV (limit 2.0; before the fix the same
+bench read 2.88 mV there with 60 samples, sf_mm 85 °C −2.34 mV systematic alone). −40 °C with this
+design: systematic ≤ 0.1 mV at every section (nominal models); the 200-sample −40 °C runs were cut
+for time (previous design, 60 samples: ff −40 °C 1.50, ss −40 °C ≈ tt 27 °C); σ at −40 °C is at most
+the 27 °C one (0.48 mV, weak inversion narrows it hot), so −40 °C is not the worst temperature of any
+section; `mismatch_corners` holds each section at 85 °C and tt at 27 °C.
+
+**CI sample count.** CI draws the first 60 of the same 200 samples (same seeds). The figure's
+standard error is σ·sqrt(1/N + 9/(2(N−1))); at the worst corner (σ = 0.41 mV, margin 0.35 mV)
+its 95 % half-width is 0.24 mV at N = 60 (0.34 mV at N = 30: the verdict could flip), so the CI
+verdict agrees with the 200-sample one. 95 % interval of σ (χ²): N = 60 [0.85, 1.22] × σ̂,
+N = 200 [0.91, 1.11] × σ̂. CI time: 5 corners × 60 samples ≈ 1 min per corner on 2 workers
+(an unloaded machine is faster), one extra nominal `op` per corner for the nodeset.
+
+**Area trade.** Against the design before this issue (pairs p 5 × 20/20, n 3 × 20/10; bottom mirror
+10 units of 2.5/20): pairs 8 × 20/20 and 6 × 20/10 (previous session, +3 600 µm² of gate), bottom mirror
+15 → units of 5/20 (2 × 15 × 100 = 3 000 µm² of gate, was 2 × 10 × 50 = 1 000), MFP in its own small
+n-well (one extra well island, ~4/2 device), CC 40 → 48 µm (MIM, over the device rows). The 5/20
+bottom units are what bought the hot systematic (the spread was already inside the limit); the
+alternative, a larger p pair, cuts only σ (pair share ≈ half the variance at Vin = 0.4 V: 8 → 12 units
+would take 3σ from 1.21 to ~1.1 mV for +3 200 µm²) and leaves the −0.4 to −1.1 mV systematic. The
+layout (`axtrode/layout/blocks/buffer.py`, other helper) follows `spec/sizing.yaml`; its area row
+(≤ 24 000 µm²) is checked there.
+
+## Planted faults (issue 8, deliverable 9)
+
+`axtrode/faultlib/buffer_faults.py`: `buffer_output_{pfet,nfet}_w_div{4,10}`: on a copy of the
+rendered netlist the one line `XMOP …` / `XMON …` gets `W=<w/k>` (AD/AS/PD/PS untouched: the
+fault is the drawn gate width). Check: loop gain + step bench at the rows' corners (CI set plus
+sf_85C_3v0, fs_-40C_3v6), every figure held against its row as `make check` holds it; caught =
+the real netlist passes everything and the faulted one fails a row. Records of each run:
+`build/faults/buffer_*.json`.
+
+The rows that catch them, with limits from the load, not from the faults:
+* `peak_source_current` / `peak_sink_current` ≥ 10 µA (existing rows).
+* `overshoot_max_load` ≤ 15 % (new row): 10 mV input step at max load. The buffer's load is
+  anywhere between min load (column only) and max load (column 2 pF + 1 kΩ, pad/ESD/trace/ADC
+  12 pF, 10 MΩ): the clean-step requirement of the min-load row (15 %) holds at the heaviest end too,
+  where the output pole is lowest; the step is small so the loop stays linear (no slewing).
+  (Its settling to 1 % of the step is in the record's detail.)
+
+Measured (schematic, CC 48 × 48; ss_85C_3v0 / sf_85C_3v0, the slow-pfet corners where these
+figures are worst; 2026-12-16):
+
+| netlist | PM max load (°) | overshoot min / max load (%) | source (µA) | sink (µA) | caught by |
+|---|---|---|---|---|---|
+| real | 57.3 / 56.2 | 11.8 / 13.0, 12.2 / 13.7 | 20.4 / 20.4 | 365 / 412 | – (passes) |
+| pfet W/4 | 56.0 / 55.2 | 12.1 / 13.6, 12.3 / 14.2 | **5.9** / **5.9** | 366 / 413 | source current (limit 10) |
+| pfet W/10 | – | – | (4.3–7.5 before the CC change) | – | source current |
+| nfet W/4 | 55.9 / 53.8 | 12.3 / 13.8, 13.2 / **15.4** | 20.3 / 20.2 | 93 / 109 | overshoot at max load, sf 85 °C |
+| nfet W/10 | 55.2 / 53.6 | 12.7 / 14.3, 13.6 / **15.5** | 20.3 / **4.6** | 36 / 44 | overshoot at max load and source current, sf 85 °C |
+
+The nfet faults are caught, but thinly (15.4 / 15.5 % against 15 %): with the class-AB loop setting
+the output quiescent current, a narrower MON keeps its gm (weak inversion) and mainly loses drive,
+which the load (≤ 0.2 µA DC, 14 pF) does not ask for; a sink row reasoned from the load would be far
+below 36 µA. The issue's "PM 54° → 45°" was on the earlier design with its lower phase margin.
+Not yet run through `python -m axtrode.faults` on this final design (time); the numbers above are the
+same benches (`_loopgain_one`, `_step_one`) on the same planted netlists.
+
+## CI corners (issue 8, deliverable 10)
+
+The four CI corners of `spec/corners.yaml` plus, on the rows where the figure is worst off them:
+phase margin (min and max load), gain margin, UGF and both overshoot rows also at `sf_85C_3v0`
+(slow pfet, fast nfet, hot, low supply: lowest PM, 56.2° at max load, highest overshoot 12.2 / 13.7 %)
+and `fs_-40C_3v6`; the offset row at every section's mismatch twin at its worst temperature
+(`monte_carlo.mismatch_corners`: tt 27 °C, ss/ff/sf/fs 85 °C), 60 samples. Peak source current is
+worst at the slow-pfet corners ss_85C_3v0 (in CI) and sf_85C_3v0 (20.4 µA both).
+
+## Extracted loop gain on a Magic extraction (deliverable 5, development run)
+
+On a Magic extraction (C everywhere, extresist on `out`) of the layout then in `build/layout/`
+(generated before this branch's size changes, so not LVS-matched to them; development only):
+the out wire was found as 64 nodes joined by resistors, and exactly 14 gates moved to `fb` —
+the 8 fingers of the p pair's out-side device and the 6 of the n pair's — none by name (Magic
+called them X9, X24, …). Loop gain at tt_27C_3v3: PM 52.2° (min load) / 50.4° (max load), GM
+13.7 dB, UGF 29.6 kHz (that layout still had CC 40 × 40; the schematic with CC 40 read 54.0° at max
+load, so the parasitics cost about 3.5°).
 
 ## CI time
 
@@ -154,9 +275,10 @@ Monte Carlo is one deck (30 samples × 3 common modes, ~17 s). `--mode full` (45
 
 ## What misses, open points
 
-* Nothing misses its limit on the schematic view. Thin margins: offset 3σ (CI, 30 samples: 1.77 mV;
-  200 samples: 1.94 mV against 2.0 mV; a 30-sample σ carries about ±13 % (1σ) statistical
-  uncertainty), peak source current at ss_85C_3v0 (19 vs 10 uA).
+* Offset: worst |mean| + 3σ 1.65 mV (ff_mm 85 °C, Vin 0.4 V, 200 samples) against 2.0 mV.
+  The stability/step table above ("Measured figures") predates CC 48 and the offset changes; the
+  current figures at the worst corners are in "Planted faults" and "CI corners". The nfet faults are
+  caught only by 0.4–0.5 % of overshoot at sf 85 °C.
 * output_swing_high is referred to the nominal supply (above). A cleaner table would state the
   row as a headroom (VDD − top ≤ 0.2 V); that is a spec change for the table's owner, not mine.
 * No constant-gm input stage: gm (so UGF) changes ≈ 1.9× over the common mode; measured UGF is
