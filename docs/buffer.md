@@ -226,23 +226,33 @@ The rows that catch them, with limits from the load, not from the faults:
   where the output pole is lowest; the step is small so the loop stays linear (no slewing).
   (Its settling to 1 % of the step is in the record's detail.)
 
-Measured (schematic, CC 48 × 48; ss_85C_3v0 / sf_85C_3v0, the slow-pfet corners where these
-figures are worst; 2026-12-16):
+`python -m axtrode.faults --only buffer` (2026-12-16, final design, CC 48 × 48): real netlist PASS on
+every row at every corner of the rows; all four faults **CAUGHT**. Failing rows on the faulted netlists:
 
-| netlist | PM max load (°) | overshoot min / max load (%) | source (µA) | sink (µA) | caught by |
-|---|---|---|---|---|---|
-| real | 57.3 / 56.2 | 11.8 / 13.0, 12.2 / 13.7 | 20.4 / 20.4 | 365 / 412 | – (passes) |
-| pfet W/4 | 56.0 / 55.2 | 12.1 / 13.6, 12.3 / 14.2 | **5.9** / **5.9** | 366 / 413 | source current (limit 10) |
-| pfet W/10 | – | – | (4.3–7.5 before the CC change) | – | source current |
-| nfet W/4 | 55.9 / 53.8 | 12.3 / 13.8, 13.2 / **15.4** | 20.3 / 20.2 | 93 / 109 | overshoot at max load, sf 85 °C |
-| nfet W/10 | 55.2 / 53.6 | 12.7 / 14.3, 13.6 / **15.5** | 20.3 / **4.6** | 36 / 44 | overshoot at max load and source current, sf 85 °C |
+| fault | failing rows (value; limit) |
+|---|---|
+| pfet W/4 | peak_source_current 4.19 (tt), 5.92 (ss_85C_3v0), 4.19 (ff_85C_3v6), 5.92 (sf_85C_3v0) µA; ≥ 10 |
+| pfet W/10 | peak_source_current 4.5–8.5 µA at all six corners; overshoot_max_load 15.29 % (ff_-40C_3v6), 15.16 % (sf_85C_3v0); ≤ 15 |
+| nfet W/4 | overshoot_max_load 15.37 % (sf_85C_3v0) |
+| nfet W/10 | overshoot_max_load 15.53 %, peak_source_current 4.60 µA (sf_85C_3v0) |
 
-The nfet faults are caught, but thinly (15.4 / 15.5 % against 15 %): with the class-AB loop setting
-the output quiescent current, a narrower MON keeps its gm (weak inversion) and mainly loses drive,
-which the load (≤ 0.2 µA DC, 14 pF) does not ask for; a sink row reasoned from the load would be far
-below 36 µA. The issue's "PM 54° → 45°" was on the earlier design with its lower phase margin.
-Not yet run through `python -m axtrode.faults` on this final design (time); the numbers above are the
-same benches (`_loopgain_one`, `_step_one`) on the same planted netlists.
+Same benches, selected figures at the slow-pfet corners ss_85C_3v0 / sf_85C_3v0:
+
+| netlist | PM max load (°) | overshoot min / max load (%) | source (µA) | sink (µA) |
+|---|---|---|---|---|
+| real | 57.3 / 56.2 | 11.8 / 13.0, 12.2 / 13.7 | 20.4 / 20.4 | 365 / 412 |
+| pfet W/4 | 56.0 / 55.2 | 12.1 / 13.6, 12.3 / 14.2 | 5.9 / 5.9 | 366 / 413 |
+| nfet W/4 | 55.9 / 53.8 | 12.3 / 13.8, 13.2 / 15.4 | 20.3 / 20.2 | 93 / 109 |
+| nfet W/10 | 55.2 / 53.6 | 12.7 / 14.3, 13.6 / 15.5 | 20.3 / 4.6 | 36 / 44 |
+
+The nfet faults are caught, but thinly (15.4 / 15.5 % against 15 %, at sf 85 °C only): with the
+class-AB loop setting the output quiescent current, a narrower MON keeps its gm (weak inversion)
+and mainly loses drive, which the load (≤ 0.2 µA DC into 10 MΩ, 14 pF) does not ask for; a sink
+row reasoned from the load would sit far below the 36 µA left at W/10. The issue's "PM 54° → 45°"
+was on the earlier design with its lower phase margin.
+
+Time: 21.5 min wall for the five netlists × six corners × (loop gain + step) on the shared machine
+(load average 12–20 from other sessions); the real netlist's decks are cached between faults.
 
 ## CI corners (issue 8, deliverable 10)
 
