@@ -18,8 +18,9 @@ monte_carlo:
   corner: tt_27C_3v3       # mismatch sampled around typical with the *_mm section
   # rows with corner `mismatch` (buffer offset) are held at every process section's *_mm twin,
   # each at its temperature of largest |mean| + 3 sigma (200 samples at 85 C and -40 C; docs/buffer.md,
-  # "Offset"): hot for ss/ff/sf/fs (the systematic part grows hot), tt at 27 C
-  mismatch_corners: [tt_27C_3v3, ss_85C_3v3, ff_85C_3v3, sf_85C_3v3, fs_85C_3v3]
+  # "Offset"): ff/fs hot (the systematic part grows hot), ss/sf cold (sigma grows cold; their hot
+  # systematic is small), tt at 27 C (above both -40 C and 85 C)
+  mismatch_corners: [tt_27C_3v3, ss_-40C_3v3, ff_85C_3v3, sf_-40C_3v3, fs_85C_3v3]
   seed: 20261216           # fixed: sample i is drawn with `setseed seed+i; mc_source` (axtrode/ngspice.py)
   ci_samples: 30
   # buffer offset in CI: 60 samples (the first 60 of the 200, same seeds). At the worst corner

@@ -180,17 +180,21 @@ Systematic offset after the fix (nominal models): worst −0.52 → with 5/20 un
 |---|---|---|---|---|---|---|
 | tt_mm | 27 °C | −0.09 / 0.484 | −0.01 / 0.285 | −0.02 / 0.477 | **1.544** (0.4 V) | 0.46 |
 | tt_mm | 85 °C | −0.19 / 0.417 | −0.04 / 0.288 | −0.04 / 0.484 | 1.487 (2.9 V) | 0.51 |
-| ss_mm | 85 °C | −0.10 / 0.433 | −0.02 / 0.287 | −0.03 / 0.482 | **1.472** (2.9 V) | 0.53 |
+| tt_mm | −40 °C | −0.03 / 0.488 | −0.00 / 0.279 | −0.02 / 0.463 | 1.497 (0.4 V) | 0.50 |
+| ss_mm | 85 °C | −0.10 / 0.433 | −0.02 / 0.287 | −0.03 / 0.482 | 1.472 (2.9 V) | 0.53 |
+| ss_mm | −40 °C | −0.02 / 0.489 | −0.00 / 0.278 | −0.02 / 0.461 | **1.487** (0.4 V) | 0.51 |
 | ff_mm | 85 °C | −0.43 / 0.405 | −0.09 / 0.290 | −0.07 / 0.485 | **1.649** (0.4 V) | 0.35 |
-| sf_mm | 85 °C | −0.22 / 0.381 | −0.07 / 0.287 | −0.05 / 0.482 | **1.493** (2.9 V) | 0.51 |
+| ff_mm | −40 °C | −0.06 / 0.488 | −0.01 / 0.279 | −0.02 / 0.465 | 1.525 (0.4 V) | 0.48 |
+| sf_mm | 85 °C | −0.22 / 0.381 | −0.07 / 0.287 | −0.05 / 0.482 | 1.493 (2.9 V) | 0.51 |
+| sf_mm | −40 °C | −0.03 / 0.491 | −0.00 / 0.278 | −0.02 / 0.463 | **1.502** (0.4 V) | 0.50 |
 | fs_mm | 85 °C | −0.18 / 0.452 | −0.03 / 0.289 | −0.03 / 0.484 | **1.533** (0.4 V) | 0.47 |
+| fs_mm | −40 °C | −0.03 / 0.487 | −0.00 / 0.280 | −0.02 / 0.464 | 1.492 (0.4 V) | 0.51 |
 
-(all at 3.3 V, mV.) Worst: ff_mm 85 °C, Vin 0.4 V, 1.65 mV (limit 2.0; before the fix the same
-bench read 2.88 mV there with 60 samples, sf_mm 85 °C −2.34 mV systematic alone). −40 °C with this
-design: systematic ≤ 0.1 mV at every section (nominal models); the 200-sample −40 °C runs were cut
-for time (previous design, 60 samples: ff −40 °C 1.50, ss −40 °C ≈ tt 27 °C); σ at −40 °C is at most
-the 27 °C one (0.48 mV, weak inversion narrows it hot), so −40 °C is not the worst temperature of any
-section; `mismatch_corners` holds each section at 85 °C and tt at 27 °C.
+(all at 3.3 V, mV; bold = the section's worst temperature, held in CI.) Worst: ff_mm 85 °C,
+Vin 0.4 V, 1.65 mV (limit 2.0; before the fix the same bench read 2.88 mV there with 60 samples,
+and sf 85 °C carried −2.34 mV of systematic offset alone). Cold, the systematic part vanishes
+(≤ 0.06 mV) but σ at Vin 0.4 V rises to 0.49 mV (the mirrors leave weak inversion), so ss and sf
+are worst at −40 °C by a hair, ff and fs at 85 °C, tt at 27 °C; `mismatch_corners` holds exactly those.
 
 **CI sample count.** CI draws the first 60 of the same 200 samples (same seeds). The figure's
 standard error is σ·sqrt(1/N + 9/(2(N−1))); at the worst corner (σ = 0.41 mV, margin 0.35 mV)
