@@ -200,8 +200,16 @@ are worst at −40 °C by a hair, ff and fs at 85 °C, tt at 27 °C; `mismatch_c
 standard error is σ·sqrt(1/N + 9/(2(N−1))); at the worst corner (σ = 0.41 mV, margin 0.35 mV)
 its 95 % half-width is 0.24 mV at N = 60 (0.34 mV at N = 30: the verdict could flip), so the CI
 verdict agrees with the 200-sample one. 95 % interval of σ (χ²): N = 60 [0.85, 1.22] × σ̂,
-N = 200 [0.91, 1.11] × σ̂. CI time: 5 corners × 60 samples ≈ 1 min per corner on 2 workers
+N = 200 [0.91, 1.11] × σ̂. Measured, CI form (60 samples, schematic): tt 27 °C 1.527, ss −40 °C
+1.469, ff 85 °C 1.690, sf −40 °C 1.480, fs 85 °C 1.538 mV (200 samples: 1.544, 1.487, 1.649, 1.502,
+1.533): same verdict, within 0.05 mV. CI time: 5 corners × 60 samples ≈ 1 min per corner on 2 workers
 (an unloaded machine is faster), one extra nominal `op` per corner for the nodeset.
+
+**Top current-source stacks** (the issue's "last unit at Vds 0.11 V < Vdsat 0.135 V"): with the
+3-unit vcp stack (previous session) the last unit MPS1/2_12 is saturated at every corner checked,
+at Vin 0.4 and 2.9 V: tt 27 °C 0.195 V vs Vdsat 0.132 V, ss 85 °C 3.0 V 0.25 vs 0.15, ff 85 °C 3.6 V
+0.23 vs 0.15, ss −40 °C 3.0 V 0.15 vs 0.11; tightest sf −40 °C 3.0 V: 0.130 vs 0.112 V (18 mV). Their
+top-source currents match to 0.004 nA in the branch-current probe: they are not an offset source.
 
 **Area trade.** Against the design before this issue (pairs p 5 × 20/20, n 3 × 20/10; bottom mirror
 10 units of 2.5/20): pairs 8 × 20/20 and 6 × 20/10 (previous session, +3 600 µm² of gate), bottom mirror
@@ -279,13 +287,13 @@ load, so the parasitics cost about 3.5°).
 
 ## CI time
 
-Measured 2026-12-16 with `taskset -c 0,1` on the shared machine (load average ~8 from other
-sessions): `pytest tests/test_buffer_benches.py` (all six benches in ci form + 7 quick tests)
-3 min 49 s wall (7 min 22 s CPU); `python -m axtrode.faults --only buffer` 1 min 49 s wall
-(3 min 34 s CPU). Together about 5.6 min, within the 10 min share. Corners run in ≤ 4 parallel
-ngspice processes, one deck per corner and bench, several instances per deck; the offset
-Monte Carlo is one deck (30 samples × 3 common modes, ~17 s). `--mode full` (45 corners,
-200 MC samples) is not in CI.
+Measured 2026-12-16 on the shared machine (load average 12–20 from other sessions, 2 workers):
+offset CI form (5 mismatch corners × 60 samples), quiescent and swing benches together 5 min 24 s
+wall; loop gain + step at the six corners of their rows are part of the fault run below;
+`python -m axtrode.faults --only buffer` (real + four faults, six corners, loop gain + step) 21.5
+min wall. The extracted view doubles the bench part once a PEX netlist is published. The offset
+Monte Carlo costs ~0.4 s CPU a sample (three buffer copies, one `op` from the nodeset) plus one
+model load and one nominal `op` per deck.
 
 ## What misses, open points
 
