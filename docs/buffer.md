@@ -50,26 +50,28 @@ analysis is in `docs/sizing.md`). Benches: `axtrode/benchlib/buffer.py`. Planted
   n: 3 × 20/10). Every device has AD/AS/PD/PS; multiplied devices carry `m=` and `mult=` both.
   The layout must place the pairs common-centroid with dummies.
 
-## Measured figures (schematic view, CI corners; run of 2026-12-16)
+## Measured figures (schematic view, CI corners + the rows' sf/fs corners; run of 2026-12-16, final design)
 
-Limits from `spec/spec.yaml`; "brief" = the brief's figure. Loads from `spec/spec.yaml`
-`loads:` (min: 1 kΩ + 2 pF; max: 1 kΩ + 14 pF ∥ 10 MΩ to mid-supply).
+Limits from `spec/spec.yaml`. Loads from `spec/spec.yaml` `loads:` (min: 1 kΩ + 2 pF; max:
+1 kΩ + 14 pF ∥ 10 MΩ to mid-supply). Loop gain and step figures from the real-netlist run of
+`python -m axtrode.faults --only buffer` (the same benches), the others from the benches' ci form;
+"–": the row is not held at that corner.
 
-| parameter | limit | brief | tt_27C_3v3 | ss_85C_3v0 | ff_-40C_3v6 | ff_85C_3v6 | worst margin |
-|---|---|---|---|---|---|---|---|
-| buffer_quiescent_current (uA) | ≤ 1.5 | (budget split) | 1.069 | 1.096 | 1.037 | 1.055 | 0.40 |
-| total_quiescent_current pixel+buffer (uA) | ≤ 2.0 | 2 uA | 1.283 | 1.303 | 1.257 | 1.291 | 0.70 |
-| phase_margin_min_load (deg) | ≥ 45 | – | 60.0 | 60.3 | 59.5 | 59.7 | 14.5 |
-| phase_margin_max_load (deg) | ≥ 45 | – | 58.2 | 58.4 | 57.3 | 57.1 | 12.1 |
-| gain_margin_max_load (dB) | ≥ 10 | – | 16.5 | 17.0 | 16.1 | 17.0 | 6.1 |
-| unity_gain_frequency, max load (kHz) | ≥ 10 | – | 36.6 | 31.2 | 46.0 | 32.0 | 21 |
-| settling_time, 1 V step, 1 mV band, max load (us) | ≤ 500 | – | 51.6 | 54.9 | 48.5 | 53.9 | 445 |
-| overshoot, 100 mV step, min load (%) | ≤ 15 | – | 7.5 | 7.7 | 7.2 | 8.1 | 6.9 |
-| peak_source_current at 100 mV error (uA) | ≥ 10 | – | 33.7 | 19.1 | 61.6 | 39.6 | 9.1 |
-| peak_sink_current at 100 mV error (uA) | ≥ 10 | – | 694 | 404 | 1253 | 698 | 394 |
-| output_swing_low (V) | ≤ 0.2 | 0.2 V | 0.0002 | 0.0003 | 0.0002 | 0.0003 | 0.20 |
-| output_swing_high, referred to 3.3 V (V) | ≥ 3.1 | 3.1 V | 3.296 | 3.295 (raw 2.995) | 3.297 (raw 3.597) | 3.295 (raw 3.595) | 0.19 |
-| thd, 1.92 Vpp 10 Hz, max load (%) | ≤ 1 | – | 0.0033 | 0.0054 | 0.0022 | 0.0027 | 0.99 |
+| parameter (unit) | limit | tt_27C_3v3 | ss_85C_3v0 | ff_-40C_3v6 | ff_85C_3v6 | sf_85C_3v0 | fs_-40C_3v6 | worst margin |
+|---|---|---|---|---|---|---|---|---|
+| buffer_quiescent_current (uA) | ≤ 1.5 | 1.069 | 1.096 | 1.037 | 1.056 | – | – | 0.404 |
+| phase_margin_min_load (deg) | ≥ 45 | 57.81 | 58.1 | 57.51 | 57.93 | 57.44 | 57.82 | 12.4 |
+| phase_margin_max_load (deg) | ≥ 45 | 57.02 | 57.34 | 56.62 | 56.99 | 56.15 | 57.14 | 11.1 |
+| gain_margin_max_load (dB) | ≥ 10 | 13.64 | 14.03 | 13.5 | 14.28 | 15.87 | 13.87 | 3.5 |
+| unity_gain_frequency (kHz) | ≥ 10 | 21.96 | 18.91 | 27.51 | 19.32 | 18.95 | 27.45 | 8.91 |
+| settling_time (us) | ≤ 500 | 96.94 | 105.4 | 87.03 | 103.4 | 107.5 | 86.49 | 392 |
+| overshoot (%) | ≤ 15 | 11.69 | 11.81 | 11.31 | 12 | 12.16 | 11.13 | 2.84 |
+| overshoot_max_load (%) | ≤ 15 | 13.24 | 13 | 13.46 | 13.29 | 13.7 | 13.18 | 1.3 |
+| peak_source_current (uA) | ≥ 10 | 35.05 | 20.4 | 63.44 | 40.39 | 20.36 | 64.55 | 10.4 |
+| peak_sink_current (uA) | ≥ 10 | 650.9 | 365.4 | 1191 | 658.4 | 412.1 | 1089 | 355 |
+| output_swing_low (V) | ≤ 0.2 | 0.0001905 | 0.0002674 | 0.0001397 | 0.0002422 | – | – | 0.2 |
+| output_swing_high (V) | ≥ 3.1 | 3.296 | 3.295 | 3.297 | 3.295 | – | – | 0.195 |
+| thd (%) | ≤ 1 | 0.003664 | 0.005832 | 0.002186 | 0.002583 | – | – | 0.994 |
 
 Offset: see the section "Offset (issue 8, deliverable 8)" below (200 samples at every section's mismatch twin).
 
