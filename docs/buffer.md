@@ -75,7 +75,7 @@ Limits from `spec/spec.yaml`. Loads from `spec/spec.yaml` `loads:` (min: 1 kΩ +
 
 Offset: see the section "Offset (issue 8, deliverable 8)" below (200 samples at every section's mismatch twin).
 
-Load steps (±10 uA at max load, tt): peak deviation 102 mV (source; the 10 uA step is a third
+Load steps (±10 uA at max load, tt; run before the issue-8 changes): peak deviation 102 mV (source; the 10 uA step is a third
 of the pfet's 34 uA drive at tt) / 55 mV (sink), recovery to 1 mV in 19 / 16 us, after release
 18 / 15 us; IDD before 1.02 / 0.98 uA, 20 us after release 1.02 / 1.06 uA (quiescent limit 1.5 uA).
 Output quiescent current 0.31 uA per output device at tt.
