@@ -69,7 +69,7 @@ buffer:
   bias_p_l: 10.0
   top_w: 3.3
   top_l: 20.0
-  bot_w: 2.5
+  bot_w: 5.0
   bot_l: 20.0
   vcp_w: 0.5
   vcp_l: 20.0
@@ -107,8 +107,8 @@ buffer:
   pair_p_l: 20.0
   pair_n_w: 20.0
   pair_n_l: 10.0
-  cc_w: 40.0
-  cc_l: 40.0
+  cc_w: 48.0
+  cc_l: 48.0
 column:
   sw_w: 0.42
   sw_l: 20.0
