@@ -18,9 +18,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import re
 import sys
-from datetime import date
 from pathlib import Path
 
 from . import netlist, results, spec
@@ -31,7 +29,8 @@ PAPER = "../shared/references/000_dd2b563ac0a15be0.txt"
 IMG = DOCS / "img"
 CHAR = BUILD / "characterize"
 BLOCK_TITLE = {"isfet_pixel": "ISFET pixel (capacitive-feedback front-end)",
-               "classab_buffer": "class-AB unity-gain buffer", "isfet_frontend": "pixel + buffer"}
+               "classab_buffer": "class-AB unity-gain buffer", "isfet_frontend": "pixel + buffer",
+               "isfet_refpixel": "reference pixel (differential readout)", "isfet_column": "8-pixel multiplexed column"}
 
 
 def _f(v, nd=4):
@@ -69,47 +68,70 @@ def sigma_interval(sigma: float, n: int, conf=0.95):
     return sigma * math.sqrt(k / chi2_quantile(1 - a, k)), sigma * math.sqrt(k / chi2_quantile(a, k))
 
 
+_MS_KEYS = (("mean", "sigma"), ("mean_mV", "sigma_mV"), ("mean_mV_per_s", "sigma_mV_per_s"))
+
+
+def _statistic(row, d) -> str:
+    return d.get("statistic") or row.extra.get("statistic") or d.get("note") or "not stated by the bench"
+
+
 def mc_stats(row, rec) -> dict | None:
     """Mean and sigma in the row's unit, N, seed and the statistic, from a Monte Carlo record's detail.
     Benches name their detail differently; each case is written out, an unknown one gives None."""
     d = rec.get("detail") or {}
     n, seed = d.get("samples"), d.get("seed")
-    if "per_common_mode" in d:                      # buffer offset: worst input level
-        pc = d["per_common_mode"]
+    values = d.get("values")
+    pc = d.get("per_input_level") or d.get("per_common_mode")
+    if pc is not None:                              # buffer offset: the worst input level
         if not pc:
             return None
         k = max(pc, key=lambda k: pc[k].get("abs_mean_plus_3sigma_mV", pc[k].get("three_sigma_mV", 0)))
         m, s = pc[k]["mean_mV"], pc[k]["sigma_mV"]
         n = pc[k].get("samples", n)
-        stat = ("|mean| + 3 sigma" if "abs_mean_plus_3sigma_mV" in pc[k] else "3 sigma (mean reported, not included)")
-        stat += f", worst input level ({k})"
         incl = "abs_mean_plus_3sigma_mV" in pc[k]
+        stat = ("|mean| + 3 sigma" if incl else "3 sigma (mean reported, not included)") + f", worst input level ({k})"
+        values = pc[k].get("values_mV")
     elif "gain_mean" in d:                          # pixel gain: V/V -> % of the design gain
         gd = float(netlist.sizes()["pixel"]["gain_design"])
         m, s = 100 * (d["gain_mean"] / gd - 1), 100 * d["gain_sigma"] / gd
-        stat, incl = d.get("statistic", "mean +/- 3 sigma"), True
-    elif "mean_mV" in d:
-        m, s, stat, incl = d["mean_mV"], d["sigma_mV"], d.get("statistic", "3 sigma (mean not included)"), False
-    elif "mean" in d and "sigma" in d:
-        m, s, stat, incl = d["mean"], d["sigma"], d.get("statistic", "mean +/- 3 sigma"), True
+        stat, incl = _statistic(row, d), True
     else:
-        return None
+        ks = next(((a, b) for a, b in _MS_KEYS if a in d and b in d), None)
+        if ks is None:
+            return None
+        m, s = d[ks[0]], d[ks[1]]
+        stat = _statistic(row, d)
+        incl = "mean" in stat and "not included" not in stat
     if m is None or s is None:
         return None
-    # yield: the fraction of parts whose own value is inside the limit; for a "3 sigma" row the
-    # limit bounds |x| (|offset| <= 2 mV), for the others it bounds x itself. Gaussian from mean, sigma.
-    sym = "3sigma" in row.parameter
+    if not incl and "3 sigma" in stat and "mean" not in stat:
+        stat += " (mean not included)"
+    # yield: the fraction of parts whose own value is inside the limit; for a row whose figure is a
+    # spread or an absolute value (3 sigma, |mean| + 3 sigma) the limit bounds |x| (|offset| <= 2 mV),
+    # for the others it bounds x itself. Gaussian from mean and sigma.
+    sym = "3sigma" in row.parameter or "abs" in stat or "|" in stat
     lo = row.limit_min if row.limit_min is not None else (-row.limit_max if sym and row.limit_max else -math.inf)
     hi = row.limit_max if row.limit_max is not None else math.inf
     yld = (_phi((hi - m) / s) - _phi((lo - m) / s)) if s > 0 else float(lo <= m <= hi)
-    out = dict(n=n, seed=seed, mean=m, sigma=s, three_sigma=3 * s, statistic=stat, yield_=yld)
+    out = dict(n=n, seed=seed, mean=m, sigma=s, three_sigma=3 * s, statistic=stat, yield_=yld,
+               values=[v for v in (values or []) if v is not None], incl=incl, sym=sym)
+    if values:
+        inside = [lo <= v <= hi for v in out["values"]]
+        out["count_yield"] = sum(inside) / len(inside) if inside else None
     if n and n > 2 and s > 0:
         s_lo, s_hi = sigma_interval(s, int(n))
         out.update(sigma_lo=s_lo, sigma_hi=s_hi)
-        c = m if incl else 0.0                       # the figure recomputed at the upper sigma bound
-        edges = (c - 3 * s_hi, c + 3 * s_hi) if not sym else (0, abs(c) + 3 * s_hi)
-        out["robust"] = all(lo <= e <= hi for e in edges)
+        # settled: the verdict is the same anywhere in the sigma interval, i.e. more samples would
+        # not turn this PASS into a FAIL (or the converse)
+        out["robust"] = _holds_at(m, s_lo, incl, sym, lo, hi) == _holds_at(m, s_hi, incl, sym, lo, hi)
     return out
+
+
+def _holds_at(m, s, incl, sym, lo, hi) -> bool:
+    """The row's figure recomputed with sigma s still inside the limit."""
+    c = m if incl else 0.0
+    edges = (abs(c) + 3 * s,) if sym else (c - 3 * s, c + 3 * s)
+    return all(lo <= e <= hi for e in edges)
 
 
 # ---------------------------------------------------------------- inputs
@@ -150,7 +172,7 @@ def spec_table(block, rows, summ, notrun) -> list[str]:
            " | worst margin (corner, view) | corners run | status |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
-        if r.block != block or r.views == ["layout"] or r.corners == ["mc"]:
+        if r.block != block or r.views == ["layout"] or set(r.corners) <= {"mc", "mismatch", "mc_drift"}:
             continue
         cells, allx, nrun = [], [], 0
         for v in views:
@@ -183,37 +205,6 @@ def spec_table(block, rows, summ, notrun) -> list[str]:
     return out
 
 
-def mc_table(block, rows, summ, recs) -> list[str]:
-    out = []
-    for r in rows:
-        if r.block != block or "mc" not in r.corners:
-            continue
-        for v in r.views:
-            s = [x for x in summ if (x["block"], x["parameter"], x["view"]) == (r.block, r.parameter, v)
-                 and x["corner"].startswith("mc_")]
-            rec = [x for x in recs if (x["block"], x["parameter"], x["view"]) == (r.block, r.parameter, v)
-                   and x["corner"].startswith("mc_")]
-            for x in s:
-                rr = next((y for y in rec if y["corner"] == x["corner"] and y.get("value") == x["value"]), None)
-                st = mc_stats(r, rr) if rr and x["value"] is not None else None
-                res = "PASS" if x["pass"] else "**FAIL**"
-                if st:
-                    ci = (f"{_f(st['sigma_lo'], 3)} .. {_f(st['sigma_hi'], 3)}" if "sigma_lo" in st else "—")
-                    rob = {True: "yes", False: "**no**"}.get(st.get("robust"), "—")
-                    out.append(f"| {r.parameter} | {v} | {x['corner']} | {st['n']} | {st['seed']} | {st['statistic']} | "
-                               f"{_f(st['mean'])} | {_f(st['sigma'])} | {_f(st['three_sigma'])} | "
-                               f"**{_f(x['value'])}** {r.unit} | {_lim(r)} | {100 * st['yield_']:.4g} % | {ci} | {rob} | {res} |")
-                else:
-                    why = x.get("error") or "no Monte Carlo detail in the record"
-                    out.append(f"| {r.parameter} | {v} | {x['corner']} | — | — | — | — | — | — | {_f(x['value'])} | "
-                               f"{_lim(r)} | — | — | — | {res} ({why[:80]}) |")
-    if not out:
-        return []
-    return ["| parameter | view | corner | N | seed | statistic | mean | σ | 3σ | figure | limit | yield (Gaussian, per part) | "
-            "σ 95 % interval at N | verdict holds at σ upper bound | status |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"] + out
-
-
 def signoff_table(block, rows, summ, recs) -> list[str]:
     out = ["| check | value | unit | limit | status | detail |", "|---|---|---|---|---|---|"]
     n = 0
@@ -238,7 +229,111 @@ def signoff_table(block, rows, summ, recs) -> list[str]:
     return out if n else []
 
 
-# ---------------------------------------------------------------- plots (cheap: from the benches' waveforms)
+# ---------------------------------------------------------------- Monte Carlo
+def _passes(row, x) -> bool:
+    return x.get("value") is not None and not x.get("error") and row.holds(x["value"])
+
+
+def _mc_recs(recs, row, view):
+    return {x["corner"]: x for x in recs if (x["block"], x["parameter"], x["view"]) == (row.block, row.parameter, view)
+            and x["corner"].startswith("mc_")}
+
+
+def mc_rows(rows, block):
+    return [r for r in rows if r.block == block and any(c in ("mc", "mismatch", "mc_drift") for c in r.corners)]
+
+
+def mc_table(block, rows, ci_recs, full_recs) -> tuple[list[str], list[str]]:
+    """The Monte Carlo rows: one line per (row, view, MC corner, run), the CI run (build/results,
+    monte_carlo.ci_samples) and the characterization (build/characterize/results, full_samples)
+    side by side, and whether the CI verdict agrees with the full one. Returns (lines, images)."""
+    mc = monte_carlo()
+    out, imgs = [], []
+    for r in mc_rows(rows, block):
+        for v in r.views:
+            ci, full = _mc_recs(ci_recs, r, v), _mc_recs(full_recs, r, v)
+            hist = {}
+            for corner in sorted(set(ci) | set(full)):
+                for run, x in (("CI", ci.get(corner)), ("characterize", full.get(corner))):
+                    if x is None:
+                        if run == "characterize" and corner in ci:
+                            out.append(f"| {r.parameter} | {v} | {corner} | characterize | {mc['full_samples']} (not run yet) "
+                                       f"| — | — | — | — | — | — | {_lim(r)} | — | — | — | — | — | — |")
+                        continue
+                    st = mc_stats(r, x) if x.get("value") is not None else None
+                    ok = _passes(r, x)
+                    res = "PASS" if ok else "**FAIL**"
+                    agree = "—"
+                    if run == "CI":
+                        y = full.get(corner)
+                        agree = ("200-sample run not done yet" if y is None else
+                                 ("yes" if _passes(r, y) == ok else "**no**") + f" (full: {'PASS' if _passes(r, y) else 'FAIL'})")
+                    if st:
+                        if st["values"]:
+                            hist[(corner, run)] = (st["values"], st)
+                        ci_s = f"{_f(st['sigma_lo'], 3)} .. {_f(st['sigma_hi'], 3)}" if "sigma_lo" in st else "—"
+                        rob = {True: "yes", False: "**no**"}.get(st.get("robust"), "—")
+                        cy = f"{100 * st['count_yield']:.4g} % of {len(st['values'])}" if st.get("count_yield") is not None else "—"
+                        out.append(f"| {r.parameter} | {v} | {corner} | {run} | {st['n']} | {st['seed']} | {st['statistic']} | "
+                                   f"{_f(st['mean'])} | {_f(st['sigma'])} | {_f(st['three_sigma'])} | **{_f(x['value'])}** {r.unit} | "
+                                   f"{_lim(r)} | {100 * st['yield_']:.5g} % | {cy} | {ci_s} | {rob} | {agree} | {res} |")
+                    else:
+                        why = (x.get("error") or "no Monte Carlo detail in the record").replace("|", "/")
+                        out.append(f"| {r.parameter} | {v} | {corner} | {run} | — | — | — | — | — | — | {_f(x.get('value'))} | "
+                                   f"{_lim(r)} | — | — | — | — | {agree} | {res} ({why[:90]}) |")
+            if hist:
+                p = plot_mc_hist(r, v, hist)
+                if p:
+                    imgs.append(p)
+    if not out:
+        return [], []
+    hdr = ["| parameter | view | corner | run | N | seed | statistic | mean | σ | 3σ | figure | limit | "
+           "yield (Gaussian, per part) | yield (counted) | σ 95 % interval at N | verdict settled within the interval | "
+           "CI verdict agrees with the 200-sample one | status |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    return hdr + out, imgs
+
+
+def plot_mc_hist(r, view, hist) -> Path | None:
+    """One histogram per (row, view): every MC corner, the largest run of each (the characterization's
+    200 samples where it ran, else CI's); the limit lines; per-sample values from the record."""
+    best = {}
+    for (corner, run), (vals, st) in hist.items():
+        if corner not in best or len(vals) > len(best[corner][0]):
+            best[corner] = (vals, st, run)
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5, 2.8), dpi=80)
+    for corner, (vals, st, run) in sorted(best.items()):
+        ax.hist(vals, bins=max(8, min(40, len(vals) // 5)), histtype="step", lw=1.2,
+                label=f"{corner} ({run}, N={len(vals)}, μ={_f(st['mean'], 3)}, σ={_f(st['sigma'], 3)})")
+    sym = next(iter(best.values()))[1]["sym"]
+    for lim in (r.limit_min, r.limit_max):
+        if lim is not None:
+            ax.axvline(lim, color="r", ls="--", lw=1)
+            if sym and r.limit_min is None:
+                ax.axvline(-lim, color="r", ls="--", lw=1)
+    ax.set_xlabel(f"per-sample value ({r.unit}); red dashed: the row's limit")
+    ax.set_ylabel("samples")
+    ax.set_title(f"{r.block}.{r.parameter} Monte Carlo ({view})", fontsize=9)
+    ax.legend(fontsize=6)
+    return _save(fig, f"ds_mc_{r.block}_{r.parameter}_{view}.png")
+
+
+
+
+# ---------------------------------------------------------------- plots, from the benches' waveforms
+# Every plot reads a waveform a bench wrote under build/sim/ (nothing is drawn by hand), is saved
+# under build/datasheet/img/ and copied to docs/img/ (small PNGs). A waveform that is missing
+# leaves its plot out; the tables carry the figures.
+SIM = BUILD / "sim"
+DS_IMG = BUILD / "datasheet" / "img"
+VIEW_TAG = {"schematic": "", "extracted": "_pex"}
+# paper Table IV (voltage change at the output for pH 7 -> 5, 6, 8, 9) and Table V's amplification,
+# quoted from PAPER for the staircase comparison
+TABLE_IV_MV = {5: -102.1, 6: -56.35, 7: 0.0, 8: 51.9, 9: 102.05}
+PAPER_GAIN = 1.257
+
+
 def _plt():
     import matplotlib
     matplotlib.use("Agg")
@@ -246,219 +341,485 @@ def _plt():
     return plt
 
 
-def plot_offset_hist(view="schematic") -> Path | None:
-    outs = sorted((BUILD / "sim").glob(f"buf_offset_{view}*/*.out"))
-    xs = []
-    for p in outs:
-        # mcoff_<level> or mcoff_<sample>_<level>; level 1 is Vin = 1.65 V
-        xs += [float(v) * 1e3 for j, v in re.findall(r"^mcoff_(?:\d+_)?(\d+) = (\S+)\s*$", p.read_text(), re.M) if j == "1"]
-    if len(xs) < 5:
-        return None
-    plt = _plt()
-    fig, ax = plt.subplots(figsize=(4.5, 2.8), dpi=90)
-    ax.hist(xs, bins=20, color="tab:blue")
-    ax.set_xlabel("Vout - Vin at Vin = 1.65 V (mV)")
-    ax.set_ylabel("samples")
-    ax.set_title(f"buffer offset, {len(xs)} MC samples ({view})", fontsize=9)
+def _save(fig, name) -> Path:
+    import shutil
+    DS_IMG.mkdir(parents=True, exist_ok=True)
+    IMG.mkdir(parents=True, exist_ok=True)
     fig.tight_layout()
-    dest = IMG / f"ds_buffer_offset_hist_{view}.png"
-    fig.savefig(dest)
-    plt.close(fig)
-    return dest
+    fig.savefig(DS_IMG / name)
+    _plt().close(fig)
+    shutil.copyfile(DS_IMG / name, IMG / name)
+    return IMG / name
 
 
-def plot_waves(pattern, col, xlabel, ylabel, title, dest_name, xscale=1.0, yscale=1.0) -> Path | None:
-    """pattern: a path under build/sim/ with {c} for the corner name; one curve per CI corner."""
-    files = [p for p in (BUILD / "sim" / pattern.format(c=c.name) for c in ci_corners()) if p.is_file()]
-    if not files:
+def _load(p, skip=None):
+    import numpy as np
+    if skip is None:
+        try:
+            return np.loadtxt(p, ndmin=2)
+        except ValueError:                  # wr_vecnames files start with the vector names
+            return np.loadtxt(p, ndmin=2, skiprows=1)
+    return np.loadtxt(p, ndmin=2, skiprows=skip)
+
+
+def _have(*parts) -> Path | None:
+    p = SIM.joinpath(*parts)
+    return p if p.is_file() else None
+
+
+def _typ():
+    return ci_corners()[0].name
+
+
+def plot_pixel_reset_track():
+    from .benchlib import pixel as px
+    files = {v: _have(f"pixel_reset_{_typ()}{t}", "rt.txt") for v, t in VIEW_TAG.items()}
+    if not any(files.values()):
         return None
     plt = _plt()
-    fig, ax = plt.subplots(figsize=(5, 2.8), dpi=90)
-    for p in files:
+    fig, ax = plt.subplots(1, 2, figsize=(8, 3), dpi=80, gridspec_kw={"width_ratios": [1, 2]})
+    for v, p in files.items():
+        if not p:
+            continue
         a = _load(p)
-        ax.plot(a[:, 0] * xscale, a[:, col] * yscale, lw=1, label=next(c.name for c in ci_corners() if c.name in p.parent.name))
-    ax.set_xlabel(xlabel)
-    ax.set_ylabel(ylabel)
-    ax.set_title(title, fontsize=9)
-    ax.legend(fontsize=6)
-    fig.tight_layout()
-    dest = IMG / dest_name
-    fig.savefig(dest)
-    plt.close(fig)
-    return dest
+        t = a[:, 0]
+        ls = "-" if v == "schematic" else ":"
+        z, r = t < px.T_REACT, t >= px.T_REACT
+        ax[0].plot(t[z] * 1e3, a[z, 1], ls, lw=1, label=f"pixel 1, Vtc 0 ({v})")
+        ax[0].plot(t[z] * 1e3, a[z, 2], ls, lw=1, label=f"pixel 2, Vtc +20 mV ({v})")
+        ax[1].plot(t[r] - px.T_REACT, a[r, 1], ls, lw=1, label=f"pixel 1 ({v})")
+        ax[1].plot(t[r] - px.T_REACT, a[r, 2], ls, lw=1, label=f"pixel 2 ({v})")
+    for w in ((0, px.T_OPEN), (px.T_RESET, px.T_RESET_END)):
+        ax[0].axvspan(w[0] * 1e3, w[1] * 1e3, color="0.9")
+    ax[0].set_xlabel("time (ms)"); ax[0].set_ylabel("Vout (V)")
+    ax[0].set_title("two pixels, reset (grey: phi1 high)", fontsize=8); ax[0].legend(fontsize=5)
+    ax[1].set_xlabel("time after reset (s)")
+    ax[1].set_title(f"tracking {px.REACT_PH} pH in {px.REACT_S:g} s (paper Fig. 16), {_typ()}", fontsize=8)
+    ax[1].legend(fontsize=5)
+    return _save(fig, "ds_pixel_reset_track.png")
 
 
-def _load(p):
-    import numpy as np
-    try:
-        return np.loadtxt(p, ndmin=2)
-    except ValueError:                      # wr_singlescale files may start with the vector names
-        return np.loadtxt(p, ndmin=2, skiprows=1)
+def _corner_files(pattern):
+    """[(label, path)] for pattern.format(c=corner, t=view tag): CI corners on the schematic, typ extracted."""
+    out = [(f"{c.name} schematic", _have(*pattern.format(c=c.name, t="").split("/"))) for c in ci_corners()]
+    out.append((f"{_typ()} extracted", _have(*pattern.format(c=_typ(), t="_pex").split("/"))))
+    return [(l, p) for l, p in out if p]
 
 
-def plot_pixel_bode() -> Path | None:
-    """Pixel loop gain (Tian probe, reset and sense) at the typical corner, both views."""
-    import numpy as np
-    typ = ci_corners()[0].name
-    files = [p for p in (BUILD / "sim" / f"pixel_stability_{typ}" / "loop.txt",
-                         BUILD / "sim" / f"pixel_stability_{typ}_pex" / "loop.txt") if p.is_file()]
+def plot_pixel_tone():
+    files = _corner_files("pixel_gain_{c}{t}/tone.txt")
     if not files:
         return None
     plt = _plt()
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4), dpi=90, sharex=True)
-    for p in files:
+    fig, ax = plt.subplots(figsize=(5.5, 2.8), dpi=80)
+    for lab, p in files:
+        a = _load(p)
+        ax.plot(a[:, 0] * 1e3, a[:, 1], lw=1, ls=":" if "extracted" in lab else "-", label=lab)
+    a = _load(files[0][1])
+    ax.plot(a[:, 0] * 1e3, a[:, 2] - 1.65 + a[:, 1].mean(), "k--", lw=0.6, label="tone on the electrode (shifted)")
+    ax.set_xlabel("time (ms)"); ax.set_ylabel("Vout (V)")
+    ax.set_title("100 Hz, 100 mVpp on the reference electrode (paper Section IV-B)", fontsize=8)
+    ax.legend(fontsize=5)
+    return _save(fig, "ds_pixel_tone.png")
+
+
+def _gain(recs, view="schematic"):
+    x = _rec(recs, "isfet_pixel", "gain_error", view, _typ())
+    return (x.get("detail") or {}).get("gain") if x else None
+
+
+def plot_pixel_ph(recs):
+    """The Table IV staircase (pH 7 -> 5 -> 6 -> 7 -> 8 -> 9, 5 s a level) against the paper's
+    Table IV voltage changes scaled by our measured gain / the paper's 1.257."""
+    from .benchlib import pixel as px
+    files = _corner_files("pixel_ph_{c}{t}/ph.txt")
+    if not files:
+        return None
+    g = _gain(recs) or float(netlist.sizes()["pixel"]["gain_design"])
+    k = g / PAPER_GAIN
+    s = spec.electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
+    lv, _ = px.staircase(s)
+    plt = _plt()
+    import numpy as np
+    fig, ax = plt.subplots(1, 2, figsize=(8, 3), dpi=80, gridspec_kw={"width_ratios": [2, 1]})
+    for lab, p in files:
+        a = _load(p)
+        t, v = a[:, 0], a[:, 1]
+        base = float(np.interp(px.PH_RESET + px.PH_SETTLE, t, v))
+        ls = ":" if "extracted" in lab else "-"
+        ax[0].plot(t, (v - base) * 1e3, ls, lw=1, label=lab)
+        ends = [(ph, (float(np.interp(t1 - 1e-3, t, v)) - base) * 1e3) for _, t1, ph in lv]
+        ax[1].plot([e[0] for e in ends], [e[1] for e in ends], "o" if "extracted" not in lab else "x", ms=3, label=lab)
+    for t0, t1, ph in lv:
+        ax[0].hlines(TABLE_IV_MV[ph] * k, t0, t1, color="k", lw=2, alpha=0.35)
+    phs = sorted(TABLE_IV_MV)
+    ax[1].plot(phs, [TABLE_IV_MV[p] * k for p in phs], "k-", lw=2, alpha=0.35, label=f"paper Table IV × {k:.3f}")
+    ax[0].set_xlabel("time (s)"); ax[0].set_ylabel("Vout - reset level (mV)")
+    ax[0].set_title(f"pH staircase; grey: paper Table IV × (our gain {g:.4g} / {PAPER_GAIN})", fontsize=8)
+    ax[0].legend(fontsize=5)
+    ax[1].set_xlabel("pH"); ax[1].set_ylabel("end-of-level change (mV)"); ax[1].legend(fontsize=5)
+    ax[1].set_title("against Table IV", fontsize=8)
+    return _save(fig, "ds_pixel_ph_staircase.png")
+
+
+def plot_pixel_hold():
+    from .benchlib import info
+    import numpy as np
+    files = [(f"{c.temp:g} C {v}", _have(f"pixel_leak_{c.name}{t}", "hold.txt"))
+             for c in info.hold_corners() for v, t in VIEW_TAG.items()]
+    files = [(l, p) for l, p in files if p]
+    if not files:
+        return None
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5.5, 2.8), dpi=80)
+    for lab, p in files:
+        a = _load(p)
+        t, v = a[:, 0], a[:, 1]
+        ref = float(np.interp(0.01, t, v))
+        ax.plot(t, (v - ref) * 1e3, ":" if "extracted" in lab else "-", lw=1, label=lab)
+    ax.set_ylim(-10, 10)
+    ax.set_xlabel("time (s)"); ax.set_ylabel("Vout - Vout(10 ms) (mV)")
+    ax.set_title(f"hold at constant pH, {ci_corners()[0].process} {ci_corners()[0].vdd:g} V; then a 100 mV pH step "
+                 "(off scale)", fontsize=8)
+    ax.legend(fontsize=5)
+    return _save(fig, "ds_pixel_hold.png")
+
+
+def plot_noise(block):
+    import numpy as np
+    if block == "isfet_pixel":
+        files = [(v, _have(f"info_pixel_noise_{_typ()}{t}", "noise.dat")) for v, t in VIEW_TAG.items()]
+        title, name, band = "pixel output noise, sense phase", "ds_pixel_noise.png", (2e-3, 3.5)
+    else:
+        files = [(v, _have(f"info_bu_{v}_{_typ()}", "noise.dat")) for v in VIEW_TAG]
+        title, name, band = "buffer output noise (output pin), max load", "ds_buffer_noise.png", None
+    files = [(l, p) for l, p in files if p]
+    if not files:
+        return None
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5, 2.8), dpi=80)
+    for lab, p in files:
+        a = _load(p)
+        ax.loglog(a[:, 0], a[:, 1] * 1e9, lw=1, ls=":" if lab == "extracted" else "-", label=lab)
+    if band:
+        ax.axvspan(*band, color="0.93", label="2 mHz - 3.5 Hz (brief row 4)")
+    ax.set_xlabel("frequency (Hz)"); ax.set_ylabel("nV/√Hz")
+    ax.set_title(f"{title}, {_typ()}", fontsize=8)
+    ax.legend(fontsize=6)
+    ax.grid(True, which="both", lw=0.3)
+    return _save(fig, name)
+
+
+def _bode(ax1, ax2, f, t, lab, ls="-"):
+    import numpy as np
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    ph -= 360 * np.round(ph[0] / 360)
+    ax1.semilogx(f, 20 * np.log10(np.abs(t)), ls, lw=1, label=lab)
+    ax2.semilogx(f, ph, ls, lw=1)
+
+
+def plot_pixel_bode():
+    files = [(v, _have(f"pixel_stability_{_typ()}{t}", "loop.txt")) for v, t in VIEW_TAG.items()]
+    files = [(l, p) for l, p in files if p]
+    if not files:
+        return None
+    plt = _plt()
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4), dpi=80, sharex=True)
+    for v, p in files:
         a = _load(p)
         for k, ph in ((1, "reset"), (3, "sense")):
-            t = a[:, k] + 1j * a[:, k + 1]
-            lab = f"{ph}, {'extracted' if p.parent.name.endswith('_pex') else 'schematic'}"
-            a1.semilogx(a[:, 0], 20 * np.log10(np.abs(t)), lw=1, label=lab)
-            a2.semilogx(a[:, 0], np.unwrap(np.angle(t)) * 180 / np.pi, lw=1)
-    a1.set_ylabel("|T| (dB)")
-    a2.set_ylabel("phase (deg)")
-    a2.set_xlabel("frequency (Hz)")
-    a1.legend(fontsize=6)
-    a1.set_title(f"pixel loop gain at {typ}", fontsize=9)
-    fig.tight_layout()
-    dest = IMG / "ds_pixel_loopgain.png"
-    fig.savefig(dest)
-    plt.close(fig)
-    return dest
+            _bode(a1, a2, a[:, 0], a[:, k] + 1j * a[:, k + 1], f"{ph}, {v}", ":" if v == "extracted" else "-")
+    a1.axhline(0, color="k", lw=0.5); a2.axhline(-180, color="k", lw=0.5)
+    a1.set_ylabel("|T| (dB)"); a2.set_ylabel("phase (deg)"); a2.set_xlabel("frequency (Hz)")
+    a1.legend(fontsize=6); a1.set_title(f"pixel loop gain (Tian probe at the ISFET drain), {_typ()}", fontsize=8)
+    return _save(fig, "ds_pixel_loopgain.png")
 
 
-def plots(block) -> list[str]:
-    IMG.mkdir(parents=True, exist_ok=True)
+def plot_buffer_bode():
+    files = [(f"{c.name} schematic", _have(f"buf_lg_schematic_{c.name}", "lg.dat")) for c in ci_corners()]
+    files.append((f"{_typ()} extracted", _have(f"buf_lg_extracted_{_typ()}", "lg.dat")))
+    files = [(l, p) for l, p in files if p]
+    if not files:
+        return None
+    plt = _plt()
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=80, sharex=True)
+    for lab, p in files:
+        a = _load(p)
+        ls = ":" if "extracted" in lab else "-"
+        _bode(a1, a2, a[:, 0], a[:, 3] + 1j * a[:, 4], f"{lab}, max load", ls)
+        if lab.startswith(_typ()):
+            _bode(a1, a2, a[:, 0], a[:, 1] + 1j * a[:, 2], f"{lab}, min load", "--" if ls == "-" else "-.")
+    a1.axhline(0, color="k", lw=0.5); a2.axhline(-180, color="k", lw=0.5)
+    a1.set_ylabel("|T| (dB)"); a2.set_ylabel("phase (deg)"); a2.set_xlabel("frequency (Hz)")
+    a1.legend(fontsize=5, ncol=2); a1.set_title("classab_buffer loop gain (Tian probe)", fontsize=8)
+    return _save(fig, "ds_buffer_loopgain.png")
+
+
+def plot_buffer_steps():
+    from .benchlib import buffer as bl
+    files = _corner_files("buf_step_schematic_{c}/step.dat")
+    p = _have(f"buf_step_extracted_{_typ()}", "step.dat")
+    files = [(l, q) for l, q in files if "extracted" not in l] + ([(f"{_typ()} extracted", p)] if p else [])
+    if not files:
+        return None
+    plt = _plt()
+    fig, ax = plt.subplots(1, 2, figsize=(8, 3), dpi=80)
+    for lab, q in files:
+        a = _load(q)
+        t = a[:, 0]
+        ls = ":" if "extracted" in lab else "-"
+        w = t < bl.T_LOAD_OFF
+        ax[0].plot(t[w] * 1e6, a[w, 1], ls, lw=1, label=lab)
+        w = t < bl.T_LOAD_OFF + 20e-6
+        ax[1].plot(t[w] * 1e6, (a[w, 5] - a[w, 6]) * 1e3, ls, lw=1, label=f"{lab}: +10 µA source")
+        ax[1].plot(t[w] * 1e6, (a[w, 7] - a[w, 8]) * 1e3, ls, lw=1, label=f"{lab}: 10 µA sink")
+    ax[0].set_xlabel("time (µs)"); ax[0].set_ylabel("Vout (V)")
+    ax[0].set_title(f"{bl.STEP_BIG_V:g} V input step, max load", fontsize=8); ax[0].legend(fontsize=5)
+    ax[1].set_xlabel("time (µs)"); ax[1].set_ylabel("Vout - Vin (mV)")
+    ax[1].set_title(f"load steps ±{bl.LOAD_STEP_A * 1e6:g} µA on max load, on at {bl.T_STEP * 1e6:g} µs, "
+                    f"off at {bl.T_LOAD_OFF * 1e6:g} µs", fontsize=7)
+    ax[1].legend(fontsize=4)
+    return _save(fig, "ds_buffer_load_steps.png")
+
+
+def plot_buffer_slew():
+    files = [(v, _have(f"info_bu_{v}_{_typ()}_slew", "slew.dat")) for v in VIEW_TAG]
+    files = [(l, p) for l, p in files if p]
+    if not files:
+        return None
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5, 2.8), dpi=80)
+    for lab, p in files:
+        a = _load(p)
+        ax.plot(a[:, 0] * 1e6, a[:, 1], ":" if lab == "extracted" else "-", lw=1, label=f"Vout, {lab}")
+    ax.plot(a[:, 0] * 1e6, a[:, 2], "k--", lw=0.6, label="Vin")
+    ax.set_xlabel("time (µs)"); ax.set_ylabel("V")
+    ax.set_title(f"slew: 2 V input steps, max load, {_typ()}", fontsize=8); ax.legend(fontsize=6)
+    return _save(fig, "ds_buffer_slew.png")
+
+
+def plot_frontend_tone():
+    files = _corner_files("fe_gain_{c}{t}/tone.txt")
+    if not files:
+        return None
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5.5, 2.8), dpi=80)
+    for lab, p in files:
+        a = _load(p)
+        ls = ":" if "extracted" in lab else "-"
+        ax.plot(a[:, 0] * 1e3, a[:, 1], ls, lw=1, label=f"buffer out, {lab}")
+    ax.set_xlabel("time (ms)"); ax.set_ylabel("V")
+    ax.set_title("front-end: 100 Hz tone at the buffer output, max load", fontsize=8); ax.legend(fontsize=5)
+    return _save(fig, "ds_frontend_tone.png")
+
+
+def plots(block, recs) -> list[str]:
+    """(caption, image) of the block's plots; any block gets its layout picture (rendered from
+    its GDS by `python -m axtrode.signoff.report --png`)."""
+    makers = {"isfet_pixel": [("two pixels, reset and track", plot_pixel_reset_track),
+                              ("100 Hz tone", plot_pixel_tone),
+                              ("pH staircase against the paper's Table IV", lambda: plot_pixel_ph(recs)),
+                              ("leakage hold at 27 / 65 / 85 °C", plot_pixel_hold),
+                              ("output noise spectrum", lambda: plot_noise("isfet_pixel")),
+                              ("loop gain, reset and sense", plot_pixel_bode)],
+              "classab_buffer": [("loop gain", plot_buffer_bode), ("input step and load steps", plot_buffer_steps),
+                                 ("slew", plot_buffer_slew), ("output noise spectrum", lambda: plot_noise("classab_buffer"))],
+              "isfet_frontend": [("tone at the buffer output", plot_frontend_tone)]}.get(block, [])
     made = []
-    try:
-        if block == "isfet_pixel":
-            made += [plot_waves("pixel_gain_{c}/tone.txt", 1, "time (ms)", "Vout (V)",
-                                "100 Hz, 100 mVpp tone on the reference electrode (schematic, CI corners)",
-                                "ds_pixel_tone.png", 1e3),
-                     plot_waves("pixel_leak_{c}/hold.txt", 1, "time (s)", "Vout (V)",
-                                "hold at constant pH (leakage drift), schematic, CI corners", "ds_pixel_hold.png"),
-                     plot_pixel_bode()]
-        if block == "classab_buffer":
-            made += [plot_offset_hist("schematic"),
-                     plot_waves("buf_step_schematic_{c}/step.dat", 1, "time (us)", "Vout (V)",
-                                "buffer step response, load a (schematic, CI corners)", "ds_buffer_step.png", 1e6)]
-    except Exception as e:        # a plot is a courtesy; the tables carry the figures
-        print(f"datasheet: plot for {block} skipped: {type(e).__name__}: {e}", file=sys.stderr)
-    made = [p for p in made if p]
-    pre = {"isfet_pixel": ["layout_isfet_pixel.png", "pixel_reset_track.png", "kit_cf_array.png"],
-           "classab_buffer": ["layout_classab_buffer.png", "buffer_loopgain.png"]}.get(block, [])
-    made += [IMG / n for n in pre if (IMG / n).is_file()]
-    return [f"![{p.stem}](img/{p.name})" for p in made]
+    for cap, fn in makers:
+        try:
+            p = fn()
+        except Exception as e:        # a plot is a courtesy; the tables carry the figures
+            print(f"datasheet: plot '{cap}' of {block} skipped: {type(e).__name__}: {e}", file=sys.stderr)
+            p = None
+        made.append((cap, p))
+    lay = IMG / f"layout_{block}.png"
+    made.append(("layout", lay if lay.is_file() else None))
+    out = []
+    for cap, p in made:
+        out.append(f"![{cap}](img/{p.name})" if p else f"- {cap}: no waveform in build/sim (bench not run)")
+    return out
+
+
+# ---------------------------------------------------------------- informational figures (build/info)
+def _rec(recs, block, param, view, corner):
+    return next((x for x in recs if (x["block"], x["parameter"], x["view"], x["corner"]) == (block, param, view, corner)), None)
+
+
+BUFFER_USER = [  # (parameter, figure, how it is measured: axtrode/benchlib/info.py)
+    ("psrr_dc", "PSRR at DC", "-20 log |dVout/dVdd|, .dc of VDD ± 10 mV, input at VDD/2, max load"),
+    ("psrr_1k", "PSRR at 1 kHz", "-20 log |vout/vdd|, .ac on the supply, max load"),
+    ("slew_rise", "slew rate, rising, max load", "10-90 % of the output for a 2 V input step (10 ns edge)"),
+    ("slew_fall", "slew rate, falling, max load", "as rising"),
+    ("noise_density_1hz", "output noise density at 1 Hz", ".noise at the output pin, max load"),
+    ("noise_density_1khz", "output noise density at 1 kHz", ".noise at the output pin, max load"),
+    ("noise_2mhz_3p5hz", "output noise, 2 mHz - 3.5 Hz", "integral of the spectrum (the pixel's band)"),
+    ("noise_0p1hz_1mhz", "output noise, 0.1 Hz - 1 MHz", "integral of the spectrum (includes the peaking above the UGF)"),
+    ("icmr_low", "input common-mode range, low end", "lowest Vin with Vout - Vin within 1 mV of its value at VDD/2, min load, slow ramp"),
+    ("icmr_high", "input common-mode range, high end", "highest Vin, same rule"),
+]
+
+
+def info_table(info_recs, block, items) -> list[str]:
+    """min / typ / max over the corners run, schematic and extracted side by side; no limit (datasheet-only)."""
+    views = ("schematic", "extracted")
+    out = ["| figure | how | " + " | ".join(f"{v} min / typ / max" for v in views) + " | corners run |",
+           "|---|---|---|---|---|"]
+    for p, fig_, how in items:
+        cells, nrun = [], set()
+        for v in views:
+            xs = [x for x in info_recs if (x["block"], x["parameter"], x["view"]) == (block, p, v)]
+            vals = [x for x in xs if x["value"] is not None]
+            nrun |= {x["corner"] for x in vals}
+            if not vals:
+                cells.append("not measured: " + (xs[0].get("error", "")[:60] if xs else "not run"))
+                continue
+            unit = vals[0]["unit"]
+            lo, hi = min(vals, key=lambda x: x["value"]), max(vals, key=lambda x: x["value"])
+            t = next((x["value"] for x in vals if x["corner"] == _typ()), None)
+            cells.append(f"{_f(lo['value'])} ({lo['corner']}) / **{_f(t)}** / {_f(hi['value'])} ({hi['corner']}) {unit}")
+        out.append(f"| {fig_} | {how} | " + " | ".join(cells) + f" | {len(nrun)} |")
+    return out
 
 
 # ---------------------------------------------------------------- Table V
 def _val(summ, block, param, view="schematic", corner=None):
-    corner = corner or ci_corners()[0].name
+    corner = corner or _typ()
     x = next((s for s in summ if (s["block"], s["parameter"], s["view"], s["corner"]) == (block, param, view, corner)), None)
     return None if x is None else x["value"]
 
 
-def table_v(summ, view) -> list[str]:
+def table_v(summ, recs) -> list[str]:
     """Our figures beside the paper's Table V (figures quoted from that table, see PAPER)."""
     sz = netlist.sizes()
     px = sz.get("pixel", {})
     el = spec.electrolyte()
-    gd = px.get("gain_design")
-    ge = _val(summ, "isfet_pixel", "gain_error", view)
-    gain = gd * (1 + ge / 100) if gd and ge is not None else None
-    iq = _val(summ, "isfet_frontend", "total_quiescent_current", view)
-    ipix = _val(summ, "isfet_pixel", "pixel_quiescent_current", view)
-    noise = _val(summ, "isfet_pixel", "output_noise", view)
-    sens_out = el["ph_sensitivity_mV_per_pH"] * gain if gain else None
-    res = noise / sens_out if noise and sens_out else None
-    lo, hi = (_val(summ, "classab_buffer", p, view) for p in ("output_swing_low", "output_swing_high"))
+    t = ci_corners()[0]
+
+    def ours(view):
+        gd = px.get("gain_design")
+        g = _gain(recs, view)
+        iq = _val(summ, "isfet_frontend", "total_quiescent_current", view)
+        ipix = _val(summ, "isfet_pixel", "pixel_quiescent_current", view)
+        noise = _val(summ, "isfet_pixel", "output_noise", view)
+        sens_out = el["ph_sensitivity_mV_per_pH"] * g if g else None
+        res = noise / sens_out if noise and sens_out else None
+        ib = _val(summ, "isfet_pixel", "pixel_bias_current", view)
+        sp = _rec(recs, "isfet_pixel", "sense_phase_margin", view, t.name)
+        ugf = ((sp or {}).get("detail") or {}).get("unity_gain_Hz")
+        lo, hi = (_val(summ, "classab_buffer", p, view) for p in ("output_swing_low", "output_swing_high"))
+        thd = _val(summ, "classab_buffer", "thd", view)
+        pw = []
+        if iq is not None:
+            pw.append(f"{_f(iq * t.vdd * 1e3)} nW pixel + buffer")
+        if ipix is not None:
+            pw.append(f"pixel alone {_f(ipix * t.vdd)} nW")
+        return [f"{t.vdd:g} V (3.0-3.6 V characterized)",
+                f"{_f(ib)} nA" if ib is not None else "not measured",
+                f"{_f(px.get('cf_fF'))} fF drawn (design; Cp {_f(px.get('cp_fF'))} fF)" if view == "schematic" else
+                (f"{_f(cf)} fF drawn + extracted" if (cf := _cf(recs)) else "not measured"),
+                "", f"{_f(g)} (design {_f(gd)})" if g else "not measured",
+                "; ".join(pw) or "not measured",
+                f"{_f(ugf / 1e3)} kHz: sense-phase loop unity-gain frequency (loop, not the OTA's GBP)" if ugf else "not measured",
+                f"{_f(sens_out)} mV/pH at the output ({el['ph_sensitivity_mV_per_pH']:g} mV/pH input: the paper's, a bench input)"
+                if sens_out else "not measured",
+                f"{_f(noise)} mVrms (electronic only)" if noise else "not measured",
+                f"{_f(res)} pH (noise rms / output sensitivity)" if res else "not measured",
+                (f"buffer: tracks {_f(lo)} .. {_f(hi)} V; THD {_f(thd)} % at 1.92 Vpp 10 Hz" if lo is not None and hi is not None
+                 else "not measured") + "; the pixel's own 1 % THD range not measured"]
+
     area = _val(summ, "isfet_pixel", "area", "layout", "layout")
     w, h = (_val(summ, "isfet_pixel", p, "layout", "layout") for p in ("pixel_width", "pixel_height"))
-    t = ci_corners()[0]
-    rows = [
-        ("Technology", "AMS 0.35 µm", "SKY130 (g5v0d10v5 devices, MIM cap)", "design"),
-        ("Supply voltage", "3.3 V", f"{t.vdd:g} V (3.0-3.6 V characterized)", "corners.yaml"),
-        ("ISFET bias current", "100 nA", f"{_f(_val(summ, 'isfet_pixel', 'pixel_bias_current', view))} nA", "pixel_bias_current"),
-        ("Feedback cap Cf", "100 fF", f"{_f(px.get('cf_fF'))} fF (design; Cp {_f(px.get('cp_fF'))} fF)", "spec/sizing.yaml"),
-        ("Area", "60 × 70 µm²", f"{_f(w)} × {_f(h)} µm² = {_f(area)} µm² (pixel)" if area else "not measured", "layout"),
-        ("Amplification", "1.257", f"{_f(gain)} (design {_f(gd)})" if gain else "not measured", "gain_error at typ"),
-        ("Power", "848.1 nW", (f"{_f(iq * t.vdd * 1e3)} nW pixel + buffer; pixel alone {_f(ipix * t.vdd)} nW"
-                               if iq and ipix else (f"pixel alone {_f(ipix * t.vdd)} nW; pixel + buffer not measured"
-                                                    if ipix else "not measured")), "quiescent currents × VDD"),
-        ("GBP", "85.8k", "not measured (no GBP bench; loop-gain figures in the spec rows)", "—"),
-        ("pH sensitivity", "42.1 mV/pH", f"{el['ph_sensitivity_mV_per_pH']:g} mV/pH input (the paper's, a bench input); "
-                                         f"{_f(sens_out)} mV/pH at the output" if sens_out else "not measured", "electrolyte model × gain"),
-        ("Output noise (2 mHz - 3.5 Hz)", "0.348 mVrms", f"{_f(noise)} mVrms (electronic only)" if noise else "not measured", "output_noise"),
-        ("pH resolution", "0.06 pH (at 53.1 mV/pH)", f"{_f(res)} pH (noise rms / output sensitivity)" if res else "not measured", "derived"),
-        ("Dynamic range (1 % THD)", "1.92 V", (f"buffer swing {_f(lo)} .. {_f(hi)} V (pixel's own 1 % THD range not measured)"
-                                               if lo is not None and hi is not None else "not measured"), "buffer swing rows"),
-    ]
-    out = [f"| figure | paper (Table V of `{PAPER}`) | axtrode ({view}, {t.name}) | source |", "|---|---|---|---|"]
-    out += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in rows]
+    names = [("Supply voltage", "3.3 V"), ("ISFET bias current", "100 nA"), ("Feedback cap", "100 fF"),
+             ("Area", "60 × 70 µm²"), ("Amplification", "1.257"), ("Power", "848.1 nW"), ("GBP", "85.8k"),
+             ("pH sensitivity", "42.1 mV/pH"), ("Output noise (2m-3.5 Hz)", "0.348 mVrms"),
+             ("pH sense resolution (53.1 mV/pH)", "0.06 pH"), ("Dynamic range (1 % THD)", "1.92 V")]
+    sch, ext = ours("schematic"), ours("extracted")
+    lay = f"{_f(w)} × {_f(h)} µm² = {_f(area)} µm² (pixel, drawn)" if area else "not measured"
+    out = [f"| figure | paper (Table V of `{PAPER}`) | axtrode schematic ({t.name}) | axtrode extracted ({t.name}) |",
+           "|---|---|---|---|",
+           "| Technology | AMS 0.35 µm | SKY130 (g5v0d10v5 devices, MIM cap) | same |"]
+    for (n, paper), a, b in zip(names, sch, ext):
+        if n == "Area":
+            a, b = "—", lay
+        out.append(f"| {n} | {paper} | {a} | {b} |")
     return out
+
+
+def _cf(recs):
+    x = next((x for x in recs if x["parameter"] == "cf_gain_error" and x["view"] == "extracted"), None)
+    d = (x or {}).get("detail") or {}
+    return next((d[k] for k in ("cf_fF", "Cf_fF", "cf_total_fF") if k in d), None)
 
 
 # ---------------------------------------------------------------- page
-def buffer_user(summ, view) -> list[str]:
-    have = {p: _val(summ, "classab_buffer", p, view) for p in
-            ("peak_source_current", "peak_sink_current", "settling_time", "overshoot", "thd",
-             "output_swing_low", "output_swing_high", "unity_gain_frequency")}
-    u = {"peak_source_current": "uA", "peak_sink_current": "uA", "settling_time": "us", "overshoot": "%", "thd": "%",
-         "output_swing_low": "V", "output_swing_high": "V", "unity_gain_frequency": "kHz"}
-    out = ["| figure | value (typ) | note |", "|---|---|---|"]
-    for k in ("PSRR at DC", "PSRR at 1 kHz", "slew rate, rising, max load", "slew rate, falling, max load",
-              "input common-mode range"):
-        out.append(f"| {k} | not measured | no bench yet |")
-    out.append(f"| output noise | not measured | no buffer noise bench yet |")
-    for k, v in have.items():
-        out.append(f"| {k} | {_f(v)} {u[k]} | from the spec rows |")
-    return out
-
-
-def page(rows, summ, notrun, recs, mode, sources) -> str:
-    typ = ci_corners()[0].name
+def page(rows, summ, notrun, recs, ci_recs, full_recs, info_recs, sources) -> str:
+    typ = _typ()
+    mc = monte_carlo()
     n_fail = sum(not s["pass"] for s in summ)
     w = min((s for s in summ if s.get("margin") is not None), key=lambda s: s["margin"], default=None)
+    k_ci = int(mc["ci_samples"])
+    lo, hi = sigma_interval(1.0, k_ci)
+    lo2, hi2 = sigma_interval(1.0, int(mc["full_samples"]))
     out = ["# axtrode — datasheet", "",
-           f"Generated by `python -m axtrode.datasheet` on {date.today()} from {', '.join(sources)}; nothing here "
-           "is typed by hand. min / typ / max are over the corners run (typ = "
-           f"{typ}; the corner that set min and max is in brackets); a dash or 'not measured' is a figure "
-           "that was attempted and failed, 'not run' one no bench has produced yet: both are FAILs for `make check`.",
-           "",
+           f"Generated by `python -m axtrode.datasheet` from {', '.join(sources)}; nothing here is typed by hand. "
+           f"min / typ / max are over the corners run (typ = {typ}; the corner that set min and max is in brackets); "
+           "'not measured' is a figure that was attempted and failed, 'not run' one no bench has produced yet: both are "
+           "FAILs for `make check`. Plots are drawn from the waveforms the benches wrote under `build/sim/` "
+           "(PNG copies under `docs/img/`).", "",
            f"**{len(summ)} figures: {len(summ) - n_fail} pass, {n_fail} fail.** "
            + (f"Worst margin {_f(w['margin'])} {w['unit']}: {w['block']} {w['parameter']} ({w['view']}, {w['corner']})."
-              if w else ""), ""]
-    cov_full = len(full_corners())
+              if w else ""), "",
+           "Corner coverage: " + ("CI corners only (`make characterize` not run: the full "
+                                  f"{len(full_corners())}-corner set and {mc['full_samples']}-sample Monte Carlo are missing)"
+                                  if not full_recs else "CI corners and the `make characterize` results"), ""]
     if notrun:
-        out += [f"Full characterization: {len(notrun)} (row, view, corner) figures of the {cov_full}-corner set "
+        out += [f"Full characterization: {len(notrun)} (row, view, corner) figures of the {len(full_corners())}-corner set "
                 "have not been run yet (`make characterize` resumes them).", ""]
+    out += ["## Monte Carlo: sample counts and the confidence of σ", "",
+            f"Every Monte Carlo row runs with a fixed seed (`spec/corners.yaml` monte_carlo.seed = {mc['seed']}), "
+            f"N = {k_ci} samples in CI (`make`, `make test`) and N = {mc['full_samples']} in `make characterize`. "
+            f"The two-sided 95 % chi-square interval of the true σ from a sample σ s is "
+            f"s·√((N-1)/χ²(0.975, N-1)) .. s·√((N-1)/χ²(0.025, N-1)): at N = {k_ci} that is "
+            f"{lo:.3f}·s .. {hi:.3f}·s, at N = {mc['full_samples']} {lo2:.3f}·s .. {hi2:.3f}·s. A CI verdict is "
+            "'settled' when the row's figure recomputed at both ends of the interval gives the same PASS/FAIL; "
+            "each row then states whether the CI verdict agrees with the 200-sample verdict of the characterization "
+            "(where it has run). Yield: the fraction of parts whose own value is inside the limit (|x| for a "
+            "3σ / |mean| + 3σ row), Gaussian from mean and σ, and counted over the samples.", ""]
     for block in dict.fromkeys(r.block for r in rows):
-        out += [f"## {block} — {BLOCK_TITLE.get(block, '')}", "", "### Specification rows", ""]
+        out += [f"## {block} — {BLOCK_TITLE.get(block, block)}", "", "### Specification rows", ""]
         out += spec_table(block, rows, summ, notrun) + [""]
-        mc = mc_table(block, rows, summ, recs)
-        if mc:
-            out += ["### Monte Carlo rows", "",
-                    "Fixed seed (`spec/corners.yaml`: `monte_carlo`); σ with the sample convention the bench states. "
-                    "Yield: fraction of parts whose own value is inside the limit (|x| ≤ limit for a 3σ row), "
-                    "Gaussian from mean and σ. The σ interval is the two-sided 95 % chi-square interval at N; "
-                    "'verdict holds' = the figure recomputed with the upper σ bound still meets the limit, i.e. a "
-                    "larger sample would not turn this PASS into a FAIL (or the converse).", ""] + mc + [""]
+        mct, imgs = mc_table(block, rows, ci_recs, full_recs)
+        if mct:
+            out += ["### Monte Carlo rows", ""] + mct + [""] + [f"![{p.stem}](img/{p.name})" for p in imgs] + [""]
         so = signoff_table(block, rows, summ, recs)
         if so:
             out += ["### Sign-off", ""] + so + [""]
         if block == "classab_buffer":
-            out += ["### What a buffer user expects beyond the spec", ""] + buffer_user(summ, "schematic") + [""]
-        pl = plots(block)
-        if pl:
-            out += ["### Plots", ""] + pl + [""]
+            out += ["### What a buffer user expects beyond the spec (informational, no limit)", "",
+                    "Measured by `info_buffer_user` (`axtrode/benchlib/info.py`) at every corner `make` runs; "
+                    "records in `build/info/`, not held by `make check`.", ""]
+            out += info_table(info_recs, block, BUFFER_USER) + [""]
+        if block == "isfet_pixel":
+            hold = [(f"hold_drift_{int(t)}C", f"hold drift at {int(t)} °C, tt 3.3 V",
+                     "|slope| of the hold at constant pH (the leakage bench's deck)") for t in (27, 65, 85)]
+            hold.append(("output_noise_spectrum_2mhz_3p5hz", "output noise 2 mHz - 3.5 Hz from the written spectrum",
+                         "cross-check of output_noise"))
+            out += ["### Informational (no limit)", ""] + info_table(info_recs, block, hold) + [""]
+        out += ["### Plots", ""] + plots(block, recs) + [""]
     out += ["## Against the paper's Table V", "",
-            f"Figures of the paper quoted from Table V of `{PAPER}` (Hu & Georgiou); ours from the results above.", ""]
-    out += table_v(summ, "schematic") + [""]
+            f"The paper's figures quoted from Table V of `{PAPER}` (Hu & Georgiou); ours from the results above "
+            "at the typical corner. The paper's noise is measured wet (chemical noise included; Section IV-E), ours "
+            "is electronic only.", ""]
+    out += table_v(summ, recs) + [""]
     return "\n".join(out) + "\n"
 
 
 def main(argv=None) -> int:
+    from .benchlib import info
     ap = argparse.ArgumentParser(prog="python -m axtrode.datasheet")
     ap.add_argument("--mode", default="ci")
-    a = ap.parse_args(argv)
+    ap.parse_args(argv)
     rows = spec.load()
     (DOCS / "spec.md").write_text("# Specification table\n\nRendered from `spec/spec.yaml` (the source). "
                                   "Loads, electrolyte model and corner set: `spec/spec.yaml`, `spec/corners.yaml`.\n\n"
@@ -469,9 +830,16 @@ def main(argv=None) -> int:
         print(f"datasheet: {path} missing: run `make check` first", file=sys.stderr)
         return 2
     summ, notrun = merged(ci, full)
-    recs = _records(RESULTS) + _records(CHAR / "results")
+    ci_recs, full_recs = _records(RESULTS), _records(CHAR / "results")
+    try:
+        info_recs = info.read_all()
+    except ValueError:
+        info_recs = []
+    for old in IMG.glob("ds_*.png"):          # plots are regenerated; none is left stale
+        old.unlink()
     sources = ["build/summary.json"] * bool(ci) + ["build/characterize/summary.json"] * bool(full)
-    (DOCS / "datasheet.md").write_text(page(rows, summ, notrun, recs, a.mode, sources))
+    (DOCS / "datasheet.md").write_text(page(rows, summ, notrun, ci_recs + full_recs, ci_recs, full_recs,
+                                            info_recs, sources))
     print("datasheet: wrote docs/spec.md and docs/datasheet.md")
     return 0
 

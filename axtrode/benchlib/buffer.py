@@ -608,7 +608,8 @@ def offset_figure(x):
     for j, v in enumerate(OFFSET_CM):
         m, s = float(x[:, j].mean()), float(x[:, j].std(ddof=1))
         det[f"vin_{v:g}V"] = dict(mean_mV=m, sigma_mV=s, three_sigma_mV=3 * s, abs_mean_plus_3sigma_mV=abs(m) + 3 * s,
-                                  max_abs_mV=float(np.abs(x[:, j]).max()))
+                                  max_abs_mV=float(np.abs(x[:, j]).max()),
+                                  values_mV=[round(float(y), 6) for y in x[:, j]])
     worst = max(det, key=lambda k: det[k]["abs_mean_plus_3sigma_mV"])
     return det[worst]["abs_mean_plus_3sigma_mV"], worst, det
 

@@ -190,6 +190,12 @@ def _wr(path: Path) -> np.ndarray:
     return np.loadtxt(path, ndmin=2)
 
 
+def _mc_values(m: dict, n: int) -> list:
+    """Per-sample values a Monte Carlo deck echoed as `mcv_<i> = <value>` (None where missing),
+    kept in the record's detail for the datasheet's histograms."""
+    return [m.get(f"mcv_{i}") for i in range(n)]
+
+
 def _mc_name():
     return "mc_" + monte_carlo()["corner"]
 
@@ -226,7 +232,7 @@ def _bias_mc(net: Path, view: str, mode: str, seed: int):
     def go():
         loop = "\n".join(
             f"setseed {seed + i}\nmc_source\nop\nlet ibs[{i}] = {isfet_current(net)[1]}*1e9\n"
-            f"let lvd[{i}] = v(out1) - v(out2)"
+            f"let lvd[{i}] = v(out1) - v(out2)\nlet ibi = ibs[{i}]\necho mcv_{i} = $&ibi"
             for i in range(n))
         deck = (header(c, net, mismatch=True) + clocks(c, None) + "vre re 0 dc 1.65\n" + pixel(1) +
                 pixel(2, vtc=0.020) +
@@ -265,6 +271,7 @@ def bench_quiescent(mode: str, view: str, net: Path | None = None) -> list:
         recs.append(results.record(BLOCK, "pixel_bias_current", view, mcn, worst, "nA",
                                    mean=mean, sigma=dev, samples=_samples(mode), seed=monte_carlo()["seed"],
                                    sample_min=m.get("bmin"), sample_max=m.get("bmax"),
+                                   values=_mc_values(m, _samples(mode)),
                                    statistic="mean +/- 3 sigma, the edge farther from 100 nA"))
     except Exception as e:
         recs.append(_none("pixel_bias_current", view, mcn, "nA", f"{type(e).__name__}: {e}"))
@@ -399,7 +406,8 @@ def _gain_mc(net: Path, view: str, mode: str):
     name = _mc_name()
     try:
         deck = _mc_op_deck(
-            c, net, lambda i: f"ac lin 1 100 100\nlet gs[{i}] = abs(v(out1))", n, mc["seed"],
+            c, net, lambda i: f"ac lin 1 100 100\nlet gs[{i}] = abs(v(out1))\nlet gsi = abs(v(out1))\n"
+                            f"echo mcv_{i} = $&gsi", n, mc["seed"],
             clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" + pixel(1) + sense_dc(["1"], c),
             f"let gs = gs\n")
         deck = deck.replace(".control\n", f".control\nlet gs = vector({n})\n", 1).replace(
@@ -412,6 +420,8 @@ def _gain_mc(net: Path, view: str, mode: str):
         worst = lo if abs(lo) > abs(hi) else hi
         return [results.record(BLOCK, "gain_error", view, name, worst, "%", gain_mean=gm_, gain_sigma=gs_,
                                samples=n, seed=mc["seed"], method="ac 100 Hz in sense phase per sample",
+                               values=[None if g is None else 100 * (g / gd - 1) for g in _mc_values(m, n)],
+                               values_unit="% (gain error of each sample)",
                                statistic="mean +/- 3 sigma, the edge farther from 0")]
     except Exception as e:
         return [_none("gain_error", view, name, "%", f"{type(e).__name__}: {e}")]
@@ -630,6 +640,7 @@ def _leak_mc(net: Path, view: str, mode: str):
             d, r = drift_mc(by_name(cn), net, n, mc["seed"])
             st = drift_stats(d)
             det = dict(st, seed=mc["seed"], statistic="abs(mean) + 3 sigma of the signed drift",
+                       values=[round(float(x), 6) for x in d], values_unit="mV/s (signed drift of each sample)",
                        hold_s=HOLD_S, fit=f"{FIT_FROM_S:g}-{HOLD_S:g} s",
                        step_response_min_mV=float(np.min(r)), step_response_max_mV=float(np.max(r)))
             bad = int(np.sum(np.abs(r - STEP_MV) > 0.2 * STEP_MV))
@@ -729,7 +740,8 @@ def _reset_mc(net: Path, view: str, mode: str):
     n = _samples(mode)
     name = _mc_name()
     try:
-        deck = _mc_op_deck(c, net, lambda i: f"op\nlet lvd[{i}] = v(out1) - v(out2)", n, mc["seed"],
+        deck = _mc_op_deck(c, net, lambda i: f"op\nlet lvd[{i}] = v(out1) - v(out2)\nlet lvi = (v(out1) - v(out2))*1e3\n"
+                                                  f"echo mcv_{i} = $&lvi", n, mc["seed"],
                            clocks(c, None) + "vre re 0 dc 1.65\n" + pixel(1) + pixel(2, vtc=0.020), "POST")
         deck = deck.replace(".control\n", f".control\nlet lvd = vector({n})\n", 1).replace(
             "POST", "let dmean = mean(lvd)\nlet ddev = sqrt(mean((lvd-dmean)^2))\nprint dmean ddev\n")
@@ -739,6 +751,7 @@ def _reset_mc(net: Path, view: str, mode: str):
             raise ngspice.SimError("Monte Carlo gave no reset-level statistics")
         return [results.record(BLOCK, "reset_level_difference_3sigma", view, name, 3 * dev * 1e3, "mV",
                                mean_mV=m.get("dmean", math.nan) * 1e3, sigma_mV=dev * 1e3, samples=n, seed=mc["seed"],
+                               values=_mc_values(m, n), values_unit="mV (Vout1 - Vout2 of each sample)",
                                method="op in reset (phi1 closed) per sample; charge injection not sampled")]
     except Exception as e:
         return [_none("reset_level_difference_3sigma", view, name, "mV", f"{type(e).__name__}: {e}")]
