@@ -128,10 +128,16 @@ _trap = getattr(np, "trapezoid", None) or np.trapz
 
 
 def _band_rms(f, nd, f1, f2):
-    sel = (f >= f1 * 0.999) & (f <= f2 * 1.001)
-    if sel.sum() < 2:
+    """rms of the density nd (V/rtHz) over f1..f2: the band's edges interpolated (log-log) onto the
+    spectrum, trapezoids in between; None if the band is not inside the spectrum."""
+    if f1 < f[0] * 0.999 or f2 > f[-1] * 1.001:
         return None
-    return float(np.sqrt(_trap(nd[sel] ** 2, f[sel])))
+    f1, f2 = max(f1, f[0]), min(f2, f[-1])
+    edge = lambda x: float(10 ** np.interp(np.log10(x), np.log10(f), np.log10(nd)))
+    inner = (f > f1) & (f < f2)
+    ff = np.concatenate([[f1], f[inner], [f2]])
+    nn = np.concatenate([[edge(f1)], nd[inner], [edge(f2)]])
+    return float(np.sqrt(_trap(nn ** 2, ff)))
 
 
 def slew_figures(t, v, t_edge, v0, v1):

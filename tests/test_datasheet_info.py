@@ -1,0 +1,74 @@
+"""The datasheet-only figures (axtrode/benchlib/info.py) and the datasheet's Monte Carlo and
+informational tables, on synthetic inputs. No simulation."""
+import numpy as np
+import pytest
+
+from axtrode import datasheet, spec
+from axtrode.benchlib import info
+
+
+def test_slew_is_the_10_90_slope():
+    t = np.linspace(0, 100e-6, 10001)
+    v = np.clip(0.65 + 0.05e6 * (t - 10e-6), 0.65, 2.65)        # 0.05 V/us ramp from 10 us
+    sr, _ = info.slew_figures(t, v, 10e-6, 0.65, 2.65)
+    assert sr == pytest.approx(0.05, rel=1e-3)
+    sr, _ = info.slew_figures(t, 3.3 - v, 10e-6, 2.65, 0.65)      # falling
+    assert sr == pytest.approx(0.05, rel=1e-3)
+
+
+def test_slew_that_never_arrives_is_not_measured():
+    t = np.linspace(0, 100e-6, 1001)
+    v = 0.65 + 0.5 * (t > 10e-6)                                   # stops at 1.15 V of a 2 V step
+    assert info.slew_figures(t, v, 10e-6, 0.65, 2.65) == (None, None)
+
+
+def test_band_rms_of_a_flat_spectrum():
+    f = np.logspace(-3, 6, 400)
+    nd = np.full_like(f, 100e-9)
+    assert info._band_rms(f, nd, 1.0, 1e4) == pytest.approx(100e-9 * np.sqrt(1e4 - 1), rel=1e-3)
+    assert info._band_rms(f, nd, 1e7, 1e8) is None
+
+
+def _row(key):
+    return next(r for r in spec.load() if r.key == key)
+
+
+def test_mc_stats_reads_per_input_level_and_counts_yield():
+    r = _row(("classab_buffer", "offset_3sigma"))
+    vals = list(np.random.default_rng(1).normal(0.1, 0.4, 200))
+    m, s = float(np.mean(vals)), float(np.std(vals, ddof=1))
+    rec = {"detail": {"samples": 200, "seed": 1, "per_input_level": {
+        "vin_1.65V": {"mean_mV": m, "sigma_mV": s, "abs_mean_plus_3sigma_mV": abs(m) + 3 * s, "values_mV": vals},
+        "vin_0.4V": {"mean_mV": 0.0, "sigma_mV": 0.1, "abs_mean_plus_3sigma_mV": 0.3}}}}
+    st = datasheet.mc_stats(r, rec)
+    assert st["mean"] == pytest.approx(m) and st["n"] == 200 and "vin_1.65V" in st["statistic"]
+    assert st["count_yield"] == pytest.approx(np.mean(np.abs(vals) <= 2.0))
+    assert st["sigma_lo"] < s < st["sigma_hi"]
+
+
+def test_mc_stats_drift_record():
+    r = _row(("isfet_pixel", "leakage_drift_mc"))
+    rec = {"detail": {"samples": 30, "seed": 5, "mean_mV_per_s": 0.2, "sigma_mV_per_s": 0.1,
+                      "statistic": "abs(mean) + 3 sigma of the signed drift", "values": [0.1, 0.2, 0.3]}}
+    st = datasheet.mc_stats(r, rec)
+    assert st["sym"] and st["incl"] and st["statistic"].startswith("abs(mean)")
+    assert st["robust"] is True                    # 0.2 + 3 x 0.1 x 1.34 = 0.60 < 1 mV/s
+
+
+def test_mc_table_states_agreement_with_the_full_run():
+    r = _row(("isfet_pixel", "reset_level_difference_3sigma"))
+    mk = lambda n, v: {"block": r.block, "parameter": r.parameter, "view": "schematic", "corner": "mc_tt_27C_3v3",
+                       "value": v, "unit": "mV", "detail": {"samples": n, "seed": 1, "mean_mV": 0.0, "sigma_mV": v / 3,
+                                                            "statistic": "3 sigma"}}
+    lines, _ = datasheet.mc_table(r.block, [r], [mk(30, 6.0)], [])
+    assert any("not done yet" in l for l in lines) and any("not run yet" in l for l in lines)
+    lines, _ = datasheet.mc_table(r.block, [r], [mk(30, 6.0)], [mk(200, 25.0)])
+    ci = next(l for l in lines if "| CI |" in l)
+    assert "**no** (full: FAIL)" in ci
+
+
+def test_info_table_shows_unmeasured():
+    recs = [{"block": "classab_buffer", "parameter": "psrr_dc", "view": "schematic", "corner": "tt_27C_3v3",
+             "value": None, "unit": "dB", "error": "no DC supply sensitivity"}]
+    text = "\n".join(datasheet.info_table(recs, "classab_buffer", datasheet.BUFFER_USER[:1]))
+    assert "not measured: no DC supply sensitivity" in text and "not run" in text
