@@ -73,10 +73,11 @@ characterize: doctor
 # when an earlier one failed, so a failing row never hides a fault that is no longer caught; the
 # target fails if any step failed. Tests marked `pipeline` repeat what the flow itself runs and
 # asserts (benches measure, blocks sign off), so CI leaves them to the flow: `make pytest-all` runs them.
+# AXTRODE_INFO=0: the datasheet-only benches (benchlib/info.py) are skipped, CI writes no datasheet.
 test: doctor
 	@rc=0; \
 	$(PY) -m pytest -q -m "not pipeline" || rc=1; \
-	$(MAKE) --no-print-directory flow-ci || rc=1; \
+	AXTRODE_INFO=0 $(MAKE) --no-print-directory flow-ci || rc=1; \
 	mkdir -p build; $(PY) -m axtrode.check --mode $(MODE) | tee build/check.txt; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
 	$(PY) -m axtrode.faults || rc=1; \

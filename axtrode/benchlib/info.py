@@ -25,6 +25,7 @@ error, shown as 'not measured', never filled in.
 """
 from __future__ import annotations
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -217,7 +218,14 @@ def _buffer_user_one(c: Corner, net: Path, view: str) -> list:
     return out
 
 
+def enabled() -> bool:
+    """AXTRODE_INFO=0 skips these benches (`make test` sets it: CI builds no datasheet)."""
+    return os.environ.get("AXTRODE_INFO", "1") != "0"
+
+
 def run_buffer_user(mode: str, view: str) -> list:
+    if not enabled():
+        return []
     cs = corners_mod.for_mode(mode)
     net = bl.dut_netlist(view)
     if not cs:
@@ -259,6 +267,8 @@ def hold_corners() -> list[Corner]:
 
 
 def run_pixel_waves(mode: str, view: str) -> list:
+    if not enabled():
+        return []
     typ = ci_corners()[0]
     if not corners_mod.wanted(typ.name):
         return []
