@@ -2,7 +2,8 @@
 Carlo, one (bench, view, corner) job per process, in parallel.
 
 Jobs: for each view and bench, one job per corner of spec/corners.yaml's full set (5 process x 3
-temperatures x 3 supplies) and one Monte Carlo job (corner "mc_<corner>", full_samples). A job
+temperatures x 3 supplies) and one job per Monte Carlo corner its spec rows ask for ("mc_<corner>":
+the main MC corner, the offset row's mismatch corners, the drift rows' corners; full_samples). A job
 restricts the bench's corner list to its one corner (axtrode.corners.only) and runs it in mode
 'full'. Every ngspice run goes through the content-addressed cache (axtrode/simcache.py), so an
 interrupted characterization resumes with only the decks that never finished, a changed netlist
@@ -30,16 +31,33 @@ from .paths import BUILD
 OUT = BUILD / "characterize"
 
 
+def mc_corners_of(bench: str, rows=None) -> list[str]:
+    """The Monte Carlo corners ("mc_<corner>") the spec rows measured by `bench` ask for in mode
+    full: the main MC corner, the offset row's mismatch corners, the drift rows' corners."""
+    out = []
+    for r in rows or spec.load():
+        if r.bench == bench:
+            out += [n for n in r.required_corners("full") if n.startswith("mc_")]
+    return list(dict.fromkeys(out))
+
+
 def job_list(views, only=None, corner_names=None) -> list[tuple[str, str, str]]:
-    mc = "mc_" + corners.monte_carlo()["corner"]
-    names = [c.name for c in corners.full_corners()] + [mc]
-    if corner_names:
-        names = [n for n in names if any(s in n for s in corner_names)]
-    # typical and Monte Carlo first: the figures a reader looks at first are there soonest
+    """One job per (bench, view, corner): every corner of the full set, and each Monte Carlo
+    corner the bench's rows ask for (a bench without a Monte Carlo row gets no MC job)."""
     typ = corners.ci_corners()[0].name
-    names.sort(key=lambda n: (n not in (typ, mc), n))
+    mc = "mc_" + corners.monte_carlo()["corner"]
     benches = [b for b in discover() if not only or any(s in b.name for s in only)]
-    return [(b.name, v, n) for n in names for v in views for b in benches if v in b.views]
+    full = [c.name for c in corners.full_corners()]
+    jobs, rows = [], spec.load()
+    for b in benches:
+        for n in full + mc_corners_of(b.name, rows):
+            if corner_names and not any(s in n for s in corner_names):
+                continue
+            jobs += [(b.name, v, n) for v in views if v in b.views]
+    # typical and the main Monte Carlo first: the figures a reader looks at first are there soonest;
+    # then the Monte Carlo jobs (the longest), so the tail of the run is short jobs
+    jobs.sort(key=lambda j: (j[2] not in (typ, mc), not j[2].startswith("mc_"), j[2], j[1], j[0]))
+    return jobs
 
 
 def _run_job(job):

@@ -14,9 +14,18 @@ def _unrestricted():
 
 def test_jobs_cover_full_set_and_mc():
     jobs = characterize.job_list(["extracted"])
-    n_b = sum("extracted" in b.views for b in discover())
-    assert len(jobs) == n_b * (len(corners.full_corners()) + 1) == len(set(jobs))
-    assert {c for _, _, c in jobs} >= {"mc_" + corners.monte_carlo()["corner"], "ss_-40C_3v6", "fs_85C_3v0"}
+    assert len(jobs) == len(set(jobs))
+    mc = corners.monte_carlo()
+    for b in discover():
+        if "extracted" not in b.views:
+            continue
+        mine = {c for n, _, c in jobs if n == b.name}
+        assert mine >= {c.name for c in corners.full_corners()}
+        assert {c for c in mine if c.startswith("mc_")} == set(characterize.mc_corners_of(b.name))
+    by = lambda name: {c for n, _, c in jobs if n == name}
+    assert by("buffer_offset") >= {"mc_" + c for c in mc["mismatch_corners"]}
+    assert by("pixel_leakage") >= {"mc_" + c for c in mc["drift_corners"]}
+    assert "mc_" + mc["corner"] in by("pixel_gain") and not any(c.startswith("mc_") for c in by("buffer_step"))
 
 
 def test_only_restricts_corner_lists():
