@@ -37,6 +37,11 @@ def _f(v, nd=4):
     return "—" if v is None or (isinstance(v, float) and math.isnan(v)) else f"{v:.{nd}g}"
 
 
+def _c(text) -> str:
+    """A table cell: a '|' in the text (|x|, |Vout - Vin|) would split the row."""
+    return str(text).replace("|", "\\|")
+
+
 def _lim(r):
     return f"{_f(r.limit_min)} .. {_f(r.limit_max)}"
 
@@ -89,7 +94,7 @@ def mc_stats(row, rec) -> dict | None:
         m, s = pc[k]["mean_mV"], pc[k]["sigma_mV"]
         n = pc[k].get("samples", n)
         incl = "abs_mean_plus_3sigma_mV" in pc[k]
-        stat = ("|mean| + 3 sigma" if incl else "3 sigma (mean reported, not included)") + f", worst input level ({k})"
+        stat = ("abs(mean) + 3 sigma" if incl else "3 sigma (mean reported, not included)") + f", worst input level ({k})"
         values = pc[k].get("values_mV")
     elif "gain_mean" in d:                          # pixel gain: V/V -> % of the design gain
         gd = float(netlist.sizes()["pixel"]["gain_design"])
@@ -198,9 +203,9 @@ def spec_table(block, rows, summ, notrun) -> list[str]:
         status = "not run" if not allx else ("**FAIL**" if bad else "PASS")
         if bad:
             errs = sorted({x.get("error") or f"{x['corner']} {x['view']}" for x in bad})
-            status += f" ({len(bad)}: {'; '.join(e[:60] for e in errs[:2])})"
+            status += f" ({len(bad)}: {_c('; '.join(e[:60] for e in errs[:2]))})"
         cov = f"{nrun}" + (f" (+{nn} not run)" if nn else "")
-        out.append(f"| {r.parameter} | {r.conditions} | {r.unit} | {_lim(r)} | {r.brief_text} | "
+        out.append(f"| {r.parameter} | {_c(r.conditions)} | {r.unit} | {_lim(r)} | {_c(r.brief_text)} | "
                    + " | ".join(cells) + f" | {worst} | {cov} | {status} |")
     return out
 
@@ -221,11 +226,13 @@ def signoff_table(block, rows, summ, recs) -> list[str]:
             out.append(f"| {r.parameter} | {_f(x['value'])} | {r.unit} | {_lim(r)} | "
                        f"{'PASS' if x['pass'] else '**FAIL**'} | {(x.get('error') or ds or '').replace('|', '/')} |")
         n += 1
-    # extracted Cf (the pixel's feedback cap as laid out), where sign-off recorded it
+    # extracted Cf (the pixel's feedback cap as laid out: MIM + extracted coupling), where a bench recorded it
     for y in recs:
-        if y["block"] == block and y["view"] == "layout" and "cf" in y["parameter"].lower() and \
-                not any(r.key == (y["block"], y["parameter"]) for r in rows):
-            out.append(f"| {y['parameter']} (record only) | {_f(y['value'])} | {y['unit']} | — | — | |")
+        d = y.get("detail") or {}
+        if y["block"] == block and y["view"] == "extracted" and "cf_total_fF" in d:
+            out.append(f"| extracted Cf ({y['parameter']} bench, {y['corner']}) | {_f(d['cf_total_fF'])} | fF | — | — | "
+                       f"MIM {_f(d.get('cf_drawn_fF'))} fF + parasitic {_f(d.get('cf_parasitic_fF'))} fF; "
+                       f"design {_f(d.get('cf_design_fF'))} fF |")
     return out if n else []
 
 
@@ -274,7 +281,7 @@ def mc_table(block, rows, ci_recs, full_recs) -> tuple[list[str], list[str]]:
                         ci_s = f"{_f(st['sigma_lo'], 3)} .. {_f(st['sigma_hi'], 3)}" if "sigma_lo" in st else "—"
                         rob = {True: "yes", False: "**no**"}.get(st.get("robust"), "—")
                         cy = f"{100 * st['count_yield']:.4g} % of {len(st['values'])}" if st.get("count_yield") is not None else "—"
-                        out.append(f"| {r.parameter} | {v} | {corner} | {run} | {st['n']} | {st['seed']} | {st['statistic']} | "
+                        out.append(f"| {r.parameter} | {v} | {corner} | {run} | {st['n']} | {st['seed']} | {_c(st['statistic'])} | "
                                    f"{_f(st['mean'])} | {_f(st['sigma'])} | {_f(st['three_sigma'])} | **{_f(x['value'])}** {r.unit} | "
                                    f"{_lim(r)} | {100 * st['yield_']:.5g} % | {cy} | {ci_s} | {rob} | {agree} | {res} |")
                     else:
@@ -678,7 +685,7 @@ def info_table(info_recs, block, items) -> list[str]:
             lo, hi = min(vals, key=lambda x: x["value"]), max(vals, key=lambda x: x["value"])
             t = next((x["value"] for x in vals if x["corner"] == _typ()), None)
             cells.append(f"{_f(lo['value'])} ({lo['corner']}) / **{_f(t)}** / {_f(hi['value'])} ({hi['corner']}) {unit}")
-        out.append(f"| {fig_} | {how} | " + " | ".join(cells) + f" | {len(nrun)} |")
+        out.append(f"| {fig_} | {_c(how)} | " + " | ".join(_c(x) for x in cells) + f" | {len(nrun)} |")
     return out
 
 

@@ -23,6 +23,7 @@ from pathlib import Path
 from .. import frontend as fe
 from .. import netlist, ngspice, results
 from ..bench import Bench
+from .. import corners as corners_mod
 from ..corners import Corner, by_name, ci_corners, monte_carlo
 from ..paths import BUILD
 from . import buffer as bl
@@ -189,6 +190,8 @@ def mim_capacitance(c: Corner, mims: list, tag: str) -> float:
 
 def bench_cf(mode: str, view: str) -> list:
     c = by_name(monte_carlo()["corner"])     # MIM does not move with the process corners
+    if not corners_mod.wanted(c.name):       # a characterize job for another corner
+        return []
     net = netlist_for(view)
     if net is None:
         return [_none("cf_gain_error", view, c.name, "%", "no extracted netlist")]
@@ -217,7 +220,7 @@ def bench_cf(mode: str, view: str) -> list:
 # ---------------------------------------------------------------- entry points
 def _run(params, fn):
     def run(mode: str, view: str, net: Path | None = None) -> list:
-        corners = ci_corners()
+        corners = corners_mod.for_mode(mode)     # CI corners, or the full set (restricted by characterize)
         net = net or netlist_for(view)
         if net is None:
             return [_none(p, view, c.name, u, "no extracted netlist") for p, u in params for c in corners]
