@@ -696,7 +696,7 @@ def _val(summ, block, param, view="schematic", corner=None):
     return None if x is None else x["value"]
 
 
-def table_v(summ, recs) -> list[str]:
+def table_v(summ, recs, info_recs=()) -> list[str]:
     """Our figures beside the paper's Table V (figures quoted from that table, see PAPER)."""
     sz = netlist.sizes()
     px = sz.get("pixel", {})
@@ -716,6 +716,7 @@ def table_v(summ, recs) -> list[str]:
         ugf = ((sp or {}).get("detail") or {}).get("unity_gain_Hz")
         lo, hi = (_val(summ, "classab_buffer", p, view) for p in ("output_swing_low", "output_swing_high"))
         thd = _val(summ, "classab_buffer", "thd", view)
+        dr = (_rec(info_recs, "isfet_pixel", "dynamic_range_1pct_thd", view, t.name) or {}).get("value")
         pw = []
         if iq is not None:
             pw.append(f"{_f(iq * t.vdd * 1e3)} nW pixel + buffer")
@@ -732,8 +733,9 @@ def table_v(summ, recs) -> list[str]:
                 if sens_out else "not measured",
                 f"{_f(noise)} mVrms (electronic only)" if noise else "not measured",
                 f"{_f(res)} pH (noise rms / output sensitivity)" if res else "not measured",
-                (f"buffer: tracks {_f(lo)} .. {_f(hi)} V; THD {_f(thd)} % at 1.92 Vpp 10 Hz" if lo is not None and hi is not None
-                 else "not measured") + "; the pixel's own 1 % THD range not measured"]
+                (f"pixel {_f(dr)} Vpp at 1 % THD (10 Hz); " if dr else "pixel's 1 % THD range not measured; ") +
+                (f"buffer tracks {_f(lo)} .. {_f(hi)} V, THD {_f(thd)} % at 1.92 Vpp 10 Hz" if lo is not None and hi is not None
+                 else "buffer swing not measured")]
 
     area = _val(summ, "isfet_pixel", "area", "layout", "layout")
     w, h = (_val(summ, "isfet_pixel", p, "layout", "layout") for p in ("pixel_width", "pixel_height"))
@@ -812,13 +814,17 @@ def page(rows, summ, notrun, recs, ci_recs, full_recs, info_recs, sources) -> st
                      "|slope| of the hold at constant pH (the leakage bench's deck)") for t in (27, 65, 85)]
             hold.append(("output_noise_spectrum_2mhz_3p5hz", "output noise 2 mHz - 3.5 Hz from the written spectrum",
                          "cross-check of output_noise"))
+            hold += [("dynamic_range_1pct_thd", "dynamic range at 1 % THD (output Vpp)",
+                      "10 Hz sines on the electrode, 0.5-2.6 Vpp at the output, THD of harmonics 2-10; "
+                      "largest swing with THD <= 1 %"),
+                     ("thd_at_1p92vpp", "THD at 1.92 Vpp output", "the paper's dynamic range, same bench")]
             out += ["### Informational (no limit)", ""] + info_table(info_recs, block, hold) + [""]
         out += ["### Plots", ""] + plots(block, recs) + [""]
     out += ["## Against the paper's Table V", "",
             f"The paper's figures quoted from Table V of `{PAPER}` (Hu & Georgiou); ours from the results above "
             "at the typical corner. The paper's noise is measured wet (chemical noise included; Section IV-E), ours "
             "is electronic only.", ""]
-    out += table_v(summ, recs) + [""]
+    out += table_v(summ, recs, info_recs) + [""]
     return "\n".join(out) + "\n"
 
 

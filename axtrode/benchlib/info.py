@@ -20,6 +20,8 @@ error, shown as 'not measured', never filled in.
                        load current: the input pairs, not the output stage, set it), slow ramp
   info_pixel_waves   isfet_pixel, typical corner only (and the two hot tt corners):
       output noise spectrum (sense phase, 2 mHz - 3.5 Hz .noise, spectrum written)
+      dynamic range at 1 % THD (paper Table V): 10 Hz sines of 0.5 .. 2.6 Vpp output swing
+      thd_at_1p92vpp: THD at the paper's 1.92 Vpp
       hold at constant pH at tt 27/65/85 C, 3.3 V (the leakage bench's deck at those corners;
       65 C is not a corner of the set: a LAMP chamber temperature, spec/corners.yaml)
 """
@@ -261,6 +263,60 @@ def _pixel_noise_spectrum(c: Corner, net: Path, view: str) -> list:
                                error=f"{type(e).__name__}: {e}")]
 
 
+THD_F = 10.0
+THD_VPP_OUT = (0.5, 1.0, 1.5, 1.92, 2.2, 2.6)     # target output swings; the input is this / design gain
+
+
+def _pixel_thd(c: Corner, net: Path, view: str) -> list:
+    """The pixel's own dynamic range at 1 % THD (paper Table V, 1.92 V): one pixel per amplitude,
+    reset until 1 ms, then a 10 Hz sine on the reference electrode whose amplitude is the target
+    output swing / the design gain; THD (harmonics 2-10) over the second period; the range is the
+    largest output swing (Vpp, measured) with THD <= 1 %, interpolated between the amplitudes."""
+    name = f"info_pixel_thd_{c.name}{px._tag(net)}"
+    gd = px.sizes()["gain_design"]
+    per = 1 / THD_F
+    try:
+        lines = ""
+        for k, vpp in enumerate(THD_VPP_OUT, 1):
+            amp = vpp / 2 / gd
+            lines += (f"vre{k} re{k} 0 sin(1.65 {amp:.6g} {THD_F:g} 1m)\n" +
+                      px.pixel(k).replace("vchem{0} re ".format(k), f"vchem{k} re{k} "))
+        outs = " ".join(f"v(out{k})" for k in range(1, len(THD_VPP_OUT) + 1))
+        deck = (px.header(c, net, gmin=1e-20) + px.clocks(c, [(0, 0.5e-3)]) + lines +
+                f".control\nset wr_singlescale\ntran 20u {1e-3 + 2 * per:g} 0 20u\nlinearize {outs}\n"
+                f"wrdata thd.txt {outs}\n.endc\n.end\n")
+        ngspice.run(deck, name)
+        a = np.loadtxt(ngspice.SIM / name / "thd.txt", ndmin=2)
+        t = a[:, 0]
+        if t[-1] < 1e-3 + 2 * per - 1e-4:
+            raise ngspice.SimError(f"transient stopped at {t[-1]:g} s")
+        thd, vpp = [], []
+        for k in range(len(THD_VPP_OUT)):
+            v = a[:, 1 + 2 * k] if a.shape[1] > 1 + len(THD_VPP_OUT) else a[:, 1 + k]
+            h, a1 = bl.thd_pct(t, v, THD_F, 1e-3 + per)
+            thd.append(h)
+            vpp.append(2 * a1)
+        det = dict(out_vpp=[round(x, 4) for x in vpp], thd_pct=[round(x, 4) for x in thd], f_Hz=THD_F,
+                   harmonics="2-10")
+        ok = [i for i, h in enumerate(thd) if h <= 1.0]
+        if not ok:
+            dr, err = None, "THD above 1 % at the smallest amplitude"
+        elif ok[-1] == len(thd) - 1:
+            dr, err = vpp[-1], None
+            det["note"] = f"THD <= 1 % at every amplitude: the range is at least {vpp[-1]:.3g} Vpp"
+        else:
+            i = ok[-1]
+            # log-THD interpolation between the last passing and the first failing amplitude
+            x0, x1, y0, y1 = vpp[i], vpp[i + 1], np.log10(thd[i]), np.log10(thd[i + 1])
+            dr, err = float(x0 + (0 - y0) / (y1 - y0) * (x1 - x0)), None
+        i192 = THD_VPP_OUT.index(1.92)
+        return [results.record(P, "dynamic_range_1pct_thd", view, c.name, dr, "V", error=err, **det),
+                results.record(P, "thd_at_1p92vpp", view, c.name, thd[i192], "%", out_vpp=vpp[i192])]
+    except Exception as e:
+        return [results.record(P, p, view, c.name, None, u, error=f"{type(e).__name__}: {e}")
+                for p, u in (("dynamic_range_1pct_thd", "V"), ("thd_at_1p92vpp", "%"))]
+
+
 def hold_corners() -> list[Corner]:
     typ = ci_corners()[0]
     return [Corner(typ.process, t, typ.vdd) for t in HOLD_TEMPS]
@@ -277,7 +333,7 @@ def run_pixel_waves(mode: str, view: str) -> list:
         write("info_pixel_waves", view, mode, [results.record(P, "output_noise_spectrum_2mhz_3p5hz", view, typ.name,
                                                               None, "mVrms", error="no extracted netlist")])
         return []
-    jobs = [lambda: _pixel_noise_spectrum(typ, net, view)]
+    jobs = [lambda: _pixel_noise_spectrum(typ, net, view), lambda: _pixel_thd(typ, net, view)]
     for c in hold_corners():
         # the leakage bench's own deck (pixel._leak_corner) at tt 27/65/85 C: hold.txt under build/sim
         jobs.append(lambda c=c: [dict(r, parameter="hold_drift_" + f"{int(c.temp)}C") for r in px._leak_corner(c, net, view)])
