@@ -55,8 +55,8 @@ faults: doctor
 datasheet: $(STAMP)
 	@mkdir -p build
 	-$(PY) -m axtrode.check --mode $(MODE) > build/check.txt
-	$(PY) -m axtrode.datasheet --mode $(MODE)
 	$(PY) -m axtrode.signoff.report --png
+	$(PY) -m axtrode.datasheet --mode $(MODE)
 
 full:
 	$(MAKE) all MODE=full
