@@ -18,6 +18,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -369,9 +370,20 @@ def _load(p, skip=None):
     return np.loadtxt(p, ndmin=2, skiprows=skip)
 
 
+_FAILED = re.compile(r"doAnalyses: .*(Timestep too small|trouble)|\bError\b.*(unknown|could not|not found|syntax|fatal)|"
+                     r"no such (vector|function)|simulation\(s\) aborted", re.I)
+
+
 def _have(*parts) -> Path | None:
+    """A waveform under build/sim/, only when its run completed: an analysis that failed part-way
+    may still have written the points it reached, which must not be plotted as a result."""
     p = SIM.joinpath(*parts)
-    return p if p.is_file() else None
+    if not p.is_file():
+        return None
+    outs = list(p.parent.glob("*.out"))
+    if any(_FAILED.search(o.read_text(errors="replace")) for o in outs):
+        return None
+    return p
 
 
 def _typ():
