@@ -99,7 +99,7 @@ print dvo_dvdd
 ac dec 20 1 1meg
 let psr = vdb(o_p)
 wrdata psrr.dat mag(v(o_p))
-noise v(o_p) vin_p dec 20 2m 1meg
+noise v(o_p) vin_p dec 20 1m 1meg
 setplot previous
 let nd = onoise_spectrum
 wrdata noise.dat nd
