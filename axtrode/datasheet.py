@@ -490,14 +490,19 @@ def plot_pixel_hold():
     if not files:
         return None
     plt = _plt()
+    from .benchlib import pixel as px
     fig, ax = plt.subplots(figsize=(5.5, 2.8), dpi=80)
+    span = 1.0
     for lab, p in files:
         a = _load(p)
         t, v = a[:, 0], a[:, 1]
-        ref = float(np.interp(0.01, t, v))
+        ref = float(np.interp(px.FIT_FROM_S, t, v))
+        w = (t >= px.FIT_FROM_S) & (t <= px.HOLD_S)
+        span = max(span, 1.2 * float(np.max(np.abs(v[w] - ref))) * 1e3)
         ax.plot(t, (v - ref) * 1e3, ":" if "extracted" in lab else "-", lw=1, label=lab)
-    ax.set_ylim(-10, 10)
+    ax.set_ylim(-span, span)
     ax.set_xlabel("time (s)"); ax.set_ylabel("Vout - Vout(10 ms) (mV)")
+    ax.set_xlim(0, px.HOLD_S + 0.3)
     ax.set_title(f"hold at constant pH, {ci_corners()[0].process} {ci_corners()[0].vdd:g} V; then a 100 mV pH step "
                  "(off scale)", fontsize=8)
     ax.legend(fontsize=5)
