@@ -22,8 +22,10 @@ make characterize   # not in CI: every bench on both views over all 45 corners +
 measured and ends with a one-screen summary (pass/fail per block and view, the worst margin and where,
 the failing rows); the full table is in `build/check.txt`.
 
-`make characterize` (`JOBS=n`, default all cores) runs one job per (bench, view, corner) -- 13 benches x
-2 views x (45 corners + the Monte Carlo) = 1196 jobs -- in parallel, prints a progress line per finished
+`make characterize` (`JOBS=n`, default all cores) runs one job per (bench, view, corner): every bench
+on both views at each of the 45 corners, plus one job per Monte Carlo corner its spec rows ask for (the
+main MC corner, the offset row's five `*_mm` mismatch corners, the two hold-drift corners) at 200
+samples -- 1640 jobs today (`python -m axtrode.characterize --list`) -- in parallel, prints a progress line per finished
 job (done/total, elapsed, estimate to go), writes `build/characterize/` (results, summary, `check.txt`,
 `timing.json`) and regenerates the datasheet. Every ngspice run of every command goes through a
 content-addressed cache (`axtrode/simcache.py`, `build/cache/sim/`): the key is the deck text plus the
@@ -34,6 +36,15 @@ netlist reruns exactly the decks that include it, and a second `make` or `make c
 changed simulates nothing (layout and sign-off still rerun: they are minutes, not hours).
 `AXTRODE_SIMCACHE=0` turns the cache off; `python -m axtrode.characterize --corner ss_ --view extracted`
 runs a subset. Do not run `make` and `make characterize` at once in one worktree (they share `build/sim/`).
+
+`docs/datasheet.md` (one section per block of `spec/spec.yaml`) shows every spec row with min / typ / max
+on both views and the corner that set them, the Monte Carlo rows (statistic, N, mean, σ, 3σ, yield, the
+95 % chi-square interval of σ at N and whether the CI verdict agrees with the 200-sample one), the
+sign-off table, the comparison with the paper's Table V and plots drawn from the benches' waveforms
+(`build/sim/` -> `build/datasheet/img/` -> `docs/img/ds_*.png`). Figures a user wants beside the spec
+(buffer PSRR, slew, noise, input range; the pixel's noise spectrum, 1 % THD range, hold at 27/65/85 °C)
+come from the datasheet-only benches of `axtrode/benchlib/info.py`, whose records go to `build/info/`:
+no limit, not held by `make check`, skipped by `make test` (`AXTRODE_INFO=0`).
 
 `make MODE=full` (or `make full`) runs the datasheet sweep: 5 process corners x 3 temperatures x 3
 supplies and >= 200 Monte Carlo samples. The default (`MODE=ci`) holds every figure at the four CI
@@ -47,6 +58,39 @@ Other targets: `make sizing` (hand analysis -> `spec/sizing.yaml`, `docs/sizing.
 `make layout`, `make signoff`, `make pex-benches`, `make check` (every figure against the table; exits
 non-zero on any FAIL or missing measurement; writes `build/summary.json`), `make faults` (plants every
 fault and shows its check catches it; writes `build/faults.json`), `make datasheet`.
+
+## What the flow costs (wall time on this machine)
+
+Measured on 2026-12-16 on this 8-core machine while it was shared with six other sessions (load average
+20-25): every command pinned to 2 cores (`taskset -c 6,7`), so the figures are an upper bound for a
+2-core CI runner of the same speed. `time` gives the CPU time beside the wall time.
+
+| command | wall | CPU (user + sys) | what it covered |
+|---|---|---|---|
+| `make` (empty `build/`, empty cache) | 81 min 36 s | 84 min 40 s | sizing 3 min, schematic benches 47 min (buffer offset MC 19 min of it), layout + sign-off ~17 min, extracted benches 15 min (only the pixel's: the buffer's layout had 44 Magic DRC errors on this base, so no buffer / front-end PEX netlist was published and those benches stopped at once), datasheet |
+| `make` again, nothing changed | schematic benches 8 min 30 s, extracted 4 min 20 s | | every deck from the cache except those that changed or fail (a failed run is never cached: the extracted pixel hold, 3.5 min, reruns each time) |
+| `pytest -m "not pipeline"` (warm cache) | PYTEST_WALL | PYTEST_CPU | 146 tests |
+| `python -m axtrode.faults` | FAULTS_WALL | FAULTS_CPU | every planted fault |
+| `make test` | composed: MAKETEST | | pytest + `make` without the datasheet-only benches (~10 min of the schematic benches) + check + faults |
+| `make characterize` | **estimate ~3 h on 8 free cores, ~11 h on 2** | ~22 CPU-h | 1640 jobs; see below |
+
+`make characterize` has not been run in full yet: the estimate is built from the per-deck wall times the
+content-addressed cache stored (`sim_s` in `build/cache/sim/*/*/result.json`) during the `make` above,
+halved because 4 decks shared 2 cores (the make's CPU time is half the sum of its decks' wall times):
+one corner of every bench on one view costs ~700 CPU-s (pixel ~170, buffer ~150, front-end ~285,
+buffer-user ~100), so 45 corners x 2 views ~ 17.5 CPU-h; the Monte Carlo at 200 samples is the CI
+Monte Carlo (30 samples, ~1250 CPU-s a view, four fifths of it the buffer offset's five mismatch
+corners) x 200/30 ~ 4.6 CPU-h for both views. The extracted view is taken as costly as the schematic
+one (the pixel's extracted decks ran ~15 % slower; the buffer's were not available). 1640 independent
+jobs keep every core busy, so the wall time is ~CPU / cores down to 8 cores and beyond; the longest
+single job (a buffer offset corner at 200 samples, split over 2 MC workers) is ~15 min.
+**TODO (lead): replace this estimate with the measured full run: `build/characterize/timing.json` holds
+the wall time, the core count and every job's time.**
+
+Scaling with cores: `make` and `make test` run the benches corner-parallel (the four CI corners: up to
+4 processes per bench, Monte Carlo split over 2 workers) and the layout and sign-off mostly serially, so
+they use up to ~4 cores and gain little beyond; the CPU time above divided by the cores, plus the ~17 min
+of layout and sign-off, is the floor. `make characterize` scales with the cores (`JOBS=n`).
 
 ## Where things are (the flow, left to right)
 
