@@ -79,6 +79,7 @@ parameters:
      brief: {row: 6, text: "buffer 3-sigma offset 2 mV", max: 2.0},
      limit: {max: 2.0},
      conditions: "statistic |mean| + 3 sigma (ddof=1) of Vout - Vin over N fixed-seed Monte Carlo samples (N = 200 in the full run, monte_carlo.ci_samples in CI; seed of corners.yaml), at each process section's *_mm twin (monte_carlo.mismatch_corners), worst of Vin = 0.4 V, 1.65 V, 2.9 V (p pair, both, n pair), max load",
+     statistic: "abs(mean) + 3 sigma (ddof=1), worst of the three input levels, per mismatch corner",
      bench: buffer_offset, views: [schematic, extracted], corners: [mismatch], revised: no}
 
   - {block: classab_buffer, parameter: output_swing_low, unit: V,

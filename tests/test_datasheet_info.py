@@ -72,3 +72,10 @@ def test_info_table_shows_unmeasured():
              "value": None, "unit": "dB", "error": "no DC supply sensitivity"}]
     text = "\n".join(datasheet.info_table(recs, "classab_buffer", datasheet.BUFFER_USER[:1]))
     assert "not measured: no DC supply sensitivity" in text and "not run" in text
+
+
+def test_every_monte_carlo_row_states_its_statistic():
+    rows = spec.load()
+    mc = [r for r in rows if any(c in ("mc", "mismatch", "mc_drift") for c in r.corners)]
+    assert mc and all(str(r.extra.get("statistic", "")).strip() for r in mc), \
+        [r.key for r in mc if not r.extra.get("statistic")]
