@@ -24,7 +24,7 @@ from pathlib import Path
 
 from . import netlist, results, spec
 from .corners import ci_corners, full_corners, monte_carlo
-from .paths import BUILD, DOCS, RESULTS
+from .paths import BUILD, DOCS, RESULTS, ROOT
 
 PAPER = "../shared/references/000_dd2b563ac0a15be0.txt"
 IMG = DOCS / "img"
@@ -39,8 +39,9 @@ def _f(v, nd=4):
 
 
 def _c(text) -> str:
-    """A table cell: a '|' in the text (|x|, |Vout - Vin|) would split the row."""
-    return str(text).replace("|", "\\|")
+    """A table cell: a '|' in the text (|x|, |Vout - Vin|) would split the row; paths are shown
+    relative to the repository (the page must not depend on where it was generated)."""
+    return str(text).replace(str(ROOT) + "/", "").replace("|", "\\|")
 
 
 def _lim(r):
@@ -225,7 +226,7 @@ def signoff_table(block, rows, summ, recs) -> list[str]:
             det = rec.get("detail") or {}
             ds = "; ".join(f"{k}={v}" for k, v in det.items() if not isinstance(v, (list, dict)))[:160]
             out.append(f"| {r.parameter} | {_f(x['value'])} | {r.unit} | {_lim(r)} | "
-                       f"{'PASS' if x['pass'] else '**FAIL**'} | {(x.get('error') or ds or '').replace('|', '/')} |")
+                       f"{'PASS' if x['pass'] else '**FAIL**'} | {_c(x.get('error') or ds or '')} |")
         n += 1
     # extracted Cf (the pixel's feedback cap as laid out: MIM + extracted coupling), where a bench recorded it
     for y in recs:
@@ -286,7 +287,7 @@ def mc_table(block, rows, ci_recs, full_recs) -> tuple[list[str], list[str]]:
                                    f"{_f(st['mean'])} | {_f(st['sigma'])} | {_f(st['three_sigma'])} | **{_f(x['value'])}** {r.unit} | "
                                    f"{_lim(r)} | {100 * st['yield_']:.5g} % | {cy} | {ci_s} | {rob} | {agree} | {res} |")
                     else:
-                        why = (x.get("error") or "no Monte Carlo detail in the record").replace("|", "/")
+                        why = _c(x.get("error") or "no Monte Carlo detail in the record")
                         out.append(f"| {r.parameter} | {v} | {corner} | {run} | — | — | — | — | — | — | {_f(x.get('value'))} | "
                                    f"{_lim(r)} | — | — | — | — | {agree} | {res} ({why[:90]}) |")
             if hist:
@@ -696,11 +697,14 @@ def info_table(info_recs, block, items) -> list[str]:
             vals = [x for x in xs if x["value"] is not None]
             nrun |= {x["corner"] for x in vals}
             if not vals:
-                cells.append("not measured: " + (xs[0].get("error", "")[:60] if xs else "not run"))
+                cells.append("not measured: " + (_c(xs[0].get("error", ""))[:90] if xs else "not run"))
                 continue
             unit = vals[0]["unit"]
             lo, hi = min(vals, key=lambda x: x["value"]), max(vals, key=lambda x: x["value"])
             t = next((x["value"] for x in vals if x["corner"] == _typ()), None)
+            if len({x["corner"] for x in vals}) == 1:        # a figure held at one corner only (65 C hold)
+                cells.append(f"**{_f(vals[0]['value'])}** {unit} ({vals[0]['corner']})")
+                continue
             cells.append(f"{_f(lo['value'])} ({lo['corner']}) / **{_f(t)}** / {_f(hi['value'])} ({hi['corner']}) {unit}")
         out.append(f"| {fig_} | {_c(how)} | " + " | ".join(_c(x) for x in cells) + f" | {len(nrun)} |")
     return out

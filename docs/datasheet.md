@@ -19,7 +19,7 @@ Every Monte Carlo row runs with a fixed seed (`spec/corners.yaml` monte_carlo.se
 | pixel_bias_current | ISFET drain current in sense phase, ibias pin fed 100 nA ideal reference (bench only) | nA | 90 .. 110 | 100 nA | 101.1 (ss_85C_3v0) / **101.3** / 101.7 (ff_-40C_3v6) | 101.1 (ss_85C_3v0) / **101.3** / 101.7 (ff_-40C_3v6) | 8.327 (ff_-40C_3v6, schematic) | 4 | PASS |
 | gain_error | (Vout amplitude / tone amplitude) / (Cp/Cf design) - 1, 100 mVpp 100 Hz on the reference electrode (paper Section IV-B); Cp at design value; MIM at its nominal (RC) corner, since an absolute MIM or passivation shift is calibrated out with the pH buffer (paper Section IV-B) | % | -3 .. 3 | gain Cp/Cf within 3 % of design | -0.007068 (ff_85C_3v6) / **-0.00655** / -0.00606 (ff_-40C_3v6) | -1.716 (ss_85C_3v0) / **-1.712** / -1.707 (ff_-40C_3v6) | 1.284 (ss_85C_3v0, extracted) | 4 | PASS |
 | output_noise | electronic output noise, .noise in sense phase integrated 2 mHz - 3.5 Hz (chemical noise excluded) | mVrms | — .. 1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.01152 (ff_-40C_3v6) / **0.01276** / 0.03667 (ss_85C_3v0) | 0.01394 (ff_-40C_3v6) / **0.01546** / 0.03755 (ss_85C_3v0) | 0.9625 (ss_85C_3v0, extracted) | 4 | PASS |
-| leakage_drift | \|dVout/dt\| from a linear fit over a hold of several seconds at constant pH, gmin 1e-22, all junction areas given | mV/s | — .. 1 | 1 mV/s | 0.002671 (tt_27C_3v3) / **0.002671** / 0.1408 (ff_85C_3v6) | not measured | 0.8592 (ff_85C_3v6, schematic) | 4 | **FAIL** (4: SimError: /work/wt-datasheet/build/sim/pixel_leak_ff_-40C_3v; SimError: /work/wt-datasheet/build/sim/pixel_leak_ff_85C_3v6) |
+| leakage_drift | \|dVout/dt\| from a linear fit over a hold of several seconds at constant pH, gmin 1e-22, all junction areas given | mV/s | — .. 1 | 1 mV/s | 0.002671 (tt_27C_3v3) / **0.002671** / 0.1408 (ff_85C_3v6) | not measured | 0.8592 (ff_85C_3v6, schematic) | 4 | **FAIL** (4: SimError: build/sim/pixel_leak_ff_-40C_3v; SimError: build/sim/pixel_leak_ff_85C_3v6) |
 | pixel_quiescent_current | IDD of one pixel in sense phase (ISFET + OTA + bias mirrors) | nA | — .. 400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 222.3 (ss_85C_3v0) / **222.7** / 223.4 (ff_85C_3v6) | 222.3 (ss_85C_3v0) / **222.7** / 223.4 (ff_85C_3v6) | 176.6 (ff_85C_3v6, extracted) | 4 | PASS |
 | reset_phase_margin | loop gain broken at the ISFET drain (paper Fig. 5), phi1 closed, bench Cp | deg | 45 .. — | (added: loop stability in reset (paper eq. 3-4)) | 69.54 (ff_-40C_3v6) / **70.81** / 71.5 (ss_85C_3v0) | 65.66 (ff_-40C_3v6) / **67.11** / 67.88 (ss_85C_3v0) | 20.66 (ff_-40C_3v6, extracted) | 4 | PASS |
 | sense_phase_margin | loop gain broken at the ISFET drain (paper Fig. 5), phi1 open, Cf feedback, bench Cp | deg | 45 .. — | (added: loop stability in sense (paper eq. 3-4)) | 58.66 (ff_-40C_3v6) / **60.71** / 61.79 (ss_85C_3v0) | 53.39 (ff_-40C_3v6) / **55.71** / 56.93 (ss_85C_3v0) | 8.388 (ff_-40C_3v6, extracted) | 4 | PASS |
@@ -46,9 +46,9 @@ Every Monte Carlo row runs with a fixed seed (`spec/corners.yaml` monte_carlo.se
 | leakage_drift_mc | schematic | mc_ff_85C_3v6 | characterize | 200 (not run yet) | — | — | — | — | — | — | — .. 1 | — | — | — | — | — | — |
 | leakage_drift_mc | schematic | mc_tt_85C_3v3 | CI | 30 | 20261216 | abs(mean) + 3 sigma of the signed drift | 0.2509 | 0.8579 | 2.574 | **2.825** mV/s | — .. 1 | 73.633 % | 73.33 % of 30 | 0.683 .. 1.15 | yes | 200-sample run not done yet | **FAIL** |
 | leakage_drift_mc | schematic | mc_tt_85C_3v3 | characterize | 200 (not run yet) | — | — | — | — | — | — | — .. 1 | — | — | — | — | — | — |
-| leakage_drift_mc | extracted | mc_ff_85C_3v6 | CI | — | — | — | — | — | — | — | — .. 1 | — | — | — | — | 200-sample run not done yet | **FAIL** (SimError: /work/wt-datasheet/build/sim/pixel_leak_mc_ff_85C_3v6_20261216_30_pex/pixel_leak) |
+| leakage_drift_mc | extracted | mc_ff_85C_3v6 | CI | — | — | — | — | — | — | — | — .. 1 | — | — | — | — | 200-sample run not done yet | **FAIL** (SimError: build/sim/pixel_leak_mc_ff_85C_3v6_20261216_30_pex/pixel_leak_mc_ff_85C_3v6_2026) |
 | leakage_drift_mc | extracted | mc_ff_85C_3v6 | characterize | 200 (not run yet) | — | — | — | — | — | — | — .. 1 | — | — | — | — | — | — |
-| leakage_drift_mc | extracted | mc_tt_85C_3v3 | CI | — | — | — | — | — | — | — | — .. 1 | — | — | — | — | 200-sample run not done yet | **FAIL** (SimError: /work/wt-datasheet/build/sim/pixel_leak_mc_tt_85C_3v3_20261216_30_pex/pixel_leak) |
+| leakage_drift_mc | extracted | mc_tt_85C_3v3 | CI | — | — | — | — | — | — | — | — .. 1 | — | — | — | — | 200-sample run not done yet | **FAIL** (SimError: build/sim/pixel_leak_mc_tt_85C_3v3_20261216_30_pex/pixel_leak_mc_tt_85C_3v3_2026) |
 | leakage_drift_mc | extracted | mc_tt_85C_3v3 | characterize | 200 (not run yet) | — | — | — | — | — | — | — .. 1 | — | — | — | — | — | — |
 | reset_level_difference_3sigma | schematic | mc_tt_27C_3v3 | CI | 30 | 20261216 | 3 sigma (mean not included) | -0.449 | 2.416 | 7.247 | **7.247** mV | — .. 20 | 100 % | 100 % of 30 | 1.92 .. 3.25 | yes | 200-sample run not done yet | PASS |
 | reset_level_difference_3sigma | schematic | mc_tt_27C_3v3 | characterize | 200 (not run yet) | — | — | — | — | — | — | — .. 20 | — | — | — | — | — | — |
@@ -69,7 +69,7 @@ Every Monte Carlo row runs with a fixed seed (`spec/corners.yaml` monte_carlo.se
 | area | 3922 | um2 | — .. 4200 | PASS |  |
 | drc_magic | 0 | count | — .. 0 | PASS |  |
 | drc_klayout | 0 | count | — .. 0 | PASS |  |
-| lvs | 0 | count | — .. 0 | PASS | property_errors=0; pex=/work/wt-datasheet/build/signoff/isfet_pixel/extract/isfet_pixel_pex.spice |
+| lvs | 0 | count | — .. 0 | PASS | property_errors=0; pex=build/signoff/isfet_pixel/extract/isfet_pixel_pex.spice |
 | antenna | 0 | count | — .. 0 | PASS |  |
 | guard_ring | 0 | count | — .. 0 | PASS | gates=53 |
 | drc_pin_label | 0 | count | — .. 0 | PASS |  |
@@ -79,12 +79,12 @@ Every Monte Carlo row runs with a fixed seed (`spec/corners.yaml` monte_carlo.se
 
 | figure | how | schematic min / typ / max | extracted min / typ / max | corners run |
 |---|---|---|---|---|
-| hold drift at 27 °C, tt 3.3 V | \|slope\| of the hold at constant pH (the leakage bench's deck) | 0.002671 (tt_27C_3v3) / **0.002671** / 0.002671 (tt_27C_3v3) mV/s | not measured: SimError: /work/wt-datasheet/build/sim/pixel_leak_tt_27C_3v3 | 1 |
-| hold drift at 65 °C, tt 3.3 V | \|slope\| of the hold at constant pH (the leakage bench's deck) | 0.007487 (tt_65C_3v3) / **—** / 0.007487 (tt_65C_3v3) mV/s | not measured: SimError: /work/wt-datasheet/build/sim/pixel_leak_tt_65C_3v3 | 1 |
-| hold drift at 85 °C, tt 3.3 V | \|slope\| of the hold at constant pH (the leakage bench's deck) | 0.08983 (tt_85C_3v3) / **—** / 0.08983 (tt_85C_3v3) mV/s | not measured: SimError: /work/wt-datasheet/build/sim/pixel_leak_tt_85C_3v3 | 1 |
-| output noise 2 mHz - 3.5 Hz from the written spectrum | cross-check of output_noise | 0.0129 (tt_27C_3v3) / **0.0129** / 0.0129 (tt_27C_3v3) mVrms | 0.01563 (tt_27C_3v3) / **0.01563** / 0.01563 (tt_27C_3v3) mVrms | 1 |
-| dynamic range at 1 % THD (output Vpp) | 10 Hz sines on the electrode, 0.5-2.6 Vpp at the output, THD of harmonics 2-10; largest swing with THD <= 1 % | 2.15 (tt_27C_3v3) / **2.15** / 2.15 (tt_27C_3v3) V | 2.143 (tt_27C_3v3) / **2.143** / 2.143 (tt_27C_3v3) V | 1 |
-| THD at 1.92 Vpp output | the paper's dynamic range, same bench | 0.0027 (tt_27C_3v3) / **0.0027** / 0.0027 (tt_27C_3v3) % | 0.01489 (tt_27C_3v3) / **0.01489** / 0.01489 (tt_27C_3v3) % | 1 |
+| hold drift at 27 °C, tt 3.3 V | \|slope\| of the hold at constant pH (the leakage bench's deck) | **0.002671** mV/s (tt_27C_3v3) | not measured: SimError: build/sim/pixel_leak_tt_27C_3v3_pex/pixel_leak_tt_27C_3v3_pex.cir: ngspice exite | 1 |
+| hold drift at 65 °C, tt 3.3 V | \|slope\| of the hold at constant pH (the leakage bench's deck) | **0.007487** mV/s (tt_65C_3v3) | not measured: SimError: build/sim/pixel_leak_tt_65C_3v3_pex/pixel_leak_tt_65C_3v3_pex.cir: ngspice exite | 1 |
+| hold drift at 85 °C, tt 3.3 V | \|slope\| of the hold at constant pH (the leakage bench's deck) | **0.08983** mV/s (tt_85C_3v3) | not measured: SimError: build/sim/pixel_leak_tt_85C_3v3_pex/pixel_leak_tt_85C_3v3_pex.cir: ngspice exite | 1 |
+| output noise 2 mHz - 3.5 Hz from the written spectrum | cross-check of output_noise | **0.0129** mVrms (tt_27C_3v3) | **0.01563** mVrms (tt_27C_3v3) | 1 |
+| dynamic range at 1 % THD (output Vpp) | 10 Hz sines on the electrode, 0.5-2.6 Vpp at the output, THD of harmonics 2-10; largest swing with THD <= 1 % | **2.15** V (tt_27C_3v3) | **2.143** V (tt_27C_3v3) | 1 |
+| THD at 1.92 Vpp output | the paper's dynamic range, same bench | **0.0027** % (tt_27C_3v3) | **0.01489** % (tt_27C_3v3) | 1 |
 
 ### Plots
 
@@ -114,7 +114,7 @@ Every Monte Carlo row runs with a fixed seed (`spec/corners.yaml` monte_carlo.se
 |---|---|---|---|---|---|
 | drc_magic | 44 | count | — .. 0 | **FAIL** |  |
 | drc_klayout | 0 | count | — .. 0 | PASS |  |
-| lvs | 0 | count | — .. 0 | PASS | property_errors=0; pex=/work/wt-datasheet/build/signoff/isfet_frontend/extract/isfet_frontend_pex.spice |
+| lvs | 0 | count | — .. 0 | PASS | property_errors=0; pex=build/signoff/isfet_frontend/extract/isfet_frontend_pex.spice |
 | antenna | 0 | count | — .. 0 | PASS |  |
 | guard_ring | 0 | count | — .. 0 | PASS | gates=219 |
 | drc_pin_label | 0 | count | — .. 0 | PASS |  |
@@ -180,7 +180,7 @@ Every Monte Carlo row runs with a fixed seed (`spec/corners.yaml` monte_carlo.se
 |---|---|---|---|---|---|
 | drc_magic | 44 | count | — .. 0 | **FAIL** |  |
 | drc_klayout | 0 | count | — .. 0 | PASS |  |
-| lvs | 0 | count | — .. 0 | PASS | property_errors=0; pex=/work/wt-datasheet/build/signoff/classab_buffer/extract/classab_buffer_pex.spice |
+| lvs | 0 | count | — .. 0 | PASS | property_errors=0; pex=build/signoff/classab_buffer/extract/classab_buffer_pex.spice |
 | antenna | 0 | count | — .. 0 | PASS |  |
 | guard_ring | 0 | count | — .. 0 | PASS | gates=166 |
 | drc_pin_label | 0 | count | — .. 0 | PASS |  |
