@@ -871,6 +871,9 @@ def main(argv=None) -> int:
         info_recs = []
     for old in IMG.glob("ds_*.png"):          # plots are regenerated; none is left stale
         old.unlink()
+    import shutil
+    for p in (BUILD / "img").glob("*.png"):   # PNGs benches drew under build/img (buffer Bode of docs/buffer.md)
+        shutil.copyfile(p, IMG / p.name)
     sources = ["build/summary.json"] * bool(ci) + ["build/characterize/summary.json"] * bool(full)
     (DOCS / "datasheet.md").write_text(page(rows, summ, notrun, ci_recs + full_recs, ci_recs, full_recs,
                                             info_recs, sources))

@@ -322,7 +322,7 @@ def run_loopgain(mode, view):
         if cur is not None and mode == "ci":
             curves[c.name] = cur
     if curves and view == "schematic":
-        bode_png(curves, BUILD / "img" / "buffer_loopgain.png")   # copied to docs/img by hand-off
+        bode_png(curves, BUILD / "img" / "buffer_loopgain.png")   # copied to docs/img by `make datasheet`
     return recs
 
 
