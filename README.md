@@ -69,9 +69,9 @@ Measured on 2026-12-16 on this 8-core machine while it was shared with six other
 |---|---|---|---|
 | `make` (empty `build/`, empty cache) | 81 min 36 s | 84 min 40 s | sizing 3 min, schematic benches 47 min (buffer offset MC 19 min of it), layout + sign-off ~17 min, extracted benches 15 min (only the pixel's: the buffer's layout had 44 Magic DRC errors on this base, so no buffer / front-end PEX netlist was published and those benches stopped at once), datasheet |
 | `make` again, nothing changed | schematic benches 8 min 30 s, extracted 4 min 20 s | | every deck from the cache except those that changed or fail (a failed run is never cached: the extracted pixel hold, 3.5 min, reruns each time) |
-| `pytest -m "not pipeline"` (warm cache) | PYTEST_WALL | PYTEST_CPU | 146 tests |
-| `python -m axtrode.faults` | FAULTS_WALL | FAULTS_CPU | every planted fault |
-| `make test` | composed: MAKETEST | | pytest + `make` without the datasheet-only benches (~10 min of the schematic benches) + check + faults |
+| `pytest -m "not pipeline"` (warm cache) | 4 min 45 s | 4 min 15 s | 146 tests |
+| `python -m axtrode.faults` | 16 min 15 s | 15 min 30 s | 28 planted faults |
+| `make test` (not run as one command: the sum of its measured parts) | ~100 min | ~105 min | pytest + the `make` above without its datasheet (the datasheet-only benches had not yet been added when its schematic benches ran; 2.6 min of them on the extracted view) + check + faults |
 | `make characterize` | **estimate ~3 h on 8 free cores, ~11 h on 2** | ~22 CPU-h | 1640 jobs; see below |
 
 `make characterize` has not been run in full yet: the estimate is built from the per-deck wall times the
@@ -86,6 +86,12 @@ jobs keep every core busy, so the wall time is ~CPU / cores down to 8 cores and 
 single job (a buffer offset corner at 200 samples, split over 2 MC workers) is ~15 min.
 **TODO (lead): replace this estimate with the measured full run: `build/characterize/timing.json` holds
 the wall time, the core count and every job's time.**
+
+CI budget: `make test` needs ~105 CPU-min, so at least ~52 min on 2 idle cores -- at the edge of the
+60-min budget -- and it will pass it once the buffer's PEX netlist is published again (its extracted
+benches and the front-end's, ~25 min wall here on the schematic view, did not run). The largest single
+item is the buffer offset Monte Carlo (19 min wall: 5 mismatch corners x 30 samples x 3 input levels,
+one operating point each with gmin stepping).
 
 Scaling with cores: `make` and `make test` run the benches corner-parallel (the four CI corners: up to
 4 processes per bench, Monte Carlo split over 2 workers) and the layout and sign-off mostly serially, so
