@@ -72,18 +72,22 @@ Measured on 2026-12-16 on this 8-core machine while it was shared with six other
 | `pytest -m "not pipeline"` (warm cache) | 4 min 45 s | 4 min 15 s | 146 tests |
 | `python -m axtrode.faults` | 16 min 15 s | 15 min 30 s | 28 planted faults |
 | `make test` (not run as one command: the sum of its measured parts) | ~100 min | ~105 min | pytest + the `make` above without its datasheet (the datasheet-only benches had not yet been added when its schematic benches ran; 2.6 min of them on the extracted view) + check + faults |
-| `make characterize` | **estimate ~3 h on 8 free cores, ~11 h on 2** | ~22 CPU-h | 1640 jobs; see below |
+| `make characterize` | **estimate 1.5-3 h on 8 free cores (6-11 h on 2)** | 12-22 CPU-h | 1640 jobs; see below |
 
 `make characterize` has not been run in full yet: the estimate is built from the per-deck wall times the
-content-addressed cache stored (`sim_s` in `build/cache/sim/*/*/result.json`) during the `make` above,
-halved because 4 decks shared 2 cores (the make's CPU time is half the sum of its decks' wall times):
-one corner of every bench on one view costs ~700 CPU-s (pixel ~170, buffer ~150, front-end ~285,
-buffer-user ~100), so 45 corners x 2 views ~ 17.5 CPU-h; the Monte Carlo at 200 samples is the CI
-Monte Carlo (30 samples, ~1250 CPU-s a view, four fifths of it the buffer offset's five mismatch
-corners) x 200/30 ~ 4.6 CPU-h for both views. The extracted view is taken as costly as the schematic
-one (the pixel's extracted decks ran ~15 % slower; the buffer's were not available). 1640 independent
-jobs keep every core busy, so the wall time is ~CPU / cores down to 8 cores and beyond; the longest
-single job (a buffer offset corner at 200 samples, split over 2 MC workers) is ~15 min.
+content-addressed cache stored (`sim_s` in `build/cache/sim/*/*/result.json`) during the `make` above.
+One corner of every bench on one view took ~1400 deck-s there (pixel ~340, buffer ~300, front-end
+~570, buffer-user ~200); the CI Monte Carlo (30 samples) ~2460 deck-s a view, four fifths of it the
+buffer offset's five mismatch corners, and 200 samples cost 200/30 times that. Deck-seconds convert to
+CPU-seconds by a factor measured twice: 0.5 on the loaded machine (the `make` used 85 CPU-min for 173
+deck-min: 4 decks shared 2 cores) and 0.27 with the load lower (a 10-job subset,
+`python -m axtrode.characterize --jobs 2 --corner sf_27C_3v0 --only quiescent --only info_buffer --only pixel_gain`:
+59.5 s wall, 105 s CPU; its decks ran 3-5x faster than the same benches' CI decks in the `make`). So:
+45 corners x 2 views x 1400 deck-s + 2 views x 2460 x 200/30 deck-s = 159,000 deck-s = 12-22 CPU-h.
+The extracted view is taken as costly as the schematic one (the pixel's extracted decks ran ~15 %
+slower; the buffer's were not available). 1640 independent jobs keep every core busy, so the wall time
+is ~CPU / cores; the longest single job (a buffer offset corner at 200 samples, split over 2 MC
+workers) is 10-25 min, far below the total.
 **TODO (lead): replace this estimate with the measured full run: `build/characterize/timing.json` holds
 the wall time, the core count and every job's time.**
 
