@@ -91,9 +91,10 @@ workers) is 10-25 min, far below the total.
 **TODO (lead): replace this estimate with the measured full run: `build/characterize/timing.json` holds
 the wall time, the core count and every job's time.**
 
-CI budget: `make test` needs ~105 CPU-min, so at least ~52 min on 2 idle cores -- at the edge of the
-60-min budget -- and it will pass it once the buffer's PEX netlist is published again (its extracted
-benches and the front-end's, ~25 min wall here on the schematic view, did not run). The largest single
+CI budget: `make test` took ~105 CPU-min here (CPU-seconds on the loaded machine run long: perhaps
+~60 % of that on an idle one), so ~30-52 min on 2 idle cores -- near the 60-min budget -- and it grows once the buffer's PEX netlist is published again (its extracted
+benches and the front-end's, ~25 min wall here on the schematic view, did not run), which may take it
+over the budget: the lead should time `make test` on the merged tree. The largest single
 item is the buffer offset Monte Carlo (19 min wall: 5 mismatch corners x 30 samples x 3 input levels,
 one operating point each with gmin stepping).
 
