@@ -802,7 +802,11 @@ def page(rows, summ, notrun, recs, ci_recs, full_recs, info_recs, sources) -> st
               if w else ""), "",
            "Corner coverage: " + ("CI corners only (`make characterize` not run: the full "
                                   f"{len(full_corners())}-corner set and {mc['full_samples']}-sample Monte Carlo are missing)"
-                                  if not full_recs else "CI corners and the `make characterize` results"), ""]
+                                  if not full_recs else
+                                  f"the CI corners and `make characterize`: {len({x['corner'] for x in full_recs if not x['corner'].startswith('mc_')})} "
+                                  f"of the {len(full_corners())} corners and "
+                                  f"{len({x['corner'] for x in full_recs if x['corner'].startswith('mc_')})} Monte Carlo corners "
+                                  "measured by at least one bench"), ""]
     if notrun:
         out += [f"Full characterization: {len(notrun)} (row, view, corner) figures of the {len(full_corners())}-corner set "
                 "have not been run yet (`make characterize` resumes them).", ""]
