@@ -79,3 +79,25 @@ def test_every_monte_carlo_row_states_its_statistic():
     mc = [r for r in rows if any(c in ("mc", "mismatch", "mc_drift") for c in r.corners)]
     assert mc and all(str(r.extra.get("statistic", "")).strip() for r in mc), \
         [r.key for r in mc if not r.extra.get("statistic")]
+
+
+def test_plots_come_from_bench_waveforms_and_skip_failed_runs(tmp_path, monkeypatch):
+    """A plot is drawn from a waveform under build/sim/ and copied to docs/img; a run whose output
+    shows a failed analysis is not plotted (its partial points are no result)."""
+    monkeypatch.setattr(datasheet, "SIM", tmp_path / "sim")
+    monkeypatch.setattr(datasheet, "DS_IMG", tmp_path / "ds")
+    monkeypatch.setattr(datasheet, "IMG", tmp_path / "img")
+    assert datasheet.plot_pixel_hold() is None                     # nothing simulated: no plot
+    t = np.linspace(0, 5.3, 200)
+    for c in info.hold_corners():
+        d = tmp_path / "sim" / f"pixel_leak_{c.name}"
+        d.mkdir(parents=True)
+        np.savetxt(d / "hold.txt", np.column_stack([t, 2.3 + 1e-4 * t]))
+        (d / f"pixel_leak_{c.name}.out").write_text("ok\n")
+    bad = tmp_path / "sim" / f"pixel_leak_{info.hold_corners()[0].name}_pex"
+    bad.mkdir()
+    np.savetxt(bad / "hold.txt", np.column_stack([t[:3], t[:3]]))
+    (bad / "x.out").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")
+    assert datasheet._have(bad.name, "hold.txt") is None
+    p = datasheet.plot_pixel_hold()
+    assert p == tmp_path / "img" / "ds_pixel_hold.png" and p.is_file() and (tmp_path / "ds" / p.name).is_file()
