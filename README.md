@@ -88,6 +88,9 @@ The extracted view is taken as costly as the schematic one (the pixel's extracte
 slower; the buffer's were not available). 1640 independent jobs keep every core busy, so the wall time
 is ~CPU / cores; the longest single job (a buffer offset corner at 200 samples, split over 2 MC
 workers) is 10-25 min, far below the total.
+The 200/30 scaling of the Monte Carlo was checked on three 200-sample jobs (`--view schematic --corner
+mc_tt_27C_3v3 --only pixel_gain --only pixel_reset_track --only pixel_quiescent`, 7 min 52 s on 2
+workers): 76 s, 396 s and 422 s against 107 s, 460 s and 427 s predicted from their 30-sample decks.
 **TODO (lead): replace this estimate with the measured full run: `build/characterize/timing.json` holds
 the wall time, the core count and every job's time.**
 
