@@ -333,7 +333,7 @@ def run_loopgain(mode, view):
         if cur is not None and mode == "ci":
             curves[c.name] = cur
     if curves and view == "schematic":
-        bode_png(curves, BUILD / "img" / "buffer_loopgain.png")   # copied to docs/img by hand-off
+        bode_png(curves, BUILD / "img" / "buffer_loopgain.png")   # copied to docs/img by `make datasheet`
     return recs
 
 
@@ -642,7 +642,8 @@ def offset_figure(x):
     for j, v in enumerate(OFFSET_CM):
         m, s = float(x[:, j].mean()), float(x[:, j].std(ddof=1))
         det[f"vin_{v:g}V"] = dict(mean_mV=m, sigma_mV=s, three_sigma_mV=3 * s, abs_mean_plus_3sigma_mV=abs(m) + 3 * s,
-                                  max_abs_mV=float(np.abs(x[:, j]).max()))
+                                  max_abs_mV=float(np.abs(x[:, j]).max()),
+                                  values_mV=[round(float(y), 6) for y in x[:, j]])
     worst = max(det, key=lambda k: det[k]["abs_mean_plus_3sigma_mV"])
     return det[worst]["abs_mean_plus_3sigma_mV"], worst, det
 

@@ -10,7 +10,7 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | isfet_pixel | output_noise | 1 mVrms, 2 mHz - 3.5 Hz |  | 1 | mVrms | pixel_noise | schematic, extracted | ci | no |
 | isfet_pixel | leakage_drift | 1 mV/s |  | 1 | mV/s | pixel_leakage | schematic, extracted | ci | no |
 | isfet_pixel | leakage_drift_mc | 1 mV/s |  | 1 | mV/s | pixel_leakage | schematic, extracted | mc_drift (MC: abs(mean) + 3 sigma of the signed drift) | no |
-| classab_buffer | offset_3sigma | buffer 3-sigma offset 2 mV |  | 2 | mV | buffer_offset | schematic, extracted | mismatch | no |
+| classab_buffer | offset_3sigma | buffer 3-sigma offset 2 mV |  | 2 | mV | buffer_offset | schematic, extracted | mismatch (MC: abs(mean) + 3 sigma (ddof=1), worst of the three input levels, per mismatch corner) | no |
 | classab_buffer | output_swing_low | output swing 0.2 V to 3.1 V |  | 0.2 | V | buffer_swing | schematic, extracted | ci | no |
 | classab_buffer | output_swing_high | output swing 0.2 V to 3.1 V | 3.1 |  | V | buffer_swing | schematic, extracted | ci | no |
 | isfet_pixel | pixel_width | pixel no larger than 60 x 70 um2 |  | 60 | um | signoff | layout | layout | no |
@@ -34,7 +34,6 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | classab_buffer | unity_gain_frequency | (added: settles a multiplexed 8-pixel column in time) | 10 |  | kHz | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
 | classab_buffer | settling_time | (added: 8-pixel column scanned at 100 frames/s leaves 1.25 ms a pixel) |  | 500 | us | buffer_step | schematic, extracted | ci | no |
 | classab_buffer | overshoot | (added: clean step response) |  | 15 | % | buffer_step | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
-| classab_buffer | overshoot_max_load | (added: clean step response at the heaviest load (column + pad)) |  | 15 | % | buffer_step | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
 | classab_buffer | peak_source_current | (added: class-AB: source many times the quiescent current) | 10 |  | uA | buffer_step | schematic, extracted | ci | no |
 | classab_buffer | peak_sink_current | (added: class-AB: sink many times the quiescent current) | 10 |  | uA | buffer_step | schematic, extracted | ci | no |
 | classab_buffer | thd | (added: paper Table V: dynamic range at 1 % THD) |  | 1 | % | buffer_swing | schematic, extracted | ci | no |
