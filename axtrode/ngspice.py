@@ -64,6 +64,61 @@ def run(deck: str, name: str, timeout: int = 900) -> tuple[dict, str]:
     return meas, out
 
 
+# ---------------------------------------------------------------- floating nets with wiring R
+# A floating net (the pixel's gate fg: capacitors and gates only, no DC path) keeps its charge in
+# a transient only as well as the solver satisfies KCL on its nodes. A resistor is stamped as a
+# conductance G, so the LU solve leaves a KCL residual of ~eps*G*|V| on its nodes: with
+# extresist's sub-ohm straps between the Cf plates (G ~ 1.5 S, V ~ 2.3 V) that is ~1e-15 A, a
+# spurious current that the floating net integrates (3 mV/s on 290 fF, more than the real
+# junction leakage the benches measure). Written as a branch instead (V(a,b) = R*I, I an
+# unknown: a 0 V sense source plus a CCVS), a resistor puts only +-1 into the nodes' KCL rows,
+# so the net's charge is conserved to eps*|I|; the element is still exactly R (DC, AC, tran),
+# only without thermal noise.
+_SPLIT = re.compile(r"\.[nt]\d+$")   # extresist's <net>.n<k> / <net>.t<k> nodes of a split net
+
+
+def base_net(node: str) -> str:
+    return _SPLIT.sub("", node)
+
+
+def branch_resistors(text: str, nets) -> tuple[str, int]:
+    """Rewrite every resistor with both nodes on one of `nets` (after extresist's split) in branch
+    form: `Rk a b R` -> `Vk__s a k__m 0` + `Hk__r k__m b Vk__s R`. Returns (text, count)."""
+    nets = {n.lower() for n in nets}
+    out, n = [], 0
+    for line in text.split("\n"):
+        t = line.split()
+        if (len(t) >= 4 and t[0][0] in "Rr" and base_net(t[1].lower()) in nets
+                and base_net(t[2].lower()) in nets and "=" not in t[3]):
+            r = t[0]
+            out += [f"V{r}__s {t[1]} {r}__m 0", f"H{r}__r {r}__m {t[2]} V{r}__s {t[3]}"]
+            n += 1
+        else:
+            out.append(line)
+    return "\n".join(out), n
+
+
+def floating_branch_netlist(net: Path, nets) -> Path:
+    """`net` itself when no resistor sits on `nets`, else a copy (under build/sim/netlists, named
+    after the source path) with those resistors in branch form; what the benches include."""
+    text = Path(net).read_text()
+    new, n = branch_resistors(text, nets)
+    if not n:
+        return Path(net)
+    import hashlib
+    d = SIM / "netlists"
+    d.mkdir(parents=True, exist_ok=True)
+    dest = d / f"{Path(net).stem}_{hashlib.sha1(str(Path(net).resolve()).encode()).hexdigest()[:8]}_rbranch.spice"
+    head = (f"* {net}: resistors on the floating net(s) {', '.join(sorted(nets))} in branch form "
+            f"(axtrode.ngspice.branch_resistors: {n} R)\n")
+    body = head + new
+    if not dest.is_file() or dest.read_text() != body:
+        tmp = dest.with_suffix(f".{os.getpid()}.tmp")   # parallel corner processes: atomic replace
+        tmp.write_text(body)
+        os.replace(tmp, dest)
+    return dest
+
+
 # every run goes through the content-addressed cache (axtrode/simcache.py; AXTRODE_SIMCACHE=0: off)
 from .simcache import cached as _cached  # noqa: E402
 run = _cached(run)

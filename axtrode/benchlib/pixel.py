@@ -80,10 +80,17 @@ def _no_netlist(params, view, corners):
     return [_none(p, view, c, u, "no extracted netlist") for p, u in params for c in corners]
 
 
-def header(c: Corner, net: Path, mismatch=False, gmin=None) -> str:
+# the floating gate: its wiring R (extracted view) goes in branch form in every deck that
+# integrates its charge (ngspice.branch_resistors: a conductance-form sub-ohm R leaks ~1e-15 A
+# of solver residual into fg); the noise deck keeps the plain R, whose thermal noise it needs
+FLOATING_NETS = ("fg",)
+
+
+def header(c: Corner, net: Path, mismatch=False, gmin=None, r_branch=True) -> str:
     g = f".option gmin={gmin:g}\n" if gmin else ""
+    inc = ngspice.floating_branch_netlist(net, FLOATING_NETS) if r_branch else net
     return (f"* isfet_pixel bench at {c.name}\n{ngspice.corner_header(c, mismatch)}{g}"
-            f".include \"{net}\"\n{_wrappers(net)}"
+            f".include \"{inc}\"\n{_wrappers(net)}"
             f"vdd vdd 0 {c.vdd:g}\nvss vss 0 0\n"
             f"vref vref 0 {c.vdd - sizes()['vref_below_vdd_V']:g}\n")
 
@@ -347,7 +354,7 @@ N_PARAMS = [("output_noise", "mVrms")]
 
 def _noise_corner(c: Corner, net: Path, view: str):
     def go():
-        deck = (header(c, net, gmin=1e-20) + clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" + pixel(1) +
+        deck = (header(c, net, gmin=1e-20, r_branch=False) + clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" + pixel(1) +
                 sense_dc(["1"], c) + ".control\nop\nnoise v(out1) vre dec 20 2m 3.5\nsetplot noise2\n"
                 "let vno = onoise_total*1e3\nprint vno\n.endc\n.end\n")
         m, _ = ngspice.run(deck, f"pixel_noise_{c.name}{_tag(net)}")
