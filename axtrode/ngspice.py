@@ -64,43 +64,59 @@ def run(deck: str, name: str, timeout: int = 900) -> tuple[dict, str]:
     return meas, out
 
 
-# ---------------------------------------------------------------- floating nets with wiring R
+# ---------------------------------------------------------------- extracted wiring R in branch form
 # A floating net (the pixel's gate fg: capacitors and gates only, no DC path) keeps its charge in
 # a transient only as well as the solver satisfies KCL on its nodes. A resistor is stamped as a
 # conductance G, so the LU solve leaves a KCL residual of ~eps*G*|V| on its nodes: with
 # extresist's sub-ohm straps between the Cf plates (G ~ 1.5 S, V ~ 2.3 V) that is ~1e-15 A, a
-# spurious current that the floating net integrates (3 mV/s on 290 fF, more than the real
-# junction leakage the benches measure). Written as a branch instead (V(a,b) = R*I, I an
-# unknown: a 0 V sense source plus a CCVS), a resistor puts only +-1 into the nodes' KCL rows,
-# so the net's charge is conserved to eps*|I|; the element is still exactly R (DC, AC, tran),
-# only without thermal noise.
+# spurious current that the floating net integrates (several mV/s on 290 fF, far more than the
+# junction leakage the benches measure); on the driven nets (out: straps down to 0.027 Ohm) the
+# same residual reaches the sources' branch currents and stalls Newton at abstol 1e-18
+# ("Timestep too small ... vp1b#branch"). In branch form the node rows hold only the element's
+# current, so charge is conserved to eps*|I|. That current is still only known to ~ulp(V)/R
+# ~1e-15 A (a difference of two ~2.3 V node voltages), which a plain branch unknown (0 V sense
+# source + CCVS) turns into the same Newton stall; so the unknown is the current scaled by K:
+#   E: p = V(a) - V(b);  0 V sense + R/K (noiseless) from p: x = K*(V(a)-V(b))/R;  F: I(a->b) = x/K
+# which is exactly I = (V(a)-V(b))/R (DC, AC, transient; only without thermal noise), with x's
+# rounding ~K*1e-15 A, far below any abstol.
 _SPLIT = re.compile(r"\.[nt]\d+$")   # extresist's <net>.n<k> / <net>.t<k> nodes of a split net
+BRANCH_K = 1e-6
 
 
 def base_net(node: str) -> str:
     return _SPLIT.sub("", node)
 
 
-def branch_resistors(text: str, nets) -> tuple[str, int]:
-    """Rewrite every resistor with both nodes on one of `nets` (after extresist's split) in branch
-    form: `Rk a b R` -> `Vk__s a k__m 0` + `Hk__r k__m b Vk__s R`. Returns (text, count)."""
-    nets = {n.lower() for n in nets}
+def _scaled(val: str) -> str:
+    try:
+        return f"{float(val) / BRANCH_K:.12g}"
+    except ValueError:                 # a suffixed or expression value: let ngspice scale it
+        return f"{{{val}/{BRANCH_K:g}}}"
+
+
+def branch_resistors(text: str, nets=None) -> tuple[str, int]:
+    """Rewrite every resistor with both nodes on one of `nets` (after extresist's split; None:
+    every resistor) in the scaled branch form above (nodes <R>__p/<R>__q, elements
+    E/V/R/F<R>__*). Returns (text, count)."""
+    nets = None if nets is None else {n.lower() for n in nets}
     out, n = [], 0
     for line in text.split("\n"):
         t = line.split()
-        if (len(t) >= 4 and t[0][0] in "Rr" and base_net(t[1].lower()) in nets
-                and base_net(t[2].lower()) in nets and "=" not in t[3]):
-            r = t[0]
-            out += [f"V{r}__s {t[1]} {r}__m 0", f"H{r}__r {r}__m {t[2]} V{r}__s {t[3]}"]
+        if (len(t) >= 4 and t[0][0] in "Rr" and "=" not in t[3]
+                and (nets is None or (base_net(t[1].lower()) in nets and base_net(t[2].lower()) in nets))):
+            r, a, b, val = t[0], t[1], t[2], t[3]
+            out += [f"E{r}__e {r}__p 0 {a} {b} 1", f"V{r}__s {r}__p {r}__q 0",
+                    f"{r}__k {r}__q 0 {_scaled(val)} noisy=0", f"F{r}__f {a} {b} V{r}__s {1 / BRANCH_K:g}"]
             n += 1
         else:
             out.append(line)
     return "\n".join(out), n
 
 
-def floating_branch_netlist(net: Path, nets) -> Path:
-    """`net` itself when no resistor sits on `nets`, else a copy (under build/sim/netlists, named
-    after the source path) with those resistors in branch form; what the benches include."""
+def branch_netlist(net: Path, nets=None) -> Path:
+    """`net` itself when it has no resistor (on `nets`; None: any), else a copy (under
+    build/sim/netlists, named after the source path) with those resistors in branch form; what
+    the pixel benches include."""
     text = Path(net).read_text()
     new, n = branch_resistors(text, nets)
     if not n:
@@ -109,7 +125,7 @@ def floating_branch_netlist(net: Path, nets) -> Path:
     d = SIM / "netlists"
     d.mkdir(parents=True, exist_ok=True)
     dest = d / f"{Path(net).stem}_{hashlib.sha1(str(Path(net).resolve()).encode()).hexdigest()[:8]}_rbranch.spice"
-    head = (f"* {net}: resistors on the floating net(s) {', '.join(sorted(nets))} in branch form "
+    head = (f"* {net}: resistors on {'every net' if nets is None else ', '.join(sorted(nets))} in branch form "
             f"(axtrode.ngspice.branch_resistors: {n} R)\n")
     body = head + new
     if not dest.is_file() or dest.read_text() != body:

@@ -57,7 +57,7 @@ def wrapper(net: Path) -> str:
 def header(c: Corner, net: Path) -> str:
     ps = px.sizes()
     return (f"* isfet_frontend bench at {c.name}\n{ngspice.corner_header(c)}.option gmin={GMIN:g}\n"
-            f".include \"{ngspice.floating_branch_netlist(net, px.FLOATING_NETS)}\"\n{wrapper(net)}"
+            f".include \"{ngspice.branch_netlist(net)}\"\n{wrapper(net)}"
             f"vdd vdd 0 {c.vdd:g}\nvss vss 0 0\nvmid vmid 0 {c.vdd / 2:g}\n"
             f"vref vref 0 {c.vdd - ps['vref_below_vdd_V']:g}\n"
             f"ibp 0 ibias_pix dc {ps['ibias_nA']:g}n\nibb 0 ibias_buf dc {bl.ibias_A():g}\n")

@@ -80,15 +80,13 @@ def _no_netlist(params, view, corners):
     return [_none(p, view, c, u, "no extracted netlist") for p, u in params for c in corners]
 
 
-# the floating gate: its wiring R (extracted view) goes in branch form in every deck that
-# integrates its charge (ngspice.branch_resistors: a conductance-form sub-ohm R leaks ~1e-15 A
-# of solver residual into fg); the noise deck keeps the plain R, whose thermal noise it needs
-FLOATING_NETS = ("fg",)
-
-
+# the extracted wiring R (extresist on fg and out) goes in branch form in every deck that
+# integrates charge (ngspice.branch_resistors): in conductance form its sub-ohm straps leak
+# ~1e-15 A of solver residual into the floating gate and stall Newton at abstol 1e-18. The noise
+# deck (small-signal only) keeps the plain R, whose thermal noise it needs.
 def header(c: Corner, net: Path, mismatch=False, gmin=None, r_branch=True) -> str:
     g = f".option gmin={gmin:g}\n" if gmin else ""
-    inc = ngspice.floating_branch_netlist(net, FLOATING_NETS) if r_branch else net
+    inc = ngspice.branch_netlist(net) if r_branch else net
     return (f"* isfet_pixel bench at {c.name}\n{ngspice.corner_header(c, mismatch)}{g}"
             f".include \"{inc}\"\n{_wrappers(net)}"
             f"vdd vdd 0 {c.vdd:g}\nvss vss 0 0\n"
