@@ -59,6 +59,20 @@ Vtc - Cp (358.6 fF design) into `fg`. Sense-phase small-signal analyses get thei
 1e19 H inductor fg-out (DC short = the reset point, > 400x |Z(Cf)| at 2 mHz; a 1e15-1e17 Ohm resistor
 was tried and fails: the hot switch junction pins fg instead and the OTA rails).
 
+Extracted view: the wiring R that extresist adds (fg, out) is included in **branch form**
+(`ngspice.branch_resistors`, copy under `build/sim/netlists/`; the published netlist keeps plain R).
+A plain SPICE resistor is a conductance G in the node rows, and the LU solve meets KCL there only to
+~eps*G*|V|: with the sub-ohm straps between the Cf plates on fg (0.39-1.9 Ohm, G up to 2.6 S, V ~ 2.3 V)
+that is ~1e-15 A of numerical current, which the floating gate integrates (out ran away by ~11 mV/s at
+tt, tracking_error 25-53 mV, pH sensitivity -50..-62 %); with out's 0.027-0.05 Ohm straps the
+residual also reaches the clock sources' branch currents and stalls Newton at the hold benches'
+abstol 1e-18 ("Timestep too small ... vp1b#branch"). Scaling R on fg by 0.1/1/10/1000 scaled the
+error by ~1/R (a toy fg net of three capacitors and two 0.665 Ohm resistors drifts 5.5 mV/s, and
+10x less at 10x lower |V|: roundoff, not physics). In branch form (E: p = V(a)-V(b); a 0 V sense and
+R/K, K = 1e-6, noiseless; F: I = x/K) the node rows carry only the element current, the element is
+still exactly R, and its current unknown is scaled below any abstol. The noise deck is small-signal
+and keeps the plain R (thermal noise). `tests/test_floating_net_r.py` holds the planted fault.
+
 | bench | what |
 |---|---|
 | pixel_quiescent | op in sense phase: IDD and the ISFET drain current; MC (30 samples, seed 20261216) of the bias current, reported as the mean +/- 3 sigma edge farther from 100 nA |
