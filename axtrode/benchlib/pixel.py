@@ -393,7 +393,9 @@ def _gain_corner(c: Corner, net: Path, view: str):
 
 def _mc_op_deck(c, net, body_ctl_per_sample, n, seed, prelude_net, post):
     loop = "\n".join(f"setseed {seed + i}\nmc_source\n" + body_ctl_per_sample(i) for i in range(n))
-    return (header(c, net, mismatch=True, gmin=1e-20) + prelude_net + ".control\n" + loop + "\n" + post + "\n.endc\n.end\n")
+    # op/ac per sample: no charge is integrated, so the plain R is exact here, and the branch
+    # form's 1e6 F gains upset the op's gmin stepping (reset_level_difference_3sigma 16.6 mV vs 8.49)
+    return (header(c, net, mismatch=True, gmin=1e-20, r_branch=False) + prelude_net + ".control\n" + loop + "\n" + post + "\n.endc\n.end\n")
 
 
 def _gain_mc(net: Path, view: str, mode: str):
