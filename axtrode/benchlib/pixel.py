@@ -80,10 +80,15 @@ def _no_netlist(params, view, corners):
     return [_none(p, view, c, u, "no extracted netlist") for p, u in params for c in corners]
 
 
-def header(c: Corner, net: Path, mismatch=False, gmin=None) -> str:
+# the extracted wiring R (extresist on fg and out) goes in branch form in every deck that
+# integrates charge (ngspice.branch_resistors): in conductance form its sub-ohm straps leak
+# ~1e-15 A of solver residual into the floating gate and stall Newton at abstol 1e-18. The noise
+# deck (small-signal only) keeps the plain R, whose thermal noise it needs.
+def header(c: Corner, net: Path, mismatch=False, gmin=None, r_branch=True) -> str:
     g = f".option gmin={gmin:g}\n" if gmin else ""
+    inc = ngspice.branch_netlist(net) if r_branch else net
     return (f"* isfet_pixel bench at {c.name}\n{ngspice.corner_header(c, mismatch)}{g}"
-            f".include \"{net}\"\n{_wrappers(net)}"
+            f".include \"{inc}\"\n{_wrappers(net)}"
             f"vdd vdd 0 {c.vdd:g}\nvss vss 0 0\n"
             f"vref vref 0 {c.vdd - sizes()['vref_below_vdd_V']:g}\n")
 
@@ -354,7 +359,7 @@ N_PARAMS = [("output_noise", "mVrms")]
 
 def _noise_corner(c: Corner, net: Path, view: str):
     def go():
-        deck = (header(c, net, gmin=1e-20) + clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" + pixel(1) +
+        deck = (header(c, net, gmin=1e-20, r_branch=False) + clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" + pixel(1) +
                 sense_dc(["1"], c) + ".control\nop\nnoise v(out1) vre dec 20 2m 3.5\nsetplot noise2\n"
                 "let vno = onoise_total*1e3\nprint vno\n.endc\n.end\n")
         m, _ = ngspice.run(deck, f"pixel_noise_{c.name}{_tag(net)}")
@@ -395,7 +400,9 @@ def _gain_corner(c: Corner, net: Path, view: str):
 
 def _mc_op_deck(c, net, body_ctl_per_sample, n, seed, prelude_net, post):
     loop = "\n".join(f"setseed {seed + i}\nmc_source\n" + body_ctl_per_sample(i) for i in range(n))
-    return (header(c, net, mismatch=True, gmin=1e-20) + prelude_net + ".control\n" + loop + "\n" + post + "\n.endc\n.end\n")
+    # op/ac per sample: no charge is integrated, so the plain R is exact here, and the branch
+    # form's 1e6 F gains upset the op's gmin stepping (reset_level_difference_3sigma 16.6 mV vs 8.49)
+    return (header(c, net, mismatch=True, gmin=1e-20, r_branch=False) + prelude_net + ".control\n" + loop + "\n" + post + "\n.endc\n.end\n")
 
 
 def _gain_mc(net: Path, view: str, mode: str):
