@@ -18,7 +18,9 @@ CELL = "isfet_frontend"
 PIXEL, BUFFER = "isfet_pixel", "classab_buffer"
 # sub-cell pin -> front-end net (pins not listed keep their name)
 PIN_MAP = {PIXEL: {"ibias": "ibias_pix", "out": "pix_out"},
-           BUFFER: {"ibias": "ibias_buf", "in": "pix_out"}}
+           BUFFER: {"ibias": "ibias_buf", "in": "buf_in"}}
+# front-end nets that are no pin: the buffer input, behind the isolation pfet XMISO
+INTERNAL = ("buf_in",)
 INST = {PIXEL: "Xpix", BUFFER: "Xbuf"}
 
 
@@ -43,7 +45,7 @@ def top_text(subs: dict, tree=None) -> str:
         if have != want:
             raise netlist.NetlistError(
                 f"{CELL}.spice.in: {inst} connects {have}, but {cell}'s pins give {want}")
-        extra = [n for n in want if n not in pins]
+        extra = [n for n in want if n not in pins and n not in INTERNAL]
         if extra:
             raise netlist.NetlistError(f"{CELL}.spice.in: {cell} pins {extra} are not front-end pins")
     return top

@@ -109,3 +109,12 @@ buffer:
   pair_n_l: 10.0
   cc_w: 40.0
   cc_l: 40.0
+frontend:
+  iso_w: 0.42
+  iso_l: 20.0
+  iso_ad: 0.1197
+  iso_as: 0.1197
+  iso_pd: 1.41
+  iso_ps: 1.41
+  iso_r_min_MOhm: 0.676
+  iso_r_max_MOhm: 2.267

@@ -18,8 +18,12 @@ def test_netlist_has_both_blocks_and_no_black_box():
     assert {fe.CELL, fe.PIXEL, fe.BUFFER} <= defined
     # every subcircuit instance of the top resolves to a subcircuit defined in the file
     top = re.search(rf"(?ims)^\.subckt\s+{fe.CELL}\b.*?^\.ends", text).group(0)
-    used = {l.split()[-1].lower() for l in top.splitlines() if l[:1] in "Xx"}
+    used = {l.split()[-1].lower() for l in top.splitlines() if l[:1] in "Xx" and "=" not in l.split()[-1]}
     assert used == {fe.PIXEL, fe.BUFFER}
+    # the only other element is the isolation pfet, a kit device (no ideal element)
+    prims = [l.split() for l in top.splitlines() if l[:1] in "Xx" and "=" in l.split()[-1]]
+    assert [p[5] for p in prims] == ["sky130_fd_pr__pfet_g5v0d10v5"]
+    assert not any(l[:1] in "RrCcLlEeGgVvIi" for l in top.splitlines())
     # the subcircuits are the ones the block benches render
     for c in (fe.PIXEL, fe.BUFFER):
         assert netlist.render(c).read_text() in text
@@ -27,7 +31,7 @@ def test_netlist_has_both_blocks_and_no_black_box():
 
 def test_miswired_instance_is_caught(tmp_path, monkeypatch):
     tpl = (netlist.NETLIST / f"{fe.CELL}.spice.in").read_text()
-    bad = tpl.replace("Xbuf vdd vss ibias_buf pix_out out", "Xbuf vdd vss ibias_buf out pix_out")
+    bad = tpl.replace("Xbuf vdd vss ibias_buf buf_in out", "Xbuf vdd vss ibias_buf out buf_in")
     assert bad != tpl
     d = tmp_path / "netlist"
     d.mkdir()

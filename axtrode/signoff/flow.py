@@ -36,6 +36,8 @@ PEX_DIR = BUILD / "pex"
 PEX_NETS = {"isfet_pixel": ("fg", "out"), "classab_buffer": ("out",),
             "isfet_frontend": ("fg", "pix_out", "out")}
 PEX_CELLS = tuple(PEX_NETS)
+# the nets Cf lies between, per cell (the pixel's own output; the front-end's pixel output)
+CF_NETS = {"isfet_pixel": ("fg", "out"), "isfet_frontend": ("fg", "pix_out")}
 
 
 def cell_dims(gds: Path, cell: str):
@@ -161,7 +163,7 @@ def block_pex(cell, recs, schematic: Path, dest_dir: Path = None) -> Path | None
         return None
     p = write_pex(cell, Path(pex), schematic, dest_dir)
     meta = {"cell": cell, "published": True, "netlist": str(p), "resist_nets": list(PEX_NETS.get(cell, ()))}
-    meta.update(pex_summary(p.read_text()))
+    meta.update(pex_summary(p.read_text(), CF_NETS.get(cell, ("fg", "out"))))
     info.write_text(json.dumps(meta, indent=1))
     return p
 
@@ -203,5 +205,7 @@ def pex_summary(text: str, pair=("fg", "out")) -> dict:
     out = {"resistors": nr, "capacitors": nc}
     if drawn:
         out.update({f"C_{a}_{b}_drawn_fF": round(drawn, 3), f"C_{a}_{b}_parasitic_fF": round(par, 3),
-                    f"C_{a}_{b}_fF": round(drawn + par, 3)})
+                    f"C_{a}_{b}_fF": round(drawn + par, 3),
+                    "cf_nets": [a, b], "cf_drawn_fF": round(drawn, 3), "cf_parasitic_fF": round(par, 3),
+                    "cf_fF": round(drawn + par, 3)})
     return out

@@ -5,7 +5,7 @@ against its limit, the area against its row, whether the PEX netlist was publish
 not), extracted Cf (drawn + parasitic, build/pex/<cell>.json) and the gain error that Cf
 shift alone gives (the gain is Cp/Cf); the layout faults planted in the block and whether
 their check caught them (build/faults/blocks/log.json); a one-line summary per kit cell.
---png renders docs/img/layout_<cell>.png for any block that has none yet.
+--png renders docs/img/layout_<cell>.png of every generated block.
 """
 from __future__ import annotations
 
@@ -35,6 +35,11 @@ def _fmt(v, unit):
     if v is None:
         return "not measured"
     return f"{int(v)}" if unit == "count" else f"{v:.1f}"
+
+
+def _cf_design_fF() -> float:
+    from ..benchlib.pixel import sizes
+    return float(sizes()["cf_fF"])
 
 
 def block_section(cell: str, recs: list, rows: dict) -> list:
@@ -72,11 +77,14 @@ def block_section(cell: str, recs: list, rows: dict) -> list:
         out.append(f"PEX netlist: published (`build/pex/{cell}.spice`): C everywhere (cthresh 0), "
                    f"extresist R on {', '.join(info.get('resist_nets', [])) or 'no net'} "
                    f"({info['resistors']} R, {info['capacitors']} C).")
-        if "C_fg_out_fF" in info:
-            d, par, tot = info["C_fg_out_drawn_fF"], info["C_fg_out_parasitic_fF"], info["C_fg_out_fF"]
-            out.append(f"Extracted Cf (fg–out): {tot:.2f} fF = {d:.2f} fF drawn (MIM units, model "
-                       f"formula) + {par:.3f} fF parasitic; the parasitic alone moves the gain Cp/Cf by "
-                       f"{(d / tot - 1) * 100:.2f} % from the parasitic alone.")
+        if "cf_fF" in info:
+            d, par, tot = info["cf_drawn_fF"], info["cf_parasitic_fF"], info["cf_fF"]
+            a, b = info["cf_nets"]
+            design = _cf_design_fF()
+            out.append(f"Extracted Cf ({a}–{b}): {tot:.2f} fF = {d:.2f} fF drawn (MIM units, model "
+                       f"formula) + {par:.3f} fF parasitic; design {design:g} fF, so the gain Cp/Cf "
+                       f"is off by {(design / tot - 1) * 100:+.2f} % "
+                       f"({(d / tot - 1) * 100:+.2f} % of it from the parasitic).")
     log = _load(BUILD / "faults" / "blocks" / "log.json") or {}
     mine = {k.split(" ", 1)[1]: v for k, v in log.items() if k.startswith(cell + " ") and "clean_" not in k}
     if mine:
@@ -104,26 +112,25 @@ def kit_section() -> list:
     return out + [""]
 
 
-def render_missing_pngs():
+def render_pngs():
     from ..layout.kit import LAYOUT_DIR
     from ..layout.render import render
     made = []
     for gds in sorted(LAYOUT_DIR.glob("*.gds")):
         if gds.stem.startswith("kit_"):
             continue
-        png = IMG / f"layout_{gds.stem}.png"
-        if not png.is_file():
-            made.append(render(gds, gds.stem, png, 800, 800))
+        # always redrawn: a PNG of an older layout would contradict the counts beside it
+        made.append(render(gds, gds.stem, IMG / f"layout_{gds.stem}.png", 800, 800))
     return made
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m axtrode.signoff.report")
-    ap.add_argument("--png", action="store_true", help="render docs/img/layout_<cell>.png where missing")
+    ap.add_argument("--png", action="store_true", help="render docs/img/layout_<cell>.png of every generated block")
     ap.add_argument("--out", default=str(DOC))
     a = ap.parse_args(argv)
     if a.png:
-        for p in render_missing_pngs():
+        for p in render_pngs():
             print(f"wrote {p}")
     rows = {r.key: r for r in spec.load() if r.bench == "signoff"}
     blocks = sorted({r.block for r in spec.load() if r.bench == "signoff"})

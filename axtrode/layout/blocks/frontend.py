@@ -5,9 +5,11 @@ same rendered netlists the benches simulate) and are copied in flat, their inter
 kept apart by a prefix; only the front-end nets (axtrode.frontend.PIN_MAP) join. Floorplan:
 the buffer at the bottom, the pixel above it (its met5 sense plate on top, free of other
 metal), a gap of `plan.frontend.gap` between the two so wells, HVI and rings of the blocks
-stay apart. The kit router joins vdd, vss and pix_out (pixel out -> buffer in) on li..met3,
+stay apart. The kit router joins vdd and vss of the blocks on li..met3,
 keeping met3 1.34 um off every capm (Magic's rule) with temporary blockers, as the buffer
-generator does. The LVS schematic is the rendered front-end netlist with each block's
+generator does. The isolation pfet XMISO (pixel out -> buffer in, axtrode/sizing/frontend.py)
+is a kit pfet with its own n+ ring, placed beside the pixel above the buffer; the router joins
+pix_out (pixel -> its drain), buf_in (its source -> buffer in), its gate to vss and ring to vdd. The LVS schematic is the rendered front-end netlist with each block's
 dummies added inside its own subcircuit.
 """
 from __future__ import annotations
@@ -20,7 +22,15 @@ from ..rules import R, snap
 from .common import BlockRouter, bridge_pairs, close_gaps, drop_close_cuts, lvs_schematic
 
 CELL = fe.CELL
-JOIN = ("vdd", "vss", "pix_out")     # nets routed between the two blocks
+JOIN = ("vdd", "vss")                # nets routed between the two blocks
+# the isolation pfet's terminals -> front-end nets (netlist/isfet_frontend.spice.in, XMISO)
+ISO_NETS = {"D": "pix_out", "G": "vss", "S": "buf_in", "B": "vdd"}
+
+
+def _iso_canvas():
+    from ..prims import mos
+    s = netlist.sizes()["frontend"]
+    return mos("iso", "p", s["iso_w"], s["iso_l"])
 LAYERS = ("li", "met1", "met2", "met3")
 
 
@@ -55,6 +65,13 @@ def build(name=CELL, texts=None):
         placed = cv.place(sub, dx=dx, dy=dy, netmap=nm, prefix=fe.INST[cell])
         for p, port in placed.items():
             ports.setdefault(nm[p], []).append(port)
+    # the isolation pfet (XMISO, axtrode/sizing/frontend.py) beside the pixel, above the buffer
+    iso = _iso_canvas()
+    ib = iso.bbox()
+    right = bb[2] + bx - (pb[2] + px) - 2 * gap
+    ix = snap(pb[2] + px + gap - ib[0]) if right >= ib[2] - ib[0] else snap(pb[0] + px - gap - ib[2])
+    iy = snap(bb[3] + by + gap - ib[1])
+    iso_placed = cv.place(iso, dx=ix, dy=iy, netmap=ISO_NETS, prefix="Xiso")
     # join the shared nets: one terminal (the block's pin) per block
     ko = R("capm.othermet3.s") - R("met3.s")
     blockers = [cv.rect("met3", r.x1 - ko, r.y1 - ko, r.x2 + ko, r.y2 + ko, "__capm_keepout__")
@@ -76,10 +93,26 @@ def build(name=CELL, texts=None):
         return (abs((a[1][0] + a[1][2]) / 2 - (b[1][0] + b[1][2]) / 2) +
                 abs((a[1][1] + a[1][3]) / 2 - (b[1][1] + b[1][3]) / 2))
 
-    for net in JOIN:
-        tb = cands(buf, fe.BUFFER, bx, by, net)
-        tp = cands(pix, fe.PIXEL, px, py, net)
-        terms = list(min(((a, b) for a in tp for b in tb), key=lambda ab: dist(*ab)))
+    def iso_term(net):
+        t = next(p for k, p in iso_placed.items() if ISO_NETS[k] == net)
+        return [(t.layer, t.box)]
+
+    def block_terms(net):
+        out = []
+        for sub, cell, dx, dy in ((buf, fe.BUFFER, bx, by), (pix, fe.PIXEL, px, py)):
+            inv = {v: k for k, v in fe.PIN_MAP[cell].items()}
+            if inv.get(net, net) in sub.ports:
+                out += cands(sub, cell, dx, dy, net)
+        return out
+
+    joins = [(net, cands(pix, fe.PIXEL, px, py, net), cands(buf, fe.BUFFER, bx, by, net))
+             for net in JOIN]
+    joins += [("pix_out", cands(pix, fe.PIXEL, px, py, "pix_out"), iso_term("pix_out")),
+              ("buf_in", iso_term("buf_in"), cands(buf, fe.BUFFER, bx, by, "buf_in")),
+              ("vss", iso_term("vss"), block_terms("vss")),
+              ("vdd", iso_term("vdd"), block_terms("vdd"))]
+    for net, ta, tb in joins:
+        terms = list(min(((a, b) for a in ta for b in tb), key=lambda ab: dist(*ab)))
         x1 = min(b[0] for _, b in terms)
         y1 = min(b[1] for _, b in terms)
         x2 = max(b[2] for _, b in terms)

@@ -93,6 +93,23 @@ compensation, so no right-half-plane zero at gm_out/C_c, which with gm_out this 
 The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensation only pushes up: it is conservative. Predicted UGF 46.2 kHz
 (mid common mode; 21.9 kHz with one pair), PM 61 deg at max load, 77 deg at min load.
 
+## isfet_frontend: isolation resistor on the buffer input
+
+The class-AB buffer's input admittance has a negative real part (about -0.5 uS near 30 kHz: the follower's bootstrap of the large input pairs' Cgs lags above a few kHz). On the pixel output it sustained a ~37 kHz limit cycle in the sense phase (pH 5/6 steps +6 % / 6..19 mV off) although each block alone is stable. A series resistance of 0.2..0.3 MOhm stops it (ideal-R sweep in the front-end pH bench); it is drawn as one pfet W=0.42 L=20 um, gate on vss, body on vdd (XMISO), required >= 0.5 MOhm. The buffer input is a gate: no DC drop, noise negligible.
+
+| corner | pixel level V | R MOhm |
+|---|---|---|
+| tt_27C_3v3 | 2 | 1.97 |
+| tt_27C_3v3 | 2.7 | 0.916 |
+| ss_85C_3v0 | 2 | 2.27 |
+| ss_85C_3v0 | 2.7 | 1.13 |
+| ff_-40C_3v6 | 2 | 1.63 |
+| ff_-40C_3v6 | 2.7 | 0.676 |
+| ff_85C_3v6 | 2 | 2.12 |
+| ff_85C_3v6 | 2.7 | 1.03 |
+
+Smallest 0.676 MOhm: 1.4x the requirement.
+
 ## Predicted margins against the specification
 
 | block | parameter | predicted | unit | limit | brief | margin | from |
