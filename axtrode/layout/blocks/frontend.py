@@ -76,6 +76,11 @@ def build(name=CELL, texts=None):
     ko = R("capm.othermet3.s") - R("met3.s")
     blockers = [cv.rect("met3", r.x1 - ko, r.y1 - ko, r.x2 + ko, r.y2 + ko, "__capm_keepout__")
                 for r in list(cv.rects) if r.layer == "capm"]
+    # and wide met3 (MIM bottom plates, the blocks' wide straps) keeps met3.s.wide (met3.3d)
+    kw = R("met3.s.wide") - R("met3.s")
+    blockers += [cv.rect("met3", r.x1 - kw, r.y1 - kw, r.x2 + kw, r.y2 + kw, "__capm_keepout__")
+                 for r in list(cv.rects)
+                 if r.layer == "met3" and min(r.x2 - r.x1, r.y2 - r.y1) > R("met3.wide")]
     unrouted = []
     # of each block's own router terminals of the net, the pair nearest each other (short
     # joins; the blocks keep their internal routing); a block without terminals: its pin
