@@ -64,6 +64,7 @@ RULES = {
     "nwell.s.mv": 2.0,         # nwell.8
     "hvi.enc": 0.18,           # hvi enclosure of MV content (margin)
     "hvi.w": 0.6,              # hvi.1
+    "lu.tap.dist": 15.0,       # LU.2/LU.3 (Magic): every diff closer than this to a tap
     # --- back end
     "li.w": 0.17, "li.s": 0.17, "li.licon.enc": 0.08,
     "mcon.w": 0.17, "mcon.s": 0.19, "li.mcon.enc": 0.0,

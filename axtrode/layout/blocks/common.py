@@ -35,7 +35,8 @@ class Group:
     stubs of each row run to the nearest ring side). rows: [[(name, core, {D,G,S: net}), ...], ...].
     Draws into a fresh Canvas at the origin; place it with Group.place(cv, dx, dy)."""
 
-    def __init__(self, name, kind, rows, bulk, chan=None, xpad=0.0, ypad=0.0, width=None):
+    def __init__(self, name, kind, rows, bulk, chan=None, xpad=0.0, ypad=0.0, width=None,
+                 mid_tap=None):
         self.name, self.kind, self.bulk = name, kind, bulk
         cv = self.cv = Canvas(name)
         gap = unit_gap()
@@ -66,6 +67,14 @@ class Group:
                         y1, y2 = yoff2 - y2, yoff2 - y1
                     self.terms[netmap[pn]].append((layer, (x1 + x, y1, x2 + x, y2)))
                 x = snap(x + core.xmax + gap)
+        if mid_tap is None and len(rows) > 1:
+            # the diffusion edges facing the channel are farthest from the ring: a tap strip
+            # across the channel (joined to both ring sides) when they sit near LU.2/LU.3
+            dwf = max(c.wf for r in rows for _, c, _ in r)
+            near = min(dwf - ybots[0], dwf - ybots[1]) + gy + TW / 2
+            mid_tap = near > R("lu.tap.dist") - 2.0
+        if mid_tap and len(rows) > 1:
+            self._mid_tap(ring_in, tops[0], chan, "p" if kind == "n" else "n", bulk)
         self.outer, _ = guard_ring(cv, *ring_in, "p" if kind == "n" else "n", bulk)
         wells(cv, kind, self.outer)
         X1, Y1, X2, Y2 = self.outer
@@ -78,6 +87,24 @@ class Group:
         self.terms[bulk].append(("met1", self.ring_top))
         self.w = X2 - X1
         self.h = Y2 - Y1
+
+    def _mid_tap(self, ring_in, y_chan, chan, tkind, bulk):
+        """A tap strip (TW tall) centred in the channel between the rows, from ring side to
+        ring side (its tap abuts the ring's), licons + li along it (li only: the rows' met1
+        drain straps and the routes keep met1 over it)."""
+        cv = self.cv
+        lw, le = R("licon.w"), R("li.licon.enc")
+        cy = snap(y_chan + chan / 2)
+        x1, x2 = ring_in[0], ring_in[2]
+        need = max(TW / 2 + R("impl.enc"), lw / 2 + le + R("li.s"))
+        if chan / 2 < need - 1e-9:
+            raise ValueError(f"{self.name}: channel {chan} too narrow for a tap strip")
+        cv.rect("tap", x1 - GRID, cy - TW / 2, x2 + GRID, cy + TW / 2)
+        e = R("impl.enc")
+        cv.rect("psdm" if tkind == "p" else "nsdm", x1, cy - TW / 2 - e, x2, cy + TW / 2 + e)
+        ex = R("plan.ring.cut.gap")
+        cut_array(cv, "licon", x1 + ex, cy - lw / 2, x2 - ex, cy + lw / 2)
+        cv.rect("li", x1 + ex - le, cy - lw / 2 - le, x2 - ex + le, cy + lw / 2 + le, bulk)
 
     def place(self, top: Canvas, dx, dy, terms):
         """Place so that the ring's outer lower-left corner lands at (dx, dy)."""
