@@ -140,3 +140,34 @@ The remaining gap to the spec row is area: 29 408 um^2 against 24 000 um^2. With
 gate; the p pair with one-finger L=20 dummies at both ends of each ABBA row sets the width.
 What would close it: stacked fold rows sharing source/drain straps, the pairs' dummies as a
 shared dummy column, and packing the short devices into the ends of the long-L rows.
+
+## isfet_frontend: pixel + isolation pfet + buffer as one cell
+
+![isfet_frontend](img/layout_isfet_frontend.png)
+
+`axtrode/layout/blocks/frontend.py` copies the two blocks in flat from their own generators
+(the pixel from `pixel.py`, the buffer's canvas from its cache, both built from the same
+rendered netlists the benches simulate), their internal nets kept apart by the prefixes
+`Xpix/`, `Xbuf/`. Floorplan: the buffer at the bottom, the pixel above it (`plan.frontend.gap`
+= 3 um between the blocks' rings, > nwell.s.mv), its `out` pin over the buffer's `in`; the
+isolation pfet XMISO (kit `mos`, W=0.42 L=20, its own n+ ring and nwell) beside the pixel,
+above the buffer. The kit router joins vdd and vss of the blocks and the four terminals of
+XMISO (pix_out = pixel out -> drain, buf_in = source -> buffer in, gate -> vss, ring -> vdd) on
+li..met3, with temporary met3 blockers keeping 1.34 um from every capm and met3.s.wide from
+every met3 wider than 3 um (met3.3d / m3.3cd).
+
+Why XMISO (axtrode/sizing/frontend.py, docs/sizing.md): the buffer's input conductance is
+negative near 30 kHz (about -0.5 uS: the follower's bootstrap of its large input pairs' Cgs
+lags); with the buffer input straight on the pixel output the front-end sat in a ~37 kHz,
+20..40 mVpp limit cycle in the sense phase below the reset level (end-to-end pH sensitivity
++6 %, linearity 6..19 mV at the CI corners) although each block alone is stable. A series
+0.2..0.3 MOhm stops it; the always-on pfet gives 0.68..2.3 MOhm over the CI corners and the
+pixel output range. Fault `frontend_no_isolation` (XMISO removed) is caught by the pH
+linearity row.
+
+LVS compares against `build/layout/isfet_frontend.spice`: the rendered pixel and buffer
+subcircuits, each with the dummies its layout carries, and the top cell of
+`netlist/isfet_frontend.spice.in` (no black boxes). Sign-off counts, area and extracted Cf:
+docs/signoff.md. Size: 93.0 x 378.7 um = 35 220 um^2 (rows: area <= 30 000, height <= 260
+fail): the buffer as generated now is 93 x 306 um (28 472 um^2 against its own 24 000 row);
+the front-end rows were set for a 127 um wide, ~190 um tall buffer and its 24 000 um^2 budget.

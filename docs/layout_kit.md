@@ -60,9 +60,9 @@ signs off the long sweep.
 Base cell `mos("flt_nfet", "n", W=4, L=0.5, nf=4, dummies=1)` against its hand-written
 reference `tests/cases/layout/flt_nfet.spice`; each check must pass the clean cell and fail
 the edited one. The same five faults are planted in the real blocks by
-`axtrode/faultlib/block_faults.py` (generic over a cell and named targets: isfet_pixel, and
-isfet_frontend once its generator is there); see docs/signoff.md for what each planted and
-counted. In the pixel, the p+ ring around the OTA pair deleted leaves Magic and KLayout DRC
+`axtrode/faultlib/block_faults.py` (generic over a cell and named targets: isfet_pixel and
+isfet_frontend, where they hit the pixel's OTA pair ring and the front-end's pix_out); see
+docs/signoff.md for what each planted and counted. In the pixel, the p+ ring around the OTA pair deleted leaves Magic and KLayout DRC
 at 0: only the ring check catches it.
 
 | fault | edit | check |
