@@ -68,3 +68,19 @@ def test_extracted_cf_is_drawn_plus_parasitic():
     s = pex_summary(PEX)
     assert abs(s["C_fg_out_drawn_fF"] - round(mim_cap_fF(5, 5), 3)) < 1e-9
     assert s["C_fg_out_parasitic_fF"] == 0.25 and s["resistors"] == 2
+
+
+def test_frontend_cf_is_taken_between_fg_and_the_pixel_output(tmp_path):
+    """isfet_frontend's Cf lies between fg and pix_out (CF_NETS), not fg and out."""
+    sch = tmp_path / "isfet_frontend.spice"
+    sch.write_text(".subckt isfet_frontend fg pix_out out\nX1 fg pix_out sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n"
+                   ".ends isfet_frontend\n")
+    pex = tmp_path / "fe_pex.spice"
+    pex.write_text(".subckt isfet_frontend out pix_out fg\nX1 fg.t1 pix_out sky130_fd_pr__cap_mim_m3_1 l=5 w=5\n"
+                   "R0 fg fg.t1 1.5\nC0 fg pix_out 0.5f\nC1 fg out 0.25f\n.ends\n")
+    recs = [results.record("isfet_frontend", p, "layout", "layout", 0, "count",
+                           **({"pex": str(pex)} if p == "lvs" else {})) for p in STEPS]
+    out = tmp_path / "pex"
+    assert block_pex("isfet_frontend", recs, sch, out)
+    info = json.loads((out / "isfet_frontend.json").read_text())
+    assert info["cf_nets"] == ["fg", "pix_out"] and info["cf_parasitic_fF"] == 0.5
