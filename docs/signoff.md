@@ -39,6 +39,59 @@ PEX netlist: published (`build/pex/classab_buffer.spice`): C everywhere (cthresh
 PEX netlist: published (`build/pex/isfet_frontend.spice`): C everywhere (cthresh 0), extresist R on fg, pix_out, out (151 R, 860 C).
 Extracted Cf (fg–pix_out): 289.46 fF = 284.65 fF drawn (MIM units, model formula) + 4.815 fF parasitic; design 284.65 fF, so the gain Cp/Cf is off by -1.66 % (-1.66 % of it from the parasitic).
 
+Layout faults planted in this cell (`make faults`):
+
+| fault | planted | check counts | caught |
+|---|---|---|---|
+| guard_ring_removed | 4 tap rectangles deleted inside (2.150, 364.055, 24.950, 375.385) | ring 8, drc_magic 0, drc_klayout 0 | yes |
+| spacing_cut | met1 stub of Xpix/tail at (12.99, 373.395, 13.13, 374.115) drawn towards pix_out, 0.07 um from it | drc_magic 2, drc_klayout 1 | yes |
+| net_short | met1 stub of pix_out at (13.06, 370.855, 13.48, 370.995) drawn towards vref, into it | lvs 8 | yes |
+| net_open | met2 wire of pix_out at (30.85, 311.175, 31.05, 350.175) deleted (the net falls in two) | lvs 5 | yes |
+| device_missized | pixel.ota_in_w drawn 2 against the schematic's 4 | lvs 2, property_errors 0 | yes |
+
 ## isfet_pixel
 
-No sign-off record: the cell was not laid out or not signed off in this run.
+![isfet_pixel](img/layout_isfet_pixel.png)
+
+| check | tool | value | limit | verdict |
+|---|---|---|---|---|
+| drc_magic | Magic drc(full) | 0 | ≤ 0 | PASS |
+| drc_klayout | KLayout sky130A_mr.drc (feol beol offgrid floating_met) | 0 | ≤ 0 | PASS |
+| drc_pin_label | KLayout pin_label_purposes_overlapping_drawing.rb.drc | 0 | ≤ 0 | PASS |
+| drc_zeroarea | KLayout zeroarea.rb.drc | 0 | ≤ 0 | PASS |
+| lvs | netgen LVS (unique match, properties, pins) | 0 | ≤ 0 | PASS |
+| antenna | Magic antennacheck | 0 | ≤ 0 | PASS |
+| guard_ring | ring check (axtrode.signoff.ringcheck) | 0 | ≤ 0 | PASS |
+| area | bounding box | 3922.4 um2 | ≤ 4200 | PASS |
+| pixel_width | bounding box | 56.4 um | ≤ 60 | PASS |
+| pixel_height | bounding box | 69.6 um | ≤ 70 | PASS |
+
+PEX netlist: published (`build/pex/isfet_pixel.spice`): C everywhere (cthresh 0), extresist R on fg, out (68 R, 117 C).
+Extracted Cf (fg–out): 289.46 fF = 284.65 fF drawn (MIM units, model formula) + 4.814 fF parasitic; design 284.65 fF, so the gain Cp/Cf is off by -1.66 % (-1.66 % of it from the parasitic).
+
+Layout faults planted in this cell (`make faults`):
+
+| fault | planted | check counts | caught |
+|---|---|---|---|
+| guard_ring_removed | 4 tap rectangles deleted inside (0.800, 54.930, 23.600, 66.260) | ring 8, drc_magic 0, drc_klayout 0 | yes |
+| spacing_cut | met1 stub of tail at (11.64, 64.27, 11.78, 64.99) drawn towards out, 0.07 um from it | drc_magic 2, drc_klayout 1 | yes |
+| net_short | met1 stub of out at (11.71, 61.73, 12.13, 61.87) drawn towards vref, into it | lvs 8 | yes |
+| net_open | met1 wire of out at (25.65, 63.85, 44.0, 64.05) deleted (the net falls in two) | lvs 5 | yes |
+| device_missized | pixel.ota_in_w drawn 2 against the schematic's 4 | lvs 2, property_errors 0 | yes |
+
+## Kit cells
+
+LVS against the hand-written references in `netlist/kit/`.
+
+| cell | drc_magic | drc_klayout | drc_pin_label | drc_zeroarea | lvs | antenna | guard_ring | area um2 |
+|---|---|---|---|---|---|---|---|---|
+| kit_cap_ab_cc | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 371.1 |
+| kit_cf_2x2_ring | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 238.3 |
+| kit_mim_4x4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21.3 |
+| kit_nfet_w1_l0p5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 14.7 |
+| kit_nfet_w4_l1_nf2_d1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 43.1 |
+| kit_pair_n_abba | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 169.2 |
+| kit_pair_p_abba2d | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 183.3 |
+| kit_pfet_w2_l0p5_nf2_m2_d1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 37.2 |
+| kit_pfet_w3_l2_nf3 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 48.3 |
+| kit_sense | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 144.0 |
