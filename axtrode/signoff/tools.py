@@ -265,5 +265,10 @@ def parse_lvs(report: str, json_path=None, stdout="") -> dict:
         nets = last.get("nets")
         if nets and nets[0] != nets[1]:
             errors.append("json net counts differ")
+    if nprop == 0 and "Property errors were found" in text:
+        # this netgen prints no "There were N property errors": count the JSON's property
+        # entries over every compared cell (a sub-cell's errors are not in the last entry)
+        ents = jd if isinstance(jd, list) else [jd] if jd else []
+        nprop = max(1, sum(len(e.get("properties") or []) for e in ents if isinstance(e, dict)))
     n = len(errors) + nprop
     return {"errors": errors, "count": n, "property_errors": nprop}
