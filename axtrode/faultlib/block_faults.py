@@ -283,7 +283,14 @@ def _plant(t: BlockTargets, fault, check, edit):
         det.update(_drc(gds, sch, d, t.cell)[1])
     LOG[(t.cell, fault)] = {"planted": what, "caught": caught, **det}
     print(f"  {t.cell} {fault}: {what}; {det}")
-    (WORK / "log.json").write_text(json.dumps({f"{c} {f}": v for (c, f), v in LOG.items()}, indent=1))
+    # merged into the log of earlier runs (a `--only` run keeps the other faults' entries)
+    log = WORK / "log.json"
+    try:
+        old = json.loads(log.read_text()) if log.is_file() else {}
+    except ValueError:
+        old = {}
+    old.update({f"{c} {f}": v for (c, f), v in LOG.items()})
+    log.write_text(json.dumps(old, indent=1))
     return caught
 
 
