@@ -8,7 +8,10 @@ One SKY130 IP block for a point-of-care pH reader:
   single-stage OTA, and a low-leakage reset switch closed during `phi1`.
 - **classab_buffer** — a rail-to-rail class-AB unity-gain buffer (g5v0d10v5, 3.3 V) driving the
   column line and a pad.
-- **isfet_frontend** — both, laid out whole (phase 2: reference pixel, 8-pixel column).
+- **isfet_frontend** — both, laid out whole, the buffer input behind an always-on isolation pfet
+  (the buffer's input conductance is negative near 30 kHz; unisolated, the two sustain a limit
+  cycle: `axtrode/sizing/frontend.py`). Sign-off per cell: `docs/signoff.md` (phase 2: reference
+  pixel, 8-pixel column).
 
 ## The two commands
 
