@@ -10,10 +10,9 @@ finger rows, `guard_ring`, `wells`, `via`, `met5_plate`, the kit router. The blo
                                                      #    + build/pex/isfet_pixel.spice
     python -m axtrode.bench --view extracted         # the designers' benches on the PEX netlist
 
-`make layout` and `make signoff` run these: the pixel is generated and signed off together
-with the kit sweep, and its PEX netlist is written; the buffer (work in progress, ~15 min to
-generate) only when named with `--cell classab_buffer`. Test: tests/test_block_layout.py
-(only blocks that sign off clean: the pixel; ~50-85 s on 2 cores).
+`make layout` and `make signoff` run these: the pixel and the buffer (~10 min to generate,
+cached by source hash) are generated and signed off together with the kit sweep, and their
+PEX netlists are written. Test: tests/test_block_layout.py (the pixel; ~50-85 s on 2 cores).
 
 ## LVS schematic
 
@@ -97,46 +96,55 @@ netlist names devices X0.. and the internal net d is unnamed, and M1 is two cros
 halves, so that bench cannot break the loop in the PEX netlist as written (the designers'
 bench would need to break every device whose gate is the ISFET drain net).
 
-## classab_buffer: laid out, not signed off (work in progress)
+## classab_buffer: signed off (all counts zero); area over its row
 
 ![classab_buffer](img/layout_classab_buffer.png)
 
 `axtrode/layout/blocks/buffer.py` builds the buffer from the rendered netlist itself (device
-lines parsed; no device list in the code), so template and sizing changes are followed:
+lines parsed; no device list in the code), so template and sizing changes are followed
+(sizes in spec/sizing.yaml; at this run pairs n 6 x 20/10, p 8 x 20/20 per device):
 
-| region (bottom up, 130 um wide) | what |
-|---|---|
-| nfet groups (vss rings) | series stacks MNS1/MNS2 (10 x L=20) and MVCN drawn as one diffusion per fold row (`SeriesCore`: the interior diffusion columns are the stack's intermediate nets, contacted but unrouted; only fold ends are routed), bias mirrors, cascodes, class-AB and output nfets; rows packed first-fit, tallest first |
-| n input pair MN1/MN2 | W=20 m=3 as W=10 half units, rows ABBA / BAAB / ABBA (common centroid in x and y), a one-finger dummy at each row end, vss ring |
-| p input pair MP1/MP2 | W=20 m=5 as W=10 half units, five rows ABBA / BAAB / BAAB / ABBA ..., one-finger dummies at row ends, own nwell and ring on tp (their bulk) |
-| pfet groups (vdd ring) | stacks MPB2/MPS1/MPS2 (12 x L=20; MPS at W = 3 x 3.3 drawn as one 9.9 um finger), MVCP, bias, cascodes, floating source, class-AB, output pfet |
-| met3/met4 over the rows | CCP, CCN (Ahuja compensation) and CMP, CMN (Miller): square MIM units with the met4 top plate tied down by a met4 strap to a via3/via2 stack; bottom plate via2 rows |
+| region (bottom up, 93 um wide) | height (um) | what |
+|---|---|---|
+| nfet groups (vss rings) | 56.5 | series stacks MNS1/MNS2 (15 x 2.5/20) and MVCN drawn as one diffusion per fold row (`SeriesCore`: the interior diffusion columns are the stack's intermediate nets, contacted but unrouted; only fold ends are routed), bias mirrors, cascodes, class-AB and output nfets; rows packed first-fit, tallest first |
+| n input pair MN1/MN2 | 47.3 | 12 units of 20/10, rows ABBAAB / BAABBA (common centroid in x and y), a full-size one-finger dummy at each row end, vss ring, tap strip in the channel |
+| p input pair MP1/MP2 | 94.7 | 16 units of 20/20 per device, rows ABBA / BAAB / BAAB / ABBA, short (L=1.5) one-finger dummies at row ends, own nwell and n+ ring on tp (their bulk), tap strip in each group's channel |
+| pfet groups (vdd ring) | 102.6 | stacks MPB2/MPS1/MPS2 (12 x L=20; MPS at W = 3 x 3.3 drawn as one 9.9 um finger), MVCP, bias, cascodes, floating source, class-AB, output pfet |
+| met3/met4 over the nfet rows | - | CCP, CCN (Ahuja compensation) and CMP, CMN (Miller): square MIM units with the met4 top plate tied down by a met4 strap to a via3/via2 stack; bottom plate via2 rows |
+
+**Latch-up tap strip** (`Group(mid_tap=None)` = automatic): in a two-row group whose facing
+diffusion edges would sit within 2 um of `lu.tap.dist` (15 um, Magic LU.2/LU.3) from the ring,
+a TW-tall tap strip (licons + li, no met1) runs across the channel from ring side to ring side.
+The 20 um tall pair units needed it (Magic: 44 LU.2/LU.3 errors without it); the pixel's groups
+do not trigger it (pixel layout unchanged). Test: tests/test_group_tap_strip.py (geometric
+diff-to-tap distance; the strip switched off is caught).
 
 Routing: li/met1/met2/met3 by the kit router, one net at a time in a window around its
 terminals (0.1 um grid for nets spanning more than 60 um), with an expansion cap and a
 last-resort whole-cell pass; temporary met3 blockers keep routed met3 1.34 um from every
-capm (Magic's rule). Generating the buffer takes ~15 min, so `make layout` does not build it
-by default: `python -m axtrode.layout --cell classab_buffer`, then
-`python -m axtrode.signoff --cell classab_buffer`.
+capm (Magic's rule) and 0.4 um from wide met3. Generating the buffer takes ~10 min on one
+core (cached by source hash in build/layout/.cache); `make layout` builds it (it is in
+`BLOCKS`), `make signoff` signs it off and publishes build/pex/classab_buffer.spice.
 
-Status of the last generated buffer (build/results/signoff_classab_buffer.json):
+Status (2026-12-16, build/results/signoff_classab_buffer.json):
 
 | check | result |
 |---|---|
-| Magic drc(full) | **2**: met3.3d, met3 wider than 3 um (a MIM bottom plate) needs 0.4 um to other met3; a routed met3 wire keeps only 0.3 um there (the capm blockers cover the capm + 1.04 um, not the wide plate's 0.4 um rule at its via2 extension) |
-| KLayout sky130A_mr.drc | **2**: m3.3cd, the same two places |
-| netgen LVS | 0 (unique match, no property errors, 5/5 pins; 96 devices after merging) |
+| Magic drc(full) | 0 |
+| KLayout sky130A_mr.drc (feol, beol, offgrid, floating_met) | 0 |
+| kit pin-label / zero-area decks | 0 / 0 |
+| netgen LVS | 0 (match uniquely, pin lists equivalent, no property errors; 107 devices, 90 nets) |
 | Magic antenna | 0 |
 | guard-ring check | 0 |
-| width x height | 130.1 x 226.1 um |
-| area | **29 408 um^2 (spec <= 24 000): fails** |
+| width x height | 93.0 x 306.1 um |
+| area | **28 471 um^2 (spec <= 24 000): fails by 4 471 um^2 (18.6 %)** |
 
-The PEX netlist build/pex/classab_buffer.spice is written (LVS is clean), so the buffer
-benches can run on the extracted view; it is from a layout that is not DRC clean. Not in
-tests/test_block_layout.py. The fix for the two DRC errors: make the router's met3 blockers
-cover the whole MIM bottom plate + 0.4 um (not only the capm + 1.04 um).
-
-The remaining gap to the spec row is area: 29 408 um^2 against 24 000 um^2. With one kit finger row per unit, the L=20, W=2.5-3.3 stack units are ~45 %
-gate; the p pair with one-finger L=20 dummies at both ends of each ABBA row sets the width.
-What would close it: stacked fold rows sharing source/drain straps, the pairs' dummies as a
-shared dummy column, and packing the short devices into the ends of the long-L rows.
+Why the area misses: the drawn gate area alone is 16 300 um^2 (pfet 12 140, nfet 4 170:
+p pair 6 400, MPS stacks 4 750, n pair 2 400, MNS stacks 1 500), 68 % of the 24 000 um^2 row.
+The best regions of this layout reach ~70-73 % gate (p pair, MPS stacks); the thin L=20 stacks
+(MNS W=2.5, MVCN/MVCP W<=0.5) reach 35-50 % because every fold row carries ~2.4 um of straps,
+gate bar and channel. Meeting the row would need the whole cell at the best regions'
+density, i.e. a different floorplan (dual-diffusion stack rows sharing one poly, the p pair
+beside the stacks in a wider cell), or less gate area: the pairs were doubled for offset
+(ce52ef7: n 3 -> 6, p 5 -> 8 units), which the area row must be traded against (issue 8
+item 8).
