@@ -165,4 +165,50 @@ Monte Carlo is one deck (30 samples × 3 common modes, ~17 s). `--mode full` (45
   share the floating branch unevenly (≈ 14/86 nA), so the translinear loop settles below the
   design ratio; harmless for the figures above.
 * The peak-source margin is 9 uA at ss_85C_3v0 (19.1 vs 10 uA), deliberately (see output devices).
-* Extracted view: not run (no layout yet).
+* Extracted view: see "Layout and sign-off" below.
+
+## Layout and sign-off (2026-12-16)
+
+![classab_buffer layout](img/layout_classab_buffer.png)
+
+Generator `axtrode/layout/blocks/buffer.py` (netlist-driven, sizes from spec/sizing.yaml; the
+floorplan and the latch-up tap strip are in docs/layout_blocks.md). Built by `make layout`,
+signed off by `make signoff`; the PEX netlist build/pex/classab_buffer.spice is published
+(every sign-off count is zero). Sizes at this run: pairs n 6 x 20/10, p 8 x 20/20 per device,
+both common-centroid (n: ABBAAB / BAABBA; p: ABBA / BAAB / BAAB / ABBA) with a one-finger
+dummy at each row end.
+
+| check | count |
+|---|---|
+| Magic drc(full) | 0 |
+| KLayout sky130A_mr.drc feol / beol / offgrid / floating_met | 0 |
+| kit pin-label purposes / zero-area | 0 / 0 |
+| netgen LVS | 0 (match uniquely, pins equivalent, no property errors; 107 devices, 90 nets) |
+| Magic antenna | 0 |
+| guard-ring check | 0 |
+| **area** | **28 471 um^2 (93.0 x 306.1 um) against <= 24 000: FAIL by 4 471 um^2** |
+
+The area row misses: the drawn gate area of the present sizes is 16 300 um^2, 68 % of the row,
+while the densest regions of this layout are ~73 % gate (reasoning in docs/layout_blocks.md).
+Meeting it needs less gate area (pairs and the L=20 source/mirror stacks, traded against the
+offset row) or a denser floorplan for the thin L=20 stacks.
+
+Extracted view (`python -m axtrode.bench --block classab_buffer --view extracted`, CI corners;
+schematic at the same sizes for comparison):
+
+| parameter | limit | extracted (worst corner) | schematic (worst) | verdict (extracted) |
+|---|---|---|---|---|
+| buffer_quiescent_current | <= 1.5 uA | 1.076 (ss_85C_3v0) | - | PASS all 4 |
+| settling_time (1 V, 1 mV, max load) | <= 500 us | 94.2 (sf_85C_3v0) | 76.9 | PASS all 6 |
+| overshoot (100 mV, min load) | <= 15 % | 15.75 (sf_85C_3v0); 15.09 ss_85C, 15.54 ff_85C | 16.01 (sf_85C_3v0) | **FAIL 3 of 6** (schematic fails the same 3: a sizing matter, extraction moves it < 0.3 %) |
+| peak_source_current | >= 10 uA | 16.5 (ss_85C_3v0) | - | PASS all 4 |
+| peak_sink_current | >= 10 uA | 348 (ss_85C_3v0) | - | PASS all 4 |
+| output_swing_low / high | <= 0.2 / >= 3.1 V | 0.0003 / 3.294 | - | PASS all 4 |
+| thd | <= 1 % | 0.0061 | - | PASS all 4 |
+| offset_3sigma (30 samples, *_mm twins) | <= 2 mV | 2.01 .. 2.26 (tt_mm 2.26) | (not rerun here) | **FAIL 5 of 5** |
+| phase/gain margin, UGF | | unmeasured | - | **FAIL (no figure)** |
+
+The loop-gain bench cannot open the loop on the PEX netlist: extresist on `out` splits the net
+into `out.tNN` nodes, and the inverting-input gates sit on those (e.g. `out.t22`), so
+`move_gates(text, "out", "fb")` finds none (issue 8 item 5). The step bench also writes
+`overshoot_max_load` and `small_step_settling`, which the spec table does not know yet.
