@@ -116,6 +116,8 @@ RULES = {
     "plan.stack.pad": 0.8,     # blocks: met2 landing pad height under a cap/plate stack
     "plan.buffer.coarse": 60.0,  # blocks: buffer nets spanning more route on a 0.1 um grid
     "plan.buffer.row.min": 40.0,  # blocks: classab_buffer row width floor (else the pair rows set it)
+    "plan.buffer.ypad": -1.1,  # blocks: buffer rings hug their rows (ring gap y 0.4 um)
+    "plan.buffer.chan": 0.8,   # blocks: channel between the two rows of a buffer ring
     "plan.pair.dummy.l": 1.5,  # blocks: L of a short end dummy of a long-L input-pair row
     "plan.cap.bus": 2.0,       # blocks: capm top edge to the top of a unit-row met4 bus
     "plan.frontend.gap": 3.0,  # blocks: buffer ring to pixel ring in isfet_frontend (> nwell.s.mv)

@@ -260,7 +260,7 @@ def build(name=CELL, text=None) -> Canvas:
     y = R("plan.pixel.edge")
     boxes = {}
     prev = None
-    ypad, chan = R("plan.pixel.ypad"), R("plan.pixel.chan")
+    ypad, chan = R("plan.buffer.ypad"), R("plan.buffer.chan")
     for nm, k, bulk, rows in groups:
         g = Group(nm, k, rows, bulk, width=wmax, ypad=ypad, chan=chan)
         if prev is not None:
