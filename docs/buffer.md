@@ -186,7 +186,7 @@ dummy at each row end.
 | netgen LVS | 0 (match uniquely, pins equivalent, no property errors; 107 devices, 90 nets) |
 | Magic antenna | 0 |
 | guard-ring check | 0 |
-| **area** | **28 471 um^2 (93.0 x 306.1 um) against <= 24 000: FAIL by 4 471 um^2** |
+| **area** | **27 393 um^2 (93.0 x 294.5 um) against <= 24 000: FAIL by 3 393 um^2** |
 
 The area row misses: the drawn gate area of the present sizes is 16 300 um^2, 68 % of the row,
 while the densest regions of this layout are ~73 % gate (reasoning in docs/layout_blocks.md).

@@ -106,10 +106,10 @@ lines parsed; no device list in the code), so template and sizing changes are fo
 
 | region (bottom up, 93 um wide) | height (um) | what |
 |---|---|---|
-| nfet groups (vss rings) | 56.5 | series stacks MNS1/MNS2 (15 x 2.5/20) and MVCN drawn as one diffusion per fold row (`SeriesCore`: the interior diffusion columns are the stack's intermediate nets, contacted but unrouted; only fold ends are routed), bias mirrors, cascodes, class-AB and output nfets; rows packed first-fit, tallest first |
-| n input pair MN1/MN2 | 47.3 | 12 units of 20/10, rows ABBAAB / BAABBA (common centroid in x and y), a full-size one-finger dummy at each row end, vss ring, tap strip in the channel |
-| p input pair MP1/MP2 | 94.7 | 16 units of 20/20 per device, rows ABBA / BAAB / BAAB / ABBA, short (L=1.5) one-finger dummies at row ends, own nwell and n+ ring on tp (their bulk), tap strip in each group's channel |
-| pfet groups (vdd ring) | 102.6 | stacks MPB2/MPS1/MPS2 (12 x L=20; MPS at W = 3 x 3.3 drawn as one 9.9 um finger), MVCP, bias, cascodes, floating source, class-AB, output pfet |
+| nfet groups (vss rings) | 51.7 | series stacks MNS1/MNS2 (15 x 2.5/20) and MVCN drawn as one diffusion per fold row (`SeriesCore`: the interior diffusion columns are the stack's intermediate nets, contacted but unrouted; only fold ends are routed), bias mirrors, cascodes, class-AB and output nfets; rows packed first-fit, tallest first |
+| n input pair MN1/MN2 | 46.5 | 12 units of 20/10, rows ABBAAB / BAABBA (common centroid in x and y), a full-size one-finger dummy at each row end, vss ring, tap strip in the channel |
+| p input pair MP1/MP2 | 92.6 | 16 units of 20/20 per device, rows ABBA / BAAB / BAAB / ABBA, short (L=1.5) one-finger dummies at row ends, own nwell and n+ ring on tp (their bulk), tap strip in each group's channel |
+| pfet groups (vdd ring) | 98.2 | stacks MPB2/MPS1/MPS2 (12 x L=20; MPS at W = 3 x 3.3 drawn as one 9.9 um finger), MVCP, bias, cascodes, floating source, class-AB, output pfet |
 | met3/met4 over the nfet rows | - | CCP, CCN (Ahuja compensation) and CMP, CMN (Miller): square MIM units with the met4 top plate tied down by a met4 strap to a via3/via2 stack; bottom plate via2 rows |
 
 **Latch-up tap strip** (`Group(mid_tap=None)` = automatic): in a two-row group whose facing
@@ -136,14 +136,15 @@ Status (2026-12-16, build/results/signoff_classab_buffer.json):
 | netgen LVS | 0 (match uniquely, pin lists equivalent, no property errors; 107 devices, 90 nets) |
 | Magic antenna | 0 |
 | guard-ring check | 0 |
-| width x height | 93.0 x 306.1 um |
-| area | **28 471 um^2 (spec <= 24 000): fails by 4 471 um^2 (18.6 %)** |
+| width x height | 93.0 x 294.5 um |
+| area | **27 393 um^2 (spec <= 24 000): fails by 3 393 um^2 (14.1 %)** |
 
 Why the area misses: the drawn gate area alone is 16 300 um^2 (pfet 12 140, nfet 4 170:
 p pair 6 400, MPS stacks 4 750, n pair 2 400, MNS stacks 1 500), 68 % of the 24 000 um^2 row.
 The best regions of this layout reach ~70-73 % gate (p pair, MPS stacks); the thin L=20 stacks
-(MNS W=2.5, MVCN/MVCP W<=0.5) reach 35-50 % because every fold row carries ~2.4 um of straps,
-gate bar and channel. Meeting the row would need the whole cell at the best regions'
+(MNS W=2.5, MVCN/MVCP W<=0.5) reach 35-50 % because every fold row carries ~2 um of straps,
+gate bar and channel (the buffer's rings hug their rows: `plan.buffer.ypad`/`plan.buffer.chan`,
+ring gap 0.4 um, channel 0.8 um; with the pixel's 0.6/1.2 um the cell was 28 471 um^2). Meeting the row would need the whole cell at the best regions'
 density, i.e. a different floorplan (dual-diffusion stack rows sharing one poly, the p pair
 beside the stacks in a wider cell), or less gate area: the pairs were doubled for offset
 (ce52ef7: n 3 -> 6, p 5 -> 8 units), which the area row must be traded against (issue 8
