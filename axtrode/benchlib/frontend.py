@@ -8,7 +8,9 @@ Magic's extresist splits).
                       the bias references (ibias_pix, ibias_buf, vref) come from the bench
   frontend_gain       100 mVpp / 100 Hz tone on the reference electrode, measured at the
                       BUFFER output driving max_load (column + pad), against Cp/Cf design
-  frontend_ph_step    the pixel bench's pH 5..9 steps, measured at the buffer output, max load
+  frontend_ph_step    the pixel bench's pH 5..9 steps, measured at the buffer output, max load;
+                      max time step 5 us (20 us left 0.5..1 mV of step-control error in the
+                      linearity figure, half its 2 mV limit)
   frontend_cf         Cf = drawn MIM + parasitic fg-to-pixel-output coupling from the netlist
                       of the view; the gain error it causes, (Cf design / Cf) - 1
 
@@ -125,7 +127,7 @@ def _ph(c: Corner, net: Path, view: str):
     def go():
         win, pwl, times = px.ph_stimulus()
         deck = (header(c, net) + px.clocks(c, win) + "vre re 0 dc 1.65\n" + dut("max_load", f"pwl({pwl})") +
-                f".control\ntran 5u {len(px.PH_STEPS) * px.PH_WIN:.6g} 0 20u\n" + px.ph_meas("out", times) +
+                f".control\ntran 5u {len(px.PH_STEPS) * px.PH_WIN:.6g} 0 5u\n" + px.ph_meas("out", times) +
                 "\n.endc\n.end\n")
         m, _ = ngspice.run(deck, f"fe_ph_{c.name}{_tag(net)}")
         err, lin, det = px.ph_figures(m)
