@@ -177,6 +177,9 @@ linearity row.
 LVS compares against `build/layout/isfet_frontend.spice`: the rendered pixel and buffer
 subcircuits, each with the dummies its layout carries, and the top cell of
 `netlist/isfet_frontend.spice.in` (no black boxes). Sign-off counts, area and extracted Cf:
-docs/signoff.md. Size: 93.0 x 378.7 um = 35 220 um^2 (rows: area <= 30 000, height <= 260
-fail): the buffer as generated now is 93 x 306 um (28 472 um^2 against its own 24 000 row);
-the front-end rows were set for a 127 um wide, ~190 um tall buffer and its 24 000 um^2 budget.
+docs/signoff.md. Size: 93.0 x 367.1 um = 34 142 um^2 (rows: area <= 30 000, height <= 260
+fail; width <= 135 passes): the buffer as generated now is 93.0 x 294.5 um (27 393 um^2 against
+its own 24 000 row), the pixel strip above it adds 93 x 72.6 um. The front-end rows were set for
+a 127 um wide, ~190 um tall buffer; with a 93 um wide buffer even at its 24 000 um^2 budget the
+stack would be 24 000 + 93 x 72.6 = 30 750 um^2 and ~331 um tall, so these rows need the
+buffer's floorplan settled (a wider, shorter buffer) or re-deriving from it; not changed here.
