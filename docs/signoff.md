@@ -43,10 +43,10 @@ Layout faults planted in this cell (`make faults`):
 
 | fault | planted | check counts | caught |
 |---|---|---|---|
-| guard_ring_removed | 4 tap rectangles deleted inside (2.150, 364.055, 24.950, 375.385) | ring 8, drc_magic 0, drc_klayout 0 | yes |
-| spacing_cut | met1 stub of Xpix/tail at (12.99, 373.395, 13.13, 374.115) drawn towards pix_out, 0.07 um from it | drc_magic 2, drc_klayout 1 | yes |
-| net_short | met1 stub of pix_out at (13.06, 370.855, 13.48, 370.995) drawn towards vref, into it | lvs 8 | yes |
-| net_open | met2 wire of pix_out at (30.85, 311.175, 31.05, 350.175) deleted (the net falls in two) | lvs 5 | yes |
+| guard_ring_removed | 4 tap rectangles deleted inside (2.150, 352.455, 24.950, 363.785) | ring 8, drc_magic 0, drc_klayout 0 | yes |
+| spacing_cut | met1 stub of Xpix/tail at (12.99, 361.795, 13.13, 362.515) drawn towards pix_out, 0.07 um from it | drc_magic 2, drc_klayout 1 | yes |
+| net_short | met1 stub of pix_out at (13.06, 359.255, 13.48, 359.395) drawn towards vref, into it | lvs 8 | yes |
+| net_open | met2 wire of pix_out at (30.85, 299.575, 31.05, 338.575) deleted (the net falls in two) | lvs 5 | yes |
 | device_missized | pixel.ota_in_w drawn 2 against the schematic's 4 | lvs 5, property_errors 3 | yes |
 
 ## isfet_pixel
