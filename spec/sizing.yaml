@@ -118,3 +118,12 @@ column:
   nand_n_w: 0.84
   nand_p_w: 0.84
   rows: 8
+frontend:
+  iso_w: 0.42
+  iso_l: 20.0
+  iso_ad: 0.1197
+  iso_as: 0.1197
+  iso_pd: 1.41
+  iso_ps: 1.41
+  iso_r_min_MOhm: 0.676
+  iso_r_max_MOhm: 2.267
