@@ -303,9 +303,12 @@ parameters:
      bench: signoff, views: [layout], corners: [layout], revised: no}
   - {block: isfet_frontend, parameter: frontend_height, unit: um,
      brief: {added: "no brief figure (-): pixel height budget + buffer height at the area row"},
-     limit: {max: 260},
-     conditions: "bounding-box height of the isfet_frontend cell: the pixel's 70 um + the 3 um gap + the buffer at 24000 um2 over its ~130 um width (~185 um)",
-     bench: signoff, views: [layout], corners: [layout], revised: no}
+     limit: {max: 331},
+     conditions: "bounding-box height of the isfet_frontend cell: the pixel's 70 um + the 3 um gap + the buffer's 24000 um2 budget over its drawn width (93 um: 258 um)",
+     bench: signoff, views: [layout], corners: [layout],
+     revised: no}
+    # 331 not 260: the row's first landing; 260 was a draft derived for a ~130 um wide buffer,
+    # the buffer is drawn 93 um wide, so the same budget is 70 + 3 + 24000/93 = 331 um (area row unchanged)
 
   # ---------------- isfet_column (issue 11): 8 pixels, row switches, decoder, one buffer ----------------
   # Held on the schematic view; the extracted view joins each row once the column is laid out and
