@@ -200,15 +200,22 @@ schematic at the same sizes for comparison):
 |---|---|---|---|---|
 | buffer_quiescent_current | <= 1.5 uA | 1.076 (ss_85C_3v0) | - | PASS all 4 |
 | settling_time (1 V, 1 mV, max load) | <= 500 us | 94.2 (sf_85C_3v0) | 76.9 | PASS all 6 |
-| overshoot (100 mV, min load) | <= 15 % | 15.75 (sf_85C_3v0); 15.09 ss_85C, 15.54 ff_85C | 16.01 (sf_85C_3v0) | **FAIL 3 of 6** (schematic fails the same 3: a sizing matter, extraction moves it < 0.3 %) |
-| peak_source_current | >= 10 uA | 16.5 (ss_85C_3v0) | - | PASS all 4 |
-| peak_sink_current | >= 10 uA | 348 (ss_85C_3v0) | - | PASS all 4 |
+| overshoot (100 mV, min load) | <= 15 % | 15.81 (sf_85C_3v0); 15.16 ss_85C_3v0, 15.60 ff_85C_3v6 | 16.01 (sf_85C_3v0) | **FAIL 3 of 6** (the schematic fails the same 3: a sizing matter; extraction moves it by < 0.3 %) |
+| peak_source_current | >= 10 uA | 16.65 (ss_85C_3v0) | - | PASS all 6 |
+| peak_sink_current | >= 10 uA | 348 (ss_85C_3v0) | - | PASS all 6 |
 | output_swing_low / high | <= 0.2 / >= 3.1 V | 0.0003 / 3.294 | - | PASS all 4 |
 | thd | <= 1 % | 0.0061 | - | PASS all 4 |
-| offset_3sigma (30 samples, *_mm twins) | <= 2 mV | 2.01 .. 2.26 (tt_mm 2.26) | (not rerun here) | **FAIL 5 of 5** |
+| offset_3sigma (30 samples, *_mm twins) | <= 2 mV | 1.52 (tt_mm) .. 1.31 | (not rerun here) | PASS 5 of 5, but see below |
 | phase/gain margin, UGF | | unmeasured | - | **FAIL (no figure)** |
 
 The loop-gain bench cannot open the loop on the PEX netlist: extresist on `out` splits the net
 into `out.tNN` nodes, and the inverting-input gates sit on those (e.g. `out.t22`), so
 `move_gates(text, "out", "fb")` finds none (issue 8 item 5). The step bench also writes
 `overshoot_max_load` and `small_step_settling`, which the spec table does not know yet.
+
+The extracted 30-sample offset is not a stable figure: on the first clean layout (28 471 um^2,
+same sizes, same seed) it read 2.01-2.26 mV (FAIL 5 of 5), on this one (27 393 um^2; only the
+ring gaps and channels moved) 1.31-1.52 mV. The extracted netlist lists the pair units as
+separate devices in Magic's order, so each layout draws the per-device mismatch numbers
+differently; with 30 samples the 3-sigma estimate spreads by more than the margin (issue 8
+item 8: the verdict needs the 200-sample count and a device-order-independent draw).
