@@ -67,10 +67,10 @@ buffer:
   bias_n_l: 10.0
   bias_p_w: 2.0
   bias_p_l: 10.0
-  top_w: 3.3
+  top_w: 2.0
   top_l: 20.0
   bot_w: 5.0
-  bot_l: 20.0
+  bot_l: 16.0
   vcp_w: 0.5
   vcp_l: 20.0
   vcn_w: 0.42
@@ -91,6 +91,7 @@ buffer:
   outn_l: 2.0
   cm_w: 10.0
   cm_l: 10.0
+  topd_w: 0.5
   ibias_nA: 50.0
   pd1_w: 0.525
   pd1_l: 6.0
@@ -103,9 +104,9 @@ buffer:
   top_m: 3
   pair_n_m: 6
   pair_p_m: 8
-  pair_p_w: 20.0
+  pair_p_w: 15.0
   pair_p_l: 20.0
-  pair_n_w: 20.0
+  pair_n_w: 15.0
   pair_n_l: 10.0
   cc_w: 48.0
   cc_l: 48.0

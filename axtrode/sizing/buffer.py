@@ -36,16 +36,22 @@ PM_TARGET_DEG = 60.0
 DOUBLET_DEG = 16.0        # phase lost to the bottom mirror's pole-zero doublet (signal in one half); 10 deg gave
                           # PM 52-54 deg measured at max load (target 60): the mirror (pairs 8/6, casn 30/1, bottom
                           # 5/20 units) loses ~6 deg more than budgeted, so the budget follows the measurement
-L_PAIR_P, W_PAIR_P = 20.0, 20.0
-L_PAIR_N, W_PAIR_N = 10.0, 20.0
+# pair units 15 um wide (were 20): the area row (classab_buffer area <= 24000 um2) against the offset
+# row; measured with the offset bench (docs/buffer.md "Area against offset")
+L_PAIR_P, W_PAIR_P = 20.0, 15.0
+L_PAIR_N, W_PAIR_N = 10.0, 15.0
+TOPD_UNITS = 3            # MPB2 (the top sources' diode): 3 series units of top_w/4, same W/L as one MPS column
 
 FIXED = dict(
     bias_n_w=2.0, bias_n_l=10.0, bias_p_w=2.0, bias_p_l=10.0,
-    top_w=3.3, top_l=20.0,
+    # top sources 12 x 2.0/20 per column (were 3.3): 6 fold rows of the cell 4 um lower each; the
+    # offset bench moved by < 0.03 mV (docs/buffer.md "Area against offset")
+    top_w=2.0, top_l=20.0,
     # bottom mirror 5/20 units (was 2.5/20): the stack's Vdsat falls, so its drains b1/b2 can sit low
     # enough for the right cascode MNC2 to stay saturated under gn (= Vgs of MON, 0.6 V at 85 C
     # fast-n); with 2.5 um the mirror ratio erred by 0.5-1 % hot: -1..-2 mV systematic at Vin = 0.4 V
-    bot_w=5.0, bot_l=20.0,
+    # 15 units of L = 16 (were 20): the stack folds 5 gates a row (3 rows, was 4) in the cell's width
+    bot_w=5.0, bot_l=16.0,
     vcp_w=0.5, vcp_l=20.0, vcn_w=0.42, vcn_l=20.0,
     # casn 30/1 (was 10/1): the bottom mirror runs near triode, so its cascodes' Vt mismatch reaches
     # the output (a third of the offset variance at ff -40 C, Vin 0.4 V, with 10/1)
@@ -127,6 +133,7 @@ def size(rows, earlier_values):
         raise SystemExit(f"sizing/buffer: quiescent {i_q_nA:.0f} nA exceeds budget {budget_nA:.0f} nA")
 
     v = dict(FIXED)
+    v["topd_w"] = _grid(v["top_w"] * TOPD_UNITS / N_TOP_SERIES)
     v["ibias_nA"] = I_UNIT_NA
     # class-AB stacks: MPD1/MND1 = output / OUT_RATIO (same L); MPD2/MND2 = MABP/MABN scaled so
     # that they run at the same current density: the stack carries one unit, MABP and MABN share

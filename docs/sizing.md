@@ -74,23 +74,23 @@ I_q,out = 8 x I_u = 400 nA. Total I_Q = 1250 nA (incl. the ibias reference).
 
 **Offset (3 sigma).** Kit mismatch A_Vt (sw_mm_vth0, per device): nfet 8.20, pfet 12.00 mV um.
 gm measured by ngspice (tt, 27 C, diode-connected copies at their currents):
-p pair device 0.982 uS and n pair device 0.889 uS at 50 nA,
-top source (composite 12 x 3.3/20.0, m=3) 0.584 uS at 150 nA,
-bottom mirror (composite 15 x 5.0/20.0) 0.740 uS at 200 nA.
-sigma_Vt (Pelgrom): top 0.246 mV, bottom 0.212 mV.
+p pair device 0.975 uS and n pair device 0.885 uS at 50 nA,
+top source (composite 12 x 2.0/20.0, m=3) 0.446 uS at 150 nA,
+bottom mirror (composite 15 x 5.0/16.0) 0.824 uS at 200 nA.
+sigma_Vt (Pelgrom): top 0.316 mV, bottom 0.237 mV.
 Input-referred: sigma_in^2 = 2 sigma_pair^2 + 2 (sigma_top gm_top/gm_in)^2 + 2 (sigma_bot gm_bot/gm_in)^2,
 held at 85% of the limit (1.70 mV 3 sigma) at each edge of the common-mode range (one pair alone):
-p pair 8 x 20/20 (sigma_Vt 0.212 mV), n pair 6 x 20/10
-(sigma_Vt 0.237 mV); gate area of the pairs 8800 um2.
-Predicted 3 sigma: low CM (p pair) 1.29 mV, mid 0.79 mV, high CM (n pair) 1.27 mV.
-gm variation over the common mode: (gm_p + gm_n)/max(gm_p, gm_n) = 1.90 (no constant-gm circuit; UGF and offset are sized at the edges).
+p pair 8 x 15/20 (sigma_Vt 0.245 mV), n pair 6 x 15/10
+(sigma_Vt 0.273 mV); gate area of the pairs 6600 um2.
+Predicted 3 sigma: low CM (p pair) 1.48 mV, mid 0.90 mV, high CM (n pair) 1.42 mV.
+gm variation over the common mode: (gm_p + gm_n)/max(gm_p, gm_n) = 1.91 (no constant-gm circuit; UGF and offset are sized at the edges).
 
 **Compensation.** Output gm = 11.60 uS at 400 nA; output pole at max load
 (14 pF) 132 kHz. For PM 60 deg with 16 deg lost to
-the bottom-mirror doublet, UGF <= 32.9 kHz, so C_c,total = 9.05 pF as two MIM caps
+the bottom-mirror doublet, UGF <= 32.9 kHz, so C_c,total = 9.00 pF as two MIM caps
 48.0 x 48.0 um (4.64 pF each, out to the cascode sources t2 and b2: cascode (Ahuja)
 compensation, so no right-half-plane zero at gm_out/C_c, which with gm_out this low would sit near the UGF).
-The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensation only pushes up: it is conservative. Predicted UGF 32.1 kHz
+The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensation only pushes up: it is conservative. Predicted UGF 31.9 kHz
 (mid common mode; 15.2 kHz with one pair), PM 60 deg at max load, 72 deg at min load.
 
 ## Predicted margins against the specification
@@ -108,8 +108,8 @@ The estimate uses the plain Miller p2 = gm_out/C_L, which the cascode compensati
 | isfet_pixel | reset_phase_margin | 75.64 | deg | 45.. | (added: loop stability in reset (paper eq. 3-4)) | +30.6 | eq. 4, Cf -> inf (switch closed) |
 | isfet_pixel | sense_phase_margin | 65.32 | deg | 45.. | (added: loop stability in sense (paper eq. 3-4)) | +20.3 | eq. 4 |
 | isfet_pixel | reset_level_difference_3sigma | 7.2 | mV | ..20 | (added: two-pixel reset level with device mismatch) | +12.8 | Pelgrom, ISFET pair |
-| classab_buffer | offset_3sigma | 1.286 | mV | ..2 | buffer 3-sigma offset 2 mV | +0.714 | Pelgrom, pair + mirrors referred by gm ratio, worst CM edge |
+| classab_buffer | offset_3sigma | 1.475 | mV | ..2 | buffer 3-sigma offset 2 mV | +0.525 | Pelgrom, pair + mirrors referred by gm ratio, worst CM edge |
 | classab_buffer | buffer_quiescent_current | 1.25 | uA | ..1.5 | (added: budget split of brief row 2: buffer share) | +0.25 | sum of ibias units + OUT_RATIO x I_u |
-| classab_buffer | unity_gain_frequency | 32.1 | kHz | 10.. | (added: settles a multiplexed 8-pixel column in time) | +22.1 | (gm_p+gm_n)/(2 pi C_c,total) |
-| classab_buffer | phase_margin_max_load | 60.32 | deg | 45.. | (added: stability at the heaviest load) | +15.3 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
-| classab_buffer | phase_margin_min_load | 72.01 | deg | 45.. | (added: stability at the lightest load) | +27 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
+| classab_buffer | unity_gain_frequency | 31.93 | kHz | 10.. | (added: settles a multiplexed 8-pixel column in time) | +21.9 | (gm_p+gm_n)/(2 pi C_c,total) |
+| classab_buffer | phase_margin_max_load | 60.39 | deg | 45.. | (added: stability at the heaviest load) | +15.4 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
+| classab_buffer | phase_margin_min_load | 72.02 | deg | 45.. | (added: stability at the lightest load) | +27 | 90 - atan(UGF/(gm_out/C_L)) - doublet |
