@@ -50,30 +50,32 @@ analysis is in `docs/sizing.md`). Benches: `axtrode/benchlib/buffer.py`. Planted
   n: 3 × 20/10). Every device has AD/AS/PD/PS; multiplied devices carry `m=` and `mult=` both.
   The layout must place the pairs common-centroid with dummies.
 
-## Measured figures (schematic view, CI corners; run of 2026-12-16)
+## Measured figures (schematic view, CI corners + the rows' sf/fs corners; run of 2026-12-16, final design)
 
-Limits from `spec/spec.yaml`; "brief" = the brief's figure. Loads from `spec/spec.yaml`
-`loads:` (min: 1 kΩ + 2 pF; max: 1 kΩ + 14 pF ∥ 10 MΩ to mid-supply).
+Limits from `spec/spec.yaml`. Loads from `spec/spec.yaml` `loads:` (min: 1 kΩ + 2 pF; max:
+1 kΩ + 14 pF ∥ 10 MΩ to mid-supply). Loop gain and step figures from the real-netlist run of
+`python -m axtrode.faults --only buffer` (the same benches), the others from the benches' ci form;
+"–": the row is not held at that corner.
 
-| parameter | limit | brief | tt_27C_3v3 | ss_85C_3v0 | ff_-40C_3v6 | ff_85C_3v6 | worst margin |
-|---|---|---|---|---|---|---|---|
-| buffer_quiescent_current (uA) | ≤ 1.5 | (budget split) | 1.069 | 1.096 | 1.037 | 1.055 | 0.40 |
-| total_quiescent_current pixel+buffer (uA) | ≤ 2.0 | 2 uA | 1.283 | 1.303 | 1.257 | 1.291 | 0.70 |
-| phase_margin_min_load (deg) | ≥ 45 | – | 60.0 | 60.3 | 59.5 | 59.7 | 14.5 |
-| phase_margin_max_load (deg) | ≥ 45 | – | 58.2 | 58.4 | 57.3 | 57.1 | 12.1 |
-| gain_margin_max_load (dB) | ≥ 10 | – | 16.5 | 17.0 | 16.1 | 17.0 | 6.1 |
-| unity_gain_frequency, max load (kHz) | ≥ 10 | – | 36.6 | 31.2 | 46.0 | 32.0 | 21 |
-| settling_time, 1 V step, 1 mV band, max load (us) | ≤ 500 | – | 51.6 | 54.9 | 48.5 | 53.9 | 445 |
-| overshoot, 100 mV step, min load (%) | ≤ 15 | – | 7.5 | 7.7 | 7.2 | 8.1 | 6.9 |
-| peak_source_current at 100 mV error (uA) | ≥ 10 | – | 33.7 | 19.1 | 61.6 | 39.6 | 9.1 |
-| peak_sink_current at 100 mV error (uA) | ≥ 10 | – | 694 | 404 | 1253 | 698 | 394 |
-| output_swing_low (V) | ≤ 0.2 | 0.2 V | 0.0002 | 0.0003 | 0.0002 | 0.0003 | 0.20 |
-| output_swing_high, referred to 3.3 V (V) | ≥ 3.1 | 3.1 V | 3.296 | 3.295 (raw 2.995) | 3.297 (raw 3.597) | 3.295 (raw 3.595) | 0.19 |
-| thd, 1.92 Vpp 10 Hz, max load (%) | ≤ 1 | – | 0.0033 | 0.0054 | 0.0022 | 0.0027 | 0.99 |
+| parameter (unit) | limit | tt_27C_3v3 | ss_85C_3v0 | ff_-40C_3v6 | ff_85C_3v6 | sf_85C_3v0 | fs_-40C_3v6 | worst margin |
+|---|---|---|---|---|---|---|---|---|
+| buffer_quiescent_current (uA) | ≤ 1.5 | 1.069 | 1.096 | 1.037 | 1.056 | – | – | 0.404 |
+| phase_margin_min_load (deg) | ≥ 45 | 57.81 | 58.1 | 57.51 | 57.93 | 57.44 | 57.82 | 12.4 |
+| phase_margin_max_load (deg) | ≥ 45 | 57.02 | 57.34 | 56.62 | 56.99 | 56.15 | 57.14 | 11.1 |
+| gain_margin_max_load (dB) | ≥ 10 | 13.64 | 14.03 | 13.5 | 14.28 | 15.87 | 13.87 | 3.5 |
+| unity_gain_frequency (kHz) | ≥ 10 | 21.96 | 18.91 | 27.51 | 19.32 | 18.95 | 27.45 | 8.91 |
+| settling_time (us) | ≤ 500 | 96.94 | 105.4 | 87.03 | 103.4 | 107.5 | 86.49 | 392 |
+| overshoot (%) | ≤ 15 | 11.69 | 11.81 | 11.31 | 12 | 12.16 | 11.13 | 2.84 |
+| overshoot_max_load (%) | ≤ 15 | 13.24 | 13 | 13.46 | 13.29 | 13.7 | 13.18 | 1.3 |
+| peak_source_current (uA) | ≥ 10 | 35.05 | 20.4 | 63.44 | 40.39 | 20.36 | 64.55 | 10.4 |
+| peak_sink_current (uA) | ≥ 10 | 650.9 | 365.4 | 1191 | 658.4 | 412.1 | 1089 | 355 |
+| output_swing_low (V) | ≤ 0.2 | 0.0001905 | 0.0002674 | 0.0001397 | 0.0002422 | – | – | 0.2 |
+| output_swing_high (V) | ≥ 3.1 | 3.296 | 3.295 | 3.297 | 3.295 | – | – | 0.195 |
+| thd (%) | ≤ 1 | 0.003664 | 0.005832 | 0.002186 | 0.002583 | – | – | 0.994 |
 
 Offset: see the section "Offset (issue 8, deliverable 8)" below (200 samples at every section's mismatch twin).
 
-Load steps (±10 uA at max load, tt): peak deviation 102 mV (source; the 10 uA step is a third
+Load steps (±10 uA at max load, tt; run before the issue-8 changes): peak deviation 102 mV (source; the 10 uA step is a third
 of the pfet's 34 uA drive at tt) / 55 mV (sink), recovery to 1 mV in 19 / 16 us, after release
 18 / 15 us; IDD before 1.02 / 0.98 uA, 20 us after release 1.02 / 1.06 uA (quiescent limit 1.5 uA).
 Output quiescent current 0.31 uA per output device at tt.
@@ -180,24 +182,36 @@ Systematic offset after the fix (nominal models): worst −0.52 → with 5/20 un
 |---|---|---|---|---|---|---|
 | tt_mm | 27 °C | −0.09 / 0.484 | −0.01 / 0.285 | −0.02 / 0.477 | **1.544** (0.4 V) | 0.46 |
 | tt_mm | 85 °C | −0.19 / 0.417 | −0.04 / 0.288 | −0.04 / 0.484 | 1.487 (2.9 V) | 0.51 |
-| ss_mm | 85 °C | −0.10 / 0.433 | −0.02 / 0.287 | −0.03 / 0.482 | **1.472** (2.9 V) | 0.53 |
+| tt_mm | −40 °C | −0.03 / 0.488 | −0.00 / 0.279 | −0.02 / 0.463 | 1.497 (0.4 V) | 0.50 |
+| ss_mm | 85 °C | −0.10 / 0.433 | −0.02 / 0.287 | −0.03 / 0.482 | 1.472 (2.9 V) | 0.53 |
+| ss_mm | −40 °C | −0.02 / 0.489 | −0.00 / 0.278 | −0.02 / 0.461 | **1.487** (0.4 V) | 0.51 |
 | ff_mm | 85 °C | −0.43 / 0.405 | −0.09 / 0.290 | −0.07 / 0.485 | **1.649** (0.4 V) | 0.35 |
-| sf_mm | 85 °C | −0.22 / 0.381 | −0.07 / 0.287 | −0.05 / 0.482 | **1.493** (2.9 V) | 0.51 |
+| ff_mm | −40 °C | −0.06 / 0.488 | −0.01 / 0.279 | −0.02 / 0.465 | 1.525 (0.4 V) | 0.48 |
+| sf_mm | 85 °C | −0.22 / 0.381 | −0.07 / 0.287 | −0.05 / 0.482 | 1.493 (2.9 V) | 0.51 |
+| sf_mm | −40 °C | −0.03 / 0.491 | −0.00 / 0.278 | −0.02 / 0.463 | **1.502** (0.4 V) | 0.50 |
 | fs_mm | 85 °C | −0.18 / 0.452 | −0.03 / 0.289 | −0.03 / 0.484 | **1.533** (0.4 V) | 0.47 |
+| fs_mm | −40 °C | −0.03 / 0.487 | −0.00 / 0.280 | −0.02 / 0.464 | 1.492 (0.4 V) | 0.51 |
 
-(all at 3.3 V, mV.) Worst: ff_mm 85 °C, Vin 0.4 V, 1.65 mV (limit 2.0; before the fix the same
-bench read 2.88 mV there with 60 samples, sf_mm 85 °C −2.34 mV systematic alone). −40 °C with this
-design: systematic ≤ 0.1 mV at every section (nominal models); the 200-sample −40 °C runs were cut
-for time (previous design, 60 samples: ff −40 °C 1.50, ss −40 °C ≈ tt 27 °C); σ at −40 °C is at most
-the 27 °C one (0.48 mV, weak inversion narrows it hot), so −40 °C is not the worst temperature of any
-section; `mismatch_corners` holds each section at 85 °C and tt at 27 °C.
+(all at 3.3 V, mV; bold = the section's worst temperature, held in CI.) Worst: ff_mm 85 °C,
+Vin 0.4 V, 1.65 mV (limit 2.0; before the fix the same bench read 2.88 mV there with 60 samples,
+and sf 85 °C carried −2.34 mV of systematic offset alone). Cold, the systematic part vanishes
+(≤ 0.06 mV) but σ at Vin 0.4 V rises to 0.49 mV (the mirrors leave weak inversion), so ss and sf
+are worst at −40 °C by a hair, ff and fs at 85 °C, tt at 27 °C; `mismatch_corners` holds exactly those.
 
 **CI sample count.** CI draws the first 60 of the same 200 samples (same seeds). The figure's
 standard error is σ·sqrt(1/N + 9/(2(N−1))); at the worst corner (σ = 0.41 mV, margin 0.35 mV)
 its 95 % half-width is 0.24 mV at N = 60 (0.34 mV at N = 30: the verdict could flip), so the CI
 verdict agrees with the 200-sample one. 95 % interval of σ (χ²): N = 60 [0.85, 1.22] × σ̂,
-N = 200 [0.91, 1.11] × σ̂. CI time: 5 corners × 60 samples ≈ 1 min per corner on 2 workers
+N = 200 [0.91, 1.11] × σ̂. Measured, CI form (60 samples, schematic): tt 27 °C 1.527, ss −40 °C
+1.469, ff 85 °C 1.690, sf −40 °C 1.480, fs 85 °C 1.538 mV (200 samples: 1.544, 1.487, 1.649, 1.502,
+1.533): same verdict, within 0.05 mV. CI time: 5 corners × 60 samples ≈ 1 min per corner on 2 workers
 (an unloaded machine is faster), one extra nominal `op` per corner for the nodeset.
+
+**Top current-source stacks** (the issue's "last unit at Vds 0.11 V < Vdsat 0.135 V"): with the
+3-unit vcp stack (previous session) the last unit MPS1/2_12 is saturated at every corner checked,
+at Vin 0.4 and 2.9 V: tt 27 °C 0.195 V vs Vdsat 0.132 V, ss 85 °C 3.0 V 0.25 vs 0.15, ff 85 °C 3.6 V
+0.23 vs 0.15, ss −40 °C 3.0 V 0.15 vs 0.11; tightest sf −40 °C 3.0 V: 0.130 vs 0.112 V (18 mV). Their
+top-source currents match to 0.004 nA in the branch-current probe: they are not an offset source.
 
 **Area trade.** Against the design before this issue (pairs p 5 × 20/20, n 3 × 20/10; bottom mirror
 10 units of 2.5/20): pairs 8 × 20/20 and 6 × 20/10 (previous session, +3 600 µm² of gate), bottom mirror
@@ -226,23 +240,33 @@ The rows that catch them, with limits from the load, not from the faults:
   where the output pole is lowest; the step is small so the loop stays linear (no slewing).
   (Its settling to 1 % of the step is in the record's detail.)
 
-Measured (schematic, CC 48 × 48; ss_85C_3v0 / sf_85C_3v0, the slow-pfet corners where these
-figures are worst; 2026-12-16):
+`python -m axtrode.faults --only buffer` (2026-12-16, final design, CC 48 × 48): real netlist PASS on
+every row at every corner of the rows; all four faults **CAUGHT**. Failing rows on the faulted netlists:
 
-| netlist | PM max load (°) | overshoot min / max load (%) | source (µA) | sink (µA) | caught by |
-|---|---|---|---|---|---|
-| real | 57.3 / 56.2 | 11.8 / 13.0, 12.2 / 13.7 | 20.4 / 20.4 | 365 / 412 | – (passes) |
-| pfet W/4 | 56.0 / 55.2 | 12.1 / 13.6, 12.3 / 14.2 | **5.9** / **5.9** | 366 / 413 | source current (limit 10) |
-| pfet W/10 | – | – | (4.3–7.5 before the CC change) | – | source current |
-| nfet W/4 | 55.9 / 53.8 | 12.3 / 13.8, 13.2 / **15.4** | 20.3 / 20.2 | 93 / 109 | overshoot at max load, sf 85 °C |
-| nfet W/10 | 55.2 / 53.6 | 12.7 / 14.3, 13.6 / **15.5** | 20.3 / **4.6** | 36 / 44 | overshoot at max load and source current, sf 85 °C |
+| fault | failing rows (value; limit) |
+|---|---|
+| pfet W/4 | peak_source_current 4.19 (tt), 5.92 (ss_85C_3v0), 4.19 (ff_85C_3v6), 5.92 (sf_85C_3v0) µA; ≥ 10 |
+| pfet W/10 | peak_source_current 4.5–8.5 µA at all six corners; overshoot_max_load 15.29 % (ff_-40C_3v6), 15.16 % (sf_85C_3v0); ≤ 15 |
+| nfet W/4 | overshoot_max_load 15.37 % (sf_85C_3v0) |
+| nfet W/10 | overshoot_max_load 15.53 %, peak_source_current 4.60 µA (sf_85C_3v0) |
 
-The nfet faults are caught, but thinly (15.4 / 15.5 % against 15 %): with the class-AB loop setting
-the output quiescent current, a narrower MON keeps its gm (weak inversion) and mainly loses drive,
-which the load (≤ 0.2 µA DC, 14 pF) does not ask for; a sink row reasoned from the load would be far
-below 36 µA. The issue's "PM 54° → 45°" was on the earlier design with its lower phase margin.
-Not yet run through `python -m axtrode.faults` on this final design (time); the numbers above are the
-same benches (`_loopgain_one`, `_step_one`) on the same planted netlists.
+Same benches, selected figures at the slow-pfet corners ss_85C_3v0 / sf_85C_3v0:
+
+| netlist | PM max load (°) | overshoot min / max load (%) | source (µA) | sink (µA) |
+|---|---|---|---|---|
+| real | 57.3 / 56.2 | 11.8 / 13.0, 12.2 / 13.7 | 20.4 / 20.4 | 365 / 412 |
+| pfet W/4 | 56.0 / 55.2 | 12.1 / 13.6, 12.3 / 14.2 | 5.9 / 5.9 | 366 / 413 |
+| nfet W/4 | 55.9 / 53.8 | 12.3 / 13.8, 13.2 / 15.4 | 20.3 / 20.2 | 93 / 109 |
+| nfet W/10 | 55.2 / 53.6 | 12.7 / 14.3, 13.6 / 15.5 | 20.3 / 4.6 | 36 / 44 |
+
+The nfet faults are caught, but thinly (15.4 / 15.5 % against 15 %, at sf 85 °C only): with the
+class-AB loop setting the output quiescent current, a narrower MON keeps its gm (weak inversion)
+and mainly loses drive, which the load (≤ 0.2 µA DC into 10 MΩ, 14 pF) does not ask for; a sink
+row reasoned from the load would sit far below the 36 µA left at W/10. The issue's "PM 54° → 45°"
+was on the earlier design with its lower phase margin.
+
+Time: 21.5 min wall for the five netlists × six corners × (loop gain + step) on the shared machine
+(load average 12–20 from other sessions); the real netlist's decks are cached between faults.
 
 ## CI corners (issue 8, deliverable 10)
 
@@ -265,13 +289,13 @@ load, so the parasitics cost about 3.5°).
 
 ## CI time
 
-Measured 2026-12-16 with `taskset -c 0,1` on the shared machine (load average ~8 from other
-sessions): `pytest tests/test_buffer_benches.py` (all six benches in ci form + 7 quick tests)
-3 min 49 s wall (7 min 22 s CPU); `python -m axtrode.faults --only buffer` 1 min 49 s wall
-(3 min 34 s CPU). Together about 5.6 min, within the 10 min share. Corners run in ≤ 4 parallel
-ngspice processes, one deck per corner and bench, several instances per deck; the offset
-Monte Carlo is one deck (30 samples × 3 common modes, ~17 s). `--mode full` (45 corners,
-200 MC samples) is not in CI.
+Measured 2026-12-16 on the shared machine (load average 12–20 from other sessions, 2 workers):
+offset CI form (5 mismatch corners × 60 samples), quiescent and swing benches together 5 min 24 s
+wall; loop gain + step at the six corners of their rows are part of the fault run below;
+`python -m axtrode.faults --only buffer` (real + four faults, six corners, loop gain + step) 21.5
+min wall. The extracted view doubles the bench part once a PEX netlist is published. The offset
+Monte Carlo costs ~0.4 s CPU a sample (three buffer copies, one `op` from the nodeset) plus one
+model load and one nominal `op` per deck.
 
 ## What misses, open points
 
