@@ -96,21 +96,21 @@ netlist names devices X0.. and the internal net d is unnamed, and M1 is two cros
 halves, so that bench cannot break the loop in the PEX netlist as written (the designers'
 bench would need to break every device whose gate is the ISFET drain net).
 
-## classab_buffer: signed off (all counts zero); area over its row
+## classab_buffer: signed off (all counts zero), area 22 735 um^2 (row <= 24 000)
 
 ![classab_buffer](img/layout_classab_buffer.png)
 
 `axtrode/layout/blocks/buffer.py` builds the buffer from the rendered netlist itself (device
 lines parsed; no device list in the code), so template and sizing changes are followed
-(sizes in spec/sizing.yaml; at this run pairs n 6 x 20/10, p 8 x 20/20 per device):
+(sizes in spec/sizing.yaml; at this run pairs n 6 x 15/10, p 8 x 15/20 per device):
 
-| region (bottom up, 93 um wide) | height (um) | what |
+| region (bottom up, 92.7 um wide) | height (um) | what |
 |---|---|---|
-| nfet groups (vss rings) | 51.7 | series stacks MNS1/MNS2 (15 x 2.5/20) and MVCN drawn as one diffusion per fold row (`SeriesCore`: the interior diffusion columns are the stack's intermediate nets, contacted but unrouted; only fold ends are routed), bias mirrors, cascodes, class-AB and output nfets; rows packed first-fit, tallest first |
-| n input pair MN1/MN2 | 46.5 | 12 units of 20/10, rows ABBAAB / BAABBA (common centroid in x and y), a full-size one-finger dummy at each row end, vss ring, tap strip in the channel |
-| p input pair MP1/MP2 | 92.6 | 16 units of 20/20 per device, rows ABBA / BAAB / BAAB / ABBA, short (L=1.5) one-finger dummies at row ends, own nwell and n+ ring on tp (their bulk), tap strip in each group's channel |
-| pfet groups (vdd ring) | 98.2 | stacks MPB2/MPS1/MPS2 (12 x L=20; MPS at W = 3 x 3.3 drawn as one 9.9 um finger), MVCP, bias, cascodes, floating source, class-AB, output pfet |
-| met3/met4 over the nfet rows | - | CCP, CCN (Ahuja compensation) and CMP, CMN (Miller): square MIM units with the met4 top plate tied down by a met4 strap to a via3/via2 stack; bottom plate via2 rows |
+| nfet groups (vss rings) | 58.0 | series stacks MNS1/MNS2 (15 x 5/16, five gates a fold row: three rows each) and MVCN drawn as one diffusion per fold row (`SeriesCore`: the interior diffusion columns are the stack's intermediate nets, contacted but unrouted; only fold ends are routed), bias mirrors, cascodes, class-AB and output nfets; rows packed first-fit, tallest first |
+| n input pair MN1/MN2 | 36.5 | 12 units of 15/10, rows ABBAAB / BAABBA (common centroid in x and y), a full-size one-finger dummy at each row end, vss ring, tap strip in the channel |
+| p input pair MP1/MP2 | 72.6 | 16 units of 15/20 per device, rows ABBA / BAAB / BAAB / ABBA, short (L=1.5) one-finger dummies at row ends, own nwell and n+ ring on tp (their bulk), tap strip in each group's channel |
+| pfet groups (vdd ring) | 72.0 | stacks MPS1/MPS2 (12 x L=20 at W = 3 x 2.0 drawn as one 6 um finger, four gates a row), MPB2 (3 x 0.5/20), MVCP, bias, cascodes, class-AB, output pfet; MFP in its own nwell ring on x1 at the top |
+| met3/met4 over the nfet rows and the n pair | - | CCP, CCN (Ahuja compensation, 48 x 48) and CMP, CMN (Miller): square MIM units with the met4 top plate tied down by a met4 strap to a via3/via2 stack; bottom plate via2 rows |
 
 **Latch-up tap strip** (`Group(mid_tap=None)` = automatic): in a two-row group whose facing
 diffusion edges would sit within 2 um of `lu.tap.dist` (15 um, Magic LU.2/LU.3) from the ring,
@@ -126,26 +126,30 @@ capm (Magic's rule) and 0.4 um from wide met3. Generating the buffer takes ~10 m
 core (cached by source hash in build/layout/.cache); `make layout` builds it (it is in
 `BLOCKS`), `make signoff` signs it off and publishes build/pex/classab_buffer.spice.
 
-Status (2026-12-16, build/results/signoff_classab_buffer.json):
+Status (2026-12-16 10:35 UTC, branch buflay, build/results/signoff_classab_buffer.json):
 
 | check | result |
 |---|---|
 | Magic drc(full) | 0 |
 | KLayout sky130A_mr.drc (feol, beol, offgrid, floating_met) | 0 |
 | kit pin-label / zero-area decks | 0 / 0 |
-| netgen LVS | 0 (match uniquely, pin lists equivalent, no property errors; 107 devices, 90 nets) |
+| netgen LVS | 0 (match uniquely, pin lists equivalent, no property errors; 96 devices, 79 nets after netgen's parallel merge) |
 | Magic antenna | 0 |
-| guard-ring check | 0 |
-| width x height | 93.0 x 294.5 um |
-| area | **27 393 um^2 (spec <= 24 000): fails by 3 393 um^2 (14.1 %)** |
+| guard-ring check | 0 (141 gates) |
+| width x height | 92.7 x 245.3 um |
+| area | **22 735 um^2 (spec <= 24 000): PASS, margin 1 265 um^2 (5.3 %)** |
 
-Why the area misses: the drawn gate area alone is 16 300 um^2 (pfet 12 140, nfet 4 170:
-p pair 6 400, MPS stacks 4 750, n pair 2 400, MNS stacks 1 500), 68 % of the 24 000 um^2 row.
-The best regions of this layout reach ~70-73 % gate (p pair, MPS stacks); the thin L=20 stacks
-(MNS W=2.5, MVCN/MVCP W<=0.5) reach 35-50 % because every fold row carries ~2 um of straps,
-gate bar and channel (the buffer's rings hug their rows: `plan.buffer.ypad`/`plan.buffer.chan`,
-ring gap 0.4 um, channel 0.8 um; with the pixel's 0.6/1.2 um the cell was 28 471 um^2). Meeting the row would need the whole cell at the best regions'
-density, i.e. a different floorplan (dual-diffusion stack rows sharing one poly, the p pair
-beside the stacks in a wider cell), or less gate area: the pairs were doubled for offset
-(ce52ef7: n 3 -> 6, p 5 -> 8 units), which the area row must be traded against (issue 8
-item 8).
+How the area came down from 27 393 um^2 (30 242 um^2 with the 5/20 bottom mirror of the offset
+fix): by sizing, not floorplan. The generator is unchanged; what changed is the gate area it
+draws (12 360 um^2, was 17 650) where that area bought little offset, measured with the offset
+bench (docs/buffer.md, "Area against offset"):
+* MPB2, the top sources' diode, 12 x 3.3/20 -> 3 x 0.5/20 (same W/L as one MPS column): its
+  threshold is common to MPS1 and MPS2, so its area buys no offset; two fold rows fewer.
+* MPS1/MPS2 units 3.3 -> 2.0 um wide: each of the six fold rows 3.9 um lower.
+* Bottom mirror units 5/20 -> 5/16 (same 15 units): at L = 16 five gates fit a fold row, so each
+  stack takes three rows instead of four.
+* Pair units 20 -> 15 um wide (same count, same common-centroid pattern): four p rows and two n
+  rows, each 5 um lower.
+The density is now 54 % gate (68 % of the row was gate before); the floorplan reserve that is
+left (MFP alone in a full-width nwell ring, MVCN/MVCP each in a full-width group, the 3-gate
+fold rows) is about 1 500 um^2 if the area must come down further.
