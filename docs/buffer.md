@@ -223,6 +223,56 @@ would take 3σ from 1.21 to ~1.1 mV for +3 200 µm²) and leaves the −0.4 to �
 layout (`axtrode/layout/blocks/buffer.py`, other helper) follows `spec/sizing.yaml`; its area row
 (≤ 24 000 µm²) is checked there.
 
+## Area against offset (area row, 2026-12-16)
+
+The layout row `area` <= 24 000 um^2 failed at 27 393 um^2 (30 242 um^2 once the bottom mirror
+went to 5/20 units). The gate area was cut where it bought little offset, each step measured with
+the offset bench (60 samples, CI seeds; `build/exp`-style runs of `offset_samples` on a rendered
+copy of the netlist with the sizes overridden), then the generator was run unchanged:
+
+| variant (60 samples) | tt 27 °C: mean / σ at 0.4, 1.65, 2.9 V (mV) | figure tt | figure ff 85 °C |
+|---|---|---|---|
+| before (top 3.3/20, pairs 20 um, bottom 5/20) | −0.12/0.470, 0.06/0.287, 0.01/0.500 | 1.527 | 1.690 |
+| top units 1.1 um | 0.10/0.655, 0.17/0.408, 0.13/0.576 | 2.064 | – |
+| top units 2.0 um | −0.05/0.498, 0.09/0.303, 0.04/0.484 | 1.545 | 1.665 |
+| **adopted**: top 2.0, MPB2 3 × 0.5/20, bottom 5/16, pair units 15 um | 0.02/0.446, −0.06/0.368, 0.02/0.505 | 1.535 | 1.531 |
+
+* **MPB2** (the top sources' diode, one ibias) 12 × 3.3/20 → 3 × 0.5/20, i.e. `topd_w` = top_w/4 at
+  a quarter of the length: the same W/L as one MPS column, so the ratio stays top_m = 3. Its
+  threshold is common to MPS1 and MPS2: its area bought no offset. (Template: three units.)
+* **Top sources** 3.3 → 2.0 um units. Not free: at 1.1 um σ at 0.4 V rose from 0.47 to 0.66 mV
+  (the stacks are not deep enough in strong inversion for σVt·gm to be width-independent); at
+  2.0 um the change is within the 60-sample noise. Headroom: the last unit MPS1/2_12 now sits at
+  Vds 0.160 / Vdsat 0.152 V (tt, 0.4 V), 0.193 / 0.180 (ss 85 °C 3.0 V), and just under Vdsat
+  cold at low supply (sf −40 °C 3.0 V: 0.116 / 0.124 V; ss −40 °C 3.0 V: 0.122 / 0.129): the
+  cascode MPC above it is deep in saturation (0.9–1.2 V) and both stacks sit alike, so the
+  systematic offset there is 0.009 mV (nominal models; 3.3 um units: −0.010 mV).
+* **Bottom mirror** 15 × 5/20 → 15 × 5/16: the stack folds five gates a row (three rows, not
+  four). The hot systematic offset fell (ff 85 °C, Vin 0.4 V: −0.45 → −0.20 mV at 60 samples,
+  nominal −0.24 mV): the shorter stack has the lower Vdsat, the same direction as the 2.5 → 5 um
+  fix above.
+* **Pairs**: units 20 → 15 um wide, same counts and patterns (p 8 × 15/20, n 6 × 15/10).
+
+Gate area 17 650 → 12 360 um^2; the cell is 92.7 × 245.3 um = 22 735 um^2 (docs/layout_blocks.md).
+CC is unchanged (48 × 48: the sizing's gm estimate barely moves). Offset after the change,
+schematic, seed 20261216, at `monte_carlo.mismatch_corners`:
+
+| section (mm twin) | CI form, 60 samples | 200 samples: 0.4 V mean/σ, 1.65 V, 2.9 V | 200 samples figure (worst level) | margin |
+|---|---|---|---|---|
+| tt 27 °C | 1.535 | −0.04/0.493, −0.08/0.312, 0.04/0.514 | 1.585 (2.9 V) | 0.42 |
+| ss −40 °C | 1.496 | −0.01/0.496, −0.07/0.306, 0.05/0.496 | 1.535 (2.9 V) | 0.47 |
+| ff 85 °C | 1.531 | −0.25/0.424, −0.12/0.316, 0.02/0.522 | 1.587 (2.9 V) | 0.41 |
+| sf −40 °C | 1.461 | −0.01/0.488, −0.07/0.302, 0.05/0.485 | 1.504 (2.9 V) | 0.50 |
+| fs 85 °C | 1.579 | −0.10/0.474, −0.09/0.319, 0.04/0.532 | **1.635** (2.9 V) | 0.37 |
+
+(before the change, 200 samples: worst 1.649 mV, ff 85 °C at 0.4 V.) Other schematic rows after the
+change (benches' ci form, CI corners plus the rows' sf_85C_3v0 / fs_-40C_3v6): phase margin min load
+58.96–59.98°, max load 58.18–59.23° (worst ff_-40C_3v6 / sf_85C_3v0; was 56.15° worst), gain margin
+14.19–15.87 dB, UGF 20.0–29.1 kHz, overshoot min load 8.90–9.78 %, max load 10.91–11.97 % (worst
+ff_-40C_3v6; was 13.7 %), settling 80.5–102.3 us, peak source 19.9 (sf_85C_3v0) – 64.1 uA, peak sink
+362–1178 uA, quiescent 1.066–1.110 uA, swing low ≤ 0.0003 V, high (referred) ≥ 3.294 V, THD ≤ 0.0064 %.
+Every row passes at every corner it is held at.
+
 ## Planted faults (issue 8, deliverable 9)
 
 `axtrode/faultlib/buffer_faults.py`: `buffer_output_{pfet,nfet}_w_div{4,10}`: on a copy of the
