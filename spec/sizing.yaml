@@ -46,6 +46,9 @@ pixel:
   cc_unit_side: 9.85
   cc_units: 2
   cc_fF: 400.0
+  cs_unit_side: 15.66
+  cs_units: 3
+  cs_fF: 1499.737
   cf_lines: 'XCf_1 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815
 
     XCf_2 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815
@@ -56,6 +59,11 @@ pixel:
   cc_lines: 'XCc_1 d out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
     XCc_2 d out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85'
+  cs_lines: 'XCs_1 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+    XCs_2 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+    XCs_3 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66'
   cp_fF: 358.595
   cp_fringe_fF: 436.895
   gain_design: 1.25977

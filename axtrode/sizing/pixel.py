@@ -26,6 +26,14 @@ GAIN_TARGET = 1.26         # paper's measured mean ~1.26-1.28
 CF_UNITS = 4               # common-centroid 2x2 of Cf units (+ dummies in layout)
 CC_TARGET_FF = 400.0       # Miller cap out -> ISFET drain
 CC_UNITS = 2
+# offset-cancelled drive of `mid` (issue 9): the replica's gate sits on Cs (vxg -> mid), sampled
+# in reset with the replica diode-connected (MS4) while `mid` is at the fg level; in hold the
+# replica regulates vxg back to its diode level, so `mid` = the sampled fg level whatever the
+# ISFET/replica/mirror mismatch. Residual: Cs's storage junction (MS4's vxg side, biased by the
+# cancelled error) charges Cs, drift ~ g_j^2 e T / (2 Cs Cf): 1/Cs (bench: 0.23/0.16/0.12 mV/s
+# sigma at 1/1.5/2 pF). 1.5 pF = three 15.7 um units, what fits below the plate row.
+CS_TARGET_FF = 1500.0
+CS_UNITS = 3
 I_PIXEL_NA = 100.0         # ISFET bias (brief row 1)
 UNIT_NA = 10.0             # one nfet mirror unit
 TAIL_NA = 20.0             # OTA tail
@@ -158,6 +166,8 @@ def size(rows, earlier):
     gain = eq.gain(cp, cf)
     cc_side = _unit_side(CC_TARGET_FF / CC_UNITS)
     cc = CC_UNITS * pdk.mim_cap_fF(cc_side, cc_side) * 1e-15
+    cs_side = _unit_side(CS_TARGET_FF / CS_UNITS)
+    cs = CS_UNITS * pdk.mim_cap_fF(cs_side, cs_side) * 1e-15
     # ---- device facts
     m, leak = _kit_runs()
     vn_a = m["inoise_total"]                   # V rms at the ISFET gate, 2 mHz - 3.5 Hz
@@ -193,6 +203,8 @@ def size(rows, earlier):
                          for i in range(CF_UNITS))
     cc_lines = "\n".join(f"XCc_{i + 1} d out sky130_fd_pr__cap_mim_m3_1 w={cc_side:g} l={cc_side:g}"
                          for i in range(CC_UNITS))
+    cs_lines = "\n".join(f"XCs_{i + 1} vxg mid sky130_fd_pr__cap_mim_m3_1 w={cs_side:g} l={cs_side:g}"
+                         for i in range(CS_UNITS))
     values = {
         "isfet_w": ISFET_W, "isfet_l": ISFET_L, "isfet_ad": isf["ad"], "isfet_as": isf["as"], "isfet_pd": isf["pd"], "isfet_ps": isf["ps"],
         "replica_w": _grid(ISFET_W * REPLICA_NA / I_PIXEL_NA), "replica_ad": mr["ad"], "replica_as": mr["as"], "replica_pd": mr["pd"], "replica_ps": mr["ps"],
@@ -204,7 +216,8 @@ def size(rows, earlier):
         "sw_w": SW_W, "sw_l": SW_L, "sw_ad": sw["ad"], "sw_as": sw["as"], "sw_pd": sw["pd"], "sw_ps": sw["ps"],
         "cf_unit_side": cf_unit_side, "cf_units": CF_UNITS, "cf_fF": round(cf * 1e15, 3),
         "cc_unit_side": cc_side, "cc_units": CC_UNITS, "cc_fF": round(cc * 1e15, 3),
-        "cf_lines": cf_lines, "cc_lines": cc_lines,
+        "cs_unit_side": cs_side, "cs_units": CS_UNITS, "cs_fF": round(cs * 1e15, 3),
+        "cf_lines": cf_lines, "cc_lines": cc_lines, "cs_lines": cs_lines,
         "cp_fF": round(cp * 1e15, 3), "cp_fringe_fF": round(cp_fringe * 1e15, 3),
         "gain_design": round(gain, 5), "plate_side": PLATE_SIDE,
         "vref_below_vdd_V": 1.0, "ibias_nA": I_PIXEL_NA,
