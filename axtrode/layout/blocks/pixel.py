@@ -108,13 +108,15 @@ def build(name=CELL, sz=None) -> Canvas:
     ld = MosCore("p", s["ota_ld_w"], s["ota_ld_l"], nf=1)
     sw = MosCore("p", s["sw_w"], s["sw_l"], nf=1)
     pf = Group("pf", "p", [[("MP0", isf, {"D": "d", "G": "fg", "S": "vdd"}),
-                            ("MR", rep, {"D": "vx", "G": "vx", "S": "vdd"})],
+                            ("MR", rep, {"D": "vx", "G": "vxg", "S": "vdd"})],
                            [("M3", ld, {"D": "o1", "G": "o1", "S": "vdd"}),
                             ("M4", ld, {"D": "out", "G": "o1", "S": "vdd"}),
                             ("MS2", sw, {"D": "mid", "G": "phi1b", "S": "out"}),
                             ("MS3", sw, {"D": "mid", "G": "phi1", "S": "vx"})]], "vdd",
                ypad=ypad, chan=R("plan.pixel.chan"))
-    ms1 = Group("ms1", "p", [[("MS1", sw, {"D": "fg", "G": "phi1b", "S": "mid"})]], "mid")
+    # MS1 and MS4 (the replica's diode switch, storage side vxg) share the n-well on `mid`
+    ms1 = Group("ms1", "p", [[("MS1", sw, {"D": "fg", "G": "phi1b", "S": "mid"})],
+                             [("MS4", sw, {"D": "vxg", "G": "phi1b", "S": "vx"})]], "mid")
     yg = snap(y_mir_top + R("plan.pixel.group.gap"))
     nw_s = R("nwell.s.mv") + 2 * R("nwell.enc.mv") + 0.1
     xa = 0.8
@@ -142,9 +144,25 @@ def build(name=CELL, sz=None) -> Canvas:
     ccy = snap(y_mir_top - cc_side - R("plan.pixel.cc.top"))
     cc = cap_row(cv, ccx, ccy, cc_pat, cc_side, "d", "out", "vss", tag="Cc", comb=False,
                  shield=True)
+    # Cs (offset storage, vxg over mid) between the Cf row and the Cc row, under the plate: its
+    # met4 top plate (vxg, a regulated node) shields the mid bottom plate from the fg plate
+    cs_side = s["cs_unit_side"]
+    cs_pat = "A" * int(s["cs_units"])
+    cs_w = len(cs_pat) * cs_side + (len(cs_pat) - 1) * gap
+    # clear of the fg met4 riser at the left edge (met4.5b: 0.4 um beside wide met4)
+    csx = max(snap((cell_w - cs_w) / 2),
+              snap(R("plan.pixel.fg.x") + R("met4.pad") / 2 + 0.6 + R("capm.met3.enc")))
+    ext = snap(R("capm.met3.s") + 2 * R("via2.w") + R("met3.via2.enc"))
+    csy = snap(cf_top + R("capm.othermet3.s") + ext + 0.6)
+    cs = cap_row(cv, csx, csy, cs_pat, cs_side, "vxg", "mid", "vss", tag="Cs", comb=False,
+                 shield=True)
+    if csy + cs_side + R("capm.othermet3.s") + 2.0 > cc["box"][1]:
+        raise ValueError("isfet_pixel: Cs row runs into the Cc row")
     # ------------------------------------------------ cap connections (all from met2 below)
     for x, yv in cf["bot"] + cc["bot"]:
         terms["out"].append(stack_down(cv, x, yv, "met3", "out", n=3))
+    for x, yv in cs["bot"]:
+        terms["mid"].append(stack_down(cv, x, yv, "met3", "mid", n=3))
     for x, yv in cf["dummy"] + cc["dummy"]:
         terms["vss"].append(stack_down(cv, x, yv, "met3", "vss", n=2))
     hw4 = R("met4.pad")
@@ -168,10 +186,17 @@ def build(name=CELL, sz=None) -> Canvas:
     cv.rect("met4", dx_ - hw4, dy_ - hw4, dx_ + hw4, tc[1] + 0.5, "d")
     terms["d"].append(stack_down(cv, dx_, dy_, "met4", "d", n=2))
 
+    # vxg: met4 strap up from the middle Cs unit to a stack above the Cs row
+    ts = cs["top"][len(cs["top"]) // 2]
+    sx_ = snap((ts[0] + ts[2]) / 2)
+    sy_ = snap(csy + cs_side + R("capm.othermet3.s") + 0.6)
+    cv.rect("met4", sx_ - hw4, ts[3] - 0.5, sx_ + hw4, sy_ + hw4, "vxg")
+    terms["vxg"].append(stack_down(cv, sx_, sy_, "met4", "vxg", n=2))
+
     # ------------------------------------------------ route (li/met1/met2)
     bb = cv.bbox()
     rt = BlockRouter(cv, layers=("li", "met1", "met2"), region=bb, margin=0.3)
-    order = ["vss", "vdd", "mid", "tail", "o1", "vx", "ibias", "d", "out", "fg", "vref",
+    order = ["vss", "vdd", "mid", "tail", "o1", "vx", "vxg", "ibias", "d", "out", "fg", "vref",
              "phi1", "phi1b"]
     for net in order:
         rt.route(net, terms[net])
