@@ -167,6 +167,48 @@ def sense_dc(nodes: list[str], c: Corner) -> str:
     return "".join(f"lbig{n} fg{n} out{n} 1e19\n" for n in nodes)
 
 
+_PF = re.compile(r"(?im)^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__pfet_g5v0d10v5\b")
+_MIM = re.compile(r"(?im)^X\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b")
+
+
+def storage_nodes(text: str) -> tuple[str, str]:
+    """(vxg, vx) of one isfet_pixel subckt, by connectivity (rendered or extracted names): the
+    offset-storage node is the gate of the vdd-sourced pfet (the replica) that is also a MIM
+    plate (Cs) and is not fg; vx is that pfet's other terminal."""
+    base = lambda n: n.lower().split(".t")[0]
+    mim = {base(n) for pair in _MIM.findall(text) for n in pair}
+    hits = set()
+    for d, g, s_, b in _PF.findall(text):
+        if base(b) == "vdd" and "vdd" in (base(d), base(s_)) and base(g) in mim and base(g) != "fg":
+            hits.add((g, s_ if base(d) == "vdd" else d))
+    if len(hits) != 1:
+        raise ngspice.SimError(f"cannot identify the replica's offset-storage node (pfet gate on a MIM plate): {hits}")
+    return hits.pop()
+
+
+def sense_netlist(net: Path, dest_dir: Path) -> Path:
+    """Copy of the pixel netlist for sense-phase small-signal decks (op/ac/noise with the
+    switch open): the replica's offset-storage node vxg, like fg, has no DC path in hold, so
+    its DC point is its reset value (vxg = vx, MS4 closed), given by a 1e19 H inductor inside
+    each isfet_pixel* subckt (a DC short, an open at every analysed frequency). Never used for
+    transients: the inductor would carry its DC current through the hold."""
+    t = net.read_text()
+    out, k = [], 0
+    for block in re.split(r"(?im)^(?=\.subckt\s)", t):
+        m = re.match(r"(?i)\.subckt\s+(isfet_pixel\w*)", block)
+        if m:
+            vxg, vx = storage_nodes(block.split("\n.ends")[0] if "\n.ends" in block else block)
+            block = re.sub(r"(?im)^\.ends\b", f"lsense_vxg {vxg} {vx} 1e19\n.ends", block, count=1)
+            k += 1
+        out.append(block)
+    if not k:
+        raise ngspice.SimError(f"{net}: no isfet_pixel subckt")
+    dest_dir.mkdir(parents=True, exist_ok=True)
+    dest = dest_dir / f"{net.stem}_sense.spice"
+    dest.write_text("".join(out))
+    return dest
+
+
 def run_corners(fn, corners, *args):
     """fn(corner, *args) -> list of records, run in parallel (<= 4 processes)."""
     if not corners:
@@ -205,7 +247,8 @@ Q_PARAMS = [("pixel_quiescent_current", "nA"), ("pixel_bias_current", "nA")]
 
 def _quiescent_corner(c: Corner, net: Path, view: str):
     def go():
-        deck = (header(c, net, gmin=1e-20) + clocks(c, None, dc_high=False) + "vre re 0 dc 1.65\n" + pixel(1) +
+        sn = sense_netlist(net, SIM_DIR / f"pixel_quiescent_{c.name}{_tag(net)}")
+        deck = (header(c, sn, gmin=1e-20) + clocks(c, None, dc_high=False) + "vre re 0 dc 1.65\n" + pixel(1) +
                 sense_dc(["1"], c) + f".control\n{isfet_current(net)[0]}\nop\n"
                 f"let iq = -i(vdd)*1e9\nlet ib = {isfet_current(net)[1]}*1e9\n"
                 f"print iq ib\nprint v(fg1) v(out1) v(x1.xw.vx) v(x1.xw.d)\n.endc\n.end\n")
@@ -312,7 +355,7 @@ def _pm(f, t):
 def _stability_corner(c: Corner, net: Path, view: str):
     def go():
         d = SIM_DIR / f"pixel_stability_{c.name}{_tag(net)}"
-        lp = probe_netlist(net, d)
+        lp = sense_netlist(probe_netlist(net, d), d)
         deck = (header(c, lp, gmin=1e-20) + "vre re 0 dc 1.65\n" +
                 pixel(1, phi1="vdd", phi1b="vss", subckt="isfet_pixel_lp", extra_pins="d1 lp1") +
                 pixel(2, phi1="vss", phi1b="vdd", subckt="isfet_pixel_lp", extra_pins="d2 lp2") + sense_dc(["2"], c) +
@@ -347,7 +390,8 @@ N_PARAMS = [("output_noise", "mVrms")]
 
 def _noise_corner(c: Corner, net: Path, view: str):
     def go():
-        deck = (header(c, net, gmin=1e-20) + clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" + pixel(1) +
+        sn = sense_netlist(net, SIM_DIR / f"pixel_noise_{c.name}{_tag(net)}")
+        deck = (header(c, sn, gmin=1e-20) + clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" + pixel(1) +
                 sense_dc(["1"], c) + ".control\nop\nnoise v(out1) vre dec 20 2m 3.5\nsetplot noise2\n"
                 "let vno = onoise_total*1e3\nprint vno\n.endc\n.end\n")
         m, _ = ngspice.run(deck, f"pixel_noise_{c.name}{_tag(net)}")
@@ -398,8 +442,9 @@ def _gain_mc(net: Path, view: str, mode: str):
     gd = sizes()["gain_design"]
     name = _mc_name()
     try:
+        sn = sense_netlist(net, SIM_DIR / f"pixel_gain_mc{_tag(net)}")
         deck = _mc_op_deck(
-            c, net, lambda i: f"ac lin 1 100 100\nlet gs[{i}] = abs(v(out1))", n, mc["seed"],
+            c, sn, lambda i: f"ac lin 1 100 100\nlet gs[{i}] = abs(v(out1))", n, mc["seed"],
             clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" + pixel(1) + sense_dc(["1"], c),
             f"let gs = gs\n")
         deck = deck.replace(".control\n", f".control\nlet gs = vector({n})\n", 1).replace(
