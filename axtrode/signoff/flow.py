@@ -32,12 +32,13 @@ BLOCK_DIMS = {"isfet_pixel": ("pixel_width", "pixel_height"),
 PEX_DIR = BUILD / "pex"
 # blocks whose PEX netlist the extracted benches use, with the nets whose wiring R Magic's
 # extresist adds (C is extracted everywhere): the high-impedance gate (fg) and the outputs
-# that drive the caps and the column line. Not on the pixel's fg (issue 9): fg's wiring is
-# 1-840 Ohm against fF (RC ~ 1e-13 s, nothing at the Hz and fA a hold is about), and 15 sub-nodes
-# joined by Ohm resistors leave the fA charge balance of the floating gate to the solver's
-# voltage tolerance: with the offset-storage loop the extracted 27 C hold "drifted" +3.8, +6.3,
-# +0.8 or -3.5 mV/s depending only on the time step (C-only fg: -0.002 mV/s, the schematic's)
-PEX_NETS = {"isfet_pixel": ("out",), "classab_buffer": ("out",),
+# that drive the caps and the column line. None in the pixel (issue 9): its fg and out wiring
+# is 1-840 Ohm against fF (RC ~ 1e-13 s, nothing at the Hz and fA a hold is about), while
+# Ohm-level resistors between the sub-nodes of the floating gate leave its fA charge balance
+# to the solver's voltage tolerance: the extracted 27 C hold "drifted" +3.8, +6.3, +0.8 or
+# -3.5 mV/s depending only on the time step (C-only: -0.002 mV/s, as the schematic), and the
+# 30-pixel Monte Carlo hold could not take its first time step with R on out (C-only: runs)
+PEX_NETS = {"isfet_pixel": (), "classab_buffer": ("out",),
             "isfet_frontend": ("fg", "pix_out", "out")}
 PEX_CELLS = tuple(PEX_NETS)
 

@@ -9,8 +9,12 @@ Topology (paper Fig. 3): pfet_g5v0d10v5 ISFET MP0 (source/bulk at vdd, gate = fl
 (ISFET drain on the OTA's non-inverting input: fg up -> drain down -> out down, a negative loop),
 Miller capacitor Cc from `out` to the ISFET drain (paper Fig. 5 Yc), feedback capacitor Cf
 fg -> out, and a T reset switch (MS2 out-mid, MS1 mid-fg with its own n-well on `mid`; in hold
-MS3 ties `mid` to `vx`, an identical replica ISFET diode at the same current, i.e. a copy of the
-fg level, so MS1 has Vds ~ 0 and an unbiased drain junction, paper ref. [16]). The OTA drives
+MS3 ties `mid` to `vx`, an identical replica ISFET at the same current, i.e. a copy of the
+fg level, so MS1 has Vds ~ 0 and an unbiased drain junction, paper ref. [16]). The copy is
+offset-cancelled (issue 9): the replica's gate `vxg` sits on Cs = 3 x 15.66 um MIM
+(1500 fF) to `mid`; in reset MS4 makes the replica a diode while `mid` is at the fg
+level, so Cs stores the replica/ISFET/mirror error, and in hold the replica drives `mid` to the
+sampled fg level. The OTA drives
 `out` directly (no in-pixel buffer: the column class-AB buffer follows; the Miller cap makes the
 OTA output the dominant pole in both phases).
 
