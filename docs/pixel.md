@@ -18,8 +18,11 @@ tests `tests/test_pixel_*.py`.
           │   └──||── Cc 2x MIM (400 fF) ─────────────── out
           ├──||── Cf 4x MIM 5.815 um (285 fF) ────────── out
           └─ MS1 (own n-well = mid) ── mid ── MS2 ── out     (phi1b low = reset)
-                                        └─ MS3 ── vx  (phi1 low = hold)
- vx = replica MR (pfet 10/5 diode, 100 nA) = copy of the fg level
+                                        │└─ MS3 ── vx  (phi1 low = hold)
+                                        └──||── Cs 3x MIM 15.66 um (1.5 pF) ── vxg
+ replica MR (pfet 10/5, 100 nA from XMNR): drain vx, gate vxg; MS4 vxg-vx (phi1b low = reset,
+ in MS1's n-well) makes it a diode in reset: Cs stores (diode level - fg); in hold MR drives
+ mid (through MS3) to the SAMPLED fg level (offset-cancelled copy, issue 9)
 ```
 
 * **ISFET MP0** `pfet_g5v0d10v5` W/L 10/5, source and bulk at vdd, gate = pin `fg` (the met5 plate's
@@ -36,9 +39,21 @@ tests `tests/test_pixel_*.py`.
 * **Cf** = 4 identical `cap_mim_m3_1` units (Cf_1..Cf_4, top plate on fg) for a 2x2 common centroid;
   A = Cp/Cf = 1.2598 (target: the paper's ~1.26).
 * **Reset switch**: a T switch of three minimum pfets (0.42/1.0). MS1 (fg side) sits in its own
-  n-well tied to `mid`; in hold MS3 drives `mid` to `vx`, the gate level of an identical replica
-  ISFET diode at the same 100 nA, so MS1 sees Vds ~ 0 and an unbiased drain junction (paper ref.
-  [16]). pfets because they leak ~100x less than nfets here. MS1's drain is the only diffusion on
+  n-well tied to `mid`; in hold MS3 drives `mid` to `vx`, the drain of an identical replica
+  ISFET at the same 100 nA, so MS1 sees Vds ~ 0 and an unbiased drain junction (paper ref.
+  [16]). **Offset-cancelled copy (issue 9):** the replica's gate `vxg` is not tied to its drain
+  but sits on Cs (3 x 15.66 um MIM, 1.5 pF, `vxg` over `mid`). In reset (phi1b low) MS4 closes
+  the replica into a diode while MS1/MS2 hold `mid` at the fg level, so Cs charges to
+  (replica diode level - fg): the ISFET/replica Vt mismatch, the MN0/MNR mirror mismatch and the
+  Vds difference all land on Cs. In hold MS4 opens, MS3 joins `vx` to `mid`, and the replica -
+  still at the mirror's current - regulates its gate back to the diode level by moving `mid`:
+  `mid` = the fg level sampled at the end of reset, to the sampling error (charge injection of
+  MS4 onto 1.5 pF, ~0.1 mV schematic, ~0.6 mV extracted: phi1b couples 0.4 fF to `vxg` in the
+  routing). What is left of the leak is second order: MS4's storage-side junction sees the
+  cancelled error (sigma ~2.6 mV) and charges Cs at g_j e / Cs, so `mid` walks away from fg at
+  ~g_j e / Cs and the fg junction leaks g_j^2 e t / Cs (ratio to the uncancelled leak
+  ~ g_j T / (2 Cs) ~ 0.15 at 85 C). MS4 shares MS1's n-well (`mid`), which sits within the
+  cancelled error of `vxg`. No well floats: `mid` stays driven (by the replica loop, low-Z). pfets because they leak ~100x less than nfets here. MS1's drain is the only diffusion on
   fg and doubles as the met5 plate's antenna diode. A half-width replica at half current sat 8 mV
   off (width binning) and would have failed drift at 85 C; the identical replica costs 50 nA more.
 * **Bias**: nfet mirror of unit devices W/L 1/16 (10 nA each) from the `ibias` pin (100 nA
@@ -57,7 +72,13 @@ tests `tests/test_pixel_*.py`.
 Electrolyte (eq. 1): reference electrode source (1.65 V) - Vchem (42.1 mV/pH relative to pH 7) -
 Vtc - Cp (358.6 fF design) into `fg`. Sense-phase small-signal analyses get their DC point from a
 1e19 H inductor fg-out (DC short = the reset point, > 400x |Z(Cf)| at 2 mHz; a 1e15-1e17 Ohm resistor
-was tried and fails: the hot switch junction pins fg instead and the OTA rails).
+was tried and fails: the hot switch junction pins fg instead and the OTA rails). The offset-storage
+node `vxg` has no DC path in hold either, so the same decks (op, ac, noise, stability) read a copy
+of the netlist with a 1e19 H inductor `vxg`-`vx` inside the subckt (`sense_netlist`: the node is
+found by connectivity - the replica's gate is a MIM plate - so the extracted names work too): its
+DC point is its reset value. Without it the ff_-40C op did not converge (the bench then read
+-2.5 uA of supply current). Transients never get it (it would carry its DC current through the
+hold).
 
 | bench | what |
 |---|---|
@@ -95,14 +116,14 @@ well-bias fault stays as an extra for the drift rows.
 
 ## Measured figures
 
-Run 2026-12-16 07:35-07:52 UTC on branch `pixdrift` (`taskset -c 0,1 python -m axtrode.bench
---block isfet_pixel --view schematic|extracted`, then `python -m axtrode.check --block isfet_pixel`);
-table generated from `build/summary.json` by `python -m axtrode.benchlib.pixel`. The extracted view
-is `build/pex/isfet_pixel.spice` re-extracted in this worktree after the OTA dummies (07:07).
+Run 2026-12-16 08:35-10:20 UTC on branch `pixdrift` after the offset-cancelled replica (`taskset -c 0,1
+python -m axtrode.bench --block isfet_pixel --view schematic|extracted`, then `python -m axtrode.check
+--block isfet_pixel`); table generated from `build/summary.json` by `python -m axtrode.benchlib.pixel`.
+The extracted view is the C-only `build/pex/isfet_pixel.spice` of this layout (see "Extraction" below).
 Margin = distance to the nearest limit. MC statistics: gain and bias current mean +/- 3 sigma, the
 edge farther from the target; reset level 3 sigma; hold drift abs(mean) + 3 sigma (30 samples in
-CI; the 200-sample figures are in "What misses" below: 2.96 / 2.90 mV/s schematic).
-117 of 121 figures pass; the 4 `leakage_drift_mc` figures FAIL.
+CI; the 200-sample figures are in "What misses" below: 0.42 / 0.37 mV/s schematic).
+All 113 bench figures pass on both views (123 with the sign-off counts).
 
 | parameter | view | corner | measured | unit | limit | brief | margin | result |
 |---|---|---|---|---|---|---|---|---|
@@ -115,37 +136,37 @@ CI; the 200-sample figures are in "What misses" below: 2.96 / 2.90 mV/s schemati
 | pixel_bias_current | extracted | ss_85C_3v0 | 101.1 | nA | 90..110 | 100 nA | 8.92 | PASS |
 | pixel_bias_current | extracted | ff_-40C_3v6 | 101.7 | nA | 90..110 | 100 nA | 8.327 | PASS |
 | pixel_bias_current | extracted | ff_85C_3v6 | 101.6 | nA | 90..110 | 100 nA | 8.429 | PASS |
-| pixel_bias_current | extracted | mc_tt_27C_3v3 | 105.8 | nA | 90..110 | 100 nA | 4.222 | PASS |
-| gain_error | schematic | tt_27C_3v3 | -0.00655 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
-| gain_error | schematic | ss_85C_3v0 | -0.007065 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
-| gain_error | schematic | ff_-40C_3v6 | -0.00606 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.994 | PASS |
+| pixel_bias_current | extracted | mc_tt_27C_3v3 | 105.7 | nA | 90..110 | 100 nA | 4.287 | PASS |
+| gain_error | schematic | tt_27C_3v3 | -0.006551 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
+| gain_error | schematic | ss_85C_3v0 | -0.007064 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
+| gain_error | schematic | ff_-40C_3v6 | -0.006059 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.994 | PASS |
 | gain_error | schematic | ff_85C_3v6 | -0.007068 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
 | gain_error | schematic | mc_tt_27C_3v3 | -0.141 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.859 | PASS |
-| gain_error | extracted | tt_27C_3v3 | -1.712 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.288 | PASS |
-| gain_error | extracted | ss_85C_3v0 | -1.715 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.285 | PASS |
-| gain_error | extracted | ff_-40C_3v6 | -1.707 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.293 | PASS |
-| gain_error | extracted | ff_85C_3v6 | -1.714 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.286 | PASS |
-| gain_error | extracted | mc_tt_27C_3v3 | -1.839 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.161 | PASS |
+| gain_error | extracted | tt_27C_3v3 | -1.577 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.423 | PASS |
+| gain_error | extracted | ss_85C_3v0 | -1.581 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.419 | PASS |
+| gain_error | extracted | ff_-40C_3v6 | -1.572 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.428 | PASS |
+| gain_error | extracted | ff_85C_3v6 | -1.579 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.421 | PASS |
+| gain_error | extracted | mc_tt_27C_3v3 | -1.689 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.311 | PASS |
 | output_noise | schematic | tt_27C_3v3 | 0.01276 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9872 | PASS |
-| output_noise | schematic | ss_85C_3v0 | 0.03667 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9633 | PASS |
+| output_noise | schematic | ss_85C_3v0 | 0.03674 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9633 | PASS |
 | output_noise | schematic | ff_-40C_3v6 | 0.01152 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9885 | PASS |
-| output_noise | schematic | ff_85C_3v6 | 0.03613 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9639 | PASS |
-| output_noise | extracted | tt_27C_3v3 | 0.01454 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9855 | PASS |
-| output_noise | extracted | ss_85C_3v0 | 0.03703 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.963 | PASS |
-| output_noise | extracted | ff_-40C_3v6 | 0.01311 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9869 | PASS |
-| output_noise | extracted | ff_85C_3v6 | 0.03641 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9636 | PASS |
-| leakage_drift | schematic | tt_27C_3v3 | 0.002671 | mV/s | -..1 | 1 mV/s | 0.9973 | PASS |
-| leakage_drift | schematic | ss_85C_3v0 | 0.0456 | mV/s | -..1 | 1 mV/s | 0.9544 | PASS |
-| leakage_drift | schematic | ff_-40C_3v6 | 0.004804 | mV/s | -..1 | 1 mV/s | 0.9952 | PASS |
-| leakage_drift | schematic | ff_85C_3v6 | 0.1408 | mV/s | -..1 | 1 mV/s | 0.8592 | PASS |
-| leakage_drift | extracted | tt_27C_3v3 | 0.003901 | mV/s | -..1 | 1 mV/s | 0.9961 | PASS |
-| leakage_drift | extracted | ss_85C_3v0 | 0.05524 | mV/s | -..1 | 1 mV/s | 0.9448 | PASS |
-| leakage_drift | extracted | ff_-40C_3v6 | 0.00366 | mV/s | -..1 | 1 mV/s | 0.9963 | PASS |
-| leakage_drift | extracted | ff_85C_3v6 | 0.1474 | mV/s | -..1 | 1 mV/s | 0.8526 | PASS |
-| leakage_drift_mc | schematic | mc_ff_85C_3v6 | 2.885 | mV/s | -..1 | 1 mV/s | -1.885 | FAIL |
-| leakage_drift_mc | schematic | mc_tt_85C_3v3 | 2.825 | mV/s | -..1 | 1 mV/s | -1.825 | FAIL |
-| leakage_drift_mc | extracted | mc_ff_85C_3v6 | 2.061 | mV/s | -..1 | 1 mV/s | -1.061 | FAIL |
-| leakage_drift_mc | extracted | mc_tt_85C_3v3 | 2.006 | mV/s | -..1 | 1 mV/s | -1.006 | FAIL |
+| output_noise | schematic | ff_85C_3v6 | 0.0362 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9638 | PASS |
+| output_noise | extracted | tt_27C_3v3 | 0.01498 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.985 | PASS |
+| output_noise | extracted | ss_85C_3v0 | 0.03772 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9623 | PASS |
+| output_noise | extracted | ff_-40C_3v6 | 0.01351 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9865 | PASS |
+| output_noise | extracted | ff_85C_3v6 | 0.03709 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9629 | PASS |
+| leakage_drift | schematic | tt_27C_3v3 | 0.002631 | mV/s | -..1 | 1 mV/s | 0.9974 | PASS |
+| leakage_drift | schematic | ss_85C_3v0 | 0.01536 | mV/s | -..1 | 1 mV/s | 0.9846 | PASS |
+| leakage_drift | schematic | ff_-40C_3v6 | 0.002139 | mV/s | -..1 | 1 mV/s | 0.9979 | PASS |
+| leakage_drift | schematic | ff_85C_3v6 | 0.01364 | mV/s | -..1 | 1 mV/s | 0.9864 | PASS |
+| leakage_drift | extracted | tt_27C_3v3 | 0.003649 | mV/s | -..1 | 1 mV/s | 0.9964 | PASS |
+| leakage_drift | extracted | ss_85C_3v0 | 0.1572 | mV/s | -..1 | 1 mV/s | 0.8428 | PASS |
+| leakage_drift | extracted | ff_-40C_3v6 | 0.003273 | mV/s | -..1 | 1 mV/s | 0.9967 | PASS |
+| leakage_drift | extracted | ff_85C_3v6 | 0.1213 | mV/s | -..1 | 1 mV/s | 0.8787 | PASS |
+| leakage_drift_mc | schematic | mc_ff_85C_3v6 | 0.4502 | mV/s | -..1 | 1 mV/s | 0.5498 | PASS |
+| leakage_drift_mc | schematic | mc_tt_85C_3v3 | 0.3831 | mV/s | -..1 | 1 mV/s | 0.6169 | PASS |
+| leakage_drift_mc | extracted | mc_ff_85C_3v6 | 0.5489 | mV/s | -..1 | 1 mV/s | 0.4511 | PASS |
+| leakage_drift_mc | extracted | mc_tt_85C_3v3 | 0.5263 | mV/s | -..1 | 1 mV/s | 0.4737 | PASS |
 | pixel_quiescent_current | schematic | tt_27C_3v3 | 222.7 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.3 | PASS |
 | pixel_quiescent_current | schematic | ss_85C_3v0 | 222.3 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.7 | PASS |
 | pixel_quiescent_current | schematic | ff_-40C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
@@ -154,30 +175,30 @@ CI; the 200-sample figures are in "What misses" below: 2.96 / 2.90 mV/s schemati
 | pixel_quiescent_current | extracted | ss_85C_3v0 | 222.3 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.7 | PASS |
 | pixel_quiescent_current | extracted | ff_-40C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
 | pixel_quiescent_current | extracted | ff_85C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
-| reset_phase_margin | schematic | tt_27C_3v3 | 70.81 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 25.81 | PASS |
-| reset_phase_margin | schematic | ss_85C_3v0 | 71.5 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 26.5 | PASS |
-| reset_phase_margin | schematic | ff_-40C_3v6 | 69.54 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 24.54 | PASS |
-| reset_phase_margin | schematic | ff_85C_3v6 | 71.15 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 26.15 | PASS |
-| reset_phase_margin | extracted | tt_27C_3v3 | 68.56 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 23.56 | PASS |
-| reset_phase_margin | extracted | ss_85C_3v0 | 69.29 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 24.29 | PASS |
-| reset_phase_margin | extracted | ff_-40C_3v6 | 67.18 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 22.18 | PASS |
-| reset_phase_margin | extracted | ff_85C_3v6 | 68.95 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 23.95 | PASS |
+| reset_phase_margin | schematic | tt_27C_3v3 | 58.81 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 13.81 | PASS |
+| reset_phase_margin | schematic | ss_85C_3v0 | 59.44 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 14.44 | PASS |
+| reset_phase_margin | schematic | ff_-40C_3v6 | 57.65 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 12.65 | PASS |
+| reset_phase_margin | schematic | ff_85C_3v6 | 59.24 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 14.24 | PASS |
+| reset_phase_margin | extracted | tt_27C_3v3 | 56.6 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 11.6 | PASS |
+| reset_phase_margin | extracted | ss_85C_3v0 | 57.22 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 12.22 | PASS |
+| reset_phase_margin | extracted | ff_-40C_3v6 | 55.41 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 10.41 | PASS |
+| reset_phase_margin | extracted | ff_85C_3v6 | 57.08 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 12.08 | PASS |
 | sense_phase_margin | schematic | tt_27C_3v3 | 60.71 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 15.71 | PASS |
 | sense_phase_margin | schematic | ss_85C_3v0 | 61.79 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 16.79 | PASS |
 | sense_phase_margin | schematic | ff_-40C_3v6 | 58.66 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 13.66 | PASS |
 | sense_phase_margin | schematic | ff_85C_3v6 | 61.18 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 16.18 | PASS |
-| sense_phase_margin | extracted | tt_27C_3v3 | 58.72 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 13.72 | PASS |
-| sense_phase_margin | extracted | ss_85C_3v0 | 59.87 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 14.87 | PASS |
-| sense_phase_margin | extracted | ff_-40C_3v6 | 56.58 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 11.58 | PASS |
-| sense_phase_margin | extracted | ff_85C_3v6 | 59.2 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 14.2 | PASS |
-| reset_settling_time | schematic | tt_27C_3v3 | 4.214 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.79 | PASS |
-| reset_settling_time | schematic | ss_85C_3v0 | 3.813 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 96.19 | PASS |
-| reset_settling_time | schematic | ff_-40C_3v6 | 3.292 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 96.71 | PASS |
-| reset_settling_time | schematic | ff_85C_3v6 | 4.947 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.05 | PASS |
-| reset_settling_time | extracted | tt_27C_3v3 | 4.842 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.16 | PASS |
-| reset_settling_time | extracted | ss_85C_3v0 | 4.104 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.9 | PASS |
-| reset_settling_time | extracted | ff_-40C_3v6 | 4.07 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.93 | PASS |
-| reset_settling_time | extracted | ff_85C_3v6 | 5.287 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.71 | PASS |
+| sense_phase_margin | extracted | tt_27C_3v3 | 56.71 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 11.71 | PASS |
+| sense_phase_margin | extracted | ss_85C_3v0 | 57.93 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 12.93 | PASS |
+| sense_phase_margin | extracted | ff_-40C_3v6 | 54.44 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 9.443 | PASS |
+| sense_phase_margin | extracted | ff_85C_3v6 | 57.22 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 12.22 | PASS |
+| reset_settling_time | schematic | tt_27C_3v3 | 6.088 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 93.91 | PASS |
+| reset_settling_time | schematic | ss_85C_3v0 | 6.395 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 93.6 | PASS |
+| reset_settling_time | schematic | ff_-40C_3v6 | 4.985 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.01 | PASS |
+| reset_settling_time | schematic | ff_85C_3v6 | 4.94 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.06 | PASS |
+| reset_settling_time | extracted | tt_27C_3v3 | 6.44 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 93.56 | PASS |
+| reset_settling_time | extracted | ss_85C_3v0 | 6.635 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 93.36 | PASS |
+| reset_settling_time | extracted | ff_-40C_3v6 | 4.737 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.26 | PASS |
+| reset_settling_time | extracted | ff_85C_3v6 | 5.138 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.86 | PASS |
 | reset_level_difference | schematic | tt_27C_3v3 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | schematic | ss_85C_3v0 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | schematic | ff_-40C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
@@ -186,39 +207,39 @@ CI; the 200-sample figures are in "What misses" below: 2.96 / 2.90 mV/s schemati
 | reset_level_difference | extracted | ss_85C_3v0 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | extracted | ff_-40C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | extracted | ff_85C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
-| reset_level_difference_3sigma | schematic | mc_tt_27C_3v3 | 7.247 | mV | -..20 | (added: two-pixel reset level with device mismatch) | 12.75 | PASS |
-| tracking_error | schematic | tt_27C_3v3 | 0.00115 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.999 | PASS |
-| tracking_error | schematic | ss_85C_3v0 | 0.00464 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
-| tracking_error | schematic | ff_-40C_3v6 | 0.00507 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
-| tracking_error | schematic | ff_85C_3v6 | 0.00458 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
-| tracking_error | extracted | tt_27C_3v3 | 0.00167 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.998 | PASS |
-| tracking_error | extracted | ss_85C_3v0 | 0.00518 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
-| tracking_error | extracted | ff_-40C_3v6 | 0.00408 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.996 | PASS |
-| tracking_error | extracted | ff_85C_3v6 | 0.00198 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.998 | PASS |
-| ph_sensitivity_error | schematic | tt_27C_3v3 | 0.01016 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.99 | PASS |
-| ph_sensitivity_error | schematic | ss_85C_3v0 | 0.4285 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.571 | PASS |
-| ph_sensitivity_error | schematic | ff_-40C_3v6 | 0.03088 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.969 | PASS |
-| ph_sensitivity_error | schematic | ff_85C_3v6 | 1.32 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.68 | PASS |
-| ph_sensitivity_error | extracted | tt_27C_3v3 | -1.669 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.331 | PASS |
-| ph_sensitivity_error | extracted | ss_85C_3v0 | -1.202 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.798 | PASS |
-| ph_sensitivity_error | extracted | ff_-40C_3v6 | -1.679 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.321 | PASS |
-| ph_sensitivity_error | extracted | ff_85C_3v6 | -0.3126 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.687 | PASS |
-| ph_linearity_error | schematic | tt_27C_3v3 | 0.02227 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.978 | PASS |
-| ph_linearity_error | schematic | ss_85C_3v0 | 0.5783 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.422 | PASS |
-| ph_linearity_error | schematic | ff_-40C_3v6 | 0.04629 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.954 | PASS |
-| ph_linearity_error | schematic | ff_85C_3v6 | 1.766 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.2344 | PASS |
-| ph_linearity_error | extracted | tt_27C_3v3 | 0.04612 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.954 | PASS |
-| ph_linearity_error | extracted | ss_85C_3v0 | 0.7 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.3 | PASS |
-| ph_linearity_error | extracted | ff_-40C_3v6 | 0.03884 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.961 | PASS |
-| ph_linearity_error | extracted | ff_85C_3v6 | 1.866 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.1344 | PASS |
-| ph_retention | schematic | tt_27C_3v3 | 0.01489 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.985 | PASS |
-| ph_retention | schematic | ss_85C_3v0 | 0.2345 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.765 | PASS |
-| ph_retention | schematic | ff_-40C_3v6 | 0.02332 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.977 | PASS |
-| ph_retention | schematic | ff_85C_3v6 | 0.7094 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.291 | PASS |
-| ph_retention | extracted | tt_27C_3v3 | 0.03273 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.967 | PASS |
-| ph_retention | extracted | ss_85C_3v0 | 0.2769 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.723 | PASS |
-| ph_retention | extracted | ff_-40C_3v6 | 0.02367 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.976 | PASS |
-| ph_retention | extracted | ff_85C_3v6 | 0.744 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.256 | PASS |
+| reset_level_difference_3sigma | schematic | mc_tt_27C_3v3 | 7.387 | mV | -..20 | (added: two-pixel reset level with device mismatch) | 12.61 | PASS |
+| tracking_error | schematic | tt_27C_3v3 | 0.01313 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.987 | PASS |
+| tracking_error | schematic | ss_85C_3v0 | 0.00485 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
+| tracking_error | schematic | ff_-40C_3v6 | 0.00578 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.994 | PASS |
+| tracking_error | schematic | ff_85C_3v6 | 0.00472 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
+| tracking_error | extracted | tt_27C_3v3 | 0.00026 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | extracted | ss_85C_3v0 | 0.00411 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.996 | PASS |
+| tracking_error | extracted | ff_-40C_3v6 | 0.00015 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | extracted | ff_85C_3v6 | 0.00123 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.999 | PASS |
+| ph_sensitivity_error | schematic | tt_27C_3v3 | 0.01713 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.983 | PASS |
+| ph_sensitivity_error | schematic | ss_85C_3v0 | 0.3082 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.692 | PASS |
+| ph_sensitivity_error | schematic | ff_-40C_3v6 | 0.01815 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.982 | PASS |
+| ph_sensitivity_error | schematic | ff_85C_3v6 | 0.884 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.116 | PASS |
+| ph_sensitivity_error | extracted | tt_27C_3v3 | -1.552 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.448 | PASS |
+| ph_sensitivity_error | extracted | ss_85C_3v0 | -0.5989 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.401 | PASS |
+| ph_sensitivity_error | extracted | ff_-40C_3v6 | -1.553 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.447 | PASS |
+| ph_sensitivity_error | extracted | ff_85C_3v6 | -0.1647 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.835 | PASS |
+| ph_linearity_error | schematic | tt_27C_3v3 | 0.02688 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.973 | PASS |
+| ph_linearity_error | schematic | ss_85C_3v0 | 0.3661 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.634 | PASS |
+| ph_linearity_error | schematic | ff_-40C_3v6 | 0.02564 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.974 | PASS |
+| ph_linearity_error | schematic | ff_85C_3v6 | 0.9252 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.075 | PASS |
+| ph_linearity_error | extracted | tt_27C_3v3 | 0.03531 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.965 | PASS |
+| ph_linearity_error | extracted | ss_85C_3v0 | 1.311 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.6891 | PASS |
+| ph_linearity_error | extracted | ff_-40C_3v6 | 0.03575 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.964 | PASS |
+| ph_linearity_error | extracted | ff_85C_3v6 | 1.629 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.3708 | PASS |
+| ph_retention | schematic | tt_27C_3v3 | 0.0164 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.984 | PASS |
+| ph_retention | schematic | ss_85C_3v0 | 0.1819 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.818 | PASS |
+| ph_retention | schematic | ff_-40C_3v6 | 0.01389 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.986 | PASS |
+| ph_retention | schematic | ff_85C_3v6 | 0.5586 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.441 | PASS |
+| ph_retention | extracted | tt_27C_3v3 | 0.01983 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.98 | PASS |
+| ph_retention | extracted | ss_85C_3v0 | 0.5262 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.474 | PASS |
+| ph_retention | extracted | ff_-40C_3v6 | 0.01747 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.983 | PASS |
+| ph_retention | extracted | ff_85C_3v6 | 0.8375 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.163 | PASS |
 
 ## Sizing prediction vs bench (tt, schematic)
 
@@ -232,58 +253,73 @@ CI; the 200-sample figures are in "What misses" below: 2.96 / 2.90 mV/s schemati
 
 ## What misses, what is marginal, and why
 
-* **`leakage_drift_mc` FAILS (issue 9 is not closed).** The hold leakage is MS1's fg-side drain
-  junction, biased by the error fg - vx between the ISFET and the replica path that drives `mid`.
-  With mismatch that error has a sigma of a few mV and the junction current is linear in it.
-  Monte Carlo, 200 samples each, seed 20261216 (`python -m axtrode.benchlib.pixel drift 200
-  [netlist]`; the 'before' netlist is main's c3a9d50 template rendered with its sizing), 5 s hold,
-  fit 10 ms..5 s, in mV/s:
+* **`leakage_drift_mc` passes since the offset-cancelled replica (issue 9, deliverable 2).** The
+  hold leakage is MS1's fg-side drain junction, biased by fg - mid. Before, `mid` was the replica
+  diode's level, off fg by the pair's error e; the junction current is linear in e, so the drift
+  was symmetric about ~0 with a sigma set by sigma(e).
 
-  | netlist | corner | mean | sigma | max abs | over 1 mV/s | abs(mean) + 3 sigma |
-  |---|---|---|---|---|---|---|
-  | before (main c3a9d50) | ff_mm 85 C 3.6 V | 0.362 | 1.624 | 4.541 | 113 | 5.24 |
-  | before | tt_mm 85 C 3.3 V | 0.278 | 1.617 | 4.438 | 116 | 5.13 |
-  | before | ff_mm 65 C 3.6 V | 0.037 | 0.207 | 0.568 | 0 | 0.66 |
-  | before | tt_mm 65 C 3.3 V | 0.027 | 0.206 | 0.557 | 0 | 0.65 |
-  | after (this branch) | ff_mm 85 C 3.6 V | 0.205 | 0.918 | 2.567 | 59 | 2.96 |
-  | after | tt_mm 85 C 3.3 V | 0.157 | 0.915 | 2.509 | 62 | 2.90 |
-  | after | ff_mm 65 C 3.6 V | 0.021 | 0.117 | 0.321 | 0 | 0.37 |
-  | after | tt_mm 65 C 3.3 V | 0.015 | 0.117 | 0.315 | 0 | 0.37 |
+  *Where e came from* (`build/exp`-style sensitivity run, ff 85 C, 1 mV series gate source per
+  device, times its Pelgrom sigma from the kit's AVt): ISFET 1.74 mV, replica 1.73 mV, MN0
+  0.61 mV, MNR 0.61 mV (sensitivity 0.92 = gm_n/gm_p), OTA pair and loads <= 0.01 mV each
+  (the ISFET's Vds barely moves its Vsg), switches 0: sigma(e) = 2.60 mV, 90 % of the variance
+  in the ISFET/replica pair. Nominal e = -0.41 mV (Vds 1.0 V vs the diode's Vsg).
 
-  The only change that landed is that the schematic now carries the DRAWN junctions
-  (`axtrode/sizing/pixel.py:_diff` reads the layout generator's `MosCore` columns; Magic
-  extracts the same AD/AS/PD/PS, `tests/test_pixel_junctions.py`): MS1's fg-side drain is
-  0.1197 um^2 (the schematic said 0.2436), which halves the schematic drift and brings it in
-  line with the extracted view. It does not close the row: ~3x short at 85 C, and
-  passing at 65 C (the LAMP chamber temperature) with 2.7x margin.
+  *Directions weighed* (schematic, ff_mm 85 C, 30 samples, statistic abs(mean) + 3 sigma, mV/s):
 
-  What was tried and why it does not close (schematic, ff_mm 85 C, 30 samples, old junctions
-  unless said):
-  - *ISFET/replica with 4x area* (20/10 both): sigma 0.87 -> 0.53, mean 0.21, 3-sigma stat 1.79.
-    Replica alone 4x: sigma 0.78 but mean 1.50 (the L=10 replica no longer copies an L=5
-    ISFET). The variance splits roughly evenly between the ISFET, the replica, the MN0/MNR
-    mirror pair and the OTA offset (each ~0.3-0.45 mV/s rms), so closing by area needs about
-    10x area on all four: the ISFET's gate cap alone would then divide the sense loop by ~5
-    (eq. 4) and the pixel would not fit 60 x 70 um.
-  - *Offset-cancelled mid* (MS3, replica and its mirror removed; mid held on a 200 fF MIM to
-    vss, sampled = fg during phi1): mismatch disappears (sigma 0.009 mV/s) but every pixel
-    drifts -11 mV/s: MS2's mid-side diffusion, reverse-biased to its vdd well, charges the
-    floating mid by ~4 fA (~20 mV/s on 200 fF, 100 mV in 5 s), and MS1 then leaks in
-    proportion. A half-size injection dummy makes it -13. Any floating storage node here has
-    a junction time constant C/g of ~ a second (g ~ 6e-14 S per minimum junction at 85 C),
-    so a sampled copy needs a bootstrapped buffer and ~1 pF, which the pixel cannot hold.
-  - *MS1's well on fg itself* (no junction bias at all): rejected. It moves the leak to the
-    n-well/p-substrate junction, which the kit models with js = 4.2e-18 A/m^2
-    (`diode_ps2nw`), 16 orders below the MOS junctions, i.e. not modelled; it would pass
-    the bench on a model gap.
-  - *Larger Cp and Cf at the same ratio*: drift ~ 1/Cf, 3x needs a 3x plate (Cp is the
-    passivation over the 54 um plate), not in 60 x 70 um.
-  CI (30 samples) reads 2.89 / 2.83 mV/s on the schematic and 2.06 / 2.01 on the extracted
-  netlist: the extracted devices are listed in another order (and the ISFET as two fingers), so
-  the same seed gives other draws; at 30 samples sigma itself is known to ~+/-13 %. Both views
-  and both sample counts agree on the verdict (FAIL by ~2-3x).
-  Left for the lead: a bootstrapped sample-and-hold of fg for `mid` (buffer + ~1 pF, second
-  order in the buffer offset), or a hold spec at the reaction temperature (65 C passes).
+  | direction | result | verdict |
+  |---|---|---|
+  | as landed (before) | 2.89 (200 samples: 2.96) | FAIL |
+  | ISFET + replica 4x area (20/10), previous session | 1.79 | the pair term only halves; mirror (0.86 mV) stays; 10x on all four would not fit 60 x 70 and 10x ISFET gate = 1.5 pF on fg |
+  | larger Cp and Cf at the same ratio | drift ~ 1/Cf | Cp is the 54 um plate: 3x needs a 3x plate |
+  | less fg-side junction | MS1's fg diffusion is already the minimum contacted one (0.42 x 0.285 um); the perimeter term is 60 % of it | < 1.3x |
+  | mid held on a cap, no driver (previous session) | -11 mV/s every pixel | MS2's reverse junction charges it; and the floating n-well of MS1 would lean on the kit's nwell-psub diode (js 4e-18 A/m^2, unphysical) |
+  | **offset-cancelled replica, Cs 1 pF (MS4 L 0.5 / 1.0)** | 0.85 / 0.73 | passes, thin |
+  | **same, Cs 1.5 pF** (landed) | 0.51 | passes, 2x margin |
+  | same, Cs 2 pF | 0.39 | 4 units of 15.6 um do not fit beside the fg riser |
+
+  The residual falls as 1/Cs (sigma 0.225 / 0.158 / 0.122 mV/s at 1 / 1.5 / 2 pF): it is the
+  second-order leak of the storage node (MS4's vxg-side junction, biased by the cancelled e,
+  charges Cs and walks `mid` off fg at g_j e / Cs). Mismatch no longer enters first-order.
+  At 65 C the drift is ~40x smaller than before.
+
+  Hold drift distribution, fixed seed 20261216, 5 s hold, fit 10 ms..5 s, mV/s (`python -m
+  axtrode.benchlib.pixel drift 200 [netlist]`; "before" = the previous session's 200-sample
+  run of the landed netlist, the same bench and seed; CI = the 30-sample `leakage_drift_mc` rows):
+
+  | netlist | corner | samples | mean | sigma | max abs | over 1 mV/s | abs(mean) + 3 sigma |
+  |---|---|---|---|---|---|---|---|
+  | before (landed replica diode), schematic | ff_mm 85 C 3.6 V | 200 | 0.205 | 0.918 | 2.567 | 59 | 2.96 |
+  | before, schematic | tt_mm 85 C 3.3 V | 200 | 0.157 | 0.915 | 2.509 | 62 | 2.90 |
+  | before, schematic | ff_mm 65 C 3.6 V | 200 | 0.021 | 0.117 | 0.321 | 0 | 0.37 |
+  | before, schematic | tt_mm 65 C 3.3 V | 200 | 0.015 | 0.117 | 0.315 | 0 | 0.37 |
+  | before, extracted (CI) | ff_mm / tt_mm 85 C | 30 | | | | | 2.06 / 2.01 |
+  | **after (offset-cancelled), schematic** | ff_mm 85 C 3.6 V | 200 | 0.014 | 0.136 | 0.384 | 0 | **0.42** |
+  | after, schematic | tt_mm 85 C 3.3 V | 200 | 0.005 | 0.120 | 0.355 | 0 | **0.37** |
+  | after, schematic | ff_mm 65 C 3.6 V | 200 | -0.003 | 0.004 | 0.014 | 0 | 0.01 |
+  | after, schematic | tt_mm 65 C 3.3 V | 200 | -0.001 | 0.003 | 0.010 | 0 | 0.01 |
+  | after, schematic (CI) | ff_mm / tt_mm 85 C | 30 | 0.048 / 0.035 | 0.134 / 0.116 | 0.375 / 0.299 | 0 | 0.45 / 0.38 |
+  | after, extracted (CI) | ff_mm / tt_mm 85 C | 30 | 0.125 / 0.139 | 0.141 / 0.129 | 0.429 / 0.419 | 0 | 0.55 / 0.53 |
+EXTRA200
+
+  The extracted view is ~20 % worse than the schematic (0.55 / 0.53 vs 0.45 / 0.38 in CI), as a
+  mean (0.13 vs 0.04 mV/s), not a sigma: its sampling error is ~0.6 mV (the phi1b wire couples 0.4 fF onto `vxg`, and fg's own injection
+  kick reaches `vxg` through the 61 fF the Cs top plate has under the fg plate), against ~0.1 mV
+  in the schematic; it shows as a mean. A shielded vxg route would recover most of it.
+
+  *Cost*: 1.5 pF of MIM under the plate (3 x 15.66 um between the Cf row and the Cc row, met4 top
+  plate on `vxg` shielding the `mid` bottom plate from fg), one minimum pfet (MS4) in MS1's n-well;
+  no new pin, no extra current. The reset loop sees Cs through the switches: reset phase margin
+  70 -> 59 deg (schematic), 56 deg (extracted); reset settling 4.2 -> 6.1 us (limit 100). fg-vxg
+  61 fF and fg-mid 3 fF add to fg's grounded capacitance only (both nodes are held in hold).
+
+  *Extraction (changed with this work)*: the pixel's PEX is C-only now (`PEX_NETS` in
+  `axtrode/signoff/flow.py`; the front-end's is unchanged). With extresist R on fg (1-840 Ohm
+  between 15 sub-nodes, RC ~ 1e-13 s) the extracted 27 C hold "drifted" +3.8, +6.3, +0.8 or
+  -3.5 mV/s depending only on the time step (C-only: -0.002 mV/s, as the schematic), the pH
+  staircase read +52 % sensitivity, and with R on out the 30-pixel MC hold could not take its
+  first time step. main's own current PEX (old circuit, with R) fails the nominal and MC holds
+  at ff_85C the same way ("timestep too small" at t < 1 us), so that was already broken there.
+
 * **Pixel bias MC** 105.7-106.4 nA at the +3 sigma edge (limit 110): mirror mismatch plus a
   +1.3 % systematic from the diode's lower Vds; 3.6 nA margin.
 * **Sense-phase margin** 58.3 deg at ff_-40C_3v6 (13 deg margin): set by the (Cf+Cp)/Cf division
