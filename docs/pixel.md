@@ -248,7 +248,7 @@ All 113 bench figures pass on both views (123 with the sign-off counts).
 | gain | Cp/Cf = 1.2598 | 1.2597 (-0.007 %); extracted -1.6 % (routing adds to Cf, paper Table I saw +4 fF too) |
 | output noise | 0.005 mVrms (ISFET flicker only, eq. 5) | 0.013 mVrms (OTA and mirror add) |
 | phase margin reset / sense | 76 / 65 deg (eq. 4, guessed parasitics) | 70.6 / 60.3 deg |
-| drift at 85 C | 0.12 mV/s at a 0.5 mV copy error (drawn junctions) | 0.14 (ff) / 0.05 (ss) mV/s nominal; with mismatch abs(mean)+3 sigma 2.9 (FAIL) |
+| drift at 85 C | 0.12 mV/s at a 0.5 mV copy error (drawn junctions); with the offset-cancelled copy the first-order term goes, ~g_j T/(2 Cs) ~ 0.15 of it is left | 0.014 (ff) / 0.015 (ss) mV/s nominal; with mismatch abs(mean)+3 sigma 0.42 (200 samples; was 2.96) |
 | reset-level 3 sigma | 7.2 mV (Pelgrom, ISFET pair) | 7.2 mV (MC, 30 samples) |
 
 ## What misses, what is marginal, and why
