@@ -33,3 +33,15 @@ def test_pixel_bad_size_is_named(case, tmp_path):
         netlist.render("isfet_pixel", tree=tree, out_dir=tmp_path)
     msg = str(e.value)
     assert "isfet_pixel.spice.in" in msg and f"pixel.{c['field']}" in msg, msg
+
+
+def test_sense_netlist_gives_vxg_its_reset_dc_point(tmp_path):
+    """Sense-phase decks short the replica's offset-storage node to its drain at DC only
+    (issue 9), found by connectivity on the rendered and, when present, the extracted netlist."""
+    from axtrode.benchlib import pixel as P
+    nets = [netlist.render("isfet_pixel")] + ([P.PEX] if P.PEX.is_file() else [])
+    for net in nets:
+        vxg, vx = P.storage_nodes(net.read_text())
+        out = P.sense_netlist(net, tmp_path / net.parent.name).read_text()
+        assert f"lsense_vxg {vxg} {vx} 1e19" in out
+    assert P.storage_nodes(nets[0].read_text()) == ("vxg", "vx")

@@ -821,6 +821,12 @@ bench_gain_nominal = _simple(G_PARAMS, _gain_corner)  # no Monte Carlo (used by 
 bench_noise = _simple(N_PARAMS, _noise_corner)
 bench_leakage = _simple(L_PARAMS, _leak_corner, _leak_mc, MC_PARAM)
 bench_leakage_nominal = _simple(L_PARAMS, _leak_corner)  # no Monte Carlo (planted faults)
+
+
+def bench_leakage_mc(mode: str, view: str, net: Path | None = None, corners=None) -> list:
+    """Only the hold-drift Monte Carlo rows (planted faults; `corners` is ignored: the drift
+    corners of spec/corners.yaml)."""
+    return _leak_mc(net or netlist_for(view), view, mode)
 bench_stability = _simple(S_PARAMS, _stability_corner)
 bench_ph = _simple(P_PARAMS, _ph_corner)
 bench_reset = _simple(R_PARAMS, _reset_corner_png, _reset_mc, ("reset_level_difference_3sigma", "mV"))

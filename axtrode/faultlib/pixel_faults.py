@@ -92,6 +92,19 @@ def _plant(subst, bench, param, corner):
     return ok_real and not ok_bad
 
 
+def cancel_off(text: str) -> str:
+    """The offset cancellation removed: MS4's gate on vss, so the replica is a diode in hold too
+    and Cs is only a load on mid (the circuit before issue 9's fix, plus Cs)."""
+    out, k = re.subn(r"(?im)^(XMS4\s+vxg\s+)phi1b(\s)", r"\1vss\2", text)
+    if k != 1:
+        raise ValueError("pixel netlist: replica diode switch XMS4 not found")
+    return out
+
+
+def _cancel():
+    return _plant(cancel_off, P.bench_leakage_mc, "leakage_drift_mc", "ff_85C_3v6")
+
+
 def _cf():
     return _plant(halve_cf, P.bench_gain_nominal, "gain_error", "tt_27C_3v3")
 
@@ -120,6 +133,8 @@ FAULTS = [
           f"XMS1-XMS3 -> one diode-connected {kind}_g5v0d10v5 (MS1's size) between fg and out, gate on {gate}")
     for kind, gate in DIODE_VARIANTS
 ] + [
+    Fault("pixel_offset_cancel_off", "pixel_leakage leakage_drift_mc (Monte Carlo)", _cancel,
+          "XMS4 vxg phi1b vx mid -> XMS4 vxg vss vx mid (replica a diode in hold too: no offset cancellation)"),
     Fault("pixel_switch_well_to_vdd", "pixel_leakage leakage_drift", _sw,
           "XMS1 fg phi1b mid mid pfet -> XMS1 fg phi1b mid vdd pfet (extra: drain diode on fg reverse-biased to vdd)"),
 ]
