@@ -105,7 +105,7 @@ injection, common to both pixels (it is inside the reset level the readout subtr
 | pixel_switch_diode_nfet_gate_out | ... `out out fg vss` | pixel_ph_step ph_retention at ff_85C_3v6 | CAUGHT (49.9 mV lost over a 5 s level, limit 5) |
 | pixel_switch_diode_pfet_gate_fg | ... `pfet` `fg fg out vdd` | pixel_ph_step ph_sensitivity_error at ff_85C_3v6 | CAUGHT (-100 %) |
 | pixel_switch_diode_pfet_gate_out | ... `pfet` `out out fg vdd` | pixel_ph_step ph_retention at ff_85C_3v6 | CAUGHT (41.8 mV; sensitivity -64 %, linearity 24 mV too) |
-| pixel_offset_cancel_off (issue 9) | `XMS4 vxg phi1b vx mid` -> `XMS4 vxg vss vx mid` (the replica stays a diode in hold: no offset cancellation, Cs a plain load) | pixel_leakage leakage_drift_mc (Monte Carlo, 30 samples) | CAUGHT (the drift returns to the uncancelled ~2.9 mV/s) |
+| pixel_offset_cancel_off (issue 9) | `XMS4 vxg phi1b vx mid` -> `XMS4 vxg vss vx mid` (the replica stays a diode in hold: no offset cancellation, Cs a plain load) | pixel_leakage leakage_drift_mc (Monte Carlo, 30 samples) | CAUGHT |
 | pixel_switch_well_to_vdd (extra) | `XMS1 fg phi1b mid mid` -> `XMS1 fg phi1b mid vdd` (MS1's drain diode on fg reverse-biased to vdd) | pixel_leakage leakage_drift at ff_85C_3v6 | CAUGHT |
 
 The brief's "switch replaced by a leaky diode-connected device" is planted as written (issue 9):
