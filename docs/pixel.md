@@ -349,3 +349,7 @@ load); `pixel_ph_step` is now a 30 s transient per corner (~25 s each, 55 s for 
 the four literal diode faults 4 staircases (~25 s each) plus one real staircase; the
 reproducibility test 3 short decks (~30 s). The full-mode drift MC (200 samples = 4 decks of 50 per
 corner) costs ~1 min per corner on the schematic and ~4 min on the extracted netlist.
+
+The offset-cancelled replica (issue 9, deliverable 2) adds no deck; the planted fault
+`pixel_offset_cancel_off` runs the CI drift Monte Carlo once more on the faulted netlist (two decks
+of 30 pixels, ~50 s on 2 shared cores; the real netlist's decks come from the simulation cache).
