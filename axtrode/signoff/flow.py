@@ -32,8 +32,13 @@ BLOCK_DIMS = {"isfet_pixel": ("pixel_width", "pixel_height"),
 PEX_DIR = BUILD / "pex"
 # blocks whose PEX netlist the extracted benches use, with the nets whose wiring R Magic's
 # extresist adds (C is extracted everywhere): the high-impedance gate (fg) and the outputs
-# that drive the caps and the column line
-PEX_NETS = {"isfet_pixel": ("fg", "out"), "classab_buffer": ("out",),
+# that drive the caps and the column line. None in the pixel (issue 9): its fg and out wiring
+# is 1-840 Ohm against fF (RC ~ 1e-13 s, nothing at the Hz and fA a hold is about), while
+# Ohm-level resistors between the sub-nodes of the floating gate leave its fA charge balance
+# to the solver's roundoff (eps*G*V, docs/pixel.md; the benches' branch form of R,
+# ngspice.branch_resistors, is what the front-end's R on fg uses): the pixel's extracted hold
+# is held C-only, as the schematic (-0.002 mV/s at 27 C).
+PEX_NETS = {"isfet_pixel": (), "classab_buffer": ("out",),
             "isfet_frontend": ("fg", "pix_out", "out"), "isfet_column": ("col", "out")}
 PEX_CELLS = tuple(PEX_NETS)
 # the nets Cf lies between, per cell (the pixel's own output; the front-end's pixel output)
