@@ -57,11 +57,30 @@ def render_text(template: str, where: str, tree: dict) -> str:
     return _PLACE.sub(sub, template)
 
 
+# cells that are another cell's circuit under their own name (no template of their own, so
+# they follow every change of the base template): isfet_refpixel is the isfet_pixel front-end
+# whose plate faces the reference chamber (issue 10) -- the difference is in the chamber, not
+# in the silicon
+DERIVED = {"isfet_refpixel": "isfet_pixel"}
+
+
+def rename_cell(text: str, old: str, new: str) -> str:
+    """`text` with the subcircuit `old` (its .subckt and .ends lines) renamed `new`."""
+    out, n = re.subn(rf"(?im)^(\.subckt|\.ends)\s+{old}\b", lambda m: f"{m.group(1)} {new}", text)
+    if n != 2:
+        raise NetlistError(f"cannot rename subckt {old} to {new}: {n} .subckt/.ends lines found")
+    return out
+
+
 def render(cell: str, tree: dict | None = None, out_dir: Path = OUT) -> Path:
-    tpl = NETLIST / f"{cell}.spice.in"
+    base = DERIVED.get(cell, cell)
+    tpl = NETLIST / f"{base}.spice.in"
     if not tpl.is_file():
         raise NetlistError(f"{tpl}: no netlist template for cell {cell!r}")
     text = render_text(tpl.read_text(), str(tpl), sizes() if tree is None else tree)
+    if base != cell:
+        text = f"* {cell}: the {base} circuit under its own name (axtrode.netlist.DERIVED)\n" + \
+            rename_cell(text, base, cell)
     out_dir.mkdir(parents=True, exist_ok=True)
     dest = out_dir / f"{cell}.spice"
     dest.write_text(text)

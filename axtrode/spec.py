@@ -15,7 +15,8 @@ from .paths import SPEC
 
 SPEC_FILE = SPEC / "spec.yaml"
 UNITS = {"nA", "uA", "mA", "V", "mV", "uV", "mV/s", "mVrms", "uVrms", "%", "deg", "dB",
-         "Hz", "kHz", "MHz", "us", "ms", "s", "um", "um2", "fF", "pF", "count", "mV/pH", "ratio"}
+         "Hz", "kHz", "MHz", "us", "ms", "s", "um", "um2", "fF", "pF", "count", "mV/pH", "ratio",
+         "uV/C"}
 VIEWS = {"schematic", "extracted", "layout"}
 BRIEF_ROWS = range(1, 9)      # the brief's eight rows; every one must stay in the table
 REQUIRED = ("block", "parameter", "unit", "brief", "limit", "conditions", "bench", "views",

@@ -299,3 +299,20 @@ parameters:
      limit: {max: 260},
      conditions: "bounding-box height of the isfet_frontend cell: the pixel's 70 um + the 3 um gap + the buffer at 24000 um2 over its ~130 um width (~185 um)",
      bench: signoff, views: [layout], corners: [layout], revised: no}
+
+  # ---------------- isfet_refpixel: the reference pixel (issue 10) ----------------
+  # the isfet_pixel circuit and layout generator under its own name (its plate faces the
+  # reference chamber); signed off as its own cell like the pixel
+  - {<<: *signoff, block: isfet_refpixel, parameter: drc_magic}
+  - {<<: *signoff, block: isfet_refpixel, parameter: drc_klayout, brief: {added: "sign-off: KLayout sky130A_mr.drc feol beol offgrid floating_met"}, conditions: "KLayout sky130A_mr.drc error count"}
+  - {<<: *signoff, block: isfet_refpixel, parameter: lvs, brief: {added: "sign-off: netgen LVS"}, conditions: "0 = unique match, no property or pin errors"}
+  - {<<: *signoff, block: isfet_refpixel, parameter: antenna, brief: {added: "sign-off: Magic antennacheck"}, conditions: "antenna violations"}
+  - {<<: *signoff, block: isfet_refpixel, parameter: guard_ring, brief: {added: "sign-off: our ring check"}, conditions: "MOS devices outside a guard ring of the right type"}
+  - {<<: *signoff, block: isfet_refpixel, parameter: drc_pin_label, brief: {added: "sign-off: kit pin_label_purposes_overlapping_drawing.rb.drc"}, conditions: "pin/label boxes not over their drawing layer"}
+  - {<<: *signoff, block: isfet_refpixel, parameter: drc_zeroarea, brief: {added: "sign-off: kit zeroarea.rb.drc"}, conditions: "zero-area shapes and zero-length paths"}
+  - {block: isfet_refpixel, parameter: pixel_width, unit: um, brief: {added: "brief row 8 (pixel no larger than 60 x 70 um2) held for the reference pixel, which sits in the same array pitch"},
+     limit: {max: 60}, conditions: "bounding box of the isfet_refpixel cell (all layers)", bench: signoff, views: [layout], corners: [layout], revised: no}
+  - {block: isfet_refpixel, parameter: pixel_height, unit: um, brief: {added: "brief row 8 (pixel no larger than 60 x 70 um2) held for the reference pixel"},
+     limit: {max: 70}, conditions: "bounding box of the isfet_refpixel cell (all layers)", bench: signoff, views: [layout], corners: [layout], revised: no}
+  - {block: isfet_refpixel, parameter: area, unit: um2, brief: {added: "brief row 8 (60 x 70 um2) held for the reference pixel"},
+     limit: {max: 4200}, conditions: "bounding-box area of the isfet_refpixel cell", bench: signoff, views: [layout], corners: [layout], revised: no}

@@ -28,12 +28,13 @@ def cell_area(gds: Path, cell: str) -> float:
 
 # laid-out blocks (not kit cells): extra size rows and the PEX netlist for the benches
 BLOCK_DIMS = {"isfet_pixel": ("pixel_width", "pixel_height"),
+              "isfet_refpixel": ("pixel_width", "pixel_height"),
               "isfet_frontend": ("frontend_width", "frontend_height")}
 PEX_DIR = BUILD / "pex"
 # blocks whose PEX netlist the extracted benches use, with the nets whose wiring R Magic's
 # extresist adds (C is extracted everywhere): the high-impedance gate (fg) and the outputs
 # that drive the caps and the column line
-PEX_NETS = {"isfet_pixel": ("fg", "out"), "classab_buffer": ("out",),
+PEX_NETS = {"isfet_pixel": ("fg", "out"), "isfet_refpixel": ("fg", "out"), "classab_buffer": ("out",),
             "isfet_frontend": ("fg", "pix_out", "out")}
 PEX_CELLS = tuple(PEX_NETS)
 
