@@ -28,6 +28,7 @@ def cell_area(gds: Path, cell: str) -> float:
 
 # laid-out blocks (not kit cells): extra size rows and the PEX netlist for the benches
 BLOCK_DIMS = {"isfet_pixel": ("pixel_width", "pixel_height"),
+              "isfet_refpixel": ("pixel_width", "pixel_height"),
               "isfet_frontend": ("frontend_width", "frontend_height")}
 PEX_DIR = BUILD / "pex"
 # blocks whose PEX netlist the extracted benches use, with the nets whose wiring R Magic's
@@ -38,7 +39,7 @@ PEX_DIR = BUILD / "pex"
 # to the solver's roundoff (eps*G*V, docs/pixel.md; the benches' branch form of R,
 # ngspice.branch_resistors, is what the front-end's R on fg uses): the pixel's extracted hold
 # is held C-only, as the schematic (-0.002 mV/s at 27 C).
-PEX_NETS = {"isfet_pixel": (), "classab_buffer": ("out",),
+PEX_NETS = {"isfet_pixel": (), "isfet_refpixel": (), "classab_buffer": ("out",),
             "isfet_frontend": ("fg", "pix_out", "out"), "isfet_column": ("col", "out")}
 PEX_CELLS = tuple(PEX_NETS)
 # the nets Cf lies between, per cell (the pixel's own output; the front-end's pixel output)
