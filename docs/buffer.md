@@ -363,55 +363,60 @@ model load and one nominal `op` per deck.
 * The peak-source margin is 9 uA at ss_85C_3v0 (19.1 vs 10 uA), deliberately (see output devices).
 * Extracted view: see "Layout and sign-off" below.
 
-## Layout and sign-off (2026-12-16)
+## Layout and sign-off (2026-12-16, after the area change)
 
 ![classab_buffer layout](img/layout_classab_buffer.png)
 
 Generator `axtrode/layout/blocks/buffer.py` (netlist-driven, sizes from spec/sizing.yaml; the
 floorplan and the latch-up tap strip are in docs/layout_blocks.md). Built by `make layout`,
-signed off by `make signoff`; the PEX netlist build/pex/classab_buffer.spice is published
-(every sign-off count is zero). Sizes at this run: pairs n 6 x 20/10, p 8 x 20/20 per device,
-both common-centroid (n: ABBAAB / BAABBA; p: ABBA / BAAB / BAAB / ABBA) with a one-finger
-dummy at each row end.
+signed off by `make signoff`; the PEX netlist build/pex/classab_buffer.spice is published.
+Sizes at this run: pairs n 6 x 15/10, p 8 x 15/20 per device, both common-centroid
+(n: ABBAAB / BAABBA; p: ABBA / BAAB / BAAB / ABBA) with a one-finger dummy at each row end.
 
 | check | count |
 |---|---|
 | Magic drc(full) | 0 |
 | KLayout sky130A_mr.drc feol / beol / offgrid / floating_met | 0 |
 | kit pin-label purposes / zero-area | 0 / 0 |
-| netgen LVS | 0 (match uniquely, pins equivalent, no property errors; 107 devices, 90 nets) |
+| netgen LVS | 0 (match uniquely, pins equivalent, no property errors; 96 devices, 79 nets) |
 | Magic antenna | 0 |
 | guard-ring check | 0 |
-| **area** | **27 393 um^2 (93.0 x 294.5 um) against <= 24 000: FAIL by 3 393 um^2** |
+| **area** | **22 735 um^2 (92.7 x 245.3 um) against <= 24 000: PASS (margin 1 265 um^2)** |
 
-The area row misses: the drawn gate area of the present sizes is 16 300 um^2, 68 % of the row,
-while the densest regions of this layout are ~73 % gate (reasoning in docs/layout_blocks.md).
-Meeting it needs less gate area (pairs and the L=20 source/mirror stacks, traded against the
-offset row) or a denser floorplan for the thin L=20 stacks.
+Extracted view on this layout (`python -m axtrode.bench --block classab_buffer --view extracted`,
+ci form, the rows' corners):
 
-Extracted view (`python -m axtrode.bench --block classab_buffer --view extracted`, CI corners;
-schematic at the same sizes for comparison):
+| parameter | limit | extracted (range over corners) | verdict |
+|---|---|---|---|
+| buffer_quiescent_current | <= 1.5 uA | 1.086-1.104 | PASS 4/4 |
+| phase_margin_min_load / max_load | >= 45 deg | 57.2-58.7 / 56.4-57.8 | PASS 6/6 |
+| gain_margin_max_load | >= 10 dB | 14.7-16.7 | PASS 6/6 |
+| unity_gain_frequency | >= 10 kHz | 19.2-27.6 | PASS 6/6 |
+| settling_time | <= 500 us | 87.8-109.8 | PASS 6/6 |
+| overshoot / overshoot_max_load | <= 15 % | 8.8-9.5 / 10.6-11.9 | PASS 6/6 |
+| peak_sink_current | >= 10 uA | 352-1152 | PASS 6/6 |
+| peak_source_current | >= 10 uA | 33.9 tt, 17.1 ss_85C_3v0, 61.5 ff_-40C_3v6, **5.69 ff_85C_3v6, 4.93 sf_85C_3v0**, 63.0 fs_-40C_3v6 | **FAIL 2/6** |
 
-| parameter | limit | extracted (worst corner) | schematic (worst) | verdict (extracted) |
-|---|---|---|---|---|
-| buffer_quiescent_current | <= 1.5 uA | 1.076 (ss_85C_3v0) | - | PASS all 4 |
-| settling_time (1 V, 1 mV, max load) | <= 500 us | 94.2 (sf_85C_3v0) | 76.9 | PASS all 6 |
-| overshoot (100 mV, min load) | <= 15 % | 15.81 (sf_85C_3v0); 15.16 ss_85C_3v0, 15.60 ff_85C_3v6 | 16.01 (sf_85C_3v0) | **FAIL 3 of 6** (the schematic fails the same 3: a sizing matter; extraction moves it by < 0.3 %) |
-| peak_source_current | >= 10 uA | 16.65 (ss_85C_3v0) | - | PASS all 6 |
-| peak_sink_current | >= 10 uA | 348 (ss_85C_3v0) | - | PASS all 6 |
-| output_swing_low / high | <= 0.2 / >= 3.1 V | 0.0003 / 3.294 | - | PASS all 4 |
-| thd | <= 1 % | 0.0061 | - | PASS all 4 |
-| offset_3sigma (30 samples, *_mm twins) | <= 2 mV | 1.52 (tt_mm) .. 1.31 | (not rerun here) | PASS 5 of 5, but see below |
-| phase/gain margin, UGF | | unmeasured | - | **FAIL (no figure)** |
+**peak_source_current, extracted, hot corners**: not a drive limit but the start of the bench's
+load ramp (0 -> 300 uA in 80 us from t = 170 us). The ramp's slope step makes the output dip and ring
+(period ~2.5 us) for the first few us; the figure is the ramp current where |Vout - Vin| first grows
+by 100 mV, so the first dip decides it. On the schematic at sf_85C_3v0 that first dip is -92 mV
+(after the area change) and -91 mV with the sizes before it: the same 8-9 mV short of the criterion
+before and after (the area change did not move it); on the extracted netlist it reaches -103 to
+-110 mV at 3.75-5 uA of ramp, while the quasi-static drive is ~20 uA as on the schematic (the error
+then grows past 100 mV for good at ~20 uA). The extracted out net also carries ~0.18 mV/uA of
+wiring drop between the feedback taps and the pin (dc error -1.77 mV at the 10 uA step, schematic
+-0.02 mV). Tried on the schematic at sf_85C_3v0: larger direct Miller caps CMP/CMN make the dip
+worse (13 x 13: -118 mV, 16 x 16: -153 mV; they load gp). Open: either a ramp that starts with zero
+slope (a bench change, to be re-proved against the planted pfet W/4 fault, 5.9 uA) or a smaller CM
+with the inner-loop ringing at +-10 uA re-checked; not done in this session.
 
-The loop-gain bench cannot open the loop on the PEX netlist: extresist on `out` splits the net
-into `out.tNN` nodes, and the inverting-input gates sit on those (e.g. `out.t22`), so
-`move_gates(text, "out", "fb")` finds none (issue 8 item 5). The step bench also writes
-`overshoot_max_load` and `small_step_settling`, which the spec table does not know yet.
+The extracted offset (30-60 samples) was not rerun to the end for this layout (machine time); see
+the device-order remark below for why its 60-sample figure is not a stable verdict on a new layout.
 
-The extracted 30-sample offset is not a stable figure: on the first clean layout (28 471 um^2,
-same sizes, same seed) it read 2.01-2.26 mV (FAIL 5 of 5), on this one (27 393 um^2; only the
-ring gaps and channels moved) 1.31-1.52 mV. The extracted netlist lists the pair units as
-separate devices in Magic's order, so each layout draws the per-device mismatch numbers
-differently; with 30 samples the 3-sigma estimate spreads by more than the margin (issue 8
-item 8: the verdict needs the 200-sample count and a device-order-independent draw).
+The extracted offset is not a stable figure across layouts: on the first clean layout (28 471 um^2,
+same sizes, same seed) it read 2.01-2.26 mV, on the 27 393 um^2 one 1.31-1.52 mV. The extracted
+netlist lists the pair units as separate devices in Magic's order, so each layout draws the
+per-device mismatch numbers differently; with 30 samples the 3-sigma estimate spreads by more
+than the margin (issue 8 item 8: the verdict needs the 200-sample count and a device-order-independent
+draw).
