@@ -406,10 +406,16 @@ before and after (the area change did not move it); on the extracted netlist it 
 -110 mV at 3.75-5 uA of ramp, while the quasi-static drive is ~20 uA as on the schematic (the error
 then grows past 100 mV for good at ~20 uA). The extracted out net also carries ~0.18 mV/uA of
 wiring drop between the feedback taps and the pin (dc error -1.77 mV at the 10 uA step, schematic
--0.02 mV). Tried on the schematic at sf_85C_3v0: larger direct Miller caps CMP/CMN make the dip
-worse (13 x 13: -118 mV, 16 x 16: -153 mV; they load gp). Open: either a ramp that starts with zero
-slope (a bench change, to be re-proved against the planted pfet W/4 fault, 5.9 uA) or a smaller CM
-with the inner-loop ringing at +-10 uA re-checked; not done in this session.
+-0.02 mV). Tried on the schematic at sf_85C_3v0, first dip against the direct Miller caps CMP/CMN
+(they load gp): 16 x 16 -153 mV, 13 x 13 -118 mV, 10 x 10 -92 mV, 8 x 8 -76 mV. CM 8 x 8 passes the row
+on the extracted netlist too (PEX with the two 10 x 10 MIMs edited to 8 x 8: 19.3 uA at sf_85C_3v0) and
+every schematic row (PM 58.7-60.3 deg, GM 12.4-15.6 dB), **but was rejected**: with a DC load current
+on the loop-gain probe (build/exp-style run; the rows have none) the inner cascode-compensation loop
+comes back: at ff_-40C_3v6, min load, -60 uA (sinking) the loop gain crosses 0 dB a second time
+(+0.9 dB peak above the UGF, GM -0.3 dB), where 10 x 10 keeps one crossing and GM 4.0 dB (the sizes
+before the area change: 2.2 dB). So CM stays 10 x 10 and the row stays open on the extracted view:
+the fix is either a ramp that starts with zero slope (a bench change, to be re-proved against the
+planted pfet W/4 fault, 5.9 uA) or damping the inner loop some other way than CM; not done in this session.
 
 The extracted offset (30-60 samples) was not rerun to the end for this layout (machine time); see
 the device-order remark below for why its 60-sample figure is not a stable verdict on a new layout.
