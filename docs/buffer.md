@@ -395,6 +395,8 @@ ci form, the rows' corners):
 | settling_time | <= 500 us | 87.8-109.8 | PASS 6/6 |
 | overshoot / overshoot_max_load | <= 15 % | 8.8-9.5 / 10.6-11.9 | PASS 6/6 |
 | peak_sink_current | >= 10 uA | 352-1152 | PASS 6/6 |
+| offset_3sigma (60 samples) | <= 2 mV | 1.486-1.552 | PASS 5/5 |
+| output_swing_low / high, thd | <= 0.2 V / >= 3.1 V / <= 1 % | <= 0.0003 / >= 3.294 / <= 0.0068 | PASS 4/4 |
 | peak_source_current | >= 10 uA | 33.9 tt, 17.1 ss_85C_3v0, 61.5 ff_-40C_3v6, **5.69 ff_85C_3v6, 4.93 sf_85C_3v0**, 63.0 fs_-40C_3v6 | **FAIL 2/6** |
 
 **peak_source_current, extracted, hot corners**: not a drive limit but the start of the bench's
@@ -417,8 +419,9 @@ before the area change: 2.2 dB). So CM stays 10 x 10 and the row stays open on t
 the fix is either a ramp that starts with zero slope (a bench change, to be re-proved against the
 planted pfet W/4 fault, 5.9 uA) or damping the inner loop some other way than CM; not done in this session.
 
-The extracted offset (30-60 samples) was not rerun to the end for this layout (machine time); see
-the device-order remark below for why its 60-sample figure is not a stable verdict on a new layout.
+Also on the extracted view: offset_3sigma (60 samples, mismatch corners) tt 1.495, ss −40 °C 1.501,
+ff 85 °C 1.528, sf −40 °C 1.486, fs 85 °C 1.552 mV (PASS 5/5; see the device-order remark below);
+output_swing_low ≤ 0.0003 V, output_swing_high (referred) ≥ 3.294 V, THD ≤ 0.0068 % (PASS 4/4).
 
 The extracted offset is not a stable figure across layouts: on the first clean layout (28 471 um^2,
 same sizes, same seed) it read 2.01-2.26 mV, on the 27 393 um^2 one 1.31-1.52 mV. The extracted
