@@ -345,6 +345,16 @@ EDGE = 1e-6               # rise time of the steps
 RAMP_KNEE_A = 300e-6      # peak-current ramps: 0 -> 300 uA slowly (3.75 A/s, quasi-static) ...
 T_KNEE = 250e-6
 RAMP_A = 5e-3             # ... then on to 5 mA (only the strong corners get there)
+RAMP_PTS = 16             # the first segment rises as a parabola (zero slope at its start), so the
+                          # loop is not kicked by a slope step: a kink in di/dt into ~14 pF excites
+                          # the output ringing the load-step rows already hold; the drive is what
+                          # this figure is about
+
+
+def ramp_points(t0):
+    """(t, i) of the peak-current ramp: a parabola 0 -> RAMP_KNEE_A from t0 to T_KNEE, then linear to RAMP_A."""
+    ts = [t0 + (T_KNEE - t0) * k / RAMP_PTS for k in range(RAMP_PTS + 1)]
+    return ts + [T_END], [RAMP_KNEE_A * (k / RAMP_PTS) ** 2 for k in range(RAMP_PTS + 1)] + [RAMP_A]
 
 
 def _step_deck(corner):
@@ -365,8 +375,9 @@ Vs_{tag} vdd vd_{tag} 0
 X{tag} vd_{tag} 0 ib_{tag} in_{tag} o_{tag} {CELL}
 {load_text(tag, f'o_{tag}', which)}"""
     off = T_LOAD_OFF
+    rt, ri = ramp_points(off + 20e-6)
     pw = (f"PWL(0 0 {T_STEP:g} 0 {e:g} {LOAD_STEP_A:g} {off:g} {LOAD_STEP_A:g} {off + EDGE:g} 0 "
-          f"{off + 20e-6:g} 0 {T_KNEE:g} {RAMP_KNEE_A:g} {T_END:g} {RAMP_A:g})")
+          + " ".join(f"{a:.9g} {b:.9g}" for a, b in zip(rt, ri)) + ")")
     inst += f"Il_c o_c 0 {pw}\nIl_d 0 o_d {pw}\n"
     return inst + f"""
 .control
@@ -461,7 +472,7 @@ def _step_one(corner, net, view):
                    idd_quiescent_before_uA=float(s[i0, icol] * 1e6),
                    idd_quiescent_after_release_uA=float(s[rel][-1, icol] * 1e6))
         tr, er = t[ramp], err[ramp]
-        cur = np.interp(tr, [t_ramp, T_KNEE, T_END], [0.0, RAMP_KNEE_A, RAMP_A])
+        cur = np.interp(tr, *ramp_points(t_ramp))
         lost = (er[0] - er) * sign           # output falls when sourcing, rises when sinking
         hit = np.where(lost >= PEAK_ERR_V)[0]
         if not len(hit):
@@ -472,7 +483,7 @@ def _step_one(corner, net, view):
         val = cur[k] if k == 0 else cur[k - 1] + (PEAK_ERR_V - lost[k - 1]) / (lost[k] - lost[k - 1]) * (cur[k] - cur[k - 1])
         recs.append(record(BLOCK, par, view, c, val * 1e6, "uA", load_step=det,
                            note=f"load current ramped 0 -> {RAMP_KNEE_A * 1e6:g} uA in {(T_KNEE - t_ramp) * 1e6:.0f} us "
-                                f"(quasi-static), then to {RAMP_A * 1e3:g} mA by {T_END * 1e6:.0f} us; "
+                                f"(parabolic start, quasi-static), then to {RAMP_A * 1e3:g} mA by {T_END * 1e6:.0f} us; "
                                 "error counted from its zero-load value"))
     return recs
 
