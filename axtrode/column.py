@@ -11,7 +11,6 @@ name instead of miswiring.
 """
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 from . import netlist
@@ -43,12 +42,7 @@ def top_text(subs: dict, tree=None) -> str:
     pins = subckt_pins(top, CELL)
     for inst, cell, k in instances():
         want = [pin_map(cell, k).get(p, p) for p in subckt_pins(subs[cell], cell)]
-        m = re.search(rf"(?im)^{inst}\s+(.*?)\s+{cell}\s*$", top)
-        if not m:
-            raise netlist.NetlistError(f"{CELL}.spice.in: no instance {inst} of {cell}")
-        have = [n.lower() for n in m.group(1).split()]
-        if have != want:
-            raise netlist.NetlistError(f"{CELL}.spice.in: {inst} connects {have}, but {cell}'s pins give {want}")
+        netlist.check_instance(CELL, top, inst, cell, want)
         internal = {f"pix{k}"} if k else set()
         extra = [n for n in want if n not in pins and n not in internal]
         if extra:
@@ -58,8 +52,4 @@ def top_text(subs: dict, tree=None) -> str:
 
 def render(tree=None, out_dir: Path = netlist.OUT) -> Path:
     """build/netlist/isfet_column.spice: the two rendered blocks and the column."""
-    subs = {c: netlist.render(c, tree).read_text() for c in (PIXEL, BUFFER)}
-    text = subs[PIXEL] + "\n" + subs[BUFFER] + "\n" + top_text(subs, tree)
-    dest = Path(out_dir) / f"{CELL}.spice"
-    dest.write_text(text)
-    return dest
+    return netlist.render_composite(CELL, (PIXEL, BUFFER), top_text, tree, out_dir)

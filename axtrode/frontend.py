@@ -9,10 +9,10 @@ instead of miswiring.
 """
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 from . import netlist
+from .netlist import subckt_pins
 
 CELL = "isfet_frontend"
 PIXEL, BUFFER = "isfet_pixel", "classab_buffer"
@@ -24,13 +24,6 @@ INTERNAL = ("buf_in",)
 INST = {PIXEL: "Xpix", BUFFER: "Xbuf"}
 
 
-def subckt_pins(text: str, cell: str) -> list:
-    m = re.search(rf"(?im)^\.subckt\s+{cell}\s+([^\n]*)$", text)
-    if not m:
-        raise netlist.NetlistError(f"no .subckt {cell}")
-    return [p for p in m.group(1).split() if "=" not in p]
-
-
 def top_text(subs: dict, tree=None) -> str:
     """The rendered top cell, its instances checked against the sub-cells' pins.
     subs: {cell: netlist text}."""
@@ -38,13 +31,7 @@ def top_text(subs: dict, tree=None) -> str:
     pins = subckt_pins(top, CELL)
     for cell, inst in INST.items():
         want = [PIN_MAP[cell].get(p.lower(), p.lower()) for p in subckt_pins(subs[cell], cell)]
-        m = re.search(rf"(?im)^{inst}\s+(.*?)\s+{cell}\s*$", top)
-        if not m:
-            raise netlist.NetlistError(f"{CELL}.spice.in: no instance {inst} of {cell}")
-        have = m.group(1).split()
-        if have != want:
-            raise netlist.NetlistError(
-                f"{CELL}.spice.in: {inst} connects {have}, but {cell}'s pins give {want}")
+        netlist.check_instance(CELL, top, inst, cell, want)
         extra = [n for n in want if n not in pins and n not in INTERNAL]
         if extra:
             raise netlist.NetlistError(f"{CELL}.spice.in: {cell} pins {extra} are not front-end pins")
@@ -53,8 +40,4 @@ def top_text(subs: dict, tree=None) -> str:
 
 def render(tree=None, out_dir: Path = netlist.OUT) -> Path:
     """build/netlist/isfet_frontend.spice: the two rendered blocks and the top cell."""
-    subs = {c: netlist.render(c, tree).read_text() for c in (PIXEL, BUFFER)}
-    text = subs[PIXEL] + "\n" + subs[BUFFER] + "\n" + top_text(subs, tree)
-    dest = Path(out_dir) / f"{CELL}.spice"
-    dest.write_text(text)
-    return dest
+    return netlist.render_composite(CELL, (PIXEL, BUFFER), top_text, tree, out_dir)

@@ -108,6 +108,28 @@ def subckt_pins(text: str, cell: str) -> list[str]:
     return [p.lower() for p in m.group(1).replace("\n+", " ").split() if "=" not in p]
 
 
+def check_instance(owner: str, top: str, inst: str, cell: str, want: list[str]) -> None:
+    """A composite cell's instance `inst` of `cell` in the rendered `top` connects exactly the
+    nets `want` (the sub-cell's pins in order, renamed to the composite's nets): else an error
+    naming the template and the instance."""
+    m = re.search(rf"(?im)^{inst}\s+(.*?)\s+{cell}\s*$", top)
+    if not m:
+        raise NetlistError(f"{owner}.spice.in: no instance {inst} of {cell}")
+    have = [n.lower() for n in m.group(1).split()]
+    if have != want:
+        raise NetlistError(f"{owner}.spice.in: {inst} connects {have}, but {cell}'s pins give {want}")
+
+
+def render_composite(cell: str, parts: tuple, top_text, tree=None, out_dir: Path = OUT) -> Path:
+    """build/netlist/<cell>.spice: the rendered sub-cells `parts` and the composite's own top
+    (`top_text(subs, tree)`, which checks its instances against the sub-cells' pins)."""
+    subs = {c: render(c, tree).read_text() for c in parts}
+    text = "\n".join(subs[c] for c in parts) + "\n" + top_text(subs, tree)
+    dest = Path(out_dir) / f"{cell}.spice"
+    dest.write_text(text)
+    return dest
+
+
 def _logical_lines(text: str) -> list[tuple[int, int, str]]:
     """(start, end, joined text) of each SPICE statement, `+` continuations joined."""
     out, pos = [], 0
