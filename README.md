@@ -142,11 +142,13 @@ the same as records with keys `block, parameter, view, corner, value, unit, limi
 
 ## What CI proves and what `make check` proves
 
-`make test` (CI) asserts that every bench runs and *measures* (a bench that cannot produce a figure
-fails its test), that the sizing file is what the hand analysis gives, that the layout kit and the
-pixel sign off clean, and that every planted fault (`make faults`) is caught by its check. Whether each
-figure meets its limit is `make check`'s verdict on the whole table (schematic, extracted and layout
-views); it is printed by `make` and summarised in `docs/datasheet.md`, not hidden behind CI.
+`make test` (CI) asserts that the unit tests pass (equations, spec loader, sizing file = hand
+analysis, layout kit, sign-off gate, Monte Carlo reproducibility), then runs the short form of every
+bench on the schematic view, the layout and sign-off of every block, the extracted benches on every
+block whose sign-off counts are all zero, and `make check`: every figure of every row of
+`spec/spec.yaml` against its limit at the CI corners (typical, the extremes, and the sf/fs sections
+where a row names them) and the fixed-seed Monte Carlo. Any FAIL or unmeasured figure fails CI. The
+planted faults (`make faults`) run after it and each must be caught.
 
 ## Tools and packages
 
