@@ -20,6 +20,8 @@ Benches (the `bench` field of the spec rows):
 """
 from __future__ import annotations
 
+import os
+
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -36,7 +38,9 @@ from ..results import record
 BLOCK = "classab_buffer"
 CELL = "classab_buffer"
 PEX = BUILD / "pex" / f"{CELL}.spice"
-WORKERS = 2                   # parallel ngspice decks (the machine budget: 2 jobs)
+# parallel ngspice decks: half the cores (an offset corner splits again over 2 MC workers);
+# AXTRODE_JOBS caps it on a shared machine
+WORKERS = int(os.environ.get("AXTRODE_JOBS") or max(2, (os.cpu_count() or 2) // 2))
 
 # Bench conditions that are not in spec/spec.yaml's conditions text are stated here, once.
 SETTLE_BAND_V = 1e-3          # settling_time: "to within 1 mV of final"
@@ -667,22 +671,20 @@ def run_offset(mode, view):
     net = dut_netlist(view)
     if net is None:
         return [record(BLOCK, "offset_3sigma", view, "mc_" + c.name, None, "mV", error="no extracted netlist") for c in cs]
-    recs = []
-    for c in cs:      # corners one after another, each split over the MC workers
-        try:
+    def one(c):       # the corners side by side (the machine's cores), each split over the MC workers;
+        try:          # sample i keeps its own seed, so the figure does not depend on this split
             x = offset_samples(c, net, n, seed, f"buf_offset_{view}_{mode}_{c.name}")
         except ngspice.SimError as e:
-            recs.append(record(BLOCK, "offset_3sigma", view, "mc_" + c.name, None, "mV", error=str(e)))
-            continue
+            return record(BLOCK, "offset_3sigma", view, "mc_" + c.name, None, "mV", error=str(e))
         bad = np.argwhere(np.isnan(x))
         if len(bad):
-            recs.append(record(BLOCK, "offset_3sigma", view, "mc_" + c.name, None, "mV",
-                               error=f"{len(bad)} Monte Carlo points failed (sample, level) {bad[:3].tolist()}"))
-            continue
+            return record(BLOCK, "offset_3sigma", view, "mc_" + c.name, None, "mV",
+                          error=f"{len(bad)} Monte Carlo points failed (sample, level) {bad[:3].tolist()}")
         val, worst, det = offset_figure(x)
-        recs.append(record(BLOCK, "offset_3sigma", view, "mc_" + c.name, val, "mV", worst_vin=worst,
-                           seed=seed, samples=n, section=c.lib_section(True), per_common_mode=det,
-                           note="|mean| + 3 sigma (ddof=1), worst of the three input levels"))
+        return record(BLOCK, "offset_3sigma", view, "mc_" + c.name, val, "mV", worst_vin=worst,
+                      seed=seed, samples=n, section=c.lib_section(True), per_common_mode=det,
+                      note="|mean| + 3 sigma (ddof=1), worst of the three input levels")
+    recs = parallel(one, cs)
     return recs
 
 
