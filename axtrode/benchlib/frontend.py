@@ -57,10 +57,13 @@ def wrapper(net: Path) -> str:
     return f".subckt fe_w {' '.join(PINS)}\nxw {' '.join(low)} {fe.CELL}\n.ends fe_w\n"
 
 
-def header(c: Corner, net: Path) -> str:
+def header(c: Corner, net: Path, r_branch: bool = True) -> str:
+    """r_branch: extracted R in branch form (transients: fg's charge kept, docs/pixel.md); an op
+    integrates nothing, so it takes plain R, which converges ~50x faster."""
     ps = px.sizes()
+    inc = ngspice.branch_netlist(net) if r_branch else net
     return (f"* isfet_frontend bench at {c.name}\n{ngspice.corner_header(c)}.option gmin={GMIN:g}\n"
-            f".include \"{ngspice.branch_netlist(net)}\"\n{wrapper(net)}"
+            f".include \"{inc}\"\n{wrapper(net)}"
             f"vdd vdd 0 {c.vdd:g}\nvss vss 0 0\nvmid vmid 0 {c.vdd / 2:g}\n"
             f"vref vref 0 {c.vdd - ps['vref_below_vdd_V']:g}\n"
             f"ibp 0 ibias_pix dc {ps['ibias_nA']:g}n\nibb 0 ibias_buf dc {bl.ibias_A():g}\n")
@@ -84,7 +87,7 @@ Q_PARAMS = [("total_quiescent_current", "uA")]
 
 def _quiescent(c: Corner, net: Path, view: str):
     def go():
-        deck = (header(c, net) + px.clocks(c, None, dc_high=False) + "vre re 0 dc 1.65\n" + dut("min_load") +
+        deck = (header(c, net, r_branch=False) + px.clocks(c, None, dc_high=False) + "vre re 0 dc 1.65\n" + dut("min_load") +
                 "lbig fg pix_out 1e19\n"
                 ".control\nop\nlet itot = -i(vdd)*1e6\nlet vpo = v(pix_out)\nlet vo = v(out)\nprint itot vpo vo\n.endc\n.end\n")
         m, _ = ngspice.run(deck, f"fe_quiescent_{c.name}{_tag(net)}")
