@@ -110,6 +110,15 @@ over the budget: the lead should time `make test` on the merged tree. The larges
 item is the buffer offset Monte Carlo (19 min wall: 5 mismatch corners x 30 samples x 3 input levels,
 one operating point each with gmin stepping).
 
+Measured on the merged tree (2026-12-16 11:01-12:20, fresh clone, 8 cores, lightly shared): unit
+tests 8 min; schematic benches 9 min; `make layout` 23 min (one process: the buffer ~10 min, the
+front-end's joins, the kit sweep); sign-off 5 min; extracted benches: buffer 25 min of which the
+offset Monte Carlo took 19.5 min with its five mismatch corners one after another (since run side by
+side: ~5 min), front-end quiescent 8 min with branch-form R in an op (since plain R: 17 s), front-end
+tone and pH transients ~6 min each; then `make check` and the planted faults. CI's own limit on this
+machine is 120 min; the brief's 60 min on 2 cores is not met today -- the next savings are the layout
+(blocks in parallel, the front-end reusing the buffer's routed canvas) and the faults.
+
 Scaling with cores: `make` and `make test` run the benches corner-parallel (the four CI corners: up to
 4 processes per bench, Monte Carlo split over 2 workers) and the layout and sign-off mostly serially, so
 they use up to ~4 cores and gain little beyond; the CPU time above divided by the cores, plus the ~17 min
