@@ -74,13 +74,20 @@ characterize: doctor
 # target fails if any step failed. Tests marked `pipeline` repeat what the flow itself runs and
 # asserts (benches measure, blocks sign off), so CI leaves them to the flow: `make pytest-all` runs them.
 # AXTRODE_INFO=0: the datasheet-only benches (benchlib/info.py) are skipped, CI writes no datasheet.
+# Two overlaps keep CI inside its time: the layout (one process, ~20 min) runs beside the schematic
+# benches (they read no layout), and the planted faults run beside sign-off, the extracted benches
+# and check (they work on their own copies under build/faults/); faults' log is printed after.
 test: doctor
-	@rc=0; \
+	@rc=0; mkdir -p build; \
 	$(PY) -m pytest -q -m "not pipeline" || rc=1; \
-	AXTRODE_INFO=0 $(MAKE) --no-print-directory flow-ci || rc=1; \
-	mkdir -p build; $(PY) -m axtrode.check --mode $(MODE) | tee build/check.txt; \
+	$(MAKE) --no-print-directory layout > build/layout.log 2>&1 & lpid=$$!; \
+	AXTRODE_INFO=0 $(MAKE) --no-print-directory benches || rc=1; \
+	wait $$lpid || rc=1; cat build/layout.log; \
+	$(PY) -m axtrode.faults > build/faults.log 2>&1 & fpid=$$!; \
+	for t in signoff pex-benches; do AXTRODE_INFO=0 $(MAKE) --no-print-directory $$t || rc=1; done; \
+	$(PY) -m axtrode.check --mode $(MODE) | tee build/check.txt; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
-	$(PY) -m axtrode.faults || rc=1; \
+	wait $$fpid || rc=1; cat build/faults.log; \
 	echo "make test: $$([ $$rc -eq 0 ] && echo PASSED || echo FAILED)"; exit $$rc
 
 # the main job's measuring steps, without the datasheet; every step runs, failures collected
