@@ -39,14 +39,9 @@ def subckt_pins(text: str, cell: str) -> list:
 def top_text(subs: dict, tree=None) -> str:
     """The rendered column template, its block instances checked against the sub-cells' pins."""
     top = netlist.render(CELL, tree).read_text()
-    pins = subckt_pins(top, CELL)
     for inst, cell, k in instances():
         want = [pin_map(cell, k).get(p, p) for p in subckt_pins(subs[cell], cell)]
-        netlist.check_instance(CELL, top, inst, cell, want)
-        internal = {f"pix{k}"} if k else set()
-        extra = [n for n in want if n not in pins and n not in internal]
-        if extra:
-            raise netlist.NetlistError(f"{CELL}.spice.in: {cell} nets {extra} are not column pins")
+        netlist.check_instance(CELL, top, inst, cell, want, {f"pix{k}"} if k else ())
     return top
 
 

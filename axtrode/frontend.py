@@ -28,13 +28,9 @@ def top_text(subs: dict, tree=None) -> str:
     """The rendered top cell, its instances checked against the sub-cells' pins.
     subs: {cell: netlist text}."""
     top = netlist.render(CELL, tree).read_text()
-    pins = subckt_pins(top, CELL)
     for cell, inst in INST.items():
         want = [PIN_MAP[cell].get(p.lower(), p.lower()) for p in subckt_pins(subs[cell], cell)]
-        netlist.check_instance(CELL, top, inst, cell, want)
-        extra = [n for n in want if n not in pins and n not in INTERNAL]
-        if extra:
-            raise netlist.NetlistError(f"{CELL}.spice.in: {cell} pins {extra} are not front-end pins")
+        netlist.check_instance(CELL, top, inst, cell, want, INTERNAL)
     return top
 
 

@@ -108,16 +108,22 @@ def subckt_pins(text: str, cell: str) -> list[str]:
     return [p.lower() for p in m.group(1).replace("\n+", " ").split() if "=" not in p]
 
 
-def check_instance(owner: str, top: str, inst: str, cell: str, want: list[str]) -> None:
+def check_instance(owner: str, top: str, inst: str, cell: str, want: list[str],
+                   internal=()) -> None:
     """A composite cell's instance `inst` of `cell` in the rendered `top` connects exactly the
-    nets `want` (the sub-cell's pins in order, renamed to the composite's nets): else an error
-    naming the template and the instance."""
+    nets `want` (the sub-cell's pins in order, renamed to the composite's nets), each of them a
+    pin of the composite or one of its `internal` nets: else an error naming the template and
+    the instance."""
     m = re.search(rf"(?im)^{inst}\s+(.*?)\s+{cell}\s*$", top)
     if not m:
         raise NetlistError(f"{owner}.spice.in: no instance {inst} of {cell}")
     have = [n.lower() for n in m.group(1).split()]
     if have != want:
         raise NetlistError(f"{owner}.spice.in: {inst} connects {have}, but {cell}'s pins give {want}")
+    pins = subckt_pins(top, owner)
+    extra = [n for n in want if n not in pins and n not in internal]
+    if extra:
+        raise NetlistError(f"{owner}.spice.in: {inst} ({cell}) nets {extra} are not {owner} pins")
 
 
 def render_composite(cell: str, parts: tuple, top_text, tree=None, out_dir: Path = OUT) -> Path:
