@@ -175,6 +175,10 @@ class Router:
             dist[s] = 0
             heapq.heappush(heap, (h(s[1], s[2]), 0, s))
         nl = len(self.layers)
+        # flat byte views of the masks: indexing bytes is ~10x cheaper than a numpy element
+        ny = self.ny
+        wb = [np.ascontiguousarray(wire[L_]).tobytes() for L_ in self.layers]
+        vb = [np.ascontiguousarray(v).tobytes() for v in vias]
         while heap:
             f, g, s = heapq.heappop(heap)
             if g > dist.get(s, 1e18):
@@ -190,13 +194,13 @@ class Router:
             nbrs = []
             for di, dj, c in ((1, 0, cx), (-1, 0, cx), (0, 1, cy), (0, -1, cy)):
                 ii, jj = i + di, j + dj
-                if 0 <= ii < self.nx and 0 <= jj < self.ny and not wire[L][ii, jj]:
+                if 0 <= ii < self.nx and 0 <= jj < self.ny and not wb[k][ii * ny + jj]:
                     if imax is not None and ii > imax:
                         continue
                     nbrs.append(((k, ii, jj), c))
-            if k + 1 < nl and not vias[k][i, j]:
+            if k + 1 < nl and not vb[k][i * ny + j]:
                 nbrs.append(((k + 1, i, j), VIA_COST))
-            if k > 0 and not vias[k - 1][i, j]:
+            if k > 0 and not vb[k - 1][i * ny + j]:
                 nbrs.append(((k - 1, i, j), VIA_COST))
             for t, c in nbrs:
                 ng = g + c

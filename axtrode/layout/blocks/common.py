@@ -6,9 +6,12 @@ from the one table (axtrode.layout.rules.R).
 """
 from __future__ import annotations
 
+import math
 import re
 from collections import defaultdict
 from pathlib import Path
+
+import numpy as np
 
 from ..canvas import Canvas
 from ..prims import MIM, MosCore, cut_array, guard_ring, via, via_stack, wells
@@ -253,23 +256,36 @@ def drop_close_cuts(cv: Canvas, cuts=("mcon", "via", "via2", "via3")) -> int:
     for cut in cuts:
         s = R(f"{cut}.s")
         rs = [r for r in cv.rects if r.layer == cut]
-        keep = []
+        if not rs:
+            continue
+        # same result as comparing every later cut with every kept one, in drawing order:
+        # only same-net cuts whose lower-left corners lie within one bucket (spacing + the
+        # largest cut) can be that close, so look only in the 3 x 3 buckets around each
+        cell = s + max(max(r.x2 - r.x1, r.y2 - r.y1) for r in rs)
+        buckets = {}
+        for i, r in enumerate(rs):
+            if r.net is not None:
+                buckets.setdefault((r.net, math.floor(r.x1 / cell), math.floor(r.y1 / cell)), []).append(i)
         gone = set()
         for i, a in enumerate(rs):
-            if id(a) in gone:
+            if i in gone or a.net is None:
                 continue
-            for b in rs[i + 1:]:
-                if id(b) in gone or b.net != a.net or a.net is None:
+            bx, by = math.floor(a.x1 / cell), math.floor(a.y1 / cell)
+            near = sorted(k for dx_ in (-1, 0, 1) for dy_ in (-1, 0, 1)
+                          for k in buckets.get((a.net, bx + dx_, by + dy_), ()) if k > i)
+            for k in near:
+                if k in gone:
                     continue
+                b = rs[k]
                 dx = max(b.x1 - a.x2, a.x1 - b.x2)
                 dy = max(b.y1 - a.y2, a.y1 - b.y2)
                 d = (max(dx, 0) ** 2 + max(dy, 0) ** 2) ** 0.5 if (dx > 0 or dy > 0) else 0
                 if d < s - 1e-9 and max(dx, dy) < s:     # closer than the spacing, or
-                    gone.add(id(b))                       # touching / overlapping
-            keep.append(a)
+                    gone.add(k)                           # touching / overlapping
         if gone:
             dropped += len(gone)
-            cv.rects = [r for r in cv.rects if id(r) not in gone]
+            ids = {id(rs[k]) for k in gone}
+            cv.rects = [r for r in cv.rects if id(r) not in ids]
     return dropped
 
 
@@ -398,6 +414,10 @@ class BlockRouter(Router):
             dist[s_] = 0
             heapq.heappush(heap, (h(s_[1], s_[2]), 0, s_))
         nl = len(self.layers)
+        # flat byte views of the masks: indexing bytes is ~10x cheaper than a numpy element
+        ny = self.ny
+        wb = [np.ascontiguousarray(wire[L_]).tobytes() for L_ in self.layers]
+        vb = [np.ascontiguousarray(v).tobytes() for v in vias]
         pops = 0
         while heap:
             f, g, s_ = heapq.heappop(heap)
@@ -417,11 +437,11 @@ class BlockRouter(Router):
             nbrs = []
             for di, dj, c in ((1, 0, cx), (-1, 0, cx), (0, 1, cy), (0, -1, cy)):
                 ii, jj = i + di, j + dj
-                if 0 <= ii < self.nx and 0 <= jj < self.ny and not wire[L][ii, jj]:
+                if 0 <= ii < self.nx and 0 <= jj < self.ny and not wb[k][ii * ny + jj]:
                     nbrs.append(((k, ii, jj), c))
-            if k + 1 < nl and not vias[k][i, j]:
+            if k + 1 < nl and not vb[k][i * ny + j]:
                 nbrs.append(((k + 1, i, j), _r.VIA_COST))
-            if k > 0 and not vias[k - 1][i, j]:
+            if k > 0 and not vb[k - 1][i * ny + j]:
                 nbrs.append(((k - 1, i, j), _r.VIA_COST))
             for t, c in nbrs:
                 ng = g + c
