@@ -32,7 +32,13 @@ def corner_header(corner: Corner, mismatch: bool = False) -> str:
             f".param vdd_val={corner.vdd:g}\n")
 
 
-def run(deck: str, name: str, timeout: int = 900) -> tuple[dict, str]:
+# a deck that runs longer is called hung and its figure FAILS. The slowest CI deck (the extracted
+# front-end tone at ff -40 C: a transient op, then 31 ms with fg in branch form) takes ~11 min
+# alone and twice that on a 2-core machine that runs the planted faults beside it
+TIMEOUT = 2400
+
+
+def run(deck: str, name: str, timeout: int = TIMEOUT) -> tuple[dict, str]:
     """Run one deck; return ({measurement: value}, stdout). Raises SimError on a tool error."""
     d = SIM / name
     d.mkdir(parents=True, exist_ok=True)
@@ -147,6 +153,7 @@ def get(meas: dict, key: str):
 
 # ------------------------------------------------------------------ fixed-seed Monte Carlo
 MC_WORKERS = 2
+MC_SAMPLE_TIMEOUT = 120      # s a Monte Carlo sample may take before its deck is called hung
 
 
 def mc_control(seed: int, samples, body) -> str:
@@ -168,6 +175,9 @@ def run_mc(deck_of, name: str, n: int, workers: int = MC_WORKERS) -> list[str]:
     """Run deck_of(samples) for the chunks of 0..n-1 in parallel; the outputs in sample order.
     The figures do not depend on `workers` (each sample carries its own seed)."""
     chunks = mc_chunks(n, workers)
+    # a deck's time grows with its samples (an extracted buffer op at -40 C: ~10 s a sample alone,
+    # 3-4x that on a loaded 2-core machine): the timeout is per sample, never below run()'s TIMEOUT
     with ThreadPoolExecutor(max_workers=len(chunks)) as ex:
-        outs = list(ex.map(lambda jc: run(deck_of(jc[1]), f"{name}_{jc[0]}")[1], enumerate(chunks)))
+        outs = list(ex.map(lambda jc: run(deck_of(jc[1]), f"{name}_{jc[0]}",
+                                          max(TIMEOUT, MC_SAMPLE_TIMEOUT * len(jc[1])))[1], enumerate(chunks)))
     return outs

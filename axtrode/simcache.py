@@ -88,7 +88,7 @@ def cached(run):
     from . import ngspice
 
     @functools.wraps(run)
-    def wrapper(deck: str, name: str, timeout: int = 900):
+    def wrapper(deck: str, name: str, timeout: int = ngspice.TIMEOUT):
         if not enabled():
             return run(deck, name, timeout)
         d = ngspice.SIM / name

@@ -182,8 +182,8 @@ def _build(cell, sz=None):
     from ..layout.blocks import _builder
     fn = _builder(cell)
     kw = {}
-    if "text" in inspect.signature(fn).parameters:
-        kw["text"] = netlist.render(cell).read_text()
+    if "text" in inspect.signature(fn).parameters:     # the buffer draws what its netlist text says
+        kw["text"] = netlist.render(cell, tree=sz, out_dir=WORK / cell / "netlist").read_text()
     if sz is None:
         return fn(cell, **kw)
     real = netlist.sizes
@@ -378,3 +378,12 @@ if _has_generator(FRONTEND.cell):
     TARGETS.append(FRONTEND)
 
 FAULTS = [f for t in TARGETS for f in faults_for(t)]
+
+# the brief's "one buffer output device undersized", drawn: the output nfet XMON at a quarter of
+# its width in the layout only. (Undersized in schematic and layout alike, the nfet still meets
+# every row: see buffer_faults.py, where the pfet -- the weak side -- is the bench-caught form.)
+BUFFER = BlockTargets("classab_buffer", ring_box=None, ring_what="", spacing=None, short=None, open_nets=(),
+                      missize=("buffer", "outn_w", 0.25), missize_what="output nfet XMON W (outn_w)")
+FAULTS.append(Fault("classab_buffer_output_nfet_missized", "LVS property check (netgen)",
+                    lambda: _plant(BUFFER, "device_missized", "lvsprop", None),
+                    "classab_buffer: output nfet XMON W (outn_w) x0.25 in the layout only"))

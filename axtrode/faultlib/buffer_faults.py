@@ -1,7 +1,6 @@
-"""Planted faults of the class-AB buffer: each output device undersized.
+"""Planted faults of the class-AB buffer: the brief's "one buffer output device undersized".
 
-output_{pfet,nfet}_w_div{4,10}: the output pfet (XMOP) or nfet (XMON) drawn at a quarter or a
-tenth of its width. Planted by a text substitution on a copy of the rendered real netlist
+output_pfet_w_div{4,10}: the output pfet (XMOP) drawn at a quarter or a tenth of its width. Planted by a text substitution on a copy of the rendered real netlist
 (build/netlist/classab_buffer.spice): in the one line starting `XMOP ` / `XMON `, `W=<w>` becomes
 `W=<w/k>` (its AD/AS/PD/PS expressions keep the old width: the fault is the drawn gate width).
 The check is the user-facing figures of the buffer at the CI corners (plus the rows' own sf/fs
@@ -78,4 +77,10 @@ def _make(device, k):
 
 FAULTS = [Fault(f"buffer_output_{'pfet' if d == 'XMOP' else 'nfet'}_w_div{k}", "buffer loop gain + steps vs spec",
                 _make(d, k), SUBST.format(dev=d, k=k))
-          for d in ("XMOP", "XMON") for k in (4, 10)]
+          for d in ("XMOP",) for k in (4, 10)]
+# The output nfet undersized the same way (XMON W/4, W/10) is not a fault of the specification:
+# the sink side is the strong one (peak sink 360-1180 uA against the 10 uA row; W/10 still
+# 36-124 uA), and a 1 V falling step at max load settles in ~57 us at W, W/4 and W/10 alike (the
+# large-signal sink is the class-AB gate drive, not the device width). Measured 2026-12-16 on the
+# rows' corners: every row passes (docs/buffer.md). Its drawn form is caught by LVS instead:
+# block_faults.classab_buffer_output_nfet_missized.

@@ -2,10 +2,16 @@
 real netlist, never a hand-kept copy); the real front-end bench must PASS the row on the real
 netlist and FAIL it on the faulted one.
 
-frontend_no_isolation: the isolation pfet XMISO deleted and the buffer input put straight on
-    the pixel output (`buf_in` -> `pix_out`). The buffer's negative input conductance near
-    30 kHz then sustains a limit cycle with the pixel in the sense phase (axtrode/sizing/
-    frontend.py) -> the end-to-end pH linearity (frontend_ph_step, tt_27C_3v3) must fail.
+frontend_iso_gate_on_vdd: the isolation pfet XMISO's gate tied to vdd instead of vss (a wiring
+    slip on a device whose gate goes to a rail): the switch is off, the buffer input floats on
+    leakage, and the end-to-end pH sensitivity (frontend_ph_step, tt_27C_3v3) must fail.
+
+Not a fault any more: XMISO deleted and the buffer input put straight on the pixel output
+(`no_isolation` below). It stopped a ~37 kHz limit cycle of the first buffer (axtrode/sizing/
+frontend.py); the buffer re-sized for area since (smaller input pairs, less input Cgs) no longer
+sustains it: measured 2026-12-16 without XMISO, pH linearity 0.0014..0.0026 mV and sensitivity
+-0.006..-0.009 % at tt 27, ff -40, ss 85, ff 85 (with it: 0.0003..0.0028 mV, -0.005..-0.007 %).
+XMISO stays as margin (0.7..2.3 MOhm in series costs nothing at 3.5 Hz).
 """
 from __future__ import annotations
 
@@ -50,8 +56,15 @@ def _plant(subst, fn, param, corner):
     return ok_real and not ok_bad
 
 
+def iso_gate_on_vdd(text: str) -> str:
+    new, k = re.subn(r"(?im)^(XMISO\s+\S+\s+)vss(\s)", r"\1vdd\2", text)
+    if k != 1:
+        raise ValueError("front-end netlist: XMISO with its gate on vss not found")
+    return new
+
+
 FAULTS = [
-    Fault("frontend_no_isolation", "frontend_ph_step ph_linearity_error at tt_27C_3v3",
-          lambda: _plant(no_isolation, fb._ph, "ph_linearity_error", "tt_27C_3v3"),
-          "XMISO deleted, buffer input on the pixel output (the 37 kHz limit cycle returns)"),
+    Fault("frontend_iso_gate_on_vdd", "frontend_ph_step ph_sensitivity_error at tt_27C_3v3",
+          lambda: _plant(iso_gate_on_vdd, fb._ph, "ph_sensitivity_error", "tt_27C_3v3"),
+          "XMISO gate on vdd instead of vss: the buffer input cut off from the pixel output"),
 ]

@@ -315,6 +315,16 @@ and mainly loses drive, which the load (≤ 0.2 µA DC into 10 MΩ, 14 pF) does 
 row reasoned from the load would sit far below the 36 µA left at W/10. The issue's "PM 54° → 45°"
 was on the earlier design with its lower phase margin.
 
+**Later (same day): the nfet variants left the bench-caught list.** Once the peak-current ramp of
+the step bench started parabolic (no di/dt kick, see buffer_step), the faulted netlists read at most
+12.9 / 13.0 % overshoot at max load (nfet W/4 / W/10, sf 85 °C; real 11.6 %), and every other row
+passes too; a 1 V falling step at max load settles to 1 mV in 57.0 µs at W, W/4 and W/10 alike
+(ss 85 °C and tt), because the large-signal sink is the class-AB gate drive, not the device width.
+So an nfet at a quarter or a tenth of its width is not a fault of this specification, and no row was
+invented to make it one. The brief's fault is kept where it bites: the pfet (the weak side) at W/4
+and W/10 by the benches, and the nfet **drawn** at W/4 against its schematic by LVS
+(`classab_buffer_output_nfet_missized`, netgen property errors on the real buffer layout).
+
 Time: 21.5 min wall for the five netlists × six corners × (loop gain + step) on the shared machine
 (load average 12–20 from other sessions); the real netlist's decks are cached between faults.
 

@@ -175,8 +175,11 @@ lags); with the buffer input straight on the pixel output the front-end sat in a
 20..40 mVpp limit cycle in the sense phase below the reset level (end-to-end pH sensitivity
 +6 %, linearity 6..19 mV at the CI corners) although each block alone is stable. A series
 0.2..0.3 MOhm stops it; the always-on pfet gives 0.68..2.3 MOhm over the CI corners and the
-pixel output range. Fault `frontend_no_isolation` (XMISO removed) is caught by the pH
-linearity row.
+pixel output range. Fault `frontend_no_isolation` (XMISO removed) was caught by the pH
+linearity row on the first buffer; the buffer re-sized since (smaller input pairs) no longer
+sustains the cycle without XMISO (pH linearity <= 0.003 mV at tt 27, ff -40, ss 85, ff 85), so
+XMISO is margin now and the front-end's planted fault is its gate tied to vdd
+(`frontend_iso_gate_on_vdd`, caught by the pH sensitivity row; axtrode/faultlib/frontend_faults.py).
 
 LVS compares against `build/layout/isfet_frontend.spice`: the rendered pixel and buffer
 subcircuits, each with the dummies its layout carries, and the top cell of
