@@ -179,7 +179,9 @@ def _build(cell, sz=None):
     draw with instead of spec/sizing.yaml (the generators read them through netlist.sizes(),
     which is swapped for the call: no generator change needed)."""
     from .. import netlist
-    from ..layout.blocks import _builder
+    from ..layout.blocks import CACHED_COMPOSITES, _builder, block_canvas
+    if sz is None and cell in CACHED_COMPOSITES:   # the canvas `make layout` drew (cached by source)
+        return block_canvas(cell, netlist.render(cell).read_text())
     fn = _builder(cell)
     kw = {}
     if "text" in inspect.signature(fn).parameters:
@@ -378,3 +380,28 @@ if _has_generator(FRONTEND.cell):
     TARGETS.append(FRONTEND)
 
 FAULTS = [f for t in TARGETS for f in faults_for(t)]
+
+
+# the column (issue 11): a shorted column line. Two neighbouring pixel-output busses of the
+# strip (pix1, pix2: met2, side by side the whole height of row 1) joined by a met2 stub ->
+# LVS. Only this one fault here: the column's pixels are the pixel's own canvas (its faults
+# above), and its schematic faults (row open, two rows selected) are in column_faults.
+def _column_short(cv):
+    return stub_towards(cv, "met2", "pix1", "pix2", leave=-_into("met2"))
+
+
+def _column_faults():
+    t = "isfet_column"
+    return [Fault(f"{t}_line_short", "LVS (netgen, strict parse)",
+                  lambda: _column_plant(),
+                  f"{t}: met2 stub of the column line pix1 drawn into its neighbour pix2")]
+
+
+def _column_plant():
+    t = BlockTargets("isfet_column", ring_box=None, ring_what="", spacing=None,
+                     short=("met2", "pix1", "pix2"), open_nets=(), missize=None)
+    return _plant(t, "line_short", "lvs", _column_short)
+
+
+if _has_generator("isfet_column"):
+    FAULTS += _column_faults()

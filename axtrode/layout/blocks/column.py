@@ -27,8 +27,8 @@ from ... import column as colmod
 from ... import netlist
 from ..canvas import Canvas
 from ..prims import MosCore, via
-from ..route import RouteError
-from ..rules import R, snap
+from ..route import RouteError, _pad_half
+from ..rules import CUT_ABOVE, R, snap
 from .common import BlockRouter, Group, bridge_pairs, close_gaps, drop_close_cuts, hvi_cover, lvs_schematic
 
 CELL = colmod.CELL
@@ -72,14 +72,217 @@ def _group(name, kind, bulk, devs, rows=2):
     return Group(name, kind, rws, bulk)
 
 
-def build(name=CELL, texts=None, partial=False, rows=None):
+def _overlaps(b, w):
+    return b[0] < w[2] and b[2] > w[0] and b[1] < w[3] and b[3] > w[1]
+
+
+def route_local(cv, net, ts, margins=((3.0, 0.1), (8.0, 0.05), (15.0, 0.05)), max_pops=4_000_000):
+    """The kit router on a window of the canvas: only the shapes near the terminals are seen
+    (a route never leaves region + margin, and a shape farther than that plus the largest
+    spacing cannot block it), the new shapes are copied back. True when routed."""
+    x1 = min(b[0] for _, b in ts)
+    y1 = min(b[1] for _, b in ts)
+    x2 = max(b[2] for _, b in ts)
+    y2 = max(b[3] for _, b in ts)
+    for margin, pitch in margins:
+        m = margin + 3.0
+        win = (x1 - m, y1 - m, x2 + m, y2 + m)
+        sub = Canvas("window")
+        sub.rects = [r for r in cv.rects if _overlaps(r.box(), win)]
+        n0 = len(sub.rects)
+        rt = BlockRouter(sub, layers=LAYERS, region=(x1, y1, x2, y2), margin=margin, pitch=pitch)
+        rt.max_pops = max_pops
+        try:
+            rt.route(net, ts)
+        except RouteError:
+            continue
+        cv.rects.extend(sub.rects[n0:])
+        return True
+    return False
+
+
+class _AnyRouter(BlockRouter):
+    """One A* search from every terminal of a net at once to a target shape: the cheapest
+    terminal wins (a pixel net has dozens of terminals; one join to its bus is enough)."""
+
+    def route_any(self, net, sources, target):
+        wire, vias = self._masks(net)
+        src = set()
+        for layer, box in sources:
+            if layer in self.layers:
+                src |= self._points(layer, box, wire)
+        tgt = self._points(*target, wire)
+        if not src or not tgt:
+            raise RouteError(net, "no free grid point on a terminal")
+        path = self._astar(src, tgt, wire, vias)
+        if path is None:
+            raise RouteError(net, "no path from any terminal to the target")
+        self._draw(path, net)
+        return path
+
+
+def route_any(cv, net, sources, target, region, pitches=(0.1, 0.05), max_pops=3_000_000,
+              layers=LAYERS):
+    """route_local's many-to-one form over a fixed region (the shapes within 3 um of it seen)."""
+    x1, y1, x2, y2 = region
+    win = (x1 - 3.0, y1 - 3.0, x2 + 3.0, y2 + 3.0)
+    for pitch in pitches:
+        sub = Canvas("window")
+        sub.rects = [r for r in cv.rects if _overlaps(r.box(), win)]
+        n0 = len(sub.rects)
+        rt = _AnyRouter(sub, layers=layers, region=region, margin=0.0, pitch=pitch)
+        rt.max_pops = max_pops
+        try:
+            rt.route_any(net, sources, target)
+        except RouteError:
+            continue
+        cv.rects.extend(sub.rects[n0:])
+        return True
+    return False
+
+
+def cleanup_window(cv, win, layers=LAYERS):
+    """drop_close_cuts / bridge_pairs / close_gaps on the shapes inside a window only (the
+    blocks placed in are already clean; only new routes near the window need it)."""
+    sub = Canvas("window")
+    sub.rects = [r for r in cv.rects if _overlaps(r.box(), win)]
+    before = {id(r) for r in sub.rects}
+    drop_close_cuts(sub, cuts=tuple(CUT_ABOVE[L] for L in layers[:-1]))
+    bridge_pairs(sub, layers=layers)
+    close_gaps(sub, layers=layers)
+    after = {id(r) for r in sub.rects}
+    gone = before - after
+    added = [r for r in sub.rects if id(r) not in before]
+    cv.rects = [r for r in cv.rects if id(r) not in gone] + added
+
+
+def _keepouts(cv):
+    """Temporary met3 blockers: 1.34 um around every capm (Magic), met3.s.wide around wide met3."""
+    ko = R("capm.othermet3.s") - R("met3.s")
+    kw = R("met3.s.wide") - R("met3.s")
+    bl = [cv.rect("met3", r.x1 - ko, r.y1 - ko, r.x2 + ko, r.y2 + ko, "__capm_keepout__")
+          for r in list(cv.rects) if r.layer == "capm"]
+    bl += [cv.rect("met3", r.x1 - kw, r.y1 - kw, r.x2 + kw, r.y2 + kw, "__capm_keepout__")
+           for r in list(cv.rects)
+           if r.layer == "met3" and r.net != "__capm_keepout__" and min(r.x2 - r.x1, r.y2 - r.y1) > R("met3.wide")]
+    return bl
+
+
+LEFT = ("vdd", "vss", "vref", "ibias_pix")    # met4 busses over the pixel's left edge
+LAYERS4 = LAYERS + ("met4",)
+
+
+def _strip(pix, px0):
+    """Bus x positions: {net: (layer, x centre)} (nets: SHARED, 'pix1'..'pix8').
+    Fourteen busses do not fit the 3.6 um right of the pixel in one layer band, and a bus is
+    only reachable when every layer below it is free at its x (a route crosses the busses
+    nearer the pixel on a lower layer and climbs at its own bus). So: five shared nets on met4
+    over the pixel's left edge (0..2.7 um, left of its fg met4 riser; nothing else on met4
+    there), and right of the pixel a met2 band (one spacing off the pixel's met2) then a met3
+    band (1.34 um off the pixel's capm, clear of the met2 band's via pads) to the column edge."""
+    import math
+    g = 0.05
+    w4, s4 = R("route.w.met4"), R("met4.s")
+    w2, s2 = R("route.w.met2"), R("met2.s")
+    # bus pitch: a via pad on the bus (wider than the bus) keeps the spacing to the next bus
+    h4 = max(_pad_half("via3", "met4"), w4 / 2)
+    h2 = max(_pad_half("via", "met2"), _pad_half("via2", "met2"), w2 / 2)
+    p4 = math.ceil((h4 + s4 + w4 / 2) / g - 1e-9) * g
+    p2 = math.ceil((h2 + s2 + w2 / 2) / g - 1e-9) * g
+    xs = {}
+    x4 = math.ceil(h4 / g - 1e-9) * g
+    for i, net in enumerate(LEFT):
+        xs[net] = ("met4", round(x4 + i * p4, 3))
+    m4 = min(r.x1 for r in pix.rects if r.layer == "met4") + px0
+    if xs[LEFT[-1]][1] + h4 + s4 > m4 + 1e-9:
+        raise RouteError("strip", f"left met4 busses run into the pixel's met4 at x={m4:.2f}")
+    right = [n for n in SHARED if n not in LEFT] + [f"pix{k}" for k in range(1, colmod.ROWS + 1)]
+    x2 = math.ceil((max(r.x2 for r in pix.rects if r.layer == "met2") + px0 + s2 + h2) / g - 1e-9) * g
+    for i, net in enumerate(right):
+        xs[net] = ("met2", round(x2 + i * p2, 3))
+    if x2 + (len(right) - 1) * p2 + h2 > WIDTH + 1e-9:
+        raise RouteError("strip", f"busses do not fit the {WIDTH} um column")
+    return xs
+
+
+def _bus_w(L):
+    return R(f"route.w.{L}")
+
+
+def pixel_tile(pix, k, xs, log=print):
+    """Row k of the column: the pixel (lower-left of its box at (px0, 0) of a PITCH-tall tile),
+    the strip busses through the tile (shared nets all rows, pixel outputs j >= k; pix{k} ends
+    in this tile), the pixel's shared nets and its output joined to their busses by the router.
+    Nets: SHARED, 'fgK'/'pixK' (K = k), every pixel-internal net under prefix 'P'."""
+    pb = pix.bbox()
+    px0, py0 = snap(-pb[0]), snap(-pb[1] + (PITCH - (pb[3] - pb[1])) / 2)
+    t = Canvas(f"tile{k}")
+    pm = {p: PIX_NET.get(p, p) for p in pix.ports}
+    pm["fg"], pm["out"] = f"fg{k}", f"pix{k}"
+    placed = t.place(pix, dx=px0, dy=py0, netmap=pm, prefix="P")
+    terms = defaultdict(list)
+    for net, ts in pix.terms.items():
+        if net in pm:
+            for L, b in ts:
+                if L in LAYERS:
+                    terms[pm[net]].append((L, (b[0] + px0, b[1] + py0, b[2] + px0, b[3] + py0)))
+    bus = {}
+    out_y = None
+    for net, (L, xc) in xs.items():
+        w = _bus_w(L)
+        if net.startswith("pix"):
+            j = int(net[3:])
+            if j < k:
+                continue
+        bus[net] = t.rect(L, xc - w / 2, 0.0, xc + w / 2, PITCH, net)
+    blockers = _keepouts(t)
+    # a frame on every routing layer: the routes stay inside the tile (the neighbours' shapes
+    # are not in it; the row pitch and the column width are the pixel pitch)
+    for L in LAYERS4:
+        e = R(f"{L}.s")          # a route's edge may reach the column edge, not past it
+        for fb in ((-30.0, -30.0, WIDTH + 30.0, 0.0), (-30.0, PITCH, WIDTH + 30.0, PITCH + 30.0),
+                   (-30.0, -30.0, -e, PITCH + 30.0), (WIDTH + e, -30.0, WIDTH + 30.0, PITCH + 30.0)):
+            blockers.append(t.rect(L, *fb, "__capm_keepout__"))
+    # met4 only in the left band (the met4 busses): none under the sense plate
+    m4x = min(r.x1 for r in t.rects if r.layer == "met4" and r.net != "__capm_keepout__"
+              and not (r.net in xs and xs[r.net][0] == "met4"))
+    blockers.append(t.rect("met4", m4x, -30.0, WIDTH + 30.0, PITCH + 30.0, "__capm_keepout__"))
+    errors = []
+    for net in SHARED + (f"pix{k}",):
+        ts = terms[net]
+        if not ts:
+            raise RouteError(net, f"pixel {k}: no terminal")
+        r = bus[net]
+        bt = (r.layer, (r.x1, 0.5, r.x2, PITCH - 0.5))
+        ok = route_any(t, net, ts, bt, (0.0, 0.0, WIDTH, PITCH), layers=LAYERS4)
+        log(f"tile {k}: {net} {'ok' if ok else 'FAILED'}")
+        if not ok:
+            errors.append(f"{net}: pixel {k}: no terminal reaches the bus")
+    ids = {id(b) for b in blockers}
+    t.rects = [r for r in t.rects if id(r) not in ids]
+    cleanup_window(t, (-5, -5, WIDTH + 5, PITCH + 5), layers=LAYERS4)
+    # the pixel output bus of row k ends just above its stub
+    top = max((r.y2 for r in t.rects if r.net == f"pix{k}" and r.layer == bus[f"pix{k}"].layer
+               and r is not bus[f"pix{k}"] and r.x2 > bus[f"pix{k}"].x1 - 0.01
+               and r.x1 < bus[f"pix{k}"].x2 + 0.01), default=None)
+    if top is not None:
+        b = bus[f"pix{k}"]
+        b.y2 = snap(min(PITCH, top + 0.5))
+    t.meta = {"errors": errors, "pixel_at": (px0, py0)}
+    return t
+
+
+def build(name=CELL, texts=None, partial=False, rows=None, log=print):
+    import time
     from . import block_canvas
     from .pixel import build as build_pixel
+    t0 = time.time()
     sz = netlist.sizes()
     texts = texts or {c: netlist.render(c).read_text() for c in (colmod.PIXEL, colmod.BUFFER)}
     col_text = colmod.top_text(texts)
     pix = build_pixel(colmod.PIXEL)
     buf = block_canvas(colmod.BUFFER, texts[colmod.BUFFER])
+    log(f"blocks {time.time() - t0:.0f}s")
     cv = Canvas(name)
     terms = defaultdict(list)
     ports = defaultdict(list)
@@ -112,109 +315,45 @@ def build(name=CELL, texts=None, partial=False, rows=None):
         y = snap(boxes[g.name][3] + GAP)
     foot_top = y - GAP
 
-    # ---------------------------------------------------------------- pixels
+    # ---------------------------------------------------------------- pixel rows (tiles)
     pb = pix.bbox()
     px0 = snap(-pb[0])
-    y0 = snap(foot_top + GAP + 8.0 - pb[1])       # room for the busses to turn into the foot
-    pix_at = []
-    nrow = rows or colmod.ROWS          # rows < 8: a debugging cut of the column
-    for k in range(1, nrow + 1):
-        pm = {p: PIX_NET.get(p, p) for p in pix.ports}
-        pm["fg"], pm["out"] = f"fg{k}", f"pix{k}"
-        dy = snap(y0 + (k - 1) * PITCH)
-        pl = cv.place(pix, dx=px0, dy=dy, netmap=pm, prefix=f"Xpix{k}")
-        pix_at.append((px0, dy))
-        for p, port in pl.items():
-            ports[pm[p]].append(port)
-        for net, ts in pix.terms.items():
-            if net in pm:
-                for L, b in ts:
-                    terms[(k, pm[net])].append((L, (b[0] + px0, b[1] + dy, b[2] + px0, b[3] + dy)))
-
-    # ---------------------------------------------------------------- strip busses
-    capm_r = max(r.x2 for r in pix.rects if r.layer == "capm") + px0
-    w3, s3 = R("route.w.met3"), R("met3.s")
-    w2, s2 = R("route.w.met2"), R("met2.s")
-    import math
-    g = 0.1                           # bus centres on the router's coarse grid
-    x = round(math.ceil((capm_r + R("capm.othermet3.s") + w3 / 2) / g) * g, 3)
-    xs = {}
-    for net in SHARED:
-        xs[net] = ("met3", x)
-        x = round(x + math.ceil((w3 + s3) / g) * g, 3)
-    outs = [f"pix{k}" for k in range(1, colmod.ROWS + 1)]
-    p3 = math.ceil((w3 + s3) / g) * g
-    n3 = int((WIDTH - 0.1 - x - w3 / 2) // p3) + 1
-    for net in outs[:n3]:
-        xs[net] = ("met3", x)
-        x = round(x + math.ceil((w3 + s3) / g) * g, 3)
-    x2 = round(math.ceil((max(r.x2 for r in pix.rects if r.layer == "met2") + px0 + s2 + 1.2) / g) * g, 3)
-    for net in outs[n3:]:
-        xs[net] = ("met2", x2)
-        x2 = round(x2 + math.ceil((w2 + s2) / g) * g, 3)
-    right = max(xc + (w3 if L == "met3" else w2) / 2 for L, xc in xs.values())
-    if right > WIDTH - 0.1:
-        raise RouteError("strip", f"busses do not fit the {WIDTH} um column (right edge {right:.2f})")
+    xs = _strip(pix, px0)
     ybus0 = snap(foot_top + GAP)
-    ytop = pix_at[-1][1] + pb[3]
+    y0 = snap(ybus0 + 8.0)                     # room for the busses to turn into the foot
+    nrow = rows or colmod.ROWS                 # rows < 8: a debugging cut of the column
+    pix_at = []
+    errors = []
+    for k in range(1, nrow + 1):
+        tile = pixel_tile(pix, k, xs, log=log)
+        errors += tile.meta["errors"]
+        dy = snap(y0 + (k - 1) * PITCH)
+        tm = {n: n for n in SHARED + tuple(f"pix{j}" for j in range(1, colmod.ROWS + 1)) + (f"fg{k}",)}
+        cv.place(tile, dx=0.0, dy=dy, netmap=tm, prefix=f"Xpix{k}")
+        pix_at.append((tile.meta["pixel_at"][0], dy + tile.meta["pixel_at"][1]))
+        log(f"tile {k} {time.time() - t0:.0f}s")
+    # bus stubs from the foot up to the first tile
     bus = {}
     for net, (L, xc) in xs.items():
-        w = w3 if L == "met3" else w2
-        k = int(net[3:]) if net.startswith("pix") else nrow
-        if k > nrow:
+        if net.startswith("pix") and int(net[3:]) > nrow:
             continue
-        yt = snap(pix_at[k - 1][1] + pb[3] - 1.0) if net.startswith("pix") else snap(ytop - 1.0)
-        bus[net] = cv.rect(L, xc - w / 2, ybus0, xc + w / 2, yt, net)
+        w = _bus_w(L)
+        if L == "met4":             # the foot routes on li..met3: the met4 busses step down
+            cv.rect("met4", xc - w / 2, y0 - 2.0, xc + w / 2, y0, net)
+            via(cv, "via3", xc, y0 - 1.5, net)
+            L, w = "met3", _bus_w("met3")
+            bus[net] = cv.rect(L, xc - w / 2, ybus0, xc + w / 2, y0 - 1.2, net)
+        else:
+            bus[net] = cv.rect(L, xc - w / 2, ybus0, xc + w / 2, y0, net)
 
-    # ---------------------------------------------------------------- routing
-    ko = R("capm.othermet3.s") - R("met3.s")
-    blockers = [cv.rect("met3", r.x1 - ko, r.y1 - ko, r.x2 + ko, r.y2 + ko, "__capm_keepout__")
-                for r in list(cv.rects) if r.layer == "capm"]
-    unrouted, errors = [], []
-
-    def route(net, ts, margins=((3.0, 0.1), (6.0, 0.05), (15.0, 0.05)), quiet=False):
-        x1 = min(b[0] for _, b in ts)
-        y1 = min(b[1] for _, b in ts)
-        x2 = max(b[2] for _, b in ts)
-        y2 = max(b[3] for _, b in ts)
-        err = ""
-        for margin, pitch in margins:
-            rt = BlockRouter(cv, layers=LAYERS, region=(x1, y1, x2, y2), margin=margin, pitch=pitch)
-            rt.max_pops = 4_000_000
-            try:
-                rt.route(net, ts)
-                return True
-            except RouteError as e:
-                err = str(e)
-                continue
-        if not quiet:
-            unrouted.append(net)
-            errors.append(f"{net}: {err}")
-        return False
+    # ---------------------------------------------------------------- foot routing
+    blockers = _keepouts(cv)
+    unrouted = []
 
     def bus_term(net, ya, yb):
         r = bus[net]
         return (r.layer, (r.x1, max(r.y1, ya), r.x2, min(r.y2, yb)))
 
-    # each pixel terminal of a bus net to the bus, the terminal nearest the strip
-    for k in range(1, nrow + 1):
-        _, dy = pix_at[k - 1]
-        for net in SHARED + (f"pix{k}",):
-            ts = [t for t in terms[(k, net)] if t[0] in LAYERS]
-            if not ts:
-                raise RouteError(net, f"pixel {k}: no terminal")
-            # the terminals nearest the strip first; the first that reaches its bus wins
-            ok = False
-            for t in sorted(ts, key=lambda t: -t[1][2])[:4]:
-                yc = (t[1][1] + t[1][3]) / 2
-                if route(net, [t, bus_term(net, yc - 3.0, yc + 3.0)], margins=((3.0, 0.1), (8.0, 0.05)),
-                         quiet=True):
-                    ok = True
-                    break
-            if not ok:
-                unrouted.append(net)
-                errors.append(f"{net}: pixel {k}: no terminal reaches the bus")
-    # foot: its own nets, then the busses and the buffer into it
     foot_nets = sorted({n for d in devs for n in d[4].values()} | {d[5] for d in devs},
                        key=lambda n: (n not in ("vss", "vdd_dec", "vdd"), n))
     for net in foot_nets:
@@ -226,13 +365,18 @@ def build(name=CELL, texts=None, partial=False, rows=None):
         if buf_terms.get(net):          # the buffer's terminal nearest the foot
             ts.append(max(buf_terms[net], key=lambda t: t[1][3]))
         if len(ts) >= 2:
-            route(net, ts)
+            if not route_local(cv, net, ts):
+                unrouted.append(net)
+                errors.append(f"{net}: foot")
+                log(f"foot: {net} unrouted")
+    # shared busses not used by the foot devices: joined to the foot's rings or pins below
     ids = {id(b) for b in blockers}
     cv.rects = [r for r in cv.rects if id(r) not in ids]
-    drop_close_cuts(cv)
-    bridge_pairs(cv, layers=LAYERS)
-    close_gaps(cv, layers=LAYERS)
+    fb = (min(b[0] for b in boxes.values()), bb[3] + by - 10.0,
+          max(max(b[2] for b in boxes.values()), WIDTH) + 5.0, y0 + 3.0)
+    cleanup_window(cv, (fb[0] - 5, fb[1], fb[2] + 20, fb[3]))
     hvi_cover(cv, list(boxes.values()))
+    log(f"foot {time.time() - t0:.0f}s")
 
     # ---------------------------------------------------------------- pins
     pins = colmod.subckt_pins(col_text, CELL)
@@ -240,6 +384,11 @@ def build(name=CELL, texts=None, partial=False, rows=None):
         if p in bus:
             r = bus[p]
             cv.port(p, r.layer, (r.x1, r.y1, r.x2, r.y1 + 1.0))
+        elif p.startswith("fg") and p[2:].isdigit() and int(p[2:]) <= nrow:
+            k = int(p[2:])
+            c = pix.ports["fg"].box
+            ax, ay = pix_at[k - 1]
+            cv.port(p, "met5", (c[0] + ax, c[1] + ay, c[2] + ax, c[3] + ay))
         elif p in ports:
             port = ports[p][-1]
             cv.port(p, port.layer, port.box)
@@ -251,7 +400,7 @@ def build(name=CELL, texts=None, partial=False, rows=None):
 
     # labels on the internal nets the benches probe (pixel outputs, row selects)
     cv.labels = []
-    for k in range(1, colmod.ROWS + 1):
+    for k in range(1, nrow + 1):
         if f"pix{k}" in bus:
             r = bus[f"pix{k}"]
             cv.labels.append((f"pix{k}", r.layer, ((r.x1 + r.x2) / 2, r.y1 + 0.5)))
@@ -269,8 +418,7 @@ def build(name=CELL, texts=None, partial=False, rows=None):
             parts[cell] = lvs_schematic(texts[cell], cell, sub, Path(d) / f"{cell}.spice").read_text()
     cv.meta = {"lvs": parts[colmod.PIXEL] + "\n" + parts[colmod.BUFFER] + "\n" + col_text,
                "pixels_at": pix_at, "buffer_at": (bx, by), "foot": boxes, "unrouted": unrouted,
-               "busses": {n: (L, x) for n, (L, x) in xs.items()}}
-    cv.meta["route_errors"] = errors
-    if unrouted and not partial:
-        raise RouteError(",".join(unrouted), f"{CELL}: unrouted: " + " | ".join(errors[:6]))
+               "busses": {n: (L, x) for n, (L, x) in xs.items()}, "route_errors": errors}
+    if errors and not partial:
+        raise RouteError(",".join(unrouted) or "pixel", f"{CELL}: unrouted: " + " | ".join(errors[:8]))
     return cv
