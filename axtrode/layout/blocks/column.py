@@ -156,6 +156,45 @@ def cleanup_window(cv, win, layers=LAYERS):
     cv.rects = [r for r in cv.rects if id(r) not in gone] + added
 
 
+def fix_min_area(cv, layers=("met1", "met2", "met3"), win=None):
+    """A via stack through a layer leaves a lone pad below the layer's minimum area (met3.6):
+    grow each such pad along y, then x, to the area, where no other net's shape of the layer
+    comes within the spacing. Returns the pads grown (a pad that cannot grow stays: DRC says so)."""
+    import klayout.db as kdb
+    n = 0
+    for L in layers:
+        amin, sp = R(f"{L}.area"), R(f"{L}.s")
+        rs = [r for r in cv.rects if r.layer == L and r.net and (win is None or _overlaps(r.box(), win))]
+        nets = defaultdict(list)
+        for r in rs:
+            nets[r.net].append(r)
+        for net, group in nets.items():
+            reg = kdb.Region([kdb.Box(*(int(round(v * 1000)) for v in r.box())) for r in group]).merged()
+            for poly in reg.each():
+                a = poly.area() / 1e6
+                if a >= amin - 1e-9:
+                    continue
+                b = poly.bbox()
+                x1, y1, x2, y2 = b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000
+                w, h = x2 - x1, y2 - y1
+                need_h = snap(amin / w + 0.005) if w > 0 else h
+                need_w = snap(amin / h + 0.005) if h > 0 else w
+                dh, dw = max(0.0, need_h - h), max(0.0, need_w - w)
+                cands = [(x1, y1 - dh / 2, x2, y2 + dh / 2), (x1, y1, x2, y2 + dh), (x1, y1 - dh, x2, y2),
+                         (x1 - dw / 2, y1, x2 + dw / 2, y2), (x1, y1, x2 + dw, y2), (x1 - dw, y1, x2, y2)]
+                foreign = [r.box() for r in cv.rects if r.layer == L and r.net != net
+                           and _overlaps(r.box(), (x1 - 2, y1 - 2, x2 + 2, y2 + 2))]
+                for c in cands:
+                    c = tuple(snap(v) for v in c)
+                    if all(max(f[0] - c[2], c[0] - f[2], f[1] - c[3], c[1] - f[3]) >= sp - 1e-9 or
+                           (max(f[0] - c[2], c[0] - f[2], 0) ** 2 + max(f[1] - c[3], c[1] - f[3], 0) ** 2) >= sp * sp - 1e-9
+                           for f in foreign):
+                        cv.rect(L, *c, net)
+                        n += 1
+                        break
+    return n
+
+
 def _keepouts(cv):
     """Temporary met3 blockers: 1.34 um around every capm (Magic), met3.s.wide around wide met3."""
     ko = R("capm.othermet3.s") - R("met3.s")
@@ -187,7 +226,9 @@ def _strip(pix, px0):
     # bus pitch: a via pad on the bus (wider than the bus) keeps the spacing to the next bus
     h4 = max(_pad_half("via3", "met4"), w4 / 2)
     h2 = max(_pad_half("via", "met2"), _pad_half("via2", "met2"), w2 / 2)
-    p4 = math.ceil((h4 + s4 + w4 / 2) / g - 1e-9) * g
+    # the met3 pads under the via3s (step-down at the foot, stacks from the pixel) side by side too
+    h3 = _pad_half("via3", "met3")
+    p4 = math.ceil(max(h4 + s4 + w4 / 2, 2 * h3 + R("met3.s")) / g - 1e-9) * g
     p2 = math.ceil((h2 + s2 + w2 / 2) / g - 1e-9) * g
     xs = {}
     x4 = math.ceil(h4 / g - 1e-9) * g
@@ -261,6 +302,11 @@ def pixel_tile(pix, k, xs, log=print):
     ids = {id(b) for b in blockers}
     t.rects = [r for r in t.rects if id(r) not in ids]
     cleanup_window(t, (-5, -5, WIDTH + 5, PITCH + 5), layers=LAYERS4)
+    fix_min_area(t)
+    # one HVI over the whole row (the pixel's own HVI stops 0.2-0.4 um inside its box, so two
+    # rows 70 um apart would leave a gap below hvi.2a): the rows' HVI abut into one
+    hv = [r for r in t.rects if r.layer == "hvi"]
+    t.rect("hvi", min(r.x1 for r in hv), 0.0, max(r.x2 for r in hv), PITCH)
     # the pixel output bus of row k ends just above its stub
     top = max((r.y2 for r in t.rects if r.net == f"pix{k}" and r.layer == bus[f"pix{k}"].layer
                and r is not bus[f"pix{k}"] and r.x2 > bus[f"pix{k}"].x1 - 0.01
@@ -324,8 +370,17 @@ def build(name=CELL, texts=None, partial=False, rows=None, log=print):
     nrow = rows or colmod.ROWS                 # rows < 8: a debugging cut of the column
     pix_at = []
     errors = []
-    for k in range(1, nrow + 1):
-        tile = pixel_tile(pix, k, xs, log=log)
+    import os
+    from concurrent.futures import ProcessPoolExecutor
+    # LAYOUT_JOBS=2 routes two rows at once; 1 by default (in `make test` the layout runs
+    # beside the schematic benches, which take the machine's two jobs)
+    jobs = max(1, min(int(os.environ.get("LAYOUT_JOBS", "1")), 2))
+    if jobs > 1:
+        with ProcessPoolExecutor(jobs) as ex:
+            tiles = list(ex.map(pixel_tile, [pix] * nrow, range(1, nrow + 1), [xs] * nrow))
+    else:
+        tiles = [pixel_tile(pix, k, xs, log=log) for k in range(1, nrow + 1)]
+    for k, tile in zip(range(1, nrow + 1), tiles):
         errors += tile.meta["errors"]
         dy = snap(y0 + (k - 1) * PITCH)
         tm = {n: n for n in SHARED + tuple(f"pix{j}" for j in range(1, colmod.ROWS + 1)) + (f"fg{k}",)}
@@ -375,6 +430,7 @@ def build(name=CELL, texts=None, partial=False, rows=None, log=print):
     fb = (min(b[0] for b in boxes.values()), bb[3] + by - 10.0,
           max(max(b[2] for b in boxes.values()), WIDTH) + 5.0, y0 + 3.0)
     cleanup_window(cv, (fb[0] - 5, fb[1], fb[2] + 20, fb[3]))
+    fix_min_area(cv, win=(fb[0] - 5, fb[1], fb[2] + 20, fb[3]))
     hvi_cover(cv, list(boxes.values()))
     log(f"foot {time.time() - t0:.0f}s")
 
