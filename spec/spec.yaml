@@ -311,68 +311,79 @@ parameters:
     # the buffer is drawn 93 um wide, so the same budget is 70 + 3 + 24000/93 = 331 um (area row unchanged)
 
   # ---------------- isfet_column (issue 11): 8 pixels, row switches, decoder, one buffer ----------------
-  # Held on the schematic view; the extracted view joins each row once the column is laid out and
-  # its extracted bench passes (docs/column.md).
+  # Held on both views: the extracted one on the signed-off column layout (docs/column.md).
+  - {<<: *signoff, block: isfet_column, parameter: drc_magic}
+  - {<<: *signoff, block: isfet_column, parameter: drc_klayout, brief: {added: "sign-off: KLayout sky130A_mr.drc feol beol offgrid floating_met"}, conditions: "KLayout sky130A_mr.drc error count"}
+  - {<<: *signoff, block: isfet_column, parameter: lvs, brief: {added: "sign-off: netgen LVS against the column netlist (8 pixel + buffer subcircuits, decoder, switches)"}, conditions: "0 = unique match, no property or pin errors"}
+  - {<<: *signoff, block: isfet_column, parameter: antenna, brief: {added: "sign-off: Magic antennacheck"}, conditions: "antenna violations"}
+  - {<<: *signoff, block: isfet_column, parameter: guard_ring, brief: {added: "sign-off: our ring check"}, conditions: "MOS devices outside a guard ring of the right type"}
+  - {<<: *signoff, block: isfet_column, parameter: drc_pin_label, brief: {added: "sign-off: kit pin_label_purposes_overlapping_drawing.rb.drc"}, conditions: "pin/label boxes not over their drawing layer"}
+  - {<<: *signoff, block: isfet_column, parameter: drc_zeroarea, brief: {added: "sign-off: kit zeroarea.rb.drc"}, conditions: "zero-area shapes and zero-length paths"}
+  - {block: isfet_column, parameter: area, unit: um2,
+     brief: {added: "issue 11: the column at the pixel pitch over the buffer's width"},
+     limit: {max: 81654},
+     conditions: "bounding-box area of the isfet_column cell; the limit is the buffer's drawn width (93 um, which sets the cell's width: the pixel rows are 60 um) x (8 rows at the 70 um pixel pitch + the buffer's 24000 um2 budget over 93 um (258 um) + a 60 um foot budget for decoder and row switches) = 93 x 878 um",
+     bench: signoff, views: [layout], corners: [layout], revised: no}
   - {block: isfet_column, parameter: scan_read_error, unit: mV,
      brief: {added: "issue 11: every row read within 1 mV of its settled output inside its slot"},
      limit: {max: 1.0},
      conditions: "100 frames/s (8 slots of 1.25 ms), Gray-code row order, after a common reset and each row's own pH step; each reading (buffer output, max_load, 10 us before the slot ends) against the same row's output at the end of a 2 ms dwell; worst row and frame",
-     bench: column_scan, views: [schematic], corners: [ci], revised: no}
+     bench: column_scan, views: [schematic, extracted], corners: [ci], revised: no}
   - {block: isfet_column, parameter: scan_step_error, unit: "%",
      brief: {added: "issue 11: the eight pH steps recovered within 3 % of 42.1 mV/pH x Cp/Cf"},
      limit: {min: -3, max: 3},
      conditions: "per row, (reading after its step - reading before, both in the scan) / (42.1 mV/pH x Cp/Cf design x dpH) - 1; steps -2, +1, -1, +2, -1.5, +1.5, +0.5, -0.5 pH on rows 1..8; worst row",
-     bench: column_scan, views: [schematic], corners: [ci], revised: no}
+     bench: column_scan, views: [schematic, extracted], corners: [ci], revised: no}
   - {block: isfet_column, parameter: crosstalk, unit: mV,
      brief: {added: "issue 11: a 2 pH step on one pixel seen on its neighbours' readings"},
      limit: {max: 0.5},
      conditions: "change of rows 3 and 5's scan readings when row 4 takes a +2 pH step (every other row in the record's detail)",
-     bench: column_scan, views: [schematic], corners: [ci], revised: no}
+     bench: column_scan, views: [schematic, extracted], corners: [ci], revised: no}
   - {block: isfet_column, parameter: unselected_drift, unit: mV/s,
      brief: {added: "issue 11: unselected pixels' hold with the scan running, the single pixel's limit (brief row 5)"},
      limit: {max: 1.0},
      conditions: "per row, |slope| of a line through its readings in two scan frames and its settled output ~25 ms later (the row unselected 7/8 of the time, the decoder and switches toggling); worst row",
-     bench: column_scan, views: [schematic], corners: [ci], revised: no}
+     bench: column_scan, views: [schematic, extracted], corners: [ci], revised: no}
   - {block: isfet_column, parameter: row_switch_injection, unit: mV,
      brief: {added: "issue 11: the row switches' charge injection on a held pixel"},
      limit: {max: 1.0},
      conditions: "step of a pixel's output from 10 us before its row switch opens to 200 us after (what a held row keeps of the injection); the 1 mV of the read accuracy; worst row and event",
-     bench: column_scan, views: [schematic], corners: [ci], revised: no}
+     bench: column_scan, views: [schematic, extracted], corners: [ci], revised: no}
   - {block: isfet_column, parameter: select_overlap_time, unit: us,
      brief: {added: "issue 11: no two rows fight on the column"},
      limit: {max: 0.01},
      conditions: "longest time two or more row-select gates are below VDD/2 at once during the scan (upper bound on the solver grid); 10 ns through two ~2 MOhm switches moves < 1 fC between rows",
-     bench: column_scan, views: [schematic], corners: [ci], revised: no}
+     bench: column_scan, views: [schematic, extracted], corners: [ci], revised: no}
   - {block: isfet_column, parameter: pixels_quiescent_current, unit: uA,
      brief: {added: "issue 11: column quiescent current, pixel share"},
      limit: {max: 3.2},
      conditions: "vdd pin (8 pixels in sense phase + the switches' n-well), mid-slot in the baseline frame, scan running; 8 x the pixel's 400 nA budget",
-     bench: column_scan, views: [schematic], corners: [ci], revised: no}
+     bench: column_scan, views: [schematic, extracted], corners: [ci], revised: no}
   - {block: isfet_column, parameter: decoder_quiescent_current, unit: uA,
      brief: {added: "issue 11: column quiescent current, decoder share"},
      limit: {max: 0.1},
      conditions: "vdd_dec pin mid-slot (static CMOS: leakage only, no address edge within half a slot)",
-     bench: column_scan, views: [schematic], corners: [ci], revised: no}
+     bench: column_scan, views: [schematic, extracted], corners: [ci], revised: no}
   - {block: isfet_column, parameter: buffer_quiescent_current, unit: uA,
      brief: {added: "issue 11: column quiescent current, buffer share"},
      limit: {max: 1.5},
      conditions: "vdd_buf pin mid-slot, the column line at a row's level; the buffer's own 1.5 uA budget",
-     bench: column_scan, views: [schematic], corners: [ci], revised: no}
+     bench: column_scan, views: [schematic, extracted], corners: [ci], revised: no}
   - {block: isfet_column, parameter: total_quiescent_current, unit: uA,
      brief: {added: "issue 11: column quiescent current, the three shares' budgets"},
      limit: {max: 4.8},
      conditions: "sum of the vdd, vdd_dec and vdd_buf currents above; references (ibias_pix, ibias_buf, vref) excluded",
-     bench: column_scan, views: [schematic], corners: [ci], revised: no}
+     bench: column_scan, views: [schematic, extracted], corners: [ci], revised: no}
   - {block: isfet_column, parameter: powerup_rows_selected, unit: count,
      brief: {added: "issue 11: power-up into a known state"},
      limit: {min: 1, max: 1},
      conditions: "supplies 0 -> VDD in 100 us, address pins following the supply (address 7); rows selected 200 us after the ramp; must be exactly the addressed row (a wrong row is recorded unmeasured)",
-     bench: column_powerup, views: [schematic], corners: [ci], revised: no}
+     bench: column_powerup, views: [schematic, extracted], corners: [ci], revised: no}
   - {block: isfet_column, parameter: powerup_overlap, unit: count,
      brief: {added: "issue 11: no two rows fight on the column during power-up"},
      limit: {max: 1},
      conditions: "largest number of row-select gates below half the decoder supply at once while that supply is above 1 V during and after the ramp",
-     bench: column_powerup, views: [schematic], corners: [ci], revised: no}
+     bench: column_powerup, views: [schematic, extracted], corners: [ci], revised: no}
 
   # ---------------- isfet_refpixel: the reference pixel (issue 10) ----------------
   # the isfet_pixel circuit and layout generator under its own name (its plate faces the

@@ -401,9 +401,8 @@ bench_scan = _run(S_PARAMS, _scan_png)
 bench_scan_plain = _run(S_PARAMS, _scan)
 bench_powerup = _run(U_PARAMS, _powerup)
 
-# schematic view only until the column is laid out and signed off (build/pex/isfet_column.spice):
-# on the extracted view every record would be unmeasured and fail `make pex-benches`
-VIEWS = ("schematic",)
+# both views: the extracted one on the signed-off column's parasitic netlist (build/pex/isfet_column.spice)
+VIEWS = ("schematic", "extracted")
 BENCHES = [
     Bench("column_scan", BLOCK, bench_scan, views=VIEWS),
     Bench("column_powerup", BLOCK, bench_powerup, views=VIEWS),
