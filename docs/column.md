@@ -46,7 +46,7 @@ array) signal, as `vref`.
 The reference pixel of phase 2a (branch refpixel) has not landed on main; the column has eight
 sensing rows. A ninth row is one more `Xpix`/`XRS`/`XDEC` triple and a 4-bit address.
 
-## Benches (schematic view, the four CI corners)
+## Benches (both views, the four CI corners)
 
 One scan deck per corner (`column_scan`, ~60 ms simulated, ~3.5 min a corner) and one short
 supply-ramp deck (`column_powerup`). Scan: common reset (phi1 0..0.2 ms, all rows pH 7), frame F0
@@ -91,36 +91,71 @@ Planted faults (`make faults`, tt_27C_3v3; both CAUGHT, 2026-12-16):
 |---|---|---|---|
 | `column_row_switch_open` | `XRS3 col selb3 pix3 vdd` -> `XRS3 col vdd pix3 vdd` | column_scan scan_read_error, scan_step_error | row 3 reads row 4's value: read error 51 mV, step error -291 % (crosstalk 102 mV too) |
 | `column_two_rows_selected` | `XDEC4 ... ap0 ap1 an2 selb4` -> `... ap0 ap1 vdd_dec selb4` | column_powerup powerup_rows_selected | rows 4 and 8 selected at address 7: recorded unmeasured (FAIL) |
-| shorted column line in layout | - | LVS | waits for the layout |
+| `isfet_column_line_short` (layout, `axtrode/faultlib/block_faults.py`) | met2 stub of the column line `pix1` drawn into its neighbour `pix2` in the strip (row 1, y = 370.6 um) | netgen LVS on the real column layout | no unique match, 3 mismatches, 1 bad net (the clean column: LVS 0) |
 
-## Layout (work in progress, not signed off)
+## Layout (signed off)
 
-Generator: `axtrode/layout/blocks/column.py` (in `blocks.WIP`: built only on request,
-`python -m axtrode.layout --cell isfet_column`; not in `make layout`, so CI is untouched).
+Generator: `axtrode/layout/blocks/column.py`, in `make layout` (`python -m axtrode.layout --cell
+isfet_column`); sign-off `python -m axtrode.signoff --cell isfet_column`. Every wire is drawn by
+our router (`layout/route.py`, A* on li..met4) with the rules of `layout/rules.py`.
+
+![isfet_column](img/layout_isfet_column.png)
 
 | region (bottom up) | what |
 |---|---|
-| buffer | `classab_buffer` from its own generator (cached canvas), lower-left at the origin, `vdd` renamed `vdd_buf` |
-| foot | three rings 4 um apart: decoder nfets (vss), decoder pfets (vdd_dec), row switches (vdd), two rows each; devices parsed from the rendered column template (`XIN/XIP/XDEC/XRS`), so the sizes follow spec/sizing.yaml |
-| pixels | eight `isfet_pixel` canvases stacked at 70 um (the pixel is 56.4 x 69.6 um; two stacked at 70 um are Magic-DRC clean), x from 0 |
-| strip | vertical busses right of the pixels: the six shared pixel nets (vdd, vss, vref, ibias_pix, phi1, phi1b) on met3 from 1.34 um off the pixels' capm (x ~54) to the plate edge, then the eight pixel outputs on met3 (5) and met2 (3) outside the plate (x 57-60), all inside the 60 um pitch; no digital line runs past a sense plate |
-| routing | kit router (li..met3, capm keep-outs) from each pixel's terminal nearest the strip to its bus, and the foot's nets (decoder, selects, col to the buffer input, bus ends to switches and rings) |
-| labels | `pix1..8` and `selb1..8` carry net labels (new `Canvas.labels`), so the extracted netlist keeps the names the scan bench probes |
+| buffer | `classab_buffer` from its own generator (cached canvas), lower-left at the origin, 93 x 244.5 um, `vdd` renamed `vdd_buf` |
+| foot | three rings 4 um apart: decoder nfets (vss), decoder pfets (vdd_dec), row switches (vdd); devices parsed from the rendered column template (`XIN/XIP/XDEC/XRS`), so the sizes follow spec/sizing.yaml |
+| pixel rows | eight 60 x 70 um tiles stacked at the 70 um pitch from y = 302.65 um, each the `isfet_pixel` canvas (56.4 x 69.6 um) at x 0 plus the column's busses through it; one HVI over each tile so the rows' HVI abut (hvi.2a) |
+| busses | 14 vertical lines, all inside the 60 um: `vdd vss vref ibias_pix` on met4 over the pixel's left edge (x 0.2-2.3 um, left of its fg met4 riser; met4 is kept out of the rest of the tile, so nothing but the pixel's own met4 lies under the sense plate); `phi1 phi1b pix1..pix8` on met2 right of the pixel (x 55.6-59.65, pitch 0.45 um so a via pad on one keeps the spacing to the next) |
+| routing | each row: one A* search from all terminals of a net at once to its bus (the cheapest terminal wins), inside the tile (a frame of blockers keeps every route within 60 x 70 um); each output bus `pix<k>` ends just above its row's stub. The foot: its own nets, the bus ends, the buffer's input (col) and supplies |
+| labels | `pix1..8` and `selb1..8` carry net labels, so the extracted netlist keeps the names the scan bench probes |
 
-State at the end of this session: a 2-row cut with the real buffer (`build(rows=2,
-partial=True)`, 35 min) routed the whole foot (decoder, selects, col to the buffer input,
-supplies and rings) and every bus, but five pixel stubs failed (pixel 1: vref, ibias_pix, phi1;
-pixel 2: vss, ibias_pix): none of the four terminals nearest the strip reaches its bus through
-the pixel's own li..met2 wiring. Magic drc(full) on that cut: 44, all latch-up (LU.2 20, LU.3 24:
-diffusion farther than 15 um from a tap), not yet located. The full column was not generated,
-signed off or extracted in time.
+Why the busses are split: a bus is reachable only when every layer below it is free at its x
+(a route crosses the busses nearer the pixel on a lower layer and climbs at its own bus), and 14
+lines in one layer band at a via-pad pitch do not fit the 3.6 um right of the pixel; so four DC
+lines ride over the pixel's left edge on met4, the other ten form one met2 band on the right.
 
-![isfet_column 2-row cut, WIP](img/layout_isfet_column_wip.png) Next steps:
-dedicated pixel-side landing points for the six shared nets (a met2/met3 stub the pixel
-generator draws to its right edge would make the join a straight wire), then the foot, then
-sign-off (both DRC decks, LVS against `cv.meta['lvs']`, antenna, rings) and the extracted
-scan (`PEX_NETS` already lists `isfet_column`: col and out get extresist). The planted
-layout fault (a shorted column line -> LVS) needs the signed-off column first.
+Sign-off (2026-12-16, `build/results/signoff_isfet_column.json`): Magic drc(full) 0, KLayout
+sky130A_mr (feol, beol, offgrid, floating_met) 0, pin-label 0, zero-area 0, netgen LVS 0 (unique
+match, 22 pins equivalent, no property errors; 294 devices / 182 nets after netgen's parallel
+merge, 749 drawn), antenna 0, ring check 0. Bounding box 93.3 x 862.5 um = 80 493 um2 (limit
+81 654 um2: 93 um buffer width x (8 x 70 + 258 + 60) um). The pixel rows keep the 60 x 70 um pitch;
+the foot (row switches W/L 0.42/20 um in one row) and the buffer are wider, 87 and 93 um.
 
-Width: the buffer is 93 um wide, so the column foot is wider than the 60 um pitch; the pixel
-rows themselves keep the 60 x 70 um pitch.
+### Extracted view
+
+Parasitic netlist `build/pex/isfet_column.spice` (coupling and ground C everywhere, wiring R on
+`col` and `out`). Measured (extracted, 2026-12-16; `build/results/column_*__extracted.json`):
+
+| row | tt_27C_3v3 | ss_85C_3v0 | ff_-40C_3v6 | ff_85C_3v6 | limit |
+|---|---|---|---|---|---|
+| scan_read_error (mV) | 0.0014 | 0.0108 | 0.0016 | 0.0163 | <= 1 |
+| scan_step_error (%) | -1.780 | -1.775 | -1.773 | -1.773 | +-3 |
+| crosstalk (mV) | 0.324 | 0.321 | 0.324 | 0.319 | <= 0.5 |
+| unselected_drift (mV/s) | 0.071 | 0.388 | 0.080 | 0.590 | <= 1 |
+| row_switch_injection (mV) | 0.0004 | 0.0007 | 0.0001 | 0.0004 | <= 1 |
+| select_overlap_time (us) | 0.0048 | 0.0027 | 0.0020 | 0.0049 | <= 0.01 |
+| pixels_quiescent_current (uA) | 1.782 | 1.778 | 1.787 | 1.787 | <= 3.2 |
+| decoder_quiescent_current (uA) | 0.00002 | 0.00016 | 0.000001 | 0.0015 | <= 0.1 |
+| buffer_quiescent_current (uA) | 1.096 | 1.093 | 1.106 | 1.105 | <= 1.5 |
+| total_quiescent_current (uA) | 2.877 | 2.871 | 2.893 | 2.894 | <= 4.8 |
+| powerup_rows_selected | 1 | 1 | 1 | 1 | = 1 |
+| powerup_overlap | 1 | 1 | 1 | 1 | <= 1 |
+
+What the layout adds, and the smallest margins:
+- **crosstalk 0.32 mV (margin 0.18 mV)**: the next row's output bus. In row k, above its own
+  stub, the nearest line to pixel k's plate is `pix<k+1>` (0.9 fF to `fg<k>` in the extraction;
+  the lines farther out 0.05-0.06 fF). Row 4's +2 pH step moves `pix4` and, through those 0.9 fF,
+  `fg3`. Row 5 sees `pix4` only through the foot. If the margin is needed: run each `pix<k>` bus
+  to the top of its own tile (it then stands between the plate and `pix<k+1>`), or put a vss
+  line at the plate edge (it needs the room of one met2 track).
+- **step error -1.78 % (margin 1.2 %)**: the plates' parasitic C to vss, vdd and ibias_pix
+  (~40, 9, 10 fF on `fg4`) divides the pH signal against Cp; the same in every corner (it is C).
+- **unselected_drift 0.59 mV/s at ff_85C (margin 0.41)**: hot junction leakage, as the single
+  pixel; the extracted diodes' areas are the drawn ones.
+
+CI cost of the column (measured on this shared machine, 2026-12-16): `make layout` +7.3 min (one
+process; `LAYOUT_JOBS=2` routes two rows at once, 3.6 min), sign-off +2 min, extracted benches
+(`column_scan` + `column_powerup`, 4 corners, 2 jobs) 4 min 50 s wall, the planted layout fault
+~2.5 min (two LVS runs on the cached column canvas). The longer forms (full corner set, both
+views) run in `make characterize`.
