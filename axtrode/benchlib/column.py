@@ -38,6 +38,7 @@ pad load come from the pixel and buffer bench helpers and spec/spec.yaml.
 from __future__ import annotations
 
 import hashlib
+import os
 from pathlib import Path
 
 import numpy as np
@@ -382,6 +383,20 @@ def _powerup(c: Corner, net: Path, view: str):
 
 
 # ---------------------------------------------------------------- entry points
+# the column's corners run at most WORKERS at a time (machine rule: 2 simulation jobs; a column
+# deck is ~2-3 min, so 4 at once on 2 cores would only share them)
+WORKERS = max(1, int(os.environ.get("AXTRODE_JOBS") or 2))
+
+
+def _run_corners(fn, corners, *args):
+    if len(corners) == 1 or WORKERS == 1:
+        return sum((fn(c, *args) for c in corners), [])
+    from concurrent.futures import ProcessPoolExecutor
+    with ProcessPoolExecutor(max_workers=min(WORKERS, len(corners))) as ex:
+        futs = [ex.submit(fn, c, *args) for c in corners]
+        return sum((f.result() for f in futs), [])
+
+
 def _run(params, fn):
     def run(mode: str, view: str, net: Path | None = None, corners=None) -> list:
         corners = corners or corners_mod.for_mode(mode)   # characterize: one corner a job
@@ -389,7 +404,7 @@ def _run(params, fn):
         if net is None:
             return [results.record(BLOCK, p, view, c.name, None, u, error="no extracted netlist")
                     for p, u in params for c in corners]
-        return px.run_corners(fn, corners, net, view)
+        return _run_corners(fn, corners, net, view)
     return run
 
 

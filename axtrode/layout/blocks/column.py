@@ -209,6 +209,7 @@ def _keepouts(cv):
 
 LEFT = ("vdd", "vss", "vref", "ibias_pix")    # met4 busses over the pixel's left edge
 LAYERS4 = LAYERS + ("met4",)
+SHIELD = False        # a vss met4 line along each row's top edge: tried, left the row-to-row coupling unchanged (docs/column.md)
 
 
 def _strip(pix, px0):
@@ -276,6 +277,18 @@ def pixel_tile(pix, k, xs, log=print):
             if j < k:
                 continue
         bus[net] = t.rect(L, xc - w / 2, 0.0, xc + w / 2, PITCH, net)
+    # a vss met4 shield along the row's top edge, just past the sense plate's top edge and
+    # before the next row's Cf row (its `out` met3/met2 at the bottom of that pixel): without it
+    # the plate's edge couples ~0.9 fF to the next row's output (crosstalk 0.32 mV, extracted)
+    if SHIELD:
+        top5 = max(r.y2 for r in t.rects if r.layer == "met5")
+        x5 = max(r.x2 for r in t.rects if r.layer == "met5")
+        L, xv = xs["vss"]
+        w4 = R("met4.w")
+        y1 = snap(top5 + 0.05)
+        if y1 + w4 > PITCH - R("met4.s") / 2:
+            raise RouteError("vss", f"row {k}: no room for the shield above the plate")
+        t.rect("met4", xv - _bus_w(L) / 2, y1, x5, y1 + w4, "vss")
     blockers = _keepouts(t)
     # a frame on every routing layer: the routes stay inside the tile (the neighbours' shapes
     # are not in it; the row pitch and the column width are the pixel pitch)
@@ -307,13 +320,7 @@ def pixel_tile(pix, k, xs, log=print):
     # rows 70 um apart would leave a gap below hvi.2a): the rows' HVI abut into one
     hv = [r for r in t.rects if r.layer == "hvi"]
     t.rect("hvi", min(r.x1 for r in hv), 0.0, max(r.x2 for r in hv), PITCH)
-    # the pixel output bus of row k ends just above its stub
-    top = max((r.y2 for r in t.rects if r.net == f"pix{k}" and r.layer == bus[f"pix{k}"].layer
-               and r is not bus[f"pix{k}"] and r.x2 > bus[f"pix{k}"].x1 - 0.01
-               and r.x1 < bus[f"pix{k}"].x2 + 0.01), default=None)
-    if top is not None:
-        b = bus[f"pix{k}"]
-        b.y2 = snap(min(PITCH, top + 0.5))
+    # the pixel output bus of row k runs the whole height of its own row and ends at the tile edge
     t.meta = {"errors": errors, "pixel_at": (px0, py0)}
     return t
 

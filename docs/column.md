@@ -107,7 +107,7 @@ our router (`layout/route.py`, A* on li..met4) with the rules of `layout/rules.p
 | foot | three rings 4 um apart: decoder nfets (vss), decoder pfets (vdd_dec), row switches (vdd); devices parsed from the rendered column template (`XIN/XIP/XDEC/XRS`), so the sizes follow spec/sizing.yaml |
 | pixel rows | eight 60 x 70 um tiles stacked at the 70 um pitch from y = 302.65 um, each the `isfet_pixel` canvas (56.4 x 69.6 um) at x 0 plus the column's busses through it; one HVI over each tile so the rows' HVI abut (hvi.2a) |
 | busses | 14 vertical lines, all inside the 60 um: `vdd vss vref ibias_pix` on met4 over the pixel's left edge (x 0.2-2.3 um, left of its fg met4 riser; met4 is kept out of the rest of the tile, so nothing but the pixel's own met4 lies under the sense plate); `phi1 phi1b pix1..pix8` on met2 right of the pixel (x 55.6-59.65, pitch 0.45 um so a via pad on one keeps the spacing to the next) |
-| routing | each row: one A* search from all terminals of a net at once to its bus (the cheapest terminal wins), inside the tile (a frame of blockers keeps every route within 60 x 70 um); each output bus `pix<k>` ends just above its row's stub. The foot: its own nets, the bus ends, the buffer's input (col) and supplies |
+| routing | each row: one A* search from all terminals of a net at once to its bus (the cheapest terminal wins), inside the tile (a frame of blockers keeps every route within 60 x 70 um); each output bus `pix<k>` runs from the foot through rows 1..k and ends at the top of row k. The foot: its own nets, the bus ends, the buffer's input (col) and supplies |
 | labels | `pix1..8` and `selb1..8` carry net labels, so the extracted netlist keeps the names the scan bench probes |
 
 Why the busses are split: a bus is reachable only when every layer below it is free at its x
@@ -143,12 +143,15 @@ Parasitic netlist `build/pex/isfet_column.spice` (coupling and ground C everywhe
 | powerup_overlap | 1 | 1 | 1 | 1 | <= 1 |
 
 What the layout adds, and the smallest margins:
-- **crosstalk 0.32 mV (margin 0.18 mV)**: the next row's output bus. In row k, above its own
-  stub, the nearest line to pixel k's plate is `pix<k+1>` (0.9 fF to `fg<k>` in the extraction;
-  the lines farther out 0.05-0.06 fF). Row 4's +2 pH step moves `pix4` and, through those 0.9 fF,
-  `fg3`. Row 5 sees `pix4` only through the foot. If the margin is needed: run each `pix<k>` bus
-  to the top of its own tile (it then stands between the plate and `pix<k+1>`), or put a vss
-  line at the plate edge (it needs the room of one met2 track).
+- **crosstalk 0.32 mV (margin 0.18 mV)**: a row-to-row coupling of the stacked pixels. The
+  extraction puts 0.90 fF between `fg<k>` and `pix<k+1>` (0.06 fF to the rows beyond), the same
+  for every k; row 4's +2 pH step (~104 mV on `pix4`) reaches `fg3` through it: 0.9 fF / ~290 fF
+  Cf x 104 mV = 0.32 mV, as measured. Where it sits is not yet found: two layout changes left the
+  0.90 fF unchanged -- each output bus run the whole height of its row (so that no other output
+  line is the one nearest a plate; kept), and a vss met4 line along each row's top edge between
+  the plate's edge and the next pixel's Cf row (`SHIELD` in `blocks/column.py`, off: it only
+  added 9 fF from fg to vss). Next: extract a two-row cut with the strip busses removed one at a
+  time to locate it.
 - **step error -1.78 % (margin 1.2 %)**: the plates' parasitic C to vss, vdd and ibias_pix
   (~40, 9, 10 fF on `fg4`) divides the pH signal against Cp; the same in every corner (it is C).
 - **unselected_drift 0.59 mV/s at ff_85C (margin 0.41)**: hot junction leakage, as the single
