@@ -83,6 +83,11 @@ Measured on 2026-12-16 on this 8-core machine while it was shared with six other
 | `make test` (not run as one command: the sum of its measured parts) | ~100 min | ~105 min | pytest + the `make` above without its datasheet (the datasheet-only benches had not yet been added when its schematic benches ran; 2.6 min of them on the extracted view) + check + faults |
 | `make characterize` | **estimate 1.5-3 h on 8 free cores (6-11 h on 2)** | 12-22 CPU-h | 1640 jobs; see below |
 
+The column (issue 11, branch `column`) adds to `make test`, measured on this shared machine: `make
+layout` +7.3 min (one process), sign-off +1.7 min, its extracted benches 4.2 min wall (4 corners, 2
+at a time), its layout fault 23 s; it also makes `make characterize` run the column benches on the
+extracted view (docs/column.md).
+
 `make characterize` has not been run in full yet: the estimate is built from the per-deck wall times the
 content-addressed cache stored (`sim_s` in `build/cache/sim/*/*/result.json`) during the `make` above.
 One corner of every bench on one view took ~1400 deck-s there (pixel ~340, buffer ~300, front-end

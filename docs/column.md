@@ -132,7 +132,7 @@ Parasitic netlist `build/pex/isfet_column.spice` (coupling and ground C everywhe
 | scan_read_error (mV) | 0.0014 | 0.0108 | 0.0016 | 0.0163 | <= 1 |
 | scan_step_error (%) | -1.780 | -1.775 | -1.773 | -1.773 | +-3 |
 | crosstalk (mV) | 0.324 | 0.321 | 0.324 | 0.319 | <= 0.5 |
-| unselected_drift (mV/s) | 0.071 | 0.388 | 0.080 | 0.590 | <= 1 |
+| unselected_drift (mV/s) | 0.070 | 0.388 | 0.079 | 0.591 | <= 1 |
 | row_switch_injection (mV) | 0.0004 | 0.0007 | 0.0001 | 0.0004 | <= 1 |
 | select_overlap_time (us) | 0.0048 | 0.0027 | 0.0020 | 0.0049 | <= 0.01 |
 | pixels_quiescent_current (uA) | 1.782 | 1.778 | 1.787 | 1.787 | <= 3.2 |
@@ -146,7 +146,7 @@ What the layout adds, and the smallest margins:
 - **crosstalk 0.32 mV (margin 0.18 mV)**: a row-to-row coupling of the stacked pixels. The
   extraction puts 0.90 fF between `fg<k>` and `pix<k+1>` (0.06 fF to the rows beyond), the same
   for every k; row 4's +2 pH step (~104 mV on `pix4`) reaches `fg3` through it: 0.9 fF / ~290 fF
-  Cf x 104 mV = 0.32 mV, as measured. Where it sits is not yet found: two layout changes left the
+  Cf x 104 mV = 0.32 mV, as measured. Where it sits is not yet found (likely li..met3 fringe between the top of pixel k -- the ISFET MP0 and its fg gate wiring -- and the next pixel's Cf row with its `out` plates, which a met4 line does not screen): two layout changes left the
   0.90 fF unchanged -- each output bus run the whole height of its row (so that no other output
   line is the one nearest a plate; kept), and a vss met4 line along each row's top edge between
   the plate's edge and the next pixel's Cf row (`SHIELD` in `blocks/column.py`, off: it only
@@ -154,11 +154,12 @@ What the layout adds, and the smallest margins:
   time to locate it.
 - **step error -1.78 % (margin 1.2 %)**: the plates' parasitic C to vss, vdd and ibias_pix
   (~40, 9, 10 fF on `fg4`) divides the pH signal against Cp; the same in every corner (it is C).
-- **unselected_drift 0.59 mV/s at ff_85C (margin 0.41)**: hot junction leakage, as the single
+- **unselected_drift 0.59 mV/s at ff_85C (margin 0.41; schematic 0.26)**: hot junction leakage, as the single
   pixel; the extracted diodes' areas are the drawn ones.
 
 CI cost of the column (measured on this shared machine, 2026-12-16): `make layout` +7.3 min (one
-process; `LAYOUT_JOBS=2` routes two rows at once, 3.6 min), sign-off +2 min, extracted benches
-(`column_scan` + `column_powerup`, 4 corners, 2 jobs) 4 min 50 s wall, the planted layout fault
-~2.5 min (two LVS runs on the cached column canvas). The longer forms (full corner set, both
-views) run in `make characterize`.
+process: the pixel canvas 1 min, eight rows ~45 s each, the foot 1 min; `LAYOUT_JOBS=2` routes two
+rows at once, 3.6 min), sign-off +1.7 min, extracted benches (`column_scan` + `column_powerup`, 4
+CI corners, 2 at a time) 4 min 14 s wall (`python -m axtrode.bench --mode ci --view extracted
+--only column`), the planted layout fault 23 s (two LVS runs on the column canvas `make layout`
+cached). The longer forms (full corner set, both views) run in `make characterize`.
