@@ -74,13 +74,13 @@ characterize: doctor
 # target fails if any step failed. Tests marked `pipeline` repeat what the flow itself runs and
 # asserts (benches measure, blocks sign off), so CI leaves them to the flow: `make pytest-all` runs them.
 # AXTRODE_INFO=0: the datasheet-only benches (benchlib/info.py) are skipped, CI writes no datasheet.
-# Two overlaps keep CI inside its time: the layout (one process, ~20 min) runs beside the schematic
-# benches (they read no layout), and the planted faults run beside sign-off, the extracted benches
+# Two overlaps keep CI inside its time: the layout (one process, ~11 min) runs beside the unit
+# tests and the schematic benches (they read no layout under build/layout), and the planted faults run beside sign-off, the extracted benches
 # and check (they work on their own copies under build/faults/); faults' log is printed after.
 test: doctor
 	@rc=0; mkdir -p build; \
-	$(PY) -m pytest -q -m "not pipeline" || rc=1; \
 	$(MAKE) --no-print-directory layout > build/layout.log 2>&1 & lpid=$$!; \
+	AXTRODE_BUILD=$(CURDIR)/build/pytest $(PY) -m pytest -q -m "not pipeline" || rc=1; \
 	AXTRODE_INFO=0 $(MAKE) --no-print-directory benches || rc=1; \
 	wait $$lpid || rc=1; cat build/layout.log; \
 	$(PY) -m axtrode.faults > build/faults.log 2>&1 & fpid=$$!; \

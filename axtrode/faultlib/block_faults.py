@@ -180,7 +180,7 @@ def _build(cell, sz=None):
     which is swapped for the call: no generator change needed)."""
     from .. import netlist
     from ..layout.blocks import CACHED_COMPOSITES, _builder, block_canvas
-    if sz is None and cell in CACHED_COMPOSITES:   # the canvas `make layout` drew (cached by source)
+    if sz is None and cell in CACHED_COMPOSITES + ("classab_buffer",):   # the canvas `make layout` drew (cached by source)
         return block_canvas(cell, netlist.render(cell).read_text())
     fn = _builder(cell)
     kw = {}
