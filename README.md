@@ -9,9 +9,12 @@ One SKY130 IP block for a point-of-care pH reader:
 - **classab_buffer** — a rail-to-rail class-AB unity-gain buffer (g5v0d10v5, 3.3 V) driving the
   column line and a pad.
 - **isfet_frontend** — both, laid out whole, the buffer input behind an always-on isolation pfet
-  (the buffer's input conductance is negative near 30 kHz; unisolated, the two sustain a limit
-  cycle: `axtrode/sizing/frontend.py`). Sign-off per cell: `docs/signoff.md` (phase 2: reference
-  pixel, 8-pixel column).
+  (the first buffer's input conductance was negative near 30 kHz and, unisolated, the two sustained
+  a limit cycle; the re-sized buffer no longer does, the pfet stays as margin:
+  `axtrode/sizing/frontend.py`, `axtrode/faultlib/frontend_faults.py`). Sign-off per cell:
+  `docs/signoff.md`.
+- Phase 2: **isfet_refpixel** (the pixel facing a reference chamber) and **isfet_column** (8 pixels,
+  row switches, a static 3-to-8 decoder and the buffer, laid out at the pixel pitch: `docs/column.md`).
 
 ## The two commands
 
