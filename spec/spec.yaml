@@ -390,3 +390,76 @@ parameters:
      limit: {max: 70}, conditions: "bounding box of the isfet_refpixel cell (all layers)", bench: signoff, views: [layout], corners: [layout], revised: no}
   - {block: isfet_refpixel, parameter: area, unit: um2, brief: {added: "brief row 8 (60 x 70 um2) held for the reference pixel"},
      limit: {max: 4200}, conditions: "bounding-box area of the isfet_refpixel cell", bench: signoff, views: [layout], corners: [layout], revised: no}
+
+  # ---------------- isfet_diff: differential read-out (issue 10, docs/diff.md) ----------------
+  # sensing pixel and reference pixel, each through its own classab_buffer to a pad; the figure
+  # is out - out_ref, taken off-chip
+  - {block: isfet_diff, parameter: ph_sensitivity_error, unit: "%",
+     brief: {added: "issue 10: the differential output keeps the pixel's pH slope (paper Table IV, 42.1 mV/pH x Cp/Cf)"},
+     limit: {min: -3, max: 3},
+     conditions: "(slope of the line fitted to out - out_ref at the end of each level of the staircase pH 7 -> 5 -> 6 -> 7 -> 8 -> 9 on the sensing branch, paper Table IV order, reference branch at constant Vchem, one reset at pH 7, 2 ms a level, both buffers at max_load) / (42.1 mV/pH x Cp/Cf design) - 1; the single-ended slope in the record",
+     bench: diff_ph, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_diff, parameter: re_tone_rejection, unit: dB,
+     brief: {added: "issue 10: a disturbance on the shared reference electrode (paper Section IV-B's 100 mVpp 100 Hz tone) must cancel in the difference, >= 40 dB"},
+     limit: {min: 40},
+     conditions: "20 log10(|out| / |out - out_ref|) for a tone on the shared reference electrode at 100 Hz, sense phase (.ac, the tone is small-signal), both buffers at max_load; Cp at design value in both branches (passivation mismatch is not modelled)",
+     bench: diff_ac, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_diff, parameter: re_tone_rejection_mc, unit: dB,
+     brief: {added: "issue 10: the electrode-tone rejection with device mismatch (MC 3 sigma), held to the same 40 dB"},
+     limit: {min: 40},
+     conditions: "-20 log10(abs(mean) + 3 sigma) of the signed relative gain mismatch Re((out - out_ref)/out) at 100 Hz over the fixed-seed Monte Carlo (setseed/mc_source per sample, seed and samples of spec/corners.yaml), conditions of re_tone_rejection; the supply rejection's Monte Carlo (3 x rms at 100 Hz and 10 kHz) in the record; schematic view only (CI budget: the extracted view holds the layout's own asymmetry in re_tone_rejection)",
+     statistic: "-20 log10(abs(mean) + 3 sigma) of the relative gain mismatch",
+     bench: diff_ac, views: [schematic], corners: [mc], revised: no}
+
+  - {block: isfet_diff, parameter: psrr_100hz, unit: dB,
+     brief: {added: "issue 10: supply rejection of the differential output; 100 mVpp ripple must leave <= 1 mVpp in out - out_ref (the brief's 1 mVrms noise floor), so >= 40 dB"},
+     limit: {min: 40},
+     conditions: "-20 log10(|out - out_ref| / |vdd ripple|) at 100 Hz, sense phase (.ac), both buffers at max_load, vref and the electrode ground-referenced; single-ended PSRR in the record (the Monte Carlo figure is in re_tone_rejection_mc's record)",
+     bench: diff_ac, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_diff, parameter: psrr_10khz, unit: dB,
+     brief: {added: "issue 10: supply rejection of the differential output at 10 kHz (switching-regulator ripple), same 1 mVpp budget, >= 40 dB"},
+     limit: {min: 40},
+     conditions: "as psrr_100hz at 10 kHz",
+     bench: diff_ac, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {block: isfet_diff, parameter: temperature_coefficient, unit: uV/C,
+     brief: {added: "issue 10: differential temperature compensation as ../shared/references/001_4c8c50e710d6c4ad.txt (Section C, Table 3: 13 uV/C)"},
+     limit: {max: 13},
+     conditions: "reset at 27 C, then held at constant pH (both branches) while the temperature is set to 0, 15, 27, 40, 55, 70, 85 C; (max - min) of out - out_ref over the sweep / 85 C (box method), outputs read 3 ms after each temperature step from the 27 C node voltages (.ic); the corner names give process and supply, the temperature is swept; single-ended TC in the record",
+     bench: diff_tc, views: [schematic, extracted], corners: [tt_27C_3v3, ss_85C_3v0, ff_85C_3v6], revised: no}
+
+  - {block: isfet_diff, parameter: temperature_coefficient_mc, unit: uV/C,
+     brief: {added: "issue 10: the temperature coefficient with mismatch; 3 sigma x 38 C (a 27 -> 65 C isothermal-amplification heating) <= 2 mV, twice the brief's 1 mVrms noise floor (0.04 pH)"},
+     limit: {max: 50},
+     conditions: "abs(mean) + 3 sigma of the signed slope of the line fitted to out - out_ref over the 0..85 C sweep of temperature_coefficient, fixed-seed Monte Carlo (*_mm at the MC corner's process and supply, seed and samples from spec/corners.yaml), one (isfet_pixel, isfet_refpixel) pair per sample, all in one deck, each pixel its own draws (the buffers are left out: in these models their mismatch is a vth0 shift, an offset that does not move with temperature, and a buffer costs ~7 pixels of simulation); extracted view: the two cells' PEX netlists; the single-ended statistics in the record",
+     statistic: "abs(mean) + 3 sigma of the signed differential slope",
+     bench: diff_tc, views: [schematic, extracted], corners: [mc], revised: no}
+
+  - {block: isfet_diff, parameter: leakage_drift_mc, unit: mV/s,
+     brief: {added: "issue 10: brief row 5 (1 mV/s) for the differential output with mismatch, the statistic of isfet_pixel leakage_drift_mc"},
+     limit: {max: 1.0},
+     conditions: "STATISTIC abs(mean) + 3 sigma of the signed d(out - out_ref)/dt over a fixed-seed Monte Carlo of (pixel, reference pixel) pairs at the drift corners (each pixel its own draws), held 5 s at constant pH after a pH 7 reset, linear fit 10 ms..5 s, pixel benches' hold options; every sensing pixel must then follow a 100 mV step and every reference pixel stay; the buffers are static followers and add no drift",
+     statistic: "abs(mean) + 3 sigma of the signed differential drift",
+     bench: diff_drift, views: [schematic, extracted], corners: [mc_drift], revised: no}
+
+  - {block: isfet_diff, parameter: total_quiescent_current, unit: uA,
+     brief: {added: "issue 10: two pixel + buffer paths; the brief's 2 uA (row 2) is for one pixel and its buffer, so the read-out's budget is 2 x 2 uA"},
+     limit: {max: 4.0},
+     conditions: "IDD of both pixels (sense phase, at their reset level) + both buffers, column load, no load current; bias references excluded",
+     bench: diff_quiescent, views: [schematic, extracted], corners: [ci], revised: no}
+
+  - {<<: *signoff, block: isfet_diff, parameter: drc_magic}
+  - {<<: *signoff, block: isfet_diff, parameter: drc_klayout, brief: {added: "sign-off: KLayout sky130A_mr.drc feol beol offgrid floating_met"}, conditions: "KLayout sky130A_mr.drc error count"}
+  - {<<: *signoff, block: isfet_diff, parameter: lvs, brief: {added: "sign-off: netgen LVS against the read-out netlist (pixel, reference pixel, two buffers)"}, conditions: "0 = unique match, no property or pin errors"}
+  - {<<: *signoff, block: isfet_diff, parameter: antenna, brief: {added: "sign-off: Magic antennacheck"}, conditions: "antenna violations"}
+  - {<<: *signoff, block: isfet_diff, parameter: guard_ring, brief: {added: "sign-off: our ring check"}, conditions: "MOS devices outside a guard ring of the right type"}
+  - {<<: *signoff, block: isfet_diff, parameter: drc_pin_label, brief: {added: "sign-off: kit pin_label_purposes_overlapping_drawing.rb.drc"}, conditions: "pin/label boxes not over their drawing layer"}
+  - {<<: *signoff, block: isfet_diff, parameter: drc_zeroarea, brief: {added: "sign-off: kit zeroarea.rb.drc"}, conditions: "zero-area shapes and zero-length paths"}
+  - {block: isfet_diff, parameter: area, unit: um2,
+     brief: {added: "no brief figure (-): the read-out is two isfet_frontend cells side by side; the row guards what the pair adds"},
+     limit: {max: 75000},
+     conditions: "bounding-box area of the isfet_diff cell; limit = two front-ends as laid out (93 x 378.7 um, 35220 um2 each: the front-end's own area/height rows track its footprint against ITS budget) + the 4 um gap (1515 um2) + ~4 % for the joins",
+     bench: signoff, views: [layout], corners: [layout], revised: no}

@@ -40,7 +40,8 @@ PEX_DIR = BUILD / "pex"
 # ngspice.branch_resistors, is what the front-end's R on fg uses): the pixel's extracted hold
 # is held C-only, as the schematic (-0.002 mV/s at 27 C).
 PEX_NETS = {"isfet_pixel": (), "isfet_refpixel": (), "classab_buffer": ("out",),
-            "isfet_frontend": ("fg", "pix_out", "out"), "isfet_column": ("col", "out")}
+            "isfet_frontend": ("fg", "pix_out", "out"), "isfet_column": ("col", "out"),
+            "isfet_diff": ("fg", "pix_out", "out", "fg_ref", "ref_out", "out_ref")}
 PEX_CELLS = tuple(PEX_NETS)
 # the nets Cf lies between, per cell (the pixel's own output; the front-end's pixel output)
 CF_NETS = {"isfet_pixel": ("fg", "out"), "isfet_frontend": ("fg", "pix_out")}

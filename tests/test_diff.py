@@ -1,0 +1,62 @@
+"""isfet_refpixel and isfet_diff (issue 10): the reference pixel is the pixel circuit under its
+own name (it follows every change of the pixel template); the read-out netlist holds the pixel,
+the reference pixel and the buffer, its instances checked by pin name; the planted fault's
+substitution touches the reference pixel only. Benches run in the flow (`make`)."""
+import re
+
+import pytest
+
+from axtrode import diff as dd
+from axtrode import netlist
+from axtrode.faultlib import diff_faults
+
+
+def _body(text, cell):
+    return re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends\s+{cell}", text).group(1)
+
+
+def test_refpixel_is_the_pixel_under_its_name():
+    pix = netlist.render(dd.PIXEL).read_text()
+    ref = netlist.render(dd.REFPIXEL).read_text()
+    assert _body(pix, dd.PIXEL) == _body(ref, dd.REFPIXEL)
+    assert not re.search(rf"(?im)^\.subckt\s+{dd.PIXEL}\b", ref)
+
+
+def test_refpixel_follows_the_pixel_template(tmp_path, monkeypatch):
+    d = tmp_path / "netlist"
+    d.mkdir()
+    tpl = (netlist.NETLIST / f"{dd.PIXEL}.spice.in").read_text()
+    (d / f"{dd.PIXEL}.spice.in").write_text(tpl.replace("XMS3 ", "XMS3X "))
+    monkeypatch.setattr(netlist, "NETLIST", d)
+    assert "XMS3X " in netlist.render(dd.REFPIXEL, out_dir=tmp_path).read_text()
+
+
+def test_diff_netlist_has_every_block_and_no_black_box():
+    text = dd.render().read_text()
+    defined = {m.lower() for m in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    assert {dd.CELL, *dd.SUBCELLS} <= defined
+    top = _body(text, dd.CELL)
+    used = [l.split()[-1].lower() for l in top.splitlines() if l[:1] in "Xx"]
+    assert sorted(used) == sorted([dd.PIXEL, dd.REFPIXEL, dd.BUFFER, dd.BUFFER])
+
+
+def test_miswired_reference_path_is_caught(tmp_path, monkeypatch):
+    tpl = (netlist.NETLIST / f"{dd.CELL}.spice.in").read_text()
+    bad = tpl.replace("Xbufr vdd vss ibias_bufr ref_out out_ref", "Xbufr vdd vss ibias_bufr pix_out out_ref")
+    assert bad != tpl
+    d = tmp_path / "netlist"
+    d.mkdir()
+    (d / f"{dd.CELL}.spice.in").write_text(bad)
+    for c in (dd.PIXEL, dd.BUFFER):
+        (d / f"{c}.spice.in").write_text((netlist.NETLIST / f"{c}.spice.in").read_text())
+    monkeypatch.setattr(netlist, "NETLIST", d)
+    with pytest.raises(netlist.NetlistError, match="Xbufr"):
+        dd.render(out_dir=tmp_path)
+
+
+def test_fault_substitution_touches_only_the_reference_pixel():
+    text = dd.render().read_text()
+    bad = diff_faults.missize_ref_cf(text)
+    n = lambda t, c: len(re.findall(r"(?im)^XCf_\d+\s", _body(t, c)))
+    assert n(bad, dd.PIXEL) == n(text, dd.PIXEL)
+    assert n(bad, dd.REFPIXEL) == n(text, dd.REFPIXEL) - 1

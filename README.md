@@ -12,6 +12,11 @@ One SKY130 IP block for a point-of-care pH reader:
   (the buffer's input conductance is negative near 30 kHz; unisolated, the two sustain a limit
   cycle: `axtrode/sizing/frontend.py`). Sign-off per cell: `docs/signoff.md` (phase 2: reference
   pixel, 8-pixel column).
+- **isfet_refpixel** — the pixel whose plate faces a reference chamber (buffered solution): the
+  pixel's circuit and generator under its own name, signed off as its own cell (docs/diff.md).
+- **isfet_diff** — the differential read-out: sensing pixel and reference pixel, each through
+  its own classab_buffer to a pad, the difference taken off-chip; it cancels temperature, the
+  reference electrode's disturbances and supply ripple common to both paths (docs/diff.md).
 
 ## The two commands
 
