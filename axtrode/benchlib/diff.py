@@ -527,7 +527,7 @@ def _pair_chunk(c: Corner, nets, n: int, seed: int, hold: float = px.HOLD_S):
     return np.array(drift), np.array(rs), np.array(rr)
 
 
-PAIR_CHUNK = 30       # pairs (60 pixels) per deck: the CI Monte Carlo in one deck
+PAIR_CHUNK = 15       # pairs (30 pixels, as the pixel bench's CI deck) per deck; 60 extracted pixels in one deck fail the first clock edge
 
 
 def _drift_mc(nets, view: str, mode: str):
