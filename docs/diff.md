@@ -142,7 +142,6 @@ benches' records, the margin verdict is `make check`'s):
 | temperature_coefficient | schematic | ff_85C_3v6 | 0 uV/C | <= 13 | PASS | single-ended 4337 uV/C, ripple 41.0 mVpp |
 | temperature_coefficient_mc | schematic | mc_tt_27C_3v3 | 5.83 uV/C | <= 50 | PASS | single-ended 4343 uV/C (mean) |
 
-
 Reading it:
 
 * **Typical figures on the schematic are symmetric by construction** (the two paths are the same
@@ -163,10 +162,10 @@ Reading it:
   Carlo figure is in re_tone_rejection_mc's record and is a known weakness: a 100 mVpp 10 kHz
   ripple leaves ~9 mVpp (3σ) in out − out_ref (it lies far above the 3.5 Hz read band, so the
   reader's anti-alias filter must remove it; a supply filter for the pixel's vdd would too).
-* **Drift:** differential hold drift 3.6 mV/s (abs(mean) + 3σ, σ 1.05 mV/s) against 1 mV/s:
+* **Drift:** differential hold drift 4.4 mV/s (abs(mean) + 3σ, σ 1.36 mV/s, 30 pairs in two decks) against 1 mV/s:
   FAILS. The difference removes the common part only, and the pixel's drift with mismatch is not
   common: the single-ended row isfet_pixel/leakage_drift_mc measures 2.88 mV/s (σ 0.86) in this
-  tree, and two independent pixels give √2 x that σ. Issue 9's work on the pixel's hold sets this
+  tree, and two independent pixels give √2 x that σ (1.2 mV/s). Issue 9's work on the pixel's hold sets this
   row. On the extracted view the pair Monte Carlo stops at the first clock edge ("timestep too
   small"), exactly as the pixel's own extracted drift Monte Carlo does in this tree.
 * **Quiescent:** 2.40 – 2.52 µA for both paths (the brief's 2 µA is for one pixel + buffer).
