@@ -425,6 +425,20 @@ parameters:
      conditions: "as psrr_100hz at 10 kHz",
      bench: diff_ac, views: [schematic, extracted], corners: [ci], revised: no}
 
+  - {block: isfet_diff, parameter: psrr_100hz_mc, unit: dB,
+     brief: {added: "issue 10: supply rejection of the difference with device mismatch at 100 Hz (in the read-out's reach: 100 mVpp must leave <= 1 mVpp, the brief's 1 mVrms floor), >= 40 dB"},
+     limit: {min: 40},
+     conditions: "-20 log10(3 x rms over the fixed-seed Monte Carlo of |out - out_ref| per V of vdd ripple) at 100 Hz, conditions of psrr_100hz, samples of re_tone_rejection_mc (same decks); schematic view only (the extracted view holds the layout's own asymmetry in psrr_100hz)",
+     statistic: "-20 log10(3 x rms)",
+     bench: diff_ac, views: [schematic], corners: [mc], revised: no}
+
+  - {block: isfet_diff, parameter: psrr_10khz_mc, unit: dB,
+     brief: {added: "issue 10: supply rejection of the difference with mismatch at 10 kHz. Limit from the read-out chain, not from the measured figure (docs/diff.md, 'Supply rejection at 10 kHz'): 10 kHz lies 3 decades above the 3.5 Hz band and the reader's analog anti-alias filter (interface requirement: >= 40 dB at 10 kHz, e.g. 2nd order at <= 100 Hz) takes it under the 1 mVpp floor provided the difference does not amplify the ripple (>= 0 dB). The on-chip 40 dB of psrr_10khz is NOT met with mismatch: hand analysis puts the difference at A_se(10 kHz) x 3 sigma of the two buffers' 10 kHz transfer mismatch (~2.5 x 3 x 1.9 % -> ~17 dB), a limit of two matched low-power class-AB buffers near their output pole"},
+     limit: {min: 0},
+     conditions: "-20 log10(3 x rms over the fixed-seed Monte Carlo of |out - out_ref| per V of vdd ripple) at 10 kHz, conditions of psrr_10khz, samples of re_tone_rejection_mc; pixel-output difference and single-ended figures in the record; schematic view only",
+     statistic: "-20 log10(3 x rms)",
+     bench: diff_ac, views: [schematic], corners: [mc], revised: no}
+
   - {block: isfet_diff, parameter: temperature_coefficient, unit: uV/C,
      brief: {added: "issue 10: differential temperature compensation as ../shared/references/001_4c8c50e710d6c4ad.txt (Section C, Table 3: 13 uV/C)"},
      limit: {max: 13},
@@ -449,7 +463,7 @@ parameters:
      brief: {added: "issue 10: two pixel + buffer paths; the brief's 2 uA (row 2) is for one pixel and its buffer, so the read-out's budget is 2 x 2 uA"},
      limit: {max: 4.0},
      conditions: "IDD of both pixels (sense phase, at their reset level) + both buffers, column load, no load current; bias references excluded",
-     bench: diff_quiescent, views: [schematic, extracted], corners: [ci], revised: no}
+     bench: diff_ac, views: [schematic, extracted], corners: [ci], revised: no}
 
   - {<<: *signoff, block: isfet_diff, parameter: drc_magic}
   - {<<: *signoff, block: isfet_diff, parameter: drc_klayout, brief: {added: "sign-off: KLayout sky130A_mr.drc feol beol offgrid floating_met"}, conditions: "KLayout sky130A_mr.drc error count"}

@@ -36,13 +36,16 @@ def test_diff_netlist_has_every_block_and_no_black_box():
     defined = {m.lower() for m in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
     assert {dd.CELL, *dd.SUBCELLS} <= defined
     top = _body(text, dd.CELL)
-    used = [l.split()[-1].lower() for l in top.splitlines() if l[:1] in "Xx"]
+    used = [l.split()[-1].lower() for l in top.splitlines() if l[:1] in "Xx" and "=" not in l]
     assert sorted(used) == sorted([dd.PIXEL, dd.REFPIXEL, dd.BUFFER, dd.BUFFER])
+    # the front-end's isolation pfet in each path (buffer input behind it)
+    iso = [l.split() for l in top.splitlines() if re.match(r"(?i)^XMISO", l)]
+    assert sorted((l[1], l[3]) for l in iso) == [("pix_out", "buf_in"), ("ref_out", "buf_in_ref")]
 
 
 def test_miswired_reference_path_is_caught(tmp_path, monkeypatch):
     tpl = (netlist.NETLIST / f"{dd.CELL}.spice.in").read_text()
-    bad = tpl.replace("Xbufr vdd vss ibias_bufr ref_out out_ref", "Xbufr vdd vss ibias_bufr pix_out out_ref")
+    bad = tpl.replace("Xbufr vdd vss ibias_bufr buf_in_ref out_ref", "Xbufr vdd vss ibias_bufr buf_in out_ref")
     assert bad != tpl
     d = tmp_path / "netlist"
     d.mkdir()

@@ -11,8 +11,8 @@ solution: it sees the electrode's potential, temperature, supply and leakage, ne
 change). Cp at its design value in both branches (a bench element). Both buffers drive
 `max_load` (column + pad + off-chip). Ideal sources, Cp and loads live only here.
 
-  diff_quiescent  IDD of the whole read-out (two pixels in sense + two buffers), references out
-  diff_ac         sense phase (the pixel benches' 1e19 H fg-out tie for the DC point), .ac:
+  diff_ac         IDD of the whole read-out (two pixels in sense + two buffers, references out) from
+                  the deck's op, then in the sense phase (the pixel benches' 1e19 H fg-out tie for the DC point), .ac:
                   a tone on `re` -> rejection = |out| / |out - out_ref| (the single-ended gain
                   against the tone left in the difference); ripple on vdd -> PSRR of the
                   difference at 100 Hz and 10 kHz (single-ended beside). Monte Carlo: the same
@@ -38,6 +38,7 @@ change). Cp at its design value in both branches (a bench element). Both buffers
 """
 from __future__ import annotations
 
+import os
 import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -45,7 +46,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import diff as dd
-from .. import netlist, ngspice, results
+from .. import netlist, ngspice, results, spec
 from ..bench import Bench
 from .. import corners as corners_mod
 from ..corners import Corner, by_name, ci_corners, monte_carlo
@@ -61,7 +62,7 @@ PINS = ["vdd", "vss", "vref", "ibias_pix", "ibias_buf", "ibias_ref", "ibias_bufr
 GMIN = 1e-15      # as the front-end benches: fg floats in sense, 1e-15 keeps the buffers solvable
 TEMPS = (0.0, 15.0, 27.0, 40.0, 55.0, 70.0, 85.0)   # the 0..85 C sweep of diff_tc
 T_RESET = 27.0
-HOLD_T = 3e-3     # s at each temperature before the outputs are read (loops settled)
+HOLD_T = 1.5e-3   # s at each temperature before the outputs are read (loops settled: buffer at max load <= 0.5 ms)
 PSRR_F = (100.0, 10e3)
 TONE_F = 100.0
 
@@ -83,17 +84,60 @@ def _tag(net: Path) -> str:
 
 def wrapper(net: Path) -> str:
     """Subckt diff_w with the bench's pin order, connected to isfet_diff by pin NAME."""
-    from ..frontend import subckt_pins
+    from ..netlist import subckt_pins
     low = [p.lower() for p in subckt_pins(net.read_text(), dd.CELL)]
     if sorted(low) != sorted(PINS):
         raise ngspice.SimError(f"{net}: isfet_diff pins {low}, bench expects {PINS}")
     return f".subckt diff_w {' '.join(PINS)}\nxw {' '.join(low)} {dd.CELL}\n.ends diff_w\n"
 
 
-def header(c: Corner, net: Path, mismatch=False, gmin=GMIN) -> str:
+def sense_netlist(net: Path) -> Path:
+    """Copy of the read-out netlist for the sense-phase op/ac decks: as px.sense_netlist, the
+    replica's offset-storage node vxg of each pixel (no DC path in hold, like fg) gets its reset
+    value through a 1e19 H tie to vx (a DC short, an open at every analysed frequency). Works on
+    the hierarchical schematic (one replica in isfet_pixel, one in isfet_refpixel) and on the
+    flat extracted read-out (both replicas in isfet_diff): exactly two ties, else an error.
+    Never used for transients."""
+    base = lambda n: n.lower().split(".t")[0]
+    out, k = [], 0
+    for block in re.split(r"(?im)^(?=\.subckt\s)", Path(net).read_text()):
+        body = block.split("\n.ends")[0]
+        # a vdd-sourced pfet whose gate is a MIM plate, not fg, and whose drain is not that MIM's
+        # other plate (the buffer's gp -- out Miller cap is; the replica's Cs goes to mid, not vx)
+        partners = {}
+        for a, b_ in px._MIM.findall(body):
+            partners.setdefault(base(a), set()).add(base(b_))
+            partners.setdefault(base(b_), set()).add(base(a))
+        hits = sorted({(g, s_ if base(d) == "vdd" else d) for d, g, s_, b in px._PF.findall(body)
+                       if base(b) == "vdd" and "vdd" in (base(d), base(s_)) and base(g) in partners
+                       and base(g) not in ("fg", "fg_ref")
+                       and base(s_ if base(d) == "vdd" else d) not in partners[base(g)]})
+        if hits:
+            ties = "".join(f"lsense_vxg{j} {g} {x} 1e19\n" for j, (g, x) in enumerate(hits))
+            block = re.sub(r"(?im)^\.ends\b", ties + ".ends", block, count=1)
+            k += len(hits)
+        out.append(block)
+    if k != 2:
+        raise ngspice.SimError(f"{net}: {k} replica storage nodes found, the read-out has 2")
+    d = ngspice.SIM / "netlists"
+    d.mkdir(parents=True, exist_ok=True)
+    import hashlib
+    dest = d / f"{Path(net).stem}_{hashlib.sha1(str(Path(net).resolve()).encode()).hexdigest()[:8]}_sense.spice"
+    text = "".join(out)
+    if not dest.is_file() or dest.read_text() != text:
+        tmp = dest.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(text)
+        os.replace(tmp, dest)
+    return dest
+
+
+def header(c: Corner, net: Path, mismatch=False, gmin=GMIN, r_branch=True, sense=False) -> str:
+    """r_branch: extracted R in branch form (transients keep fg's charge, docs/pixel.md); the op
+    and .ac decks integrate nothing and take the plain R (as benchlib/frontend.py)."""
     ps = px.sizes()
+    inc = sense_netlist(net) if sense else ngspice.branch_netlist(net) if r_branch else net
     return (f"* isfet_diff bench at {c.name}\n{ngspice.corner_header(c, mismatch)}.option gmin={gmin:g}\n"
-            f".include \"{net}\"\n{wrapper(net)}"
+            f".include \"{inc}\"\n{wrapper(net)}"
             f"vdd vdd 0 {c.vdd:g}\nvss vss 0 0\nvmid vmid 0 {c.vdd / 2:g}\n"
             f"vref vref 0 {c.vdd - ps['vref_below_vdd_V']:g}\n")
 
@@ -153,108 +197,146 @@ def _corners(mode):
     return corners_mod.for_mode(mode)
 
 
-# ---------------------------------------------------------------- quiescent
+# ---------------------------------------------------------------- op + ac: quiescent, tone rejection, PSRR
+# One deck per corner (the model load and the floating-gate op are the cost, so the quiescent
+# current is read from the ac deck's own op): the pad loads' 10 MOhm is lifted for the op (the
+# row's "no load current"), then restored for the .ac runs; the sense-phase DC point has fg and
+# each replica's storage node tied to their reset values (sense_netlist, dut(sense_tie=True)).
 Q_PARAMS = [("total_quiescent_current", "uA")]
-
-
-def _quiescent(c: Corner, net: Path, view: str):
-    def go():
-        deck = (header(c, net) + px.clocks(c, None, dc_high=False) + "vre re 0 dc 1.65\n" +
-                dut(load="min_load", sense_tie=True) +
-                ".control\nop\nlet itot = -i(vdd)*1e6\nlet vo = v(out)\nlet vor = v(outr)\nprint itot vo vor\n.endc\n.end\n")
-        m, _ = ngspice.run(deck, f"diff_quiescent_{c.name}{_tag(net)}")
-        v = ngspice.get(m, "itot")
-        return [results.record(BLOCK, "total_quiescent_current", view, c.name, v, "uA",
-                               error=None if v is not None else "op failed: no supply current",
-                               brief_one_path_uA=2.0, out_V=ngspice.get(m, "vo"),
-                               out_ref_V=ngspice.get(m, "vor"),
-                               note="vdd current of both pixels (sense phase) + both buffers, column load; "
-                                    "references excluded; the brief's 2 uA is for ONE pixel + buffer")]
-    return _safe(go, Q_PARAMS, view, c.name)
-
-
-# ---------------------------------------------------------------- ac: tone rejection and PSRR
 A_PARAMS = [("re_tone_rejection", "dB"), ("psrr_100hz", "dB"), ("psrr_10khz", "dB")]
+RL = ("rl_s", "rl_r")       # the pad loads' DC path of dut("") (buffer.load_text names)
 
 
-def _ac_lines(i):
-    """Control lines: ac on re (tone) then on vdd (ripple); figures as vectors (suffix i)."""
-    s = f"[{i}]"
+def _ac_lines(i: str) -> str:
+    """Control lines: .ac with the tone on re, then with the ripple on vdd (both PSRR
+    frequencies in one sweep, `dec 1 100 10k`: one op); figures into the scalars suffixed i
+    (declared first by _ac_decl, so they outlive each analysis' plot); pixel-output difference
+    beside (where the supply mismatch arises)."""
+    f0, f1 = PSRR_F
     return (f"alter vre acmag=1\nalter vdd acmag=0\nac lin 1 {TONE_F:g} {TONE_F:g}\n"
-            f"let gs{s} = abs(v(out))\nlet ed{s} = real((v(out)-v(outr))/v(out))\n"
-            f"let gd{s} = abs(v(out)-v(outr))\n"
-            f"alter vre acmag=0\nalter vdd acmag=1\n"
-            + "".join(f"ac lin 1 {f:g} {f:g}\nlet ps{j}{s} = abs(v(out)-v(outr))\nlet pss{j}{s} = abs(v(out))\n"
-                      for j, f in enumerate(PSRR_F)))
+            f"let gs{i}[0] = abs(v(out))\nlet ed{i}[0] = real((v(out)-v(outr))/v(out))\n"
+            f"let gd{i}[0] = abs(v(out)-v(outr))\n"
+            f"alter vre acmag=0\nalter vdd acmag=1\nac dec 1 {f0:g} {f1:g}\n"
+            f"let dvec = abs(v(out)-v(outr))\nlet svec = abs(v(out))\nlet pvec = abs(v(po)-v(ro))\n"
+            f"let ps0{i}[0] = dvec[0]\nlet ps1{i}[0] = dvec[2]\nlet pss0{i}[0] = svec[0]\nlet pss1{i}[0] = svec[2]\n"
+            f"let pp0{i}[0] = pvec[0]\nlet pp1{i}[0] = pvec[2]\n")
 
 
-AC_VECS = ("gs", "gd", "ed", "ps0", "pss0", "ps1", "pss1")
+def _ac_decl(i: str) -> str:
+    return "".join(f"let {v}{i} = vector(1)\n" for v in AC_VECS)
+
+
+AC_VECS = ("gs", "gd", "ed", "ps0", "pss0", "ps1", "pss1", "pp0", "pp1")
+def _db(x):
+    return -20 * np.log10(max(x, 1e-30))
+
+
+def _ac_deck_head(c: Corner, net: Path, mismatch=False) -> str:
+    deck = (header(c, net, mismatch=mismatch, sense=True) + px.clocks(c, None, dc_high=False) +
+            "vre re 0 dc 1.65 ac 0\n" + dut(sense_tie=True))
+    return deck.replace(f"vdd vdd 0 {c.vdd:g}\n", f"vdd vdd 0 dc {c.vdd:g} ac 0\n", 1)
 
 
 def _ac(c: Corner, net: Path, view: str):
     def go():
-        deck = (header(c, net) + px.clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" +
-                f"* vdd ripple source: the supply with an ac term\n" + dut(sense_tie=True) +
-                ".control\n" + "".join(f"let {v} = vector(2)\n" for v in AC_VECS) + "op\n" + _ac_lines(0) +
-                "".join(f"let {v}_ = {v}[0]\n" for v in AC_VECS) +
+        rl = spec.loads()["max_load"]["R_load_Mohm"]
+        deck = (_ac_deck_head(c, net) + ".control\n" + _ac_decl("_") + "".join(f"alter {r} = 1e15\n" for r in RL) +
+                "op\nlet itot = -i(vdd)*1e6\nlet vo = v(out)\nlet vor = v(outr)\nprint itot vo vor\n" +
+                "".join(f"alter {r} = {rl:g}meg\n" for r in RL) + _ac_lines("_") +
                 "print " + " ".join(f"{v}_" for v in AC_VECS) + "\n.endc\n.end\n")
-        deck = deck.replace(f"vdd vdd 0 {c.vdd:g}\n", f"vdd vdd 0 dc {c.vdd:g} ac 0\n", 1)
         m, _ = ngspice.run(deck, f"diff_ac_{c.name}{_tag(net)}")
-        gs, gd = m.get("gs_"), m.get("gd_")
-        ps = [m.get("ps0_"), m.get("ps1_")]
-        pss = [m.get("pss0_"), m.get("pss1_")]
-        if gs is None or gd is None or None in ps or None in pss:
-            raise ngspice.SimError("ac figures missing")
-        db = lambda x: -20 * np.log10(max(x, 1e-30))
-        det = dict(single_ended_gain=gs, gain_design=px.sizes()["gain_design"], diff_gain=gd,
-                   relative_mismatch=m.get("ed_"), tone_Hz=TONE_F,
-                   psrr_single_ended_dB={f"{f:g} Hz": db(v) for f, v in zip(PSRR_F, pss)},
-                   method="ac in sense phase (fg tied to the pixel output by 1e19 H for the DC point)")
-        return [results.record(BLOCK, "re_tone_rejection", view, c.name, 20 * np.log10(gs / max(gd, 1e-30)), "dB", **det),
-                results.record(BLOCK, "psrr_100hz", view, c.name, db(ps[0]), "dB", **det),
-                results.record(BLOCK, "psrr_10khz", view, c.name, db(ps[1]), "dB", **det)]
-    return _safe(go, A_PARAMS, view, c.name)
+        recs = []
+        v = ngspice.get(m, "itot")
+        recs.append(results.record(BLOCK, "total_quiescent_current", view, c.name, v, "uA",
+                                   error=None if v is not None else "op failed: no supply current",
+                                   brief_one_path_uA=2.0, out_V=ngspice.get(m, "vo"),
+                                   out_ref_V=ngspice.get(m, "vor"),
+                                   note="vdd current of both pixels (sense phase) + both buffers, column load "
+                                        "(pad's 10 MOhm lifted: no load current); references excluded; the "
+                                        "brief's 2 uA is for ONE pixel + buffer"))
+        vals = {k: m.get(f"{k}_") for k in AC_VECS}
+        if None in vals.values():
+            return recs + [_none(p, view, c.name, u, "ac figures missing") for p, u in A_PARAMS]
+        det = dict(single_ended_gain=vals["gs"], gain_design=px.sizes()["gain_design"], diff_gain=vals["gd"],
+                   relative_mismatch=vals["ed"], tone_Hz=TONE_F,
+                   psrr_single_ended_dB={f"{PSRR_F[0]:g} Hz": _db(vals["pss0"]), f"{PSRR_F[1]:g} Hz": _db(vals["pss1"])},
+                   psrr_pixel_outputs_dB={f"{PSRR_F[0]:g} Hz": _db(vals["pp0"]), f"{PSRR_F[1]:g} Hz": _db(vals["pp1"])},
+                   method="ac in sense phase (fg and the replica's storage node tied to their reset values by 1e19 H)")
+        return recs + [
+            results.record(BLOCK, "re_tone_rejection", view, c.name, 20 * np.log10(vals["gs"] / max(vals["gd"], 1e-30)), "dB", **det),
+            results.record(BLOCK, "psrr_100hz", view, c.name, _db(vals["ps0"]), "dB", **det),
+            results.record(BLOCK, "psrr_10khz", view, c.name, _db(vals["ps1"]), "dB", **det)]
+    return _safe(go, Q_PARAMS + A_PARAMS, view, c.name)
+
+
+_SCALAR = re.compile(r"(?m)^\s*([a-z]+\d*)_(\d+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$")
+
+
+def ac_mc_samples(net: Path, n: int, seed: int, tag: str, workers: int = 2) -> dict:
+    """Per-sample .ac figures over the fixed-seed Monte Carlo (setseed seed+i; mc_source), the
+    samples cut into `workers` decks run side by side (each sample its own seed: the figures do
+    not depend on the split). Returns {vector: array over samples}."""
+    c = by_name(monte_carlo()["corner"])
+    head = _ac_deck_head(c, net, mismatch=True)
+
+    def deck_of(idx):
+        return (head + ".control\n" + "".join(_ac_decl(f"_{i}") for i in idx) +
+                ngspice.mc_control(seed, idx, lambda i: _ac_lines(f"_{i}") +
+                                   "".join(f"print {v}_{i}\n" for v in AC_VECS)) + ".endc\n.end\n")
+    outs = ngspice.run_mc(deck_of, f"diff_ac_mc{tag}", n, workers)
+    got = {}
+    for o in outs:
+        for k, i, v in _SCALAR.findall(o):
+            got.setdefault(k, {})[int(i)] = float(v)
+    res = {}
+    for k in AC_VECS:
+        d = got.get(k, {})
+        if sorted(d) != list(range(n)):
+            raise ngspice.SimError(f"Monte Carlo: {k} measured for {len(d)} of {n} samples")
+        res[k] = np.array([d[i] for i in range(n)])
+    return res
 
 
 def _ac_mc(net: Path, view: str, mode: str):
     mc = monte_carlo()
-    c = by_name(mc["corner"])
     n = _samples(mode)
     name = _mc_name()
     try:
-        deck = (header(c, net, mismatch=True) + px.clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" +
-                dut(sense_tie=True) + ".control\n" + "".join(f"let {v} = vector({n})\n" for v in AC_VECS) +
-                ngspice.mc_control(mc["seed"], range(n), lambda i: "op\n" + _ac_lines(i)) +
-                "let em = mean(ed)\nlet es = sqrt(mean((ed-em)^2))\n"
-                "let p0r = sqrt(mean(ps0^2))\nlet p1r = sqrt(mean(ps1^2))\n"
-                "let p0w = vecmax(ps0)\nlet p1w = vecmax(ps1)\nlet g0 = mean(gs)\nprint em es p0r p1r p0w p1w g0\n.endc\n.end\n")
-        deck = deck.replace(f"vdd vdd 0 {c.vdd:g}\n", f"vdd vdd 0 dc {c.vdd:g} ac 0\n", 1)
-        m, _ = ngspice.run(deck, f"diff_ac_mc{_tag(net)}", timeout=1800)
-        em, es, p0, p1 = (m.get(k) for k in ("em", "es", "p0r", "p1r"))
-        if None in (em, es, p0, p1):
-            raise ngspice.SimError("Monte Carlo gave no ac statistics")
-        db = lambda x: -20 * np.log10(max(x, 1e-30))
-        common = dict(samples=n, seed=mc["seed"], single_ended_gain_mean=m.get("g0"),
-                      method="ac in sense phase per sample (setseed/mc_source)")
-        return [results.record(BLOCK, "re_tone_rejection_mc", view, name, db(abs(em) + 3 * es), "dB",
-                               mismatch_mean=em, mismatch_sigma=es,
-                               psrr_100hz_3rms_dB=db(3 * p0), psrr_10khz_3rms_dB=db(3 * p1),
-                               psrr_100hz_worst_sample_dB=db(m.get("p0w") or 0),
-                               psrr_10khz_worst_sample_dB=db(m.get("p1w") or 0),
+        s = ac_mc_samples(net, n, mc["seed"], _tag(net))
+        ed = s["ed"]
+        em, es = float(np.mean(ed)), float(np.std(ed))
+        rms = lambda x: float(np.sqrt(np.mean(x ** 2)))
+        p3 = {j: _db(3 * rms(s[f"ps{j}"])) for j in (0, 1)}
+        psrr_det = dict(samples=n, seed=mc["seed"], statistic="-20 log10(3 x rms) of |out - out_ref| per V of vdd ripple",
+                        single_ended_3rms_dB={f"{f:g} Hz": _db(3 * rms(s[f"pss{j}"])) for j, f in enumerate(PSRR_F)},
+                        pixel_outputs_3rms_dB={f"{f:g} Hz": _db(3 * rms(s[f"pp{j}"])) for j, f in enumerate(PSRR_F)},
+                        worst_sample_dB={f"{f:g} Hz": _db(float(s[f"ps{j}"].max())) for j, f in enumerate(PSRR_F)})
+        return [results.record(BLOCK, "psrr_100hz_mc", view, name, p3[0], "dB", **psrr_det),
+                results.record(BLOCK, "psrr_10khz_mc", view, name, p3[1], "dB", **psrr_det),
+                results.record(BLOCK, "re_tone_rejection_mc", view, name, _db(abs(em) + 3 * es), "dB",
+                               mismatch_mean=em, mismatch_sigma=es, samples=n, seed=mc["seed"],
+                               single_ended_gain_mean=float(np.mean(s["gs"])),
+                               psrr_100hz_3rms_dB=_db(3 * rms(s["ps0"])), psrr_10khz_3rms_dB=_db(3 * rms(s["ps1"])),
+                               psrr_100hz_worst_sample_dB=_db(float(s["ps0"].max())),
+                               psrr_10khz_worst_sample_dB=_db(float(s["ps1"].max())),
+                               psrr_pixel_outputs_10khz_3rms_dB=_db(3 * rms(s["pp1"])),
+                               method="ac in sense phase per sample (setseed/mc_source)",
                                statistic="-20 log10(abs(mean) + 3 sigma) of the signed relative gain mismatch "
-                                         "Re((out - out_ref)/out) at 100 Hz; PSRR: -20 log10(3 x rms)", **common)]
+                                         "Re((out - out_ref)/out) at 100 Hz; PSRR: -20 log10(3 x rms)")]
     except Exception as e:  # noqa: BLE001
-        return [_none("re_tone_rejection_mc", view, name, "dB", f"{type(e).__name__}: {e}")]
+        return [_none(p, view, name, "dB", f"{type(e).__name__}: {e}")
+                for p in ("re_tone_rejection_mc", "psrr_100hz_mc", "psrr_10khz_mc")]
+
 
 
 # ---------------------------------------------------------------- pH staircase, differential
 P_PARAMS = [("ph_sensitivity_error", "%")]
-LEVEL_S = 2e-3        # each level of the staircase (buffer settling at max load <= 0.5 ms)
+LEVEL_S = 1e-3        # each level of the staircase (buffer settling at max load <= 0.5 ms)
 RESET_S = 0.2e-3
 # outputs are read as their MEAN over the last AVG_S of a level or hold: the read-out band is
-# 2 mHz - 3.5 Hz, and pixel + buffer at max_load carries a ~45 kHz limit cycle of ~10 mVpp at
-# some operating points (docs/diff.md, "Stability"); its peak-to-peak is recorded beside
-AVG_S = 1e-3
+# 2 mHz - 3.5 Hz; the peak-to-peak over that window is recorded beside (ripple_pp_max_mV: a
+# ringing or limit-cycling pixel + buffer would show there, docs/diff.md "Stability")
+AVG_S = 0.25e-3
 
 
 # the floating plates hold their charge only with a tight transient (the pixel benches' hold options
@@ -485,12 +567,12 @@ def pair_netlists(view: str):
 
 def _pair_wrappers(nets) -> str:
     out = []
+    from ..netlist import subckt_pins
     for net, cell in zip(nets, (dd.PIXEL, dd.REFPIXEL)):
-        from ..frontend import subckt_pins
         low = [p.lower() for p in subckt_pins(Path(net).read_text(), cell)]
         if sorted(low) != sorted(px.PINS):
             raise ngspice.SimError(f"{net}: {cell} pins {low}, bench expects {px.PINS}")
-        out.append(f".include \"{net}\"\n.subckt {cell}_w {' '.join(px.PINS)}\nxw {' '.join(low)} {cell}\n.ends {cell}_w\n")
+        out.append(f".include \"{ngspice.branch_netlist(net)}\"\n.subckt {cell}_w {' '.join(px.PINS)}\nxw {' '.join(low)} {cell}\n.ends {cell}_w\n")
     return "".join(out)
 
 
@@ -601,9 +683,8 @@ def _tc_png(c, net, view):
                                           and net == netlist.OUT / f"{dd.CELL}.spice"))
 
 
-bench_quiescent = _run(Q_PARAMS, _quiescent)
-bench_ac = _run(A_PARAMS, _ac, _ac_mc, ("re_tone_rejection_mc", "dB"), mc_views=("schematic",))
-bench_ac_nominal = _run(A_PARAMS, _ac)          # no Monte Carlo (planted faults)
+bench_ac = _run(Q_PARAMS + A_PARAMS, _ac, _ac_mc, ("re_tone_rejection_mc", "dB"), mc_views=("schematic",))
+bench_ac_nominal = _run(Q_PARAMS + A_PARAMS, _ac)          # no Monte Carlo (planted faults)
 bench_ph = _run(P_PARAMS, _ph)
 
 
@@ -620,7 +701,6 @@ TC_MC_VIEWS = ("schematic", "extracted")
 bench_tc_nominal = _run(T_PARAMS, _tc_corner, corner_names=TC_CORNERS)
 
 BENCHES = [
-    Bench("diff_quiescent", BLOCK, bench_quiescent),
     Bench("diff_ac", BLOCK, bench_ac),
     Bench("diff_ph", BLOCK, bench_ph),
     Bench("diff_tc", BLOCK, bench_tc),

@@ -29,11 +29,14 @@ def _builder(cell):
     if cell == "isfet_column":
         from .column import build
         return build
+    if cell == "isfet_diff":
+        from .diff import build
+        return build
     raise KeyError(f"no block generator {cell!r}")
 
 
 _MODULE = {"isfet_pixel": "pixel.py", "isfet_refpixel": "pixel.py", "classab_buffer": "buffer.py", "isfet_frontend": "frontend.py",
-           "isfet_column": "column.py"}
+           "isfet_column": "column.py", "isfet_diff": "diff.py"}
 
 
 def _source_hash(cell: str, text: str) -> str:
