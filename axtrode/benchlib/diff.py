@@ -63,6 +63,12 @@ GMIN = 1e-15      # as the front-end benches: fg floats in sense, 1e-15 keeps th
 TEMPS = (0.0, 15.0, 27.0, 40.0, 55.0, 70.0, 85.0)   # the 0..85 C sweep of diff_tc
 T_RESET = 27.0
 HOLD_T = 1.5e-3   # s at each temperature before the outputs are read (loops settled: buffer at max load <= 0.5 ms)
+# the pair Monte Carlo (pixels alone, no buffer: they settle in ~0.1 ms) in its CI short form:
+# three temperatures spanning the sweep and a shorter hold (the extracted pair deck of 60 PEX
+# pixels costs minutes at 7 x 1.5 ms); the full sweep with `--mode full` (make characterize)
+TEMPS_MC_CI = (0.0, 40.0, 85.0)
+HOLD_MC_CI = 0.5e-3
+AVG_MC_CI = 0.1e-3
 PSRR_F = (100.0, 10e3)
 TONE_F = 100.0
 
@@ -394,7 +400,7 @@ T_PARAMS = [("temperature_coefficient", "uV/C")]
 _NODE = re.compile(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$")
 
 
-def _two_pass(name: str, hdr: str, body: str, pairs, timeout=3000):
+def _two_pass(name: str, hdr: str, body: str, pairs, timeout=3000, temps=TEMPS, hold=HOLD_T, avg=None):
     """Pass 1 (27 C reset op, every node printed) and pass 2 (.ic from pass 1, phi1 open, each
     temperature of TEMPS, HOLD_T s, outputs averaged over the last AVG_S). hdr(c, phi1_high)
     gives the deck head, body the circuit; pairs = [(out node, out_ref node)].
@@ -407,24 +413,25 @@ def _two_pass(name: str, hdr: str, body: str, pairs, timeout=3000):
             raise ngspice.SimError(f"reset operating point missing ({a}/{b} not printed)")
     skip = {"vphi1", "vphi1b"}
     ic = "".join(f".ic v({k})={v}\n" for k, v in nodes.items() if k not in skip)
-    w = f"from={HOLD_T - AVG_S:g} to={HOLD_T:g}"
+    avg = AVG_S if avg is None else avg
+    w = f"from={hold - avg:g} to={hold:g}"
     ctl = ""
-    for j, temp in enumerate(TEMPS):
-        ctl += f"option temp={temp:g}\ntran 20u {HOLD_T:g}\n" + "".join(
+    for j, temp in enumerate(temps):
+        ctl += f"option temp={temp:g}\ntran {hold / 75:.3g} {hold:g}\n" + "".join(
             f"meas tran o{k}_{j} avg v({a}) {w}\nmeas tran r{k}_{j} avg v({b}) {w}\n"
             f"meas tran po{k}_{j} pp v({a}) {w}\nmeas tran pr{k}_{j} pp v({b}) {w}\n"
             for k, (a, b) in enumerate(pairs))
     d2 = hdr(False) + body + ic + ".control\n" + ctl + ".endc\n.end\n"
     m, _ = ngspice.run(d2, f"{name}_2", timeout=timeout)
     res = {}
-    for j, temp in enumerate(TEMPS):
+    for j, temp in enumerate(temps):
         o = [m.get(f"o{k}_{j}") for k in range(len(pairs))]
         r = [m.get(f"r{k}_{j}") for k in range(len(pairs))]
         if None in o or None in r:
             raise ngspice.SimError(f"hold at {temp:g} C not measured")
         res[temp] = (np.array(o), np.array(r))
     res["ripple_pp_max_mV"] = max((m.get(f"p{x}{k}_{j}") or 0.0) for x in "or" for k in range(len(pairs))
-                                  for j in range(len(TEMPS))) * 1e3
+                                  for j in range(len(temps))) * 1e3
     return res
 
 
@@ -435,7 +442,7 @@ def _tc_run(c: Corner, net: Path, tag: str):
     return _two_pass(f"diff_tc_{c.process}_{c.vdd:g}_{tag}", hdr, "vre re 0 dc 1.65\n" + dut(), [("out", "outr")])
 
 
-def _tc_pairs_run(c: Corner, nets, n: int, seed: int):
+def _tc_pairs_run(c: Corner, nets, n: int, seed: int, full: bool = False):
     """n (pixel, reference pixel) pairs (`*_mm`, `.option seed`: each pixel its own draws, the same
     in both passes) through the two passes."""
     import hashlib
@@ -447,8 +454,33 @@ def _tc_pairs_run(c: Corner, nets, n: int, seed: int):
                         + px.clocks(c27, None, dc_high=high))
     body = "vre re 0 dc 1.65\n" + "".join(px.pixel(k, subckt=dd.PIXEL) + px.pixel(n + k, subckt=dd.REFPIXEL)
                                           for k in range(1, n + 1))
-    return _two_pass(f"diff_tcmc_{c.process}_{c.vdd:g}_{seed}_{n}_{tag}", hdr, body,
-                     [(f"out{k}", f"out{n + k}") for k in range(1, n + 1)])
+    kw = {} if full else dict(temps=TEMPS_MC_CI, hold=HOLD_MC_CI, avg=AVG_MC_CI)
+    return _two_pass(f"diff_tcmc_{c.process}_{c.vdd:g}_{seed}_{n}_{tag}{'' if full else '_ci'}", hdr, body,
+                     [(f"out{k}", f"out{n + k}") for k in range(1, n + 1)], **kw)
+
+
+TC_CHUNK = {"schematic": 30, "extracted": 5}   # pairs per deck: an extracted (PEX pixels) deck's
+# time grows faster than its size (2 pairs 17 s, 8 pairs 86 s, 30 pairs > 10 min), so its pairs go
+# in decks of 5, two side by side; the schematic's 30 pairs take ~20 s in one deck
+
+
+def _tc_chunk(args):
+    return _tc_pairs_run(*args)
+
+
+def tc_pairs_mc(c: Corner, nets, n: int, seed: int, full: bool = False, chunk: int = 30) -> dict:
+    """n pairs through the two passes in decks of `chunk` pairs, deck j seeded seed + j (the
+    figure does not depend on the number of workers); results merged as one deck's."""
+    sizes_ = [min(chunk, n - i) for i in range(0, n, chunk)]
+    args = [(c, nets, m, seed + j, full) for j, m in enumerate(sizes_)]
+    if len(args) == 1:
+        return _tc_pairs_run(*args[0])
+    with ProcessPoolExecutor(max_workers=min(WORKERS, len(args))) as ex:
+        parts = list(ex.map(_tc_chunk, args))
+    res = {t: (np.concatenate([p[t][0] for p in parts]), np.concatenate([p[t][1] for p in parts]))
+           for t in parts[0] if not isinstance(t, str)}
+    res["ripple_pp_max_mV"] = max(p["ripple_pp_max_mV"] for p in parts)
+    return res
 
 
 def tc_figures(res: dict):
@@ -535,9 +567,9 @@ def _tc_mc(nets, view: str, mode: str):
     n = _samples(mode)
     name = _mc_name()
     try:
-        res = _tc_pairs_run(c, nets, n, mc["seed"])
+        res = tc_pairs_mc(c, nets, n, mc["seed"], full=(mode == "full"), chunk=TC_CHUNK[view])
         bd, bo, sdf, so, ts, o, r = tc_figures(res)
-        if view == "schematic":
+        if view == "schematic" and mode == "full":      # docs/img: the full 0..85 C sweep
             _plot_mc(ts, o, r, n)
         mean, sig = float(np.mean(sdf)), float(np.std(sdf))
         return [results.record(BLOCK, "temperature_coefficient_mc", view, name, abs(mean) + 3 * sig, "uV/C",
@@ -547,7 +579,8 @@ def _tc_mc(nets, view: str, mode: str):
                                single_ended_slope_mean_uV_per_C=float(np.mean(so)),
                                single_ended_slope_sigma_uV_per_C=float(np.std(so)),
                                ripple_pp_max_mV=res["ripple_pp_max_mV"],
-                               samples=n, seed=mc["seed"], dut="(isfet_pixel, isfet_refpixel) pairs, one deck",
+                               samples=n, seed=mc["seed"], dut=f"(isfet_pixel, isfet_refpixel) pairs, {TC_CHUNK[view]} a deck, deck j seeded seed + j",
+                               temps_C=list(map(float, ts)), hold_s=HOLD_T if mode == "full" else HOLD_MC_CI,
                                statistic="abs(mean) + 3 sigma of the signed fit slope of out - out_ref over 0..85 C")]
     except Exception as e:  # noqa: BLE001
         return [_none("temperature_coefficient_mc", view, name, "uV/C", f"{type(e).__name__}: {e}")]
