@@ -65,10 +65,11 @@ def write_pex(cell: str, pex: Path, schematic: Path, dest_dir: Path = None) -> P
     if not m:
         raise ValueError(f"{schematic}: no .subckt {cell}")
     want = m.group(1).split()
-    mp = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    # Magic wraps a long pin list onto `+` continuation lines (isfet_diff's 15 pins)
+    mp = re.search(rf"^\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)$", text, re.M | re.I)
     if not mp:
         raise ValueError(f"{pex}: no .subckt {cell}")
-    have = mp.group(1).split()
+    have = re.sub(r"\n\+", " ", mp.group(1)).split()
     if sorted(have) != sorted(want):
         raise ValueError(f"{pex}: pins {sorted(have)} differ from the schematic's {sorted(want)}")
     text = text[:mp.start()] + f".subckt {cell} {' '.join(want)}" + text[mp.end():]
