@@ -66,8 +66,10 @@ HOLD_T = 1.5e-3   # s at each temperature before the outputs are read (loops set
 # the pair Monte Carlo (pixels alone, no buffer: they settle in ~0.1 ms) in its CI short form:
 # three temperatures spanning the sweep and a shorter hold (the extracted pair deck of 60 PEX
 # pixels costs minutes at 7 x 1.5 ms); the full sweep with `--mode full` (make characterize)
-TEMPS_MC_CI = (0.0, 40.0, 85.0)
-HOLD_MC_CI = 0.5e-3
+TEMPS_MC_CI = (0.0, 85.0)
+HOLD_MC_CI = 0.3e-3
+HOLD_TC_CI = 0.6e-3   # with the buffers at max load (settled in <= 0.5 ms)
+_MODE = {"mode": "ci"}    # set by the bench entry (_run) before the corner processes fork
 AVG_MC_CI = 0.1e-3
 PSRR_F = (100.0, 10e3)
 TONE_F = 100.0
@@ -137,11 +139,63 @@ def sense_netlist(net: Path) -> Path:
     return dest
 
 
+def c_only_netlist(net: Path) -> Path:
+    """The extracted read-out with its extresist wiring R merged away (the R's nodes joined, C
+    kept): for the ms-long transients (staircase and temperature holds), whose figures are read
+    after the loops settle. The R are 1-700 Ohm straps on fg / pix_out / out against fF..pF, time
+    constants of 1e-13..1e-9 s that only make the transient stiff (one extracted temperature
+    corner: 214 s with them); the pixel's own PEX is C-only for the same reason (signoff/flow.py,
+    PEX_NETS). The schematic netlist (no R) is returned unchanged."""
+    text = Path(net).read_text()
+    par = {}
+
+    def find(a):
+        while par.get(a, a) != a:
+            a = par[a]
+        return a
+    lines, rs = text.split("\n"), []
+    for ln in lines:
+        f = ln.split()
+        if f and f[0][0] in "Rr" and len(f) >= 4:
+            rs.append(ln)
+            a, b = find(f[1].lower()), find(f[2].lower())
+            if a != b:
+                # keep a pin name (no '.n'/'.t' suffix) as the representative
+                if ngspice._SPLIT.search(a):
+                    a, b = b, a
+                par[b] = a
+    if not rs:
+        return Path(net)
+    out = []
+    for ln in lines:
+        f = ln.split()
+        if not f or ln in rs:
+            if not f:
+                out.append(ln)
+            continue
+        if f[0][0] in "XxCc" and not ln.lower().startswith(".subckt"):
+            k = len(f) if f[0][0] in "Cc" else next((i for i, t in enumerate(f) if t.startswith("sky130")), len(f))
+            nodes = [find(t.lower()) if i and i < (3 if f[0][0] in "Cc" else k) else t for i, t in enumerate(f)]
+            ln = " ".join(nodes)
+        out.append(ln)
+    d = ngspice.SIM / "netlists"
+    d.mkdir(parents=True, exist_ok=True)
+    import hashlib
+    dest = d / f"{Path(net).stem}_{hashlib.sha1(str(Path(net).resolve()).encode()).hexdigest()[:8]}_conly.spice"
+    body = f"* {net}: {len(rs)} extresist R merged (diff.c_only_netlist)\n" + "\n".join(out)
+    if not dest.is_file() or dest.read_text() != body:
+        tmp = dest.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(body)
+        os.replace(tmp, dest)
+    return dest
+
+
 def header(c: Corner, net: Path, mismatch=False, gmin=GMIN, r_branch=True, sense=False) -> str:
     """r_branch: extracted R in branch form (transients keep fg's charge, docs/pixel.md); the op
     and .ac decks integrate nothing and take the plain R (as benchlib/frontend.py)."""
     ps = px.sizes()
-    inc = sense_netlist(net) if sense else ngspice.branch_netlist(net) if r_branch else net
+    inc = (sense_netlist(net) if sense else ngspice.branch_netlist(net) if r_branch is True
+           else c_only_netlist(net) if r_branch == "c_only" else net)
     return (f"* isfet_diff bench at {c.name}\n{ngspice.corner_header(c, mismatch)}.option gmin={gmin:g}\n"
             f".include \"{inc}\"\n{wrapper(net)}"
             f"vdd vdd 0 {c.vdd:g}\nvss vss 0 0\nvmid vmid 0 {c.vdd / 2:g}\n"
@@ -347,6 +401,12 @@ AVG_S = 0.25e-3
 
 # the floating plates hold their charge only with a tight transient (the pixel benches' hold options
 # without their gmin: default tolerances let out_ref wander by mV over the staircase)
+# The ms-long transients (staircase, temperature holds) take the extracted R in plain form: the
+# branch form (ngspice.branch_resistors) guards a floating gate's fA balance over a seconds-long
+# hold; over 6 ms the conductance form's solver residual (~1e-15 A, docs/pixel.md) moves fg by
+# ~1e-15 A x 6 ms / 1 pF = 6 uV, while the branch form's 290 extra branches made one extracted
+# staircase deck run past 15 min
+R_BRANCH_MS = "c_only"
 TRAN_OPTS = ".option abstol=1e-16 reltol=1e-5 vntol=1e-9 method=gear\n"
 
 
@@ -371,7 +431,7 @@ def _ph(c: Corner, net: Path, view: str):
                        f"meas tran o{i} avg v(out) from={t1 - AVG_S:.9g} to={t1:.9g}\n"
                        f"meas tran pd{i} pp v(outr) from={t1 - AVG_S:.9g} to={t1:.9g}\n"
                        f"meas tran po{i} pp v(out) from={t1 - AVG_S:.9g} to={t1:.9g}\n" for i, (_, t1, _) in enumerate(lv))
-        deck = (header(c, net) + TRAN_OPTS + px.clocks(c, [(0, RESET_S)]) + "vre re 0 dc 1.65\n" + dut(vchem=f"pwl({pwl})") +
+        deck = (header(c, net, r_branch=R_BRANCH_MS) + TRAN_OPTS + px.clocks(c, [(0, RESET_S)]) + "vre re 0 dc 1.65\n" + dut(vchem=f"pwl({pwl})") +
                 f".control\ntran 5u {te:.9g} 0 20u\n{meas}.endc\n.end\n")
         m, _ = ngspice.run(deck, f"diff_ph_{c.name}{_tag(net)}")
         x = np.array([ph for _, _, ph in lv], float)
@@ -438,8 +498,11 @@ def _two_pass(name: str, hdr: str, body: str, pairs, timeout=3000, temps=TEMPS, 
 def _tc_run(c: Corner, net: Path, tag: str):
     """The read-out (pixels + buffers, max_load) through the two passes at c's process and supply."""
     c27 = Corner(c.process, T_RESET, c.vdd)
-    hdr = lambda high: header(c27, net) + px.clocks(c27, None, dc_high=high)
-    return _two_pass(f"diff_tc_{c.process}_{c.vdd:g}_{tag}", hdr, "vre re 0 dc 1.65\n" + dut(), [("out", "outr")])
+    hdr = lambda high: header(c27, net, r_branch=R_BRANCH_MS) + px.clocks(c27, None, dc_high=high)
+    full = _MODE["mode"] == "full"
+    kw = {} if full else dict(temps=TEMPS_MC_CI, hold=HOLD_TC_CI, avg=AVG_MC_CI)
+    return _two_pass(f"diff_tc_{c.process}_{c.vdd:g}_{tag}{'' if full else '_ci'}", hdr, "vre re 0 dc 1.65\n" + dut(),
+                     [("out", "outr")], **kw)
 
 
 def _tc_pairs_run(c: Corner, nets, n: int, seed: int, full: bool = False):
@@ -694,6 +757,7 @@ TC_CORNERS = ("tt_27C_3v3", "ss_85C_3v0", "ff_85C_3v6")   # process + supply of 
 
 def _run(params, fn, mc_fn=None, mc_param=None, corner_names=None, mc_views=("schematic", "extracted")):
     def run(mode: str, view: str, net: Path | None = None, corners=None) -> list:
+        _MODE["mode"] = mode
         mc_on = mc_fn is not None and view in mc_views
         if corners is None:
             corners = ([by_name(n) for n in corner_names if corners_mod.wanted(n)] if corner_names
