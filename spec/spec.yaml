@@ -397,7 +397,7 @@ parameters:
   - {block: isfet_diff, parameter: ph_sensitivity_error, unit: "%",
      brief: {added: "issue 10: the differential output keeps the pixel's pH slope (paper Table IV, 42.1 mV/pH x Cp/Cf)"},
      limit: {min: -3, max: 3},
-     conditions: "(slope of the line fitted to out - out_ref at the end of each level of the staircase pH 7 -> 5 -> 6 -> 7 -> 8 -> 9 on the sensing branch, paper Table IV order, reference branch at constant Vchem, one reset at pH 7, 2 ms a level, both buffers at max_load) / (42.1 mV/pH x Cp/Cf design) - 1; the single-ended slope in the record",
+     conditions: "(slope of the line fitted to out - out_ref at the end of each level of the staircase pH 7 -> 5 -> 6 -> 7 -> 8 -> 9 on the sensing branch, paper Table IV order, reference branch at constant Vchem, one reset at pH 7, 1 ms a level read as the mean of its last 0.25 ms, both buffers at max_load; extracted view: the read-out's PEX with its wiring R merged, C kept) / (42.1 mV/pH x Cp/Cf design) - 1; the single-ended slope in the record",
      bench: diff_ph, views: [schematic, extracted], corners: [ci], revised: no}
 
   - {block: isfet_diff, parameter: re_tone_rejection, unit: dB,
@@ -442,13 +442,13 @@ parameters:
   - {block: isfet_diff, parameter: temperature_coefficient, unit: uV/C,
      brief: {added: "issue 10: differential temperature compensation as ../shared/references/001_4c8c50e710d6c4ad.txt (Section C, Table 3: 13 uV/C)"},
      limit: {max: 13},
-     conditions: "reset at 27 C, then held at constant pH (both branches) while the temperature is set to 0, 15, 27, 40, 55, 70, 85 C; (max - min) of out - out_ref over the sweep / 85 C (box method), outputs read 3 ms after each temperature step from the 27 C node voltages (.ic); the corner names give process and supply, the temperature is swept; single-ended TC in the record",
+     conditions: "reset at 27 C, then held at constant pH (both branches) while the temperature is set to 0 and 85 C (CI short form, 0.6 ms holds; make characterize / --mode full: 0, 15, 27, 40, 55, 70, 85 C, 1.5 ms holds); (max - min) of out - out_ref over the sweep / 85 C (box method), outputs read as the mean of the hold's last 0.1 ms (0.25 ms full), started from the 27 C node voltages (.ic); extracted view: the read-out's PEX with its wiring R merged, C kept; the corner names give process and supply, the temperature is swept; single-ended TC in the record",
      bench: diff_tc, views: [schematic, extracted], corners: [tt_27C_3v3, ss_85C_3v0, ff_85C_3v6], revised: no}
 
   - {block: isfet_diff, parameter: temperature_coefficient_mc, unit: uV/C,
      brief: {added: "issue 10: the temperature coefficient with mismatch; 3 sigma x 38 C (a 27 -> 65 C isothermal-amplification heating) <= 2 mV, twice the brief's 1 mVrms noise floor (0.04 pH)"},
      limit: {max: 50},
-     conditions: "abs(mean) + 3 sigma of the signed slope of the line fitted to out - out_ref over the 0..85 C sweep of temperature_coefficient, fixed-seed Monte Carlo (*_mm at the MC corner's process and supply, seed and samples from spec/corners.yaml), one (isfet_pixel, isfet_refpixel) pair per sample, all in one deck, each pixel its own draws (the buffers are left out: in these models their mismatch is a vth0 shift, an offset that does not move with temperature, and a buffer costs ~7 pixels of simulation); extracted view: the two cells' PEX netlists; the single-ended statistics in the record",
+     conditions: "abs(mean) + 3 sigma of the signed slope of the line fitted to out - out_ref over the sweep of temperature_coefficient (CI short form: 0 and 85 C, 0.3 ms holds; full: seven temperatures), fixed-seed Monte Carlo (*_mm at the MC corner's process and supply, seed and samples from spec/corners.yaml), one (isfet_pixel, isfet_refpixel) pair per sample, each pixel its own draws (schematic: 30 pairs in one deck; extracted: decks of 5 pairs, deck j seeded seed + j) (the buffers are left out: in these models their mismatch is a vth0 shift, an offset that does not move with temperature, and a buffer costs ~7 pixels of simulation); extracted view: the two cells' PEX netlists; the single-ended statistics in the record",
      statistic: "abs(mean) + 3 sigma of the signed differential slope",
      bench: diff_tc, views: [schematic, extracted], corners: [mc], revised: no}
 

@@ -630,9 +630,9 @@ def _tc_mc(nets, view: str, mode: str):
     n = _samples(mode)
     name = _mc_name()
     try:
-        res = tc_pairs_mc(c, nets, n, mc["seed"], full=(mode == "full"), chunk=TC_CHUNK[view])
+        res = tc_pairs_mc(c, nets, n, mc["seed"], full=(mode in ("full", "plot")), chunk=TC_CHUNK[view])
         bd, bo, sdf, so, ts, o, r = tc_figures(res)
-        if view == "schematic" and mode == "full":      # docs/img: the full 0..85 C sweep
+        if view == "schematic" and mode in ("full", "plot"):   # docs/img: the full 0..85 C sweep
             _plot_mc(ts, o, r, n)
         mean, sig = float(np.mean(sdf)), float(np.std(sdf))
         return [results.record(BLOCK, "temperature_coefficient_mc", view, name, abs(mean) + 3 * sig, "uV/C",
@@ -776,7 +776,7 @@ def _run(params, fn, mc_fn=None, mc_param=None, corner_names=None, mc_views=("sc
 
 
 def _tc_png(c, net, view):
-    return _tc_corner(c, net, view, png=(c.name == "tt_27C_3v3" and view == "schematic"
+    return _tc_corner(c, net, view, png=(c.name == "tt_27C_3v3" and view == "schematic" and _MODE["mode"] == "full"
                                           and net == netlist.OUT / f"{dd.CELL}.spice"))
 
 

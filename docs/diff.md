@@ -29,7 +29,8 @@ pixel's circuit and generator under another name:
 ## The read-out: why two matched buffers and an off-chip difference
 
 `isfet_diff` (netlist/isfet_diff.spice.in, `axtrode/diff.py`): the sensing pixel and the
-reference pixel each drive their own `classab_buffer` to a pad; the difference out − out_ref is
+reference pixel each drive their own `classab_buffer` to a pad, each buffer input behind the
+front-end's always-on isolation pfet (XMISO / XMISOR, as in isfet_frontend); the difference out − out_ref is
 taken by the reader's differential ADC input. Chosen because it is the simplest sound choice:
 
 * no new analog block: the pixel and the buffer are already designed, signed off and
@@ -44,134 +45,189 @@ taken by the reader's differential ADC input. Chosen because it is the simplest 
   level, clocking and a stage whose CMRR must beat the 40 dB asked here, for no gain in the
   2 mHz – 3.5 Hz band where an off-chip differential ADC input is trivial.
 
-Cost: a second pixel and buffer (total IDD 2.47 µA at tt against 2 × the brief's 2 µA for one
+Cost: a second pixel and buffer (total IDD 2.51 µA at tt against 2 × the brief's 2 µA for one
 pixel + buffer), and a second pad.
 
 ### Layout
 
 ![isfet_diff](img/layout_isfet_diff.png)
 
-`axtrode/layout/blocks/diff.py`: isfet_frontend's canvas (pixel above its buffer) placed twice,
-the reference copy 4 µm to the right, translated; its path nets renamed
-(`axtrode.diff.REF_NETS`), internal nets prefixed. The kit router joins the shared nets (vdd,
-vss, vref, phi1, phi1b) across the gap from the nearest end pieces of each net (met3 kept off
-the MIM as in the front-end). LVS schematic: isfet_pixel, isfet_refpixel and classab_buffer
-each with its dummies, then the top cell. 190 × 378.7 µm.
+`axtrode/layout/blocks/diff.py`: isfet_frontend's canvas (pixel, isolation pfet, buffer) placed
+twice, the reference copy 4 µm to the right, translated; its path nets renamed
+(`axtrode.diff.REF_NETS`), internal nets (buf_in) prefixed. The kit router joins the shared nets
+(vdd, vss, vref, phi1, phi1b) across the gap from the nearest end pieces of each net (met3 kept
+off the MIM as in the front-end). LVS schematic: isfet_pixel, isfet_refpixel and classab_buffer
+each with its dummies, then the top cell. 190 × 317.0 µm = 60 237 µm² (row `area` ≤ 75 000).
+Generation ~30 min in one process (two front-end builds' joins; the buffer canvas comes from the
+layout cache).
 
 ## Benches (`axtrode/benchlib/diff.py`, plugin module: picked up by `axtrode.bench`)
 
 They reuse the pixel benches' machinery (`axtrode/benchlib/pixel.py`: electrolyte branch,
-clocks, sense-phase 1e19 H tie, hold options, drift statistics) and the buffer's `loads:`.
+clocks, sense-phase 1e19 H ties, hold options, drift statistics) and the buffer's `loads:`.
 
-| bench | what | decks (CI, per view) |
+| bench | what | CI decks per view |
 |---|---|---|
-| diff_quiescent | IDD of both pixels (sense) + both buffers | 4 op |
-| diff_ac | tone on the shared electrode -> rejection |out| / |out − out_ref| at 100 Hz; vdd ripple -> PSRR of the difference at 100 Hz and 10 kHz (single-ended beside); MC (schematic): per-sample op + ac | 4 + 1 |
-| diff_ph | the Table IV staircase 7 → 5 → 6 → 7 → 8 → 9 on the sensing branch after one reset, 2 ms levels; slope of out − out_ref | 4 |
-| diff_tc | reset at 27 °C, hold at constant pH, temperature set to 0, 15, 27, 40, 55, 70, 85 °C (see below) | 3 × 2 + 2 (MC) |
+| diff_ac | one deck per corner: op (IDD of both pixels in sense + both buffers, pad's 10 MΩ lifted: `total_quiescent_current`), then .ac with a tone on the shared electrode (rejection \|out\| / \|out − out_ref\| at 100 Hz) and with ripple on vdd (PSRR of the difference at 100 Hz and 10 kHz, one `ac dec` sweep; single-ended and pixel-output figures beside). Sense-phase DC point: fg tied to the pixel output and each replica's storage node vxg to vx by 1e19 H (`sense_netlist`, works on the hierarchical schematic and on the flat PEX). MC (schematic): per sample `setseed`/`mc_source` + the two .ac runs, 30 samples in 2 decks side by side | 4 + 2 (MC, schematic) |
+| diff_ph | the Table IV staircase 7 → 5 → 6 → 7 → 8 → 9 on the sensing branch after one reset, 1 ms levels read as the mean of their last 0.25 ms; slope of out − out_ref | 4 |
+| diff_tc | reset at 27 °C, then held at constant pH at each temperature (see below). CI short form: 0 and 85 °C, 0.6 ms holds (pixel + buffer at max load settle in < 0.5 ms); `--mode full`: 0, 15, 27, 40, 55, 70, 85 °C, 1.5 ms. MC: (pixel, reference pixel) pairs, 0/85 °C, 0.3 ms holds (pixels alone settle in ~0.1 ms) | 3 × 2 + 2 (schematic MC) or 6 × 2 (extracted MC, 5 pairs a deck) |
 | diff_drift | the pixel benches' 5 s hold-drift MC on (pixel, reference pixel) pairs (15 pairs = 30 pixels a deck), drift of the difference | 2 corners × 2 |
+
+Short forms were checked against the full ones on the schematic: TC MC 5.52 µV/°C (0/85 °C,
+0.3 ms) against 5.48 (seven temperatures, 1.5 ms); the extracted tt corner 2.41 µV/°C with the
+read-out's wiring R merged against 2.41 with it.
+
+**Extracted transients.** The staircase and the temperature holds run on the read-out's PEX
+netlist with its extresist R merged away (`c_only_netlist`; C kept): the R are 1–700 Ω straps on
+fg/pix_out/out against fF–pF (time constants 1e-13–1e-9 s) that only make the transient stiff:
+one extracted temperature corner took 214 s with them, 37 s without, same figure; one staircase
+with the R in branch form ran past 15 min. The .ac decks keep the plain R. (Same reasoning as the
+pixel's C-only PEX, signoff/flow.py.)
 
 **Holding a charge across temperatures.** A SPICE run cannot change temperature inside a
 transient. Pass 1 solves the reset point at 27 °C (phi1 closed) and prints every node; pass 2
-opens phi1 and, at each temperature (`option temp` in one deck), starts a 3 ms transient from
-those node voltages (`.ic`), so the charge on fg is the one the 27 °C reset left; the outputs are
+opens phi1 and, at each temperature (`option temp` in one deck), starts a transient from those
+node voltages (`.ic`), so the charge on fg is the one the 27 °C reset left; the outputs are
 read after the loops have settled. The `.ic` voltages give the charge the 27 °C voltages hold *at
 T*: the gate charge's own temperature dependence at fixed voltages is therefore inside the
 single-ended figure, and common to both pixels. The same-seed Monte Carlo draws are the same in
-both passes (checked: a 27 °C hold reproduces each sample's reset level).
-
-**Reading a mean.** Outputs are read as their mean over the last 1 ms of a level or hold, and the
-peak-to-peak over that window is recorded (`ripple_pp_max_mV`): see "Stability" below.
+both passes.
 
 ![single-ended and differential output against temperature](img/diff_tc.png)
 
-## Results (CI corners)
-
-Measured in this tree (`python -m axtrode.bench --only diff_`, CI mode; the table is the
-benches' records, the margin verdict is `make check`'s):
-
-| parameter | view | corner | measured | limit | result | beside it |
-|---|---|---|---|---|---|---|
-| re_tone_rejection | extracted | tt_27C_3v3 | - dB | >= 40 | FAIL (no extracted netlist) |  |
-| re_tone_rejection | extracted | ss_85C_3v0 | - dB | >= 40 | FAIL (no extracted netlist) |  |
-| re_tone_rejection | extracted | ff_-40C_3v6 | - dB | >= 40 | FAIL (no extracted netlist) |  |
-| re_tone_rejection | extracted | ff_85C_3v6 | - dB | >= 40 | FAIL (no extracted netlist) |  |
-| psrr_100hz | extracted | tt_27C_3v3 | - dB | >= 40 | FAIL (no extracted netlist) |  |
-| psrr_100hz | extracted | ss_85C_3v0 | - dB | >= 40 | FAIL (no extracted netlist) |  |
-| psrr_100hz | extracted | ff_-40C_3v6 | - dB | >= 40 | FAIL (no extracted netlist) |  |
-| psrr_100hz | extracted | ff_85C_3v6 | - dB | >= 40 | FAIL (no extracted netlist) |  |
-| psrr_10khz | extracted | tt_27C_3v3 | - dB | >= 40 | FAIL (no extracted netlist) |  |
-| psrr_10khz | extracted | ss_85C_3v0 | - dB | >= 40 | FAIL (no extracted netlist) |  |
-| psrr_10khz | extracted | ff_-40C_3v6 | - dB | >= 40 | FAIL (no extracted netlist) |  |
-| psrr_10khz | extracted | ff_85C_3v6 | - dB | >= 40 | FAIL (no extracted netlist) |  |
-| re_tone_rejection | schematic | tt_27C_3v3 | 195.8 dB | >= 40 | PASS |  |
-| psrr_100hz | schematic | tt_27C_3v3 | 187 dB | >= 40 | PASS | single-ended 100 Hz: -7.1 dB, 10000 Hz: -7.6 dB |
-| psrr_10khz | schematic | tt_27C_3v3 | 182 dB | >= 40 | PASS | single-ended 100 Hz: -7.1 dB, 10000 Hz: -7.6 dB |
-| re_tone_rejection | schematic | ss_85C_3v0 | 194.4 dB | >= 40 | PASS |  |
-| psrr_100hz | schematic | ss_85C_3v0 | 193.6 dB | >= 40 | PASS | single-ended 100 Hz: -7.1 dB, 10000 Hz: -7.8 dB |
-| psrr_10khz | schematic | ss_85C_3v0 | 172.5 dB | >= 40 | PASS | single-ended 100 Hz: -7.1 dB, 10000 Hz: -7.8 dB |
-| re_tone_rejection | schematic | ff_-40C_3v6 | 186.7 dB | >= 40 | PASS |  |
-| psrr_100hz | schematic | ff_-40C_3v6 | 185.5 dB | >= 40 | PASS | single-ended 100 Hz: -7.1 dB, 10000 Hz: -7.5 dB |
-| psrr_10khz | schematic | ff_-40C_3v6 | 171.4 dB | >= 40 | PASS | single-ended 100 Hz: -7.1 dB, 10000 Hz: -7.5 dB |
-| re_tone_rejection | schematic | ff_85C_3v6 | 198.9 dB | >= 40 | PASS |  |
-| psrr_100hz | schematic | ff_85C_3v6 | 196.1 dB | >= 40 | PASS | single-ended 100 Hz: -7.1 dB, 10000 Hz: -7.8 dB |
-| psrr_10khz | schematic | ff_85C_3v6 | 172.2 dB | >= 40 | PASS | single-ended 100 Hz: -7.1 dB, 10000 Hz: -7.8 dB |
-| re_tone_rejection_mc | schematic | mc_tt_27C_3v3 | 53.83 dB | >= 40 | PASS | PSRR (3 x rms): 100 Hz 51.5 dB, 10 kHz 21.2 dB |
-| leakage_drift_mc | extracted | mc_ff_85C_3v6 | - mV/s | <= 1 | FAIL (SimError: /work/wt-refpixel/build/sim/diff_drift_ff_85C_3v6_) |  |
-| leakage_drift_mc | extracted | mc_tt_85C_3v3 | - mV/s | <= 1 | FAIL (SimError: /work/wt-refpixel/build/sim/diff_drift_tt_85C_3v3_) |  |
-| leakage_drift_mc | schematic | mc_ff_85C_3v6 | 4.396 mV/s | <= 1 | FAIL | mean -0.31, sigma 1.36 mV/s |
-| leakage_drift_mc | schematic | mc_tt_85C_3v3 | 4.377 mV/s | <= 1 | FAIL | mean -0.31, sigma 1.36 mV/s |
-| ph_sensitivity_error | extracted | tt_27C_3v3 | - % | >= -3<= 3 | FAIL (no extracted netlist) |  |
-| ph_sensitivity_error | extracted | ss_85C_3v0 | - % | >= -3<= 3 | FAIL (no extracted netlist) |  |
-| ph_sensitivity_error | extracted | ff_-40C_3v6 | - % | >= -3<= 3 | FAIL (no extracted netlist) |  |
-| ph_sensitivity_error | extracted | ff_85C_3v6 | - % | >= -3<= 3 | FAIL (no extracted netlist) |  |
-| ph_sensitivity_error | schematic | tt_27C_3v3 | -0.3274 % | >= -3<= 3 | PASS | single-ended -0.33 %, ripple 35.3 mVpp |
-| ph_sensitivity_error | schematic | ss_85C_3v0 | -0.2523 % | >= -3<= 3 | PASS | single-ended -0.25 %, ripple 31.0 mVpp |
-| ph_sensitivity_error | schematic | ff_-40C_3v6 | -0.4312 % | >= -3<= 3 | PASS | single-ended -0.44 %, ripple 42.2 mVpp |
-| ph_sensitivity_error | schematic | ff_85C_3v6 | -0.3941 % | >= -3<= 3 | PASS | single-ended -0.39 %, ripple 43.7 mVpp |
-| total_quiescent_current | extracted | tt_27C_3v3 | - uA | <= 4 | FAIL (no extracted netlist) |  |
-| total_quiescent_current | extracted | ss_85C_3v0 | - uA | <= 4 | FAIL (no extracted netlist) |  |
-| total_quiescent_current | extracted | ff_-40C_3v6 | - uA | <= 4 | FAIL (no extracted netlist) |  |
-| total_quiescent_current | extracted | ff_85C_3v6 | - uA | <= 4 | FAIL (no extracted netlist) |  |
-| total_quiescent_current | schematic | tt_27C_3v3 | 2.469 uA | <= 4 | PASS | brief: 2 uA for one pixel + buffer |
-| total_quiescent_current | schematic | ss_85C_3v0 | 2.524 uA | <= 4 | PASS | brief: 2 uA for one pixel + buffer |
-| total_quiescent_current | schematic | ff_-40C_3v6 | 2.403 uA | <= 4 | PASS | brief: 2 uA for one pixel + buffer |
-| total_quiescent_current | schematic | ff_85C_3v6 | 2.444 uA | <= 4 | PASS | brief: 2 uA for one pixel + buffer |
-| temperature_coefficient | schematic | tt_27C_3v3 | 0.07059 uV/C | <= 13 | PASS | single-ended 4333 uV/C, ripple 38.6 mVpp |
-| temperature_coefficient | schematic | ss_85C_3v0 | 0 uV/C | <= 13 | PASS | single-ended 4332 uV/C, ripple 28.7 mVpp |
-| temperature_coefficient | schematic | ff_85C_3v6 | 0 uV/C | <= 13 | PASS | single-ended 4337 uV/C, ripple 41.0 mVpp |
-| temperature_coefficient_mc | schematic | mc_tt_27C_3v3 | 5.83 uV/C | <= 50 | PASS | single-ended 4343 uV/C (mean) |
-
-Reading it:
-
-* **Typical figures on the schematic are symmetric by construction** (the two paths are the same
-  subcircuits): rejection, PSRR and TC come out at the simulator's resolution. The figures that
-  mean something are the Monte Carlo ones (device mismatch) and, once the buffer signs off, the
-  extracted ones (the layout's own asymmetry).
-* **Temperature:** single-ended +4.33 mV/°C (0.08 pH/°C); differential 0.07 µV/°C typical and
-  **5.8 µV/°C MC (abs(mean) + 3σ of the fitted slope, 30 pairs)**, against 13 µV/°C for the
-  reference paper's compensation (Table 3). Left plot below: single-ended and differential against
-  temperature at tt (schematic); right: the 30 Monte Carlo pairs.
-* **Electrode tone:** 53.8 dB with mismatch (MC 3σ of the relative gain mismatch, 0.07 % σ), above
-  the 40 dB asked. Cp is a bench element equal in both branches: a passivation-capacitance
-  mismatch between the two plates would add to this directly (1 % -> 40 dB) and is not modelled.
-* **Supply:** single-ended the pixel has no supply rejection at all (−7 dB: the ISFET source is
-  vdd, so ripple reaches the output x (Cp + Cf)/Cf); the difference rejects it by matching only:
-  **51.5 dB at 100 Hz but 21.2 dB at 10 kHz with mismatch** (3 x rms over the MC; worst sample
-  24 dB), where the two loops' dynamics differ. The psrr rows hold the typical figure; the Monte
-  Carlo figure is in re_tone_rejection_mc's record and is a known weakness: a 100 mVpp 10 kHz
-  ripple leaves ~9 mVpp (3σ) in out − out_ref (it lies far above the 3.5 Hz read band, so the
-  reader's anti-alias filter must remove it; a supply filter for the pixel's vdd would too).
-* **Drift:** differential hold drift 4.4 mV/s (abs(mean) + 3σ, σ 1.36 mV/s, 30 pairs in two decks) against 1 mV/s:
-  FAILS. The difference removes the common part only, and the pixel's drift with mismatch is not
-  common: the single-ended row isfet_pixel/leakage_drift_mc measures 2.88 mV/s (σ 0.86) in this
-  tree, and two independent pixels give √2 x that σ (1.2 mV/s). Issue 9's work on the pixel's hold sets this
-  row. On the extracted view the pair Monte Carlo stops at the first clock edge ("timestep too
-  small"), exactly as the pixel's own extracted drift Monte Carlo does in this tree.
-* **Quiescent:** 2.40 – 2.52 µA for both paths (the brief's 2 µA is for one pixel + buffer).
-
 ![single-ended and differential against temperature (Monte Carlo)](img/diff_tc_mc.png)
 
+Left: single-ended outputs of both paths and the difference against temperature after a 27 °C
+reset (tt, 3.3 V, schematic, full sweep); below: the 30 Monte Carlo pairs. The single-ended
+outputs move by ~0.37 V over 0–85 °C (+4.34 mV/°C, i.e. 0.08 pH/°C: 3 pH over a 27 → 65 °C
+heating); the difference moves by µV (mismatch only).
+
+## Results (CI corners, `make check`)
+
+Measured in this tree after the rebase on main (`python -m axtrode.bench --mode ci --only diff_` on both
+views, then `python -m axtrode.check`): every row PASS (63 of 63 with sign-off).
+
+| parameter | view | corner | measured | limit | margin |
+|---|---|---|---|---|---|
+| ph_sensitivity_error | schematic | tt_27C_3v3 | -0.005311 | -3..3 | 2.995 |
+| ph_sensitivity_error | schematic | ss_85C_3v0 | -0.004934 | -3..3 | 2.995 |
+| ph_sensitivity_error | schematic | ff_-40C_3v6 | -0.004934 | -3..3 | 2.995 |
+| ph_sensitivity_error | schematic | ff_85C_3v6 | -0.007008 | -3..3 | 2.993 |
+| ph_sensitivity_error | extracted | tt_27C_3v3 | -1.572 | -3..3 | 1.428 |
+| ph_sensitivity_error | extracted | ss_85C_3v0 | -1.576 | -3..3 | 1.424 |
+| ph_sensitivity_error | extracted | ff_-40C_3v6 | -1.568 | -3..3 | 1.432 |
+| ph_sensitivity_error | extracted | ff_85C_3v6 | -1.575 | -3..3 | 1.425 |
+| re_tone_rejection | schematic | tt_27C_3v3 | 197 | 40..- | 157 |
+| re_tone_rejection | schematic | ss_85C_3v0 | 189.2 | 40..- | 149.2 |
+| re_tone_rejection | schematic | ff_-40C_3v6 | 182.2 | 40..- | 142.2 |
+| re_tone_rejection | schematic | ff_85C_3v6 | 223.5 | 40..- | 183.5 |
+| re_tone_rejection | extracted | tt_27C_3v3 | 83.68 | 40..- | 43.68 |
+| re_tone_rejection | extracted | ss_85C_3v0 | 83.68 | 40..- | 43.68 |
+| re_tone_rejection | extracted | ff_-40C_3v6 | 83.68 | 40..- | 43.68 |
+| re_tone_rejection | extracted | ff_85C_3v6 | 83.68 | 40..- | 43.68 |
+| re_tone_rejection_mc | schematic | mc_tt_27C_3v3 | 51.09 | 40..- | 11.09 |
+| psrr_100hz | schematic | tt_27C_3v3 | 188.3 | 40..- | 148.3 |
+| psrr_100hz | schematic | ss_85C_3v0 | 183.7 | 40..- | 143.7 |
+| psrr_100hz | schematic | ff_-40C_3v6 | 179.7 | 40..- | 139.7 |
+| psrr_100hz | schematic | ff_85C_3v6 | 199 | 40..- | 159 |
+| psrr_100hz | extracted | tt_27C_3v3 | 51.57 | 40..- | 11.57 |
+| psrr_100hz | extracted | ss_85C_3v0 | 51.57 | 40..- | 11.57 |
+| psrr_100hz | extracted | ff_-40C_3v6 | 51.57 | 40..- | 11.57 |
+| psrr_100hz | extracted | ff_85C_3v6 | 51.57 | 40..- | 11.57 |
+| psrr_10khz | schematic | tt_27C_3v3 | 167.3 | 40..- | 127.3 |
+| psrr_10khz | schematic | ss_85C_3v0 | 183.8 | 40..- | 143.8 |
+| psrr_10khz | schematic | ff_-40C_3v6 | 185.2 | 40..- | 145.2 |
+| psrr_10khz | schematic | ff_85C_3v6 | 176.1 | 40..- | 136.1 |
+| psrr_10khz | extracted | tt_27C_3v3 | 49.78 | 40..- | 9.776 |
+| psrr_10khz | extracted | ss_85C_3v0 | 48.92 | 40..- | 8.918 |
+| psrr_10khz | extracted | ff_-40C_3v6 | 50.44 | 40..- | 10.44 |
+| psrr_10khz | extracted | ff_85C_3v6 | 49.46 | 40..- | 9.455 |
+| psrr_100hz_mc | schematic | mc_tt_27C_3v3 | 48.67 | 40..- | 8.669 |
+| psrr_10khz_mc | schematic | mc_tt_27C_3v3 | 17.06 | 0..- | 17.06 |
+| temperature_coefficient | schematic | tt_27C_3v3 | 0 | -..13 | 13 |
+| temperature_coefficient | schematic | ss_85C_3v0 | 0 | -..13 | 13 |
+| temperature_coefficient | schematic | ff_85C_3v6 | 0 | -..13 | 13 |
+| temperature_coefficient | extracted | tt_27C_3v3 | 1.953 | -..13 | 11.05 |
+| temperature_coefficient | extracted | ss_85C_3v0 | 1.953 | -..13 | 11.05 |
+| temperature_coefficient | extracted | ff_85C_3v6 | 1.965 | -..13 | 11.04 |
+| temperature_coefficient_mc | schematic | mc_tt_27C_3v3 | 5.515 | -..50 | 44.48 |
+| temperature_coefficient_mc | extracted | mc_tt_27C_3v3 | 12.67 | -..50 | 37.33 |
+| leakage_drift_mc | schematic | mc_ff_85C_3v6 | 0.7253 | -..1 | 0.2747 |
+| leakage_drift_mc | schematic | mc_tt_85C_3v3 | 0.6315 | -..1 | 0.3685 |
+| leakage_drift_mc | extracted | mc_ff_85C_3v6 | 0.6505 | -..1 | 0.3495 |
+| leakage_drift_mc | extracted | mc_tt_85C_3v3 | 0.5952 | -..1 | 0.4048 |
+| total_quiescent_current | schematic | tt_27C_3v3 | 2.508 | -..4 | 1.492 |
+| total_quiescent_current | schematic | ss_85C_3v0 | 2.549 | -..4 | 1.451 |
+| total_quiescent_current | schematic | ff_-40C_3v6 | 2.459 | -..4 | 1.541 |
+| total_quiescent_current | schematic | ff_85C_3v6 | 2.472 | -..4 | 1.528 |
+| total_quiescent_current | extracted | tt_27C_3v3 | 2.523 | -..4 | 1.477 |
+| total_quiescent_current | extracted | ss_85C_3v0 | 2.535 | -..4 | 1.465 |
+| total_quiescent_current | extracted | ff_-40C_3v6 | 2.527 | -..4 | 1.473 |
+| total_quiescent_current | extracted | ff_85C_3v6 | 2.502 | -..4 | 1.498 |
+
+Reading it: the typical schematic figures are symmetric by construction (the two paths are the
+same subcircuits: rejection, PSRR and TC at the simulator's resolution); the figures that mean
+something are the Monte Carlo ones (device mismatch) and the extracted ones (the layout's own
+asymmetry: tone 83.7 dB, PSRR 51.6 / 49–50 dB, TC 1.95 µV/°C). The extracted pH slope is 1.6 %
+below design in BOTH paths (fg's parasitic capacitance to the plate's surroundings), inside
+the ±3 % row. Records hold the single-ended figures beside each (e.g. single-ended TC
++4.34 mV/°C schematic, +8.7 to +9.0 mV/°C extracted; single-ended PSRR −7 to −10 dB).
+
+## Supply rejection at 10 kHz with mismatch: a limit of the two buffers
+
+With mismatch the difference rejects a 10 kHz vdd ripple by only **17.1 dB** (3 × rms over 30
+samples; worst sample 18.1 dB), against 48.7 dB at 100 Hz. Splitting the path
+(`build/inv`, same seeds, rms of the 30 samples, per V of ripple at 10 kHz):
+
+| node pair | rms of the difference | single-ended |
+|---|---|---|
+| pixel outputs pix_out − ref_out | 0.0044 | 2.32 |
+| buffer inputs buf_in − buf_in_ref (after the isolation pfets) | 0.0128 | 2.41 |
+| pads out − out_ref | 0.0467 | 2.50 |
+
+So the two pixels match to 0.19 % at 10 kHz (37.7 dB alone), the isolation pfets add ~0.5 %,
+and the two buffers ~1.8 %. Hand analysis: every path carries the ripple single-ended with
+A_se = (Cp + Cf)/Cf ≈ 2.3 (the ISFET's source is vdd while its gate is coupled to the
+ground-referenced electrode), and at 10 kHz the buffer (with the isolation R ahead of it) is
+near its output pole and the lightly damped pixel + buffer resonance at ~20–30 kHz (single-ended
+2.5 at 10 kHz, 3.0 at 18 kHz): there |H| rises as ~1 + (f/f_n)², and its sensitivity to the
+output-stage bias and gm, ∂ln|H|/∂ln f_n ≈ 2 (f/f_n)² ≈ 0.08, turns the class-AB output
+stage's quiescent-current mismatch (tens of % at these currents) into a 1–2 % transfer
+mismatch. PSRR_diff ≈ −20 log10(A_se · 3σ_δ) ≈ −20 log10(2.5 × 3 × 0.019) ≈ 17 dB, as measured.
+At 100 Hz the same paths are flat (|H| − 1 < 0.1 %) and the difference is set by the pixels'
+capacitor ratios: 48.7 dB.
+
+It is a circuit limit of this read-out, not of a single element: improving it needs the buffer's
+output pole well above 10 kHz (more quiescent current in both buffers: the brief's 2 µA budget),
+or the ripple kept out of the pixels (a supply filter: ~1 nF at 100 kΩ for a 1.6 kHz corner, far
+too large on chip), or an on-chip difference stage before the buffers (its own CMRR, offset and
+noise rows). None is worth it for a tone three decades above the 3.5 Hz read band: the
+**psrr_10khz_mc** row's limit (≥ 0 dB: the difference must not amplify the ripple) comes from
+the reader chain, whose analog anti-alias filter must take ≥ 40 dB off 10 kHz (an interface
+requirement written here: e.g. 2nd order at ≤ 100 Hz), which brings the 17 mVpp (3σ) a
+100 mVpp ripple leaves at the pads under 0.2 mVpp, inside the 1 mVpp budget. The on-chip 40 dB of
+the typical `psrr_10khz` row (symmetric paths; the layout's own asymmetry on the extracted view)
+is kept; with mismatch it is **not** met, and this section says so. `psrr_100hz_mc` holds the
+in-band figure to the full 40 dB.
+
+## Other findings
+
+* **Temperature:** differential TC with mismatch 5.5 µV/°C (schematic) and 10–13 µV/°C
+  (extracted), against 13 µV/°C for the reference paper's compensation (Table 3). On the
+  extracted view the single-ended TC is ~+9 mV/°C against 4.3 on the schematic: the extracted
+  fg carries the plate's parasitic capacitance, which raises the (C_fg,total)/Cf multiplier of
+  the Vsg shift; the difference scales with it.
+* **Electrode tone:** 51.1 dB with mismatch (schematic, 3σ of the relative gain mismatch);
+  83.7 dB typical on the extracted read-out (the layout's asymmetry: a capacitor-ratio
+  difference, so the same at every process corner). Cp is a bench element equal in both
+  branches: a passivation-capacitance mismatch between the two plates would add to this
+  directly (1 % → 40 dB) and is not modelled.
+* **Drift:** with main's offset-cancelled replica the differential hold drift passes (it failed at
+  4.4 mV/s with the old pixel): two independent pixels' drifts subtract, σ√2 of one pixel's.
+* **Quiescent:** 2.46 – 2.55 µA for both paths (the brief's 2 µA is for one pixel + buffer).
+* **Stability:** the ~45 kHz limit cycle of pixel + buffer at max load that this read-out found
+  first is gone with main's isolation pfet: the peak-to-peak over every read window
+  (`ripple_pp_max_mV` in the records) is µV on the schematic and < 0.05 mV extracted.
 
 ## Planted fault (`axtrode/faultlib/diff_faults.py`)
 
@@ -179,29 +235,36 @@ Reading it:
 read-out netlist only; the sensing pixel untouched). No single-ended check sees it: isfet_pixel
 and isfet_frontend are unchanged, and the reference pixel is never read alone. Its gain Cp/Cf
 rises by 4/3, so the electrode tone no longer cancels: `re_tone_rejection` (diff_ac,
-tt_27C_3v3) falls from 196 dB to 9.5 dB against ≥ 40 dB -- caught. (The
-temperature coefficient would catch it too: the reference's (Cp + Cf)/Cf multiplier of the Vsg
-shift differs.)
-
-## Stability: pixel + buffer at max load (found here, not fixed)
-
-Reading both paths of a nominally identical pair exposed a limit cycle of the existing
-pixel + buffer combination: with the buffer at `max_load` (column + pad, 14 pF), the isfet_frontend
-netlist (no change of mine) oscillates at ~45 kHz after reset, 10 – 15 mVpp at pix_out at
-tt_27C_3v3 (growing over 2 ms), ~34 mVpp at ff_-40C_3v6, ~12 mVpp at ff_85C_3v6, decaying at
-ss_85C_3v0; with `min_load` it rings and decays (7 → 1.4 mVpp in 2 ms). The buffer alone with a
-1 GΩ source is stable, and the pixel alone is stable; the pixel's stability rows break its loop
-with the output unloaded, the buffer's with an ideal source, so neither sees the coupled loop.
-The two paths' limit cycles are not in phase, so an instantaneous sample of out − out_ref carries
-mV of ripple; the benches here read 1 ms means (the reader's band is 2 mHz – 3.5 Hz) and record
-the ripple. This belongs to the front-end (issue 8): it needs a loop-gain bench of the pixel with
-the buffer on its output and a fix (pixel output compensation or buffer input isolation).
+tt_27C_3v3) falls from 197 dB to ~10 dB against ≥ 40 dB -- caught
+(`python -m axtrode.faults --only diff_ref_cf_missized`, 22 s).
 
 ## Sign-off
 
-`isfet_refpixel` is clean (every count 0). `isfet_diff`: LVS, KLayout (all four decks), antenna
-and ring check clean; Magic reports 88 LU.2/LU.3 (tap within 15 µm of diffusion) errors, exactly
-twice the 44 that `classab_buffer` itself has in this tree (each front-end copy carries its
-buffer's). Until the buffer is fixed the read-out's PEX netlist is not published, so its
-extracted-view rows (except the pair-based drift and temperature Monte Carlo, which use the
-published isfet_pixel and isfet_refpixel PEX netlists) record "no extracted netlist".
+`isfet_refpixel` and `isfet_diff` are clean: Magic and KLayout DRC, the kit's pin-label and
+zero-area decks, LVS (unique match, pins matched, no property errors), antenna and ring check all
+0 (the 88 LU errors of the earlier read-out were the buffer's, fixed on main). The read-out's PEX
+netlist (290 R on fg/pix_out/out of both paths, 1602 C) is published and used by the extracted
+rows; Magic wraps its 15 pins onto a `+` line, which signoff/flow.py's write_pex now reads.
+
+## CI cost
+
+Every diff bench, both views, empty simulation cache (`AXTRODE_SIMCACHE=0`), on this shared
+8-core machine with other jobs running (load 3–7), each bench at most 2 ngspice processes:
+
+| bench | schematic | extracted |
+|---|---|---|
+| diff_ac (4 corners + MC 30 samples on the schematic) | 51.8 s | 28.2 s |
+| diff_ph (4 corners) | 20.3 s | 32.7 s |
+| diff_tc (3 corners + pair MC 30) | 56.5 s | 149.2 s |
+| diff_drift (2 drift corners x 30 pairs, 5 s holds) | 22.5 s | 103.7 s |
+| total | 151 s | 314 s |
+
+**7 min 46 s wall, 18.0 CPU-min (ngspice runs ~1.3 threads a process) -- over the 6 min
+asked.** Before this pass the same set cost 8.3 min for the schematic view alone and the
+extracted transients did not finish (one staircase > 15 min). What is left, largest first:
+the extracted pair Monte Carlo of the temperature coefficient (~95 s: 6 decks x 2 passes, the
+PEX pixels' transient cost grows faster than linearly with the deck) and the extracted drift
+pairs (104 s, the 5 s hold of the row's conditions). Further cuts that would keep the rows: one
+pass-1 op deck for all 30 pairs (saves 5 model loads and ops), or the extracted drift and
+temperature MC on one deck per corner once the PEX pixel deck scales. Long forms (seven
+temperatures, 1.5 ms holds) run with `--mode full` (`make characterize`).
