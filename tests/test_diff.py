@@ -63,3 +63,20 @@ def test_fault_substitution_touches_only_the_reference_pixel():
     n = lambda t, c: len(re.findall(r"(?im)^XCf_\d+\s", _body(t, c)))
     assert n(bad, dd.PIXEL) == n(text, dd.PIXEL)
     assert n(bad, dd.REFPIXEL) == n(text, dd.REFPIXEL) - 1
+
+
+def test_sense_netlist_ties_both_replicas_only():
+    from axtrode.benchlib import diff as D
+    text = D.sense_netlist(dd.render()).read_text()
+    ties = re.findall(r"(?im)^lsense_vxg\d+\s+(\S+)\s+(\S+)\s", text)
+    assert sorted(ties) == [("vxg", "vx"), ("vxg", "vx")]       # one in each pixel, none in the buffer
+
+
+def test_c_only_netlist_merges_resistors(tmp_path):
+    from axtrode.benchlib import diff as D
+    src = tmp_path / "x.spice"
+    src.write_text(".subckt isfet_diff a out\nR0 out out.t1 5\nR1 out.t1 out.n2 7\n"
+                   "X0 out.n2 a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\nC0 out.t1 vss 1f\n.ends\n")
+    t = D.c_only_netlist(src).read_text()
+    assert not re.search(r"(?m)^R", t)
+    assert "X0 out a vss vss sky130_fd_pr__nfet_g5v0d10v5" in t and "C0 out vss 1f" in t
