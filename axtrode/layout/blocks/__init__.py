@@ -12,7 +12,7 @@ from ... import netlist
 from ..kit import LAYOUT_DIR
 from .common import lvs_schematic, subckt_pins
 
-BLOCKS = ("isfet_pixel", "isfet_refpixel", "classab_buffer", "isfet_frontend", "isfet_column")   # `make layout`
+BLOCKS = ("isfet_pixel", "isfet_refpixel", "classab_buffer", "isfet_frontend", "isfet_diff", "isfet_column")   # `make layout`
 WIP = ()                              # generated only when asked for by name (not signed off clean yet)
 # composites whose canvas is cached like the buffer's (the column routes ~10 min; its planted
 # layout faults start from the same canvas): the key covers the blocks' generators too
@@ -32,11 +32,14 @@ def _builder(cell):
     if cell == "isfet_column":
         from .column import build
         return build
+    if cell == "isfet_diff":
+        from .diff import build
+        return build
     raise KeyError(f"no block generator {cell!r}")
 
 
 _MODULE = {"isfet_pixel": "pixel.py", "isfet_refpixel": "pixel.py", "classab_buffer": "buffer.py", "isfet_frontend": "frontend.py",
-           "isfet_column": "column.py"}
+           "isfet_column": "column.py", "isfet_diff": "diff.py"}
 
 
 def _source_hash(cell: str, text: str) -> str:
@@ -67,6 +70,9 @@ def block_canvas(cell, text: str):
     return cv
 
 
+BUILT = {}     # cell -> (canvas, meta) generated in this process (generate() pops meta['lvs'])
+
+
 def generate(only=None, folder: Path = LAYOUT_DIR):
     out = []
     for cell in BLOCKS + WIP:
@@ -76,6 +82,8 @@ def generate(only=None, folder: Path = LAYOUT_DIR):
         rendered = netlist.render(cell).read_text()
         cv = (block_canvas(cell, rendered) if cell in ("classab_buffer",) + CACHED_COMPOSITES
               else _builder(cell)(cell))
+        if hasattr(cv, "meta"):    # isfet_diff places isfet_frontend's canvas of this same run
+            BUILT[cell] = (cv, dict(cv.meta))
         lvs_text = cv.meta.get("lvs") if hasattr(cv, "meta") else None
         if lvs_text:        # isfet_frontend: both blocks with their dummies + the top cell
             rendered = lvs_text

@@ -13,8 +13,13 @@ One SKY130 IP block for a point-of-care pH reader:
   a limit cycle; the re-sized buffer no longer does, the pfet stays as margin:
   `axtrode/sizing/frontend.py`, `axtrode/faultlib/frontend_faults.py`). Sign-off per cell:
   `docs/signoff.md`.
-- Phase 2: **isfet_refpixel** (the pixel facing a reference chamber) and **isfet_column** (8 pixels,
-  row switches, a static 3-to-8 decoder and the buffer, laid out at the pixel pitch: `docs/column.md`).
+- **isfet_refpixel** — the pixel whose plate faces a reference chamber (buffered solution): the
+  pixel's circuit and generator under its own name, signed off as its own cell (docs/diff.md).
+- **isfet_diff** — the differential read-out: sensing pixel and reference pixel, each through
+  its own classab_buffer to a pad, the difference taken off-chip; it cancels temperature, the
+  reference electrode's disturbances and supply ripple common to both paths (docs/diff.md).
+- **isfet_column** — 8 pixels sharing a column line through row switches, a static 3-to-8 decoder
+  and the buffer, laid out at the pixel pitch (docs/column.md).
 
 ## The two commands
 
