@@ -21,7 +21,8 @@ monte_carlo:
   # "Offset"): ff/fs hot (the systematic part grows hot), ss/sf cold (sigma grows cold; their hot
   # systematic is small), tt at 27 C (above both -40 C and 85 C)
   mismatch_corners: [tt_27C_3v3, ss_-40C_3v3, ff_85C_3v3, sf_-40C_3v3, fs_85C_3v3]
-  seed: 20261216           # fixed: sample i is drawn with `setseed seed+i; mc_source` (axtrode/ngspice.py)
+  seed: 20261216           # fixed: op/ac samples draw `setseed seed+i; mc_source` (axtrode/ngspice.mc_control); the
+                           # hold-drift decks (many pixels a deck) use `.option seed=seed+j` for deck j (benchlib/pixel.drift_mc)
   ci_samples: 30
   # buffer offset in CI: 60 samples (the first 60 of the 200, same seeds). At the worst corner
   # (ff_mm 85 C: |mean| + 3 sigma = 1.65 mV at 200, sigma 0.41 mV) the figure's 95 % half-width at

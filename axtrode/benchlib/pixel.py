@@ -585,7 +585,7 @@ def _ph_corner(c: Corner, net: Path, view: str):
 
 # ---------------------------------------------------------------- 4. leakage hold
 L_PARAMS = [("leakage_drift", "mV/s")]
-HOLD_S = 5.0
+HOLD_S = 5.001    # end of the hold (s): phi1 opens at 1 ms, so every pixel holds a full 5 s
 FIT_FROM_S = 0.01   # from 9 ms after the switch opens (the charge-injection pedestal settles in us)
 LEAK_OPTS = ".option gmin=1e-22 abstol=1e-18 reltol=1e-5 vntol=1e-9 method=gear\n"
 # many pixels in one deck (Monte Carlo), and the staircase with the diode faults, fail the

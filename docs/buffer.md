@@ -309,7 +309,7 @@ Same benches, selected figures at the slow-pfet corners ss_85C_3v0 / sf_85C_3v0:
 | nfet W/4 | 55.9 / 53.8 | 12.3 / 13.8, 13.2 / 15.4 | 20.3 / 20.2 | 93 / 109 |
 | nfet W/10 | 55.2 / 53.6 | 12.7 / 14.3, 13.6 / 15.5 | 20.3 / 4.6 | 36 / 44 |
 
-The nfet faults are caught, but thinly (15.4 / 15.5 % against 15 %, at sf 85 °C only): with the
+(Superseded: see "Later" below.) The nfet faults were caught, but thinly (15.4 / 15.5 % against 15 %, at sf 85 °C only): with the
 class-AB loop setting the output quiescent current, a narrower MON keeps its gm (weak inversion)
 and mainly loses drive, which the load (≤ 0.2 µA DC into 10 MΩ, 14 pF) does not ask for; a sink
 row reasoned from the load would sit far below the 36 µA left at W/10. The issue's "PM 54° → 45°"
@@ -334,7 +334,7 @@ The four CI corners of `spec/corners.yaml` plus, on the rows where the figure is
 phase margin (min and max load), gain margin, UGF and both overshoot rows also at `sf_85C_3v0`
 (slow pfet, fast nfet, hot, low supply: lowest PM, 56.2° at max load, highest overshoot 12.2 / 13.7 %)
 and `fs_-40C_3v6`; the offset row at every section's mismatch twin at its worst temperature
-(`monte_carlo.mismatch_corners`: tt 27 °C, ss/ff/sf/fs 85 °C), 60 samples. Peak source current is
+(`monte_carlo.mismatch_corners`: tt 27 °C, ss/sf −40 °C, ff/fs 85 °C), 60 samples. Peak source current is
 worst at the slow-pfet corners ss_85C_3v0 (in CI) and sf_85C_3v0 (20.4 µA both).
 
 ## Extracted loop gain on a Magic extraction (deliverable 5, development run)
@@ -361,8 +361,9 @@ model load and one nominal `op` per deck.
 
 * Offset: worst |mean| + 3σ 1.65 mV (ff_mm 85 °C, Vin 0.4 V, 200 samples) against 2.0 mV.
   The stability/step table above ("Measured figures") predates CC 48 and the offset changes; the
-  current figures at the worst corners are in "Planted faults" and "CI corners". The nfet faults are
-  caught only by 0.4–0.5 % of overshoot at sf 85 °C.
+  current figures at the worst corners are in "Planted faults" and "CI corners". The output nfet
+  at W/4 or W/10 is not caught by any row of this table ("Later" under "Planted faults"): only its
+  drawn form is, by LVS.
 * output_swing_high is referred to the nominal supply (above). A cleaner table would state the
   row as a headroom (VDD − top ≤ 0.2 V); that is a spec change for the table's owner, not mine.
 * No constant-gm input stage: gm (so UGF) changes ≈ 1.9× over the common mode; measured UGF is

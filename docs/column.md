@@ -43,8 +43,10 @@ reset would need a gated phi1 per row (more devices and lines in the pitch) and 
 reset transient on one row while its neighbours are being read. So `phi1` is a column (and
 array) signal, as `vref`.
 
-The reference pixel of phase 2a (branch refpixel) has not landed on main; the column has eight
-sensing rows. A ninth row is one more `Xpix`/`XRS`/`XDEC` triple and a 4-bit address.
+The reference pixel of phase 2a landed after this column was laid out (`isfet_refpixel`, read
+differentially through its own buffer in `isfet_diff`, docs/diff.md); the column still has eight
+sensing rows. Putting the reference in the column is a ninth row (one more `Xpix`/`XRS`/`XDEC`
+triple), a 4-bit address and a re-layout; until then the array's reference is the `isfet_diff` pair.
 
 ## Benches (both views, the four CI corners)
 

@@ -91,10 +91,10 @@ Where it comes from and what was done:
   trunk in the 3 um strip outside the plate or under a vss met3/met4 shield; or the sizing
   can absorb the measured +1.6 % in Cf.
 
-Stability bench on the extracted view: its loop break edits the line `XM1 o1 d ...`; the PEX
-netlist names devices X0.. and the internal net d is unnamed, and M1 is two cross-coupled
-halves, so that bench cannot break the loop in the PEX netlist as written (the designers'
-bench would need to break every device whose gate is the ISFET drain net).
+Stability bench on the extracted view: the loop is broken by connectivity, not by device name
+(`benchlib/pixel.probe_netlist`): every nfet whose gate is on the ISFET drain net (the OTA input
+device, all fingers, whatever Magic calls them) gets its gate moved to the probe node, so the same
+bench runs on the rendered and on the extracted netlist.
 
 ## classab_buffer: signed off (all counts zero), area 22 735 um^2 (row <= 24 000)
 

@@ -314,7 +314,6 @@ All 113 bench figures pass on both views (123 with the sign-off counts).
   | after, schematic | tt_mm 65 C 3.3 V | 200 | -0.001 | 0.003 | 0.010 | 0 | 0.01 |
   | after, schematic (CI) | ff_mm / tt_mm 85 C | 30 | 0.048 / 0.035 | 0.134 / 0.116 | 0.375 / 0.299 | 0 | 0.45 / 0.38 |
   | after, extracted (CI) | ff_mm / tt_mm 85 C | 30 | 0.125 / 0.139 | 0.141 / 0.129 | 0.429 / 0.419 | 0 | 0.55 / 0.53 |
-EXTRA200
 
   The extracted view is ~20 % worse than the schematic (0.55 / 0.53 vs 0.45 / 0.38 in CI), as a
   mean (0.13 vs 0.04 mV/s), not a sigma: its sampling error is ~0.6 mV (the phi1b wire couples 0.4 fF onto `vxg`, and fg's own injection
