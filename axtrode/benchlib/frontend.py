@@ -44,7 +44,15 @@ def netlist_for(view: str) -> Path | None:
 
 
 def _tag(net: Path) -> str:
-    return "_pex" if net == PEX else ""
+    """Deck-name suffix: '' for the rendered schematic, '_pex' for the extracted view, else a
+    hash of the path (a faulted copy), so a planted fault running beside the flow never writes
+    into the real netlist's deck folder (the datasheet plots read those waveforms)."""
+    if net == PEX:
+        return "_pex"
+    if net == netlist.OUT / f"{fe.CELL}.spice":
+        return ""
+    import hashlib
+    return "_" + hashlib.sha1(str(net).encode()).hexdigest()[:8]
 
 
 def wrapper(net: Path) -> str:
@@ -125,13 +133,18 @@ def _gain(c: Corner, net: Path, view: str):
 
 # ---------------------------------------------------------------- pH steps at the buffer output
 P_PARAMS = [("ph_sensitivity_error", "%"), ("ph_linearity_error", "mV")]
+# one reset-and-settle slot before the first step: on the extracted front-end at ff -40 C the DC
+# operating point fails (gmin and source stepping) and the transient op's end state sits 15.6 mV
+# below the reset level every later slot returns to, so a step read in the first slot measured the
+# start-up (-79.5 instead of -104.4 mV for 2 pH), not the pixel and buffer
+PH_LEAD = px.PH_WIN
 
 
 def _ph(c: Corner, net: Path, view: str):
     def go():
-        win, pwl, times = px.ph_stimulus()
+        win, pwl, times = px.ph_stimulus(lead=PH_LEAD)
         deck = (header(c, net) + px.clocks(c, win) + "vre re 0 dc 1.65\n" + dut("max_load", f"pwl({pwl})") +
-                f".control\ntran 5u {len(px.PH_STEPS) * px.PH_WIN:.6g} 0 5u\n" + px.ph_meas("out", times) +
+                f".control\ntran 5u {PH_LEAD + len(px.PH_STEPS) * px.PH_WIN:.6g} 0 5u\n" + px.ph_meas("out", times) +
                 "\n.endc\n.end\n")
         m, _ = ngspice.run(deck, f"fe_ph_{c.name}{_tag(net)}")
         err, lin, det = px.ph_figures(m)

@@ -504,15 +504,19 @@ PH_STEPS = (5, 6, 8, 9)
 PH_WIN = 4e-3
 
 
-def ph_stimulus():
+def ph_stimulus(lead: float = 0.0):
     """The pH-step stimulus (shared with the front-end bench): reset windows (phi1 high at the
-    start of each step slot), the Vchem PWL and the (before, settled) sample times per step."""
+    start of each step slot), the Vchem PWL and the (before, settled) sample times per step.
+    lead > 0: a first slot of that length with a reset and no step, so the first measured step
+    starts from a settled reset, not from the simulator's initial point (where the DC operating
+    point fails to converge, ngspice's transient op leaves a state one 0.2 ms reset does not
+    restore: docs/layout_blocks.md, front-end benches)."""
     s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
-    win = [(i * PH_WIN, i * PH_WIN + 0.2e-3) for i in range(len(PH_STEPS))]
+    win = [(0.0, 0.2e-3)] * (lead > 0) + [(lead + i * PH_WIN, lead + i * PH_WIN + 0.2e-3) for i in range(len(PH_STEPS))]
     pts = [(0.0, 0.0)]
     times = []
     for i, ph in enumerate(PH_STEPS):
-        t0 = i * PH_WIN
+        t0 = lead + i * PH_WIN
         v = s * (ph - 7)
         pts += [(t0 + 0.5e-3, 0.0), (t0 + 0.51e-3, v), (t0 + 3.5e-3, v), (t0 + 3.51e-3, 0.0)]
         times.append((t0 + 0.45e-3, t0 + 3.4e-3))

@@ -188,3 +188,17 @@ docs/signoff.md. Size: the buffer below (92.7 x 245.3 um) plus the pixel strip a
 height row is the pixel's 70 um + gap + the buffer's 24 000 um^2 budget over its drawn 93 um
 width (331 um; the draft 260 um assumed a 127 um wide buffer); the area row (30 000 um^2) holds
 the total. Measured figures: docs/signoff.md.
+
+### Front-end benches: the first pH step starts from a settled reset
+
+`frontend_ph_step` (pH 5, 6, 8, 9 steps at the buffer output, max load) gives each step a 4 ms
+slot that opens with a 0.2 ms reset. On the extracted front-end at ff -40 C 3.6 V the DC operating
+point does not converge (dynamic and true gmin stepping and source stepping fail, with one ngspice
+thread as the benches run it) and ngspice falls back to a transient op; that end state is not the
+reset equilibrium: the first slot's baseline read 2.4812 V where every later reset returns to
+2.4968 V, and the first step (2 pH, -104.4 mV expected) read -79.5 mV, failing ph_sensitivity_error
+(-10.9 %) and ph_linearity_error (9.96 mV) at that corner only (CI run of 2026-12-16; the other
+three extracted corners and all schematic ones read -104.4 mV). The bench now opens with one
+extra 4 ms slot (reset, no step; `frontend.PH_LEAD`) before the four measured ones: the figure is
+the pixel-and-buffer step response, not the simulator's start-up. The other three slots were
+already right (the 6, 8, 9 steps read -52.15, +52.26, +104.47 mV at that corner).
