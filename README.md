@@ -62,10 +62,12 @@ no limit, not held by `make check`, skipped by `make test` (`AXTRODE_INFO=0`).
 supplies and >= 200 Monte Carlo samples. The default (`MODE=ci`) holds every figure at the four CI
 corners of `spec/corners.yaml` and a short fixed-seed Monte Carlo. CI (`.ci/run`) runs `make test`:
 `pytest -m "not pipeline"` (unit tests; the tests that need a whole flow run are marked `pipeline` and
-run by `make pytest-all`), then `flow-ci` (benches, layout, sign-off, extracted benches -- every step runs,
-failures are collected), then `python -m axtrode.check` (every figure of every row against the table at
-the CI corners and the fixed-seed Monte Carlo; any FAIL or unmeasured figure fails), then `make faults`.
-It prints `make test: PASSED` or `FAILED` and exits accordingly.
+run by `make pytest-all`) and the schematic benches, with `make layout` running beside them; then
+sign-off and the extracted benches, with `python -m axtrode.faults` (every planted fault) running
+beside them on its own copies; then `python -m axtrode.check` (every figure of every row against the
+table at the CI corners and the fixed-seed Monte Carlo; any FAIL or unmeasured figure fails). Every
+step runs even when an earlier one failed; the faults' log is printed last. It prints
+`make test: PASSED` or `FAILED` and exits accordingly.
 
 Both commands first build a virtualenv in `.venv` (numpy, PyYAML, klayout, matplotlib, pytest from
 PyPI) and then check the machine: they stop with a message naming what is missing among
@@ -116,26 +118,27 @@ workers): 76 s, 396 s and 422 s against 107 s, 460 s and 427 s predicted from th
 **TODO (lead): replace this estimate with the measured full run: `build/characterize/timing.json` holds
 the wall time, the core count and every job's time.**
 
-CI budget: `make test` took ~105 CPU-min here (CPU-seconds on the loaded machine run long: perhaps
-~60 % of that on an idle one), so ~30-52 min on 2 idle cores -- near the 60-min budget -- and it grows once the buffer's PEX netlist is published again (its extracted
-benches and the front-end's, ~25 min wall here on the schematic view, did not run), which may take it
-over the budget: the lead should time `make test` on the merged tree. The largest single
-item is the buffer offset Monte Carlo (19 min wall: 5 mismatch corners x 30 samples x 3 input levels,
-one operating point each with gmin stepping).
-
-Measured on the merged tree (2026-12-16 11:01-12:20, fresh clone, 8 cores, lightly shared): unit
-tests 8 min; schematic benches 9 min; `make layout` 23 min (one process: the buffer ~10 min, the
-front-end's joins, the kit sweep); sign-off 5 min; extracted benches: buffer 25 min of which the
-offset Monte Carlo took 19.5 min with its five mismatch corners one after another (since run side by
-side: ~5 min), front-end quiescent 8 min with branch-form R in an op (since plain R: 17 s), front-end
-tone and pH transients ~6 min each; then `make check` and the planted faults. CI's own limit on this
-machine is 120 min; the brief's 60 min on 2 cores is not met today -- the next savings are the layout
-(blocks in parallel, the front-end reusing the buffer's routed canvas) and the faults.
+CI budget, measured on the whole tree (2026-12-16, `bash .ci/run` on a fresh clone with `../shared`
+beside it, this 8-core machine otherwise idle): **62 min wall** (16:51-17:53). Unit tests 5 min;
+schematic benches 8 min (every bench 6-56 s); `make layout` 6 min beside them (one process, every
+block); sign-off of 16 cells 4 min; extracted benches 44 min, of which three decks dominate:
+`buffer_offset` (five mismatch corners x 60 samples, 10 min beside the planted faults),
+`frontend_gain` (6.6 min) and `frontend_ph_step` (11 min; 15.7 min with the lead-in slot) -- the
+extracted front-end at ff -40 C, whose DC operating point fails gmin and source stepping and falls
+back to a transient op that takes ~10 min alone; the planted faults (33) ran beside sign-off and
+the extracted benches, 20 min. The same command pinned to 2 cores (`taskset -c 0,1`) had, after 41
+min, finished the unit tests (9.5 min) and the schematic benches up to `frontend_gain` (29 min;
+`diff_ac` alone 11 min): the brief's 60 min on 2 cores is **not met** (an estimate from those parts:
+2.5-3.5x the 8-core wall). The next savings, largest first: a converging DC operating point for the
+extracted front-end (a nodeset from the plain-R extraction, whose op converges in seconds; ~25 min
+of deck time on 2 cores), the buffer offset's extracted Monte Carlo (one op per sample: fewer,
+larger decks), and the faults that re-run whole benches (the buffer's loop gain + steps at six
+corners for two netlists).
 
 Scaling with cores: `make` and `make test` run the benches corner-parallel (the four CI corners: up to
 4 processes per bench, Monte Carlo split over 2 workers) and the layout and sign-off mostly serially, so
-they use up to ~4 cores and gain little beyond; the CPU time above divided by the cores, plus the ~17 min
-of layout and sign-off, is the floor. `make characterize` scales with the cores (`JOBS=n`).
+they use up to ~4 cores and gain little beyond; the CPU time above divided by the cores, plus the ~10 min
+of layout and sign-off (8-core figure), is the floor. `make characterize` scales with the cores (`JOBS=n`).
 
 ## Where things are (the flow, left to right)
 
