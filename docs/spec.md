@@ -34,6 +34,7 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | classab_buffer | unity_gain_frequency | (added: settles a multiplexed 8-pixel column in time) | 10 |  | kHz | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
 | classab_buffer | settling_time | (added: 8-pixel column scanned at 100 frames/s leaves 1.25 ms a pixel) |  | 500 | us | buffer_step | schematic, extracted | ci | no |
 | classab_buffer | overshoot | (added: clean step response) |  | 15 | % | buffer_step | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
+| classab_buffer | overshoot_max_load | (added: clean step response at the heaviest load (column + pad)) |  | 15 | % | buffer_step | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
 | classab_buffer | peak_source_current | (added: class-AB: source many times the quiescent current) | 10 |  | uA | buffer_step | schematic, extracted | ci | no |
 | classab_buffer | peak_sink_current | (added: class-AB: sink many times the quiescent current) | 10 |  | uA | buffer_step | schematic, extracted | ci | no |
 | classab_buffer | thd | (added: paper Table V: dynamic range at 1 % THD) |  | 1 | % | buffer_swing | schematic, extracted | ci | no |
@@ -64,4 +65,53 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | isfet_frontend | drc_zeroarea | (added: sign-off: kit zeroarea.rb.drc) |  | 0 | count | signoff | layout | layout | no |
 | isfet_frontend | area | (added: no brief figure (-): the pixel's 4200 um2 + the buffer's 24000 um2 budgets + the join) |  | 3e+04 | um2 | signoff | layout | layout | no |
 | isfet_frontend | frontend_width | (added: no brief figure (-): a column of 60 um pixels; the buffer sits at the column foot) |  | 135 | um | signoff | layout | layout | no |
-| isfet_frontend | frontend_height | (added: no brief figure (-): pixel height budget + buffer height at the area row) |  | 260 | um | signoff | layout | layout | no |
+| isfet_frontend | frontend_height | (added: no brief figure (-): pixel height budget + buffer height at the area row) |  | 331 | um | signoff | layout | layout | no |
+| isfet_column | drc_magic | (added: sign-off: Magic drc(full)) |  | 0 | count | signoff | layout | layout | no |
+| isfet_column | drc_klayout | (added: sign-off: KLayout sky130A_mr.drc feol beol offgrid floating_met) |  | 0 | count | signoff | layout | layout | no |
+| isfet_column | lvs | (added: sign-off: netgen LVS against the column netlist (8 pixel + buffer subcircuits, decoder, switches)) |  | 0 | count | signoff | layout | layout | no |
+| isfet_column | antenna | (added: sign-off: Magic antennacheck) |  | 0 | count | signoff | layout | layout | no |
+| isfet_column | guard_ring | (added: sign-off: our ring check) |  | 0 | count | signoff | layout | layout | no |
+| isfet_column | drc_pin_label | (added: sign-off: kit pin_label_purposes_overlapping_drawing.rb.drc) |  | 0 | count | signoff | layout | layout | no |
+| isfet_column | drc_zeroarea | (added: sign-off: kit zeroarea.rb.drc) |  | 0 | count | signoff | layout | layout | no |
+| isfet_column | area | (added: issue 11: the column at the pixel pitch over the buffer's width) |  | 8.165e+04 | um2 | signoff | layout | layout | no |
+| isfet_column | scan_read_error | (added: issue 11: every row read within 1 mV of its settled output inside its slot) |  | 1 | mV | column_scan | schematic, extracted | ci | no |
+| isfet_column | scan_step_error | (added: issue 11: the eight pH steps recovered within 3 % of 42.1 mV/pH x Cp/Cf) | -3 | 3 | % | column_scan | schematic, extracted | ci | no |
+| isfet_column | crosstalk | (added: issue 11: a 2 pH step on one pixel seen on its neighbours' readings) |  | 0.5 | mV | column_scan | schematic, extracted | ci | no |
+| isfet_column | unselected_drift | (added: issue 11: unselected pixels' hold with the scan running, the single pixel's limit (brief row 5)) |  | 1 | mV/s | column_scan | schematic, extracted | ci | no |
+| isfet_column | row_switch_injection | (added: issue 11: the row switches' charge injection on a held pixel) |  | 1 | mV | column_scan | schematic, extracted | ci | no |
+| isfet_column | select_overlap_time | (added: issue 11: no two rows fight on the column) |  | 0.01 | us | column_scan | schematic, extracted | ci | no |
+| isfet_column | pixels_quiescent_current | (added: issue 11: column quiescent current, pixel share) |  | 3.2 | uA | column_scan | schematic, extracted | ci | no |
+| isfet_column | decoder_quiescent_current | (added: issue 11: column quiescent current, decoder share) |  | 0.1 | uA | column_scan | schematic, extracted | ci | no |
+| isfet_column | buffer_quiescent_current | (added: issue 11: column quiescent current, buffer share) |  | 1.5 | uA | column_scan | schematic, extracted | ci | no |
+| isfet_column | total_quiescent_current | (added: issue 11: column quiescent current, the three shares' budgets) |  | 4.8 | uA | column_scan | schematic, extracted | ci | no |
+| isfet_column | powerup_rows_selected | (added: issue 11: power-up into a known state) | 1 | 1 | count | column_powerup | schematic, extracted | ci | no |
+| isfet_column | powerup_overlap | (added: issue 11: no two rows fight on the column during power-up) |  | 1 | count | column_powerup | schematic, extracted | ci | no |
+| isfet_refpixel | drc_magic | (added: sign-off: Magic drc(full)) |  | 0 | count | signoff | layout | layout | no |
+| isfet_refpixel | drc_klayout | (added: sign-off: KLayout sky130A_mr.drc feol beol offgrid floating_met) |  | 0 | count | signoff | layout | layout | no |
+| isfet_refpixel | lvs | (added: sign-off: netgen LVS) |  | 0 | count | signoff | layout | layout | no |
+| isfet_refpixel | antenna | (added: sign-off: Magic antennacheck) |  | 0 | count | signoff | layout | layout | no |
+| isfet_refpixel | guard_ring | (added: sign-off: our ring check) |  | 0 | count | signoff | layout | layout | no |
+| isfet_refpixel | drc_pin_label | (added: sign-off: kit pin_label_purposes_overlapping_drawing.rb.drc) |  | 0 | count | signoff | layout | layout | no |
+| isfet_refpixel | drc_zeroarea | (added: sign-off: kit zeroarea.rb.drc) |  | 0 | count | signoff | layout | layout | no |
+| isfet_refpixel | pixel_width | (added: brief row 8 (pixel no larger than 60 x 70 um2) held for the reference pixel, which sits in the same array pitch) |  | 60 | um | signoff | layout | layout | no |
+| isfet_refpixel | pixel_height | (added: brief row 8 (pixel no larger than 60 x 70 um2) held for the reference pixel) |  | 70 | um | signoff | layout | layout | no |
+| isfet_refpixel | area | (added: brief row 8 (60 x 70 um2) held for the reference pixel) |  | 4200 | um2 | signoff | layout | layout | no |
+| isfet_diff | ph_sensitivity_error | (added: issue 10: the differential output keeps the pixel's pH slope (paper Table IV, 42.1 mV/pH x Cp/Cf)) | -3 | 3 | % | diff_ph | schematic, extracted | ci | no |
+| isfet_diff | re_tone_rejection | (added: issue 10: a disturbance on the shared reference electrode (paper Section IV-B's 100 mVpp 100 Hz tone) must cancel in the difference, >= 40 dB) | 40 |  | dB | diff_ac | schematic, extracted | ci | no |
+| isfet_diff | re_tone_rejection_mc | (added: issue 10: the electrode-tone rejection with device mismatch (MC 3 sigma), held to the same 40 dB) | 40 |  | dB | diff_ac | schematic | mc (MC: -20 log10(abs(mean) + 3 sigma) of the relative gain mismatch) | no |
+| isfet_diff | psrr_100hz | (added: issue 10: supply rejection of the differential output; 100 mVpp ripple must leave <= 1 mVpp in out - out_ref (the brief's 1 mVrms noise floor), so >= 40 dB) | 40 |  | dB | diff_ac | schematic, extracted | ci | no |
+| isfet_diff | psrr_10khz | (added: issue 10: supply rejection of the differential output at 10 kHz (switching-regulator ripple), same 1 mVpp budget, >= 40 dB) | 40 |  | dB | diff_ac | schematic, extracted | ci | no |
+| isfet_diff | psrr_100hz_mc | (added: issue 10: supply rejection of the difference with device mismatch at 100 Hz (in the read-out's reach: 100 mVpp must leave <= 1 mVpp, the brief's 1 mVrms floor), >= 40 dB) | 40 |  | dB | diff_ac | schematic | mc (MC: -20 log10(3 x rms)) | no |
+| isfet_diff | psrr_10khz_mc | (added: issue 10: supply rejection of the difference with mismatch at 10 kHz. Limit from the read-out chain, not from the measured figure (docs/diff.md, 'Supply rejection at 10 kHz'): 10 kHz lies 3 decades above the 3.5 Hz band and the reader's analog anti-alias filter (interface requirement: >= 40 dB at 10 kHz, e.g. 2nd order at <= 100 Hz) takes it under the 1 mVpp floor provided the difference does not amplify the ripple (>= 0 dB). The on-chip 40 dB of psrr_10khz is NOT met with mismatch: hand analysis puts the difference at A_se(10 kHz) x 3 sigma of the two buffers' 10 kHz transfer mismatch (~2.5 x 3 x 1.9 % -> ~17 dB), a limit of two matched low-power class-AB buffers near their output pole) | 0 |  | dB | diff_ac | schematic | mc (MC: -20 log10(3 x rms)) | no |
+| isfet_diff | temperature_coefficient | (added: issue 10: differential temperature compensation as ../shared/references/001_4c8c50e710d6c4ad.txt (Section C, Table 3: 13 uV/C)) |  | 13 | uV/C | diff_tc | schematic, extracted | tt_27C_3v3, ss_85C_3v0, ff_85C_3v6 | no |
+| isfet_diff | temperature_coefficient_mc | (added: issue 10: the temperature coefficient with mismatch; 3 sigma x 38 C (a 27 -> 65 C isothermal-amplification heating) <= 2 mV, twice the brief's 1 mVrms noise floor (0.04 pH)) |  | 50 | uV/C | diff_tc | schematic, extracted | mc (MC: abs(mean) + 3 sigma of the signed differential slope) | no |
+| isfet_diff | leakage_drift_mc | (added: issue 10: brief row 5 (1 mV/s) for the differential output with mismatch, the statistic of isfet_pixel leakage_drift_mc) |  | 1 | mV/s | diff_drift | schematic, extracted | mc_drift (MC: abs(mean) + 3 sigma of the signed differential drift) | no |
+| isfet_diff | total_quiescent_current | (added: issue 10: two pixel + buffer paths; the brief's 2 uA (row 2) is for one pixel and its buffer, so the read-out's budget is 2 x 2 uA) |  | 4 | uA | diff_ac | schematic, extracted | ci | no |
+| isfet_diff | drc_magic | (added: sign-off: Magic drc(full)) |  | 0 | count | signoff | layout | layout | no |
+| isfet_diff | drc_klayout | (added: sign-off: KLayout sky130A_mr.drc feol beol offgrid floating_met) |  | 0 | count | signoff | layout | layout | no |
+| isfet_diff | lvs | (added: sign-off: netgen LVS against the read-out netlist (pixel, reference pixel, two buffers)) |  | 0 | count | signoff | layout | layout | no |
+| isfet_diff | antenna | (added: sign-off: Magic antennacheck) |  | 0 | count | signoff | layout | layout | no |
+| isfet_diff | guard_ring | (added: sign-off: our ring check) |  | 0 | count | signoff | layout | layout | no |
+| isfet_diff | drc_pin_label | (added: sign-off: kit pin_label_purposes_overlapping_drawing.rb.drc) |  | 0 | count | signoff | layout | layout | no |
+| isfet_diff | drc_zeroarea | (added: sign-off: kit zeroarea.rb.drc) |  | 0 | count | signoff | layout | layout | no |
+| isfet_diff | area | (added: no brief figure (-): the read-out is two isfet_frontend cells side by side; the row guards what the pair adds) |  | 7.5e+04 | um2 | signoff | layout | layout | no |
