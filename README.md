@@ -130,8 +130,10 @@ the extracted benches, 20 min. The same command pinned to 2 cores (`taskset -c 0
 min, finished the unit tests (9.5 min) and the schematic benches up to `frontend_gain` (29 min;
 `diff_ac` alone 11 min): the brief's 60 min on 2 cores is **not met** (an estimate from those parts:
 2.5-3.5x the 8-core wall). The next savings, largest first: a converging DC operating point for the
-extracted front-end (a nodeset from the plain-R extraction, whose op converges in seconds; ~25 min
-of deck time on 2 cores), the buffer offset's extracted Monte Carlo (one op per sample: fewer,
+extracted front-end (a `.nodeset` of all 132 nodes from the plain-R extraction's op, which
+converges in 6 s: tried by hand on the ff -40 C pH deck, the branch-form op then converged by dynamic
+gmin stepping and an 8.5 ms transient took 22 s instead of ~10 min, first baseline on the reset level;
+not yet in the benches), the buffer offset's extracted Monte Carlo (one op per sample: fewer,
 larger decks), and the faults that re-run whole benches (the buffer's loop gain + steps at six
 corners for two netlists).
 
