@@ -119,7 +119,9 @@ workers): 76 s, 396 s and 422 s against 107 s, 460 s and 427 s predicted from th
 the wall time, the core count and every job's time.**
 
 CI budget, measured on the whole tree (2026-12-16, `bash .ci/run` on a fresh clone with `../shared`
-beside it, this 8-core machine otherwise idle): **62 min wall** (16:51-17:53). Unit tests 5 min;
+beside it, this 8-core machine otherwise idle): **62 min wall** (16:51-17:53); the tree with the
+front-end pH lead-in slot, pinned to 6 cores while other work ran on the other two: `make test: PASSED`,
+502 of 502 figures, 33 of 33 faults, **64 min** (3849 s). Unit tests 5 min;
 schematic benches 8 min (every bench 6-56 s); `make layout` 6 min beside them (one process, every
 block); sign-off of 16 cells 4 min; extracted benches 44 min, of which three decks dominate:
 `buffer_offset` (five mismatch corners x 60 samples, 10 min beside the planted faults),
