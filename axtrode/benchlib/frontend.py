@@ -44,15 +44,7 @@ def netlist_for(view: str) -> Path | None:
 
 
 def _tag(net: Path) -> str:
-    """Deck-name suffix: '' for the rendered schematic, '_pex' for the extracted view, else a
-    hash of the path (a faulted copy), so a planted fault running beside the flow never writes
-    into the real netlist's deck folder (the datasheet plots read those waveforms)."""
-    if net == PEX:
-        return "_pex"
-    if net == netlist.OUT / f"{fe.CELL}.spice":
-        return ""
-    import hashlib
-    return "_" + hashlib.sha1(str(net).encode()).hexdigest()[:8]
+    return px.deck_tag(net, fe.CELL, PEX)
 
 
 def wrapper(net: Path) -> str:

@@ -61,15 +61,20 @@ def netlist_for(view: str) -> Path | None:
     return netlist.render(CELL)
 
 
-def _tag(net: Path) -> str:
-    """Deck-name suffix: '' for the rendered schematic, '_pex' for the extracted view, else a
-    hash of the path (faulted copies), so runs on different netlists never share a folder."""
-    if net == netlist.OUT / f"{CELL}.spice":
+def deck_tag(net: Path, cell: str, pex: Path) -> str:
+    """Deck-name suffix of a run on `net`: '' for cell's rendered schematic, '_pex' for its
+    extracted view, else a hash of the path (faulted copies), so runs on different netlists never
+    share a folder (a planted fault beside the flow never writes into the real run's waveforms)."""
+    if net == netlist.OUT / f"{cell}.spice":
         return ""
-    if net == PEX:
+    if net == pex:
         return "_pex"
     import hashlib
     return "_" + hashlib.sha1(str(net).encode()).hexdigest()[:8]
+
+
+def _tag(net: Path) -> str:
+    return deck_tag(net, CELL, PEX)
 
 
 def _none(param, view, corner, unit, err):
