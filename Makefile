@@ -77,18 +77,21 @@ characterize: doctor
 # Two overlaps keep CI inside its time: the layout (one process, ~11 min) runs beside the unit
 # tests and the schematic benches (they read no layout under build/layout), and the planted faults run beside sign-off, the extracted benches
 # and check (they work on their own copies under build/faults/); faults' log is printed after.
+# Each phase prints its wall time (`[make test +MM:SS] ...`): the README's cost table reads them.
 test: doctor
-	@rc=0; mkdir -p build; \
+	@rc=0; mkdir -p build; ts() { printf '[make test +%02d:%02d] %s\n' $$((SECONDS / 60)) $$((SECONDS % 60)) "$$*"; }; \
+	ts "layout (beside), unit tests on $$(nproc) core(s)"; \
 	$(MAKE) --no-print-directory layout > build/layout.log 2>&1 & lpid=$$!; \
 	AXTRODE_BUILD=$(CURDIR)/build/pytest $(PY) -m pytest -q -m "not pipeline" || rc=1; \
-	AXTRODE_INFO=0 $(MAKE) --no-print-directory benches || rc=1; \
-	wait $$lpid || rc=1; cat build/layout.log; \
+	ts "schematic benches"; AXTRODE_INFO=0 $(MAKE) --no-print-directory benches || rc=1; \
+	ts "waiting for the layout"; wait $$lpid || rc=1; cat build/layout.log; \
+	ts "planted faults (beside), sign-off"; \
 	$(PY) -m axtrode.faults > build/faults.log 2>&1 & fpid=$$!; \
-	for t in signoff pex-benches; do AXTRODE_INFO=0 $(MAKE) --no-print-directory $$t || rc=1; done; \
+	for t in signoff pex-benches; do AXTRODE_INFO=0 $(MAKE) --no-print-directory $$t || rc=1; ts "$$t done"; done; \
 	$(PY) -m axtrode.check --mode $(MODE) | tee build/check.txt; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
-	wait $$fpid || rc=1; cat build/faults.log; \
-	echo "make test: $$([ $$rc -eq 0 ] && echo PASSED || echo FAILED)"; exit $$rc
+	ts "check done, waiting for the planted faults"; wait $$fpid || rc=1; cat build/faults.log; \
+	ts "end"; echo "make test: $$([ $$rc -eq 0 ] && echo PASSED || echo FAILED)"; exit $$rc
 
 # the main job's measuring steps, without the datasheet; every step runs, failures collected
 flow-ci: doctor

@@ -24,7 +24,7 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import check, corners, results, simcache, spec
+from . import check, corners, ngspice, results, simcache, spec
 from .bench import discover
 from .paths import BUILD
 
@@ -104,7 +104,7 @@ def run(jobs_list, workers: int) -> list[dict]:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m axtrode.characterize", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel jobs (default: all cores)")
+    ap.add_argument("--jobs", type=int, default=ngspice.cores(), help="parallel jobs (default: all cores)")
     ap.add_argument("--view", action="append", choices=("schematic", "extracted"),
                     help="views (default: extracted and schematic)")
     ap.add_argument("--only", action="append", help="benches whose name contains this")
@@ -121,7 +121,7 @@ def main(argv=None) -> int:
     timing = run(jl, max(1, a.jobs))
     wall = time.time() - t0
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "timing.json").write_text(json.dumps(dict(jobs=a.jobs, wall_s=round(wall, 1), cores=os.cpu_count(),
+    (OUT / "timing.json").write_text(json.dumps(dict(jobs=a.jobs, wall_s=round(wall, 1), cores=ngspice.cores(),
                                                      subset=dict(view=views, only=a.only, corner=a.corner),
                                                      per_job=timing), indent=1))
     rows = spec.load()

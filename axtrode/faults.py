@@ -10,6 +10,7 @@ from __future__ import annotations
 import argparse
 import json
 import sys
+import time
 import traceback
 from dataclasses import dataclass
 from typing import Callable
@@ -44,17 +45,19 @@ def main(argv=None) -> int:
         return 0
     out = []
     for f in faults:
+        t0 = time.time()
         try:
             caught = bool(f.plant_and_check())
             err = None
         except Exception as e:  # a check that crashes did not demonstrate catching the fault
             caught, err = False, f"{type(e).__name__}: {e}"
             traceback.print_exc()
-        rec = {"fault": f.name, "check": f.check, "caught": caught}
+        rec = {"fault": f.name, "check": f.check, "caught": caught, "wall_s": round(time.time() - t0, 1)}
         if err:
             rec["error"] = err
         out.append(rec)
-        print(f"fault {f.name:40} check {f.check:30} {'CAUGHT' if caught else 'NOT CAUGHT'}" + (f" ({err})" if err else ""))
+        print(f"fault {f.name:40} check {f.check:30} {'CAUGHT' if caught else 'NOT CAUGHT'}"
+              + (f" ({err})" if err else "") + f"  [{rec['wall_s']:.0f} s]", flush=True)
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / "faults.json").write_text(json.dumps(out, indent=1))
     n = sum(r["caught"] for r in out)

@@ -25,6 +25,15 @@ class SimError(RuntimeError):
     pass
 
 
+def cores() -> int:
+    """The cores this process may run on (taskset / a CI runner's cgroup), not the host's count:
+    the parallel-deck pools are sized from it so they never oversubscribe a pinned run."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:          # no affinity call on this platform
+        return os.cpu_count() or 1
+
+
 def corner_header(corner: Corner, mismatch: bool = False) -> str:
     """Model section, temperature and supply for a corner: the only place decks get them."""
     return (f".lib \"{model_lib()}\" {corner.lib_section(mismatch)}\n"
@@ -38,11 +47,18 @@ def corner_header(corner: Corner, mismatch: bool = False) -> str:
 TIMEOUT = 2400
 
 
+# what every deck's folder holds as .spiceinit (and the cache keys on). num_threads=1: ngspice 45
+# is built with OpenMP and starts 2 threads per run whatever OMP_NUM_THREADS says; the second
+# spins: 2 cores busy for the wall time of 1 (extracted front-end tone at tt: 50.7 s wall either
+# way, 48 s CPU with one thread, ~100 s with two). The 2-core budget goes to parallel decks instead.
+SPICEINIT = "set ngbehavior=hsa\nset skywaterpdk\noption noinit\nset num_threads=1\n"
+
+
 def run(deck: str, name: str, timeout: int = TIMEOUT) -> tuple[dict, str]:
     """Run one deck; return ({measurement: value}, stdout). Raises SimError on a tool error."""
     d = SIM / name
     d.mkdir(parents=True, exist_ok=True)
-    (d / ".spiceinit").write_text("set ngbehavior=hsa\nset skywaterpdk\noption noinit\n")
+    (d / ".spiceinit").write_text(SPICEINIT)
     cir = d / f"{name}.cir"
     cir.write_text(deck)
     try:
@@ -130,7 +146,9 @@ def branch_netlist(net: Path, nets=None) -> Path:
     import hashlib
     d = SIM / "netlists"
     d.mkdir(parents=True, exist_ok=True)
-    dest = d / f"{Path(net).stem}_{hashlib.sha1(str(Path(net).resolve()).encode()).hexdigest()[:8]}_rbranch.spice"
+    # named after the source path and the nets: two callers of one netlist never share a copy
+    ident = f"{Path(net).resolve()}\0{'' if nets is None else ','.join(sorted(n.lower() for n in nets))}"
+    dest = d / f"{Path(net).stem}_{hashlib.sha1(ident.encode()).hexdigest()[:8]}_rbranch.spice"
     head = (f"* {net}: resistors on {'every net' if nets is None else ', '.join(sorted(nets))} in branch form "
             f"(axtrode.ngspice.branch_resistors: {n} R)\n")
     body = head + new

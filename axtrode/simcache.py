@@ -93,7 +93,7 @@ def cached(run):
             return run(deck, name, timeout)
         d = ngspice.SIM / name
         d.mkdir(parents=True, exist_ok=True)
-        k = key(deck, d)
+        k = key(deck, d, ngspice.SPICEINIT)
         entry = cache_dir() / k[:2] / k
         if (entry / "result.json").is_file():
             r = json.loads((entry / "result.json").read_text())

@@ -40,7 +40,7 @@ CELL = "classab_buffer"
 PEX = BUILD / "pex" / f"{CELL}.spice"
 # parallel ngspice decks: half the cores (an offset corner splits again over 2 MC workers);
 # AXTRODE_JOBS caps it on a shared machine
-WORKERS = int(os.environ.get("AXTRODE_JOBS") or max(2, (os.cpu_count() or 2) // 2))
+WORKERS = int(os.environ.get("AXTRODE_JOBS") or max(2, ngspice.cores() // 2))
 
 # Bench conditions that are not in spec/spec.yaml's conditions text are stated here, once.
 SETTLE_BAND_V = 1e-3          # settling_time: "to within 1 mV of final"
@@ -599,7 +599,7 @@ def run_swing(mode, view):
 # deck's own nominal (non-mismatch) operating point, so Newton converges without gmin stepping
 # (an op from scratch needed dynamic gmin stepping on every sample: ~4x the time). The nodeset
 # is only a starting guess; it is part of the deck text, so every run starts from the same point.
-_NODE_LINE = re.compile(r"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*(\S+)\s*$", re.M)
+_NODE_LINE = re.compile(r"^\s*([A-Za-z_][\w.\[\]#]*)\s*=\s*(\S+)\s*$", re.M)
 
 
 def _offset_circuit(corner, net, mismatch):
@@ -617,7 +617,9 @@ def offset_nodeset(corner, net, name) -> str:
     vals = []
     for k, v in _NODE_LINE.findall(out):
         k = k.lower()
-        if "#" in k or k.startswith("m.") or "branch" in k or k in ("vdd", "vmid") or k.startswith("in"):
+        # device internals (m.*) and branch currents are not nodes; Magic's own net names
+        # (x0.a_<x>_<y>#) are, and the extracted buffer's op needs them all in the guess
+        if k.startswith("m.") or k.endswith("#branch") or k in ("vdd", "vmid") or k.startswith("in"):
             continue
         try:
             vals.append(f"v({k})={float(v):.6g}")

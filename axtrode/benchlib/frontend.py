@@ -34,6 +34,14 @@ from . import pixel as px
 BLOCK = fe.CELL
 PEX = BUILD / "pex" / f"{fe.CELL}.spice"
 PINS = ["vdd", "vss", "vref", "ibias_pix", "ibias_buf", "phi1", "phi1b", "fg", "pix_out", "out"]
+# extracted R in branch form on fg only (axtrode/ngspice.py, "branch form"): fg floats, so it
+# needs the form to keep its charge; out and pix_out are driven, and at these decks' default
+# abstol their sub-ohm straps (down to 3 mOhm) do not stall Newton as they do at the pixel's
+# 1e-18. With every net in branch form (4x the elements) the DC op failed gmin and source
+# stepping at ff -40 C (ngspice then ran a ~10 min transient op ending 15.6 mV off the reset
+# level) and needed source stepping at ff 85 C: the CI decks took 1-12 min each; fg alone,
+# 25-40 s, same figures (gain error within 1e-3 %, docs/layout_blocks.md).
+BRANCH_NETS = ("fg",)
 GMIN = 1e-15      # fg floats in sense: default gmin (1e-12) would pin it; 1e-15 keeps the buffer solvable
 
 
@@ -61,7 +69,7 @@ def header(c: Corner, net: Path, r_branch: bool = True) -> str:
     """r_branch: extracted R in branch form (transients: fg's charge kept, docs/pixel.md); an op
     integrates nothing, so it takes plain R, which converges ~50x faster."""
     ps = px.sizes()
-    inc = ngspice.branch_netlist(net) if r_branch else net
+    inc = ngspice.branch_netlist(net, BRANCH_NETS) if r_branch else net
     return (f"* isfet_frontend bench at {c.name}\n{ngspice.corner_header(c)}.option gmin={GMIN:g}\n"
             f".include \"{inc}\"\n{wrapper(net)}"
             f"vdd vdd 0 {c.vdd:g}\nvss vss 0 0\nvmid vmid 0 {c.vdd / 2:g}\n"

@@ -39,7 +39,7 @@ BLOCK = "isfet_pixel"
 CELL = "isfet_pixel"
 PEX = BUILD / "pex" / f"{CELL}.spice"
 DEV_P = "msky130_fd_pr__pfet_g5v0d10v5"
-WORKERS = max(1, min(4, os.cpu_count() or 1))
+WORKERS = max(1, min(4, ngspice.cores()))
 
 
 # ---------------------------------------------------------------- helpers
