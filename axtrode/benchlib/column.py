@@ -389,12 +389,7 @@ WORKERS = max(1, int(os.environ.get("AXTRODE_JOBS") or 2))
 
 
 def _run_corners(fn, corners, *args):
-    if len(corners) == 1 or WORKERS == 1:
-        return sum((fn(c, *args) for c in corners), [])
-    from concurrent.futures import ProcessPoolExecutor
-    with ProcessPoolExecutor(max_workers=min(WORKERS, len(corners))) as ex:
-        futs = [ex.submit(fn, c, *args) for c in corners]
-        return sum((f.result() for f in futs), [])
+    return px.run_corners(fn, corners, *args, workers=WORKERS)
 
 
 def _run(params, fn):

@@ -229,11 +229,7 @@ WORKERS = 2          # team rule: at most 2 simulation jobs
 
 def _run_corners(fn, corners, *args):
     """fn(corner, *args) -> records, at most WORKERS processes."""
-    if len(corners) == 1:
-        return fn(corners[0], *args)
-    with ProcessPoolExecutor(max_workers=min(WORKERS, len(corners))) as ex:
-        futs = [ex.submit(fn, c, *args) for c in corners]
-        return sum((f.result() for f in futs), [])
+    return px.run_corners(fn, corners, *args, workers=WORKERS)
 
 
 def _safe(fn, params, view, corner_name):

@@ -219,13 +219,15 @@ def sense_netlist(net: Path, dest_dir: Path) -> Path:
     return dest
 
 
-def run_corners(fn, corners, *args):
-    """fn(corner, *args) -> list of records, run in parallel (<= 4 processes)."""
+def run_corners(fn, corners, *args, workers: int | None = None):
+    """fn(corner, *args) -> list of records, the corners in parallel (at most `workers`
+    processes; default WORKERS). The one corner runner of the pixel, diff and column benches."""
+    workers = WORKERS if workers is None else workers
     if not corners:
         return []
-    if len(corners) == 1 or WORKERS == 1:
+    if len(corners) == 1 or workers == 1:
         return sum((fn(c, *args) for c in corners), [])
-    with ProcessPoolExecutor(max_workers=min(WORKERS, len(corners))) as ex:
+    with ProcessPoolExecutor(max_workers=min(workers, len(corners))) as ex:
         futs = [ex.submit(fn, c, *args) for c in corners]
         return sum((f.result() for f in futs), [])
 

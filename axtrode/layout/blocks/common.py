@@ -15,7 +15,7 @@ import numpy as np
 
 from ..canvas import Canvas
 from ..prims import MIM, MosCore, cut_array, guard_ring, via, via_stack, wells
-from ..route import Router
+from ..route import RouteError, Router
 from ..rules import GRID, R, snap, snap_up
 
 TW = snap(R("licon.w") + 2 * R("licon.tap.enc"))        # tap ring width
@@ -450,6 +450,27 @@ class BlockRouter(Router):
                     prev[t] = s_
                     heapq.heappush(heap, (ng + h(t[1], t[2]), ng, t))
         return None
+
+
+# a join between two placed blocks: first a window 6 um round its two terminals on the 0.1 um
+# grid, then the 0.05 um grid, then a 20 um window (a join that must go round a block)
+JOIN_LADDER = ((6.0, 0.1), (6.0, 0.05), (20.0, 0.05))
+
+
+def route_join(cv: Canvas, net: str, terms, layers) -> bool:
+    """Route `net` between `terms` [(layer, box), ...] with BlockRouter, widening along
+    JOIN_LADDER; True when routed (False: the caller reports the net unrouted)."""
+    x1, y1 = min(b[0] for _, b in terms), min(b[1] for _, b in terms)
+    x2, y2 = max(b[2] for _, b in terms), max(b[3] for _, b in terms)
+    for margin, pitch in JOIN_LADDER:
+        rt = BlockRouter(cv, layers=layers, region=(x1, y1, x2, y2), margin=margin, pitch=pitch)
+        rt.max_pops = 6_000_000
+        try:
+            rt.route(net, terms)
+            return True
+        except RouteError:
+            continue
+    return False
 
 
 def close_gaps(cv: Canvas, layers=("li", "met1", "met2")) -> int:

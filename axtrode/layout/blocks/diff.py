@@ -21,7 +21,7 @@ from ... import netlist
 from ..canvas import Canvas
 from ..route import RouteError
 from ..rules import R, snap
-from .common import BlockRouter, bridge_pairs, close_gaps, drop_close_cuts
+from .common import bridge_pairs, close_gaps, drop_close_cuts, route_join
 
 CELL = dd.CELL
 LAYERS = ("li", "met1", "met2", "met3")
@@ -97,25 +97,7 @@ def build(name=CELL):
             unrouted.append(net)
             continue
         pairs = sorted(((a, b) for a in ta for b in tb), key=lambda ab: dist(*ab))
-        ok = False
-        for a, b in pairs[:4]:
-            terms = [a, b]
-            x1 = min(t[1][0] for t in terms)
-            y1 = min(t[1][1] for t in terms)
-            x2 = max(t[1][2] for t in terms)
-            y2 = max(t[1][3] for t in terms)
-            for margin, pitch in ((6.0, 0.1), (6.0, 0.05), (20.0, 0.05)):
-                rt = BlockRouter(cv, layers=LAYERS, region=(x1, y1, x2, y2), margin=margin, pitch=pitch)
-                rt.max_pops = 6_000_000
-                try:
-                    rt.route(net, terms)
-                    ok = True
-                    break
-                except RouteError:
-                    continue
-            if ok:
-                break
-        if not ok:
+        if not any(route_join(cv, net, [a, b], LAYERS) for a, b in pairs[:4]):
             unrouted.append(net)
     ids = {id(b) for b in blockers}
     cv.rects = [r for r in cv.rects if id(r) not in ids]

@@ -19,7 +19,7 @@ from ... import netlist
 from ..canvas import Canvas
 from ..route import RouteError
 from ..rules import R, snap
-from .common import BlockRouter, bridge_pairs, close_gaps, drop_close_cuts, lvs_schematic
+from .common import bridge_pairs, close_gaps, drop_close_cuts, lvs_schematic, route_join
 
 CELL = fe.CELL
 JOIN = ("vdd", "vss")                # nets routed between the two blocks
@@ -118,21 +118,7 @@ def build(name=CELL, texts=None):
               ("vdd", iso_term("vdd"), block_terms("vdd"))]
     for net, ta, tb in joins:
         terms = list(min(((a, b) for a in ta for b in tb), key=lambda ab: dist(*ab)))
-        x1 = min(b[0] for _, b in terms)
-        y1 = min(b[1] for _, b in terms)
-        x2 = max(b[2] for _, b in terms)
-        y2 = max(b[3] for _, b in terms)
-        ok = False
-        for margin, pitch in ((6.0, 0.1), (6.0, 0.05), (20.0, 0.05)):
-            rt = BlockRouter(cv, layers=LAYERS, region=(x1, y1, x2, y2), margin=margin, pitch=pitch)
-            rt.max_pops = 6_000_000
-            try:
-                rt.route(net, terms)
-                ok = True
-                break
-            except RouteError:
-                continue
-        if not ok:
+        if not route_join(cv, net, terms, LAYERS):
             unrouted.append(net)
     ids = {id(b) for b in blockers}
     cv.rects = [r for r in cv.rects if id(r) not in ids]
