@@ -79,6 +79,17 @@ def print_table(summary, out=sys.stdout):
     print(f"\n{len(summary)} figures: {len(summary) - n_fail} pass, {n_fail} fail", file=out)
 
 
+def worst_margin(summary):
+    """The measured figure closest to its limit, relative to the limit's size (a 0.2 mV margin on
+    2 mV is thinner than 9 uA on 10 uA). Counts (sign-off errors held at 0, rows selected held
+    at 1) are pass/fail, not margins, and are left out; None when nothing else was measured."""
+    def rel(s):
+        lim = [abs(x) for x in (s["limit_min"], s["limit_max"]) if x is not None]
+        return s["margin"] / max(max(lim, default=0.0), 1e-30) if max(lim, default=0.0) else s["margin"]
+    cand = [s for s in summary if s.get("margin") is not None and s.get("unit") != "count"]
+    return min(cand, key=rel, default=None)
+
+
 def print_brief(summary, out=sys.stdout, lines=12):
     """One screen: pass/fail per block and view, the worst margin and where, the first failures."""
     print("\n== summary " + "=" * 60, file=out)
@@ -89,10 +100,11 @@ def print_brief(summary, out=sys.stdout, lines=12):
         bad = sum(not s["pass"] for s in ss)
         miss = sum(s["value"] is None for s in ss)
         print(f"{block:15} {view:10} {len(ss) - bad:4} pass {bad:4} fail ({miss} unmeasured)", file=out)
-    measured = [s for s in summary if s.get("margin") is not None]
-    if measured:
-        w = min(measured, key=lambda s: s["margin"])
-        print(f"worst margin: {w['margin']:.4g} {w['unit'] or ''} -- {w['block']} {w['parameter']} "
+    w = worst_margin(summary)
+    if w:
+        lim = max(abs(x) for x in (w["limit_min"], w["limit_max"]) if x is not None)
+        rel = f", {100 * w['margin'] / lim:.2g} % of the limit" if lim else ""
+        print(f"worst margin (relative to its limit): {w['margin']:.4g} {w['unit'] or ''}{rel} -- {w['block']} {w['parameter']} "
               f"{w['view']} {w['corner']} (value {_fmt(w['value'])}, limit {_fmt(w['limit_min'])}.."
               f"{_fmt(w['limit_max'])})", file=out)
     fails = [s for s in summary if not s["pass"]]

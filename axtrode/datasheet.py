@@ -22,7 +22,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import netlist, results, spec
+from . import check, netlist, results, spec
 from .corners import ci_corners, full_corners, monte_carlo
 from .paths import BUILD, DOCS, RESULTS, ROOT
 
@@ -788,7 +788,7 @@ def page(rows, summ, notrun, recs, ci_recs, full_recs, info_recs, sources) -> st
     typ = _typ()
     mc = monte_carlo()
     n_fail = sum(not s["pass"] for s in summ)
-    w = min((s for s in summ if s.get("margin") is not None), key=lambda s: s["margin"], default=None)
+    w = check.worst_margin(summ)
     k_ci = int(mc["ci_samples"])
     lo, hi = sigma_interval(1.0, k_ci)
     lo2, hi2 = sigma_interval(1.0, int(mc["full_samples"]))
@@ -799,7 +799,7 @@ def page(rows, summ, notrun, recs, ci_recs, full_recs, info_recs, sources) -> st
            "FAILs for `make check`. Plots are drawn from the waveforms the benches wrote under `build/sim/` "
            "(PNG copies under `docs/img/`).", "",
            f"**{len(summ)} figures: {len(summ) - n_fail} pass, {n_fail} fail.** "
-           + (f"Worst margin {_f(w['margin'])} {w['unit']}: {w['block']} {w['parameter']} ({w['view']}, {w['corner']})."
+           + (f"Worst margin relative to its limit {_f(w['margin'])} {w['unit']}: {w['block']} {w['parameter']} ({w['view']}, {w['corner']})."
               if w else ""), "",
            "Corner coverage: " + ("CI corners only (`make characterize` not run: the full "
                                   f"{len(full_corners())}-corner set and {mc['full_samples']}-sample Monte Carlo are missing)"

@@ -111,3 +111,17 @@ def test_corner_file_unknown_process(tmp_path):
     p.write_text(yaml.safe_dump(data))
     with pytest.raises(corners.CornerError, match="process.*xx"):
         corners.full_corners(p)
+
+
+def test_worst_margin_is_relative_and_skips_counts():
+    """The one-screen summary's worst margin: relative to the limit, counts (held at 0 or 1) left out."""
+    from axtrode.check import worst_margin
+
+    def s(p, unit, value, lo, hi, margin):
+        return dict(block="b", parameter=p, view="schematic", corner="tt", unit=unit, value=value,
+                    limit_min=lo, limit_max=hi, margin=margin, **{"pass": True})
+    summ = [s("drc", "count", 0, None, 0, 0.0), s("rows", "count", 1, 1, 1, 0.0),
+            s("offset", "mV", 1.6, None, 2.0, 0.4),            # 20 % of its limit
+            s("source", "uA", 19.0, 10.0, None, 9.0)]           # 90 % of its limit
+    assert worst_margin(summ)["parameter"] == "offset"
+    assert worst_margin(summ[:2]) is None
