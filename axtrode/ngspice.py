@@ -41,9 +41,9 @@ def corner_header(corner: Corner, mismatch: bool = False) -> str:
             f".param vdd_val={corner.vdd:g}\n")
 
 
-# a deck that runs longer is called hung and its figure FAILS. The slowest CI deck (the extracted
-# front-end tone at ff -40 C: a transient op, then 31 ms with fg in branch form) takes ~11 min
-# alone and twice that on a 2-core machine that runs the planted faults beside it
+# a deck that runs longer is called hung and its figure FAILS. The slowest CI decks (the extracted
+# column scan, a 30-sample extracted buffer-offset chunk) take 2-3 min on a 2-core machine that
+# runs the planted faults beside them; the full mode's longest (5 s holds, 100-sample chunks) ~10x
 TIMEOUT = 2400
 
 

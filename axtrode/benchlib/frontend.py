@@ -133,10 +133,10 @@ def _gain(c: Corner, net: Path, view: str):
 
 # ---------------------------------------------------------------- pH steps at the buffer output
 P_PARAMS = [("ph_sensitivity_error", "%"), ("ph_linearity_error", "mV")]
-# one reset-and-settle slot before the first step: on the extracted front-end at ff -40 C the DC
-# operating point fails (gmin and source stepping) and the transient op's end state sits 15.6 mV
-# below the reset level every later slot returns to, so a step read in the first slot measured the
-# start-up (-79.5 instead of -104.4 mV for 2 pH), not the pixel and buffer
+# one reset-and-settle slot before the first step, so a step is never read against the start-up
+# state: with every extracted R in branch form the DC op failed at ff -40 C and the transient op's
+# end state sat 15.6 mV below the reset level (-79.5 instead of -104.4 mV for 2 pH). fg-only branch
+# form (BRANCH_NETS) removed that cause; the slot stays for the corners of `make characterize`
 PH_LEAD = px.PH_WIN
 
 

@@ -613,24 +613,33 @@ def _leak_corner(c: Corner, net: Path, view: str):
     no drift, so after the hold a pH step worth 100 mV of output is applied and the drift is
     only reported if the pixel answers it within 20 %."""
     def go():
-        d = SIM_DIR / f"pixel_leak_{c.name}{_tag(net)}"
         gd = sizes()["gain_design"]
         step = 0.1 / gd
         te = HOLD_S + 0.3
-        deck = (header(c, net) + LEAK_OPTS + clocks(c, [(0, 1e-3)]) + "vre re 0 dc 1.65\n" +
-                pixel(1, vchem=f"pwl(0 0 {HOLD_S + 0.01:g} 0 {HOLD_S + 0.011:g} {step:.6g})") +
-                f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\n"
-                f"meas tran vbefore find v(out1) at={HOLD_S:g}\nmeas tran vafter find v(out1) at={te - 0.01:g}\n"
-                f"linearize v(out1)\nwrdata hold.txt v(out1)\n.endc\n.end\n")
-        m, _ = ngspice.run(deck, f"pixel_leak_{c.name}{_tag(net)}", timeout=1200)
-        data = _wr(d / "hold.txt")
+        deck = lambda opts: (header(c, net) + opts + clocks(c, [(0, 1e-3)]) + "vre re 0 dc 1.65\n" +
+                             pixel(1, vchem=f"pwl(0 0 {HOLD_S + 0.01:g} 0 {HOLD_S + 0.011:g} {step:.6g})") +
+                             f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\n"
+                             f"meas tran vbefore find v(out1) at={HOLD_S:g}\nmeas tran vafter find v(out1) at={te - 0.01:g}\n"
+                             f"linearize v(out1)\nwrdata hold.txt v(out1)\n.endc\n.end\n")
+        name, abstol = f"pixel_leak_{c.name}{_tag(net)}", 1e-18
+        try:
+            m, _ = ngspice.run(deck(LEAK_OPTS), name, timeout=1200)
+        except ngspice.SimError as e:
+            # the extracted pixel at sf 27 C 3.3 V (make characterize) stalls in the first
+            # 0.3 us at 1e-18 ("Timestep too small", vp1b#branch); rerun once at the Monte
+            # Carlo's 1e-16 (same slope to 4 digits), stated in the record
+            if "Timestep too small" not in str(e):
+                raise
+            name, abstol = name + "_abstol16", 1e-16
+            m, _ = ngspice.run(deck(LEAK_OPTS_ROBUST), name, timeout=1200)
+        data = _wr(SIM_DIR / name / "hold.txt")
         sel = (data[:, 0] >= FIT_FROM_S) & (data[:, 0] <= HOLD_S)
         if sel.sum() < 10:
             raise ngspice.SimError("hold transient too short to fit")
         slope, _ = np.polyfit(data[sel, 0], data[sel, 1], 1)
         b, a = m.get("vbefore"), m.get("vafter")
         resp = None if a is None or b is None else (a - b) * 1e3
-        det = dict(signed_mV_per_s=slope * 1e3, fit=f"{FIT_FROM_S:g}-{HOLD_S:g} s", gmin=1e-22,
+        det = dict(signed_mV_per_s=slope * 1e3, fit=f"{FIT_FROM_S:g}-{HOLD_S:g} s", gmin=1e-22, abstol=abstol,
                    step_response_mV=resp, step_expected_mV=100.0, v_hold=b)
         if resp is None or abs(resp - 100.0) > 20.0:
             return [results.record(BLOCK, "leakage_drift", view, c.name, None, "mV/s",

@@ -202,3 +202,24 @@ three extracted corners and all schematic ones read -104.4 mV). The bench now op
 extra 4 ms slot (reset, no step; `frontend.PH_LEAD`) before the four measured ones: the figure is
 the pixel-and-buffer step response, not the simulator's start-up. The other three slots were
 already right (the 6, 8, 9 steps read -52.15, +52.26, +104.47 mV at that corner).
+
+Later the same day the cause itself was removed. The front-end benches had every extracted resistor
+(145: 69 on `out`, 60 on `pix_out`, 16 on `fg`) in branch form (`axtrode/ngspice.py`), four elements
+each. The form is for the floating `fg`, which must keep its charge. `out` and `pix_out` are driven
+nets. At these decks' default abstol, their sub-ohm straps (down to 3 mOhm) do not stall Newton as
+they do at the pixel benches' 1e-18. With `fg` alone in branch form (`frontend.BRANCH_NETS`), the DC
+operating point converges at all four CI corners by dynamic gmin stepping:
+
+| corner | tone deck, before | tone deck, fg only | pH deck, before | pH deck, fg only |
+|---|---|---|---|---|
+| tt 27 °C | 57 s | 26 s | 1.8 min | 38 s |
+| ss 85 °C | 2.0 min | 27 s | 4.5 min | 40 s |
+| ff 85 °C (source stepping before) | 4.6 min | 25 s | 8.3 min | 40 s |
+| ff -40 °C (transient op before) | 7.8 min | 28 s | 11.6 min | 40 s |
+
+The "fg only" decks ran eight at once, with the load at 8 on 8 cores. The figures are the same:
+gain error −1.5737 / −1.5779 / −1.5755 / −1.5684 % (before −1.5737 / −1.5779 / −1.5755 / −1.5683).
+The pH sensitivity is equal to the last digit. The pH linearity at the ff corners is 0.004 / 0.006 mV,
+where it was 0.045 / 0.039 mV before: the start-up the lead-in slot hid is gone too. The lead-in slot
+stays. It costs one 4 ms window, and it keeps the figure independent of how any corner of
+`make characterize` starts up.
