@@ -37,7 +37,7 @@ the failing rows); the full table is in `build/check.txt`.
 `make characterize` (`JOBS=n`, default all cores) runs one job per (bench, view, corner): every bench
 on both views at each of the 45 corners, plus one job per Monte Carlo corner its spec rows ask for (the
 main MC corner, the offset row's five `*_mm` mismatch corners, the two hold-drift corners) at 200
-samples -- 1640 jobs today (`python -m axtrode.characterize --list`) -- in parallel, prints a progress line per finished
+samples -- 2188 jobs today, 1094 a view (`python -m axtrode.characterize --list`) -- in parallel, prints a progress line per finished
 job (done/total, elapsed, estimate to go), writes `build/characterize/` (results, summary, `check.txt`,
 `timing.json`) and regenerates the datasheet. Every ngspice run of every command goes through a
 content-addressed cache (`axtrode/simcache.py`, `build/cache/sim/`): the key is the deck text plus the
@@ -80,69 +80,39 @@ fault and shows its check catches it; writes `build/faults.json`), `make datashe
 
 ## What the flow costs (wall time on this machine)
 
-Measured on 2026-12-16 on this 8-core machine while it was shared with six other sessions (load average
-20-25): every command pinned to 2 cores (`taskset -c 6,7`), so the figures are an upper bound for a
-2-core CI runner of the same speed. `time` gives the CPU time beside the wall time.
+Measured on 2026-12-16 on this 8-core machine (other work running on the cores a command was not
+pinned to). `make test` prints the wall time of each phase (`[make test +MM:SS] ...`) and every
+planted fault its own (`[N s]`).
 
-| command | wall | CPU (user + sys) | what it covered |
+| command | cores | wall | what it covered |
 |---|---|---|---|
-| `make` (empty `build/`, empty cache) | 81 min 36 s | 84 min 40 s | sizing 3 min, schematic benches 47 min (buffer offset MC 19 min of it), layout + sign-off ~17 min, extracted benches 15 min (only the pixel's: the buffer's layout had 44 Magic DRC errors on this base, so no buffer / front-end PEX netlist was published and those benches stopped at once), datasheet |
-| `make` again, nothing changed | schematic benches 8 min 30 s, extracted 4 min 20 s | | every deck from the cache except those that changed or fail (a failed run is never cached: the extracted pixel hold, 3.5 min, reruns each time) |
-| `pytest -m "not pipeline"` (warm cache) | 4 min 45 s | 4 min 15 s | 146 tests |
-| `python -m axtrode.faults` | 16 min 15 s | 15 min 30 s | 28 planted faults |
-| `make test` (not run as one command: the sum of its measured parts) | ~100 min | ~105 min | pytest + the `make` above without its datasheet (the datasheet-only benches had not yet been added when its schematic benches ran; 2.6 min of them on the extracted view) + check + faults |
-| `make characterize` | **estimate 1.5-3 h on 8 free cores (6-11 h on 2)** | 12-22 CPU-h | 1640 jobs; see below |
+| `bash .ci/run` (= `make test`) on a fresh clone, empty `build/` and cache | 2 (`taskset -c 0,1`) | **46 min** (+1 min venv) | unit tests 7.4 min (layout beside, done by then); schematic benches 8.8 min; sign-off of 16 cells 5.2 min; extracted benches 24.6 min; `check`; the 33 planted faults beside sign-off and the extracted benches, 25 min: `make test: PASSED`, 502 of 502 figures, 33 of 33 faults |
+| the same, before this session's changes | 6 | 64 min | (the 2-core run had not finished the schematic benches after 41 min) |
+| `make characterize`, extracted view | 5 (`taskset -c 2-6`, `--jobs 5`) | see below | 1094 jobs |
 
-The column (issue 11, branch `column`) adds to `make test`, measured on this shared machine: `make
-layout` +7.3 min (one process), sign-off +1.7 min, its extracted benches 4.2 min wall (4 corners, 2
-at a time), its layout fault 23 s; it also makes `make characterize` run the column benches on the
-extracted view (docs/column.md).
+What made the 2-core run fit (each measured on its own):
+- ngspice 45 is built with OpenMP and starts two threads per run whatever `OMP_NUM_THREADS` says; the
+  second only spins. A deck took the same wall time on one thread (the extracted front-end tone at tt:
+  50.7 s on two, 48.6 s on one) at half the CPU. `set num_threads=1` in every deck's `.spiceinit`
+  (`axtrode/ngspice.py` `SPICEINIT`) gives the second core to the next deck.
+- The extracted front-end benches: `fg` alone in branch form (docs/layout_blocks.md, "Front-end
+  benches"): 25-40 s a deck instead of 1-12 min; `frontend_gain` + `frontend_ph_step` extracted 41 s
+  on 2 cores, 1169 s on 6 before.
+- The buffer offset's `.nodeset` now keeps Magic's net names (`x0.a_<x>_<y>#`): an extracted sample
+  solves without gmin stepping, 2.5 s instead of 8 s (`buffer_offset` extracted, 5 corners x 60
+  samples: 334 s on 2 cores, 943 s on 6 before).
+- Worker pools are sized from the cores the process may use (`os.sched_getaffinity`), so a pinned run
+  or a cgroup-limited runner is never oversubscribed.
 
-`make characterize` has not been run in full yet: the estimate is built from the per-deck wall times the
-content-addressed cache stored (`sim_s` in `build/cache/sim/*/*/result.json`) during the `make` above.
-One corner of every bench on one view took ~1400 deck-s there (pixel ~340, buffer ~300, front-end
-~570, buffer-user ~200); the CI Monte Carlo (30 samples) ~2460 deck-s a view, four fifths of it the
-buffer offset's five mismatch corners, and 200 samples cost 200/30 times that. Deck-seconds convert to
-CPU-seconds by a factor measured twice: 0.5 on the loaded machine (the `make` used 85 CPU-min for 173
-deck-min: 4 decks shared 2 cores) and 0.27 with the load lower (a 10-job subset,
-`python -m axtrode.characterize --jobs 2 --corner sf_27C_3v0 --only quiescent --only info_buffer --only pixel_gain`:
-59.5 s wall, 105 s CPU; its decks ran 3-5x faster than the same benches' CI decks in the `make`). So:
-45 corners x 2 views x 1400 deck-s + 2 views x 2460 x 200/30 deck-s = 159,000 deck-s = 12-22 CPU-h.
-The extracted view is taken as costly as the schematic one (the pixel's extracted decks ran ~15 %
-slower; the buffer's were not available). 1640 independent jobs keep every core busy, so the wall time
-is ~CPU / cores; the longest single job (a buffer offset corner at 200 samples, split over 2 MC
-workers) is 10-25 min, far below the total.
-The 200/30 scaling of the Monte Carlo was checked on three 200-sample jobs (`--view schematic --corner
-mc_tt_27C_3v3 --only pixel_gain --only pixel_reset_track --only pixel_quiescent`, 7 min 52 s on 2
-workers): 76 s, 396 s and 422 s against 107 s, 460 s and 427 s predicted from their 30-sample decks.
-**TODO (lead): replace this estimate with the measured full run: `build/characterize/timing.json` holds
-the wall time, the core count and every job's time.**
+Where the 2-core time goes now: the extracted benches (column scan 5.5 min, buffer offset 5.6 min,
+buffer step 3.2 min, the rest under 1.6 min each), beside the planted faults (the buffer's two
+output-pfet faults 5.1 and 3.7 min: loop gain and steps at six corners on the real and the faulted
+netlist; the layout faults on the front-end ~1 min each).
 
-CI budget, measured on the whole tree (2026-12-16, `bash .ci/run` on a fresh clone with `../shared`
-beside it, this 8-core machine otherwise idle): **62 min wall** (16:51-17:53); the tree with the
-front-end pH lead-in slot, pinned to 6 cores while other work ran on the other two: `make test: PASSED`,
-502 of 502 figures, 33 of 33 faults, **64 min** (3849 s). Unit tests 5 min;
-schematic benches 8 min (every bench 6-56 s); `make layout` 6 min beside them (one process, every
-block); sign-off of 16 cells 4 min; extracted benches 44 min, of which three decks dominate:
-`buffer_offset` (five mismatch corners x 60 samples, 10 min beside the planted faults),
-`frontend_gain` (6.6 min) and `frontend_ph_step` (11 min; 15.7 min with the lead-in slot) -- the
-extracted front-end at ff -40 C, whose DC operating point fails gmin and source stepping and falls
-back to a transient op that takes ~10 min alone; the planted faults (33) ran beside sign-off and
-the extracted benches, 20 min. The same command pinned to 2 cores (`taskset -c 0,1`) had, after 41
-min, finished the unit tests (9.5 min) and the schematic benches up to `frontend_gain` (29 min;
-`diff_ac` alone 11 min): the brief's 60 min on 2 cores is **not met** (an estimate from those parts:
-2.5-3.5x the 8-core wall). The next savings, largest first: a converging DC operating point for the
-extracted front-end (a `.nodeset` of all 132 nodes from the plain-R extraction's op, which
-converges in 6 s: tried by hand on the ff -40 C pH deck, the branch-form op then converged by dynamic
-gmin stepping and an 8.5 ms transient took 22 s instead of ~10 min, first baseline on the reset level;
-not yet in the benches), the buffer offset's extracted Monte Carlo (one op per sample: fewer,
-larger decks), and the faults that re-run whole benches (the buffer's loop gain + steps at six
-corners for two netlists).
-
-Scaling with cores: `make` and `make test` run the benches corner-parallel (the four CI corners: up to
-4 processes per bench, Monte Carlo split over 2 workers) and the layout and sign-off mostly serially, so
-they use up to ~4 cores and gain little beyond; the CPU time above divided by the cores, plus the ~10 min
-of layout and sign-off (8-core figure), is the floor. `make characterize` scales with the cores (`JOBS=n`).
+Scaling with cores: the benches run their corners in parallel (four CI corners, Monte Carlo split over
+two workers) and the layout and sign-off mostly one cell at a time, so `make` and `make test` gain
+little beyond ~4 cores. `make characterize` runs one job per (bench, view, corner) over `JOBS` workers
+and scales with the cores until its longest job (a 200-sample Monte Carlo corner) is the tail.
 
 ## Where things are (the flow, left to right)
 
