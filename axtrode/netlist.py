@@ -7,6 +7,7 @@ naming the template and the field.
 """
 from __future__ import annotations
 
+import os
 import re
 from pathlib import Path
 
@@ -72,6 +73,19 @@ def rename_cell(text: str, old: str, new: str) -> str:
     return out
 
 
+def publish(dest: Path, text: str) -> Path:
+    """Write `text` to `dest` unless it already holds it, by an atomic replace: decks running in
+    parallel include these files (make characterize: a job rendered the buffer while another's
+    ngspice read it half-written, "unknown subckt classab_buffer")."""
+    dest = Path(dest)
+    if dest.is_file() and dest.read_text() == text:
+        return dest
+    tmp = dest.with_name(f".{dest.name}.{os.getpid()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, dest)
+    return dest
+
+
 def render(cell: str, tree: dict | None = None, out_dir: Path = OUT) -> Path:
     base = DERIVED.get(cell, cell)
     tpl = NETLIST / f"{base}.spice.in"
@@ -82,9 +96,7 @@ def render(cell: str, tree: dict | None = None, out_dir: Path = OUT) -> Path:
         text = f"* {cell}: the {base} circuit under its own name (axtrode.netlist.DERIVED)\n" + \
             rename_cell(text, base, cell)
     out_dir.mkdir(parents=True, exist_ok=True)
-    dest = out_dir / f"{cell}.spice"
-    dest.write_text(text)
-    return dest
+    return publish(out_dir / f"{cell}.spice", text)
 
 
 _MOS = r"sky130_fd_pr__[np]fet_\w+"
@@ -131,9 +143,7 @@ def render_composite(cell: str, parts: tuple, top_text, tree=None, out_dir: Path
     (`top_text(subs, tree)`, which checks its instances against the sub-cells' pins)."""
     subs = {c: render(c, tree).read_text() for c in parts}
     text = "\n".join(subs[c] for c in parts) + "\n" + top_text(subs, tree)
-    dest = Path(out_dir) / f"{cell}.spice"
-    dest.write_text(text)
-    return dest
+    return publish(Path(out_dir) / f"{cell}.spice", text)
 
 
 def _logical_lines(text: str) -> list[tuple[int, int, str]]:

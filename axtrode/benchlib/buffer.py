@@ -325,7 +325,7 @@ def run_loopgain(mode, view):
         lg = BUILD / "netlist" / f"{CELL}_lg_{view}.spice"
         lg.parent.mkdir(parents=True, exist_ok=True)
         text, pins = open_loop_subckt(net)
-        lg.write_text(text)
+        netlist_mod.publish(lg, text)
         if set(pins) != {"vdd", "vss", "ibias", "in", "out", "fb"}:
             raise ngspice.SimError(f"{net}: pins {pins}: this bench connects vdd vss ibias in out")
     except ngspice.SimError as e:

@@ -214,9 +214,7 @@ def sense_netlist(net: Path, dest_dir: Path) -> Path:
     if not k:
         raise ngspice.SimError(f"{net}: no isfet_pixel subckt")
     dest_dir.mkdir(parents=True, exist_ok=True)
-    dest = dest_dir / f"{net.stem}_sense.spice"
-    dest.write_text("".join(out))
-    return dest
+    return netlist.publish(dest_dir / f"{net.stem}_sense.spice", "".join(out))
 
 
 def run_corners(fn, corners, *args, workers: int | None = None):
@@ -349,9 +347,7 @@ def probe_netlist(net: Path, dest_dir: Path) -> Path:
     if n1 != 1 or n2 < 1:
         raise ngspice.SimError(f"{net}: cannot break the loop at the ISFET drain {dnet} (subckt {n1}, OTA input {n2} matches)")
     dest_dir.mkdir(parents=True, exist_ok=True)
-    out = dest_dir / f"{net.stem}_lp.spice"
-    out.write_text(t)
-    return out
+    return netlist.publish(dest_dir / f"{net.stem}_lp.spice", t)
 
 
 def _pm(f, t):
