@@ -230,9 +230,12 @@ def signoff_table(block, rows, summ, recs) -> list[str]:
                        f"{'PASS' if x['pass'] else '**FAIL**'} | {_c(x.get('error') or ds or '')} |")
         n += 1
     # extracted Cf (the pixel's feedback cap as laid out: MIM + extracted coupling), where a bench recorded it
+    seen = set()          # the CI run and the characterization both record it at tt: once
     for y in recs:
         d = y.get("detail") or {}
-        if y["block"] == block and y["view"] == "extracted" and "cf_total_fF" in d:
+        if (y["block"] == block and y["view"] == "extracted" and "cf_total_fF" in d
+                and (y["parameter"], y["corner"]) not in seen):
+            seen.add((y["parameter"], y["corner"]))
             out.append(f"| extracted Cf ({y['parameter']} bench, {y['corner']}) | {_f(d['cf_total_fF'])} | fF | — | — | "
                        f"MIM {_f(d.get('cf_drawn_fF'))} fF + parasitic {_f(d.get('cf_parasitic_fF'))} fF; "
                        f"design {_f(d.get('cf_design_fF'))} fF |")
