@@ -76,7 +76,39 @@ def sigma_interval(sigma: float, n: int, conf=0.95):
     return sigma * math.sqrt(k / chi2_quantile(1 - a, k)), sigma * math.sqrt(k / chi2_quantile(a, k))
 
 
-_MS_KEYS = (("mean", "sigma"), ("mean_mV", "sigma_mV"), ("mean_mV_per_s", "sigma_mV_per_s"))
+_MS_KEYS = (("mean", "sigma"), ("mean_mV", "sigma_mV"), ("mean_mV_per_s", "sigma_mV_per_s"),
+            ("slope_mean_uV_per_C", "slope_sigma_uV_per_C"))
+
+
+def _db(x: float) -> float:
+    return -20 * math.log10(max(x, 1e-30))
+
+
+def mc_stats_db(row, d) -> dict:
+    """A dB row taken of a linear quantity x (detail `linear`: mean, sigma, unit, scale and the
+    figure's form): re_tone_rejection_mc = -20 log10(|mean| + 3 sigma) of the relative mismatch,
+    psrr_*_mc = -20 log10(3 rms) of |out - out_ref| per V. Mean and sigma are x's (in its unit);
+    a part passes when its own x is inside 10^(-limit/20); the sigma interval is x's, and the
+    verdict is settled when the dB figure recomputed at both ends of it keeps its PASS/FAIL."""
+    L = d["linear"]
+    m, s, k = float(L["mean"]), float(L["sigma"]), float(L.get("scale", 1.0))
+    fig = (lambda sg: _db(abs(m) + 3 * sg)) if L["figure"] == "abs_mean_3sigma" else (lambda sg: _db(3 * math.sqrt(m * m + sg * sg)))
+    xmax = 10 ** (-row.limit_min / 20) if row.limit_min is not None else math.inf
+    if L["figure"] == "abs_mean_3sigma":            # signed x: |x| <= xmax
+        yld = (_phi((xmax - m) / s) - _phi((-xmax - m) / s)) if s > 0 else float(abs(m) <= xmax)
+        stat = f"-20 log10(abs(mean) + 3 sigma) of x; mean and sigma of x in {L['unit']}"
+    else:                                           # a magnitude: x <= xmax
+        yld = _phi((xmax - m) / s) if s > 0 else float(m <= xmax)
+        stat = f"-20 log10(3 rms) of x, rms^2 = mean^2 + sigma^2; mean and sigma of x in {L['unit']}"
+    n, values = d.get("samples"), [v for v in (d.get("values") or []) if v is not None]
+    out = dict(n=n, seed=d.get("seed"), mean=m * k, sigma=s * k, three_sigma=3 * s * k, statistic=stat,
+               yield_=yld, values=values, incl=True, sym=False, x_unit=L["unit"])
+    if values:
+        out["count_yield"] = sum(row.holds(v) for v in values) / len(values)
+    if n and n > 2 and s > 0:
+        s_lo, s_hi = sigma_interval(s, int(n))
+        out.update(sigma_lo=s_lo * k, sigma_hi=s_hi * k, robust=row.holds(fig(s_lo)) == row.holds(fig(s_hi)))
+    return out
 
 
 def _statistic(row, d) -> str:
@@ -87,6 +119,8 @@ def mc_stats(row, rec) -> dict | None:
     """Mean and sigma in the row's unit, N, seed and the statistic, from a Monte Carlo record's detail.
     Benches name their detail differently; each case is written out, an unknown one gives None."""
     d = rec.get("detail") or {}
+    if "linear" in d:
+        return mc_stats_db(row, d)
     n, seed = d.get("samples"), d.get("seed")
     values = d.get("values")
     pc = d.get("per_input_level") or d.get("per_common_mode")
@@ -318,7 +352,8 @@ def plot_mc_hist(r, view, hist) -> Path | None:
     fig, ax = plt.subplots(figsize=(5, 2.8), dpi=80)
     for corner, (vals, st, run) in sorted(best.items()):
         ax.hist(vals, bins=max(8, min(40, len(vals) // 5)), histtype="step", lw=1.2,
-                label=f"{corner} ({run}, N={len(vals)}, μ={_f(st['mean'], 3)}, σ={_f(st['sigma'], 3)})")
+                label=f"{corner} ({run}, N={len(vals)}, μ={_f(st['mean'], 3)}, σ={_f(st['sigma'], 3)}"
+                      + (f" of x in {st['x_unit']})" if st.get("x_unit") else ")"))
     sym = next(iter(best.values()))[1]["sym"]
     for lim in (r.limit_min, r.limit_max):
         if lim is not None:

@@ -363,14 +363,22 @@ def _ac_mc(net: Path, view: str, mode: str):
         em, es = float(np.mean(ed)), float(np.std(ed))
         rms = lambda x: float(np.sqrt(np.mean(x ** 2)))
         p3 = {j: _db(3 * rms(s[f"ps{j}"])) for j in (0, 1)}
+        # per sample, in the row's unit (dB), for the datasheet's histogram and counted yield; and the
+        # linear quantity the dB figure is taken of, for its mean, sigma and sigma interval
+        per_db = lambda x: [round(_db(abs(float(v))), 4) for v in x]
+        lin = lambda x, form: dict(mean=float(np.mean(x)), sigma=float(np.std(x)), scale=1e3, unit="mV/V", figure=form)
         psrr_det = dict(samples=n, seed=mc["seed"], statistic="-20 log10(3 x rms) of |out - out_ref| per V of vdd ripple",
                         single_ended_3rms_dB={f"{f:g} Hz": _db(3 * rms(s[f"pss{j}"])) for j, f in enumerate(PSRR_F)},
                         pixel_outputs_3rms_dB={f"{f:g} Hz": _db(3 * rms(s[f"pp{j}"])) for j, f in enumerate(PSRR_F)},
                         worst_sample_dB={f"{f:g} Hz": _db(float(s[f"ps{j}"].max())) for j, f in enumerate(PSRR_F)})
-        return [results.record(BLOCK, "psrr_100hz_mc", view, name, p3[0], "dB", **psrr_det),
-                results.record(BLOCK, "psrr_10khz_mc", view, name, p3[1], "dB", **psrr_det),
+        return [results.record(BLOCK, "psrr_100hz_mc", view, name, p3[0], "dB", **psrr_det,
+                               values=per_db(s["ps0"]), linear=lin(s["ps0"], "3rms")),
+                results.record(BLOCK, "psrr_10khz_mc", view, name, p3[1], "dB", **psrr_det,
+                               values=per_db(s["ps1"]), linear=lin(s["ps1"], "3rms")),
                 results.record(BLOCK, "re_tone_rejection_mc", view, name, _db(abs(em) + 3 * es), "dB",
                                mismatch_mean=em, mismatch_sigma=es, samples=n, seed=mc["seed"],
+                               values=per_db(ed), linear=dict(mean=em, sigma=es, scale=100.0, unit="%",
+                                                              figure="abs_mean_3sigma"),
                                single_ended_gain_mean=float(np.mean(s["gs"])),
                                psrr_100hz_3rms_dB=_db(3 * rms(s["ps0"])), psrr_10khz_3rms_dB=_db(3 * rms(s["ps1"])),
                                psrr_100hz_worst_sample_dB=_db(float(s["ps0"].max())),
@@ -633,6 +641,7 @@ def _tc_mc(nets, view: str, mode: str):
         mean, sig = float(np.mean(sdf)), float(np.std(sdf))
         return [results.record(BLOCK, "temperature_coefficient_mc", view, name, abs(mean) + 3 * sig, "uV/C",
                                slope_mean_uV_per_C=mean, slope_sigma_uV_per_C=sig,
+                               values=[round(float(v), 4) for v in sdf],
                                box_max_uV_per_C=float(bd.max()), box_mean_uV_per_C=float(bd.mean()),
                                single_ended_box_mean_uV_per_C=float(bo.mean()),
                                single_ended_slope_mean_uV_per_C=float(np.mean(so)),
