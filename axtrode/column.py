@@ -38,7 +38,7 @@ def subckt_pins(text: str, cell: str) -> list:
 
 def top_text(subs: dict, tree=None) -> str:
     """The rendered column template, its block instances checked against the sub-cells' pins."""
-    top = netlist.render(CELL, tree).read_text()
+    top = netlist.text_of(CELL, tree)
     for inst, cell, k in instances():
         want = [pin_map(cell, k).get(p, p) for p in subckt_pins(subs[cell], cell)]
         netlist.check_instance(CELL, top, inst, cell, want, {f"pix{k}"} if k else ())

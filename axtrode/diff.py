@@ -33,7 +33,7 @@ SHARED = ("vdd", "vss", "vref", "phi1", "phi1b")
 
 def top_text(subs: dict, tree=None) -> str:
     """The rendered top cell, its instances checked against the sub-cells' pins."""
-    top = netlist.render(CELL, tree).read_text()
+    top = netlist.text_of(CELL, tree)
     for inst, (cell, pmap) in INST.items():
         want = [pmap.get(p.lower(), p.lower()) for p in subckt_pins(subs[cell], cell)]
         netlist.check_instance(CELL, top, inst, cell, want, INTERNAL)

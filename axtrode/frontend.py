@@ -27,7 +27,7 @@ INST = {PIXEL: "Xpix", BUFFER: "Xbuf"}
 def top_text(subs: dict, tree=None) -> str:
     """The rendered top cell, its instances checked against the sub-cells' pins.
     subs: {cell: netlist text}."""
-    top = netlist.render(CELL, tree).read_text()
+    top = netlist.text_of(CELL, tree)
     for cell, inst in INST.items():
         want = [PIN_MAP[cell].get(p.lower(), p.lower()) for p in subckt_pins(subs[cell], cell)]
         netlist.check_instance(CELL, top, inst, cell, want, INTERNAL)

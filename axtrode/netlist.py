@@ -86,7 +86,9 @@ def publish(dest: Path, text: str) -> Path:
     return dest
 
 
-def render(cell: str, tree: dict | None = None, out_dir: Path = OUT) -> Path:
+def text_of(cell: str, tree: dict | None = None) -> str:
+    """The rendered netlist text of `cell`, written nowhere (a composite's own top: its file is the
+    composite's, so writing the top alone there would hand a parallel reader half a circuit)."""
     base = DERIVED.get(cell, cell)
     tpl = NETLIST / f"{base}.spice.in"
     if not tpl.is_file():
@@ -95,8 +97,13 @@ def render(cell: str, tree: dict | None = None, out_dir: Path = OUT) -> Path:
     if base != cell:
         text = f"* {cell}: the {base} circuit under its own name (axtrode.netlist.DERIVED)\n" + \
             rename_cell(text, base, cell)
+    return text
+
+
+def render(cell: str, tree: dict | None = None, out_dir: Path = OUT) -> Path:
+    """build/netlist/<cell>.spice from its template and the sizes."""
     out_dir.mkdir(parents=True, exist_ok=True)
-    return publish(out_dir / f"{cell}.spice", text)
+    return publish(out_dir / f"{cell}.spice", text_of(cell, tree))
 
 
 _MOS = r"sky130_fd_pr__[np]fet_\w+"

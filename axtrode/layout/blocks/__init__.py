@@ -79,7 +79,7 @@ def generate(only=None, folder: Path = LAYOUT_DIR):
         if (only and cell not in only) or (not only and cell in WIP):
             continue
         # one rendering for layout and LVS schematic (the sizes may change meanwhile)
-        rendered = netlist.render(cell).read_text()
+        rendered = netlist.text_of(cell)         # written nowhere: a composite's file is its benches'
         cv = (block_canvas(cell, rendered) if cell in ("classab_buffer",) + CACHED_COMPOSITES
               else _builder(cell)(cell))
         if hasattr(cv, "meta"):    # isfet_diff places isfet_frontend's canvas of this same run

@@ -107,8 +107,7 @@ def build(name=CELL):
     if unrouted:
         raise RouteError(",".join(unrouted), "isfet_diff join failed")
     texts = {c: netlist.render(c).read_text() for c in dd.SUBCELLS}
-    for p in netlist.render(CELL) and re.search(rf"(?im)^\.subckt\s+{CELL}\s+(.*)$",
-                                                netlist.render(CELL).read_text()).group(1).split():
+    for p in re.search(rf"(?im)^\.subckt\s+{CELL}\s+(.*)$", netlist.text_of(CELL)).group(1).split():
         if p not in ports:
             raise ValueError(f"{CELL}: no front-end pin for pin {p}")
         cv.port(p, ports[p].layer, ports[p].box)

@@ -128,7 +128,7 @@ def build(name=CELL, texts=None):
     if unrouted:
         raise RouteError(",".join(unrouted), "front-end join failed")
     # pins: every front-end pin on one of its blocks' pin shapes
-    for p in fe.subckt_pins(netlist.render(CELL).read_text(), CELL):
+    for p in fe.subckt_pins(netlist.text_of(CELL), CELL):
         if p not in ports:
             raise ValueError(f"{CELL}: no block pin for front-end pin {p}")
         port = ports[p][-1]            # the pixel's where both blocks have it
