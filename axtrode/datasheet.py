@@ -677,6 +677,35 @@ def plot_frontend_tone():
     return _save(fig, "ds_frontend_tone.png")
 
 
+def plot_column_scan():
+    """The column bench's scan (scan.txt: t, out, col, supply currents, pix1..8, selb1..8) at the
+    typical corner: the eight pixel outputs, the buffer output on both views, the selected row."""
+    files = [(lab, p) for lab, p in _corner_files("col_scan_{c}{t}/scan.txt") if _typ() in lab]
+    if not files:
+        return None
+    plt = _plt()
+    fig, ax = plt.subplots(2, 1, figsize=(6.5, 4), dpi=80, sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    for lab, p in files:
+        a = _load(p)
+        ms = a[:, 0] * 1e3
+        if "schematic" in lab:
+            for k in range(8):
+                ax[0].plot(ms, a[:, 6 + k], lw=0.6, label=f"pixel {k + 1} output")
+            sel = (a[:, 14:22] < 0.5 * a[:, 14:22].max()).argmax(axis=1) + 1     # selb low = selected
+            ax[1].step(ms, sel, where="post", lw=0.8)
+        ax[0].plot(ms, a[:, 1], "k" if "schematic" in lab else "r:", lw=1.1, label=f"buffer out, {lab}")
+    ax[0].set_ylabel("V"); ax[0].legend(fontsize=5, ncol=3)
+    ax[0].set_title("isfet_column scan: common reset, then each row read in turn (Gray order)", fontsize=8)
+    ax[1].set_ylabel("row"); ax[1].set_xlabel("time (ms)")
+    return _save(fig, "ds_column_scan.png")
+
+
+def _bench_plot(name):
+    """A plot the bench drew itself from its own samples (docs/img/<name>), where it exists."""
+    p = IMG / name
+    return p if p.is_file() else None
+
+
 def plots(block, recs) -> list[str]:
     """(caption, image) of the block's plots; any block gets its layout picture (rendered from
     its GDS by `python -m axtrode.signoff.report --png`)."""
@@ -688,7 +717,10 @@ def plots(block, recs) -> list[str]:
                               ("loop gain, reset and sense", plot_pixel_bode)],
               "classab_buffer": [("loop gain", plot_buffer_bode), ("input step and load steps", plot_buffer_steps),
                                  ("slew", plot_buffer_slew), ("output noise spectrum", lambda: plot_noise("classab_buffer"))],
-              "isfet_frontend": [("tone at the buffer output", plot_frontend_tone)]}.get(block, [])
+              "isfet_frontend": [("tone at the buffer output", plot_frontend_tone)],
+              "isfet_column": [("column scan", plot_column_scan)],
+              "isfet_diff": [("temperature sweep, single-ended and differential (diff_tc bench)", lambda: _bench_plot("diff_tc.png")),
+                             ("temperature Monte Carlo (diff_tc bench)", lambda: _bench_plot("diff_tc_mc.png"))]}.get(block, [])
     made = []
     for cap, fn in makers:
         try:
