@@ -86,9 +86,12 @@ planted fault its own (`[N s]`).
 
 | command | cores | wall | what it covered |
 |---|---|---|---|
-| `bash .ci/run` (= `make test`) on a fresh clone, empty `build/` and cache | 2 (`taskset -c 0,1`) | **46 min** (+1 min venv) | unit tests 7.4 min (layout beside, done by then); schematic benches 8.8 min; sign-off of 16 cells 5.2 min; extracted benches 24.6 min; `check`; the 33 planted faults beside sign-off and the extracted benches, 25 min: `make test: PASSED`, 502 of 502 figures, 33 of 33 faults |
+| `bash .ci/run` (= `make test`) on a fresh clone, empty `build/` and cache | 2 (`taskset -c 0,1`) | **32 min** (other cores lightly used); **46 min** while `make characterize` ran on five of the other six (+1 min venv) | unit tests 7.4 min (layout beside, done by then); schematic benches 8.8 min; sign-off of 16 cells 5.2 min; extracted benches 24.6 min; `check`; the 33 planted faults beside sign-off and the extracted benches, 25 min: `make test: PASSED`, 502 of 502 figures, 33 of 33 faults |
 | the same, before this session's changes | 6 | 64 min | (the 2-core run had not finished the schematic benches after 41 min) |
-| `make characterize`, extracted view | 5 (`taskset -c 2-6`, `--jobs 5`) | see below | 1094 jobs |
+| `make` (the main job) on a fresh clone, empty `build/` and cache | 2 (`taskset -c 2,3`) | **27.6 min** (45.6 CPU-min) | sizing, both views' benches with the datasheet-only ones, layout, sign-off, datasheet, `check`: 502 of 502 figures, exit 0 |
+| `make characterize`, extracted view | 5 (`--jobs 5`) | **53.5 min** | 1094 jobs, 960 decks; 266 job-min in all; longest job `diff_tc` Monte Carlo (200 pairs, 7 temperatures) 18.3 min |
+| `make characterize`, schematic view (extracted cached) | 4 (`--jobs 4`) | **27.7 min** | 1094 jobs, 969 decks; 105 job-min; longest `diff_ac` Monte Carlo 4.8 min |
+| `make characterize` again, nothing changed | 6 | **1.9 min** | 2188 jobs, every deck from the cache (2 decks re-run: a fixed bench) |
 
 What made the 2-core run fit (each measured on its own):
 - ngspice 45 is built with OpenMP and starts two threads per run whatever `OMP_NUM_THREADS` says; the
@@ -108,6 +111,11 @@ Where the 2-core time goes now: the extracted benches (column scan 5.5 min, buff
 buffer step 3.2 min, the rest under 1.6 min each), beside the planted faults (the buffer's two
 output-pfet faults 5.1 and 3.7 min: loop gain and steps at six corners on the real and the faulted
 netlist; the layout faults on the front-end ~1 min each).
+
+`make characterize` in full: 2188 jobs, 371 job-min (6.2 CPU-h) on this machine's cores; all 4266 figures
+of the 45-corner set and the 200-sample Monte Carlo pass (`build/characterize/check.txt`, and the
+datasheet). On 8 free cores that is ~50 min (the 18 min Monte Carlo job starts first, so it is not the
+tail); on a 2-core runner ~3 h. The wall times per job are in `build/characterize/timing.json`.
 
 Scaling with cores: the benches run their corners in parallel (four CI corners, Monte Carlo split over
 two workers) and the layout and sign-off mostly one cell at a time, so `make` and `make test` gain
