@@ -188,3 +188,20 @@ def table_markdown(rows: list[Row]) -> str:
                    f"{fmt(r.limit_max)} | {r.unit} | {r.bench} | {', '.join(r.views)} | "
                    f"{', '.join(r.corners)}{' (MC: ' + r.extra['statistic'] + ')' if r.extra.get('statistic') else ''} | {rev} |")
     return "\n".join(out)
+
+
+def bench_corners(mode: str, bench: str | None = None, rows=None) -> list:
+    """The mode's corners, plus every corner a spec row measured by `bench` names beside `ci`
+    (the sf/fs corners of the buffer's stability rows; the pixel's pH rows at fs 85 C 3.6 V, where
+    make characterize found their thinnest margin): what the bench runs in that mode."""
+    from . import corners as corners_mod
+    cs = corners_mod.for_mode(mode)
+    if bench:
+        have = {c.name for c in cs}
+        for r in rows if rows is not None else load():
+            for n in r.required_corners(mode):
+                if r.bench == bench and n not in have and not n.startswith("mc_") and n != "layout" \
+                        and corners_mod.wanted(n):
+                    cs.append(corners_mod.by_name(n))
+                    have.add(n)
+    return cs

@@ -162,23 +162,26 @@ parameters:
      conditions: "max |(Vout1 - Vout1_reset) - (Vout2 - Vout2_reset)| over a reaction waveform of 2.6 pH (paper Fig. 16) after reset",
      bench: pixel_reset_track, views: [schematic, extracted], corners: [ci], revised: no}
 
+  # the staircase rows also at fs 85 C 3.6 V: the 45-corner characterization (2026-12-16) found
+  # their thinnest margin there (ph_linearity_error 1.98 mV extracted: the 5 s levels' hold drift,
+  # hot, fast pfet at the high supply), outside the four CI corners
   - {block: isfet_pixel, parameter: ph_sensitivity_error, unit: "%",
      brief: {added: "paper Table IV: pH steps at 42.1 mV/pH"},
      limit: {min: -3, max: 3},
      conditions: "(slope of the line fitted to the staircase outputs of ph_linearity_error, pH 5..9, read at the end of each 5 s level) / (42.1 mV/pH x Cp/Cf design) - 1",
-     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci], revised: no}
+     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci, fs_85C_3v6], revised: no}
 
   - {block: isfet_pixel, parameter: ph_linearity_error, unit: mV,
      brief: {added: "paper Fig. 12 calibration line"},
      limit: {max: 2.0},
      conditions: "max deviation from their straight-line fit of the outputs read at the END of each level of the staircase pH 7 -> 5 -> 6 -> 7 -> 8 -> 9 (paper Table IV order), reset at pH 7, 5 s a level: the hold drift is inside the figure",
-     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci], revised: no}
+     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci, fs_85C_3v6], revised: no}
 
   - {block: isfet_pixel, parameter: ph_retention, unit: mV,
      brief: {added: "brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase"},
      limit: {max: 5.0},
      conditions: "largest abs(change) of the output over a 5 s level that followed a 1 pH step (read 10 ms after the step and at the level's end), staircase of ph_linearity_error; 1 mV/s x 5 s",
-     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci], revised: no}
+     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci, fs_85C_3v6], revised: no}
 
   - {block: classab_buffer, parameter: buffer_quiescent_current, unit: uA,
      brief: {added: "budget split of brief row 2: buffer share"},

@@ -98,18 +98,9 @@ def parallel(fn, items):
 
 
 def corner_list(mode, bench=None):
-    """The mode's corners, plus any corner a spec row of `bench` names beside `ci` (e.g. the sf/fs
-    corners of the stability rows, where phase margin is lowest)."""
-    cs = corners_mod.for_mode(mode)
-    if bench:
-        have = {c.name for c in cs}
-        for r in spec.load():
-            for n in r.required_corners(mode):
-                if r.bench == bench and n not in have and not n.startswith("mc_") and n != "layout" \
-                        and corners_mod.wanted(n):
-                    cs.append(corners_mod.by_name(n))
-                    have.add(n)
-    return cs
+    """spec.bench_corners: the mode's corners plus those the bench's rows name (sf/fs for the
+    stability rows, where phase margin is lowest)."""
+    return spec.bench_corners(mode, bench)
 
 
 def read_wr(path: Path, ncols: int) -> np.ndarray:

@@ -829,9 +829,11 @@ SIM_DIR = ngspice.SIM
 
 
 # ---------------------------------------------------------------- bench entry points
-def _simple(params, corner_fn, mc_fn=None, mc_param=None, extra=None):
+def _simple(params, corner_fn, mc_fn=None, mc_param=None, extra=None, bench=None):
+    """A bench over its corners (spec.bench_corners: the mode's, plus those its rows name when
+    `bench` is given), plus its Monte Carlo part."""
     def run(mode: str, view: str, net: Path | None = None, corners=None) -> list:
-        corners = _corners(mode) if corners is None else corners
+        corners = (spec.bench_corners(mode, bench) if bench else _corners(mode)) if corners is None else corners
         net = net or netlist_for(view)
         if net is None:
             recs = _no_netlist(params, view, [c.name for c in corners])
@@ -864,7 +866,7 @@ def bench_leakage_mc(mode: str, view: str, net: Path | None = None, corners=None
     corners of spec/corners.yaml)."""
     return _leak_mc(net or netlist_for(view), view, mode)
 bench_stability = _simple(S_PARAMS, _stability_corner)
-bench_ph = _simple(P_PARAMS, _ph_corner)
+bench_ph = _simple(P_PARAMS, _ph_corner, bench="pixel_ph_step")
 bench_reset = _simple(R_PARAMS, _reset_corner_png, _reset_mc, ("reset_level_difference_3sigma", "mV"))
 
 BENCHES = [
