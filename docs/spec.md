@@ -24,9 +24,9 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | isfet_pixel | reset_level_difference | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) |  | 1 | mV | pixel_reset_track | schematic, extracted | ci | no |
 | isfet_pixel | reset_level_difference_3sigma | (added: two-pixel reset level with device mismatch) |  | 20 | mV | pixel_reset_track | schematic | mc (MC: 3 sigma) | no |
 | isfet_pixel | tracking_error | (added: paper Fig. 4: both pixels track the same reaction) |  | 2 | mV | pixel_reset_track | schematic, extracted | ci | no |
-| isfet_pixel | ph_sensitivity_error | (added: paper Table IV: pH steps at 42.1 mV/pH) | -3 | 3 | % | pixel_ph_step | schematic, extracted | ci | no |
-| isfet_pixel | ph_linearity_error | (added: paper Fig. 12 calibration line) |  | 2 | mV | pixel_ph_step | schematic, extracted | ci | no |
-| isfet_pixel | ph_retention | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) |  | 5 | mV | pixel_ph_step | schematic, extracted | ci | no |
+| isfet_pixel | ph_sensitivity_error | (added: paper Table IV: pH steps at 42.1 mV/pH) | -3 | 3 | % | pixel_ph_step | schematic, extracted | ci, fs_85C_3v6 | no |
+| isfet_pixel | ph_linearity_error | (added: paper Fig. 12 calibration line) |  | 2 | mV | pixel_ph_step | schematic, extracted | ci, fs_85C_3v6 | no |
+| isfet_pixel | ph_retention | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) |  | 5 | mV | pixel_ph_step | schematic, extracted | ci, fs_85C_3v6 | no |
 | classab_buffer | buffer_quiescent_current | (added: budget split of brief row 2: buffer share) |  | 1.5 | uA | buffer_quiescent | schematic, extracted | ci | no |
 | classab_buffer | phase_margin_min_load | (added: stability at the lightest load) | 45 |  | deg | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
 | classab_buffer | phase_margin_max_load | (added: stability at the heaviest load) | 45 |  | deg | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
