@@ -268,6 +268,13 @@ All 113 bench figures pass on both views (123 with the sign-off counts).
 
 ## What misses, what is marginal, and why
 
+* **`ph_linearity_error` is thinnest at fs 85 °C 3.6 V, outside the CI corners: 1.98 mV against
+  2 mV, extracted** (schematic 1.32 mV). Found by the full 45-corner characterization, 2026-12-16.
+  The figure reads the end of each 5 s level, so the hold drift is inside it. The drift is worst hot,
+  with the fast pfet at the high supply. At the four CI corners the worst was 1.63 mV (ff 85 °C).
+  The three staircase rows now also run at fs_85C_3v6 in CI (spec/spec.yaml), so CI holds this
+  corner too. The margin is 0.02 mV. This is the design's thinnest figure. No limit moved.
+
 * **`leakage_drift_mc` passes since the offset-cancelled replica (issue 9, deliverable 2).** The
   hold leakage is MS1's fg-side drain junction, biased by fg - mid. Before, `mid` was the replica
   diode's level, off fg by the pair's error e; the junction current is linear in e, so the drift
