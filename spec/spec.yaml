@@ -380,12 +380,12 @@ parameters:
   - {block: isfet_column, parameter: powerup_rows_selected, unit: count,
      brief: {added: "issue 11: power-up into a known state"},
      limit: {min: 1, max: 1},
-     conditions: "supplies 0 -> VDD in 100 us, address pins following the supply (address 7); rows selected 200 us after the ramp; must be exactly the addressed row (a wrong row is recorded unmeasured)",
+     conditions: "supplies 0 -> VDD in 100 us, address pins all following the supply (address 7) and all held low (address 0), one transient each; rows selected 200 us after the ramp; must be exactly the addressed row in both (a wrong row is recorded unmeasured)",
      bench: column_powerup, views: [schematic, extracted], corners: [ci], revised: no}
   - {block: isfet_column, parameter: powerup_overlap, unit: count,
      brief: {added: "issue 11: no two rows fight on the column during power-up"},
      limit: {max: 1},
-     conditions: "largest number of row-select gates below half the decoder supply at once while that supply is above 1 V during and after the ramp",
+     conditions: "largest number of row-select gates below half the decoder supply at once while that supply is above 1 V during and after the ramp, worse of the two address states of powerup_rows_selected",
      bench: column_powerup, views: [schematic, extracted], corners: [ci], revised: no}
 
   # ---------------- isfet_refpixel: the reference pixel (issue 10) ----------------

@@ -27,10 +27,10 @@ slot, so the static decoder has no decoding hazard), each row read at the END of
   select overlap        the longest time two or more row-select gates are below VDD/2 at once
                         (from the last sample before to the first after: an upper bound); the
                         decoder must never select two rows for longer than an address edge
-column_powerup: the three supplies ramp 0 -> VDD in 100 us with the address pins tied to the
-  decoder supply through the bench (address 7, row 8); 200 us after the ramp: the number of rows
-  selected (must be exactly 1, the addressed one) and, during the whole ramp above 1 V, the largest
-  number selected at once.
+column_powerup: the three supplies ramp 0 -> VDD in 100 us, once with the address pins tied to
+  the decoder supply through the bench (address 7, row 8) and once with them held low (address 0,
+  row 1); 200 us after the ramp: the rows selected (must be exactly the addressed one) and, during
+  the whole ramp above 1 V, the largest number selected at once; the worse of the two.
 
 The electrolyte of each row (re - Vchem_k - Cp - fg_k), the clocks, the pixel reference and the
 pad load come from the pixel and buffer bench helpers and spec/spec.yaml.
@@ -346,39 +346,48 @@ def plot_scan(t, w, seg, c, out: Path = DOCS / "img" / "column_scan.png"):
 # ---------------------------------------------------------------- power-up
 U_PARAMS = [("powerup_rows_selected", "count"), ("powerup_overlap", "count")]
 RAMP_S = 100e-6
-ADDR_UP = 7
+# the address pins' two power-up extremes: every pin following the supply (address 7, row 8) and
+# every pin held low (address 0, row 1); the figures are the worse of the two
+ADDR_UP = (7, 0)
+
+
+def _powerup_one(c: Corner, net: Path, addr: int):
+    """One power-up transient with the address pins at `addr` (a 1 bit follows the supply ramp).
+    Returns (rows selected 200 us after the ramp, the largest number selected at once above 1 V)."""
+    tend = RAMP_S + 0.3e-3
+    ramp = f"pwl(0 0 {RAMP_S:g} {c.vdd:g})"
+    sup = f"vdd vdd 0 {ramp}\nvdec vdd_dec 0 {ramp}\nvbuf vdd_buf 0 {ramp}\n"
+    adr = "".join(f"vadr{b} va{b} 0 " + (f"{ramp}\n" if (addr >> b) & 1 else "dc 0\n") for b in range(3))
+    clk = f"vp1 vphi1 0 dc 0\nvp1b vphi1b 0 {ramp}\n"
+    vecs = ["v(vdd_dec)"] + [f"v(x1.xw.selb{k})" for k in range(1, ROWS + 1)]
+    deck = (header(c, net, sup) + clk + "vre re 0 dc 1.65\n" + adr + dut({}) +
+            f".control\nset wr_singlescale\ntran 0.5u {tend:g} 0 1u uic\n"
+            f"wrdata up.txt {' '.join(vecs)}\n.endc\n.end\n")
+    name = f"col_powerup_{c.name}{'' if addr == 7 else f'_a{addr}'}{_tag(net)}"
+    ngspice.run(deck, name)
+    data = px._wr(ngspice.SIM / name / "up.txt")
+    t = data[:, 0]
+    if t[-1] < tend * 0.999:
+        raise ngspice.SimError(f"{name}: transient stopped at {t[-1]:g} s")
+    vd = data[:, 1]
+    on = np.stack([data[:, k + 1] for k in range(1, ROWS + 1)]) < vd / 2
+    end = np.searchsorted(t, tend - 1e-6)
+    return [k + 1 for k in range(ROWS) if on[k, end]], int(on[:, vd > 1.0].sum(axis=0).max())
 
 
 def _powerup(c: Corner, net: Path, view: str):
     def go():
-        tend = RAMP_S + 0.3e-3
-        ramp = f"pwl(0 0 {RAMP_S:g} {c.vdd:g})"
-        sup = f"vdd vdd 0 {ramp}\nvdec vdd_dec 0 {ramp}\nvbuf vdd_buf 0 {ramp}\n"
-        adr = "".join(f"vadr{b} va{b} 0 " + (f"{ramp}\n" if (ADDR_UP >> b) & 1 else "dc 0\n") for b in range(3))
-        clk = f"vp1 vphi1 0 dc 0\nvp1b vphi1b 0 {ramp}\n"
-        vecs = ["v(vdd_dec)"] + [f"v(x1.xw.selb{k})" for k in range(1, ROWS + 1)]
-        deck = (header(c, net, sup) + clk + "vre re 0 dc 1.65\n" + adr + dut({}) +
-                f".control\nset wr_singlescale\ntran 0.5u {tend:g} 0 1u uic\n"
-                f"wrdata up.txt {' '.join(vecs)}\n.endc\n.end\n")
-        name = f"col_powerup_{c.name}{_tag(net)}"
-        ngspice.run(deck, name)
-        data = px._wr(ngspice.SIM / name / "up.txt")
-        t = data[:, 0]
-        if t[-1] < tend * 0.999:
-            raise ngspice.SimError(f"{name}: transient stopped at {t[-1]:g} s")
-        vd = data[:, 1]
-        sel = np.stack([data[:, k + 1] for k in range(1, ROWS + 1)])
-        on = sel < vd / 2
-        up = vd > 1.0
-        end = np.searchsorted(t, tend - 1e-6)
-        selected = [k + 1 for k in range(ROWS) if on[k, end]]
-        n_end = len(selected)
-        ok = selected == [ADDR_UP + 1]
-        det = dict(rows_selected_at_end=selected, addressed_row=ADDR_UP + 1, ramp_us=RAMP_S * 1e6,
-                   note="supplies 0 -> VDD in 100 us, address pins follow the supply (address 7), phi1 low")
-        return [results.record(BLOCK, "powerup_rows_selected", view, c.name, n_end if ok else None, "count",
-                               error=None if ok else f"rows selected after power-up {selected}, addressed row {ADDR_UP + 1}", **det),
-                results.record(BLOCK, "powerup_overlap", view, c.name, int(on[:, up].sum(axis=0).max()), "count", **det)]
+        runs = {a: _powerup_one(c, net, a) for a in ADDR_UP}
+        wrong = {a: sel for a, (sel, _) in runs.items() if sel != [a + 1]}
+        det = dict(rows_selected_at_end={f"address {a}": sel for a, (sel, _) in runs.items()},
+                   overlap_max={f"address {a}": ov for a, (_, ov) in runs.items()}, ramp_us=RAMP_S * 1e6,
+                   note="supplies 0 -> VDD in 100 us, phi1 low; address pins all following the supply "
+                        "(address 7) and all low (address 0)")
+        n_end = max(len(sel) for sel, _ in runs.values())
+        return [results.record(BLOCK, "powerup_rows_selected", view, c.name, None if wrong else n_end, "count",
+                               error=(f"rows selected after power-up, by address: {wrong} (must be the addressed row)"
+                                      if wrong else None), **det),
+                results.record(BLOCK, "powerup_overlap", view, c.name, max(ov for _, ov in runs.values()), "count", **det)]
     return px._safe(go, U_PARAMS, view, c.name)
 
 

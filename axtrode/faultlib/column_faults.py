@@ -9,7 +9,7 @@ and FAILED on the faulted one.
     scan_step_error must fail.
 (b) column_two_rows_selected: a decoder fault, row 4's NAND3 loses its a2 literal,
     `XDEC4 vdd_dec vss ap0 ap1 an2 selb4` -> `... ap0 ap1 vdd_dec selb4`: row 4 is selected at
-    address 3 AND at address 7 (with row 8) -> column_powerup powerup_rows_selected (address 7)
+    address 3 AND at address 7 (with row 8) -> column_powerup powerup_rows_selected (its address-7 power-up)
     must fail, as must column_scan's select_overlap_time.
 """
 from __future__ import annotations
