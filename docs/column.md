@@ -50,8 +50,10 @@ triple), a 4-bit address and a re-layout; until then the array's reference is th
 
 ## Benches (both views, the four CI corners)
 
-One scan deck per corner (`column_scan`, ~60 ms simulated, ~3.5 min a corner) and one short
-supply-ramp deck (`column_powerup`). Scan: common reset (phi1 0..0.2 ms, all rows pH 7), frame F0
+One scan deck per corner (`column_scan`, ~60 ms simulated, ~3.5 min a corner) and two short
+supply-ramp decks (`column_powerup`). They are the address pins' two power-up extremes: all
+following the supply (address 7), and all held low (address 0, added 2026-12-16). In both, exactly
+the addressed row came up, with never two at once, at the four CI corners on both views. Scan: common reset (phi1 0..0.2 ms, all rows pH 7), frame F0
 (baseline), +2 pH on row 4, frame F1 (crosstalk), every other row its own step (-2, +1, -1, -1.5,
 +1.5, +0.5, -0.5 pH on rows 1, 2, 3, 5..8), frames F2 and F3, then each row dwelt on for 2 ms
 (its settled output). 100 frames/s: 8 slots of 1.25 ms, Gray-code order (rows 1 2 4 3 7 8 6 5),
