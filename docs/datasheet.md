@@ -232,8 +232,8 @@ Measured by `info_buffer_user` (`axtrode/benchlib/info.py`) at every corner `mak
 | decoder_quiescent_current | vdd_dec pin mid-slot (static CMOS: leakage only, no address edge within half a slot) | uA | — .. 0.1 | (added: issue 11: column quiescent current, decoder share) | 2.471e-07 (fs_-40C_3v3) / **2.46e-05** / 0.003776 (sf_85C_3v6) | 5.138e-07 (fs_-40C_3v3) / **2.488e-05** / 0.003776 (sf_85C_3v6) | 0.09622 (sf_85C_3v6, schematic) | 45 | PASS |
 | buffer_quiescent_current | vdd_buf pin mid-slot, the column line at a row's level; the buffer's own 1.5 uA budget | uA | — .. 1.5 | (added: issue 11: column quiescent current, buffer share) | 0.945 (sf_-40C_3v0) / **1.087** / 1.277 (fs_-40C_3v6) | 0.9747 (sf_-40C_3v0) / **1.096** / 1.275 (fs_-40C_3v6) | 0.2233 (fs_-40C_3v6, schematic) | 45 | PASS |
 | total_quiescent_current | sum of the vdd, vdd_dec and vdd_buf currents above; references (ibias_pix, ibias_buf, vref) excluded | uA | — .. 4.8 | (added: issue 11: column quiescent current, the three shares' budgets) | 2.723 (sf_-40C_3v0) / **2.868** / 3.062 (fs_-40C_3v6) | 2.753 (sf_-40C_3v0) / **2.877** / 3.06 (fs_-40C_3v6) | 1.738 (fs_-40C_3v6, schematic) | 45 | PASS |
-| powerup_rows_selected | supplies 0 -> VDD in 100 us, address pins following the supply (address 7); rows selected 200 us after the ramp; must be exactly the addressed row (a wrong row is recorded unmeasured) | count | 1 .. 1 | (added: issue 11: power-up into a known state) | 1 (tt_27C_3v3) / **1** / 1 (tt_27C_3v3) | 1 (tt_27C_3v3) / **1** / 1 (tt_27C_3v3) | 0 (tt_27C_3v3, schematic) | 45 | PASS |
-| powerup_overlap | largest number of row-select gates below half the decoder supply at once while that supply is above 1 V during and after the ramp | count | — .. 1 | (added: issue 11: no two rows fight on the column during power-up) | 1 (tt_27C_3v3) / **1** / 1 (tt_27C_3v3) | 1 (tt_27C_3v3) / **1** / 1 (tt_27C_3v3) | 0 (tt_27C_3v3, schematic) | 45 | PASS |
+| powerup_rows_selected | supplies 0 -> VDD in 100 us, address pins all following the supply (address 7) and all held low (address 0), one transient each; rows selected 200 us after the ramp; must be exactly the addressed row in both (a wrong row is recorded unmeasured) | count | 1 .. 1 | (added: issue 11: power-up into a known state) | 1 (tt_27C_3v3) / **1** / 1 (tt_27C_3v3) | 1 (tt_27C_3v3) / **1** / 1 (tt_27C_3v3) | 0 (tt_27C_3v3, schematic) | 45 | PASS |
+| powerup_overlap | largest number of row-select gates below half the decoder supply at once while that supply is above 1 V during and after the ramp, worse of the two address states of powerup_rows_selected | count | — .. 1 | (added: issue 11: no two rows fight on the column during power-up) | 1 (tt_27C_3v3) / **1** / 1 (tt_27C_3v3) | 1 (tt_27C_3v3) / **1** / 1 (tt_27C_3v3) | 0 (tt_27C_3v3, schematic) | 45 | PASS |
 
 ### Sign-off
 
