@@ -83,11 +83,13 @@ def worst_margin(summary):
     """The measured figure closest to its limit, relative to the limit's size (a 0.2 mV margin on
     2 mV is thinner than 9 uA on 10 uA). Counts (sign-off errors held at 0, rows selected held
     at 1) are pass/fail, not margins, and are left out; None when nothing else was measured."""
-    def rel(s):
-        lim = [abs(x) for x in (s["limit_min"], s["limit_max"]) if x is not None]
-        return s["margin"] / max(max(lim, default=0.0), 1e-30) if max(lim, default=0.0) else s["margin"]
     cand = [s for s in summary if s.get("margin") is not None and s.get("unit") != "count"]
-    return min(cand, key=rel, default=None)
+    return min(cand, key=lambda s: s["margin"] / (_limit_size(s) or 1.0), default=None)
+
+
+def _limit_size(s) -> float:
+    """The larger |limit| of a summary row (0 when it has none): what its margin is relative to."""
+    return max((abs(x) for x in (s["limit_min"], s["limit_max"]) if x is not None), default=0.0)
 
 
 def print_brief(summary, out=sys.stdout, lines=12):
@@ -102,7 +104,7 @@ def print_brief(summary, out=sys.stdout, lines=12):
         print(f"{block:15} {view:10} {len(ss) - bad:4} pass {bad:4} fail ({miss} unmeasured)", file=out)
     w = worst_margin(summary)
     if w:
-        lim = max(abs(x) for x in (w["limit_min"], w["limit_max"]) if x is not None)
+        lim = _limit_size(w)
         rel = f", {100 * w['margin'] / lim:.2g} % of the limit" if lim else ""
         print(f"worst margin (relative to its limit): {w['margin']:.4g} {w['unit'] or ''}{rel} -- {w['block']} {w['parameter']} "
               f"{w['view']} {w['corner']} (value {_fmt(w['value'])}, limit {_fmt(w['limit_min'])}.."

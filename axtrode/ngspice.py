@@ -143,20 +143,23 @@ def branch_netlist(net: Path, nets=None) -> Path:
     new, n = branch_resistors(text, nets)
     if not n:
         return Path(net)
-    import hashlib
-    d = SIM / "netlists"
-    d.mkdir(parents=True, exist_ok=True)
     # named after the source path and the nets: two callers of one netlist never share a copy
-    ident = f"{Path(net).resolve()}\0{'' if nets is None else ','.join(sorted(n.lower() for n in nets))}"
-    dest = d / f"{Path(net).stem}_{hashlib.sha1(ident.encode()).hexdigest()[:8]}_rbranch.spice"
+    nets_id = "" if nets is None else ",".join(sorted(n.lower() for n in nets))
     head = (f"* {net}: resistors on {'every net' if nets is None else ', '.join(sorted(nets))} in branch form "
             f"(axtrode.ngspice.branch_resistors: {n} R)\n")
-    body = head + new
-    if not dest.is_file() or dest.read_text() != body:
-        tmp = dest.with_suffix(f".{os.getpid()}.tmp")   # parallel corner processes: atomic replace
-        tmp.write_text(body)
-        os.replace(tmp, dest)
-    return dest
+    return derived_netlist(net, "rbranch", head + new, f"{Path(net).resolve()}\0{nets_id}")
+
+
+def derived_netlist(net: Path, tag: str, text: str, ident: str | None = None) -> Path:
+    """A bench's copy of `net` (build/sim/netlists/<stem>_<hash of ident, default the source
+    path>_<tag>.spice) holding `text`, published atomically and only when changed: parallel decks
+    include these copies."""
+    import hashlib
+    from .netlist import publish
+    d = SIM / "netlists"
+    d.mkdir(parents=True, exist_ok=True)
+    ident = str(Path(net).resolve()) if ident is None else ident
+    return publish(d / f"{Path(net).stem}_{hashlib.sha1(ident.encode()).hexdigest()[:8]}_{tag}.spice", text)
 
 
 # every run goes through the content-addressed cache (axtrode/simcache.py; AXTRODE_SIMCACHE=0: off)

@@ -37,7 +37,6 @@ pad load come from the pixel and buffer bench helpers and spec/spec.yaml.
 """
 from __future__ import annotations
 
-import hashlib
 import os
 from pathlib import Path
 
@@ -94,13 +93,7 @@ def netlist_for(view: str) -> Path | None:
 
 
 def _tag(net: Path) -> str:
-    if net == PEX:
-        return "_pex"
-    if net == colmod.render.__defaults__ and False:
-        return ""
-    if net.parent == BUILD / "netlist":
-        return ""
-    return "_" + hashlib.sha1(str(net).encode()).hexdigest()[:8]
+    return px.deck_tag(net, colmod.CELL, PEX)
 
 
 def wrapper(net: Path) -> str:

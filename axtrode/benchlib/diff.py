@@ -82,12 +82,7 @@ def netlist_for(view: str) -> Path | None:
 
 
 def _tag(net: Path) -> str:
-    if net == PEX:
-        return "_pex"
-    if net == netlist.OUT / f"{dd.CELL}.spice":
-        return ""
-    import hashlib
-    return "_" + hashlib.sha1(str(net).encode()).hexdigest()[:8]
+    return px.deck_tag(net, dd.CELL, PEX)
 
 
 def wrapper(net: Path) -> str:
@@ -127,16 +122,7 @@ def sense_netlist(net: Path) -> Path:
         out.append(block)
     if k != 2:
         raise ngspice.SimError(f"{net}: {k} replica storage nodes found, the read-out has 2")
-    d = ngspice.SIM / "netlists"
-    d.mkdir(parents=True, exist_ok=True)
-    import hashlib
-    dest = d / f"{Path(net).stem}_{hashlib.sha1(str(Path(net).resolve()).encode()).hexdigest()[:8]}_sense.spice"
-    text = "".join(out)
-    if not dest.is_file() or dest.read_text() != text:
-        tmp = dest.with_suffix(f".{os.getpid()}.tmp")
-        tmp.write_text(text)
-        os.replace(tmp, dest)
-    return dest
+    return ngspice.derived_netlist(net, "sense", "".join(out))
 
 
 def c_only_netlist(net: Path) -> Path:
@@ -178,16 +164,8 @@ def c_only_netlist(net: Path) -> Path:
             nodes = [find(t.lower()) if i and i < (3 if f[0][0] in "Cc" else k) else t for i, t in enumerate(f)]
             ln = " ".join(nodes)
         out.append(ln)
-    d = ngspice.SIM / "netlists"
-    d.mkdir(parents=True, exist_ok=True)
-    import hashlib
-    dest = d / f"{Path(net).stem}_{hashlib.sha1(str(Path(net).resolve()).encode()).hexdigest()[:8]}_conly.spice"
-    body = f"* {net}: {len(rs)} extresist R merged (diff.c_only_netlist)\n" + "\n".join(out)
-    if not dest.is_file() or dest.read_text() != body:
-        tmp = dest.with_suffix(f".{os.getpid()}.tmp")
-        tmp.write_text(body)
-        os.replace(tmp, dest)
-    return dest
+    return ngspice.derived_netlist(net, "conly", f"* {net}: {len(rs)} extresist R merged (diff.c_only_netlist)\n"
+                                   + "\n".join(out))
 
 
 def header(c: Corner, net: Path, mismatch=False, gmin=GMIN, r_branch=True, sense=False) -> str:
