@@ -11,6 +11,11 @@ and FAILED on the faulted one.
     `XDEC4 vdd_dec vss ap0 ap1 an2 selb4` -> `... ap0 ap1 vdd_dec selb4`: row 4 is selected at
     address 3 AND at address 7 (with row 8) -> column_powerup powerup_rows_selected (its address-7 power-up)
     must fail, as must column_scan's select_overlap_time.
+(c) column_select_couples_to_fg: row 4's select line routed across its pixel's floating gate,
+    1 fF from selb4 to fg4 (a met crossing of ~20 um x 1 um), added after `XRS4`. Each select edge
+    then moves charge onto fg4 that stays (fg floats): 3.3 V x 1 fF / Cf (285 fF) ~ 12 mV at the
+    pixel output -> column_scan row_switch_injection (1 mV) must fail. What the injection row is
+    there to see, and a plant that shows it can fail.
 """
 from __future__ import annotations
 
@@ -48,6 +53,13 @@ def two_rows(text: str) -> str:
     return out
 
 
+def select_couples_fg(text: str) -> str:
+    out, k = re.subn(r"(?im)^(XRS4\s+col\s+selb4\s+pix4\s.*)$", r"\1\nCfault_sel4_fg4 selb4 fg4 1f", text)
+    if k != 1:
+        raise ValueError("column netlist: row switch XRS4 (col selb4 pix4) not found")
+    return out
+
+
 _REAL = {}
 
 
@@ -71,4 +83,7 @@ FAULTS = [
     Fault("column_two_rows_selected", "column_powerup powerup_rows_selected",
           lambda: _plant(two_rows, C.bench_powerup, ("powerup_rows_selected",)),
           "XDEC4 ... ap0 ap1 an2 selb4 -> ... ap0 ap1 vdd_dec selb4 (row 4 also selected at address 7)"),
+    Fault("column_select_couples_to_fg", "column_scan row_switch_injection",
+          lambda: _plant(select_couples_fg, C.bench_scan_plain, ("row_switch_injection",)),
+          "after XRS4: Cfault_sel4_fg4 selb4 fg4 1f (row 4's select line across its floating gate)"),
 ]

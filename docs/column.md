@@ -89,12 +89,13 @@ the pixel outputs are static during the scan and the buffer reads them through a
 pixels' own junction leakage at 85 C). The schematic has no column-line wiring capacitance: the
 extracted view (once laid out) is the real test of crosstalk and settling.
 
-Planted faults (`make faults`, tt_27C_3v3; both CAUGHT, 2026-12-16):
+Planted faults (`make faults`, tt_27C_3v3; all CAUGHT, 2026-12-16):
 
 | fault | substitution | check | faulted figure |
 |---|---|---|---|
 | `column_row_switch_open` | `XRS3 col selb3 pix3 vdd` -> `XRS3 col vdd pix3 vdd` | column_scan scan_read_error, scan_step_error | row 3 reads row 4's value: read error 51 mV, step error -291 % (crosstalk 102 mV too) |
 | `column_two_rows_selected` | `XDEC4 ... ap0 ap1 an2 selb4` -> `... ap0 ap1 vdd_dec selb4` | column_powerup powerup_rows_selected | rows 4 and 8 selected at address 7: recorded unmeasured (FAIL) |
+| `column_select_couples_to_fg` (added in the second session) | after `XRS4`: `Cfault_sel4_fg4 selb4 fg4 1f`, row 4's select line across its floating gate | column_scan row_switch_injection | 11.59 mV against the 1 mV row (real: 3.2e-5 mV). The charge each select edge moves onto fg stays there. |
 | `isfet_column_line_short` (layout, `axtrode/faultlib/block_faults.py`) | met2 stub of the column line `pix1` drawn into its neighbour `pix2` in the strip (row 1, y = 370.6 um) | netgen LVS on the real column layout | no unique match, 3 mismatches, 1 bad net (the clean column: LVS 0) |
 
 ## Layout (signed off)
