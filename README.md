@@ -86,9 +86,9 @@ planted fault its own (`[N s]`).
 
 | command | cores | wall | what it covered |
 |---|---|---|---|
-| `bash .ci/run` (= `make test`) on a fresh clone, empty `build/` and cache | 2 (`taskset -c 0,1`) | **32 min** (other cores lightly used); **46 min** while `make characterize` ran on five of the other six (+1 min venv) | unit tests 7.4 min (layout beside, done by then); schematic benches 8.8 min; sign-off of 16 cells 5.2 min; extracted benches 24.6 min; `check`; the 33 planted faults beside sign-off and the extracted benches, 25 min: `make test: PASSED`, 502 of 502 figures, 33 of 33 faults |
+| `bash .ci/run` (= `make test`) on a fresh clone, empty `build/` and cache | 2 (`taskset -c 0,1`) | **32 min** (other cores lightly used); **46 min** while `make characterize` ran on five of the other six (+1 min venv); the final tree **36.9 min** beside a `make` on two other cores: 508 of 508 figures, 34 of 34 faults | unit tests 7.4 min (layout beside, done by then); schematic benches 8.8 min; sign-off of 16 cells 5.2 min; extracted benches 24.6 min; `check`; the 33 planted faults beside sign-off and the extracted benches, 25 min: `make test: PASSED`, 502 of 502 figures, 33 of 33 faults |
 | the same, before this session's changes | 6 | 64 min | (the 2-core run had not finished the schematic benches after 41 min) |
-| `make` (the main job) on a fresh clone, empty `build/` and cache | 2 (`taskset -c 2,3`) | **27.6 min** (45.6 CPU-min) | sizing, both views' benches with the datasheet-only ones, layout, sign-off, datasheet, `check`: 502 of 502 figures, exit 0 |
+| `make` (the main job) on a fresh clone, empty `build/` and cache | 2 (`taskset -c 2,3`) | **27.6 min** (45.6 CPU-min); the final tree **34.4 min** (56.4 CPU-min) beside a CI run | sizing, both views' benches with the datasheet-only ones, layout, sign-off, datasheet, `check`: 502 of 502 figures, exit 0; the final tree 508 of 508 (the pixel's staircase rows also at fs 85 C), exit 0 |
 | `make characterize`, extracted view | 5 (`--jobs 5`) | **53.5 min** | 1094 jobs, 960 decks; 266 job-min in all; longest job `diff_tc` Monte Carlo (200 pairs, 7 temperatures) 18.3 min |
 | `make characterize`, schematic view (extracted cached) | 4 (`--jobs 4`) | **27.7 min** | 1094 jobs, 969 decks; 105 job-min; longest `diff_ac` Monte Carlo 4.8 min |
 | `make characterize` again, nothing changed | 6 | **1.9 min** | 2188 jobs, every deck from the cache (2 decks re-run: a fixed bench) |
