@@ -38,7 +38,6 @@ change). Cp at its design value in both branches (a bench element). Both buffers
 """
 from __future__ import annotations
 
-import os
 import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path

@@ -21,7 +21,6 @@ loop's ~1e6 DC gain turns the print's 1 uV rounding into a railed OTA.)
 from __future__ import annotations
 
 import math
-import os
 import re
 import tempfile
 from concurrent.futures import ProcessPoolExecutor
@@ -833,7 +832,7 @@ def _simple(params, corner_fn, mc_fn=None, mc_param=None, extra=None, bench=None
     """A bench over its corners (spec.bench_corners: the mode's, plus those its rows name when
     `bench` is given), plus its Monte Carlo part."""
     def run(mode: str, view: str, net: Path | None = None, corners=None) -> list:
-        corners = (spec.bench_corners(mode, bench) if bench else _corners(mode)) if corners is None else corners
+        corners = spec.bench_corners(mode, bench) if corners is None else corners
         net = net or netlist_for(view)
         if net is None:
             recs = _no_netlist(params, view, [c.name for c in corners])
