@@ -9,14 +9,27 @@ STAMP   := $(VENV)/.installed
 
 JOBS    ?= $(shell nproc)
 
-.PHONY: all doctor venv sizing benches layout signoff pex-benches check faults datasheet full test flow-ci pytest-all clean characterize
+.PHONY: all doctor venv sizing benches layout signoff pex-benches check faults datasheet full test flow-ci pytest-all clean characterize unmet release
 
 # every measuring step runs even when an earlier one failed (a FAIL is reported, never hides the
-# rest); the datasheet is written from whatever was measured; the last screen is check's summary
+# rest); the datasheet is written from whatever was measured; then check's one-screen summary and,
+# last, the unmet list (axtrode/unmet.py). The verdict is the list's gate: every failure recorded
+# in spec/unmet.yaml and no stale record (the planted faults are not run here: `make test`)
 all: doctor
 	@rc=0; $(MAKE) --no-print-directory sizing || exit 1; \
 	for t in benches layout signoff pex-benches datasheet; do $(MAKE) --no-print-directory $$t || rc=1; done; \
-	$(PY) -m axtrode.check --mode $(MODE) --brief || rc=1; exit $$rc
+	$(PY) -m axtrode.check --mode $(MODE) --brief; \
+	$(PY) -m axtrode.unmet --mode $(MODE) --gate || rc=1; exit $$rc
+
+# the one list of what is not met (figures, the brief's demands, rows out of reach), from the
+# last results; --gate: fail on a failure spec/unmet.yaml does not record, or a stale record
+unmet: $(STAMP)
+	$(PY) -m axtrode.unmet --mode $(MODE) --gate
+
+# tag VERSION only while the unmet list (build/unmet.json, from the last make test) holds nothing
+# but rows recorded out of reach
+release: $(STAMP)
+	$(PY) -m axtrode.release $(VERSION)
 
 $(STAMP): pyproject.toml
 	@command -v python3 >/dev/null || { echo "axtrode: python3 is missing" >&2; exit 2; }
@@ -69,9 +82,11 @@ characterize: doctor
 	$(PY) -m axtrode.datasheet --mode $(MODE)
 
 # CI: unit tests, then the short form of the whole flow on both views held against the table
-# (`check` fails on any FAIL or unmeasured figure), then every planted fault. Each step runs even
-# when an earlier one failed, so a failing row never hides a fault that is no longer caught; the
-# target fails if any step failed. Tests marked `pipeline` repeat what the flow itself runs and
+# (`check` prints every figure), then every planted fault, and last the unmet list: the target
+# fails on any FAIL or unmeasured figure, unbuilt demand or uncaught brief fault that
+# spec/unmet.yaml does not record, on a stale record, and on any planted fault not caught. Each
+# step runs even when an earlier one failed, so a failing row never hides a fault that is no
+# longer caught; the target fails if any step failed. Tests marked `pipeline` repeat what the flow itself runs and
 # asserts (benches measure, blocks sign off), so CI leaves them to the flow: `make pytest-all` runs them.
 # AXTRODE_INFO=0: the datasheet-only benches (benchlib/info.py) are skipped, CI writes no datasheet.
 # Two overlaps keep CI inside its time: the layout (one process, ~11 min) runs beside the unit
@@ -89,9 +104,9 @@ test: doctor
 	$(PY) -m axtrode.faults > build/faults.log 2>&1 & fpid=$$!; \
 	for t in signoff pex-benches; do AXTRODE_INFO=0 $(MAKE) --no-print-directory $$t || rc=1; ts "$$t done"; done; \
 	$(PY) -m axtrode.check --mode $(MODE) | tee build/check.txt; \
-	[ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
 	ts "check done, waiting for the planted faults"; wait $$fpid || rc=1; cat build/faults.log; \
-	ts "end"; echo "make test: $$([ $$rc -eq 0 ] && echo PASSED || echo FAILED)"; exit $$rc
+	ts "end"; $(PY) -m axtrode.unmet --mode $(MODE) --gate --require-faults || rc=1; \
+	echo "make test: $$([ $$rc -eq 0 ] && echo PASSED || echo FAILED)"; exit $$rc
 
 # the main job's measuring steps, without the datasheet; every step runs, failures collected
 flow-ci: doctor

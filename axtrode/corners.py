@@ -78,6 +78,25 @@ def monte_carlo(path=CORNERS_FILE) -> dict:
     return _load(path)["monte_carlo"]
 
 
+def drift_corners(mode: str = "full", view: str | None = None, path=CORNERS_FILE) -> list[str]:
+    """The hold-drift Monte Carlo corners held in `mode` on `view`: all of monte_carlo.drift_corners
+    in the full run; in CI those that monte_carlo.drift_ci names for the view (all when it names
+    none). A name drift_ci gives that is not a drift corner is an error naming the field."""
+    mc = monte_carlo(path)
+    allc = list(mc["drift_corners"])
+    ci = mc.get("drift_ci")
+    if mode == "full" or not ci or view is None:
+        return allc
+    if not isinstance(ci, dict):
+        raise CornerError(f"{path}: field 'monte_carlo.drift_ci': must map a view to its corners")
+    names = ci.get(view, allc)
+    names = [names] if isinstance(names, str) else list(names)
+    bad = [n for n in names if n not in allc]
+    if bad:
+        raise CornerError(f"{path}: field 'monte_carlo.drift_ci.{view}': {bad} not in monte_carlo.drift_corners")
+    return names
+
+
 # `make characterize` runs one (bench, view, corner) job per process: it restricts the corner
 # lists the benches draw from to that one corner ("mc_<corner>" = the bench's Monte Carlo only).
 _ONLY: set | None = None
@@ -102,3 +121,27 @@ def mc_wanted(names=None) -> bool:
     """Is any of the Monte Carlo corners `names` (default: the main MC corner) wanted?"""
     names = names or [monte_carlo()["corner"]]
     return _ONLY is None or any("mc_" + n in _ONLY for n in names)
+
+
+def mismatch_corners(mode: str = "ci", path=CORNERS_FILE) -> list[str]:
+    """The corners of a row held at every process section's *_mm twin (the buffer offset): in the
+    full run each of monte_carlo.mismatch_corners (a section at its worst temperature) at every
+    supply of monte_carlo.mismatch_supplies; in CI monte_carlo.mismatch_ci (each section at its
+    worst supply, by the sweep written beside it), or the 3.3 V list when it names none."""
+    mc = monte_carlo(path)
+    base = [by_name(n, path) for n in mc["mismatch_corners"]]
+    sup = mc.get("mismatch_supplies") or []
+    full = list(dict.fromkeys([c.name for c in base] +
+                              [corner_name(c.process, c.temp, float(v)) for c in base for v in sup]))
+    for n in full:
+        by_name(n, path)      # a supply outside supply_V is an error naming the corner
+    if mode == "full":
+        return full
+    ci = mc.get("mismatch_ci")
+    if not ci:
+        return [c.name for c in base]
+    bad = [n for n in ci if n not in full]
+    if bad:
+        raise CornerError(f"{path}: field 'monte_carlo.mismatch_ci': {bad} not among the mismatch corners at "
+                          f"the mismatch supplies")
+    return list(ci)

@@ -907,7 +907,7 @@ def page(rows, summ, notrun, recs, ci_recs, full_recs, info_recs, sources) -> st
             out += info_table(info_recs, block, BUFFER_USER) + [""]
         if block == "isfet_pixel":
             hold = [(f"hold_drift_{int(t)}C", f"hold drift at {int(t)} °C, tt 3.3 V",
-                     "|slope| of the hold at constant pH (the leakage bench's deck)") for t in (27, 65, 85)]
+                     "largest |local slope| (<= 1 s windows) of the 30 s hold at constant pH (the leakage bench's deck)") for t in (27, 65, 85)]
             hold.append(("output_noise_spectrum_2mhz_3p5hz", "output noise 2 mHz - 3.5 Hz from the written spectrum",
                          "cross-check of output_noise"))
             hold += [("dynamic_range_1pct_thd", "dynamic range at 1 % THD (output Vpp)",

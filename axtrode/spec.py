@@ -10,7 +10,7 @@ from pathlib import Path
 
 import yaml
 
-from .corners import CornerError, ci_corners, full_corners, monte_carlo
+from .corners import CornerError, ci_corners, drift_corners, full_corners, mismatch_corners, monte_carlo
 from .paths import SPEC
 
 SPEC_FILE = SPEC / "spec.yaml"
@@ -67,8 +67,9 @@ class Row:
         m += [self.limit_max - value] if self.limit_max is not None else []
         return min(m) if m else None
 
-    def required_corners(self, mode: str = "ci") -> list[str]:
-        """Corner names at which this row must have a measurement in `mode` (ci or full)."""
+    def required_corners(self, mode: str = "ci", view: str | None = None) -> list[str]:
+        """Corner names at which this row must have a measurement in `mode` (ci or full) on
+        `view` (the hold-drift Monte Carlo may hold one drift corner per view in CI)."""
         names = []
         for c in self.corners:
             if c == "ci":
@@ -78,9 +79,9 @@ class Row:
             elif c == "mc":
                 names.append("mc_" + monte_carlo()["corner"])
             elif c == "mismatch":      # every process section's *_mm twin (corners.yaml)
-                names += ["mc_" + k for k in monte_carlo()["mismatch_corners"]]
+                names += ["mc_" + k for k in mismatch_corners(mode)]
             elif c == "mc_drift":   # the hold-drift Monte Carlo corners (spec/corners.yaml)
-                names += ["mc_" + n for n in monte_carlo()["drift_corners"]]
+                names += ["mc_" + n for n in drift_corners(mode, view)]
             else:
                 names.append(c)
         if mode == "full" and "ci" in self.corners:
@@ -152,7 +153,8 @@ def load(path: Path | str = SPEC_FILE) -> list[Row]:
             except CornerError as e:
                 raise SpecError(str(e)) from e
         for c in r["corners"]:
-            if c not in known_corners:
+            # mc_<corner>: a fixed-seed Monte Carlo at that corner (its *_mm section)
+            if c not in known_corners and not (c.startswith("mc_") and c[3:] in known_corners):
                 raise SpecError(f"{path}: {where}: field 'corners': unknown corner {c!r}")
         key = (r["block"], r["parameter"])
         if key in seen:
@@ -205,3 +207,13 @@ def bench_corners(mode: str, bench: str | None = None, rows=None) -> list:
                     cs.append(corners_mod.by_name(n))
                     have.add(n)
     return cs
+
+
+def mc_corners_of(bench: str, rows=None) -> list[str]:
+    """The Monte Carlo corners (without the mc_ prefix) that the rows measured by `bench` name
+    literally as mc_<corner> (the staircase at tt_mm 85 C): one place, the spec row."""
+    out = []
+    for r in rows if rows is not None else load():
+        if r.bench == bench:
+            out += [c[3:] for c in r.corners if c.startswith("mc_") and c != "mc_drift"]
+    return list(dict.fromkeys(out))

@@ -21,6 +21,16 @@ monte_carlo:
   # "Offset"): ff/fs hot (the systematic part grows hot), ss/sf cold (sigma grows cold; their hot
   # systematic is small), tt at 27 C (above both -40 C and 85 C)
   mismatch_corners: [tt_27C_3v3, ss_-40C_3v3, ff_85C_3v3, sf_-40C_3v3, fs_85C_3v3]
+  # ... and each at every supply (issue 16: held only at 3.3 V, the offset at 3.6 V was hidden):
+  # make characterize holds all 15; CI holds mismatch_ci below
+  mismatch_supplies: [3.0, 3.3, 3.6]
+  # CI holds each section at its worst supply, by this sweep (2026-12-17, schematic, the CI's 60
+  # samples, seed above; |mean| + 3 sigma in mV, worst of the three input levels, at 3.0 / 3.3 / 3.6 V):
+  #   tt 27 C 1.532 / 1.535 / 1.509    ss -40 C 1.492 / 1.496 / 1.498    ff 85 C 1.547 / 1.531 / 2.471
+  #   sf -40 C 1.458 / 1.461 / 1.461   fs 85 C 1.582 / 1.579 / 1.716
+  # the 3.6 V rise at ff/fs hot is systematic (Vin 0.4 V: mean -1.11 mV at ff, -0.43 at fs;
+  # docs/buffer.md, issue 18); tt, ss and sf move by < 0.03 mV with the supply
+  mismatch_ci: [tt_27C_3v3, ss_-40C_3v6, ff_85C_3v6, sf_-40C_3v6, fs_85C_3v6]
   seed: 20261216           # fixed: op/ac samples draw `setseed seed+i; mc_source` (axtrode/ngspice.mc_control); the
                            # hold-drift decks (many pixels a deck) use `.option seed=seed+j` for deck j (benchlib/pixel.drift_mc)
   ci_samples: 30

@@ -65,20 +65,20 @@ parameters:
   - {block: isfet_pixel, parameter: leakage_drift, unit: mV/s,
      brief: {row: 5, text: "1 mV/s", max: 1.0},
      limit: {max: 1.0},
-     conditions: "|dVout/dt| from a linear fit over a hold of several seconds at constant pH, gmin 1e-22, all junction areas given",
+     conditions: "largest |dVout/dt| at any instant of a 30 s hold at constant pH after a pH 7 reset: least-squares line in each of the equal fit windows (<= 1 s) that cut 10 ms..30 s after phi1 opens, the largest |slope| (a fit over the whole hold, or its first 5 s, averages the late drift away); gmin 1e-22, all junction areas given; the pixel must then follow a 100 mV step",
      bench: pixel_leakage, views: [schematic, extracted], corners: [ci], revised: no}
 
   - {block: isfet_pixel, parameter: leakage_drift_mc, unit: mV/s,
      brief: {row: 5, text: "1 mV/s", max: 1.0},
      limit: {max: 1.0},
-     conditions: "STATISTIC abs(mean) + 3 sigma of the signed dVout/dt over a fixed-seed Monte Carlo (*_mm section, one pixel per sample, seed and samples from spec/corners.yaml: >= 30 in CI, >= 200 full); each sample held >= 5 s at constant pH after a pH 7 reset, linear fit 10 ms..5 s, gmin 1e-22, drawn junction areas; every sample must then follow a 100 mV step",
-     statistic: "abs(mean) + 3 sigma of the signed drift",
+     conditions: "fixed-seed Monte Carlo (*_mm section, one pixel per sample, seed and samples from spec/corners.yaml: >= 30 in CI, 200 full) at the drift corners (CI: monte_carlo.drift_ci, one a view; full: both); each sample held 30 s at constant pH after a pH 7 reset, local slopes in the windows of leakage_drift (<= 1 s, 10 ms..30 s), gmin 1e-22, drawn junction areas; in each window abs(mean) + 3 sigma (ddof=1) of the signed slopes, the largest over the windows: the drift at every instant; every sample must then follow a 100 mV step",
+     statistic: "max over the hold's <= 1 s windows of abs(mean) + 3 sigma (ddof=1) of the signed local slope",
      bench: pixel_leakage, views: [schematic, extracted], corners: [mc_drift], revised: no}
 
   - {block: classab_buffer, parameter: offset_3sigma, unit: mV,
      brief: {row: 6, text: "buffer 3-sigma offset 2 mV", max: 2.0},
      limit: {max: 2.0},
-     conditions: "statistic |mean| + 3 sigma (ddof=1) of Vout - Vin over N fixed-seed Monte Carlo samples (N = 200 in the full run, monte_carlo.ci_samples in CI; seed of corners.yaml), at each process section's *_mm twin (monte_carlo.mismatch_corners), worst of Vin = 0.4 V, 1.65 V, 2.9 V (p pair, both, n pair), max load",
+     conditions: "statistic |mean| + 3 sigma (ddof=1) of Vout - Vin over N fixed-seed Monte Carlo samples (N = 200 in the full run, monte_carlo.ci_samples in CI; seed of corners.yaml), at each process section's *_mm twin (monte_carlo.mismatch_corners, the section at its worst temperature) at every supply of monte_carlo.mismatch_supplies (3.0 / 3.3 / 3.6 V) in the full run, at each section's worst supply (monte_carlo.mismatch_ci, by the sweep written there) in CI, worst of Vin = 0.4 V, 1.65 V, 2.9 V (p pair, both, n pair), max load",
      statistic: "abs(mean) + 3 sigma (ddof=1), worst of the three input levels, per mismatch corner",
      bench: buffer_offset, views: [schematic, extracted], corners: [mismatch], revised: no}
 
@@ -168,20 +168,23 @@ parameters:
   - {block: isfet_pixel, parameter: ph_sensitivity_error, unit: "%",
      brief: {added: "paper Table IV: pH steps at 42.1 mV/pH"},
      limit: {min: -3, max: 3},
-     conditions: "(slope of the line fitted to the staircase outputs of ph_linearity_error, pH 5..9, read at the end of each 5 s level) / (42.1 mV/pH x Cp/Cf design) - 1",
-     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci, fs_85C_3v6], revised: no}
+     conditions: "(slope of the line fitted to the staircase outputs of ph_linearity_error, pH 5..9, read at the end of each 5 s level) / (42.1 mV/pH x Cp/Cf design) - 1; also over the fixed-seed Monte Carlo at tt_mm 85 C 3.3 V (one pixel per sample, decks seeded seed + j, 30 samples CI, 200 full: the hold drift under mismatch is inside the figure)",
+     statistic: "mean +/- 3 sigma (ddof=1) over the Monte Carlo, the edge farther from 0",
+     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci, fs_85C_3v6, mc_tt_85C_3v3], revised: no}
 
   - {block: isfet_pixel, parameter: ph_linearity_error, unit: mV,
      brief: {added: "paper Fig. 12 calibration line"},
      limit: {max: 2.0},
-     conditions: "max deviation from their straight-line fit of the outputs read at the END of each level of the staircase pH 7 -> 5 -> 6 -> 7 -> 8 -> 9 (paper Table IV order), reset at pH 7, 5 s a level: the hold drift is inside the figure",
-     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci, fs_85C_3v6], revised: no}
+     conditions: "max deviation from their straight-line fit of the outputs read at the END of each level of the staircase pH 7 -> 5 -> 6 -> 7 -> 8 -> 9 (paper Table IV order), reset at pH 7, 5 s a level: the hold drift is inside the figure; also over the fixed-seed Monte Carlo at tt_mm 85 C 3.3 V (one pixel per sample, decks seeded seed + j, 30 samples CI, 200 full: the hold drift under mismatch is inside the figure)",
+     statistic: "mean + 3 sigma (ddof=1) over the Monte Carlo",
+     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci, fs_85C_3v6, mc_tt_85C_3v3], revised: no}
 
   - {block: isfet_pixel, parameter: ph_retention, unit: mV,
      brief: {added: "brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase"},
      limit: {max: 5.0},
-     conditions: "largest abs(change) of the output over a 5 s level that followed a 1 pH step (read 10 ms after the step and at the level's end), staircase of ph_linearity_error; 1 mV/s x 5 s",
-     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci, fs_85C_3v6], revised: no}
+     conditions: "largest abs(change) of the output over a 5 s level that followed a 1 pH step (read 10 ms after the step and at the level's end), staircase of ph_linearity_error; 1 mV/s x 5 s; also over the fixed-seed Monte Carlo at tt_mm 85 C 3.3 V (one pixel per sample, decks seeded seed + j, 30 samples CI, 200 full: the hold drift under mismatch is inside the figure)",
+     statistic: "mean + 3 sigma (ddof=1) over the Monte Carlo of each sample's largest abs(change)",
+     bench: pixel_ph_step, views: [schematic, extracted], corners: [ci, fs_85C_3v6, mc_tt_85C_3v3], revised: no}
 
   - {block: classab_buffer, parameter: buffer_quiescent_current, unit: uA,
      brief: {added: "budget split of brief row 2: buffer share"},
@@ -447,8 +450,8 @@ parameters:
      bench: diff_ac, views: [schematic], corners: [mc], revised: no}
 
   - {block: isfet_diff, parameter: psrr_10khz_mc, unit: dB,
-     brief: {added: "issue 10: supply rejection of the difference with mismatch at 10 kHz. Limit from the read-out chain, not from the measured figure (docs/diff.md, 'Supply rejection at 10 kHz'): 10 kHz lies 3 decades above the 3.5 Hz band and the reader's analog anti-alias filter (interface requirement: >= 40 dB at 10 kHz, e.g. 2nd order at <= 100 Hz) takes it under the 1 mVpp floor provided the difference does not amplify the ripple (>= 0 dB). The on-chip 40 dB of psrr_10khz is NOT met with mismatch: hand analysis puts the difference at A_se(10 kHz) x 3 sigma of the two buffers' 10 kHz transfer mismatch (~2.5 x 3 x 1.9 % -> ~17 dB), a limit of two matched low-power class-AB buffers near their output pole"},
-     limit: {min: 0},
+     brief: {added: "issue 10: supply rejection of the difference with mismatch at 10 kHz (switching-regulator ripple), the same 1 mVpp budget as psrr_10khz, >= 40 dB. Issue 16: this row held 0 dB (an off-chip anti-alias filter was assumed to take the rest) while its own text said the 40 dB was not met with mismatch (~17 dB by hand analysis: ~2.5 x 3 x 1.9 % buffer transfer mismatch); a limit that lets a miss pass is an eased limit, so the row holds 40 dB and the miss is on the unmet list"},
+     limit: {min: 40},
      conditions: "-20 log10(3 x rms over the fixed-seed Monte Carlo of |out - out_ref| per V of vdd ripple) at 10 kHz, conditions of psrr_10khz, samples of re_tone_rejection_mc; pixel-output difference and single-ended figures in the record; schematic view only",
      statistic: "-20 log10(3 x rms)",
      bench: diff_ac, views: [schematic], corners: [mc], revised: no}
@@ -469,8 +472,8 @@ parameters:
   - {block: isfet_diff, parameter: leakage_drift_mc, unit: mV/s,
      brief: {added: "issue 10: brief row 5 (1 mV/s) for the differential output with mismatch, the statistic of isfet_pixel leakage_drift_mc"},
      limit: {max: 1.0},
-     conditions: "STATISTIC abs(mean) + 3 sigma of the signed d(out - out_ref)/dt over a fixed-seed Monte Carlo of (pixel, reference pixel) pairs at the drift corners (each pixel its own draws), held 5 s at constant pH after a pH 7 reset, linear fit 10 ms..5 s, pixel benches' hold options; every sensing pixel must then follow a 100 mV step and every reference pixel stay; the buffers are static followers and add no drift",
-     statistic: "abs(mean) + 3 sigma of the signed differential drift",
+     conditions: "fixed-seed Monte Carlo of (pixel, reference pixel) pairs at the drift corners (CI: monte_carlo.drift_ci, one a view; full: both), each pixel its own draws, held 30 s at constant pH after a pH 7 reset, the pixel hold bench's options; local slopes of out - out_ref in the windows of isfet_pixel leakage_drift (<= 1 s, 10 ms..30 s); in each window abs(mean) + 3 sigma (ddof=1) over the pairs, the largest over the windows; every sensing pixel must then follow a 100 mV step and every reference pixel stay; the buffers are static followers and add no drift",
+     statistic: "max over the hold's <= 1 s windows of abs(mean) + 3 sigma (ddof=1) of the signed differential local slope",
      bench: diff_drift, views: [schematic, extracted], corners: [mc_drift], revised: no}
 
   - {block: isfet_diff, parameter: total_quiescent_current, unit: uA,

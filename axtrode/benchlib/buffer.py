@@ -629,10 +629,10 @@ def _offset_deck(corner, net, samples, seed, nodeset):
             + ngspice.mc_control(seed, samples, body) + ".endc\n.end\n")
 
 
-def offset_corners():
-    """The mismatch corners of the offset row: spec/corners.yaml monte_carlo.mismatch_corners."""
-    return [corners_mod.by_name(c) for c in corners_mod.monte_carlo()["mismatch_corners"]
-            if corners_mod.wanted("mc_" + c)]
+def offset_corners(mode="ci"):
+    """The mismatch corners of the offset row in `mode` (corners.mismatch_corners: every section's
+    *_mm twin, at each supply in the full run, at its worst supply in CI)."""
+    return [corners_mod.by_name(c) for c in corners_mod.mismatch_corners(mode) if corners_mod.wanted("mc_" + c)]
 
 
 def offset_samples(corner, net, n, seed, name, workers=ngspice.MC_WORKERS):
@@ -660,7 +660,7 @@ def run_offset(mode, view):
     mc = corners_mod.monte_carlo()
     n = int(mc.get("offset_ci_samples", mc["ci_samples"]) if mode == "ci" else mc["full_samples"])
     seed = int(mc["seed"])
-    cs = offset_corners()
+    cs = offset_corners(mode)
     net = dut_netlist(view)
     if net is None:
         return [record(BLOCK, "offset_3sigma", view, "mc_" + c.name, None, "mV", error="no extracted netlist") for c in cs]

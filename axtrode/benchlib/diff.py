@@ -656,15 +656,16 @@ def _pair_wrappers(nets) -> str:
 
 def _pair_chunk(c: Corner, nets, n: int, seed: int, hold: float = px.HOLD_S):
     """n (pixel, reference pixel) pairs in one deck (`*_mm`, `.option seed`): reset until 1 ms, hold
-    `hold` s, then a 100 mV-worth pH step on the sensing pixels only. Returns per pair the
-    signed differential drift (mV/s), and the step responses of sensing and reference pixels (mV)."""
+    `hold` s, then a 100 mV-worth pH step on the sensing pixels only. Returns the local slopes of
+    out - out_ref (mV/s, windows x pairs, px.hold_slopes), and per pair the step responses of
+    sensing and reference pixels (mV)."""
     gd = px.sizes()["gain_design"]
     step = px.STEP_MV * 1e-3 / gd
     te = hold + 0.3
     pwl = f"pwl(0 0 {hold + 0.01:g} 0 {hold + 0.011:g} {step:.6g})"
     import hashlib
     tag = hashlib.sha1("".join(str(p) for p in nets).encode()).hexdigest()[:8]
-    name = f"diff_drift_{c.name}_{seed}_{n}_{tag}"
+    name = f"diff_drift_{c.name}_{seed}_{n}_{hold:g}s_{tag}"
     hdr = (f"* isfet_diff pair drift at {c.name}\n{ngspice.corner_header(c, True)}" + _pair_wrappers(nets) +
            f"vdd vdd 0 {c.vdd:g}\nvss vss 0 0\nvref vref 0 {c.vdd - px.sizes()['vref_below_vdd_V']:g}\n")
     cells = "".join(px.pixel(k, vchem=pwl, subckt=dd.PIXEL) + px.pixel(n + k, subckt=dd.REFPIXEL)
@@ -672,19 +673,18 @@ def _pair_chunk(c: Corner, nets, n: int, seed: int, hold: float = px.HOLD_S):
     outs = " ".join(f"v(out{k})" for k in range(1, 2 * n + 1))
     deck = (hdr + px.MC_OPTS + f".option seed={seed}\n" + px.clocks(c, [(0, 1e-3)]) + "vre re 0 dc 1.65\n" + cells +
             f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\nwrdata hold.txt {outs}\n.endc\n.end\n")
-    ngspice.run(deck, name, timeout=3000)
+    ngspice.run(deck, name)
     data = px._wr(ngspice.SIM / name / "hold.txt")
     t = data[:, 0]
     if t[-1] < te * 0.99:
         raise ngspice.SimError(f"{name}: transient stopped at {t[-1]:g} s")
-    tg = np.arange(px.FIT_FROM_S, hold, 1e-3)
-    drift, rs, rr = [], [], []
+    slopes = px.hold_slopes(t, data[:, 1:n + 1] - data[:, n + 1:2 * n + 1], hold)
+    rs, rr = [], []
     for k in range(1, n + 1):
         vs, vr = data[:, k], data[:, n + k]
-        drift.append(np.polyfit(tg, np.interp(tg, t, vs) - np.interp(tg, t, vr), 1)[0] * 1e3)
         rs.append((np.interp(te - 0.01, t, vs) - np.interp(hold, t, vs)) * 1e3)
         rr.append((np.interp(te - 0.01, t, vr) - np.interp(hold, t, vr)) * 1e3)
-    return np.array(drift), np.array(rs), np.array(rr)
+    return slopes, np.array(rs), np.array(rr)
 
 
 PAIR_CHUNK = 15       # pairs (30 pixels, as the pixel bench's CI deck) per deck; 60 extracted pixels in one deck fail the first clock edge
@@ -694,7 +694,7 @@ def _drift_mc(nets, view: str, mode: str):
     mc = monte_carlo()
     n = _samples(mode)
     out = []
-    for cn in [k for k in mc["drift_corners"] if corners_mod.wanted("mc_" + k)]:
+    for cn in px.drift_mc_corners(mode, view):
         name = "mc_" + cn
         try:
             c = by_name(cn)
@@ -703,14 +703,17 @@ def _drift_mc(nets, view: str, mode: str):
             if len(args) == 1:
                 parts = [_pair_chunk(*args[0])]
             else:
-                with ProcessPoolExecutor(max_workers=2) as ex:
+                with ProcessPoolExecutor(max_workers=px.MC_WORKERS) as ex:
                     parts = list(ex.map(_pair_chunk, *zip(*args)))
-            d = np.concatenate([p[0] for p in parts])
+            sl = np.concatenate([p[0] for p in parts], axis=1)
             rs = np.concatenate([p[1] for p in parts])
             rr = np.concatenate([p[2] for p in parts])
-            st = px.drift_stats(d)
-            det = dict(st, seed=mc["seed"], statistic="abs(mean) + 3 sigma of the signed differential drift",
-                       hold_s=px.HOLD_S, fit=f"{px.FIT_FROM_S:g}-{px.HOLD_S:g} s",
+            st = px.drift_stats(sl)
+            i = int(np.argmax(st["per_window_mV_per_s"]))
+            det = dict(st, seed=mc["seed"], statistic="max over the hold's windows of abs(mean) + 3 sigma "
+                       "(ddof=1) of the signed local slope of out - out_ref",
+                       values=[round(float(x), 6) for x in sl[i]],
+                       values_unit="mV/s (signed differential local slope of each pair in the worst window)",
                        step_response_min_mV=float(np.min(rs)), step_response_max_mV=float(np.max(rs)),
                        reference_step_response_max_abs_mV=float(np.max(np.abs(rr))))
             bad = int(np.sum(np.abs(rs - px.STEP_MV) > 0.2 * px.STEP_MV)) + int(np.sum(np.abs(rr) > 0.2 * px.STEP_MV))
@@ -718,8 +721,7 @@ def _drift_mc(nets, view: str, mode: str):
                 out.append(results.record(BLOCK, D_PARAM[0], view, name, None, D_PARAM[1],
                                           error=f"{bad} pixel(s) not answering the pH step as expected after the hold", **det))
             else:
-                out.append(results.record(BLOCK, D_PARAM[0], view, name,
-                                          abs(st["mean_mV_per_s"]) + 3 * st["sigma_mV_per_s"], D_PARAM[1], **det))
+                out.append(results.record(BLOCK, D_PARAM[0], view, name, st["figure_mV_per_s"], D_PARAM[1], **det))
         except Exception as e:  # noqa: BLE001
             out.append(_none(D_PARAM[0], view, name, D_PARAM[1], f"{type(e).__name__}: {e}"))
     return out
@@ -727,7 +729,7 @@ def _drift_mc(nets, view: str, mode: str):
 
 def bench_drift(mode: str, view: str, nets=None) -> list:
     nets = nets or pair_netlists(view)
-    names = ["mc_" + k for k in monte_carlo()["drift_corners"] if corners_mod.wanted("mc_" + k)]
+    names = ["mc_" + k for k in px.drift_mc_corners(mode, view)]
     if nets is None:
         return [_none(D_PARAM[0], view, nm, D_PARAM[1], "no extracted netlist") for nm in names]
     return _drift_mc(nets, view, mode)

@@ -28,7 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import netlist, ngspice, results, spec
+from .. import netlist, ngspice, results, spec, stats
 from ..bench import Bench
 from .. import corners as corners_mod
 from ..corners import Corner, by_name, ci_corners, monte_carlo
@@ -550,49 +550,119 @@ def ph_figures(m: dict):
     return err, lin, det
 
 
+def staircase_figures(t, v, lv) -> tuple[float, float, float, dict]:
+    """(sensitivity error %, linearity error mV, retention mV, detail) of one pixel's output v(t)
+    over the staircase levels lv: each level read at its END (the hold drift is inside the
+    figures), output vs pH fitted by a line -> sensitivity error against 42.1 mV/pH x Cp/Cf and
+    the largest residual (linearity); retention = the largest change of the output over a level
+    that followed a 1 pH step (read PH_SETTLE after the step and at the end), signed in detail."""
+    s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
+    gd = sizes()["gain_design"]
+    at = lambda x: float(np.interp(x, t, v))
+    base = at(PH_RESET + PH_SETTLE)
+    x = np.array([ph for _, _, ph in lv], float)
+    y = np.array([at(t1 - 1e-3) - base for _, t1, _ in lv]) * 1e3
+    slope, icpt = np.polyfit(x, y, 1)
+    lin = float(np.max(np.abs(y - (slope * x + icpt))))
+    err = 100 * (slope / (s * 1e3 * gd) - 1)
+    ret = [(at(t1 - 1e-3) - at(t0 + PH_SETTLE)) * 1e3 for i, (t0, t1, ph) in enumerate(lv)
+           if i and abs(ph - lv[i - 1][2]) == 1]
+    worst = max(ret, key=abs)
+    det = dict(mV_per_pH=slope, expected_mV_per_pH=s * 1e3 * gd, sign="out rises with pH" if slope > 0 else "INVERTED",
+               sequence=list(PH_SEQ), level_s=PH_LEVEL_S, read="end of each level",
+               levels_mV=[round(float(a), 4) for a in y], retention_per_1pH_level_mV=[round(r, 4) for r in ret],
+               signed_retention_mV=worst)
+    return float(err), lin, abs(worst), det
+
+
+def _staircase_deck(c: Corner, net: Path, n: int = 1, seed: int | None = None) -> tuple[str, list, float]:
+    """The staircase deck: reset at pH 7, then 7 -> 5 -> 6 -> 7 -> 8 -> 9, PH_LEVEL_S a level,
+    with the hold bench's leakage settings (gmin 1e-22); n pixels, mismatched when seed is given
+    (`*_mm`, `.option seed`: each instance draws its own threshold shifts)."""
+    s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
+    lv, pwl = staircase(s)
+    te = lv[-1][1]
+    mm = seed is not None
+    outs = " ".join(f"v(out{k})" for k in range(1, n + 1))
+    deck = (header(c, net, mismatch=mm) + LEAK_OPTS_ROBUST + (f".option seed={seed}\n" if mm else "") +
+            clocks(c, [(0, PH_RESET)]) + "vre re 0 dc 1.65\n" +
+            "".join(pixel(k, vchem=f"pwl({pwl})") for k in range(1, n + 1)) +
+            f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\nwrdata ph.txt {outs}\n.endc\n.end\n")
+    return deck, lv, te
+
+
+def _run_staircase(deck, name, te):
+    ngspice.run(deck, name)
+    data = _wr(SIM_DIR / name / "ph.txt")
+    if data[-1, 0] < te * 0.999:
+        raise ngspice.SimError(f"{name}: staircase stopped at {data[-1, 0]:g} s")
+    return data
+
+
 def _ph_corner(c: Corner, net: Path, view: str):
-    """Reset at pH 7, then the staircase 7 -> 5 -> 6 -> 7 -> 8 -> 9, PH_LEVEL_S a level, with
-    the hold bench's leakage settings (gmin 1e-22). Each level is read at its END, so the hold
-    drift is inside the figures: output vs pH fitted by a line -> sensitivity error against
-    42.1 mV/pH x Cp/Cf and the largest residual (linearity); retention = largest change of the
-    output over a level that followed a 1 pH step (read PH_SETTLE after the step and at the end)."""
+    """One pixel without mismatch through the staircase (staircase_figures)."""
     def go():
-        s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
-        gd = sizes()["gain_design"]
-        lv, pwl = staircase(s)
-        te = lv[-1][1]
-        name = f"pixel_ph_{c.name}{_tag(net)}"
-        deck = (header(c, net) + LEAK_OPTS_ROBUST + clocks(c, [(0, PH_RESET)]) + "vre re 0 dc 1.65\n" +
-                pixel(1, vchem=f"pwl({pwl})") +
-                f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\nwrdata ph.txt v(out1)\n.endc\n.end\n")
-        ngspice.run(deck, name, timeout=3000)
-        data = _wr(SIM_DIR / name / "ph.txt")
-        t, v = data[:, 0], data[:, 1]
-        if t[-1] < te * 0.999:
-            raise ngspice.SimError(f"staircase stopped at {t[-1]:g} s")
-        at = lambda x: float(np.interp(x, t, v))
-        base = at(PH_RESET + PH_SETTLE)
-        x = np.array([ph for _, _, ph in lv], float)
-        y = np.array([at(t1 - 1e-3) - base for _, t1, _ in lv]) * 1e3
-        slope, icpt = np.polyfit(x, y, 1)
-        lin = float(np.max(np.abs(y - (slope * x + icpt))))
-        err = 100 * (slope / (s * 1e3 * gd) - 1)
-        ret = [(at(t1 - 1e-3) - at(t0 + PH_SETTLE)) * 1e3 for i, (t0, t1, ph) in enumerate(lv)
-               if i and abs(ph - lv[i - 1][2]) == 1]
-        worst = max(ret, key=abs)
-        det = dict(mV_per_pH=slope, expected_mV_per_pH=s * 1e3 * gd, sign="out rises with pH" if slope > 0 else "INVERTED",
-                   sequence=list(PH_SEQ), level_s=PH_LEVEL_S, read="end of each level",
-                   levels_mV=[round(float(a), 4) for a in y], retention_per_1pH_level_mV=[round(r, 4) for r in ret])
+        deck, lv, te = _staircase_deck(c, net)
+        data = _run_staircase(deck, f"pixel_ph_{c.name}{_tag(net)}", te)
+        err, lin, ret, det = staircase_figures(data[:, 0], data[:, 1], lv)
         return [results.record(BLOCK, "ph_sensitivity_error", view, c.name, err, "%", **det),
                 results.record(BLOCK, "ph_linearity_error", view, c.name, lin, "mV", **det),
-                results.record(BLOCK, "ph_retention", view, c.name, abs(worst), "mV", signed_mV=worst, **det)]
+                results.record(BLOCK, "ph_retention", view, c.name, ret, "mV", signed_mV=det["signed_retention_mV"], **det)]
     return _safe(go, P_PARAMS, view, c.name)
+
+
+def ph_mc_corners(mode: str = "ci", view: str | None = None) -> list[str]:
+    """The staircase's Monte Carlo corners: the literal mc_<corner> names its spec rows carry."""
+    return spec.mc_corners_of("pixel_ph_step")
+
+
+# the staircase's three figures over a Monte Carlo: (parameter, statistic, its words)
+PH_MC_STAT = {"ph_sensitivity_error": (lambda x: stats.edge_3sigma(x), "mean +/- 3 sigma (ddof=1), the edge farther from 0"),
+              "ph_linearity_error": (stats.mean_plus_3sigma, "mean + 3 sigma (ddof=1)"),
+              "ph_retention": (stats.mean_plus_3sigma, "mean + 3 sigma (ddof=1) of each sample's largest abs(change)")}
+
+
+def _ph_mc(net: Path, view: str, mode: str):
+    """The staircase over the fixed-seed Monte Carlo (issue 16: the hold drift under mismatch at
+    85 C is inside these figures): decks of MC_CHUNK pixels, deck j seeded seed + j."""
+    mc = monte_carlo()
+    n = _samples(mode)
+    out = []
+    for cn in [k for k in ph_mc_corners(mode, view) if corners_mod.wanted("mc_" + k)]:
+        name = "mc_" + cn
+        try:
+            c = by_name(cn)
+            per = {p: [] for p, _ in P_PARAMS}
+            for j, i0 in enumerate(range(0, n, MC_CHUNK)):
+                m = min(MC_CHUNK, n - i0)
+                deck, lv, te = _staircase_deck(c, net, m, mc["seed"] + j)
+                data = _run_staircase(deck, f"pixel_ph_mc_{c.name}_{mc['seed'] + j}_{m}{_tag(net)}", te)
+                for k in range(1, m + 1):
+                    err, lin, ret, _ = staircase_figures(data[:, 0], data[:, k], lv)
+                    per["ph_sensitivity_error"].append(err)
+                    per["ph_linearity_error"].append(lin)
+                    per["ph_retention"].append(ret)
+            for p, u in P_PARAMS:
+                fn, words = PH_MC_STAT[p]
+                x = np.array(per[p])
+                out.append(results.record(BLOCK, p, view, name, fn(x), u, statistic=words, samples=n, seed=mc["seed"],
+                                          mean=float(np.mean(x)), sigma=stats.sigma(x), worst_sample=float(x[np.argmax(np.abs(x))]),
+                                          values=[round(float(v), 5) for v in x], values_unit=f"{u} (each sample)",
+                                          sequence=list(PH_SEQ), level_s=PH_LEVEL_S))
+        except Exception as e:  # noqa: BLE001
+            out += [_none(p, view, name, u, f"{type(e).__name__}: {e}") for p, u in P_PARAMS]
+    return out
 
 
 # ---------------------------------------------------------------- 4. leakage hold
 L_PARAMS = [("leakage_drift", "mV/s")]
-HOLD_S = 5.001    # end of the hold (s): phi1 opens at 1 ms, so every pixel holds a full 5 s
+# A reaction is read for tens of seconds after one reset (the Table IV staircase alone is 30 s),
+# and the drift grows during a hold at 85 C (the T-switch's middle node walks away from fg, issue
+# 16/17): the figure is the LARGEST LOCAL SLOPE over a >= 30 s hold, never a fit over the whole
+# hold or its first seconds, which averages the late drift away.
+HOLD_S = 30.001   # end of the hold (s): phi1 opens at 1 ms, so every pixel holds a full 30 s
 FIT_FROM_S = 0.01   # from 9 ms after the switch opens (the charge-injection pedestal settles in us)
+WINDOW_S = 1.0      # local-slope fit windows: the hold cut into equal windows no wider than this
 LEAK_OPTS = ".option gmin=1e-22 abstol=1e-18 reltol=1e-5 vntol=1e-9 method=gear\n"
 # many pixels in one deck (Monte Carlo), and the staircase with the diode faults, fail the
 # initial point or a clock edge at abstol 1e-18; 1e-16 A still resolves the aA-level slopes
@@ -600,13 +670,23 @@ LEAK_OPTS = ".option gmin=1e-22 abstol=1e-18 reltol=1e-5 vntol=1e-9 method=gear\
 LEAK_OPTS_ROBUST = LEAK_OPTS.replace("abstol=1e-18", "abstol=1e-16")
 
 
+def hold_slopes(t, v, hold: float = HOLD_S):
+    """Local slopes (mV/s) of the hold's windows (windows x waveforms, or windows for one)."""
+    return stats.local_slopes(t, np.asarray(v) * 1e3, FIT_FROM_S, hold, WINDOW_S)
+
+
+def hold_windows(hold: float = HOLD_S):
+    return stats.windows(FIT_FROM_S, hold, WINDOW_S)
+
+
 def _leak_corner(c: Corner, net: Path, view: str):
     """Hold at constant pH: reset until 1 ms, then open and hold HOLD_S s. gmin 1e-22 S (far
     below the ~1e-16..1e-13 S of the real junctions), abstol 1e-18 A so aA currents are resolved
     (1e-15 gives the same slope to 4 digits), every device has AD/AS/PD/PS (sizing).
-    Drift = |slope| of a linear fit over FIT_FROM_S..HOLD_S. A stuck (railed) output would show
-    no drift, so after the hold a pH step worth 100 mV of output is applied and the drift is
-    only reported if the pixel answers it within 20 %."""
+    Drift = the largest |local slope| (least-squares line in each window of <= WINDOW_S over
+    FIT_FROM_S..HOLD_S). A stuck (railed) output would show no drift, so after the hold a pH step
+    worth 100 mV of output is applied and the drift is only reported if the pixel answers it
+    within 20 %."""
     def go():
         gd = sizes()["gain_design"]
         step = 0.1 / gd
@@ -618,7 +698,7 @@ def _leak_corner(c: Corner, net: Path, view: str):
                              f"linearize v(out1)\nwrdata hold.txt v(out1)\n.endc\n.end\n")
         name, abstol = f"pixel_leak_{c.name}{_tag(net)}", 1e-18
         try:
-            m, _ = ngspice.run(deck(LEAK_OPTS), name, timeout=1200)
+            m, _ = ngspice.run(deck(LEAK_OPTS), name)
         except ngspice.SimError as e:
             # the extracted pixel at sf 27 C 3.3 V (make characterize) stalls in the first
             # 0.3 us at 1e-18 ("Timestep too small", vp1b#branch); rerun once at the Monte
@@ -626,27 +706,34 @@ def _leak_corner(c: Corner, net: Path, view: str):
             if "Timestep too small" not in str(e):
                 raise
             name, abstol = name + "_abstol16", 1e-16
-            m, _ = ngspice.run(deck(LEAK_OPTS_ROBUST), name, timeout=1200)
+            m, _ = ngspice.run(deck(LEAK_OPTS_ROBUST), name)
         data = _wr(SIM_DIR / name / "hold.txt")
-        sel = (data[:, 0] >= FIT_FROM_S) & (data[:, 0] <= HOLD_S)
-        if sel.sum() < 10:
-            raise ngspice.SimError("hold transient too short to fit")
-        slope, _ = np.polyfit(data[sel, 0], data[sel, 1], 1)
+        sl = hold_slopes(data[:, 0], data[:, 1])
+        worst, i = stats.worst_local(sl)
+        win = hold_windows()
         b, a = m.get("vbefore"), m.get("vafter")
         resp = None if a is None or b is None else (a - b) * 1e3
-        det = dict(signed_mV_per_s=slope * 1e3, fit=f"{FIT_FROM_S:g}-{HOLD_S:g} s", gmin=1e-22, abstol=abstol,
-                   step_response_mV=resp, step_expected_mV=100.0, v_hold=b)
+        det = dict(signed_mV_per_s=float(sl[i]), worst_window_s=[round(x, 4) for x in win[i]],
+                   window_s=round(win[0][1] - win[0][0], 4), hold_s=HOLD_S - 1e-3,
+                   local_slopes_mV_per_s=[round(float(x), 4) for x in sl],
+                   whole_hold_fit_mV_per_s=float(np.polyfit(*_grid(data, FIT_FROM_S, HOLD_S), 1)[0] * 1e3),
+                   gmin=1e-22, abstol=abstol, step_response_mV=resp, step_expected_mV=100.0, v_hold=b)
         if resp is None or abs(resp - 100.0) > 20.0:
             return [results.record(BLOCK, "leakage_drift", view, c.name, None, "mV/s",
                                    error=f"pixel not tracking after the hold (100 mV step gave {resp} mV)", **det)]
-        return [results.record(BLOCK, "leakage_drift", view, c.name, abs(slope) * 1e3, "mV/s", **det)]
+        return [results.record(BLOCK, "leakage_drift", view, c.name, worst, "mV/s", **det)]
     return _safe(go, L_PARAMS, view, c.name)
+
+
+def _grid(data, a, b, col=1, step=1e-3):
+    tg = np.arange(a, b, step)
+    return tg, np.interp(tg, data[:, 0], data[:, col])
 
 
 # ---------------------------------------------------------------- 4b. leakage hold, Monte Carlo
 MC_PARAM = ("leakage_drift_mc", "mV/s")
 MC_CHUNK = 50         # pixels (samples) per deck: the model load is paid once per deck
-MC_WORKERS = 2        # team rule: at most 2 simulation jobs
+MC_WORKERS = max(1, min(2, ngspice.cores()))
 MC_OPTS = LEAK_OPTS_ROBUST
 STEP_MV = 100.0
 
@@ -654,33 +741,30 @@ STEP_MV = 100.0
 def _hold_chunk(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S):
     """n mismatched pixels in one deck (`*_mm` section, `.option seed`, each instance draws its
     own threshold shifts): reset until 1 ms, hold `hold` s at pH 7, then a 100 mV-worth pH step.
-    Returns (signed drift mV/s, step response mV) per pixel."""
+    Returns (local slopes mV/s: windows x pixels, step response mV per pixel)."""
     gd = sizes()["gain_design"]
     step = STEP_MV * 1e-3 / gd
     te = hold + 0.3
     pwl = f"pwl(0 0 {hold + 0.01:g} 0 {hold + 0.011:g} {step:.6g})"
-    name = f"pixel_leak_mc_{c.name}_{seed}_{n}{_tag(net)}"
+    name = f"pixel_leak_mc_{c.name}_{seed}_{n}_{hold:g}s{_tag(net)}"
     outs = " ".join(f"v(out{k})" for k in range(1, n + 1))
     deck = (header(c, net, mismatch=True) + MC_OPTS + f".option seed={seed}\n" + clocks(c, [(0, 1e-3)]) +
             "vre re 0 dc 1.65\n" + "".join(pixel(k, vchem=pwl) for k in range(1, n + 1)) +
             f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\nwrdata hold.txt {outs}\n.endc\n.end\n")
-    ngspice.run(deck, name, timeout=3000)
+    ngspice.run(deck, name)
     data = _wr(SIM_DIR / name / "hold.txt")
     t = data[:, 0]
     if t[-1] < te * 0.99:
         raise ngspice.SimError(f"{name}: transient stopped at {t[-1]:g} s")
-    tg = np.arange(FIT_FROM_S, hold, 1e-3)     # uniform grid: the solver's points bunch at edges
-    drift, resp = [], []
-    for k in range(1, n + 1):
-        v = data[:, k]
-        drift.append(np.polyfit(tg, np.interp(tg, t, v), 1)[0] * 1e3)
-        resp.append((np.interp(te - 0.01, t, v) - np.interp(hold, t, v)) * 1e3)
-    return np.array(drift), np.array(resp)
+    slopes = hold_slopes(t, data[:, 1:n + 1], hold)
+    resp = np.array([(np.interp(te - 0.01, t, data[:, k]) - np.interp(hold, t, data[:, k])) * 1e3
+                     for k in range(1, n + 1)])
+    return slopes, resp
 
 
 def drift_mc(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S):
-    """Signed drifts and step responses of n samples: decks of MC_CHUNK pixels, deck j seeded
-    seed + j, so a run is reproducible whatever the number of workers."""
+    """Local slopes (windows x samples) and step responses of n samples: decks of MC_CHUNK
+    pixels, deck j seeded seed + j, so a run is reproducible whatever the number of workers."""
     sizes_ = [min(MC_CHUNK, n - i) for i in range(0, n, MC_CHUNK)]
     args = [(c, net, m, seed + j, hold) for j, m in enumerate(sizes_)]
     if len(args) == 1:
@@ -688,38 +772,54 @@ def drift_mc(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S):
     else:
         with ProcessPoolExecutor(max_workers=MC_WORKERS) as ex:
             parts = list(ex.map(_hold_chunk, *zip(*args)))
-    return np.concatenate([p[0] for p in parts]), np.concatenate([p[1] for p in parts])
+    return np.concatenate([p[0] for p in parts], axis=1), np.concatenate([p[1] for p in parts])
 
 
-def drift_stats(d) -> dict:
-    m, s = float(np.mean(d)), float(np.sqrt(np.mean((d - np.mean(d)) ** 2)))
-    return dict(mean_mV_per_s=m, sigma_mV_per_s=s, max_abs_mV_per_s=float(np.max(np.abs(d))),
-                samples=len(d), over_1mV_per_s=int(np.sum(np.abs(d) > 1.0)))
+def drift_stats(slopes, hold: float = HOLD_S) -> dict:
+    """The hold drift at every instant over a Monte Carlo: per window abs(mean) + 3 sigma of the
+    signed local slopes (ddof=1), the largest of them the figure; and where and how it grows."""
+    s = np.asarray(slopes, float)
+    fig, i, per = stats.worst_local_mc(s)
+    win = hold_windows(hold)
+    w = s[i]
+    return dict(figure_mV_per_s=fig, worst_window_s=[round(x, 4) for x in win[i]],
+                window_s=round(win[0][1] - win[0][0], 4), hold_s=round(hold - 1e-3, 4),
+                per_window_mV_per_s=[round(float(x), 4) for x in per],
+                mean_mV_per_s=float(np.mean(w)), sigma_mV_per_s=stats.sigma(w),
+                max_abs_mV_per_s=float(np.max(np.abs(s))), samples=s.shape[1],
+                samples_over_1mV_per_s=int(np.sum(np.max(np.abs(s), axis=0) > 1.0)))
 
 
 def _leak_mc(net: Path, view: str, mode: str):
     mc = monte_carlo()
     n = _samples(mode)
     out = []
-    for cn in [k for k in mc["drift_corners"] if corners_mod.wanted("mc_" + k)]:
+    for cn in drift_mc_corners(mode, view):
         name = "mc_" + cn
         try:
-            d, r = drift_mc(by_name(cn), net, n, mc["seed"])
-            st = drift_stats(d)
-            det = dict(st, seed=mc["seed"], statistic="abs(mean) + 3 sigma of the signed drift",
-                       values=[round(float(x), 6) for x in d], values_unit="mV/s (signed drift of each sample)",
-                       hold_s=HOLD_S, fit=f"{FIT_FROM_S:g}-{HOLD_S:g} s",
+            sl, r = drift_mc(by_name(cn), net, n, mc["seed"])
+            st = drift_stats(sl)
+            i = int(np.argmax(st["per_window_mV_per_s"]))
+            det = dict(st, seed=mc["seed"], statistic="max over the hold's windows of abs(mean) + 3 sigma "
+                       "(ddof=1) of the signed local slope",
+                       values=[round(float(x), 6) for x in sl[i]],
+                       values_unit="mV/s (signed local slope of each sample in the worst window)",
                        step_response_min_mV=float(np.min(r)), step_response_max_mV=float(np.max(r)))
             bad = int(np.sum(np.abs(r - STEP_MV) > 0.2 * STEP_MV))
             if bad:
                 out.append(results.record(BLOCK, MC_PARAM[0], view, name, None, MC_PARAM[1],
                                           error=f"{bad} sample(s) not tracking a {STEP_MV:g} mV step after the hold", **det))
             else:
-                out.append(results.record(BLOCK, MC_PARAM[0], view, name,
-                                          abs(st["mean_mV_per_s"]) + 3 * st["sigma_mV_per_s"], MC_PARAM[1], **det))
+                out.append(results.record(BLOCK, MC_PARAM[0], view, name, st["figure_mV_per_s"], MC_PARAM[1], **det))
         except Exception as e:
             out.append(_none(MC_PARAM[0], view, name, MC_PARAM[1], f"{type(e).__name__}: {e}"))
     return out
+
+
+def drift_mc_corners(mode: str, view: str) -> list[str]:
+    """The hold-drift Monte Carlo corners run in `mode` on `view` (spec/corners.yaml), as
+    restricted by make characterize's job."""
+    return [k for k in corners_mod.drift_corners(mode, view) if corners_mod.wanted("mc_" + k)]
 
 
 # ---------------------------------------------------------------- 1. reset and track
@@ -828,22 +928,25 @@ SIM_DIR = ngspice.SIM
 
 
 # ---------------------------------------------------------------- bench entry points
-def _simple(params, corner_fn, mc_fn=None, mc_param=None, extra=None, bench=None):
+def _simple(params, corner_fn, mc_fn=None, mc_param=None, extra=None, bench=None, mc_corners=None):
     """A bench over its corners (spec.bench_corners: the mode's, plus those its rows name when
-    `bench` is given), plus its Monte Carlo part."""
+    `bench` is given), plus its Monte Carlo part (mc_param: (parameter, unit) or a list of them;
+    mc_corners(mode, view): its Monte Carlo corners, default the main MC corner)."""
+    mc_params = [mc_param] if isinstance(mc_param, tuple) else list(mc_param or ())
+    mc_corners = mc_corners or (lambda mode, view: [monte_carlo()["corner"]])
+
     def run(mode: str, view: str, net: Path | None = None, corners=None) -> list:
         corners = spec.bench_corners(mode, bench) if corners is None else corners
         net = net or netlist_for(view)
         if net is None:
             recs = _no_netlist(params, view, [c.name for c in corners])
             if mc_fn:
-                names = (["mc_" + n for n in monte_carlo()["drift_corners"]] if mc_param == MC_PARAM
-                         else [_mc_name()])
-                recs += [_none(mc_param[0], view, nm, mc_param[1], "no extracted netlist") for nm in names
+                names = ["mc_" + n for n in mc_corners(mode, view)]
+                recs += [_none(p, view, nm, u, "no extracted netlist") for p, u in mc_params for nm in names
                          if corners_mod.wanted(nm)]
             return recs
         recs = run_corners(corner_fn, corners, net, view, *(extra or ()))
-        if mc_fn and corners_mod.mc_wanted(monte_carlo()["drift_corners"] if mc_param == MC_PARAM else None):
+        if mc_fn and corners_mod.mc_wanted(mc_corners(mode, view)):
             recs += mc_fn(net, view, mode)
         return recs
     return run
@@ -856,7 +959,7 @@ def _reset_corner_png(c, net, view):
 bench_gain = _simple(G_PARAMS, _gain_corner, _gain_mc, ("gain_error", "%"))
 bench_gain_nominal = _simple(G_PARAMS, _gain_corner)  # no Monte Carlo (used by the planted faults)
 bench_noise = _simple(N_PARAMS, _noise_corner)
-bench_leakage = _simple(L_PARAMS, _leak_corner, _leak_mc, MC_PARAM)
+bench_leakage = _simple(L_PARAMS, _leak_corner, _leak_mc, MC_PARAM, mc_corners=corners_mod.drift_corners)
 bench_leakage_nominal = _simple(L_PARAMS, _leak_corner)  # no Monte Carlo (planted faults)
 
 
@@ -865,7 +968,8 @@ def bench_leakage_mc(mode: str, view: str, net: Path | None = None, corners=None
     corners of spec/corners.yaml)."""
     return _leak_mc(net or netlist_for(view), view, mode)
 bench_stability = _simple(S_PARAMS, _stability_corner)
-bench_ph = _simple(P_PARAMS, _ph_corner, bench="pixel_ph_step")
+bench_ph = _simple(P_PARAMS, _ph_corner, _ph_mc, P_PARAMS, bench="pixel_ph_step", mc_corners=ph_mc_corners)
+bench_ph_nominal = _simple(P_PARAMS, _ph_corner, bench="pixel_ph_step")  # no Monte Carlo (planted faults)
 bench_reset = _simple(R_PARAMS, _reset_corner_png, _reset_mc, ("reset_level_difference_3sigma", "mV"))
 
 BENCHES = [
@@ -895,8 +999,8 @@ def summary_table(path: Path = BUILD / "summary.json") -> str:
 
 
 def drift_distribution(n: int, net: Path, temps=(85.0, 65.0)) -> list[str]:
-    """Rows of the hold-drift Monte Carlo distribution (docs/pixel.md, issue 9) for a netlist:
-    the drift corners' process and supply at each temperature, fixed seed, n samples."""
+    """Rows of the hold-drift Monte Carlo distribution (docs/pixel.md) for a netlist: the drift
+    corners' process and supply at each temperature, fixed seed, n samples, HOLD_S holds."""
     seed = monte_carlo()["seed"]
     rows = []
     for cn in monte_carlo()["drift_corners"]:
@@ -904,9 +1008,9 @@ def drift_distribution(n: int, net: Path, temps=(85.0, 65.0)) -> list[str]:
             b = by_name(cn)
             c = Corner(b.process, temp, b.vdd)
             st = drift_stats(drift_mc(c, net, n, seed)[0])
-            rows.append(f"| {net.name} | {c.process}_mm {temp:g} C {c.vdd:g} V | {st['mean_mV_per_s']:.3f} | "
-                        f"{st['sigma_mV_per_s']:.3f} | {st['max_abs_mV_per_s']:.3f} | {st['over_1mV_per_s']} | "
-                        f"{abs(st['mean_mV_per_s']) + 3 * st['sigma_mV_per_s']:.2f} |")
+            rows.append(f"| {net.name} | {c.process}_mm {temp:g} C {c.vdd:g} V | {st['worst_window_s']} | "
+                        f"{st['mean_mV_per_s']:.3f} | {st['sigma_mV_per_s']:.3f} | {st['max_abs_mV_per_s']:.3f} | "
+                        f"{st['samples_over_1mV_per_s']} | {st['figure_mV_per_s']:.2f} |")
     return rows
 
 

@@ -78,6 +78,21 @@ def diode_switch(kind: str, gate: str):
 _REAL = {}
 
 
+def _worst(recs, param):
+    """The figure farthest from 0 among the records of `param`; None when any is unmeasured."""
+    got = [r for r in recs if r["parameter"] == param]
+    if not got or any(r["value"] is None or "error" in r for r in got):
+        return None
+    return max((r["value"] for r in got), key=abs)
+
+
+# A row the real pixel does not meet yet (recorded `open` in spec/unmet.yaml: the 30 s hold drift
+# at 85 C, issue 17) cannot show a fault by pass/fail. Until it is met, its fault is caught only
+# when the faulted figure fails AND is at least this many times the real one: the fault must
+# still stand out of the real circuit's miss, not hide in it.
+OPEN_ROW_FACTOR = 2.0
+
+
 def _plant(subst, bench, param, corner):
     real = netlist.render("isfet_pixel")
     c = by_name(corner)
@@ -87,9 +102,20 @@ def _plant(subst, bench, param, corner):
     with tempfile.TemporaryDirectory() as d:
         bad = Path(d) / "isfet_pixel.spice"
         bad.write_text(subst(real.read_text()))
+        bad_recs = bench("ci", "schematic", net=bad, corners=[c])
         ok_real = _passes(_REAL[key], param)
-        ok_bad = _passes(bench("ci", "schematic", net=bad, corners=[c]), param)
-    return ok_real and not ok_bad
+        ok_bad = _passes(bad_recs, param)
+    if ok_real:
+        return not ok_bad
+    from ..unmet import load_record
+    recorded = {r["key"]: r["status"] for r in load_record()}
+    if recorded.get(f"isfet_pixel/{param}") != "open":
+        return False          # the real netlist fails a row that is not on the record: nothing is shown
+    real_v, bad_v = _worst(_REAL[key], param), _worst(bad_recs, param)
+    print(f"  {param} is recorded open: real {real_v}, faulted {bad_v} (caught at >= {OPEN_ROW_FACTOR:g} x the real)")
+    if real_v is None:
+        return False
+    return not ok_bad and bad_v is not None and abs(bad_v) >= OPEN_ROW_FACTOR * abs(real_v)
 
 
 def cancel_off(text: str) -> str:
@@ -121,7 +147,7 @@ DIODE_CHECK = {"fg": "ph_sensitivity_error", "out": "ph_retention"}
 
 
 def _diode(kind, gate):
-    return lambda: _plant(diode_switch(kind, gate), P.bench_ph, DIODE_CHECK[gate], "ff_85C_3v6")
+    return lambda: _plant(diode_switch(kind, gate), P.bench_ph_nominal, DIODE_CHECK[gate], "ff_85C_3v6")
 
 
 FAULTS = [

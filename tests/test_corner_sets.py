@@ -1,0 +1,67 @@
+"""The corner sets a row names beside `ci`: the hold-drift Monte Carlo corners per view and the
+offset's mismatch corners at every supply (spec/corners.yaml, issue 16)."""
+import pytest
+import yaml
+
+from axtrode import corners, spec
+
+
+def _copy(tmp_path, edit):
+    data = yaml.safe_load(corners.CORNERS_FILE.read_text())
+    edit(data)
+    f = tmp_path / "bad_corners.yaml"
+    f.write_text(yaml.safe_dump(data))
+    return f
+
+
+def test_offset_held_at_every_supply_in_full_and_each_sections_worst_in_ci():
+    mc = corners.monte_carlo()
+    full = corners.mismatch_corners("full")
+    assert len(full) == len(mc["mismatch_corners"]) * len(mc["mismatch_supplies"])
+    assert {corners.by_name(n).vdd for n in full} == {3.0, 3.3, 3.6}
+    ci = corners.mismatch_corners("ci")
+    # one corner per process section, each from the full set
+    assert sorted(corners.by_name(n).process for n in ci) == sorted(corners.PROCESSES)
+    assert set(ci) <= set(full)
+    row = next(r for r in spec.load() if r.key == ("classab_buffer", "offset_3sigma"))
+    assert row.required_corners("full") == ["mc_" + n for n in full]
+    assert row.required_corners("ci") == ["mc_" + n for n in ci]
+
+
+def test_drift_monte_carlo_both_corners_in_full_per_view_in_ci():
+    mc = corners.monte_carlo()
+    row = next(r for r in spec.load() if r.key == ("isfet_pixel", "leakage_drift_mc"))
+    assert row.required_corners("full", "extracted") == ["mc_" + n for n in mc["drift_corners"]]
+    held = set()
+    for v in row.views:
+        got = row.required_corners("ci", v)
+        assert got and set(got) <= {"mc_" + n for n in mc["drift_corners"]}
+        held |= set(got)
+    assert held == {"mc_" + n for n in mc["drift_corners"]}      # every drift corner held in CI
+
+
+def test_bad_drift_ci_names_file_and_field(tmp_path):
+    f = _copy(tmp_path, lambda d: d["monte_carlo"].__setitem__("drift_ci", {"schematic": ["nokit_85C_3v3"]}))
+    with pytest.raises(corners.CornerError) as e:
+        corners.drift_corners("ci", "schematic", path=f)
+    assert "bad_corners.yaml" in str(e.value) and "drift_ci" in str(e.value)
+
+
+def test_bad_mismatch_ci_names_file_and_field(tmp_path):
+    f = _copy(tmp_path, lambda d: d["monte_carlo"].__setitem__("mismatch_ci", ["tt_27C_3v1"]))
+    with pytest.raises(corners.CornerError) as e:
+        corners.mismatch_corners("ci", path=f)
+    assert "bad_corners.yaml" in str(e.value) and "mismatch_ci" in str(e.value)
+
+
+def test_supply_outside_the_corner_set_is_an_error(tmp_path):
+    f = _copy(tmp_path, lambda d: d["monte_carlo"].__setitem__("mismatch_supplies", [3.3, 5.0]))
+    with pytest.raises(corners.CornerError):
+        corners.mismatch_corners("full", path=f)
+
+
+def test_staircase_monte_carlo_corner_from_its_rows():
+    assert spec.mc_corners_of("pixel_ph_step") == ["tt_85C_3v3"]
+    for p in ("ph_sensitivity_error", "ph_linearity_error", "ph_retention"):
+        row = next(r for r in spec.load() if r.key == ("isfet_pixel", p))
+        assert "mc_tt_85C_3v3" in row.required_corners("ci", "extracted")

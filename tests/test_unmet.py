@@ -1,0 +1,255 @@
+"""The one unmet list (axtrode/unmet.py), the brief as data (spec/brief.yaml), the record of what
+is not met (spec/unmet.yaml) and the release gate (axtrode/release.py)."""
+import json
+import subprocess
+from pathlib import Path
+
+import pytest
+import yaml
+
+from axtrode import check, release, results, spec, unmet
+
+
+@pytest.fixture(scope="module")
+def names():
+    return unmet._names()
+
+
+@pytest.fixture(scope="module")
+def demands():
+    return unmet.load_brief()
+
+
+def test_every_named_implementation_exists(demands, names):
+    """spec/brief.yaml may not name a row, bench, fault or cell that does not exist."""
+    assert unmet.missing_implementations(demands, names) == []
+
+
+def test_brief_table_rows_are_the_spec_rows_of_each_brief_row(demands):
+    by_row = {}
+    for r in spec.load():
+        if "row" in r.brief:
+            by_row.setdefault(r.brief["row"], set()).add(f"{r.block}/{r.parameter}")
+    got = {int(d["id"].rsplit("_", 1)[1]): {n for k, n in d["implemented_by"]}
+           for d in demands if d["group"] == "table"}
+    assert got == by_row and set(got) == set(range(1, 9))
+
+
+def test_brief_names_every_laid_out_cell_and_ci_faults_per_cell(demands):
+    from axtrode.layout.blocks import BLOCKS
+    cells = {n for d in demands for k, n in d["implemented_by"] if k == "cell"}
+    assert cells == set(BLOCKS)
+    ci = {d["id"] for d in demands if d["group"] == "ci_faults"}
+    for c in BLOCKS:
+        for kind in ("missized", "short", "open", "spacing"):
+            assert f"ci_fault_{c}_{kind}" in ci
+
+
+def test_missing_implementation_is_caught(demands, names):
+    """A test removes one named implementation and sees it: by the existence test and on the list."""
+    gone = {k: set(v) for k, v in names.items()}
+    gone["fault"].discard("pixel_cf_halved")
+    bad = unmet.missing_implementations(demands, gone)
+    assert any("pixel_cf_halved" in b for b in bad)
+    summ = _passing_summary()
+    res = unmet.build(summ, demands, _record_for_unbuilt(demands), _all_caught(names), gone)
+    line = next(l for l in res["lines"] if l["key"] == "fault_cf_halved")
+    assert "does not exist" in line["error"]
+    assert line in res["uncovered"]          # not recorded: CI's gate fails
+
+
+def _passing_summary(mode="ci"):
+    rows = spec.load()
+    recs = [results.record(r.block, r.parameter, v, c,
+                           r.limit_max if r.limit_max is not None else r.limit_min, r.unit)
+            for r in rows for v in r.views for c in r.required_corners(mode, v)]
+    return check.collate(rows, recs, mode)
+
+
+def _all_caught(names):
+    return {f: True for f in names["fault"]}
+
+
+def _record_for_unbuilt(demands):
+    return [{"demand": d["id"], "status": "open", "key": d["id"]} for d in demands if not d["implemented_by"]]
+
+
+def test_all_met_but_unbuilt_demands(demands, names):
+    summ = _passing_summary()
+    assert summ and all(s["pass"] for s in summ)
+    res = unmet.build(summ, demands, _record_for_unbuilt(demands), _all_caught(names), names)
+    assert {l["key"] for l in res["lines"]} == {d["id"] for d in demands if not d["implemented_by"]}
+    assert res["uncovered"] == [] and res["stale"] == []
+
+
+def test_empty_only_when_all_met(demands, names):
+    built = [d for d in demands if d["implemented_by"]]
+    res = unmet.build(_passing_summary(), built, [], _all_caught(names), names)
+    assert res["lines"] == [] and res["uncovered"] == [] and res["stale"] == []
+
+
+def test_unrecorded_fail_fails_the_gate(demands, names):
+    """A planted FAIL that spec/unmet.yaml does not record: CI's check fails."""
+    summ = _passing_summary()
+    s = next(s for s in summ if (s["block"], s["parameter"]) == ("isfet_pixel", "output_noise"))
+    s["value"], s["pass"] = 1.01, False
+    rec = _record_for_unbuilt(demands)
+    res = unmet.build(summ, demands, rec, _all_caught(names), names)
+    # the figure and the demand it implements (brief table row 4), neither recorded
+    assert sorted(l["key"] for l in res["uncovered"]) == ["isfet_pixel/output_noise", "table_row_4"]
+    # the row recorded open: both on the list (the demand takes the row's status), the gate passes
+    rec += [{"block": "isfet_pixel", "parameter": "output_noise", "status": "open", "key": "isfet_pixel/output_noise",
+             "issue": 99, "best": {"value": 1.01, "view": "schematic", "corner": "tt_27C_3v3"}}]
+    res = unmet.build(summ, demands, rec, _all_caught(names), names)
+    assert res["uncovered"] == []
+    assert {l["key"]: l["status"] for l in res["lines"] if l["status"] == "open"}.keys() >= {"isfet_pixel/output_noise", "table_row_4"}
+    assert next(l for l in res["lines"] if l["key"] == "table_row_4")["issue"] == "99"
+
+
+def test_unmeasured_figure_is_on_the_list(demands, names):
+    summ = _passing_summary()
+    s = next(s for s in summ if s["parameter"] == "leakage_drift_mc")
+    s["value"], s["pass"], s["error"] = None, False, "transient stopped"
+    res = unmet.build(summ, demands, _record_for_unbuilt(demands), _all_caught(names), names)
+    assert any(l["key"] == "isfet_pixel/leakage_drift_mc" and l["error"] == "transient stopped" for l in res["uncovered"])
+
+
+def test_stale_record_fails_the_gate(demands, names):
+    rec = _record_for_unbuilt(demands) + [
+        {"block": "isfet_pixel", "parameter": "output_noise", "status": "open", "key": "isfet_pixel/output_noise",
+         "best": {"value": 1.01, "view": "schematic", "corner": "tt_27C_3v3"}}]
+    res = unmet.build(_passing_summary(), demands, rec, _all_caught(names), names)
+    assert [r["key"] for r in res["stale"]] == ["isfet_pixel/output_noise"]
+
+
+def test_uncaught_brief_fault_is_on_the_list(demands, names):
+    faults = _all_caught(names)
+    faults["pixel_switch_diode_pfet_gate_out"] = False
+    res = unmet.build(_passing_summary(), demands, _record_for_unbuilt(demands), faults, names)
+    line = next(l for l in res["uncovered"] if l["key"] == "fault_switch_leaky_diode")
+    assert "NOT CAUGHT" in line["error"]
+
+
+def test_faults_not_run_listed_not_gated_unless_required(demands, names, tmp_path, monkeypatch):
+    res = unmet.build(_passing_summary(), demands, _record_for_unbuilt(demands), None, names)
+    nr = [l for l in res["lines"] if l.get("not_run")]
+    assert nr and all(l not in res["uncovered"] for l in nr)
+
+
+def test_out_of_reach_needs_analysis_and_three_attempts(tmp_path):
+    base = {"block": "isfet_pixel", "parameter": "output_noise", "status": "out_of_reach",
+            "best": {"value": 1.01, "view": "schematic", "corner": "tt_27C_3v3"}}
+    f = tmp_path / "unmet.yaml"
+    f.write_text(yaml.safe_dump({"unmet": [dict(base, analysis="why", attempts=[{"tried": "a", "gave": "b"}] * 2)]}))
+    with pytest.raises(unmet.UnmetError, match="attempts"):
+        unmet.load_record(f)
+    f.write_text(yaml.safe_dump({"unmet": [dict(base, attempts=[{"tried": "a", "gave": "b"}] * 3)]}))
+    with pytest.raises(unmet.UnmetError, match="analysis"):
+        unmet.load_record(f)
+    f.write_text(yaml.safe_dump({"unmet": [dict(base, analysis="why", attempts=[{"tried": "a", "gave": "b"}] * 3)]}))
+    assert unmet.load_record(f)[0]["status"] == "out_of_reach"
+
+
+@pytest.mark.parametrize("bad,field", [
+    ({"block": "isfet_pixel", "parameter": "output_noise", "status": "later",
+      "best": {"value": 1, "view": "schematic", "corner": "tt_27C_3v3"}}, "status"),
+    ({"block": "isfet_pixel", "parameter": "output_noise", "status": "open"}, "best"),
+    ({"block": "isfet_pixel", "parameter": "nokit_row", "status": "open",
+      "best": {"value": 1, "view": "schematic", "corner": "tt_27C_3v3"}}, "no row"),
+    ({"demand": "no_such_demand", "status": "open"}, "demand"),
+    ({"status": "open"}, "needs 'block'"),
+])
+def test_malformed_record_names_file_and_field(tmp_path, bad, field):
+    f = tmp_path / "bad_unmet.yaml"
+    f.write_text(yaml.safe_dump({"unmet": [bad]}))
+    with pytest.raises(unmet.UnmetError) as e:
+        unmet.load_record(f, {d["id"] for d in unmet.load_brief()}, {r.key for r in spec.load()})
+    assert "bad_unmet.yaml" in str(e.value) and field in str(e.value)
+
+
+def test_malformed_brief_names_file_and_field(tmp_path):
+    f = tmp_path / "bad_brief.yaml"
+    f.write_text(yaml.safe_dump({"table": [{"id": "x", "text": "y", "implemented_by": [{"nokit": "z"}]}]}))
+    with pytest.raises(unmet.UnmetError) as e:
+        unmet.load_brief(f)
+    assert "bad_brief.yaml" in str(e.value) and "implemented_by[0]" in str(e.value)
+
+
+def test_the_committed_record_loads():
+    unmet.load_record(unmet.UNMET_FILE, {d["id"] for d in unmet.load_brief()}, {r.key for r in spec.load()})
+
+
+def test_main_gate_end_to_end(tmp_path, names):
+    """main(): an unrecorded FAIL in a results folder exits 1; the list is written for release."""
+    rows = spec.load()
+    recs = [results.record(r.block, r.parameter, v, c,
+                           r.limit_max if r.limit_max is not None else r.limit_min, r.unit)
+            for r in rows for v in r.views for c in r.required_corners("ci", v)]
+    bad = next(x for x in recs if x["parameter"] == "output_noise")
+    bad["value"] = 1.5
+    res_dir = tmp_path / "results"
+    results.write("all", recs, res_dir)
+    faults = tmp_path / "faults.json"
+    faults.write_text(json.dumps([{"fault": f, "caught": True} for f in names["fault"]]))
+    out = tmp_path / "unmet.json"
+    rc = unmet.main(["--results", str(res_dir), "--faults", str(faults), "--gate", "--out", str(out)])
+    assert rc == 1
+    got = json.loads(out.read_text())
+    assert any(l["key"] == "isfet_pixel/output_noise" for l in got["uncovered"])
+
+
+# ---------------------------------------------------------------- release
+def _git_repo(tmp_path):
+    repo = tmp_path / "repo"
+    repo.mkdir()
+    g = lambda *a: subprocess.run(["git", "-C", str(repo), *a], check=True, capture_output=True)
+    g("init", "-q")
+    g("config", "user.email", "ci@axtrode.invalid")
+    g("config", "user.name", "ci")
+    (repo / "f").write_text("x")
+    g("add", "f")
+    g("commit", "-qm", "x")
+    return repo
+
+
+def _list(tmp_path, lines, stale=()):
+    f = tmp_path / "unmet.json"
+    f.write_text(json.dumps({"mode": "ci", "lines": lines, "uncovered": [], "stale": list(stale)}))
+    return f
+
+
+def test_release_refuses_while_an_open_row_is_listed(tmp_path):
+    repo = _git_repo(tmp_path)
+    f = _list(tmp_path, [{"key": "isfet_pixel/leakage_drift_mc", "status": "open", "view": "schematic", "corner": "mc_x"},
+                         {"key": "isfet_pixel/output_noise", "status": "out_of_reach", "view": "schematic", "corner": "x"}])
+    ok, why = release.release("v9.9", root=repo, list_file=f, inputs=(), results_dir=tmp_path / "none")
+    assert not ok and any("leakage_drift_mc" in w and "open" in w for w in why)
+    tags = subprocess.run(["git", "-C", str(repo), "tag"], capture_output=True, text=True).stdout
+    assert "v9.9" not in tags
+
+
+def test_release_refuses_unrecorded_and_stale(tmp_path):
+    repo = _git_repo(tmp_path)
+    f = _list(tmp_path, [{"key": "a/b", "status": None, "view": "v", "corner": "c"}], stale=[{"key": "c/d"}])
+    ok, why = release.release("v9.9", root=repo, list_file=f, inputs=(), results_dir=tmp_path / "none")
+    assert not ok and any("not recorded" in w for w in why) and any("stale" in w for w in why)
+
+
+def test_release_tags_with_only_out_of_reach_rows(tmp_path):
+    repo = _git_repo(tmp_path)
+    f = _list(tmp_path, [{"key": "isfet_pixel/output_noise", "status": "out_of_reach", "view": "schematic", "corner": "x"}])
+    ok, why = release.release("v9.9", root=repo, list_file=f, inputs=(), results_dir=tmp_path / "none")
+    assert ok, why
+    tags = subprocess.run(["git", "-C", str(repo), "tag"], capture_output=True, text=True).stdout
+    assert "v9.9" in tags
+
+
+def test_release_refuses_a_list_older_than_its_inputs(tmp_path):
+    import os
+    repo = _git_repo(tmp_path)
+    f = _list(tmp_path, [])
+    newer = tmp_path / "spec.yaml"
+    newer.write_text("x")
+    os.utime(f, (1, 1))
+    ok, why = release.release("v9.9", root=repo, list_file=f, inputs=(newer,), results_dir=tmp_path / "none")
+    assert not ok and "older" in why[0]

@@ -24,15 +24,47 @@ One SKY130 IP block for a point-of-care pH reader:
 ## The two commands
 
 ```sh
-make          # main job: sizing -> netlists -> benches -> layout -> sign-off -> extracted benches -> datasheet -> check
+make          # main job: sizing -> netlists -> benches -> layout -> sign-off -> extracted benches -> datasheet -> check -> unmet list
 make test     # what CI runs: unit tests, then the CI flow on both views (benches, layout, sign-off,
-              # extracted benches), `make check` (fails on any FAIL or unmeasured row), then every planted fault
+              # extracted benches), `make check` (every figure against the table), every planted fault,
+              # and last the unmet list (fails on any failure spec/unmet.yaml does not record)
+make unmet    # the unmet list again, from the last results
 make characterize   # not in CI: every bench on both views over all 45 corners + 200-sample Monte Carlo
+make release VERSION=v1.0   # tags only while the unmet list holds nothing but rows out of reach
 ```
 
 `make` runs every measuring step even when one fails, writes `docs/datasheet.md` from whatever was
 measured and ends with a one-screen summary (pass/fail per block and view, the worst margin and where,
-the failing rows); the full table is in `build/check.txt`.
+the failing rows) and, last, the unmet list; the full table is in `build/check.txt`.
+
+## The unmet list: what the brief asks that is not met
+
+One list, printed by `make unmet` and as the last screen of `make test` and `make`
+(`axtrode/unmet.py`; written to `build/unmet.json`). It holds:
+
+- every figure that fails or was not measured (`spec/spec.yaml` against `build/results/`), one line
+  each: block, parameter, view, corner, the figure, our limit, the status and the brief's figure
+  (and the best figure recorded);
+- every demand of the brief with no implementation or whose implementation fails. `spec/brief.yaml`
+  is the brief as data: the eight table rows, the benches, the brief's planted faults, CI's planted
+  layout faults in every laid-out block, the cells, the CI corners and the fixed-seed Monte Carlo,
+  each naming the spec rows, benches, faults or cells that implement it (`implemented_by: []`: not
+  built). `tests/test_unmet.py` fails when a named implementation does not exist;
+- every row recorded out of reach.
+
+It is empty only when everything is met. `spec/unmet.yaml` is the project's record of each row not
+yet met, with its best figure so far (value, view, corner) and a status:
+
+- `open`: work is pending; the issue that takes it is named (`issue:`);
+- `out_of_reach`: the analysis (`analysis:`) and three recorded attempts (`attempts:`, each what was
+  tried and what it gave) show the row cannot be met by this design; it stays on the list with its
+  best figure.
+
+CI (`make test`) fails on any failure the record does not hold (a new FAIL, an unmeasured figure, an
+unbuilt demand, a brief fault not caught) and on a stale record (a recorded row that now passes
+everywhere). `make release VERSION=vX.Y` (`axtrode/release.py`) tags a version only while the list
+from the last `make test` holds nothing but `out_of_reach` rows, the list is newer than the spec, the
+record and the results, and the work tree is clean; otherwise it refuses and says why.
 
 `make characterize` (`JOBS=n`, default all cores) runs one job per (bench, view, corner): every bench
 on both views at each of the 45 corners, plus one job per Monte Carlo corner its spec rows ask for (the
@@ -154,8 +186,9 @@ analysis, layout kit, sign-off gate, Monte Carlo reproducibility), then runs the
 bench on the schematic view, the layout and sign-off of every block, the extracted benches on every
 block whose sign-off counts are all zero, and `make check`: every figure of every row of
 `spec/spec.yaml` against its limit at the CI corners (typical, the extremes, and the sf/fs sections
-where a row names them) and the fixed-seed Monte Carlo. Any FAIL or unmeasured figure fails CI. The
-planted faults (`make faults`) run after it and each must be caught.
+where a row names them) and the fixed-seed Monte Carlo. Any FAIL or unmeasured figure fails CI unless
+`spec/unmet.yaml` records its row (then it is on the unmet list, which CI prints last). The planted
+faults (`make faults`) run beside it and each must be caught.
 
 ## Tools and packages
 
