@@ -28,7 +28,7 @@ def collate(rows, records, mode="ci", blocks=None, views=None):
         for view in row.views:
             if views and view not in views:
                 continue
-            for corner in row.required_corners(mode, view):
+            for corner in row.required_corners(mode):
                 found = by_key.pop((row.block, row.parameter, view, corner), None)
                 if not found:
                     out.append(_summary(row, view, corner, None, "missing measurement"))

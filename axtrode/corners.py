@@ -78,23 +78,10 @@ def monte_carlo(path=CORNERS_FILE) -> dict:
     return _load(path)["monte_carlo"]
 
 
-def drift_corners(mode: str = "full", view: str | None = None, path=CORNERS_FILE) -> list[str]:
-    """The hold-drift Monte Carlo corners held in `mode` on `view`: all of monte_carlo.drift_corners
-    in the full run; in CI those that monte_carlo.drift_ci names for the view (all when it names
-    none). A name drift_ci gives that is not a drift corner is an error naming the field."""
-    mc = monte_carlo(path)
-    allc = list(mc["drift_corners"])
-    ci = mc.get("drift_ci")
-    if mode == "full" or not ci or view is None:
-        return allc
-    if not isinstance(ci, dict):
-        raise CornerError(f"{path}: field 'monte_carlo.drift_ci': must map a view to its corners")
-    names = ci.get(view, allc)
-    names = [names] if isinstance(names, str) else list(names)
-    bad = [n for n in names if n not in allc]
-    if bad:
-        raise CornerError(f"{path}: field 'monte_carlo.drift_ci.{view}': {bad} not in monte_carlo.drift_corners")
-    return names
+def drift_corners(mode: str = "full", path=CORNERS_FILE) -> list[str]:
+    """The hold-drift Monte Carlo corners (monte_carlo.drift_corners), held in CI and in the full
+    run alike, on both views: the 30 s hold of 30 pixels costs ~1 min a corner extracted."""
+    return list(monte_carlo(path)["drift_corners"])
 
 
 # `make characterize` runs one (bench, view, corner) job per process: it restricts the corner

@@ -67,9 +67,8 @@ class Row:
         m += [self.limit_max - value] if self.limit_max is not None else []
         return min(m) if m else None
 
-    def required_corners(self, mode: str = "ci", view: str | None = None) -> list[str]:
-        """Corner names at which this row must have a measurement in `mode` (ci or full) on
-        `view` (the hold-drift Monte Carlo may hold one drift corner per view in CI)."""
+    def required_corners(self, mode: str = "ci") -> list[str]:
+        """Corner names at which this row must have a measurement in `mode` (ci or full)."""
         names = []
         for c in self.corners:
             if c == "ci":
@@ -81,7 +80,7 @@ class Row:
             elif c == "mismatch":      # every process section's *_mm twin (corners.yaml)
                 names += ["mc_" + k for k in mismatch_corners(mode)]
             elif c == "mc_drift":   # the hold-drift Monte Carlo corners (spec/corners.yaml)
-                names += ["mc_" + n for n in drift_corners(mode, view)]
+                names += ["mc_" + n for n in drift_corners(mode)]
             else:
                 names.append(c)
         if mode == "full" and "ci" in self.corners:

@@ -71,7 +71,7 @@ parameters:
   - {block: isfet_pixel, parameter: leakage_drift_mc, unit: mV/s,
      brief: {row: 5, text: "1 mV/s", max: 1.0},
      limit: {max: 1.0},
-     conditions: "fixed-seed Monte Carlo (*_mm section, one pixel per sample, seed and samples from spec/corners.yaml: >= 30 in CI, 200 full) at the drift corners (CI: monte_carlo.drift_ci, one a view; full: both); each sample held 30 s at constant pH after a pH 7 reset, local slopes in the windows of leakage_drift (<= 1 s, 10 ms..30 s), gmin 1e-22, drawn junction areas; in each window abs(mean) + 3 sigma (ddof=1) of the signed slopes, the largest over the windows: the drift at every instant; every sample must then follow a 100 mV step",
+     conditions: "fixed-seed Monte Carlo (*_mm section, one pixel per sample, seed and samples from spec/corners.yaml: >= 30 in CI, 200 full) at both drift corners of spec/corners.yaml (ff_85C_3v6, tt_85C_3v3) on both views; each sample held 30 s at constant pH after a pH 7 reset, local slopes in the windows of leakage_drift (<= 1 s, 10 ms..30 s), gmin 1e-22, drawn junction areas; in each window abs(mean) + 3 sigma (ddof=1) of the signed slopes, the largest over the windows: the drift at every instant; every sample must then follow a 100 mV step",
      statistic: "max over the hold's <= 1 s windows of abs(mean) + 3 sigma (ddof=1) of the signed local slope",
      bench: pixel_leakage, views: [schematic, extracted], corners: [mc_drift], revised: no}
 
@@ -472,7 +472,7 @@ parameters:
   - {block: isfet_diff, parameter: leakage_drift_mc, unit: mV/s,
      brief: {added: "issue 10: brief row 5 (1 mV/s) for the differential output with mismatch, the statistic of isfet_pixel leakage_drift_mc"},
      limit: {max: 1.0},
-     conditions: "fixed-seed Monte Carlo of (pixel, reference pixel) pairs at the drift corners (CI: monte_carlo.drift_ci, one a view; full: both), each pixel its own draws, held 30 s at constant pH after a pH 7 reset, the pixel hold bench's options; local slopes of out - out_ref in the windows of isfet_pixel leakage_drift (<= 1 s, 10 ms..30 s); in each window abs(mean) + 3 sigma (ddof=1) over the pairs, the largest over the windows; every sensing pixel must then follow a 100 mV step and every reference pixel stay; the buffers are static followers and add no drift",
+     conditions: "fixed-seed Monte Carlo of (pixel, reference pixel) pairs at both drift corners of spec/corners.yaml (ff_85C_3v6, tt_85C_3v3) on both views, each pixel its own draws, held 30 s at constant pH after a pH 7 reset, the pixel hold bench's options; local slopes of out - out_ref in the windows of isfet_pixel leakage_drift (<= 1 s, 10 ms..30 s); in each window abs(mean) + 3 sigma (ddof=1) over the pairs, the largest over the windows; every sensing pixel must then follow a 100 mV step and every reference pixel stay; the buffers are static followers and add no drift",
      statistic: "max over the hold's <= 1 s windows of abs(mean) + 3 sigma (ddof=1) of the signed differential local slope",
      bench: diff_drift, views: [schematic, extracted], corners: [mc_drift], revised: no}
 

@@ -28,23 +28,12 @@ def test_offset_held_at_every_supply_in_full_and_each_sections_worst_in_ci():
     assert row.required_corners("ci") == ["mc_" + n for n in ci]
 
 
-def test_drift_monte_carlo_both_corners_in_full_per_view_in_ci():
+def test_drift_monte_carlo_both_corners_both_views_in_ci():
     mc = corners.monte_carlo()
     row = next(r for r in spec.load() if r.key == ("isfet_pixel", "leakage_drift_mc"))
-    assert row.required_corners("full", "extracted") == ["mc_" + n for n in mc["drift_corners"]]
-    held = set()
-    for v in row.views:
-        got = row.required_corners("ci", v)
-        assert got and set(got) <= {"mc_" + n for n in mc["drift_corners"]}
-        held |= set(got)
-    assert held == {"mc_" + n for n in mc["drift_corners"]}      # every drift corner held in CI
-
-
-def test_bad_drift_ci_names_file_and_field(tmp_path):
-    f = _copy(tmp_path, lambda d: d["monte_carlo"].__setitem__("drift_ci", {"schematic": ["nokit_85C_3v3"]}))
-    with pytest.raises(corners.CornerError) as e:
-        corners.drift_corners("ci", "schematic", path=f)
-    assert "bad_corners.yaml" in str(e.value) and "drift_ci" in str(e.value)
+    want = ["mc_" + n for n in mc["drift_corners"]]
+    assert row.required_corners("full") == want and row.required_corners("ci") == want
+    assert set(row.views) == {"schematic", "extracted"}
 
 
 def test_bad_mismatch_ci_names_file_and_field(tmp_path):
@@ -64,4 +53,4 @@ def test_staircase_monte_carlo_corner_from_its_rows():
     assert spec.mc_corners_of("pixel_ph_step") == ["tt_85C_3v3"]
     for p in ("ph_sensitivity_error", "ph_linearity_error", "ph_retention"):
         row = next(r for r in spec.load() if r.key == ("isfet_pixel", p))
-        assert "mc_tt_85C_3v3" in row.required_corners("ci", "extracted")
+        assert "mc_tt_85C_3v3" in row.required_corners("ci")

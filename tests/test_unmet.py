@@ -62,7 +62,7 @@ def _passing_summary(mode="ci"):
     rows = spec.load()
     recs = [results.record(r.block, r.parameter, v, c,
                            r.limit_max if r.limit_max is not None else r.limit_min, r.unit)
-            for r in rows for v in r.views for c in r.required_corners(mode, v)]
+            for r in rows for v in r.views for c in r.required_corners(mode)]
     return check.collate(rows, recs, mode)
 
 
@@ -184,7 +184,7 @@ def test_main_gate_end_to_end(tmp_path, names):
     rows = spec.load()
     recs = [results.record(r.block, r.parameter, v, c,
                            r.limit_max if r.limit_max is not None else r.limit_min, r.unit)
-            for r in rows for v in r.views for c in r.required_corners("ci", v)]
+            for r in rows for v in r.views for c in r.required_corners("ci")]
     bad = next(x for x in recs if x["parameter"] == "output_noise")
     bad["value"] = 1.5
     res_dir = tmp_path / "results"
@@ -253,3 +253,23 @@ def test_release_refuses_a_list_older_than_its_inputs(tmp_path):
     os.utime(f, (1, 1))
     ok, why = release.release("v9.9", root=repo, list_file=f, inputs=(newer,), results_dir=tmp_path / "none")
     assert not ok and "older" in why[0]
+
+
+# ---------------------------------------------------------------- a fault on a row recorded open
+def _drift_rec(per_window):
+    return {"parameter": "leakage_drift_mc", "corner": "mc_ff_85C_3v6", "value": max(per_window),
+            "detail": {"per_window_mV_per_s": per_window}}
+
+
+def test_fault_on_an_open_row_must_break_an_instant_the_real_circuit_keeps():
+    from axtrode.faultlib.pixel_faults import _row, open_row_caught
+    row = _row("leakage_drift_mc")
+    real = [_drift_rec([0.15, 0.9, 2.5])]          # meets 1 mV/s for the first two windows only
+    assert open_row_caught(row, real, [_drift_rec([3.0, 3.0, 3.0])], "leakage_drift_mc")[0]
+    # as bad as the real circuit late in the hold, but no worse where the real one passes: not caught
+    assert not open_row_caught(row, real, [_drift_rec([0.2, 0.95, 3.5])], "leakage_drift_mc")[0]
+    # at the limit where the real passes: still passing, not caught; just past it: caught
+    assert not open_row_caught(row, real, [_drift_rec([1.0, 0.9, 2.5])], "leakage_drift_mc")[0]
+    assert open_row_caught(row, real, [_drift_rec([1.001, 0.9, 2.5])], "leakage_drift_mc")[0]
+    # an unmeasured faulted run is not a catch
+    assert not open_row_caught(row, real, [dict(_drift_rec([3.0, 3.0, 3.0]), value=None)], "leakage_drift_mc")[0]

@@ -819,7 +819,7 @@ def _leak_mc(net: Path, view: str, mode: str):
 def drift_mc_corners(mode: str, view: str) -> list[str]:
     """The hold-drift Monte Carlo corners run in `mode` on `view` (spec/corners.yaml), as
     restricted by make characterize's job."""
-    return [k for k in corners_mod.drift_corners(mode, view) if corners_mod.wanted("mc_" + k)]
+    return [k for k in corners_mod.drift_corners(mode) if corners_mod.wanted("mc_" + k)]
 
 
 # ---------------------------------------------------------------- 1. reset and track
@@ -959,7 +959,7 @@ def _reset_corner_png(c, net, view):
 bench_gain = _simple(G_PARAMS, _gain_corner, _gain_mc, ("gain_error", "%"))
 bench_gain_nominal = _simple(G_PARAMS, _gain_corner)  # no Monte Carlo (used by the planted faults)
 bench_noise = _simple(N_PARAMS, _noise_corner)
-bench_leakage = _simple(L_PARAMS, _leak_corner, _leak_mc, MC_PARAM, mc_corners=corners_mod.drift_corners)
+bench_leakage = _simple(L_PARAMS, _leak_corner, _leak_mc, MC_PARAM, mc_corners=lambda mode, view: corners_mod.drift_corners(mode))
 bench_leakage_nominal = _simple(L_PARAMS, _leak_corner)  # no Monte Carlo (planted faults)
 
 

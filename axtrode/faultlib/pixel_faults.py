@@ -87,10 +87,41 @@ def _worst(recs, param):
 
 
 # A row the real pixel does not meet yet (recorded `open` in spec/unmet.yaml: the 30 s hold drift
-# at 85 C, issue 17) cannot show a fault by pass/fail. Until it is met, its fault is caught only
-# when the faulted figure fails AND is at least this many times the real one: the fault must
-# still stand out of the real circuit's miss, not hide in it.
+# at 85 C, issue 17) cannot show a fault by pass/fail. Until it is met, a hold-drift fault is caught
+# where the real pixel still meets the limit: in some window of the hold where the real circuit's
+# figure passes, the faulted one must fail (the row holds every instant; the fault has to break an
+# instant the real circuit keeps). A row without per-window figures needs the faulted figure to
+# fail at OPEN_ROW_FACTOR x the real one: the fault must stand out of the real miss.
 OPEN_ROW_FACTOR = 2.0
+
+
+def _windows(recs, param):
+    """{corner: per-window figures} of a hold-drift row's records (None when a record has none)."""
+    out = {}
+    for r in recs:
+        if r["parameter"] == param:
+            d = r.get("detail") or {}
+            w = d.get("per_window_mV_per_s") or d.get("local_slopes_mV_per_s")
+            if w is None or r["value"] is None:
+                return None
+            out[r["corner"]] = [abs(x) for x in w]
+    return out or None
+
+
+def open_row_caught(row, real_recs, bad_recs, param) -> tuple[bool, str]:
+    """The verdict of a fault on a row the real circuit fails (recorded open), and why."""
+    rw, bw = _windows(real_recs, param), _windows(bad_recs, param)
+    if rw and bw:
+        for corner, r in rw.items():
+            for i, (a, b) in enumerate(zip(r, bw.get(corner, []))):
+                if row.holds(a) and not row.holds(b):
+                    return True, f"{corner} window {i}: real {a:.3g} passes, faulted {b:.3g} fails"
+        return False, "no window where the real passes and the faulted fails"
+    real_v, bad_v = _worst(real_recs, param), _worst(bad_recs, param)
+    if real_v is None or bad_v is None:
+        return False, f"unmeasured (real {real_v}, faulted {bad_v})"
+    ok = not row.holds(bad_v) and abs(bad_v) >= OPEN_ROW_FACTOR * abs(real_v)
+    return ok, f"real {real_v:.4g}, faulted {bad_v:.4g} (caught at >= {OPEN_ROW_FACTOR:g} x)"
 
 
 def _plant(subst, bench, param, corner):
@@ -111,11 +142,9 @@ def _plant(subst, bench, param, corner):
     recorded = {r["key"]: r["status"] for r in load_record()}
     if recorded.get(f"isfet_pixel/{param}") != "open":
         return False          # the real netlist fails a row that is not on the record: nothing is shown
-    real_v, bad_v = _worst(_REAL[key], param), _worst(bad_recs, param)
-    print(f"  {param} is recorded open: real {real_v}, faulted {bad_v} (caught at >= {OPEN_ROW_FACTOR:g} x the real)")
-    if real_v is None:
-        return False
-    return not ok_bad and bad_v is not None and abs(bad_v) >= OPEN_ROW_FACTOR * abs(real_v)
+    caught, why = open_row_caught(_row(param), _REAL[key], bad_recs, param)
+    print(f"  {param} is recorded open (spec/unmet.yaml): {why}", flush=True)
+    return caught
 
 
 def cancel_off(text: str) -> str:

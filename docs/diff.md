@@ -71,7 +71,7 @@ clocks, sense-phase 1e19 H ties, hold options, drift statistics) and the buffer'
 | diff_ac | one deck per corner: op (IDD of both pixels in sense + both buffers, pad's 10 MΩ lifted: `total_quiescent_current`), then .ac with a tone on the shared electrode (rejection \|out\| / \|out − out_ref\| at 100 Hz) and with ripple on vdd (PSRR of the difference at 100 Hz and 10 kHz, one `ac dec` sweep; single-ended and pixel-output figures beside). Sense-phase DC point: fg tied to the pixel output and each replica's storage node vxg to vx by 1e19 H (`sense_netlist`, works on the hierarchical schematic and on the flat PEX). MC (schematic): per sample `setseed`/`mc_source` + the two .ac runs, 30 samples in 2 decks side by side | 4 + 2 (MC, schematic) |
 | diff_ph | the Table IV staircase 7 → 5 → 6 → 7 → 8 → 9 on the sensing branch after one reset, 1 ms levels read as the mean of their last 0.25 ms; slope of out − out_ref | 4 |
 | diff_tc | reset at 27 °C, then held at constant pH at each temperature (see below). CI short form: 0 and 85 °C, 0.6 ms holds (pixel + buffer at max load settle in < 0.5 ms); `--mode full`: 0, 15, 27, 40, 55, 70, 85 °C, 1.5 ms. MC: (pixel, reference pixel) pairs, 0/85 °C, 0.3 ms holds (pixels alone settle in ~0.1 ms) | 3 × 2 + 2 (schematic MC) or 6 × 2 (extracted MC, 5 pairs a deck) |
-| diff_drift | the pixel benches' 5 s hold-drift MC on (pixel, reference pixel) pairs (15 pairs = 30 pixels a deck), drift of the difference | 2 corners × 2 |
+| diff_drift | the pixel benches' 30 s hold-drift MC on (pixel, reference pixel) pairs (15 pairs = 30 pixels a deck), largest local slope (1 s windows) of the difference, abs(mean) + 3σ per window | 2 corners × 2 |
 
 Short forms were checked against the full ones on the schematic: TC MC 5.52 µV/°C (0/85 °C,
 0.3 ms) against 5.48 (seven temperatures, 1.5 ms); the extracted tt corner 2.41 µV/°C with the
@@ -201,14 +201,12 @@ It is a circuit limit of this read-out, not of a single element: improving it ne
 output pole well above 10 kHz (more quiescent current in both buffers: the brief's 2 µA budget),
 or the ripple kept out of the pixels (a supply filter: ~1 nF at 100 kΩ for a 1.6 kHz corner, far
 too large on chip), or an on-chip difference stage before the buffers (its own CMRR, offset and
-noise rows). None is worth it for a tone three decades above the 3.5 Hz read band: the
-**psrr_10khz_mc** row's limit (≥ 0 dB: the difference must not amplify the ripple) comes from
-the reader chain, whose analog anti-alias filter must take ≥ 40 dB off 10 kHz (an interface
-requirement written here: e.g. 2nd order at ≤ 100 Hz), which brings the 17 mVpp (3σ) a
-100 mVpp ripple leaves at the pads under 0.2 mVpp, inside the 1 mVpp budget. The on-chip 40 dB of
-the typical `psrr_10khz` row (symmetric paths; the layout's own asymmetry on the extracted view)
-is kept; with mismatch it is **not** met, and this section says so. `psrr_100hz_mc` holds the
-in-band figure to the full 40 dB.
+noise rows). **Issue 16: the row holds 40 dB now.** It had held ≥ 0 dB (the difference must not amplify the
+ripple), leaning on the reader's anti-alias filter (≥ 40 dB off 10 kHz) to bring the 17 mVpp (3σ)
+a 100 mVpp ripple leaves at the pads under the 1 mVpp budget. A limit that lets a miss pass is an
+eased limit: the row holds the 40 dB of `psrr_10khz`, fails at ~17 dB, and is on the unmet list
+(`spec/unmet.yaml`, open) with that best figure until one of the changes above lands.
+`psrr_100hz_mc` holds the in-band figure to the full 40 dB.
 
 ## Other findings
 
@@ -222,8 +220,12 @@ in-band figure to the full 40 dB.
   difference, so the same at every process corner). Cp is a bench element equal in both
   branches: a passivation-capacitance mismatch between the two plates would add to this
   directly (1 % → 40 dB) and is not modelled.
-* **Drift:** with main's offset-cancelled replica the differential hold drift passes (it failed at
-  4.4 mV/s with the old pixel): two independent pixels' drifts subtract, σ√2 of one pixel's.
+* **Drift (issue 16: held over 30 s, largest local slope in 1 s windows):** the pixel's drift grows
+  through a hold at 85 °C (docs/pixel.md), and two independent pixels' drifts subtract, σ√2 of one
+  pixel's: abs(mean) + 3σ of the differential local slope reaches 3.83 / 3.81 mV/s (schematic,
+  ff_mm / tt_mm 85 °C) and 3.44 / 3.42 mV/s (extracted) in the last second of the 30 s hold, from
+  0.16–0.26 in the first. Over the first 5 s alone (the row before issue 16) it passed. On the unmet
+  list (open, issue 17: the pixel's fix carries over).
 * **Quiescent:** 2.46 – 2.55 µA for both paths (the brief's 2 µA is for one pixel + buffer).
 * **Stability:** the ~45 kHz limit cycle of pixel + buffer at max load that this read-out found
   first is gone with main's isolation pfet: the peak-to-peak over every read window

@@ -99,10 +99,10 @@ and keeps the plain R (thermal noise). `tests/test_floating_net_r.py` holds the 
 | pixel_quiescent | op in sense phase: IDD and the ISFET drain current; MC (30 samples, seed 20261216) of the bias current, reported as the mean +/- 3 sigma edge farther from 100 nA |
 | pixel_gain | 100 mVpp 100 Hz on the reference electrode after a reset, sine fit of out over two periods; gain/(Cp/Cf) - 1. MC: ac at 100 Hz per sample, mean +/- 3 sigma edge |
 | pixel_noise | .noise of out in sense phase, 2 mHz - 3.5 Hz (electronic only) |
-| pixel_leakage | reset, open, hold 5 s at constant pH; gmin 1e-22 (far below the junctions' 1e-16..1e-13 S), abstol 1e-18; linear fit 10 ms - 5 s; then a 100 mV-worth pH step must be followed (a railed pixel would show no drift). **Monte Carlo (`leakage_drift_mc`, issue 9)**: the same hold with mismatch (`*_mm`) at the drift corners of `spec/corners.yaml` (ff_85C_3v6, tt_85C_3v3); up to 50 pixels (samples) per deck, deck j seeded `.option seed=<seed + j>` (reproducible bit for bit whatever the worker count), abstol 1e-16 (1e-18 fails the initial point with many pixels); statistic abs(mean) + 3 sigma of the signed slopes; every sample must follow the 100 mV step |
+| pixel_leakage | reset, open, hold **30 s** at constant pH; gmin 1e-22 (far below the junctions' 1e-16..1e-13 S), abstol 1e-18; the figure is the **largest local slope**: a least-squares line in each of 30 equal windows (<= 1 s) cutting 10 ms - 30 s (issue 16: a fit over the whole hold, or its first 5 s as before, averages the late drift away); then a 100 mV-worth pH step must be followed (a railed pixel would show no drift). **Monte Carlo (`leakage_drift_mc`)**: the same hold with mismatch (`*_mm`) at both drift corners of `spec/corners.yaml` (ff_85C_3v6, tt_85C_3v3) on both views; up to 50 pixels (samples) per deck, deck j seeded `.option seed=<seed + j>` (reproducible bit for bit whatever the worker count), abstol 1e-16 (1e-18 fails the initial point with many pixels); in each window abs(mean) + 3 sigma (ddof=1, `axtrode/stats.py`) of the signed local slopes, the largest over the windows: the drift at every instant; every sample must follow the 100 mV step |
 | pixel_stability | Tian/Middlebrook two-injection probe at the ISFET drain (loop-break copy made by connectivity), reset (phi1 high) and sense (inductor DC) |
 | pixel_reset_track | two pixels with Vtc 0 and +20 mV: 100 mV disturbance, 200 us reset window (settling to 1 mV), then the paper's 2.6 pH in 8 s reaction (sigmoid); MC of the reset-level difference (op in reset per sample) |
-| pixel_ph_step | reset at pH 7, then the staircase 7 -> 5 -> 6 -> 7 -> 8 -> 9 of Table IV with **5 s a level** (hold settings, gmin 1e-22); each level read at its END so the drift is inside the figures; fitted mV/pH vs 42.1 x Cp/Cf, linearity (largest residual), retention (largest change over a level that followed a 1 pH step, 10 ms after the step to the level's end) |
+| pixel_ph_step | reset at pH 7, then the staircase 7 -> 5 -> 6 -> 7 -> 8 -> 9 of Table IV with **5 s a level** (hold settings, gmin 1e-22); each level read at its END so the drift is inside the figures; fitted mV/pH vs 42.1 x Cp/Cf, linearity (largest residual), retention (largest change over a level that followed a 1 pH step, 10 ms after the step to the level's end); **also over the fixed-seed Monte Carlo at tt_mm 85 C 3.3 V** (issue 16; up to 50 pixels a deck, deck j seeded seed + j): sensitivity mean +/- 3 sigma (edge farther from 0), linearity and retention mean + 3 sigma |
 
 ![reset and track](img/pixel_reset_track.png)
 
@@ -267,6 +267,29 @@ All 113 bench figures pass on both views (123 with the sign-off counts).
 | reset-level 3 sigma | 7.2 mV (Pelgrom, ISFET pair) | 7.2 mV (MC, 30 samples) |
 
 ## What misses, what is marginal, and why
+
+* **Issue 16: the hold drift over 30 s, and the staircase with mismatch, restored; both miss
+  (`spec/unmet.yaml`, open, issue 17).** The rows had been held over the first 5 s of a hold
+  (`leakage_drift_mc` fitted 10 ms..5 s) and the Table IV staircase without mismatch, while a
+  reaction is read for tens of seconds after one reset (the staircase alone is 30 s). Held now
+  over 30 s as the largest local slope (1 s windows), CI form, 30 samples, seed 20261216,
+  abs(mean) + 3 sigma per window, mV/s:
+
+  | view | corner | 0-1 s | 4-5 s | 9-10 s | 19-20 s | 29-30 s (worst) |
+  |---|---|---|---|---|---|---|
+  | schematic | ff_mm 85 C 3.6 V | 0.15 | 0.74 | 1.31 | 2.07 | **2.49** |
+  | schematic | tt_mm 85 C 3.3 V | 0.09 | 0.67 | 1.25 | 2.01 | **2.43** |
+  | extracted | ff_mm 85 C 3.6 V | 0.27 | 0.82 | 1.36 | 2.07 | **2.47** |
+  | extracted | tt_mm 85 C 3.3 V | 0.25 | 0.80 | 1.33 | 2.03 | **2.43** |
+
+  The drift grows through the hold (issue 17: the T-switch's middle node walks away from fg, so
+  MS1 sees a growing Vds). Without mismatch the 30 s hold passes everywhere (largest local slope
+  0.11 / 0.14 mV/s at ff 85 C, schematic / extracted; 0.04 / 0.17 at ss 85 C). The staircase
+  over the Monte Carlo at tt_mm 85 C (30 samples): sensitivity error mean +/- 3 sigma edge
+  18.8 % / 17.5 % (schematic / extracted; mean 2.2 / 0.1 %, sigma 5.5 / 5.8 %), linearity
+  mean + 3 sigma 16.6 / 15.9 mV, retention 10.0 / 9.4 mV: the staircase is held only without
+  mismatch, as the issue's independent bench found (16 of 20 samples fail). No limit moved;
+  closing them is issue 17.
 
 * **`ph_linearity_error` is thinnest at fs 85 °C 3.6 V, outside the CI corners: 1.98 mV against
   2 mV, extracted** (schematic 1.32 mV). Found by the full 45-corner characterization, 2026-12-16.
