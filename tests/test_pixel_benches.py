@@ -35,5 +35,5 @@ def test_drift_monte_carlo_is_reproducible(monkeypatch):
     monkeypatch.setattr(pixel, "MC_CHUNK", 2)
     b1, _ = pixel.drift_mc(c, net, 4, seed, hold=0.2)
     b2, _ = pixel.drift_mc(c, net, 4, seed, hold=0.2)
-    assert list(b1) == list(b2)
-    assert list(a[:2]) != list(a[2:])      # samples differ: mismatch is on
+    assert b1.shape == (1, 4) and (b1 == b2).all()     # windows x samples, the same to the last digit
+    assert (a[:, :2] != a[:, 2:]).any()      # samples differ: mismatch is on
