@@ -4,8 +4,9 @@ It holds every figure that fails or was not measured (spec/spec.yaml against bui
 demand of the brief (spec/brief.yaml) with no implementation or whose implementation fails, and
 every row recorded out of reach (spec/unmet.yaml). It is empty only when everything is met.
 
-spec/unmet.yaml records each row not yet met: its best figure and `open` (work pending) or
-`out_of_reach` (the analysis plus three recorded attempts). `--gate` (CI) fails on a failure the
+spec/unmet.yaml records each row not yet met: its best figure, the corners where it fails
+(`fails_at`: a FAIL at any other corner is a new one) and `open` (work pending) or `out_of_reach`
+(the analysis plus three recorded attempts). `--gate` (CI) fails on a failure the
 record does not hold, and on a record whose row now passes everywhere (stale): the record is
 the project's word on what misses, so it may be neither short nor stale.
 
@@ -193,6 +194,9 @@ def load_record(path: Path | str = UNMET_FILE, demand_ids=None, row_keys=None) -
             b = r.get("best")
             if not isinstance(b, dict) or "value" not in b or not b.get("view") or not b.get("corner"):
                 raise UnmetError(f"{where}: field 'best': needs value, view and corner (the best figure so far)")
+        fa = r.get("fails_at")
+        if fa is not None and (r.get("demand") or not isinstance(fa, list) or not all(isinstance(c, str) for c in fa)):
+            raise UnmetError(f"{where}: field 'fails_at': a row's list of corner names")
         if r["status"] == "out_of_reach":
             att = r.get("attempts")
             if not str(r.get("analysis", "")).strip():
@@ -215,6 +219,8 @@ def build(summary, demands, record, faults, names) -> dict:
         key = f"{s['block']}/{s['parameter']}"
         failing_keys.add(key)
         r = rec.get(key)
+        if r and r.get("fails_at") is not None and s["corner"] not in r["fails_at"]:
+            r = None          # the record names where the row fails: a FAIL elsewhere is a new one
         lines.append({"kind": "figure", "key": key, "block": s["block"], "parameter": s["parameter"],
                       "view": s["view"], "corner": s["corner"], "value": s["value"], "unit": s.get("unit"),
                       "limit_min": s["limit_min"], "limit_max": s["limit_max"], "brief": s["brief"],
@@ -271,7 +277,7 @@ def render(result, out=sys.stdout) -> None:
     print("\n== unmet: what the brief asks that is not met " + "=" * 30, file=out)
     if not lines:
         print("(empty: every figure, demand and cell of the brief is met)", file=out)
-    hdr = f"{'block':15} {'parameter':30} {'view':10} {'corner':15} {'figure':>10} {'limit':>13}  {'status':22} brief"
+    hdr = f"{'block':15} {'parameter':33} {'view':10} {'corner':15} {'figure':>12} {'limit':>11}  {'status':14} brief's figure"
     if lines:
         print(hdr, file=out)
         print("-" * len(hdr), file=out)
@@ -283,8 +289,9 @@ def render(result, out=sys.stdout) -> None:
         extra = f" | best {_fmt(best.get('value'))} {best.get('unit', '')} ({best.get('view')}, {best.get('corner')})" \
             if best and l["kind"] == "figure" else ""
         why = f" [{l['error']}]" if l.get("error") else ""
-        print(f"{l['block']:15} {l['parameter']:30} {l['view']:10} {l['corner']:15} {fig:>10} {_lim(l):>13}  "
-              f"{st:22} {l['brief']}{extra}{why}"[:260], file=out)
+        brief = "- (added row)" if str(l["brief"]).startswith("(added") else l["brief"]
+        print(f"{l['block']:15} {l['parameter']:33} {l['view']:10} {l['corner']:15} {fig:>12} {_lim(l):>11}  "
+              f"{st:14} {brief}{extra}{why}"[:300], file=out)
     n_open = sum(l["status"] == "open" for l in lines)
     n_oor = sum(l["status"] == "out_of_reach" for l in lines)
     print(f"\nunmet: {len(lines)} line(s): {n_open} open, {n_oor} out of reach, "

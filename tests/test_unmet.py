@@ -273,3 +273,18 @@ def test_fault_on_an_open_row_must_break_an_instant_the_real_circuit_keeps():
     assert open_row_caught(row, real, [_drift_rec([1.001, 0.9, 2.5])], "leakage_drift_mc")[0]
     # an unmeasured faulted run is not a catch
     assert not open_row_caught(row, real, [dict(_drift_rec([3.0, 3.0, 3.0]), value=None)], "leakage_drift_mc")[0]
+
+
+def test_a_fail_at_a_corner_the_record_does_not_name_is_new(demands, names):
+    summ = _passing_summary()
+    for s in summ:
+        if (s["block"], s["parameter"]) == ("isfet_pixel", "leakage_drift_mc"):
+            s["value"], s["pass"] = 2.5, False
+    rec = _record_for_unbuilt(demands) + [
+        {"block": "isfet_pixel", "parameter": "leakage_drift_mc", "status": "open", "key": "isfet_pixel/leakage_drift_mc",
+         "fails_at": ["mc_ff_85C_3v6"], "best": {"value": 2.5, "view": "schematic", "corner": "mc_ff_85C_3v6"}}]
+    res = unmet.build(summ, demands, rec, _all_caught(names), names)
+    assert {l["corner"] for l in res["uncovered"] if l["kind"] == "figure"} == {"mc_tt_85C_3v3"}
+    rec[-1]["fails_at"].append("mc_tt_85C_3v3")
+    res = unmet.build(summ, demands, rec, _all_caught(names), names)
+    assert res["uncovered"] == []
