@@ -141,6 +141,25 @@ Vout − Vin over N fixed-seed Monte Carlo samples, max load, at Vin = 0.4 V (p 
 temperature (`spec/corners.yaml` `monte_carlo.mismatch_corners`). N = 200 in the full run,
 `monte_carlo.offset_ci_samples` = 60 in CI.
 
+**Every supply (issue 16).** The row had been held at 3.3 V only, where `spec/corners.yaml` sets the
+supply to 3.0 / 3.3 / 3.6 V: the full run (`make characterize`) now holds each section at every
+supply (`monte_carlo.mismatch_supplies`, 15 corners), CI each section at its worst supply by a
+sweep written beside `monte_carlo.mismatch_ci` (schematic, 60 samples, |mean| + 3σ in mV at
+3.0 / 3.3 / 3.6 V):
+
+| section (temperature) | 3.0 V | 3.3 V | 3.6 V | CI holds |
+|---|---|---|---|---|
+| tt (27 °C) | 1.532 | **1.535** | 1.509 | 3.3 V |
+| ss (−40 °C) | 1.492 | 1.496 | **1.498** | 3.6 V |
+| ff (85 °C) | 1.547 | 1.531 | **2.471** | 3.6 V |
+| sf (−40 °C) | 1.458 | 1.461 | **1.461** | 3.6 V |
+| fs (85 °C) | 1.582 | 1.579 | **1.716** | 3.6 V |
+
+At ff_mm 85 °C 3.6 V the row **fails** (2.47 mV against 2 mV; the issue's independent 200-sample
+bench 2.78 mV, extracted 2.76): the offset there is mostly systematic (Vin 0.4 V: mean −1.11 mV,
+σ 0.45 mV; at 3.3 V the mean is −0.20 mV). It is on the unmet list (`spec/unmet.yaml`, open,
+issue 18, which takes the analysis and the design change).
+
 **Reproducible.** Sample i is drawn by a literal `setseed <seed + i>` then `mc_source`
 (`axtrode/ngspice.py` `mc_control`; ngspice's `setseed` takes no expression, so the lines are
 unrolled), so sample i is the same whichever deck or worker draws it; the samples are cut into one
@@ -359,7 +378,9 @@ model load and one nominal `op` per deck.
 
 ## What misses, open points
 
-* Offset: worst |mean| + 3σ 1.65 mV (ff_mm 85 °C, Vin 0.4 V, 200 samples) against 2.0 mV.
+* Offset: **fails at 3.6 V, hot, fast**: 2.47 mV (ff_mm 85 °C 3.6 V, Vin 0.4 V, 60 samples, schematic)
+  against 2.0 mV ("Every supply" above; open, issue 18). At 3.3 V the worst is 1.65 mV (ff_mm 85 °C,
+  200 samples).
   The stability/step table above ("Measured figures") predates CC 48 and the offset changes; the
   current figures at the worst corners are in "Planted faults" and "CI corners". The output nfet
   at W/4 or W/10 is not caught by any row of this table ("Later" under "Planted faults"): only its
