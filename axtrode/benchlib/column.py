@@ -104,12 +104,17 @@ def wrapper(net: Path) -> str:
     return f".subckt col_w {' '.join(PINS)}\nxw {' '.join(pins)} {colmod.CELL}\n.ends col_w\n"
 
 
-def header(c: Corner, net: Path, supplies: str | None = None) -> str:
+def header(c: Corner, net: Path, supplies: str | None = None, opts: str | None = None,
+           inc: Path | None = None) -> str:
+    """Corner, options (default: gmin GMIN and OPTS; a hold bench passes its own), the column
+    netlist (`inc`: a derived copy of `net` to include instead, e.g. its branch-form R), the
+    wrapper by `net`'s pin names, supplies and biases."""
     ps = px.sizes()
     sup = supplies if supplies is not None else (
         f"vdd vdd 0 {c.vdd:g}\nvdec vdd_dec 0 {c.vdd:g}\nvbuf vdd_buf 0 {c.vdd:g}\n")
-    return (f"* isfet_column bench at {c.name}\n{ngspice.corner_header(c)}.option gmin={GMIN:g}\n{OPTS}"
-            f".include \"{net}\"\n{wrapper(net)}"
+    opts = f".option gmin={GMIN:g}\n{OPTS}" if opts is None else opts
+    return (f"* isfet_column bench at {c.name}\n{ngspice.corner_header(c)}{opts}"
+            f".include \"{inc or net}\"\n{wrapper(net)}"
             f"{sup}vss vss 0 0\nvmid vmid 0 {c.vdd / 2:g}\n"
             f"vref vref 0 {c.vdd - ps['vref_below_vdd_V']:g}\n"
             f"ibp 0 ibias_pix dc {ROWS * ps['ibias_nA']:g}n\nibb 0 ibias_buf dc {bl.ibias_A():g}\n")
