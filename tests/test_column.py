@@ -84,3 +84,74 @@ def test_extracted_view_without_netlist_fails_loudly(tmp_path, monkeypatch):
 def test_powerup_bench_measures():
     recs = cb._powerup(ci_corners()[0], cb.netlist_for("schematic"), "schematic")
     assert recs and all(r["value"] is not None for r in recs), recs
+
+
+def test_window_slope_takes_the_largest_local_slope():
+    """A hold whose drift steps from 0.2 to 1.5 mV/s half-way: one line through the whole hold
+    gives ~0.85 mV/s; the largest 1 s local slope is the later 1.5 mV/s."""
+    seg, _ = cb.hold_schedule()
+    wins = cb.hold_windows(seg, 5)
+    t = np.arange(0.0005, cb.H_HOLD_S, 1e-3)
+    v = np.where(t < 15, 0.2e-3 * t, 0.2e-3 * 15 + 1.5e-3 * (t - 15))
+    s = cb.window_slopes(t, v, wins) * 1e3
+    assert abs(s.max() - 1.5) < 1e-6 and abs(s.min() - 0.2) < 1e-6
+    assert abs(np.polyfit(t, v, 1)[0] * 1e3 - 1.5) > 0.5        # the one-line fit hides it
+
+
+def test_window_slope_ignores_the_switch_pedestal_and_spikes():
+    """Row 5's switch (last in the Gray order), selected one slot a frame: while selected the
+    output sits 1 mV higher (a pedestal of the injection row's 1 mV limit) and each edge adds a
+    0.1 V, 2 ms spike (as the pixel output shows at its switch edges). Neither may dominate a
+    0.05 mV/s drift: the windows centred on the selections and the guard give it exactly; fixed
+    windows without the guard would report them as a drift above the 1 mV/s limit."""
+    seg, _ = cb.hold_schedule()
+    edges = [e - cb.H_OPEN for e in cb.row_edges(seg, 5)]
+    assert len(edges) >= 2 * int(30 / cb.H_FRAME) and all(b - a > 0.1 for a, b in zip(edges, edges[1:]))
+    t = np.arange(0.0005, cb.H_HOLD_S, 1e-3)
+    v = 0.05e-3 * t
+    on = [(a, b) for a, b in zip(edges[::2], edges[1::2])]
+    for a, b in on:
+        v = v + np.where((t >= a) & (t < b), 1e-3, 0.0)                             # the pedestal
+        v = v + np.where(((t >= a) & (t < a + 2e-3)) | ((t >= b) & (t < b + 2e-3)), 0.1, 0.0)  # spikes
+    s = cb.window_slopes(t, v, cb.hold_windows(seg, 5), edges, cb.H_GUARD_S) * 1e3
+    assert np.allclose(s, 0.05, atol=1e-6)
+    fixed = [(0.01, 1.0)] + [(float(i), i + 1.0) for i in range(1, 30)]
+    assert np.max(np.abs(cb.window_slopes(t, v, fixed) * 1e3)) > 1.0
+    # a step the switch leaves for good every frame (charge pumped onto fg, 0.5 mV a frame) is a
+    # drift: the largest local slope is at least the staircase's mean slope
+    pump = 0.05e-3 * t + 0.5e-3 * np.searchsorted(np.array([b for _, b in on]), t, side="right")
+    s = cb.window_slopes(t, pump, cb.hold_windows(seg, 5), edges, cb.H_GUARD_S) * 1e3
+    assert s.max() > 0.05 + 0.5 / cb.H_FRAME
+
+
+def test_hold_schedule_toggles_through_the_hold_in_gray_order():
+    seg, tend = cb.hold_schedule()
+    hold = [s for s in seg if s[3] == "hold"]
+    assert hold[0][0] == cb.H_OPEN and tend >= cb.H_OPEN + 30.001 and hold[-1][1] == tend
+    rows = [r for _, _, r, _ in hold]
+    assert all(bin((a - 1) ^ (b - 1)).count("1") == 1 for a, b in zip(rows, rows[1:]))  # one bit a slot
+    for k in range(1, 9):      # every row selected and released every frame to the end; 30 s of windows
+        e = cb.row_edges(seg, k)
+        assert max(np.diff(e)) <= cb.H_FRAME + 1e-9 and e[-1] > tend - cb.H_FRAME
+        w = cb.hold_windows(seg, k)
+        assert len(w) >= 30 and w[0][0] >= cb.H_FIT_FROM_S and w[-1][1] <= cb.H_HOLD_S + 1e-9
+        assert all(abs(b - a - cb.H_WIN_S) < 1e-9 for a, b in w) and all(abs(b - c) < 1e-9 for (_, b), (c, _) in zip(w, w[1:]))
+        sel = [(a + b) / 2 - cb.H_OPEN for a, b, r, tag in seg if r == k and tag == "hold" and b - a > cb.H_SLOT / 2]
+        cen = [(a + b) / 2 for a, b in w]
+        assert all(min(abs(np.array(cen) - c)) < 1e-9 for c in sel if w[0][0] <= c <= w[-1][1])
+
+
+def test_hold_figures_worst_row_and_a_stuck_pixel_is_unmeasured():
+    """hold_figures on synthetic outputs: row 6 drifts 0.3 mV/s, the others 0.02; every row takes
+    the 100 mV step after the hold -> 0.3 mV/s, row 6. Row 2 railed (no step answer) -> None."""
+    seg, tend = cb.hold_schedule()
+    t = np.arange(0.0, tend, 2e-4)
+    ts = cb.H_OPEN + cb.H_HOLD_S + cb.H_STEP_AFTER
+    step = np.where(t >= ts, 0.1, 0.0)
+    w = {f"v(x1.xw.pix{k})": 2.7 + (0.3e-3 if k == 6 else 0.02e-3) * t + step for k in range(1, 9)}
+    val, det, err = cb.hold_figures(t, w, seg)
+    assert err is None and abs(val - 0.3) < 1e-6 and det["worst_row"] == 6
+    assert det["per_row_windows"] >= 30 and all(abs(r - 100) < 0.2 for r in det["step_response_mV"].values())
+    w["v(x1.xw.pix2)"] = np.full_like(t, 3.55)
+    val, det, err = cb.hold_figures(t, w, seg)
+    assert val is None and "not tracking" in err and 2 in det["step_response_mV"]

@@ -4,7 +4,7 @@ pixel and buffer subcircuits the block benches simulate) and on the extracted on
 (build/pex/isfet_column.spice).
 
 One scan deck per corner (column_scan) gives every scan figure; a short supply-ramp deck
-(column_powerup) the power-up state.
+(column_powerup) the power-up state; a 30 s hold deck (column_hold) the unselected rows' drift.
 
 column_scan, after a common reset (phi1 high 0..0.2 ms, all rows at pH 7), rows scanned at
 100 frames/s (8 slots of 1.25 ms a frame) in Gray-code address order (one address bit changes a
@@ -17,8 +17,6 @@ slot, so the static decoder has no decoding hazard), each row read at the END of
   frames F2, F3         step recovery (F2 - F0 against 42.1 mV/pH x Cp/Cf design x dpH);
                         read error (each reading against the row's settled output)
   dwell                 each row selected for DWELL_S in turn: its settled output (end of dwell)
-  unselected-row drift  per row, the slope of a line through its readings F2, F3 and its
-                        settled output (the row is unselected 7/8 of that time, the scan runs)
   row-switch injection  the step on each pixel output from 10 us before its switch opens to
                         INJ_AFTER_S after (the pedestal the switch leaves on a held row)
   quiescent split       the three supply pins' currents mid-slot in F0 (sense phase, scan running,
@@ -31,6 +29,18 @@ column_powerup: the three supplies ramp 0 -> VDD in 100 us, once with the addres
   the decoder supply through the bench (address 7, row 8) and once with them held low (address 0,
   row 1); 200 us after the ramp: the rows selected (must be exactly the addressed one) and, during
   the whole ramp above 1 V, the largest number selected at once; the worse of the two.
+column_hold (issue 16): common reset (phi1 as the scan), every row at pH 7, then a hold of
+  H_HOLD_S after phi1 opens with the address stepping through the rows in Gray order, H_SLOT a
+  row (0.25 frames/s: each row unselected 7/8 of the time, the decoder and the switches toggling
+  through the whole hold), the pixel hold bench's leakage options (gmin 1e-22). Each pixel
+  output (pix<k>, both views) on a uniform 1 ms grid; per row the least-squares slope in each of
+  30 consecutive 1 s windows, phased so that each of the row's selections sits at a window's
+  centre (a level held only while selected then adds nothing), the samples within H_GUARD_S of
+  the row's own switch edges left out (the select/deselect spike on the pixel's output, ~0.1 V
+  for ~0.3 ms, is not a drift); the row's figure is its largest |slope|, the bench's the worst row.
+  Then a 100 mV-worth pH step on every row: a pixel that does not answer within 20 % makes the
+  figure unmeasured (a stuck output would show no drift). The scan's ~25 ms line through three
+  readings measured the method's noise (0.1 mV/s at -40 C), not the drift: it is gone.
 
 The electrolyte of each row (re - Vchem_k - Cp - fg_k), the clocks, the pixel reference and the
 pad load come from the pixel and buffer bench helpers and spec/spec.yaml.
@@ -58,7 +68,7 @@ PINS = (["vdd", "vdd_dec", "vdd_buf", "vss", "vref", "ibias_pix", "ibias_buf", "
         + [f"fg{k}" for k in range(1, ROWS + 1)] + ["col", "out"])
 GMIN = 1e-15          # fg floats in sense (as the front-end bench)
 # default tolerances with gear: ~40 % faster than reltol 1e-4 / vntol 1e-7 (CI cost) for the same
-# figures within ~0.002 mV (read error) and ~0.1 mV/s (drift) at tt and ff_85C (docs/column.md)
+# figures within ~0.002 mV (read error) at tt and ff_85C (docs/column.md); the hold deck has its own
 OPTS = ".option method=gear\n"
 
 SLOT = 1.25e-3        # 100 frames/s, 8 rows
@@ -186,7 +196,7 @@ def expected_step_V(k: int) -> float:
 
 # ---------------------------------------------------------------- scan
 S_PARAMS = [("scan_read_error", "mV"), ("scan_step_error", "%"), ("crosstalk", "mV"),
-            ("unselected_drift", "mV/s"), ("row_switch_injection", "mV"),
+            ("row_switch_injection", "mV"),
             ("pixels_quiescent_current", "uA"), ("decoder_quiescent_current", "uA"),
             ("buffer_quiescent_current", "uA"), ("total_quiescent_current", "uA"), ("select_overlap_time", "us")]
 
@@ -252,17 +262,6 @@ def scan_figures(t, w, seg, c: Corner) -> tuple[dict, dict]:
     xt = {k: (reads[(1, k)] - reads[(0, k)]) * 1e3 for k in range(1, ROWS + 1) if k != XT_ROW}
     neigh = [k for k in (XT_ROW - 1, XT_ROW + 1) if 1 <= k <= ROWS]
     xt_n = max(abs(xt[k]) for k in neigh)
-    # unselected drift: line through F2.. readings and the settled output
-    drift = {}
-    t_read = {}
-    for t0, t1, row, tag in seg:
-        if tag.startswith("F") or tag == "dwell":
-            t_read.setdefault(row, []).append((tag, t1 - READ_BEFORE))
-    for k in range(1, ROWS + 1):
-        pts = [(tt, reads[(int(tag[1:]), k)]) for tag, tt in t_read[k] if tag.startswith("F") and int(tag[1:]) >= 2]
-        pts += [(tt, settled[k]) for tag, tt in t_read[k] if tag == "dwell"]
-        x, y = np.array(pts).T
-        drift[k] = float(np.polyfit(x, y, 1)[0]) * 1e3
     # injection: each pixel output across its switch opening (frames F2.., dwell included)
     inj = {}
     for i, (t0, t1, row, tag) in enumerate(seg[:-1]):
@@ -285,7 +284,6 @@ def scan_figures(t, w, seg, c: Corner) -> tuple[dict, dict]:
     overlap = overlap_time(t, on, after)
     nsel_max = int(on[after].max())
     vals = {"scan_read_error": max(rerr.values()), "scan_step_error": worst_s, "crosstalk": xt_n,
-            "unselected_drift": max(abs(v) for v in drift.values()),
             "row_switch_injection": max(abs(v) for v in inj.values()),
             "pixels_quiescent_current": q["pixels"], "decoder_quiescent_current": q["decoder"],
             "buffer_quiescent_current": q["buffer"], "total_quiescent_current": sum(q.values()),
@@ -295,7 +293,7 @@ def scan_figures(t, w, seg, c: Corner) -> tuple[dict, dict]:
                expected_mV={k: round(expected_step_V(k) * 1e3, 3) for k in stp},
                step_error_pct={k: round(v, 3) for k, v in serr.items()},
                crosstalk_mV={k: round(v, 4) for k, v in xt.items()}, crosstalk_all_max_mV=max(abs(v) for v in xt.values()),
-               crosstalk_from=f"row {XT_ROW}, +{XT_PH:g} pH", drift_mV_per_s={k: round(v, 3) for k, v in drift.items()},
+               crosstalk_from=f"row {XT_ROW}, +{XT_PH:g} pH",
                injection_mV={k: round(v, 4) for k, v in inj.items()},
                settled_V={k: round(v, 5) for k, v in settled.items()},
                rows_selected_max=nsel_max, scan="Gray-code address order, 1.25 ms slots, read 10 us before slot end",
@@ -339,6 +337,185 @@ def plot_scan(t, w, seg, c, out: Path = DOCS / "img" / "column_scan.png"):
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)
     plt.close(fig)
+
+
+# ---------------------------------------------------------------- hold (issue 16)
+H_PARAMS = [("unselected_drift", "mV/s")]
+# a row selected 0.5 s in each 4 s frame (0.25 frames/s, unselected 7/8 of the time): the address
+# changes every 0.5 s through the whole hold. Each edge costs ~200 solver points (the select spike on
+# the pixel outputs at reltol 1e-5), so the rate sets the deck's cost: 1, 0.5 and 0.25 frames/s
+# gave 0.1236, 0.1238 and 0.1232 mV/s (schematic, ff_85C) on 52k, 27k and 14k solver points; the
+# extracted deck costs ~7 ms a point (docs/column.md has the timings)
+H_SLOT = 0.5
+H_FRAME = ROWS * H_SLOT
+H_OPEN = RESET[1]     # phi1 falls here (1 us edge): the hold's time origin
+H_HOLD_S = 31.0       # hold after phi1 opens (the pH step comes after it): 30 full windows a row
+H_FIT_FROM_S = 0.01   # no window starts before 10 ms after phi1 opens (reset pedestal settled)
+H_WIN_S = 1.0         # fit window
+H_GUARD_S = 5e-3      # samples this close to the row's own switch edges are left out of its fits
+H_GRID_S = 1e-3       # uniform grid the solver's points are interpolated onto
+H_TMAX = 20e-3        # max timestep (the pixel hold bench's)
+H_STEP_MV = 100.0     # output-worth of the pH step after the hold (every row)
+H_STEP_AFTER = 0.01   # the step this long after the hold
+H_RESP_S = 0.3        # read the response this long after the hold (10 ms before the deck ends)
+# the pixel hold bench's leakage settings (gmin 1e-22, reltol 1e-5, vntol 1e-9, gear) at the
+# Monte Carlo's abstol 1e-16 (LEAK_OPTS_ROBUST: the single pixel gives the same slope as at 1e-18;
+# at 1e-18 this deck fails its initial timepoint, "vchem8#branch", on both views and both solvers),
+# with the KLU solver (built into ngspice 45): the extracted column's ~1900 parasitic C make the
+# default sparse solver's factorization most of the deck's cost; KLU gave the same figure within
+# 0.0002 mV/s (extracted, ff_85C, 3 s hold) in ~0.7x the time
+H_OPTS = px.LEAK_OPTS_ROBUST.replace("method=gear", "method=gear klu")
+# The extracted wiring R (on col and out only: driven nets, no floating node on them) stays a plain
+# conductance. The branch form the pixel's hold benches need on fg (ngspice.branch_resistors) made
+# this deck ~10x slower per solver point, and with KLU its operating point failed; the residual it
+# prevents, ~eps*G*V ~ 4e-15 A on col's 0.16 Ohm straps, has no floating net to integrate it here
+# (every unselected row is behind an off switch, the selected one drives col).
+H_RBRANCH = False
+
+
+def hold_schedule(hold: float = H_HOLD_S, slot: float = H_SLOT):
+    """[(t_start, t_end, row, tag)]: row 1 during the reset, then the address steps through the
+    rows in Gray order, `slot` a row, from phi1's opening until the deck ends (through the hold
+    and the pH step); and the deck's end time."""
+    tend = H_OPEN + hold + H_RESP_S
+    seg = [(0.0, H_OPEN, row_of(gray(0)), "pre")]
+    t, i = H_OPEN, 0
+    while t < tend:
+        seg.append((t, min(t + slot, tend), row_of(gray(i % ROWS)), "hold"))
+        t += slot
+        i += 1
+    return seg, tend
+
+
+def row_edges(seg, k: int) -> list:
+    """Times at which row k's switch closes or opens (its selection starts or ends)."""
+    out = []
+    for (a, _, r0, _), (b, _, r1, _) in zip(seg, seg[1:]):
+        if (r0 == k) != (r1 == k):
+            out.append(b)
+    return out
+
+
+def hold_windows(seg, k: int, hold: float = H_HOLD_S, win: float = H_WIN_S, start: float = H_FIT_FROM_S) -> list:
+    """Row k's fit windows (s after phi1 opens): consecutive, `win` long, phased so that each of
+    the row's selected slots sits at the CENTRE of a window (the frame is a whole number of
+    windows); every window inside start..hold. A level the row holds only while selected (what
+    its switch's injection leaves, up to the 1 mV of row_switch_injection) is then symmetric in
+    its window and adds nothing to the slope, while a step the switch leaves for good (charge
+    pumped onto the floating gate) is still seen."""
+    frame = sum(t1 - t0 for t0, t1, _, tag in seg[1:ROWS + 1])
+    if abs(frame / win - round(frame / win)) > 1e-9 or round(frame / win) < 1:
+        raise ValueError(f"frame {frame:g} s is not a whole number of {win:g} s windows")
+    c0 = next((t0 + t1) / 2 for t0, t1, r, tag in seg if tag == "hold" and r == k) - H_OPEN
+    a = c0 - win / 2 + win * np.ceil((start - (c0 - win / 2)) / win - 1e-9)
+    out = []
+    while a + win <= hold + 1e-9:
+        out.append((float(a), float(a + win)))
+        a += win
+    return out
+
+
+def window_slopes(t, v, windows, edges=(), guard: float = 0.0) -> np.ndarray:
+    """Least-squares slope of v(t) over each window (a, b) of `windows`, leaving out the samples
+    within `guard` of any of `edges` (either side: a switch's injection spike is not a drift, and
+    the exclusion stays symmetric about a window centred on a selection). Units of v per unit of
+    t. A window with fewer than 10 samples left is an error."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    keep = np.ones(t.shape, bool)
+    for e in edges:
+        keep[np.abs(t - e) < guard] = False
+    out = []
+    for a, b in windows:
+        m = keep & (t >= a - 1e-12) & (t <= b + 1e-12)
+        if m.sum() < 10:
+            raise ngspice.SimError(f"fit window {a:g}..{b:g} s: {int(m.sum())} samples")
+        out.append(np.polyfit(t[m] - (a + b) / 2, v[m], 1)[0])
+    return np.array(out)
+
+
+def _hold_deck(c: Corner, net: Path, hold: float, slot: float, branch: bool = H_RBRANCH):
+    seg, tend = hold_schedule(hold, slot)
+    step = H_STEP_MV * 1e-3 / px.sizes()["gain_design"]
+    ts = H_OPEN + hold + H_STEP_AFTER
+    pwl = f"pwl(0 0 {ts:.9g} 0 {ts + 10e-6:.9g} {step:.6g})"
+    vecs = [f"v(x1.xw.pix{k})" for k in range(1, ROWS + 1)]
+    # the extracted wiring R stays a plain conductance (H_RBRANCH); branch=True: branch form
+    deck = (header(c, net, opts=H_OPTS, inc=ngspice.branch_netlist(net) if branch else None) + px.clocks(c, [RESET]) +
+            "vre re 0 dc 1.65\n" + address_pwl(seg, c.vdd) + dut({k: pwl for k in range(1, ROWS + 1)}) +
+            f".control\nset wr_singlescale\ntran 100u {tend:.9g} 0 {H_TMAX:g}\n"
+            f"wrdata hold.txt {' '.join(vecs)}\n.endc\n.end\n")
+    return deck, seg, tend, vecs
+
+
+def run_hold(c: Corner, net: Path, hold: float = H_HOLD_S, slot: float = H_SLOT, name: str | None = None,
+             branch: bool = H_RBRANCH):
+    """Run the hold deck; returns (t, {vector: array}, seg) on the solver's points."""
+    deck, seg, tend, vecs = _hold_deck(c, net, hold, slot, branch)
+    name = name or f"col_hold_{c.name}{_tag(net)}"
+    ngspice.run(deck, name, timeout=3000)
+    data = px._wr(ngspice.SIM / name / "hold.txt")
+    t = data[:, 0]
+    if t[-1] < tend * 0.999:
+        raise ngspice.SimError(f"{name}: transient stopped at {t[-1]:g} s of {tend:g} s")
+    return t, {v: data[:, i + 1] for i, v in enumerate(vecs)}, seg
+
+
+def _level(t, v, a: float, b: float, edges, guard: float = H_GUARD_S) -> float:
+    """Mean of v over a..b on a 0.1 ms grid, leaving out the samples within `guard` of `edges`."""
+    tg = np.arange(a, b, 1e-4)
+    keep = np.ones(tg.shape, bool)
+    for x in edges:
+        keep[np.abs(tg - x) < guard] = False
+    if keep.sum() < 10:
+        raise ngspice.SimError(f"no quiet samples in {a:g}..{b:g} s")
+    return float(np.mean(np.interp(tg[keep], t, v)))
+
+
+def hold_figures(t, w, seg, hold: float = H_HOLD_S, slot: float = H_SLOT) -> tuple[float | None, dict, str | None]:
+    """(figure mV/s or None, detail, error) from the hold waveforms: per row, the largest |slope|
+    over its fit windows (its own switch edges guarded); the worst row. None (with the error)
+    when a pixel did not answer the pH step after the hold within 20 %."""
+    # uniform grid over the hold, half a step off the address edges (which fall on whole ms)
+    tg = H_OPEN + np.arange(H_GRID_S / 2, hold, H_GRID_S)
+    slopes, wins, worst, resp = {}, {}, {}, {}
+    for k in range(1, ROWS + 1):
+        v = w[f"v(x1.xw.pix{k})"]
+        wins[k] = hold_windows(seg, k, hold)
+        e = [x - H_OPEN for x in row_edges(seg, k)]
+        slopes[k] = window_slopes(tg - H_OPEN, np.interp(tg, t, v), wins[k], e, H_GUARD_S) * 1e3
+        worst[k] = int(np.argmax(np.abs(slopes[k])))
+        # the step response: levels just before the step and at the end, off the row's own edges
+        ts = hold + H_STEP_AFTER
+        resp[k] = (_level(t - H_OPEN, v, hold + H_RESP_S - 0.06, hold + H_RESP_S - 0.01, e)
+                   - _level(t - H_OPEN, v, ts - 9e-3, ts - 1e-3, e)) * 1e3
+    per_row = {k: float(abs(slopes[k][worst[k]])) for k in slopes}
+    kw = max(per_row, key=per_row.get)
+    r3 = lambda x: round(float(x), 3)
+    det = dict(per_row_mV_per_s={k: round(v, 4) for k, v in per_row.items()},
+               per_row_signed_mV_per_s={k: round(float(slopes[k][worst[k]]), 4) for k in slopes},
+               per_row_worst_window_s={k: [r3(wins[k][worst[k]][0]), r3(wins[k][worst[k]][1])] for k in slopes},
+               per_row_windows=len(wins[kw]), worst_row=kw,
+               worst_row_window_slopes_mV_per_s=[round(float(x), 4) for x in slopes[kw]],
+               worst_row_windows_s=[[r3(a), r3(b)] for a, b in wins[kw]],
+               window_s=H_WIN_S, hold_s=hold, guard_ms=H_GUARD_S * 1e3, grid_ms=H_GRID_S * 1e3,
+               scan=f"Gray-code address order, {slot * 1e3:g} ms a row ({1 / (ROWS * slot):g} frames/s), "
+                    f"toggling through the hold", gmin=1e-22, abstol=1e-16, tmax_ms=H_TMAX * 1e3,
+               solver="klu", wiring_R="plain conductance (col and out)",
+               windows_note="1 s windows phased so each of the row's selections is at a window centre; "
+                            f"samples within {H_GUARD_S * 1e3:g} ms of the row's own switch edges left out",
+               step_response_mV={k: round(v, 3) for k, v in resp.items()}, step_expected_mV=H_STEP_MV)
+    bad = {k: r for k, r in resp.items() if abs(r - H_STEP_MV) > 0.2 * H_STEP_MV}
+    if bad:
+        return None, det, f"pixel(s) not tracking after the hold ({H_STEP_MV:g} mV step gave {bad} mV)"
+    return per_row[kw], det, None
+
+
+def _hold(c: Corner, net: Path, view: str):
+    def go():
+        t, w, seg = run_hold(c, net)
+        val, det, err = hold_figures(t, w, seg)
+        return [results.record(BLOCK, "unselected_drift", view, c.name, val, "mV/s", error=err, **det)]
+    return px._safe(go, H_PARAMS, view, c.name)
 
 
 # ---------------------------------------------------------------- power-up
@@ -417,10 +594,12 @@ def _scan_png(c, net, view):
 bench_scan = _run(S_PARAMS, _scan_png)
 bench_scan_plain = _run(S_PARAMS, _scan)
 bench_powerup = _run(U_PARAMS, _powerup)
+bench_hold = _run(H_PARAMS, _hold)
 
 # both views: the extracted one on the signed-off column's parasitic netlist (build/pex/isfet_column.spice)
 VIEWS = ("schematic", "extracted")
 BENCHES = [
     Bench("column_scan", BLOCK, bench_scan, views=VIEWS),
     Bench("column_powerup", BLOCK, bench_powerup, views=VIEWS),
+    Bench("column_hold", BLOCK, bench_hold, views=VIEWS),
 ]

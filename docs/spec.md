@@ -77,7 +77,7 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | isfet_column | scan_read_error | (added: issue 11: every row read within 1 mV of its settled output inside its slot) |  | 1 | mV | column_scan | schematic, extracted | ci | no |
 | isfet_column | scan_step_error | (added: issue 11: the eight pH steps recovered within 3 % of 42.1 mV/pH x Cp/Cf) | -3 | 3 | % | column_scan | schematic, extracted | ci | no |
 | isfet_column | crosstalk | (added: issue 11: a 2 pH step on one pixel seen on its neighbours' readings) |  | 0.5 | mV | column_scan | schematic, extracted | ci | no |
-| isfet_column | unselected_drift | (added: issue 11: unselected pixels' hold with the scan running, the single pixel's limit (brief row 5)) |  | 1 | mV/s | column_scan | schematic, extracted | ci | no |
+| isfet_column | unselected_drift | (added: issue 11: unselected pixels' hold with the scan running, the single pixel's limit (brief row 5)) |  | 1 | mV/s | column_hold | schematic, extracted | ci | no |
 | isfet_column | row_switch_injection | (added: issue 11: the row switches' charge injection on a held pixel) |  | 1 | mV | column_scan | schematic, extracted | ci | no |
 | isfet_column | select_overlap_time | (added: issue 11: no two rows fight on the column) |  | 0.01 | us | column_scan | schematic, extracted | ci | no |
 | isfet_column | pixels_quiescent_current | (added: issue 11: column quiescent current, pixel share) |  | 3.2 | uA | column_scan | schematic, extracted | ci | no |
