@@ -53,7 +53,9 @@ triple), a 4-bit address and a re-layout; until then the array's reference is th
 One scan deck per corner (`column_scan`, ~60 ms simulated, ~3.5 min a corner) and two short
 supply-ramp decks (`column_powerup`). They are the address pins' two power-up extremes: all
 following the supply (address 7), and all held low (address 0, added 2026-12-16). In both, exactly
-the addressed row came up, with never two at once, at the four CI corners on both views. Scan: common reset (phi1 0..0.2 ms, all rows pH 7), frame F0
+the addressed row came up, with never two at once, at the four CI corners on both views. A third
+deck, a 31 s hold with the scan running (`column_hold`, issue 16), gives the unselected-row drift
+(below). Scan: common reset (phi1 0..0.2 ms, all rows pH 7), frame F0
 (baseline), +2 pH on row 4, frame F1 (crosstalk), every other row its own step (-2, +1, -1, -1.5,
 +1.5, +0.5, -0.5 pH on rows 1, 2, 3, 5..8), frames F2 and F3, then each row dwelt on for 2 ms
 (its settled output). 100 frames/s: 8 slots of 1.25 ms, Gray-code order (rows 1 2 4 3 7 8 6 5),
@@ -68,7 +70,7 @@ Measured (schematic, 2026-12-16; `build/results/column_*__schematic.json`):
 | scan_read_error (mV) | 0.0016 | 0.0022 | 0.0023 | 0.0052 | <= 1 |
 | scan_step_error (%) | -0.008 | +0.029 | -0.007 | +0.072 | +-3 |
 | crosstalk, rows 3/5 from row 4's +2 pH (mV) | 0.0007 | 0.0010 | 0.0007 | 0.0025 | <= 0.5 |
-| unselected_drift (mV/s) | 0.075 | 0.097 | 0.113 | 0.259 | <= 1 |
+| unselected_drift (mV/s), `column_hold` (below; 2026-12-17) | 0.0027 | 0.041 | 0.0029 | 0.123 | <= 1 |
 | row_switch_injection (mV) | 0.0002 | 0.0002 | 0.00007 | 0.0004 | <= 1 |
 | select_overlap_time (us) | 0.0009 | 0.0029 | 0.0005 | 0.0028 | <= 0.01 |
 | pixels_quiescent_current (uA) | 1.782 | 1.778 | 1.787 | 1.787 | <= 3.2 |
@@ -80,14 +82,86 @@ Measured (schematic, 2026-12-16; `build/results/column_*__schematic.json`):
 
 Solver tolerances: the scan deck runs at ngspice's default tolerances with gear (~3.5 min a corner
 on a shared machine, ~40 % less than at reltol 1e-4 / vntol 1e-7). The tight run gave the same
-figures within 0.002 mV (read error), 0.1 mV/s (drift: 0.004 / 0.156 mV/s at tt / ff_85C against
-0.075 / 0.259 here) and 2 ns (overlap): the drift row's resolution is ~0.1 mV/s, a tenth of its limit.
+figures within 0.002 mV (read error) and 2 ns (overlap). (The scan deck also gave the drift row
+until issue 16, as a line through three readings over ~25 ms: 0.075..0.26 mV/s here, 0.1 mV/s at
+-40 C where leakage is nil and 0.004 / 0.156 mV/s at the tight tolerances, i.e. the method's noise,
+not a drift. The row is now `column_hold`'s, below.)
 
 What the small figures mean: the step error and read error are at the 10-100 uV level because
 the pixel outputs are static during the scan and the buffer reads them through a settled
-~2 MOhm switch; the drift figure over ~25 ms resolves ~0.1 mV/s (its ff_85C value includes the
-pixels' own junction leakage at 85 C). The schematic has no column-line wiring capacitance: the
+~2 MOhm switch. The schematic has no column-line wiring capacitance: the
 extracted view (once laid out) is the real test of crosstalk and settling.
+
+### Unselected-row drift: the 30 s hold (`column_hold`, issue 16)
+
+`unselected_drift` (limit 1 mV/s, brief row 5) is the hold drift of a row while the column is
+scanned: the LARGEST LOCAL SLOPE of its pixel output over a long hold, not a line through a few
+readings. One deck per corner (`axtrode/benchlib/column.py`, `column_hold`):
+
+- common reset (phi1 high 0..0.2 ms, as the scan), every row at pH 7, then a hold of 31 s after
+  phi1 opens; through the whole hold the address steps through the rows in Gray order, 0.5 s a
+  row: **0.25 frames/s**, each row selected 0.5 s in every 4 s (unselected 7/8 of the time), the
+  decoder and one pair of switches toggling every 0.5 s;
+- the pixel hold bench's leakage options: gmin 1e-22, reltol 1e-5, vntol 1e-9, gear, abstol 1e-16
+  (`LEAK_OPTS_ROBUST`; at abstol 1e-18 the column deck fails its initial timepoint on both views
+  and both solvers), max step 20 ms, the KLU solver; the extracted wiring R (col and out only:
+  driven nets) as plain conductances (the branch form the pixel needs on fg made the deck ~10x
+  slower a point, and its operating point at ff_85C left row 1 unreset: -13.5 mV/s on that row
+  alone, the other seven rows as without it);
+- each pixel output `pix<k>` (named on both views) on a uniform 1 ms grid; per row, the
+  least-squares slope in each of 30 consecutive **1 s windows**, phased so that each of the row's
+  0.5 s selections sits at a window's centre, and the samples within **5 ms** of the row's own
+  switch edges left out. Why: each select/deselect edge puts a ~0.1 V spike on the pixel output
+  that settles in ~0.3 ms (the switch gate's 3.3 V swing through its overlap C; the OTA absorbs it)
+  -- not a drift; and a level the row holds only while selected (what the injection leaves, up to
+  the 1 mV of `row_switch_injection`) is symmetric about a window's centre and adds nothing, while
+  fixed windows would read a 1 mV pedestal as up to ~1.5 mV/s. A step left for good at every
+  frame (charge pumped onto fg) is still a slope (tests/test_column.py);
+- the row's figure is its largest |slope|, the bench's the worst row; the record's detail keeps
+  every row's worst window, the window width, the hold, the scan rate and the worst row's 30 slopes;
+- after the hold a 100 mV-worth pH step on every row: a row whose output does not follow it within
+  20 % makes the record unmeasured (a railed pixel shows no drift). Every row followed: 99.99..100.03
+  mV (schematic), 97.9..98.4 mV (extracted: the plates' parasitic C, as the scan's -1.78 % step error).
+
+Measured (2026-12-17, `build/results/column_hold__*.json`; mV/s, limit 1.0, margin = 1 - value):
+
+| view | corner | unselected_drift | margin | worst row, window (s after phi1 opens) | worst row: first / last window | rows (min..max) |
+|---|---|---|---|---|---|---|
+| schematic | tt_27C_3v3 | 0.0027 | 0.997 | 8, 16.25-17.25 | 0.0023 / 0.0016 | 0.0024..0.0027 |
+| schematic | ss_85C_3v0 | 0.041 | 0.959 | 1, 28.75-29.75 | 0.026 / 0.041 | 0.039..0.041 |
+| schematic | ff_-40C_3v6 | 0.0029 | 0.997 | 8, 23.25-24.25 | 0.0020 / 0.0024 | 0.0023..0.0029 |
+| schematic | ff_85C_3v6 | 0.123 | 0.877 | 1, 29.75-30.75 | 0.062 / 0.123 | 0.115..0.123 |
+| extracted | tt_27C_3v3 | 0.0039 | 0.996 | 5, 29.25-30.25 | 0.0031 / 0.0039 | 0.0005..0.0039 |
+| extracted | ss_85C_3v0 | 0.347 | 0.653 | 8, 0.25-1.25 | 0.347 / 0.104 | 0.065..0.347 |
+| extracted | ff_-40C_3v6 | 0.0032 | 0.997 | 6, 3.75-4.75 | 0.0028 / 0.0031 | 0.0008..0.0032 |
+| extracted | ff_85C_3v6 | 0.443 | 0.557 | 8, 0.25-1.25 | 0.443 / 0.196 | 0.111..0.443 |
+
+All PASS. The method's floor is ~0.003 mV/s (tt and -40 C, where leakage is nil: the scan's
+method read 0.1 mV/s there). What the figures show:
+- **schematic, hot**: every row's local slope grows through the hold (ff_85C 0.06 -> 0.12 mV/s,
+  ss_85C 0.026 -> 0.041), the worst window the last; the single pixel's 5 s line fit
+  (`leakage_drift`, 0.014 mV/s at ff_85C) is the first seconds of the same curve. Row 1 -- the row
+  selected while phi1 opens, its output loaded by the column and the buffer -- keeps a 0.65 mV
+  smaller reset pedestal (-7.1 against -7.75 mV) and drifts faster early (0.06 against 0.013 mV/s in
+  the first second at ff_85C; with row 8 selected at the reset instead, row 8 did): the rows
+  converge by 30 s (0.123 against 0.115).
+- **extracted, hot**: the worst slope is in the FIRST second and falls to about half by 30 s, and
+  it grows with the row index (ff_85C: row 1 0.11, row 2 0.20, ..., row 8 0.44 mV/s; ss_85C 0.07 ..
+  0.35), ~3.5x the extracted single pixel's 5 s figure (0.12) on rows 5..8. The reset pedestals differ
+  by row on this view too (ff_85C: -17.8 mV on row 1, then -14.4 .. -10.9 mV on rows 2..8; schematic
+  -7.75 mV on every unselected row). Where the row dependence comes from (the pix<k> busses run
+  from the foot through rows 1..k beside phi1/phi1b in one met2 band) is not investigated here.
+
+Cost (ngspice 45, one deck on one core, `taskset -c 2`, 2026-12-17; 31.3 s simulated): schematic
+37 s (tt_27C_3v3, 14.9k points) and 36 s (ff_85C_3v6, 14.2k); extracted 103 s (tt) and 100 s
+(ff_85C, 14.0k). The whole bench, 4 CI corners 2 at a time on 2 cores (`taskset -c 2,3
+python -m axtrode.bench --only column_hold`): schematic 79 s, extracted 230 s. Each address edge
+costs ~200 solver points, so the rate sets the cost: at 1 frame/s the schematic deck took 150 s
+(52k points, default sparse solver) and the same figure within 0.001 mV/s (ff_85C: 0.1236, 0.1238,
+0.1232 mV/s at 1, 0.5 and 0.25 frames/s); the extracted deck costs ~7 ms a point with KLU (~10 ms
+with the sparse solver, ~95 ms with the wiring R in branch form), so 1 frame/s there would be
+~6 min a deck. The switches keep toggling every 0.5 s; the max step (20 ms, the pixel's) is not
+what costs.
 
 Planted faults (`make faults`, tt_27C_3v3; all CAUGHT, 2026-12-16):
 
@@ -137,7 +211,7 @@ Parasitic netlist `build/pex/isfet_column.spice` (coupling and ground C everywhe
 | scan_read_error (mV) | 0.0014 | 0.0108 | 0.0016 | 0.0163 | <= 1 |
 | scan_step_error (%) | -1.780 | -1.775 | -1.773 | -1.773 | +-3 |
 | crosstalk (mV) | 0.324 | 0.321 | 0.324 | 0.319 | <= 0.5 |
-| unselected_drift (mV/s) | 0.070 | 0.388 | 0.079 | 0.591 | <= 1 |
+| unselected_drift (mV/s), `column_hold` (2026-12-17) | 0.0039 | 0.347 | 0.0032 | 0.443 | <= 1 |
 | row_switch_injection (mV) | 0.0004 | 0.0007 | 0.0001 | 0.0004 | <= 1 |
 | select_overlap_time (us) | 0.0048 | 0.0027 | 0.0020 | 0.0049 | <= 0.01 |
 | pixels_quiescent_current (uA) | 1.782 | 1.778 | 1.787 | 1.787 | <= 3.2 |
@@ -159,12 +233,15 @@ What the layout adds, and the smallest margins:
   time to locate it.
 - **step error -1.78 % (margin 1.2 %)**: the plates' parasitic C to vss, vdd and ibias_pix
   (~40, 9, 10 fF on `fg4`) divides the pH signal against Cp; the same in every corner (it is C).
-- **unselected_drift 0.59 mV/s at ff_85C (margin 0.41; schematic 0.26)**: hot junction leakage, as the single
-  pixel; the extracted diodes' areas are the drawn ones.
+- **unselected_drift 0.44 mV/s at ff_85C (margin 0.56; schematic 0.12)**, `column_hold`: hot
+  leakage, largest in the first second of the hold and on the upper rows (row 8), about half of it
+  left at 30 s; the extracted diodes' areas are the drawn ones (the 30 s hold, above).
 
 CI cost of the column (measured on this shared machine, 2026-12-16): `make layout` +7.3 min (one
 process: the pixel canvas 1 min, eight rows ~45 s each, the foot 1 min; `LAYOUT_JOBS=2` routes two
 rows at once, 3.6 min), sign-off +1.7 min, extracted benches (`column_scan` + `column_powerup`, 4
 CI corners, 2 at a time) 4 min 14 s wall (`python -m axtrode.bench --mode ci --view extracted
 --only column`), the planted layout fault 23 s (two LVS runs on the column canvas `make layout`
-cached). The longer forms (full corner set, both views) run in `make characterize`.
+cached). Since issue 16 `column_hold` adds 79 s (schematic) and 230 s (extracted) on 2 cores
+(2026-12-17, above). The longer forms (full corner set, both views) run in `make characterize`
+(`column_hold`: 45 corners x ~40 s schematic and ~100 s extracted of one core).
