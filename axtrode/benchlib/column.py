@@ -212,17 +212,21 @@ def _scan_deck(c: Corner, net: Path):
     return deck, seg, steps, tend, vecs
 
 
-def run_scan(c: Corner, net: Path, name: str | None = None):
-    """Run the scan deck; returns (t, {vector: array}, seg, steps)."""
-    deck, seg, steps, tend, vecs = _scan_deck(c, net)
-    name = name or f"col_scan_{c.name}{_tag(net)}"
+def run_waves(deck: str, name: str, wrfile: str, tend: float, vecs):
+    """Run a transient deck that writes `vecs` to `wrfile` (wr_singlescale: time, then one column
+    per vector); (t, {vector: array}); a transient that stops short of `tend` is an error."""
     ngspice.run(deck, name, timeout=3000)
-    data = px._wr(ngspice.SIM / name / "scan.txt")
+    data = px._wr(ngspice.SIM / name / wrfile)
     t = data[:, 0]
     if t[-1] < tend * 0.999:
         raise ngspice.SimError(f"{name}: transient stopped at {t[-1]:g} s of {tend:g} s")
-    # wr_singlescale: time, then one column per vector
-    w = {v: data[:, i + 1] for i, v in enumerate(vecs)}
+    return t, {v: data[:, i + 1] for i, v in enumerate(vecs)}
+
+
+def run_scan(c: Corner, net: Path, name: str | None = None):
+    """Run the scan deck; returns (t, {vector: array}, seg, steps)."""
+    deck, seg, steps, tend, vecs = _scan_deck(c, net)
+    t, w = run_waves(deck, name or f"col_scan_{c.name}{_tag(net)}", "scan.txt", tend, vecs)
     return t, w, seg, steps
 
 
@@ -451,13 +455,8 @@ def run_hold(c: Corner, net: Path, hold: float = H_HOLD_S, slot: float = H_SLOT,
              branch: bool = H_RBRANCH):
     """Run the hold deck; returns (t, {vector: array}, seg) on the solver's points."""
     deck, seg, tend, vecs = _hold_deck(c, net, hold, slot, branch)
-    name = name or f"col_hold_{c.name}{_tag(net)}"
-    ngspice.run(deck, name, timeout=3000)
-    data = px._wr(ngspice.SIM / name / "hold.txt")
-    t = data[:, 0]
-    if t[-1] < tend * 0.999:
-        raise ngspice.SimError(f"{name}: transient stopped at {t[-1]:g} s of {tend:g} s")
-    return t, {v: data[:, i + 1] for i, v in enumerate(vecs)}, seg
+    t, w = run_waves(deck, name or f"col_hold_{c.name}{_tag(net)}", "hold.txt", tend, vecs)
+    return t, w, seg
 
 
 def _level(t, v, a: float, b: float, edges, guard: float = H_GUARD_S) -> float:
