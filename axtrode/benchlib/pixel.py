@@ -622,6 +622,14 @@ PH_MC_STAT = {"ph_sensitivity_error": (lambda x: stats.edge_3sigma(x), "mean +/-
               "ph_retention": (stats.mean_plus_3sigma, "mean + 3 sigma (ddof=1) of each sample's largest abs(change)")}
 
 
+def _staircase_chunk(c: Corner, net: Path, m: int, seed: int) -> dict:
+    """m mismatched pixels through the staircase in one deck seeded `seed`: {parameter: [figures]}."""
+    deck, lv, te = _staircase_deck(c, net, m, seed)
+    data = _run_staircase(deck, f"pixel_ph_mc_{c.name}_{seed}_{m}{_tag(net)}", te)
+    figs = [staircase_figures(data[:, 0], data[:, k], lv)[:3] for k in range(1, m + 1)]
+    return {p: [f[i] for f in figs] for i, (p, _) in enumerate(P_PARAMS)}
+
+
 def _ph_mc(net: Path, view: str, mode: str):
     """The staircase over the fixed-seed Monte Carlo (issue 16: the hold drift under mismatch at
     85 C is inside these figures): decks of MC_CHUNK pixels, deck j seeded seed + j."""
@@ -632,16 +640,13 @@ def _ph_mc(net: Path, view: str, mode: str):
         name = "mc_" + cn
         try:
             c = by_name(cn)
-            per = {p: [] for p, _ in P_PARAMS}
-            for j, i0 in enumerate(range(0, n, MC_CHUNK)):
-                m = min(MC_CHUNK, n - i0)
-                deck, lv, te = _staircase_deck(c, net, m, mc["seed"] + j)
-                data = _run_staircase(deck, f"pixel_ph_mc_{c.name}_{mc['seed'] + j}_{m}{_tag(net)}", te)
-                for k in range(1, m + 1):
-                    err, lin, ret, _ = staircase_figures(data[:, 0], data[:, k], lv)
-                    per["ph_sensitivity_error"].append(err)
-                    per["ph_linearity_error"].append(lin)
-                    per["ph_retention"].append(ret)
+            args = [(c, net, min(MC_CHUNK, n - i0), mc["seed"] + j) for j, i0 in enumerate(range(0, n, MC_CHUNK))]
+            if len(args) == 1:
+                parts = [_staircase_chunk(*args[0])]
+            else:
+                with ProcessPoolExecutor(max_workers=MC_WORKERS) as ex:
+                    parts = list(ex.map(_staircase_chunk, *zip(*args)))
+            per = {p: [f for part in parts for f in part[p]] for p, _ in P_PARAMS}
             for p, u in P_PARAMS:
                 fn, words = PH_MC_STAT[p]
                 x = np.array(per[p])
