@@ -97,9 +97,11 @@ corners of `spec/corners.yaml` and a short fixed-seed Monte Carlo. CI (`.ci/run`
 run by `make pytest-all`) and the schematic benches, with `make layout` running beside them; then
 sign-off and the extracted benches, with `python -m axtrode.faults` (every planted fault) running
 beside them on its own copies; then `python -m axtrode.check` (every figure of every row against the
-table at the CI corners and the fixed-seed Monte Carlo; any FAIL or unmeasured figure fails). Every
-step runs even when an earlier one failed; the faults' log is printed last. It prints
-`make test: PASSED` or `FAILED` and exits accordingly.
+table at the CI corners and the fixed-seed Monte Carlo); the faults' log; and last the unmet list
+(`python -m axtrode.unmet --gate --require-faults`: any FAIL or unmeasured figure, unbuilt demand or
+uncaught brief fault that `spec/unmet.yaml` does not record fails, and so does a stale record). Every
+step runs even when an earlier one failed. It prints `make test: PASSED` or `FAILED` and exits
+accordingly.
 
 Both commands first build a virtualenv in `.venv` (numpy, PyYAML, klayout, matplotlib, pytest from
 PyPI) and then check the machine: they stop with a message naming what is missing among
