@@ -272,7 +272,8 @@ def _lim(l):
     return f"{_fmt(l['limit_min'])}..{_fmt(l['limit_max'])}"
 
 
-def render(result, out=sys.stdout) -> None:
+def render(result, out=None) -> None:
+    out = out or sys.stdout
     lines = result["lines"]
     print("\n== unmet: what the brief asks that is not met " + "=" * 30, file=out)
     if not lines:
