@@ -237,10 +237,15 @@ def spec_table(block, rows, summ, notrun) -> list[str]:
         nrun = len({x["corner"] for x in allx if x["value"] is not None})
         nn = len({k[3] for k in notrun if k[:2] == r.key})
         bad = [x for x in allx if not x["pass"]]
-        status = "not run" if not allx else ("**FAIL**" if bad else "PASS")
+        # the row's Monte Carlo figures are in the Monte Carlo table; a failing one fails the row here too
+        mcbad = [x for x in summ if (x["block"], x["parameter"]) == r.key and x["corner"].startswith("mc_")
+                 and not x["pass"]]
+        status = "not run" if not allx else ("**FAIL**" if bad or mcbad else "PASS")
         if bad:
             errs = sorted({x.get("error") or f"{x['corner']} {x['view']}" for x in bad})
             status += f" ({len(bad)}: {_c('; '.join(e[:60] for e in errs[:2]))})"
+        if mcbad:
+            status += f" (Monte Carlo: {len(mcbad)} fail, {', '.join(sorted({x['corner'] for x in mcbad}))})"
         cov = f"{nrun}" + (f" (+{nn} not run)" if nn else "")
         out.append(f"| {r.parameter} | {_c(r.conditions)} | {r.unit} | {_lim(r)} | {_c(r.brief_text)} | "
                    + " | ".join(cells) + f" | {worst} | {cov} | {status} |")
@@ -287,7 +292,8 @@ def _mc_recs(recs, row, view):
 
 
 def mc_rows(rows, block):
-    return [r for r in rows if r.block == block and any(c in ("mc", "mismatch", "mc_drift") for c in r.corners)]
+    return [r for r in rows if r.block == block and any(c in ("mc", "mismatch", "mc_drift") or c.startswith("mc_")
+                                                         for c in r.corners)]
 
 
 def mc_table(block, rows, ci_recs, full_recs) -> tuple[list[str], list[str]]:
