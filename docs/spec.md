@@ -9,7 +9,7 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | isfet_pixel | gain_error | gain Cp/Cf within 3 % of design | -3 | 3 | % | pixel_gain | schematic, extracted | ci, mc (MC: mean +/- 3 sigma, the edge farther from 0) | no |
 | isfet_pixel | output_noise | 1 mVrms, 2 mHz - 3.5 Hz |  | 1 | mVrms | pixel_noise | schematic, extracted | ci | no |
 | isfet_pixel | leakage_drift | 1 mV/s |  | 1 | mV/s | pixel_leakage | schematic, extracted | ci | no |
-| isfet_pixel | leakage_drift_mc | 1 mV/s |  | 1 | mV/s | pixel_leakage | schematic, extracted | mc_drift (MC: abs(mean) + 3 sigma of the signed drift) | no |
+| isfet_pixel | leakage_drift_mc | 1 mV/s |  | 1 | mV/s | pixel_leakage | schematic, extracted | mc_drift (MC: max over the hold's <= 1 s windows of abs(mean) + 3 sigma (ddof=1) of the signed local slope) | no |
 | classab_buffer | offset_3sigma | buffer 3-sigma offset 2 mV |  | 2 | mV | buffer_offset | schematic, extracted | mismatch (MC: abs(mean) + 3 sigma (ddof=1), worst of the three input levels, per mismatch corner) | no |
 | classab_buffer | output_swing_low | output swing 0.2 V to 3.1 V |  | 0.2 | V | buffer_swing | schematic, extracted | ci | no |
 | classab_buffer | output_swing_high | output swing 0.2 V to 3.1 V | 3.1 |  | V | buffer_swing | schematic, extracted | ci | no |
@@ -24,9 +24,9 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | isfet_pixel | reset_level_difference | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) |  | 1 | mV | pixel_reset_track | schematic, extracted | ci | no |
 | isfet_pixel | reset_level_difference_3sigma | (added: two-pixel reset level with device mismatch) |  | 20 | mV | pixel_reset_track | schematic | mc (MC: 3 sigma) | no |
 | isfet_pixel | tracking_error | (added: paper Fig. 4: both pixels track the same reaction) |  | 2 | mV | pixel_reset_track | schematic, extracted | ci | no |
-| isfet_pixel | ph_sensitivity_error | (added: paper Table IV: pH steps at 42.1 mV/pH) | -3 | 3 | % | pixel_ph_step | schematic, extracted | ci, fs_85C_3v6 | no |
-| isfet_pixel | ph_linearity_error | (added: paper Fig. 12 calibration line) |  | 2 | mV | pixel_ph_step | schematic, extracted | ci, fs_85C_3v6 | no |
-| isfet_pixel | ph_retention | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) |  | 5 | mV | pixel_ph_step | schematic, extracted | ci, fs_85C_3v6 | no |
+| isfet_pixel | ph_sensitivity_error | (added: paper Table IV: pH steps at 42.1 mV/pH) | -3 | 3 | % | pixel_ph_step | schematic, extracted | ci, fs_85C_3v6, mc_tt_85C_3v3 (MC: mean +/- 3 sigma (ddof=1) over the Monte Carlo, the edge farther from 0) | no |
+| isfet_pixel | ph_linearity_error | (added: paper Fig. 12 calibration line) |  | 2 | mV | pixel_ph_step | schematic, extracted | ci, fs_85C_3v6, mc_tt_85C_3v3 (MC: mean + 3 sigma (ddof=1) over the Monte Carlo) | no |
+| isfet_pixel | ph_retention | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) |  | 5 | mV | pixel_ph_step | schematic, extracted | ci, fs_85C_3v6, mc_tt_85C_3v3 (MC: mean + 3 sigma (ddof=1) over the Monte Carlo of each sample's largest abs(change)) | no |
 | classab_buffer | buffer_quiescent_current | (added: budget split of brief row 2: buffer share) |  | 1.5 | uA | buffer_quiescent | schematic, extracted | ci | no |
 | classab_buffer | phase_margin_min_load | (added: stability at the lightest load) | 45 |  | deg | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
 | classab_buffer | phase_margin_max_load | (added: stability at the heaviest load) | 45 |  | deg | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
@@ -102,10 +102,10 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | isfet_diff | psrr_100hz | (added: issue 10: supply rejection of the differential output; 100 mVpp ripple must leave <= 1 mVpp in out - out_ref (the brief's 1 mVrms noise floor), so >= 40 dB) | 40 |  | dB | diff_ac | schematic, extracted | ci | no |
 | isfet_diff | psrr_10khz | (added: issue 10: supply rejection of the differential output at 10 kHz (switching-regulator ripple), same 1 mVpp budget, >= 40 dB) | 40 |  | dB | diff_ac | schematic, extracted | ci | no |
 | isfet_diff | psrr_100hz_mc | (added: issue 10: supply rejection of the difference with device mismatch at 100 Hz (in the read-out's reach: 100 mVpp must leave <= 1 mVpp, the brief's 1 mVrms floor), >= 40 dB) | 40 |  | dB | diff_ac | schematic | mc (MC: -20 log10(3 x rms)) | no |
-| isfet_diff | psrr_10khz_mc | (added: issue 10: supply rejection of the difference with mismatch at 10 kHz. Limit from the read-out chain, not from the measured figure (docs/diff.md, 'Supply rejection at 10 kHz'): 10 kHz lies 3 decades above the 3.5 Hz band and the reader's analog anti-alias filter (interface requirement: >= 40 dB at 10 kHz, e.g. 2nd order at <= 100 Hz) takes it under the 1 mVpp floor provided the difference does not amplify the ripple (>= 0 dB). The on-chip 40 dB of psrr_10khz is NOT met with mismatch: hand analysis puts the difference at A_se(10 kHz) x 3 sigma of the two buffers' 10 kHz transfer mismatch (~2.5 x 3 x 1.9 % -> ~17 dB), a limit of two matched low-power class-AB buffers near their output pole) | 0 |  | dB | diff_ac | schematic | mc (MC: -20 log10(3 x rms)) | no |
+| isfet_diff | psrr_10khz_mc | (added: issue 10: supply rejection of the difference with mismatch at 10 kHz (switching-regulator ripple), the same 1 mVpp budget as psrr_10khz, >= 40 dB. Issue 16: this row held 0 dB (an off-chip anti-alias filter was assumed to take the rest) while its own text said the 40 dB was not met with mismatch (~17 dB by hand analysis: ~2.5 x 3 x 1.9 % buffer transfer mismatch); a limit that lets a miss pass is an eased limit, so the row holds 40 dB and the miss is on the unmet list) | 40 |  | dB | diff_ac | schematic | mc (MC: -20 log10(3 x rms)) | no |
 | isfet_diff | temperature_coefficient | (added: issue 10: differential temperature compensation as ../shared/references/001_4c8c50e710d6c4ad.txt (Section C, Table 3: 13 uV/C)) |  | 13 | uV/C | diff_tc | schematic, extracted | tt_27C_3v3, ss_85C_3v0, ff_85C_3v6 | no |
 | isfet_diff | temperature_coefficient_mc | (added: issue 10: the temperature coefficient with mismatch; 3 sigma x 38 C (a 27 -> 65 C isothermal-amplification heating) <= 2 mV, twice the brief's 1 mVrms noise floor (0.04 pH)) |  | 50 | uV/C | diff_tc | schematic, extracted | mc (MC: abs(mean) + 3 sigma of the signed differential slope) | no |
-| isfet_diff | leakage_drift_mc | (added: issue 10: brief row 5 (1 mV/s) for the differential output with mismatch, the statistic of isfet_pixel leakage_drift_mc) |  | 1 | mV/s | diff_drift | schematic, extracted | mc_drift (MC: abs(mean) + 3 sigma of the signed differential drift) | no |
+| isfet_diff | leakage_drift_mc | (added: issue 10: brief row 5 (1 mV/s) for the differential output with mismatch, the statistic of isfet_pixel leakage_drift_mc) |  | 1 | mV/s | diff_drift | schematic, extracted | mc_drift (MC: max over the hold's <= 1 s windows of abs(mean) + 3 sigma (ddof=1) of the signed differential local slope) | no |
 | isfet_diff | total_quiescent_current | (added: issue 10: two pixel + buffer paths; the brief's 2 uA (row 2) is for one pixel and its buffer, so the read-out's budget is 2 x 2 uA) |  | 4 | uA | diff_ac | schematic, extracted | ci | no |
 | isfet_diff | drc_magic | (added: sign-off: Magic drc(full)) |  | 0 | count | signoff | layout | layout | no |
 | isfet_diff | drc_klayout | (added: sign-off: KLayout sky130A_mr.drc feol beol offgrid floating_met) |  | 0 | count | signoff | layout | layout | no |
