@@ -29,6 +29,7 @@ unmet: $(STAMP)
 # tag VERSION only while the unmet list (build/unmet.json, from the last make test) holds nothing
 # but rows recorded out of reach
 release: $(STAMP)
+	@[ -n "$(VERSION)" ] || { echo "make release: give the tag, e.g. make release VERSION=v1.0" >&2; exit 2; }
 	$(PY) -m axtrode.release $(VERSION)
 
 $(STAMP): pyproject.toml
