@@ -224,7 +224,8 @@ eased limit: the row holds the 40 dB of `psrr_10khz`, fails at ~17 dB, and is on
   through a hold at 85 °C (docs/pixel.md), and two independent pixels' drifts subtract, σ√2 of one
   pixel's: abs(mean) + 3σ of the differential local slope reaches 3.83 / 3.81 mV/s (schematic,
   ff_mm / tt_mm 85 °C) and 3.44 / 3.42 mV/s (extracted) in the last second of the 30 s hold, from
-  0.16–0.26 in the first. Over the first 5 s alone (the row before issue 16) it passed. On the unmet
+  0.16–0.26 in the first (200 pairs, `make characterize`'s form: 3.24 / 3.21 schematic, 3.16 / 3.15
+  extracted). Over the first 5 s alone (the row before issue 16) it passed. On the unmet
   list (open, issue 17: the pixel's fix carries over).
 * **Quiescent:** 2.46 – 2.55 µA for both paths (the brief's 2 µA is for one pixel + buffer).
 * **Stability:** the ~45 kHz limit cycle of pixel + buffer at max load that this read-out found

@@ -282,6 +282,11 @@ All 113 bench figures pass on both views (123 with the sign-off counts).
   | extracted | ff_mm 85 C 3.6 V | 0.27 | 0.82 | 1.36 | 2.07 | **2.47** |
   | extracted | tt_mm 85 C 3.3 V | 0.25 | 0.80 | 1.33 | 2.03 | **2.43** |
 
+  At `make characterize`'s 200 samples (same seed; the jobs of pixel_leakage, pixel_ph_step and
+  diff_drift at their Monte Carlo corners, 2026-12-17): 2.27 / 2.22 mV/s schematic and 2.35 / 2.30
+  extracted (ff_mm / tt_mm 85 C), 30-36 of the 200 samples over 1 mV/s somewhere in the hold; the
+  staircase 17.2 % / 15.0 mV / 8.9 mV schematic and 16.6 % / 15.7 mV / 9.3 mV extracted.
+
   The drift grows through the hold (issue 17: the T-switch's middle node walks away from fg, so
   MS1 sees a growing Vds). Without mismatch the 30 s hold passes everywhere (largest local slope
   0.11 / 0.14 mV/s at ff 85 C, schematic / extracted; 0.04 / 0.17 at ss 85 C). The staircase
