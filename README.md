@@ -114,12 +114,15 @@ fault and shows its check catches it; writes `build/faults.json`), `make datashe
 
 ## What the flow costs (wall time on this machine)
 
-Measured on 2026-12-16 on this 8-core machine (other work running on the cores a command was not
+Measured on 2026-12-16 and 2026-12-17 on this 8-core machine (other work running on the cores a command was not
 pinned to). `make test` prints the wall time of each phase (`[make test +MM:SS] ...`) and every
 planted fault its own (`[N s]`).
 
 | command | cores | wall | what it covered |
 |---|---|---|---|
+| `bash .ci/run` on a fresh clone after issue 16 (30 s holds, the staircase Monte Carlo, the offset at each section's worst supply, the column hold, the unmet list) | 2 (`taskset -c 0,1`; a `make characterize` subset on the other six for the first 20 min) | **41.6 min** (+1 min venv) | unit tests 5.9 min; schematic benches 9.8 min (column_hold 78 s, buffer_offset 73 s); sign-off 3.7 min; extracted benches 22.2 min (column_hold 272 s, column_scan 196 s, buffer_offset 158 s, pixel_leakage 89 s, diff_drift 77 s, pixel_ph_step 55 s); 36 planted faults beside: `make test: PASSED`, 514 figures (497 pass, 17 fail, every fail recorded in `spec/unmet.yaml`), 35 lines on the unmet list, all open |
+| the same | 4 (`taskset -c 0-3`, beside another CI run on 4-7) | 32.1 min | |
+| `make` on a fresh clone after issue 16 | 4 (`taskset -c 4-7`) | ~37 min | exit 0: the unmet list's 35 open lines, and the 14 fault demands "not run here" (`make` plants no faults) |
 | `bash .ci/run` (= `make test`) on a fresh clone, empty `build/` and cache | 2 (`taskset -c 0,1`) | **32 min** (other cores lightly used); **46 min** while `make characterize` ran on five of the other six (+1 min venv); the final tree **36.9 min** beside a `make` on two other cores: 508 of 508 figures, 34 of 34 faults | unit tests 7.4 min (layout beside, done by then); schematic benches 8.8 min; sign-off of 16 cells 5.2 min; extracted benches 24.6 min; `check`; the 33 planted faults beside sign-off and the extracted benches, 25 min: `make test: PASSED`, 502 of 502 figures, 33 of 33 faults |
 | the same, before this session's changes | 6 | 64 min | (the 2-core run had not finished the schematic benches after 41 min) |
 | `make` (the main job) on a fresh clone, empty `build/` and cache | 2 (`taskset -c 2,3`) | **27.6 min** (45.6 CPU-min); the final tree **34.4 min** (56.4 CPU-min) beside a CI run | sizing, both views' benches with the datasheet-only ones, layout, sign-off, datasheet, `check`: 502 of 502 figures, exit 0; the final tree 508 of 508 (the pixel's staircase rows also at fs 85 C), exit 0 |
@@ -146,10 +149,15 @@ buffer step 3.2 min, the rest under 1.6 min each), beside the planted faults (th
 output-pfet faults 5.1 and 3.7 min: loop gain and steps at six corners on the real and the faulted
 netlist; the layout faults on the front-end ~1 min each).
 
-`make characterize` in full: 2188 jobs, 371 job-min (6.2 CPU-h) on this machine's cores; all 4266 figures
-of the 45-corner set and the 200-sample Monte Carlo pass (`build/characterize/check.txt`, and the
-datasheet). On 8 free cores that is ~50 min (the 18 min Monte Carlo job starts first, so it is not the
-tail); on a 2-core runner ~3 h. The wall times per job are in `build/characterize/timing.json`.
+`make characterize` in full, before issue 16: 2188 jobs, 371 job-min (6.2 CPU-h) on this machine's cores;
+all 4266 figures of the 45-corner set and the 200-sample Monte Carlo passed, three rows hiding their miss
+(the 5 s hold fit, the staircase without mismatch, the offset at 3.3 V only). On 8 free cores that was
+~50 min; on a 2-core runner ~3 h. The wall times per job are in `build/characterize/timing.json`.
+After issue 16 the job list is 2300 (`column_hold` at 45 corners x 2 views, ~40 s / ~100 s a job; the
+offset at 15 mismatch corners; 30 s holds in every drift job): not run in full since. The restored
+rows' Monte Carlo jobs alone (`--only pixel_leakage --only diff_drift --only pixel_ph_step --corner mc_`,
+10 jobs at 200 samples) took 5 min on 6 cores; their figures are in docs/pixel.md and docs/diff.md.
+So `docs/datasheet.md` is now the CI corners' (its "Corner coverage" line says so).
 
 Scaling with cores: the benches run their corners in parallel (four CI corners, Monte Carlo split over
 two workers) and the layout and sign-off mostly one cell at a time, so `make` and `make test` gain
