@@ -156,7 +156,7 @@ all 4266 figures of the 45-corner set and the 200-sample Monte Carlo passed, thr
 After issue 16 the job list is 2300 (`column_hold` at 45 corners x 2 views, ~40 s / ~100 s a job; the
 offset at 15 mismatch corners; 30 s holds in every drift job): not run in full since. The restored
 rows' Monte Carlo jobs alone (`--only pixel_leakage --only diff_drift --only pixel_ph_step --corner mc_`,
-10 jobs at 200 samples) took 5 min on 6 cores; their figures are in docs/pixel.md and docs/diff.md.
+10 jobs at 200 samples) took 5 min on 6 cores, some decks taken from the cache of an interrupted full run; their figures are in docs/pixel.md and docs/diff.md.
 So `docs/datasheet.md` is now the CI corners' (its "Corner coverage" line says so).
 
 Scaling with cores: the benches run their corners in parallel (four CI corners, Monte Carlo split over
