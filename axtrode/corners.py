@@ -78,12 +78,6 @@ def monte_carlo(path=CORNERS_FILE) -> dict:
     return _load(path)["monte_carlo"]
 
 
-def drift_corners(mode: str = "full", path=CORNERS_FILE) -> list[str]:
-    """The hold-drift Monte Carlo corners (monte_carlo.drift_corners), held in CI and in the full
-    run alike, on both views: the 30 s hold of 30 pixels costs ~1 min a corner extracted."""
-    return list(monte_carlo(path)["drift_corners"])
-
-
 # `make characterize` runs one (bench, view, corner) job per process: it restricts the corner
 # lists the benches draw from to that one corner ("mc_<corner>" = the bench's Monte Carlo only).
 _ONLY: set | None = None

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import yaml
 
-from .corners import CornerError, ci_corners, drift_corners, full_corners, mismatch_corners, monte_carlo
+from .corners import CornerError, ci_corners, full_corners, mismatch_corners, monte_carlo
 from .paths import SPEC
 
 SPEC_FILE = SPEC / "spec.yaml"
@@ -80,7 +80,7 @@ class Row:
             elif c == "mismatch":      # every process section's *_mm twin (corners.yaml)
                 names += ["mc_" + k for k in mismatch_corners(mode)]
             elif c == "mc_drift":   # the hold-drift Monte Carlo corners (spec/corners.yaml)
-                names += ["mc_" + n for n in drift_corners(mode)]
+                names += ["mc_" + n for n in monte_carlo()["drift_corners"]]
             else:
                 names.append(c)
         if mode == "full" and "ci" in self.corners:
@@ -208,7 +208,7 @@ def bench_corners(mode: str, bench: str | None = None, rows=None) -> list:
     return cs
 
 
-def mc_corners_of(bench: str, rows=None) -> list[str]:
+def literal_mc_corners(bench: str, rows=None) -> list[str]:
     """The Monte Carlo corners (without the mc_ prefix) that the rows measured by `bench` name
     literally as mc_<corner> (the staircase at tt_mm 85 C): one place, the spec row."""
     out = []

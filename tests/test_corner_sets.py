@@ -50,7 +50,7 @@ def test_supply_outside_the_corner_set_is_an_error(tmp_path):
 
 
 def test_staircase_monte_carlo_corner_from_its_rows():
-    assert spec.mc_corners_of("pixel_ph_step") == ["tt_85C_3v3"]
+    assert spec.literal_mc_corners("pixel_ph_step") == ["tt_85C_3v3"]
     for p in ("ph_sensitivity_error", "ph_linearity_error", "ph_retention"):
         row = next(r for r in spec.load() if r.key == ("isfet_pixel", p))
         assert "mc_tt_85C_3v3" in row.required_corners("ci")

@@ -694,7 +694,7 @@ def _drift_mc(nets, view: str, mode: str):
     mc = monte_carlo()
     n = _samples(mode)
     out = []
-    for cn in px.drift_mc_corners(mode, view):
+    for cn in px.drift_mc_corners():
         name = "mc_" + cn
         try:
             c = by_name(cn)
@@ -729,7 +729,7 @@ def _drift_mc(nets, view: str, mode: str):
 
 def bench_drift(mode: str, view: str, nets=None) -> list:
     nets = nets or pair_netlists(view)
-    names = ["mc_" + k for k in px.drift_mc_corners(mode, view)]
+    names = ["mc_" + k for k in px.drift_mc_corners()]
     if nets is None:
         return [_none(D_PARAM[0], view, nm, D_PARAM[1], "no extracted netlist") for nm in names]
     return _drift_mc(nets, view, mode)

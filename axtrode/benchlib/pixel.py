@@ -530,10 +530,16 @@ def ph_meas(node: str, times) -> str:
                      for i, (tb, ts) in enumerate(times))
 
 
+def ph_line(x, y) -> tuple[float, float, float, float]:
+    """Output (mV) against pH fitted by a line: (slope mV/pH, linearity error = largest residual
+    mV, sensitivity error % against 42.1 mV/pH x Cp/Cf design, that expected slope)."""
+    want = electrolyte()["ph_sensitivity_mV_per_pH"] * sizes()["gain_design"]
+    slope, icpt = np.polyfit(x, y, 1)
+    return slope, float(np.max(np.abs(y - (slope * x + icpt)))), 100 * (slope / want - 1), want
+
+
 def ph_figures(m: dict):
     """(sensitivity error %, linearity error mV, detail) from the b<i>/s<i> measurements."""
-    s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
-    gd = sizes()["gain_design"]
     dv = []
     for i in range(len(PH_STEPS)):
         b, e = m.get(f"b{i}"), m.get(f"s{i}")
@@ -542,10 +548,8 @@ def ph_figures(m: dict):
         dv.append(e - b)
     x = np.array((7,) + PH_STEPS, float)
     y = np.array([0.0] + dv) * 1e3
-    slope, icpt = np.polyfit(x, y, 1)
-    lin = float(np.max(np.abs(y - (slope * x + icpt))))
-    err = 100 * (slope / (s * 1e3 * gd) - 1)
-    det = dict(mV_per_pH=slope, expected_mV_per_pH=s * 1e3 * gd, sign="out rises with pH" if slope > 0 else "INVERTED",
+    slope, lin, err, want = ph_line(x, y)
+    det = dict(mV_per_pH=slope, expected_mV_per_pH=want, sign="out rises with pH" if slope > 0 else "INVERTED",
                steps_mV={int(p): round(v * 1e3, 4) for p, v in zip(PH_STEPS, dv)})
     return err, lin, det
 
@@ -556,19 +560,15 @@ def staircase_figures(t, v, lv) -> tuple[float, float, float, dict]:
     figures), output vs pH fitted by a line -> sensitivity error against 42.1 mV/pH x Cp/Cf and
     the largest residual (linearity); retention = the largest change of the output over a level
     that followed a 1 pH step (read PH_SETTLE after the step and at the end), signed in detail."""
-    s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
-    gd = sizes()["gain_design"]
     at = lambda x: float(np.interp(x, t, v))
     base = at(PH_RESET + PH_SETTLE)
     x = np.array([ph for _, _, ph in lv], float)
     y = np.array([at(t1 - 1e-3) - base for _, t1, _ in lv]) * 1e3
-    slope, icpt = np.polyfit(x, y, 1)
-    lin = float(np.max(np.abs(y - (slope * x + icpt))))
-    err = 100 * (slope / (s * 1e3 * gd) - 1)
+    slope, lin, err, want = ph_line(x, y)
     ret = [(at(t1 - 1e-3) - at(t0 + PH_SETTLE)) * 1e3 for i, (t0, t1, ph) in enumerate(lv)
            if i and abs(ph - lv[i - 1][2]) == 1]
     worst = max(ret, key=abs)
-    det = dict(mV_per_pH=slope, expected_mV_per_pH=s * 1e3 * gd, sign="out rises with pH" if slope > 0 else "INVERTED",
+    det = dict(mV_per_pH=slope, expected_mV_per_pH=want, sign="out rises with pH" if slope > 0 else "INVERTED",
                sequence=list(PH_SEQ), level_s=PH_LEVEL_S, read="end of each level",
                levels_mV=[round(float(a), 4) for a in y], retention_per_1pH_level_mV=[round(r, 4) for r in ret],
                signed_retention_mV=worst)
@@ -613,7 +613,7 @@ def _ph_corner(c: Corner, net: Path, view: str):
 
 def ph_mc_corners(mode: str = "ci", view: str | None = None) -> list[str]:
     """The staircase's Monte Carlo corners: the literal mc_<corner> names its spec rows carry."""
-    return spec.mc_corners_of("pixel_ph_step")
+    return spec.literal_mc_corners("pixel_ph_step")
 
 
 # the staircase's three figures over a Monte Carlo: (parameter, statistic, its words)
@@ -799,7 +799,7 @@ def _leak_mc(net: Path, view: str, mode: str):
     mc = monte_carlo()
     n = _samples(mode)
     out = []
-    for cn in drift_mc_corners(mode, view):
+    for cn in drift_mc_corners():
         name = "mc_" + cn
         try:
             sl, r = drift_mc(by_name(cn), net, n, mc["seed"])
@@ -821,10 +821,10 @@ def _leak_mc(net: Path, view: str, mode: str):
     return out
 
 
-def drift_mc_corners(mode: str, view: str) -> list[str]:
-    """The hold-drift Monte Carlo corners run in `mode` on `view` (spec/corners.yaml), as
-    restricted by make characterize's job."""
-    return [k for k in corners_mod.drift_corners(mode) if corners_mod.wanted("mc_" + k)]
+def drift_mc_corners() -> list[str]:
+    """The hold-drift Monte Carlo corners (spec/corners.yaml: both, in CI and the full run, on both
+    views), as restricted by make characterize's job."""
+    return [k for k in monte_carlo()["drift_corners"] if corners_mod.wanted("mc_" + k)]
 
 
 # ---------------------------------------------------------------- 1. reset and track
@@ -964,7 +964,7 @@ def _reset_corner_png(c, net, view):
 bench_gain = _simple(G_PARAMS, _gain_corner, _gain_mc, ("gain_error", "%"))
 bench_gain_nominal = _simple(G_PARAMS, _gain_corner)  # no Monte Carlo (used by the planted faults)
 bench_noise = _simple(N_PARAMS, _noise_corner)
-bench_leakage = _simple(L_PARAMS, _leak_corner, _leak_mc, MC_PARAM, mc_corners=lambda mode, view: corners_mod.drift_corners(mode))
+bench_leakage = _simple(L_PARAMS, _leak_corner, _leak_mc, MC_PARAM, mc_corners=lambda mode, view: monte_carlo()["drift_corners"])
 bench_leakage_nominal = _simple(L_PARAMS, _leak_corner)  # no Monte Carlo (planted faults)
 
 
