@@ -47,9 +47,27 @@ def windows(start: float, end: float, width: float) -> list[tuple[float, float]]
     return [(start + i * w, start + (i + 1) * w) for i in range(n)]
 
 
+def window_slopes(t, v, wins, edges=(), guard: float = 0.0) -> np.ndarray:
+    """Least-squares slope of v(t) (unit of v per unit of t) over each window (a, b) of `wins`,
+    leaving out the samples within `guard` of any of `edges` (either side: a switch's injection
+    spike is not a drift, and the exclusion stays symmetric about a window centred on it). A
+    window with fewer than 10 samples left is an error."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    keep = np.ones(t.shape, bool)
+    for e in edges:
+        keep[np.abs(t - e) < guard] = False
+    out = []
+    for a, b in wins:
+        m = keep & (t >= a - 1e-12) & (t <= b + 1e-12)
+        if m.sum() < 10:
+            raise ValueError(f"fit window {a:g}..{b:g} s: {int(m.sum())} samples")
+        out.append(np.polyfit(t[m] - (a + b) / 2, v[m], 1)[0])
+    return np.array(out)
+
+
 def local_slopes(t, v, start: float, end: float, width: float = 1.0, grid: float = 1e-3) -> np.ndarray:
     """Slope (unit of v per s) of a least-squares line in each window of windows(start, end,
-    width). v may be 1-D (one waveform) or 2-D (one waveform per column, same t). The waveform is
+    width). v may be 1-D (one waveform) or 2-D (one waveform per column, same t). Each window is
     resampled on a uniform grid first: the solver's points bunch at edges and would weight them."""
     t = np.asarray(t, float)
     v = np.asarray(v, float)
@@ -60,11 +78,7 @@ def local_slopes(t, v, start: float, end: float, width: float = 1.0, grid: float
     out = []
     for a, b in windows(start, end, width):
         tg = np.arange(a, b + grid / 2, grid)
-        if len(tg) < 10:
-            raise ValueError(f"window {a:g}..{b:g} s holds fewer than 10 grid points")
-        x = tg - tg.mean()
-        ys = np.stack([np.interp(tg, t, v[:, k]) for k in range(v.shape[1])], axis=1)
-        out.append((x @ (ys - ys.mean(axis=0))) / (x @ x))
+        out.append([window_slopes(tg, np.interp(tg, t, v[:, k]), [(tg[0], tg[-1])])[0] for k in range(v.shape[1])])
     s = np.array(out)             # windows x waveforms
     return s[:, 0] if one else s
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from axtrode import column as colmod
-from axtrode import netlist
+from axtrode import netlist, stats
 from axtrode.benchlib import column as cb
 from axtrode.corners import ci_corners
 
@@ -93,7 +93,7 @@ def test_window_slope_takes_the_largest_local_slope():
     wins = cb.hold_windows(seg, 5)
     t = np.arange(0.0005, cb.H_HOLD_S, 1e-3)
     v = np.where(t < 15, 0.2e-3 * t, 0.2e-3 * 15 + 1.5e-3 * (t - 15))
-    s = cb.window_slopes(t, v, wins) * 1e3
+    s = stats.window_slopes(t, v, wins) * 1e3
     assert abs(s.max() - 1.5) < 1e-6 and abs(s.min() - 0.2) < 1e-6
     assert abs(np.polyfit(t, v, 1)[0] * 1e3 - 1.5) > 0.5        # the one-line fit hides it
 
@@ -113,14 +113,14 @@ def test_window_slope_ignores_the_switch_pedestal_and_spikes():
     for a, b in on:
         v = v + np.where((t >= a) & (t < b), 1e-3, 0.0)                             # the pedestal
         v = v + np.where(((t >= a) & (t < a + 2e-3)) | ((t >= b) & (t < b + 2e-3)), 0.1, 0.0)  # spikes
-    s = cb.window_slopes(t, v, cb.hold_windows(seg, 5), edges, cb.H_GUARD_S) * 1e3
+    s = stats.window_slopes(t, v, cb.hold_windows(seg, 5), edges, cb.H_GUARD_S) * 1e3
     assert np.allclose(s, 0.05, atol=1e-6)
     fixed = [(0.01, 1.0)] + [(float(i), i + 1.0) for i in range(1, 30)]
-    assert np.max(np.abs(cb.window_slopes(t, v, fixed) * 1e3)) > 1.0
+    assert np.max(np.abs(stats.window_slopes(t, v, fixed) * 1e3)) > 1.0
     # a step the switch leaves for good every frame (charge pumped onto fg, 0.5 mV a frame) is a
     # drift: the largest local slope is at least the staircase's mean slope
     pump = 0.05e-3 * t + 0.5e-3 * np.searchsorted(np.array([b for _, b in on]), t, side="right")
-    s = cb.window_slopes(t, pump, cb.hold_windows(seg, 5), edges, cb.H_GUARD_S) * 1e3
+    s = stats.window_slopes(t, pump, cb.hold_windows(seg, 5), edges, cb.H_GUARD_S) * 1e3
     assert s.max() > 0.05 + 0.5 / cb.H_FRAME
 
 

@@ -53,7 +53,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import column as colmod
-from .. import ngspice, results
+from .. import ngspice, results, stats
 from ..bench import Bench
 from .. import corners as corners_mod
 from ..corners import Corner, ci_corners
@@ -419,24 +419,6 @@ def hold_windows(seg, k: int, hold: float = H_HOLD_S, win: float = H_WIN_S, star
     return out
 
 
-def window_slopes(t, v, windows, edges=(), guard: float = 0.0) -> np.ndarray:
-    """Least-squares slope of v(t) over each window (a, b) of `windows`, leaving out the samples
-    within `guard` of any of `edges` (either side: a switch's injection spike is not a drift, and
-    the exclusion stays symmetric about a window centred on a selection). Units of v per unit of
-    t. A window with fewer than 10 samples left is an error."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    keep = np.ones(t.shape, bool)
-    for e in edges:
-        keep[np.abs(t - e) < guard] = False
-    out = []
-    for a, b in windows:
-        m = keep & (t >= a - 1e-12) & (t <= b + 1e-12)
-        if m.sum() < 10:
-            raise ngspice.SimError(f"fit window {a:g}..{b:g} s: {int(m.sum())} samples")
-        out.append(np.polyfit(t[m] - (a + b) / 2, v[m], 1)[0])
-    return np.array(out)
-
-
 def _hold_deck(c: Corner, net: Path, hold: float, slot: float, branch: bool = H_RBRANCH):
     seg, tend = hold_schedule(hold, slot)
     step = H_STEP_MV * 1e-3 / px.sizes()["gain_design"]
@@ -481,7 +463,7 @@ def hold_figures(t, w, seg, hold: float = H_HOLD_S, slot: float = H_SLOT) -> tup
         v = w[f"v(x1.xw.pix{k})"]
         wins[k] = hold_windows(seg, k, hold)
         e = [x - H_OPEN for x in row_edges(seg, k)]
-        slopes[k] = window_slopes(tg - H_OPEN, np.interp(tg, t, v), wins[k], e, H_GUARD_S) * 1e3
+        slopes[k] = stats.window_slopes(tg - H_OPEN, np.interp(tg, t, v), wins[k], e, H_GUARD_S) * 1e3
         worst[k] = int(np.argmax(np.abs(slopes[k])))
         # the step response: levels just before the step and at the end, off the row's own edges
         ts = hold + H_STEP_AFTER
