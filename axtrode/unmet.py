@@ -69,14 +69,20 @@ def load_brief(path: Path | str = BRIEF_FILE) -> list[dict]:
     return out
 
 
-def _names():
-    """What exists: spec rows, benches, faults, laid-out cells."""
+def _names(rows=None):
+    """What exists: spec rows, benches, faults, laid-out cells; and which rows each bench measures
+    (`bench_rows`: a bench's or a cell's sign-off figures are its rows')."""
     from . import bench, faults
     from .layout.blocks import BLOCKS
-    return {"row": {f"{r.block}/{r.parameter}" for r in spec.load()},
+    rows = spec.load() if rows is None else rows
+    by_bench = {}
+    for r in rows:
+        by_bench.setdefault(r.bench, set()).add(r.key)
+    return {"row": {f"{r.block}/{r.parameter}" for r in rows},
             "bench": {b.name for b in bench.discover()},
             "fault": {f.name for f in faults.discover()},
-            "cell": set(BLOCKS)}
+            "cell": set(BLOCKS),
+            "bench_rows": by_bench}
 
 
 def _cell_netlist(cell: str) -> bool:
@@ -146,11 +152,11 @@ def demand_status(d, summary, faults, names) -> tuple[bool, str, set, bool]:
         if kind == "row":
             figs = [s for s in summary if f"{s['block']}/{s['parameter']}" == n]
         elif kind == "bench":
-            rows = {r.key for r in spec.load() if r.bench == n}
+            rows = names["bench_rows"].get(n, set())
             figs = [s for s in summary if (s["block"], s["parameter"]) in rows]
         else:   # cell: its sign-off rows
-            rows = {r.key for r in spec.load() if r.bench == "signoff" and r.block == n}
-            figs = [s for s in summary if (s["block"], s["parameter"]) in rows]
+            figs = [s for s in summary if (s["block"], s["parameter"]) in names["bench_rows"].get("signoff", set())
+                    and s["block"] == n]
         if not figs:
             why.append(f"{kind} {n}: no figure held")
             other = True
@@ -209,7 +215,7 @@ def load_record(path: Path | str = UNMET_FILE, demand_ids=None, row_keys=None) -
 
 
 # ---------------------------------------------------------------- the list
-def build(summary, demands, record, faults, names) -> dict:
+def build(summary, demands, record, faults, names, require_faults: bool = False) -> dict:
     """{'lines': [...], 'uncovered': [...], 'stale': [...]} from the figures, the demands and the record."""
     rec = {r["key"]: r for r in record}
     lines, failing_keys = [], set()
@@ -230,7 +236,9 @@ def build(summary, demands, record, faults, names) -> dict:
         ok, why, rows_bad, other = demand_status(d, summary, faults, names)
         if ok:
             continue
-        not_run = faults is None and all(k == "fault" for k, _ in d["implemented_by"]) and d["implemented_by"]
+        # faults not run by this command (make plants none): listed, not gated, unless required (CI)
+        not_run = (faults is None and not require_faults and d["implemented_by"]
+                   and all(k == "fault" for k, _ in d["implemented_by"]))
         failing_keys.add(d["id"])
         r = rec.get(d["id"])
         status, issue = (r["status"], r.get("issue")) if r else (None, None)
@@ -313,14 +321,14 @@ def read_faults(path: Path) -> dict | None:
 
 
 def run(mode="ci", results_dir=RESULTS, faults_file=BUILD / "faults.json", brief_file=BRIEF_FILE,
-        unmet_file=UNMET_FILE, spec_file=spec.SPEC_FILE, names=None) -> dict:
+        unmet_file=UNMET_FILE, spec_file=spec.SPEC_FILE, names=None, require_faults=False) -> dict:
     rows = spec.load(spec_file)
     recs = results.read_all(Path(results_dir)) if Path(results_dir).is_dir() else []
     summary = check.collate(rows, recs, mode)
     demands = load_brief(brief_file)
     record = load_record(unmet_file, {d["id"] for d in demands}, {r.key for r in rows})
-    names = names or _names()
-    return build(summary, demands, record, read_faults(Path(faults_file)), names)
+    names = names or _names(rows)
+    return build(summary, demands, record, read_faults(Path(faults_file)), names, require_faults)
 
 
 def main(argv=None) -> int:
@@ -336,16 +344,10 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default=str(OUT))
     a = ap.parse_args(argv)
     try:
-        res = run(a.mode, a.results, a.faults)
+        res = run(a.mode, a.results, a.faults, require_faults=a.require_faults)
     except (spec.SpecError, UnmetError, CornerError, ValueError) as e:
         print(f"unmet: {e}", file=sys.stderr)
         return 2
-    if a.require_faults and not Path(a.faults).is_file():
-        for l in res["lines"]:
-            if l.get("not_run"):
-                l["not_run"] = False
-                if l["status"] is None:
-                    res["uncovered"].append(l)
     render(res)
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     Path(a.out).write_text(json.dumps({"mode": a.mode, **res}, indent=1, default=str))

@@ -47,8 +47,7 @@ def test_brief_names_every_laid_out_cell_and_ci_faults_per_cell(demands):
 
 def test_missing_implementation_is_caught(demands, names):
     """A test removes one named implementation and sees it: by the existence test and on the list."""
-    gone = {k: set(v) for k, v in names.items()}
-    gone["fault"].discard("pixel_cf_halved")
+    gone = dict(names, fault=set(names["fault"]) - {"pixel_cf_halved"})
     bad = unmet.missing_implementations(demands, gone)
     assert any("pixel_cf_halved" in b for b in bad)
     summ = _passing_summary()
@@ -58,12 +57,15 @@ def test_missing_implementation_is_caught(demands, names):
     assert line in res["uncovered"]          # not recorded: CI's gate fails
 
 
+def _at_limits(rows, mode="ci"):
+    """One record per required figure, each at its row's limit (a passing result set)."""
+    return [results.record(r.block, r.parameter, v, c, r.limit_max if r.limit_max is not None else r.limit_min, r.unit)
+            for r in rows for v in r.views for c in r.required_corners(mode)]
+
+
 def _passing_summary(mode="ci"):
     rows = spec.load()
-    recs = [results.record(r.block, r.parameter, v, c,
-                           r.limit_max if r.limit_max is not None else r.limit_min, r.unit)
-            for r in rows for v in r.views for c in r.required_corners(mode)]
-    return check.collate(rows, recs, mode)
+    return check.collate(rows, _at_limits(rows, mode), mode)
 
 
 def _all_caught(names):
@@ -134,6 +136,8 @@ def test_faults_not_run_listed_not_gated_unless_required(demands, names, tmp_pat
     res = unmet.build(_passing_summary(), demands, _record_for_unbuilt(demands), None, names)
     nr = [l for l in res["lines"] if l.get("not_run")]
     assert nr and all(l not in res["uncovered"] for l in nr)
+    res = unmet.build(_passing_summary(), demands, _record_for_unbuilt(demands), None, names, require_faults=True)
+    assert {l["key"] for l in nr} <= {l["key"] for l in res["uncovered"]}
 
 
 def test_out_of_reach_needs_analysis_and_three_attempts(tmp_path):
@@ -181,10 +185,7 @@ def test_the_committed_record_loads():
 
 def test_main_gate_end_to_end(tmp_path, names):
     """main(): an unrecorded FAIL in a results folder exits 1; the list is written for release."""
-    rows = spec.load()
-    recs = [results.record(r.block, r.parameter, v, c,
-                           r.limit_max if r.limit_max is not None else r.limit_min, r.unit)
-            for r in rows for v in r.views for c in r.required_corners("ci")]
+    recs = _at_limits(spec.load())
     bad = next(x for x in recs if x["parameter"] == "output_noise")
     bad["value"] = 1.5
     res_dir = tmp_path / "results"

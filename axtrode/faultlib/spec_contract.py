@@ -15,12 +15,7 @@ def _out_of_limit_record() -> bool:
     """Plant: one record 10 % beyond its row's limit, every other required figure passing."""
     rows = spec.load()
     row = next(r for r in rows if r.key == ("isfet_pixel", "gain_error"))
-    recs = []
-    for r in rows:
-        for v in r.views:
-            for c in r.required_corners("ci"):
-                good = r.limit_max if r.limit_max is not None else r.limit_min
-                recs.append(results.record(r.block, r.parameter, v, c, good, r.unit))
+    recs = _recorded_state(rows, [])      # nothing recorded unmet: every figure at its limit
     with tempfile.TemporaryDirectory() as d:
         results.write("good", recs, Path(d))
         with contextlib.redirect_stdout(io.StringIO()):
