@@ -6,22 +6,23 @@ pixel:
   isfet_as: 2.85
   isfet_pd: 10.56
   isfet_ps: 21.14
-  replica_w: 10.0
-  replica_ad: 1.4
-  replica_as: 2.85
-  replica_pd: 10.56
-  replica_ps: 21.14
-  unit_current_nA: 10.0
-  mirror_w: 1.0
-  mirror_l: 16.0
-  mirror_ad: 0.285
-  mirror_as: 0.285
-  mirror_pd: 2.57
-  mirror_ps: 2.57
-  bias_m: 10
-  load_m: 10
-  tail_m: 2
-  replica_m: 10
+  guard_w: 30.0
+  guard_l: 10.0
+  guard_units: 2
+  guard_load_w: 1.0
+  guard_load_l: 16.0
+  guard_load_series: 3
+  unit_current_nA: 20.0
+  mirror_w: 2.0
+  mirror_l: 11.0
+  mirror_ad: 0.57
+  mirror_as: 0.57
+  mirror_pd: 4.57
+  mirror_ps: 4.57
+  bias_m: 5
+  load_m: 5
+  tail_m: 1
+  guard_tail_m: 5
   ota_in_w: 4.0
   ota_in_l: 4.0
   ota_in_ad: 1.14
@@ -40,6 +41,17 @@ pixel:
   sw_as: 0.1197
   sw_pd: 1.41
   sw_ps: 1.41
+  ms4_l: 0.75
+  ms4_ad: 0.1197
+  ms4_as: 0.1197
+  ms4_pd: 1.41
+  ms4_ps: 1.41
+  qcomp_w: 0.42
+  qcomp_l: 0.5
+  qcomp_ad: 0.1197
+  qcomp_as: 0.1197
+  qcomp_pd: 1.41
+  qcomp_ps: 1.41
   cf_unit_side: 5.815
   cf_units: 4
   cf_fF: 284.65
@@ -47,8 +59,8 @@ pixel:
   cc_units: 2
   cc_fF: 400.0
   cs_unit_side: 15.66
-  cs_units: 3
-  cs_fF: 1499.737
+  cs_units: 6
+  cs_fF: 2999.473
   cf_lines: 'XCf_1 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815
 
     XCf_2 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815
@@ -63,7 +75,36 @@ pixel:
 
     XCs_2 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-    XCs_3 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66'
+    XCs_3 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+    XCs_4 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+    XCs_5 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+    XCs_6 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66'
+  guard_lines: 'XMG5 o2 fg gt vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.55 as=8.55
+    pd=61.14 ps=61.14
+
+    XMG6 vx vxg gt vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.55 as=8.55 pd=61.14
+    ps=61.14
+
+    XMGLa1 la1 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.285 as=0.285
+    pd=2.57 ps=2.57
+
+    XMGLa2 la2 o2 la1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.285 as=0.285
+    pd=2.57 ps=2.57
+
+    XMGLa3 o2 o2 la2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.285 as=0.285 pd=2.57
+    ps=2.57
+
+    XMGLb1 lb1 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.285 as=0.285
+    pd=2.57 ps=2.57
+
+    XMGLb2 lb2 o2 lb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.285 as=0.285
+    pd=2.57 ps=2.57
+
+    XMGLb3 vx o2 lb2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.285 as=0.285 pd=2.57
+    ps=2.57'
   cp_fF: 358.595
   cp_fringe_fF: 436.895
   gain_design: 1.25977

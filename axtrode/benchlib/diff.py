@@ -95,32 +95,21 @@ def wrapper(net: Path) -> str:
 
 def sense_netlist(net: Path) -> Path:
     """Copy of the read-out netlist for the sense-phase op/ac decks: as px.sense_netlist, the
-    replica's offset-storage node vxg of each pixel (no DC path in hold, like fg) gets its reset
-    value through a 1e19 H tie to vx (a DC short, an open at every analysed frequency). Works on
-    the hierarchical schematic (one replica in isfet_pixel, one in isfet_refpixel) and on the
-    flat extracted read-out (both replicas in isfet_diff): exactly two ties, else an error.
+    guard buffer's offset-storage node vxg of each pixel (no DC path in hold, like fg) gets its
+    reset value through a 1e19 H tie to vx (a DC short, an open at every analysed frequency).
+    Works on the hierarchical schematic (one guard in isfet_pixel, one in isfet_refpixel) and on
+    the flat extracted read-out (both guards in isfet_diff): exactly two ties, else an error.
     Never used for transients."""
-    base = lambda n: n.lower().split(".t")[0]
     out, k = [], 0
     for block in re.split(r"(?im)^(?=\.subckt\s)", Path(net).read_text()):
-        body = block.split("\n.ends")[0]
-        # a vdd-sourced pfet whose gate is a MIM plate, not fg, and whose drain is not that MIM's
-        # other plate (the buffer's gp -- out Miller cap is; the replica's Cs goes to mid, not vx)
-        partners = {}
-        for a, b_ in px._MIM.findall(body):
-            partners.setdefault(base(a), set()).add(base(b_))
-            partners.setdefault(base(b_), set()).add(base(a))
-        hits = sorted({(g, s_ if base(d) == "vdd" else d) for d, g, s_, b in px._PF.findall(body)
-                       if base(b) == "vdd" and "vdd" in (base(d), base(s_)) and base(g) in partners
-                       and base(g) not in ("fg", "fg_ref")
-                       and base(s_ if base(d) == "vdd" else d) not in partners[base(g)]})
+        hits = px.unity_ties(block.split("\n.ends")[0])
         if hits:
             ties = "".join(f"lsense_vxg{j} {g} {x} 1e19\n" for j, (g, x) in enumerate(hits))
             block = re.sub(r"(?im)^\.ends\b", ties + ".ends", block, count=1)
             k += len(hits)
         out.append(block)
     if k != 2:
-        raise ngspice.SimError(f"{net}: {k} replica storage nodes found, the read-out has 2")
+        raise ngspice.SimError(f"{net}: {k} guard storage nodes found, the read-out has 2")
     return ngspice.derived_netlist(net, "sense", "".join(out))
 
 
@@ -234,7 +223,7 @@ def _corners(mode):
 # One deck per corner (the model load and the floating-gate op are the cost, so the quiescent
 # current is read from the ac deck's own op): the pad loads' 10 MOhm is lifted for the op (the
 # row's "no load current"), then restored for the .ac runs; the sense-phase DC point has fg and
-# each replica's storage node tied to their reset values (sense_netlist, dut(sense_tie=True)).
+# each guard's storage node tied to their reset values (sense_netlist, dut(sense_tie=True)).
 Q_PARAMS = [("total_quiescent_current", "uA")]
 A_PARAMS = [("re_tone_rejection", "dB"), ("psrr_100hz", "dB"), ("psrr_10khz", "dB")]
 RL = ("rl_s", "rl_r")       # the pad loads' DC path of dut("") (buffer.load_text names)
@@ -294,7 +283,7 @@ def _ac(c: Corner, net: Path, view: str):
                    relative_mismatch=vals["ed"], tone_Hz=TONE_F,
                    psrr_single_ended_dB={f"{PSRR_F[0]:g} Hz": _db(vals["pss0"]), f"{PSRR_F[1]:g} Hz": _db(vals["pss1"])},
                    psrr_pixel_outputs_dB={f"{PSRR_F[0]:g} Hz": _db(vals["pp0"]), f"{PSRR_F[1]:g} Hz": _db(vals["pp1"])},
-                   method="ac in sense phase (fg and the replica's storage node tied to their reset values by 1e19 H)")
+                   method="ac in sense phase (fg and the guard's storage node tied to their reset values by 1e19 H)")
         return recs + [
             results.record(BLOCK, "re_tone_rejection", view, c.name, 20 * np.log10(vals["gs"] / max(vals["gd"], 1e-30)), "dB", **det),
             results.record(BLOCK, "psrr_100hz", view, c.name, _db(vals["ps0"]), "dB", **det),

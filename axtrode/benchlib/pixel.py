@@ -177,30 +177,43 @@ def sense_dc(nodes: list[str], c: Corner) -> str:
 
 
 _PF = re.compile(r"(?im)^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__pfet_g5v0d10v5\b")
+_MOS = re.compile(r"(?im)^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__[np]fet_g5v0d10v5\b")
 _MIM = re.compile(r"(?im)^X\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b")
 
 
-def storage_nodes(text: str) -> tuple[str, str]:
-    """(vxg, vx) of one isfet_pixel subckt, by connectivity (rendered or extracted names): the
-    offset-storage node is the gate of the vdd-sourced pfet (the replica) that is also a MIM
-    plate (Cs) and is not fg; vx is that pfet's other terminal."""
+def unity_ties(text: str, floating=("fg", "fg_ref")) -> list[tuple[str, str]]:
+    """(vxg, vx) of every offset-storage node in the text, by connectivity (rendered or extracted
+    names): a pfet switch (MS4) between a MIM plate net vxg (Cs, not a floating gate) and a net vx
+    where vxg is the gate of a MOS (the guard buffer's MG6) whose drain or source is vx: closing
+    the switch closes the buffer into unity gain, its reset state."""
     base = lambda n: n.lower().split(".t")[0]
-    mim = {base(n) for pair in _MIM.findall(text) for n in pair}
+    mim = {base(n) for pair in _MIM.findall(text) for n in pair} - set(floating)
+    gated = {}
+    for d, g, s_, _b in _MOS.findall(text):
+        gated.setdefault(base(g), set()).update((base(d), base(s_)))
     hits = set()
-    for d, g, s_, b in _PF.findall(text):
-        if base(b) == "vdd" and "vdd" in (base(d), base(s_)) and base(g) in mim and base(g) != "fg":
-            hits.add((g, s_ if base(d) == "vdd" else d))
+    for d, _g, s_, _b in _PF.findall(text):
+        for x, y in ((d, s_), (s_, d)):
+            if base(x) in mim and base(y) in gated.get(base(x), ()):
+                hits.add((x, y))
+    return sorted(hits)
+
+
+def storage_nodes(text: str) -> tuple[str, str]:
+    """(vxg, vx) of one isfet_pixel subckt (unity_ties): exactly one, else an error."""
+    hits = unity_ties(text)
     if len(hits) != 1:
-        raise ngspice.SimError(f"cannot identify the replica's offset-storage node (pfet gate on a MIM plate): {hits}")
-    return hits.pop()
+        raise ngspice.SimError(f"cannot identify the guard buffer's offset-storage node "
+                               f"(a pfet switch from a MIM plate to the drain of the MOS it gates): {hits}")
+    return hits[0]
 
 
 def sense_netlist(net: Path, dest_dir: Path) -> Path:
     """Copy of the pixel netlist for sense-phase small-signal decks (op/ac/noise with the
-    switch open): the replica's offset-storage node vxg, like fg, has no DC path in hold, so
-    its DC point is its reset value (vxg = vx, MS4 closed), given by a 1e19 H inductor inside
-    each isfet_pixel* subckt (a DC short, an open at every analysed frequency). Never used for
-    transients: the inductor would carry its DC current through the hold."""
+    switch open): the guard buffer's offset-storage node vxg, like fg, has no DC path in hold, so
+    its DC point is its reset value (vxg = vx, MS4 closed: the buffer in unity gain), given by a
+    1e19 H inductor inside each isfet_pixel* subckt (a DC short, an open at every analysed
+    frequency). Never used for transients: the inductor would carry its DC current through the hold."""
     t = net.read_text()
     out, k = [], 0
     for block in re.split(r"(?im)^(?=\.subckt\s)", t):

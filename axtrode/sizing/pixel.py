@@ -26,24 +26,37 @@ GAIN_TARGET = 1.26         # paper's measured mean ~1.26-1.28
 CF_UNITS = 4               # common-centroid 2x2 of Cf units (+ dummies in layout)
 CC_TARGET_FF = 400.0       # Miller cap out -> ISFET drain
 CC_UNITS = 2
-# offset-cancelled drive of `mid` (issue 9): the replica's gate sits on Cs (vxg -> mid), sampled
-# in reset with the replica diode-connected (MS4) while `mid` is at the fg level; in hold the
-# replica regulates vxg back to its diode level, so `mid` = the sampled fg level whatever the
-# ISFET/replica/mirror mismatch. Residual: Cs's storage junction (MS4's vxg side, biased by the
-# cancelled error) charges Cs, drift ~ g_j^2 e T / (2 Cs Cf): 1/Cs (bench: 0.23/0.16/0.12 mV/s
-# sigma at 1/1.5/2 pF). 1.5 pF = three 15.7 um units, what fits below the plate row.
-CS_TARGET_FF = 1500.0
-CS_UNITS = 3
+# offset-cancelled drive of `mid` (issues 9, 17): a unity-gain guard buffer whose input is fg
+# itself (nfet pair MG5 gate fg / MG6 gate vxg, long pfet mirror loads) drives mid in hold; its
+# own offset is sampled on Cs (vxg -> mid) in reset, when MS4 closes it into unity gain while mid
+# is at the fg level. The residual error decays from 0 toward the pair's offset with Cs/g_j
+# (MS4's vxg-side junction), so what is left after a hold T is offset x (1 - exp(-T g_j/Cs)).
+# Issue 17 (docs/pixel.md): the replica pfet it replaces carried the ISFET/replica/mirror error
+# (sigma 2.6 mV); the nfet pair's is ~1 mV at 300 um^2 a side; 3 pF = six 15.66 um units.
+CS_TARGET_FF = 3000.0
+CS_UNITS = 6
+GUARD_W, GUARD_L = 30.0, 10.0      # guard pair MG5/MG6, each drawn as two 15/10 units (ABBA)
+GUARD_UNITS = 2
+GUARD_LOAD_W, GUARD_LOAD_L = 1.0, 16.0
+GUARD_LOAD_SERIES = 3              # pfets in series a side: L_eff 48 um (strong inversion: the
+                                   # loads' share of the offset falls as 1/L_eff at any W)
+GUARD_TAIL_NA = 100.0
+# MS4 opening (phi1b rising) puts its channel and overlap charge on vxg: with MS4 0.42/1.0 it was
+# +2.2 fC, -0.73 mV on mid at ff 85 C and where the hold starts. MS4 at L 0.75 and a compensating
+# nfet MQ (gate vxg, drain = source = phi1, bulk vss: its channel forms as phi1 falls and pulls
+# the opposite charge off vxg, the node gets no diffusion) leave -0.002..+0.12 mV over the corners
+# (nominal, schematic; docs/pixel.md)
+MS4_L = 0.75
+QCOMP_W, QCOMP_L = 0.42, 0.5
 I_PIXEL_NA = 100.0         # ISFET bias (brief row 1)
-UNIT_NA = 10.0             # one nfet mirror unit
+UNIT_NA = 20.0             # one nfet mirror unit (issue 17: W/L 2/11, four to a row; was 1/16 at 10 nA)
 TAIL_NA = 20.0             # OTA tail
-REPLICA_NA = 100.0         # replica ISFET: identical device at the same current (a half-width copy sat 8 mV off: W binning)
 ISFET_W, ISFET_L = 10.0, 5.0
-MIRROR_W, MIRROR_L = 1.0, 16.0
+MIRROR_W, MIRROR_L = 2.0, 11.0
 OTA_IN_W, OTA_IN_L = 4.0, 4.0
 OTA_LD_W, OTA_LD_L = 2.0, 8.0
 SW_W, SW_L = 0.42, 1.0
-COPY_ERR_MV = 0.5          # nominal |fg - vx| in hold: identical replica, residual Vds/mirror error (bench: 0.06-0.44 mV), mV
+COPY_ERR_MV = 0.5          # nominal |fg - mid| in hold assumed for the leakage table below, mV
 F_LO, F_HI = 2e-3, 3.5     # noise band, Hz (brief row 4)
 
 
@@ -68,6 +81,21 @@ def _diff(w, l=1.0, nf=1, cores=1):
             per[k] += 2 * (x2 - x1) + 2 * c.wf
     return {"ad": round(cores * a["D"], 4), "as": round(cores * a["S"], 4),
             "pd": round(cores * per["D"], 4), "ps": round(cores * per["S"], 4)}
+
+
+def _guard_lines(gp, gl) -> str:
+    """The guard buffer's SPICE lines: MG5 (gate fg, diode side of the load mirror), MG6 (gate
+    vxg, output vx), each load a chain of GUARD_LOAD_SERIES pfets (gates on o2, wells on vdd).
+    AD/AS/PD/PS as drawn (the pair as GUARD_UNITS one-finger cores, the loads per unit)."""
+    d = lambda x: f"ad={x['ad']:g} as={x['as']:g} pd={x['pd']:g} ps={x['ps']:g}"
+    lines = [f"XMG5 o2 fg gt vss sky130_fd_pr__nfet_g5v0d10v5 w={GUARD_W:g} l={GUARD_L:g} {d(gp)}",
+             f"XMG6 vx vxg gt vss sky130_fd_pr__nfet_g5v0d10v5 w={GUARD_W:g} l={GUARD_L:g} {d(gp)}"]
+    for side, drain in (("a", "o2"), ("b", "vx")):
+        nodes = ["vdd"] + [f"l{side}{j + 1}" for j in range(GUARD_LOAD_SERIES - 1)] + [drain]
+        for j in range(GUARD_LOAD_SERIES):
+            lines.append(f"XMGL{side}{j + 1} {nodes[j + 1]} o2 {nodes[j]} vdd sky130_fd_pr__pfet_g5v0d10v5 "
+                         f"w={GUARD_LOAD_W:g} l={GUARD_LOAD_L:g} {d(gl)}")
+    return "\n".join(lines)
 
 
 def _unit_side(c_ff):
@@ -192,13 +220,16 @@ def size(rows, earlier):
         ugf = gm1 / cc
         ph = 90 - math.degrees(math.atan(ugf / abs(p2))) - math.degrees(math.atan(ugf / abs(z1)))
         pm[phase] = (ph, ugf / 2 / math.pi, abs(p2) / 2 / math.pi, abs(z1) / 2 / math.pi, k)
-    iq = I_PIXEL_NA + TAIL_NA + REPLICA_NA
+    iq = I_PIXEL_NA + TAIL_NA + GUARD_TAIL_NA
     i_budget = 1e-3 * cf   # 1 mV/s x Cf, A
-    # as drawn by axtrode/layout/blocks/pixel.py: ISFET and replica 2 fingers, OTA input
+    # as drawn by axtrode/layout/blocks/pixel.py: ISFET 2 fingers, OTA input
     # devices two 1-finger cores (cross-coupled), the rest 1 finger (mirror: per unit)
     sw, ota_i, ota_l = _diff(SW_W, SW_L), _diff(OTA_IN_W, OTA_IN_L, cores=2), _diff(OTA_LD_W, OTA_LD_L)
     mi, isf = _diff(MIRROR_W, MIRROR_L), _diff(ISFET_W, ISFET_L, nf=2)
-    mr = _diff(_grid(ISFET_W * REPLICA_NA / I_PIXEL_NA), ISFET_L, nf=2)
+    gp = _diff(GUARD_W, GUARD_L, cores=GUARD_UNITS)
+    ms4, qc = _diff(SW_W, MS4_L), _diff(QCOMP_W, QCOMP_L)
+    gl = _diff(GUARD_LOAD_W, GUARD_LOAD_L)
+    guard_lines = _guard_lines(gp, gl)
     cf_lines = "\n".join(f"XCf_{i + 1} fg out sky130_fd_pr__cap_mim_m3_1 w={cf_unit_side:g} l={cf_unit_side:g}"
                          for i in range(CF_UNITS))
     cc_lines = "\n".join(f"XCc_{i + 1} d out sky130_fd_pr__cap_mim_m3_1 w={cc_side:g} l={cc_side:g}"
@@ -207,17 +238,20 @@ def size(rows, earlier):
                          for i in range(CS_UNITS))
     values = {
         "isfet_w": ISFET_W, "isfet_l": ISFET_L, "isfet_ad": isf["ad"], "isfet_as": isf["as"], "isfet_pd": isf["pd"], "isfet_ps": isf["ps"],
-        "replica_w": _grid(ISFET_W * REPLICA_NA / I_PIXEL_NA), "replica_ad": mr["ad"], "replica_as": mr["as"], "replica_pd": mr["pd"], "replica_ps": mr["ps"],
+        "guard_w": GUARD_W, "guard_l": GUARD_L, "guard_units": GUARD_UNITS,
+        "guard_load_w": GUARD_LOAD_W, "guard_load_l": GUARD_LOAD_L, "guard_load_series": GUARD_LOAD_SERIES,
         "unit_current_nA": UNIT_NA, "mirror_w": MIRROR_W, "mirror_l": MIRROR_L, "mirror_ad": mi["ad"], "mirror_as": mi["as"], "mirror_pd": mi["pd"], "mirror_ps": mi["ps"],
         "bias_m": int(I_PIXEL_NA / UNIT_NA), "load_m": int(I_PIXEL_NA / UNIT_NA),
-        "tail_m": int(TAIL_NA / UNIT_NA), "replica_m": int(REPLICA_NA / UNIT_NA),
+        "tail_m": int(TAIL_NA / UNIT_NA), "guard_tail_m": int(GUARD_TAIL_NA / UNIT_NA),
         "ota_in_w": OTA_IN_W, "ota_in_l": OTA_IN_L, "ota_in_ad": ota_i["ad"], "ota_in_as": ota_i["as"], "ota_in_pd": ota_i["pd"], "ota_in_ps": ota_i["ps"],
         "ota_ld_w": OTA_LD_W, "ota_ld_l": OTA_LD_L, "ota_ld_ad": ota_l["ad"], "ota_ld_as": ota_l["as"], "ota_ld_pd": ota_l["pd"], "ota_ld_ps": ota_l["ps"],
         "sw_w": SW_W, "sw_l": SW_L, "sw_ad": sw["ad"], "sw_as": sw["as"], "sw_pd": sw["pd"], "sw_ps": sw["ps"],
+        "ms4_l": MS4_L, "ms4_ad": ms4["ad"], "ms4_as": ms4["as"], "ms4_pd": ms4["pd"], "ms4_ps": ms4["ps"],
+        "qcomp_w": QCOMP_W, "qcomp_l": QCOMP_L, "qcomp_ad": qc["ad"], "qcomp_as": qc["as"], "qcomp_pd": qc["pd"], "qcomp_ps": qc["ps"],
         "cf_unit_side": cf_unit_side, "cf_units": CF_UNITS, "cf_fF": round(cf * 1e15, 3),
         "cc_unit_side": cc_side, "cc_units": CC_UNITS, "cc_fF": round(cc * 1e15, 3),
         "cs_unit_side": cs_side, "cs_units": CS_UNITS, "cs_fF": round(cs * 1e15, 3),
-        "cf_lines": cf_lines, "cc_lines": cc_lines, "cs_lines": cs_lines,
+        "cf_lines": cf_lines, "cc_lines": cc_lines, "cs_lines": cs_lines, "guard_lines": guard_lines,
         "cp_fF": round(cp * 1e15, 3), "cp_fringe_fF": round(cp_fringe * 1e15, 3),
         "gain_design": round(gain, 5), "plate_side": PLATE_SIDE,
         "vref_below_vdd_V": 1.0, "ibias_nA": I_PIXEL_NA,
@@ -238,7 +272,7 @@ def size(rows, earlier):
         {"block": "isfet_pixel", "parameter": "pixel_bias_current", "value": I_PIXEL_NA, "unit": "nA",
          "equation": "1:1 mirror of ibias"},
         {"block": "isfet_pixel", "parameter": "pixel_quiescent_current", "value": iq, "unit": "nA",
-         "equation": "ISFET + OTA tail + replica"},
+         "equation": "ISFET + OTA tail + guard buffer tail"},
         {"block": "isfet_pixel", "parameter": "reset_phase_margin", "value": pm["reset"][0], "unit": "deg",
          "equation": "eq. 4, Cf -> inf (switch closed)"},
         {"block": "isfet_pixel", "parameter": "sense_phase_margin", "value": pm["sense"][0], "unit": "deg",
@@ -253,12 +287,13 @@ Topology (paper Fig. 3): pfet_g5v0d10v5 ISFET MP0 (source/bulk at vdd, gate = fl
 (ISFET drain on the OTA's non-inverting input: fg up -> drain down -> out down, a negative loop),
 Miller capacitor Cc from `out` to the ISFET drain (paper Fig. 5 Yc), feedback capacitor Cf
 fg -> out, and a T reset switch (MS2 out-mid, MS1 mid-fg with its own n-well on `mid`; in hold
-MS3 ties `mid` to `vx`, an identical replica ISFET at the same current, i.e. a copy of the
-fg level, so MS1 has Vds ~ 0 and an unbiased drain junction, paper ref. [16]). The copy is
-offset-cancelled (issue 9): the replica's gate `vxg` sits on Cs = {CS_UNITS} x {cs_side:g} um MIM
-({cs * 1e15:.0f} fF) to `mid`; in reset MS4 makes the replica a diode while `mid` is at the fg
-level, so Cs stores the replica/ISFET/mirror error, and in hold the replica drives `mid` to the
-sampled fg level. The OTA drives
+MS3 ties `mid` to `vx`, the output of a unity-gain guard buffer whose input is fg itself, so MS1
+sees Vds ~ 0 and an unbiased drain junction, paper ref. [16]). The guard is offset-cancelled
+(issues 9, 17): the buffer's feedback input `vxg` (MG6's gate, nfet pair {GUARD_W:g}/{GUARD_L:g} a side,
+pfet loads {GUARD_LOAD_SERIES} x {GUARD_LOAD_W:g}/{GUARD_LOAD_L:g} in series, {GUARD_TAIL_NA:g} nA tail) sits on
+Cs = {CS_UNITS} x {cs_side:g} um MIM ({cs * 1e15:.0f} fF) to `mid`; in reset MS4 closes the buffer into
+unity gain while `mid` is at the fg level, so Cs stores the buffer's own offset, and in hold the
+buffer drives `mid` to the sampled fg level. The OTA drives
 `out` directly (no in-pixel buffer: the column class-AB buffer follows; the Miller cap makes the
 OTA output the dominant pole in both phases).
 
@@ -284,10 +319,9 @@ ISFET size is set by matching, not noise). Pair mismatch sigma = {sig_pair:.2f} 
 reset-level 3 sigma {3 * sig_pair:.1f} mV (limit 20 mV).
 
 **Bias.** nfet mirror units W/L {MIRROR_W:g}/{MIRROR_L:g}, {UNIT_NA:g} nA each: reference {int(I_PIXEL_NA / UNIT_NA)} units,
-ISFET load {int(I_PIXEL_NA / UNIT_NA)}, OTA tail {int(TAIL_NA / UNIT_NA)} ({TAIL_NA:g} nA), replica {int(REPLICA_NA / UNIT_NA)} ({REPLICA_NA:g} nA).
+ISFET load {int(I_PIXEL_NA / UNIT_NA)}, OTA tail {int(TAIL_NA / UNIT_NA)} ({TAIL_NA:g} nA), guard buffer tail {int(GUARD_TAIL_NA / UNIT_NA)} ({GUARD_TAIL_NA:g} nA).
 Quiescent from vdd ~ {iq:g} nA (limit 400 nA; ibias is supplied by the reference, excluded).
-`vref` is set by the benches at vdd - 1.0 V so the ISFET's Vsd equals the replica diode's Vsg
-(the copy `vx` then equals fg up to mismatch).
+`vref` is set by the benches at vdd - 1.0 V (about the ISFET's own Vsg at 100 nA).
 
 **Stability (eq. 3/4).** OTA gm1 = {gm1 * 1e6:.3g} uS, G_L1 = {gl1 * 1e9:.3g} nS; ISFET gm2 = {gm2 * 1e6:.3g} uS,
 A2 = {a2:.0f}. Cc = {CC_UNITS} x {cc_side:g} um MIM = {cc * 1e15:.1f} fF. Unity-gain {pm['reset'][1]:.3g} Hz; reset:
@@ -297,9 +331,10 @@ node parasitics 20-30 fF -- the stability bench is the authority).
 
 **Leakage (eq. 7-9).** Budget 1 mV/s x Cf = {i_budget * 1e18:.0f} aA. Switch MS1 W/L {SW_W}/{SW_L}, AD = {sw['ad']} um^2,
 PD = {sw['pd']} um, gmin 1e-22, ngspice OP per CI corner; T-switch with a {COPY_ERR_MV:g} mV fg-copy error vs a plain
-pfet switch (well at vdd, Vds = 100 mV). The copy error is nominal only: with mismatch the
-ISFET-replica pair has sigma(Vt) = {math.sqrt(2) * eq.pelgrom_sigma(avt, ISFET_W, ISFET_L):.2f} mV, and the hot junction current
-scales ~linearly with it (see docs/pixel.md):
+pfet switch (well at vdd, Vds = 100 mV). The copy error is nominal only: with mismatch the guard
+pair has sigma(Vt) = {math.sqrt(2) * eq.pelgrom_sigma(pdk.avt_mV_um("nfet_g5v0d10v5"), GUARD_W, GUARD_L):.2f} mV (its loads add), which Cs cancels at
+the start of a hold and lets back in with Cs/g_j; the hot junction current scales ~linearly with
+what is left (see docs/pixel.md, issue 17):
 
 | corner | T (C) | T-switch leak (aA) | drift (mV/s) | plain switch (aA) | drift (mV/s) | SDR (eq. 9, Fig. 16 slope) |
 |---|---|---|---|---|---|---|

@@ -1,0 +1,140 @@
+"""Issue 17: the recorded design attempts on the pixel's hold drift at 85 C under mismatch.
+
+Each attempt is a change of the schematic netlist of isfet_pixel (the rendered
+build/netlist/isfet_pixel.spice, sizes from spec/sizing.yaml), simulated with the project's own
+benches: the 30 s (and 60 s) hold Monte Carlo of `pixel.drift_mc` at both drift corners and the
+Table IV staircase Monte Carlo of `pixel._staircase_chunk` at tt_mm 85 C, CI form (30 samples,
+seed of spec/corners.yaml). Schematic view only: no attempt is drawn (docs/pixel.md, issue 17).
+
+The attempts (docs/pixel.md, "Issue 17: hand analysis and attempts"):
+
+  landed          the netlist as landed (the reference row)
+  cs_x2           the landed topology with Cs doubled (six 15.66 um MIM units, 3.0 pF): the
+                  storage node's time constant Cs/g_j doubles
+  guard_20        the replica pfet MR (a copy of the ISFET, error e = ISFET/replica/mirror
+                  mismatch, sigma 2.6 mV) replaced by a unity-gain guard buffer whose input is fg
+                  itself: an nfet pair M5 (gate fg) / M6 (gate vxg, the storage node), W/L 20/10
+                  each, long pfet mirror loads (four 1/16 devices in series a side), tail = the
+                  replica's 100 nA mirror units. Cs, MS3, MS4 unchanged: in reset MS4 closes the
+                  buffer into unity gain and Cs stores the buffer's own offset; in hold MS3 ties
+                  its output to mid. The uncancelled error is the pair's offset, not e.
+  guard_30        as guard_20 with the pair at W/L 30/10
+  guard_20_cs_x2  guard_20 with Cs doubled
+  guard_30_cs_x2  guard_30 with Cs doubled
+
+`python -m axtrode.benchlib.pixel_attempts [name ...]` prints the table rows of docs/pixel.md.
+"""
+from __future__ import annotations
+
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .. import netlist, ngspice, stats
+from ..corners import by_name, monte_carlo
+from ..paths import BUILD
+from . import pixel as px
+
+OUT = BUILD / "attempts"
+
+# guard buffer devices (attempts guard_*): the pair at W/L given per attempt, loads as below
+LOAD_W, LOAD_L, LOAD_SERIES = 1.0, 16.0, 4
+DIFF_LEN = 0.285      # um, drain/source diffusion length of the buffer's devices (as the kit's 1-finger cores)
+
+ATTEMPTS = {
+    "landed": dict(cs_units=None, pair=None),
+    "cs_x2": dict(cs_units=6, pair=None),
+    "guard_20": dict(cs_units=None, pair=(20.0, 10.0)),
+    "guard_30": dict(cs_units=None, pair=(30.0, 10.0)),
+    "guard_20_cs_x2": dict(cs_units=6, pair=(20.0, 10.0)),
+    "guard_30_cs_x2": dict(cs_units=6, pair=(30.0, 10.0)),
+}
+
+
+class AttemptError(ValueError):
+    pass
+
+
+def _mos(name, d, g, s, b, w, l, kind):
+    ad, pd = round(w * DIFF_LEN, 4), round(2 * (w + DIFF_LEN), 4)
+    return (f"X{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_g5v0d10v5 w={w:g} l={l:g} "
+            f"ad={ad:g} as={ad:g} pd={pd:g} ps={pd:g}\n")
+
+
+def guard_buffer(w: float, l: float) -> str:
+    """The unity-gain guard buffer: M5 (gate fg) on the diode side of the pfet mirror, M6 (gate
+    vxg) on the output side, output vx; so vx follows fg when MS4 ties vxg to vx."""
+    s = _mos("MG5", "o2", "fg", "gt", "vss", w, l, "nfet") + _mos("MG6", "vx", "vxg", "gt", "vss", w, l, "nfet")
+    for side, drain in (("a", "o2"), ("b", "vx")):
+        nodes = ["vdd"] + [f"l{side}{j}" for j in range(LOAD_SERIES - 1)] + [drain]
+        for j in range(LOAD_SERIES):
+            s += _mos(f"MGL{side}{j}", nodes[j + 1], "o2", nodes[j], "vdd", LOAD_W, LOAD_L, "pfet")
+    return s
+
+
+def variant(text: str, name: str, where: str = "isfet_pixel netlist") -> str:
+    """The netlist of attempt `name` from the rendered pixel netlist's text."""
+    if name not in ATTEMPTS:
+        raise AttemptError(f"{where}: unknown attempt '{name}' (one of {sorted(ATTEMPTS)})")
+    a = ATTEMPTS[name]
+    cs = re.findall(r"(?m)^XCs_\d+ vxg mid (sky130_fd_pr__cap_mim_m3_1 .*)$", text)
+    if not cs:
+        raise AttemptError(f"{where}: no offset-storage units 'XCs_<k> vxg mid' to change")
+    if a["cs_units"]:
+        text = re.sub(r"(?m)^XCs_\d+ vxg mid .*\n", "", text)
+        units = "".join(f"XCs_{k + 1} vxg mid {cs[0]}\n" for k in range(a["cs_units"]))
+        text = re.sub(r"(?m)^\.ends isfet_pixel", units + ".ends isfet_pixel", text)
+    if a["pair"]:
+        if not re.search(r"(?m)^XMR vx vxg vdd vdd ", text) or not re.search(r"(?m)^XMNR vx ibias ", text):
+            raise AttemptError(f"{where}: no replica 'XMR vx vxg vdd vdd' / its mirror 'XMNR vx ibias' to replace")
+        text = re.sub(r"(?m)^XMR vx vxg vdd vdd .*\n", "", text)
+        text = re.sub(r"(?m)^XMNR vx ibias ", "XMNR gt ibias ", text)
+        text = re.sub(r"(?m)^\.ends isfet_pixel", "* ---- attempt: guard buffer in place of the replica\n"
+                      + guard_buffer(*a["pair"]) + ".ends isfet_pixel", text)
+    return text
+
+
+def netlist_of(name: str) -> Path:
+    base = netlist.render(px.CELL)
+    OUT.mkdir(parents=True, exist_ok=True)
+    return netlist.publish(OUT / f"isfet_pixel_{name}.spice", variant(base.read_text(), name, str(base)))
+
+
+def _drift(args):
+    name, corner, hold = args
+    c = by_name(corner)
+    sl, r = px.drift_mc(c, netlist_of(name), monte_carlo()["ci_samples"], monte_carlo()["seed"], hold)
+    st = px.drift_stats(sl, hold)
+    per = st["per_window_mV_per_s"]
+    return name, f"drift_{corner}_{hold:.0f}s", st["figure_mV_per_s"], [per[0], per[len(per) // 2], per[-1]], float(np.min(r))
+
+
+def _stair(args):
+    name, corner = args
+    out = px._staircase_chunk(by_name(corner), netlist_of(name), monte_carlo()["ci_samples"], monte_carlo()["seed"])
+    return name, {p: float(px.PH_MC_STAT[p][0](np.array(v))) for p, v in out.items()}
+
+
+def run(names, holds=(30.001,), workers=None):
+    """{attempt: {figure: value}} over the drift corners and the staircase Monte Carlo corner."""
+    workers = workers or max(1, ngspice.cores())
+    dj = [(n, c, h) for n in names for c in monte_carlo()["drift_corners"] for h in holds]
+    sj = [(n, c) for n in names for c in px.ph_mc_corners()]
+    res = {n: {} for n in names}
+    with ProcessPoolExecutor(max_workers=workers) as ex:
+        for n, key, fig, per, step in ex.map(_drift, dj):
+            res[n][key] = fig
+            res[n][key + "_windows_first_mid_last"] = per
+            res[n][key + "_step_min_mV"] = step
+        for n, figs in ex.map(_stair, sj):
+            res[n].update(figs)
+    return res
+
+
+if __name__ == "__main__":
+    names = sys.argv[1:] or list(ATTEMPTS)
+    for n, r in run(names, holds=(30.001, 60.001)).items():
+        print(n, {k: (round(v, 3) if isinstance(v, float) else [round(x, 3) for x in v]) for k, v in r.items()})

@@ -9,12 +9,13 @@ Topology (paper Fig. 3): pfet_g5v0d10v5 ISFET MP0 (source/bulk at vdd, gate = fl
 (ISFET drain on the OTA's non-inverting input: fg up -> drain down -> out down, a negative loop),
 Miller capacitor Cc from `out` to the ISFET drain (paper Fig. 5 Yc), feedback capacitor Cf
 fg -> out, and a T reset switch (MS2 out-mid, MS1 mid-fg with its own n-well on `mid`; in hold
-MS3 ties `mid` to `vx`, an identical replica ISFET at the same current, i.e. a copy of the
-fg level, so MS1 has Vds ~ 0 and an unbiased drain junction, paper ref. [16]). The copy is
-offset-cancelled (issue 9): the replica's gate `vxg` sits on Cs = 3 x 15.66 um MIM
-(1500 fF) to `mid`; in reset MS4 makes the replica a diode while `mid` is at the fg
-level, so Cs stores the replica/ISFET/mirror error, and in hold the replica drives `mid` to the
-sampled fg level. The OTA drives
+MS3 ties `mid` to `vx`, the output of a unity-gain guard buffer whose input is fg itself, so MS1
+sees Vds ~ 0 and an unbiased drain junction, paper ref. [16]). The guard is offset-cancelled
+(issues 9, 17): the buffer's feedback input `vxg` (MG6's gate, nfet pair 30/10 a side,
+pfet loads 3 x 1/16 in series, 100 nA tail) sits on
+Cs = 6 x 15.66 um MIM (2999 fF) to `mid`; in reset MS4 closes the buffer into
+unity gain while `mid` is at the fg level, so Cs stores the buffer's own offset, and in hold the
+buffer drives `mid` to the sampled fg level. The OTA drives
 `out` directly (no in-pixel buffer: the column class-AB buffer follows; the Miller cap makes the
 OTA output the dominant pole in both phases).
 
@@ -39,11 +40,10 @@ Eq. 5 (gate cap added to Cp): Vn,o = 5.02 uVrms; eq. 6: Vn,i = 3.62 uVrms (limit
 ISFET size is set by matching, not noise). Pair mismatch sigma = 2.40 mV (AVt 12 mV um) ->
 reset-level 3 sigma 7.2 mV (limit 20 mV).
 
-**Bias.** nfet mirror units W/L 1/16, 10 nA each: reference 10 units,
-ISFET load 10, OTA tail 2 (20 nA), replica 10 (100 nA).
+**Bias.** nfet mirror units W/L 2/11, 20 nA each: reference 5 units,
+ISFET load 5, OTA tail 1 (20 nA), guard buffer tail 5 (100 nA).
 Quiescent from vdd ~ 220 nA (limit 400 nA; ibias is supplied by the reference, excluded).
-`vref` is set by the benches at vdd - 1.0 V so the ISFET's Vsd equals the replica diode's Vsg
-(the copy `vx` then equals fg up to mismatch).
+`vref` is set by the benches at vdd - 1.0 V (about the ISFET's own Vsg at 100 nA).
 
 **Stability (eq. 3/4).** OTA gm1 = 0.2 uS, G_L1 = 0.419 nS; ISFET gm2 = 1.8 uS,
 A2 = 178. Cc = 2 x 9.85 um MIM = 400.0 fF. Unity-gain 7.97e+04 Hz; reset:
@@ -53,9 +53,10 @@ node parasitics 20-30 fF -- the stability bench is the authority).
 
 **Leakage (eq. 7-9).** Budget 1 mV/s x Cf = 285 aA. Switch MS1 W/L 0.42/1.0, AD = 0.1197 um^2,
 PD = 1.41 um, gmin 1e-22, ngspice OP per CI corner; T-switch with a 0.5 mV fg-copy error vs a plain
-pfet switch (well at vdd, Vds = 100 mV). The copy error is nominal only: with mismatch the
-ISFET-replica pair has sigma(Vt) = 2.40 mV, and the hot junction current
-scales ~linearly with it (see docs/pixel.md):
+pfet switch (well at vdd, Vds = 100 mV). The copy error is nominal only: with mismatch the guard
+pair has sigma(Vt) = 0.67 mV (its loads add), which Cs cancels at
+the start of a hold and lets back in with Cs/g_j; the hot junction current scales ~linearly with
+what is left (see docs/pixel.md, issue 17):
 
 | corner | T (C) | T-switch leak (aA) | drift (mV/s) | plain switch (aA) | drift (mV/s) | SDR (eq. 9, Fig. 16 slope) |
 |---|---|---|---|---|---|---|
@@ -137,7 +138,7 @@ Smallest 0.676 MOhm: 1.4x the requirement.
 | isfet_pixel | gain_error | 0.1182 | % | -3..3 | gain Cp/Cf within 3 % of design | +2.88 | eq. 2; 3-sigma Cf unit mismatch (Cp ideal in bench) |
 | isfet_pixel | output_noise | 0.005023 | mVrms | ..1 | 1 mVrms, 2 mHz - 3.5 Hz | +0.995 | eq. 5 with ISFET flicker (ngspice .noise) |
 | isfet_pixel | pixel_bias_current | 100 | nA | 90..110 | 100 nA | +10 | 1:1 mirror of ibias |
-| isfet_pixel | pixel_quiescent_current | 220 | nA | ..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | +180 | ISFET + OTA tail + replica |
+| isfet_pixel | pixel_quiescent_current | 220 | nA | ..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | +180 | ISFET + OTA tail + guard buffer tail |
 | isfet_pixel | reset_phase_margin | 75.64 | deg | 45.. | (added: loop stability in reset (paper eq. 3-4)) | +30.6 | eq. 4, Cf -> inf (switch closed) |
 | isfet_pixel | sense_phase_margin | 65.32 | deg | 45.. | (added: loop stability in sense (paper eq. 3-4)) | +20.3 | eq. 4 |
 | isfet_pixel | reset_level_difference_3sigma | 7.2 | mV | ..20 | (added: two-pixel reset level with device mismatch) | +12.8 | Pelgrom, ISFET pair |
