@@ -65,7 +65,7 @@ def test_fault_substitution_touches_only_the_reference_pixel():
     assert n(bad, dd.REFPIXEL) == n(text, dd.REFPIXEL) - 1
 
 
-def test_sense_netlist_ties_both_replicas_only():
+def test_sense_netlist_ties_both_guards_only():
     from axtrode.benchlib import diff as D
     text = D.sense_netlist(dd.render()).read_text()
     ties = re.findall(r"(?im)^lsense_vxg\d+\s+(\S+)\s+(\S+)\s", text)

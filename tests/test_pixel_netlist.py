@@ -36,8 +36,8 @@ def test_pixel_bad_size_is_named(case, tmp_path):
 
 
 def test_sense_netlist_gives_vxg_its_reset_dc_point(tmp_path):
-    """Sense-phase decks short the replica's offset-storage node to its drain at DC only
-    (issue 9), found by connectivity on the rendered and, when present, the extracted netlist."""
+    """Sense-phase decks tie the guard buffer's offset-storage node to its output at DC only
+    (issues 9, 17), found by connectivity on the rendered and, when present, the extracted netlist."""
     from axtrode.benchlib import pixel as P
     nets = [netlist.render("isfet_pixel")] + ([P.PEX] if P.PEX.is_file() else [])
     for net in nets:

@@ -1,7 +1,8 @@
 """Issue 17: the recorded design attempts on the pixel's hold drift at 85 C under mismatch.
 
-Each attempt is a change of the schematic netlist of isfet_pixel (the rendered
-build/netlist/isfet_pixel.spice, sizes from spec/sizing.yaml), simulated with the project's own
+Each attempt is a change of the schematic netlist of isfet_pixel as rendered at a git revision
+(`--base REV`: netlist/isfet_pixel.spice.in and spec/sizing.yaml of that commit; default the
+work tree), simulated with the project's own
 benches: the 30 s (and 60 s) hold Monte Carlo of `pixel.drift_mc` at both drift corners and the
 Table IV staircase Monte Carlo of `pixel._staircase_chunk` at tt_mm 85 C, CI form (30 samples,
 seed of spec/corners.yaml). Schematic view only: no attempt is drawn (docs/pixel.md, issue 17).
@@ -22,20 +23,29 @@ The attempts (docs/pixel.md, "Issue 17: hand analysis and attempts"):
   guard_20_cs_x2  guard_20 with Cs doubled
   guard_30_cs_x2  guard_30 with Cs doubled
 
-`python -m axtrode.benchlib.pixel_attempts [name ...]` prints the table rows of docs/pixel.md.
+The attempts were made on the replica design (revision b58dfc1); the guard buffer of
+guard_30_cs_x2 is what landed (with MS4 at L 0.75, the charge-compensating MQ and 2/11 mirror
+units), so on the landed tree only `landed` and `cs_x2` apply:
+
+  python -m axtrode.benchlib.pixel_attempts --base b58dfc1      # the table of docs/pixel.md
+  python -m axtrode.benchlib.pixel_attempts landed              # the landed design, same benches
 """
 from __future__ import annotations
 
+import argparse
 import re
+import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .. import netlist, ngspice, stats
+import yaml
+
+from .. import netlist, ngspice
 from ..corners import by_name, monte_carlo
-from ..paths import BUILD
+from ..paths import BUILD, NETLIST, ROOT, SIZING_FILE
 from . import pixel as px
 
 OUT = BUILD / "attempts"
@@ -97,32 +107,51 @@ def variant(text: str, name: str, where: str = "isfet_pixel netlist") -> str:
     return text
 
 
-def netlist_of(name: str) -> Path:
-    base = netlist.render(px.CELL)
+def base_text(rev: str | None = None) -> tuple[str, str]:
+    """(rendered isfet_pixel netlist text, where) of the work tree, or of git revision `rev`
+    (its template and sizing file rendered the same way)."""
+    if rev is None:
+        base = netlist.render(px.CELL)
+        return base.read_text(), str(base)
+    show = lambda p: subprocess.run(["git", "show", f"{rev}:{p.relative_to(ROOT)}"], cwd=ROOT,
+                                    capture_output=True, text=True)
+    tpl, sz = show(NETLIST / f"{px.CELL}.spice.in"), show(SIZING_FILE)
+    for r, what in ((tpl, "the pixel template"), (sz, "the sizing file")):
+        if r.returncode:
+            raise AttemptError(f"--base {rev}: cannot read {what}: {r.stderr.strip()}")
+    where = f"{rev}:netlist/{px.CELL}.spice.in"
+    return netlist.render_text(tpl.stdout, where, yaml.safe_load(sz.stdout)), where
+
+
+def netlist_of(name: str, rev: str | None = None) -> Path:
+    text, where = base_text(rev)
     OUT.mkdir(parents=True, exist_ok=True)
-    return netlist.publish(OUT / f"isfet_pixel_{name}.spice", variant(base.read_text(), name, str(base)))
+    tag = f"_{rev}" if rev else ""
+    return netlist.publish(OUT / f"isfet_pixel_{name}{tag}.spice", variant(text, name, where))
 
 
 def _drift(args):
-    name, corner, hold = args
+    name, rev, corner, hold = args
     c = by_name(corner)
-    sl, r = px.drift_mc(c, netlist_of(name), monte_carlo()["ci_samples"], monte_carlo()["seed"], hold)
+    sl, r = px.drift_mc(c, netlist_of(name, rev), monte_carlo()["ci_samples"], monte_carlo()["seed"], hold)
     st = px.drift_stats(sl, hold)
     per = st["per_window_mV_per_s"]
     return name, f"drift_{corner}_{hold:.0f}s", st["figure_mV_per_s"], [per[0], per[len(per) // 2], per[-1]], float(np.min(r))
 
 
 def _stair(args):
-    name, corner = args
-    out = px._staircase_chunk(by_name(corner), netlist_of(name), monte_carlo()["ci_samples"], monte_carlo()["seed"])
+    name, rev, corner = args
+    out = px._staircase_chunk(by_name(corner), netlist_of(name, rev), monte_carlo()["ci_samples"], monte_carlo()["seed"])
     return name, {p: float(px.PH_MC_STAT[p][0](np.array(v))) for p, v in out.items()}
 
 
-def run(names, holds=(30.001,), workers=None):
+def run(names, rev=None, holds=(30.001,), workers=None):
     """{attempt: {figure: value}} over the drift corners and the staircase Monte Carlo corner."""
     workers = workers or max(1, ngspice.cores())
-    dj = [(n, c, h) for n in names for c in monte_carlo()["drift_corners"] for h in holds]
-    sj = [(n, c) for n in names for c in px.ph_mc_corners()]
+    for n in names:                  # every variant builds before anything runs
+        netlist_of(n, rev)
+    dj = [(n, rev, c, h) for n in names for c in monte_carlo()["drift_corners"] for h in holds]
+    sj = [(n, rev, c) for n in names for c in px.ph_mc_corners()]
     res = {n: {} for n in names}
     with ProcessPoolExecutor(max_workers=workers) as ex:
         for n, key, fig, per, step in ex.map(_drift, dj):
@@ -134,7 +163,20 @@ def run(names, holds=(30.001,), workers=None):
     return res
 
 
-if __name__ == "__main__":
-    names = sys.argv[1:] or list(ATTEMPTS)
-    for n, r in run(names, holds=(30.001, 60.001)).items():
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m axtrode.benchlib.pixel_attempts")
+    ap.add_argument("names", nargs="*", help=f"attempts (default all): {', '.join(ATTEMPTS)}")
+    ap.add_argument("--base", help="git revision whose pixel netlist the attempts change (default: the work tree)")
+    a = ap.parse_args(argv)
+    try:
+        res = run(a.names or list(ATTEMPTS), a.base, holds=(30.001, 60.001))
+    except AttemptError as e:
+        print(f"pixel_attempts: {e}", file=sys.stderr)
+        return 2
+    for n, r in res.items():
         print(n, {k: (round(v, 3) if isinstance(v, float) else [round(x, 3) for x in v]) for k, v in r.items()})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

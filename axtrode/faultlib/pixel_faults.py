@@ -148,11 +148,11 @@ def _plant(subst, bench, param, corner):
 
 
 def cancel_off(text: str) -> str:
-    """The offset cancellation removed: MS4's gate on vss, so the replica is a diode in hold too
-    and Cs is only a load on mid (the circuit before issue 9's fix, plus Cs)."""
+    """The offset cancellation removed: MS4's gate on vss, so the guard buffer stays in unity gain
+    in hold too and Cs is shorted (vxg = vx = mid): mid sits at fg plus the buffer's own offset."""
     out, k = re.subn(r"(?im)^(XMS4\s+vxg\s+)phi1b(\s)", r"\1vss\2", text)
     if k != 1:
-        raise ValueError("pixel netlist: replica diode switch XMS4 not found")
+        raise ValueError("pixel netlist: the guard's unity-gain switch XMS4 not found")
     return out
 
 
@@ -189,7 +189,7 @@ FAULTS = [
     for kind, gate in DIODE_VARIANTS
 ] + [
     Fault("pixel_offset_cancel_off", "pixel_leakage leakage_drift_mc (Monte Carlo)", _cancel,
-          "XMS4 vxg phi1b vx mid -> XMS4 vxg vss vx mid (replica a diode in hold too: no offset cancellation)"),
+          "XMS4 vxg phi1b vx mid -> XMS4 vxg vss vx mid (guard buffer in unity gain in hold too: no offset cancellation)"),
     Fault("pixel_switch_well_to_vdd", "pixel_leakage leakage_drift", _sw,
           "XMS1 fg phi1b mid mid pfet -> XMS1 fg phi1b mid vdd pfet (extra: drain diode on fg reverse-biased to vdd)"),
 ]
