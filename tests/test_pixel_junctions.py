@@ -49,6 +49,13 @@ def test_junction_totals_per_kind_and_size(views):
         for x in devs:
             if len({x["d"], x["g"], x["s"]}) == 1:      # layout dummies: every terminal on one net
                 continue
+            if x["d"] == x["s"]:
+                # drain and source on one net (MQ, issue 17): Magic gives the drain its column and
+                # the source the whole node's diffusion again (AS = 2 x AD for one finger), so only
+                # the drain side is compared; the source side is the drain's twin as drawn
+                t[x["kind"], x["l"]][0] += x["m"] * 2 * x["ad"]
+                t[x["kind"], x["l"]][1] += x["m"] * 2 * x["pd"]
+                continue
             t[x["kind"], x["l"]][0] += x["m"] * (x["ad"] + x["as"])
             t[x["kind"], x["l"]][1] += x["m"] * (x["pd"] + x["ps"])
         return {k: tuple(round(v, 3) for v in vals) for k, vals in t.items()}

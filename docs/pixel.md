@@ -17,12 +17,14 @@ tests `tests/test_pixel_*.py`.
           │   │  └─ XMN0 100 nA         └─tail 20 nA (XMNT)
           │   └──||── Cc 2x MIM (400 fF) ─────────────── out
           ├──||── Cf 4x MIM 5.815 um (285 fF) ────────── out
-          └─ MS1 (own n-well = mid) ── mid ── MS2 ── out     (phi1b low = reset)
-                                        │└─ MS3 ── vx  (phi1 low = hold)
-                                        └──||── Cs 3x MIM 15.66 um (1.5 pF) ── vxg
- replica MR (pfet 10/5, 100 nA from XMNR): drain vx, gate vxg; MS4 vxg-vx (phi1b low = reset,
- in MS1's n-well) makes it a diode in reset: Cs stores (diode level - fg); in hold MR drives
- mid (through MS3) to the SAMPLED fg level (offset-cancelled copy, issue 9)
+          ├─ MS1 (own n-well = mid) ── mid ── MS2 ── out     (phi1b low = reset)
+          │                             │└─ MS3 ── vx  (phi1 low = hold)
+          │                             └──||── Cs 6x MIM 15.66 um (3.0 pF) ── vxg
+          └─ MG5 (+)  guard buffer: nfet pair MG5/MG6 30/10, pfet loads 3 x 1/16 in series a side,
+                      100 nA tail (XMNR); MG6 (−) gate vxg, output vx. MS4 vxg-vx (phi1b low =
+                      reset, in MS1's n-well) closes it into unity gain in reset: Cs stores its
+                      offset; in hold it drives mid (through MS3) to the SAMPLED fg level.
+                      MQ (nfet 0.42/0.5, gate vxg, drain = source = phi1) takes back MS4's charge.
 ```
 
 * **ISFET MP0** `pfet_g5v0d10v5` W/L 10/5, source and bulk at vdd, gate = pin `fg` (the met5 plate's
@@ -39,33 +41,39 @@ tests `tests/test_pixel_*.py`.
 * **Cf** = 4 identical `cap_mim_m3_1` units (Cf_1..Cf_4, top plate on fg) for a 2x2 common centroid;
   A = Cp/Cf = 1.2598 (target: the paper's ~1.26).
 * **Reset switch**: a T switch of three minimum pfets (0.42/1.0). MS1 (fg side) sits in its own
-  n-well tied to `mid`; in hold MS3 drives `mid` to `vx`, the drain of an identical replica
-  ISFET at the same 100 nA, so MS1 sees Vds ~ 0 and an unbiased drain junction (paper ref.
-  [16]). **Offset-cancelled copy (issue 9):** the replica's gate `vxg` is not tied to its drain
-  but sits on Cs (3 x 15.66 um MIM, 1.5 pF, `vxg` over `mid`). In reset (phi1b low) MS4 closes
-  the replica into a diode while MS1/MS2 hold `mid` at the fg level, so Cs charges to
-  (replica diode level - fg): the ISFET/replica Vt mismatch, the MN0/MNR mirror mismatch and the
-  Vds difference all land on Cs. In hold MS4 opens, MS3 joins `vx` to `mid`, and the replica -
-  still at the mirror's current - regulates its gate back to the diode level by moving `mid`:
-  `mid` = the fg level sampled at the end of reset, to the sampling error (charge injection of
-  MS4 onto 1.5 pF, ~0.1 mV schematic, ~0.6 mV extracted: phi1b couples 0.4 fF to `vxg` in the
-  routing). What is left of the leak is second order: MS4's storage-side junction sees the
-  cancelled error (sigma ~2.6 mV) and charges Cs at g_j e / Cs, so `mid` walks away from fg at
-  ~g_j e / Cs and the fg junction leaks g_j^2 e t / Cs (ratio to the uncancelled leak
-  ~ g_j T / (2 Cs) ~ 0.15 at 85 C). MS4 shares MS1's n-well (`mid`), which sits within the
-  cancelled error of `vxg`. No well floats: `mid` stays driven (by the replica loop, low-Z). pfets because they leak ~100x less than nfets here. MS1's drain is the only diffusion on
-  fg and doubles as the met5 plate's antenna diode. A half-width replica at half current sat 8 mV
-  off (width binning) and would have failed drift at 85 C; the identical replica costs 50 nA more.
-* **Bias**: nfet mirror of unit devices W/L 1/16 (10 nA each) from the `ibias` pin (100 nA
-  reference from the bench): ISFET load 10 units, OTA tail 2, replica 10. Every device has
+  n-well tied to `mid`; in hold MS3 drives `mid` to `vx`, the output of the **guard buffer**, a
+  unity-gain follower of fg, so MS1 sees Vds ~ 0 and an unbiased drain junction (paper ref. [16]).
+  **Guard buffer (issue 17; it replaced issue 9's replica pfet):** an nfet pair MG5 (gate fg) /
+  MG6 (gate `vxg`), W/L 30/10 a side, each drawn as two 15/10 units in an ABBA row with short
+  end dummies; pfet mirror loads of three 1/16 devices in series a side (strong inversion: their
+  share of the offset falls as 1/L_eff whatever W); 100 nA tail (XMNR, five mirror units). Its
+  input is fg itself, a gate and no diffusion, so what it leaves is its own pair's offset
+  (sigma ~1.0 mV), not the ISFET/replica/mirror mismatch the replica carried (2.6 mV).
+  **Offset cancellation (issue 9, kept):** the feedback input `vxg` sits on Cs (six 15.66 um
+  MIM units, 3.0 pF, `vxg` over `mid`, two rows). In reset (phi1b low) MS4 closes the buffer
+  into unity gain while MS1/MS2 hold `mid` at the fg level, so Cs charges to the buffer's
+  offset; in hold MS4 opens, MS3 joins `vx` to `mid`, and the buffer drives `mid` to the fg
+  level sampled at the end of reset. What is left is MS4's storage-side junction: it sees the
+  cancelled offset and lets Cs relax with tau = Cs/g_j ~ 33 s at 85 C, so `mid` - fg grows
+  from ~0 toward the offset as offset x (1 - exp(-t/tau)) (issue 17 below). **MS4's charge:**
+  opening MS4 (0.42/1.0) put +2.2 fC on `vxg`, -0.73 mV on `mid` at the start of every hold
+  at ff 85 C (nominal); MS4 at L 0.75 and MQ, an nfet 0.42/0.5 whose gate is `vxg` and whose
+  drain and source are phi1 (its channel forms as phi1 falls and draws the opposite charge;
+  a gate, not a diffusion, on the storage node) leave -0.002 .. +0.12 mV over ff/fs/tt 85 C,
+  tt 27 C and ss -40 C (nominal, schematic). No well floats: `mid` stays driven (by the guard,
+  low-Z). pfets because they leak ~100x less than nfets here. MS1's drain is the only
+  diffusion on fg and doubles as the met5 plate's antenna diode.
+* **Bias**: nfet mirror of unit devices W/L 2/11 (20 nA each; four to a row, two rings: issue
+  17 freed the room for the guard, the units were 1/16 at 10 nA, three to a row, six rings)
+  from the `ibias` pin (100 nA reference from the bench): ISFET load 5 units, OTA tail 1, guard
+  tail 5. Every device has
   AD/AS/PD/PS, and they are the DRAWN ones (issue 9): `axtrode/sizing/pixel.py:_diff` measures
   the layout generator's diffusion columns (perimeter with gate edges, as Magic extracts and
   BSIM4 perMod=1 expects); `tests/test_pixel_junctions.py` compares them with the extraction.
   MS1's fg-side drain: 0.1197 um^2 / 1.41 um (was 0.2436 / 2.0 from a generic 0.58 um
   diffusion length: the schematic drift was twice the extracted one).
-* Pins: `vdd vss vref ibias phi1 phi1b fg out`. The benches set `vref = vdd - 1.0 V`, which puts the
-  ISFET at the replica diode's Vsd (so `vx` copies fg); on chip this comes from the array's bias
-  block.
+* Pins: `vdd vss vref ibias phi1 phi1b fg out`. The benches set `vref = vdd - 1.0 V` (about the
+  ISFET's own Vsg at 100 nA); on chip this comes from the array's bias block.
 
 ## Benches (all in `axtrode/benchlib/pixel.py`, CI corners in parallel, <= 4 processes)
 
