@@ -392,6 +392,39 @@ class BlockRouter(Router):
     does the same-net filling once all nets are routed, on merged geometry."""
 
     max_pops = None       # give up a connection after this many A* expansions
+    # {net: nets it keeps QUIET_GAP farther from than the spacing rule, on its own layer}: a clock
+    # routed beside a storage node couples its swing onto it (issue 17: 12 um of phi1 beside the
+    # pixel's vxg at 0.2 um put ~1 fF on it, +1 mV on mid at every hold in the extracted view)
+    # Only the wires the router draws are kept apart: a device's own shapes (MQ's gate beside its
+    # phi1 drain) are what they are.
+    quiet: dict = {}
+    QUIET_GAP = 1.0
+
+    def __init__(self, cv, *args, **kw):
+        super().__init__(cv, *args, **kw)
+        self._placed = len(cv.rects)        # shapes before the first route: devices, caps, stacks
+
+    def route(self, net, terminals, axis=None):
+        self._terms = list(terminals)
+        return super().route(net, terminals, axis)
+
+    def _masks(self, net):
+        wire, vias = super()._masks(net)
+        far = self.quiet.get(net, ())
+        if far:
+            for L in self.layers:
+                keep = wire[L].copy()
+                for r in self.cv.rects[self._placed:]:
+                    if r.layer == L and r.net in far:
+                        self._block(wire[L], r.box(), R(f"{L}.s") + self.hw[L] + self.QUIET_GAP)
+                # a terminal of the net keeps the plain spacing around it, so the route can leave it
+                # (the wire that reaches a device beside it is as close as the device's own shapes)
+                near = np.zeros_like(keep)
+                for tl, box in getattr(self, "_terms", ()):
+                    if tl == L:
+                        self._block(near, box, self.hw[L] + self.QUIET_GAP)
+                wire[L] = np.where(near, keep, wire[L])
+        return wire, vias
 
     def _fill_gaps(self, net):
         return None

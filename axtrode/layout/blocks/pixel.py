@@ -227,6 +227,9 @@ def build(name=CELL, sz=None) -> Canvas:
     # ------------------------------------------------ route (li/met1/met2)
     bb = cv.bbox()
     rt = BlockRouter(cv, layers=("li", "met1", "met2"), region=bb, margin=0.3)
+    # the clocks keep away from the guard's storage node (the charge they couple onto vxg at the
+    # phi1 edge lands on mid for the whole hold); vxg is routed before them
+    rt.quiet = {"phi1": {"vxg"}, "phi1b": {"vxg"}}
     order = ["vss", "vdd", "mid", "tail", "gt", "o1", "o2", "la1", "la2", "lb1", "lb2", "vx", "vxg",
              "ibias", "d", "out", "fg", "vref", "phi1", "phi1b"]
     for net in order:
