@@ -83,8 +83,9 @@ Vtc - Cp (358.6 fF design) into `fg`. Sense-phase small-signal analyses get thei
 was tried and fails: the hot switch junction pins fg instead and the OTA rails). The offset-storage
 node `vxg` has no DC path in hold either, so the same decks (op, ac, noise, stability) read a copy
 of the netlist with a 1e19 H inductor `vxg`-`vx` inside the subckt (`sense_netlist`: the node is
-found by connectivity - the replica's gate is a MIM plate - so the extracted names work too): its
-DC point is its reset value. Without it the ff_-40C op did not converge (the bench then read
+found by connectivity, `unity_ties`: a pfet switch from a MIM plate to the drain of the MOS that
+plate gates, so the extracted names work too): its DC point is its reset value, the guard in
+unity gain. Without it the ff_-40C op did not converge (the bench then read
 -2.5 uA of supply current). Transients never get it (it would carry its DC current through the
 hold).
 
@@ -127,7 +128,7 @@ injection, common to both pixels (it is inside the reset level the readout subtr
 | pixel_switch_diode_nfet_gate_out | ... `out out fg vss` | pixel_ph_step ph_retention at ff_85C_3v6 | CAUGHT (49.9 mV lost over a 5 s level, limit 5) |
 | pixel_switch_diode_pfet_gate_fg | ... `pfet` `fg fg out vdd` | pixel_ph_step ph_sensitivity_error at ff_85C_3v6 | CAUGHT (-100 %) |
 | pixel_switch_diode_pfet_gate_out | ... `pfet` `out out fg vdd` | pixel_ph_step ph_retention at ff_85C_3v6 | CAUGHT (41.8 mV; sensitivity -64 %, linearity 24 mV too) |
-| pixel_offset_cancel_off (issue 9) | `XMS4 vxg phi1b vx mid` -> `XMS4 vxg vss vx mid` (the replica stays a diode in hold: no offset cancellation, Cs a plain load) | pixel_leakage leakage_drift_mc (Monte Carlo, 30 samples) | CAUGHT |
+| pixel_offset_cancel_off (issue 9) | `XMS4 vxg phi1b vx mid` -> `XMS4 vxg vss vx mid` (the guard buffer stays in unity gain in hold: no offset cancellation, Cs shorted) | pixel_leakage leakage_drift_mc (Monte Carlo, 30 samples) | CAUGHT (run 2026-12-17, `python -m axtrode.faults --only pixel`: the guard's own offset, uncancelled, fails 1 mV/s where the landed pixel passes) |
 | pixel_switch_well_to_vdd (extra) | `XMS1 fg phi1b mid mid` -> `XMS1 fg phi1b mid vdd` (MS1's drain diode on fg reverse-biased to vdd) | pixel_leakage leakage_drift at ff_85C_3v6 | CAUGHT |
 
 The brief's "switch replaced by a leaky diode-connected device" is planted as written (issue 9):
@@ -276,106 +277,122 @@ All 113 bench figures pass on both views (123 with the sign-off counts).
 
 ## What misses, what is marginal, and why
 
-* **Issue 16: the hold drift over 30 s, and the staircase with mismatch, restored; both miss
-  (`spec/unmet.yaml`, open, issue 17).** The rows had been held over the first 5 s of a hold
-  (`leakage_drift_mc` fitted 10 ms..5 s) and the Table IV staircase without mismatch, while a
-  reaction is read for tens of seconds after one reset (the staircase alone is 30 s). Held now
-  over 30 s as the largest local slope (1 s windows), CI form, 30 samples, seed 20261216,
-  abs(mean) + 3 sigma per window, mV/s:
+* **Issue 17: the hold drift at 85 °C under mismatch, at every instant of a 30 s hold.**
 
-  | view | corner | 0-1 s | 4-5 s | 9-10 s | 19-20 s | 29-30 s (worst) |
-  |---|---|---|---|---|---|---|
-  | schematic | ff_mm 85 C 3.6 V | 0.15 | 0.74 | 1.31 | 2.07 | **2.49** |
-  | schematic | tt_mm 85 C 3.3 V | 0.09 | 0.67 | 1.25 | 2.01 | **2.43** |
-  | extracted | ff_mm 85 C 3.6 V | 0.27 | 0.82 | 1.36 | 2.07 | **2.47** |
-  | extracted | tt_mm 85 C 3.3 V | 0.25 | 0.80 | 1.33 | 2.03 | **2.43** |
+  *Hand analysis.* Which leakage sets the drift, and how fast:
+  - **The fg leak is MS1's fg-side drain junction**, to its n-well on `mid`. The gate is deep
+    off (Vgs = +1 V), so the channel adds nothing (`../shared/notes/sky130-facts.md`, hold-node
+    leakage: 0.095 fA/mV at 85 °C, ~60 % of it the perimeter). It is linear in `mid` - fg, and
+    Cf (285 fF) integrates it: **drift = 0.33 s⁻¹ x (mid - fg)**. So 1 mV/s needs |mid - fg| ≤ 3 mV
+    at every instant, and the staircase's linearity needs far less (below).
+  - **What moves `mid`.** In hold, `mid` = vxg - Vcs. The loop pins vxg (the replica's diode
+    level before; fg + the buffer's offset now), and Cs holds the error E sampled in reset. Cs's
+    only diffusion is MS4's vxg-side drain, in the n-well on `mid`. That junction sees Vcs = E,
+    so Cs relaxes with tau = Cs / g_j (1.5 pF: 16 s; 3.0 pF: 32 s), and
+    **mid - fg = E (1 - exp(-t/tau)) - q exp(-t/tau)**, q being the charge MS4 leaves on vxg.
+  - **E as landed before (replica pfet 10/5).** E was the ISFET/replica/mirror error, sigma
+    2.6 mV, mean -0.4 mV (ISFET 1.74, replica 1.73, MN0 and MNR 0.61 mV each). |mean| + 3 sigma is
+    ~8 mV, 0.85 of it back at 30 s: 2.3 mV/s predicted, 2.49 measured. The drift grows through
+    the hold, as the issue found.
 
-  At `make characterize`'s 200 samples (same seed; the jobs of pixel_leakage, pixel_ph_step and
-  diff_drift at their Monte Carlo corners, 2026-12-17): 2.27 / 2.22 mV/s schematic and 2.35 / 2.30
-  extracted (ff_mm / tt_mm 85 C), 30-36 of the 200 samples over 1 mV/s somewhere in the hold; the
-  staircase 17.2 % / 15.0 mV / 8.9 mV schematic and 16.6 % / 15.7 mV / 9.3 mV extracted.
+  Options, and what each costs:
 
-  The drift grows through the hold (issue 17: the T-switch's middle node walks away from fg, so
-  MS1 sees a growing Vds). Without mismatch the 30 s hold passes everywhere (largest local slope
-  0.11 / 0.14 mV/s at ff 85 C, schematic / extracted; 0.04 / 0.17 at ss 85 C). The staircase
-  over the Monte Carlo at tt_mm 85 C (30 samples): sensitivity error mean +/- 3 sigma edge
-  18.8 % / 17.5 % (schematic / extracted; mean 2.2 / 0.1 %, sigma 5.5 / 5.8 %), linearity
-  mean + 3 sigma 16.6 / 15.9 mV, retention 10.0 / 9.4 mV: the staircase is held only without
-  mismatch, as the issue's independent bench found (16 of 20 samples fail). No limit moved;
-  closing them is issue 17.
+  | option | what it does | cost | verdict |
+  |---|---|---|---|
+  | larger Cs | tau ∝ Cs; at 30 s, 1 - exp(-30/tau) falls from 0.85 (1.5 pF) to 0.6 (3 pF) | MIM under the plate: 3 more 15.66 um units is a second Cs row | taken (with the guard); alone 1.45 mV/s (attempt cs_x2) |
+  | refresh of the replica loop that leaves fg untouched | re-sample Cs during hold | during hold the fg level exists only on fg, which the loop holds as the ISFET's gate voltage at its bias. A refresh reads it through a switch on fg (its charge lands on fg) or through a copy (whose error is E again) | not buildable without touching fg |
+  | matched leakage path that cancels vxg's | a second junction on vxg in a well at vxg + Vcs | the circuit has no node at vxg + Vcs = 2 x fg level - mid; saturated p+/n-well and n+/p-sub leakages differ 20x here (4 vs 82 fA at 85 °C) and track neither corner nor temperature | no |
+  | different bias of MS1's well | the fg junction's bias is fg - (its well) | the well must sit at the fg level. Any other driven node (d, vref, vx) is off by a mismatch or by the ISFET's Vsg - Vsd (tens of mV over corners). A floating well leans on the kit's n-well/p-sub diode (js 4e-18 A/m², unphysical) | no |
+  | **another guard topology: a unity-gain buffer whose input is fg itself** | the error left is the buffer pair's own offset, not the ISFET/replica/mirror error; its input is a gate on fg (no diffusion), and Cs still cancels the offset at the start of a hold | an nfet pair (AVt 11.9 mV·um a pair: 0.69 mV at 300 um² a side) with long pfet loads; the pixel's FEOL had no room, so the mirror units went from 1/16 (10 nA, three to a row) to 2/11 (20 nA, four to a row): six rings to two | **taken** |
+  | chop the guard buffer during hold | swaps the pair each half period; the offset averages out | a clock in hold: a new pin in every parent (front-end, read-out, column) | not done |
 
-* **`ph_linearity_error` is thinnest at fs 85 °C 3.6 V, outside the CI corners: 1.98 mV against
-  2 mV, extracted** (schematic 1.32 mV). Found by the full 45-corner characterization, 2026-12-16.
-  The figure reads the end of each 5 s level, so the hold drift is inside it. The drift is worst hot,
-  with the fast pfet at the high supply. At the four CI corners the worst was 1.63 mV (ff 85 °C).
-  The three staircase rows now also run at fs_85C_3v6 in CI (spec/spec.yaml), so CI holds this
-  corner too. The margin is 0.02 mV. This is the design's thinnest figure. No limit moved.
+  *The staircase rows' bound.* The staircase reads each 5 s level at its end, in the order
+  7 → 5 → 6 → 7 → 8 → 9. A drift r (mV/s) adds r·t to the level read at t. The pH 7 level, read
+  at 5 s, sits 15 s off the line that the other five make. The least-squares residual is about
+  12.5 r, so **linearity 2 mV needs r ≤ 0.16 mV/s** (|mean| + 3 sigma), i.e.
+  |mid - fg| ≤ ~0.5 mV (3 sigma) through the first 20 s. The slope moves by r x 5 s per pH, so
+  **sensitivity ±3 % (1.6 mV/pH) needs r ≤ 0.32 mV/s**.
+  - Reaching either by offset: an nfet pair of sigma 0.17 mV needs (11.9/0.17)² ≈ 4900 um² a side
+    (Pelgrom), more than the pixel's 4200 um².
+  - Reaching either by tau: with the guard's E (~3.4 mV), 1 - exp(-20/tau) ≤ 0.15 needs
+    tau ≥ 125 s, i.e. Cs ≈ 12 pF, four times the MIM the plate covers.
+  - At 27 °C the junctions leak ~1000x less and the staircase passes.
+  - So sensitivity and linearity over the Monte Carlo at 85 °C are **out of reach** for a pixel
+    of this area with this switch. They stay on the unmet list, `out_of_reach`, with their
+    best figures. Retention needs r × 5 s ≤ 5 mV (r ≤ 1 mV/s), which the drift row already asks
+    for, and it now passes.
 
-* **`leakage_drift_mc` passes since the offset-cancelled replica (issue 9, deliverable 2).** The
-  hold leakage is MS1's fg-side drain junction, biased by fg - mid. Before, `mid` was the replica
-  diode's level, off fg by the pair's error e; the junction current is linear in e, so the drift
-  was symmetric about ~0 with a sigma set by sigma(e).
+  *Attempts* (schematic, CI form: 30 samples, seed 20261216; drift = the row's statistic,
+  largest per-window |mean| + 3 sigma with 1 s windows; staircase at tt_mm 85 °C). Command:
+  `python -m axtrode.benchlib.pixel_attempts --base b58dfc1`. Each attempt changes the replica
+  design of b58dfc1; run 2026-12-17, and again at commit 6e12c3a with the same figures to the last digit.
 
-  *Where e came from* (`build/exp`-style sensitivity run, ff 85 C, 1 mV series gate source per
-  device, times its Pelgrom sigma from the kit's AVt): ISFET 1.74 mV, replica 1.73 mV, MN0
-  0.61 mV, MNR 0.61 mV (sensitivity 0.92 = gm_n/gm_p), OTA pair and loads <= 0.01 mV each
-  (the ISFET's Vds barely moves its Vsg), switches 0: sigma(e) = 2.60 mV, 90 % of the variance
-  in the ISFET/replica pair. Nominal e = -0.41 mV (Vds 1.0 V vs the diode's Vsg).
+  | attempt | drift ff_mm 85 °C 30 s / 60 s | drift tt_mm 85 °C 30 s / 60 s | sensitivity % | linearity mV | retention mV |
+  |---|---|---|---|---|---|
+  | replica as landed (b58dfc1) | 2.49 / 2.91 | 2.43 / 2.85 | 18.8 | 16.6 | 10.0 |
+  | 1. cs_x2: Cs 3 pF | 1.45 / 2.05 | 1.43 / 2.00 | -10.3 | 9.4 | 6.3 |
+  | 2a. guard_20: guard 20/10, Cs 1.5 pF | 1.24 / 1.35 | 1.22 / 1.36 | 10.2 | 11.4 | 5.0 |
+  | 2b. guard_30: guard 30/10, Cs 1.5 pF | 1.11 / 1.20 | 1.10 / 1.21 | 9.3 | 10.7 | 4.6 |
+  | 3a. guard_20_cs_x2 | 0.88 / 1.13 | 0.86 / 1.13 | 6.6 | 7.1 | 3.7 |
+  | 3b. guard_30_cs_x2 | 0.79 / 1.01 | 0.77 / 1.00 | 6.0 | 6.6 | 3.4 |
+  | 4. **landed**: guard 30/10 (loads 3 x 1/16), Cs 3 pF, MS4 L 0.75 + MQ, mirror 2/11 | 0.74 / 1.04 | 0.73 / 1.04 | 5.2 | 4.1 | 2.8 |
 
-  *Directions weighed* (schematic, ff_mm 85 C, 30 samples, statistic abs(mean) + 3 sigma, mV/s):
+  In attempts 2 and 3, the first second's drift was 0.53 / 0.27 mV/s (Cs 1.5 / 3 pF): MS4's
+  charge left -1.4 / -0.7 mV on `mid` in every sample. MQ and MS4 at L 0.75 (attempt 4) take it
+  to 0.04 mV/s.
 
-  | direction | result | verdict |
-  |---|---|---|
-  | as landed (before) | 2.89 (200 samples: 2.96) | FAIL |
-  | ISFET + replica 4x area (20/10), previous session | 1.79 | the pair term only halves; mirror (0.86 mV) stays; 10x on all four would not fit 60 x 70 and 10x ISFET gate = 1.5 pF on fg |
-  | larger Cp and Cf at the same ratio | drift ~ 1/Cf | Cp is the 54 um plate: 3x needs a 3x plate |
-  | less fg-side junction | MS1's fg diffusion is already the minimum contacted one (0.42 x 0.285 um); the perimeter term is 60 % of it | < 1.3x |
-  | mid held on a cap, no driver (previous session) | -11 mV/s every pixel | MS2's reverse junction charges it; and the floating n-well of MS1 would lean on the kit's nwell-psub diode (js 4e-18 A/m^2, unphysical) |
-  | **offset-cancelled replica, Cs 1 pF (MS4 L 0.5 / 1.0)** | 0.85 / 0.73 | passes, thin |
-  | **same, Cs 1.5 pF** (landed) | 0.51 | passes, 2x margin |
-  | same, Cs 2 pF | 0.39 | 4 units of 15.6 um do not fit beside the fg riser |
+  *The landed design, CI form (make test), both views* (`leakage_drift_mc`, per-window
+  |mean| + 3 sigma, mV/s):
 
-  The residual falls as 1/Cs (sigma 0.225 / 0.158 / 0.122 mV/s at 1 / 1.5 / 2 pF): it is the
-  second-order leak of the storage node (MS4's vxg-side junction, biased by the cancelled e,
-  charges Cs and walks `mid` off fg at g_j e / Cs). Mismatch no longer enters first-order.
-  At 65 C the drift is ~40x smaller than before.
-
-  Hold drift distribution, fixed seed 20261216, 5 s hold, fit 10 ms..5 s, mV/s (`python -m
-  axtrode.benchlib.pixel drift 200 [netlist]`; "before" = the previous session's 200-sample
-  run of the landed netlist, the same bench and seed; CI = the 30-sample `leakage_drift_mc` rows):
-
-  | netlist | corner | samples | mean | sigma | max abs | over 1 mV/s | abs(mean) + 3 sigma |
+  | view | corner | 0-1 s | 4-5 s | 9-10 s | 19-20 s | 29-30 s (worst) | worst window: mean / sigma |
   |---|---|---|---|---|---|---|---|
-  | before (landed replica diode), schematic | ff_mm 85 C 3.6 V | 200 | 0.205 | 0.918 | 2.567 | 59 | 2.96 |
-  | before, schematic | tt_mm 85 C 3.3 V | 200 | 0.157 | 0.915 | 2.509 | 62 | 2.90 |
-  | before, schematic | ff_mm 65 C 3.6 V | 200 | 0.021 | 0.117 | 0.321 | 0 | 0.37 |
-  | before, schematic | tt_mm 65 C 3.3 V | 200 | 0.015 | 0.117 | 0.315 | 0 | 0.37 |
-  | before, extracted (CI) | ff_mm / tt_mm 85 C | 30 | | | | | 2.06 / 2.01 |
-  | **after (offset-cancelled), schematic** | ff_mm 85 C 3.6 V | 200 | 0.014 | 0.136 | 0.384 | 0 | **0.42** |
-  | after, schematic | tt_mm 85 C 3.3 V | 200 | 0.005 | 0.120 | 0.355 | 0 | **0.37** |
-  | after, schematic | ff_mm 65 C 3.6 V | 200 | -0.003 | 0.004 | 0.014 | 0 | 0.01 |
-  | after, schematic | tt_mm 65 C 3.3 V | 200 | -0.001 | 0.003 | 0.010 | 0 | 0.01 |
-  | after, schematic (CI) | ff_mm / tt_mm 85 C | 30 | 0.048 / 0.035 | 0.134 / 0.116 | 0.375 / 0.299 | 0 | 0.45 / 0.38 |
-  | after, extracted (CI) | ff_mm / tt_mm 85 C | 30 | 0.125 / 0.139 | 0.141 / 0.129 | 0.429 / 0.419 | 0 | 0.55 / 0.53 |
+  | schematic | mc_ff_85C_3v6 | 0.04 | 0.17 | 0.32 | 0.56 | **0.74** | 0.11 / 0.21 |
+  | schematic | mc_tt_85C_3v3 | 0.03 | 0.16 | 0.31 | 0.55 | **0.73** | 0.12 / 0.21 |
+  | extracted | mc_ff_85C_3v6 | 0.10 | 0.22 | 0.36 | 0.58 | **0.75** | 0.11 / 0.21 |
+  | extracted | mc_tt_85C_3v3 | 0.07 | 0.19 | 0.33 | 0.56 | **0.73** | 0.11 / 0.21 |
 
-  The extracted view is ~20 % worse than the schematic (0.55 / 0.53 vs 0.45 / 0.38 in CI), as a
-  mean (0.13 vs 0.04 mV/s), not a sigma: its sampling error is ~0.6 mV (the phi1b wire couples 0.4 fF onto `vxg`, and fg's own injection
-  kick reaches `vxg` through the 61 fF the Cs top plate has under the fg plate), against ~0.1 mV
-  in the schematic; it shows as a mean. A shielded vxg route would recover most of it.
+  Run 2026-12-17 in the work tree at commit 03acb70's sources (`python -m axtrode.bench --view
+  schematic|extracted`, `python -m axtrode.check`), and again by `bash .ci/run` (README). Both
+  drift corners now pass on both views: margin 0.25 mV/s. The staircase over the same Monte Carlo
+  (tt_mm 85 °C):
+  - sensitivity 5.25 % / -4.64 % (schematic / extracted) against ±3 %;
+  - linearity 4.13 / 4.46 mV against 2 mV;
+  - retention 2.79 / 3.00 mV against 5 mV, which passes.
+  Without mismatch, every staircase row passes at every CI corner.
+  The read-out's differential drift (`isfet_diff` `leakage_drift_mc`) went from 3.83 to
+  0.85 mV/s (worst, extracted). The column's unselected-row drift (`unselected_drift`,
+  extracted ff 85 °C) went from 0.443 to 0.119 mV/s.
 
-  *Cost*: 1.5 pF of MIM under the plate (3 x 15.66 um between the Cf row and the Cc row, met4 top
-  plate on `vxg` shielding the `mid` bottom plate from fg), one minimum pfet (MS4) in MS1's n-well;
-  no new pin, no extra current. The reset loop sees Cs through the switches: reset phase margin
-  70 -> 59 deg (schematic), 56 deg (extracted); reset settling 4.2 -> 6.1 us (limit 100). fg-vxg
-  61 fF and fg-mid 3 fF add to fg's grounded capacitance only (both nodes are held in hold).
+  *What it cost.*
+  - **Sense-phase margin.** MG5's gate on fg adds to the capacitance that divides the ISFET stage
+    (eq. 4): the sense-phase margin fell from 54.4° to 46.3° (extracted, ff -40 °C 3.6 V). Over
+    5 processes x -40/27 °C x 3.0/3.6 V (extracted, 2026-12-17) the least is 45.8° (sf -40 °C
+    3.6 V), against the limit of 45°. This is now the pixel's thinnest figure.
+  - **Reset-phase margin** rose (55.4° to 58.9°).
+  - **Guard current.** 100 nA, in place of the replica's 100 nA: quiescent current unchanged, 222 nA.
+  - **Bias current.** The mirror units are now 2/11 at 20 nA (four to a row). The bias current's
+    Monte Carlo edge rose from 106.4 to 108.2 nA (schematic; limit 110).
+  - **Supply rejection with mismatch.** `isfet_diff` `psrr_10khz_mc` (already failing, issue 22)
+    fell from 17.1 to 14.4 dB. This was not investigated; the guard's pfet loads tie `mid` to vdd.
 
-  *Extraction (changed with this work)*: the pixel's PEX is C-only now (`PEX_NETS` in
-  `axtrode/signoff/flow.py`; the front-end's is unchanged). With extresist R on fg (1-840 Ohm
-  between 15 sub-nodes, RC ~ 1e-13 s) the extracted 27 C hold "drifted" +3.8, +6.3, +0.8 or
-  -3.5 mV/s depending only on the time step (C-only: -0.002 mV/s, as the schematic), the pH
-  staircase read +52 % sensitivity, and with R on out the 30-pixel MC hold could not take its
-  first time step. main's own current PEX (old circuit, with R) fails the nominal and MC holds
-  at ff_85C the same way ("timestep too small" at t < 1 us), so that was already broken there.
+  The 60 s hold is plotted in the datasheet against hold time (`ds_pixel_hold_mc.png`, the
+  info bench `hold_drift_mc_60s`). The drift still grows with time. At 60 s it reaches
+  1.04 mV/s, just over the limit: the issue's aim of 60 s at 85 °C is not met.
+  At 65 °C (10 minutes, the aim for an isothermal LAMP reaction) it was not run.
+
+* **`ph_linearity_error` without mismatch is thinnest hot, extracted: 1.17 mV at fs 85 °C 3.6 V, 1.10 mV at ff 85 °C (limit 2).**
+  The figure reads the end of each 5 s level, so the nominal hold drift is inside it (the
+  extracted view's `mid` starts -0.17 mV off fg at ff 85 °C, schematic +0.03 mV).
+  Before issue 17 it was 1.63 mV at ff 85 °C and 1.98 mV at fs 85 °C (extracted). The first
+  extracted run of the guard read +1.0 mV at the hold start and 2.10 mV linearity at ff 85 °C:
+  the router had laid phi1 beside vxg for 12 um (1.86 fF). The pixel's router now keeps phi1 and
+  phi1b 1 um from vxg on their own layer (`BlockRouter.quiet`); phi1-vxg is 0.36 fF, phi1b-vxg 0.09 fF.
+
+* **Issue 9's replica (history).** The guard replaced a replica pfet (10/5, 100 nA) whose gate sat
+  on Cs; it cancelled the ISFET/replica/mirror error e (sigma 2.6 mV) at the start of a hold,
+  and the first 5 s passed (0.42 mV/s at 200 samples), but e came back with Cs/g_j (the
+  figures of issue 16: 2.49 mV/s at 30 s). Its analysis and 200-sample tables are in this file's
+  history (git log -p docs/pixel.md, before issue 17).
 
 * **Pixel bias MC** 105.7-106.4 nA at the +3 sigma edge (limit 110): mirror mismatch plus a
   +1.3 % systematic from the diode's lower Vds; 3.6 nA margin.
