@@ -56,8 +56,8 @@ pixel:
   cf_units: 4
   cf_fF: 284.65
   cc_unit_side: 9.85
-  cc_units: 3
-  cc_fF: 600.0
+  cc_units: 2
+  cc_fF: 400.0
   cs_unit_side: 15.66
   cs_units: 6
   cs_fF: 2999.473
@@ -70,9 +70,7 @@ pixel:
     XCf_4 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815'
   cc_lines: 'XCc_1 d out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-    XCc_2 d out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-
-    XCc_3 d out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85'
+    XCc_2 d out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85'
   cs_lines: 'XCs_1 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
     XCs_2 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

@@ -24,11 +24,8 @@ PASS_D = 0.54
 PASS_EPS = 7.5
 GAIN_TARGET = 1.26         # paper's measured mean ~1.26-1.28
 CF_UNITS = 4               # common-centroid 2x2 of Cf units (+ dummies in layout)
-# Miller cap out -> ISFET drain. Issue 17: 400 -> 600 fF: the guard's MG5 gate on fg deepens the
-# sense phase's division of the ISFET stage (eq. 4); with 400 fF the extracted sense-phase margin
-# fell to 45.8 deg (sf -40 C 3.6 V) against 45
-CC_TARGET_FF = 600.0
-CC_UNITS = 3
+CC_TARGET_FF = 400.0       # Miller cap out -> ISFET drain
+CC_UNITS = 2
 # offset-cancelled drive of `mid` (issues 9, 17): a unity-gain guard buffer whose input is fg
 # itself (nfet pair MG5 gate fg / MG6 gate vxg, long pfet mirror loads) drives mid in hold; its
 # own offset is sampled on Cs (vxg -> mid) in reset, when MS4 closes it into unity gain while mid

@@ -5,7 +5,7 @@ devices follow netlist/isfet_pixel.spice.in. Floorplan (x right, y up, um):
   bottom   nfet current mirror (MNB/MN0/MNT/MNR, one-finger units interleaved, four to a row)
            in two stacked p+ rings; Cf row (D A A A A D, fg over out) on met3/met4 above its
            lower edge, outside the met5 plate, so no out metal faces the plate there; the Cc
-           row (A A A, d over out) above it, over the mirror (no fg device under its out plate)
+           row (D A A D, d over out) above it, over the mirror (no fg device under its out plate)
   middle   the guard buffer's pfet loads (MGLa*/MGLb*, three in series a side) in one n+ ring,
            then its nfet pair MG5/MG6 (ABBA, a short dummy at each row end) in a p+ ring; the
            two Cs rows (vxg over mid) above the Cc row, over the guard
@@ -159,7 +159,7 @@ def build(name=CELL, sz=None) -> Canvas:
     # ------------------------------------------------ caps
     cf_side, cc_side, cs_side = s["cf_unit_side"], s["cc_unit_side"], s["cs_unit_side"]
     cf_pat = "D" + "A" * int(s["cf_units"]) + "D"
-    cc_pat = "A" * int(s["cc_units"])      # compensation: its value, not a ratio, matters (no dummies)
+    cc_pat = "D" + "A" * int(s["cc_units"]) + "D"
     gap = R("plan.cap.gap")
     ext = snap(R("capm.met3.s") + 2 * R("via2.w") + R("met3.via2.enc"))
     o3 = R("capm.othermet3.s")

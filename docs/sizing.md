@@ -46,9 +46,9 @@ Quiescent from vdd ~ 220 nA (limit 400 nA; ibias is supplied by the reference, e
 `vref` is set by the benches at vdd - 1.0 V (about the ISFET's own Vsg at 100 nA).
 
 **Stability (eq. 3/4).** OTA gm1 = 0.2 uS, G_L1 = 0.419 nS; ISFET gm2 = 1.8 uS,
-A2 = 178. Cc = 3 x 9.85 um MIM = 600.0 fF. Unity-gain 5.31e+04 Hz; reset:
-p2 = 5.78e+05 Hz, RHP zero 4.78e+05 Hz -> PM ~ 78 deg; sense ((Cf+Cp)/Cf = 2.49):
-p2 = 5.01e+05 Hz, zero 1.92e+05 Hz -> PM ~ 68 deg (Rc = 0; estimates with guessed
+A2 = 178. Cc = 2 x 9.85 um MIM = 400.0 fF. Unity-gain 7.97e+04 Hz; reset:
+p2 = 5.65e+05 Hz, RHP zero 7.17e+05 Hz -> PM ~ 76 deg; sense ((Cf+Cp)/Cf = 2.49):
+p2 = 4.91e+05 Hz, zero 2.88e+05 Hz -> PM ~ 65 deg (Rc = 0; estimates with guessed
 node parasitics 20-30 fF -- the stability bench is the authority).
 
 **Leakage (eq. 7-9).** Budget 1 mV/s x Cf = 285 aA. Switch MS1 W/L 0.42/1.0, AD = 0.1197 um^2,
@@ -139,8 +139,8 @@ Smallest 0.676 MOhm: 1.4x the requirement.
 | isfet_pixel | output_noise | 0.005023 | mVrms | ..1 | 1 mVrms, 2 mHz - 3.5 Hz | +0.995 | eq. 5 with ISFET flicker (ngspice .noise) |
 | isfet_pixel | pixel_bias_current | 100 | nA | 90..110 | 100 nA | +10 | 1:1 mirror of ibias |
 | isfet_pixel | pixel_quiescent_current | 220 | nA | ..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | +180 | ISFET + OTA tail + guard buffer tail |
-| isfet_pixel | reset_phase_margin | 78.41 | deg | 45.. | (added: loop stability in reset (paper eq. 3-4)) | +33.4 | eq. 4, Cf -> inf (switch closed) |
-| isfet_pixel | sense_phase_margin | 68.49 | deg | 45.. | (added: loop stability in sense (paper eq. 3-4)) | +23.5 | eq. 4 |
+| isfet_pixel | reset_phase_margin | 75.64 | deg | 45.. | (added: loop stability in reset (paper eq. 3-4)) | +30.6 | eq. 4, Cf -> inf (switch closed) |
+| isfet_pixel | sense_phase_margin | 65.32 | deg | 45.. | (added: loop stability in sense (paper eq. 3-4)) | +20.3 | eq. 4 |
 | isfet_pixel | reset_level_difference_3sigma | 7.2 | mV | ..20 | (added: two-pixel reset level with device mismatch) | +12.8 | Pelgrom, ISFET pair |
 | classab_buffer | offset_3sigma | 1.475 | mV | ..2 | buffer 3-sigma offset 2 mV | +0.525 | Pelgrom, pair + mirrors referred by gm ratio, worst CM edge |
 | classab_buffer | buffer_quiescent_current | 1.25 | uA | ..1.5 | (added: budget split of brief row 2: buffer share) | +0.25 | sum of ibias units + OUT_RATIO x I_u |
