@@ -155,3 +155,16 @@ def test_hold_figures_worst_row_and_a_stuck_pixel_is_unmeasured():
     w["v(x1.xw.pix2)"] = np.full_like(t, 3.55)
     val, det, err = cb.hold_figures(t, w, seg)
     assert val is None and "not tracking" in err and 2 in det["step_response_mV"]
+
+
+def test_a_failed_column_bench_is_recorded_as_the_column_s():
+    """A simulator failure in a column bench gives value-None records of isfet_column, never of
+    another block (issue 17's run: a failed extracted hold was filed under isfet_pixel)."""
+    from axtrode.benchlib import column as C
+    from axtrode.benchlib import pixel as px
+
+    def boom():
+        raise RuntimeError("Timestep too small")
+    recs = px._safe(boom, C.H_PARAMS, "extracted", "ff_85C_3v6", C.BLOCK)
+    assert [(r["block"], r["parameter"], r["value"]) for r in recs] == [("isfet_column", "unselected_drift", None)]
+    assert "Timestep too small" in recs[0]["error"]

@@ -312,7 +312,7 @@ def _scan(c: Corner, net: Path, view: str, png: bool = False):
         if png:
             plot_scan(t, w, seg, c)
         return [results.record(BLOCK, p, view, c.name, vals[p], u, **det) for p, u in S_PARAMS]
-    return px._safe(go, S_PARAMS, view, c.name)
+    return px._safe(go, S_PARAMS, view, c.name, BLOCK)
 
 
 def plot_scan(t, w, seg, c, out: Path = DOCS / "img" / "column_scan.png"):
@@ -496,7 +496,7 @@ def _hold(c: Corner, net: Path, view: str):
         t, w, seg = run_hold(c, net)
         val, det, err = hold_figures(t, w, seg)
         return [results.record(BLOCK, "unselected_drift", view, c.name, val, "mV/s", error=err, **det)]
-    return px._safe(go, H_PARAMS, view, c.name)
+    return px._safe(go, H_PARAMS, view, c.name, BLOCK)
 
 
 # ---------------------------------------------------------------- power-up
@@ -544,7 +544,7 @@ def _powerup(c: Corner, net: Path, view: str):
                                error=(f"rows selected after power-up, by address: {wrong} (must be the addressed row)"
                                       if wrong else None), **det),
                 results.record(BLOCK, "powerup_overlap", view, c.name, max(ov for _, ov in runs.values()), "count", **det)]
-    return px._safe(go, U_PARAMS, view, c.name)
+    return px._safe(go, U_PARAMS, view, c.name, BLOCK)
 
 
 # ---------------------------------------------------------------- entry points

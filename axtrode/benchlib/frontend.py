@@ -104,7 +104,7 @@ def _quiescent(c: Corner, net: Path, view: str):
                                error=None if v is not None else "op failed: no supply current",
                                pixel_out_V=ngspice.get(m, "vpo"), out_V=ngspice.get(m, "vo"),
                                note="vdd current of pixel (sense phase) + buffer, column load; references excluded")]
-    return px._safe(go, Q_PARAMS, view, c.name)
+    return px._safe(go, Q_PARAMS, view, c.name, BLOCK)
 
 
 # ---------------------------------------------------------------- tone gain at the buffer output
@@ -128,7 +128,7 @@ def _gain(c: Corner, net: Path, view: str):
         return [results.record(BLOCK, "gain_error", view, c.name, 100 * (g / gd - 1), "%",
                                gain=g, gain_design=gd, pixel_gain=ap / ai, buffer_gain=ao / ap,
                                out_amplitude_mV=ao * 1e3, tone_amplitude_mV=ai * 1e3, load="max_load")]
-    return px._safe(go, G_PARAMS, view, c.name)
+    return px._safe(go, G_PARAMS, view, c.name, BLOCK)
 
 
 # ---------------------------------------------------------------- pH steps at the buffer output
@@ -151,7 +151,7 @@ def _ph(c: Corner, net: Path, view: str):
         det["load"] = "max_load"
         return [results.record(BLOCK, "ph_sensitivity_error", view, c.name, err, "%", **det),
                 results.record(BLOCK, "ph_linearity_error", view, c.name, lin, "mV", **det)]
-    return px._safe(go, P_PARAMS, view, c.name)
+    return px._safe(go, P_PARAMS, view, c.name, BLOCK)
 
 
 # ---------------------------------------------------------------- extracted Cf

@@ -242,12 +242,15 @@ def run_corners(fn, corners, *args, workers: int | None = None):
         return sum((f.result() for f in futs), [])
 
 
-def _safe(fn, params, view, corner_name):
-    """Run fn(); on a simulator failure return value-None records for every (param, unit)."""
+def _safe(fn, params, view, corner_name, block=BLOCK):
+    """Run fn(); on a simulator failure return value-None records of `block` for every (param,
+    unit). The column and front-end benches pass their own block: a failed column hold was
+    recorded as isfet_pixel's, a row the spec does not have (found in issue 17's runs)."""
     try:
         return fn()
     except Exception as e:  # non-convergence, missing measurement, tool error: FAIL, never pass
-        return [_none(p, view, corner_name, u, f"{type(e).__name__}: {e}") for p, u in params]
+        return [results.record(block, p, view, corner_name, None, u, error=f"{type(e).__name__}: {e}")
+                for p, u in params]
 
 
 def _wr(path: Path) -> np.ndarray:
