@@ -211,7 +211,7 @@ Parasitic netlist `build/pex/isfet_column.spice` (coupling and ground C everywhe
 | scan_read_error (mV) | 0.0014 | 0.0108 | 0.0016 | 0.0163 | <= 1 |
 | scan_step_error (%) | -1.780 | -1.775 | -1.773 | -1.773 | +-3 |
 | crosstalk (mV) | 0.324 | 0.321 | 0.324 | 0.319 | <= 0.5 |
-| unselected_drift (mV/s), `column_hold` (2026-12-17) | 0.0039 | 0.347 | 0.0032 | 0.443 | <= 1 |
+| unselected_drift (mV/s), `column_hold` (2026-12-17, after issue 17's guard buffer; was 0.0039 / 0.347 / 0.0032 / 0.443) | 0.0063 | 0.109 | 0.0054 | 0.119 | <= 1 |
 | row_switch_injection (mV) | 0.0004 | 0.0007 | 0.0001 | 0.0004 | <= 1 |
 | select_overlap_time (us) | 0.0048 | 0.0027 | 0.0020 | 0.0049 | <= 0.01 |
 | pixels_quiescent_current (uA) | 1.782 | 1.778 | 1.787 | 1.787 | <= 3.2 |

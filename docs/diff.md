@@ -220,13 +220,13 @@ eased limit: the row holds the 40 dB of `psrr_10khz`, fails at ~17 dB, and is on
   difference, so the same at every process corner). Cp is a bench element equal in both
   branches: a passivation-capacitance mismatch between the two plates would add to this
   directly (1 % → 40 dB) and is not modelled.
-* **Drift (issue 16: held over 30 s, largest local slope in 1 s windows):** the pixel's drift grows
-  through a hold at 85 °C (docs/pixel.md), and two independent pixels' drifts subtract, σ√2 of one
-  pixel's: abs(mean) + 3σ of the differential local slope reaches 3.83 / 3.81 mV/s (schematic,
-  ff_mm / tt_mm 85 °C) and 3.44 / 3.42 mV/s (extracted) in the last second of the 30 s hold, from
-  0.16–0.26 in the first (200 pairs, `make characterize`'s form: 3.24 / 3.21 schematic, 3.16 / 3.15
-  extracted). Over the first 5 s alone (the row before issue 16) it passed. On the unmet
-  list (open, issue 17: the pixel's fix carries over).
+* **Drift (issue 16: held over 30 s, largest local slope in 1 s windows):** two independent
+  pixels' drifts subtract, σ√2 of one pixel's. Before issue 17 the pixel's drift grew through a
+  hold at 85 °C, and abs(mean) + 3σ of the differential local slope reached 3.83 / 3.81 mV/s
+  (schematic, ff_mm / tt_mm 85 °C) in the last second of the 30 s hold. With issue 17's guard
+  buffer (docs/pixel.md) it is 0.846 / 0.833 mV/s schematic and 0.853 / 0.840 mV/s extracted,
+  in the last second (the pixel's own is 0.74; the two pixels' means cancel in the difference,
+  their σ adds). It passes; `make test`, 2026-12-17.
 * **Quiescent:** 2.46 – 2.55 µA for both paths (the brief's 2 µA is for one pixel + buffer).
 * **Stability:** the ~45 kHz limit cycle of pixel + buffer at max load that this read-out found
   first is gone with main's isolation pfet: the peak-to-peak over every read window

@@ -140,89 +140,90 @@ well-bias fault stays as an extra for the drift rows.
 
 ## Measured figures
 
-Run 2026-12-16 08:35-10:20 UTC on branch `pixdrift` after the offset-cancelled replica (`taskset -c 0,1
-python -m axtrode.bench --block isfet_pixel --view schematic|extracted`, then `python -m axtrode.check
---block isfet_pixel`); table generated from `build/summary.json` by `python -m axtrode.benchlib.pixel`.
-The extracted view is the C-only `build/pex/isfet_pixel.spice` of this layout (see "Extraction" below).
-Margin = distance to the nearest limit. MC statistics: gain and bias current mean +/- 3 sigma, the
-edge farther from the target; reset level 3 sigma; hold drift abs(mean) + 3 sigma (30 samples in
-CI; the 200-sample figures are in "What misses" below: 0.42 / 0.37 mV/s schematic).
-All 113 bench figures pass on both views (123 with the sign-off counts).
+Run 2026-12-17 13:40-14:28 UTC in the work tree at commit c9be84a (issue 17's landed design:
+`python -m axtrode.sizing`, `python -m axtrode.layout`, `python -m axtrode.signoff`,
+`python -m axtrode.bench --view schematic|extracted`, `python -m axtrode.check`); table generated
+from `build/summary.json` by `python -m axtrode.benchlib.pixel`. The extracted view is the C-only
+`build/pex/isfet_pixel.spice` of this layout. Margin = distance to the nearest limit. MC
+statistics: gain and bias current mean +/- 3 sigma, the edge farther from the target; reset
+level 3 sigma; hold drift per-window abs(mean) + 3 sigma, the largest (30 samples in CI). Every
+figure passes on both views but the staircase's sensitivity and linearity over the Monte Carlo
+(out of reach, "Issue 17" below).
 
 | parameter | view | corner | measured | unit | limit | brief | margin | result |
 |---|---|---|---|---|---|---|---|---|
-| pixel_bias_current | schematic | tt_27C_3v3 | 101.3 | nA | 90..110 | 100 nA | 8.686 | PASS |
-| pixel_bias_current | schematic | ss_85C_3v0 | 101.1 | nA | 90..110 | 100 nA | 8.92 | PASS |
-| pixel_bias_current | schematic | ff_-40C_3v6 | 101.7 | nA | 90..110 | 100 nA | 8.327 | PASS |
-| pixel_bias_current | schematic | ff_85C_3v6 | 101.6 | nA | 90..110 | 100 nA | 8.429 | PASS |
-| pixel_bias_current | schematic | mc_tt_27C_3v3 | 106.4 | nA | 90..110 | 100 nA | 3.567 | PASS |
-| pixel_bias_current | extracted | tt_27C_3v3 | 101.3 | nA | 90..110 | 100 nA | 8.686 | PASS |
-| pixel_bias_current | extracted | ss_85C_3v0 | 101.1 | nA | 90..110 | 100 nA | 8.92 | PASS |
-| pixel_bias_current | extracted | ff_-40C_3v6 | 101.7 | nA | 90..110 | 100 nA | 8.327 | PASS |
-| pixel_bias_current | extracted | ff_85C_3v6 | 101.6 | nA | 90..110 | 100 nA | 8.429 | PASS |
-| pixel_bias_current | extracted | mc_tt_27C_3v3 | 105.7 | nA | 90..110 | 100 nA | 4.287 | PASS |
-| gain_error | schematic | tt_27C_3v3 | -0.006551 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
-| gain_error | schematic | ss_85C_3v0 | -0.007064 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
-| gain_error | schematic | ff_-40C_3v6 | -0.006059 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.994 | PASS |
-| gain_error | schematic | ff_85C_3v6 | -0.007068 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
-| gain_error | schematic | mc_tt_27C_3v3 | -0.141 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.859 | PASS |
-| gain_error | extracted | tt_27C_3v3 | -1.577 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.423 | PASS |
-| gain_error | extracted | ss_85C_3v0 | -1.581 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.419 | PASS |
-| gain_error | extracted | ff_-40C_3v6 | -1.572 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.428 | PASS |
-| gain_error | extracted | ff_85C_3v6 | -1.579 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.421 | PASS |
-| gain_error | extracted | mc_tt_27C_3v3 | -1.689 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.311 | PASS |
-| output_noise | schematic | tt_27C_3v3 | 0.01276 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9872 | PASS |
-| output_noise | schematic | ss_85C_3v0 | 0.03674 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9633 | PASS |
-| output_noise | schematic | ff_-40C_3v6 | 0.01152 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9885 | PASS |
-| output_noise | schematic | ff_85C_3v6 | 0.0362 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9638 | PASS |
-| output_noise | extracted | tt_27C_3v3 | 0.01498 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.985 | PASS |
-| output_noise | extracted | ss_85C_3v0 | 0.03772 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9623 | PASS |
-| output_noise | extracted | ff_-40C_3v6 | 0.01351 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9865 | PASS |
-| output_noise | extracted | ff_85C_3v6 | 0.03709 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9629 | PASS |
-| leakage_drift | schematic | tt_27C_3v3 | 0.002631 | mV/s | -..1 | 1 mV/s | 0.9974 | PASS |
-| leakage_drift | schematic | ss_85C_3v0 | 0.01536 | mV/s | -..1 | 1 mV/s | 0.9846 | PASS |
-| leakage_drift | schematic | ff_-40C_3v6 | 0.002139 | mV/s | -..1 | 1 mV/s | 0.9979 | PASS |
-| leakage_drift | schematic | ff_85C_3v6 | 0.01364 | mV/s | -..1 | 1 mV/s | 0.9864 | PASS |
-| leakage_drift | extracted | tt_27C_3v3 | 0.003649 | mV/s | -..1 | 1 mV/s | 0.9964 | PASS |
-| leakage_drift | extracted | ss_85C_3v0 | 0.1572 | mV/s | -..1 | 1 mV/s | 0.8428 | PASS |
-| leakage_drift | extracted | ff_-40C_3v6 | 0.003273 | mV/s | -..1 | 1 mV/s | 0.9967 | PASS |
-| leakage_drift | extracted | ff_85C_3v6 | 0.1213 | mV/s | -..1 | 1 mV/s | 0.8787 | PASS |
-| leakage_drift_mc | schematic | mc_ff_85C_3v6 | 0.4502 | mV/s | -..1 | 1 mV/s | 0.5498 | PASS |
-| leakage_drift_mc | schematic | mc_tt_85C_3v3 | 0.3831 | mV/s | -..1 | 1 mV/s | 0.6169 | PASS |
-| leakage_drift_mc | extracted | mc_ff_85C_3v6 | 0.5489 | mV/s | -..1 | 1 mV/s | 0.4511 | PASS |
-| leakage_drift_mc | extracted | mc_tt_85C_3v3 | 0.5263 | mV/s | -..1 | 1 mV/s | 0.4737 | PASS |
-| pixel_quiescent_current | schematic | tt_27C_3v3 | 222.7 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.3 | PASS |
-| pixel_quiescent_current | schematic | ss_85C_3v0 | 222.3 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.7 | PASS |
-| pixel_quiescent_current | schematic | ff_-40C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
+| pixel_bias_current | schematic | tt_27C_3v3 | 101.7 | nA | 90..110 | 100 nA | 8.317 | PASS |
+| pixel_bias_current | schematic | ss_85C_3v0 | 101.4 | nA | 90..110 | 100 nA | 8.585 | PASS |
+| pixel_bias_current | schematic | ff_-40C_3v6 | 102.1 | nA | 90..110 | 100 nA | 7.893 | PASS |
+| pixel_bias_current | schematic | ff_85C_3v6 | 102 | nA | 90..110 | 100 nA | 7.997 | PASS |
+| pixel_bias_current | schematic | mc_tt_27C_3v3 | 108.2 | nA | 90..110 | 100 nA | 1.766 | PASS |
+| pixel_bias_current | extracted | tt_27C_3v3 | 101.7 | nA | 90..110 | 100 nA | 8.317 | PASS |
+| pixel_bias_current | extracted | ss_85C_3v0 | 101.4 | nA | 90..110 | 100 nA | 8.585 | PASS |
+| pixel_bias_current | extracted | ff_-40C_3v6 | 102.1 | nA | 90..110 | 100 nA | 7.892 | PASS |
+| pixel_bias_current | extracted | ff_85C_3v6 | 102 | nA | 90..110 | 100 nA | 7.997 | PASS |
+| pixel_bias_current | extracted | mc_tt_27C_3v3 | 106.8 | nA | 90..110 | 100 nA | 3.17 | PASS |
+| gain_error | schematic | tt_27C_3v3 | -0.007777 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.992 | PASS |
+| gain_error | schematic | ss_85C_3v0 | -0.008482 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.992 | PASS |
+| gain_error | schematic | ff_-40C_3v6 | -0.007162 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
+| gain_error | schematic | ff_85C_3v6 | -0.00833 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.992 | PASS |
+| gain_error | schematic | mc_tt_27C_3v3 | -0.1422 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.858 | PASS |
+| gain_error | extracted | tt_27C_3v3 | -1.047 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.953 | PASS |
+| gain_error | extracted | ss_85C_3v0 | -1.051 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.949 | PASS |
+| gain_error | extracted | ff_-40C_3v6 | -1.043 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.957 | PASS |
+| gain_error | extracted | ff_85C_3v6 | -1.049 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.951 | PASS |
+| gain_error | extracted | mc_tt_27C_3v3 | -1.195 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.805 | PASS |
+| output_noise | schematic | tt_27C_3v3 | 0.01909 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9809 | PASS |
+| output_noise | schematic | ss_85C_3v0 | 0.03594 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9641 | PASS |
+| output_noise | schematic | ff_-40C_3v6 | 0.01737 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9826 | PASS |
+| output_noise | schematic | ff_85C_3v6 | 0.03533 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9647 | PASS |
+| output_noise | extracted | tt_27C_3v3 | 0.02109 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9789 | PASS |
+| output_noise | extracted | ss_85C_3v0 | 0.03757 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9624 | PASS |
+| output_noise | extracted | ff_-40C_3v6 | 0.01916 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9808 | PASS |
+| output_noise | extracted | ff_85C_3v6 | 0.0369 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9631 | PASS |
+| leakage_drift | schematic | tt_27C_3v3 | 0.002592 | mV/s | -..1 | 1 mV/s | 0.9974 | PASS |
+| leakage_drift | schematic | ss_85C_3v0 | 0.09461 | mV/s | -..1 | 1 mV/s | 0.9054 | PASS |
+| leakage_drift | schematic | ff_-40C_3v6 | 0.00323 | mV/s | -..1 | 1 mV/s | 0.9968 | PASS |
+| leakage_drift | schematic | ff_85C_3v6 | 0.09112 | mV/s | -..1 | 1 mV/s | 0.9089 | PASS |
+| leakage_drift | extracted | tt_27C_3v3 | 0.002378 | mV/s | -..1 | 1 mV/s | 0.9976 | PASS |
+| leakage_drift | extracted | ss_85C_3v0 | 0.1022 | mV/s | -..1 | 1 mV/s | 0.8978 | PASS |
+| leakage_drift | extracted | ff_-40C_3v6 | 0.003495 | mV/s | -..1 | 1 mV/s | 0.9965 | PASS |
+| leakage_drift | extracted | ff_85C_3v6 | 0.1156 | mV/s | -..1 | 1 mV/s | 0.8844 | PASS |
+| leakage_drift_mc | schematic | mc_ff_85C_3v6 | 0.7398 | mV/s | -..1 | 1 mV/s | 0.2602 | PASS |
+| leakage_drift_mc | schematic | mc_tt_85C_3v3 | 0.7342 | mV/s | -..1 | 1 mV/s | 0.2658 | PASS |
+| leakage_drift_mc | extracted | mc_ff_85C_3v6 | 0.7469 | mV/s | -..1 | 1 mV/s | 0.2531 | PASS |
+| leakage_drift_mc | extracted | mc_tt_85C_3v3 | 0.73 | mV/s | -..1 | 1 mV/s | 0.27 | PASS |
+| pixel_quiescent_current | schematic | tt_27C_3v3 | 222.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.6 | PASS |
+| pixel_quiescent_current | schematic | ss_85C_3v0 | 222 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 178 | PASS |
+| pixel_quiescent_current | schematic | ff_-40C_3v6 | 222.9 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.1 | PASS |
 | pixel_quiescent_current | schematic | ff_85C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
-| pixel_quiescent_current | extracted | tt_27C_3v3 | 222.7 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.3 | PASS |
-| pixel_quiescent_current | extracted | ss_85C_3v0 | 222.3 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.7 | PASS |
-| pixel_quiescent_current | extracted | ff_-40C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
-| pixel_quiescent_current | extracted | ff_85C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
-| reset_phase_margin | schematic | tt_27C_3v3 | 58.81 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 13.81 | PASS |
-| reset_phase_margin | schematic | ss_85C_3v0 | 59.44 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 14.44 | PASS |
-| reset_phase_margin | schematic | ff_-40C_3v6 | 57.65 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 12.65 | PASS |
-| reset_phase_margin | schematic | ff_85C_3v6 | 59.24 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 14.24 | PASS |
-| reset_phase_margin | extracted | tt_27C_3v3 | 56.6 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 11.6 | PASS |
-| reset_phase_margin | extracted | ss_85C_3v0 | 57.22 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 12.22 | PASS |
-| reset_phase_margin | extracted | ff_-40C_3v6 | 55.41 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 10.41 | PASS |
-| reset_phase_margin | extracted | ff_85C_3v6 | 57.08 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 12.08 | PASS |
-| sense_phase_margin | schematic | tt_27C_3v3 | 60.71 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 15.71 | PASS |
-| sense_phase_margin | schematic | ss_85C_3v0 | 61.79 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 16.79 | PASS |
-| sense_phase_margin | schematic | ff_-40C_3v6 | 58.66 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 13.66 | PASS |
-| sense_phase_margin | schematic | ff_85C_3v6 | 61.18 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 16.18 | PASS |
-| sense_phase_margin | extracted | tt_27C_3v3 | 56.71 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 11.71 | PASS |
-| sense_phase_margin | extracted | ss_85C_3v0 | 57.93 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 12.93 | PASS |
-| sense_phase_margin | extracted | ff_-40C_3v6 | 54.44 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 9.443 | PASS |
-| sense_phase_margin | extracted | ff_85C_3v6 | 57.22 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 12.22 | PASS |
-| reset_settling_time | schematic | tt_27C_3v3 | 6.088 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 93.91 | PASS |
-| reset_settling_time | schematic | ss_85C_3v0 | 6.395 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 93.6 | PASS |
-| reset_settling_time | schematic | ff_-40C_3v6 | 4.985 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.01 | PASS |
-| reset_settling_time | schematic | ff_85C_3v6 | 4.94 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.06 | PASS |
-| reset_settling_time | extracted | tt_27C_3v3 | 6.44 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 93.56 | PASS |
-| reset_settling_time | extracted | ss_85C_3v0 | 6.635 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 93.36 | PASS |
-| reset_settling_time | extracted | ff_-40C_3v6 | 4.737 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.26 | PASS |
-| reset_settling_time | extracted | ff_85C_3v6 | 5.138 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.86 | PASS |
+| pixel_quiescent_current | extracted | tt_27C_3v3 | 222.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.6 | PASS |
+| pixel_quiescent_current | extracted | ss_85C_3v0 | 222.1 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.9 | PASS |
+| pixel_quiescent_current | extracted | ff_-40C_3v6 | 222.9 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.1 | PASS |
+| pixel_quiescent_current | extracted | ff_85C_3v6 | 223.5 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.5 | PASS |
+| reset_phase_margin | schematic | tt_27C_3v3 | 63.42 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 18.42 | PASS |
+| reset_phase_margin | schematic | ss_85C_3v0 | 64.05 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 19.05 | PASS |
+| reset_phase_margin | schematic | ff_-40C_3v6 | 61.89 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 16.89 | PASS |
+| reset_phase_margin | schematic | ff_85C_3v6 | 64.57 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 19.57 | PASS |
+| reset_phase_margin | extracted | tt_27C_3v3 | 60.59 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 15.59 | PASS |
+| reset_phase_margin | extracted | ss_85C_3v0 | 61.31 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 16.31 | PASS |
+| reset_phase_margin | extracted | ff_-40C_3v6 | 58.91 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 13.91 | PASS |
+| reset_phase_margin | extracted | ff_85C_3v6 | 61.75 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 16.75 | PASS |
+| sense_phase_margin | schematic | tt_27C_3v3 | 51.71 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 6.71 | PASS |
+| sense_phase_margin | schematic | ss_85C_3v0 | 52.94 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 7.938 | PASS |
+| sense_phase_margin | schematic | ff_-40C_3v6 | 49.15 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 4.155 | PASS |
+| sense_phase_margin | schematic | ff_85C_3v6 | 53.03 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 8.032 | PASS |
+| sense_phase_margin | extracted | tt_27C_3v3 | 49.05 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 4.046 | PASS |
+| sense_phase_margin | extracted | ss_85C_3v0 | 50.42 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 5.423 | PASS |
+| sense_phase_margin | extracted | ff_-40C_3v6 | 46.28 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 1.284 | PASS |
+| sense_phase_margin | extracted | ff_85C_3v6 | 50.42 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 5.42 | PASS |
+| reset_settling_time | schematic | tt_27C_3v3 | 4.311 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.69 | PASS |
+| reset_settling_time | schematic | ss_85C_3v0 | 5.699 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.3 | PASS |
+| reset_settling_time | schematic | ff_-40C_3v6 | 3.617 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 96.38 | PASS |
+| reset_settling_time | schematic | ff_85C_3v6 | 4.812 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.19 | PASS |
+| reset_settling_time | extracted | tt_27C_3v3 | 5.745 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.26 | PASS |
+| reset_settling_time | extracted | ss_85C_3v0 | 6.084 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 93.92 | PASS |
+| reset_settling_time | extracted | ff_-40C_3v6 | 7.963 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 92.04 | PASS |
+| reset_settling_time | extracted | ff_85C_3v6 | 4.331 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.67 | PASS |
 | reset_level_difference | schematic | tt_27C_3v3 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | schematic | ss_85C_3v0 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | schematic | ff_-40C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
@@ -231,39 +232,51 @@ All 113 bench figures pass on both views (123 with the sign-off counts).
 | reset_level_difference | extracted | ss_85C_3v0 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | extracted | ff_-40C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | extracted | ff_85C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
-| reset_level_difference_3sigma | schematic | mc_tt_27C_3v3 | 7.387 | mV | -..20 | (added: two-pixel reset level with device mismatch) | 12.61 | PASS |
-| tracking_error | schematic | tt_27C_3v3 | 0.01313 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.987 | PASS |
-| tracking_error | schematic | ss_85C_3v0 | 0.00485 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
-| tracking_error | schematic | ff_-40C_3v6 | 0.00578 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.994 | PASS |
-| tracking_error | schematic | ff_85C_3v6 | 0.00472 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
-| tracking_error | extracted | tt_27C_3v3 | 0.00026 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
-| tracking_error | extracted | ss_85C_3v0 | 0.00411 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.996 | PASS |
-| tracking_error | extracted | ff_-40C_3v6 | 0.00015 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
-| tracking_error | extracted | ff_85C_3v6 | 0.00123 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.999 | PASS |
-| ph_sensitivity_error | schematic | tt_27C_3v3 | 0.01713 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.983 | PASS |
-| ph_sensitivity_error | schematic | ss_85C_3v0 | 0.3082 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.692 | PASS |
-| ph_sensitivity_error | schematic | ff_-40C_3v6 | 0.01815 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.982 | PASS |
-| ph_sensitivity_error | schematic | ff_85C_3v6 | 0.884 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.116 | PASS |
-| ph_sensitivity_error | extracted | tt_27C_3v3 | -1.552 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.448 | PASS |
-| ph_sensitivity_error | extracted | ss_85C_3v0 | -0.5989 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.401 | PASS |
-| ph_sensitivity_error | extracted | ff_-40C_3v6 | -1.553 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.447 | PASS |
-| ph_sensitivity_error | extracted | ff_85C_3v6 | -0.1647 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.835 | PASS |
-| ph_linearity_error | schematic | tt_27C_3v3 | 0.02688 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.973 | PASS |
-| ph_linearity_error | schematic | ss_85C_3v0 | 0.3661 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.634 | PASS |
-| ph_linearity_error | schematic | ff_-40C_3v6 | 0.02564 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.974 | PASS |
-| ph_linearity_error | schematic | ff_85C_3v6 | 0.9252 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.075 | PASS |
-| ph_linearity_error | extracted | tt_27C_3v3 | 0.03531 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.965 | PASS |
-| ph_linearity_error | extracted | ss_85C_3v0 | 1.311 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.6891 | PASS |
-| ph_linearity_error | extracted | ff_-40C_3v6 | 0.03575 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.964 | PASS |
-| ph_linearity_error | extracted | ff_85C_3v6 | 1.629 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.3708 | PASS |
-| ph_retention | schematic | tt_27C_3v3 | 0.0164 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.984 | PASS |
-| ph_retention | schematic | ss_85C_3v0 | 0.1819 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.818 | PASS |
-| ph_retention | schematic | ff_-40C_3v6 | 0.01389 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.986 | PASS |
-| ph_retention | schematic | ff_85C_3v6 | 0.5586 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.441 | PASS |
-| ph_retention | extracted | tt_27C_3v3 | 0.01983 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.98 | PASS |
-| ph_retention | extracted | ss_85C_3v0 | 0.5262 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.474 | PASS |
-| ph_retention | extracted | ff_-40C_3v6 | 0.01747 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.983 | PASS |
-| ph_retention | extracted | ff_85C_3v6 | 0.8375 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.163 | PASS |
+| reset_level_difference_3sigma | schematic | mc_tt_27C_3v3 | 5.696 | mV | -..20 | (added: two-pixel reset level with device mismatch) | 14.3 | PASS |
+| tracking_error | schematic | tt_27C_3v3 | 0.00248 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.998 | PASS |
+| tracking_error | schematic | ss_85C_3v0 | 0.00669 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.993 | PASS |
+| tracking_error | schematic | ff_-40C_3v6 | 0.00489 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
+| tracking_error | schematic | ff_85C_3v6 | 0.00308 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.997 | PASS |
+| tracking_error | extracted | tt_27C_3v3 | 0.00708 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.993 | PASS |
+| tracking_error | extracted | ss_85C_3v0 | 0.01892 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.981 | PASS |
+| tracking_error | extracted | ff_-40C_3v6 | 0.00024 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | extracted | ff_85C_3v6 | 0.00099 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.999 | PASS |
+| ph_sensitivity_error | schematic | tt_27C_3v3 | 0.01296 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.987 | PASS |
+| ph_sensitivity_error | schematic | ss_85C_3v0 | 0.6248 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.375 | PASS |
+| ph_sensitivity_error | schematic | ff_-40C_3v6 | 0.01666 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.983 | PASS |
+| ph_sensitivity_error | schematic | ff_85C_3v6 | 0.6213 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.379 | PASS |
+| ph_sensitivity_error | schematic | fs_85C_3v6 | 0.6753 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.325 | PASS |
+| ph_sensitivity_error | schematic | mc_tt_85C_3v3 | 5.245 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | -2.245 | FAIL |
+| ph_sensitivity_error | extracted | tt_27C_3v3 | -1.038 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.962 | PASS |
+| ph_sensitivity_error | extracted | ss_85C_3v0 | -0.2441 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.756 | PASS |
+| ph_sensitivity_error | extracted | ff_-40C_3v6 | -1.024 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.976 | PASS |
+| ph_sensitivity_error | extracted | ff_85C_3v6 | -0.01596 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.984 | PASS |
+| ph_sensitivity_error | extracted | fs_85C_3v6 | 0.03077 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.969 | PASS |
+| ph_sensitivity_error | extracted | mc_tt_85C_3v3 | -4.643 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | -1.643 | FAIL |
+| ph_linearity_error | schematic | tt_27C_3v3 | 0.02345 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.977 | PASS |
+| ph_linearity_error | schematic | ss_85C_3v0 | 0.5767 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.423 | PASS |
+| ph_linearity_error | schematic | ff_-40C_3v6 | 0.03632 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.964 | PASS |
+| ph_linearity_error | schematic | ff_85C_3v6 | 0.6029 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.397 | PASS |
+| ph_linearity_error | schematic | fs_85C_3v6 | 0.6952 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.305 | PASS |
+| ph_linearity_error | schematic | mc_tt_85C_3v3 | 4.134 | mV | -..2 | (added: paper Fig. 12 calibration line) | -2.134 | FAIL |
+| ph_linearity_error | extracted | tt_27C_3v3 | 0.01767 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.982 | PASS |
+| ph_linearity_error | extracted | ss_85C_3v0 | 0.7005 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.3 | PASS |
+| ph_linearity_error | extracted | ff_-40C_3v6 | 0.02435 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.976 | PASS |
+| ph_linearity_error | extracted | ff_85C_3v6 | 1.096 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.9038 | PASS |
+| ph_linearity_error | extracted | fs_85C_3v6 | 1.173 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.8273 | PASS |
+| ph_linearity_error | extracted | mc_tt_85C_3v3 | 4.461 | mV | -..2 | (added: paper Fig. 12 calibration line) | -2.461 | FAIL |
+| ph_retention | schematic | tt_27C_3v3 | 0.01262 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.987 | PASS |
+| ph_retention | schematic | ss_85C_3v0 | 0.4443 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.556 | PASS |
+| ph_retention | schematic | ff_-40C_3v6 | 0.01492 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.985 | PASS |
+| ph_retention | schematic | ff_85C_3v6 | 0.4309 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.569 | PASS |
+| ph_retention | schematic | fs_85C_3v6 | 0.451 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.549 | PASS |
+| ph_retention | schematic | mc_tt_85C_3v3 | 2.793 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 2.207 | PASS |
+| ph_retention | extracted | tt_27C_3v3 | 0.01065 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.989 | PASS |
+| ph_retention | extracted | ss_85C_3v0 | 0.5819 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.418 | PASS |
+| ph_retention | extracted | ff_-40C_3v6 | 0.01727 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.983 | PASS |
+| ph_retention | extracted | ff_85C_3v6 | 0.6678 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.332 | PASS |
+| ph_retention | extracted | fs_85C_3v6 | 0.6895 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.311 | PASS |
+| ph_retention | extracted | mc_tt_85C_3v3 | 2.995 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 2.005 | PASS |
 
 ## Sizing prediction vs bench (tt, schematic)
 
@@ -272,7 +285,7 @@ All 113 bench figures pass on both views (123 with the sign-off counts).
 | gain | Cp/Cf = 1.2598 | 1.2597 (-0.007 %); extracted -1.6 % (routing adds to Cf, paper Table I saw +4 fF too) |
 | output noise | 0.005 mVrms (ISFET flicker only, eq. 5) | 0.013 mVrms (OTA and mirror add) |
 | phase margin reset / sense | 76 / 65 deg (eq. 4, guessed parasitics) | 70.6 / 60.3 deg |
-| drift at 85 C | 0.12 mV/s at a 0.5 mV copy error (drawn junctions); with the offset-cancelled copy the first-order term goes, ~g_j T/(2 Cs) ~ 0.15 of it is left | 0.014 (ff) / 0.015 (ss) mV/s nominal; with mismatch abs(mean)+3 sigma 0.42 (200 samples; was 2.96) |
+| drift at 85 C | 0.12 mV/s at a 0.5 mV guard error (drawn junctions); with mismatch the guard pair's offset (sigma ~1 mV) comes back as 1 - exp(-t Cs/g_j) (issue 17) | nominal 0.09 (ff) / 0.09 (ss) schematic, 0.12 / 0.10 extracted; with mismatch per-window abs(mean) + 3 sigma 0.74 / 0.75 mV/s at 30 s (schematic / extracted, ff_mm 85 C) |
 | reset-level 3 sigma | 7.2 mV (Pelgrom, ISFET pair) | 7.2 mV (MC, 30 samples) |
 
 ## What misses, what is marginal, and why
