@@ -131,27 +131,26 @@ def netlist_of(name: str, rev: str | None = None) -> Path:
 
 
 def _drift(args):
-    name, rev, corner, hold = args
+    name, net, corner, hold = args
     c = by_name(corner)
-    sl, r = px.drift_mc(c, netlist_of(name, rev), monte_carlo()["ci_samples"], monte_carlo()["seed"], hold)
+    sl, r = px.drift_mc(c, net, monte_carlo()["ci_samples"], monte_carlo()["seed"], hold)
     st = px.drift_stats(sl, hold)
     per = st["per_window_mV_per_s"]
     return name, f"drift_{corner}_{hold:.0f}s", st["figure_mV_per_s"], [per[0], per[len(per) // 2], per[-1]], float(np.min(r))
 
 
 def _stair(args):
-    name, rev, corner = args
-    out = px._staircase_chunk(by_name(corner), netlist_of(name, rev), monte_carlo()["ci_samples"], monte_carlo()["seed"])
+    name, net, corner = args
+    out = px._staircase_chunk(by_name(corner), net, monte_carlo()["ci_samples"], monte_carlo()["seed"])
     return name, {p: float(px.PH_MC_STAT[p][0](np.array(v))) for p, v in out.items()}
 
 
 def run(names, rev=None, holds=(30.001,), workers=None):
     """{attempt: {figure: value}} over the drift corners and the staircase Monte Carlo corner."""
     workers = workers or max(1, ngspice.cores())
-    for n in names:                  # every variant builds before anything runs
-        netlist_of(n, rev)
-    dj = [(n, rev, c, h) for n in names for c in monte_carlo()["drift_corners"] for h in holds]
-    sj = [(n, rev, c) for n in names for c in px.ph_mc_corners()]
+    nets = {n: netlist_of(n, rev) for n in names}      # every variant built once, before anything runs
+    dj = [(n, nets[n], c, h) for n in names for c in monte_carlo()["drift_corners"] for h in holds]
+    sj = [(n, nets[n], c) for n in names for c in px.ph_mc_corners()]
     res = {n: {} for n in names}
     with ProcessPoolExecutor(max_workers=workers) as ex:
         for n, key, fig, per, step in ex.map(_drift, dj):

@@ -88,8 +88,8 @@ def _worst(recs, param):
 
 # A row the real pixel does not meet yet (recorded `open` in spec/unmet.yaml; the 30 s hold drift
 # at 85 C was one until issue 17's guard buffer) cannot show a fault by pass/fail. Until it is
-# met, a hold-drift fault is caught where the real pixel still meets the limit: in some window of the hold where the real circuit's
-# figure passes, the faulted one must fail (the row holds every instant; the fault has to break an
+# met, a hold-drift fault is caught where the real pixel still meets the limit: in some window
+# of the hold where the real circuit's figure passes, the faulted one must fail (the row holds every instant; the fault has to break an
 # instant the real circuit keeps). A row without per-window figures needs the faulted figure to
 # fail at OPEN_ROW_FACTOR x the real one: the fault must stand out of the real miss.
 OPEN_ROW_FACTOR = 2.0
