@@ -25,7 +25,7 @@ def collate(rows, records, mode="ci", blocks=None, views=None):
     for row in rows:
         if blocks and row.block not in blocks:
             continue
-        for view in row.views:
+        for view in row.views_in(mode):
             if views and view not in views:
                 continue
             for corner in row.required_corners(mode):

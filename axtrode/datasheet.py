@@ -903,6 +903,27 @@ def _cf(recs):
     return next((d[k] for k in ("cf_fF", "Cf_fF", "cf_total_fF") if k in d), None)
 
 
+def column_rows_table(recs) -> list[str]:
+    """Per row of the column (issue 30): the unselected drift, the law's figure for it and the
+    row's mid - fg at the end of reset, from each column_hold record (view, corner)."""
+    out = ["| view | corner | figure | " + " | ".join(f"row {k}" for k in range(1, 9)) + " |",
+           "|---|---|---|" + "---|" * 8]
+    got = sorted((x for x in recs if (x["block"], x["parameter"]) == ("isfet_column", "unselected_drift")
+                  and (x.get("detail") or {}).get("per_row_mV_per_s")),
+                 key=lambda x: (x["view"] != "schematic", x["corner"]))
+    for x in got:
+        d = x["detail"]
+        lines = [("drift (mV/s)", d.get("per_row_mV_per_s")),
+                 ("law -k (mid - fg) (mV/s)", (d.get("law") or {}).get("per_row_mV_per_s")),
+                 ("mid - fg at the end of reset (mV)", d.get("per_row_mid_fg_at_reset_end_mV"))]
+        for name, vals in lines:
+            if not vals:
+                continue
+            cells = [_f(vals.get(str(k), vals.get(k))) for k in range(1, 9)]
+            out.append(f"| {x['view']} | {x['corner']} | {name} | " + " | ".join(cells) + " |")
+    return out if got else []
+
+
 # ---------------------------------------------------------------- page
 def page(rows, summ, notrun, recs, ci_recs, full_recs, info_recs, sources) -> str:
     typ = _typ()
@@ -968,6 +989,13 @@ def page(rows, summ, notrun, recs, ci_recs, full_recs, info_recs, sources) -> st
                       "largest swing with THD <= 1 %"),
                      ("thd_at_1p92vpp", "THD at 1.92 Vpp output", "the paper's dynamic range, same bench")]
             out += ["### Informational (no limit)", ""] + info_table(info_recs, block, hold) + [""]
+        if block == "isfet_column":
+            rt = column_rows_table(recs)
+            if rt:
+                out += ["### Per row: unselected drift, its law, and mid - fg at the end of reset", "",
+                        "From the `column_hold` records: each row's largest |slope| over its windows, the same "
+                        "figure from the law slope = -k (V(mid) - V(fg)) with k of the corner's MS1 "
+                        "(`axtrode/benchlib/leaklaw.py`), and the row's mid - fg 10 ms after phi1 opens.", ""] + rt + [""]
         out += ["### Plots", ""] + plots(block, recs) + [""]
     out += ["## Against the paper's Table V", "",
             f"The paper's figures quoted from Table V of `{PAPER}` (Hu & Georgiou); ours from the results above "

@@ -67,6 +67,13 @@ class Row:
         m += [self.limit_max - value] if self.limit_max is not None else []
         return min(m) if m else None
 
+    def views_in(self, mode: str = "ci") -> list:
+        """The views a mode holds the row at: all of `views`, except that CI holds a row with
+        `ci_views` (a Monte Carlo too long for CI on the extracted view) at those only."""
+        if mode == "ci" and self.extra.get("ci_views"):
+            return list(self.extra["ci_views"])
+        return list(self.views)
+
     def required_corners(self, mode: str = "ci") -> list[str]:
         """Corner names at which this row must have a measurement in `mode` (ci or full)."""
         names = []
@@ -146,6 +153,9 @@ def load(path: Path | str = SPEC_FILE) -> list[Row]:
         views = r["views"]
         if not isinstance(views, list) or not views or not set(views) <= VIEWS:
             raise SpecError(f"{path}: {where}: field 'views': must be a non-empty subset of {sorted(VIEWS)}")
+        civ = r.get("ci_views")
+        if civ is not None and (not isinstance(civ, list) or not civ or not set(civ) <= set(views)):
+            raise SpecError(f"{path}: {where}: field 'ci_views': must be a non-empty subset of the row's views {views}")
         if known_corners is None:
             try:
                 known_corners = {c.name for c in ci_corners() + full_corners()} | {"ci", "full", "mc", "mismatch", "mc_drift", "layout"}

@@ -350,6 +350,17 @@ parameters:
      limit: {max: 1.0},
      conditions: "hold drift = the largest local slope: common reset, every row at pH 7, hold 31 s after phi1 opens with the address stepping through the rows in Gray order at 0.25 frames/s (a row selected 0.5 s in every 4 s, unselected 7/8 of the time; decoder and switches toggling through the whole hold); gmin 1e-22, abstol 1e-16, drawn junction areas; each pixel output on a 1 ms grid, |slope| of a least-squares line in each of 30 consecutive 1 s windows per row (each of the row's selections at a window centre; samples within 5 ms of the row's own switch edges left out); worst window of the worst row; every row must then follow a 100 mV-worth pH step within 20 %",
      bench: column_hold, views: [schematic, extracted], corners: [ci], revised: no}
+  - {block: isfet_column, parameter: unselected_drift_mc, unit: mV/s,
+     brief: {added: "issue 30: brief row 5 (1 mV/s) for every unselected row of the column with mismatch, the statistic of isfet_pixel leakage_drift_mc"},
+     limit: {max: 1.0},
+     conditions: "fixed-seed Monte Carlo of whole columns (*_mm section, .option seed per deck; a sample is one pixel, eight a column: >= 30 in CI, 200 full) at both drift corners of spec/corners.yaml (ff_85C_3v6, tt_85C_3v3); the unselected_drift deck (31 s hold with the scan running, its options and windows); in each window (window i of every row, phased to the row's selections) abs(mean) + 3 sigma (ddof=1) of the signed slopes of every pixel, the largest over the windows; every pixel must then follow a 100 mV-worth pH step within 20 %; CI holds the schematic view, make characterize both",
+     statistic: "max over the rows' 1 s windows of abs(mean) + 3 sigma (ddof=1) of the signed local slope of every pixel",
+     bench: column_hold_mc, views: [schematic, extracted], ci_views: [schematic], corners: [mc_drift], revised: no}
+  - {block: isfet_column, parameter: clock_coupling_excess, unit: fF,
+     brief: {added: "issue 30: the column adds no reset-clock coupling to a pixel's nets"},
+     limit: {max: 0.0},
+     conditions: "extracted column and extracted pixel (build/pex): for every row, clock (phi1, phi1b) and pixel net (fg, mid, vxg, vx, d, out; found by connectivity), the coupling C in the column minus the same pair's in the pixel alone; the largest over rows, clocks and nets",
+     bench: column_coupling, views: [extracted], corners: [layout], revised: no}
   - {block: isfet_column, parameter: row_switch_injection, unit: mV,
      brief: {added: "issue 11: the row switches' charge injection on a held pixel"},
      limit: {max: 1.0},

@@ -32,6 +32,16 @@ unmet:
        {tried: "guard buffer with Cs 3 pF (guard_20_cs_x2, guard_30_cs_x2)", gave: "7.1 / 6.6 mV"},
        {tried: "landed: guard 30/10 with loads 3 x 1/16, Cs 3 pF, MS4 L 0.75 and MQ, mirror 2/11 (make test, CI form)", gave: "4.13 mV schematic, 4.46 mV extracted"}]}
 
+  # ---- issue 30: the column adds no clock coupling to a pixel's nets: out of reach by a few aF
+  - {block: isfet_column, parameter: clock_coupling_excess, status: out_of_reach, fails_at: [layout],
+     best: {value: 0.036, unit: fF, view: extracted, corner: layout},
+     why: "every row's fg, vxg, vx and d couple to phi1/phi1b no more in the column than in the pixel alone (-0.012 .. 0 fF); mid up to +0.005 fF and the output bus pix<k> up to +0.036 fF (row 8), growing ~0.004 fF with each row the bus passes",
+     analysis: "Each output bus pix<k> runs from the foot through rows 1..k, and in every row it passes over the clock stubs that join that row's pixel pins to the clock busses beyond the outputs. The stubs cross on li under a vss met1 strip tied to the shields, which takes the overlap away; what stays is the output bus's fringe around the strip's edges to the li below, ~0.004 fF a crossing in the extraction. A limit of 0 allows no crossing: the clocks and the outputs would have to leave the pixel on opposite sides, and the 60 um pitch has no room left of the pixel (its four DC busses already ride over its left edge, up to the fg riser), while clock busses between the pixel and the outputs would run under the Cs plates (mid, met3). The strip's overhang is bounded by met1's 3 um wide-metal rule (m1.3b) where the two strips meet. docs/column.md, issue 30.",
+     attempts: [
+       {tried: "clock busses moved beyond the outputs behind a vss shield with a vss met3 roof; the tile router joining each clock from the pixel's own clock wiring, kept 0.3-1 um off the pixel's sensitive nets and its mid well", gave: "1.07 fF (row 7 phi1b-mid; was 7.15 fF, row 1 phi1b-out)"},
+       {tried: "clock pins at the pixel's right edge (its own router brings the clocks there), each joined by an li stub under a tied vss met1 strip; the output joins kept below the pixel's top band", gave: "0.162 fF (row 8 phi1-out: the clock busses ran down into the foot beside pix8's join)"},
+       {tried: "a vss shield along the pixel's edge before the outputs, the pins raised 0.3 um and run 0.3 um past MS1's n-well, the clock busses starting at the first row", gave: "0.036 fF (row 8 phi1-out); 0.8 um strip overhang: m1.3b (wide met1) where the two strips merge"}]}
+
   # ---- brief row 6: the buffer offset at 3.6 V, hot, fast (issue 18)
   - {block: classab_buffer, parameter: offset_3sigma, status: open, issue: 18,
      fails_at: [mc_ff_85C_3v6, mc_fs_85C_3v6],

@@ -125,3 +125,14 @@ def test_worst_margin_is_relative_and_skips_counts():
             s("source", "uA", 19.0, 10.0, None, 9.0)]           # 90 % of its limit
     assert worst_margin(summ)["parameter"] == "offset"
     assert worst_margin(summ[:2]) is None
+
+
+def test_ci_views_hold_ci_to_those_views_only(tmp_path):
+    """A row with ci_views is required at those views in CI and at all of its views in the full run."""
+    rows = [r for r in spec.load() if r.key == ("isfet_column", "unselected_drift_mc")]
+    r = rows[0]
+    recs = [results.record(r.block, r.parameter, "schematic", c, 0.5, r.unit) for c in r.required_corners("ci")]
+    ci = check.collate(rows, recs, mode="ci")
+    assert ci and all(s["pass"] for s in ci)
+    full = check.collate(rows, recs, mode="full")
+    assert any(s["view"] == "extracted" and s.get("error") == "missing measurement" for s in full)

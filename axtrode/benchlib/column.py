@@ -41,6 +41,11 @@ column_hold (issue 16): common reset (phi1 as the scan), every row at pH 7, then
   Then a 100 mV-worth pH step on every row: a pixel that does not answer within 20 % makes the
   figure unmeasured (a stuck output would show no drift). The scan's ~25 ms line through three
   readings measured the method's noise (0.1 mV/s at -40 C), not the drift: it is gone.
+  Every row's mid and fg are written too: the law slope = -k (mid - fg) (benchlib/leaklaw) gives
+  the figure a second time, and each row's mid - fg at the end of reset is reported (issue 30).
+column_hold_mc (issue 30): the same deck on whole mismatched columns (a sample is a pixel: four
+  columns in CI, 32 pixels), at the drift corners; per window abs(mean) + 3 sigma (ddof=1) of
+  every pixel's slope, the largest over the windows; the law gives it a second time.
 
 The electrolyte of each row (re - Vchem_k - Cp - fg_k), the clocks, the pixel reference and the
 pad load come from the pixel and buffer bench helpers and spec/spec.yaml.
@@ -48,6 +53,8 @@ pad load come from the pixel and buffer bench helpers and spec/spec.yaml.
 from __future__ import annotations
 
 import os
+import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -59,6 +66,7 @@ from .. import corners as corners_mod
 from ..corners import Corner, ci_corners
 from ..paths import BUILD, DOCS
 from . import buffer as bl
+from . import leaklaw
 from . import pixel as px
 
 BLOCK = colmod.CELL
@@ -115,28 +123,42 @@ def wrapper(net: Path) -> str:
 
 
 def header(c: Corner, net: Path, supplies: str | None = None, opts: str | None = None,
-           inc: Path | None = None) -> str:
-    """Corner, options (default: gmin GMIN and OPTS; a hold bench passes its own), the column
-    netlist (`inc`: a derived copy of `net` to include instead, e.g. its branch-form R), the
-    wrapper by `net`'s pin names, supplies and biases."""
+           inc: Path | None = None, mismatch: bool = False, biases: bool = True) -> str:
+    """Corner (`mismatch`: its *_mm section), options (default: gmin GMIN and OPTS; a hold bench
+    passes its own), the column netlist (`inc`: a derived copy of `net` to include instead, e.g.
+    its branch-form R), the wrapper by `net`'s pin names, supplies and (biases) the one column's
+    bias currents."""
     ps = px.sizes()
     sup = supplies if supplies is not None else (
         f"vdd vdd 0 {c.vdd:g}\nvdec vdd_dec 0 {c.vdd:g}\nvbuf vdd_buf 0 {c.vdd:g}\n")
     opts = f".option gmin={GMIN:g}\n{OPTS}" if opts is None else opts
-    return (f"* isfet_column bench at {c.name}\n{ngspice.corner_header(c)}{opts}"
+    return (f"* isfet_column bench at {c.name}\n{ngspice.corner_header(c, mismatch)}{opts}"
             f".include \"{inc or net}\"\n{wrapper(net)}"
             f"{sup}vss vss 0 0\nvmid vmid 0 {c.vdd / 2:g}\n"
-            f"vref vref 0 {c.vdd - ps['vref_below_vdd_V']:g}\n"
-            f"ibp 0 ibias_pix dc {ROWS * ps['ibias_nA']:g}n\nibb 0 ibias_buf dc {bl.ibias_A():g}\n")
+            f"vref vref 0 {c.vdd - ps['vref_below_vdd_V']:g}\n" + (bias_text("") if biases else ""))
 
 
-def dut(vchem: dict) -> str:
-    """The column, each row's electrolyte branch (re - Vchem_k - Cp - fg_k), the pad on out."""
+def bias_text(p: str) -> str:
+    ps = px.sizes()
+    return f"ibp{p} 0 {p}ibias_pix dc {ROWS * ps['ibias_nA']:g}n\nibb{p} 0 {p}ibias_buf dc {bl.ibias_A():g}\n"
+
+
+def prefix(m: int) -> str:
+    """Node-name prefix of column m in a deck of several (the Monte Carlo): none for the first."""
+    return "" if m == 1 else f"c{m}_"
+
+
+def dut(vchem: dict, m: int = 1) -> str:
+    """Column m (x<m>, its nodes under prefix(m)), each row's electrolyte branch (re - Vchem_k -
+    Cp - fg_k), the pad on out; a column after the first brings its own bias currents."""
     cp = px.sizes()["cp_fF"]
-    s = "".join(f"vchem{k} re a{k} {vchem.get(k, '0')}\ncp{k} a{k} fg{k} {cp:g}f\n" for k in range(1, ROWS + 1))
-    fgs = " ".join(f"fg{k}" for k in range(1, ROWS + 1))
-    return (s + f"x1 vdd vdd_dec vdd_buf vss vref ibias_pix ibias_buf vphi1 vphi1b va0 va1 va2 {fgs} col out col_w\n"
-            + bl.load_text("l", "out", LOAD))
+    p = prefix(m)
+    s = "".join(f"v{p}chem{k} re {p}a{k} {vchem.get(k, '0')}\nc{p}p{k} {p}a{k} {p}fg{k} {cp:g}f\n"
+                for k in range(1, ROWS + 1))
+    fgs = " ".join(f"{p}fg{k}" for k in range(1, ROWS + 1))
+    return (s + (bias_text(p) if m > 1 else "") +
+            f"x{m} vdd vdd_dec vdd_buf vss vref {p}ibias_pix {p}ibias_buf vphi1 vphi1b va0 va1 va2 {fgs} "
+            f"{p}col {p}out col_w\n" + bl.load_text(f"l{p}", f"{p}out", LOAD))
 
 
 # ---------------------------------------------------------------- the scan schedule
@@ -419,24 +441,60 @@ def hold_windows(seg, k: int, hold: float = H_HOLD_S, win: float = H_WIN_S, star
     return out
 
 
-def _hold_deck(c: Corner, net: Path, hold: float, slot: float, branch: bool = H_RBRANCH):
+def _top(text: str, cell: str) -> str:
+    m = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends", text)
+    if not m:
+        raise ngspice.SimError(f"no .subckt {cell}")
+    return m.group(0)
+
+
+def row_nodes(net: Path, m: int = 1) -> dict:
+    """{'mid': [vector of row k's mid], 'fg': [...], 'model': MS1's model line}: the node each
+    row's MS1 leaks from (its n-well, the T-switch's middle node) and the floating gate, for the
+    law (benchlib/leaklaw). The rendered column holds the pixels as subcircuits (x<m>.xw.xpix<k>.mid);
+    the extracted one is flat: row k's MS1 is the pfet on fg<k> with its bulk on its other side."""
+    text = net.read_text()
+    top = _top(text, colmod.CELL)
+    p = prefix(m)
+    fgs = [f"v({p}fg{k})" for k in range(1, ROWS + 1)]
+    if re.search(r"(?im)^xpix1\s", top):
+        mid, model = leaklaw.ms1(_top(text, colmod.PIXEL))
+        return {"mid": [f"v(x{m}.xw.xpix{k}.{mid})" for k in range(1, ROWS + 1)], "fg": fgs, "model": model}
+    hits = [leaklaw.ms1(top, f"fg{k}") for k in range(1, ROWS + 1)]
+    return {"mid": [f"v(x{m}.xw.{h[0]})" for h in hits], "fg": fgs, "model": hits[0][1]}
+
+
+def pix_vec(m: int, k: int) -> str:
+    return f"v(x{m}.xw.pix{k})"
+
+
+def _hold_deck(c: Corner, net: Path, hold: float, slot: float, branch: bool = H_RBRANCH,
+               ncol: int = 1, seed: int | None = None):
+    """The hold deck of `ncol` columns (seed: the *_mm section, .option seed: each column its own
+    draws); every pixel output, mid and fg written."""
     seg, tend = hold_schedule(hold, slot)
     step = H_STEP_MV * 1e-3 / px.sizes()["gain_design"]
     ts = H_OPEN + hold + H_STEP_AFTER
     pwl = f"pwl(0 0 {ts:.9g} 0 {ts + 10e-6:.9g} {step:.6g})"
-    vecs = [f"v(x1.xw.pix{k})" for k in range(1, ROWS + 1)]
+    vecs = [pix_vec(m, k) for m in range(1, ncol + 1) for k in range(1, ROWS + 1)]
+    for m in range(1, ncol + 1):
+        rn = row_nodes(net, m)
+        vecs += rn["mid"] + rn["fg"]
+    mc = seed is not None
     # the extracted wiring R stays a plain conductance (H_RBRANCH); branch=True: branch form
-    deck = (header(c, net, opts=H_OPTS, inc=ngspice.branch_netlist(net) if branch else None) + px.clocks(c, [RESET]) +
-            "vre re 0 dc 1.65\n" + address_pwl(seg, c.vdd) + dut({k: pwl for k in range(1, ROWS + 1)}) +
+    deck = (header(c, net, opts=H_OPTS + (f".option seed={seed}\n" if mc else ""),
+                   inc=ngspice.branch_netlist(net) if branch else None, mismatch=mc) + px.clocks(c, [RESET]) +
+            "vre re 0 dc 1.65\n" + address_pwl(seg, c.vdd) +
+            "".join(dut({k: pwl for k in range(1, ROWS + 1)}, m) for m in range(1, ncol + 1)) +
             f".control\nset wr_singlescale\ntran 100u {tend:.9g} 0 {H_TMAX:g}\n"
             f"wrdata hold.txt {' '.join(vecs)}\n.endc\n.end\n")
     return deck, seg, tend, vecs
 
 
 def run_hold(c: Corner, net: Path, hold: float = H_HOLD_S, slot: float = H_SLOT, name: str | None = None,
-             branch: bool = H_RBRANCH):
+             branch: bool = H_RBRANCH, ncol: int = 1, seed: int | None = None):
     """Run the hold deck; returns (t, {vector: array}, seg) on the solver's points."""
-    deck, seg, tend, vecs = _hold_deck(c, net, hold, slot, branch)
+    deck, seg, tend, vecs = _hold_deck(c, net, hold, slot, branch, ncol, seed)
     t, w = run_waves(deck, name or f"col_hold_{c.name}{_tag(net)}", "hold.txt", tend, vecs)
     return t, w, seg
 
@@ -452,23 +510,45 @@ def _level(t, v, a: float, b: float, edges, guard: float = H_GUARD_S) -> float:
     return float(np.mean(np.interp(tg[keep], t, v)))
 
 
-def hold_figures(t, w, seg, hold: float = H_HOLD_S, slot: float = H_SLOT) -> tuple[float | None, dict, str | None]:
-    """(figure mV/s or None, detail, error) from the hold waveforms: per row, the largest |slope|
-    over its fit windows (its own switch edges guarded); the worst row. None (with the error)
-    when a pixel did not answer the pH step after the hold within 20 %."""
+def row_slopes(t, w, seg, m: int = 1, hold: float = H_HOLD_S):
+    """Per row k of column m: (signed slopes of its windows mV/s, its windows, step response mV)."""
     # uniform grid over the hold, half a step off the address edges (which fall on whole ms)
     tg = H_OPEN + np.arange(H_GRID_S / 2, hold, H_GRID_S)
-    slopes, wins, worst, resp = {}, {}, {}, {}
+    out = {}
     for k in range(1, ROWS + 1):
-        v = w[f"v(x1.xw.pix{k})"]
-        wins[k] = hold_windows(seg, k, hold)
+        v = w[pix_vec(m, k)]
+        wins = hold_windows(seg, k, hold)
         e = [x - H_OPEN for x in row_edges(seg, k)]
-        slopes[k] = stats.window_slopes(tg - H_OPEN, np.interp(tg, t, v), wins[k], e, H_GUARD_S) * 1e3
-        worst[k] = int(np.argmax(np.abs(slopes[k])))
+        sl = stats.window_slopes(tg - H_OPEN, np.interp(tg, t, v), wins, e, H_GUARD_S) * 1e3
         # the step response: levels just before the step and at the end, off the row's own edges
         ts = hold + H_STEP_AFTER
-        resp[k] = (_level(t - H_OPEN, v, hold + H_RESP_S - 0.06, hold + H_RESP_S - 0.01, e)
-                   - _level(t - H_OPEN, v, ts - 9e-3, ts - 1e-3, e)) * 1e3
+        resp = (_level(t - H_OPEN, v, hold + H_RESP_S - 0.06, hold + H_RESP_S - 0.01, e)
+                - _level(t - H_OPEN, v, ts - 9e-3, ts - 1e-3, e)) * 1e3
+        out[k] = (sl, wins, resp)
+    return out
+
+
+def row_law(t, w, seg, nodes: dict, k_law: float, hold: float = H_HOLD_S) -> dict:
+    """Per row (nodes: row_nodes of the column): mean(mid - fg) of each of its windows (mV), the
+    slopes the law gives for them (mV/s), and mid - fg at the end of reset (H_FIT_FROM_S after
+    phi1 opens, where the windows start; mV)."""
+    out = {}
+    for k in range(1, ROWS + 1):
+        d = (w[nodes["mid"][k - 1]] - w[nodes["fg"][k - 1]]) * 1e3
+        dm = leaklaw.window_means(t, d, hold_windows(seg, k, hold), H_OPEN)
+        out[k] = (dm, leaklaw.predict(k_law, dm), float(np.interp(H_OPEN + H_FIT_FROM_S, t, d)))
+    return out
+
+
+def hold_figures(t, w, seg, hold: float = H_HOLD_S, slot: float = H_SLOT, m: int = 1) -> tuple[float | None, dict, str | None]:
+    """(figure mV/s or None, detail, error) from the hold waveforms of column m: per row, the
+    largest |slope| over its fit windows (its own switch edges guarded); the worst row. None
+    (with the error) when a pixel did not answer the pH step after the hold within 20 %."""
+    rs = row_slopes(t, w, seg, m, hold)
+    slopes = {k: v[0] for k, v in rs.items()}
+    wins = {k: v[1] for k, v in rs.items()}
+    resp = {k: v[2] for k, v in rs.items()}
+    worst = {k: int(np.argmax(np.abs(slopes[k]))) for k in slopes}
     per_row = {k: float(abs(slopes[k][worst[k]])) for k in slopes}
     kw = max(per_row, key=per_row.get)
     r3 = lambda x: round(float(x), 3)
@@ -491,12 +571,164 @@ def hold_figures(t, w, seg, hold: float = H_HOLD_S, slot: float = H_SLOT) -> tup
     return per_row[kw], det, None
 
 
+def law_figure(rl: dict) -> tuple[float, dict]:
+    """The law's figure, as hold_figures': each row's largest |predicted slope| over its windows,
+    the largest over the rows. (figure, {row: its largest})."""
+    per = {k: float(np.max(np.abs(v[1]))) for k, v in rl.items()}
+    return max(per.values()), per
+
+
+def law_k(c: Corner, net: Path, t, w, nodes: dict, tag: str) -> dict:
+    """leaklaw.k_per_s of the netlist's MS1 at the corner, at the mean fg level of the hold."""
+    vfg = float(np.mean([np.mean(w[v][t > H_OPEN]) for v in nodes["fg"]]))
+    g = leaklaw.conductance(c, nodes["model"], vfg, f"col_law_{c.name}_{tag}")
+    cf = px.sizes()["cf_fF"] * 1e-15
+    return {"k_per_s": g / cf, "g_S": g, "vfg_V": round(vfg, 4), "cf_fF": cf * 1e15}
+
+
 def _hold(c: Corner, net: Path, view: str):
     def go():
         t, w, seg = run_hold(c, net)
         val, det, err = hold_figures(t, w, seg)
-        return [results.record(BLOCK, "unselected_drift", view, c.name, val, "mV/s", error=err, **det)]
+        nodes = row_nodes(net)
+        law = law_k(c, net, t, w, nodes, _tag(net).strip("_") or "sch")
+        rl = row_law(t, w, seg, nodes, law["k_per_s"])
+        lfig, pred = law_figure(rl)
+        lerr = leaklaw.check(val, lfig) if err is None else None
+        det.update(law=dict(law, statement="slope = -k (V(mid) - V(fg)), k = g/Cf (benchlib/leaklaw)",
+                            figure_mV_per_s=round(lfig, 4),
+                            per_row_mV_per_s={k: round(v, 4) for k, v in pred.items()}),
+                   per_row_mid_fg_at_reset_end_mV={k: round(v[2], 4) for k, v in rl.items()},
+                   per_row_mid_fg_first_last_window_mV={k: [round(float(v[0][0]), 4), round(float(v[0][-1]), 4)]
+                                                       for k, v in rl.items()})
+        return [results.record(BLOCK, "unselected_drift", view, c.name, val, "mV/s", error=err or lerr, **det)]
     return px._safe(go, H_PARAMS, view, c.name, BLOCK)
+
+
+# ---------------------------------------------------------------- hold, Monte Carlo (issue 30)
+MC_PARAM = ("unselected_drift_mc", "mV/s")
+# columns a deck: one. Four columns in one deck took 12 min (ff_85C_3v6, schematic, 2026-12-17)
+# against ~40 s for one: the solver's cost grows faster than the matrix, so the columns run as
+# separate decks, deck j seeded seed + j
+MC_COLUMNS = 1
+
+
+def _mc_columns(mode: str) -> int:
+    """Columns of the Monte Carlo: enough for the mode's samples (a sample is one pixel, eight a column)."""
+    return -(-px._samples(mode) // ROWS)
+
+
+def _hold_mc_chunk(c: Corner, net: Path, ncol: int, seed: int):
+    """ncol mismatched columns in one deck, seeded `seed`: per pixel (column-major) its window
+    slopes, step response, and the law's predicted slopes and reset offset. Returns
+    (slopes windows x pixels, responses, predicted windows x pixels, reset offsets, law)."""
+    name = f"col_hold_mc_{c.name}_{seed}_{ncol}{_tag(net)}"
+    t, w, seg = run_hold(c, net, name=name, ncol=ncol, seed=seed)
+    nodes = [row_nodes(net, m) for m in range(1, ncol + 1)]
+    law = law_k(c, net, t, w, {"fg": sum((n["fg"] for n in nodes), []), "model": nodes[0]["model"]},
+                f"mc{seed}{_tag(net)}")
+    sl, resp, pred, off = [], [], [], []
+    for m in range(1, ncol + 1):
+        rs = row_slopes(t, w, seg, m)
+        rl = row_law(t, w, seg, nodes[m - 1], law["k_per_s"])
+        for k in range(1, ROWS + 1):
+            sl.append(rs[k][0])
+            resp.append(rs[k][2])
+            pred.append(rl[k][1])
+            off.append(rl[k][2])
+    n = min(len(x) for x in sl)           # rows' windows are phased by their slots: same count
+    if any(len(x) != n for x in sl):
+        raise ngspice.SimError(f"{name}: rows have {sorted({len(x) for x in sl})} windows")
+    return (np.array(sl).T, np.array(resp), np.array(pred).T, np.array(off), law)
+
+
+def _chunk_or_error(args):
+    try:
+        return _hold_mc_chunk(*args)
+    except Exception as e:  # noqa: BLE001  (reported on its corner's record)
+        return e
+
+
+def hold_mc(corners: list, net: Path, ncol: int, seed: int) -> dict:
+    """The column hold Monte Carlo at each corner: decks of MC_COLUMNS columns, deck j seeded
+    seed + j (the same draws at every corner); every deck of every corner in one pool of
+    WORKERS. {corner name: (slopes, responses, predicted, reset offsets, law) or the exception}."""
+    from concurrent.futures import ProcessPoolExecutor
+    sizes_ = [min(MC_COLUMNS, ncol - i) for i in range(0, ncol, MC_COLUMNS)]
+    args = [(c, net, m, seed + j) for c in corners for j, m in enumerate(sizes_)]
+    if len(args) == 1 or WORKERS == 1:
+        parts = [_chunk_or_error(a) for a in args]
+    else:
+        with ProcessPoolExecutor(max_workers=min(WORKERS, len(args))) as ex:
+            parts = list(ex.map(_chunk_or_error, args))
+    out = {}
+    for i, c in enumerate(corners):
+        ps = parts[i * len(sizes_):(i + 1) * len(sizes_)]
+        bad = [p for p in ps if isinstance(p, Exception)]
+        if bad:
+            out[c.name] = bad[0]
+            continue
+        cat = lambda j, ax: np.concatenate([p[j] for p in ps], axis=ax)
+        out[c.name] = (cat(0, 1), cat(1, 0), cat(2, 1), cat(3, 0), ps[0][4])
+    return out
+
+
+def _hold_mc(net: Path, view: str, mode: str):
+    mc = px.monte_carlo()
+    ncol = _mc_columns(mode)
+    cs = [corners_mod.by_name(cn) for cn in px.drift_mc_corners()]
+    got = hold_mc(cs, net, ncol, mc["seed"])
+    out = []
+    for c in cs:
+        cn = c.name
+        name = "mc_" + cn
+        try:
+            if isinstance(got[cn], Exception):
+                raise got[cn]
+            sl, resp, pred, off, law = got[cn]
+            fig, i, per = stats.worst_local_mc(sl)
+            pfig, _, _ = stats.worst_local_mc(pred)
+            det = dict(figure_mV_per_s=fig, worst_window_index=i, per_window_mV_per_s=[round(float(x), 4) for x in per],
+                       mean_mV_per_s=float(np.mean(sl[i])), sigma_mV_per_s=stats.sigma(sl[i]),
+                       samples=sl.shape[1], columns=ncol, seed=mc["seed"],
+                       statistic="max over the row's 1 s windows (window i of every row: phased to the row's "
+                                 "selections) of abs(mean) + 3 sigma (ddof=1) of the signed slopes of every pixel",
+                       values=[round(float(x), 6) for x in sl[i]],
+                       values_unit="mV/s (signed slope of each pixel in the worst window, column-major)",
+                       mid_fg_at_reset_end_mV=dict(mean=float(np.mean(off)), sigma=stats.sigma(off),
+                                                   min=float(np.min(off)), max=float(np.max(off))),
+                       law=dict(law, figure_mV_per_s=round(pfig, 4)),
+                       step_response_min_mV=float(np.min(resp)), step_response_max_mV=float(np.max(resp)))
+            bad = int(np.sum(np.abs(resp - H_STEP_MV) > 0.2 * H_STEP_MV))
+            err = (f"{bad} pixel(s) not tracking a {H_STEP_MV:g} mV step after the hold" if bad
+                   else leaklaw.check(fig, pfig))
+            out.append(results.record(BLOCK, MC_PARAM[0], view, name, None if bad else fig, MC_PARAM[1],
+                                      error=err, **det))
+        except Exception as e:  # noqa: BLE001  (a failed deck is a FAIL, never a pass)
+            out.append(results.record(BLOCK, MC_PARAM[0], view, name, None, MC_PARAM[1],
+                                      error=f"{type(e).__name__}: {e}"))
+    return out
+
+
+def bench_hold_mc(mode: str, view: str, net: Path | None = None, corners=None) -> list:
+    """The column's hold Monte Carlo rows (`corners` ignored: spec/corners.yaml's drift corners).
+    CI holds the schematic view (spec row ci_views); make characterize both."""
+    names = ["mc_" + n for n in px.drift_mc_corners()]
+    if not names:
+        return []
+    net = net or netlist_for(view)
+    if net is None:
+        return [results.record(BLOCK, MC_PARAM[0], view, nm, None, MC_PARAM[1], error="no extracted netlist")
+                for nm in names]
+    if mode == "ci" and view not in spec_ci_views():
+        return []
+    return _hold_mc(net, view, mode)
+
+
+def spec_ci_views() -> list:
+    from .. import spec
+    row = next(r for r in spec.load() if r.key == (BLOCK, MC_PARAM[0]))
+    return row.views_in("ci")
 
 
 # ---------------------------------------------------------------- power-up
@@ -583,4 +815,58 @@ BENCHES = [
     Bench("column_scan", BLOCK, bench_scan, views=VIEWS),
     Bench("column_powerup", BLOCK, bench_powerup, views=VIEWS),
     Bench("column_hold", BLOCK, bench_hold, views=VIEWS),
+    Bench("column_hold_mc", BLOCK, bench_hold_mc, views=VIEWS),
 ]
+
+
+# ---------------------------------------------------------------- other extraction styles (issue 30)
+def pex_style(style: str) -> Path:
+    """The signed-off column extracted in one of the kit's extraction variants (Magic `extract
+    style ngspice(<style>)`, e.g. hrhc: high R, high C) as build/pex/isfet_column_<style>.spice,
+    the same wiring R nets as the sign-off's. Only from a signed-off layout: the default PEX must
+    be published (the sign-off passed)."""
+    from ..layout.kit import LAYOUT_DIR
+    from ..signoff import tools
+    from ..signoff.flow import PEX_NETS, write_pex
+    if not PEX.is_file():
+        raise FileNotFoundError(f"{PEX}: the column is not signed off (no published parasitic netlist)")
+    gds, sch = LAYOUT_DIR / f"{colmod.CELL}.gds", LAYOUT_DIR / f"{colmod.CELL}.spice"
+    work = BUILD / "signoff" / f"{colmod.CELL}_{style}"
+    ex = tools.magic_extract(gds, colmod.CELL, work, pex=True, resist=list(PEX_NETS[colmod.CELL]), style=style)
+    dest = write_pex(colmod.CELL, ex["pex"], sch, work)
+    out = PEX.with_name(f"{colmod.CELL}_{style}.spice")
+    out.write_text(dest.read_text().replace("Magic extraction,", f"Magic extraction style ngspice({style}),", 1))
+    return out
+
+
+def main(argv=None) -> int:
+    """`python -m axtrode.benchlib.column hold --corner C [--style S]`: the unselected-drift deck
+    at one corner on the schematic, the extracted column or its <style> extraction; prints each
+    row's drift, the law's and mid - fg at the end of reset, and writes build/info/."""
+    import argparse
+    import json
+    ap = argparse.ArgumentParser(prog="python -m axtrode.benchlib.column")
+    ap.add_argument("what", choices=("hold",))
+    ap.add_argument("--corner", default="ff_85C_3v6")
+    ap.add_argument("--view", choices=("schematic", "extracted"), default="extracted")
+    ap.add_argument("--style", help="an extraction variant of the kit (hrhc, lrlc, ...); extracted view")
+    a = ap.parse_args(argv)
+    net = pex_style(a.style) if a.style else netlist_for(a.view)
+    if net is None:
+        print(f"no {a.view} netlist", file=sys.stderr)
+        return 1
+    view = f"extracted_{a.style}" if a.style else a.view
+    (rec,) = _hold(corners_mod.by_name(a.corner), net, view)
+    d = rec.get("detail") or {}
+    print(f"isfet_column unselected_drift {view} {a.corner}: {rec['value']} mV/s {rec.get('error') or ''}")
+    for k in range(1, ROWS + 1):
+        print(f"  row {k}: {d.get('per_row_mV_per_s', {}).get(k)} mV/s, law {(d.get('law') or {}).get('per_row_mV_per_s', {}).get(k)}, "
+              f"mid - fg at reset end {d.get('per_row_mid_fg_at_reset_end_mV', {}).get(k)} mV")
+    info = BUILD / "info"
+    info.mkdir(parents=True, exist_ok=True)
+    (info / f"column_hold_{view}_{a.corner}.json").write_text(json.dumps(rec, indent=1))
+    return 0 if rec["value"] is not None and not rec.get("error") else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -45,12 +45,13 @@ from pathlib import Path
 import numpy as np
 
 from .. import diff as dd
-from .. import netlist, ngspice, results, spec
+from .. import netlist, ngspice, results, spec, stats
 from ..bench import Bench
 from .. import corners as corners_mod
 from ..corners import Corner, by_name, ci_corners, monte_carlo
 from ..paths import BUILD, DOCS
 from . import buffer as bl
+from . import leaklaw
 from . import pixel as px
 
 BLOCK = dd.CELL
@@ -659,7 +660,11 @@ def _pair_chunk(c: Corner, nets, n: int, seed: int, hold: float = px.HOLD_S):
            f"vdd vdd 0 {c.vdd:g}\nvss vss 0 0\nvref vref 0 {c.vdd - px.sizes()['vref_below_vdd_V']:g}\n")
     cells = "".join(px.pixel(k, vchem=pwl, subckt=dd.PIXEL) + px.pixel(n + k, subckt=dd.REFPIXEL)
                     for k in range(1, n + 1))
-    outs = " ".join(f"v(out{k})" for k in range(1, 2 * n + 1))
+    # the law's nodes (benchlib/leaklaw): each pixel's mid (MS1's well) and fg
+    mids = [leaklaw.ms1(Path(x).read_text())[0] for x in nets]
+    outs = " ".join([f"v(out{k})" for k in range(1, 2 * n + 1)] +
+                    [f"v(x{k}.xw.{mids[0] if k <= n else mids[1]})" for k in range(1, 2 * n + 1)] +
+                    [f"v(fg{k})" for k in range(1, 2 * n + 1)])
     deck = (hdr + px.MC_OPTS + f".option seed={seed}\n" + px.clocks(c, [(0, 1e-3)]) + "vre re 0 dc 1.65\n" + cells +
             f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\nwrdata hold.txt {outs}\n.endc\n.end\n")
     ngspice.run(deck, name)
@@ -673,7 +678,12 @@ def _pair_chunk(c: Corner, nets, n: int, seed: int, hold: float = px.HOLD_S):
         vs, vr = data[:, k], data[:, n + k]
         rs.append((np.interp(te - 0.01, t, vs) - np.interp(hold, t, vs)) * 1e3)
         rr.append((np.interp(te - 0.01, t, vr) - np.interp(hold, t, vr)) * 1e3)
-    return slopes, np.array(rs), np.array(rr)
+    win = px.hold_windows(hold)
+    dm = np.array([leaklaw.window_means(t, (data[:, 2 * n + k] - data[:, 4 * n + k]) * 1e3, win)
+                   for k in range(1, 2 * n + 1)]).T          # windows x pixels (sensing, then reference)
+    held = (t > 1e-3) & (t < hold)
+    vfg = (float(np.mean(data[held, 4 * n + 1:5 * n + 1])), float(np.mean(data[held, 5 * n + 1:6 * n + 1])))
+    return slopes, np.array(rs), np.array(rr), dm[:, :n], dm[:, n:], vfg
 
 
 PAIR_CHUNK = 15       # pairs (30 pixels, as the pixel bench's CI deck) per deck; 60 extracted pixels in one deck fail the first clock edge
@@ -698,19 +708,35 @@ def _drift_mc(nets, view: str, mode: str):
             rs = np.concatenate([p[1] for p in parts])
             rr = np.concatenate([p[2] for p in parts])
             st = px.drift_stats(sl)
+            # the law: -k (mid - fg) of the sensing pixel minus the reference pixel's, each its own k
+            law = {}
+            pred = 0.0
+            for i, (net_, key) in enumerate(zip(nets, ("pixel", "reference"))):
+                vfg = float(np.mean([p[5][i] for p in parts]))
+                import hashlib
+                tag = hashlib.sha1(str(net_).encode()).hexdigest()[:8]
+                g = leaklaw.conductance(c, leaklaw.ms1(Path(net_).read_text())[1], vfg,
+                                        f"diff_law_{c.name}_{key}_{tag}")
+                k = g / (px.sizes()["cf_fF"] * 1e-15)
+                law[f"{key}_k_per_s"] = k
+                dm = np.concatenate([p[3 + i] for p in parts], axis=1)
+                pred = pred + (1 if i == 0 else -1) * leaklaw.predict(k, dm)
+            law["figure_mV_per_s"] = float(stats.worst_local_mc(pred)[0])
+            law["statement"] = "slope = -k (V(mid) - V(fg)) of the pixel minus the reference's (benchlib/leaklaw)"
             i = int(np.argmax(st["per_window_mV_per_s"]))
             det = dict(st, seed=mc["seed"], statistic="max over the hold's windows of abs(mean) + 3 sigma "
                        "(ddof=1) of the signed local slope of out - out_ref",
                        values=[round(float(x), 6) for x in sl[i]],
                        values_unit="mV/s (signed differential local slope of each pair in the worst window)",
                        step_response_min_mV=float(np.min(rs)), step_response_max_mV=float(np.max(rs)),
-                       reference_step_response_max_abs_mV=float(np.max(np.abs(rr))))
+                       reference_step_response_max_abs_mV=float(np.max(np.abs(rr))), law=law)
             bad = int(np.sum(np.abs(rs - px.STEP_MV) > 0.2 * px.STEP_MV)) + int(np.sum(np.abs(rr) > 0.2 * px.STEP_MV))
             if bad:
                 out.append(results.record(BLOCK, D_PARAM[0], view, name, None, D_PARAM[1],
                                           error=f"{bad} pixel(s) not answering the pH step as expected after the hold", **det))
             else:
-                out.append(results.record(BLOCK, D_PARAM[0], view, name, st["figure_mV_per_s"], D_PARAM[1], **det))
+                out.append(results.record(BLOCK, D_PARAM[0], view, name, st["figure_mV_per_s"], D_PARAM[1],
+                                          error=leaklaw.check(st["figure_mV_per_s"], law["figure_mV_per_s"]), **det))
         except Exception as e:  # noqa: BLE001
             out.append(_none(D_PARAM[0], view, name, D_PARAM[1], f"{type(e).__name__}: {e}"))
     return out

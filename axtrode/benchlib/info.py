@@ -41,6 +41,7 @@ from ..bench import Bench
 from ..corners import Corner, by_name, ci_corners, monte_carlo
 from ..paths import BUILD
 from . import buffer as bl
+from . import leaklaw
 from . import pixel as px
 
 INFO = BUILD / "info"
@@ -332,10 +333,12 @@ def hold_mc_60s(c: Corner, net: Path, view: str) -> dict:
     name = "hold_drift_mc_60s"
     try:
         mc = monte_carlo()
-        sl, r = px.drift_mc(c, net, mc["ci_samples"], mc["seed"], HOLD_MC_S)
+        sl, r, dmid, vfg = px.drift_mc(c, net, mc["ci_samples"], mc["seed"], HOLD_MC_S, with_mid=True)
         st = px.drift_stats(sl, HOLD_MC_S)
+        law = px.law_figure(c, net, dmid, vfg, f"mc60_{c.name}_{view}")
         k = int(np.argmax(np.max(np.abs(sl), axis=0)))
         return results.record(P, name, view, "mc_" + c.name, st["figure_mV_per_s"], "mV/s", seed=mc["seed"],
+                              error=leaklaw.check(st["figure_mV_per_s"], law["figure_mV_per_s"]), law=law,
                               worst_sample=k, worst_sample_mV_per_s=[round(float(x), 4) for x in sl[:, k]],
                               **{x: y for x, y in st.items() if x != "figure_mV_per_s"})
     except Exception as e:  # noqa: BLE001  (not measured is a record with the error, never a value)

@@ -33,6 +33,7 @@ from ..bench import Bench
 from .. import corners as corners_mod
 from ..corners import Corner, by_name, ci_corners, monte_carlo
 from ..paths import BUILD, DOCS
+from . import leaklaw
 
 BLOCK = "isfet_pixel"
 CELL = "isfet_pixel"
@@ -712,11 +713,13 @@ def _leak_corner(c: Corner, net: Path, view: str):
         gd = sizes()["gain_design"]
         step = 0.1 / gd
         te = HOLD_S + 0.3
+        mid, model = leaklaw.ms1(net.read_text())
+        vecs = f"v(out1) v(x1.xw.{mid}) v(fg1)"        # the law's nodes beside the output
         deck = lambda opts: (header(c, net) + opts + clocks(c, [(0, 1e-3)]) + "vre re 0 dc 1.65\n" +
                              pixel(1, vchem=f"pwl(0 0 {HOLD_S + 0.01:g} 0 {HOLD_S + 0.011:g} {step:.6g})") +
                              f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\n"
                              f"meas tran vbefore find v(out1) at={HOLD_S:g}\nmeas tran vafter find v(out1) at={te - 0.01:g}\n"
-                             f"linearize v(out1)\nwrdata hold.txt v(out1)\n.endc\n.end\n")
+                             f"linearize {vecs}\nwrdata hold.txt {vecs}\n.endc\n.end\n")
         name, abstol = f"pixel_leak_{c.name}{_tag(net)}", 1e-18
         try:
             m, _ = ngspice.run(deck(LEAK_OPTS), name)
@@ -739,10 +742,20 @@ def _leak_corner(c: Corner, net: Path, view: str):
                    local_slopes_mV_per_s=[round(float(x), 4) for x in sl],
                    whole_hold_fit_mV_per_s=float(np.polyfit(*_grid(data, FIT_FROM_S, HOLD_S), 1)[0] * 1e3),
                    gmin=1e-22, abstol=abstol, step_response_mV=resp, step_expected_mV=100.0, v_hold=b)
+        # the law: the same windows' mean(mid - fg) through k of this corner's MS1
+        hold = (data[:, 0] > 1e-3) & (data[:, 0] < HOLD_S)
+        g = leaklaw.conductance(c, model, float(np.mean(data[hold, 3])), f"pixel_law_{c.name}{_tag(net)}")
+        k = g / (sizes()["cf_fF"] * 1e-15)
+        dm = leaklaw.window_means(data[:, 0], (data[:, 2] - data[:, 3]) * 1e3, win)
+        pred = leaklaw.predict(k, dm)
+        det["law"] = dict(k_per_s=k, g_S=g, figure_mV_per_s=float(np.max(np.abs(pred))),
+                          mid_fg_first_last_window_mV=[round(float(dm[0]), 4), round(float(dm[-1]), 4)],
+                          statement="slope = -k (V(mid) - V(fg)), k = g/Cf (benchlib/leaklaw)")
         if resp is None or abs(resp - 100.0) > 20.0:
             return [results.record(BLOCK, "leakage_drift", view, c.name, None, "mV/s",
                                    error=f"pixel not tracking after the hold (100 mV step gave {resp} mV)", **det)]
-        return [results.record(BLOCK, "leakage_drift", view, c.name, worst, "mV/s", **det)]
+        return [results.record(BLOCK, "leakage_drift", view, c.name, worst, "mV/s",
+                               error=leaklaw.check(worst, det["law"]["figure_mV_per_s"]), **det)]
     return _safe(go, L_PARAMS, view, c.name)
 
 
@@ -762,13 +775,16 @@ STEP_MV = 100.0
 def _hold_chunk(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S):
     """n mismatched pixels in one deck (`*_mm` section, `.option seed`, each instance draws its
     own threshold shifts): reset until 1 ms, hold `hold` s at pH 7, then a 100 mV-worth pH step.
-    Returns (local slopes mV/s: windows x pixels, step response mV per pixel)."""
+    Returns (local slopes mV/s: windows x pixels, step response mV per pixel, the windows' mean
+    mid - fg mV: windows x pixels, mean fg level V)."""
     gd = sizes()["gain_design"]
     step = STEP_MV * 1e-3 / gd
     te = hold + 0.3
     pwl = f"pwl(0 0 {hold + 0.01:g} 0 {hold + 0.011:g} {step:.6g})"
     name = f"pixel_leak_mc_{c.name}_{seed}_{n}_{hold:g}s{_tag(net)}"
-    outs = " ".join(f"v(out{k})" for k in range(1, n + 1))
+    mid = leaklaw.ms1(net.read_text())[0]
+    outs = " ".join([f"v(out{k})" for k in range(1, n + 1)] + [f"v(x{k}.xw.{mid})" for k in range(1, n + 1)]
+                    + [f"v(fg{k})" for k in range(1, n + 1)])
     deck = (header(c, net, mismatch=True) + MC_OPTS + f".option seed={seed}\n" + clocks(c, [(0, 1e-3)]) +
             "vre re 0 dc 1.65\n" + "".join(pixel(k, vchem=pwl) for k in range(1, n + 1)) +
             f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\nwrdata hold.txt {outs}\n.endc\n.end\n")
@@ -780,12 +796,17 @@ def _hold_chunk(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S):
     slopes = hold_slopes(t, data[:, 1:n + 1], hold)
     resp = np.array([(np.interp(te - 0.01, t, data[:, k]) - np.interp(hold, t, data[:, k])) * 1e3
                      for k in range(1, n + 1)])
-    return slopes, resp
+    win = hold_windows(hold)
+    dmid = np.array([leaklaw.window_means(t, (data[:, n + k] - data[:, 2 * n + k]) * 1e3, win)
+                     for k in range(1, n + 1)]).T
+    vfg = float(np.mean(data[(t > 1e-3) & (t < hold), 2 * n + 1:3 * n + 1]))
+    return slopes, resp, dmid, vfg
 
 
-def drift_mc(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S):
+def drift_mc(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S, with_mid: bool = False):
     """Local slopes (windows x samples) and step responses of n samples: decks of MC_CHUNK
-    pixels, deck j seeded seed + j, so a run is reproducible whatever the number of workers."""
+    pixels, deck j seeded seed + j, so a run is reproducible whatever the number of workers.
+    with_mid: also the windows' mean mid - fg (mV, windows x samples) and the mean fg level (V)."""
     sizes_ = [min(MC_CHUNK, n - i) for i in range(0, n, MC_CHUNK)]
     args = [(c, net, m, seed + j, hold) for j, m in enumerate(sizes_)]
     if len(args) == 1:
@@ -793,7 +814,20 @@ def drift_mc(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S):
     else:
         with ProcessPoolExecutor(max_workers=MC_WORKERS) as ex:
             parts = list(ex.map(_hold_chunk, *zip(*args)))
-    return np.concatenate([p[0] for p in parts], axis=1), np.concatenate([p[1] for p in parts])
+    sl, r = np.concatenate([p[0] for p in parts], axis=1), np.concatenate([p[1] for p in parts])
+    if not with_mid:
+        return sl, r
+    return sl, r, np.concatenate([p[2] for p in parts], axis=1), float(np.mean([p[3] for p in parts]))
+
+
+def law_figure(c: Corner, net: Path, dmid, vfg: float, tag: str) -> dict:
+    """The Monte Carlo's figure by the law: the same statistic on -k (mid - fg) of each sample
+    and window, k of the corner's MS1 (benchlib/leaklaw)."""
+    g = leaklaw.conductance(c, leaklaw.ms1(net.read_text())[1], vfg, f"pixel_law_{tag}")
+    k = g / (sizes()["cf_fF"] * 1e-15)
+    fig, _, _ = stats.worst_local_mc(leaklaw.predict(k, dmid))
+    return dict(k_per_s=k, g_S=g, vfg_V=round(vfg, 4), figure_mV_per_s=float(fig),
+                statement="slope = -k (V(mid) - V(fg)), k = g/Cf (benchlib/leaklaw)")
 
 
 def drift_stats(slopes, hold: float = HOLD_S) -> dict:
@@ -818,20 +852,22 @@ def _leak_mc(net: Path, view: str, mode: str):
     for cn in drift_mc_corners():
         name = "mc_" + cn
         try:
-            sl, r = drift_mc(by_name(cn), net, n, mc["seed"])
+            sl, r, dmid, vfg = drift_mc(by_name(cn), net, n, mc["seed"], with_mid=True)
             st = drift_stats(sl)
+            law = law_figure(by_name(cn), net, dmid, vfg, f"mc_{cn}{_tag(net)}")
             i = int(np.argmax(st["per_window_mV_per_s"]))
             det = dict(st, seed=mc["seed"], statistic="max over the hold's windows of abs(mean) + 3 sigma "
                        "(ddof=1) of the signed local slope",
                        values=[round(float(x), 6) for x in sl[i]],
                        values_unit="mV/s (signed local slope of each sample in the worst window)",
-                       step_response_min_mV=float(np.min(r)), step_response_max_mV=float(np.max(r)))
+                       step_response_min_mV=float(np.min(r)), step_response_max_mV=float(np.max(r)), law=law)
             bad = int(np.sum(np.abs(r - STEP_MV) > 0.2 * STEP_MV))
             if bad:
                 out.append(results.record(BLOCK, MC_PARAM[0], view, name, None, MC_PARAM[1],
                                           error=f"{bad} sample(s) not tracking a {STEP_MV:g} mV step after the hold", **det))
             else:
-                out.append(results.record(BLOCK, MC_PARAM[0], view, name, st["figure_mV_per_s"], MC_PARAM[1], **det))
+                out.append(results.record(BLOCK, MC_PARAM[0], view, name, st["figure_mV_per_s"], MC_PARAM[1],
+                                          error=leaklaw.check(st["figure_mV_per_s"], law["figure_mV_per_s"]), **det))
         except Exception as e:
             out.append(_none(MC_PARAM[0], view, name, MC_PARAM[1], f"{type(e).__name__}: {e}"))
     return out

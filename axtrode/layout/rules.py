@@ -113,6 +113,10 @@ RULES = {
     "plan.pixel.cc.top": 3.0,  # blocks: Cc row capm top below the mirror's top
     "plan.pixel.fg.x": 4.0,    # blocks: x of the fg met4 riser at the pixel's left edge
     "plan.pixel.fg.dy": 0.45,  # blocks: fg stack centre below the pfet group's ring
+    "plan.pixel.clk.dy": 1.3,  # blocks: the clock pins' rows above MS1's ring (and apart)
+    "plan.pixel.clk.len": 1.0, # blocks: a clock pin (li) runs this far left of MS1's well box...
+    "plan.pixel.clk.out": 0.3, # blocks: ...and this far right of it (past the n-well's edge)
+    "plan.column.clk.shield.over": 0.45,  # blocks: the vss met1 over a clock stub reaches this far past its li (the two strips stay apart: together they would pass met1's 3 um wide-metal width, m1.3b)
     "plan.stack.pad": 0.8,     # blocks: met2 landing pad height under a cap/plate stack
     "plan.buffer.coarse": 60.0,  # blocks: buffer nets spanning more route on a 0.1 um grid
     "plan.buffer.row.min": 40.0,  # blocks: classab_buffer row width floor (else the pair rows set it)

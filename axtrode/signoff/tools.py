@@ -153,16 +153,18 @@ def parse_lyrdb(rep: Path) -> dict:
 
 
 # ------------------------------------------------------------------ extraction
-def magic_extract(gds: Path, cell: str, workdir: Path, pex=True, resist=None) -> dict:
+def magic_extract(gds: Path, cell: str, workdir: Path, pex=True, resist=None, style: str | None = None) -> dict:
     """LVS netlist (<cell>_lvs.spice) and, with pex, a parasitic one (<cell>_pex.spice with
     coupling and ground C everywhere, cthresh 0). resist: nets whose wiring R Magic's
-    `extresist` adds (a list of names; "all" for every net; None/empty for none)."""
+    `extresist` adds (a list of names; "all" for every net; None/empty for none). style: one of
+    the kit's extraction variants (hrhc, lrlc, ...: `extract style ngspice(<style>)`); None is
+    Magic's default, the sign-off's."""
     lvs = workdir / f"{cell}_lvs.spice"
     pexf = workdir / f"{cell}_pex.spice"
     for f in (lvs, pexf):
         if f.exists():
             f.unlink()
-    script = _gds_read(gds, cell) + f"""
+    script = _gds_read(gds, cell) + (f"extract style ngspice({style})\n" if style else "") + f"""
 extract do local
 extract all
 ext2spice lvs

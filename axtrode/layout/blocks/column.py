@@ -11,12 +11,15 @@ Floorplan (x right, y up):
   bottom   the buffer (its lower-left at the origin)
   foot     decoder nfets (vss ring), decoder pfets (vdd_dec ring), row switches (vdd ring)
   top      the eight pixels stacked at the row pitch plan.column.pitch (70 um), x from 0;
-           the strip right of the pixels (their plate ends at 57 um, the column at 60 um)
-           carries vertical busses: the six shared pixel nets on met3 beside the plate edge
-           (kept 1.34 um off the pixels' capm), the eight pixel outputs on met3/met2 outside
-           the plate, so no digital line runs past a sense plate.
+           four DC busses on met4 over the pixels' left edge; right of the pixels a met2 strip:
+           the eight pixel outputs nearest the pixel, then a vss shield, the two reset clocks,
+           and a vss shield at the column edge, with a vss met3 roof over the clocks (issue 30:
+           the clocks beside the outputs and over the pixel's storage nodes made the unselected
+           drift grow with the row).
 The kit router joins each pixel's terminal to its bus and does the foot's wiring (li..met3,
-met3 kept off every capm by temporary blockers, as in isfet_frontend).
+met3 kept off every capm by temporary blockers, as in isfet_frontend); the clocks join from the
+pixel's edge pins by shielded stubs (clock_stub), so the column adds no clock wiring beside a
+pixel's nets.
 """
 from __future__ import annotations
 
@@ -38,6 +41,8 @@ GAP = 4.0             # buffer ring / foot rings / pixels (> nwell.s.mv between 
 SHARED = ("vdd", "vss", "vref", "ibias_pix", "phi1", "phi1b")
 PIX_NET = {"ibias": "ibias_pix"}                # pixel pin -> column net (fg/out per row below)
 LAYERS = ("li", "met1", "met2", "met3")
+CLOCKS = ("phi1", "phi1b")    # joined by clock_stub from the pixel's edge pins (issue 30)
+OTA_TOP_BAND = "ms1"          # a device group of the pixel's top band (blocks/pixel.py boxes)
 
 
 def _foot_devices(text: str, sz: dict):
@@ -210,16 +215,22 @@ def _keepouts(cv):
 LEFT = ("vdd", "vss", "vref", "ibias_pix")    # met4 busses over the pixel's left edge
 LAYERS4 = LAYERS + ("met4",)
 SHIELD = False        # a vss met4 line along each row's top edge: tried, left the row-to-row coupling unchanged (docs/column.md)
+# the met2 strip right of the pixel, from the pixel outwards (issue 30): a vss shield along the
+# pixel's edge, the outputs, a vss shield, the clocks, a free track, a vss shield at the column
+# edge (the next column's pixel lies beyond it); the free track is dropped, then the edge
+# shield, when the strip is short
+OUTPUTS = tuple(f"pix{k}" for k in range(1, colmod.ROWS + 1))
+STRIP = ("|",) + OUTPUTS + ("|", "phi1", "phi1b", "", "|")
 
 
 def _strip(pix, px0):
-    """Bus x positions: {net: (layer, x centre)} (nets: SHARED, 'pix1'..'pix8').
-    Fourteen busses do not fit the 3.6 um right of the pixel in one layer band, and a bus is
-    only reachable when every layer below it is free at its x (a route crosses the busses
-    nearer the pixel on a lower layer and climbs at its own bus). So: five shared nets on met4
+    """Bus plan: ({net: (layer, x centre)} for SHARED and 'pix1'..'pix8', [x of the met2 vss
+    shields]). Fourteen busses do not fit the 3.6 um right of the pixel in one layer band, and a
+    bus is only reachable when every layer below it is free at its x (a route crosses the busses
+    nearer the pixel on a lower layer and climbs at its own bus). So: four shared DC nets on met4
     over the pixel's left edge (0..2.7 um, left of its fg met4 riser; nothing else on met4
-    there), and right of the pixel a met2 band (one spacing off the pixel's met2) then a met3
-    band (1.34 um off the pixel's capm, clear of the met2 band's via pads) to the column edge."""
+    there), and right of the pixel the met2 strip of STRIP (one spacing off the pixel's met2) to
+    the column edge."""
     import math
     g = 0.05
     w4, s4 = R("route.w.met4"), R("met4.s")
@@ -238,24 +249,105 @@ def _strip(pix, px0):
     m4 = min(r.x1 for r in pix.rects if r.layer == "met4") + px0
     if xs[LEFT[-1]][1] + h4 + s4 > m4 + 1e-9:
         raise RouteError("strip", f"left met4 busses run into the pixel's met4 at x={m4:.2f}")
-    right = [n for n in SHARED if n not in LEFT] + [f"pix{k}" for k in range(1, colmod.ROWS + 1)]
     x2 = math.ceil((max(r.x2 for r in pix.rects if r.layer == "met2") + px0 + s2 + h2) / g - 1e-9) * g
-    for i, net in enumerate(right):
-        xs[net] = ("met2", round(x2 + i * p2, 3))
-    if x2 + (len(right) - 1) * p2 + h2 > WIDTH + 1e-9:
-        raise RouteError("strip", f"busses do not fit the {WIDTH} um column")
-    return xs
+    room = int(math.floor((WIDTH - h2 - x2) / p2 + 1e-9)) + 1        # tracks that fit
+    plan = list(STRIP)
+    while len(plan) > room and "" in plan:
+        plan.remove("")
+    if len(plan) > room:
+        plan = plan[:-1]                                              # the edge shield
+    need = [n for n in STRIP if n not in ("", "|")]
+    if len(plan) > room or "|" not in plan or any(n not in plan for n in need):
+        raise RouteError("strip", f"busses do not fit the {WIDTH} um column ({room} tracks from x={x2:.2f})")
+    shields = []
+    for i, net in enumerate(plan):
+        x = round(x2 + i * p2, 3)
+        if net == "|":
+            shields.append(x)
+        elif net:
+            xs[net] = ("met2", x)
+    return xs, shields
 
 
 def _bus_w(L):
     return R(f"route.w.{L}")
 
 
-def pixel_tile(pix, k, xs, log=print):
+def clock_shield(t, shields, y1, y2):
+    """The strip's vss shields (met2, y1..y2)."""
+    w2 = _bus_w("met2")
+    for x in shields:
+        t.rect("met2", x - w2 / 2, y1, x + w2 / 2, y2, "vss")
+
+
+ROOF_VIA_DY = 10.0
+
+
+def inner_shield(xs, shields) -> float:
+    """The shield between the outputs and the clocks."""
+    return max(x for x in shields if x < xs["phi1"][1])
+
+
+def clock_roof(t, xs, shields):
+    """A vss met3 roof over the clocks, the tile's height, from the inner shield to the edge
+    shield (or 1 um past phi1b), tied to each by a via2 every ROOF_VIA_DY: with the shields it
+    screens the clocks from the sense plate's edge above and the outputs beside. It keeps
+    capm.othermet3.s from every capm and met3.s from other met3, else a RouteError."""
+    h3 = _pad_half("via2", "met3")
+    xi = inner_shield(xs, shields)
+    edge = [x for x in shields if x > xs["phi1b"][1]]
+    x1 = snap(xi - h3)
+    x2 = snap(edge[0] + h3) if edge else snap(xs["phi1b"][1] + 1.0)
+    cap = max((r.x2 for r in t.rects if r.layer == "capm"), default=-1e9)
+    m3 = max((r.x2 for r in t.rects if r.layer == "met3" and r.net != "vss" and r.x2 < x1), default=-1e9)
+    if x1 < cap + R("capm.othermet3.s") - 1e-9 or x1 < m3 + R("met3.s") - 1e-9:
+        raise RouteError("vss", f"the clock roof at x={x1:.2f} is too near the pixel's capm/met3 "
+                                f"(x={max(cap, m3):.2f})")
+    t.rect("met3", x1, 0.0, x2, PITCH, "vss")
+    y = ROOF_VIA_DY / 2
+    while y < PITCH:
+        for x in [xi] + edge:
+            via(t, "via2", x, y, "vss")
+        y += ROOF_VIA_DY
+
+
+def clock_stub(t, net, pin, xb, shields):
+    """A clock's join from its pixel pin (li, right end on the pixel's edge) to its bus at xb:
+    li straight out under the output busses and the shields, climbing to met2 at the bus (mcon +
+    via), under a vss met1 strip from the pin to just before the climb, tied by a via to every
+    shield it passes under: the strip lies between the stub and every output bus it crosses, so
+    the crossings add no clock coupling to the outputs (issue 30)."""
+    y = snap((pin[1] + pin[3]) / 2)
+    hl = R("route.w.li") / 2
+    h1 = max(_pad_half("mcon", "met1"), _pad_half("via", "met1"))
+    t.rect("li", pin[0], y - hl, snap(xb + _pad_half("mcon", "li")), y + hl, net)
+    # the strip: over the pin from one spacing past the pixel's own met1 on it (where its clock
+    # lands) to one spacing before the climb's met1 pad, wide enough that the stub's edges lie
+    # well inside it (the two clocks' strips may overlap: both vss)
+    s1 = R("met1.s")
+    hs = snap(hl + R("plan.column.clk.shield.over"))
+    band = [r for r in t.rects if r.layer == "met1" and r.y2 > y - hs - s1 and r.y1 < y + hs + s1]
+    x1 = snap(max([pin[0]] + [r.x2 + s1 for r in band if r.x1 < pin[2] and r.net != "vss"]))
+    x2 = snap(xb - h1 - s1)
+    foreign = [r for r in band if r.net not in ("vss", None, net) and r.x2 > x1 - s1 and r.x1 < x2 + s1]
+    ties = [x for x in shields if x1 + h1 <= x <= x2 - h1]
+    if foreign or not ties:
+        raise RouteError(net, f"no room for the shield over the clock stub at y={y:.2f} "
+                              f"({len(foreign)} met1 shape(s) in the way, {len(ties)} shield(s) over it)")
+    t.rect("met1", x1, y - hs, x2, y + hs, "vss")
+    for x in ties:
+        via(t, "via", x, y, "vss")
+    via(t, "mcon", xb, y, net)
+    via(t, "via", xb, y, net)
+
+
+def pixel_tile(pix, k, xs, shields=(), log=print):
     """Row k of the column: the pixel (lower-left of its box at (px0, 0) of a PITCH-tall tile),
     the strip busses through the tile (shared nets all rows, pixel outputs j >= k; pix{k} ends
-    in this tile), the pixel's shared nets and its output joined to their busses by the router.
-    Nets: SHARED, 'fgK'/'pixK' (K = k), every pixel-internal net under prefix 'P'."""
+    in this tile), the clock shields and roof, each clock pin joined to its bus by a shielded
+    stub (clock_stub), the pixel's other shared nets and its output joined to their busses by
+    the router, the inner shield to the pixel's vss. Nets: SHARED, 'fgK'/'pixK' (K = k), every
+    pixel-internal net under prefix 'P'."""
     pb = pix.bbox()
     px0, py0 = snap(-pb[0]), snap(-pb[1] + (PITCH - (pb[3] - pb[1])) / 2)
     t = Canvas(f"tile{k}")
@@ -277,6 +369,15 @@ def pixel_tile(pix, k, xs, log=print):
             if j < k:
                 continue
         bus[net] = t.rect(L, xc - w / 2, 0.0, xc + w / 2, PITCH, net)
+    if shields:
+        clock_shield(t, shields, 0.0, PITCH)
+        clock_roof(t, xs, shields)
+        for c in CLOCKS:
+            pin = pix.ports[c]
+            if pin.layer != "li":
+                raise RouteError(c, f"pixel {k}: the clock pin is on {pin.layer}, the stub starts on li")
+            clock_stub(t, c, (pin.box[0] + px0, pin.box[1] + py0, pin.box[2] + px0, pin.box[3] + py0),
+                       xs[c][1], shields)
     # a vss met4 shield along the row's top edge, just past the sense plate's top edge and
     # before the next row's Cf row (its `out` met3/met2 at the bottom of that pixel): without it
     # the plate's edge couples ~0.9 fF to the next row's output (crosstalk 0.32 mV, extracted)
@@ -302,16 +403,27 @@ def pixel_tile(pix, k, xs, log=print):
               and not (r.net in xs and xs[r.net][0] == "met4"))
     blockers.append(t.rect("met4", m4x, -30.0, WIDTH + 30.0, PITCH + 30.0, "__capm_keepout__"))
     errors = []
-    for net in SHARED + (f"pix{k}",):
+    # the output joins below the pixel's top band, where its clocks run to their pins
+    top = pix.meta["boxes"][OTA_TOP_BAND][1] + py0 if shields else PITCH
+    for net in (f"pix{k}",) + tuple(n for n in SHARED if not (shields and n in CLOCKS)):
         ts = terms[net]
         if not ts:
             raise RouteError(net, f"pixel {k}: no terminal")
         r = bus[net]
         bt = (r.layer, (r.x1, 0.5, r.x2, PITCH - 0.5))
-        ok = route_any(t, net, ts, bt, (0.0, 0.0, WIDTH, PITCH), layers=LAYERS4)
+        ok = route_any(t, net, ts, bt, (0.0, 0.0, WIDTH, top if net.startswith("pix") else PITCH), layers=LAYERS4)
         log(f"tile {k}: {net} {'ok' if ok else 'FAILED'}")
         if not ok:
             errors.append(f"{net}: pixel {k}: no terminal reaches the bus")
+    if shields:
+        # the inner shield to the pixel's vss (the stubs' strips and the roof tie the others to it)
+        w2 = _bus_w("met2")
+        xi = inner_shield(xs, shields)
+        ok = route_any(t, "vss", terms["vss"], ("met2", (xi - w2 / 2, 0.5, xi + w2 / 2, PITCH - 0.5)),
+                       (0.0, 0.0, WIDTH, PITCH), layers=LAYERS4)
+        log(f"tile {k}: vss shield {'ok' if ok else 'FAILED'}")
+        if not ok:
+            errors.append(f"vss: pixel {k}: the clock shield does not reach the pixel's vss")
     ids = {id(b) for b in blockers}
     t.rects = [r for r in t.rects if id(r) not in ids]
     cleanup_window(t, (-5, -5, WIDTH + 5, PITCH + 5), layers=LAYERS4)
@@ -371,7 +483,7 @@ def build(name=CELL, texts=None, partial=False, rows=None, log=print):
     # ---------------------------------------------------------------- pixel rows (tiles)
     pb = pix.bbox()
     px0 = snap(-pb[0])
-    xs = _strip(pix, px0)
+    xs, shields = _strip(pix, px0)
     ybus0 = snap(foot_top + GAP)
     y0 = snap(ybus0 + 8.0)                     # room for the busses to turn into the foot
     nrow = rows or colmod.ROWS                 # rows < 8: a debugging cut of the column
@@ -384,9 +496,9 @@ def build(name=CELL, texts=None, partial=False, rows=None, log=print):
     jobs = max(1, min(int(os.environ.get("LAYOUT_JOBS", "1")), 2))
     if jobs > 1:
         with ProcessPoolExecutor(jobs) as ex:
-            tiles = list(ex.map(pixel_tile, [pix] * nrow, range(1, nrow + 1), [xs] * nrow))
+            tiles = list(ex.map(pixel_tile, [pix] * nrow, range(1, nrow + 1), [xs] * nrow, [shields] * nrow))
     else:
-        tiles = [pixel_tile(pix, k, xs, log=log) for k in range(1, nrow + 1)]
+        tiles = [pixel_tile(pix, k, xs, shields, log=log) for k in range(1, nrow + 1)]
     for k, tile in zip(range(1, nrow + 1), tiles):
         errors += tile.meta["errors"]
         dy = snap(y0 + (k - 1) * PITCH)
@@ -405,6 +517,10 @@ def build(name=CELL, texts=None, partial=False, rows=None, log=print):
             via(cv, "via3", xc, y0 - 1.5, net)
             L, w = "met3", _bus_w("met3")
             bus[net] = cv.rect(L, xc - w / 2, ybus0, xc + w / 2, y0 - 1.2, net)
+        elif net in CLOCKS and shields:
+            # no foot device takes a clock: its bus starts at the first row, its pin there, and
+            # the outputs' joins into the foot pass no clock
+            bus[net] = cv.rect(L, xc - w / 2, y0, xc + w / 2, y0 + 1.0, net)
         else:
             bus[net] = cv.rect(L, xc - w / 2, ybus0, xc + w / 2, y0, net)
 
@@ -481,7 +597,8 @@ def build(name=CELL, texts=None, partial=False, rows=None, log=print):
             parts[cell] = lvs_schematic(texts[cell], cell, sub, Path(d) / f"{cell}.spice").read_text()
     cv.meta = {"lvs": parts[colmod.PIXEL] + "\n" + parts[colmod.BUFFER] + "\n" + col_text,
                "pixels_at": pix_at, "buffer_at": (bx, by), "foot": boxes, "unrouted": unrouted,
-               "busses": {n: (L, x) for n, (L, x) in xs.items()}, "route_errors": errors}
+               "busses": {n: (L, x) for n, (L, x) in xs.items()}, "shields_x": shields,
+               "route_errors": errors}
     if errors and not partial:
         raise RouteError(",".join(unrouted) or "pixel", f"{CELL}: unrouted: " + " | ".join(errors[:8]))
     return cv

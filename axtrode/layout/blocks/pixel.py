@@ -14,6 +14,8 @@ devices follow netlist/isfet_pixel.spice.in. Floorplan (x right, y up, um):
            own nwell on `mid`; fg comes up a met4 riser at the left edge to a stack below the
            OTA, and the met5 sense plate (fg) over everything, landed there by via4
 MOS routing is li/met1/met2 by the kit router; met3/met4 only in the cap rows and stacks.
+The clocks phi1/phi1b have their pins on li at the right edge above MS1's well (issue 30), so a
+parent joins them from outside the pixel.
 """
 from __future__ import annotations
 
@@ -224,12 +226,28 @@ def build(name=CELL, sz=None) -> Canvas:
     terms["fg"].append(stack_down(cv, xl, fy, "met4", "fg", n=2))
     via(cv, "via4", xl, fy, "fg")
 
+    # ------------------------------------------------ the clock pins (issue 30)
+    # li pins at the cell's right edge above MS1's n-well, reaching past it: a parent
+    # (the column) joins the clocks there from outside, under a shield, so that its clock wiring
+    # adds nothing next to the pixel's nets; the pixel's own router brings the clocks to them
+    wl = R("li.w") * 2
+    xw = boxes["ms1"][2]                        # MS1's well box (its n-well enclosure included)
+    yw = boxes["ms1"][3]
+    clk_pin = {}
+    for i, net in enumerate(("phi1b", "phi1")):
+        yc = snap(yw + R("plan.pixel.clk.dy") * (i + 1))
+        box = (snap(xw - R("plan.pixel.clk.len")), snap(yc - wl / 2), snap(xw + R("plan.pixel.clk.out")),
+               snap(yc + wl / 2))
+        cv.rect("li", *box, net)
+        terms[net].append(("li", box))
+        clk_pin[net] = box
+
     # ------------------------------------------------ route (li/met1/met2)
     bb = cv.bbox()
     rt = BlockRouter(cv, layers=("li", "met1", "met2"), region=bb, margin=0.3)
     # the clocks keep away from the guard's storage node (the charge they couple onto vxg at the
-    # phi1 edge lands on mid for the whole hold); vxg is routed before them
-    rt.quiet = {"phi1": {"vxg"}, "phi1b": {"vxg"}}
+    # phi1 edge lands on mid for the whole hold) and from the floating gate; both are routed first
+    rt.quiet = {"phi1": {"vxg", "fg"}, "phi1b": {"vxg", "fg"}}
     order = ["vss", "vdd", "mid", "tail", "gt", "o1", "o2", "la1", "la2", "lb1", "lb2", "vx", "vxg",
              "ibias", "d", "out", "fg", "vref", "phi1", "phi1b"]
     for net in order:
@@ -246,6 +264,9 @@ def build(name=CELL, sz=None) -> Canvas:
         raise ValueError("isfet_pixel: the fg landing stack is not under the plate")
     met5_plate(cv, px1, plate_y1, px1 + s["plate_side"], plate_y1 + s["plate_side"], "fg")
     for p in PINS:
+        if p in clk_pin:
+            cv.port(p, "li", clk_pin[p])
+            continue
         if p == "fg":
             c = (px1 + s["plate_side"] / 2, plate_y1 + s["plate_side"] / 2)
             cv.port("fg", "met5", (c[0] - 1, c[1] - 1, c[0] + 1, c[1] + 1))
@@ -253,7 +274,7 @@ def build(name=CELL, sz=None) -> Canvas:
         layer, box = sorted(terms[p], key=lambda t: ("met1", "met2", "li").index(t[0])
                             if t[0] in ("met1", "met2", "li") else 9)[0]
         cv.port(p, layer, box)
-    cv.meta = {"boxes": boxes, "plate": (px1, plate_y1, s["plate_side"])}
+    cv.meta = {"boxes": boxes, "plate": (px1, plate_y1, s["plate_side"]), "clock_pins": clk_pin}
     cv.terms = terms          # router terminals by net (isfet_frontend joins the nearest)
     return cv
 

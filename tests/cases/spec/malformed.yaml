@@ -32,3 +32,11 @@
   row: pixel_bias_current
   set: {revised: {milestone: M1}}
   expect: "isfet_pixel/pixel_bias_current): field 'revised'"
+- case: CI views outside the row's views
+  row: unselected_drift_mc
+  set: {ci_views: [layout]}
+  expect: "isfet_column/unselected_drift_mc): field 'ci_views'"
+- case: empty CI views
+  row: unselected_drift_mc
+  set: {ci_views: []}
+  expect: "field 'ci_views': must be a non-empty subset"
