@@ -84,3 +84,14 @@ def test_frontend_cf_is_taken_between_fg_and_the_pixel_output(tmp_path):
     assert block_pex("isfet_frontend", recs, sch, out)
     info = json.loads((out / "isfet_frontend.json").read_text())
     assert info["cf_nets"] == ["fg", "pix_out"] and info["cf_parasitic_fF"] == 0.5
+
+
+def test_an_extraction_style_magic_did_not_take_is_an_error(tmp_path, monkeypatch):
+    """issue 30: `extract style ngspice(hrhc)` that Magic ignores (a misspelt variant) must not
+    give the default extraction under the variant's name."""
+    import pytest
+    from axtrode.signoff import tools
+    monkeypatch.setattr(tools, "gds_bbox", lambda gds, cell: None)
+    monkeypatch.setattr(tools, "_magic", lambda script, workdir, name, expect_bbox=None: "Extraction style is now \"ngspice()\"")
+    with pytest.raises(tools.ToolError, match="did not take the extraction style"):
+        tools.magic_extract(tmp_path / "x.gds", "c", tmp_path, style="hrhx")

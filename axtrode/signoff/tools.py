@@ -182,6 +182,8 @@ ext2spice -o {lvs}
         script += f"ext2spice extresist {'on' if resist else 'off'}\n"
         script += f"ext2spice -o {pexf}\n"
     out = _magic(script, workdir, "extract", expect_bbox=gds_bbox(gds, cell))
+    if style and f'Extraction style is now "ngspice({style})"' not in out:
+        raise ToolError(f"magic did not take the extraction style ngspice({style}): " + out[-800:])
     if not lvs.exists():
         raise ToolError("magic wrote no LVS netlist: " + out[-800:])
     if pex and not pexf.exists():
