@@ -104,7 +104,9 @@ def excess(column_text: str, pixel_text: str, nrows: int = ROWS) -> tuple[float,
 
 def bench(mode: str, view: str, net=None, corners=None) -> list:
     """The one record: the largest excess, held at max 0 fF (spec row)."""
-    if view != "extracted":
+    from .. import corners
+    # a layout figure, no corner: in make characterize's one-corner jobs only the typical's holds it
+    if view != "extracted" or not (corners.wanted("layout") or corners.wanted(corners.ci_corners()[0].name)):
         return []
     try:
         miss = [str(p) for p in PEX.values() if not p.is_file()]

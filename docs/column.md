@@ -123,7 +123,9 @@ readings. One deck per corner (`axtrode/benchlib/column.py`, `column_hold`):
   20 % makes the record unmeasured (a railed pixel shows no drift). Every row followed: 99.99..100.03
   mV (schematic), 97.9..98.4 mV (extracted: the plates' parasitic C, as the scan's -1.78 % step error).
 
-Measured (2026-12-17, `build/results/column_hold__*.json`; mV/s, limit 1.0, margin = 1 - value):
+Measured (2026-12-17, `build/results/column_hold__*.json`; mV/s, limit 1.0, margin = 1 - value).
+These are the figures of the replica-pfet pixel before issue 17 and of the strip before issue 30's
+shields; the current per-row figures are under "The clocks shielded from the pixels" below:
 
 | view | corner | unselected_drift | margin | worst row, window (s after phi1 opens) | worst row: first / last window | rows (min..max) |
 |---|---|---|---|---|---|---|
@@ -149,8 +151,9 @@ method read 0.1 mV/s there). What the figures show:
   it grows with the row index (ff_85C: row 1 0.11, row 2 0.20, ..., row 8 0.44 mV/s; ss_85C 0.07 ..
   0.35), ~3.5x the extracted single pixel's 5 s figure (0.12) on rows 5..8. The reset pedestals differ
   by row on this view too (ff_85C: -17.8 mV on row 1, then -14.4 .. -10.9 mV on rows 2..8; schematic
-  -7.75 mV on every unselected row). Where the row dependence comes from (the pix<k> busses run
-  from the foot through rows 1..k beside phi1/phi1b in one met2 band) is not investigated here.
+  -7.75 mV on every unselected row). The row dependence came from the clocks' coupling in the
+  column (issue 30: `phi1b` beside `pix<k>`, the clocks' joins over each pixel's `mid` and `vxg`);
+  with issue 17's pixel and issue 30's shields every row reads the same (below).
 
 Cost (ngspice 45, one deck on one core, `taskset -c 2`, 2026-12-17; 31.3 s simulated): schematic
 37 s (tt_27C_3v3, 14.9k points) and 36 s (ff_85C_3v6, 14.2k); extracted 103 s (tt) and 100 s
@@ -185,8 +188,8 @@ our router (`layout/route.py`, A* on li..met4) with the rules of `layout/rules.p
 | buffer | `classab_buffer` from its own generator (cached canvas), lower-left at the origin, 93 x 244.5 um, `vdd` renamed `vdd_buf` |
 | foot | three rings 4 um apart: decoder nfets (vss), decoder pfets (vdd_dec), row switches (vdd); devices parsed from the rendered column template (`XIN/XIP/XDEC/XRS`), so the sizes follow spec/sizing.yaml |
 | pixel rows | eight 60 x 70 um tiles stacked at the 70 um pitch from y = 302.65 um, each the `isfet_pixel` canvas (56.4 x 69.6 um) at x 0 plus the column's busses through it; one HVI over each tile so the rows' HVI abut (hvi.2a) |
-| busses | 14 vertical lines, all inside the 60 um: `vdd vss vref ibias_pix` on met4 over the pixel's left edge (x 0.2-2.3 um, left of its fg met4 riser; met4 is kept out of the rest of the tile, so nothing but the pixel's own met4 lies under the sense plate); `phi1 phi1b pix1..pix8` on met2 right of the pixel (x 55.6-59.65, pitch 0.45 um so a via pad on one keeps the spacing to the next) |
-| routing | each row: one A* search from all terminals of a net at once to its bus (the cheapest terminal wins), inside the tile (a frame of blockers keeps every route within 60 x 70 um); each output bus `pix<k>` runs from the foot through rows 1..k and ends at the top of row k. The foot: its own nets, the bus ends, the buffer's input (col) and supplies |
+| busses | 14 signal lines and 3 shields, all inside the 60 um: `vdd vss vref ibias_pix` on met4 over the pixel's left edge (x 0.2-2.3 um, left of its fg met4 riser; met4 is kept out of the rest of the tile, so nothing but the pixel's own met4 lies under the sense plate); on met2 right of the pixel at a 0.45 um pitch (a via pad on one keeps the spacing to the next), from the pixel outwards (issue 30): a vss shield (x 53.8), `pix1..pix8` (54.25-57.4), a vss shield (57.85), `phi1` (58.3), `phi1b` (58.75), a free track, a vss shield at the column edge (59.65); a vss met3 roof over the clocks from the middle shield to the edge one, tied to both by a via2 every 10 um. The clock busses start at row 1 (no foot device takes a clock), their pins there |
+| routing | each row: one A* search from all terminals of a net at once to its bus (the cheapest terminal wins), inside the tile (a frame of blockers keeps every route within 60 x 70 um); the output's join kept below the pixel's top band (where its clocks run); each output bus `pix<k>` runs from the foot through rows 1..k and ends at the top of row k. The clocks: from the pixel's own li pins at its right edge, an li stub straight out under a vss met1 strip (tied by a via to each shield over it) to a climb at the clock's bus (`clock_stub`, issue 30). The foot: its own nets, the bus ends, the buffer's input (col) and supplies |
 | labels | `pix1..8` and `selb1..8` carry net labels, so the extracted netlist keeps the names the scan bench probes |
 
 Why the busses are split: a bus is reachable only when every layer below it is free at its x
@@ -200,6 +203,108 @@ match, 22 pins equivalent, no property errors; 294 devices / 182 nets after netg
 merge, 749 drawn), antenna 0, ring check 0. Bounding box 93.3 x 862.5 um = 80 493 um2 (limit
 81 654 um2: 93 um buffer width x (8 x 70 + 258 + 60) um). The pixel rows keep the 60 x 70 um pitch;
 the foot (row switches W/L 0.42/20 um in one row) and the buffer are wider, 87 and 93 um.
+
+### The clocks shielded from the pixels (issue 30)
+
+**What was wrong.** Before this change the met2 strip ran `phi1 phi1b pix1..pix8` from the pixel
+outwards, and each row's clocks joined their busses by A* routes through the pixel's top band.
+The extraction of that layout (commit 60f33be; its clock C lines are kept as the fixture
+`tests/cases/column_coupling/`) coupled the clocks to the pixels' nets far more than the pixel
+alone does, and unequally by row (fF, column / pixel alone):
+
+| pair | pixel alone | column, rows 1..8 |
+|---|---|---|
+| phi1 - fg | 0.29 | 0.88 every row |
+| phi1 - mid | 1.78 | 5.29 every row |
+| phi1 - vxg | 0.36 | 0.51 |
+| phi1b - vxg | 0.10 | 0.35 |
+| phi1b - mid | 3.92 | 6.19 .. 7.02 |
+| phi1b - out (pix<k>) | 0.08 | 7.22, 3.63, 2.54, 1.97, 1.62, 1.40, 1.20, 1.07 (pix<k> beside phi1b, nearer each row's bus) |
+
+With issue 17's pixel the drift this left was already small: extracted ff_85C_3v6 0.114-0.119 mV/s
+on rows 1..8 against 0.090-0.091 schematic (ratio 1.3; `python -m axtrode.benchlib.column hold`
+before this change, 2026-12-17), not the issue's 0.11-0.44.
+
+**What changed** (`axtrode/layout/blocks/column.py`, `blocks/pixel.py`, `layout/rules.py`):
+- the strip order above: outputs nearest the pixel behind a vss shield along its edge, a vss shield
+  between outputs and clocks, the clocks beyond the Cs plates (the Cs bottom plate, `mid`, ends
+  at x 56.2 um: the old clock busses at 53.8-54.3 ran under it), a vss met3 roof over the clocks
+  and a vss shield at the column edge (the next column's pixel lies beyond it);
+- the pixel has its clock pins (li) at its right edge above MS1's well (`plan.pixel.clk.*`), its
+  own router bringing the clocks there, so a parent adds no clock wire inside the pixel;
+- the column joins each pin to its bus by a straight li stub under a vss met1 strip (tied to every
+  shield it passes) that lies between the stub and each output bus it crosses;
+- the output's join runs below the pixel's top band; the clock busses start at row 1.
+
+Three layouts were extracted on the way (unmet record of `clock_coupling_excess`): the clocks moved
+beyond the outputs with A* joins kept 0.3-1 um off the pixel's nets (worst excess 1.07 fF), the
+edge pins with shielded stubs (0.162 fF: the clock busses still ran into the foot beside pix8's
+join), and the landed one.
+
+**Measured** (`column_coupling` bench, `axtrode/benchlib/coupling.py`: every row, clock and pixel
+net found by connectivity in `build/pex/isfet_column.spice` against `build/pex/isfet_pixel.spice`;
+commit 183298a, 2026-12-17). The pixel alone changed with its pins (phi1b - mid 3.92 -> 4.88 fF,
+phi1 - out 0.56 -> 0.95, phi1 - fg 0.29 -> 0.42, phi1 - d 0.96 -> 0.69 fF; phi1b - vxg 0.10 -> 0.11).
+In the column every row is now the same, and the column adds (fF, column minus pixel alone):
+
+| pair | rows 1..8 |
+|---|---|
+| fg, vxg, vx, d (both clocks) | -0.012 .. 0 |
+| phi1 - mid, phi1b - mid | +0.0014, +0.0019 .. +0.0048 |
+| phi1 - out, phi1b - out | +0.002 .. +0.036, +0.004 .. +0.030 (growing ~0.004 a row: pix<k> passes k rows' stubs) |
+
+The row `clock_coupling_excess` (limit 0 fF: no more coupling than the pixel alone) holds the
+largest: **0.036 fF, FAIL**, recorded out of reach in `spec/unmet.yaml` (each output bus passes
+over the clock stubs of the rows below its own; the vss strip takes the overlap away, and its
+edges leave ~0.004 fF a crossing; no crossing needs the clocks and the outputs on opposite sides
+of the pixel, which the pitch does not give). Against the old layout the column's totals went
+phi1 - fg 0.88 -> 0.42, phi1 - mid 5.29 -> 1.89, phi1 - vxg 0.51 -> 0.39, phi1b - vxg 0.35 -> 0.11,
+phi1b - mid 6.2..7.0 -> 4.89, phi1b - out 7.22..1.07 -> 0.08..0.11 fF. Sign-off: every count 0,
+area unchanged (93.3 x 862.5 um).
+
+**Per row** (the `column_hold` records of `make` at commit 183298a, 2026-12-17, and `python -m
+axtrode.benchlib.column hold --corner ff_85C_3v6 --style hrhc` for the hrhc line; mV/s; mid - fg
+10 ms after phi1 opens, in mV; the datasheet's column section has every row and corner):
+
+| view | corner | drift rows 1..8 | law -k (mid - fg) | mid - fg at the end of reset |
+|---|---|---|---|---|
+| schematic | ff_85C_3v6 | 0.0897 .. 0.0914 | 0.0862 .. 0.0913 | +0.031 .. +0.035 |
+| extracted | ff_85C_3v6 | 0.1201 .. 0.1233 | 0.1176 .. 0.1204 | -0.195 .. -0.201 |
+| extracted, `ngspice(hrhc)` | ff_85C_3v6 | 0.0945 .. 0.0987 | 0.0944 .. 0.0980 | -0.047 .. -0.053 |
+| schematic | ss_85C_3v0 | 0.0954 .. 0.0978 | 0.0936 .. 0.0971 | +0.054 .. +0.055 |
+| extracted | ss_85C_3v0 | 0.1034 .. 0.1070 | 0.1031 .. 0.1051 | -0.027 .. -0.028 |
+
+Every row's extracted drift is within 1.5x of the same row's schematic drift: at most 1.36x
+(row 4, ff_85C_3v6), 1.11x (row 2, ss_85C_3v0), 1.09x (hrhc at ff_85C_3v6). Before issue 17's pixel
+and these shields the issue measured 0.111 .. 0.443 extracted against 0.115 .. 0.123 schematic.
+The hrhc extraction is Magic's `extract style
+ngspice(hrhc)` of the signed-off GDS (`pex_style` in `benchlib/column.py`, wiring R on col and out
+as the sign-off's); no other extraction variant was run here (issue 20 takes the RC corners).
+The datasheet's column section carries the same table from the `column_hold` records.
+
+**The law** (`axtrode/benchlib/leaklaw.py`). In hold the only junction on fg is MS1's fg-side
+drain in its own n-well on `mid`, so the output moves by slope = -k (V(mid) - V(fg)), k = g/Cf, g
+the conductance of MS1 alone between mid and fg (phi1b at VDD, fg at the bench's level), measured
+per corner by a two-point .op on the netlist's own MS1: k = 0.329-0.330 /s at 85 C in every
+process section (the junction model has no process corner), |k| < 0.001 /s at 27 C and -40 C
+(the .op's resolution; those holds sit at the windows' floor, ~0.003 mV/s). Every hold-drift
+bench writes mid and fg beside the output and records the law's figure: `leakage_drift` and
+`leakage_drift_mc` (pixel), `leakage_drift_mc` (diff, the pixel's minus the reference's),
+`unselected_drift` and `unselected_drift_mc` (column), the info rows hold_drift_27/65/85C and
+hold_drift_mc_60s. A figure the law misses by more than 25 % of the larger (or 0.02 mV/s, the
+floor) is recorded unmeasured (`leaklaw.check`): a factor of 2, a sign or min for max fails.
+Measured agreement (schematic, 2026-12-17): pixel ff_85C 0.0911 / law 0.0863, ss_85C 0.0946 /
+0.0927; pixel Monte Carlo 0.740 / 0.739 (ff), 0.734 / 0.731 (tt 85 C); diff 0.846 / 0.841, 0.833
+/ 0.830; column above.
+
+**Monte Carlo** (`column_hold_mc`, row `unselected_drift_mc`, limit 1 mV/s): the hold deck on
+whole mismatched columns, one column a deck (four in one deck took 12 min against ~1.5 min for
+one), deck j seeded seed + j; a sample is a pixel (four columns, 32 pixels, in CI); per window
+(window i of every row) abs(mean) + 3 sigma (ddof = 1) of every pixel's slope, the largest over
+the windows. CI holds the schematic view (row `ci_views`), `make characterize` both (25 columns,
+200 pixels). Schematic, 32 pixels, seed 20261216 (2026-12-17): **ff_85C_3v6 0.682 mV/s** (law
+0.675; mean 0.089, sigma 0.198), **tt_85C_3v3 0.675** (law 0.667; mean 0.093, sigma 0.194): PASS,
+as the single pixel's 0.740 / 0.734.
 
 ### Extracted view
 
@@ -233,9 +338,8 @@ What the layout adds, and the smallest margins:
   time to locate it.
 - **step error -1.78 % (margin 1.2 %)**: the plates' parasitic C to vss, vdd and ibias_pix
   (~40, 9, 10 fF on `fg4`) divides the pH signal against Cp; the same in every corner (it is C).
-- **unselected_drift 0.44 mV/s at ff_85C (margin 0.56; schematic 0.12)**, `column_hold`: hot
-  leakage, largest in the first second of the hold and on the upper rows (row 8), about half of it
-  left at 30 s; the extracted diodes' areas are the drawn ones (the 30 s hold, above).
+- **unselected_drift**, `column_hold`: 0.44 mV/s at ff_85C on row 8 before issue 17's pixel and
+  issue 30's shields; since, 0.120-0.123 mV/s on every row (schematic 0.090-0.091; above).
 
 CI cost of the column (measured on this shared machine, 2026-12-16): `make layout` +7.3 min (one
 process: the pixel canvas 1 min, eight rows ~45 s each, the foot 1 min; `LAYOUT_JOBS=2` routes two

@@ -113,6 +113,23 @@ and keeps the plain R (thermal noise). `tests/test_floating_net_r.py` holds the 
 | pixel_reset_track | two pixels with Vtc 0 and +20 mV: 100 mV disturbance, 200 us reset window (settling to 1 mV), then the paper's 2.6 pH in 8 s reaction (sigmoid); MC of the reset-level difference (op in reset per sample) |
 | pixel_ph_step | reset at pH 7, then the staircase 7 -> 5 -> 6 -> 7 -> 8 -> 9 of Table IV with **5 s a level** (hold settings, gmin 1e-22); each level read at its END so the drift is inside the figures; fitted mV/pH vs 42.1 x Cp/Cf, linearity (largest residual), retention (largest change over a level that followed a 1 pH step, 10 ms after the step to the level's end); **also over the fixed-seed Monte Carlo at tt_mm 85 C 3.3 V** (issue 16; up to 50 pixels a deck, deck j seeded seed + j): sensitivity mean +/- 3 sigma (edge farther from 0), linearity and retention mean + 3 sigma |
 
+**The hold-drift law (issue 30).** Every hold-drift figure (`leakage_drift`, `leakage_drift_mc`,
+the info rows hold_drift_27/65/85C and hold_drift_mc_60s) is measured twice: from the output's
+slope, and from slope = -k (V(mid) - V(fg)) on the same windows, k = g/Cf with g the conductance
+of MS1 alone between mid and fg at the corner (`axtrode/benchlib/leaklaw.py`: a two-point .op on
+the netlist's own MS1; k = 0.329 /s at 85 C in every process section, |k| < 0.001 /s at 27 C). A
+figure the law misses by more than 25 % (or 0.02 mV/s) is recorded unmeasured. Schematic,
+2026-12-17: ff_85C 0.0911 mV/s against the law's 0.0863, ss_85C 0.0946 / 0.0927; Monte Carlo
+0.740 / 0.739 (ff_85C_3v6), 0.734 / 0.731 (tt_85C_3v3).
+
+**Clock pins (issue 30).** phi1 and phi1b have li pins at the pixel's right edge above MS1's
+n-well (`plan.pixel.clk.*` in `layout/rules.py`), the pixel's own router bringing the clocks
+there, so the column joins them from outside the pixel (docs/column.md). The pixel alone couples
+more to its clocks since (extracted, fF): phi1b - mid 3.92 -> 4.88, phi1 - out 0.56 -> 0.95,
+phi1 - fg 0.29 -> 0.42, phi1b - fg 0.17 -> 0.31, phi1 - vxg 0.36 -> 0.39, phi1b - vxg 0.10 ->
+0.11; phi1 - d 0.96 -> 0.69. `mid` and `out` are driven in hold (mid by the guard through MS3);
+what the clocks leave on fg at the reset edge is a pedestal the readout subtracts, not a drift.
+
 ![reset and track](img/pixel_reset_track.png)
 
 Reset at pH 7+1.9 (a 100 mV output disturbance), then both pixels (20 mV apart in Vtc) reset to

@@ -34,7 +34,7 @@ PEX netlist: published (`build/pex/classab_buffer.spice`): C everywhere (cthresh
 | guard_ring | ring check (axtrode.signoff.ringcheck) | 0 | ≤ 0 | PASS |
 | area | bounding box | 80492.9 um2 | ≤ 81654 | PASS |
 
-PEX netlist: published (`build/pex/isfet_column.spice`): C everywhere (cthresh 0), extresist R on col, out (108 R, 1894 C).
+PEX netlist: published (`build/pex/isfet_column.spice`): C everywhere (cthresh 0), extresist R on col, out (108 R, 2557 C).
 
 ## isfet_diff
 
@@ -49,9 +49,9 @@ PEX netlist: published (`build/pex/isfet_column.spice`): C everywhere (cthresh 0
 | lvs | netgen LVS (unique match, properties, pins) | 0 | ≤ 0 | PASS |
 | antenna | Magic antennacheck | 0 | ≤ 0 | PASS |
 | guard_ring | ring check (axtrode.signoff.ringcheck) | 0 | ≤ 0 | PASS |
-| area | bounding box | 60236.7 um2 | ≤ 75000 | PASS |
+| area | bounding box | 60089.4 um2 | ≤ 75000 | PASS |
 
-PEX netlist: published (`build/pex/isfet_diff.spice`): C everywhere (cthresh 0), extresist R on fg, pix_out, out, fg_ref, ref_out, out_ref (290 R, 1602 C).
+PEX netlist: published (`build/pex/isfet_diff.spice`): C everywhere (cthresh 0), extresist R on fg, pix_out, out, fg_ref, ref_out, out_ref (292 R, 1759 C).
 
 ## isfet_frontend
 
@@ -66,12 +66,12 @@ PEX netlist: published (`build/pex/isfet_diff.spice`): C everywhere (cthresh 0),
 | lvs | netgen LVS (unique match, properties, pins) | 0 | ≤ 0 | PASS |
 | antenna | Magic antennacheck | 0 | ≤ 0 | PASS |
 | guard_ring | ring check (axtrode.signoff.ringcheck) | 0 | ≤ 0 | PASS |
-| area | bounding box | 29484.3 um2 | ≤ 30000 | PASS |
+| area | bounding box | 29412.2 um2 | ≤ 30000 | PASS |
 | frontend_width | bounding box | 93.0 um | ≤ 135 | PASS |
-| frontend_height | bounding box | 317.0 um | ≤ 331 | PASS |
+| frontend_height | bounding box | 316.3 um | ≤ 331 | PASS |
 
-PEX netlist: published (`build/pex/isfet_frontend.spice`): C everywhere (cthresh 0), extresist R on fg, pix_out, out (145 R, 797 C).
-Extracted Cf (fg–pix_out): 289.07 fF = 284.65 fF drawn (MIM units, model formula) + 4.424 fF parasitic; design 284.65 fF, so the gain Cp/Cf is off by -1.53 % (-1.53 % of it from the parasitic).
+PEX netlist: published (`build/pex/isfet_frontend.spice`): C everywhere (cthresh 0), extresist R on fg, pix_out, out (146 R, 879 C).
+Extracted Cf (fg–pix_out): 287.53 fF = 284.65 fF drawn (MIM units, model formula) + 2.881 fF parasitic; design 284.65 fF, so the gain Cp/Cf is off by -1.00 % (-1.00 % of it from the parasitic).
 
 ## isfet_pixel
 
@@ -86,12 +86,12 @@ Extracted Cf (fg–pix_out): 289.07 fF = 284.65 fF drawn (MIM units, model formu
 | lvs | netgen LVS (unique match, properties, pins) | 0 | ≤ 0 | PASS |
 | antenna | Magic antennacheck | 0 | ≤ 0 | PASS |
 | guard_ring | ring check (axtrode.signoff.ringcheck) | 0 | ≤ 0 | PASS |
-| area | bounding box | 3922.4 um2 | ≤ 4200 | PASS |
+| area | bounding box | 3878.7 um2 | ≤ 4200 | PASS |
 | pixel_width | bounding box | 56.4 um | ≤ 60 | PASS |
-| pixel_height | bounding box | 69.6 um | ≤ 70 | PASS |
+| pixel_height | bounding box | 68.8 um | ≤ 70 | PASS |
 
-PEX netlist: published (`build/pex/isfet_pixel.spice`): C everywhere (cthresh 0), extresist R on no net (0 R, 77 C).
-Extracted Cf (fg–out): 289.07 fF = 284.65 fF drawn (MIM units, model formula) + 4.423 fF parasitic; design 284.65 fF, so the gain Cp/Cf is off by -1.53 % (-1.53 % of it from the parasitic).
+PEX netlist: published (`build/pex/isfet_pixel.spice`): C everywhere (cthresh 0), extresist R on no net (0 R, 157 C).
+Extracted Cf (fg–out): 287.53 fF = 284.65 fF drawn (MIM units, model formula) + 2.881 fF parasitic; design 284.65 fF, so the gain Cp/Cf is off by -1.00 % (-1.00 % of it from the parasitic).
 
 ## isfet_refpixel
 
@@ -106,12 +106,12 @@ Extracted Cf (fg–out): 289.07 fF = 284.65 fF drawn (MIM units, model formula) 
 | lvs | netgen LVS (unique match, properties, pins) | 0 | ≤ 0 | PASS |
 | antenna | Magic antennacheck | 0 | ≤ 0 | PASS |
 | guard_ring | ring check (axtrode.signoff.ringcheck) | 0 | ≤ 0 | PASS |
-| area | bounding box | 3922.4 um2 | ≤ 4200 | PASS |
+| area | bounding box | 3878.7 um2 | ≤ 4200 | PASS |
 | pixel_width | bounding box | 56.4 um | ≤ 60 | PASS |
-| pixel_height | bounding box | 69.6 um | ≤ 70 | PASS |
+| pixel_height | bounding box | 68.8 um | ≤ 70 | PASS |
 
-PEX netlist: published (`build/pex/isfet_refpixel.spice`): C everywhere (cthresh 0), extresist R on no net (0 R, 77 C).
-Extracted Cf (fg–out): 289.07 fF = 284.65 fF drawn (MIM units, model formula) + 4.423 fF parasitic; design 284.65 fF, so the gain Cp/Cf is off by -1.53 % (-1.53 % of it from the parasitic).
+PEX netlist: published (`build/pex/isfet_refpixel.spice`): C everywhere (cthresh 0), extresist R on no net (0 R, 157 C).
+Extracted Cf (fg–out): 287.53 fF = 284.65 fF drawn (MIM units, model formula) + 2.881 fF parasitic; design 284.65 fF, so the gain Cp/Cf is off by -1.00 % (-1.00 % of it from the parasitic).
 
 ## Kit cells
 

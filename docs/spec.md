@@ -78,6 +78,8 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | isfet_column | scan_step_error | (added: issue 11: the eight pH steps recovered within 3 % of 42.1 mV/pH x Cp/Cf) | -3 | 3 | % | column_scan | schematic, extracted | ci | no |
 | isfet_column | crosstalk | (added: issue 11: a 2 pH step on one pixel seen on its neighbours' readings) |  | 0.5 | mV | column_scan | schematic, extracted | ci | no |
 | isfet_column | unselected_drift | (added: issue 11: unselected pixels' hold with the scan running, the single pixel's limit (brief row 5)) |  | 1 | mV/s | column_hold | schematic, extracted | ci | no |
+| isfet_column | unselected_drift_mc | (added: issue 30: brief row 5 (1 mV/s) for every unselected row of the column with mismatch, the statistic of isfet_pixel leakage_drift_mc) |  | 1 | mV/s | column_hold_mc | schematic, extracted | mc_drift (MC: max over the rows' 1 s windows of abs(mean) + 3 sigma (ddof=1) of the signed local slope of every pixel) | no |
+| isfet_column | clock_coupling_excess | (added: issue 30: the column adds no reset-clock coupling to a pixel's nets) |  | 0 | fF | column_coupling | extracted | layout | no |
 | isfet_column | row_switch_injection | (added: issue 11: the row switches' charge injection on a held pixel) |  | 1 | mV | column_scan | schematic, extracted | ci | no |
 | isfet_column | select_overlap_time | (added: issue 11: no two rows fight on the column) |  | 0.01 | us | column_scan | schematic, extracted | ci | no |
 | isfet_column | pixels_quiescent_current | (added: issue 11: column quiescent current, pixel share) |  | 3.2 | uA | column_scan | schematic, extracted | ci | no |
