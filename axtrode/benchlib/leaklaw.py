@@ -53,8 +53,14 @@ def ms1(text: str, fg: str = "fg") -> tuple[str, str]:
     return hits[0]
 
 
+VFG_STEP = 0.01       # fg level rounded to this (V): g moves < 0.1 % in 10 mV, and the decks of
+                      # one corner (each Monte Carlo deck's mean fg) become one cached deck
+
+
 def conductance(c: Corner, model: str, vfg: float, name: str) -> float:
-    """g (S) of the switch between mid and fg at the corner, phi1b at VDD, fg at vfg."""
+    """g (S) of the switch between mid and fg at the corner, phi1b at VDD, fg at vfg (rounded
+    to VFG_STEP)."""
+    vfg = round(round(vfg / VFG_STEP) * VFG_STEP, 6)
     deck = (f"* MS1 leak conductance at {c.name}\n{ngspice.corner_header(c)}"
             ".option gmin=1e-22 abstol=1e-20 reltol=1e-6\n"
             f"vg g 0 dc {c.vdd:g}\nvfa fa 0 dc {vfg:.6g}\nvfb fb 0 dc {vfg:.6g}\n"
