@@ -92,7 +92,9 @@ no limit, not held by `make check`, skipped by `make test` (`AXTRODE_INFO=0`).
 
 `make MODE=full` (or `make full`) runs the datasheet sweep: 5 process corners x 3 temperatures x 3
 supplies and >= 200 Monte Carlo samples. The default (`MODE=ci`) holds every figure at the four CI
-corners of `spec/corners.yaml` and a short fixed-seed Monte Carlo. CI (`.ci/run`) runs `make test`:
+corners of `spec/corners.yaml` and a short fixed-seed Monte Carlo. A row with `ci_views` is held in
+CI at those views only and at all of its `views` in the full run: today the column's hold Monte
+Carlo (`unselected_drift_mc`, issue 30), schematic in CI, both views in `make characterize`. CI (`.ci/run`) runs `make test`:
 `pytest -m "not pipeline"` (unit tests; the tests that need a whole flow run are marked `pipeline` and
 run by `make pytest-all`) and the schematic benches, with `make layout` running beside them; then
 sign-off and the extracted benches, with `python -m axtrode.faults` (every planted fault) running
