@@ -312,18 +312,18 @@ def clock_roof(t, xs, shields):
 
 
 def clock_stub(t, net, pin, xb, shields):
-    """A clock's join from its pixel pin (li, right end on the pixel's edge) to its bus at xb:
-    li straight out under the output busses and the shields, climbing to met2 at the bus (mcon +
+    """A clock's join from its pixel pin (li, at the pixel's right edge) to its bus at xb: li
+    straight out under the output busses and the shields, climbing to met2 at the bus (mcon +
     via), under a vss met1 strip from the pin to just before the climb, tied by a via to every
     shield it passes under: the strip lies between the stub and every output bus it crosses, so
-    the crossings add no clock coupling to the outputs (issue 30)."""
+    a crossing leaves only the fringe around the strip's edges (~0.004 fF extracted, issue 30)."""
     y = snap((pin[1] + pin[3]) / 2)
     hl = R("route.w.li") / 2
     h1 = max(_pad_half("mcon", "met1"), _pad_half("via", "met1"))
     t.rect("li", pin[0], y - hl, snap(xb + _pad_half("mcon", "li")), y + hl, net)
     # the strip: over the pin from one spacing past the pixel's own met1 on it (where its clock
     # lands) to one spacing before the climb's met1 pad, wide enough that the stub's edges lie
-    # well inside it (the two clocks' strips may overlap: both vss)
+    # well inside it (vss shapes do not limit it; the two clocks' strips stay apart, rules.py)
     s1 = R("met1.s")
     hs = snap(hl + R("plan.column.clk.shield.over"))
     band = [r for r in t.rects if r.layer == "met1" and r.y2 > y - hs - s1 and r.y1 < y + hs + s1]
