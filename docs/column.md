@@ -348,4 +348,7 @@ CI corners, 2 at a time) 4 min 14 s wall (`python -m axtrode.bench --mode ci --v
 --only column`), the planted layout fault 23 s (two LVS runs on the column canvas `make layout`
 cached). Since issue 16 `column_hold` adds 79 s (schematic) and 230 s (extracted) on 2 cores
 (2026-12-17, above). The longer forms (full corner set, both views) run in `make characterize`
-(`column_hold`: 45 corners x ~40 s schematic and ~100 s extracted of one core).
+(`column_hold`: 45 corners x ~40 s schematic and ~100 s extracted of one core). Since issue 30
+`column_hold_mc` adds 292 s (schematic, 8 decks, 2 at a time on 2 cores, `bash .ci/run` at 183298a
+on a loaded machine); `make characterize` runs it at 25 columns a corner on both views (an
+extracted column deck ~100-500 s).
