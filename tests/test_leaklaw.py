@@ -84,4 +84,6 @@ def test_conductance_is_the_junction_and_grows_hot(tmp_path, monkeypatch):
     hot = L.conductance(by_name("ff_85C_3v6"), model, 2.7, "law_hot")
     cold = L.conductance(by_name("tt_27C_3v3"), model, 2.0, "law_cold")
     assert 5e-14 < hot < 2e-13
+    law = L.k_per_s(by_name("ff_85C_3v6"), model, 2.7, "law_hot")     # k = g / Cf (design Cf)
+    assert law["g_S"] == hot and law["k_per_s"] == pytest.approx(hot / (law["cf_fF"] * 1e-15))
     assert abs(cold) < hot / 100

@@ -581,9 +581,7 @@ def law_figure(rl: dict) -> tuple[float, dict]:
 def law_k(c: Corner, net: Path, t, w, nodes: dict, tag: str) -> dict:
     """leaklaw.k_per_s of the netlist's MS1 at the corner, at the mean fg level of the hold."""
     vfg = float(np.mean([np.mean(w[v][t > H_OPEN]) for v in nodes["fg"]]))
-    g = leaklaw.conductance(c, nodes["model"], vfg, f"col_law_{c.name}_{tag}")
-    cf = px.sizes()["cf_fF"] * 1e-15
-    return {"k_per_s": g / cf, "g_S": g, "vfg_V": round(vfg, 4), "cf_fF": cf * 1e15}
+    return leaklaw.k_per_s(c, nodes["model"], vfg, f"col_law_{c.name}_{tag}")
 
 
 def _hold(c: Corner, net: Path, view: str):

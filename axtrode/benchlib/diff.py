@@ -38,6 +38,7 @@ change). Cp at its design value in both branches (a bench element). Both buffers
 """
 from __future__ import annotations
 
+import hashlib
 import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -479,7 +480,6 @@ def _tc_run(c: Corner, net: Path, tag: str):
 def _tc_pairs_run(c: Corner, nets, n: int, seed: int, full: bool = False):
     """n (pixel, reference pixel) pairs (`*_mm`, `.option seed`: each pixel its own draws, the same
     in both passes) through the two passes."""
-    import hashlib
     c27 = Corner(c.process, T_RESET, c.vdd)
     tag = hashlib.sha1("".join(str(p) for p in nets).encode()).hexdigest()[:8]
     hdr = lambda high: (f"* isfet_diff pair TC at {c27.name}\n{ngspice.corner_header(c27, True)}"
@@ -653,7 +653,6 @@ def _pair_chunk(c: Corner, nets, n: int, seed: int, hold: float = px.HOLD_S):
     step = px.STEP_MV * 1e-3 / gd
     te = hold + 0.3
     pwl = f"pwl(0 0 {hold + 0.01:g} 0 {hold + 0.011:g} {step:.6g})"
-    import hashlib
     tag = hashlib.sha1("".join(str(p) for p in nets).encode()).hexdigest()[:8]
     name = f"diff_drift_{c.name}_{seed}_{n}_{hold:g}s_{tag}"
     hdr = (f"* isfet_diff pair drift at {c.name}\n{ngspice.corner_header(c, True)}" + _pair_wrappers(nets) +
@@ -713,11 +712,9 @@ def _drift_mc(nets, view: str, mode: str):
             pred = 0.0
             for i, (net_, key) in enumerate(zip(nets, ("pixel", "reference"))):
                 vfg = float(np.mean([p[5][i] for p in parts]))
-                import hashlib
                 tag = hashlib.sha1(str(net_).encode()).hexdigest()[:8]
-                g = leaklaw.conductance(c, leaklaw.ms1(Path(net_).read_text())[1], vfg,
-                                        f"diff_law_{c.name}_{key}_{tag}")
-                k = g / (px.sizes()["cf_fF"] * 1e-15)
+                k = leaklaw.k_per_s(c, leaklaw.ms1(Path(net_).read_text())[1], vfg,
+                                    f"diff_law_{c.name}_{key}_{tag}")["k_per_s"]
                 law[f"{key}_k_per_s"] = k
                 dm = np.concatenate([p[3 + i] for p in parts], axis=1)
                 pred = pred + (1 if i == 0 else -1) * leaklaw.predict(k, dm)

@@ -22,7 +22,7 @@ import re
 
 import numpy as np
 
-from .. import ngspice
+from .. import netlist, ngspice
 from ..corners import Corner
 
 DELTA_V = 1e-3        # mid - fg of the two copies (+/-): the junction is linear there (kT/q = 31 mV)
@@ -53,8 +53,10 @@ def ms1(text: str, fg: str = "fg") -> tuple[str, str]:
     return hits[0]
 
 
-VFG_STEP = 0.01       # fg level rounded to this (V): g moves < 0.1 % in 10 mV, and the decks of
-                      # one corner (each Monte Carlo deck's mean fg) become one cached deck
+VFG_STEP = 0.01       # fg level rounded to this (V): the decks of one corner (each Monte Carlo
+                      # deck's mean fg) become one cached deck. Within 10 mV g moves only by the
+                      # .op's resolution, steps of ~4e-16 S (+/-0.5 % at 85 C: 2.70 / 2.71 / 2.72 V
+                      # gave 9.389 / 9.346 / 9.302e-14 S, 2026-12-17), far inside REL
 
 
 def conductance(c: Corner, model: str, vfg: float, name: str) -> float:
@@ -74,11 +76,12 @@ def conductance(c: Corner, model: str, vfg: float, name: str) -> float:
     return float(g)
 
 
-def k_per_s(c: Corner, text: str, vfg: float, cf_F: float, name: str, fg: str = "fg") -> dict:
-    """{'k_per_s', 'g_S', 'vfg_V', 'cf_fF', 'mid'} of the netlist's switch on `fg` at corner c."""
-    mid, model = ms1(text, fg)
+def k_per_s(c: Corner, model: str, vfg: float, name: str) -> dict:
+    """{'k_per_s', 'g_S', 'vfg_V', 'cf_fF'}: k = g/Cf of the switch `model` (ms1's) at corner c,
+    fg at vfg, Cf the design value of spec/sizing.yaml."""
+    cf = netlist.sizes()["pixel"]["cf_fF"]
     g = conductance(c, model, vfg, name)
-    return {"k_per_s": g / cf_F, "g_S": g, "vfg_V": round(vfg, 4), "cf_fF": cf_F * 1e15, "mid": mid}
+    return {"k_per_s": g / (cf * 1e-15), "g_S": g, "vfg_V": round(vfg, 4), "cf_fF": cf}
 
 
 def window_means(t, v, wins, offset: float = 0.0) -> np.ndarray:

@@ -744,11 +744,10 @@ def _leak_corner(c: Corner, net: Path, view: str):
                    gmin=1e-22, abstol=abstol, step_response_mV=resp, step_expected_mV=100.0, v_hold=b)
         # the law: the same windows' mean(mid - fg) through k of this corner's MS1
         hold = (data[:, 0] > 1e-3) & (data[:, 0] < HOLD_S)
-        g = leaklaw.conductance(c, model, float(np.mean(data[hold, 3])), f"pixel_law_{c.name}{_tag(net)}")
-        k = g / (sizes()["cf_fF"] * 1e-15)
+        law = leaklaw.k_per_s(c, model, float(np.mean(data[hold, 3])), f"pixel_law_{c.name}{_tag(net)}")
         dm = leaklaw.window_means(data[:, 0], (data[:, 2] - data[:, 3]) * 1e3, win)
-        pred = leaklaw.predict(k, dm)
-        det["law"] = dict(k_per_s=k, g_S=g, figure_mV_per_s=float(np.max(np.abs(pred))),
+        pred = leaklaw.predict(law["k_per_s"], dm)
+        det["law"] = dict(law, figure_mV_per_s=float(np.max(np.abs(pred))),
                           mid_fg_first_last_window_mV=[round(float(dm[0]), 4), round(float(dm[-1]), 4)],
                           statement="slope = -k (V(mid) - V(fg)), k = g/Cf (benchlib/leaklaw)")
         if resp is None or abs(resp - 100.0) > 20.0:
@@ -823,11 +822,9 @@ def drift_mc(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S, with
 def law_figure(c: Corner, net: Path, dmid, vfg: float, tag: str) -> dict:
     """The Monte Carlo's figure by the law: the same statistic on -k (mid - fg) of each sample
     and window, k of the corner's MS1 (benchlib/leaklaw)."""
-    g = leaklaw.conductance(c, leaklaw.ms1(net.read_text())[1], vfg, f"pixel_law_{tag}")
-    k = g / (sizes()["cf_fF"] * 1e-15)
-    fig, _, _ = stats.worst_local_mc(leaklaw.predict(k, dmid))
-    return dict(k_per_s=k, g_S=g, vfg_V=round(vfg, 4), figure_mV_per_s=float(fig),
-                statement="slope = -k (V(mid) - V(fg)), k = g/Cf (benchlib/leaklaw)")
+    law = leaklaw.k_per_s(c, leaklaw.ms1(net.read_text())[1], vfg, f"pixel_law_{tag}")
+    fig, _, _ = stats.worst_local_mc(leaklaw.predict(law["k_per_s"], dmid))
+    return dict(law, figure_mV_per_s=float(fig), statement="slope = -k (V(mid) - V(fg)), k = g/Cf (benchlib/leaklaw)")
 
 
 def drift_stats(slopes, hold: float = HOLD_S) -> dict:
