@@ -123,11 +123,10 @@ def wrapper(net: Path) -> str:
 
 
 def header(c: Corner, net: Path, supplies: str | None = None, opts: str | None = None,
-           inc: Path | None = None, mismatch: bool = False, biases: bool = True) -> str:
+           inc: Path | None = None, mismatch: bool = False) -> str:
     """Corner (`mismatch`: its *_mm section), options (default: gmin GMIN and OPTS; a hold bench
     passes its own), the column netlist (`inc`: a derived copy of `net` to include instead, e.g.
-    its branch-form R), the wrapper by `net`'s pin names, supplies and (biases) the one column's
-    bias currents."""
+    its branch-form R), the wrapper by `net`'s pin names, supplies and biases."""
     ps = px.sizes()
     sup = supplies if supplies is not None else (
         f"vdd vdd 0 {c.vdd:g}\nvdec vdd_dec 0 {c.vdd:g}\nvbuf vdd_buf 0 {c.vdd:g}\n")
@@ -135,30 +134,17 @@ def header(c: Corner, net: Path, supplies: str | None = None, opts: str | None =
     return (f"* isfet_column bench at {c.name}\n{ngspice.corner_header(c, mismatch)}{opts}"
             f".include \"{inc or net}\"\n{wrapper(net)}"
             f"{sup}vss vss 0 0\nvmid vmid 0 {c.vdd / 2:g}\n"
-            f"vref vref 0 {c.vdd - ps['vref_below_vdd_V']:g}\n" + (bias_text("") if biases else ""))
+            f"vref vref 0 {c.vdd - ps['vref_below_vdd_V']:g}\n"
+            f"ibp 0 ibias_pix dc {ROWS * ps['ibias_nA']:g}n\nibb 0 ibias_buf dc {bl.ibias_A():g}\n")
 
 
-def bias_text(p: str) -> str:
-    ps = px.sizes()
-    return f"ibp{p} 0 {p}ibias_pix dc {ROWS * ps['ibias_nA']:g}n\nibb{p} 0 {p}ibias_buf dc {bl.ibias_A():g}\n"
-
-
-def prefix(m: int) -> str:
-    """Node-name prefix of column m in a deck of several (the Monte Carlo): none for the first."""
-    return "" if m == 1 else f"c{m}_"
-
-
-def dut(vchem: dict, m: int = 1) -> str:
-    """Column m (x<m>, its nodes under prefix(m)), each row's electrolyte branch (re - Vchem_k -
-    Cp - fg_k), the pad on out; a column after the first brings its own bias currents."""
+def dut(vchem: dict) -> str:
+    """The column, each row's electrolyte branch (re - Vchem_k - Cp - fg_k), the pad on out."""
     cp = px.sizes()["cp_fF"]
-    p = prefix(m)
-    s = "".join(f"v{p}chem{k} re {p}a{k} {vchem.get(k, '0')}\nc{p}p{k} {p}a{k} {p}fg{k} {cp:g}f\n"
-                for k in range(1, ROWS + 1))
-    fgs = " ".join(f"{p}fg{k}" for k in range(1, ROWS + 1))
-    return (s + (bias_text(p) if m > 1 else "") +
-            f"x{m} vdd vdd_dec vdd_buf vss vref {p}ibias_pix {p}ibias_buf vphi1 vphi1b va0 va1 va2 {fgs} "
-            f"{p}col {p}out col_w\n" + bl.load_text(f"l{p}", f"{p}out", LOAD))
+    s = "".join(f"vchem{k} re a{k} {vchem.get(k, '0')}\ncp{k} a{k} fg{k} {cp:g}f\n" for k in range(1, ROWS + 1))
+    fgs = " ".join(f"fg{k}" for k in range(1, ROWS + 1))
+    return (s + f"x1 vdd vdd_dec vdd_buf vss vref ibias_pix ibias_buf vphi1 vphi1b va0 va1 va2 {fgs} col out col_w\n"
+            + bl.load_text("l", "out", LOAD))
 
 
 # ---------------------------------------------------------------- the scan schedule
@@ -448,53 +434,46 @@ def _top(text: str, cell: str) -> str:
     return m.group(0)
 
 
-def row_nodes(net: Path, m: int = 1) -> dict:
+def row_nodes(net: Path) -> dict:
     """{'mid': [vector of row k's mid], 'fg': [...], 'model': MS1's model line}: the node each
     row's MS1 leaks from (its n-well, the T-switch's middle node) and the floating gate, for the
-    law (benchlib/leaklaw). The rendered column holds the pixels as subcircuits (x<m>.xw.xpix<k>.mid);
+    law (benchlib/leaklaw). The rendered column holds the pixels as subcircuits (x1.xw.xpix<k>.mid);
     the extracted one is flat: row k's MS1 is the pfet on fg<k> with its bulk on its other side."""
     text = net.read_text()
     top = _top(text, colmod.CELL)
-    p = prefix(m)
-    fgs = [f"v({p}fg{k})" for k in range(1, ROWS + 1)]
+    fgs = [f"v(fg{k})" for k in range(1, ROWS + 1)]
     if re.search(r"(?im)^xpix1\s", top):
         mid, model = leaklaw.ms1(_top(text, colmod.PIXEL))
-        return {"mid": [f"v(x{m}.xw.xpix{k}.{mid})" for k in range(1, ROWS + 1)], "fg": fgs, "model": model}
+        return {"mid": [f"v(x1.xw.xpix{k}.{mid})" for k in range(1, ROWS + 1)], "fg": fgs, "model": model}
     hits = [leaklaw.ms1(top, f"fg{k}") for k in range(1, ROWS + 1)]
-    return {"mid": [f"v(x{m}.xw.{h[0]})" for h in hits], "fg": fgs, "model": hits[0][1]}
-
-
-def pix_vec(m: int, k: int) -> str:
-    return f"v(x{m}.xw.pix{k})"
+    return {"mid": [f"v(x1.xw.{h[0]})" for h in hits], "fg": fgs, "model": hits[0][1]}
 
 
 def _hold_deck(c: Corner, net: Path, hold: float, slot: float, branch: bool = H_RBRANCH,
-               ncol: int = 1, seed: int | None = None):
-    """The hold deck of `ncol` columns (seed: the *_mm section, .option seed: each column its own
-    draws); every pixel output, mid and fg written."""
+               seed: int | None = None):
+    """The hold deck (seed: the *_mm section and .option seed, a Monte Carlo column); every
+    pixel output, mid and fg written."""
     seg, tend = hold_schedule(hold, slot)
     step = H_STEP_MV * 1e-3 / px.sizes()["gain_design"]
     ts = H_OPEN + hold + H_STEP_AFTER
     pwl = f"pwl(0 0 {ts:.9g} 0 {ts + 10e-6:.9g} {step:.6g})"
-    vecs = [pix_vec(m, k) for m in range(1, ncol + 1) for k in range(1, ROWS + 1)]
-    for m in range(1, ncol + 1):
-        rn = row_nodes(net, m)
-        vecs += rn["mid"] + rn["fg"]
+    rn = row_nodes(net)
+    vecs = [f"v(x1.xw.pix{k})" for k in range(1, ROWS + 1)] + rn["mid"] + rn["fg"]
     mc = seed is not None
     # the extracted wiring R stays a plain conductance (H_RBRANCH); branch=True: branch form
     deck = (header(c, net, opts=H_OPTS + (f".option seed={seed}\n" if mc else ""),
                    inc=ngspice.branch_netlist(net) if branch else None, mismatch=mc) + px.clocks(c, [RESET]) +
             "vre re 0 dc 1.65\n" + address_pwl(seg, c.vdd) +
-            "".join(dut({k: pwl for k in range(1, ROWS + 1)}, m) for m in range(1, ncol + 1)) +
+            dut({k: pwl for k in range(1, ROWS + 1)}) +
             f".control\nset wr_singlescale\ntran 100u {tend:.9g} 0 {H_TMAX:g}\n"
             f"wrdata hold.txt {' '.join(vecs)}\n.endc\n.end\n")
     return deck, seg, tend, vecs
 
 
 def run_hold(c: Corner, net: Path, hold: float = H_HOLD_S, slot: float = H_SLOT, name: str | None = None,
-             branch: bool = H_RBRANCH, ncol: int = 1, seed: int | None = None):
+             branch: bool = H_RBRANCH, seed: int | None = None):
     """Run the hold deck; returns (t, {vector: array}, seg) on the solver's points."""
-    deck, seg, tend, vecs = _hold_deck(c, net, hold, slot, branch, ncol, seed)
+    deck, seg, tend, vecs = _hold_deck(c, net, hold, slot, branch, seed)
     t, w = run_waves(deck, name or f"col_hold_{c.name}{_tag(net)}", "hold.txt", tend, vecs)
     return t, w, seg
 
@@ -510,13 +489,13 @@ def _level(t, v, a: float, b: float, edges, guard: float = H_GUARD_S) -> float:
     return float(np.mean(np.interp(tg[keep], t, v)))
 
 
-def row_slopes(t, w, seg, m: int = 1, hold: float = H_HOLD_S):
-    """Per row k of column m: (signed slopes of its windows mV/s, its windows, step response mV)."""
+def row_slopes(t, w, seg, hold: float = H_HOLD_S):
+    """Per row k: (signed slopes of its windows mV/s, its windows, step response mV)."""
     # uniform grid over the hold, half a step off the address edges (which fall on whole ms)
     tg = H_OPEN + np.arange(H_GRID_S / 2, hold, H_GRID_S)
     out = {}
     for k in range(1, ROWS + 1):
-        v = w[pix_vec(m, k)]
+        v = w[f"v(x1.xw.pix{k})"]
         wins = hold_windows(seg, k, hold)
         e = [x - H_OPEN for x in row_edges(seg, k)]
         sl = stats.window_slopes(tg - H_OPEN, np.interp(tg, t, v), wins, e, H_GUARD_S) * 1e3
@@ -540,11 +519,11 @@ def row_law(t, w, seg, nodes: dict, k_law: float, hold: float = H_HOLD_S) -> dic
     return out
 
 
-def hold_figures(t, w, seg, hold: float = H_HOLD_S, slot: float = H_SLOT, m: int = 1) -> tuple[float | None, dict, str | None]:
-    """(figure mV/s or None, detail, error) from the hold waveforms of column m: per row, the
-    largest |slope| over its fit windows (its own switch edges guarded); the worst row. None
-    (with the error) when a pixel did not answer the pH step after the hold within 20 %."""
-    rs = row_slopes(t, w, seg, m, hold)
+def hold_figures(t, w, seg, hold: float = H_HOLD_S, slot: float = H_SLOT) -> tuple[float | None, dict, str | None]:
+    """(figure mV/s or None, detail, error) from the hold waveforms: per row, the largest |slope|
+    over its fit windows (its own switch edges guarded); the worst row. None (with the error)
+    when a pixel did not answer the pH step after the hold within 20 %."""
+    rs = row_slopes(t, w, seg, hold)
     slopes = {k: v[0] for k, v in rs.items()}
     wins = {k: v[1] for k, v in rs.items()}
     resp = {k: v[2] for k, v in rs.items()}
@@ -605,10 +584,8 @@ def _hold(c: Corner, net: Path, view: str):
 
 # ---------------------------------------------------------------- hold, Monte Carlo (issue 30)
 MC_PARAM = ("unselected_drift_mc", "mV/s")
-# columns a deck: one. Four columns in one deck took 12 min (ff_85C_3v6, schematic, 2026-12-17)
-# against ~40 s for one: the solver's cost grows faster than the matrix, so the columns run as
-# separate decks, deck j seeded seed + j
-MC_COLUMNS = 1
+# one column a deck, deck j seeded seed + j: four columns in one deck took 12 min (ff_85C_3v6,
+# schematic, 2026-12-17) against ~1.5 min for one (the solver's cost grows faster than the matrix)
 
 
 def _mc_columns(mode: str) -> int:
@@ -616,52 +593,44 @@ def _mc_columns(mode: str) -> int:
     return -(-px._samples(mode) // ROWS)
 
 
-def _hold_mc_chunk(c: Corner, net: Path, ncol: int, seed: int):
-    """ncol mismatched columns in one deck, seeded `seed`: per pixel (column-major) its window
-    slopes, step response, and the law's predicted slopes and reset offset. Returns
-    (slopes windows x pixels, responses, predicted windows x pixels, reset offsets, law)."""
-    name = f"col_hold_mc_{c.name}_{seed}_{ncol}{_tag(net)}"
-    t, w, seg = run_hold(c, net, name=name, ncol=ncol, seed=seed)
-    nodes = [row_nodes(net, m) for m in range(1, ncol + 1)]
-    law = law_k(c, net, t, w, {"fg": sum((n["fg"] for n in nodes), []), "model": nodes[0]["model"]},
-                f"mc{seed}{_tag(net)}")
-    sl, resp, pred, off = [], [], [], []
-    for m in range(1, ncol + 1):
-        rs = row_slopes(t, w, seg, m)
-        rl = row_law(t, w, seg, nodes[m - 1], law["k_per_s"])
-        for k in range(1, ROWS + 1):
-            sl.append(rs[k][0])
-            resp.append(rs[k][2])
-            pred.append(rl[k][1])
-            off.append(rl[k][2])
-    n = min(len(x) for x in sl)           # rows' windows are phased by their slots: same count
-    if any(len(x) != n for x in sl):
+def _hold_mc_column(c: Corner, net: Path, seed: int):
+    """One mismatched column seeded `seed`: per pixel (row order) its window slopes, step
+    response, the law's predicted slopes and reset offset. Returns (slopes windows x pixels,
+    responses, predicted windows x pixels, reset offsets, law)."""
+    name = f"col_hold_mc_{c.name}_{seed}{_tag(net)}"
+    t, w, seg = run_hold(c, net, name=name, seed=seed)
+    nodes = row_nodes(net)
+    law = law_k(c, net, t, w, nodes, f"mc{seed}{_tag(net)}")
+    rs = row_slopes(t, w, seg)
+    rl = row_law(t, w, seg, nodes, law["k_per_s"])
+    sl = [rs[k][0] for k in range(1, ROWS + 1)]
+    if len({len(x) for x in sl}) != 1:        # rows' windows are phased by their slots: same count
         raise ngspice.SimError(f"{name}: rows have {sorted({len(x) for x in sl})} windows")
-    return (np.array(sl).T, np.array(resp), np.array(pred).T, np.array(off), law)
+    return (np.array(sl).T, np.array([rs[k][2] for k in range(1, ROWS + 1)]),
+            np.array([rl[k][1] for k in range(1, ROWS + 1)]).T, np.array([rl[k][2] for k in range(1, ROWS + 1)]), law)
 
 
-def _chunk_or_error(args):
+def _column_or_error(args):
     try:
-        return _hold_mc_chunk(*args)
+        return _hold_mc_column(*args)
     except Exception as e:  # noqa: BLE001  (reported on its corner's record)
         return e
 
 
 def hold_mc(corners: list, net: Path, ncol: int, seed: int) -> dict:
-    """The column hold Monte Carlo at each corner: decks of MC_COLUMNS columns, deck j seeded
-    seed + j (the same draws at every corner); every deck of every corner in one pool of
-    WORKERS. {corner name: (slopes, responses, predicted, reset offsets, law) or the exception}."""
+    """The column hold Monte Carlo at each corner: ncol columns, column j seeded seed + j (the
+    same draws at every corner); every column of every corner in one pool of WORKERS.
+    {corner name: (slopes, responses, predicted, reset offsets, law) or the exception}."""
     from concurrent.futures import ProcessPoolExecutor
-    sizes_ = [min(MC_COLUMNS, ncol - i) for i in range(0, ncol, MC_COLUMNS)]
-    args = [(c, net, m, seed + j) for c in corners for j, m in enumerate(sizes_)]
+    args = [(c, net, seed + j) for c in corners for j in range(ncol)]
     if len(args) == 1 or WORKERS == 1:
-        parts = [_chunk_or_error(a) for a in args]
+        parts = [_column_or_error(a) for a in args]
     else:
         with ProcessPoolExecutor(max_workers=min(WORKERS, len(args))) as ex:
-            parts = list(ex.map(_chunk_or_error, args))
+            parts = list(ex.map(_column_or_error, args))
     out = {}
     for i, c in enumerate(corners):
-        ps = parts[i * len(sizes_):(i + 1) * len(sizes_)]
+        ps = parts[i * ncol:(i + 1) * ncol]
         bad = [p for p in ps if isinstance(p, Exception)]
         if bad:
             out[c.name] = bad[0]
