@@ -17,15 +17,17 @@ import re
 from collections import defaultdict
 from pathlib import Path
 
-from .. import results
+from .. import column as colmod
+from .. import ngspice, results
 from ..paths import BUILD
+from . import leaklaw
 
 BLOCK = "isfet_column"
 PARAM = ("clock_coupling_excess", "fF")
 CLOCKS = ("phi1", "phi1b")
 NETS = ("fg", "mid", "vxg", "vx", "d", "out")
 PEX = {"column": BUILD / "pex" / "isfet_column.spice", "pixel": BUILD / "pex" / "isfet_pixel.spice"}
-ROWS = 8
+ROWS = colmod.ROWS
 
 _MOS = re.compile(r"(?im)^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np])fet_g5v0d10v5\b")
 _MIM = re.compile(r"(?im)^X\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b")
@@ -59,13 +61,13 @@ def pixel_nets(text: str, fg: str, out: str, where: str = "netlist") -> dict:
     low = lambda n: n.lower().split(".t")[0]
     mos = [tuple(low(x) for x in m[:4]) + (m[4],) for m in _MOS.findall(text)]
     fg, out = fg.lower(), out.lower()
-    mid = {(s if d == fg else d) for d, g, s, b, k in mos
-           if k == "p" and fg in (d, s) and b == (s if d == fg else d)}
+    try:
+        mid = low(leaklaw.ms1(text, fg)[0])          # MS1's well: the law's own rule
+    except ngspice.SimError as e:
+        raise CouplingError(f"{where}: {e}") from e
     dd = {(s if d == "vdd" else d) for d, g, s, b, k in mos if k == "p" and g == fg and b == "vdd" and "vdd" in (d, s)}
-    if len(mid) != 1 or len(dd) != 1:
-        raise CouplingError(f"{where}: pixel on {fg}: MS1's well {sorted(mid)} / the ISFET's drain {sorted(dd)}: "
-                            "not exactly one")
-    mid = mid.pop()
+    if len(dd) != 1:
+        raise CouplingError(f"{where}: pixel on {fg}: the ISFET's drain {sorted(dd)}: not exactly one")
     mim = {low(n) for p in _MIM.findall(text) for n in p}
     ms4 = {(d, s) for d, g, s, b, k in mos if k == "p" and b == mid and fg not in (d, s) and mid not in (d, s)}
     side = {(a, b) if a in mim else (b, a) for a, b in ms4 if (a in mim) != (b in mim)}
