@@ -26,7 +26,8 @@ from . import check, netlist, results, spec
 from .corners import by_name, ci_corners, full_corners, monte_carlo
 from .paths import BUILD, DOCS, RESULTS, ROOT
 
-PAPER = "../shared/references/000_dd2b563ac0a15be0.txt"
+# cited by title, never by file name (../shared/references/INDEX.md)
+PAPER = "Hu & Georgiou, *A robust ISFET pH-measuring front-end for chemical reaction monitoring*"
 IMG = DOCS / "img"
 CHAR = BUILD / "characterize"
 BLOCK_TITLE = {"isfet_pixel": "ISFET pixel (capacitive-feedback front-end)",
@@ -887,7 +888,7 @@ def table_v(summ, recs, info_recs=()) -> list[str]:
              ("pH sense resolution (53.1 mV/pH)", "0.06 pH"), ("Dynamic range (1 % THD)", "1.92 V")]
     sch, ext = ours("schematic"), ours("extracted")
     lay = f"{_f(w)} × {_f(h)} µm² = {_f(area)} µm² (pixel, drawn)" if area else "not measured"
-    out = [f"| figure | paper (Table V of `{PAPER}`) | axtrode schematic ({t.name}) | axtrode extracted ({t.name}) |",
+    out = [f"| figure | paper (Table V of {PAPER}) | axtrode schematic ({t.name}) | axtrode extracted ({t.name}) |",
            "|---|---|---|---|",
            "| Technology | AMS 0.35 µm | SKY130 (g5v0d10v5 devices, MIM cap) | same |"]
     for (n, paper), a, b in zip(names, sch, ext):
@@ -998,7 +999,7 @@ def page(rows, summ, notrun, recs, ci_recs, full_recs, info_recs, sources) -> st
                         "(`axtrode/benchlib/leaklaw.py`), and the row's mid - fg 10 ms after phi1 opens.", ""] + rt + [""]
         out += ["### Plots", ""] + plots(block, recs) + [""]
     out += ["## Against the paper's Table V", "",
-            f"The paper's figures quoted from Table V of `{PAPER}` (Hu & Georgiou); ours from the results above "
+            f"The paper's figures quoted from Table V of {PAPER}; ours from the results above "
             "at the typical corner. The paper's noise is measured wet (chemical noise included; Section IV-E), ours "
             "is electronic only.", ""]
     out += table_v(summ, recs, info_recs) + [""]

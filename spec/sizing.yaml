@@ -128,10 +128,10 @@ buffer:
   casp_l: 1.0
   casn_w: 30.0
   casn_l: 1.0
-  fsp_w: 4.0
-  fsp_l: 2.0
-  abp_w: 2.0
-  abp_l: 2.0
+  fsp_w: 8.0
+  fsp_l: 4.0
+  abp_w: 4.0
+  abp_l: 4.0
   abn_w: 2.0
   abn_l: 2.0
   outp_w: 4.2
@@ -146,8 +146,8 @@ buffer:
   pd1_l: 6.0
   nd1_w: 1.0
   nd1_l: 2.0
-  pd2_w: 2.0
-  pd2_l: 2.0
+  pd2_w: 4.0
+  pd2_l: 4.0
   nd2_w: 2.0
   nd2_l: 2.0
   top_m: 3

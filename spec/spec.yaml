@@ -28,7 +28,7 @@ loads:
   max_load:    {C_pF: 14.0, R_ohm: 1000, R_load_Mohm: 10, why: "column + pad + off-chip: heaviest load, lowest output pole"}
 
 electrolyte:
-  # The paper's macro-model, eq. 1 of ../shared/references/000_dd2b563ac0a15be0.txt:
+  # The paper's macro-model, eq. 1 of Hu & Georgiou, A robust ISFET pH-measuring front-end for chemical reaction monitoring:
   # V(fg side) = Vref_electrode - Vchem - Vtc, coupled through the passivation cap Cp.
   ph_sensitivity_mV_per_pH: 42.1     # paper Table IV / Section IV-C (input-referred, Si3N4)
   reference_electrode_V: 1.65
@@ -468,7 +468,7 @@ parameters:
      bench: diff_ac, views: [schematic], corners: [mc], revised: no}
 
   - {block: isfet_diff, parameter: temperature_coefficient, unit: uV/C,
-     brief: {added: "issue 10: differential temperature compensation as ../shared/references/001_4c8c50e710d6c4ad.txt (Section C, Table 3: 13 uV/C)"},
+     brief: {added: "issue 10: differential temperature compensation as Development of new conditioning circuit for ISFET sensor (Section C, Table 3: 13 uV/C)"},
      limit: {max: 13},
      conditions: "reset at 27 C, then held at constant pH (both branches) while the temperature is set to 0 and 85 C (CI short form, 0.6 ms holds; make characterize / --mode full: 0, 15, 27, 40, 55, 70, 85 C, 1.5 ms holds); (max - min) of out - out_ref over the sweep / 85 C (box method), outputs read as the mean of the hold's last 0.1 ms (0.25 ms full), started from the 27 C node voltages (.ic); extracted view: the read-out's PEX with its wiring R merged, C kept; the corner names give process and supply, the temperature is swept; single-ended TC in the record",
      bench: diff_tc, views: [schematic, extracted], corners: [tt_27C_3v3, ss_85C_3v0, ff_85C_3v6], revised: no}

@@ -55,8 +55,16 @@ FIXED = dict(
     vcp_w=0.5, vcp_l=20.0, vcn_w=0.42, vcn_l=20.0,
     # casn 30/1 (was 10/1): the bottom mirror runs near triode, so its cascodes' Vt mismatch reaches
     # the output (a third of the offset variance at ff -40 C, Vin 0.4 V, with 10/1)
-    casp_w=10.0, casp_l=1.0, casn_w=30.0, casn_l=1.0, fsp_w=4.0, fsp_l=2.0,
-    abp_w=2.0, abp_l=2.0, abn_w=2.0, abn_l=2.0,
+    casp_w=10.0, casp_l=1.0, casn_w=30.0, casn_l=1.0,
+    # MABP 4/4 (was 2/2; its stack twin MPD2 follows): MABP sits between the output gates, at
+    # Vsd = gp - gn ~ VDD - 1.6 V, and the kit's pfet_g5v0d10v5 bins around L = 2 um give it an
+    # impact-ionisation (substrate) current of 0.2 nA at 3.3 V and 1.2 nA at 3.6 V (ff 85 C),
+    # ~1000x that of L = 4 at the same bias. That current, taken from the right branch at gn,
+    # was the hot high-supply systematic offset (-1.15 mV at Vin 0.4 V, ff 85 C 3.6 V; -0.03 mV
+    # at 4/4) and its slope with Vsd the lost loop gain (docs/buffer.md, issue 18). MFP, its
+    # left-branch twin, goes to L = 4 with it (8/4, same W/L as before) so the two floating
+    # sources keep one length and one threshold.
+    fsp_w=8.0, fsp_l=4.0, abp_w=4.0, abp_l=4.0, abn_w=2.0, abn_l=2.0,
     # output pfet: sized for the 10 uA peak-source row with about 2x margin at ss_85C_3v0 (19 uA
     # measured), not 10x: the weaker (pfet) side is the one that sets the row; outn keeps 8/2.
     outp_w=4.2, outp_l=6.0, outn_w=8.0, outn_l=2.0,

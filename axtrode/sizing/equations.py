@@ -1,4 +1,4 @@
-"""The hand-analysis equations of ../shared/references/000_dd2b563ac0a15be0.txt (Hu & Georgiou),
+"""The hand-analysis equations of Hu & Georgiou, A robust ISFET pH-measuring front-end for chemical reaction monitoring,
 cited by equation number. Pure functions, SI units unless the name says otherwise; tests in
 tests/test_sizing_equations.py check them against hand-computed cases in tests/cases/."""
 from __future__ import annotations

@@ -3,7 +3,7 @@
 One SKY130 IP block for a point-of-care pH reader:
 
 - **isfet_pixel** — the capacitive-feedback floating-gate ISFET front-end of Hu & Georgiou
-  (`../shared/references/000_dd2b563ac0a15be0.txt`, Fig. 3): a `pfet_g5v0d10v5` ISFET whose gate
+  (*A robust ISFET pH-measuring front-end for chemical reaction monitoring*, Fig. 3): a `pfet_g5v0d10v5` ISFET whose gate
   runs to a met5 sense plate, a `cap_mim_m3_1` feedback cap `Cf` from that gate to the output of a
   single-stage OTA, and a low-leakage reset switch closed during `phi1`.
 - **classab_buffer** — a rail-to-rail class-AB unity-gain buffer (g5v0d10v5, 3.3 V) driving the

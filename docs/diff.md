@@ -6,8 +6,9 @@ reaches the output multiplied by (Cp + Cf)/Cf. Measured here (bench `diff_tc`, t
 schematic): **+4.33 mV/°C single-ended**, i.e. 0.08 pH/°C at 53 mV/pH, or 3 pH over a
 27 → 65 °C amplification heating. A reference pixel that sees everything but the pH and a
 read-out that takes the difference removes the common part
-(`../shared/references/001_4c8c50e710d6c4ad.txt`, Section C and Table 3: 13 µV/°C, 5 to
-28 µV/°C for other works; `000_dd2b563ac0a15be0.txt` ref. [15] for drift).
+(*Development of new conditioning circuit for ISFET sensor*, Section C and Table 3: 13 µV/°C, 5 to
+28 µV/°C for other works; Hu & Georgiou, *A robust ISFET pH-measuring front-end for chemical reaction
+monitoring*, ref. [15] for drift).
 
 ## isfet_refpixel
 

@@ -1,6 +1,6 @@
 # isfet_pixel — capacitive-feedback floating-gate ISFET pixel (SKY130)
 
-Reference: Hu & Georgiou, `../shared/references/000_dd2b563ac0a15be0.txt` (Fig. 3-5, eq. 1-10).
+Reference: Hu & Georgiou, *A robust ISFET pH-measuring front-end for chemical reaction monitoring* (Fig. 3-5, eq. 1-10).
 Sources: `netlist/isfet_pixel.spice.in` (sizes from `spec/sizing.yaml`, section `pixel`, written by
 `python -m axtrode.sizing` from `axtrode/sizing/pixel.py`; hand analysis in `docs/sizing.md`),
 benches `axtrode/benchlib/pixel.py`, planted faults `axtrode/faultlib/pixel_faults.py`,
