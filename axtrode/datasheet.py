@@ -124,7 +124,7 @@ def mc_stats(row, rec) -> dict | None:
         return mc_stats_db(row, d)
     n, seed = d.get("samples"), d.get("seed")
     values = d.get("values")
-    pc = d.get("per_input_level") or d.get("per_common_mode")
+    pc = d.get("per_input_level")
     if pc is not None:                              # buffer offset: the worst input level
         if not pc:
             return None

@@ -5,12 +5,13 @@ downstream (check, datasheet) runs on a table that failed to load.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
 
-from .corners import CornerError, ci_corners, full_corners, mismatch_corners, monte_carlo
+from .corners import CornerError, by_name, ci_corners, full_corners, mismatch_corners, monte_carlo
 from .paths import SPEC
 
 SPEC_FILE = SPEC / "spec.yaml"
@@ -180,6 +181,43 @@ def load(path: Path | str = SPEC_FILE) -> list[Row]:
 
 def loads(path: Path | str = SPEC_FILE) -> dict:
     return yaml.safe_load(Path(path).read_text())["loads"]
+
+
+_LEVEL = re.compile(r"^(vss\+|vdd-)(\d+(?:\.\d+)?)$")
+
+
+def buffer_input_levels(vdd: float, path: Path | str = SPEC_FILE) -> list[tuple[str, float]]:
+    """(name, V) of `buffer_inputs.levels` at supply `vdd`: the input levels of the buffer's offset
+    and loop rows. swing_low / swing_high are the output swing rows' limits (the high one referred
+    to the supply as that row holds it: VDD - (VDD_nominal - limit)); mid is VDD/2."""
+    path = Path(path)
+    where = f"{path}: field 'buffer_inputs.levels'"
+    try:
+        levels = (yaml.safe_load(path.read_text()).get("buffer_inputs") or {}).get("levels")
+    except (OSError, yaml.YAMLError, AttributeError) as e:
+        raise SpecError(f"{where}: cannot read: {e}") from e
+    if not isinstance(levels, list) or len(levels) < 3:
+        raise SpecError(f"{where}: needs a list of at least 3 levels, got {levels!r}")
+    rows = {r.key: r for r in load(path)}
+    vnom = by_name(monte_carlo()["corner"]).vdd
+    out = []
+    for k, lv in enumerate(levels):
+        m = _LEVEL.match(str(lv))
+        if lv == "swing_low":
+            v = rows[("classab_buffer", "output_swing_low")].limit_max
+        elif lv == "swing_high":
+            v = vdd - (vnom - rows[("classab_buffer", "output_swing_high")].limit_min)
+        elif lv == "mid":
+            v = vdd / 2
+        elif m:
+            v = float(m.group(2)) if m.group(1) == "vss+" else vdd - float(m.group(2))
+        else:
+            raise SpecError(f"{where}[{k}]: {lv!r} is not swing_low, swing_high, mid, vss+<V> or vdd-<V>")
+        out.append((str(lv), round(v, 6)))
+    vs = [v for _, v in out]
+    if not all(0 < v < vdd for v in vs) or vs != sorted(set(vs)):
+        raise SpecError(f"{where}: at VDD = {vdd:g} V the levels {vs} are not increasing inside the supply")
+    return out
 
 
 def electrolyte(path: Path | str = SPEC_FILE) -> dict:

@@ -53,6 +53,7 @@ faults:
                       {fault: pixel_switch_diode_pfet_gate_fg}, {fault: pixel_switch_diode_pfet_gate_out}]}
   - {id: fault_buffer_output_undersized, text: "one buffer output device undersized",
      implemented_by: [{fault: buffer_output_pfet_w_div4}, {fault: buffer_output_pfet_w_div10},
+                      {fault: buffer_output_nfet_w_div4}, {fault: buffer_output_nfet_w_div10},
                       {fault: classab_buffer_output_nfet_missized}]}
   - {id: fault_missing_guard_ring, text: "a missing guard ring caught by a layout check",
      implemented_by: [{fault: layout_missing_guard_ring}, {fault: isfet_pixel_guard_ring_removed},

@@ -27,6 +27,17 @@ loads:
   min_load:    {C_pF: 2.0, R_ohm: 1000, why: "column only, pad unloaded: lightest load, least damping of the output pole"}
   max_load:    {C_pF: 14.0, R_ohm: 1000, R_load_Mohm: 10, why: "column + pad + off-chip: heaviest load, lowest output pole"}
 
+buffer_inputs:
+  # The input levels at which the buffer's offset and loop rows are held (issue 18; they were held at
+  # 0.4 / 1.65 / 2.9 V and VDD/2 only). The buffer's input range is its output swing (brief row 7):
+  # swing_low = the output_swing_low limit above vss, swing_high = the output_swing_high limit referred
+  # to the supply (VDD - 0.2 V at every supply, as that row holds it). Between them: the two crossovers,
+  # where the input pairs hand over (measured, n pair share of the tail current over the corners: it
+  # rises from 0 to 1/2 between 0.3 and 0.9 V, and the p pair leaves between VDD - 1.3 and VDD - 0.5 V;
+  # vss+0.5 / vss+0.8 and vdd-1.0 / vdd-0.7 bracket them), and mid-supply (both pairs on).
+  # A level is swing_low, swing_high, mid, vss+<V> or vdd-<V>; increasing, inside the supply at 3.0 V.
+  levels: [swing_low, vss+0.5, vss+0.8, mid, vdd-1.0, vdd-0.7, swing_high]
+
 electrolyte:
   # The paper's macro-model, eq. 1 of Hu & Georgiou, A robust ISFET pH-measuring front-end for chemical reaction monitoring:
   # V(fg side) = Vref_electrode - Vchem - Vtc, coupled through the passivation cap Cp.
@@ -78,8 +89,8 @@ parameters:
   - {block: classab_buffer, parameter: offset_3sigma, unit: mV,
      brief: {row: 6, text: "buffer 3-sigma offset 2 mV", max: 2.0},
      limit: {max: 2.0},
-     conditions: "statistic |mean| + 3 sigma (ddof=1) of Vout - Vin over N fixed-seed Monte Carlo samples (N = 200 in the full run, monte_carlo.ci_samples in CI; seed of corners.yaml), at each process section's *_mm twin (monte_carlo.mismatch_corners, the section at its worst temperature) at every supply of monte_carlo.mismatch_supplies (3.0 / 3.3 / 3.6 V) in the full run, at each section's worst supply (monte_carlo.mismatch_ci, by the sweep written there) in CI, worst of Vin = 0.4 V, 1.65 V, 2.9 V (p pair, both, n pair), max load",
-     statistic: "abs(mean) + 3 sigma (ddof=1), worst of the three input levels, per mismatch corner",
+     conditions: "statistic |mean| + 3 sigma (ddof=1) of Vout - Vin over N fixed-seed Monte Carlo samples (N = monte_carlo.full_samples (200) in the full run, monte_carlo.offset_ci_samples (60) in CI; seed of corners.yaml), at each process section's *_mm twin (monte_carlo.mismatch_corners, the section at its worst temperature) at every supply of monte_carlo.mismatch_supplies (3.0 / 3.3 / 3.6 V) in the full run, at each section's worst supply (monte_carlo.mismatch_ci, by the sweep written there) in CI, worst of the input levels of `buffer_inputs` (swing_low to swing_high: one pair alone at each end, both crossovers, mid-supply), max load",
+     statistic: "abs(mean) + 3 sigma (ddof=1), worst of the input levels, per mismatch corner",
      bench: buffer_offset, views: [schematic, extracted], corners: [mismatch], revised: no}
 
   - {block: classab_buffer, parameter: output_swing_low, unit: V,
@@ -195,26 +206,32 @@ parameters:
   - {block: classab_buffer, parameter: phase_margin_min_load, unit: deg,
      brief: {added: "stability at the lightest load"},
      limit: {min: 45},
-     conditions: "loop gain by a two-injection probe (Tian), min load of `loads`",
-     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6], revised: no}
+     conditions: "loop gain by a two-injection probe (Tian), min load of `loads`, the least over the input levels of `buffer_inputs`",
+     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6, sf_-40C_3v0, ff_85C_3v0], revised: no}
 
   - {block: classab_buffer, parameter: phase_margin_max_load, unit: deg,
      brief: {added: "stability at the heaviest load"},
      limit: {min: 45},
-     conditions: "loop gain by a two-injection probe (Tian), max load of `loads`",
-     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6], revised: no}
+     conditions: "loop gain by a two-injection probe (Tian), max load of `loads`, the least over the input levels of `buffer_inputs`",
+     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6, sf_-40C_3v0, ff_85C_3v0], revised: no}
 
   - {block: classab_buffer, parameter: gain_margin_max_load, unit: dB,
      brief: {added: "stability at the heaviest load"},
      limit: {min: 10},
-     conditions: "loop gain by a two-injection probe (Tian), max load",
-     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6], revised: no}
+     conditions: "loop gain by a two-injection probe (Tian), max load, the least over the input levels of `buffer_inputs`",
+     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6, sf_-40C_3v0, ff_85C_3v0], revised: no}
+
+  - {block: classab_buffer, parameter: gain_margin_min_load, unit: dB,
+     brief: {added: "stability at the lightest load (issue 18)"},
+     limit: {min: 10},
+     conditions: "loop gain by a two-injection probe (Tian), min load of `loads`, the least over the input levels of `buffer_inputs`; 10 dB as at max load: the gain margin is what the loop keeps against a gain error it does not see in these benches (the R/C corners, an output device off its size, the pad's own ringing), and that error does not depend on which end of the load range the buffer drives; at min load the output pole sits highest and the -180 deg crossing moves up with it, so the margin is measured there too",
+     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6, sf_-40C_3v0, ff_85C_3v0], revised: no}
 
   - {block: classab_buffer, parameter: unity_gain_frequency, unit: kHz,
      brief: {added: "settles a multiplexed 8-pixel column in time"},
      limit: {min: 10},
-     conditions: "loop gain unity crossing, max load",
-     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6], revised: no}
+     conditions: "loop gain unity crossing, max load, the least over the input levels of `buffer_inputs` (one input pair alone at each end of the range: the least gm)",
+     bench: buffer_loopgain, views: [schematic, extracted], corners: [ci, sf_85C_3v0, fs_-40C_3v6, sf_-40C_3v0, ff_85C_3v0], revised: no}
 
   - {block: classab_buffer, parameter: settling_time, unit: us,
      brief: {added: "8-pixel column scanned at 100 frames/s leaves 1.25 ms a pixel"},

@@ -67,7 +67,8 @@ def test_offset_monte_carlo_reproducible_any_worker_count(monkeypatch):
         assert x.tobytes() == runs[0].tobytes()
     assert len({tuple(r) for r in runs[0].tolist()}) == 4        # samples differ: mismatch is on
     # the figure too, to the last digit
-    assert {bb.offset_figure(x)[0] for x in runs} == {bb.offset_figure(runs[0])[0]}
+    lv = bb.input_levels(c)
+    assert {bb.offset_figure(x, lv)[0] for x in runs} == {bb.offset_figure(runs[0], lv)[0]}
 
 
 def test_loop_break_by_connectivity_on_extracted_like_netlist(tmp_path):
@@ -85,3 +86,50 @@ def test_loop_break_by_connectivity_on_extracted_like_netlist(tmp_path):
     assert [l.split()[1] for l in text.splitlines() if l.startswith("X4")] == ["out"]   # output drains stay
     assert ".subckt classab_buffer_lg" in text and text.rstrip().endswith(".ends classab_buffer_lg")
     assert "+ out fb" in text
+
+
+# ---------------------------------------------------------------- the worst input level (issue 18)
+@pytest.mark.parametrize("order", [0, 1])
+def test_loop_rows_take_the_least_level_in_either_order(order):
+    """Every loop row is a minimum over the input levels: on unequal levels, in both orders, the
+    least is taken (a max would pass a level that fails)."""
+    lv = [("a", {"phase_margin_min_load": 44.9, "unity_gain_frequency": 30.0}),
+          ("b", {"phase_margin_min_load": 60.0, "unity_gain_frequency": 9.9})]
+    per = dict(lv[::-1] if order else lv)
+    assert bb.worst_level(per, "phase_margin_min_load") == ("a", 44.9)
+    assert bb.worst_level(per, "unity_gain_frequency") == ("b", 9.9)
+
+
+def test_loop_row_unmeasured_at_one_level_is_unmeasured():
+    per = {"a": {"gain_margin_min_load": 20.0}, "b": {"gain_margin_min_load": None}}
+    assert bb.worst_level(per, "gain_margin_min_load") == ("b", None)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_offset_takes_the_worst_level_in_either_order(order):
+    """|mean| + 3 sigma of each level, the greatest taken: a level with a large mean and one with a
+    large sigma, in both orders."""
+    rng = np.random.default_rng(3)
+    a = 1.5 + 0.1 * rng.standard_normal(60)          # |mean| + 3 sigma ~ 1.8
+    b = 0.6 * rng.standard_normal(60)                # ~ 1.8 + ...: computed below
+    x = np.stack([a, b] if not order else [b, a], axis=1)
+    levels = [("lo", 0.2), ("hi", 3.1)]
+    val, worst, det = bb.offset_figure(x, levels)
+    want = max(abs(a.mean()) + 3 * a.std(ddof=1), abs(b.mean()) + 3 * b.std(ddof=1))
+    assert val == pytest.approx(want)
+    assert val == max(d["abs_mean_plus_3sigma_mV"] for d in det.values())
+    assert det[worst]["abs_mean_plus_3sigma_mV"] == val
+    with pytest.raises(ValueError):
+        bb.offset_figure(x, levels[:1])
+
+
+def test_loopgain_deck_probes_every_level_at_both_loads():
+    from axtrode.corners import by_name
+    c = by_name("tt_27C_3v3")
+    lv = bb.input_levels(c)
+    deck = bb._loopgain_deck(c, bb.dut_netlist("schematic"), ["vdd", "vss", "ibias", "in", "out", "fb"], lv)
+    assert deck.count(f" {bb.CELL}_lg\n") == 2                   # one probed copy per load
+    for j, (_, v) in enumerate(lv):                                 # the input stepped through every level
+        assert f"alter vin dc={v:g}\n" in deck and f"wrdata lg{j}.dat " in deck
+        assert f"ac{2 * j + 1}.i(vi_mn)*ac{2 * j + 2}.v(o_mn)" in deck   # T from this level's own two runs
+    assert deck.count("ac dec ") == 2 * len(lv)

@@ -49,13 +49,13 @@ def _row(key):
 
 def test_mc_stats_yield_and_robustness():
     r = _row(("classab_buffer", "offset_3sigma"))
-    rec = {"detail": {"samples": 30, "seed": 1, "per_common_mode": {
+    rec = {"detail": {"samples": 30, "seed": 1, "per_input_level": {
         "vin_1.65V": {"mean_mV": 0.0, "sigma_mV": 0.5, "three_sigma_mV": 1.5, "abs_mean_plus_3sigma_mV": 1.5}}}}
     st = datasheet.mc_stats(r, rec)
     assert st["three_sigma"] == pytest.approx(1.5) and st["yield_"] == pytest.approx(0.99994, abs=1e-4)
     assert st["robust"] is False                  # 3 x sigma_hi(30) = 2.02 mV > 2 mV: 30 samples cannot settle it
     rec["detail"]["samples"] = 200
-    rec["detail"]["per_common_mode"]["vin_1.65V"]["sigma_mV"] = 0.4
+    rec["detail"]["per_input_level"]["vin_1.65V"]["sigma_mV"] = 0.4
     assert datasheet.mc_stats(r, rec)["robust"] is True
 
 

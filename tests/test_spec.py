@@ -136,3 +136,40 @@ def test_ci_views_hold_ci_to_those_views_only(tmp_path):
     assert ci and all(s["pass"] for s in ci)
     full = check.collate(rows, recs, mode="full")
     assert any(s["view"] == "extracted" and s.get("error") == "missing measurement" for s in full)
+
+
+# ---------------------------------------------------------------- buffer input levels (issue 18)
+def _spec_with_levels(tmp_path, levels):
+    data = yaml.safe_load(spec.SPEC_FILE.read_text())
+    data["buffer_inputs"]["levels"] = levels
+    bad = tmp_path / "bad_spec.yaml"
+    bad.write_text(yaml.safe_dump(data, sort_keys=False))
+    return bad
+
+
+def test_buffer_input_levels_span_the_output_swing():
+    """The ends are the output swing rows' limits (0.2 V from each rail at every supply, the high one
+    referred to the supply as that row holds it); mid is VDD/2."""
+    rows = {r.key: r for r in spec.load()}
+    lo = rows["classab_buffer", "output_swing_low"].limit_max
+    hi = rows["classab_buffer", "output_swing_high"].limit_min
+    vnom = corners.by_name(corners.monte_carlo()["corner"]).vdd
+    for vdd in sorted({c.vdd for c in corners.full_corners()}):
+        lv = dict(spec.buffer_input_levels(vdd))
+        assert len(lv) >= 5 and lv["swing_low"] == lo and lv["mid"] == pytest.approx(vdd / 2)
+        assert lv["swing_high"] == pytest.approx(vdd - (vnom - hi))
+        assert min(lv.values()) == lv["swing_low"] and max(lv.values()) == lv["swing_high"]
+
+
+@pytest.mark.parametrize("levels, expect", [
+    (["swing_low", "vss+0.5", "middle", "swing_high"], "'middle' is not"),
+    (["swing_low", "vss+0.8", "vss+0.5", "swing_high"], "not increasing"),
+    (["swing_low", "vdd-3.5", "swing_high"], "not increasing inside the supply"),
+    (["swing_low", "mid"], "at least 3 levels"),
+    ("swing_low", "at least 3 levels"),
+])
+def test_buffer_input_levels_bad_input_names_file_and_field(tmp_path, levels, expect):
+    bad = _spec_with_levels(tmp_path, levels)
+    with pytest.raises(spec.SpecError) as e:
+        spec.buffer_input_levels(3.0, bad)
+    assert expect in str(e.value) and "bad_spec.yaml" in str(e.value) and "buffer_inputs.levels" in str(e.value)

@@ -7,15 +7,16 @@ value None and the error: nothing passes by default.
 
 Benches (the `bench` field of the spec rows):
   buffer_quiescent   IDD at mid-supply, no load current                         (ci corners)
-  buffer_loopgain    Tian two-injection probe in the internal feedback wire;
-                     UGF, PM at min and max load, GM at max load; Bode PNG       (ci corners)
+  buffer_loopgain    Tian two-injection probe in the internal feedback wire, at every
+                     input level of spec buffer_inputs; UGF, PM and GM at min and
+                     max load, the worst level; Bode PNG at mid-supply          (ci corners)
   buffer_step        1 V input step (max load) settling to 1 mV, 100 mV step (min
                      load) overshoot, +-10 uA load steps and their recovery, DC
                      source/sink current at 100 mV error                         (ci corners)
   buffer_swing       DC input sweep, |Vout-Vin| <= 10 mV range; THD of 1.92 Vpp
                      10 Hz at max load                                          (ci corners)
   buffer_offset      fixed-seed Monte Carlo (*_mm, setseed + mc_source per sample)
-                     at Vin = 0.4, 1.65, 2.9 V                                   (mc corner)
+                     at every input level of spec buffer_inputs           (mismatch corners)
   (the pixel + buffer benches are in benchlib/frontend.py)
 """
 from __future__ import annotations
@@ -30,7 +31,7 @@ import numpy as np
 
 from .. import corners as corners_mod
 from .. import netlist as netlist_mod
-from .. import ngspice, spec
+from .. import ngspice, spec, stats
 from ..bench import Bench
 from ..paths import BUILD, DOCS, NETLIST
 from ..results import record
@@ -52,13 +53,17 @@ PEAK_ERR_V = 0.1              # peak currents: "Vout 100 mV below/above Vin"
 LOAD_STEP_A = 10e-6           # load steps of the peak-current limit's size (recovery figure)
 SWING_ERR_V = 10e-3           # output_swing: "|Vout - Vin| <= 10 mV"
 THD_VPP, THD_F = 1.92, 10.0   # thd: "1.92 Vpp sine at 10 Hz around 1.65 V"
-OFFSET_CM = (0.4, 1.65, 2.9)
-SWING_RAMP_S = 0.1            # swing: input ramped 0 -> VDD in 100 ms (33 V/s), sampled every 0.1 ms (3.3 mV)  # offset: "Vin = 0.4 V, 1.65 V, 2.9 V"
+SWING_RAMP_S = 0.1            # swing: input ramped 0 -> VDD in 100 ms (33 V/s), sampled every 0.1 ms (3.3 mV)
 
 
 # ------------------------------------------------------------------ shared pieces
 def sizes() -> dict:
     return netlist_mod.sizes().get("buffer", {})
+
+
+def input_levels(corner) -> list[tuple[str, float]]:
+    """(name, V) of the input levels the offset and loop rows are held at (spec buffer_inputs)."""
+    return spec.buffer_input_levels(corner.vdd)
 
 
 def ibias_A() -> float:
@@ -197,38 +202,37 @@ def open_loop_subckt(net: Path) -> tuple[str, list[str]]:
     return text, pins + ["fb"]
 
 
-def _loopgain_deck(corner, lgfile, pins):
+LOADS = (("mn", "min_load"), ("mx", "max_load"))
+
+
+def _loopgain_deck(corner, lgfile, pins, levels):
+    """One deck, one probed open-loop copy per load; the input stepped through the levels by
+    `alter` (a copy per level in one circuit took dynamic gmin stepping at every analysis: 94 s
+    against 15 s a corner). At level j: AC with voltage injection (plot ac<2j+1>), then with current
+    injection (ac<2j+2>), Tian's T of each copy written to lg<j>.dat as re/im columns."""
     h = header(corner, lgfile)
-    inst = ""
-    for tag, which in (("mn", "min_load"), ("mx", "max_load")):
-        conn = dict(vdd="vdd", vss="0", ibias=f"ib_{tag}", out=f"o_{tag}", fb=f"fb_{tag}")
-        conn["in"] = "in"
+    inst = f"Vin in 0 {levels[0][1]:g}\n"
+    for tag, which in LOADS:
+        conn = dict(vdd="vdd", vss="0", ibias=f"ib_{tag}", out=f"o_{tag}", fb=f"fb_{tag}", **{"in": "in"})
         inst += f"""Ib_{tag} vdd ib_{tag} {ibias_A():g}
 X{tag} {' '.join(conn[p] for p in pins)} {CELL}_lg
 * Tian probe: voltage injection in series in the feedback wire, current injection at its driven end
 Vi_{tag} o_{tag} fb_{tag} dc 0 ac 1
 Ii_{tag} 0 o_{tag} dc 0 ac 0
 {load_text(tag, f'o_{tag}', which)}"""
-    return h + inst + f"""Vin in 0 {{vdd_val/2}}
-.control
-set wr_singlescale
-set wr_vecnames
-ac dec 25 1 100meg
-alter vi_mn acmag=0
-alter vi_mx acmag=0
-alter ii_mn acmag=1
-alter ii_mx acmag=1
-ac dec 25 1 100meg
-let tmn = -1/(1-1/(2*(ac1.i(vi_mn)*ac2.v(o_mn)-ac1.v(o_mn)*ac2.i(vi_mn))+ac1.v(o_mn)+ac2.i(vi_mn)))
-let tmx = -1/(1-1/(2*(ac1.i(vi_mx)*ac2.v(o_mx)-ac1.v(o_mx)*ac2.i(vi_mx))+ac1.v(o_mx)+ac2.i(vi_mx)))
-let tmn_re = real(tmn)
-let tmn_im = imag(tmn)
-let tmx_re = real(tmx)
-let tmx_im = imag(tmx)
-wrdata lg.dat tmn_re tmn_im tmx_re tmx_im
-.endc
-.end
-"""
+    ctl = ["set wr_singlescale", "set wr_vecnames"]
+    for j, (_, vin) in enumerate(levels):
+        a, b = f"ac{2 * j + 1}", f"ac{2 * j + 2}"
+        ctl += [f"alter vin dc={vin:g}"]
+        ctl += [f"alter vi_{t} acmag=1\nalter ii_{t} acmag=0" for t, _ in LOADS] + ["ac dec 25 1 100meg"]
+        ctl += [f"alter vi_{t} acmag=0\nalter ii_{t} acmag=1" for t, _ in LOADS] + ["ac dec 25 1 100meg"]
+        cols = []
+        for t, _ in LOADS:
+            ctl.append(f"let t{t} = -1/(1-1/(2*({a}.i(vi_{t})*{b}.v(o_{t})-{a}.v(o_{t})*{b}.i(vi_{t}))"
+                       f"+{a}.v(o_{t})+{b}.i(vi_{t})))\nlet t{t}_re = real(t{t})\nlet t{t}_im = imag(t{t})")
+            cols += [f"t{t}_re", f"t{t}_im"]
+        ctl.append(f"wrdata lg{j}.dat {' '.join(cols)}")
+    return h + inst + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
 
 
 def loop_figures(f, t):
@@ -256,29 +260,63 @@ def loop_figures(f, t):
     return dict(ugf=ugf, pm=pm, gm=gm, f180=f180, dc_gain_dB=mag[0], mag=mag, ph=ph)
 
 
+LOOP_PARAMS = [("phase_margin_min_load", "deg"), ("phase_margin_max_load", "deg"), ("gain_margin_min_load", "dB"),
+               ("gain_margin_max_load", "dB"), ("unity_gain_frequency", "kHz")]
+# each row's figure at one input level: (load tag, key of loop_figures, scale to the row's unit)
+LOOP_FIGURE = {"phase_margin_min_load": ("mn", "pm", 1), "phase_margin_max_load": ("mx", "pm", 1),
+               "gain_margin_min_load": ("mn", "gm", 1), "gain_margin_max_load": ("mx", "gm", 1),
+               "unity_gain_frequency": ("mx", "ugf", 1e-3)}
+
+
+def worst_level(per_level: dict, key: str):
+    """(level, value) of the least `key` over the levels (every loop row is a minimum: phase
+    margin, gain margin, UGF); (level, None) when a level has no value: the figure is not measured."""
+    missing = [k for k, d in per_level.items() if d.get(key) is None]
+    if missing:
+        return missing[0], None
+    k = min(per_level, key=lambda k: per_level[k][key])
+    return k, per_level[k][key]
+
+
 def _loopgain_one(corner, lgfile, pins, view):
+    """Every loop row at `corner`: the worst over the input levels, each level's figures in the
+    detail. Returns (records, Bode curves at mid-supply)."""
     name = f"buf_lg_{view}_{corner.name}"
-    params = [("phase_margin_min_load", "deg"), ("phase_margin_max_load", "deg"),
-              ("gain_margin_max_load", "dB"), ("unity_gain_frequency", "kHz")]
+    levels = input_levels(corner)
     try:
-        (simdir(name) / "lg.dat").unlink(missing_ok=True)
-        ngspice.run(_loopgain_deck(corner, lgfile, pins), name)
-        a = read_wr(simdir(name) / "lg.dat", 5)
-        f = a[:, 0]
-        mn = loop_figures(f, a[:, 1] + 1j * a[:, 2])
-        mx = loop_figures(f, a[:, 3] + 1j * a[:, 4])
+        for j in range(len(levels)):
+            (simdir(name) / f"lg{j}.dat").unlink(missing_ok=True)
+        ngspice.run(_loopgain_deck(corner, lgfile, pins, levels), name)
+        figs = {}
+        for j, (lab, vin) in enumerate(levels):
+            a = read_wr(simdir(name) / f"lg{j}.dat", 5)
+            for k, (tag, _) in enumerate(LOADS):
+                figs[(lab, tag)] = loop_figures(a[:, 0], a[:, 1 + 2 * k] + 1j * a[:, 2 + 2 * k])
+                figs[(lab, tag)]["f"] = a[:, 0]
     except (ngspice.SimError, ValueError) as e:
-        return none_records(params, view, [corner.name], str(e)), None
-    c = corner.name
-    det = lambda d: dict(ugf_kHz=d["ugf"] / 1e3, pm_deg=d["pm"], gm_dB=d["gm"],
-                         f_minus180_Hz=d["f180"], dc_loop_gain_dB=d["dc_gain_dB"])
-    gm_err = None if mx["gm"] is not None else "phase never reaches -180 deg below 100 MHz: no gain-margin crossing found"
-    recs = [record(BLOCK, "phase_margin_min_load", view, c, mn["pm"], "deg", **det(mn)),
-            record(BLOCK, "phase_margin_max_load", view, c, mx["pm"], "deg", **det(mx)),
-            record(BLOCK, "gain_margin_max_load", view, c, mx["gm"], "dB", error=gm_err, **det(mx)),
-            record(BLOCK, "unity_gain_frequency", view, c, mx["ugf"] / 1e3, "kHz",
-                   min_load_ugf_kHz=mn["ugf"] / 1e3, **det(mx))]
-    return recs, (f, mn, mx)
+        return none_records(LOOP_PARAMS, view, [corner.name], str(e)), None
+    per_level = {}
+    for lab, vin in levels:
+        d = {"vin_V": vin}
+        for par, (tag, key, k) in LOOP_FIGURE.items():
+            x = figs[(lab, tag)][key]
+            d[par] = None if x is None else x * k
+        for tag, _ in LOADS:
+            fg = figs[(lab, tag)]
+            d[f"f_minus180_{tag}_Hz"] = fg["f180"]
+            d[f"ugf_{tag}_kHz"] = fg["ugf"] / 1e3
+            d[f"dc_loop_gain_{tag}_dB"] = fg["dc_gain_dB"]
+        per_level[lab] = d
+    recs = []
+    for par, unit in LOOP_PARAMS:
+        lab, val = worst_level(per_level, par)
+        err = None if val is not None else (f"Vin {lab}: phase never reaches -180 deg below 100 MHz: no gain-margin "
+                                            "crossing found" if "gain_margin" in par else f"Vin {lab}: not measured")
+        recs.append(record(BLOCK, par, view, corner.name, val, unit, error=err, worst_level=lab,
+                           worst_vin_V=dict(levels)[lab], per_input_level=per_level,
+                           note="the least over the input levels of spec buffer_inputs"))
+    mid = next(lab for lab, _ in levels if lab == "mid") if "mid" in dict(levels) else levels[len(levels) // 2][0]
+    return recs, (figs[(mid, "mx")]["f"], figs[(mid, "mn")], figs[(mid, "mx")])
 
 
 def bode_png(curves: dict, path: Path):
@@ -296,7 +334,7 @@ def bode_png(curves: dict, path: Path):
     a2.set_ylabel("phase T (deg)")
     a2.set_xlabel("frequency (Hz)")
     a1.legend(fontsize=6, ncol=2)
-    a1.set_title("classab_buffer loop gain (Tian probe)", fontsize=9)
+    a1.set_title("classab_buffer loop gain (Tian probe), Vin = VDD/2", fontsize=9)
     a1.grid(True, which="both", lw=0.3)
     a2.grid(True, which="both", lw=0.3)
     fig.tight_layout()
@@ -307,8 +345,7 @@ def bode_png(curves: dict, path: Path):
 
 def run_loopgain(mode, view):
     cs = corner_list(mode, "buffer_loopgain")
-    params = [("phase_margin_min_load", "deg"), ("phase_margin_max_load", "deg"),
-              ("gain_margin_max_load", "dB"), ("unity_gain_frequency", "kHz")]
+    params = LOOP_PARAMS
     net = dut_netlist(view)
     if net is None:
         return none_records(params, view, [c.name for c in cs], "no extracted netlist")
@@ -584,8 +621,8 @@ def run_swing(mode, view):
 
 
 # ------------------------------------------------------------------ offset Monte Carlo
-# One buffer copy per input level (copy j on Vin = OFFSET_CM[j]), all drawn by the same
-# `setseed seed+i; mc_source` of sample i: the three levels' populations are independent draws,
+# One buffer copy per input level (copy j on the j-th level of spec buffer_inputs), all drawn by the
+# same `setseed seed+i; mc_source` of sample i: the levels' populations are independent draws,
 # each level's statistic is what the row holds. Every op starts from a .nodeset taken from the
 # deck's own nominal (non-mismatch) operating point, so Newton converges without gmin stepping
 # (an op from scratch needed dynamic gmin stepping on every sample: ~4x the time). The nodeset
@@ -596,7 +633,7 @@ _NODE_LINE = re.compile(r"^\s*([A-Za-z_][\w.\[\]#]*)\s*=\s*(\S+)\s*$", re.M)
 def _offset_circuit(corner, net, mismatch):
     h = header(corner, net, mismatch=mismatch)
     inst = "".join(f"Ib{j} vdd ib{j} {ibias_A():g}\nVin{j} in{j} 0 {v:g}\nX{j} vdd 0 ib{j} in{j} out{j} {CELL}\n"
-                   + load_text(f"o{j}", f"out{j}", "max_load") for j, v in enumerate(OFFSET_CM))
+                   + load_text(f"o{j}", f"out{j}", "max_load") for j, (_, v) in enumerate(input_levels(corner)))
     return h + inst
 
 
@@ -623,8 +660,9 @@ def offset_nodeset(corner, net, name) -> str:
 
 def _offset_deck(corner, net, samples, seed, nodeset):
     """Samples `samples` (indices), sample i drawn with `setseed seed+i; mc_source`; one op each."""
+    nlev = len(input_levels(corner))
     body = lambda i: "op\n" + "".join(f"let off = v(out{j}) - v(in{j})\necho mcoff_{i}_{j} = $&off\n"
-                                       for j in range(len(OFFSET_CM)))
+                                       for j in range(nlev))
     return (_offset_circuit(corner, net, True) + nodeset + ".control\noption reltol=1e-5\n"
             + ngspice.mc_control(seed, samples, body) + ".endc\n.end\n")
 
@@ -641,15 +679,19 @@ def offset_samples(corner, net, n, seed, name, workers=ngspice.MC_WORKERS):
     outs = ngspice.run_mc(lambda blk: _offset_deck(corner, net, blk, seed, ns), name, n, workers)
     got = {(int(i), int(j)): float(x) for o in outs
            for i, j, x in re.findall(r"^mcoff_(\d+)_(\d+) = (\S+)\s*$", o, re.M)}
-    return np.array([[got.get((i, j), np.nan) * 1e3 for j in range(len(OFFSET_CM))] for i in range(n)])
+    nlev = len(input_levels(corner))
+    return np.array([[got.get((i, j), np.nan) * 1e3 for j in range(nlev)] for i in range(n)])
 
 
-def offset_figure(x):
-    """Worst over the input levels of |mean| + 3 sigma (ddof=1), and the per-level detail."""
+def offset_figure(x, levels):
+    """Worst over the input levels (name, V) of |mean| + 3 sigma (ddof=1), and the per-level detail."""
+    if x.shape[1] != len(levels):
+        raise ValueError(f"offsets for {x.shape[1]} levels, {len(levels)} levels named")
     det = {}
-    for j, v in enumerate(OFFSET_CM):
-        m, s = float(x[:, j].mean()), float(x[:, j].std(ddof=1))
-        det[f"vin_{v:g}V"] = dict(mean_mV=m, sigma_mV=s, three_sigma_mV=3 * s, abs_mean_plus_3sigma_mV=abs(m) + 3 * s,
+    for j, (lab, v) in enumerate(levels):
+        m, s = float(x[:, j].mean()), stats.sigma(x[:, j])
+        det[f"vin_{v:g}V"] = dict(level=lab, vin_V=v, mean_mV=m, sigma_mV=s, three_sigma_mV=3 * s,
+                                  abs_mean_plus_3sigma_mV=stats.abs_mean_3sigma(x[:, j]),
                                   max_abs_mV=float(np.abs(x[:, j]).max()),
                                   values_mV=[round(float(y), 6) for y in x[:, j]])
     worst = max(det, key=lambda k: det[k]["abs_mean_plus_3sigma_mV"])
@@ -673,10 +715,10 @@ def run_offset(mode, view):
         if len(bad):
             return record(BLOCK, "offset_3sigma", view, "mc_" + c.name, None, "mV",
                           error=f"{len(bad)} Monte Carlo points failed (sample, level) {bad[:3].tolist()}")
-        val, worst, det = offset_figure(x)
+        val, worst, det = offset_figure(x, input_levels(c))
         return record(BLOCK, "offset_3sigma", view, "mc_" + c.name, val, "mV", worst_vin=worst,
-                      seed=seed, samples=n, section=c.lib_section(True), per_common_mode=det,
-                      note="|mean| + 3 sigma (ddof=1), worst of the three input levels")
+                      seed=seed, samples=n, section=c.lib_section(True), per_input_level=det,
+                      note="|mean| + 3 sigma (ddof=1), worst of the input levels of spec buffer_inputs")
     recs = parallel(one, cs)
     return recs
 

@@ -1,10 +1,10 @@
 """Planted faults of the class-AB buffer: the brief's "one buffer output device undersized".
 
-output_pfet_w_div{4,10}: the output pfet (XMOP) drawn at a quarter or a tenth of its width. Planted by a text substitution on a copy of the rendered real netlist
+output_{pfet,nfet}_w_div{4,10}: the output pfet (XMOP) or nfet (XMON) at a quarter or a tenth of its width. Planted by a text substitution on a copy of the rendered real netlist
 (build/netlist/classab_buffer.spice): in the one line starting `XMOP ` / `XMON `, `W=<w>` becomes
 `W=<w/k>` (its AD/AS/PD/PS expressions keep the old width: the fault is the drawn gate width).
 The check is the user-facing figures of the buffer at the CI corners (plus the rows' own sf/fs
-corners): loop gain (phase margin, gain margin, UGF) and the step bench (settling, overshoot at
+corners): loop gain (phase margin and gain margin at min and max load, UGF, at every input level) and the step bench (settling, overshoot at
 min and max load, source/sink current), held against the spec rows exactly
 as `make check` holds them. Caught = every figure passed on the real netlist and at least one
 failed (or was not measured) on the faulted one.
@@ -77,10 +77,12 @@ def _make(device, k):
 
 FAULTS = [Fault(f"buffer_output_{'pfet' if d == 'XMOP' else 'nfet'}_w_div{k}", "buffer loop gain + steps vs spec",
                 _make(d, k), SUBST.format(dev=d, k=k))
-          for d in ("XMOP",) for k in (4, 10)]
-# The output nfet undersized the same way (XMON W/4, W/10) is not a fault of the specification:
-# the sink side is the strong one (peak sink 360-1180 uA against the 10 uA row; W/10 still
-# 36-124 uA), and a 1 V falling step at max load settles in ~57 us at W, W/4 and W/10 alike (the
-# large-signal sink is the class-AB gate drive, not the device width). Measured 2026-12-16 on the
-# rows' corners: every row passes (docs/buffer.md). Its drawn form is caught by LVS instead:
-# block_faults.classab_buffer_output_nfet_missized.
+          for d in ("XMOP", "XMON") for k in (4, 10)]
+# The output nfet (XMON) at W/4 or W/10 keeps its drive (peak sink 36-124 uA at W/10 against the 10 uA
+# row; a 1 V falling step at max load settles in ~57 us at W, W/4 and W/10 alike: the large-signal
+# sink is the class-AB gate drive, not the device width). What it loses is small-signal: at the
+# quiescent point the class-AB loop sets MON's gate voltage, not its current, so a narrower MON runs at
+# a fraction of its current and gm, the output pole falls, and the gain margin at min load falls
+# below the 10 dB of gain_margin_min_load (issue 18): 9.33 dB (W/4) and 8.96 dB (W/10) at
+# sf_-40C_3v0, against 10.79 dB on the real netlist (docs/buffer.md "Planted faults"). Its drawn form
+# is caught by LVS as well: block_faults.classab_buffer_output_nfet_missized.
