@@ -16,28 +16,31 @@ ci:
 
 monte_carlo:
   corner: tt_27C_3v3       # mismatch sampled around typical with the *_mm section
-  # rows with corner `mismatch` (buffer offset) are held at every process section's *_mm twin,
-  # each at its temperature of largest |mean| + 3 sigma (200 samples at 85 C and -40 C; docs/buffer.md,
-  # "Offset"): ff/fs hot (the systematic part grows hot), ss/sf cold (sigma grows cold; their hot
-  # systematic is small), tt at 27 C (above both -40 C and 85 C)
-  mismatch_corners: [tt_27C_3v3, ss_-40C_3v3, ff_85C_3v3, sf_-40C_3v3, fs_85C_3v3]
-  # ... and each at every supply (issue 16: held only at 3.3 V, the offset at 3.6 V was hidden):
+  # rows with corner `mismatch` (buffer offset) are held at every process section's *_mm twin, each at
+  # its temperature of largest |mean| + 3 sigma, and at every supply. Sweep of 2026-12-17 (issue 18, the
+  # design with MABP 4/4): schematic, 200 samples at this seed, at all 45 process x T x VDD corners,
+  # worst of the input levels of spec buffer_inputs; |mean| + 3 sigma in mV at 3.0 / 3.3 / 3.6 V:
+  #   tt  -40 C 1.625 / 1.615 / 1.605   27 C 1.532 / 1.524 / 1.515   85 C 1.589 / 1.581 / 1.572
+  #   ss  -40 C 1.640 / 1.630 / 1.620   27 C 1.543 / 1.535 / 1.528   85 C 1.598 / 1.589 / 1.581
+  #   ff  -40 C 1.611 / 1.602 / 1.592   27 C 1.524 / 1.516 / 1.508   85 C 1.584 / 1.576 / 1.567
+  #   sf  -40 C 1.598 / 1.588 / 1.579   27 C 1.525 / 1.517 / 1.508   85 C 1.603 / 1.593 / 1.583
+  #   fs  -40 C 1.644 / 1.634 / 1.624   27 C 1.590 / 1.582 / 1.575   85 C 1.593 / 1.584 / 1.575
+  # The spread sets it (the systematic part is <= 0.1 mV everywhere since MABP left the L = 2 um bins:
+  # docs/buffer.md "Offset at every supply"); sigma grows cold, and at sf hot the p pair alone
+  # (swing_low) takes over. Each section's worst temperature:
+  mismatch_corners: [tt_-40C_3v3, ss_-40C_3v3, ff_-40C_3v3, sf_85C_3v3, fs_-40C_3v3]
+  # ... held at every supply in the full run (issue 16: held only at 3.3 V, the offset at 3.6 V was hidden):
   # make characterize holds all 15; CI holds mismatch_ci below
   mismatch_supplies: [3.0, 3.3, 3.6]
-  # CI holds each section at its worst supply, by this sweep (2026-12-17, schematic, the CI's 60
-  # samples, seed above; |mean| + 3 sigma in mV, worst of the three input levels, at 3.0 / 3.3 / 3.6 V):
-  #   tt 27 C 1.532 / 1.535 / 1.509    ss -40 C 1.492 / 1.496 / 1.498    ff 85 C 1.547 / 1.531 / 2.471
-  #   sf -40 C 1.458 / 1.461 / 1.461   fs 85 C 1.582 / 1.579 / 1.716
-  # the 3.6 V rise at ff/fs hot is systematic (Vin 0.4 V: mean -1.11 mV at ff, -0.43 at fs;
-  # docs/buffer.md, issue 18); tt, ss and sf move by < 0.03 mV with the supply
-  mismatch_ci: [tt_27C_3v3, ss_-40C_3v6, ff_85C_3v6, sf_-40C_3v6, fs_85C_3v6]
+  # CI holds each section at its worst supply, by the sweep above: 3.0 V in every section (by 0.01-0.02 mV)
+  mismatch_ci: [tt_-40C_3v0, ss_-40C_3v0, ff_-40C_3v0, sf_85C_3v0, fs_-40C_3v0]
   seed: 20261216           # fixed: op/ac samples draw `setseed seed+i; mc_source` (axtrode/ngspice.mc_control); the
                            # hold-drift decks (many pixels a deck) use `.option seed=seed+j` for deck j (benchlib/pixel.drift_mc)
   ci_samples: 30
   # buffer offset in CI: 60 samples (the first 60 of the 200, same seeds). At the worst corner
-  # (ff_mm 85 C: |mean| + 3 sigma = 1.65 mV at 200, sigma 0.41 mV) the figure's 95 % half-width at
-  # N = 60 is 1.96 sigma sqrt(1/N + 9/(2(N-1))) = 0.24 mV < the 0.35 mV margin, so the CI verdict
-  # is the 200-sample one; 95 % interval of sigma at N = 60: [0.85, 1.22] x the estimate
+  # (fs_mm -40 C 3.0 V: |mean| + 3 sigma = 1.644 mV at 200, sigma 0.52 mV at vss+0.5) the figure's 95 %
+  # half-width at N = 60 is 1.96 sigma sqrt(1/N + 9/(2(N-1))) = 0.31 mV < the 0.36 mV margin, so the
+  # CI verdict is the 200-sample one; 95 % interval of sigma at N = 60: [0.85, 1.22] x the estimate
   offset_ci_samples: 60
   full_samples: 200
   # hold drift with mismatch (issue 9): the leakage-worst corner and the typical process, both

@@ -35,8 +35,9 @@ def plant_w_div10(text: str, device: str = "XMOP") -> str:
     return plant_w_div(text, device, 10)
 
 
-def figure_check(net, tag) -> tuple[bool, list, list]:
-    """Loop gain + steps on `net` at the rows' corners; (all held, records, failing descriptions)."""
+def figure_check(net, tag, step=True) -> tuple[bool, list, list]:
+    """Loop gain (+ steps unless step=False) on `net` at the rows' corners; (all held, records,
+    failing descriptions)."""
     rows = {r.key: r for r in spec.load()}
     lg_text, pins = bb.open_loop_subckt(net)
     lg = BUILD / "faults" / f"{net.stem}_lg.spice"
@@ -45,7 +46,8 @@ def figure_check(net, tag) -> tuple[bool, list, list]:
     recs = []
     for r, _ in bb.parallel(lambda c: bb._loopgain_one(c, lg, pins, tag), bb.corner_list("ci", "buffer_loopgain")):
         recs += r
-    recs += sum(bb.parallel(lambda c: bb._step_one(c, net, tag), bb.corner_list("ci", "buffer_step")), [])
+    if step:
+        recs += sum(bb.parallel(lambda c: bb._step_one(c, net, tag), bb.corner_list("ci", "buffer_step")), [])
     fails = [f"{r['parameter']}@{r['corner']}={r['value'] if r['value'] is None else round(r['value'], 3)}"
              for r in recs if r.get("error") or not rows[(r["block"], r["parameter"])].holds(r["value"])]
     return bool(recs) and not fails, recs, fails
@@ -59,14 +61,14 @@ def _real():
     return ok, tuple(fails)
 
 
-def _make(device, k):
+def _make(device, k, step=True):
     def run() -> bool:
         real = bb.dut_netlist("schematic")
         bad = BUILD / "faults" / f"classab_buffer_{device.lower()}_div{k}.spice"
         bad.parent.mkdir(parents=True, exist_ok=True)
         bad.write_text(plant_w_div(real.read_text(), device, k))
         ok_real, real_fails = _real()
-        ok_bad, recs, fails = figure_check(bad, f"fault_{device.lower()}_div{k}")
+        ok_bad, recs, fails = figure_check(bad, f"fault_{device.lower()}_div{k}", step)
         (BUILD / "faults" / f"buffer_{device.lower()}_div{k}.json").write_text(json.dumps(
             [{kk: r.get(kk) for kk in ("parameter", "corner", "value", "unit", "error")} for r in recs], indent=1))
         print(f"  buffer fault {device} W/{k}: real {'PASS' if ok_real else 'FAIL ' + ', '.join(real_fails)}, "
@@ -75,9 +77,13 @@ def _make(device, k):
     return run
 
 
-FAULTS = [Fault(f"buffer_output_{'pfet' if d == 'XMOP' else 'nfet'}_w_div{k}", "buffer loop gain + steps vs spec",
-                _make(d, k), SUBST.format(dev=d, k=k))
-          for d in ("XMOP", "XMON") for k in (4, 10)]
+FAULTS = [Fault(f"buffer_output_pfet_w_div{k}", "buffer loop gain + steps vs spec", _make("XMOP", k),
+                SUBST.format(dev="XMOP", k=k)) for k in (4, 10)]
+# the nfet faults run the loop-gain bench only: with the step bench too, every step row passed on
+# both widths (2026-12-17, at the step rows' corners; only gain_margin_min_load failed), so the
+# steps would spend CI time on figures measured to pass
+FAULTS += [Fault(f"buffer_output_nfet_w_div{k}", "buffer loop gain vs spec", _make("XMON", k, step=False),
+                 SUBST.format(dev="XMON", k=k)) for k in (4, 10)]
 # The output nfet (XMON) at W/4 or W/10 keeps its drive (peak sink 36-124 uA at W/10 against the 10 uA
 # row; a 1 V falling step at max load settles in ~57 us at W, W/4 and W/10 alike: the large-signal
 # sink is the class-AB gate drive, not the device width). What it loses is small-signal: at the
