@@ -42,12 +42,6 @@ unmet:
        {tried: "clock pins at the pixel's right edge (its own router brings the clocks there), each joined by an li stub under a tied vss met1 strip; the output joins kept below the pixel's top band", gave: "0.162 fF (row 8 phi1-out: the clock busses ran down into the foot beside pix8's join)"},
        {tried: "a vss shield along the pixel's edge before the outputs, the pins raised 0.3 um and run 0.3 um past MS1's n-well, the clock busses starting at the first row", gave: "0.036 fF (row 8 phi1-out); 0.8 um strip overhang: m1.3b (wide met1) where the two strips merge"}]}
 
-  # ---- brief row 6: the buffer offset at 3.6 V, hot, fast (issue 18)
-  - {block: classab_buffer, parameter: offset_3sigma, status: open, issue: 18,
-     fails_at: [mc_ff_85C_3v6, mc_fs_85C_3v6],
-     best: {value: 2.47, unit: mV, view: schematic, corner: mc_ff_85C_3v6},
-     why: "mostly systematic: at Vin 0.4 V mean -1.11 mV, sigma 0.45 mV (60 samples); -0.24 mV at 3.3 V (issue 18). fs_mm 85 C 3.6 V: 1.72 mV at 60 samples, 2.02 at the issue's 200 (make characterize)"}
-
   # ---- an added row whose limit hid its miss (0 dB), restored to 40 dB
   - {block: isfet_diff, parameter: psrr_10khz_mc, status: open, issue: 22, fails_at: [mc_tt_27C_3v3],
      best: {value: 14.43, unit: dB, view: schematic, corner: mc_tt_27C_3v3},
