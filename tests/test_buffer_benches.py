@@ -93,11 +93,16 @@ def test_loop_break_by_connectivity_on_extracted_like_netlist(tmp_path):
 def test_loop_rows_take_the_least_level_in_either_order(order):
     """Every loop row is a minimum over the input levels: on unequal levels, in both orders, the
     least is taken (a max would pass a level that fails)."""
-    lv = [("a", {"phase_margin_min_load": 44.9, "unity_gain_frequency": 30.0}),
-          ("b", {"phase_margin_min_load": 60.0, "unity_gain_frequency": 9.9})]
+    lv = [("a", {"phase_margin_min_load": 44.9, "unity_gain_frequency": 30.0, "gain_margin_min_load": 20.0}),
+          ("b", {"phase_margin_min_load": 60.0, "unity_gain_frequency": 9.9, "gain_margin_min_load": 9.99})]
     per = dict(lv[::-1] if order else lv)
     assert bb.worst_level(per, "phase_margin_min_load") == ("a", 44.9)
     assert bb.worst_level(per, "unity_gain_frequency") == ("b", 9.9)
+    assert bb.worst_level(per, "gain_margin_min_load") == ("b", 9.99)
+    rows = {r.parameter: r for r in spec.load() if r.block == "classab_buffer"}
+    for par in ("phase_margin_min_load", "unity_gain_frequency", "gain_margin_min_load"):
+        assert not rows[par].holds(bb.worst_level(per, par)[1])         # one level just past: the row fails
+        assert rows[par].holds(rows[par].limit_min)
 
 
 def test_loop_row_unmeasured_at_one_level_is_unmeasured():
@@ -133,3 +138,19 @@ def test_loopgain_deck_probes_every_level_at_both_loads():
         assert f"alter vin dc={v:g}\n" in deck and f"wrdata lg{j}.dat " in deck
         assert f"ac{2 * j + 1}.i(vi_mn)*ac{2 * j + 2}.v(o_mn)" in deck   # T from this level's own two runs
     assert deck.count("ac dec ") == 2 * len(lv)
+
+
+@pytest.mark.parametrize("bad", [0, 3, 6])
+def test_offset_one_level_just_past_the_limit_fails_the_row(bad):
+    """Seven levels inside the 2 mV limit but one, just past it: the row fails; at the limit it passes.
+    Two samples +-d a level: mean 0, sigma (ddof=1) = d sqrt(2), so |mean| + 3 sigma = 3 sqrt(2) d."""
+    row = next(r for r in spec.load() if r.key == ("classab_buffer", "offset_3sigma"))
+    lim = row.limit_max
+    levels = [(f"l{j}", 0.2 + 0.4 * j) for j in range(7)]
+    for target, ok in ((lim * (1 + 1e-6), False), (lim, True)):
+        figs = [1.2] * 7
+        figs[bad] = target
+        d = np.array(figs) / (3 * np.sqrt(2))
+        x = np.stack([d, -d])
+        val, worst, _ = bb.offset_figure(x, levels)
+        assert worst == f"vin_{levels[bad][1]:g}V" and row.holds(val) is ok

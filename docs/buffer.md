@@ -50,6 +50,100 @@ analysis is in `docs/sizing.md`). Benches: `axtrode/benchlib/buffer.py`. Planted
   n: 3 × 20/10). Every device has AD/AS/PD/PS; multiplied devices carry `m=` and `mult=` both.
   The layout must place the pairs common-centroid with dummies.
 
+## The offset at every supply, the loop over the input range (issue 18)
+
+**What the issue found.** `offset_3sigma` failed at 3.6 V, hot and fast (ff_mm 85 °C 3.6 V, Vin 0.4 V:
+2.47 mV with 60 samples, 2.78 mV in the issue's 200-sample bench, limit 2 mV), and the loop rows
+were held at Vin = VDD/2 only.
+
+**Where the systematic offset came from** (development bench `python -m axtrode.benchlib.buffer_sysoff`,
+nominal models, max load; the design before this issue by `--set abp_w=2.0 --set abp_l=2.0 --set pd2_w=2.0
+--set pd2_l=2.0 --set fsp_w=4.0 --set fsp_l=2.0`; run 2026-12-17 at commit a7324f0).
+Vout − Vin in mV, with the load's 10 MΩ / without it:
+
+| design, ff 85 °C | Vin 0.1 V | 0.2 V | 0.5 V | 0.8 V | mid | VDD − 0.2 V |
+|---|---|---|---|---|---|---|
+| before, 3.3 V | −0.418 / −0.241 | −0.380 / −0.218 | −0.129 / −0.081 | −0.058 / −0.042 | −0.038 / −0.038 | −0.011 / −0.034 |
+| before, 3.6 V | −2.029 / −1.012 | −1.822 / −0.899 | −0.630 / −0.343 | −0.277 / −0.173 | −0.152 / −0.152 | −0.069 / −0.207 |
+| now (MABP 4/4), 3.6 V | −0.041 / −0.053 | −0.041 / −0.052 | −0.018 / −0.021 | −0.013 / −0.014 | −0.012 / −0.012 | +0.003 / +0.005 |
+
+The three candidates of the issue, each measured:
+- *Finite loop gain* was real, but a symptom: the DC loop gain at 1 Hz, max load, ff 85 °C 3.6 V was
+  59.4 dB at Vin 0.2 V and 70.9 dB at 0.5 V (80.5 dB at mid), so the 0.14 µA that the 10 MΩ draws at the
+  low end cost ~1 mV. Half of the offset at 0.1–0.2 V was that load current; the other half was there
+  without any load.
+- *The input-pair crossover* was not: the offset is smooth through both crossovers (0.5–0.8 V and
+  VDD − 1.0 … − 0.7 V) and largest where the p pair works alone, far from them.
+- *The class-AB loop's Vds* was, through one device. The BSIM4 substrate current (`show all : isub`)
+  of every device at Vin 0.1 V: MABP, the pfet of the floating class-AB control, 1.76 nA at 3.6 V
+  (0.33 nA at 3.3 V) out of its 63 nA; the next largest, MOP, 50 pA. MABP sits between the output gates
+  at Vsd = gp − gn ≈ VDD − 1.6 V (1.96 V at 3.6 V), and the kit's `pfet_g5v0d10v5` bins around L = 2 µm
+  carry ~1000× the impact ionisation of the neighbouring lengths at that bias (one 1:1 device at
+  Vsg 1.06 V, Vsd 1.95 V, ff 85 °C: isub 0.06 pA at L = 1.5, 0.59 nA at 1.99, 0.84 nA at 2.0, 28 pA at 2.5,
+  0.19 pA at 3, 0.3 fA at 4 µm). The current leaves the right branch at gn: an error current referred to
+  the input by the active pair's gm (about 1 µS with one pair: 1 nA is ~1 mV), largest where one pair
+  works alone, growing steeply with the supply; and its slope with Vsd is a conductance at gn that took
+  the summing node's gain, hence the lost loop gain above. MFP, the matching floating source of the
+  left branch (4/2), sits at Vsd = VDD − 2.4 V, below the onset.
+
+**The change.** MABP 2/2 → 4/4 (its stack twin MPD2 follows in `axtrode/sizing/buffer.py`, so the
+translinear loop and the output quiescent current are unchanged: 1.11 µA worst, was 1.11), and MFP
+4/2 → 8/4 (same W/L, so both floating sources share one length and threshold). Systematic offset now
+≤ 0.06 mV at every level and corner tried; DC loop gain at ff 85 °C 3.6 V 83.1–88.8 dB over the levels.
+Every other figure moved by less than its bench's resolution (the loop-gain and step rows at the
+rows' corners: PM within 0.15°, GM within 0.25 dB, UGF, settling, overshoot, peak currents unchanged to
+3 digits). The layout follows the sizes (netlist-driven generator): `classab_buffer` 23 107 µm² (was
+22 735, limit 24 000), every sign-off count 0 for the buffer, front-end, diff and column.
+
+**Input levels.** `spec/spec.yaml` `buffer_inputs.levels`: the buffer's range is its output swing
+(brief row 7), so the levels run from `swing_low` (0.2 V) to `swing_high` (VDD − 0.2 V, the swing row's
+3.1 V referred to the supply), with `vss+0.5`, `vss+0.8`, `mid`, `vdd-1.0`, `vdd-0.7` between: the two
+crossovers, bracketed (the n pair's share of the tail current, measured over the corners, rises from
+0 to ½ between 0.3 and 0.9 V; the p pair leaves between VDD − 1.3 and VDD − 0.5 V), and mid-supply.
+Both the offset row and the loop rows are held at all seven; each record carries every level's figure
+in its detail (`per_input_level`) and names the worst.
+
+**Offset at every supply**, after the change: schematic, 200 samples, seed 20261216, all 45
+corners (sweep written in `spec/corners.yaml` beside `mismatch_corners`): 1.51–1.64 mV; worst
+fs_mm −40 °C 3.0 V, **1.644 mV** at vss+0.5 (mean −0.08 mV, σ 0.52 mV), margin 0.36 mV. The spread sets
+it now: σ grows cold; 3.0 V is the worst supply of every section, by 0.01–0.02 mV. Each section's
+worst temperature: tt, ss, ff, fs −40 °C, sf 85 °C (`mismatch_corners`); `make characterize` holds those
+at 3.0 / 3.3 / 3.6 V (15 corners, 200 samples), CI at 3.0 V (`mismatch_ci`, 60 samples). Per level at
+the worst corner: swing_low 1.495, vss+0.5 1.644, vss+0.8 1.183, mid 0.893, vdd-1.0 0.978, vdd-0.7 1.388,
+swing_high 1.441 mV. CI form (60 samples, `python -m axtrode.bench --mode ci --block classab_buffer`,
+2026-12-17, tree of commit d604967): schematic worst 1.709 mV (fs −40 °C 3.0 V, vss+0.5), extracted worst
+1.624 mV (ss −40 °C 3.0 V, swing_low); all five sections pass on both views.
+
+**Loop rows over the input range.** Schematic, all 45 corners, every level (`_loopgain_one` in a loop over
+`corners.full_corners()`, 2026-12-17, tree of commit 1a9184d): worst PM 56.92° min load / 56.41° max load (ff_-40C_3v6,
+vdd-1.0), GM 10.79 dB min load / 13.68 dB max load (sf_-40C_3v0, mid), UGF 11.48 kHz (ff_85C_3v0,
+swing_high: one pair alone, hot). The loop rows are now held at the CI corners plus sf_85C_3v0,
+fs_-40C_3v6 and the two corners this sweep added, sf_-40C_3v0 (GM) and ff_85C_3v0 (UGF). CI form,
+extracted: PM 55.57° / 55.02°, GM 11.58 / 13.82 dB, UGF 10.81 kHz (ff_85C_3v0, swing_high: the thinnest
+margin of the loop rows, 8 %). The issue's UGF 11.5 kHz at sf_85C_3v0 with Vin 2.6 V is the same effect
+(one input pair alone, hot: the least gm).
+
+**gain_margin_min_load** (new row, ≥ 10 dB, the max-load row's limit and its reason: the margin
+protects against a loop-gain error the benches do not see, which does not depend on the load end).
+Measured 10.79 dB at sf_-40C_3v0 (schematic), 11.58 dB extracted: it passes, thinly; the R/C corners
+(issue 20) will move it (the issue measured 10.7 dB at the `ll` section).
+
+**The undersized output nfet** (deliverable 5). At quiescence the class-AB loop sets MON's gate
+voltage, not its current, so MON at W/4 or W/10 runs at a fraction of its current and gm; the output
+pole drops and the gain margin at min load with it: 9.33 dB (W/4) and 8.96 dB (W/10) at sf_-40C_3v0,
+9.75 / 9.30 dB at ff_-40C_3v6, against 10.79 / 11.44 dB on the real netlist. So `gain_margin_min_load`
+catches both, and the planted faults `buffer_output_nfet_w_div4` / `_div10` are now checked by the loop
+bench (`axtrode/faultlib/buffer_faults.py`). The large-signal figures still do not see it (sink 36–124 µA
+at W/10, the falling step settles alike), as measured in "Planted faults" below.
+
+**Cross-checks** (`tests/test_buffer_crosscheck.py`): every loop figure at every level, at sf_-40C_3v0
+and ff_85C_3v0, against Middlebrook's double injection with each injection in its own deck (PM within
+0.5°, GM within 1.5 dB, UGF within 1 %) and against T = H/(1 − H) from the closed follower's response
+(PM within 4°, UGF within 15 %; GM not, H is too small at the −180° crossing); each row's value is the
+least level by Middlebrook too. The offset at tt 27 °C (60 samples) against the Pelgrom hand analysis of
+`axtrode/sizing/buffer.py` (predicted 1.475 mV at the worst edge): within 0.75–1.33×, and the mid level
+below 0.75× the figure.
+
 ## Measured figures (schematic view, CI corners + the rows' sf/fs corners; run of 2026-12-16, final design)
 
 Limits from `spec/spec.yaml`. Loads from `spec/spec.yaml` `loads:` (min: 1 kΩ + 2 pF; max:
@@ -92,10 +186,10 @@ Bode plot (all CI corners, min and max load), `docs/img/buffer_loopgain.png`:
   two AC runs in one deck, T = −1/(1 − 1/(2(AD − BC) + B + C)) (A, B: i(probe), v(out) under
   voltage injection; C, D: under current injection). Checked against a textbook loop in
   `tests/test_buffer_benches.py` (closed form). The DC point is that of the closed loop. Both
-  loads are instances in one deck per corner. GM = −|T| at the −180° crossing.
-  At ff_85C_3v6 / max load the loop gain at 1 Hz is only ~70 dB with a low-frequency doublet
-  (phase near −180° below 10 Hz; the 10 MΩ load and hot leakage): harmless, it is 100 dB above
-  the crossover.
+  loads are instances in one deck per corner; the input is stepped through the levels of
+  `buffer_inputs` by `alter` (two AC runs a level; one copy per level in one circuit needed dynamic
+  gmin stepping at every analysis, 94 s against 11 s a corner, same figures). Each row is the least
+  level. GM = −|T| at the −180° crossing.
 * **Steps** (one transient per corner, four instances): 1 V input step (1.15→2.15 V at
   3.3 V; mid ± 0.5 V), 1 us edge; 100 mV step at min load; ±10 uA load steps (source / sink
   instances), released after 130 us; then the load current of those instances is ramped
@@ -136,9 +230,9 @@ Bode plot (all CI corners, min and max load), `docs/img/buffer_loopgain.png`:
 ## Offset (issue 8, deliverable 8)
 
 **Statistic and conditions** (`spec/spec.yaml` row `offset_3sigma`): |mean| + 3σ (ddof = 1) of
-Vout − Vin over N fixed-seed Monte Carlo samples, max load, at Vin = 0.4 V (p pair alone), 1.65 V
-(both) and 2.9 V (n pair alone), worst level; at each process section's `*_mm` twin at its worst
-temperature (`spec/corners.yaml` `monte_carlo.mismatch_corners`). N = 200 in the full run,
+Vout − Vin over N fixed-seed Monte Carlo samples, max load, at every level of `buffer_inputs` (was
+Vin = 0.4, 1.65 and 2.9 V before issue 18), worst level; at each process section's `*_mm` twin at its
+worst temperature (`spec/corners.yaml` `monte_carlo.mismatch_corners`). N = 200 in the full run,
 `monte_carlo.offset_ci_samples` = 60 in CI.
 
 **Every supply (issue 16).** The row had been held at 3.3 V only, where `spec/corners.yaml` sets the
@@ -155,10 +249,10 @@ sweep written beside `monte_carlo.mismatch_ci` (schematic, 60 samples, |mean| + 
 | sf (−40 °C) | 1.458 | 1.461 | **1.461** | 3.6 V |
 | fs (85 °C) | 1.582 | 1.579 | **1.716** | 3.6 V |
 
-At ff_mm 85 °C 3.6 V the row **fails** (2.47 mV against 2 mV; the issue's independent 200-sample
-bench 2.78 mV, extracted 2.76): the offset there is mostly systematic (Vin 0.4 V: mean −1.11 mV,
-σ 0.45 mV; at 3.3 V the mean is −0.20 mV). It is on the unmet list (`spec/unmet.yaml`, open,
-issue 18, which takes the analysis and the design change).
+At ff_mm 85 °C 3.6 V the row failed (2.47 mV against 2 mV; the issue's independent 200-sample
+bench 2.78 mV, extracted 2.76): mostly systematic (Vin 0.4 V: mean −1.11 mV, σ 0.45 mV; at 3.3 V the
+mean is −0.20 mV). Found and fixed by issue 18 (MABP's substrate current, above); the levels, the
+corners and this table were replaced then (the table is the design before issue 18, three levels).
 
 **Reproducible.** Sample i is drawn by a literal `setseed <seed + i>` then `mc_source`
 (`axtrode/ngspice.py` `mc_control`; ngspice's `setseed` takes no expression, so the lines are
@@ -334,7 +428,8 @@ and mainly loses drive, which the load (≤ 0.2 µA DC into 10 MΩ, 14 pF) does 
 row reasoned from the load would sit far below the 36 µA left at W/10. The issue's "PM 54° → 45°"
 was on the earlier design with its lower phase margin.
 
-**Later (same day): the nfet variants left the bench-caught list.** Once the peak-current ramp of
+**Later (same day): the nfet variants left the bench-caught list** (until issue 18's
+`gain_margin_min_load`, which catches both: see the issue-18 section above). Once the peak-current ramp of
 the step bench started parabolic (no di/dt kick, see buffer_step), the faulted netlists read at most
 12.9 / 13.0 % overshoot at max load (nfet W/4 / W/10, sf 85 °C; real 11.6 %), and every other row
 passes too; a 1 V falling step at max load settles to 1 mV in 57.0 µs at W, W/4 and W/10 alike
@@ -350,10 +445,10 @@ Time: 21.5 min wall for the five netlists × six corners × (loop gain + step) o
 ## CI corners (issue 8, deliverable 10)
 
 The four CI corners of `spec/corners.yaml` plus, on the rows where the figure is worst off them:
-phase margin (min and max load), gain margin, UGF and both overshoot rows also at `sf_85C_3v0`
-(slow pfet, fast nfet, hot, low supply: lowest PM, 56.2° at max load, highest overshoot 12.2 / 13.7 %)
-and `fs_-40C_3v6`; the offset row at every section's mismatch twin at its worst temperature
-(`monte_carlo.mismatch_corners`: tt 27 °C, ss/sf −40 °C, ff/fs 85 °C), 60 samples. Peak source current is
+the loop rows and both overshoot rows also at `sf_85C_3v0` and `fs_-40C_3v6`, the loop rows also at
+`sf_-40C_3v0` (least GM) and `ff_85C_3v0` (least UGF), from the 45-corner sweep of issue 18 (above);
+the offset row at every section's mismatch twin at its worst temperature and supply
+(`monte_carlo.mismatch_ci`: tt, ss, ff, fs −40 °C, sf 85 °C, all at 3.0 V), 60 samples. Peak source current is
 worst at the slow-pfet corners ss_85C_3v0 (in CI) and sf_85C_3v0 (20.4 µA both).
 
 ## Extracted loop gain on a Magic extraction (deliverable 5, development run)
@@ -378,17 +473,16 @@ model load and one nominal `op` per deck.
 
 ## What misses, open points
 
-* Offset: **fails at 3.6 V, hot, fast**: 2.47 mV (ff_mm 85 °C 3.6 V, Vin 0.4 V, 60 samples, schematic)
-  against 2.0 mV ("Every supply" above; open, issue 18). At 3.3 V the worst is 1.65 mV (ff_mm 85 °C,
-  200 samples).
-  The stability/step table above ("Measured figures") predates CC 48 and the offset changes; the
-  current figures at the worst corners are in "Planted faults" and "CI corners". The output nfet
-  at W/4 or W/10 is not caught by any row of this table ("Later" under "Planted faults"): only its
-  drawn form is, by LVS.
+* Offset: met at every supply and level since issue 18 (worst 1.644 mV, 200 samples, fs_mm −40 °C
+  3.0 V; margin 0.36 mV). The stability/step table above ("Measured figures") predates CC 48 and the
+  offset changes; the current figures at the worst corners are in the issue-18 section.
+* Thin margins: `gain_margin_min_load` 10.79 dB (sf_-40C_3v0, schematic) against 10 dB, and UGF
+  10.81 kHz extracted (ff_85C_3v0, Vin VDD − 0.2 V) against 10 kHz. Not yet held at the R/C corners
+  (issue 20).
 * output_swing_high is referred to the nominal supply (above). A cleaner table would state the
   row as a headroom (VDD − top ≤ 0.2 V); that is a spec change for the table's owner, not mine.
-* No constant-gm input stage: gm (so UGF) changes ≈ 1.9× over the common mode; measured UGF is
-  at mid-supply only (the row's conditions do not give a common mode).
+* No constant-gm input stage: gm (so UGF) changes ≈ 1.9× over the common mode; the UGF row is held
+  at every input level since issue 18 and is least at the swing ends (one pair alone).
 * Output quiescent current measured ≈ 0.31 uA per device at tt (designed 0.4 uA): MABP/MABN
   share the floating branch unevenly (≈ 14/86 nA), so the translinear loop settles below the
   design ratio; harmless for the figures above.

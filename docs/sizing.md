@@ -1,6 +1,6 @@
 # Sizing (hand analysis)
 
-Written by `python -m axtrode.sizing`; do not edit by hand. Equations are cited from `../shared/references/000_dd2b563ac0a15be0.txt` (Hu & Georgiou) by number; device parameters are read from the kit under `$PDK_ROOT` or measured by small ngspice runs. Sizes land in `spec/sizing.yaml`, the one place the netlists read them from.
+Written by `python -m axtrode.sizing`; do not edit by hand. Equations are cited from Hu & Georgiou, *A robust ISFET pH-measuring front-end for chemical reaction monitoring* by number; device parameters are read from the kit under `$PDK_ROOT` or measured by small ngspice runs. Sizes land in `spec/sizing.yaml`, the one place the netlists read them from.
 
 ## Pixel (isfet_pixel)
 
