@@ -154,3 +154,28 @@ def test_offset_one_level_just_past_the_limit_fails_the_row(bad):
         x = np.stack([d, -d])
         val, worst, _ = bb.offset_figure(x, levels)
         assert worst == f"vin_{levels[bad][1]:g}V" and row.holds(val) is ok
+
+
+def test_loop_level_without_waveform_is_unmeasured(monkeypatch, tmp_path):
+    """A level whose AC data is missing (the deck ran, one wrdata never came) makes every loop row of
+    that corner unmeasured, never a pass on the levels that did come."""
+    from axtrode import ngspice
+    from axtrode.corners import by_name
+    c = by_name("tt_27C_3v3")
+    name = "test_lg_missing_level"
+    lv = bb.input_levels(c)
+
+    def fake_run(deck, nm, *a, **k):           # writes every level's file but the third
+        d = bb.simdir(nm)
+        d.mkdir(parents=True, exist_ok=True)
+        f = np.logspace(0, 8, 201)
+        t = 1e4 / (1 + 1j * f / 1.0) / (1 + 1j * f / 1e6) ** 2
+        for j in range(len(lv)):
+            if j != 2:
+                np.savetxt(d / f"lg{j}.dat", np.column_stack([f, t.real, t.imag, t.real, t.imag]), header="x",
+                           comments="")
+        return {}, ""
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    recs, curves = bb._loopgain_one(c, tmp_path / "lg.spice", ["vdd", "vss", "ibias", "in", "out", "fb"], "missing")
+    assert curves is None and len(recs) == len(bb.LOOP_PARAMS)
+    assert all(r["value"] is None and "lg2.dat" in r["error"] for r in recs)
