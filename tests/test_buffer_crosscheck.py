@@ -68,6 +68,8 @@ def _figures(f, t):
 
 @pytest.mark.parametrize("corner", ["sf_-40C_3v0", "ff_85C_3v0"])     # least GM, least UGF (45-corner sweep)
 def test_loop_rows_agree_with_middlebrook_and_the_closed_loop(corner):
+    rows = [r for r in spec.load() if r.bench == "buffer_loopgain"]
+    assert all(corner in r.required_corners("ci") for r in rows)      # the rows' own corners (spec/spec.yaml)
     c = corners.by_name(corner)
     lg = BUILD / "netlist" / "classab_buffer_lg_crosscheck.spice"
     lg.parent.mkdir(parents=True, exist_ok=True)
@@ -116,7 +118,7 @@ def test_offset_spread_against_the_pelgrom_hand_analysis():
     sized = sizing_buffer.size(spec.load(), {})
     pred = next(p["value"] for p in sized.predictions if p["parameter"] == "offset_3sigma")   # worst CM edge
     mc = corners.monte_carlo()
-    c = corners.by_name("tt_27C_3v3")                 # the hand analysis's corner
+    c = corners.by_name(mc["corner"])                 # tt 27 C 3.3 V: the hand analysis's corner
     x = bb.offset_samples(c, bb.dut_netlist("schematic"), int(mc["offset_ci_samples"]), int(mc["seed"]),
                           "xcheck_offset_tt")
     val, worst, det = bb.offset_figure(x, bb.input_levels(c))
