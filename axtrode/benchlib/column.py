@@ -366,17 +366,25 @@ H_FIT_FROM_S = 0.01   # no window starts before 10 ms after phi1 opens (reset pe
 H_WIN_S = 1.0         # fit window
 H_GUARD_S = 5e-3      # samples this close to the row's own switch edges are left out of its fits
 H_GRID_S = 1e-3       # uniform grid the solver's points are interpolated onto
-H_TMAX = 20e-3        # max timestep (the pixel hold bench's)
+H_TMAX = 20e-3        # max timestep (the pixel Monte Carlo's; the single-pixel hold runs at px.LEAK_TMAX_S)
 H_STEP_MV = 100.0     # output-worth of the pH step after the hold (every row)
 H_STEP_AFTER = 0.01   # the step this long after the hold
 H_RESP_S = 0.3        # read the response this long after the hold (10 ms before the deck ends)
-# the pixel hold bench's leakage settings (gmin 1e-22, reltol 1e-5, vntol 1e-9, gear) at the
+# the pixel hold bench's leakage settings (gmin 1e-22, reltol 1e-5, vntol 1e-9, gear) at first at the
 # Monte Carlo's abstol 1e-16 (LEAK_OPTS_ROBUST: the single pixel gives the same slope as at 1e-18;
 # at 1e-18 this deck fails its initial timepoint, "vchem8#branch", on both views and both solvers),
 # with the KLU solver (built into ngspice 45): the extracted column's ~1900 parasitic C make the
 # default sparse solver's factorization most of the deck's cost; KLU gave the same figure within
 # 0.0002 mV/s (extracted, ff_85C, 3 s hold) in ~0.7x the time
-H_OPTS = px.LEAK_OPTS_ROBUST.replace("method=gear", "method=gear klu")
+# abstol 1e-15 (issue 18): at 1e-16 the extracted deck stalled at an address edge ("Timestep too small
+# ... vchem8#branch", ff_85C_3v6 at 0.5 s, 4.5 s or 12 s, ss_85C_3v0 at 12 s) depending only on the order
+# in which Magic wrote the same parasitics (two extractions of one layout, elements permuted): once a
+# sharp edge cuts the step below ~1 ps, a floating gate's C/dt (0.36 pF / 1 ps = 0.36 S) rounds its
+# branch current to ~eps C/dt V ~ 2e-16 A, above the tolerance, and the step never recovers. At 1e-15
+# both orders ran both corners and agreed within 0.0001 mV/s (ff 0.1236 / 0.1235, ss 0.1080 / 0.1080),
+# within 0.5 % of the 1e-16 run that converged (ss 0.1086); method=gear without klu also ran (0.1260,
+# 0.1075) but moved further from it
+H_OPTS = px.LEAK_OPTS_ROBUST.replace("method=gear", "method=gear klu").replace("abstol=1e-16", "abstol=1e-15")
 # The extracted wiring R (on col and out only: driven nets, no floating node on them) stays a plain
 # conductance. The branch form the pixel's hold benches need on fg (ngspice.branch_resistors) made
 # this deck ~10x slower per solver point, and with KLU its operating point failed; the residual it
@@ -539,7 +547,7 @@ def hold_figures(t, w, seg, hold: float = H_HOLD_S, slot: float = H_SLOT) -> tup
                worst_row_windows_s=[[r3(a), r3(b)] for a, b in wins[kw]],
                window_s=H_WIN_S, hold_s=hold, guard_ms=H_GUARD_S * 1e3, grid_ms=H_GRID_S * 1e3,
                scan=f"Gray-code address order, {slot * 1e3:g} ms a row ({1 / (ROWS * slot):g} frames/s), "
-                    f"toggling through the hold", gmin=1e-22, abstol=1e-16, tmax_ms=H_TMAX * 1e3,
+                    f"toggling through the hold", options=H_OPTS.strip(), tmax_ms=H_TMAX * 1e3,
                solver="klu", wiring_R="plain conductance (col and out)",
                windows_note="1 s windows phased so each of the row's selections is at a window centre; "
                             f"samples within {H_GUARD_S * 1e3:g} ms of the row's own switch edges left out",

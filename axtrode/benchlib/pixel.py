@@ -690,6 +690,13 @@ LEAK_OPTS = ".option gmin=1e-22 abstol=1e-18 reltol=1e-5 vntol=1e-9 method=gear\
 # initial point or a clock edge at abstol 1e-18; 1e-16 A still resolves the aA-level slopes
 # (the single-pixel hold gives the same slope to 4 digits at 1e-15)
 LEAK_OPTS_ROBUST = LEAK_OPTS.replace("abstol=1e-18", "abstol=1e-16")
+# max timestep of the single-pixel hold (leakage_drift). At 20 ms the extracted hold at ss_85C_3v0
+# had a step near 14-15 s that no physics makes (one window low, the next high: 0.1287 and 0.1478
+# mV/s on two extractions of one layout whose parasitics Magic wrote in another order, 0.1001 and
+# 0.1235 on earlier trees, the leak law 0.1022 each time), so the verdict of the law cross-check
+# depended on that order. At 10 ms the slopes rise smoothly and both orders give 0.1029 / 0.1028
+# (5 ms 0.1027, 1 ms 0.1041, 0.5 ms 0.1044 mV/s; issue 18, 2026-12-18)
+LEAK_TMAX_S = 10e-3
 
 
 def hold_slopes(t, v, hold: float = HOLD_S):
@@ -717,7 +724,7 @@ def _leak_corner(c: Corner, net: Path, view: str):
         vecs = f"v(out1) v(x1.xw.{mid}) v(fg1)"        # the law's nodes beside the output
         deck = lambda opts: (header(c, net) + opts + clocks(c, [(0, 1e-3)]) + "vre re 0 dc 1.65\n" +
                              pixel(1, vchem=f"pwl(0 0 {HOLD_S + 0.01:g} 0 {HOLD_S + 0.011:g} {step:.6g})") +
-                             f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\n"
+                             f".control\nset wr_singlescale\ntran 100u {te:g} 0 {LEAK_TMAX_S:g}\n"
                              f"meas tran vbefore find v(out1) at={HOLD_S:g}\nmeas tran vafter find v(out1) at={te - 0.01:g}\n"
                              f"linearize {vecs}\nwrdata hold.txt {vecs}\n.endc\n.end\n")
         name, abstol = f"pixel_leak_{c.name}{_tag(net)}", 1e-18
@@ -741,7 +748,8 @@ def _leak_corner(c: Corner, net: Path, view: str):
                    window_s=round(win[0][1] - win[0][0], 4), hold_s=HOLD_S - 1e-3,
                    local_slopes_mV_per_s=[round(float(x), 4) for x in sl],
                    whole_hold_fit_mV_per_s=float(np.polyfit(*_grid(data, FIT_FROM_S, HOLD_S), 1)[0] * 1e3),
-                   gmin=1e-22, abstol=abstol, step_response_mV=resp, step_expected_mV=100.0, v_hold=b)
+                   gmin=1e-22, abstol=abstol, tmax_ms=LEAK_TMAX_S * 1e3, step_response_mV=resp,
+                   step_expected_mV=100.0, v_hold=b)
         # the law: the same windows' mean(mid - fg) through k of this corner's MS1
         hold = (data[:, 0] > 1e-3) & (data[:, 0] < HOLD_S)
         law = leaklaw.k_per_s(c, model, float(np.mean(data[hold, 3])), f"pixel_law_{c.name}{_tag(net)}")

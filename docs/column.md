@@ -102,9 +102,13 @@ readings. One deck per corner (`axtrode/benchlib/column.py`, `column_hold`):
   phi1 opens; through the whole hold the address steps through the rows in Gray order, 0.5 s a
   row: **0.25 frames/s**, each row selected 0.5 s in every 4 s (unselected 7/8 of the time), the
   decoder and one pair of switches toggling every 0.5 s;
-- the pixel hold bench's leakage options: gmin 1e-22, reltol 1e-5, vntol 1e-9, gear, abstol 1e-16
-  (`LEAK_OPTS_ROBUST`; at abstol 1e-18 the column deck fails its initial timepoint on both views
-  and both solvers), max step 20 ms, the KLU solver; the extracted wiring R (col and out only:
+- the pixel hold bench's leakage options: gmin 1e-22, reltol 1e-5, vntol 1e-9, gear, at abstol
+  1e-15 (at 1e-18 the column deck fails its initial timepoint on both views and both solvers; at
+  1e-16, `LEAK_OPTS_ROBUST`, the extracted deck of issue 18's column stalled at an address edge on
+  one of two extractions of the same layout whose parasitics Magic wrote in another order: a
+  floating gate's branch current cannot round below ~eps·C/dt·V once a sharp edge cuts the step
+  under a picosecond; at 1e-15 both orders ran both hot corners, 0.0001 mV/s apart, within 0.5 % of
+  the 1e-16 run that did converge; `axtrode/benchlib/column.py` H_OPTS), max step 20 ms, the KLU solver; the extracted wiring R (col and out only:
   driven nets) as plain conductances (the branch form the pixel needs on fg made the deck ~10x
   slower a point, and its operating point at ff_85C left row 1 unreset: -13.5 mV/s on that row
   alone, the other seven rows as without it);

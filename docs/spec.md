@@ -10,7 +10,7 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | isfet_pixel | output_noise | 1 mVrms, 2 mHz - 3.5 Hz |  | 1 | mVrms | pixel_noise | schematic, extracted | ci | no |
 | isfet_pixel | leakage_drift | 1 mV/s |  | 1 | mV/s | pixel_leakage | schematic, extracted | ci | no |
 | isfet_pixel | leakage_drift_mc | 1 mV/s |  | 1 | mV/s | pixel_leakage | schematic, extracted | mc_drift (MC: max over the hold's <= 1 s windows of abs(mean) + 3 sigma (ddof=1) of the signed local slope) | no |
-| classab_buffer | offset_3sigma | buffer 3-sigma offset 2 mV |  | 2 | mV | buffer_offset | schematic, extracted | mismatch (MC: abs(mean) + 3 sigma (ddof=1), worst of the three input levels, per mismatch corner) | no |
+| classab_buffer | offset_3sigma | buffer 3-sigma offset 2 mV |  | 2 | mV | buffer_offset | schematic, extracted | mismatch (MC: abs(mean) + 3 sigma (ddof=1), worst of the input levels, per mismatch corner) | no |
 | classab_buffer | output_swing_low | output swing 0.2 V to 3.1 V |  | 0.2 | V | buffer_swing | schematic, extracted | ci | no |
 | classab_buffer | output_swing_high | output swing 0.2 V to 3.1 V | 3.1 |  | V | buffer_swing | schematic, extracted | ci | no |
 | isfet_pixel | pixel_width | pixel no larger than 60 x 70 um2 |  | 60 | um | signoff | layout | layout | no |
@@ -28,10 +28,11 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | isfet_pixel | ph_linearity_error | (added: paper Fig. 12 calibration line) |  | 2 | mV | pixel_ph_step | schematic, extracted | ci, fs_85C_3v6, mc_tt_85C_3v3 (MC: mean + 3 sigma (ddof=1) over the Monte Carlo) | no |
 | isfet_pixel | ph_retention | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) |  | 5 | mV | pixel_ph_step | schematic, extracted | ci, fs_85C_3v6, mc_tt_85C_3v3 (MC: mean + 3 sigma (ddof=1) over the Monte Carlo of each sample's largest abs(change)) | no |
 | classab_buffer | buffer_quiescent_current | (added: budget split of brief row 2: buffer share) |  | 1.5 | uA | buffer_quiescent | schematic, extracted | ci | no |
-| classab_buffer | phase_margin_min_load | (added: stability at the lightest load) | 45 |  | deg | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
-| classab_buffer | phase_margin_max_load | (added: stability at the heaviest load) | 45 |  | deg | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
-| classab_buffer | gain_margin_max_load | (added: stability at the heaviest load) | 10 |  | dB | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
-| classab_buffer | unity_gain_frequency | (added: settles a multiplexed 8-pixel column in time) | 10 |  | kHz | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
+| classab_buffer | phase_margin_min_load | (added: stability at the lightest load) | 45 |  | deg | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6, sf_-40C_3v0, ff_85C_3v0 | no |
+| classab_buffer | phase_margin_max_load | (added: stability at the heaviest load) | 45 |  | deg | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6, sf_-40C_3v0, ff_85C_3v0 | no |
+| classab_buffer | gain_margin_max_load | (added: stability at the heaviest load) | 10 |  | dB | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6, sf_-40C_3v0, ff_85C_3v0 | no |
+| classab_buffer | gain_margin_min_load | (added: stability at the lightest load (issue 18)) | 10 |  | dB | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6, sf_-40C_3v0, ff_85C_3v0 | no |
+| classab_buffer | unity_gain_frequency | (added: settles a multiplexed 8-pixel column in time) | 10 |  | kHz | buffer_loopgain | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6, sf_-40C_3v0, ff_85C_3v0 | no |
 | classab_buffer | settling_time | (added: 8-pixel column scanned at 100 frames/s leaves 1.25 ms a pixel) |  | 500 | us | buffer_step | schematic, extracted | ci | no |
 | classab_buffer | overshoot | (added: clean step response) |  | 15 | % | buffer_step | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
 | classab_buffer | overshoot_max_load | (added: clean step response at the heaviest load (column + pad)) |  | 15 | % | buffer_step | schematic, extracted | ci, sf_85C_3v0, fs_-40C_3v6 | no |
@@ -105,7 +106,7 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | isfet_diff | psrr_10khz | (added: issue 10: supply rejection of the differential output at 10 kHz (switching-regulator ripple), same 1 mVpp budget, >= 40 dB) | 40 |  | dB | diff_ac | schematic, extracted | ci | no |
 | isfet_diff | psrr_100hz_mc | (added: issue 10: supply rejection of the difference with device mismatch at 100 Hz (in the read-out's reach: 100 mVpp must leave <= 1 mVpp, the brief's 1 mVrms floor), >= 40 dB) | 40 |  | dB | diff_ac | schematic | mc (MC: -20 log10(3 x rms)) | no |
 | isfet_diff | psrr_10khz_mc | (added: issue 10: supply rejection of the difference with mismatch at 10 kHz (switching-regulator ripple), the same 1 mVpp budget as psrr_10khz, >= 40 dB. Issue 16: this row held 0 dB (an off-chip anti-alias filter was assumed to take the rest) while its own text said the 40 dB was not met with mismatch (~17 dB by hand analysis: ~2.5 x 3 x 1.9 % buffer transfer mismatch); a limit that lets a miss pass is an eased limit, so the row holds 40 dB and the miss is on the unmet list) | 40 |  | dB | diff_ac | schematic | mc (MC: -20 log10(3 x rms)) | no |
-| isfet_diff | temperature_coefficient | (added: issue 10: differential temperature compensation as ../shared/references/001_4c8c50e710d6c4ad.txt (Section C, Table 3: 13 uV/C)) |  | 13 | uV/C | diff_tc | schematic, extracted | tt_27C_3v3, ss_85C_3v0, ff_85C_3v6 | no |
+| isfet_diff | temperature_coefficient | (added: issue 10: differential temperature compensation as Development of new conditioning circuit for ISFET sensor (Section C, Table 3: 13 uV/C)) |  | 13 | uV/C | diff_tc | schematic, extracted | tt_27C_3v3, ss_85C_3v0, ff_85C_3v6 | no |
 | isfet_diff | temperature_coefficient_mc | (added: issue 10: the temperature coefficient with mismatch; 3 sigma x 38 C (a 27 -> 65 C isothermal-amplification heating) <= 2 mV, twice the brief's 1 mVrms noise floor (0.04 pH)) |  | 50 | uV/C | diff_tc | schematic, extracted | mc (MC: abs(mean) + 3 sigma of the signed differential slope) | no |
 | isfet_diff | leakage_drift_mc | (added: issue 10: brief row 5 (1 mV/s) for the differential output with mismatch, the statistic of isfet_pixel leakage_drift_mc) |  | 1 | mV/s | diff_drift | schematic, extracted | mc_drift (MC: max over the hold's <= 1 s windows of abs(mean) + 3 sigma (ddof=1) of the signed differential local slope) | no |
 | isfet_diff | total_quiescent_current | (added: issue 10: two pixel + buffer paths; the brief's 2 uA (row 2) is for one pixel and its buffer, so the read-out's budget is 2 x 2 uA) |  | 4 | uA | diff_ac | schematic, extracted | ci | no |
