@@ -18,7 +18,8 @@ monte_carlo:
   corner: tt_27C_3v3       # mismatch sampled around typical with the *_mm section
   # rows with corner `mismatch` (buffer offset) are held at every process section's *_mm twin, each at
   # its temperature of largest |mean| + 3 sigma, and at every supply. Sweep of 2026-12-17 (issue 18, the
-  # design with MABP 4/4): schematic, 200 samples at this seed, at all 45 process x T x VDD corners,
+  # design with MABP 4/4; python -m axtrode.benchlib.buffer_sysoff --sweep-offset 200): schematic,
+  # 200 samples at this seed, at all 45 process x T x VDD corners,
   # worst of the input levels of spec buffer_inputs; |mean| + 3 sigma in mV at 3.0 / 3.3 / 3.6 V:
   #   tt  -40 C 1.625 / 1.615 / 1.605   27 C 1.532 / 1.524 / 1.515   85 C 1.589 / 1.581 / 1.572
   #   ss  -40 C 1.640 / 1.630 / 1.620   27 C 1.543 / 1.535 / 1.528   85 C 1.598 / 1.589 / 1.581

@@ -1,6 +1,12 @@
 """The buffer's systematic offset and what sets it (issue 18): a development bench, not a spec row.
 
     python -m axtrode.benchlib.buffer_sysoff [--set key=value ...] corner [corner ...]
+    python -m axtrode.benchlib.buffer_sysoff --sweep-offset N      # the offset row, every corner
+    python -m axtrode.benchlib.buffer_sysoff --sweep-loop          # the loop rows, every corner
+
+The sweeps hold the schematic at all process x T x VDD corners of spec/corners.yaml (the offset
+with N fixed-seed samples): the sweeps that chose the offset row's mismatch corners and the loop
+rows' extra corners (spec/corners.yaml, docs/buffer.md).
 
 For each corner, nominal models (no mismatch), max load: Vout - Vin at the input levels of spec
 buffer_inputs (plus 0.1 V from each rail), with and without the load's 10 MOhm DC path, and the
@@ -83,12 +89,49 @@ def _isub(text: str) -> list[tuple[float, str, float]]:
     return sorted(((x.get("isub", 0.0), n, x.get("id", 0.0)) for n, x in d.items()), reverse=True)
 
 
+def sweep_offset(net, n: int):
+    seed = int(corners_mod.monte_carlo()["seed"])
+    cs = corners_mod.full_corners()
+    def one(c):
+        x = bb.offset_samples(c, net, n, seed, f"sysoff_offset{n}_{c.name}")
+        return bb.offset_figure(x, bb.input_levels(c))
+    for c, (val, worst, det) in zip(cs, bb.parallel(one, cs)):
+        print(f"{c.name:12s} |mean| + 3 sigma {val:.3f} mV, worst {det[worst]['level']} "
+              f"(mean {det[worst]['mean_mV']:+.3f}, sigma {det[worst]['sigma_mV']:.3f})", flush=True)
+
+
+def sweep_loop(net):
+    lg = OUT / "lg" / f"{bb.CELL}_lg.spice"
+    lg.parent.mkdir(parents=True, exist_ok=True)
+    text, pins = bb.open_loop_subckt(net)
+    netlist_mod.publish(lg, text)
+    cs = corners_mod.full_corners()
+    worst = {}
+    for c, (recs, _) in zip(cs, bb.parallel(lambda c: bb._loopgain_one(c, lg, pins, "sysoff"), cs)):
+        for r in recs:
+            lab = (r.get("detail") or {}).get("worst_level")
+            print(f"{c.name:12s} {r['parameter']:22s} {r['value']} ({lab})" if r["value"] is not None
+                  else f"{c.name:12s} {r['parameter']:22s} not measured: {r.get('error')}", flush=True)
+            if r["value"] is not None and (r["parameter"] not in worst or r["value"] < worst[r["parameter"]][0]):
+                worst[r["parameter"]] = (r["value"], c.name, lab)
+    for par, (v, cn, lab) in worst.items():
+        print(f"least {par}: {v:.4g} at {cn} ({lab})")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m axtrode.benchlib.buffer_sysoff")
     ap.add_argument("--set", action="append", default=[], help="key=value of spec/sizing.yaml buffer (repeatable)")
-    ap.add_argument("corners", nargs="+")
+    ap.add_argument("--sweep-offset", type=int, metavar="N", help="the offset row at every corner, N samples")
+    ap.add_argument("--sweep-loop", action="store_true", help="the loop rows at every corner")
+    ap.add_argument("corners", nargs="*")
     a = ap.parse_args(argv)
     net, tag = _netlist(a.set)
+    if a.sweep_offset:
+        sweep_offset(net, a.sweep_offset)
+    if a.sweep_loop:
+        sweep_loop(net)
+    if not (a.corners or a.sweep_offset or a.sweep_loop):
+        ap.error("name a corner, --sweep-offset N or --sweep-loop")
     for cn in a.corners:
         c = corners_mod.by_name(cn)
         (res, isub) = run(c, net, tag)

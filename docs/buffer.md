@@ -90,9 +90,11 @@ The three candidates of the issue, each measured:
 translinear loop and the output quiescent current are unchanged: 1.11 µA worst, was 1.11), and MFP
 4/2 → 8/4 (same W/L, so both floating sources share one length and threshold). Systematic offset now
 ≤ 0.06 mV at every level and corner tried; DC loop gain at ff 85 °C 3.6 V 83.1–88.8 dB over the levels.
-Every other figure moved by less than its bench's resolution (the loop-gain and step rows at the
-rows' corners: PM within 0.15°, GM within 0.25 dB, UGF, settling, overshoot, peak currents unchanged to
-3 digits). The layout follows the sizes (netlist-driven generator): `classab_buffer` 23 107 µm² (was
+The other buffer rows barely moved (loop gain at mid-supply and the step bench, at the rows' corners
+and sf_-40C_3v0, before / after: PM within 0.2°, GM within 0.25 dB (up), UGF and peak source current
+unchanged to 3 digits, settling within 0.6 %, overshoot within 0.1 point, peak sink within 1.2 %;
+measured by calling the benches' `_loopgain_one` and `_step_one` on both rendered netlists from a
+development script that is not committed, 2026-12-17). The layout follows the sizes (netlist-driven generator): `classab_buffer` 23 107 µm² (was
 22 735, limit 24 000), every sign-off count 0 for the buffer, front-end, diff and column.
 
 **Input levels.** `spec/spec.yaml` `buffer_inputs.levels`: the buffer's range is its output swing
@@ -104,7 +106,8 @@ Both the offset row and the loop rows are held at all seven; each record carries
 in its detail (`per_input_level`) and names the worst.
 
 **Offset at every supply**, after the change: schematic, 200 samples, seed 20261216, all 45
-corners (sweep written in `spec/corners.yaml` beside `mismatch_corners`): 1.51–1.64 mV; worst
+corners (`python -m axtrode.benchlib.buffer_sysoff --sweep-offset 200`, the same samples as the
+bench's; written in `spec/corners.yaml` beside `mismatch_corners`): 1.51–1.64 mV; worst
 fs_mm −40 °C 3.0 V, **1.644 mV** at vss+0.5 (mean −0.08 mV, σ 0.52 mV), margin 0.36 mV. The spread sets
 it now: σ grows cold; 3.0 V is the worst supply of every section, by 0.01–0.02 mV. Each section's
 worst temperature: tt, ss, ff, fs −40 °C, sf 85 °C (`mismatch_corners`); `make characterize` holds those
@@ -114,8 +117,8 @@ swing_high 1.441 mV. CI form (60 samples, `python -m axtrode.bench --mode ci --b
 2026-12-17, tree of commit d604967): schematic worst 1.709 mV (fs −40 °C 3.0 V, vss+0.5), extracted worst
 1.624 mV (ss −40 °C 3.0 V, swing_low); all five sections pass on both views.
 
-**Loop rows over the input range.** Schematic, all 45 corners, every level (`_loopgain_one` in a loop over
-`corners.full_corners()`, 2026-12-17, tree of commit 1a9184d): worst PM 56.92° min load / 56.41° max load (ff_-40C_3v6,
+**Loop rows over the input range.** Schematic, all 45 corners, every level (`python -m
+axtrode.benchlib.buffer_sysoff --sweep-loop`; first run 2026-12-17 on the tree of commit 1a9184d): worst PM 56.92° min load / 56.41° max load (ff_-40C_3v6,
 vdd-1.0), GM 10.79 dB min load / 13.68 dB max load (sf_-40C_3v0, mid), UGF 11.48 kHz (ff_85C_3v0,
 swing_high: one pair alone, hot). The loop rows are now held at the CI corners plus sf_85C_3v0,
 fs_-40C_3v6 and the two corners this sweep added, sf_-40C_3v0 (GM) and ff_85C_3v0 (UGF). CI form,
