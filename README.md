@@ -122,6 +122,7 @@ planted fault its own (`[N s]`).
 
 | command | cores | wall | what it covered |
 |---|---|---|---|
+| `bash .ci/run` on a fresh clone after issue 18 (the buffer's offset and loop rows at seven input levels, the new gain_margin_min_load row, the output nfet faults; tree 1419394, 2026-12-18) | 2 (`taskset -c 0,1`; a 6-core `make` and then a buffer-offset `make characterize` beside it) | **55.5 min** (+1 min venv) | unit tests 7.0 min (layout beside); schematic benches 15.0 min (column_hold_mc 186 s, buffer_offset 143 s); sign-off 3.6 min; extracted benches 29.9 min (buffer_offset 560 s, column_hold 245 s, column_scan 181 s, buffer_loopgain 130 s) with the planted faults beside: `make test: PASSED`, 549 figures (543 pass, 6 fail, every fail recorded), 38 of 38 faults caught, 21 lines on the unmet list (15 open, 6 out of reach) |
 | `bash .ci/run` on a fresh clone after issue 30 (the column's clock shields, the leak law in every hold bench, the column's hold Monte Carlo; tree f8be001, 2026-12-17) | 2 (`taskset -c 2,3`; the other six cores idle) | **74.0 min** (+1 min venv) | unit tests 7.7 min (layout beside); schematic benches 21.5 min (column_hold_mc 313 s, new; column_hold 172 s); sign-off 5.2 min; extracted benches 39.6 min (column_hold 520 s, column_scan 348 s, buffer_offset 276 s) with the planted faults beside: `make test: PASSED`, 517 figures (509 pass, 8 fail, every fail recorded), 36 of 36 faults caught, 24 lines on the unmet list (18 open, 6 out of reach). The same form at 183298a took 70.9 min on cores 0,1 beside a 6-core `make`. Over the brief's 60 min on this machine (the landed issue-17 tree took 80.6 min here and 57.5 min on CI's): issue 29 |
 | `bash .ci/run` on a fresh clone after issue 17 (the guard buffer; tree c9be84a) | 2 (`taskset -c 0,1`; a 4-core work-tree run of layout, sign-off and both views' benches beside it for its first 50 min) | **80.6 min** (+1 min venv) | unit tests 9.3 min (layout beside); schematic benches 19.3 min; sign-off 6.0 min; extracted benches 45.5 min (column_hold 542 s, column_scan 405 s, buffer_offset 367 s); 36 of 36 planted faults caught: `make test: PASSED`, 514 figures (507 pass, 7 fail, every fail recorded), 23 lines on the unmet list (18 open, 5 out of reach). Over the brief's 60 min on 2 cores: issue 29 |
 | `bash .ci/run` on a fresh clone after issue 16 (30 s holds, the staircase Monte Carlo, the offset at each section's worst supply, the column hold, the unmet list) | 2 (`taskset -c 0,1`; a `make characterize` subset on the other six for the first 20 min) | **41.6 min** (+1 min venv) | unit tests 5.9 min; schematic benches 9.8 min (column_hold 78 s, buffer_offset 73 s); sign-off 3.7 min; extracted benches 22.2 min (column_hold 272 s, column_scan 196 s, buffer_offset 158 s, pixel_leakage 89 s, diff_drift 77 s, pixel_ph_step 55 s); 36 planted faults beside: `make test: PASSED`, 514 figures (497 pass, 17 fail, every fail recorded in `spec/unmet.yaml`), 35 lines on the unmet list, all open |

@@ -117,6 +117,27 @@ swing_high 1.441 mV. CI form (60 samples, `python -m axtrode.bench --mode ci --b
 2026-12-17, tree of commit d604967): schematic worst 1.709 mV (fs −40 °C 3.0 V, vss+0.5), extracted worst
 1.624 mV (ss −40 °C 3.0 V, swing_low); all five sections pass on both views.
 
+**200 samples, both views** (`python -m axtrode.characterize --only buffer_offset`, the row's full form:
+each section's worst temperature at every supply; 2026-12-18, tree of commit 1419394; schematic from
+the content cache of the sweep above, same decks), |mean| + 3σ in mV, worst level in brackets:
+
+| section | view | 3.0 V | 3.3 V | 3.6 V |
+|---|---|---|---|---|
+| tt −40 °C | schematic | 1.625 (vss+0.5) | 1.615 | 1.605 |
+| tt −40 °C | extracted | 1.544 (swing_low) | 1.537 | 1.529 |
+| ss −40 °C | schematic | 1.640 (vss+0.5) | 1.630 | 1.620 |
+| ss −40 °C | extracted | 1.562 (swing_low) | 1.554 | 1.547 |
+| ff −40 °C | schematic | 1.611 (vss+0.5) | 1.602 | 1.592 |
+| ff −40 °C | extracted | 1.530 (swing_low) | 1.522 | 1.515 |
+| sf 85 °C | schematic | 1.603 (swing_low) | 1.593 | 1.583 |
+| sf 85 °C | extracted | **1.680** (swing_low) | 1.671 | 1.663 |
+| fs −40 °C | schematic | **1.644** (vss+0.5) | 1.634 | 1.624 |
+| fs −40 °C | extracted | 1.566 (swing_low) | 1.558 | 1.550 |
+
+Every figure passes; the least margin is 0.32 mV (extracted, sf_mm 85 °C 3.0 V). The extracted view's
+worst level is swing_low where the schematic's is vss+0.5: the drawn pair and mirror geometry moves
+σ between the single-pair levels by a few per cent.
+
 **Loop rows over the input range.** Schematic, all 45 corners, every level (`python -m
 axtrode.benchlib.buffer_sysoff --sweep-loop`; first run 2026-12-17 on the tree of commit 1a9184d): worst PM 56.92° min load / 56.41° max load (ff_-40C_3v6,
 vdd-1.0), GM 10.79 dB min load / 13.68 dB max load (sf_-40C_3v0, mid), UGF 11.48 kHz (ff_85C_3v0,
