@@ -315,7 +315,7 @@ def _loopgain_one(corner, lgfile, pins, view):
         recs.append(record(BLOCK, par, view, corner.name, val, unit, error=err, worst_level=lab,
                            worst_vin_V=dict(levels)[lab], per_input_level=per_level,
                            note="the least over the input levels of spec buffer_inputs"))
-    mid = next(lab for lab, _ in levels if lab == "mid") if "mid" in dict(levels) else levels[len(levels) // 2][0]
+    mid = "mid" if "mid" in dict(levels) else levels[len(levels) // 2][0]
     return recs, (figs[(mid, "mx")]["f"], figs[(mid, "mn")], figs[(mid, "mx")])
 
 
