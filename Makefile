@@ -90,22 +90,27 @@ characterize: doctor
 # longer caught; the target fails if any step failed. Tests marked `pipeline` repeat what the flow itself runs and
 # asserts (benches measure, blocks sign off), so CI leaves them to the flow: `make pytest-all` runs them.
 # AXTRODE_INFO=0: the datasheet-only benches (benchlib/info.py) are skipped, CI writes no datasheet.
-# Two overlaps keep CI inside its time: the layout (one process, ~11 min) runs beside the unit
-# tests and the schematic benches (they read no layout under build/layout), and the planted faults run beside sign-off, the extracted benches
-# and check (they work on their own copies under build/faults/); faults' log is printed after.
-# Each phase prints its wall time (`[make test +MM:SS] ...`): the README's cost table reads them.
+# Streams, all from the start (README "What the flow costs"): the chain layout (one process) ->
+# sign-off -> extracted benches at normal priority, since nothing else can shorten it; beside it at
+# nice $(FILL_NICE), filling every core the chain leaves idle, the unit tests and the schematic
+# benches (neither reads build/layout or build/pex: the unit tests build under build/pytest), and
+# once the layout is there the planted faults (their own copies under build/faults/). Each stream
+# prints its end (`[make test +MM:SS] ...`) and its log after the chain; the README reads them.
+FILL_NICE ?= 10
 test: doctor
 	@rc=0; mkdir -p build; ts() { printf '[make test +%02d:%02d] %s\n' $$((SECONDS / 60)) $$((SECONDS % 60)) "$$*"; }; \
-	ts "layout (beside), unit tests on $$(nproc) core(s)"; \
-	$(MAKE) --no-print-directory layout > build/layout.log 2>&1 & lpid=$$!; \
-	AXTRODE_BUILD=$(CURDIR)/build/pytest $(PY) -m pytest -q -m "not pipeline" || rc=1; \
-	ts "schematic benches"; AXTRODE_INFO=0 $(MAKE) --no-print-directory benches || rc=1; \
-	ts "waiting for the layout"; wait $$lpid || rc=1; cat build/layout.log; \
-	ts "planted faults (beside), sign-off"; \
-	$(PY) -m axtrode.faults > build/faults.log 2>&1 & fpid=$$!; \
+	ts "on $$(nproc) core(s): layout -> sign-off -> extracted benches; beside: unit tests, schematic benches, planted faults"; \
+	( AXTRODE_BUILD=$(CURDIR)/build/pytest nice -n $(FILL_NICE) $(PY) -m pytest -q -m "not pipeline" > build/pytest.log 2>&1; \
+	  r=$$?; ts "unit tests done"; exit $$r ) & ppid=$$!; \
+	( AXTRODE_INFO=0 nice -n $(FILL_NICE) $(MAKE) --no-print-directory benches > build/benches.log 2>&1; \
+	  r=$$?; ts "schematic benches done"; exit $$r ) & bpid=$$!; \
+	$(MAKE) --no-print-directory layout > build/layout.log 2>&1 || rc=1; ts "layout done"; cat build/layout.log; \
+	( nice -n $(FILL_NICE) $(PY) -m axtrode.faults > build/faults.log 2>&1; r=$$?; ts "planted faults done"; exit $$r ) & fpid=$$!; \
 	for t in signoff pex-benches; do AXTRODE_INFO=0 $(MAKE) --no-print-directory $$t || rc=1; ts "$$t done"; done; \
+	wait $$bpid || rc=1; cat build/benches.log; \
 	$(PY) -m axtrode.check --mode $(MODE) | tee build/check.txt; \
-	ts "check done, waiting for the planted faults"; wait $$fpid || rc=1; cat build/faults.log; \
+	wait $$ppid || rc=1; cat build/pytest.log; \
+	wait $$fpid || rc=1; cat build/faults.log; \
 	ts "end"; $(PY) -m axtrode.unmet --mode $(MODE) --gate --require-faults || rc=1; \
 	echo "make test: $$([ $$rc -eq 0 ] && echo PASSED || echo FAILED)"; exit $$rc
 

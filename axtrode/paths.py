@@ -2,7 +2,9 @@
 from __future__ import annotations
 
 import os
+import re
 import shutil
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,12 +32,56 @@ def pdk_root() -> Path:
     return p
 
 
-def model_lib() -> Path:
-    """The combined sky130 model library (loads several times faster than libs.tech/ngspice's)."""
+def kit_model_lib() -> Path:
+    """The kit's combined sky130 model library (loads several times faster than libs.tech/ngspice's)."""
     lib = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     if not lib.is_file():
         raise MissingTool(f"sky130A model library missing: {lib}")
     return lib
+
+
+_MODEL_LOCK = threading.Lock()
+_INCLUDE = re.compile(r"(?i)^\s*\.include\s+(\"[^\"]+\"|'[^']+'|\S+)\s*$")
+CONTINUOUS = "continuous/"
+
+
+def continuous_lib_text(kit: Path) -> str:
+    """The kit's library with, in every section, only its `.param` lines and its `continuous/`
+    model files (by absolute path under $PDK_ROOT, nothing copied): the legacy discrete models
+    each section also includes (RF fets, vpp caps, SONOS, SRAM cells: `corners/`, `rescap/`,
+    `parameters/`) are left out. No axtrode netlist instantiates one of them, yet they cost ~6 s
+    of every deck's load and ~1 s of every Monte Carlo sample's re-source (mc_source re-reads the
+    library). The three devices the netlists use (nfet/pfet_g5v0d10v5, cap_mim_m3_1) and every
+    random draw are the continuous files' own: the same seed gives the same sample to the last
+    digit (tests/test_models.py). A netlist that used a legacy device fails to parse (unknown
+    subcircuit), never simulates another model."""
+    out = [f"* {kit}: every section with its continuous/ model files only (axtrode.paths.model_lib)"]
+    for n, line in enumerate(kit.read_text().splitlines(), 1):
+        m = _INCLUDE.match(line)
+        if m:
+            inc = m.group(1).strip("\"'")
+            if not inc.startswith(CONTINUOUS):
+                continue
+            line = f'.include "{kit.parent / inc}"'
+        elif line.lstrip().lower().startswith(".include"):
+            raise MissingTool(f"{kit}: line {n}: an .include this reader does not parse: {line!r}")
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def model_lib() -> Path:
+    """The library every deck's `.lib` names: the kit's sections on its continuous models only
+    (continuous_lib_text), written under build/kit/ (never committed) from the installed kit."""
+    kit = kit_model_lib()
+    dest = BUILD / "kit" / "sky130_continuous.lib.spice"
+    text = continuous_lib_text(kit)
+    with _MODEL_LOCK:
+        if not (dest.is_file() and dest.read_text() == text):
+            dest.parent.mkdir(parents=True, exist_ok=True)
+            tmp = dest.with_name(f".{dest.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+            tmp.write_text(text)
+            os.replace(tmp, dest)
+    return dest
 
 
 def require_tools(names=TOOLS) -> None:

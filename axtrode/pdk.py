@@ -7,7 +7,7 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
-from .paths import model_lib
+from .paths import kit_model_lib
 
 
 class KitError(RuntimeError):
@@ -15,7 +15,7 @@ class KitError(RuntimeError):
 
 
 def _continuous() -> Path:
-    return model_lib().parent / "continuous"
+    return kit_model_lib().parent / "continuous"
 
 
 _PARAM = r"^\s*(?:\.param|\+)\s*{name}\s*=\s*\{{?\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"

@@ -15,6 +15,8 @@ AXTRODE_SIMCACHE=0 turns the cache off.
 """
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import functools
 import hashlib
 import json
@@ -95,32 +97,51 @@ def cached(run):
         d.mkdir(parents=True, exist_ok=True)
         k = key(deck, d, ngspice.SPICEINIT)
         entry = cache_dir() / k[:2] / k
-        if (entry / "result.json").is_file():
-            r = json.loads((entry / "result.json").read_text())
-            for f in (entry / "files").iterdir():
-                shutil.copyfile(f, d / f.name)
-            (d / f"{name}.cir").write_text(deck)
-            (d / f"{name}.out").write_text(r["out"])
-            stats["hit"] += 1
-            return r["meas"], r["out"]
-        before = _files(d)
-        t = time.time()
-        meas, out = run(deck, name, timeout)          # raises on tool error: nothing stored
-        stats["miss"] += 1
-        stats["sim_s"] += time.time() - t
-        new = [n for n, m in _files(d).items() if before.get(n) != m]
         entry.parent.mkdir(parents=True, exist_ok=True)
-        tmp = Path(tempfile.mkdtemp(dir=entry.parent, prefix=f".{k[:12]}."))
-        (tmp / "files").mkdir()
-        for n in new:
-            shutil.copyfile(d / n, tmp / "files" / n)
-        (tmp / "result.json").write_text(json.dumps({"meas": meas, "out": out, "name": name,
-                                                     "sim_s": round(time.time() - t, 2)}))
-        try:
-            os.replace(tmp, entry)                    # atomic; a racing twin already stored it
-        except OSError:
-            shutil.rmtree(tmp, ignore_errors=True)
-        return meas, out
+        # the deck's folder, then its key, each held for the whole run (always in this order: no
+        # cycle): one folder never holds two runs at once, and a deck that another bench, fault or
+        # process is running with the same text waits for it and reads its entry, never runs twice
+        with _locked(d / ".lock"), _locked(entry.parent / f".{k}.lock"):
+            return _lookup_or_run(run, deck, name, timeout, d, k, entry)
 
     wrapper.uncached = run
     return wrapper
+
+
+@contextlib.contextmanager
+def _locked(path: Path):
+    with open(path, "a") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)        # per open file: threads and processes alike
+        try:
+            yield
+        finally:
+            fcntl.flock(f, fcntl.LOCK_UN)
+
+
+def _lookup_or_run(run, deck, name, timeout, d, k, entry):
+    if (entry / "result.json").is_file():
+        r = json.loads((entry / "result.json").read_text())
+        for f in (entry / "files").iterdir():
+            shutil.copyfile(f, d / f.name)
+        (d / f"{name}.cir").write_text(deck)
+        (d / f"{name}.out").write_text(r["out"])
+        stats["hit"] += 1
+        return r["meas"], r["out"]
+    before = _files(d)
+    t = time.time()
+    meas, out = run(deck, name, timeout)          # raises on tool error: nothing stored
+    stats["miss"] += 1
+    stats["sim_s"] += time.time() - t
+    new = [n for n, m in _files(d).items() if before.get(n) != m]
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    tmp = Path(tempfile.mkdtemp(dir=entry.parent, prefix=f".{k[:12]}."))
+    (tmp / "files").mkdir()
+    for n in new:
+        shutil.copyfile(d / n, tmp / "files" / n)
+    (tmp / "result.json").write_text(json.dumps({"meas": meas, "out": out, "name": name,
+                                                 "sim_s": round(time.time() - t, 2)}))
+    try:
+        os.replace(tmp, entry)                    # atomic; a racing twin already stored it
+    except OSError:
+        shutil.rmtree(tmp, ignore_errors=True)
+    return meas, out

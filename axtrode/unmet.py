@@ -16,6 +16,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -28,7 +29,7 @@ from .paths import BUILD, NETLIST, RESULTS, SPEC
 BRIEF_FILE = SPEC / "brief.yaml"
 UNMET_FILE = SPEC / "unmet.yaml"
 OUT = BUILD / "unmet.json"
-KINDS = ("row", "bench", "fault", "cell", "corners")
+KINDS = ("row", "bench", "fault", "cell", "corners", "ci_runs")
 STATUSES = ("open", "out_of_reach")
 
 
@@ -64,8 +65,15 @@ def load_brief(path: Path | str = BRIEF_FILE) -> list[dict]:
             for j, m in enumerate(impl):
                 if not isinstance(m, dict) or len(m) != 1 or next(iter(m)) not in KINDS:
                     raise UnmetError(f"{where} ({d['id']}): field 'implemented_by[{j}]': one of {KINDS} -> a name, got {m!r}")
-            out.append({"id": d["id"], "group": group, "text": d["text"],
-                        "implemented_by": [next(iter(m.items())) for m in impl]})
+            item = {"id": d["id"], "group": group, "text": d["text"],
+                    "implemented_by": [next(iter(m.items())) for m in impl]}
+            if any(k == "ci_runs" for k, _ in item["implemented_by"]):
+                lim = d.get("limit_max")
+                if isinstance(lim, bool) or not isinstance(lim, (int, float)) or lim <= 0:
+                    raise UnmetError(f"{where} ({d['id']}): field 'limit_max': a recorded CI time needs its limit "
+                                     f"in minutes, got {lim!r}")
+                item["limit_max"], item["unit"] = float(lim), "min"
+            out.append(item)
     return out
 
 
@@ -83,6 +91,60 @@ def _names(rows=None):
             "fault": {f.name for f in faults.discover()},
             "cell": set(BLOCKS),
             "bench_rows": by_bench}
+
+
+# ---------------------------------------------------------------- spec/ci_runs.yaml
+CI_RUNS_FILE = SPEC / "ci_runs.yaml"
+CI_CORES = 2          # the brief's CI machine: a record of another core count is not its figure
+
+
+def load_ci_runs(path: Path | str = CI_RUNS_FILE) -> list[dict]:
+    """The recorded fresh-clone runs of `bash .ci/run` on 2 cores: [{commit, date, command, cores,
+    fresh_clone, wall_min, ...}]; a malformed file is an error naming the file and the field."""
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise UnmetError(f"{path}: cannot read the recorded CI runs: {e}") from e
+    runs = (data or {}).get("runs") if isinstance(data, dict) else None
+    if not isinstance(runs, list) or not runs:
+        raise UnmetError(f"{path}: field 'runs': must be a non-empty list of recorded runs")
+    for i, r in enumerate(runs):
+        where = f"{path}: runs[{i}]"
+        if not isinstance(r, dict):
+            raise UnmetError(f"{where}: not a mapping")
+        c = r.get("commit")
+        if not isinstance(c, str) or len(c) < 7 or any(ch not in "0123456789abcdef" for ch in c):
+            raise UnmetError(f"{where}: field 'commit': the run's commit (hex, >= 7 digits), got {c!r}")
+        if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", str(r.get("date", ""))):
+            raise UnmetError(f"{where}: field 'date': YYYY-MM-DD, got {r.get('date')!r}")
+        if not str(r.get("command", "")).strip():
+            raise UnmetError(f"{where}: field 'command': the command that was run")
+        if r.get("cores") != CI_CORES or isinstance(r.get("cores"), bool):
+            raise UnmetError(f"{where}: field 'cores': the record holds {CI_CORES}-core runs, got {r.get('cores')!r}")
+        if r.get("fresh_clone") is not True:
+            raise UnmetError(f"{where}: field 'fresh_clone': the record holds fresh-clone runs only")
+        w = r.get("wall_min")
+        if isinstance(w, bool) or not isinstance(w, (int, float)) or not w > 0:
+            raise UnmetError(f"{where}: field 'wall_min': the run's wall time in minutes, got {w!r}")
+    return runs
+
+
+def last_ci_run(runs: list[dict]) -> dict:
+    """The run the figure is: the latest date; on one date the one recorded last."""
+    return max(enumerate(runs), key=lambda ir: (str(ir[1]["date"]), ir[0]))[1]
+
+
+def ci_time_status(d, path: Path | str = CI_RUNS_FILE) -> tuple[bool, str, float | None, dict | None]:
+    """(met, why / the run, the figure in minutes, the run) of a CI-time demand."""
+    try:
+        run = last_ci_run(load_ci_runs(path))
+    except UnmetError as e:
+        return False, str(e), None, None
+    ok = run["wall_min"] <= d["limit_max"]
+    txt = (f"{run['wall_min']:g} min {'<=' if ok else '>'} {d['limit_max']:g} min: `{run['command']}` on a fresh "
+           f"clone of {run['commit']}, {run['date']}, {run['cores']} cores")
+    return ok, txt, float(run["wall_min"]), run
 
 
 def _cell_netlist(cell: str) -> bool:
@@ -118,6 +180,9 @@ def missing_implementations(demands, names=None) -> list[str]:
             if kind == "corners":
                 if n not in ("ci", "monte_carlo"):
                     bad.append(f"{d['id']}: corners {n!r} unknown")
+            elif kind == "ci_runs":
+                if not (SPEC.parent / n).is_file():
+                    bad.append(f"{d['id']}: ci_runs record {n!r} does not exist")
             elif n not in names[kind]:
                 bad.append(f"{d['id']}: {kind} {n!r} does not exist")
             elif kind == "cell" and not _cell_netlist(n):
@@ -137,6 +202,11 @@ def demand_status(d, summary, faults, names) -> tuple[bool, str, set, bool]:
             w = _corners_ok(n)
             why += [w] if w else []
             other |= bool(w)
+            continue
+        if kind == "ci_runs":
+            ok, w, _, _ = ci_time_status(d, SPEC.parent / n)
+            why += [] if ok else [w]
+            other |= not ok
             continue
         if n not in names[kind] or (kind == "cell" and not _cell_netlist(n)):
             why.append(f"{kind} {n} does not exist")
@@ -248,8 +318,9 @@ def build(summary, demands, record, faults, names, require_faults: bool = False)
             status = "open" if "open" in sts else "out_of_reach"
             issue = ",".join(sorted({str(rec[k].get("issue")) for k in rows_bad if rec[k].get("issue")})) or None
             why += f" (recorded: {', '.join(sorted(rows_bad))})"
+        fig = _demand_figure(d)
         lines.append({"kind": "demand", "key": d["id"], "block": "brief", "parameter": d["id"], "view": d["group"],
-                      "corner": "-", "value": None, "unit": None, "limit_min": None, "limit_max": None,
+                      "corner": "-", "value": fig, "unit": d.get("unit"), "limit_min": None, "limit_max": d.get("limit_max"),
                       "brief": d["text"], "error": why, "status": status,
                       "best": None, "issue": issue, "not_run": bool(not_run)})
     # rows recorded out of reach are on the list whatever this run measured
@@ -261,13 +332,30 @@ def build(summary, demands, record, faults, names, require_faults: bool = False)
                           "error": "recorded out of reach", "status": "out_of_reach", "best": r["best"],
                           "issue": r.get("issue")})
     uncovered = [l for l in lines if l["status"] is None and not l.get("not_run")]
+    # a met demand with a figure (the CI time) is shown under the list with its run
+    met = [f"{d['id']}: {d['text']}: met, " + _demand_status_text(d) for d in demands
+           if d["id"] not in failing_keys and d.get("limit_max") is not None]
     # a recorded row that passes everywhere now is stale (its figures all measured and passing)
     measured = {f"{s['block']}/{s['parameter']}" for s in summary} | {d["id"] for d in demands}
     stale = [r for r in record if r["key"] not in failing_keys and r["key"] in measured]
     if faults is None:   # demands held by faults alone cannot be judged stale when the faults did not run
         fault_only = {d["id"] for d in demands if d["implemented_by"] and all(k == "fault" for k, _ in d["implemented_by"])}
         stale = [r for r in stale if r["key"] not in fault_only]
-    return {"lines": lines, "uncovered": uncovered, "stale": stale}
+    return {"lines": lines, "uncovered": uncovered, "stale": stale, "met": met}
+
+
+def _ci_runs_path(d) -> Path | None:
+    return next((SPEC.parent / n for k, n in d["implemented_by"] if k == "ci_runs"), None)
+
+
+def _demand_figure(d):
+    p = _ci_runs_path(d)
+    return None if p is None else ci_time_status(d, p)[2]
+
+
+def _demand_status_text(d) -> str:
+    p = _ci_runs_path(d)
+    return "" if p is None else ci_time_status(d, p)[1]
 
 
 def _fmt(v):
@@ -309,6 +397,8 @@ def render(result, out=None) -> None:
         print(f"  NOT RECORDED: {l['key']} [{l['view']}, {l['corner']}] (add it to spec/unmet.yaml or fix it)", file=out)
     for r in result["stale"]:
         print(f"  STALE RECORD: {r['key']} now passes everywhere (remove it from spec/unmet.yaml)", file=out)
+    for m in result.get("met", []):
+        print(f"  {m}", file=out)
 
 
 def read_faults(path: Path) -> dict | None:

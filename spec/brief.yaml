@@ -10,6 +10,8 @@
 #                              netlist template, and every sign-off row of the block passing
 #   corners: ci | monte_carlo  spec/corners.yaml: typical + >= 2 extremes in CI; a fixed integer
 #                              seed with >= 30 CI samples
+#   ci_runs: <file>            the record of fresh-clone 2-core CI runs: met when its last run's wall
+#                              time is within the demand's limit_max (minutes)
 # A demand with `implemented_by: []` is not built: it stays on the list (and in spec/unmet.yaml)
 # until it is.
 
@@ -98,3 +100,7 @@ cells:
 ci:
   - {id: ci_corners, text: "CI at typical and >= 2 extreme corners", implemented_by: [{corners: ci}]}
   - {id: ci_monte_carlo, text: "a fixed-seed Monte Carlo", implemented_by: [{corners: monte_carlo}]}
+  # a recorded measurement, not a gate on seconds: the figure is the last fresh-clone 2-core run of
+  # `bash .ci/run` written in spec/ci_runs.yaml; over the limit it stands on the unmet list
+  - {id: ci_time, text: "CI ends within 60 minutes (2 cores)", limit_max: 60,
+     implemented_by: [{ci_runs: spec/ci_runs.yaml}]}

@@ -1,5 +1,7 @@
 """The one unmet list (axtrode/unmet.py), the brief as data (spec/brief.yaml), the record of what
 is not met (spec/unmet.yaml) and the release gate (axtrode/release.py)."""
+import copy
+import functools
 import json
 import subprocess
 from pathlib import Path
@@ -16,13 +18,19 @@ def names():
 
 
 @pytest.fixture(scope="module")
-def demands():
-    return unmet.load_brief()
+def demands(tmp_path_factory):
+    """The committed brief, its CI-time demand read from a record of a run within the limit (the
+    tests of a figure's verdict hold every other demand met; the committed record has its own)."""
+    f = tmp_path_factory.mktemp("ci_runs") / "ci_runs.yaml"
+    f.write_text(yaml.safe_dump({"runs": [{"commit": "abc1234", "date": "2026-12-18", "command": "bash .ci/run",
+                                           "cores": 2, "fresh_clone": True, "wall_min": 30.0}]}))
+    return [dict(d, implemented_by=[(k, str(f) if k == "ci_runs" else n) for k, n in d["implemented_by"]])
+            for d in unmet.load_brief()]
 
 
-def test_every_named_implementation_exists(demands, names):
-    """spec/brief.yaml may not name a row, bench, fault or cell that does not exist."""
-    assert unmet.missing_implementations(demands, names) == []
+def test_every_named_implementation_exists(names):
+    """spec/brief.yaml may not name a row, bench, fault, cell or record that does not exist."""
+    assert unmet.missing_implementations(unmet.load_brief(), names) == []
 
 
 def test_brief_table_rows_are_the_spec_rows_of_each_brief_row(demands):
@@ -63,9 +71,15 @@ def _at_limits(rows, mode="ci"):
             for r in rows for v in r.views for c in r.required_corners(mode)]
 
 
-def _passing_summary(mode="ci"):
+@functools.lru_cache(maxsize=None)
+def _passing_summary_once(mode):
     rows = spec.load()
     return check.collate(rows, _at_limits(rows, mode), mode)
+
+
+def _passing_summary(mode="ci"):
+    """A summary of every figure at its limit (each call its own copy: tests edit it)."""
+    return copy.deepcopy(_passing_summary_once(mode))
 
 
 def _all_caught(names):
@@ -289,3 +303,92 @@ def test_a_fail_at_a_corner_the_record_does_not_name_is_new(demands, names):
     rec[-1]["fails_at"].append("mc_tt_85C_3v3")
     res = unmet.build(summ, demands, rec, _all_caught(names), names)
     assert res["uncovered"] == []
+
+
+# ---------------------------------------------------------------- the CI time (spec/ci_runs.yaml)
+def _ci_demand(path, limit=60):
+    return {"id": "ci_time", "group": "ci", "text": "CI ends within 60 minutes (2 cores)", "limit_max": float(limit),
+            "unit": "min", "implemented_by": [("ci_runs", str(path))]}
+
+
+def _runs_file(tmp_path, runs, name="ci_runs.yaml"):
+    f = tmp_path / name
+    f.write_text(yaml.safe_dump({"runs": runs}))
+    return f
+
+
+def _run(wall, date="2026-12-18", commit="abc1234"):
+    return {"commit": commit, "date": date, "command": "bash .ci/run", "cores": 2, "fresh_clone": True,
+            "wall_min": wall}
+
+
+def _ci_lines(path, names):
+    res = unmet.build(_passing_summary(), [_ci_demand(path)], [], _all_caught(names), names)
+    return res, [l for l in res["lines"] if l["key"] == "ci_time"]
+
+
+def test_the_brief_holds_the_ci_time_demand_on_the_committed_record():
+    d = next(d for d in unmet.load_brief() if d["id"] == "ci_time")
+    assert d["limit_max"] == 60 and d["implemented_by"] == [("ci_runs", "spec/ci_runs.yaml")]
+    unmet.load_ci_runs()                      # the committed record loads
+
+
+@pytest.mark.parametrize("wall,met", [(60.0, True), (60.01, False), (59.99, True), (0.5, True)])
+def test_ci_time_passes_at_its_limit_and_fails_just_past(tmp_path, names, wall, met):
+    res, lines = _ci_lines(_runs_file(tmp_path, [_run(wall)]), names)
+    if met:
+        assert lines == [] and any("ci_time" in m and "met" in m and "abc1234" in m for m in res["met"])
+    else:
+        assert lines and lines[0]["value"] == wall and lines[0]["limit_max"] == 60 and lines[0] in res["uncovered"]
+        assert "abc1234" in lines[0]["error"] and res["met"] == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("old,new,met", [(30.0, 61.0, False), (61.0, 30.0, True)])
+def test_ci_time_is_the_latest_run_whatever_the_order(tmp_path, names, order, old, new, met):
+    """The figure is the latest run: not the least nor the greatest of the record, in either order."""
+    runs = [_run(old, "2026-12-17", "aaaaaaa"), _run(new, "2026-12-18", "bbbbbbb")]
+    res, lines = _ci_lines(_runs_file(tmp_path, runs[::-1] if order else runs), names)
+    assert (lines == []) == met
+    assert unmet.last_ci_run(runs[::-1] if order else runs)["commit"] == "bbbbbbb"
+    if not met:
+        assert lines[0]["value"] == new
+
+
+def test_ci_time_on_one_date_is_the_run_recorded_last(tmp_path, names):
+    runs = [_run(61.0, commit="aaaaaaa"), _run(30.0, commit="bbbbbbb")]
+    assert unmet.last_ci_run(runs)["commit"] == "bbbbbbb"
+    assert unmet.last_ci_run(runs[::-1])["commit"] == "aaaaaaa"
+
+
+@pytest.mark.parametrize("field,bad", [("commit", "xyz"), ("date", "18.12.2026"), ("cores", 4), ("cores", True),
+                                       ("fresh_clone", False), ("wall_min", None), ("wall_min", "40"),
+                                       ("wall_min", 0), ("command", "")])
+def test_a_garbled_ci_record_names_file_and_field_and_is_unmet(tmp_path, names, field, bad):
+    run = _run(30.0)
+    run[field] = bad
+    f = _runs_file(tmp_path, [_run(20.0, "2026-12-17"), run])
+    with pytest.raises(unmet.UnmetError, match=rf"ci_runs.yaml: runs\[1\]: field '{field}'"):
+        unmet.load_ci_runs(f)
+    res, lines = _ci_lines(f, names)
+    assert lines and lines[0] in res["uncovered"] and lines[0]["value"] is None
+
+
+@pytest.mark.parametrize("text", [None, "runs: []\n", "runs: {a: 1}\n", "- not a mapping\n", "runs: [\n"])
+def test_a_missing_or_empty_ci_record_is_unmet(tmp_path, names, text):
+    f = tmp_path / "ci_runs.yaml"
+    if text is not None:
+        f.write_text(text)
+    res, lines = _ci_lines(f, names)
+    assert lines and lines[0] in res["uncovered"] and "ci_runs.yaml" in lines[0]["error"]
+
+
+@pytest.mark.parametrize("lim", [None, "60", 0, True])
+def test_a_ci_time_demand_needs_its_limit(tmp_path, lim):
+    f = tmp_path / "brief.yaml"
+    d = {"id": "ci_time", "text": "CI time", "implemented_by": [{"ci_runs": "spec/ci_runs.yaml"}]}
+    if lim is not None:
+        d["limit_max"] = lim
+    f.write_text(yaml.safe_dump({"ci": [d]}))
+    with pytest.raises(unmet.UnmetError, match=r"brief.yaml: ci\[0\] \(ci_time\): field 'limit_max'"):
+        unmet.load_brief(f)

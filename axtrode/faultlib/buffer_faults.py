@@ -35,17 +35,20 @@ def plant_w_div10(text: str, device: str = "XMOP") -> str:
     return plant_w_div(text, device, 10)
 
 
-def figure_check(net, tag, step=True) -> tuple[bool, list, list]:
-    """Loop gain (+ steps unless step=False) on `net` at the rows' corners; (all held, records,
-    failing descriptions)."""
+def figure_check(net, tag, loop=True, step=True, lg=None) -> tuple[bool, list, list]:
+    """Loop gain (unless loop=False) and steps (unless step=False) on `net` at the rows' corners;
+    (all held, records, failing descriptions). `lg`: the open-loop copy to probe (default: one
+    written under build/faults/)."""
     rows = {r.key: r for r in spec.load()}
-    lg_text, pins = bb.open_loop_subckt(net)
-    lg = BUILD / "faults" / f"{net.stem}_lg.spice"
-    lg.parent.mkdir(parents=True, exist_ok=True)
-    lg.write_text(lg_text)
     recs = []
-    for r, _ in bb.parallel(lambda c: bb._loopgain_one(c, lg, pins, tag), bb.corner_list("ci", "buffer_loopgain")):
-        recs += r
+    if loop:
+        lg_text, pins = bb.open_loop_subckt(net)
+        if lg is None:
+            lg = BUILD / "faults" / f"{net.stem}_lg.spice"
+            lg.parent.mkdir(parents=True, exist_ok=True)
+            lg.write_text(lg_text)
+        for r, _ in bb.parallel(lambda c: bb._loopgain_one(c, lg, pins, tag), bb.corner_list("ci", "buffer_loopgain")):
+            recs += r
     if step:
         recs += sum(bb.parallel(lambda c: bb._step_one(c, net, tag), bb.corner_list("ci", "buffer_step")), [])
     fails = [f"{r['parameter']}@{r['corner']}={r['value'] if r['value'] is None else round(r['value'], 3)}"
@@ -53,22 +56,27 @@ def figure_check(net, tag, step=True) -> tuple[bool, list, list]:
     return bool(recs) and not fails, recs, fails
 
 
-@lru_cache(maxsize=1)
-def _real():
-    ok, recs, fails = figure_check(bb.dut_netlist("schematic"), "fault_real")
-    (BUILD / "faults" / "buffer_real.json").write_text(json.dumps(
+@lru_cache(maxsize=None)
+def _real(loop, step):
+    """The real netlist through the bench's own decks (its open-loop copy, its step deck): the
+    same text as `make benches` runs, so the simulation cache gives the bench's run back instead
+    of simulating it again (and a bench deck still running waits and is read, never run twice)."""
+    net = bb.dut_netlist("schematic")
+    lg = bb.loop_netlist(net, "schematic") if loop else None
+    ok, recs, fails = figure_check(net, "fault_real", loop, step, lg)
+    (BUILD / "faults" / f"buffer_real{'_loop' * loop}{'_step' * step}.json").write_text(json.dumps(
         [{k: r.get(k) for k in ("parameter", "corner", "value", "unit", "error")} for r in recs], indent=1))
     return ok, tuple(fails)
 
 
-def _make(device, k, step=True):
+def _make(device, k, loop=True, step=True):
     def run() -> bool:
         real = bb.dut_netlist("schematic")
         bad = BUILD / "faults" / f"classab_buffer_{device.lower()}_div{k}.spice"
         bad.parent.mkdir(parents=True, exist_ok=True)
         bad.write_text(plant_w_div(real.read_text(), device, k))
-        ok_real, real_fails = _real()
-        ok_bad, recs, fails = figure_check(bad, f"fault_{device.lower()}_div{k}", step)
+        ok_real, real_fails = _real(loop, step)
+        ok_bad, recs, fails = figure_check(bad, f"fault_{device.lower()}_div{k}", loop, step)
         (BUILD / "faults" / f"buffer_{device.lower()}_div{k}.json").write_text(json.dumps(
             [{kk: r.get(kk) for kk in ("parameter", "corner", "value", "unit", "error")} for r in recs], indent=1))
         print(f"  buffer fault {device} W/{k}: real {'PASS' if ok_real else 'FAIL ' + ', '.join(real_fails)}, "
@@ -77,8 +85,12 @@ def _make(device, k, step=True):
     return run
 
 
-FAULTS = [Fault(f"buffer_output_pfet_w_div{k}", "buffer loop gain + steps vs spec", _make("XMOP", k),
-                SUBST.format(dev="XMOP", k=k)) for k in (4, 10)]
+# the pfet faults run the step bench only: with the loop bench too, every loop row passed on both
+# widths (CI run of d5d1521, 2026-12-18: only peak_source_current failed, at W/4 9.27 / 7.44 /
+# 7.52 uA at tt / ss_85C / sf_85C, at W/10 down to 3.81 uA; limit 10 uA), so the loop decks
+# spent CI time on figures measured to pass (the nfet faults' reason below, mirrored)
+FAULTS = [Fault(f"buffer_output_pfet_w_div{k}", "buffer steps vs spec (peak_source_current)",
+                _make("XMOP", k, loop=False), SUBST.format(dev="XMOP", k=k)) for k in (4, 10)]
 # the nfet faults run the loop-gain bench only: with the step bench too, every step row passed on
 # both widths (2026-12-17, at the step rows' corners; only gain_margin_min_load failed), so the
 # steps would spend CI time on figures measured to pass

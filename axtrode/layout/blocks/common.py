@@ -442,46 +442,59 @@ class BlockRouter(Router):
             return max(bx[0] - i, 0, i - bx[1]) + max(bx[2] - j, 0, j - bx[3])
 
         from .. import route as _r
-        dist, prev, heap = {}, {}, []
-        for s_ in sources:
-            dist[s_] = 0
-            heapq.heappush(heap, (h(s_[1], s_[2]), 0, s_))
-        nl = len(self.layers)
+        # nodes as one int, (k * nx + i) * ny + j: its order is the (k, i, j) tuple's, so the heap
+        # breaks ties exactly as on tuples and the path is the same; ints hash and compare ~2x faster
+        nx, ny, nl = self.nx, self.ny, len(self.layers)
+        plane = nx * ny
+        enc = lambda s_: (s_[0] * nx + s_[1]) * ny + s_[2]        # noqa: E731
+        tki = {enc(t) for t in tk}
         # flat byte views of the masks: indexing bytes is ~10x cheaper than a numpy element
-        ny = self.ny
-        wb = [np.ascontiguousarray(wire[L_]).tobytes() for L_ in self.layers]
-        vb = [np.ascontiguousarray(v).tobytes() for v in vias]
-        pops = 0
+        wb = b"".join(np.ascontiguousarray(wire[L_]).tobytes() for L_ in self.layers)
+        vb = b"".join(np.ascontiguousarray(v).tobytes() for v in vias)
+        cost = [_r.DIR_COST[L_] for L_ in self.layers]
+        via_c = _r.VIA_COST
+        bx0, bx1, by0, by1 = bx
+        dist, prev, heap = {}, {}, []
+        push, pop = heapq.heappush, heapq.heappop
+        for s_ in sources:
+            n_ = enc(s_)
+            dist[n_] = 0
+            push(heap, (h(s_[1], s_[2]), 0, n_))
+        pops, max_pops, get = 0, self.max_pops, dist.get
         while heap:
-            f, g, s_ = heapq.heappop(heap)
+            f, g, n_ = pop(heap)
             pops += 1
-            if pops > self.max_pops:
+            if pops > max_pops:
                 return None
-            if g > dist.get(s_, 1e18):
+            if g > get(n_, 1e18):
                 continue
-            if s_ in tk:
-                path = [s_]
+            if n_ in tki:
+                path = [n_]
                 while path[-1] in prev:
                     path.append(prev[path[-1]])
-                return path[::-1]
-            k, i, j = s_
-            L = self.layers[k]
-            cx, cy = _r.DIR_COST[L]
+                return [(q // plane, q % plane // ny, q % ny) for q in path[::-1]]
+            k, r_ = divmod(n_, plane)
+            i, j = divmod(r_, ny)
+            cx, cy = cost[k]
             nbrs = []
-            for di, dj, c in ((1, 0, cx), (-1, 0, cx), (0, 1, cy), (0, -1, cy)):
-                ii, jj = i + di, j + dj
-                if 0 <= ii < self.nx and 0 <= jj < self.ny and not wb[k][ii * ny + jj]:
-                    nbrs.append(((k, ii, jj), c))
-            if k + 1 < nl and not vb[k][i * ny + j]:
-                nbrs.append(((k + 1, i, j), _r.VIA_COST))
-            if k > 0 and not vb[k - 1][i * ny + j]:
-                nbrs.append(((k - 1, i, j), _r.VIA_COST))
-            for t, c in nbrs:
+            if i + 1 < nx and not wb[n_ + ny]:
+                nbrs.append((n_ + ny, i + 1, j, cx))
+            if i > 0 and not wb[n_ - ny]:
+                nbrs.append((n_ - ny, i - 1, j, cx))
+            if j + 1 < ny and not wb[n_ + 1]:
+                nbrs.append((n_ + 1, i, j + 1, cy))
+            if j > 0 and not wb[n_ - 1]:
+                nbrs.append((n_ - 1, i, j - 1, cy))
+            if k + 1 < nl and not vb[n_]:
+                nbrs.append((n_ + plane, i, j, via_c))
+            if k > 0 and not vb[n_ - plane]:
+                nbrs.append((n_ - plane, i, j, via_c))
+            for t_, ii, jj, c in nbrs:
                 ng = g + c
-                if ng < dist.get(t, 1e18):
-                    dist[t] = ng
-                    prev[t] = s_
-                    heapq.heappush(heap, (ng + h(t[1], t[2]), ng, t))
+                if ng < get(t_, 1e18):
+                    dist[t_] = ng
+                    prev[t_] = n_
+                    push(heap, (ng + max(bx0 - ii, 0, ii - bx1) + max(by0 - jj, 0, jj - by1), ng, t_))
         return None
 
 
