@@ -100,7 +100,7 @@ FILL_NICE ?= 10
 test: doctor
 	@rc=0; mkdir -p build; ts() { printf '[make test +%02d:%02d] %s\n' $$((SECONDS / 60)) $$((SECONDS % 60)) "$$*"; }; \
 	ts "on $$(nproc) core(s): layout -> sign-off -> extracted benches; beside: unit tests, schematic benches, planted faults"; \
-	( AXTRODE_BUILD=$(CURDIR)/build/pytest nice -n $(FILL_NICE) $(PY) -m pytest -q -m "not pipeline" > build/pytest.log 2>&1; \
+	( AXTRODE_BUILD=$(CURDIR)/build/pytest nice -n $(FILL_NICE) $(PY) -m pytest -q -m "not pipeline" --durations=15 > build/pytest.log 2>&1; \
 	  r=$$?; ts "unit tests done"; exit $$r ) & ppid=$$!; \
 	( AXTRODE_INFO=0 nice -n $(FILL_NICE) $(MAKE) --no-print-directory benches > build/benches.log 2>&1; \
 	  r=$$?; ts "schematic benches done"; exit $$r ) & bpid=$$!; \

@@ -10,6 +10,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,6 +24,9 @@ _MEAS = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUM})", re.M)
 
 class SimError(RuntimeError):
     pass
+
+
+last = threading.local()      # last.cpu_s: the CPU seconds of this thread's last ngspice run
 
 
 def cores() -> int:
@@ -61,15 +65,27 @@ def run(deck: str, name: str, timeout: int = TIMEOUT) -> tuple[dict, str]:
     (d / ".spiceinit").write_text(SPICEINIT)
     cir = d / f"{name}.cir"
     cir.write_text(deck)
+    # one thread: the 2-core budget is spent on parallel decks, and no run depends on thread timing
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    so, se = d / ".stdout", d / ".stderr"
     try:
-        # one thread: the 2-core budget is spent on parallel decks, and no run depends on thread timing
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        p = subprocess.run(["ngspice", "-b", cir.name], cwd=d, capture_output=True, text=True, timeout=timeout,
-                           env=env)
+        with open(so, "w") as fo, open(se, "w") as fe:
+            p = subprocess.Popen(["ngspice", "-b", cir.name], cwd=d, stdout=fo, stderr=fe, env=env)
     except FileNotFoundError as e:
         raise SimError("ngspice not on PATH") from e
-    except subprocess.TimeoutExpired as e:
-        raise SimError(f"{cir}: ngspice timed out after {timeout} s") from e
+    killed = threading.Event()
+    timer = threading.Timer(timeout, lambda: (killed.set(), p.kill()))
+    timer.start()
+    try:
+        # reaped here, not by Popen, for the child's own CPU time (the budget's per-deck figure)
+        _, status, ru = os.wait4(p.pid, 0)
+    finally:
+        timer.cancel()
+    p.returncode = os.waitstatus_to_exitcode(status)
+    last.cpu_s = ru.ru_utime + ru.ru_stime
+    if killed.is_set():
+        raise SimError(f"{cir}: ngspice timed out after {timeout} s")
+    p.stdout, p.stderr = so.read_text(errors="replace"), se.read_text(errors="replace")
     out = p.stdout + "\n" + p.stderr
     (d / f"{name}.out").write_text(out)
     fatal = [l for l in out.splitlines() if re.search(r"(?i)\berror\b.*(unknown|could not|not found|syntax|fatal)|"

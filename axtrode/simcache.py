@@ -138,8 +138,10 @@ def _lookup_or_run(run, deck, name, timeout, d, k, entry):
     (tmp / "files").mkdir()
     for n in new:
         shutil.copyfile(d / n, tmp / "files" / n)
+    from . import ngspice
     (tmp / "result.json").write_text(json.dumps({"meas": meas, "out": out, "name": name,
-                                                 "sim_s": round(time.time() - t, 2)}))
+                                                 "sim_s": round(time.time() - t, 2),
+                                                 "cpu_s": round(getattr(ngspice.last, "cpu_s", -1), 2)}))
     try:
         os.replace(tmp, entry)                    # atomic; a racing twin already stored it
     except OSError:
