@@ -45,6 +45,6 @@ def top_text(subs: dict, tree=None) -> str:
     return top
 
 
-def render(tree=None, out_dir: Path = netlist.OUT) -> Path:
+def render(tree=None, out_dir: Path | None = None) -> Path:
     """build/netlist/isfet_column.spice: the two rendered blocks and the column."""
     return netlist.render_composite(CELL, (PIXEL, BUFFER), top_text, tree, out_dir)

@@ -40,6 +40,6 @@ def top_text(subs: dict, tree=None) -> str:
     return top
 
 
-def render(tree=None, out_dir: Path = netlist.OUT) -> Path:
+def render(tree=None, out_dir: Path | None = None) -> Path:
     """build/netlist/isfet_diff.spice: the three rendered sub-cells and the top cell."""
     return netlist.render_composite(CELL, SUBCELLS, top_text, tree, out_dir)

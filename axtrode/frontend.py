@@ -34,6 +34,6 @@ def top_text(subs: dict, tree=None) -> str:
     return top
 
 
-def render(tree=None, out_dir: Path = netlist.OUT) -> Path:
+def render(tree=None, out_dir: Path | None = None) -> Path:
     """build/netlist/isfet_frontend.spice: the two rendered blocks and the top cell."""
     return netlist.render_composite(CELL, (PIXEL, BUFFER), top_text, tree, out_dir)

@@ -100,8 +100,11 @@ def text_of(cell: str, tree: dict | None = None) -> str:
     return text
 
 
-def render(cell: str, tree: dict | None = None, out_dir: Path = OUT) -> Path:
-    """build/netlist/<cell>.spice from its template and the sizes."""
+def render(cell: str, tree: dict | None = None, out_dir: Path | None = None) -> Path:
+    """build/netlist/<cell>.spice (out_dir/<cell>.spice) from its template and the sizes. The
+    default folder is read at the call (OUT), so a planted fault that draws with other sizes sends
+    every rendering of the generators it calls to its own folder (faultlib/block_faults._build)."""
+    out_dir = Path(out_dir) if out_dir is not None else OUT
     out_dir.mkdir(parents=True, exist_ok=True)
     return publish(out_dir / f"{cell}.spice", text_of(cell, tree))
 
@@ -145,10 +148,12 @@ def check_instance(owner: str, top: str, inst: str, cell: str, want: list[str],
         raise NetlistError(f"{owner}.spice.in: {inst} ({cell}) nets {extra} are not {owner} pins")
 
 
-def render_composite(cell: str, parts: tuple, top_text, tree=None, out_dir: Path = OUT) -> Path:
-    """build/netlist/<cell>.spice: the rendered sub-cells `parts` and the composite's own top
-    (`top_text(subs, tree)`, which checks its instances against the sub-cells' pins)."""
-    subs = {c: render(c, tree).read_text() for c in parts}
+def render_composite(cell: str, parts: tuple, top_text, tree=None, out_dir: Path | None = None) -> Path:
+    """build/netlist/<cell>.spice (out_dir/<cell>.spice): the rendered sub-cells `parts` (in the
+    same folder) and the composite's own top (`top_text(subs, tree)`, which checks its instances
+    against the sub-cells' pins)."""
+    out_dir = Path(out_dir) if out_dir is not None else OUT
+    subs = {c: render(c, tree, out_dir).read_text() for c in parts}
     text = "\n".join(subs[c] for c in parts) + "\n" + top_text(subs, tree)
     return publish(Path(out_dir) / f"{cell}.spice", text)
 

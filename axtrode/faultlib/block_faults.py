@@ -188,12 +188,16 @@ def _build(cell, sz=None):
         kw["text"] = netlist.render(cell, tree=sz, out_dir=WORK / cell / "netlist").read_text()
     if sz is None:
         return fn(cell, **kw)
-    real = netlist.sizes
+    # the generators read the sizes through netlist.sizes and render their sub-cells to netlist.OUT:
+    # both swapped for the call, so no off-size netlist ever lands in build/netlist, where the
+    # benches running beside the faults read the real ones
+    real, out = netlist.sizes, netlist.OUT
     netlist.sizes = lambda *a, **k: sz
+    netlist.OUT = WORK / cell / "netlist"
     try:
         return fn(cell, **kw)
     finally:
-        netlist.sizes = real
+        netlist.sizes, netlist.OUT = real, out
 
 
 @functools.lru_cache(maxsize=None)
