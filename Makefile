@@ -96,7 +96,7 @@ characterize: doctor
 # benches (neither reads build/layout or build/pex: the unit tests build under build/pytest), and
 # once the layout is there the planted faults (their own copies under build/faults/). Each stream
 # prints its end (`[make test +MM:SS] ...`) and its log after the chain; the README reads them.
-FILL_NICE ?= 10
+FILL_NICE ?= 5
 test: doctor
 	@rc=0; mkdir -p build; ts() { printf '[make test +%02d:%02d] %s\n' $$((SECONDS / 60)) $$((SECONDS % 60)) "$$*"; }; \
 	ts "on $$(nproc) core(s): layout -> sign-off -> extracted benches; beside: unit tests, schematic benches, planted faults"; \

@@ -181,7 +181,7 @@ def _build(cell, sz=None):
     from .. import netlist
     from ..layout.blocks import CACHED_COMPOSITES, _builder, block_canvas
     if sz is None and cell in CACHED_COMPOSITES + ("classab_buffer",):   # the canvas `make layout` drew (cached by source)
-        return block_canvas(cell, netlist.render(cell).read_text())
+        return block_canvas(cell, netlist.text_of(cell))
     fn = _builder(cell)
     kw = {}
     if "text" in inspect.signature(fn).parameters:     # the buffer draws what its netlist text says
@@ -216,7 +216,9 @@ def _schematic(cell) -> Path:
     if lvs:                 # a block of blocks (isfet_frontend) carries its own LVS text
         dest.write_text(lvs)
         return dest
-    return lvs_schematic(netlist.render(cell).read_text(), cell, _clean(cell), dest)
+    # text_of writes nowhere: render() of a composite (isfet_column) would write its top cell alone
+    # over build/netlist/isfet_column.spice, half a circuit for the benches reading it beside
+    return lvs_schematic(netlist.text_of(cell), cell, _clean(cell), dest)
 
 
 def _write(cv, cell, tag):
