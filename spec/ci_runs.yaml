@@ -1,13 +1,43 @@
 # The recorded fresh-clone runs of `bash .ci/run` on 2 cores (CI=true, an empty HOME, a fresh clone
-# with ../shared beside it): the figure of the brief's demand "CI ends within 60 minutes"
-# (spec/brief.yaml ci_time) is the last run here (latest date; on one date the one written last).
-# A recorded measurement, not a gate on seconds: nothing in CI times itself. `condition` says what
-# else ran on the machine; `phases` are the `[make test +MM:SS]` lines of the run.
+# with ../shared beside it, `taskset` to two cores): the figure of the brief's demand "CI ends within
+# 60 minutes" (spec/brief.yaml ci_time) is the last run here (latest date; on one date the one
+# written last). A recorded measurement, not a gate on seconds: nothing in CI times itself.
+# `condition` says what else ran on the machine (8 cores, one 8 MB L3 and one memory bus for all:
+# a run beside others is slower than alone); `result` is the run's own verdict.
 runs:
   - commit: d5d1521
     date: 2026-12-18
     command: "taskset -c 0,1 bash .ci/run"
     cores: 2
     fresh_clone: true
-    wall_min: 0.1
-    condition: "placeholder until the run ends"
+    wall_min: 109.0
+    condition: >-
+      not alone: on the other cores, for parts of the run, the unit tests (2 cores, 11 min), ngspice
+      re-runs of its decks (5 cores, ~25 min), a layout profile and two more CI runs (2 cores each)
+    result: "make test: PASSED; 549 figures; 38 of 38 faults caught"
+  - commit: beacb01
+    date: 2026-12-18
+    command: "taskset -c 4,5 bash .ci/run"
+    cores: 2
+    fresh_clone: true
+    wall_min: 80.0
+    condition: "not alone: two other CI runs on cores 0,1 and 2,3 for most of it; 157.6 CPU-min (time -v)"
+    result: >-
+      make test: FAILED; the schematic column_hold unmeasured ("no .subckt isfet_pixel": a planted
+      fault wrote the column's top cell alone into build/netlist while the bench read it; mended in
+      7d9d9ec); the other 545 figures agree with d5d1521's (python -m axtrode.compare)
+  - commit: 7d9d9ec
+    date: 2026-12-18
+    command: "taskset -c 0,1 bash .ci/run"
+    cores: 2
+    fresh_clone: true
+    wall_min: 87.8
+    condition: >-
+      not alone: leftover processes of an aborted CI run on cores 2,3 for its first 31 min, a 4-core
+      CI run on cores 4-7 from +48 min to its end; 173.3 CPU-min (time -v), 133.7 of them ngspice
+      (docs/ci_budget.md)
+    result: >-
+      make test: PASSED; 549 figures (543 pass, 6 fail, every fail recorded), 38 of 38 faults
+      caught, unmet list 21 lines before the CI-time line; against d5d1521, 547 figures agree (479
+      to the last digit) and 2 differ, both the extracted pixel staircase at ss_85C_3v0, whose
+      extracted netlist Magic wrote in another order in this run (the same lines, sorted)

@@ -25,12 +25,14 @@ One SKY130 IP block for a point-of-care pH reader:
 
 ```sh
 make          # main job: sizing -> netlists -> benches -> layout -> sign-off -> extracted benches -> datasheet -> check -> unmet list
-make test     # what CI runs: unit tests, then the CI flow on both views (benches, layout, sign-off,
-              # extracted benches), `make check` (every figure against the table), every planted fault,
-              # and last the unmet list (fails on any failure spec/unmet.yaml does not record)
+make test     # what CI runs: unit tests, the CI flow on both views (benches, layout, sign-off,
+              # extracted benches) and every planted fault, then `make check` (every figure against
+              # the table), and last the unmet list (fails on any failure spec/unmet.yaml does not record)
 make unmet    # the unmet list again, from the last results
 make characterize   # not in CI: every bench on both views over all 45 corners + 200-sample Monte Carlo
 make release VERSION=v1.0   # tags only while the unmet list holds nothing but rows out of reach
+python -m axtrode.compare OLD/summary.json NEW/summary.json   # two runs' figures agree? (1 % of each margin)
+python -m axtrode.budget build/ci.log --run "..."            # docs/ci_budget.md: where a CI run's time went
 ```
 
 `make` runs every measuring step even when one fails, writes `docs/datasheet.md` from whatever was
@@ -94,16 +96,17 @@ no limit, not held by `make check`, skipped by `make test` (`AXTRODE_INFO=0`).
 supplies and >= 200 Monte Carlo samples. The default (`MODE=ci`) holds every figure at the four CI
 corners of `spec/corners.yaml` and a short fixed-seed Monte Carlo. A row with `ci_views` is held in
 CI at those views only and at all of its `views` in the full run: today the column's hold Monte
-Carlo (`unselected_drift_mc`, issue 30), schematic in CI, both views in `make characterize`. CI (`.ci/run`) runs `make test`:
-`pytest -m "not pipeline"` (unit tests; the tests that need a whole flow run are marked `pipeline` and
-run by `make pytest-all`) and the schematic benches, with `make layout` running beside them; then
-sign-off and the extracted benches, with `python -m axtrode.faults` (every planted fault) running
-beside them on its own copies; then `python -m axtrode.check` (every figure of every row against the
-table at the CI corners and the fixed-seed Monte Carlo); the faults' log; and last the unmet list
-(`python -m axtrode.unmet --gate --require-faults`: any FAIL or unmeasured figure, unbuilt demand or
-uncaught brief fault that `spec/unmet.yaml` does not record fails, and so does a stale record). Every
-step runs even when an earlier one failed. It prints `make test: PASSED` or `FAILED` and exits
-accordingly.
+Carlo (`unselected_drift_mc`, issue 30), schematic in CI, both views in `make characterize`. CI (`.ci/run`) runs `make test` and keeps its output in `build/ci.log`. From the start it runs three
+streams (README "What the flow costs"): the chain `make layout` -> sign-off -> the extracted benches,
+at normal priority; and beside it, at `nice 5`, `pytest -m "not pipeline"` (unit tests; the tests that
+need a whole flow run are marked `pipeline` and run by `make pytest-all`; they build under
+`build/pytest`) and the schematic benches, then, once the layout is drawn, `python -m axtrode.faults`
+(every planted fault, on its own copies). Then `python -m axtrode.check` (every figure of every row
+against the table at the CI corners and the fixed-seed Monte Carlo); the unit tests', benches' and
+faults' logs; and last the unmet list (`python -m axtrode.unmet --gate --require-faults`: any FAIL or
+unmeasured figure, unbuilt demand or uncaught brief fault that `spec/unmet.yaml` does not record
+fails, and so does a stale record). Every step runs even when an earlier one failed. It prints
+`make test: PASSED` or `FAILED` and exits accordingly.
 
 Both commands first build a virtualenv in `.venv` (numpy, PyYAML, klayout, matplotlib, pytest from
 PyPI) and then check the machine: they stop with a message naming what is missing among
@@ -116,9 +119,87 @@ fault and shows its check catches it; writes `build/faults.json`), `make datashe
 
 ## What the flow costs (wall time on this machine)
 
-Measured on 2026-12-16 and 2026-12-17 on this 8-core machine (other work running on the cores a command was not
-pinned to). `make test` prints the wall time of each phase (`[make test +MM:SS] ...`) and every
-planted fault its own (`[N s]`).
+### How CI is built to fit (issue 35)
+
+CI's demand is "ends within 60 minutes" (`spec/brief.yaml` `ci_time`); issue 35 asks for 40 min on 2
+cores with every figure's condition kept (benches, views, corners, Monte Carlo samples, seeds, hold
+lengths, windows). What was changed, and what each was measured to do:
+
+- **The decks load the kit's continuous models only** (`axtrode/paths.py` `model_lib`,
+  `build/kit/sky130_continuous.lib.spice`): every section of the kit's `combined/sky130.lib.spice`
+  with its `.param` lines and its `continuous/` model files by path, without the legacy discrete
+  models (RF fets, vpp caps, SONOS, SRAM) that no axtrode netlist instantiates. A one-device deck
+  loads in 0.10 s instead of 6.03 s; a buffer quiescent deck takes 3-4.5 s instead of 7.1 s; a Monte
+  Carlo sample's `mc_source` re-reads the library, so a 3-sample offset deck (schematic, ff_mm
+  -40 C) takes 5.2 s instead of 14.5 s. An extracted offset sample now costs ~0.9 s of re-source and
+  1.3-1.6 s of operating point. Checked: the 67 schematic decks of a CI run (d5d1521) re-run on the
+  derived library gave the same printed values and byte-identical waveform files; the 549 figures
+  of a whole CI run agree with the previous tree's (`python -m axtrode.compare`, below);
+  `tests/test_models.py` holds it (both fets over two Monte Carlo draws and the MIM cap, identical
+  digits at ff_mm 85 C and ss_mm -40 C; a legacy device fails to parse).
+- **Streams** (`make test`): the layout -> sign-off -> extracted benches chain at normal priority,
+  the unit tests, the schematic benches and the planted faults beside it at `nice 5`, so no core
+  waits while the unit tests run one test at a time.
+- **No deck runs twice**: the simulation cache holds a lock on a deck's folder and on its key for
+  the whole run, so a deck that another process is running with the same text is waited for and
+  read (the faults' real-netlist decks read the benches').
+- **Faults simulated where their check measures**: the buffer's output-pfet faults run the step
+  bench only (the loop rows were measured to pass on both widths; only `peak_source_current`
+  fails), and every real-netlist check goes through the bench's own decks.
+- **The router's A\*** on integer nodes (same tie order, same paths: the buffer's GDS compares
+  equal with KLayout's LayoutDiff): the buffer's layout 3 min 23 s -> 2 min 23 s on one idle core.
+- **Benches in parallel on more cores**: `python -m axtrode.bench --jobs N` (default half the cores)
+  runs N benches at a time, each in its own process; on 2 cores one at a time, as before.
+
+Earlier measures, still in force: `set num_threads=1` in every deck's `.spiceinit` (ngspice 45's
+second OpenMP thread only spins); the extracted front-end benches with `fg` alone in branch form
+(docs/layout_blocks.md); the buffer offset's `.nodeset` in Magic's net names (an extracted sample
+solves without gmin stepping); worker pools sized from the cores the process may use
+(`os.sched_getaffinity`).
+
+Two faults of the schedule were found on the way and mended: a planted fault that redrew a block
+at other sizes wrote its sub-cells' netlists into `build/netlist/` (now its own folder), and the
+faults' LVS schematic of the column wrote the column's top cell alone over
+`build/netlist/isfet_column.spice` (now `netlist.text_of`, which writes nowhere); with the schematic
+benches beside the faults, the column hold read half a circuit ("no .subckt isfet_pixel").
+
+**Not reached: 40 min.** See the runs below and `docs/ci_budget.md` (every deck, fault and bench of
+the last run). Where the time goes is simulation that the figures' conditions fix: the buffer's
+offset Monte Carlo (300 samples a view, every sample re-sourcing seven buffers: ~1 100 CPU-s of
+samples and ~280 CPU-s of nodeset operating points), the column's 31 s holds on both views and its
+hold Monte Carlo (62 address edges a deck, ~200 solver points an edge), the column scan, the
+buffer's loop and step benches; and the physical verification (layout, sign-off of 16 cells, and
+the planted layout faults' own DRC/LVS runs).
+
+### Runs
+
+Every run: `bash .ci/run` on a fresh clone, `CI=true`, an empty HOME; on this 8-core machine, whose
+cores share one 8 MB L3 and one memory bus. **None of them ran alone**, so each is slower than a
+run alone would be; what ran beside is written with it (and in `spec/ci_runs.yaml`, whose last run
+is the CI-time figure on the unmet list). The issue's own measurement of d5d1521 alone: 72.0 min.
+
+| run | cores | beside it | wall | CPU | result |
+|---|---|---|---|---|---|
+| d5d1521 (before issue 35), 2026-12-18 | 2 (`taskset -c 0,1`) | unit tests, ngspice re-runs, a layout profile and two CI runs on other cores, in parts | 109.0 min | - | PASSED, 549 figures, 38 of 38 faults |
+| beacb01, 2026-12-18 | 2 (4,5) | two other CI runs on 0,1 and 2,3 | 80.0 min | 157.6 CPU-min | FAILED: the column-netlist race (mended in 7d9d9ec); the other 545 figures agree with d5d1521 |
+| **7d9d9ec**, 2026-12-18 | 2 (0,1) | an aborted run's leftovers on 2,3 (first 31 min), a 4-core CI run on 4-7 (from +48 min) | **87.8 min** | 173.3 CPU-min (133.7 ngspice) | PASSED, 549 figures (6 fail, all recorded), 38 of 38 faults; vs d5d1521: 547 agree (479 to the last digit), 2 differ (the extracted pixel staircase at ss_85C_3v0: Magic wrote that run's pixel extraction in another order, same lines) |
+
+Streams of the 7d9d9ec run (`docs/ci_budget.md`, from `python -m axtrode.budget build/ci.log`):
+layout done 8:35, sign-off 18:46, unit tests 39:31, extracted benches 82:25, planted faults 82:52,
+schematic benches 87:14. Longest benches (wall, their decks in parallel, beside the other streams):
+column_hold_mc schematic 1862 s, column_hold extracted 1046 s, buffer_offset schematic 977 s,
+column_hold schematic 882 s, buffer_offset extracted 784 s, column_scan 520 / 344 s. CPU of the
+longest deck groups: buffer_offset extracted samples 747 s and its nodesets 163 s, schematic 369 s
+and 117 s; buffer loop gain extracted 306 s. Every deck is in `docs/ci_budget.md`.
+
+### Scaling
+
+SCALING_MEASURED
+
+`make characterize` runs one job per (bench, view, corner) over `JOBS` workers and scales with the
+cores until its longest job (a 200-sample Monte Carlo corner) is the tail.
+
+### Earlier runs (before issue 35)
 
 | command | cores | wall | what it covered |
 |---|---|---|---|
@@ -135,25 +216,6 @@ planted fault its own (`[N s]`).
 | `make characterize`, schematic view (extracted cached) | 4 (`--jobs 4`) | **27.7 min** | 1094 jobs, 969 decks; 105 job-min; longest `diff_ac` Monte Carlo 4.8 min |
 | `make characterize` again, nothing changed | 6 | **1.9 min** | 2188 jobs, every deck from the cache (2 decks re-run: a fixed bench) |
 
-What made the 2-core run fit (each measured on its own):
-- ngspice 45 is built with OpenMP and starts two threads per run whatever `OMP_NUM_THREADS` says; the
-  second only spins. A deck took the same wall time on one thread (the extracted front-end tone at tt:
-  50.7 s on two, 48.6 s on one) at half the CPU. `set num_threads=1` in every deck's `.spiceinit`
-  (`axtrode/ngspice.py` `SPICEINIT`) gives the second core to the next deck.
-- The extracted front-end benches: `fg` alone in branch form (docs/layout_blocks.md, "Front-end
-  benches"): 25-40 s a deck instead of 1-12 min; `frontend_gain` + `frontend_ph_step` extracted 41 s
-  on 2 cores, 1169 s on 6 before.
-- The buffer offset's `.nodeset` now keeps Magic's net names (`x0.a_<x>_<y>#`): an extracted sample
-  solves without gmin stepping, 2.5 s instead of 8 s (`buffer_offset` extracted, 5 corners x 60
-  samples: 334 s on 2 cores, 943 s on 6 before).
-- Worker pools are sized from the cores the process may use (`os.sched_getaffinity`), so a pinned run
-  or a cgroup-limited runner is never oversubscribed.
-
-Where the 2-core time goes now: the extracted benches (column scan 5.5 min, buffer offset 5.6 min,
-buffer step 3.2 min, the rest under 1.6 min each), beside the planted faults (the buffer's two
-output-pfet faults 5.1 and 3.7 min: loop gain and steps at six corners on the real and the faulted
-netlist; the layout faults on the front-end ~1 min each).
-
 `make characterize` in full, before issue 16: 2188 jobs, 371 job-min (6.2 CPU-h) on this machine's cores;
 all 4266 figures of the 45-corner set and the 200-sample Monte Carlo passed, three rows hiding their miss
 (the 5 s hold fit, the staircase without mismatch, the offset at 3.3 V only). On 8 free cores that was
@@ -163,11 +225,6 @@ offset at 15 mismatch corners; 30 s holds in every drift job): not run in full s
 rows' Monte Carlo jobs alone (`--only pixel_leakage --only diff_drift --only pixel_ph_step --corner mc_`,
 10 jobs at 200 samples) took 5 min on 6 cores, some decks taken from the cache of an interrupted full run; their figures are in docs/pixel.md and docs/diff.md.
 So `docs/datasheet.md` is now the CI corners' (its "Corner coverage" line says so).
-
-Scaling with cores: the benches run their corners in parallel (four CI corners, Monte Carlo split over
-two workers) and the layout and sign-off mostly one cell at a time, so `make` and `make test` gain
-little beyond ~4 cores. `make characterize` runs one job per (bench, view, corner) over `JOBS` workers
-and scales with the cores until its longest job (a 200-sample Monte Carlo corner) is the tail.
 
 ## Where things are (the flow, left to right)
 
