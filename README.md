@@ -194,7 +194,16 @@ and 117 s; buffer loop gain extracted 306 s. Every deck is in `docs/ci_budget.md
 
 ### Scaling
 
-SCALING_MEASURED
+Measured: the same tree (7d9d9ec) on 4 cores (`taskset -c 4-7`, CI=true, fresh clone, beside the
+2-core run above on 0,1 for its first 40 min): **45.9 min** (166 CPU-min, 368 % CPU), `make test:
+PASSED`, 38 of 38 faults; 548 of 549 figures agree with d5d1521 (1 differs: the extracted pixel
+staircase at ss_85C_3v0 again, its extraction written in another order). 45.9 / 87.8 = **52 %** of
+the 2-core time, within the 60 % asked; but the two runs overlapped, so the ratio is of two loaded
+runs, not of two runs alone. Where it stops scaling: the unit tests are one process (done at 29:39
+on 4 cores, 39:31 on 2); the layout is one process (6:11) and sign-off mostly two (11:20); the
+planted faults run one after another (38 faults, each check's decks two at a time, Magic and netgen
+one at a time), so on 4 cores the benches were done at 40:23 and the faults ran on alone to 45:26.
+Beyond 4 cores only the benches (`bench --jobs`, half the cores) and their corner pools widen.
 
 `make characterize` runs one job per (bench, view, corner) over `JOBS` workers and scales with the
 cores until its longest job (a 200-sample Monte Carlo corner) is the tail.
