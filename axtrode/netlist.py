@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import os
 import re
+import threading
 from pathlib import Path
 
 import yaml
@@ -80,7 +81,8 @@ def publish(dest: Path, text: str) -> Path:
     dest = Path(dest)
     if dest.is_file() and dest.read_text() == text:
         return dest
-    tmp = dest.with_name(f".{dest.name}.{os.getpid()}.tmp")
+    # a tmp name per process and thread: decks and benches publish from parallel threads too
+    tmp = dest.with_name(f".{dest.name}.{os.getpid()}.{threading.get_ident()}.tmp")
     tmp.write_text(text)
     os.replace(tmp, dest)
     return dest

@@ -81,18 +81,18 @@ def run(deck: str, name: str, timeout: int = TIMEOUT) -> tuple[dict, str]:
         _, status, ru = os.wait4(p.pid, 0)
     finally:
         timer.cancel()
-    p.returncode = os.waitstatus_to_exitcode(status)
+    rc = os.waitstatus_to_exitcode(status)
+    p.returncode = rc                  # reaped: Popen must not wait for it again
     last.cpu_s = ru.ru_utime + ru.ru_stime
     if killed.is_set():
         raise SimError(f"{cir}: ngspice timed out after {timeout} s")
-    p.stdout, p.stderr = so.read_text(errors="replace"), se.read_text(errors="replace")
-    out = p.stdout + "\n" + p.stderr
+    out = so.read_text(errors="replace") + "\n" + se.read_text(errors="replace")
     (d / f"{name}.out").write_text(out)
     fatal = [l for l in out.splitlines() if re.search(r"(?i)\berror\b.*(unknown|could not|not found|syntax|fatal)|"
                                                        r"doAnalyses: TRAN:  Timestep too small|"
                                                        r"no such (vector|function)|cannot open", l)]
-    if p.returncode != 0 and not _MEAS.search(out):
-        raise SimError(f"{cir}: ngspice exited {p.returncode}: " + " | ".join((fatal or out.splitlines()[-5:])[:5]))
+    if rc != 0 and not _MEAS.search(out):
+        raise SimError(f"{cir}: ngspice exited {rc}: " + " | ".join((fatal or out.splitlines()[-5:])[:5]))
     meas = {}
     for m in _MEAS.finditer(out):
         try:

@@ -1,10 +1,10 @@
 """One place for where things live: repo folders, build folders, the kit and the tools."""
 from __future__ import annotations
 
+import functools
 import os
 import re
 import shutil
-import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,7 +40,6 @@ def kit_model_lib() -> Path:
     return lib
 
 
-_MODEL_LOCK = threading.Lock()
 _INCLUDE = re.compile(r"(?i)^\s*\.include\s+(\"[^\"]+\"|'[^']+'|\S+)\s*$")
 CONTINUOUS = "continuous/"
 
@@ -69,23 +68,12 @@ def continuous_lib_text(kit: Path) -> str:
     return "\n".join(out) + "\n"
 
 
+@functools.lru_cache(maxsize=None)
 def model_lib() -> Path:
     """The library every deck's `.lib` names: the kit's sections on its continuous models only
-    (continuous_lib_text), written under build/kit/ (never committed) from the installed kit."""
-    kit = kit_model_lib()
+    (continuous_lib_text), written under build/kit/ (never committed) from the installed kit, once
+    a process (every deck's header names it)."""
+    from .netlist import publish          # netlist imports this module
     dest = BUILD / "kit" / "sky130_continuous.lib.spice"
-    text = continuous_lib_text(kit)
-    with _MODEL_LOCK:
-        if not (dest.is_file() and dest.read_text() == text):
-            dest.parent.mkdir(parents=True, exist_ok=True)
-            tmp = dest.with_name(f".{dest.name}.{os.getpid()}.{threading.get_ident()}.tmp")
-            tmp.write_text(text)
-            os.replace(tmp, dest)
-    return dest
-
-
-def require_tools(names=TOOLS) -> None:
-    missing = [t for t in names if shutil.which(t) is None]
-    if missing:
-        raise MissingTool("required tool(s) not on PATH: " + ", ".join(missing))
-    pdk_root()
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    return publish(dest, continuous_lib_text(kit_model_lib()))

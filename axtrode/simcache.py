@@ -133,7 +133,6 @@ def _lookup_or_run(run, deck, name, timeout, d, k, entry):
     stats["miss"] += 1
     stats["sim_s"] += time.time() - t
     new = [n for n, m in _files(d).items() if before.get(n) != m]
-    entry.parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(tempfile.mkdtemp(dir=entry.parent, prefix=f".{k[:12]}."))
     (tmp / "files").mkdir()
     for n in new:

@@ -190,10 +190,11 @@ def missing_implementations(demands, names=None) -> list[str]:
     return bad
 
 
-def demand_status(d, summary, faults, names) -> tuple[bool, str, set, bool]:
+def demand_status(d, summary, faults, names, ci=None) -> tuple[bool, str, set, bool]:
     """(met, why not, the failing spec rows, whether anything else fails) of one demand from the
     summary (check.collate) and build/faults.json ({name: caught} or None when the faults were not
-    run). A demand that fails only through spec rows is covered by those rows' records."""
+    run). A demand that fails only through spec rows is covered by those rows' records. `ci`: the
+    demand's ci_time_status when the caller has read its record already."""
     if not d["implemented_by"]:
         return False, "not built", set(), True
     why, rows_bad, other = [], set(), False
@@ -204,7 +205,7 @@ def demand_status(d, summary, faults, names) -> tuple[bool, str, set, bool]:
             other |= bool(w)
             continue
         if kind == "ci_runs":
-            ok, w, _, _ = ci_time_status(d, SPEC.parent / n)
+            ok, w, _, _ = ci or ci_time_status(d, SPEC.parent / n)
             why += [] if ok else [w]
             other |= not ok
             continue
@@ -289,6 +290,9 @@ def build(summary, demands, record, faults, names, require_faults: bool = False)
     """{'lines': [...], 'uncovered': [...], 'stale': [...]} from the figures, the demands and the record."""
     rec = {r["key"]: r for r in record}
     lines, failing_keys = [], set()
+    # each CI-time demand's record read once: its verdict, figure and run
+    ci = {d["id"]: ci_time_status(d, SPEC.parent / n) for d in demands for k, n in d["implemented_by"]
+          if k == "ci_runs"}
     for s in summary:
         if s["pass"]:
             continue
@@ -303,7 +307,7 @@ def build(summary, demands, record, faults, names, require_faults: bool = False)
                       "error": s.get("error"), "status": r["status"] if r else None,
                       "best": (r or {}).get("best"), "issue": (r or {}).get("issue")})
     for d in demands:
-        ok, why, rows_bad, other = demand_status(d, summary, faults, names)
+        ok, why, rows_bad, other = demand_status(d, summary, faults, names, ci.get(d["id"]))
         if ok:
             continue
         # faults not run by this command (make plants none): listed, not gated, unless required (CI)
@@ -318,7 +322,7 @@ def build(summary, demands, record, faults, names, require_faults: bool = False)
             status = "open" if "open" in sts else "out_of_reach"
             issue = ",".join(sorted({str(rec[k].get("issue")) for k in rows_bad if rec[k].get("issue")})) or None
             why += f" (recorded: {', '.join(sorted(rows_bad))})"
-        fig = _demand_figure(d)
+        fig = ci[d["id"]][2] if d["id"] in ci else None
         lines.append({"kind": "demand", "key": d["id"], "block": "brief", "parameter": d["id"], "view": d["group"],
                       "corner": "-", "value": fig, "unit": d.get("unit"), "limit_min": None, "limit_max": d.get("limit_max"),
                       "brief": d["text"], "error": why, "status": status,
@@ -333,8 +337,8 @@ def build(summary, demands, record, faults, names, require_faults: bool = False)
                           "issue": r.get("issue")})
     uncovered = [l for l in lines if l["status"] is None and not l.get("not_run")]
     # a met demand with a figure (the CI time) is shown under the list with its run
-    met = [f"{d['id']}: {d['text']}: met, " + _demand_status_text(d) for d in demands
-           if d["id"] not in failing_keys and d.get("limit_max") is not None]
+    met = [f"{d['id']}: {d['text']}: met, {ci[d['id']][1]}" for d in demands
+           if d["id"] not in failing_keys and d["id"] in ci]
     # a recorded row that passes everywhere now is stale (its figures all measured and passing)
     measured = {f"{s['block']}/{s['parameter']}" for s in summary} | {d["id"] for d in demands}
     stale = [r for r in record if r["key"] not in failing_keys and r["key"] in measured]
@@ -343,19 +347,6 @@ def build(summary, demands, record, faults, names, require_faults: bool = False)
         stale = [r for r in stale if r["key"] not in fault_only]
     return {"lines": lines, "uncovered": uncovered, "stale": stale, "met": met}
 
-
-def _ci_runs_path(d) -> Path | None:
-    return next((SPEC.parent / n for k, n in d["implemented_by"] if k == "ci_runs"), None)
-
-
-def _demand_figure(d):
-    p = _ci_runs_path(d)
-    return None if p is None else ci_time_status(d, p)[2]
-
-
-def _demand_status_text(d) -> str:
-    p = _ci_runs_path(d)
-    return "" if p is None else ci_time_status(d, p)[1]
 
 
 def _fmt(v):

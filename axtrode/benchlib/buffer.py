@@ -343,12 +343,13 @@ def bode_png(curves: dict, path: Path):
     plt.close(fig)
 
 
-def loop_netlist(net, view) -> Path:
-    """The open-loop copy of `net` the loop bench probes (build/netlist/classab_buffer_lg_<view>.spice),
-    published only when changed."""
+def loop_netlist(net, view) -> tuple[Path, list]:
+    """(the open-loop copy of `net` the loop bench probes, build/netlist/classab_buffer_lg_<view>.spice,
+    published only when changed; its pins)."""
     lg = BUILD / "netlist" / f"{CELL}_lg_{view}.spice"
     lg.parent.mkdir(parents=True, exist_ok=True)
-    return netlist_mod.publish(lg, open_loop_subckt(net)[0])
+    text, pins = open_loop_subckt(net)
+    return netlist_mod.publish(lg, text), pins
 
 
 def run_loopgain(mode, view):
@@ -358,8 +359,7 @@ def run_loopgain(mode, view):
     if net is None:
         return none_records(params, view, [c.name for c in cs], "no extracted netlist")
     try:
-        lg = loop_netlist(net, view)
-        pins = open_loop_subckt(net)[1]
+        lg, pins = loop_netlist(net, view)
         if set(pins) != {"vdd", "vss", "ibias", "in", "out", "fb"}:
             raise ngspice.SimError(f"{net}: pins {pins}: this bench connects vdd vss ibias in out")
     except ngspice.SimError as e:

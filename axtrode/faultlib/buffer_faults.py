@@ -37,16 +37,18 @@ def plant_w_div10(text: str, device: str = "XMOP") -> str:
 
 def figure_check(net, tag, loop=True, step=True, lg=None) -> tuple[bool, list, list]:
     """Loop gain (unless loop=False) and steps (unless step=False) on `net` at the rows' corners;
-    (all held, records, failing descriptions). `lg`: the open-loop copy to probe (default: one
-    written under build/faults/)."""
+    (all held, records, failing descriptions). `lg`: (the open-loop copy to probe, its pins)
+    (default: a copy written under build/faults/)."""
     rows = {r.key: r for r in spec.load()}
     recs = []
     if loop:
-        lg_text, pins = bb.open_loop_subckt(net)
         if lg is None:
+            lg_text, pins = bb.open_loop_subckt(net)
             lg = BUILD / "faults" / f"{net.stem}_lg.spice"
             lg.parent.mkdir(parents=True, exist_ok=True)
             lg.write_text(lg_text)
+        else:
+            lg, pins = lg
         for r, _ in bb.parallel(lambda c: bb._loopgain_one(c, lg, pins, tag), bb.corner_list("ci", "buffer_loopgain")):
             recs += r
     if step:
