@@ -77,3 +77,10 @@ def model_lib() -> Path:
     dest = BUILD / "kit" / "sky130_continuous.lib.spice"
     dest.parent.mkdir(parents=True, exist_ok=True)
     return publish(dest, continuous_lib_text(kit_model_lib()))
+
+
+def require_tools(names=TOOLS) -> None:
+    missing = [t for t in names if shutil.which(t) is None]
+    if missing:
+        raise MissingTool("required tool(s) not on PATH: " + ", ".join(missing))
+    pdk_root()
