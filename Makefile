@@ -53,8 +53,9 @@ benches: doctor
 layout: doctor
 	$(PY) -m axtrode.layout
 
+SIGNOFF_ARGS ?=
 signoff: doctor
-	$(PY) -m axtrode.signoff
+	$(PY) -m axtrode.signoff $(SIGNOFF_ARGS)
 
 pex-benches: doctor
 	$(PY) -m axtrode.bench --mode $(MODE) --view extracted
@@ -94,11 +95,15 @@ characterize: doctor
 # sign-off -> extracted benches at normal priority, since nothing else can shorten it; beside it at
 # nice $(FILL_NICE), filling every core the chain leaves idle, the unit tests and the schematic
 # benches (neither reads build/layout or build/pex: the unit tests build under build/pytest), and
-# once the layout is there the planted faults (their own copies under build/faults/). Each stream
-# prints its end (`[make test +MM:SS] ...`) and its log after the chain; the README reads them.
+# once the layout is there the planted faults (their own copies under build/faults/). The chain's
+# sign-off takes the blocks only: the unit tests sign off the kit cells (tests/test_layout_signoff.py,
+# the same tools and counts), once. Each stream prints its end (`[make test +MM:SS] ... (N CPU-min)`:
+# the CPU time of the stream's processes so far, from bash's `times`) and its log after the chain;
+# the README reads them.
 FILL_NICE ?= 5
 test: doctor
-	@rc=0; mkdir -p build; ts() { printf '[make test +%02d:%02d] %s\n' $$((SECONDS / 60)) $$((SECONDS % 60)) "$$*"; }; \
+	@rc=0; mkdir -p build; ts() { local f=build/.times.$$BASHPID; times > $$f; printf '[make test +%02d:%02d] %s (%s)\n' $$((SECONDS / 60)) $$((SECONDS % 60)) "$$*" \
+	  "$$(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($$i, a, "m"); n += a[1] * 60 + a[2] } printf "%.1f CPU-min", n / 60 }' $$f)"; }; \
 	ts "on $$(nproc) core(s): layout -> sign-off -> extracted benches; beside: unit tests, schematic benches, planted faults"; \
 	( AXTRODE_BUILD=$(CURDIR)/build/pytest nice -n $(FILL_NICE) $(PY) -m pytest -q -m "not pipeline" --durations=15 > build/pytest.log 2>&1; \
 	  r=$$?; ts "unit tests done"; exit $$r ) & ppid=$$!; \
@@ -106,7 +111,7 @@ test: doctor
 	  r=$$?; ts "schematic benches done"; exit $$r ) & bpid=$$!; \
 	$(MAKE) --no-print-directory layout > build/layout.log 2>&1 || rc=1; ts "layout done"; cat build/layout.log; \
 	( nice -n $(FILL_NICE) $(PY) -m axtrode.faults > build/faults.log 2>&1; r=$$?; ts "planted faults done"; exit $$r ) & fpid=$$!; \
-	for t in signoff pex-benches; do AXTRODE_INFO=0 $(MAKE) --no-print-directory $$t || rc=1; ts "$$t done"; done; \
+	for t in signoff pex-benches; do AXTRODE_INFO=0 $(MAKE) --no-print-directory $$t SIGNOFF_ARGS=--blocks || rc=1; ts "$$t done"; done; \
 	wait $$bpid || rc=1; cat build/benches.log; \
 	$(PY) -m axtrode.check --mode $(MODE) | tee build/check.txt; \
 	wait $$ppid || rc=1; cat build/pytest.log; \

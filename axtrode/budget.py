@@ -41,7 +41,7 @@ def decks(cache: Path) -> list[dict]:
 
 def parse_log(text: str, where: str) -> dict:
     ts = [(int(m) * 60 + int(s), what) for m, s, what in TS.findall(text)]
-    if not ts or not any(w == "end" for _, w in ts):
+    if not ts or not any(w.split(" (")[0] == "end" for _, w in ts):
         raise BudgetError(f"{where}: no `[make test +MM:SS] ... end` lines: not the log of a whole `make test`")
     return {"ts": ts,
             "benches": [(n, v, int(r), int(u), float(s)) for n, v, r, u, s in BENCH.findall(text)],

@@ -55,7 +55,11 @@ TIMEOUT = 2400
 # is built with OpenMP and starts 2 threads per run whatever OMP_NUM_THREADS says; the second
 # spins: 2 cores busy for the wall time of 1 (extracted front-end tone at tt: 50.7 s wall either
 # way, 48 s CPU with one thread, ~100 s with two). The 2-core budget goes to parallel decks instead.
-SPICEINIT = "set ngbehavior=hsa\nset skywaterpdk\noption noinit\nset num_threads=1\n"
+# option klu (issue 35, CI cost): KLU instead of Sparse 1.3 as the linear solver of every deck;
+# the extracted transients took 0.57-0.75x the CPU time (column scan 105 -> 71 s, pixel leakage
+# Monte Carlo 79 -> 46 s, read-out drift 79 -> 46 s), the schematic ones 0.87-0.97x, the same
+# solution to the solver's rounding (README "What the flow costs" has the runs compared)
+SPICEINIT = "set ngbehavior=hsa\nset skywaterpdk\noption noinit\nset num_threads=1\noption klu\n"
 
 
 def run(deck: str, name: str, timeout: int = TIMEOUT) -> tuple[dict, str]:

@@ -365,7 +365,7 @@ parameters:
   - {block: isfet_column, parameter: unselected_drift, unit: mV/s,
      brief: {added: "issue 11: unselected pixels' hold with the scan running, the single pixel's limit (brief row 5)"},
      limit: {max: 1.0},
-     conditions: "hold drift = the largest local slope: common reset, every row at pH 7, hold 31 s after phi1 opens with the address stepping through the rows in Gray order at 0.25 frames/s (a row selected 0.5 s in every 4 s, unselected 7/8 of the time; decoder and switches toggling through the whole hold); gmin 1e-22, abstol 1e-16, drawn junction areas; each pixel output on a 1 ms grid, |slope| of a least-squares line in each of 30 consecutive 1 s windows per row (each of the row's selections at a window centre; samples within 5 ms of the row's own switch edges left out); worst window of the worst row; every row must then follow a 100 mV-worth pH step within 20 %",
+     conditions: "hold drift = the largest local slope: common reset, every row at pH 7, hold 31 s after phi1 opens with the address stepping through the rows in Gray order at 0.25 frames/s (a row selected 0.5 s in every 4 s, unselected 7/8 of the time; decoder and switches toggling through the whole hold); gmin 1e-22, abstol 1e-15, reltol 5e-5 (docs/column.md: the comparison that chose it), drawn junction areas; each pixel output on a 1 ms grid, |slope| of a least-squares line in each of 30 consecutive 1 s windows per row (each of the row's selections at a window centre; samples within 5 ms of the row's own switch edges left out); worst window of the worst row; every row must then follow a 100 mV-worth pH step within 20 %",
      bench: column_hold, views: [schematic, extracted], corners: [ci], revised: no}
   - {block: isfet_column, parameter: unselected_drift_mc, unit: mV/s,
      brief: {added: "issue 30: brief row 5 (1 mV/s) for every unselected row of the column with mismatch, the statistic of isfet_pixel leakage_drift_mc"},

@@ -384,7 +384,15 @@ H_RESP_S = 0.3        # read the response this long after the hold (10 ms before
 # both orders ran both corners and agreed within 0.0001 mV/s (ff 0.1236 / 0.1235, ss 0.1080 / 0.1080),
 # within 0.5 % of the 1e-16 run that converged (ss 0.1086); method=gear without klu also ran (0.1260,
 # 0.1075) but moved further from it
-H_OPTS = px.LEAK_OPTS_ROBUST.replace("method=gear", "method=gear klu").replace("abstol=1e-16", "abstol=1e-15")
+# reltol 5e-5 (issue 35, CI cost): the solver's points sit at the address edges (~190 of every
+# edge's ~210 within 0.1 ms of it, 115 of them inside the 50 ns ramp, the decoder switching), and
+# the local truncation tolerance scales with reltol. At 5e-5 every deck of the bench took ~2/3 of the
+# points (14.2-15.1k -> 9.5-10.3k) and every figure moved by at most 0.0018 mV/s (schematic
+# ff_85C_3v6), 0.2 % of its margin to the 1 mV/s limit; the Monte Carlo rows by 0.0003 mV/s (0.1 %);
+# at 1e-4 the ff Monte Carlo row moved 1.0 % of its margin (docs/column.md has the comparison)
+H_RELTOL = 5e-5
+H_OPTS = (px.LEAK_OPTS_ROBUST.replace("method=gear", "method=gear klu").replace("abstol=1e-16", "abstol=1e-15")
+          .replace("reltol=1e-5", f"reltol={H_RELTOL:g}"))
 # The extracted wiring R (on col and out only: driven nets, no floating node on them) stays a plain
 # conductance. The branch form the pixel's hold benches need on fg (ngspice.branch_resistors) made
 # this deck ~10x slower per solver point, and with KLU its operating point failed; the residual it

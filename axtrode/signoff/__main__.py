@@ -17,6 +17,7 @@ from pathlib import Path
 
 from .. import results
 from ..paths import BUILD, RESULTS, require_tools
+from ..layout.blocks import BLOCKS
 from ..layout.kit import LAYOUT_DIR
 from .flow import PEX_CELLS, block_pex, failing_counts, signoff_cell
 
@@ -29,6 +30,9 @@ def main(argv=None):
     ap.add_argument("--gds", help="GDS file (with --cell, one cell)")
     ap.add_argument("--schematic", help="schematic SPICE netlist (default: <gds>.spice)")
     ap.add_argument("--dir", default=str(LAYOUT_DIR), help="folder of generated cells")
+    ap.add_argument("--blocks", action="store_true",
+                    help="the blocks only, not the kit cells: `make test` signs the kit cells off in its unit "
+                         "tests (tests/test_layout_signoff.py), so its chain does not do it twice")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--resist", choices=("default", "all", "none"), default="default",
                     help="wiring R in the parasitic netlist: default = the cell's PEX_NETS list")
@@ -44,6 +48,8 @@ def main(argv=None):
         jobs.append((a.cell[0], g, Path(a.schematic) if a.schematic else g.with_suffix(".spice")))
     else:
         names = a.cell or sorted(p.stem for p in folder.glob("*.gds"))
+        if a.blocks:
+            names = [n for n in names if n in BLOCKS]
         if not names:
             print(f"no GDS cells in {folder}; run `python -m axtrode.layout` first", file=sys.stderr)
             return 1

@@ -102,7 +102,7 @@ readings. One deck per corner (`axtrode/benchlib/column.py`, `column_hold`):
   phi1 opens; through the whole hold the address steps through the rows in Gray order, 0.5 s a
   row: **0.25 frames/s**, each row selected 0.5 s in every 4 s (unselected 7/8 of the time), the
   decoder and one pair of switches toggling every 0.5 s;
-- the pixel hold bench's leakage options: gmin 1e-22, reltol 1e-5, vntol 1e-9, gear, at abstol
+- the pixel hold bench's leakage options: gmin 1e-22, vntol 1e-9, gear, at reltol 5e-5 (below) and abstol
   1e-15 (at 1e-18 the column deck fails its initial timepoint on both views and both solvers; at
   1e-16, `LEAK_OPTS_ROBUST`, the extracted deck of issue 18's column stalled at an address edge on
   one of two extractions of the same layout whose parasitics Magic wrote in another order: a
@@ -169,6 +169,36 @@ costs ~200 solver points, so the rate sets the cost: at 1 frame/s the schematic 
 with the sparse solver, ~95 ms with the wiring R in branch form), so 1 frame/s there would be
 ~6 min a deck. The switches keep toggling every 0.5 s; the max step (20 ms, the pixel's) is not
 what costs.
+
+**reltol 5e-5 (issue 35, CI cost).** The deck's points sit at the address edges: at reltol 1e-5
+(schematic, ff_85C_3v6) ~190 of each edge's ~210 points fall within 0.1 ms of it and 115 inside the
+50 ns ramp itself (the decoder switching), so the local truncation tolerance, which scales with
+reltol, sets the cost; the max step does not. Comparison run (2026-12-18, code of a8bb5db on the netlists
+and extraction of the CI run of 7d9d9ec, whose `build/results` are the reference; the same decks with
+only reltol changed, run by a study script outside the repo on cores 2-7 of this machine while a
+CI run used cores 0-1): every figure of `column_hold` (both views, the 4 CI corners) and
+`column_hold_mc` (schematic, both drift corners, 32 pixels):
+
+| row | view | corner | reltol 1e-5 | reltol 5e-5 | change | % of margin |
+|---|---|---|---|---|---|---|
+| unselected_drift | schematic | tt_27C_3v3 | 0.00478 | 0.00532 | +0.00054 | 0.05 |
+| unselected_drift | schematic | ss_85C_3v0 | 0.09774 | 0.09837 | +0.00063 | 0.07 |
+| unselected_drift | schematic | ff_-40C_3v6 | 0.00651 | 0.00538 | -0.00113 | 0.11 |
+| unselected_drift | schematic | ff_85C_3v6 | 0.09112 | 0.09292 | +0.00181 | 0.20 |
+| unselected_drift | extracted | tt_27C_3v3 | 0.00633 | 0.00637 | +0.00004 | 0.00 |
+| unselected_drift | extracted | ss_85C_3v0 | 0.10803 | 0.10926 | +0.00122 | 0.14 |
+| unselected_drift | extracted | ff_-40C_3v6 | 0.00445 | 0.00513 | +0.00068 | 0.07 |
+| unselected_drift | extracted | ff_85C_3v6 | 0.12368 | 0.12359 | -0.00010 | 0.01 |
+| unselected_drift_mc | schematic | mc_ff_85C_3v6 | 0.68156 | 0.68150 | -0.00006 | 0.02 |
+| unselected_drift_mc | schematic | mc_tt_85C_3v3 | 0.67516 | 0.67542 | +0.00026 | 0.08 |
+
+Every figure moved by less than 1 % of its margin (the issue's bound), the largest 0.20 %. The
+decks took 9.5-10.3k points instead of 14.1-15.1k (~2/3 of the CPU time). reltol 1e-4 took 8.5k
+points but moved `unselected_drift_mc` at mc_ff_85C_3v6 by +0.0032 mV/s, 1.01 % of its margin
+(mc_tt_85C_3v3 +0.0027, 0.83 %; schematic ff_85C_3v6 +0.0023): past the bound, not taken. chgtol
+1e-13 / 1e-12 at reltol 1e-5 (the floor of the charge tolerance, which the small decoder nodes
+sit on) took 9.7k / 6.4k points and moved the schematic ff_85C_3v6 figure by +0.0027 / +0.0029
+mV/s: no better than reltol, not taken.
 
 Planted faults (`make faults`, tt_27C_3v3; all CAUGHT, 2026-12-16):
 
