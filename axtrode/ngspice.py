@@ -60,10 +60,19 @@ TIMEOUT = 2400
 # Monte Carlo 79 -> 46 s, read-out drift 79 -> 46 s), the schematic ones 0.87-0.97x, the same
 # solution to the solver's rounding (README "What the flow costs" has the runs compared)
 SPICEINIT = "set ngbehavior=hsa\nset skywaterpdk\noption noinit\nset num_threads=1\noption klu\n"
+# What ngspice 45 cannot do under KLU, so a deck that does it puts SPARSE_SOLVER before its .control
+# (run() refuses the deck otherwise): a noise analysis ("not (yet) supported with 'option KLU'"),
+# and an .ic on a node whose diagonal is not in the matrix ("KLU mode cannot create a new element":
+# the .ic is dropped, and the read-out's two-pass temperature decks then ran out of memory)
+SPARSE_SOLVER = ".option sparse\n"
+_NEEDS_SPARSE = re.compile(r"(?im)^\s*(\.?noise|\.ic)\s")
 
 
 def run(deck: str, name: str, timeout: int = TIMEOUT) -> tuple[dict, str]:
     """Run one deck; return ({measurement: value}, stdout). Raises SimError on a tool error."""
+    m = _NEEDS_SPARSE.search(deck)
+    if m and SPARSE_SOLVER.strip() not in deck:
+        raise SimError(f"{name}: {m.group(1)} under KLU (.spiceinit): put ngspice.SPARSE_SOLVER in the deck")
     d = SIM / name
     d.mkdir(parents=True, exist_ok=True)
     (d / ".spiceinit").write_text(SPICEINIT)
@@ -92,6 +101,8 @@ def run(deck: str, name: str, timeout: int = TIMEOUT) -> tuple[dict, str]:
         raise SimError(f"{cir}: ngspice timed out after {timeout} s")
     out = so.read_text(errors="replace") + "\n" + se.read_text(errors="replace")
     (d / f"{name}.out").write_text(out)
+    if "KLU mode cannot create a new element" in out:      # an .ic KLU dropped: never a result
+        raise SimError(f"{cir}: KLU dropped an .ic (the deck needs ngspice.SPARSE_SOLVER)")
     fatal = [l for l in out.splitlines() if re.search(r"(?i)\berror\b.*(unknown|could not|not found|syntax|fatal)|"
                                                        r"doAnalyses: TRAN:  Timestep too small|"
                                                        r"no such (vector|function)|cannot open", l)]

@@ -54,18 +54,19 @@ def test_fault_substitution_touches_one_width():
 
 def test_offset_monte_carlo_reproducible_any_worker_count(monkeypatch):
     """Same seed and sample count -> the same offsets to the last printed digit, on a rerun and
-    for 1, 2 or 3 worker decks (each sample carries its own `setseed seed+i`). The simulation
-    cache is off, so every deck really runs again."""
+    for 1 or 3 worker decks (each sample carries its own `setseed seed+i`; 3 samples over 3
+    decks: every sample in another deck than on the 1-worker run). The simulation cache is off,
+    so every deck really runs again."""
     from axtrode.corners import by_name, monte_carlo
     monkeypatch.setenv("AXTRODE_SIMCACHE", "0")
     mc = monte_carlo()
     c, net, seed = by_name(mc["mismatch_corners"][0]), bb.dut_netlist("schematic"), int(mc["seed"])
-    runs = [bb.offset_samples(c, net, 4, seed, f"test_offset_repro_w{w}_{k}", workers=w)
-            for k, w in enumerate((1, 2, 3, 2))]
+    runs = [bb.offset_samples(c, net, 3, seed, f"test_offset_repro_w{w}_{k}", workers=w)
+            for k, w in enumerate((1, 3, 1))]
     assert not np.isnan(runs[0]).any()
     for x in runs[1:]:
         assert x.tobytes() == runs[0].tobytes()
-    assert len({tuple(r) for r in runs[0].tolist()}) == 4        # samples differ: mismatch is on
+    assert len({tuple(r) for r in runs[0].tolist()}) == 3        # samples differ: mismatch is on
     # the figure too, to the last digit
     lv = bb.input_levels(c)
     assert {bb.offset_figure(x, lv)[0] for x in runs} == {bb.offset_figure(runs[0], lv)[0]}

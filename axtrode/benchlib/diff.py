@@ -453,7 +453,7 @@ def _two_pass(name: str, hdr: str, body: str, pairs, timeout=3000, temps=TEMPS, 
             f"meas tran o{k}_{j} avg v({a}) {w}\nmeas tran r{k}_{j} avg v({b}) {w}\n"
             f"meas tran po{k}_{j} pp v({a}) {w}\nmeas tran pr{k}_{j} pp v({b}) {w}\n"
             for k, (a, b) in enumerate(pairs))
-    d2 = hdr(False) + body + ic + ".control\n" + ctl + ".endc\n.end\n"
+    d2 = hdr(False) + body + ic + ngspice.SPARSE_SOLVER + ".control\n" + ctl + ".endc\n.end\n"   # .ic: not under KLU
     m, _ = ngspice.run(d2, f"{name}_2", timeout=timeout)
     res = {}
     for j, temp in enumerate(temps):

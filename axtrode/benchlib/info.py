@@ -92,7 +92,7 @@ def _inst(tag, vin, which):
 def _small_signal(c, net, name):
     """PSRR (DC, 1 kHz) and output noise, max load, input at VDD/2."""
     vm = c.vdd / 2
-    deck = (_hdr(c, net) + _inst("p", f"dc {vm:g} ac 0", "max_load") + f"""
+    deck = (_hdr(c, net) + _inst("p", f"dc {vm:g} ac 0", "max_load") + ngspice.SPARSE_SOLVER + f"""
 .control
 set wr_singlescale
 set wr_vecnames
@@ -251,7 +251,7 @@ def _pixel_noise_spectrum(c: Corner, net: Path, view: str) -> list:
     name = f"info_pixel_noise_{c.name}{px._tag(net)}"
     try:
         deck = (px.header(c, net, gmin=1e-20) + px.clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n"
-                + px.pixel(1) + px.sense_dc(["1"], c) +
+                + px.pixel(1) + px.sense_dc(["1"], c) + ngspice.SPARSE_SOLVER +
                 ".control\nset wr_singlescale\nset wr_vecnames\nop\nnoise v(out1) vre dec 20 2m 1k\nsetplot previous\n"
                 "let nd = onoise_spectrum\nwrdata noise.dat nd\n.endc\n.end\n")
         ngspice.run(deck, name)

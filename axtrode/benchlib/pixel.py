@@ -423,7 +423,7 @@ def _noise_corner(c: Corner, net: Path, view: str):
     def go():
         sn = sense_netlist(net, SIM_DIR / f"pixel_noise_{c.name}{_tag(net)}")
         deck = (header(c, sn, gmin=1e-20, r_branch=False) + clocks(c, None, dc_high=False) + "vre re 0 dc 1.65 ac 1\n" + pixel(1) +
-                sense_dc(["1"], c) + ".control\nop\nnoise v(out1) vre dec 20 2m 3.5\nsetplot noise2\n"
+                sense_dc(["1"], c) + ngspice.SPARSE_SOLVER + ".control\nop\nnoise v(out1) vre dec 20 2m 3.5\nsetplot noise2\n"
                 "let vno = onoise_total*1e3\nprint vno\n.endc\n.end\n")
         m, _ = ngspice.run(deck, f"pixel_noise_{c.name}{_tag(net)}")
         v = ngspice.get(m, "vno")

@@ -179,8 +179,8 @@ def _build(cell, sz=None):
     draw with instead of spec/sizing.yaml (the generators read them through netlist.sizes(),
     which is swapped for the call: no generator change needed)."""
     from .. import netlist
-    from ..layout.blocks import CACHED_COMPOSITES, _builder, block_canvas
-    if sz is None and cell in CACHED_COMPOSITES + ("classab_buffer",):   # the canvas `make layout` drew (cached by source)
+    from ..layout.blocks import CACHED_BLOCKS, _builder, block_canvas
+    if sz is None and cell in CACHED_BLOCKS:      # the canvas `make layout` drew (cached by source)
         return block_canvas(cell, netlist.text_of(cell))
     fn = _builder(cell)
     kw = {}

@@ -121,6 +121,7 @@ xn dn gn sn 0 sky130_fd_pr__nfet_g5v0d10v5 w={OTA_IN_W} l={OTA_IN_L} ad={p['ad']
 in sn 0 {TAIL_NA / 2}n
 vgn gn 0 {tt.vdd - 1.0}
 vdn dn 0 {tt.vdd - 1.0}
+{ngspice.SPARSE_SOLVER.strip()}
 .control
 save all @m.xp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gds]
 + @m.xp.msky130_fd_pr__pfet_g5v0d10v5[cgg] @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gds]

@@ -16,7 +16,11 @@ BLOCKS = ("isfet_pixel", "isfet_refpixel", "classab_buffer", "isfet_frontend", "
 WIP = ()                              # generated only when asked for by name (not signed off clean yet)
 # composites whose canvas is cached like the buffer's (the column routes ~10 min; its planted
 # layout faults start from the same canvas): the key covers the blocks' generators too
-CACHED_COMPOSITES = ("isfet_column",)
+CACHED_COMPOSITES = ("isfet_column", "isfet_frontend")
+# every block whose canvas `make layout` caches by source (block_canvas): the planted layout faults
+# start from the canvas the layout drew instead of drawing it again (the pixel ~70 s, the
+# front-end ~40 s, the buffer ~2.5 min on a loaded core)
+CACHED_BLOCKS = ("classab_buffer", "isfet_pixel") + CACHED_COMPOSITES
 
 
 def _builder(cell):
@@ -55,14 +59,18 @@ def _source_hash(cell: str, text: str) -> str:
     return h.hexdigest()[:16]
 
 
-def block_canvas(cell, text: str):
+def block_canvas(cell, text: str, store: bool = True):
     """The block's Canvas from its generator, cached in build/layout/.cache by source hash:
-    the buffer takes ~15 min to route and isfet_frontend places the same canvas again."""
+    the buffer takes ~15 min to route and isfet_frontend places the same canvas again.
+    store=False: a canvas drawn on a miss is not kept (a planted fault's off-size sub-cell must
+    not displace the real block's entry)."""
     import pickle
     cache = LAYOUT_DIR / ".cache" / f"{cell}_{_source_hash(cell, text)}.pkl"
     if cache.is_file():
         return pickle.loads(cache.read_bytes())
     cv = _builder(cell)(cell, text=text) if cell == "classab_buffer" else _builder(cell)(cell)
+    if not store:
+        return cv
     cache.parent.mkdir(parents=True, exist_ok=True)
     for old in cache.parent.glob(f"{cell}_*.pkl"):
         old.unlink()
@@ -80,7 +88,7 @@ def generate(only=None, folder: Path = LAYOUT_DIR):
             continue
         # one rendering for layout and LVS schematic (the sizes may change meanwhile)
         rendered = netlist.text_of(cell)         # written nowhere: a composite's file is its benches'
-        cv = (block_canvas(cell, rendered) if cell in ("classab_buffer",) + CACHED_COMPOSITES
+        cv = (block_canvas(cell, rendered) if cell in CACHED_BLOCKS
               else _builder(cell)(cell))
         if hasattr(cv, "meta"):    # isfet_diff places isfet_frontend's canvas of this same run
             BUILT[cell] = (cv, dict(cv.meta))

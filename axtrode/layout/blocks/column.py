@@ -440,12 +440,11 @@ def pixel_tile(pix, k, xs, shields=(), log=print):
 def build(name=CELL, texts=None, partial=False, rows=None, log=print):
     import time
     from . import block_canvas
-    from .pixel import build as build_pixel
     t0 = time.time()
     sz = netlist.sizes()
     texts = texts or {c: netlist.render(c).read_text() for c in (colmod.PIXEL, colmod.BUFFER)}
     col_text = colmod.top_text(texts)
-    pix = build_pixel(colmod.PIXEL)
+    pix = block_canvas(colmod.PIXEL, texts[colmod.PIXEL], store=False)   # the pixel `make layout` drew
     buf = block_canvas(colmod.BUFFER, texts[colmod.BUFFER])
     log(f"blocks {time.time() - t0:.0f}s")
     cv = Canvas(name)

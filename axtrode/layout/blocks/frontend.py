@@ -44,9 +44,10 @@ def build(name=CELL, texts=None):
     """texts: {cell: rendered netlist text} of the two blocks (rendered here if None).
     Returns the Canvas; cv.meta['lvs'] holds the LVS schematic text."""
     from . import block_canvas
-    from .pixel import build as build_pixel
     texts = texts or {c: netlist.render(c).read_text() for c in (fe.PIXEL, fe.BUFFER)}
-    pix = build_pixel(fe.PIXEL)
+    # the pixel `make layout` drew just before (cached by source); drawn here on a miss (an off-size
+    # pixel of a planted fault), not kept
+    pix = block_canvas(fe.PIXEL, texts[fe.PIXEL], store=False)
     buf = block_canvas(fe.BUFFER, texts[fe.BUFFER])
     cv = Canvas(name)
     bb = buf.bbox()
