@@ -256,8 +256,11 @@ def _db(x):
 
 
 def _ac_deck_head(c: Corner, net: Path, mismatch=False) -> str:
+    # the sparse solver for the corner decks: on the mismatch-free schematic pair the rejection rows
+    # are the solver's rounding (160-206 dB), which KLU rounds otherwise (up to 13 dB apart); the
+    # Monte Carlo decks keep KLU (their figures agreed)
     deck = (header(c, net, mismatch=mismatch, sense=True) + px.clocks(c, None, dc_high=False) +
-            "vre re 0 dc 1.65 ac 0\n" + dut(sense_tie=True))
+            "vre re 0 dc 1.65 ac 0\n" + dut(sense_tie=True) + ("" if mismatch else ngspice.SPARSE_SOLVER))
     return deck.replace(f"vdd vdd 0 {c.vdd:g}\n", f"vdd vdd 0 dc {c.vdd:g} ac 0\n", 1)
 
 

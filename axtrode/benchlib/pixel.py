@@ -592,10 +592,11 @@ def staircase_figures(t, v, lv) -> tuple[float, float, float, dict]:
     return float(err), lin, abs(worst), det
 
 
-def _staircase_deck(c: Corner, net: Path, n: int = 1, seed: int | None = None) -> tuple[str, list, float]:
+def _staircase_deck(c: Corner, net: Path, n: int = 1, seed: int | None = None, solver: str = "") -> tuple[str, list, float]:
     """The staircase deck: reset at pH 7, then 7 -> 5 -> 6 -> 7 -> 8 -> 9, PH_LEVEL_S a level,
     with the hold bench's leakage settings (gmin 1e-22); n pixels, mismatched when seed is given
-    (`*_mm`, `.option seed`: each instance draws its own threshold shifts)."""
+    (`*_mm`, `.option seed`: each instance draws its own threshold shifts). solver: an option line
+    before .control (ngspice.SPARSE_SOLVER for the single pixel, _ph_corner)."""
     s = electrolyte()["ph_sensitivity_mV_per_pH"] * 1e-3
     lv, pwl = staircase(s)
     te = lv[-1][1]
@@ -604,7 +605,7 @@ def _staircase_deck(c: Corner, net: Path, n: int = 1, seed: int | None = None) -
     deck = (header(c, net, mismatch=mm) + LEAK_OPTS_ROBUST + (f".option seed={seed}\n" if mm else "") +
             clocks(c, [(0, PH_RESET)]) + "vre re 0 dc 1.65\n" +
             "".join(pixel(k, vchem=f"pwl({pwl})") for k in range(1, n + 1)) +
-            f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\nwrdata ph.txt {outs}\n.endc\n.end\n")
+            solver + f".control\nset wr_singlescale\ntran 100u {te:g} 0 20m\nwrdata ph.txt {outs}\n.endc\n.end\n")
     return deck, lv, te
 
 
@@ -619,7 +620,10 @@ def _run_staircase(deck, name, te):
 def _ph_corner(c: Corner, net: Path, view: str):
     """One pixel without mismatch through the staircase (staircase_figures)."""
     def go():
-        deck, lv, te = _staircase_deck(c, net)
+        # the sparse solver: under KLU the hot corners' figures moved by up to 3.5 % of their margin
+        # (extracted ss_85C_3v0 ph_sensitivity_error -0.338 -> -0.245 %, a figure that also moved
+        # with the order Magic wrote the same parasitics in); the Monte Carlo decks agreed, and keep KLU
+        deck, lv, te = _staircase_deck(c, net, solver=ngspice.SPARSE_SOLVER)
         data = _run_staircase(deck, f"pixel_ph_{c.name}{_tag(net)}", te)
         err, lin, ret, det = staircase_figures(data[:, 0], data[:, 1], lv)
         return [results.record(BLOCK, "ph_sensitivity_error", view, c.name, err, "%", **det),

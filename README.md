@@ -150,6 +150,27 @@ lengths, windows). What was changed, and what each was measured to do:
   equal with KLayout's LayoutDiff): the buffer's layout 3 min 23 s -> 2 min 23 s on one idle core.
 - **Benches in parallel on more cores**: `python -m axtrode.bench --jobs N` (default half the cores)
   runs N benches at a time, each in its own process; on 2 cores one at a time, as before.
+- **KLU for every deck** (`option klu` in every deck's `.spiceinit`, `axtrode/ngspice.py`): the
+  same decks re-run both ways (one core each, 2026-12-18): the extracted transients took 0.57-0.75x
+  the CPU time (column scan 105 -> 71 s, pixel staircase Monte Carlo 92 -> 52 s, pixel leakage Monte
+  Carlo 79 -> 46 s, read-out drift 79 -> 46 s, buffer loop gain 32 -> 23 s), the schematic ones
+  0.87-0.97x; printed values agreed within 1.2e-4 relative and waveforms within 1.3e-4 V (12 decks, `col_powerup` on other time points). ngspice 45 cannot run
+  a noise analysis under KLU, and drops an `.ic` on a node without its own matrix diagonal (the
+  read-out's temperature decks then ran out of memory): those decks carry `ngspice.SPARSE_SOLVER`,
+  `ngspice.run` refuses a noise or `.ic` deck without it and fails a run whose output says KLU
+  dropped an `.ic` (`tests/test_ngspice_solver.py`).
+- **The column's hold decks at reltol 5e-5** instead of 1e-5: ~2/3 of the solver points, every
+  `column_hold` and `column_hold_mc` figure within 0.2 % of its margin (the comparison on both
+  views, and why 1e-4 was not taken: `docs/column.md`).
+- **Sign-off once a cell**: `make test`'s chain signs off the six blocks (`signoff --blocks`); the
+  ten kit cells are signed off by the unit tests (`tests/test_layout_signoff.py`, the same tools
+  and counts), where they used to be signed off twice (~2.2 CPU-min).
+- **The pixel drawn once**: the pixel's canvas is cached by source like the buffer's and the column's,
+  and the front-end and the column place the cached one instead of drawing it again (~70 s each);
+  the planted layout faults start from the cached pixel and front-end. The six GDS compare equal
+  (KLayout LayoutDiff) with those of the run before; the layout took 4 min 27 s on one shared core.
+- **Each stream's end line carries its CPU time** (`[make test +MM:SS] ... (N CPU-min)`, from
+  bash's `times`), so the budget below counts CPU, not only wall time.
 
 Earlier measures, still in force: `set num_threads=1` in every deck's `.spiceinit` (ngspice 45's
 second OpenMP thread only spins); the extracted front-end benches with `fg` alone in branch form
