@@ -41,3 +41,19 @@ runs:
       caught, unmet list 21 lines before the CI-time line; against d5d1521, 547 figures agree (479
       to the last digit) and 2 differ, both the extracted pixel staircase at ss_85C_3v0, whose
       extracted netlist Magic wrote in another order in this run (the same lines, sorted)
+  - commit: ad157ba
+    date: 2026-12-18
+    command: "taskset -c 0,1 bash .ci/run"
+    cores: 2
+    fresh_clone: true
+    wall_min: 60.4
+    condition: >-
+      alone on the machine (nothing else ran but edits of text files); 119.6 CPU-min by the streams'
+      own count (bash times): the chain 59.4 (layout 5.7, sign-off 6.2, extracted benches 47.5), unit
+      tests 9.8, schematic benches 34.2, planted faults 16.1; ngspice 90.1 of them (docs/ci_budget.md)
+    result: >-
+      make test: FAILED on one unit test (tests/test_floating_net_r.py: its .ic deck lacked
+      ngspice.SPARSE_SOLVER, which ngspice.run now asks of an .ic deck; mended in the next commit);
+      549 figures, all 549 agree with d5d1521's and 547 with 7d9d9ec's (python -m axtrode.compare: the
+      2 are the extracted pixel staircase at ss_85C_3v0, which moves with the order Magic writes the
+      pixel's parasitics in, as between those two runs); 38 of 38 faults caught

@@ -44,7 +44,7 @@ vss vss 0 0
 vo out 0 pwl(0 2.29 8 2.39)
 x1 vdd vss vss vss vss vss fg out isfet_pixel
 .ic v(fg)=2.29 v(x1.fg.n0)=2.29 v(x1.fg.t1)=2.29 v(x1.fg.t2)=2.29 v(x1.fg.t3)=2.29
-.control
+{sparse}.control
 tran 1m 8 0 5m uic
 meas tran v1 find v(fg) at=1
 meas tran v8 find v(fg) at=8
@@ -56,7 +56,9 @@ print slope
 
 
 def _slope(net: Path, name: str, opts=".option gmin=1e-20") -> float:
-    m, _ = ngspice.run(DECK.format(net=net, opts=opts), name)
+    # the .ic needs the sparse solver (ngspice.SPARSE_SOLVER); the benches' hold decks, which set no
+    # .ic, run under KLU and gave the same figures (README "What the flow costs")
+    m, _ = ngspice.run(DECK.format(net=net, opts=opts, sparse=ngspice.SPARSE_SOLVER), name)
     s = ngspice.get(m, "slope")
     assert s is not None, name
     return s
