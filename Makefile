@@ -98,7 +98,8 @@ characterize: doctor
 # once the layout is there the planted faults (their own copies under build/faults/). The chain's
 # sign-off takes the blocks only: the unit tests sign off the kit cells (tests/test_layout_signoff.py,
 # the same tools and counts), once. Each stream prints its end (`[make test +MM:SS] ... (N CPU-min)`:
-# the CPU time of the stream's processes so far, from bash's `times`) and its log after the chain;
+# the CPU time bash's `times` counts for the printing shell: a side stream's own; on the chain's lines
+# cumulative, with each side stream that has ended by then) and its log after the chain;
 # the README reads them.
 FILL_NICE ?= 5
 test: doctor

@@ -57,3 +57,18 @@ runs:
       549 figures, all 549 agree with d5d1521's and 547 with 7d9d9ec's (python -m axtrode.compare: the
       2 are the extracted pixel staircase at ss_85C_3v0, which moves with the order Magic writes the
       pixel's parasitics in, as between those two runs); 38 of 38 faults caught
+  - commit: ac4c319
+    date: 2026-12-18
+    command: "taskset -c 0,1 bash .ci/run"
+    cores: 2
+    fresh_clone: true
+    wall_min: 59.7
+    condition: >-
+      alone on the machine (nothing else ran but edits of text files); 118.6 CPU-min by the streams'
+      own count (bash times): the chain with the unit tests 67.7 (layout 4.2, sign-off 5.2, unit
+      tests 8.6, extracted benches 49.7), schematic benches 33.6, planted faults 17.2
+      (docs/ci_budget.md)
+    result: >-
+      make test: PASSED; 549 figures (543 pass, 6 fail, every fail recorded), all 549 agree with
+      ad157ba's (446 to the last digit) and with d5d1521's (python -m axtrode.compare, 1 % of each
+      figure's margin); 38 of 38 faults caught; unmet list 22 lines (16 open, 6 out of reach)

@@ -184,41 +184,46 @@ faults' LVS schematic of the column wrote the column's top cell alone over
 `build/netlist/isfet_column.spice` (now `netlist.text_of`, which writes nowhere); with the schematic
 benches beside the faults, the column hold read half a circuit ("no .subckt isfet_pixel").
 
-**Not reached: 40 min.** The last run alone on the machine (ad157ba, below) took 60.4 min and
-119.6 CPU-min on 2 cores, and its streams kept both cores busy to the end (60.4 min wall for 59.8
-min of CPU a core): on 2 cores the wall time is the CPU time over two, so 40 min needs ~80 CPU-min,
-a third less. Where the 119.6 go (`docs/ci_budget.md`): ngspice 90.1 CPU-min, of which the column's
-31 s holds 25.6 (extracted 4 x ~175 s, schematic 4 x ~68 s, the hold Monte Carlo 8 x ~70 s: 62
-address edges a deck, ~160 solver points an edge), the buffer's offset Monte Carlo 13.6 (300
-samples a view, every sample re-sourcing seven buffers), the column scan 6.3; the layout 5.7, the
-blocks' sign-off 6.2, the unit tests 9.8, the planted faults 16.1 (their own DRC, LVS and
-simulations, and three blocks drawn again at other sizes: the buffer's re-route alone ~11 min wall
-at nice 5). Each of those is what a figure's condition fixes (samples, corners, hold length, scan
-rate), so what is left is how each deck is built, deck by deck.
+**Not reached: 40 min.** The two runs alone on the machine (ad157ba and ac4c319, below) took 60.4
+and 59.7 min and 119.6 and 118.6 CPU-min on 2 cores, and their streams kept both cores busy to the
+end (59.7 min wall for 59.3 min of CPU a core): on 2 cores the wall time is the CPU time over two,
+so 40 min needs ~80 CPU-min, a third less. Where ac4c319's 118.6 go (`docs/ci_budget.md`): the
+flow's and faults' ngspice decks 89.7 CPU-min, of which the column's 31 s holds 27.4 (extracted 4 x
+~175 s, schematic 4 x ~68 s, the hold Monte Carlo 8 x ~70 s: 62 address edges a deck, ~160 solver
+points an edge), the buffer's offset Monte Carlo 15.7 (300 samples a view, every sample
+re-sourcing seven buffers), the column scan 7.5; the layout 4.2, the blocks' sign-off 5.2, the unit
+tests 8.6, the planted faults 17.2 (their own DRC, LVS and simulations, and three blocks drawn again
+at other sizes: the buffer's re-route alone ~11 min wall at nice 5). Each of those is what a
+figure's condition fixes (samples, corners, hold length, scan rate), so what is left is how each
+deck is built, deck by deck.
 
 ### Runs
 
 Every run: `bash .ci/run` on a fresh clone, `CI=true`, an empty HOME; on this 8-core machine, whose
 cores share one 8 MB L3 and one memory bus, so a run beside others is slower than alone; what ran
 beside is written with it (and in `spec/ci_runs.yaml`, whose last run is the CI-time figure on the
-unmet list). The issue's own measurement of d5d1521 alone: 72.0 min; ad157ba alone: 60.4 min.
+unmet list). The issue's own measurement of d5d1521 alone: 72.0 min; ad157ba alone 60.4 min;
+ac4c319 (the same code, its record and a test mended) alone 59.7 min.
 
 | run | cores | beside it | wall | CPU | result |
 |---|---|---|---|---|---|
 | d5d1521 (before issue 35), 2026-12-18 | 2 (`taskset -c 0,1`) | unit tests, ngspice re-runs, a layout profile and two CI runs on other cores, in parts | 109.0 min | - | PASSED, 549 figures, 38 of 38 faults |
 | beacb01, 2026-12-18 | 2 (4,5) | two other CI runs on 0,1 and 2,3 | 80.0 min | 157.6 CPU-min | FAILED: the column-netlist race (mended in 7d9d9ec); the other 545 figures agree with d5d1521 |
-| **ad157ba**, 2026-12-18 | 2 (0,1) | **nothing** (edits of text files) | **60.4 min** | 119.6 CPU-min (ngspice 90.1; chain 59.4, unit tests 9.8, schematic benches 34.2, faults 16.1) | FAILED on one unit test (`tests/test_floating_net_r.py`: its `.ic` deck lacked the sparse solver, mended next); 549 figures, all agree with d5d1521's, 547 with 7d9d9ec's (the 2: the extracted pixel staircase at ss_85C_3v0, which moves with the order Magic writes the pixel's parasitics in); 38 of 38 faults |
+| **ac4c319**, 2026-12-18 | 2 (0,1) | **nothing** (edits of text files) | **59.7 min** | 118.6 CPU-min (ngspice 92.7 with the unit tests'; chain 59.1, unit tests 8.6, schematic benches 33.6, faults 17.2) | **PASSED**; 549 figures (543 pass, 6 fail, every fail recorded), all 549 agree with ad157ba's (446 to the last digit) and with d5d1521's; 38 of 38 faults |
+| ad157ba, 2026-12-18 | 2 (0,1) | nothing (edits of text files) | 60.4 min | 119.6 CPU-min (ngspice 90.1; chain 59.4, unit tests 9.8, schematic benches 34.2, faults 16.1) | FAILED on one unit test (`tests/test_floating_net_r.py`: its `.ic` deck lacked the sparse solver, mended next); 549 figures, all agree with d5d1521's, 547 with 7d9d9ec's (the 2: the extracted pixel staircase at ss_85C_3v0, which moves with the order Magic writes the pixel's parasitics in); 38 of 38 faults |
 | 7d9d9ec, 2026-12-18 | 2 (0,1) | an aborted run's leftovers on 2,3 (first 31 min), a 4-core CI run on 4-7 (from +48 min) | **87.8 min** | 173.3 CPU-min (133.7 ngspice) | PASSED, 549 figures (6 fail, all recorded), 38 of 38 faults; vs d5d1521: 547 agree (479 to the last digit), 2 differ (the extracted pixel staircase at ss_85C_3v0: Magic wrote that run's pixel extraction in another order, same lines) |
 
-Streams of the ad157ba run (`docs/ci_budget.md`, written by `python -m axtrode.budget build/ci.log`
-from that run; the CPU time of each stream in brackets, bash's `times`): layout done 7:17 (5.7
-CPU-min), sign-off 14:06 (6.2), unit tests 30:19 (9.8, at nice 5), extracted benches 58:59 (47.5),
-planted faults 60:11 (16.1), schematic benches 60:23 (34.2), end 60:24. Longest benches (wall,
-their decks in parallel, beside the other streams): column_hold_mc schematic 1029 s, buffer_offset
-schematic 774 s, column_hold extracted 655 s, buffer_offset extracted 513 s, column_scan schematic
-422 s, column_hold schematic 375 s. Every deck's wall and CPU time is in `docs/ci_budget.md`; the
-7d9d9ec run's streams: layout 8:35, sign-off 18:46, unit tests 39:31, extracted benches 82:25,
-faults 82:52, schematic benches 87:14.
+Streams of the ac4c319 run (`docs/ci_budget.md`, written by `python -m axtrode.budget build/ci.log`
+from that run). Each `[make test +MM:SS]` line ends with the CPU time bash's `times` counts for the
+shell that prints it: a side stream's line is that stream's own; the chain's lines are cumulative
+and take in a side stream once it has ended (the unit tests' 8.6 from 25:37 on). Layout done 5:20
+(4.2 CPU-min), sign-off 10:31 (5.2), unit tests 25:37 (8.6, at nice 5), extracted benches 57:13
+(49.7), planted faults 58:40 (17.2), schematic benches 59:38 (33.6), end 59:39 (118.6 in all).
+Longest benches (wall, their decks in parallel, beside the other streams) and deck CPU times are in
+`docs/ci_budget.md`. The ad157ba run: layout 7:17, sign-off 14:06, unit tests 30:19, extracted
+benches 58:59, faults 60:11, schematic benches 60:23 (119.6 CPU-min); the 7d9d9ec run (not alone):
+layout 8:35, sign-off 18:46, unit tests 39:31, extracted benches 82:25, faults 82:52, schematic
+benches 87:14.
 
 ### Scaling
 
