@@ -47,9 +47,6 @@ unmet:
      best: {value: 14.43, unit: dB, view: schematic, corner: mc_tt_27C_3v3},
      why: "the two buffers' 10 kHz transfer mismatch near their output pole (hand analysis ~17 dB); no design change for it yet. 17.06 dB before issue 17's pixel change, 14.43 dB since (make test, 2026-12-17): not investigated; the guard buffer ties the pixel's mid to vdd through its pfet loads"}
 
-  # ---- CI's own time: the last recorded fresh-clone 2-core run (spec/ci_runs.yaml) is over 60 min
-  - {demand: ci_time, status: open, issue: 35}
-
   # ---- CI's planted layout faults not yet built (issue 19)
   - {demand: ci_fault_classab_buffer_short, status: open, issue: 19}
   - {demand: ci_fault_classab_buffer_open, status: open, issue: 19}

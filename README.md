@@ -121,7 +121,10 @@ fault and shows its check catches it; writes `build/faults.json`), `make datashe
 
 ### How CI is built to fit (issue 35)
 
-CI's demand is "ends within 60 minutes" (`spec/brief.yaml` `ci_time`); issue 35 asks for 40 min on 2
+CI's demand is "ends within 60 minutes" (`spec/brief.yaml` `ci_time`): **met** by the last recorded
+run, ac4c319 alone on 2 cores, 59.7 min (a margin of 0.3 min, on this machine; CI's own machine may
+differ), so its record left `spec/unmet.yaml` and the unmet list prints it as met with its run.
+Issue 35 asks for 40 min on 2
 cores with every figure's condition kept (benches, views, corners, Monte Carlo samples, seeds, hold
 lengths, windows). What was changed, and what each was measured to do:
 
