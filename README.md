@@ -230,6 +230,15 @@ benches 87:14.
 
 ### Scaling
 
+Measured alone: ac4c319 on 4 cores (`taskset -c 0-3 bash .ci/run`, CI=true, fresh clone,
+2026-12-18; beside it only edits of text files and ~30 s of unit tests): **32.8 min** (117.6
+CPU-min), `make test: PASSED`, 38 of 38 faults; 547 of 549 figures agree with the 2-core run (the 2:
+the extracted pixel staircase at ss_85C_3v0, its extraction written in another order). 32.8 / 59.7
+= **55 %** of the 2-core time, within the 60 % asked. Where it stops scaling: the extracted benches
+were done at 27:44 and the planted faults ran on alone to 32:48 (one fault after another); the
+layout is one process (4:55), the unit tests one pytest process (19:01).
+
+Earlier, loaded:
 Measured: the same tree (7d9d9ec) on 4 cores (`taskset -c 4-7`, CI=true, fresh clone, beside the
 2-core run above on 0,1 for its first 40 min): **45.9 min** (166 CPU-min, 368 % CPU), `make test:
 PASSED`, 38 of 38 faults; 548 of 549 figures agree with d5d1521 (1 differs: the extracted pixel
