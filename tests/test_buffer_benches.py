@@ -180,3 +180,42 @@ def test_loop_level_without_waveform_is_unmeasured(monkeypatch, tmp_path):
     recs, curves = bb._loopgain_one(c, tmp_path / "lg.spice", ["vdd", "vss", "ibias", "in", "out", "fb"], "missing")
     assert curves is None and len(recs) == len(bb.LOOP_PARAMS)
     assert all(r["value"] is None and "lg2.dat" in r["error"] for r in recs)
+
+
+def _fake_steps(monkeypatch, values):
+    """figure_check on stand-in step records: corner k's peak_source_current is values[k] (uA,
+    row min 10); the corners run are logged."""
+    from axtrode.corners import Corner
+    cs = [Corner("tt", float(k), 3.3) for k in range(len(values))]
+    ran = []
+    monkeypatch.setattr(bb, "corner_list", lambda mode, bench=None: cs)
+    monkeypatch.setattr(bb, "WORKERS", 2)
+
+    def step(c, net, tag):
+        ran.append(c.name)
+        k = cs.index(c)
+        return [{"block": "classab_buffer", "parameter": "peak_source_current", "corner": c.name,
+                 "value": values[k], "unit": "uA"}]
+    monkeypatch.setattr(bb, "_step_one", step)
+    return cs, ran
+
+
+@pytest.mark.parametrize("where", [0, 2, 4])
+def test_fault_figure_check_stops_after_the_first_failing_batch(monkeypatch, where):
+    """One corner of five just under the row's 10 uA: caught with or without stop; with stop the
+    corners end with the batch (of bb.WORKERS = 2) holding it."""
+    vals = [10.0] * 5
+    vals[where] = 9.99
+    cs, ran = _fake_steps(monkeypatch, vals)
+    ok, recs, fails = buffer_faults.figure_check(None, "t", loop=False, step=True, stop=True)
+    assert not ok and fails == [f"peak_source_current@{cs[where].name}=9.99"]
+    assert sorted(ran) == sorted(c.name for c in cs[:where // 2 * 2 + 2])
+    ran.clear()
+    ok, recs, fails = buffer_faults.figure_check(None, "t", loop=False, step=True)
+    assert not ok and len(ran) == 5 and len(recs) == 5
+
+
+def test_fault_figure_check_at_the_limit_runs_every_corner_and_passes(monkeypatch):
+    cs, ran = _fake_steps(monkeypatch, [10.0] * 5)
+    ok, recs, fails = buffer_faults.figure_check(None, "t", loop=False, step=True, stop=True)
+    assert ok and not fails and sorted(ran) == sorted(c.name for c in cs)

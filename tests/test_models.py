@@ -66,7 +66,9 @@ def test_derived_library_keeps_every_section_and_no_legacy_file():
     sections = re.findall(r"(?m)^\.lib\s+(\S+)\s*$", kit)
     assert sections and re.findall(r"(?m)^\.lib\s+(\S+)\s*$", text) == sections
     incs = re.findall(r'(?m)^\.include\s+"([^"]+)"', text)
-    assert incs and all("/continuous/" in p for p in incs)
+    fets = str(paths.model_lib().with_name("models_fet_axtrode.spice"))
+    assert incs and all("/continuous/" in p or p == fets for p in incs)
+    assert fets in incs and not any(p.endswith("/continuous/models_fet.spice") for p in incs)
     assert not re.search(r"(?m)^\.include\s+(corners|rescap|parameters)/", text)
 
 
@@ -77,6 +79,42 @@ def test_a_device_outside_the_continuous_files_fails_loudly():
             "Xr d d 0 0 sky130_fd_pr__rf_nfet_g5v0d10v5_bM04W5p00L0p50\n.op\n.end\n")
     with pytest.raises(ngspice.SimError):
         ngspice.run.uncached(deck, "models_legacy_device")
+
+
+def test_a_fet_axtrode_does_not_draw_fails_loudly():
+    """The kit's 1.8 V nfet is left out of the derived fet models (paths.FETS): unknown, an error."""
+    deck = (f'* other fet\n.lib "{paths.model_lib()}" tt\nVd d 0 1\n'
+            "Xn d d 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.op\n.end\n")
+    with pytest.raises(ngspice.SimError):
+        ngspice.run.uncached(deck, "models_other_fet")
+
+
+def test_fet_models_keep_the_named_subcircuits_and_the_lines_outside(tmp_path):
+    src = tmp_path / "models_fet.spice"
+    src.write_text("* head\n.subckt a d g s b\nm1 d g s b a_model\n.ends a\n"
+                   ".subckt B d g s b\nm1 d g s b b_model\n.ends B\n* tail\n")
+    got = paths.fet_models_text(src, ("b",)).splitlines()[1:]
+    assert got == ["* head", ".subckt B d g s b", "m1 d g s b b_model", ".ends B", "* tail"]
+
+
+@pytest.mark.parametrize("text,match", [
+    (".subckt a d\n.ends a\n", r"models_fet.spice: no .subckt b"),
+    (".subckt b d\nm1 d d d d x\n", r"models_fet.spice: .subckt b has no .ends"),
+    (".subckt b d\n.subckt c d\n.ends\n", r"models_fet.spice: line 2: .subckt c inside .subckt b"),
+])
+def test_fet_models_bad_input_names_the_file(tmp_path, text, match):
+    src = tmp_path / "models_fet.spice"
+    src.write_text(text)
+    with pytest.raises(paths.MissingTool, match=match):
+        paths.fet_models_text(src, ("b",))
+
+
+def test_sections_point_models_fet_at_the_derived_file(tmp_path):
+    kit = tmp_path / "sky130.lib.spice"
+    kit.write_text(".lib tt\n.include continuous/models_fet.spice\n.include continuous/models_bjt.spice\n.endl tt\n")
+    got = paths.continuous_lib_text(kit, tmp_path / "fets.spice").splitlines()[1:]
+    assert got == [".lib tt", f'.include "{tmp_path}/fets.spice"',
+                   f'.include "{tmp_path}/continuous/models_bjt.spice"', ".endl tt"]
 
 
 def test_unparsed_include_names_file_and_line(tmp_path):

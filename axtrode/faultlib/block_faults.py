@@ -254,15 +254,21 @@ def _lvs_run(gds, sch, d, cell):
     return tools.netgen_lvs(ex["lvs"], sch, cell, d / "extract")
 
 
-def _lvs(gds, sch, d, cell):
-    r = _lvs_run(gds, sch, d, cell)
+def _lvs_verdict(r):
     return r["count"] > 0, {"lvs": r["count"], "errors": r["errors"][:5]}
 
 
-def _lvsprop(gds, sch, d, cell):
-    r = _lvs_run(gds, sch, d, cell)
+def _lvsprop_verdict(r):
     prop = r["property_errors"] > 0 or any("Property" in e or "properties" in e for e in r["errors"])
     return r["count"] > 0 and prop, {"lvs": r["count"], "property_errors": r["property_errors"]}
+
+
+def _lvs(gds, sch, d, cell):
+    return _lvs_verdict(_lvs_run(gds, sch, d, cell))
+
+
+def _lvsprop(gds, sch, d, cell):
+    return _lvsprop_verdict(_lvs_run(gds, sch, d, cell))
 
 
 CHECKS = {"ring": _ring, "drc": _drc, "lvs": _lvs, "lvsprop": _lvsprop}
@@ -270,8 +276,17 @@ LOG = {}          # (cell, fault) -> what was planted and what the check counted
 
 
 @functools.lru_cache(maxsize=None)
+def _clean_lvs(cell):
+    """One extraction and LVS of the clean block, read by both LVS verdicts (lvs, lvsprop)."""
+    return _lvs_run(*_write(_clean(cell), cell, "clean_lvs"), cell)
+
+
+@functools.lru_cache(maxsize=None)
 def _clean_passes(cell, check) -> bool:
-    caught, det = CHECKS[check](*_write(_clean(cell), cell, f"clean_{check}"), cell)
+    if check in ("lvs", "lvsprop"):
+        caught, det = (_lvs_verdict if check == "lvs" else _lvsprop_verdict)(_clean_lvs(cell))
+    else:
+        caught, det = CHECKS[check](*_write(_clean(cell), cell, f"clean_{check}"), cell)
     LOG[(cell, f"clean_{check}")] = det
     return not caught
 

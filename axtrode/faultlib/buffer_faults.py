@@ -6,8 +6,10 @@ output_{pfet,nfet}_w_div{4,10}: the output pfet (XMOP) or nfet (XMON) at a quart
 The check is the user-facing figures of the buffer at the CI corners (plus the rows' own sf/fs
 corners): loop gain (phase margin and gain margin at min and max load, UGF, at every input level) and the step bench (settling, overshoot at
 min and max load, source/sink current), held against the spec rows exactly
-as `make check` holds them. Caught = every figure passed on the real netlist and at least one
-failed (or was not measured) on the faulted one.
+as `make check` holds them. Caught = every figure passed on the real netlist (every corner) and at
+least one failed (or was not measured) on the faulted one; the faulted netlist runs its corners
+in batches of the bench's workers and stops after the first batch with a failure (issue 35: the
+corners after it cost ~4 CPU-min of CI and cannot change the verdict).
 """
 from __future__ import annotations
 
@@ -35,12 +37,13 @@ def plant_w_div10(text: str, device: str = "XMOP") -> str:
     return plant_w_div(text, device, 10)
 
 
-def figure_check(net, tag, loop=True, step=True, lg=None) -> tuple[bool, list, list]:
+def figure_check(net, tag, loop=True, step=True, lg=None, stop=False) -> tuple[bool, list, list]:
     """Loop gain (unless loop=False) and steps (unless step=False) on `net` at the rows' corners;
     (all held, records, failing descriptions). `lg`: (the open-loop copy to probe, its pins)
-    (default: a copy written under build/faults/)."""
+    (default: a copy written under build/faults/). stop: the corners in batches of bb.WORKERS, in
+    the spec's order, ending after the first batch with a failing figure (a planted fault: one
+    failure decides it caught, the corners after it would spend CI time on a settled verdict)."""
     rows = {r.key: r for r in spec.load()}
-    recs = []
     if loop:
         if lg is None:
             lg_text, pins = bb.open_loop_subckt(net)
@@ -49,12 +52,24 @@ def figure_check(net, tag, loop=True, step=True, lg=None) -> tuple[bool, list, l
             lg.write_text(lg_text)
         else:
             lg, pins = lg
-        for r, _ in bb.parallel(lambda c: bb._loopgain_one(c, lg, pins, tag), bb.corner_list("ci", "buffer_loopgain")):
-            recs += r
-    if step:
-        recs += sum(bb.parallel(lambda c: bb._step_one(c, net, tag), bb.corner_list("ci", "buffer_step")), [])
-    fails = [f"{r['parameter']}@{r['corner']}={r['value'] if r['value'] is None else round(r['value'], 3)}"
-             for r in recs if r.get("error") or not rows[(r["block"], r["parameter"])].holds(r["value"])]
+    jobs = ([("loop", c) for c in bb.corner_list("ci", "buffer_loopgain")] if loop else []) + \
+           ([("step", c) for c in bb.corner_list("ci", "buffer_step")] if step else [])
+
+    def one(job):
+        kind, c = job
+        return bb._loopgain_one(c, lg, pins, tag)[0] if kind == "loop" else bb._step_one(c, net, tag)
+
+    def failing(rs):
+        return [f"{r['parameter']}@{r['corner']}={r['value'] if r['value'] is None else round(r['value'], 3)}"
+                for r in rs if r.get("error") or not rows[(r["block"], r["parameter"])].holds(r["value"])]
+
+    recs, fails, size = [], [], bb.WORKERS if stop else max(1, len(jobs))
+    for i in range(0, len(jobs), size):
+        got = sum(bb.parallel(one, jobs[i:i + size]), [])
+        recs += got
+        fails += failing(got)
+        if stop and fails:
+            break
     return bool(recs) and not fails, recs, fails
 
 
@@ -78,11 +93,12 @@ def _make(device, k, loop=True, step=True):
         bad.parent.mkdir(parents=True, exist_ok=True)
         bad.write_text(plant_w_div(real.read_text(), device, k))
         ok_real, real_fails = _real(loop, step)
-        ok_bad, recs, fails = figure_check(bad, f"fault_{device.lower()}_div{k}", loop, step)
+        ok_bad, recs, fails = figure_check(bad, f"fault_{device.lower()}_div{k}", loop, step, stop=True)
         (BUILD / "faults" / f"buffer_{device.lower()}_div{k}.json").write_text(json.dumps(
             [{kk: r.get(kk) for kk in ("parameter", "corner", "value", "unit", "error")} for r in recs], indent=1))
         print(f"  buffer fault {device} W/{k}: real {'PASS' if ok_real else 'FAIL ' + ', '.join(real_fails)}, "
-              f"faulted {'PASS' if ok_bad else 'FAIL'}; failing on the faulted netlist: {', '.join(fails) or 'none'}")
+              f"faulted {'PASS' if ok_bad else 'FAIL'} ({len({r['corner'] for r in recs})} corner(s) run; batches of "
+              f"{bb.WORKERS}, none after the first with a failure); failing on the faulted netlist: {', '.join(fails) or 'none'}")
         return ok_real and not ok_bad
     return run
 
