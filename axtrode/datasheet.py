@@ -890,7 +890,7 @@ def table_v(summ, recs, info_recs=()) -> list[str]:
     lay = f"{_f(w)} × {_f(h)} µm² = {_f(area)} µm² (pixel, drawn)" if area else "not measured"
     out = [f"| figure | paper (Table V of {PAPER}) | axtrode schematic ({t.name}) | axtrode extracted ({t.name}) |",
            "|---|---|---|---|",
-           "| Technology | AMS 0.35 µm | SKY130 (g5v0d10v5 devices, MIM cap) | same |"]
+           "| Technology | the paper's process | SKY130 (g5v0d10v5 devices, MIM cap) | same |"]
     for (n, paper), a, b in zip(names, sch, ext):
         if n == "Area":
             a, b = "—", lay

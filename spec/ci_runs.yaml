@@ -72,3 +72,18 @@ runs:
       make test: PASSED; 549 figures (543 pass, 6 fail, every fail recorded), all 549 agree with
       ad157ba's (446 to the last digit) and with d5d1521's (python -m axtrode.compare, 1 % of each
       figure's margin); 38 of 38 faults caught; unmet list 22 lines (16 open, 6 out of reach)
+  - commit: 1fa376a
+    date: 2026-12-18
+    command: "taskset -c 0,1 bash .ci/run"
+    cores: 2
+    fresh_clone: true
+    wall_min: 49.7
+    condition: >-
+      alone on the machine (nothing else ran but edits of text files); 98.8 CPU-min by the streams'
+      own count (bash times): the chain with the unit tests 59.1 (layout 4.2, sign-off 5.2, unit
+      tests 8.0, extracted benches 41.7), schematic benches 28.6, planted faults 11.1; ngspice 73.5
+      of them (docs/ci_budget.md)
+    result: >-
+      make test: PASSED; 549 figures (543 pass, 6 fail, every fail recorded), all 549 agree with
+      ac4c319's (466 to the last digit; python -m axtrode.compare, 1 % of each figure's margin); 38
+      of 38 faults caught; unmet list 21 lines (15 open, 6 out of reach), 0 not recorded, 0 stale

@@ -302,7 +302,7 @@ OTA output the dominant pole in both phases).
 met5 width/space 1.6 um). The kit has no passivation thickness: ASSUMPTION (lead's working
 assumption, from SkyWater's published metal stack) ~{PASS_D} um nitride, eps_r ~{PASS_EPS} over met5,
 each uncertain by ~15 %, so Cp is uncertain by ~20 % (calibrated out by the pH buffer, paper IV-B).
-Coefficient eps0 eps_r / d = {coef:.4g} fF/um^2 (paper's AMS foundry figure: 0.02265 fF/um^2 -- ours
+Coefficient eps0 eps_r / d = {coef:.4g} fF/um^2 (the paper's foundry figure: 0.02265 fF/um^2 -- ours
 is thinner nitride). Plate term: **Cp = {cp * 1e15:.1f} fF** (design value, used by the benches).
 Eq. 10 (Sakurai-Tamaru, met5 T = {MET5_T} um) cross-check: {cp_fringe * 1e15:.1f} fF
 ({100 * (cp_fringe / cp - 1):+.0f} %: fringe of a plate 100x wider than d; the benches use the plate value).

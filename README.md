@@ -122,12 +122,29 @@ fault and shows its check catches it; writes `build/faults.json`), `make datashe
 ### How CI is built to fit (issue 35)
 
 CI's demand is "ends within 60 minutes" (`spec/brief.yaml` `ci_time`): **met** by the last recorded
-run, ac4c319 alone on 2 cores, 59.7 min (a margin of 0.3 min, on this machine; CI's own machine may
-differ), so its record left `spec/unmet.yaml` and the unmet list prints it as met with its run.
-Issue 35 asks for 40 min on 2
-cores with every figure's condition kept (benches, views, corners, Monte Carlo samples, seeds, hold
-lengths, windows). What was changed, and what each was measured to do:
+run, 1fa376a alone on 2 cores, 49.7 min (ac4c319 before it: 59.7 min), so the unmet list prints it
+as met with its run. Issue 35 asks for 40 min on 2 cores with every figure's condition kept
+(benches, views, corners, Monte Carlo samples, seeds, hold lengths, windows): **not reached**
+(below). What was changed, and what each was measured to do:
 
+- **The decks load the kit's two 5 V fets only** (issue 35, `axtrode/paths.py` `fet_models_text`,
+  `build/kit/models_fet_axtrode.spice`): the kit's `continuous/models_fet.spice` with only its
+  `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` subcircuits (every line outside
+  a subcircuit kept), the other 20 fets (1.8 V, 20 V, ESD, ...) left out. A one-fet op loads in
+  0.31 s CPU instead of 1.05 s; the mismatch draws are made inside each fet's own subcircuit when
+  it is instantiated, so the samples are the same (a 3-sample extracted offset deck printed the
+  same 21 digits; `tests/test_models.py` compares both fets over two draws and the MIM cap with the
+  kit's own library, and a 1.8 V fet fails to parse). In the CI run of 1fa376a the flow's and
+  faults' ngspice CPU fell from 89.7 to 71.2 CPU-min (every deck, `docs/ci_budget.md`), more than the
+  load times alone (~0.75 s x ~340 decks): the column's hold decks, which load once, took ~20 %
+  less CPU as well (the smaller model set in the shared 8 MB L3 is the likely reason; not isolated).
+- **A buffer fault stops at its first failing corner batch** (`faultlib/buffer_faults.figure_check`,
+  `stop`): the faulted netlist's corners run in batches of the bench's workers, in the spec's
+  order, and none after the first batch with a failure; the real netlist still runs every corner.
+  The verdict is the same (one failure catches the fault); `tests/test_buffer_benches.py` plants
+  one failing corner at the start, middle and end.
+- **One clean LVS a block in the faults**: the clean block's LVS is run once and read by both LVS
+  verdicts (net faults and the mis-size's property check), where it ran twice.
 - **The decks load the kit's continuous models only** (`axtrode/paths.py` `model_lib`,
   `build/kit/sky130_continuous.lib.spice`): every section of the kit's `combined/sky130.lib.spice`
   with its `.param` lines and its `continuous/` model files by path, without the legacy discrete
@@ -187,37 +204,53 @@ faults' LVS schematic of the column wrote the column's top cell alone over
 `build/netlist/isfet_column.spice` (now `netlist.text_of`, which writes nowhere); with the schematic
 benches beside the faults, the column hold read half a circuit ("no .subckt isfet_pixel").
 
-**Not reached: 40 min.** The two runs alone on the machine (ad157ba and ac4c319, below) took 60.4
-and 59.7 min and 119.6 and 118.6 CPU-min on 2 cores, and their streams kept both cores busy to the
-end (59.7 min wall for 59.3 min of CPU a core): on 2 cores the wall time is the CPU time over two,
-so 40 min needs ~80 CPU-min, a third less. Where ac4c319's 118.6 go (`docs/ci_budget.md`): the
-flow's and faults' ngspice decks 89.7 CPU-min, of which the column's 31 s holds 27.4 (extracted 4 x
-~175 s, schematic 4 x ~68 s, the hold Monte Carlo 8 x ~70 s: 62 address edges a deck, ~160 solver
-points an edge), the buffer's offset Monte Carlo 15.7 (300 samples a view, every sample
-re-sourcing seven buffers), the column scan 7.5; the layout 4.2, the blocks' sign-off 5.2, the unit
-tests 8.6, the planted faults 17.2 (their own DRC, LVS and simulations, and three blocks drawn again
-at other sizes: the buffer's re-route alone ~11 min wall at nice 5). Each of those is what a
-figure's condition fixes (samples, corners, hold length, scan rate), so what is left is how each
-deck is built, deck by deck.
-
+**Not reached: 40 min.** On 2 cores the wall time is the CPU time over two (both cores busy to
+the end: 1fa376a took 49.7 min for 98.8 CPU-min), so 40 min needs ~80 CPU-min, 19 fewer than
+1fa376a used. Where 1fa376a's 98.8 go (`docs/ci_budget.md`): ngspice 73.5 CPU-min (the unit
+tests' decks included), of which the column's 31 s holds 21.8 (extracted 4 x ~150 s, schematic 4 x
+~56 s, the hold Monte Carlo 8 x ~60 s: 62 address edges a deck, ~160 solver points an edge), the
+buffer's offset Monte Carlo 15.2 (360 samples a view with their nodeset ops), the column scan 6.3,
+the read-out's drift 3.6; the layout 4.2, the blocks' sign-off 5.2, the planted faults 11.1 (their
+own DRC, LVS and re-drawn blocks), the unit tests 8.0. Each of those sizes is fixed by a figure's
+condition (samples, corners, hold length, scan rate). Tried in this issue and not taken, each
+measured:
+- the column hold at a 50 ms max step (8.5 % fewer points; every figure moved down, up to 0.65 %
+  of its margin: `docs/column.md`); at reltol 1e-4 (1.01 % of a margin, past the bound);
+- the offset's nominal op (its `.nodeset`, 10-22 CPU-s each, 12 decks) by source stepping instead
+  of gmin stepping: 9.4 s instead of 13.2 s, but it converged to another operating point (node
+  voltages up to 2.47 V apart, schematic tt_-40C_3v0): not a starting guess to give the samples;
+- the fet subcircuits cut further to the model bins the buffer's sizes use (19 of 56 nfet bins,
+  15 of 49 pfet bins): the same digits, but a Monte Carlo sample's re-source only 12 % faster
+  (0.87 -> 0.76 s extracted): the cost of `mc_source` is the instantiation of each fet's
+  subcircuit (~0.85 ms a device) and the draws made there, not the model text;
+- profiled: an extracted offset sample spends ~0.87 s re-sourcing the seven buffers' 1015 devices
+  and ~0.6 s in its op (7 Newton iterations, nearly all of it the first matrix load's model
+  set-up), so the 720 samples of CI cost ~12 CPU-min however their decks are cut.
+Left untried: the router's A* in compiled code (the buffer drawn at another size for its mis-size
+fault costs 98 s of Python, most of it `_astar`).
 ### Runs
 
 Every run: `bash .ci/run` on a fresh clone, `CI=true`, an empty HOME; on this 8-core machine, whose
 cores share one 8 MB L3 and one memory bus, so a run beside others is slower than alone; what ran
 beside is written with it (and in `spec/ci_runs.yaml`, whose last run is the CI-time figure on the
 unmet list). The issue's own measurement of d5d1521 alone: 72.0 min; ad157ba alone 60.4 min;
-ac4c319 (the same code, its record and a test mended) alone 59.7 min.
+ac4c319 (the same code, its record and a test mended) alone 59.7 min; 1fa376a alone 49.7 min.
 
 | run | cores | beside it | wall | CPU | result |
 |---|---|---|---|---|---|
+| **1fa376a**, 2026-12-18 | 2 (0,1) | **nothing** (edits of text files) | **49.7 min** | 98.8 CPU-min (ngspice 73.5 with the unit tests'; chain 59.1, unit tests 8.0, schematic benches 28.6, faults 11.1) | **PASSED**; 549 figures (543 pass, 6 fail, every fail recorded), all 549 agree with ac4c319's (466 to the last digit); 38 of 38 faults |
 | d5d1521 (before issue 35), 2026-12-18 | 2 (`taskset -c 0,1`) | unit tests, ngspice re-runs, a layout profile and two CI runs on other cores, in parts | 109.0 min | - | PASSED, 549 figures, 38 of 38 faults |
 | beacb01, 2026-12-18 | 2 (4,5) | two other CI runs on 0,1 and 2,3 | 80.0 min | 157.6 CPU-min | FAILED: the column-netlist race (mended in 7d9d9ec); the other 545 figures agree with d5d1521 |
 | **ac4c319**, 2026-12-18 | 2 (0,1) | **nothing** (edits of text files) | **59.7 min** | 118.6 CPU-min (ngspice 92.7 with the unit tests'; chain 59.1, unit tests 8.6, schematic benches 33.6, faults 17.2) | **PASSED**; 549 figures (543 pass, 6 fail, every fail recorded), all 549 agree with ad157ba's (446 to the last digit) and with d5d1521's; 38 of 38 faults |
 | ad157ba, 2026-12-18 | 2 (0,1) | nothing (edits of text files) | 60.4 min | 119.6 CPU-min (ngspice 90.1; chain 59.4, unit tests 9.8, schematic benches 34.2, faults 16.1) | FAILED on one unit test (`tests/test_floating_net_r.py`: its `.ic` deck lacked the sparse solver, mended next); 549 figures, all agree with d5d1521's, 547 with 7d9d9ec's (the 2: the extracted pixel staircase at ss_85C_3v0, which moves with the order Magic writes the pixel's parasitics in); 38 of 38 faults |
 | 7d9d9ec, 2026-12-18 | 2 (0,1) | an aborted run's leftovers on 2,3 (first 31 min), a 4-core CI run on 4-7 (from +48 min) | **87.8 min** | 173.3 CPU-min (133.7 ngspice) | PASSED, 549 figures (6 fail, all recorded), 38 of 38 faults; vs d5d1521: 547 agree (479 to the last digit), 2 differ (the extracted pixel staircase at ss_85C_3v0: Magic wrote that run's pixel extraction in another order, same lines) |
 
-Streams of the ac4c319 run (`docs/ci_budget.md`, written by `python -m axtrode.budget build/ci.log`
-from that run). Each `[make test +MM:SS]` line ends with the CPU time bash's `times` counts for the
+Streams of the 1fa376a run (`docs/ci_budget.md`, written by `python -m axtrode.budget build/ci.log`
+from that run): layout done 5:26 (4.2 CPU-min), sign-off 10:55 (5.2), unit tests 24:41 (8.0),
+planted faults 48:49 (11.1), schematic benches 49:13 (28.6), extracted benches 49:37, end 49:39
+(98.8 in all).
+
+Streams of the ac4c319 run (its own `docs/ci_budget.md`, in that commit). Each `[make test +MM:SS]` line ends with the CPU time bash's `times` counts for the
 shell that prints it: a side stream's line is that stream's own; the chain's lines are cumulative
 and take in a side stream once it has ended (the unit tests' 8.6 from 25:37 on). Layout done 5:20
 (4.2 CPU-min), sign-off 10:31 (5.2), unit tests 25:37 (8.6, at nice 5), extracted benches 57:13
@@ -229,6 +262,9 @@ layout 8:35, sign-off 18:46, unit tests 39:31, extracted benches 82:25, faults 8
 benches 87:14.
 
 ### Scaling
+
+Not measured again for 1fa376a (its 2-core run is the last row above); the last 4-core measure is
+ac4c319's:
 
 Measured alone: ac4c319 on 4 cores (`taskset -c 0-3 bash .ci/run`, CI=true, fresh clone,
 2026-12-18; beside it only edits of text files and ~30 s of unit tests): **32.8 min** (117.6

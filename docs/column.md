@@ -200,6 +200,28 @@ points but moved `unselected_drift_mc` at mc_ff_85C_3v6 by +0.0032 mV/s, 1.01 % 
 sit on) took 9.7k / 6.4k points and moved the schematic ff_85C_3v6 figure by +0.0027 / +0.0029
 mV/s: no better than reltol, not taken.
 
+**Max step 50 ms tried, not taken (issue 35, 2026-12-18).** The same decks with only the max step
+changed from 20 ms to 50 ms (a study script outside the repo, code of ac4c319 on the netlists and
+extraction of that tree's CI run, whose `build/results` are the reference; 8 ngspice runs at a time
+on the machine's 8 cores) took 8.5 % fewer points (e.g. schematic ff_85C_3v6 9942 -> 9093; the
+edges, not the flat stretches, hold the points) and moved every figure down:
+
+| row | view | corner | max step 20 ms | 50 ms | change | % of margin |
+|---|---|---|---|---|---|---|
+| unselected_drift | schematic | tt_27C_3v3 | 0.00532 | 0.00209 | -0.00323 | 0.33 |
+| unselected_drift | schematic | ss_85C_3v0 | 0.09837 | 0.09580 | -0.00257 | 0.29 |
+| unselected_drift | schematic | ff_-40C_3v6 | 0.00538 | 0.00382 | -0.00156 | 0.16 |
+| unselected_drift | schematic | ff_85C_3v6 | 0.09292 | 0.09282 | -0.00011 | 0.01 |
+| unselected_drift | extracted | tt_27C_3v3 | 0.00638 | 0.00520 | -0.00118 | 0.12 |
+| unselected_drift | extracted | ss_85C_3v0 | 0.10878 | 0.10614 | -0.00264 | 0.30 |
+| unselected_drift | extracted | ff_-40C_3v6 | 0.00516 | 0.00393 | -0.00124 | 0.12 |
+| unselected_drift | extracted | ff_85C_3v6 | 0.12353 | 0.11786 | -0.00566 | 0.65 |
+| unselected_drift_mc | schematic | mc_ff_85C_3v6 | 0.68150 | 0.67999 | -0.00150 | 0.47 |
+| unselected_drift_mc | schematic | mc_tt_85C_3v3 | 0.67542 | 0.67539 | -0.00003 | 0.01 |
+
+Within the 1 % bound, but every change has the same sign, towards a smaller (more flattering)
+drift, for ~2 CPU-min of a CI run: the 20 ms step stays.
+
 Planted faults (`make faults`, tt_27C_3v3; all CAUGHT, 2026-12-16):
 
 | fault | substitution | check | faulted figure |

@@ -434,7 +434,7 @@ The paper's figures quoted from Table V of Hu & Georgiou, *A robust ISFET pH-mea
 
 | figure | paper (Table V of Hu & Georgiou, *A robust ISFET pH-measuring front-end for chemical reaction monitoring*) | axtrode schematic (tt_27C_3v3) | axtrode extracted (tt_27C_3v3) |
 |---|---|---|---|
-| Technology | AMS 0.35 µm | SKY130 (g5v0d10v5 devices, MIM cap) | same |
+| Technology | the paper's process | SKY130 (g5v0d10v5 devices, MIM cap) | same |
 | Supply voltage | 3.3 V | 3.3 V (3.0-3.6 V characterized) | 3.3 V (3.0-3.6 V characterized) |
 | ISFET bias current | 100 nA | 101.7 nA | 101.7 nA |
 | Feedback cap | 100 fF | 284.6 fF drawn (design; Cp 358.6 fF) | 287.5 fF drawn + extracted |

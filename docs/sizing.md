@@ -23,7 +23,7 @@ OTA output the dominant pole in both phases).
 met5 width/space 1.6 um). The kit has no passivation thickness: ASSUMPTION (lead's working
 assumption, from SkyWater's published metal stack) ~0.54 um nitride, eps_r ~7.5 over met5,
 each uncertain by ~15 %, so Cp is uncertain by ~20 % (calibrated out by the pH buffer, paper IV-B).
-Coefficient eps0 eps_r / d = 0.123 fF/um^2 (paper's AMS foundry figure: 0.02265 fF/um^2 -- ours
+Coefficient eps0 eps_r / d = 0.123 fF/um^2 (the paper's foundry figure: 0.02265 fF/um^2 -- ours
 is thinner nitride). Plate term: **Cp = 358.6 fF** (design value, used by the benches).
 Eq. 10 (Sakurai-Tamaru, met5 T = 1.26 um) cross-check: 436.9 fF
 (+22 %: fringe of a plate 100x wider than d; the benches use the plate value).
