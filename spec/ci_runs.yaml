@@ -87,3 +87,19 @@ runs:
       make test: PASSED; 549 figures (543 pass, 6 fail, every fail recorded), all 549 agree with
       ac4c319's (466 to the last digit; python -m axtrode.compare, 1 % of each figure's margin); 38
       of 38 faults caught; unmet list 21 lines (15 open, 6 out of reach), 0 not recorded, 0 stale
+  - commit: 3c251b5
+    date: 2026-12-18
+    command: "taskset -c 0,1 bash .ci/run"
+    cores: 2
+    fresh_clone: true
+    wall_min: 50.4
+    condition: >-
+      alone on the machine (nothing else ran but edits of text files); 100.4 CPU-min by the streams'
+      own count (bash times): layout 4.2, sign-off 4.8, unit tests 7.6, planted faults 11.5,
+      schematic benches 29.5, extracted benches the rest
+    result: >-
+      make test: PASSED; 549 figures (543 pass, 6 fail, every fail recorded); against 1fa376a's, 547
+      agree (473 to the last digit) and 2 differ, both the extracted pixel staircase at ss_85C_3v0
+      (ph_linearity_error 0.743 -> 0.649 mV, ph_sensitivity_error -0.201 -> -0.307 %, both passing),
+      whose extracted netlist Magic wrote with the same elements under other names and order, as
+      between earlier runs; 38 of 38 faults caught; unmet list 21 lines (15 open, 6 out of reach)

@@ -122,8 +122,8 @@ fault and shows its check catches it; writes `build/faults.json`), `make datashe
 ### How CI is built to fit (issue 35)
 
 CI's demand is "ends within 60 minutes" (`spec/brief.yaml` `ci_time`): **met** by the last recorded
-run, 1fa376a alone on 2 cores, 49.7 min (ac4c319 before it: 59.7 min), so the unmet list prints it
-as met with its run. Issue 35 asks for 40 min on 2 cores with every figure's condition kept
+run, 3c251b5 alone on 2 cores, 50.4 min (1fa376a before it: 49.7 min; ac4c319: 59.7 min), so the
+unmet list prints it as met with its run. Issue 35 asks for 40 min on 2 cores with every figure's condition kept
 (benches, views, corners, Monte Carlo samples, seeds, hold lengths, windows): **not reached**
 (below). What was changed, and what each was measured to do:
 
@@ -234,10 +234,11 @@ Every run: `bash .ci/run` on a fresh clone, `CI=true`, an empty HOME; on this 8-
 cores share one 8 MB L3 and one memory bus, so a run beside others is slower than alone; what ran
 beside is written with it (and in `spec/ci_runs.yaml`, whose last run is the CI-time figure on the
 unmet list). The issue's own measurement of d5d1521 alone: 72.0 min; ad157ba alone 60.4 min;
-ac4c319 (the same code, its record and a test mended) alone 59.7 min; 1fa376a alone 49.7 min.
+ac4c319 (the same code, its record and a test mended) alone 59.7 min; 1fa376a alone 49.7 min; 3c251b5 (1fa376a with records, docs and two text strings) alone 50.4 min.
 
 | run | cores | beside it | wall | CPU | result |
 |---|---|---|---|---|---|
+| **3c251b5**, 2026-12-18 | 2 (0,1) | **nothing** (edits of text files) | **50.4 min** | 100.4 CPU-min (layout 4.2, sign-off 4.8, unit tests 7.6, faults 11.5, schematic benches 29.5) | **PASSED**; 549 figures (543 pass, 6 fail, every fail recorded); 547 agree with 1fa376a's (473 to the last digit), 2 differ: the extracted pixel staircase at ss_85C_3v0 (both passing), its extraction written by Magic under other element names and order, as between earlier runs; 38 of 38 faults |
 | **1fa376a**, 2026-12-18 | 2 (0,1) | **nothing** (edits of text files) | **49.7 min** | 98.8 CPU-min (ngspice 73.5 with the unit tests'; chain 59.1, unit tests 8.0, schematic benches 28.6, faults 11.1) | **PASSED**; 549 figures (543 pass, 6 fail, every fail recorded), all 549 agree with ac4c319's (466 to the last digit); 38 of 38 faults |
 | d5d1521 (before issue 35), 2026-12-18 | 2 (`taskset -c 0,1`) | unit tests, ngspice re-runs, a layout profile and two CI runs on other cores, in parts | 109.0 min | - | PASSED, 549 figures, 38 of 38 faults |
 | beacb01, 2026-12-18 | 2 (4,5) | two other CI runs on 0,1 and 2,3 | 80.0 min | 157.6 CPU-min | FAILED: the column-netlist race (mended in 7d9d9ec); the other 545 figures agree with d5d1521 |
