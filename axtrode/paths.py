@@ -46,6 +46,7 @@ FET_MODELS = CONTINUOUS + "models_fet.spice"
 # the kit fets axtrode draws (schematics, layouts, extractions): the only subcircuits of the kit's
 # models_fet.spice a deck loads (fet_models_text)
 FETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+FET_MODELS_OURS = "models_fet_axtrode.spice"     # fet_models_text's file, beside model_lib's
 _SUBCKT = re.compile(r"(?i)^\s*\.subckt\s+(\S+)")
 _ENDS = re.compile(r"(?i)^\s*\.ends\b")
 
@@ -109,7 +110,7 @@ def model_lib() -> Path:
     kit = kit_model_lib()
     dest = BUILD / "kit" / "sky130_continuous.lib.spice"
     dest.parent.mkdir(parents=True, exist_ok=True)
-    fets = publish(dest.with_name("models_fet_axtrode.spice"), fet_models_text(kit.parent / FET_MODELS))
+    fets = publish(dest.with_name(FET_MODELS_OURS), fet_models_text(kit.parent / FET_MODELS))
     return publish(dest, continuous_lib_text(kit, fets))
 
 

@@ -66,7 +66,7 @@ def test_derived_library_keeps_every_section_and_no_legacy_file():
     sections = re.findall(r"(?m)^\.lib\s+(\S+)\s*$", kit)
     assert sections and re.findall(r"(?m)^\.lib\s+(\S+)\s*$", text) == sections
     incs = re.findall(r'(?m)^\.include\s+"([^"]+)"', text)
-    fets = str(paths.model_lib().with_name("models_fet_axtrode.spice"))
+    fets = str(paths.model_lib().with_name(paths.FET_MODELS_OURS))
     assert incs and all("/continuous/" in p or p == fets for p in incs)
     assert fets in incs and not any(p.endswith("/continuous/models_fet.spice") for p in incs)
     assert not re.search(r"(?m)^\.include\s+(corners|rescap|parameters)/", text)

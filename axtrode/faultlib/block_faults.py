@@ -272,6 +272,7 @@ def _lvsprop(gds, sch, d, cell):
 
 
 CHECKS = {"ring": _ring, "drc": _drc, "lvs": _lvs, "lvsprop": _lvsprop}
+LVS_VERDICTS = {"lvs": _lvs_verdict, "lvsprop": _lvsprop_verdict}
 LOG = {}          # (cell, fault) -> what was planted and what the check counted
 
 
@@ -283,8 +284,8 @@ def _clean_lvs(cell):
 
 @functools.lru_cache(maxsize=None)
 def _clean_passes(cell, check) -> bool:
-    if check in ("lvs", "lvsprop"):
-        caught, det = (_lvs_verdict if check == "lvs" else _lvsprop_verdict)(_clean_lvs(cell))
+    if check in LVS_VERDICTS:
+        caught, det = LVS_VERDICTS[check](_clean_lvs(cell))
     else:
         caught, det = CHECKS[check](*_write(_clean(cell), cell, f"clean_{check}"), cell)
     LOG[(cell, f"clean_{check}")] = det
