@@ -48,17 +48,34 @@ def _load(path=CORNERS_FILE) -> dict:
     return data
 
 
-def ci_corners(path=CORNERS_FILE) -> list[Corner]:
-    data = _load(path)
+def _named(path, data, field) -> list[Corner]:
+    """The corners of a {name: {process, temp, vdd}} mapping, each name checked against its conditions."""
+    table = data.get(field)
+    if not isinstance(table, dict) or not table:
+        raise CornerError(f"{path}: field '{field}': a mapping of corner names to {{process, temp, vdd}}")
     out = []
-    for name, c in data["ci"].items():
-        if c.get("process") not in PROCESSES:
-            raise CornerError(f"{path}: ci.{name}.process: unknown model corner {c.get('process')!r}")
-        corner = Corner(c["process"], float(c["temp"]), float(c["vdd"]))
+    for name, c in table.items():
+        if not isinstance(c, dict) or c.get("process") not in PROCESSES:
+            raise CornerError(f"{path}: {field}.{name}.process: unknown model corner "
+                              f"{c.get('process') if isinstance(c, dict) else c!r}")
+        try:
+            corner = Corner(c["process"], float(c["temp"]), float(c["vdd"]))
+        except (KeyError, TypeError, ValueError) as e:
+            raise CornerError(f"{path}: {field}.{name}: needs numeric temp and vdd ({e})") from e
         if corner.name != name:
-            raise CornerError(f"{path}: ci.{name}: name does not match its conditions ({corner.name})")
+            raise CornerError(f"{path}: {field}.{name}: name does not match its conditions ({corner.name})")
         out.append(corner)
     return out
+
+
+def ci_corners(path=CORNERS_FILE) -> list[Corner]:
+    return _named(path, _load(path), "ci")
+
+
+def lamp_corners(path=CORNERS_FILE) -> list[Corner]:
+    """The isothermal-amplification (LAMP) chamber corners of the 10-minute hold row (issue 36):
+    not in the 45-corner set, held by `make characterize` only."""
+    return _named(path, _load(path), "lamp")
 
 
 def full_corners(path=CORNERS_FILE) -> list[Corner]:
@@ -68,7 +85,7 @@ def full_corners(path=CORNERS_FILE) -> list[Corner]:
 
 
 def by_name(name: str, path=CORNERS_FILE) -> Corner:
-    for c in ci_corners(path) + full_corners(path):
+    for c in ci_corners(path) + full_corners(path) + lamp_corners(path):
         if c.name == name:
             return c
     raise CornerError(f"{path}: no corner named {name!r}")

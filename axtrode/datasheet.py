@@ -557,10 +557,9 @@ def plot_pixel_hold():
 
 
 def plot_pixel_hold_mc():
-    """The hold-drift Monte Carlo held 60 s at 85 C (info.hold_mc_60s): per 1 s window the
-    row's statistic abs(mean) + 3 sigma and the worst sample's |local slope|, against the 1 mV/s
-    limit of leakage_drift_mc; read from the decks' own hold.txt."""
-    from .benchlib import info
+    """The hold-drift Monte Carlo held 60 s at 85 C (the decks of leakage_drift_mc and _60s): per
+    1 s window the rows' statistic abs(mean) + 3 sigma and the worst sample's |local slope|, against
+    the 1 mV/s limit of leakage_drift_mc_60s; read from the decks' own hold.txt."""
     from .benchlib import pixel as px
     import numpy as np
     mc = monte_carlo()
@@ -570,7 +569,7 @@ def plot_pixel_hold_mc():
         c = by_name(cn)
         for v, t in VIEW_TAG.items():
             tag = t if t else ""
-            name = f"pixel_leak_mc_{c.name}_{mc['seed']}_{n}_{info.HOLD_MC_S:g}s{tag}"
+            name = f"pixel_leak_mc_{c.name}_{mc['seed']}_{n}_{px.HOLD_60_S:g}s{tag}"
             p = _have(name, "hold.txt")
             if p:
                 files.append((f"{c.process}_mm {c.temp:g} C {c.vdd:g} V, {v}", p))
@@ -578,23 +577,23 @@ def plot_pixel_hold_mc():
         return None
     plt = _plt()
     fig, ax = plt.subplots(figsize=(5.5, 3.0), dpi=80)
-    lim = next((r.limit_max for r in spec.load() if (r.block, r.parameter) == ("isfet_pixel", "leakage_drift_mc")), None)
+    lim = next((r.limit_max for r in spec.load() if (r.block, r.parameter) == ("isfet_pixel", "leakage_drift_mc_60s")), None)
     for k, (lab, p) in enumerate(files):
         a = _load(p)
-        sl = px.hold_slopes(a[:, 0], a[:, 1:n + 1], info.HOLD_MC_S)
-        mid = [0.5 * (x + y) for x, y in px.hold_windows(info.HOLD_MC_S)]
+        sl = px.hold_slopes(a[:, 0], a[:, 1:n + 1], px.HOLD_60_S)
+        mid = [0.5 * (x + y) for x, y in px.hold_windows(px.HOLD_60_S)]
         stat = np.abs(np.mean(sl, axis=1)) + 3 * np.std(sl, axis=1, ddof=1)
         worst = np.argmax(np.max(np.abs(sl), axis=0))
         line, = ax.plot(mid, stat, "-" if "schematic" in lab else ":", lw=1.2, label=f"|mean| + 3σ, {lab}")
         ax.plot(mid, np.abs(sl[:, worst]), "--", color=line.get_color(), lw=0.7, alpha=0.7,
                 label=f"worst sample, {lab}")
     if lim is not None:
-        ax.axhline(lim, color="r", lw=1, label=f"leakage_drift_mc limit {lim:g} mV/s")
+        ax.axhline(lim, color="r", lw=1, label=f"leakage_drift_mc_60s limit {lim:g} mV/s")
     ax.axvline(px.HOLD_S, color="grey", lw=0.6, ls="-.")
     ax.set_xlabel("hold time (s)"); ax.set_ylabel("local drift, 1 s windows (mV/s)")
-    ax.set_xlim(0, info.HOLD_MC_S)
+    ax.set_xlim(0, px.HOLD_60_S)
     ax.set_title(f"hold drift with mismatch ({n} samples, seed {mc['seed']}) against hold time; "
-                 f"the row holds {px.HOLD_S:.0f} s (grey)", fontsize=7)
+                 f"leakage_drift_mc holds the first {px.HOLD_S:.0f} s (grey)", fontsize=7)
     ax.legend(fontsize=4.5)
     return _save(fig, "ds_pixel_hold_mc.png")
 
@@ -980,9 +979,6 @@ def page(rows, summ, notrun, recs, ci_recs, full_recs, info_recs, sources) -> st
         if block == "isfet_pixel":
             hold = [(f"hold_drift_{int(t)}C", f"hold drift at {int(t)} °C, tt 3.3 V",
                      "largest |local slope| (<= 1 s windows) of the 30 s hold at constant pH (the leakage bench's deck)") for t in (27, 65, 85)]
-            hold.append(("hold_drift_mc_60s", "hold drift with mismatch over 60 s at 85 °C",
-                         "the leakage_drift_mc statistic (largest per-window abs(mean) + 3 sigma, 1 s windows) "
-                         "of the same Monte Carlo held 60 s instead of 30 s"))
             hold.append(("output_noise_spectrum_2mhz_3p5hz", "output noise 2 mHz - 3.5 Hz from the written spectrum",
                          "cross-check of output_noise"))
             hold += [("dynamic_range_1pct_thd", "dynamic range at 1 % THD (output Vpp)",

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import yaml
 
-from .corners import CornerError, by_name, ci_corners, full_corners, mismatch_corners, monte_carlo
+from .corners import CornerError, by_name, ci_corners, full_corners, lamp_corners, mismatch_corners, monte_carlo
 from .paths import SPEC
 
 SPEC_FILE = SPEC / "spec.yaml"
@@ -71,6 +71,8 @@ class Row:
     def views_in(self, mode: str = "ci") -> list:
         """The views a mode holds the row at: all of `views`, except that CI holds a row with
         `ci_views` (a Monte Carlo too long for CI on the extracted view) at those only."""
+        if mode not in self.extra.get("modes", ("ci", "full")):
+            return []                 # a row `make characterize` alone holds (its `modes`)
         if mode == "ci" and self.extra.get("ci_views"):
             return list(self.extra["ci_views"])
         return list(self.views)
@@ -89,6 +91,8 @@ class Row:
                 names += ["mc_" + k for k in mismatch_corners(mode)]
             elif c == "mc_drift":   # the hold-drift Monte Carlo corners (spec/corners.yaml)
                 names += ["mc_" + n for n in monte_carlo()["drift_corners"]]
+            elif c == "mc_lamp":    # the LAMP chamber corners' Monte Carlo (spec/corners.yaml lamp)
+                names += ["mc_" + k.name for k in lamp_corners()]
             else:
                 names.append(c)
         if mode == "full" and "ci" in self.corners:
@@ -157,9 +161,13 @@ def load(path: Path | str = SPEC_FILE) -> list[Row]:
         civ = r.get("ci_views")
         if civ is not None and (not isinstance(civ, list) or not civ or not set(civ) <= set(views)):
             raise SpecError(f"{path}: {where}: field 'ci_views': must be a non-empty subset of the row's views {views}")
+        modes = r.get("modes")
+        if modes is not None and (not isinstance(modes, list) or not modes or not set(modes) <= {"ci", "full"}):
+            raise SpecError(f"{path}: {where}: field 'modes': a non-empty subset of [ci, full] (the runs that hold the row), got {modes!r}")
         if known_corners is None:
             try:
-                known_corners = {c.name for c in ci_corners() + full_corners()} | {"ci", "full", "mc", "mismatch", "mc_drift", "layout"}
+                known_corners = ({c.name for c in ci_corners() + full_corners()} |
+                                 {"ci", "full", "mc", "mismatch", "mc_drift", "mc_lamp", "layout"})
             except CornerError as e:
                 raise SpecError(str(e)) from e
         for c in r["corners"]:

@@ -77,9 +77,11 @@ def load_brief(path: Path | str = BRIEF_FILE) -> list[dict]:
     return out
 
 
-def _names(rows=None):
-    """What exists: spec rows, benches, faults, laid-out cells; and which rows each bench measures
-    (`bench_rows`: a bench's or a cell's sign-off figures are its rows')."""
+def _names(rows=None, mode="ci"):
+    """What exists: spec rows, benches, faults, laid-out cells; which rows each bench measures
+    (`bench_rows`: a bench's or a cell's sign-off figures are its rows'); and the rows `mode` does
+    not hold (`not_held`: spec `modes`, e.g. a row make characterize alone holds), whose absence
+    from this mode's figures fails no demand (the full run holds them)."""
     from . import bench, faults
     from .layout.blocks import BLOCKS
     rows = spec.load() if rows is None else rows
@@ -90,7 +92,8 @@ def _names(rows=None):
             "bench": {b.name for b in bench.discover()},
             "fault": {f.name for f in faults.discover()},
             "cell": set(BLOCKS),
-            "bench_rows": by_bench}
+            "bench_rows": by_bench,
+            "not_held": {f"{r.block}/{r.parameter}" for r in rows if not r.views_in(mode)}}
 
 
 # ---------------------------------------------------------------- spec/ci_runs.yaml
@@ -222,6 +225,8 @@ def demand_status(d, summary, faults, names, ci=None) -> tuple[bool, str, set, b
             continue
         if kind == "row":
             figs = [s for s in summary if f"{s['block']}/{s['parameter']}" == n]
+            if not figs and n in names.get("not_held", ()):
+                continue                  # the row says this mode does not hold it
         elif kind == "bench":
             rows = names["bench_rows"].get(n, set())
             figs = [s for s in summary if (s["block"], s["parameter"]) in rows]
@@ -408,7 +413,7 @@ def run(mode="ci", results_dir=RESULTS, faults_file=BUILD / "faults.json", brief
     summary = check.collate(rows, recs, mode)
     demands = load_brief(brief_file)
     record = load_record(unmet_file, {d["id"] for d in demands}, {r.key for r in rows})
-    names = names or _names(rows)
+    names = names or _names(rows, mode)
     return build(summary, demands, record, read_faults(Path(faults_file)), names, require_faults)
 
 

@@ -26,7 +26,8 @@ table:
   - {id: table_row_4, text: "output noise 1 mVrms, 2 mHz - 3.5 Hz",
      implemented_by: [{row: isfet_pixel/output_noise}]}
   - {id: table_row_5, text: "drift from leakage 1 mV/s",
-     implemented_by: [{row: isfet_pixel/leakage_drift}, {row: isfet_pixel/leakage_drift_mc}]}
+     implemented_by: [{row: isfet_pixel/leakage_drift}, {row: isfet_pixel/leakage_drift_mc}, {row: isfet_pixel/leakage_drift_mc_60s},
+                     {row: isfet_pixel/leakage_drift_mc_10min}]}
   - {id: table_row_6, text: "buffer 3-sigma offset 2 mV",
      implemented_by: [{row: classab_buffer/offset_3sigma}]}
   - {id: table_row_7, text: "output swing 0.2 V to 3.1 V",

@@ -14,6 +14,14 @@ ci:
   ff_-40C_3v6:   {process: ff, temp: -40, vdd: 3.6}   # fast-cold-high: fastest loop, least phase margin
   ff_85C_3v6:    {process: ff, temp: 85,  vdd: 3.6}   # leakage-worst: junction + subthreshold leakage peak
 
+# An isothermal amplification (LAMP) holds its chamber at ~65 C for tens of minutes: the pixel's
+# 10-minute hold row (isfet_pixel leakage_drift_mc_10min, issue 36) is held here, at the drift
+# corners' processes and supplies. Not in the 45-corner set; make characterize only (its Monte
+# Carlo of 10-minute transients does not fit CI's hour).
+lamp:
+  tt_65C_3v3:    {process: tt, temp: 65, vdd: 3.3}
+  ff_65C_3v6:    {process: ff, temp: 65, vdd: 3.6}
+
 monte_carlo:
   corner: tt_27C_3v3       # mismatch sampled around typical with the *_mm section
   # rows with corner `mismatch` (buffer offset) are held at every process section's *_mm twin, each at

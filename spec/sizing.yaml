@@ -6,7 +6,8 @@ pixel:
   isfet_as: 2.85
   isfet_pd: 10.56
   isfet_ps: 21.14
-  guard_w: 30.0
+  guard_w: 20.0
+  guard_w6: 19.84
   guard_l: 10.0
   guard_units: 2
   guard_load_w: 1.0
@@ -22,7 +23,16 @@ pixel:
   bias_m: 5
   load_m: 5
   tail_m: 1
-  guard_tail_m: 5
+  guard_tail_m: 4
+  amp_tail_m: 1
+  cs_y_units: 3
+  amp_ma3_w: 1.0
+  amp_ma3_l: 8.0
+  amp_ma4_w: 0.85
+  amp_ma4_l: 8.0
+  amp_ma5_w: 0.42
+  amp_ma5_l: 15.0
+  amp_ma5_series: 2
   ota_in_w: 4.0
   ota_in_l: 4.0
   ota_in_ad: 1.14
@@ -56,8 +66,8 @@ pixel:
   cf_units: 4
   cf_fF: 284.65
   cc_unit_side: 9.85
-  cc_units: 2
-  cc_fF: 400.0
+  cc_units: 3
+  cc_fF: 600.0
   cs_unit_side: 15.66
   cs_units: 6
   cs_fF: 2999.473
@@ -70,23 +80,25 @@ pixel:
     XCf_4 fg out sky130_fd_pr__cap_mim_m3_1 w=5.815 l=5.815'
   cc_lines: 'XCc_1 d out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-    XCc_2 d out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85'
+    XCc_2 d out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+    XCc_3 d out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85'
   cs_lines: 'XCs_1 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
     XCs_2 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
     XCs_3 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-    XCs_4 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+    XCs_4 vxg y sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-    XCs_5 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+    XCs_5 vxg y sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-    XCs_6 vxg mid sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66'
-  guard_lines: 'XMG5 o2 fg gt vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.55 as=8.55
-    pd=61.14 ps=61.14
+    XCs_6 vxg y sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66'
+  guard_lines: 'XMG5 o2 fg gt vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.7 as=5.7
+    pd=41.14 ps=41.14
 
-    XMG6 vx vxg gt vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=10 ad=8.55 as=8.55 pd=61.14
-    ps=61.14
+    XMG6 vx vxg gt vss sky130_fd_pr__nfet_g5v0d10v5 w=19.84 l=10 ad=5.6544 as=5.6544
+    pd=40.82 ps=40.82
 
     XMGLa1 la1 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.285 as=0.285
     pd=2.57 ps=2.57
@@ -105,6 +117,23 @@ pixel:
 
     XMGLb3 vx o2 lb2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.285 as=0.285 pd=2.57
     ps=2.57'
+  amp_lines: 'XMA1 a mid ta vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.57 as=0.57
+    pd=4.57 ps=4.57
+
+    XMA2 y vxg ta vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.57 as=0.57 pd=4.57
+    ps=4.57
+
+    XMA3 a a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.285 as=0.285 pd=2.57
+    ps=2.57
+
+    XMA4 y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.85 l=8 ad=0.2423 as=0.2422 pd=2.27
+    ps=2.27
+
+    XMA51 y1 y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 ad=0.1197 as=0.1197
+    pd=1.41 ps=1.41
+
+    XMA52 y y y1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 ad=0.1197 as=0.1197
+    pd=1.41 ps=1.41'
   cp_fF: 358.595
   cp_fringe_fF: 436.895
   gain_design: 1.25977

@@ -103,11 +103,3 @@ def test_plots_come_from_bench_waveforms_and_skip_failed_runs(tmp_path, monkeypa
     assert p == tmp_path / "img" / "ds_pixel_hold.png" and p.is_file() and (tmp_path / "ds" / p.name).is_file()
 
 
-def test_hold_mc_60s_unmeasured_is_a_record_with_the_error(tmp_path):
-    """The 60 s hold Monte Carlo (issue 17) on a netlist that cannot be read: a record with no
-    value and the error, never a figure or a crash."""
-    from axtrode.benchlib import info
-    from axtrode.corners import by_name
-    r = info.hold_mc_60s(by_name("ff_85C_3v6"), tmp_path / "missing.spice", "schematic")
-    assert r["parameter"] == "hold_drift_mc_60s" and r["corner"] == "mc_ff_85C_3v6"
-    assert r["value"] is None and "missing.spice" in r["error"]

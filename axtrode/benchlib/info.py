@@ -24,8 +24,8 @@ error, shown as 'not measured', never filled in.
       thd_at_1p92vpp: THD at the paper's 1.92 Vpp
       hold at constant pH at tt 27/65/85 C, 3.3 V (the leakage bench's deck at those corners;
       65 C is not a corner of the set: a LAMP chamber temperature, spec/corners.yaml)
-      hold_drift_mc_60s: the hold-drift Monte Carlo (CI samples) held 60 s at both drift
-      corners: how the drift grows past the row's 30 s (issue 17)
+      (the 60 s hold with mismatch, an info figure before issue 36, is the spec row
+      isfet_pixel leakage_drift_mc_60s of the leakage bench now)
 """
 from __future__ import annotations
 
@@ -320,31 +320,6 @@ def _pixel_thd(c: Corner, net: Path, view: str) -> list:
                 for p, u in (("dynamic_range_1pct_thd", "V"), ("thd_at_1p92vpp", "%"))]
 
 
-# the drift against hold time (issue 17): the hold-drift Monte Carlo of the leakage bench held
-# HOLD_MC_S, so the datasheet shows how the drift grows beyond the row's 30 s
-HOLD_MC_S = 60.001
-
-
-def hold_mc_60s(c: Corner, net: Path, view: str) -> dict:
-    """The leakage bench's Monte Carlo hold (pixel.drift_mc: CI samples, the spec's seed, the
-    bench's windows) held HOLD_MC_S at a drift corner: figure = the largest per-window
-    abs(mean) + 3 sigma; the per-window statistic and the worst sample's slopes in the detail
-    (the datasheet plots them from the deck's own hold.txt)."""
-    name = "hold_drift_mc_60s"
-    try:
-        mc = monte_carlo()
-        sl, r, dmid, vfg = px.drift_mc(c, net, mc["ci_samples"], mc["seed"], HOLD_MC_S, with_mid=True)
-        st = px.drift_stats(sl, HOLD_MC_S)
-        law = px.law_figure(c, net, dmid, vfg, f"mc60_{c.name}_{view}")
-        k = int(np.argmax(np.max(np.abs(sl), axis=0)))
-        return results.record(P, name, view, "mc_" + c.name, st["figure_mV_per_s"], "mV/s", seed=mc["seed"],
-                              error=leaklaw.check(st["figure_mV_per_s"], law["figure_mV_per_s"]), law=law,
-                              worst_sample=k, worst_sample_mV_per_s=[round(float(x), 4) for x in sl[:, k]],
-                              **{x: y for x, y in st.items() if x != "figure_mV_per_s"})
-    except Exception as e:  # noqa: BLE001  (not measured is a record with the error, never a value)
-        return results.record(P, name, view, "mc_" + c.name, None, "mV/s", error=f"{type(e).__name__}: {e}")
-
-
 def hold_corners() -> list[Corner]:
     typ = ci_corners()[0]
     return [Corner(typ.process, t, typ.vdd) for t in HOLD_TEMPS]
@@ -365,8 +340,6 @@ def run_pixel_waves(mode: str, view: str) -> list:
     for c in hold_corners():
         # the leakage bench's own deck (pixel._leak_corner) at tt 27/65/85 C: hold.txt under build/sim
         jobs.append(lambda c=c: [dict(r, parameter="hold_drift_" + f"{int(c.temp)}C") for r in px._leak_corner(c, net, view)])
-    for cn in px.drift_mc_corners():
-        jobs.append(lambda cn=cn: [hold_mc_60s(by_name(cn), net, view)])
     recs = sum(_par(lambda j: j(), jobs), [])
     write("info_pixel_waves", view, mode, recs)
     return []

@@ -141,10 +141,20 @@ def _wrappers(net: Path) -> str:
     return "".join(out)
 
 
+def cp_scales() -> list[float]:
+    """The bench Cp's multiples of the design value the loop rows are held at (spec electrolyte.cp_scales)."""
+    v = electrolyte().get("cp_scales")
+    if (not isinstance(v, list) or not v or any(isinstance(x, bool) or not isinstance(x, (int, float)) or x <= 0
+                                                 for x in v) or 1.0 not in v):
+        raise spec.SpecError(f"{spec.SPEC_FILE}: field 'electrolyte.cp_scales': a list of positive multiples "
+                             f"of the design Cp that holds 1.0, got {v!r}")
+    return [float(x) for x in v]
+
+
 def pixel(k: int, vchem: str = "0", vtc: float = 0.0, phi1="vphi1", phi1b="vphi1b",
-          subckt=CELL, extra_pins="") -> str:
-    """One pixel k with its electrolyte branch: re - Vchem - Vtc - Cp - fg_k."""
-    cp = sizes()["cp_fF"]
+          subckt=CELL, extra_pins="", cp_scale: float = 1.0) -> str:
+    """One pixel k with its electrolyte branch: re - Vchem - Vtc - Cp - fg_k (Cp at cp_scale x design)."""
+    cp = sizes()["cp_fF"] * cp_scale
     return (f"vchem{k} re a{k} {vchem}\n"
             f"vtc{k} a{k} e{k} dc {vtc:g}\n"
             f"cp{k} e{k} fg{k} {cp:g}f\n"
@@ -182,9 +192,9 @@ _MOS = re.compile(r"(?im)^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__[
 _MIM = re.compile(r"(?im)^X\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b")
 
 
-def unity_ties(text: str, floating=("fg", "fg_ref")) -> list[tuple[str, str]]:
+def unity_ties(text: str, floating=("fg", "fg_ref"), clocks=("phi1", "phi1b")) -> list[tuple[str, str]]:
     """(vxg, vx) of every offset-storage node in the text, by connectivity (rendered or extracted
-    names): a pfet switch (MS4) between a MIM plate net vxg (Cs, not a floating gate) and a net vx
+    names): a pfet switch (MS4, gate on a clock) between a MIM plate net vxg (Cs, not a floating gate) and a net vx
     where vxg is the gate of a MOS (the guard buffer's MG6) whose drain or source is vx: closing
     the switch closes the buffer into unity gain, its reset state."""
     base = lambda n: n.lower().split(".t")[0]
@@ -193,7 +203,9 @@ def unity_ties(text: str, floating=("fg", "fg_ref")) -> list[tuple[str, str]]:
     for d, g, s_, _b in _MOS.findall(text):
         gated.setdefault(base(g), set()).update((base(d), base(s_)))
     hits = set()
-    for d, _g, s_, _b in _PF.findall(text):
+    for d, g, s_, _b in _PF.findall(text):
+        if base(g) not in clocks:       # a switch is clocked (a diode load on a MIM plate is not one)
+            continue
         for x, y in ((d, s_), (s_, d)):
             if base(x) in mim and base(y) in gated.get(base(x), ()):
                 hits.add((x, y))
@@ -383,34 +395,56 @@ def _pm(f, t):
     return 180 + phu - 360 * round((ph[0]) / 360), fu, mag[0]
 
 
+def least_margin(per_scale: dict) -> tuple[float | None, float | None, str | None]:
+    """The row's figure over the bench Cp's scales: (least margin, its scale, why unmeasured). A
+    scale that gave no margin leaves the figure unmeasured: a loop never passes by a Cp not run."""
+    bad = {s: e for s, (pm, e) in per_scale.items() if pm is None}
+    if bad or not per_scale:
+        return None, None, "; ".join(f"Cp x{s:g}: {e}" for s, e in bad.items()) or "no Cp scale run"
+    s = min(per_scale, key=lambda k: per_scale[k][0])
+    return per_scale[s][0], s, None
+
+
 def _stability_corner(c: Corner, net: Path, view: str):
+    """Both phases' loop gain (Tian two-injection at the ISFET drain) at every bench Cp of
+    cp_scales(), in one deck: pixel 2j+1 in reset, 2j+2 in sense, Cp at scale j."""
     def go():
         d = SIM_DIR / f"pixel_stability_{c.name}{_tag(net)}"
         lp = sense_netlist(probe_netlist(net, d), d)
-        deck = (header(c, lp, gmin=1e-20) + "vre re 0 dc 1.65\n" +
-                pixel(1, phi1="vdd", phi1b="vss", subckt="isfet_pixel_lp", extra_pins="d1 lp1") +
-                pixel(2, phi1="vss", phi1b="vdd", subckt="isfet_pixel_lp", extra_pins="d2 lp2") + sense_dc(["2"], c) +
-                "vpr1 lp1 d1 dc 0 ac 1\nipr1 0 lp1 dc 0 ac 0\nvpr2 lp2 d2 dc 0 ac 1\nipr2 0 lp2 dc 0 ac 0\n"
-                ".control\nset wr_singlescale\nop\nprint v(d1) v(d2) v(out1) v(out2)\n"
-                "ac dec 40 1 1e8\n"
-                "alter vpr1 acmag=0\nalter vpr2 acmag=0\nalter ipr1 acmag=1\nalter ipr2 acmag=1\n"
-                "ac dec 40 1 1e8\n"
-                "let tv1 = -ac1.v(d1)/ac1.v(lp1)\nlet tv2 = -ac1.v(d2)/ac1.v(lp2)\n"
-                "let ix1 = ac2.i(vpr1)\nlet ix2 = ac2.i(vpr2)\n"
-                "let ti1 = ix1/(1-ix1)\nlet ti2 = ix2/(1-ix2)\n"
-                "let t1 = (tv1*ti1-1)/(tv1+ti1+2)\nlet t2 = (tv2*ti2-1)/(tv2+ti2+2)\n"
-                "wrdata loop.txt real(t1) imag(t1) real(t2) imag(t2)\n.endc\n.end\n")
+        sc = cp_scales()
+        body, lets, cols = "", "", []
+        for j, s in enumerate(sc):
+            for k in (2 * j + 1, 2 * j + 2):
+                on = k % 2 == 1          # odd: phi1 closed (reset), even: open (sense)
+                body += pixel(k, phi1="vdd" if on else "vss", phi1b="vss" if on else "vdd", subckt="isfet_pixel_lp",
+                              extra_pins=f"d{k} lp{k}", cp_scale=s)
+                body += f"vpr{k} lp{k} d{k} dc 0 ac 1\nipr{k} 0 lp{k} dc 0 ac 0\n"
+                lets += (f"let tv{k} = -ac1.v(d{k})/ac1.v(lp{k})\nlet ix{k} = ac2.i(vpr{k})\nlet ti{k} = ix{k}/(1-ix{k})\n"
+                         f"let t{k} = (tv{k}*ti{k}-1)/(tv{k}+ti{k}+2)\n")
+                cols += [f"real(t{k})", f"imag(t{k})"]
+        ks = range(1, 2 * len(sc) + 1)
+        deck = (header(c, lp, gmin=1e-20) + "vre re 0 dc 1.65\n" + body + sense_dc([str(k) for k in ks if k % 2 == 0], c) +
+                ".control\nset wr_singlescale\nop\nac dec 40 1 1e8\n" +
+                "".join(f"alter vpr{k} acmag=0\nalter ipr{k} acmag=1\n" for k in ks) +
+                "ac dec 40 1 1e8\n" + lets + f"wrdata loop.txt {' '.join(cols)}\n.endc\n.end\n")
         ngspice.run(deck, f"pixel_stability_{c.name}{_tag(net)}")
         data = _wr(d / "loop.txt")
         f = data[:, 0]
         out = []
-        for k, (p, u) in enumerate(S_PARAMS):
-            try:
-                pm, fu, t0 = _pm(f, data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k])
-                out.append(results.record(BLOCK, p, view, c.name, pm, u, unity_gain_Hz=fu, loop_gain_1Hz=t0,
-                                          probe="Tian two-injection at the ISFET drain"))
-            except Exception as e:
-                out.append(_none(p, view, c.name, u, f"{type(e).__name__}: {e}"))
+        for ph, (p, u) in enumerate(S_PARAMS):          # 0: reset (odd pixels), 1: sense (even)
+            per, det = {}, {}
+            for j, s in enumerate(sc):
+                col = 1 + 2 * (2 * j + ph)
+                try:
+                    pm, fu, t0 = _pm(f, data[:, col] + 1j * data[:, col + 1])
+                    per[s] = (pm, None)
+                    det[f"{s:g}"] = dict(phase_margin_deg=float(pm), unity_gain_Hz=float(fu), loop_gain_1Hz=float(t0))
+                except Exception as e:
+                    per[s] = (None, f"{type(e).__name__}: {e}")
+            v, s, err = least_margin(per)
+            out.append(results.record(BLOCK, p, view, c.name, None if v is None else float(v), u, error=err, cp_scale_of_least=s,
+                                      per_cp_scale=det, cp_fF_design=sizes()["cp_fF"],
+                                      probe="Tian two-injection at the ISFET drain"))
         return out
     return _safe(go, S_PARAMS, view, c.name)
 
@@ -783,11 +817,14 @@ MC_OPTS = LEAK_OPTS_ROBUST
 STEP_MV = 100.0
 
 
-def _hold_chunk(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S):
+def _hold_chunk(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S, ends: tuple = ()):
     """n mismatched pixels in one deck (`*_mm` section, `.option seed`, each instance draws its
     own threshold shifts): reset until 1 ms, hold `hold` s at pH 7, then a 100 mV-worth pH step.
     Returns (local slopes mV/s: windows x pixels, step response mV per pixel, the windows' mean
-    mid - fg mV: windows x pixels, mean fg level V)."""
+    mid - fg mV: windows x pixels, mean fg level V); with `ends`, a fifth item: {end: (slopes,
+    mid - fg)} of the windows that cut 10 ms..end of the same hold (the 30 s row from a 60 s deck)."""
+    if any(not FIT_FROM_S + WINDOW_S <= e <= hold for e in ends):
+        raise ValueError(f"hold windows ending at {ends} s: each end must lie in {FIT_FROM_S + WINDOW_S:g}..{hold:g} s")
     gd = sizes()["gain_design"]
     step = STEP_MV * 1e-3 / gd
     te = hold + 0.3
@@ -811,24 +848,39 @@ def _hold_chunk(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S):
     dmid = np.array([leaklaw.window_means(t, (data[:, n + k] - data[:, 2 * n + k]) * 1e3, win)
                      for k in range(1, n + 1)]).T
     vfg = float(np.mean(data[(t > 1e-3) & (t < hold), 2 * n + 1:3 * n + 1]))
-    return slopes, resp, dmid, vfg
+    if not ends:
+        return slopes, resp, dmid, vfg
+    sub = {}
+    for e in ends:
+        if e == hold:             # the deck's own windows: computed above
+            sub[e] = (slopes, dmid)
+            continue
+        dm = np.array([leaklaw.window_means(t, (data[:, n + k] - data[:, 2 * n + k]) * 1e3, hold_windows(e))
+                       for k in range(1, n + 1)]).T
+        sub[e] = (hold_slopes(t, data[:, 1:n + 1], e), dm)
+    return slopes, resp, dmid, vfg, sub
 
 
-def drift_mc(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S, with_mid: bool = False):
+def drift_mc(c: Corner, net: Path, n: int, seed: int, hold: float = HOLD_S, with_mid: bool = False,
+             ends: tuple = ()):
     """Local slopes (windows x samples) and step responses of n samples: decks of MC_CHUNK
     pixels, deck j seeded seed + j, so a run is reproducible whatever the number of workers.
-    with_mid: also the windows' mean mid - fg (mV, windows x samples) and the mean fg level (V)."""
+    with_mid: also the windows' mean mid - fg (mV, windows x samples) and the mean fg level (V).
+    ends: also {end: (slopes, mid - fg)} of the windows 10 ms..end of the same decks (last item)."""
     sizes_ = [min(MC_CHUNK, n - i) for i in range(0, n, MC_CHUNK)]
-    args = [(c, net, m, seed + j, hold) for j, m in enumerate(sizes_)]
+    args = [(c, net, m, seed + j, hold, tuple(ends)) for j, m in enumerate(sizes_)]
     if len(args) == 1:
         parts = [_hold_chunk(*args[0])]
     else:
         with ProcessPoolExecutor(max_workers=MC_WORKERS) as ex:
             parts = list(ex.map(_hold_chunk, *zip(*args)))
     sl, r = np.concatenate([p[0] for p in parts], axis=1), np.concatenate([p[1] for p in parts])
-    if not with_mid:
-        return sl, r
-    return sl, r, np.concatenate([p[2] for p in parts], axis=1), float(np.mean([p[3] for p in parts]))
+    out = (sl, r)
+    if with_mid:
+        out += (np.concatenate([p[2] for p in parts], axis=1), float(np.mean([p[3] for p in parts])))
+    if ends:
+        out += ({e: tuple(np.concatenate([p[4][e][i] for p in parts], axis=1) for i in (0, 1)) for e in ends},)
+    return out
 
 
 def law_figure(c: Corner, net: Path, dmid, vfg: float, tag: str) -> dict:
@@ -854,38 +906,68 @@ def drift_stats(slopes, hold: float = HOLD_S) -> dict:
                 samples_over_1mV_per_s=int(np.sum(np.max(np.abs(s), axis=0) > 1.0)))
 
 
+# the rows of the hold-drift Monte Carlo: (parameter, where its windows end, the deck's hold).
+# One 60 s deck a drift corner gives both 85 C rows: the 30 s row is its windows 10 ms..30 s
+# (issue 36). The LAMP row (10 minutes at 65 C) runs in make characterize only (spec `modes`).
+HOLD_60_S = 60.001
+LAMP_HOLD_S = 600.001
+MC_ROWS = (("leakage_drift_mc", HOLD_S, HOLD_60_S), ("leakage_drift_mc_60s", HOLD_60_S, HOLD_60_S))
+LAMP_ROW = ("leakage_drift_mc_10min", LAMP_HOLD_S, LAMP_HOLD_S)
+
+
+def mc_row_record(param: str, view: str, name: str, sl, r, law: dict, seed: int, end: float) -> dict:
+    """One hold-drift Monte Carlo row from its windows' signed slopes (windows x samples) and the
+    samples' step responses: the figure, or unmeasured when a sample did not follow the step."""
+    st = drift_stats(sl, end)
+    i = int(np.argmax(st["per_window_mV_per_s"]))
+    det = dict(st, seed=seed, statistic="max over the hold's windows of abs(mean) + 3 sigma "
+               "(ddof=1) of the signed local slope",
+               values=[round(float(x), 6) for x in sl[i]],
+               values_unit="mV/s (signed local slope of each sample in the worst window)",
+               step_response_min_mV=float(np.min(r)), step_response_max_mV=float(np.max(r)), law=law)
+    bad = int(np.sum(np.abs(r - STEP_MV) > 0.2 * STEP_MV))
+    if bad:
+        return results.record(BLOCK, param, view, name, None, MC_PARAM[1],
+                              error=f"{bad} sample(s) not tracking a {STEP_MV:g} mV step after the hold", **det)
+    return results.record(BLOCK, param, view, name, st["figure_mV_per_s"], MC_PARAM[1],
+                          error=leaklaw.check(st["figure_mV_per_s"], law["figure_mV_per_s"]), **det)
+
+
 def _leak_mc(net: Path, view: str, mode: str):
     mc = monte_carlo()
     n = _samples(mode)
     out = []
-    for cn in drift_mc_corners():
+    for cn, rows in mc_jobs(mode):
         name = "mc_" + cn
         try:
-            sl, r, dmid, vfg = drift_mc(by_name(cn), net, n, mc["seed"], with_mid=True)
-            st = drift_stats(sl)
-            law = law_figure(by_name(cn), net, dmid, vfg, f"mc_{cn}{_tag(net)}")
-            i = int(np.argmax(st["per_window_mV_per_s"]))
-            det = dict(st, seed=mc["seed"], statistic="max over the hold's windows of abs(mean) + 3 sigma "
-                       "(ddof=1) of the signed local slope",
-                       values=[round(float(x), 6) for x in sl[i]],
-                       values_unit="mV/s (signed local slope of each sample in the worst window)",
-                       step_response_min_mV=float(np.min(r)), step_response_max_mV=float(np.max(r)), law=law)
-            bad = int(np.sum(np.abs(r - STEP_MV) > 0.2 * STEP_MV))
-            if bad:
-                out.append(results.record(BLOCK, MC_PARAM[0], view, name, None, MC_PARAM[1],
-                                          error=f"{bad} sample(s) not tracking a {STEP_MV:g} mV step after the hold", **det))
-            else:
-                out.append(results.record(BLOCK, MC_PARAM[0], view, name, st["figure_mV_per_s"], MC_PARAM[1],
-                                          error=leaklaw.check(st["figure_mV_per_s"], law["figure_mV_per_s"]), **det))
+            hold = rows[0][2]
+            _, r, _, vfg, sub = drift_mc(by_name(cn), net, n, mc["seed"], hold, with_mid=True,
+                                         ends=tuple(e for _, e, _ in rows))
+            for param, end, _ in rows:
+                sl, dmid = sub[end]
+                law = law_figure(by_name(cn), net, dmid, vfg, f"mc_{cn}_{end:g}s{_tag(net)}")
+                out.append(mc_row_record(param, view, name, sl, r, law, mc["seed"], end))
         except Exception as e:
-            out.append(_none(MC_PARAM[0], view, name, MC_PARAM[1], f"{type(e).__name__}: {e}"))
+            out += [_none(p, view, name, MC_PARAM[1], f"{type(e).__name__}: {e}") for p, _, _ in rows]
     return out
+
+
+def mc_jobs(mode: str) -> list[tuple[str, tuple]]:
+    """(corner, its rows) of the hold-drift Monte Carlo in `mode`, as restricted by make characterize's job."""
+    return [(cn, MC_ROWS) for cn in drift_mc_corners()] + [(cn, (LAMP_ROW,)) for cn in lamp_mc_corners(mode)]
 
 
 def drift_mc_corners() -> list[str]:
     """The hold-drift Monte Carlo corners (spec/corners.yaml: both, in CI and the full run, on both
     views), as restricted by make characterize's job."""
     return [k for k in monte_carlo()["drift_corners"] if corners_mod.wanted("mc_" + k)]
+
+
+def lamp_mc_corners(mode: str) -> list[str]:
+    """The LAMP chamber corners of the 10-minute row (spec/corners.yaml lamp): the full run only."""
+    if mode != "full":
+        return []
+    return [k.name for k in corners_mod.lamp_corners() if corners_mod.wanted("mc_" + k.name)]
 
 
 # ---------------------------------------------------------------- 1. reset and track
@@ -1025,7 +1107,15 @@ def _reset_corner_png(c, net, view):
 bench_gain = _simple(G_PARAMS, _gain_corner, _gain_mc, ("gain_error", "%"))
 bench_gain_nominal = _simple(G_PARAMS, _gain_corner)  # no Monte Carlo (used by the planted faults)
 bench_noise = _simple(N_PARAMS, _noise_corner)
-bench_leakage = _simple(L_PARAMS, _leak_corner, _leak_mc, MC_PARAM, mc_corners=lambda mode, view: monte_carlo()["drift_corners"])
+def bench_leakage(mode: str, view: str, net: Path | None = None, corners=None) -> list:
+    """The single-pixel hold at the mode's corners and the hold-drift Monte Carlo rows (mc_jobs)."""
+    corners = spec.bench_corners(mode, None) if corners is None else corners
+    net = net or netlist_for(view)
+    if net is None:
+        return (_no_netlist(L_PARAMS, view, [c.name for c in corners]) +
+                [_none(p, view, "mc_" + cn, MC_PARAM[1], "no extracted netlist") for cn, rows in mc_jobs(mode) for p, _, _ in rows])
+    recs = run_corners(_leak_corner, corners, net, view)
+    return recs + (_leak_mc(net, view, mode) if mc_jobs(mode) else [])
 bench_leakage_nominal = _simple(L_PARAMS, _leak_corner)  # no Monte Carlo (planted faults)
 
 

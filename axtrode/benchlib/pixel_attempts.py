@@ -29,6 +29,14 @@ units), so on the landed tree only `landed` and `cs_x2` apply:
 
   python -m axtrode.benchlib.pixel_attempts --base b58dfc1      # the table of docs/pixel.md
   python -m axtrode.benchlib.pixel_attempts landed              # the landed design, same benches
+
+Issue 36's attempts change the guard design as it was before the Cs multiplier landed, whose
+rendered netlist is the fixture tests/cases/pixel_attempts/guard_pixel.spice: `cs_mult` and
+`cs_mult_guard_20`, an active multiplication of Cs (MULT below). The second is what landed, with
+beta 0.85 and MG6 re-nulled (spec/sizing.yaml):
+
+  python -m axtrode.benchlib.pixel_attempts --base tests/cases/pixel_attempts/guard_pixel.spice \
+      landed cs_mult cs_mult_guard_20
 """
 from __future__ import annotations
 
@@ -54,6 +62,18 @@ OUT = BUILD / "attempts"
 LOAD_W, LOAD_L, LOAD_SERIES = 1.0, 16.0, 4
 DIFF_LEN = 0.285      # um, drain/source diffusion length of the buffer's devices (as the kit's 1-finger cores)
 
+# issue 36: an active multiplication of Cs. An amplifier y = A (mid - vxg) + its own level drives
+# `units` of the Cs units' bottom plates instead of mid: while the loop holds vxg, a charge leaking
+# across Cs moves mid by q / (Cs_mid + A Cs_y) instead of q / Cs, so tau = Cs/g_j grows by that
+# factor. The amplifier: nfet pair MA1 (gate mid, drain a) / MA2 (gate vxg, drain y) on one 20 nA
+# mirror unit taken from the guard's tail; pfet diode MA3 on a; MA4 mirrors a into y at ratio
+# beta = W4/W3 < 1 (non-inverting: mid up -> y up); the rest of MA2's current flows in the pfet
+# diode MA5 (series units), whose low current sets the gain A ~ (1 + beta)/2 x gm(MA1)/gm(MA5).
+# Its offset only shifts y's level; its noise reaches mid through the Cs divider, fg not at all
+# but through MS1's junction. The attempts are schematic copies; the design that landed draws it
+# (docs/pixel.md, issue 36).
+MULT = dict(units=3, pair=(2.0, 4.0), ma3=(1.0, 8.0), ma4=(0.8, 8.0), ma5=(0.42, 15.0, 2), tail_units=1)
+
 ATTEMPTS = {
     "landed": dict(cs_units=None, pair=None),
     "cs_x2": dict(cs_units=6, pair=None),
@@ -61,6 +81,10 @@ ATTEMPTS = {
     "guard_30": dict(cs_units=None, pair=(30.0, 10.0)),
     "guard_20_cs_x2": dict(cs_units=6, pair=(20.0, 10.0)),
     "guard_30_cs_x2": dict(cs_units=6, pair=(30.0, 10.0)),
+    # issue 36 (on the landed guard design): the multiplier with the guard as landed (30/10), and
+    # with the guard at 20/10, which frees the height its rows would need
+    "cs_mult": dict(cs_units=None, pair=None, mult=MULT),
+    "cs_mult_guard_20": dict(cs_units=None, pair=None, mult=MULT, guard=20.0),
 }
 
 
@@ -85,11 +109,44 @@ def guard_buffer(w: float, l: float) -> str:
     return s
 
 
+def cs_multiplier(text: str, m: dict, where: str, guard_w: float | None = None) -> str:
+    """The netlist with the Cs multiplier of `m` (MULT), the guard's tail one mirror unit less and,
+    given guard_w, the guard pair MG5 at guard_w (MG6 at the landed MG6/MG5 ratio)."""
+    units = re.findall(r"(?m)^XCs_(\d+) vxg mid ", text)
+    if len(units) < m["units"] + 1:
+        raise AttemptError(f"{where}: {len(units)} offset-storage units 'XCs_<k> vxg mid': the multiplier needs more than {m['units']}")
+    for k in units[-m["units"]:]:
+        text = re.sub(rf"(?m)^XCs_{k} vxg mid ", f"XCs_{k} vxg y ", text)
+    tail = re.search(r"(?m)^XMNR gt ibias vss vss (sky130_fd_pr__nfet_g5v0d10v5 .*) m=(\d+) mult=\d+$", text)
+    if not tail or int(tail.group(2)) <= m["tail_units"]:
+        raise AttemptError(f"{where}: no guard tail 'XMNR gt ibias vss vss ... m=<n>' with more than {m['tail_units']} units")
+    n = int(tail.group(2)) - m["tail_units"]
+    text = text.replace(tail.group(0), f"XMNR gt ibias vss vss {tail.group(1)} m={n} mult={n}")
+    if guard_w is not None:
+        g = {d: re.search(rf"(?m)^XM{d} \S+ \S+ gt vss sky130_fd_pr__nfet_g5v0d10v5 w=(\S+) l=(\S+) ", text) for d in ("G5", "G6")}
+        if not all(g.values()):
+            raise AttemptError(f"{where}: no guard pair 'XMG5/XMG6 ... gt vss' to resize")
+        r = float(g["G6"].group(1)) / float(g["G5"].group(1))
+        for d, w in (("G5", guard_w), ("G6", round(guard_w * r / 2, 3) * 2)):
+            line = re.search(rf"(?m)^XM{d} .*$", text).group(0)
+            text = text.replace(line, _mos(f"M{d}", *line.split()[1:5], w, float(g[d].group(2)), "nfet").strip())
+    (pw, pl), (w3, l3), (w4, l4), (w5, l5, n5) = m["pair"], m["ma3"], m["ma4"], m["ma5"]
+    amp = (f"* ---- attempt: Cs multiplier, y = A (mid - vxg) on {m['units']} Cs units\n"
+           f"XMNA ta ibias vss vss {tail.group(1)} m={m['tail_units']} mult={m['tail_units']}\n"
+           + _mos("MA1", "a", "mid", "ta", "vss", pw, pl, "nfet") + _mos("MA2", "y", "vxg", "ta", "vss", pw, pl, "nfet")
+           + _mos("MA3", "a", "a", "vdd", "vdd", w3, l3, "pfet") + _mos("MA4", "y", "a", "vdd", "vdd", w4, l4, "pfet")
+           + "".join(_mos(f"MA5{j}", "y" if j == n5 - 1 else f"y{j + 1}", "y", "vdd" if j == 0 else f"y{j}", "vdd",
+                          w5, l5, "pfet") for j in range(n5)))
+    return re.sub(r"(?m)^\.ends isfet_pixel", lambda _: amp + ".ends isfet_pixel", text)
+
+
 def variant(text: str, name: str, where: str = "isfet_pixel netlist") -> str:
     """The netlist of attempt `name` from the rendered pixel netlist's text."""
     if name not in ATTEMPTS:
         raise AttemptError(f"{where}: unknown attempt '{name}' (one of {sorted(ATTEMPTS)})")
     a = ATTEMPTS[name]
+    if a.get("mult"):
+        return cs_multiplier(text, a["mult"], where, a.get("guard"))
     cs = re.findall(r"(?m)^XCs_\d+ vxg mid (sky130_fd_pr__cap_mim_m3_1 .*)$", text)
     if not cs:
         raise AttemptError(f"{where}: no offset-storage units 'XCs_<k> vxg mid' to change")
@@ -108,11 +165,17 @@ def variant(text: str, name: str, where: str = "isfet_pixel netlist") -> str:
 
 
 def base_text(rev: str | None = None) -> tuple[str, str]:
-    """(rendered isfet_pixel netlist text, where) of the work tree, or of git revision `rev`
-    (its template and sizing file rendered the same way)."""
+    """(rendered isfet_pixel netlist text, where) of the work tree, of a rendered netlist file
+    `rev` (a committed fixture), or of git revision `rev` (its template and sizing file rendered
+    the same way)."""
     if rev is None:
         base = netlist.render(px.CELL)
         return base.read_text(), str(base)
+    if rev.endswith(".spice"):
+        f = Path(rev) if Path(rev).is_absolute() else ROOT / rev
+        if not f.is_file():
+            raise AttemptError(f"--base {rev}: no such netlist file")
+        return f.read_text(), str(f)
     show = lambda p: subprocess.run(["git", "show", f"{rev}:{p.relative_to(ROOT)}"], cwd=ROOT,
                                     capture_output=True, text=True)
     tpl, sz = show(NETLIST / f"{px.CELL}.spice.in"), show(SIZING_FILE)
@@ -126,7 +189,7 @@ def base_text(rev: str | None = None) -> tuple[str, str]:
 def netlist_of(name: str, rev: str | None = None) -> Path:
     text, where = base_text(rev)
     OUT.mkdir(parents=True, exist_ok=True)
-    tag = f"_{rev}" if rev else ""
+    tag = f"_{Path(rev).stem}" if rev else ""
     return netlist.publish(OUT / f"isfet_pixel_{name}{tag}.spice", variant(text, name, where))
 
 
@@ -165,7 +228,8 @@ def run(names, rev=None, holds=(30.001,), workers=None):
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m axtrode.benchlib.pixel_attempts")
     ap.add_argument("names", nargs="*", help=f"attempts (default all): {', '.join(ATTEMPTS)}")
-    ap.add_argument("--base", help="git revision whose pixel netlist the attempts change (default: the work tree)")
+    ap.add_argument("--base", help="git revision, or a rendered netlist file (*.spice), whose pixel "
+                    "netlist the attempts change (default: the work tree)")
     a = ap.parse_args(argv)
     try:
         res = run(a.names or list(ATTEMPTS), a.base, holds=(30.001, 60.001))

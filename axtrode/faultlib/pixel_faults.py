@@ -160,6 +160,19 @@ def _cancel():
     return _plant(cancel_off, P.bench_leakage_mc, "leakage_drift_mc", "ff_85C_3v6")
 
 
+def multiplier_off(text: str) -> str:
+    """The Cs multiplier cut off (issue 36): the units on its output y put back on mid, so the
+    amplifier drives no plate and the stored offset comes back with Cs/g_j alone."""
+    out, k = re.subn(r"(?im)^(XCs_\d+\s+vxg\s+)y(\s)", r"\1mid\2", text)
+    if k == 0:
+        raise ValueError("pixel netlist: no Cs unit on the multiplier's output y")
+    return out
+
+
+def _mult():
+    return _plant(multiplier_off, P.bench_ph, "ph_linearity_error", "tt_85C_3v3")
+
+
 def _cf():
     return _plant(halve_cf, P.bench_gain_nominal, "gain_error", "tt_27C_3v3")
 
@@ -190,6 +203,8 @@ FAULTS = [
 ] + [
     Fault("pixel_offset_cancel_off", "pixel_leakage leakage_drift_mc (Monte Carlo)", _cancel,
           "XMS4 vxg phi1b vx mid -> XMS4 vxg vss vx mid (guard buffer in unity gain in hold too: no offset cancellation)"),
+    Fault("pixel_cs_multiplier_off", "pixel_ph_step ph_linearity_error (Monte Carlo, tt_mm 85 C)", _mult,
+          "XCs_k vxg y -> XCs_k vxg mid (issue 36: the Cs multiplier drives no plate)"),
     Fault("pixel_switch_well_to_vdd", "pixel_leakage leakage_drift", _sw,
           "XMS1 fg phi1b mid mid pfet -> XMS1 fg phi1b mid vdd pfet (extra: drain diode on fg reverse-biased to vdd)"),
 ]

@@ -24,8 +24,13 @@ PASS_D = 0.54
 PASS_EPS = 7.5
 GAIN_TARGET = 1.26         # paper's measured mean ~1.26-1.28
 CF_UNITS = 4               # common-centroid 2x2 of Cf units (+ dummies in layout)
-CC_TARGET_FF = 400.0       # Miller cap out -> ISFET drain
-CC_UNITS = 2
+# Miller cap out -> ISFET drain. 400 fF left the extracted sense-phase margin at 43.1 deg with the
+# bench's Cp at 1.2x design (sf -40 C 3.6 V; issue 36: the passivation's Cp is known to ~+/-20 %,
+# and a larger Cp divides the ISFET stage more, eq. 4); 600 fF gave +6.4 deg there on the
+# schematic. Three units of the former 200 fF (9.85 um), drawn without dummies: Cc sets only the
+# margin, no ratio, and a row with dummies would not fit between the fg riser and the cell edge
+CC_TARGET_FF = 600.0
+CC_UNITS = 3
 # offset-cancelled drive of `mid` (issues 9, 17): a unity-gain guard buffer whose input is fg
 # itself (nfet pair MG5 gate fg / MG6 gate vxg, long pfet mirror loads) drives mid in hold; its
 # own offset is sampled on Cs (vxg -> mid) in reset, when MS4 closes it into unity gain while mid
@@ -35,12 +40,37 @@ CC_UNITS = 2
 # (sigma 2.6 mV); the nfet pair's is ~1 mV at 300 um^2 a side; 3 pF = six 15.66 um units.
 CS_TARGET_FF = 3000.0
 CS_UNITS = 6
-GUARD_W, GUARD_L = 30.0, 10.0      # guard pair MG5/MG6, each drawn as two 15/10 units (ABBA)
+# Issue 36: an active multiplication of Cs. An amplifier y = A (mid - vxg) + its own level drives
+# the bottom plates of CS_Y_UNITS of the Cs units instead of mid. While the guard's loop holds
+# vxg, a charge q leaking across Cs (MS4's vxg-side junction) moves mid by q / (Cs_mid + A Cs_y)
+# instead of q / Cs: tau = Cs/g_j grows by (Cs_mid + A Cs_y) / Cs, ~3x here. nfet pair MA1 (gate
+# mid, drain a) / MA2 (gate vxg, drain y), each the OTA input's half unit, on one mirror unit taken
+# from the guard's tail; pfet diode MA3 on a, MA4 mirrors it into y at beta = W4/W3 (mid up -> y up:
+# non-inverting); the rest of MA2's current flows in the pfet diode MA5 (AMP_MA5_SERIES units in
+# series), whose low current sets the gain, A ~ (1 + beta)/2 x gm(MA1)/gm(MA5). Its offset only
+# sets y's level; its noise reaches fg only through MS1's junction (docs/pixel.md, issue 36).
+CS_Y_UNITS = 3
+AMP_MA3 = (1.0, 8.0)
+AMP_MA4 = (0.85, 8.0)              # beta 0.85: the diode MA5 carries ~15 % of MA2's current
+AMP_MA5 = (0.42, 15.0)
+AMP_MA5_SERIES = 2
+AMP_TAIL_NA = 20.0
+# guard pair MG5/MG6, each drawn as two 10/10 units (ABBA); 30/10 until issue 36, whose multiplier
+# took its height (20/10 with the multiplier: -1.64 % / 1.33 mV on the Table IV staircase with
+# mismatch against -4.26 % / 3.54 mV at 30/10 without, schematic, docs/pixel.md)
+GUARD_W, GUARD_L = 20.0, 10.0
 GUARD_UNITS = 2
+# MG6 (gate vxg) drawn narrower than MG5: the pair's drains sit 0.37 V apart (MG5 on the load
+# stack's diode o2, MG6 on vx = the fg level), which left a systematic offset of -0.47 .. -0.53 mV
+# hot (op in reset, every process at 85 C, schematic). Cs stores it in reset and it comes back with
+# Cs/g_j like the random part: the mean of the hold drift (+0.17 of 1.04 mV/s at 60 s, tt_mm 85 C).
+# In weak inversion a W ratio r moves the offset by n Ut ln r (PTAT, as the systematic part is):
+# 0.87 % nulled it at 30/10 and 100 nA; at 20/10 and 80 nA 0.8 % does (issue 36; docs/pixel.md)
+GUARD_W6 = 19.84               # its half unit 9.92 um keeps the drawn AD/AS exact at 4 decimals
 GUARD_LOAD_W, GUARD_LOAD_L = 1.0, 16.0
 GUARD_LOAD_SERIES = 3              # pfets in series a side: L_eff 48 um (strong inversion: the
                                    # loads' share of the offset falls as 1/L_eff at any W)
-GUARD_TAIL_NA = 100.0
+GUARD_TAIL_NA = 80.0               # 100 nA until issue 36: one mirror unit went to the multiplier
 # MS4 opening (phi1b rising) puts its channel and overlap charge on vxg: with MS4 0.42/1.0 it was
 # +2.2 fC, -0.73 mV on mid at ff 85 C and where the hold starts. MS4 at L 0.75 and a compensating
 # nfet MQ (gate vxg, drain = source = phi1, bulk vss: its channel forms as phi1 falls and pulls
@@ -88,14 +118,32 @@ def _guard_lines(gp, gl) -> str:
     vxg, output vx), each load a chain of GUARD_LOAD_SERIES pfets (gates on o2, wells on vdd).
     AD/AS/PD/PS as drawn (the pair as GUARD_UNITS one-finger cores, the loads per unit)."""
     d = lambda x: f"ad={x['ad']:g} as={x['as']:g} pd={x['pd']:g} ps={x['ps']:g}"
+    gp6 = _diff(GUARD_W6, GUARD_L, cores=GUARD_UNITS)
     lines = [f"XMG5 o2 fg gt vss sky130_fd_pr__nfet_g5v0d10v5 w={GUARD_W:g} l={GUARD_L:g} {d(gp)}",
-             f"XMG6 vx vxg gt vss sky130_fd_pr__nfet_g5v0d10v5 w={GUARD_W:g} l={GUARD_L:g} {d(gp)}"]
+             f"XMG6 vx vxg gt vss sky130_fd_pr__nfet_g5v0d10v5 w={GUARD_W6:g} l={GUARD_L:g} {d(gp6)}"]
     for side, drain in (("a", "o2"), ("b", "vx")):
         nodes = ["vdd"] + [f"l{side}{j + 1}" for j in range(GUARD_LOAD_SERIES - 1)] + [drain]
         for j in range(GUARD_LOAD_SERIES):
             lines.append(f"XMGL{side}{j + 1} {nodes[j + 1]} o2 {nodes[j]} vdd sky130_fd_pr__pfet_g5v0d10v5 "
                          f"w={GUARD_LOAD_W:g} l={GUARD_LOAD_L:g} {d(gl)}")
     return "\n".join(lines)
+
+
+def _amp_lines() -> str:
+    """The Cs multiplier's SPICE lines (the tail unit XMNA is in the template): MA1/MA2 as the
+    OTA input's half unit (drawn in the OTA's ring, at its row ends), MA3/MA4/MA5 one-finger pfets."""
+    d = lambda x: f"ad={x['ad']:g} as={x['as']:g} pd={x['pd']:g} ps={x['ps']:g}"
+    hw, l = OTA_IN_W / 2, OTA_IN_L
+    pa = _diff(hw, l)
+    out = [f"XMA1 a mid ta vss sky130_fd_pr__nfet_g5v0d10v5 w={hw:g} l={l:g} {d(pa)}",
+           f"XMA2 y vxg ta vss sky130_fd_pr__nfet_g5v0d10v5 w={hw:g} l={l:g} {d(pa)}",
+           f"XMA3 a a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={AMP_MA3[0]:g} l={AMP_MA3[1]:g} {d(_diff(*AMP_MA3))}",
+           f"XMA4 y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={AMP_MA4[0]:g} l={AMP_MA4[1]:g} {d(_diff(*AMP_MA4))}"]
+    nodes = ["vdd"] + [f"y{j + 1}" for j in range(AMP_MA5_SERIES - 1)] + ["y"]
+    for j in range(AMP_MA5_SERIES):
+        out.append(f"XMA5{j + 1} {nodes[j + 1]} y {nodes[j]} vdd sky130_fd_pr__pfet_g5v0d10v5 "
+                   f"w={AMP_MA5[0]:g} l={AMP_MA5[1]:g} {d(_diff(*AMP_MA5))}")
+    return "\n".join(out)
 
 
 def _unit_side(c_ff):
@@ -221,7 +269,7 @@ def size(rows, earlier):
         ugf = gm1 / cc
         ph = 90 - math.degrees(math.atan(ugf / abs(p2))) - math.degrees(math.atan(ugf / abs(z1)))
         pm[phase] = (ph, ugf / 2 / math.pi, abs(p2) / 2 / math.pi, abs(z1) / 2 / math.pi, k)
-    iq = I_PIXEL_NA + TAIL_NA + GUARD_TAIL_NA
+    iq = I_PIXEL_NA + TAIL_NA + GUARD_TAIL_NA + AMP_TAIL_NA
     i_budget = 1e-3 * cf   # 1 mV/s x Cf, A
     # as drawn by axtrode/layout/blocks/pixel.py: ISFET 2 fingers, OTA input
     # devices two 1-finger cores (cross-coupled), the rest 1 finger (mirror: per unit)
@@ -235,15 +283,19 @@ def size(rows, earlier):
                          for i in range(CF_UNITS))
     cc_lines = "\n".join(f"XCc_{i + 1} d out sky130_fd_pr__cap_mim_m3_1 w={cc_side:g} l={cc_side:g}"
                          for i in range(CC_UNITS))
-    cs_lines = "\n".join(f"XCs_{i + 1} vxg mid sky130_fd_pr__cap_mim_m3_1 w={cs_side:g} l={cs_side:g}"
-                         for i in range(CS_UNITS))
+    cs_lines = "\n".join(f"XCs_{i + 1} vxg {'mid' if i < CS_UNITS - CS_Y_UNITS else 'y'} sky130_fd_pr__cap_mim_m3_1 "
+                         f"w={cs_side:g} l={cs_side:g}" for i in range(CS_UNITS))
+    amp_lines = _amp_lines()
     values = {
         "isfet_w": ISFET_W, "isfet_l": ISFET_L, "isfet_ad": isf["ad"], "isfet_as": isf["as"], "isfet_pd": isf["pd"], "isfet_ps": isf["ps"],
-        "guard_w": GUARD_W, "guard_l": GUARD_L, "guard_units": GUARD_UNITS,
+        "guard_w": GUARD_W, "guard_w6": GUARD_W6, "guard_l": GUARD_L, "guard_units": GUARD_UNITS,
         "guard_load_w": GUARD_LOAD_W, "guard_load_l": GUARD_LOAD_L, "guard_load_series": GUARD_LOAD_SERIES,
         "unit_current_nA": UNIT_NA, "mirror_w": MIRROR_W, "mirror_l": MIRROR_L, "mirror_ad": mi["ad"], "mirror_as": mi["as"], "mirror_pd": mi["pd"], "mirror_ps": mi["ps"],
         "bias_m": int(I_PIXEL_NA / UNIT_NA), "load_m": int(I_PIXEL_NA / UNIT_NA),
         "tail_m": int(TAIL_NA / UNIT_NA), "guard_tail_m": int(GUARD_TAIL_NA / UNIT_NA),
+        "amp_tail_m": int(AMP_TAIL_NA / UNIT_NA), "cs_y_units": CS_Y_UNITS,
+        "amp_ma3_w": AMP_MA3[0], "amp_ma3_l": AMP_MA3[1], "amp_ma4_w": AMP_MA4[0], "amp_ma4_l": AMP_MA4[1],
+        "amp_ma5_w": AMP_MA5[0], "amp_ma5_l": AMP_MA5[1], "amp_ma5_series": AMP_MA5_SERIES,
         "ota_in_w": OTA_IN_W, "ota_in_l": OTA_IN_L, "ota_in_ad": ota_i["ad"], "ota_in_as": ota_i["as"], "ota_in_pd": ota_i["pd"], "ota_in_ps": ota_i["ps"],
         "ota_ld_w": OTA_LD_W, "ota_ld_l": OTA_LD_L, "ota_ld_ad": ota_l["ad"], "ota_ld_as": ota_l["as"], "ota_ld_pd": ota_l["pd"], "ota_ld_ps": ota_l["ps"],
         "sw_w": SW_W, "sw_l": SW_L, "sw_ad": sw["ad"], "sw_as": sw["as"], "sw_pd": sw["pd"], "sw_ps": sw["ps"],
@@ -252,7 +304,7 @@ def size(rows, earlier):
         "cf_unit_side": cf_unit_side, "cf_units": CF_UNITS, "cf_fF": round(cf * 1e15, 3),
         "cc_unit_side": cc_side, "cc_units": CC_UNITS, "cc_fF": round(cc * 1e15, 3),
         "cs_unit_side": cs_side, "cs_units": CS_UNITS, "cs_fF": round(cs * 1e15, 3),
-        "cf_lines": cf_lines, "cc_lines": cc_lines, "cs_lines": cs_lines, "guard_lines": guard_lines,
+        "cf_lines": cf_lines, "cc_lines": cc_lines, "cs_lines": cs_lines, "guard_lines": guard_lines, "amp_lines": amp_lines,
         "cp_fF": round(cp * 1e15, 3), "cp_fringe_fF": round(cp_fringe * 1e15, 3),
         "gain_design": round(gain, 5), "plate_side": PLATE_SIDE,
         "vref_below_vdd_V": 1.0, "ibias_nA": I_PIXEL_NA,
@@ -294,7 +346,10 @@ sees Vds ~ 0 and an unbiased drain junction, paper ref. [16]). The guard is offs
 pfet loads {GUARD_LOAD_SERIES} x {GUARD_LOAD_W:g}/{GUARD_LOAD_L:g} in series, {GUARD_TAIL_NA:g} nA tail) sits on
 Cs = {CS_UNITS} x {cs_side:g} um MIM ({cs * 1e15:.0f} fF) to `mid`; in reset MS4 closes the buffer into
 unity gain while `mid` is at the fg level, so Cs stores the buffer's own offset, and in hold the
-buffer drives `mid` to the sampled fg level. The OTA drives
+buffer drives `mid` to the sampled fg level. The upper row's {CS_Y_UNITS} Cs units hang on `y`, the
+output of the Cs multiplier (issue 36): y = A (mid - vxg), nfet pair {OTA_IN_W / 2:g}/{OTA_IN_L:g}, pfet
+diode {AMP_MA3[0]:g}/{AMP_MA3[1]:g}, mirror {AMP_MA4[0]:g}/{AMP_MA4[1]:g} into y, diode {AMP_MA5_SERIES} x {AMP_MA5[0]:g}/{AMP_MA5[1]:g} on y,
+{AMP_TAIL_NA:g} nA tail; the stored offset then leaks back ~(1 + A)/2 times slower. The OTA drives
 `out` directly (no in-pixel buffer: the column class-AB buffer follows; the Miller cap makes the
 OTA output the dominant pole in both phases).
 
@@ -320,7 +375,7 @@ ISFET size is set by matching, not noise). Pair mismatch sigma = {sig_pair:.2f} 
 reset-level 3 sigma {3 * sig_pair:.1f} mV (limit 20 mV).
 
 **Bias.** nfet mirror units W/L {MIRROR_W:g}/{MIRROR_L:g}, {UNIT_NA:g} nA each: reference {int(I_PIXEL_NA / UNIT_NA)} units,
-ISFET load {int(I_PIXEL_NA / UNIT_NA)}, OTA tail {int(TAIL_NA / UNIT_NA)} ({TAIL_NA:g} nA), guard buffer tail {int(GUARD_TAIL_NA / UNIT_NA)} ({GUARD_TAIL_NA:g} nA).
+ISFET load {int(I_PIXEL_NA / UNIT_NA)}, OTA tail {int(TAIL_NA / UNIT_NA)} ({TAIL_NA:g} nA), guard buffer tail {int(GUARD_TAIL_NA / UNIT_NA)} ({GUARD_TAIL_NA:g} nA), Cs multiplier tail {int(AMP_TAIL_NA / UNIT_NA)} ({AMP_TAIL_NA:g} nA).
 Quiescent from vdd ~ {iq:g} nA (limit 400 nA; ibias is supplied by the reference, excluded).
 `vref` is set by the benches at vdd - 1.0 V (about the ISFET's own Vsg at 100 nA).
 

@@ -55,7 +55,7 @@ def build(name=CELL, sz=None) -> Canvas:
     # ------------------------------------------------ nfet mirror: 1-finger units, interleaved
     mw, ml = s["mirror_w"], s["mirror_l"]
     devs = {"MNB": ("ibias", s["bias_m"]), "MN0": ("d", s["load_m"]),
-            "MNR": ("gt", s["guard_tail_m"]), "MNT": ("tail", s["tail_m"])}
+            "MNR": ("gt", s["guard_tail_m"]), "MNT": ("tail", s["tail_m"]), "MNA": ("ta", s["amp_tail_m"])}
     unit = MosCore("n", mw, ml, nf=1)
     gap = unit_gap()
     ring_x = 2 * (R("plan.ring.gap.x") + R("plan.route.margin") / 3 + TW) + 2 * R("plan.pixel.edge")
@@ -108,14 +108,26 @@ def build(name=CELL, sz=None) -> Canvas:
     gl = Group("gload", "p", [seq[:half], seq[half:][::-1]], "vdd", ypad=ypad, chan=chan)
     # left of centre: its n-well stays inside the plate edge (57 um), where the column strip starts
     boxes["gload"] = gl.place(cv, snap((cell_w - gl.w) / 2 - 0.6), y, terms)
-    y = snap(boxes["gload"][3] + ggap)
+    # the Cs multiplier's pfets (issue 36) in their own n-well ring stacked on the loads' (both on
+    # vdd: the two rings share their tap side), as wide as it so the shared side lines up
+    ma5 = MosCore("p", s["amp_ma5_w"], s["amp_ma5_l"], nf=1)
+    n5 = int(s["amp_ma5_series"])
+    y5 = ["vdd"] + [f"y{j + 1}" for j in range(n5 - 1)] + ["y"]
+    arow = [("MA3", MosCore("p", s["amp_ma3_w"], s["amp_ma3_l"], nf=1), {"D": "a", "G": "a", "S": "vdd"}),
+            ("MA4", MosCore("p", s["amp_ma4_w"], s["amp_ma4_l"], nf=1), {"D": "y", "G": "a", "S": "vdd"})]
+    arow += [(f"MA5{j + 1}", ma5, {"D": y5[j + 1], "G": "y", "S": y5[j]}) for j in range(n5)]
+    gl_total = gl.ring_in[2] + gl.ring_in[0]
+    al = Group("aload", "p", [arow], "vdd", ypad=ypad, chan=chan, width=gl_total)
+    boxes["aload"] = al.place(cv, boxes["gload"][0], snap(boxes["gload"][3] - TW), terms)
+    y = snap(boxes["aload"][3] + ggap)
     gw = s["guard_w"] / int(s["guard_units"])
     gu = MosCore("n", gw, s["guard_l"], nf=1)
+    gu6 = MosCore("n", s["guard_w6"] / int(s["guard_units"]), s["guard_l"], nf=1)   # MG6 skewed (sizing)
     gdu = dummy_core("n", gw, R("plan.pair.dummy.l"))
     G5 = {"D": "o2", "G": "fg", "S": "gt"}
     G6 = {"D": "vx", "G": "vxg", "S": "gt"}
-    gp = Group("gpair", "n", [[("DMg0", gdu, {}), ("MG5a", gu, G5), ("MG6a", gu, G6),
-                                ("MG6b", gu, G6), ("MG5b", gu, G5), ("DMg1", gdu, {})]],
+    gp = Group("gpair", "n", [[("DMg0", gdu, {}), ("MG5a", gu, G5), ("MG6a", gu6, G6),
+                                ("MG6b", gu6, G6), ("MG5b", gu, G5), ("DMg1", gdu, {})]],
                "vss", ypad=ypad, chan=chan)
     boxes["gpair"] = gp.place(cv, snap((cell_w - gp.w) / 2), y, terms)
     y_guard_top = boxes["gpair"][3]
@@ -129,9 +141,13 @@ def build(name=CELL, sz=None) -> Canvas:
     # finger sees the same neighbour on both sides (issue 8: dummies on the pair)
     du = dummy_core("n", iw / 2, il)
     mq = MosCore("n", s["qcomp_w"], s["qcomp_l"], nf=1)
-    ota = Group("ota", "n", [[("DMo0", du, {}), ("M1a", ua, A), ("M2a", ua, B), ("DMo1", du, {}),
-                              ("MQ", mq, {"D": "phi1", "G": "vxg", "S": "phi1"})],
-                             [("DMo2", du, {}), ("M2b", ua, B), ("M1b", ua, A), ("DMo3", du, {})]],
+    # the Cs multiplier's pair MA1 (gate mid) / MA2 (gate vxg) is the OTA input's half unit: each
+    # sits at a row's left end, where a dummy stood, so every input finger keeps a same-size
+    # neighbour on both sides (issue 36)
+    ota = Group("ota", "n", [[("MA1", ua, {"D": "a", "G": "mid", "S": "ta"}), ("M1a", ua, A), ("M2a", ua, B),
+                              ("DMo1", du, {}), ("MQ", mq, {"D": "phi1", "G": "vxg", "S": "phi1"})],
+                             [("MA2", ua, {"D": "y", "G": "vxg", "S": "ta"}), ("M2b", ua, B), ("M1b", ua, A),
+                              ("DMo3", du, {})]],
                 "vss", ypad=ypad, chan=chan)
     # ------------------------------------------------ vdd pfets in one nwell
     isf = MosCore("p", s["isfet_w"], s["isfet_l"], nf=2)
@@ -161,7 +177,9 @@ def build(name=CELL, sz=None) -> Canvas:
     # ------------------------------------------------ caps
     cf_side, cc_side, cs_side = s["cf_unit_side"], s["cc_unit_side"], s["cs_unit_side"]
     cf_pat = "D" + "A" * int(s["cf_units"]) + "D"
-    cc_pat = "D" + "A" * int(s["cc_units"]) + "D"
+    # Cc sets only the sense-phase margin, no ratio: its units need no dummies (and three units with
+    # dummies would not fit between the fg riser at the left edge and the cell edge)
+    cc_pat = "A" * int(s["cc_units"])
     gap = R("plan.cap.gap")
     ext = snap(R("capm.met3.s") + 2 * R("via2.w") + R("met3.via2.enc"))
     o3 = R("capm.othermet3.s")
@@ -189,15 +207,19 @@ def build(name=CELL, sz=None) -> Canvas:
     xl = R("plan.pixel.fg.x")
     per_cs = -(-int(s["cs_units"]) // 2)
     cs_pats = ["A" * per_cs, "A" * (int(s["cs_units"]) - per_cs)]
+    # the upper row's bottom plate is the multiplier's output y (sizing: cs_y_units, issue 36)
+    if int(s["cs_y_units"]) != len(cs_pats[1]):
+        raise ValueError(f"isfet_pixel: the multiplied Cs units ({s['cs_y_units']}) must be the upper row ({len(cs_pats[1])})")
+    cs_bot = ["mid", "y"]
     cs_w = per_cs * cs_side + (per_cs - 1) * gap
     csx = max(snap((cell_w - cs_w) / 2), snap(xl + R("met4.pad") / 2 + o3 + R("capm.met3.enc")))
     csy = snap(dy_ + R("plan.stack.pad") / 2 + o3 + ext)
     cs_rows = []
     for i, pat in enumerate(cs_pats):
-        r = cap_row(cv, csx, csy, pat, cs_side, "vxg", "mid", "vss", tag=f"Cs{i}", comb=False, shield=True)
+        r = cap_row(cv, csx, csy, pat, cs_side, "vxg", cs_bot[i], "vss", tag=f"Cs{i}", comb=False, shield=True)
         cs_rows.append(r)
         for x, yv in r["bot"]:
-            terms["mid"].append(stack_down(cv, x, yv, "met3", "mid", n=3))
+            terms[cs_bot[i]].append(stack_down(cv, x, yv, "met3", cs_bot[i], n=3))
         csy = snap(csy + cs_side + R("capm.met3.enc") + o3 + ext)
     cs_top = cs_rows[-1]["box"][3]
     if cs_top + o3 > plate_top:
@@ -248,7 +270,7 @@ def build(name=CELL, sz=None) -> Canvas:
     # the clocks keep away from the guard's storage node (the charge they couple onto vxg at the
     # phi1 edge lands on mid for the whole hold) and from the floating gate; both are routed first
     rt.quiet = {"phi1": {"vxg", "fg"}, "phi1b": {"vxg", "fg"}}
-    order = ["vss", "vdd", "mid", "tail", "gt", "o1", "o2", "la1", "la2", "lb1", "lb2", "vx", "vxg",
+    order = ["vss", "vdd", "mid", "tail", "gt", "ta", "a", "y", "y1", "o1", "o2", "la1", "la2", "lb1", "lb2", "vx", "vxg",
              "ibias", "d", "out", "fg", "vref", "phi1", "phi1b"]
     for net in order:
         if terms.get(net):

@@ -33,15 +33,16 @@ Floorplan (x right, y up; 56.4 x 68.8 um bounding box; issue 17 redrew it around
 
 | region | what |
 |---|---|
-| y 0.2 - 22.5 | nfet current mirror MNB/MN0/MNR/MNT: 16 one-finger W=2 L=11 units (20 nA each), interleaved, four per row, 4 rows in two stacked p+ ring pairs (neighbouring rings share their tap side; each row's bulk stubs run to the nearest ring side). No spare slot: every row is full. MNR is the guard buffer's tail (net `gt`). |
+| y 0.2 - 22.5 | nfet current mirror MNB/MN0/MNR/MNT/MNA: 16 one-finger W=2 L=11 units (20 nA each), interleaved, four per row, 4 rows in two stacked p+ ring pairs (neighbouring rings share their tap side; each row's bulk stubs run to the nearest ring side). No spare slot: every row is full. MNR is the guard buffer's tail (net `gt`, 4 units), MNA the Cs multiplier's (net `ta`, 1 unit; issue 36 took it from MNR). |
 | y 23.3 - 32.6 | guard buffer loads: six pfets W=1 L=16, three in series a side (MGLa1-3 to `o2`, MGLb1-3 to `vx`), interleaved a/b in two rows, one nwell, n+ ring on vdd (0.6 um left of centre, so the n-well stays inside the plate's 57 um edge) |
-| y 33.4 - 52.5 | guard buffer pair: MG5 (gate fg) / MG6 (gate vxg), each W=30 as two one-finger 15/10 units in one ABBA row, a short (L 1.5) dummy at each row end, p+ ring |
-| y 54.2 - 68.5, left | OTA input pair M1/M2 cross-coupled (rows AB / BA, each W=4 device as two W=2 halves) with a one-finger W=2 dummy (gate, source, drain on vss) at each row end, so every input finger has a same-size neighbour on both sides (issue 8); MQ (nfet 0.42/0.5, gate vxg, drain and source phi1) at the end of row 1; p+ ring |
+| y 32.2 - 37.3 | (issue 36) the Cs multiplier's pfets MA3 (1/8), MA4 (0.85/8), MA51/MA52 (0.42/15 in series) in one row, their own n-well and n+ ring on vdd, stacked on the loads' ring (the two share their tap side, so the ring is drawn as wide as the loads') |
+| y 38.1 - 52.1 | guard buffer pair: MG5 (gate fg) / MG6 (gate vxg), each W=20 as two one-finger 10/10 units (MG6 9.92) in one ABBA row, a short (L 1.5) dummy at each row end, p+ ring (W=30 as 15/10 units until issue 36) |
+| y 53.8 - 68.2, left | OTA input pair M1/M2 cross-coupled (rows AB / BA, each W=4 device as two W=2 halves) with a same-size neighbour on both sides of every input finger (issue 8): at each row's left end the Cs multiplier's pair MA1 (gate mid) / MA2 (gate vxg), the OTA's half unit (issue 36, where dummies stood), at its right end a one-finger W=2 dummy (gate, source, drain on vss); MQ (nfet 0.42/0.5, gate vxg, drain and source phi1) at the end of row 1; p+ ring |
 | y 54.2 - 68.5, middle | one nwell, n+ ring on vdd: ISFET MP0 (W=10 as 2 x 5 fingers, L=5) and switches MS2/MS3 in row 1; loads M3/M4 in row 2 |
 | y 54.2 - 65, right | MS1 and MS4 (L 0.75) in their own nwell, n+ ring on `mid` (their bulk) |
 | met3/met4, y 2.5 - 10 | Cf row D A A A A D (5.815 um units): top plates (fg) tapped by a 2x2 via3 cluster at the capm's top edge, met4 bus above the row; shared met3 bottom plate (out); dummies are shorted units on their own met3 islands tied to vss. Below the met5 plate's lower edge. |
-| met3/met4, y ~13 - 23 | Cc row D A A D (9.85 um units) over the mirror (no fg device under its out plate): top plates d, a d-net met4 shield over the whole out bottom plate, dummies as in Cf; the d strap rises from its first unit to a stack above the row |
-| met3/met4, y ~27 - 62 | Cs: two rows of three 15.66 um units (vxg over mid) over the guard, each with a vxg met4 shield over its mid bottom plate, the rows' top plates joined on met4 at their left end; vxg stack above the upper row |
+| met3/met4, y ~13 - 23 | Cc row A A A (9.85 um units, 600 fF; D A A D at 400 fF until issue 36: Cc sets no ratio and three units with dummies do not fit beside the fg riser) over the mirror (no fg device under its out plate): top plates d, a d-net met4 shield over the whole out bottom plate; the d strap rises from its first unit to a stack above the row |
+| met3/met4, y ~27 - 62 | Cs: two rows of three 15.66 um units over the guard, vxg on top; the lower row's bottom plate is mid, the upper row's y (the multiplier's output, issue 36); each row with a vxg met4 shield over its bottom plate, the rows' top plates joined on met4 at their left end; vxg stack above the upper row |
 | met4 | fg riser: Cf bus -> left cell edge (x = 4) -> stack in the gap below the top band (via2/via3 down to met2, via4 up to the plate); the Cs rows keep 1.34 um of capm off its met3 |
 | met5 | the 54 x 54 um sense plate on fg (x 3 - 57, y 14.5 - 68.5), pin `fg` |
 

@@ -15,13 +15,17 @@ tests `tests/test_pixel_*.py`.
  e ──||── fg ─┤                          |    |
           │   d ──────── XM1 (+) nfet 4/4   XM2 (−) ── vref
           │   │  └─ XMN0 100 nA         └─tail 20 nA (XMNT)
-          │   └──||── Cc 2x MIM (400 fF) ─────────────── out
+          │   └──||── Cc 3x MIM (600 fF) ─────────────── out
           ├──||── Cf 4x MIM 5.815 um (285 fF) ────────── out
           ├─ MS1 (own n-well = mid) ── mid ── MS2 ── out     (phi1b low = reset)
           │                             │└─ MS3 ── vx  (phi1 low = hold)
-          │                             └──||── Cs 6x MIM 15.66 um (3.0 pF) ── vxg
-          └─ MG5 (+)  guard buffer: nfet pair MG5/MG6 30/10, pfet loads 3 x 1/16 in series a side,
-                      100 nA tail (XMNR); MG6 (−) gate vxg, output vx. MS4 vxg-vx (phi1b low =
+          │                             └──||── Cs 3x MIM 15.66 um (1.5 pF) ── vxg
+          │                         y ──────────||── Cs 3x MIM 15.66 um (1.5 pF) ── vxg
+          │                         └─ Cs multiplier (issue 36): y = A (mid - vxg), MA1 (mid) /
+          │                            MA2 (vxg) 2/4, MA3 1/8 diode, MA4 0.85/8 (beta 0.85),
+          │                            MA5 2 x 0.42/15 diode, 20 nA tail (XMNA)
+          └─ MG5 (+)  guard buffer: nfet pair MG5/MG6 20/10 (MG6 19.84), pfet loads 3 x 1/16 a side,
+                      80 nA tail (XMNR); MG6 (−) gate vxg, output vx. MS4 vxg-vx (phi1b low =
                       reset, in MS1's n-well) closes it into unity gain in reset: Cs stores its
                       offset; in hold it drives mid (through MS3) to the SAMPLED fg level.
                       MQ (nfet 0.42/0.5, gate vxg, drain = source = phi1) takes back MS4's charge.
@@ -35,27 +39,45 @@ tests `tests/test_pixel_*.py`.
   fg down: a negative loop. No in-pixel buffer (variant of Fig. 3): the OTA drives `out` directly,
   which sees only Cf, the column buffer's gate and (in reset) Cp; the colleague's class-AB buffer
   follows at the column.
-* **Compensation**: Miller Cc = 2 MIM units (400 fF) from `out` to the ISFET drain (the paper's Yc
-  of Fig. 5; Rc = 0). The OTA output is the dominant pole in both phases; the sense phase divides
-  the ISFET stage by (Cf+Cp+Cg)/Cf ~ 2.5 (eq. 4), which is what sets the margin (58-61 deg).
+* **Compensation**: Miller Cc = 3 MIM units of 200 fF (600 fF; issue 36, was 2 units, 400 fF) from
+  `out` to the ISFET drain (the paper's Yc of Fig. 5; Rc = 0), drawn without dummies: Cc sets no
+  ratio. The OTA output is the dominant pole in both phases; the sense phase divides the ISFET
+  stage by (Cf+Cp+Cg)/Cf ~ 2.5 (eq. 4), which is what sets the margin, and a larger Cp divides it
+  more: with 400 fF the extracted sense margin was 43.1° at 1.2x the design Cp (sf -40 °C 3.6 V).
+  The passivation's Cp is known to ~±20 %, so the margin rows are held at 0.8, 1 and 1.2x Cp
+  (spec `electrolyte.cp_scales`; issue 36 below).
 * **Cf** = 4 identical `cap_mim_m3_1` units (Cf_1..Cf_4, top plate on fg) for a 2x2 common centroid;
   A = Cp/Cf = 1.2598 (target: the paper's ~1.26).
 * **Reset switch**: a T switch of three minimum pfets (0.42/1.0). MS1 (fg side) sits in its own
   n-well tied to `mid`; in hold MS3 drives `mid` to `vx`, the output of the **guard buffer**, a
   unity-gain follower of fg, so MS1 sees Vds ~ 0 and an unbiased drain junction (paper ref. [16]).
   **Guard buffer (issue 17; it replaced issue 9's replica pfet):** an nfet pair MG5 (gate fg) /
-  MG6 (gate `vxg`), W/L 30/10 a side, each drawn as two 15/10 units in an ABBA row with short
-  end dummies; pfet mirror loads of three 1/16 devices in series a side (strong inversion: their
-  share of the offset falls as 1/L_eff whatever W); 100 nA tail (XMNR, five mirror units). Its
+  MG6 (gate `vxg`), W/L 20/10 a side (30/10 until issue 36, whose multiplier took the height),
+  each drawn as two 10/10 units in an ABBA row with short end dummies, MG6 0.8 % narrower (19.84
+  um: it nulls the pair's systematic offset, issue 36 below); pfet mirror loads of three 1/16
+  devices in series a side (strong inversion: their share of the offset falls as 1/L_eff
+  whatever W); 80 nA tail (XMNR, four mirror units; five before issue 36). Its
   input is fg itself, a gate and no diffusion, so what it leaves is its own pair's offset
   (sigma ~1.0 mV), not the ISFET/replica/mirror mismatch the replica carried (2.6 mV).
   **Offset cancellation (issue 9, kept):** the feedback input `vxg` sits on Cs (six 15.66 um
-  MIM units, 3.0 pF, `vxg` over `mid`, two rows). In reset (phi1b low) MS4 closes the buffer
+  MIM units, 3.0 pF, `vxg` over the bottom plates, two rows: the lower row's on `mid`, the upper
+  row's on `y`, the multiplier's output, issue 36). In reset (phi1b low) MS4 closes the buffer
   into unity gain while MS1/MS2 hold `mid` at the fg level, so Cs charges to the buffer's
   offset; in hold MS4 opens, MS3 joins `vx` to `mid`, and the buffer drives `mid` to the fg
   level sampled at the end of reset. What is left is MS4's storage-side junction: it sees the
   cancelled offset and lets Cs relax with tau = Cs/g_j ~ 33 s at 85 C, so `mid` - fg grows
-  from ~0 toward the offset as offset x (1 - exp(-t/tau)) (issue 17 below). **MS4's charge:**
+  from ~0 toward the offset as offset x (1 - exp(-t/tau)) (issue 17 below).
+  **Cs multiplier (issue 36):** an amplifier drives the upper Cs row's bottom plate `y` with
+  A (mid - vxg) + its own level. While the guard holds `vxg`, a charge q leaking across Cs moves
+  `mid` by q / (Cs_mid + A Cs_y), so tau grows by (1 + A)/2: A is 5 .. 190 over the Monte Carlo
+  (tt_mm 85 °C, 30 samples; A = dy/d(mid - vxg) over a 60 s hold), tau 96 s and more. nfet pair
+  MA1 (gate `mid`, drain `a`) / MA2 (gate `vxg`, drain `y`), each the OTA input's 2/4 half unit,
+  on XMNA, one 20 nA mirror unit taken from the guard's tail (quiescent current unchanged); pfet
+  diode MA3 1/8 on `a`; MA4 0.85/8 mirrors it into `y` (mid up -> y up: non-inverting); the rest
+  of MA2's current, ~15 %, flows in MA5, two 0.42/15 pfets in series as a diode, whose low
+  current sets the gain (where mismatch starves it the gain only rises: y - ta stayed 1.05-1.62 V
+  over those samples). Its offset only sets `y`'s level; its noise reaches fg only through MS1's
+  junction (output noise 0.15 mVrms at 85 °C, limit 1). **MS4's charge:**
   opening MS4 (0.42/1.0) put +2.2 fC on `vxg`, -0.73 mV on `mid` at the start of every hold
   at ff 85 C (nominal); MS4 at L 0.75 and MQ, an nfet 0.42/0.5 whose gate is `vxg` and whose
   drain and source are phi1 (its channel forms as phi1 falls and draws the opposite charge;
@@ -66,7 +88,7 @@ tests `tests/test_pixel_*.py`.
 * **Bias**: nfet mirror of unit devices W/L 2/11 (20 nA each; four to a row, two rings: issue
   17 freed the room for the guard, the units were 1/16 at 10 nA, three to a row, six rings)
   from the `ibias` pin (100 nA reference from the bench): ISFET load 5 units, OTA tail 1, guard
-  tail 5. Every device has
+  tail 4, the Cs multiplier's tail 1 (XMNA; the guard had 5 before issue 36). Every device has
   AD/AS/PD/PS, and they are the DRAWN ones (issue 9): `axtrode/sizing/pixel.py:_diff` measures
   the layout generator's diffusion columns (perimeter with gate edges, as Magic extracts and
   BSIM4 perMod=1 expects); `tests/test_pixel_junctions.py` compares them with the extraction.
@@ -108,13 +130,13 @@ and keeps the plain R (thermal noise). `tests/test_floating_net_r.py` holds the 
 | pixel_quiescent | op in sense phase: IDD and the ISFET drain current; MC (30 samples, seed 20261216) of the bias current, reported as the mean +/- 3 sigma edge farther from 100 nA |
 | pixel_gain | 100 mVpp 100 Hz on the reference electrode after a reset, sine fit of out over two periods; gain/(Cp/Cf) - 1. MC: ac at 100 Hz per sample, mean +/- 3 sigma edge |
 | pixel_noise | .noise of out in sense phase, 2 mHz - 3.5 Hz (electronic only) |
-| pixel_leakage | reset, open, hold **30 s** at constant pH; gmin 1e-22 (far below the junctions' 1e-16..1e-13 S), abstol 1e-18; the figure is the **largest local slope**: a least-squares line in each of 30 equal windows (<= 1 s) cutting 10 ms - 30 s (issue 16: a fit over the whole hold, or its first 5 s as before, averages the late drift away); then a 100 mV-worth pH step must be followed (a railed pixel would show no drift). **Monte Carlo (`leakage_drift_mc`)**: the same hold with mismatch (`*_mm`) at both drift corners of `spec/corners.yaml` (ff_85C_3v6, tt_85C_3v3) on both views; up to 50 pixels (samples) per deck, deck j seeded `.option seed=<seed + j>` (reproducible bit for bit whatever the worker count), abstol 1e-16 (1e-18 fails the initial point with many pixels); in each window abs(mean) + 3 sigma (ddof=1, `axtrode/stats.py`) of the signed local slopes, the largest over the windows: the drift at every instant; every sample must follow the 100 mV step |
-| pixel_stability | Tian/Middlebrook two-injection probe at the ISFET drain (loop-break copy made by connectivity), reset (phi1 high) and sense (inductor DC) |
+| pixel_leakage | reset, open, hold **30 s** at constant pH; gmin 1e-22 (far below the junctions' 1e-16..1e-13 S), abstol 1e-18; the figure is the **largest local slope**: a least-squares line in each of 30 equal windows (<= 1 s) cutting 10 ms - 30 s (issue 16: a fit over the whole hold, or its first 5 s as before, averages the late drift away); then a 100 mV-worth pH step must be followed (a railed pixel would show no drift). **Monte Carlo (`leakage_drift_mc`)**: the same hold with mismatch (`*_mm`) at both drift corners of `spec/corners.yaml` (ff_85C_3v6, tt_85C_3v3) on both views; up to 50 pixels (samples) per deck, deck j seeded `.option seed=<seed + j>` (reproducible bit for bit whatever the worker count), abstol 1e-16 (1e-18 fails the initial point with many pixels); in each window abs(mean) + 3 sigma (ddof=1, `axtrode/stats.py`) of the signed local slopes, the largest over the windows: the drift at every instant; every sample must follow the 100 mV step. Issue 36: each Monte Carlo deck holds **60 s**; its windows 10 ms..30 s give `leakage_drift_mc`, 10 ms..60 s `leakage_drift_mc_60s` (one deck, two rows). `leakage_drift_mc_10min`: the same at the LAMP corners of `spec/corners.yaml` (tt_65C_3v3, ff_65C_3v6) held 600 s, in `make characterize` only (spec `modes: [full]`) |
+| pixel_stability | Tian/Middlebrook two-injection probe at the ISFET drain (loop-break copy made by connectivity), reset (phi1 high) and sense (inductor DC); issue 36: one deck holds a reset and a sense pixel at each bench Cp of `electrolyte.cp_scales` (0.8, 1, 1.2 x design), the row's figure is the least of the three, each in the record |
 | pixel_reset_track | two pixels with Vtc 0 and +20 mV: 100 mV disturbance, 200 us reset window (settling to 1 mV), then the paper's 2.6 pH in 8 s reaction (sigmoid); MC of the reset-level difference (op in reset per sample) |
 | pixel_ph_step | reset at pH 7, then the staircase 7 -> 5 -> 6 -> 7 -> 8 -> 9 of Table IV with **5 s a level** (hold settings, gmin 1e-22); each level read at its END so the drift is inside the figures; fitted mV/pH vs 42.1 x Cp/Cf, linearity (largest residual), retention (largest change over a level that followed a 1 pH step, 10 ms after the step to the level's end); **also over the fixed-seed Monte Carlo at tt_mm 85 C 3.3 V** (issue 16; up to 50 pixels a deck, deck j seeded seed + j): sensitivity mean +/- 3 sigma (edge farther from 0), linearity and retention mean + 3 sigma |
 
 **The hold-drift law (issue 30).** Every hold-drift figure (`leakage_drift`, `leakage_drift_mc`,
-the info rows hold_drift_27/65/85C and hold_drift_mc_60s) is measured twice: from the output's
+the info rows hold_drift_27/65/85C, leakage_drift_mc_60s and _10min) is measured twice: from the output's
 slope, and from slope = -k (V(mid) - V(fg)) on the same windows, k = g/Cf with g the conductance
 of MS1 alone between mid and fg at the corner (`axtrode/benchlib/leaklaw.py`: a two-point .op on
 the netlist's own MS1; k = 0.329 /s at 85 C in every process section, |k| < 0.001 /s at 27 C). A
@@ -146,6 +168,7 @@ injection, common to both pixels (it is inside the reset level the readout subtr
 | pixel_switch_diode_pfet_gate_fg | ... `pfet` `fg fg out vdd` | pixel_ph_step ph_sensitivity_error at ff_85C_3v6 | CAUGHT (-100 %) |
 | pixel_switch_diode_pfet_gate_out | ... `pfet` `out out fg vdd` | pixel_ph_step ph_retention at ff_85C_3v6 | CAUGHT (41.8 mV; sensitivity -64 %, linearity 24 mV too) |
 | pixel_offset_cancel_off (issue 9) | `XMS4 vxg phi1b vx mid` -> `XMS4 vxg vss vx mid` (the guard buffer stays in unity gain in hold: no offset cancellation, Cs shorted) | pixel_leakage leakage_drift_mc (Monte Carlo, 30 samples) | CAUGHT (run 2026-12-17, `python -m axtrode.faults --only pixel`: the guard's own offset, uncancelled, fails 1 mV/s where the landed pixel passes) |
+| pixel_cs_multiplier_off (issue 36) | `XCs_k vxg y` -> `XCs_k vxg mid` (the Cs multiplier drives no plate: the stored offset comes back with Cs/g_j alone) | pixel_ph_step ph_linearity_error over the Monte Carlo at tt_mm 85 °C | CAUGHT (`bash .ci/run` on 82bf24f, 2026-12-19; alone by `python -m axtrode.faults --only pixel_cs_multiplier_off`, 34 s) |
 | pixel_switch_well_to_vdd (extra) | `XMS1 fg phi1b mid mid` -> `XMS1 fg phi1b mid vdd` (MS1's drain diode on fg reverse-biased to vdd) | pixel_leakage leakage_drift at ff_85C_3v6 | CAUGHT |
 
 The brief's "switch replaced by a leaky diode-connected device" is planted as written (issue 9):
@@ -157,15 +180,15 @@ well-bias fault stays as an extra for the drift rows.
 
 ## Measured figures
 
-Run 2026-12-17 13:40-14:28 UTC in the work tree at commit c9be84a (issue 17's landed design:
-`python -m axtrode.sizing`, `python -m axtrode.layout`, `python -m axtrode.signoff`,
-`python -m axtrode.bench --view schematic|extracted`, `python -m axtrode.check`); table generated
-from `build/summary.json` by `python -m axtrode.benchlib.pixel`. The extracted view is the C-only
-`build/pex/isfet_pixel.spice` of this layout. Margin = distance to the nearest limit. MC
+`bash .ci/run` on a fresh clone of 82bf24f (issue 36's design: the Cs multiplier, guard 20/10,
+Cc 600 fF), 2 cores, 2026-12-19 (`make test: PASSED`; README, spec/ci_runs.yaml); table generated
+from that run's `build/summary.json` by `python -m axtrode.benchlib.pixel`. The extracted view is
+the C-only `build/pex/isfet_pixel.spice` of its layout. Margin = distance to the nearest limit. MC
 statistics: gain and bias current mean +/- 3 sigma, the edge farther from the target; reset
-level 3 sigma; hold drift per-window abs(mean) + 3 sigma, the largest (30 samples in CI). Every
-figure passes on both views but the staircase's sensitivity and linearity over the Monte Carlo
-(out of reach, "Issue 17" below).
+level 3 sigma; hold drift per-window abs(mean) + 3 sigma, the largest (30 samples in CI); the
+staircase's sensitivity mean +/- 3 sigma, the edge farther from 0, linearity and retention mean
++ 3 sigma. Every figure passes on both views. The loop margins are the least over the bench's
+Cp at 0.8, 1 and 1.2x design.
 
 | parameter | view | corner | measured | unit | limit | brief | margin | result |
 |---|---|---|---|---|---|---|---|---|
@@ -173,74 +196,78 @@ figure passes on both views but the staircase's sensitivity and linearity over t
 | pixel_bias_current | schematic | ss_85C_3v0 | 101.4 | nA | 90..110 | 100 nA | 8.585 | PASS |
 | pixel_bias_current | schematic | ff_-40C_3v6 | 102.1 | nA | 90..110 | 100 nA | 7.893 | PASS |
 | pixel_bias_current | schematic | ff_85C_3v6 | 102 | nA | 90..110 | 100 nA | 7.997 | PASS |
-| pixel_bias_current | schematic | mc_tt_27C_3v3 | 108.2 | nA | 90..110 | 100 nA | 1.766 | PASS |
+| pixel_bias_current | schematic | mc_tt_27C_3v3 | 108.2 | nA | 90..110 | 100 nA | 1.759 | PASS |
 | pixel_bias_current | extracted | tt_27C_3v3 | 101.7 | nA | 90..110 | 100 nA | 8.317 | PASS |
 | pixel_bias_current | extracted | ss_85C_3v0 | 101.4 | nA | 90..110 | 100 nA | 8.585 | PASS |
 | pixel_bias_current | extracted | ff_-40C_3v6 | 102.1 | nA | 90..110 | 100 nA | 7.892 | PASS |
 | pixel_bias_current | extracted | ff_85C_3v6 | 102 | nA | 90..110 | 100 nA | 7.997 | PASS |
-| pixel_bias_current | extracted | mc_tt_27C_3v3 | 106.8 | nA | 90..110 | 100 nA | 3.17 | PASS |
-| gain_error | schematic | tt_27C_3v3 | -0.007777 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.992 | PASS |
-| gain_error | schematic | ss_85C_3v0 | -0.008482 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.992 | PASS |
-| gain_error | schematic | ff_-40C_3v6 | -0.007162 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
-| gain_error | schematic | ff_85C_3v6 | -0.00833 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.992 | PASS |
-| gain_error | schematic | mc_tt_27C_3v3 | -0.1422 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.858 | PASS |
-| gain_error | extracted | tt_27C_3v3 | -1.047 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.953 | PASS |
-| gain_error | extracted | ss_85C_3v0 | -1.051 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.949 | PASS |
-| gain_error | extracted | ff_-40C_3v6 | -1.043 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.957 | PASS |
-| gain_error | extracted | ff_85C_3v6 | -1.049 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.951 | PASS |
-| gain_error | extracted | mc_tt_27C_3v3 | -1.195 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.805 | PASS |
-| output_noise | schematic | tt_27C_3v3 | 0.01909 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9809 | PASS |
-| output_noise | schematic | ss_85C_3v0 | 0.03594 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9641 | PASS |
-| output_noise | schematic | ff_-40C_3v6 | 0.01737 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9826 | PASS |
-| output_noise | schematic | ff_85C_3v6 | 0.03533 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9647 | PASS |
-| output_noise | extracted | tt_27C_3v3 | 0.02109 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9789 | PASS |
-| output_noise | extracted | ss_85C_3v0 | 0.03757 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9624 | PASS |
-| output_noise | extracted | ff_-40C_3v6 | 0.01916 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9808 | PASS |
-| output_noise | extracted | ff_85C_3v6 | 0.0369 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9631 | PASS |
-| leakage_drift | schematic | tt_27C_3v3 | 0.002592 | mV/s | -..1 | 1 mV/s | 0.9974 | PASS |
-| leakage_drift | schematic | ss_85C_3v0 | 0.09461 | mV/s | -..1 | 1 mV/s | 0.9054 | PASS |
-| leakage_drift | schematic | ff_-40C_3v6 | 0.00323 | mV/s | -..1 | 1 mV/s | 0.9968 | PASS |
-| leakage_drift | schematic | ff_85C_3v6 | 0.09112 | mV/s | -..1 | 1 mV/s | 0.9089 | PASS |
-| leakage_drift | extracted | tt_27C_3v3 | 0.002378 | mV/s | -..1 | 1 mV/s | 0.9976 | PASS |
-| leakage_drift | extracted | ss_85C_3v0 | 0.1022 | mV/s | -..1 | 1 mV/s | 0.8978 | PASS |
-| leakage_drift | extracted | ff_-40C_3v6 | 0.003495 | mV/s | -..1 | 1 mV/s | 0.9965 | PASS |
-| leakage_drift | extracted | ff_85C_3v6 | 0.1156 | mV/s | -..1 | 1 mV/s | 0.8844 | PASS |
-| leakage_drift_mc | schematic | mc_ff_85C_3v6 | 0.7398 | mV/s | -..1 | 1 mV/s | 0.2602 | PASS |
-| leakage_drift_mc | schematic | mc_tt_85C_3v3 | 0.7342 | mV/s | -..1 | 1 mV/s | 0.2658 | PASS |
-| leakage_drift_mc | extracted | mc_ff_85C_3v6 | 0.7469 | mV/s | -..1 | 1 mV/s | 0.2531 | PASS |
-| leakage_drift_mc | extracted | mc_tt_85C_3v3 | 0.73 | mV/s | -..1 | 1 mV/s | 0.27 | PASS |
+| pixel_bias_current | extracted | mc_tt_27C_3v3 | 108 | nA | 90..110 | 100 nA | 2.013 | PASS |
+| gain_error | schematic | tt_27C_3v3 | -0.007333 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
+| gain_error | schematic | ss_85C_3v0 | -0.007953 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.992 | PASS |
+| gain_error | schematic | ff_-40C_3v6 | -0.006781 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.993 | PASS |
+| gain_error | schematic | ff_85C_3v6 | -0.007862 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.992 | PASS |
+| gain_error | schematic | mc_tt_27C_3v3 | -0.1017 | % | -3..3 | gain Cp/Cf within 3 % of design | 2.898 | PASS |
+| gain_error | extracted | tt_27C_3v3 | -1.193 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.807 | PASS |
+| gain_error | extracted | ss_85C_3v0 | -1.198 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.802 | PASS |
+| gain_error | extracted | ff_-40C_3v6 | -1.188 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.812 | PASS |
+| gain_error | extracted | ff_85C_3v6 | -1.195 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.805 | PASS |
+| gain_error | extracted | mc_tt_27C_3v3 | -1.336 | % | -3..3 | gain Cp/Cf within 3 % of design | 1.664 | PASS |
+| output_noise | schematic | tt_27C_3v3 | 0.01793 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9821 | PASS |
+| output_noise | schematic | ss_85C_3v0 | 0.1537 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.8463 | PASS |
+| output_noise | schematic | ff_-40C_3v6 | 0.01633 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9837 | PASS |
+| output_noise | schematic | ff_85C_3v6 | 0.16 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.84 | PASS |
+| output_noise | extracted | tt_27C_3v3 | 0.01996 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.98 | PASS |
+| output_noise | extracted | ss_85C_3v0 | 0.1524 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.8476 | PASS |
+| output_noise | extracted | ff_-40C_3v6 | 0.01814 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.9819 | PASS |
+| output_noise | extracted | ff_85C_3v6 | 0.1582 | mVrms | -..1 | 1 mVrms, 2 mHz - 3.5 Hz | 0.8418 | PASS |
+| leakage_drift | schematic | tt_27C_3v3 | 0.004757 | mV/s | -..1 | 1 mV/s | 0.9952 | PASS |
+| leakage_drift | schematic | ss_85C_3v0 | 0.009305 | mV/s | -..1 | 1 mV/s | 0.9907 | PASS |
+| leakage_drift | schematic | ff_-40C_3v6 | 0.003246 | mV/s | -..1 | 1 mV/s | 0.9968 | PASS |
+| leakage_drift | schematic | ff_85C_3v6 | 0.004643 | mV/s | -..1 | 1 mV/s | 0.9954 | PASS |
+| leakage_drift | extracted | tt_27C_3v3 | 0.003059 | mV/s | -..1 | 1 mV/s | 0.9969 | PASS |
+| leakage_drift | extracted | ss_85C_3v0 | 0.01798 | mV/s | -..1 | 1 mV/s | 0.982 | PASS |
+| leakage_drift | extracted | ff_-40C_3v6 | 0.004527 | mV/s | -..1 | 1 mV/s | 0.9955 | PASS |
+| leakage_drift | extracted | ff_85C_3v6 | 0.008949 | mV/s | -..1 | 1 mV/s | 0.9911 | PASS |
+| leakage_drift_mc | schematic | mc_ff_85C_3v6 | 0.2917 | mV/s | -..1 | 1 mV/s | 0.7083 | PASS |
+| leakage_drift_mc | schematic | mc_tt_85C_3v3 | 0.3119 | mV/s | -..1 | 1 mV/s | 0.6881 | PASS |
+| leakage_drift_mc | extracted | mc_ff_85C_3v6 | 0.1887 | mV/s | -..1 | 1 mV/s | 0.8113 | PASS |
+| leakage_drift_mc | extracted | mc_tt_85C_3v3 | 0.1893 | mV/s | -..1 | 1 mV/s | 0.8107 | PASS |
+| leakage_drift_mc_60s | schematic | mc_ff_85C_3v6 | 0.5035 | mV/s | -..1 | 1 mV/s | 0.4965 | PASS |
+| leakage_drift_mc_60s | schematic | mc_tt_85C_3v3 | 0.5415 | mV/s | -..1 | 1 mV/s | 0.4585 | PASS |
+| leakage_drift_mc_60s | extracted | mc_ff_85C_3v6 | 0.3245 | mV/s | -..1 | 1 mV/s | 0.6755 | PASS |
+| leakage_drift_mc_60s | extracted | mc_tt_85C_3v3 | 0.3224 | mV/s | -..1 | 1 mV/s | 0.6776 | PASS |
 | pixel_quiescent_current | schematic | tt_27C_3v3 | 222.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.6 | PASS |
 | pixel_quiescent_current | schematic | ss_85C_3v0 | 222 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 178 | PASS |
 | pixel_quiescent_current | schematic | ff_-40C_3v6 | 222.9 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.1 | PASS |
 | pixel_quiescent_current | schematic | ff_85C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
 | pixel_quiescent_current | extracted | tt_27C_3v3 | 222.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.6 | PASS |
-| pixel_quiescent_current | extracted | ss_85C_3v0 | 222.1 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.9 | PASS |
+| pixel_quiescent_current | extracted | ss_85C_3v0 | 222 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 178 | PASS |
 | pixel_quiescent_current | extracted | ff_-40C_3v6 | 222.9 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 177.1 | PASS |
-| pixel_quiescent_current | extracted | ff_85C_3v6 | 223.5 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.5 | PASS |
-| reset_phase_margin | schematic | tt_27C_3v3 | 63.42 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 18.42 | PASS |
-| reset_phase_margin | schematic | ss_85C_3v0 | 64.05 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 19.05 | PASS |
-| reset_phase_margin | schematic | ff_-40C_3v6 | 61.89 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 16.89 | PASS |
-| reset_phase_margin | schematic | ff_85C_3v6 | 64.57 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 19.57 | PASS |
-| reset_phase_margin | extracted | tt_27C_3v3 | 60.59 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 15.59 | PASS |
-| reset_phase_margin | extracted | ss_85C_3v0 | 61.31 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 16.31 | PASS |
-| reset_phase_margin | extracted | ff_-40C_3v6 | 58.91 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 13.91 | PASS |
-| reset_phase_margin | extracted | ff_85C_3v6 | 61.75 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 16.75 | PASS |
-| sense_phase_margin | schematic | tt_27C_3v3 | 51.71 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 6.71 | PASS |
-| sense_phase_margin | schematic | ss_85C_3v0 | 52.94 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 7.938 | PASS |
-| sense_phase_margin | schematic | ff_-40C_3v6 | 49.15 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 4.155 | PASS |
-| sense_phase_margin | schematic | ff_85C_3v6 | 53.03 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 8.032 | PASS |
-| sense_phase_margin | extracted | tt_27C_3v3 | 49.05 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 4.046 | PASS |
-| sense_phase_margin | extracted | ss_85C_3v0 | 50.42 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 5.423 | PASS |
-| sense_phase_margin | extracted | ff_-40C_3v6 | 46.28 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 1.284 | PASS |
-| sense_phase_margin | extracted | ff_85C_3v6 | 50.42 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 5.42 | PASS |
-| reset_settling_time | schematic | tt_27C_3v3 | 4.311 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.69 | PASS |
-| reset_settling_time | schematic | ss_85C_3v0 | 5.699 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.3 | PASS |
-| reset_settling_time | schematic | ff_-40C_3v6 | 3.617 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 96.38 | PASS |
-| reset_settling_time | schematic | ff_85C_3v6 | 4.812 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.19 | PASS |
-| reset_settling_time | extracted | tt_27C_3v3 | 5.745 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.26 | PASS |
-| reset_settling_time | extracted | ss_85C_3v0 | 6.084 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 93.92 | PASS |
-| reset_settling_time | extracted | ff_-40C_3v6 | 7.963 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 92.04 | PASS |
-| reset_settling_time | extracted | ff_85C_3v6 | 4.331 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.67 | PASS |
+| pixel_quiescent_current | extracted | ff_85C_3v6 | 223.4 | nA | -..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | 176.6 | PASS |
+| reset_phase_margin | schematic | tt_27C_3v3 | 71.77 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 26.77 | PASS |
+| reset_phase_margin | schematic | ss_85C_3v0 | 72.29 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 27.29 | PASS |
+| reset_phase_margin | schematic | ff_-40C_3v6 | 70.66 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 25.66 | PASS |
+| reset_phase_margin | schematic | ff_85C_3v6 | 72.29 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 27.29 | PASS |
+| reset_phase_margin | extracted | tt_27C_3v3 | 69.67 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 24.67 | PASS |
+| reset_phase_margin | extracted | ss_85C_3v0 | 70.26 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 25.26 | PASS |
+| reset_phase_margin | extracted | ff_-40C_3v6 | 68.42 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 23.42 | PASS |
+| reset_phase_margin | extracted | ff_85C_3v6 | 70.26 | deg | 45..- | (added: loop stability in reset (paper eq. 3-4)) | 25.26 | PASS |
+| sense_phase_margin | schematic | tt_27C_3v3 | 57.6 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 12.6 | PASS |
+| sense_phase_margin | schematic | ss_85C_3v0 | 58.68 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 13.68 | PASS |
+| sense_phase_margin | schematic | ff_-40C_3v6 | 55.38 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 10.38 | PASS |
+| sense_phase_margin | schematic | ff_85C_3v6 | 58.49 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 13.49 | PASS |
+| sense_phase_margin | extracted | tt_27C_3v3 | 57.42 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 12.42 | PASS |
+| sense_phase_margin | extracted | ss_85C_3v0 | 58.49 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 13.49 | PASS |
+| sense_phase_margin | extracted | ff_-40C_3v6 | 55.23 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 10.23 | PASS |
+| sense_phase_margin | extracted | ff_85C_3v6 | 58.28 | deg | 45..- | (added: loop stability in sense (paper eq. 3-4)) | 13.28 | PASS |
+| reset_settling_time | schematic | tt_27C_3v3 | 6.36 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 93.64 | PASS |
+| reset_settling_time | schematic | ss_85C_3v0 | 6.385 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 93.62 | PASS |
+| reset_settling_time | schematic | ff_-40C_3v6 | 5.296 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.7 | PASS |
+| reset_settling_time | schematic | ff_85C_3v6 | 4.844 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.16 | PASS |
+| reset_settling_time | extracted | tt_27C_3v3 | 5.615 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 94.38 | PASS |
+| reset_settling_time | extracted | ss_85C_3v0 | 6.216 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 93.78 | PASS |
+| reset_settling_time | extracted | ff_-40C_3v6 | 4.713 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.29 | PASS |
+| reset_settling_time | extracted | ff_85C_3v6 | 4.177 | us | -..100 | (added: phi1 must be long enough: 100 us reset window) | 95.82 | PASS |
 | reset_level_difference | schematic | tt_27C_3v3 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | schematic | ss_85C_3v0 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | schematic | ff_-40C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
@@ -249,51 +276,51 @@ figure passes on both views but the staircase's sensitivity and linearity over t
 | reset_level_difference | extracted | ss_85C_3v0 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | extracted | ff_-40C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
 | reset_level_difference | extracted | ff_85C_3v6 | 0 | mV | -..1 | (added: paper Fig. 4: two pixels 20 mV apart reset to one level) | 1 | PASS |
-| reset_level_difference_3sigma | schematic | mc_tt_27C_3v3 | 5.696 | mV | -..20 | (added: two-pixel reset level with device mismatch) | 14.3 | PASS |
-| tracking_error | schematic | tt_27C_3v3 | 0.00248 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.998 | PASS |
-| tracking_error | schematic | ss_85C_3v0 | 0.00669 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.993 | PASS |
-| tracking_error | schematic | ff_-40C_3v6 | 0.00489 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.995 | PASS |
-| tracking_error | schematic | ff_85C_3v6 | 0.00308 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.997 | PASS |
-| tracking_error | extracted | tt_27C_3v3 | 0.00708 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.993 | PASS |
-| tracking_error | extracted | ss_85C_3v0 | 0.01892 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.981 | PASS |
-| tracking_error | extracted | ff_-40C_3v6 | 0.00024 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
-| tracking_error | extracted | ff_85C_3v6 | 0.00099 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 1.999 | PASS |
-| ph_sensitivity_error | schematic | tt_27C_3v3 | 0.01296 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.987 | PASS |
-| ph_sensitivity_error | schematic | ss_85C_3v0 | 0.6248 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.375 | PASS |
-| ph_sensitivity_error | schematic | ff_-40C_3v6 | 0.01666 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.983 | PASS |
-| ph_sensitivity_error | schematic | ff_85C_3v6 | 0.6213 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.379 | PASS |
-| ph_sensitivity_error | schematic | fs_85C_3v6 | 0.6753 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.325 | PASS |
-| ph_sensitivity_error | schematic | mc_tt_85C_3v3 | 5.245 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | -2.245 | FAIL |
-| ph_sensitivity_error | extracted | tt_27C_3v3 | -1.038 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.962 | PASS |
-| ph_sensitivity_error | extracted | ss_85C_3v0 | -0.2441 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.756 | PASS |
-| ph_sensitivity_error | extracted | ff_-40C_3v6 | -1.024 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.976 | PASS |
-| ph_sensitivity_error | extracted | ff_85C_3v6 | -0.01596 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.984 | PASS |
-| ph_sensitivity_error | extracted | fs_85C_3v6 | 0.03077 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.969 | PASS |
-| ph_sensitivity_error | extracted | mc_tt_85C_3v3 | -4.643 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | -1.643 | FAIL |
-| ph_linearity_error | schematic | tt_27C_3v3 | 0.02345 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.977 | PASS |
-| ph_linearity_error | schematic | ss_85C_3v0 | 0.5767 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.423 | PASS |
-| ph_linearity_error | schematic | ff_-40C_3v6 | 0.03632 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.964 | PASS |
-| ph_linearity_error | schematic | ff_85C_3v6 | 0.6029 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.397 | PASS |
-| ph_linearity_error | schematic | fs_85C_3v6 | 0.6952 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.305 | PASS |
-| ph_linearity_error | schematic | mc_tt_85C_3v3 | 4.134 | mV | -..2 | (added: paper Fig. 12 calibration line) | -2.134 | FAIL |
-| ph_linearity_error | extracted | tt_27C_3v3 | 0.01767 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.982 | PASS |
-| ph_linearity_error | extracted | ss_85C_3v0 | 0.7005 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.3 | PASS |
-| ph_linearity_error | extracted | ff_-40C_3v6 | 0.02435 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.976 | PASS |
-| ph_linearity_error | extracted | ff_85C_3v6 | 1.096 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.9038 | PASS |
-| ph_linearity_error | extracted | fs_85C_3v6 | 1.173 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.8273 | PASS |
-| ph_linearity_error | extracted | mc_tt_85C_3v3 | 4.461 | mV | -..2 | (added: paper Fig. 12 calibration line) | -2.461 | FAIL |
-| ph_retention | schematic | tt_27C_3v3 | 0.01262 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.987 | PASS |
-| ph_retention | schematic | ss_85C_3v0 | 0.4443 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.556 | PASS |
-| ph_retention | schematic | ff_-40C_3v6 | 0.01492 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.985 | PASS |
-| ph_retention | schematic | ff_85C_3v6 | 0.4309 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.569 | PASS |
-| ph_retention | schematic | fs_85C_3v6 | 0.451 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.549 | PASS |
-| ph_retention | schematic | mc_tt_85C_3v3 | 2.793 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 2.207 | PASS |
-| ph_retention | extracted | tt_27C_3v3 | 0.01065 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.989 | PASS |
-| ph_retention | extracted | ss_85C_3v0 | 0.5819 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.418 | PASS |
-| ph_retention | extracted | ff_-40C_3v6 | 0.01727 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.983 | PASS |
-| ph_retention | extracted | ff_85C_3v6 | 0.6678 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.332 | PASS |
-| ph_retention | extracted | fs_85C_3v6 | 0.6895 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.311 | PASS |
-| ph_retention | extracted | mc_tt_85C_3v3 | 2.995 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 2.005 | PASS |
+| reset_level_difference_3sigma | schematic | mc_tt_27C_3v3 | 9.299 | mV | -..20 | (added: two-pixel reset level with device mismatch) | 10.7 | PASS |
+| tracking_error | schematic | tt_27C_3v3 | 3e-05 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | schematic | ss_85C_3v0 | 6e-05 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | schematic | ff_-40C_3v6 | 4e-05 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | schematic | ff_85C_3v6 | 0.00011 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | extracted | tt_27C_3v3 | 4e-05 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | extracted | ss_85C_3v0 | 0.0001 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | extracted | ff_-40C_3v6 | 3e-05 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | extracted | ff_85C_3v6 | 0.00012 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| ph_sensitivity_error | schematic | tt_27C_3v3 | 0.01239 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.988 | PASS |
+| ph_sensitivity_error | schematic | ss_85C_3v0 | -0.03633 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.964 | PASS |
+| ph_sensitivity_error | schematic | ff_-40C_3v6 | 0.02634 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.974 | PASS |
+| ph_sensitivity_error | schematic | ff_85C_3v6 | -0.007421 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.993 | PASS |
+| ph_sensitivity_error | schematic | fs_85C_3v6 | -0.01301 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.987 | PASS |
+| ph_sensitivity_error | schematic | mc_tt_85C_3v3 | -2.101 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 0.8986 | PASS |
+| ph_sensitivity_error | extracted | tt_27C_3v3 | -1.173 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.827 | PASS |
+| ph_sensitivity_error | extracted | ss_85C_3v0 | -1.318 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.682 | PASS |
+| ph_sensitivity_error | extracted | ff_-40C_3v6 | -1.159 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.841 | PASS |
+| ph_sensitivity_error | extracted | ff_85C_3v6 | -1.24 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.76 | PASS |
+| ph_sensitivity_error | extracted | fs_85C_3v6 | -1.217 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 1.783 | PASS |
+| ph_sensitivity_error | extracted | mc_tt_85C_3v3 | -2.496 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 0.5039 | PASS |
+| ph_linearity_error | schematic | tt_27C_3v3 | 0.01908 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.981 | PASS |
+| ph_linearity_error | schematic | ss_85C_3v0 | 0.03305 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.967 | PASS |
+| ph_linearity_error | schematic | ff_-40C_3v6 | 0.04576 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.954 | PASS |
+| ph_linearity_error | schematic | ff_85C_3v6 | 0.005586 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.994 | PASS |
+| ph_linearity_error | schematic | fs_85C_3v6 | 0.01384 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.986 | PASS |
+| ph_linearity_error | schematic | mc_tt_85C_3v3 | 1.858 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.1417 | PASS |
+| ph_linearity_error | extracted | tt_27C_3v3 | 0.03022 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.97 | PASS |
+| ph_linearity_error | extracted | ss_85C_3v0 | 0.175 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.825 | PASS |
+| ph_linearity_error | extracted | ff_-40C_3v6 | 0.04277 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.957 | PASS |
+| ph_linearity_error | extracted | ff_85C_3v6 | 0.06235 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.938 | PASS |
+| ph_linearity_error | extracted | fs_85C_3v6 | 0.04086 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.959 | PASS |
+| ph_linearity_error | extracted | mc_tt_85C_3v3 | 1.166 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.8341 | PASS |
+| ph_retention | schematic | tt_27C_3v3 | 0.0159 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.984 | PASS |
+| ph_retention | schematic | ss_85C_3v0 | 0.02264 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.977 | PASS |
+| ph_retention | schematic | ff_-40C_3v6 | 0.02122 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.979 | PASS |
+| ph_retention | schematic | ff_85C_3v6 | 0.006612 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.993 | PASS |
+| ph_retention | schematic | fs_85C_3v6 | 0.01086 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.989 | PASS |
+| ph_retention | schematic | mc_tt_85C_3v3 | 1.328 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 3.672 | PASS |
+| ph_retention | extracted | tt_27C_3v3 | 0.0125 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.988 | PASS |
+| ph_retention | extracted | ss_85C_3v0 | 0.07111 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.929 | PASS |
+| ph_retention | extracted | ff_-40C_3v6 | 0.018 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.982 | PASS |
+| ph_retention | extracted | ff_85C_3v6 | 0.02963 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.97 | PASS |
+| ph_retention | extracted | fs_85C_3v6 | 0.01549 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.985 | PASS |
+| ph_retention | extracted | mc_tt_85C_3v3 | 0.7787 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.221 | PASS |
 
 ## Sizing prediction vs bench (tt, schematic)
 
@@ -306,6 +333,148 @@ figure passes on both views but the staircase's sensitivity and linearity over t
 | reset-level 3 sigma | 7.2 mV (Pelgrom, ISFET pair) | 7.2 mV (MC, 30 samples) |
 
 ## What misses, what is marginal, and why
+
+* **Issue 36: the 60 s hold at 85 °C, the 10-minute hold at 65 °C, the Table IV staircase with
+  mismatch, and the loop margins over the passivation's Cp ±20 %. All met on both views.**
+
+  *What landed* (sizing and layout, signed off like the rest; the topology above):
+  - **An active multiplication of Cs.** The residual drift was the guard's offset E, stored on
+    Cs in reset, coming back as MS4's vxg-side junction lets Cs relax: mid - fg = E (1 -
+    exp(-t/tau)), tau = Cs/g_j ~ 32 s. An amplifier now drives the upper Cs row's bottom plate
+    `y` with A (mid - vxg): while the guard holds `vxg`, the leaking charge moves `mid` by
+    q / (Cs_mid + A Cs_y), so tau grows by (1 + A)/2 (A 5 .. 190 over the Monte Carlo). Devices,
+    gains and why each: the "Cs multiplier" paragraph of the topology.
+  - **Room for it.** The guard pair went from 30/10 to 20/10 (each unit 15 -> 10 um tall), which
+    freed the height of the multiplier's pfet ring; its nfet pair took the OTA rows' left-end
+    dummies (same size, so every OTA input finger keeps a same-size neighbour). The pixel is
+    56.4 x 68.5 um (was 56.4 x 68.8). The cost in offset (the pair's sigma x 1.22) is what the
+    `cs_mult_guard_20` attempt below measured before it was drawn.
+  - **MG6 narrower than MG5** (0.8 %, 19.84 against 20 um): it nulls the pair's systematic
+    offset (-0.47 .. -0.53 mV at 85 °C with equal widths: the drains sit 0.37 V apart, MG5 on
+    the load stack's diode, MG6 on the fg level). In weak inversion a W ratio r moves the offset
+    by n·Ut·ln r, which grows with T as the systematic part does: +0.015 .. +0.049 mV over
+    tt/ff/ss/sf/fs 85 °C, +0.062 mV at tt 27 °C (op in reset, schematic). It was the mean of the
+    hold drift (+0.17 of 1.04 mV/s at 60 s before).
+  - **Cc 400 -> 600 fF** (three 200 fF units, no dummies) for the sense-phase margin at 1.2x Cp.
+
+  *Figures* (`bash .ci/run`'s CI form, 30 samples, seed 20261216: the run of 82bf24f on 2 cores,
+  2026-12-19, spec/ci_runs.yaml; a 4-core run of 9277757, the same design, gave the same figures):
+
+  | row | view | tt_mm 85 °C 3.3 V | ff_mm 85 °C 3.6 V | limit | issue 17's design |
+  |---|---|---|---|---|---|
+  | leakage_drift_mc (30 s) | schematic | 0.312 | 0.292 | 1 mV/s | 0.734 / 0.740 |
+  | leakage_drift_mc (30 s) | extracted | 0.189 | 0.189 | 1 mV/s | 0.730 / 0.747 |
+  | leakage_drift_mc_60s (new) | schematic | 0.542 | 0.504 | 1 mV/s | 1.04 / 1.04 |
+  | leakage_drift_mc_60s (new) | extracted | 0.322 | 0.324 | 1 mV/s | 1.03 / 1.01 (issue 36's bench) |
+  | ph_sensitivity_error | schematic | -2.10 % | – | ±3 % | 5.25 % |
+  | ph_sensitivity_error | extracted | -2.50 % | – | ±3 % | -4.64 % |
+  | ph_linearity_error | schematic | 1.86 mV | – | 2 mV | 4.13 mV |
+  | ph_linearity_error | extracted | 1.17 mV | – | 2 mV | 4.46 mV |
+  | ph_retention | schematic / extracted | 1.33 / 0.78 mV | – | 5 mV | 2.79 / 3.00 mV |
+
+  The staircase rows' CI figures sit close to their limits because the CI's 30 samples at this
+  seed are a pessimistic draw. The same rows over 200 samples (four decks of 50, seeds
+  20261216..19; `python -m axtrode.characterize --only pixel_ph_step --corner mc_tt_85C_3v3` on
+  79f037a's design, 2026-12-19):
+
+  | row | schematic (mean, σ) | extracted (mean, σ) | limit |
+  |---|---|---|---|
+  | ph_sensitivity_error | -1.44 % (-0.10, 0.45) | -2.48 % (-1.28, 0.40) | ±3 % |
+  | ph_linearity_error | 1.25 mV (0.30, 0.31) | 1.16 mV (0.29, 0.29) | 2 mV |
+  | ph_retention | 0.90 mV | 0.79 mV | 5 mV |
+
+  The extracted sensitivity's mean, -1.28 %, is the extracted gain's own (gain_error -1.20 % at
+  tt 27 °C: the wiring's fg-out capacitance adds to Cf), which Table IV's staircase inherits.
+
+  The rows hold the staircase's Monte Carlo at tt_mm 85 °C 3.3 V (spec). At the leakage-worst
+  ff_mm 85 °C 3.6 V the same deck (`pixel._staircase_chunk(by_name("ff_85C_3v6"), net, 30,
+  20261216)`, CI's 30 samples, 82bf24f's netlists, 2026-12-19) gives -1.98 % / 1.80 mV on the
+  schematic and -2.49 % / 1.20 mV extracted: within both limits; not a row corner (CI's time).
+
+  The drift against time, per-window |mean| + 3σ (mV/s, 1 s windows ending at; the 60 s row's
+  record):
+
+  | view | corner | 1 s | 5 s | 10 s | 20 s | 30 s | 60 s |
+  |---|---|---|---|---|---|---|---|
+  | schematic | tt_mm 85 °C 3.3 V | 0.01 | 0.06 | 0.11 | 0.22 | 0.31 | 0.54 |
+  | schematic | ff_mm 85 °C 3.6 V | 0.02 | 0.06 | 0.11 | 0.21 | 0.29 | 0.50 |
+  | extracted | tt_mm 85 °C 3.3 V | 0.03 | 0.05 | 0.08 | 0.14 | 0.19 | 0.32 |
+  | extracted | ff_mm 85 °C 3.6 V | 0.03 | 0.05 | 0.08 | 0.14 | 0.19 | 0.32 |
+
+  Every figure agrees with the leak law (slope = -k (mid - fg)) within 1 %.
+
+  **10 minutes at 65 °C** (`leakage_drift_mc_10min`, held by `make characterize` at 200 samples:
+  `python -m axtrode.characterize --only pixel_leakage --corner mc_tt_65C_3v3 --corner
+  mc_ff_65C_3v6` on 82bf24f's design, 2026-12-19, 35 min on 6 cores; every sample followed the
+  100 mV step, each figure within 3 % of the leak law):
+
+  | view | corner | 1 s | 10 s | 60 s | 120 s | 300 s | 600 s | row figure |
+  |---|---|---|---|---|---|---|---|---|
+  | schematic | tt_mm 65 °C 3.3 V | 0.005 | 0.005 | 0.009 | 0.016 | 0.034 | 0.057 | **0.057** |
+  | schematic | ff_mm 65 °C 3.6 V | 0.006 | 0.006 | 0.009 | 0.015 | 0.032 | 0.054 | **0.054** |
+  | extracted | tt_mm 65 °C 3.3 V | 0.006 | 0.007 | 0.010 | 0.015 | 0.030 | 0.049 | **0.049** |
+  | extracted | ff_mm 65 °C 3.6 V | 0.006 | 0.006 | 0.009 | 0.014 | 0.027 | 0.045 | **0.045** |
+
+  The same decks at CI's 30 samples (`pixel.drift_mc` at the LAMP corners held 600.001 s,
+  2026-12-18, mV/s, windows ending at):
+
+  | view | corner | 1 s | 10 s | 60 s | 120 s | 300 s | 600 s | row figure |
+  |---|---|---|---|---|---|---|---|---|
+  | schematic | tt_mm 65 °C 3.3 V | 0.006 | 0.006 | 0.013 | 0.024 | 0.050 | 0.084 | 0.084 |
+  | schematic | ff_mm 65 °C 3.6 V | 0.005 | 0.006 | 0.012 | 0.021 | 0.047 | 0.077 | 0.077 |
+  | extracted | tt_mm 65 °C 3.3 V | 0.006 | 0.007 | 0.010 | 0.016 | 0.030 | 0.050 | 0.050 |
+  | extracted | ff_mm 65 °C 3.6 V | 0.006 | 0.007 | 0.010 | 0.016 | 0.032 | 0.051 | 0.052 |
+
+  (The design without the multiplier, same decks: 0.110 / 0.112 schematic, 0.115 / 0.117 extracted.)
+
+  **Loop margins over Cp** (deg, the 4-core run of 9277757, whose margins the run of 82bf24f
+  repeats to the last digit; the row is the least of the three):
+
+  | view | corner | sense 0.8x / 1x / 1.2x Cp | reset 0.8x / 1x / 1.2x Cp |
+  |---|---|---|---|
+  | schematic | tt_27C_3v3 | 62.60 / 60.10 / 57.60 | 73.29 / 72.52 / 71.77 |
+  | schematic | ss_85C_3v0 | 63.47 / 61.08 / 58.68 | 73.77 / 73.03 / 72.29 |
+  | schematic | ff_-40C_3v6 | 60.79 / 58.09 / 55.38 | 72.29 / 71.47 / 70.66 |
+  | schematic | ff_85C_3v6 | 63.39 / 60.94 / 58.49 | 73.79 / 73.04 / 72.29 |
+  | extracted | tt_27C_3v3 | 61.92 / 59.67 / 57.42 | 71.07 / 70.36 / 69.67 |
+  | extracted | ss_85C_3v0 | 62.80 / 60.64 / 58.49 | 71.62 / 70.93 / 70.26 |
+  | extracted | ff_-40C_3v6 | 60.08 / 57.65 / 55.23 | 69.91 / 69.16 / 68.42 |
+  | extracted | ff_85C_3v6 | 62.71 / 60.49 / 58.28 | 71.63 / 70.94 / 70.26 |
+
+  Before issue 36 (Cc 400 fF, guard 30/10) the extracted sense margin at 1.2x Cp was 43.6°
+  (ff -40 °C 3.6 V) and 43.1° (sf -40 °C 3.6 V, not a CI corner; with Cc alone at 600 fF it
+  became 52.2° there).
+
+  *What it cost.* Output noise at 85 °C rose from 0.036 to 0.15-0.16 mVrms (2 mHz - 3.5 Hz,
+  limit 1): the multiplier's low-frequency noise on `mid` reaches fg through MS1's junction,
+  whose conductance is 1000x larger hot (0.018-0.020 mVrms at 27 °C and -40 °C, as before).
+  The reset-level difference with mismatch rose from 7.5 to 9.3 mV 3σ (limit 20; a smaller
+  guard). Quiescent current unchanged (222 nA: the multiplier's 20 nA came off the guard's tail).
+  The read-out gained: `isfet_diff` leakage_drift_mc 0.75 -> 0.20 mV/s (extracted), extracted
+  temperature coefficient 9.1 -> 2.8 uV/°C, psrr_10khz (extracted) 43 -> 51 dB; the column's
+  unselected_drift_mc 0.57 -> 0.19 mV/s. The extracted column's power-up decks take longer
+  (the selected pixel's output slews to its rail with the multiplier's tiny currents inside:
+  address 0 at ff -40 °C 3.6 V ran 576 s against 14 s).
+
+  *What each option gave* (schematic, tt_mm 85 °C, 30 samples, seed 20261216 on revision
+  ea9a85e's netlist, the guard design before the multiplier: `python -m
+  axtrode.benchlib.pixel_attempts --base ea9a85e landed cs_mult cs_mult_guard_20`, 2026-12-18;
+  drift |mean| + 3σ at 30 s / 60 s, mV/s):
+
+  | option | sensitivity | linearity | drift 30 s / 60 s | verdict |
+  |---|---|---|---|---|
+  | issue 17's design | 5.25 % | 4.13 mV | 0.73 / 1.04 | – |
+  | nulling the mean of E (MG6 29.74 um at 30/10), Cc 600 fF (revision ea9a85e) | -4.26 % | 3.54 mV | 0.58 / 0.81 | kept (re-nulled at 20/10) |
+  | nulling the extracted start offset B: MQ L 0.5 -> 0.7 / 0.75 / 0.8 um (ea9a85e) | – | – | – | not taken: B moves +0.15 mV a 0.25 um of L on both views, and the views differ by 0.2 mV (the layout's clock coupling): extracted B -0.17/-0.24 -> -0.03/-0.07 mV at L 0.75, schematic +0.04 -> +0.18 mV |
+  | more Cs (6 pF, the issue's measurement) | 2.28 % (50: 2.57) | 1.80 mV (50: 2.05) | – / 0.56 | not buildable: Cs, Cf and Cc fill the MIM under and below the plate; a cap_mim_m3_2 over Cs has its top plate on met5, the sense plate (fg) |
+  | larger guard 60/10, loads 3 x 2/16, Cs 4.5 pF (the issue's measurement) | -2.40 % | 1.90 mV | – | not buildable: twice the guard's FEOL, and a 4x pair oscillated in hold |
+  | active multiplication, `cs_mult` (guard 30/10, beta 0.8) | -1.51 % | 1.23 mV | 0.23 / 0.40 | does not fit the height |
+  | active multiplication, `cs_mult_guard_20` (guard 20/10, beta 0.8) | -1.64 % | 1.33 mV | 0.24 / 0.44 | drawn, at beta 0.85 |
+
+  An ideal gain (a VCVS with a 1 kHz pole, concept only) on three units gave -2.08 % / 1.64 mV at
+  A = 4 and -1.15 % / 0.88 mV at A = 9 (same seed). At beta 0.8 the drawn pixel gave 2.003 mV on
+  CI's 30 samples (1.36 mV over 200): beta 0.85 raised the gain (1.84 mV on CI's 30, 1.23 over
+  200, before MG6's re-null).
 
 * **Issue 17: the hold drift at 85 °C under mismatch, at every instant of a 30 s hold.**
 
@@ -347,10 +516,11 @@ figure passes on both views but the staircase's sensitivity and linearity over t
   - Reaching either by tau: with the guard's E (~3.4 mV), 1 - exp(-20/tau) ≤ 0.15 needs
     tau ≥ 125 s, i.e. Cs ≈ 12 pF, four times the MIM the plate covers.
   - At 27 °C the junctions leak ~1000x less and the staircase passes.
-  - So sensitivity and linearity over the Monte Carlo at 85 °C are **out of reach** for a pixel
-    of this area with this switch. They stay on the unmet list, `out_of_reach`, with their
-    best figures. Retention needs r × 5 s ≤ 5 mV (r ≤ 1 mV/s), which the drift row already asks
-    for, and it now passes.
+  - Issue 17 concluded that sensitivity and linearity over the Monte Carlo at 85 °C were out of
+    reach for a pixel of this area with this switch, and recorded them so. Issue 36 withdrew
+    that: an active multiplication of Cs, never tried here, reaches the tau by gain instead of
+    area, and both rows now pass on both views (issue 36 above). Retention needs r × 5 s ≤ 5 mV
+    (r ≤ 1 mV/s), which the drift row already asks for.
 
   *Attempts* (schematic, CI form: 30 samples, seed 20261216; drift = the row's statistic,
   largest per-window |mean| + 3 sigma with 1 s windows; staircase at tt_mm 85 °C). Command:
@@ -397,7 +567,8 @@ figure passes on both views but the staircase's sensitivity and linearity over t
   - **Sense-phase margin.** MG5's gate on fg adds to the capacitance that divides the ISFET stage
     (eq. 4): the sense-phase margin fell from 54.4° to 46.3° (extracted, ff -40 °C 3.6 V). Over
     5 processes x -40/27 °C x 3.0/3.6 V (extracted, 2026-12-17) the least is 45.8° (sf -40 °C
-    3.6 V), against the limit of 45°. This is now the pixel's thinnest figure.
+    3.6 V), against the limit of 45° (issue 36 raised Cc to 600 fF and holds the margin at 0.8,
+    1 and 1.2x Cp: 55.2° least, extracted, ff -40 °C 3.6 V at 1.2x).
   - **Reset-phase margin** rose (55.4° to 58.9°).
   - **Guard current.** 100 nA, in place of the replica's 100 nA: quiescent current unchanged, 222 nA.
   - **Bias current.** The mirror units are now 2/11 at 20 nA (four to a row). The bias current's
@@ -405,12 +576,11 @@ figure passes on both views but the staircase's sensitivity and linearity over t
   - **Supply rejection with mismatch.** `isfet_diff` `psrr_10khz_mc` (already failing, issue 22)
     fell from 17.1 to 14.4 dB. This was not investigated; the guard's pfet loads tie `mid` to vdd.
 
-  The 60 s hold is plotted in the datasheet against hold time (`ds_pixel_hold_mc.png`, the
-  info bench `hold_drift_mc_60s`). The drift still grows with time. At 60 s it reaches
-  1.04 mV/s, just over the limit: the issue's aim of 60 s at 85 °C is not met.
-  At 65 °C (10 minutes, the aim for an isothermal LAMP reaction) it was not run.
+  At 60 s this design reached 1.04 mV/s, just over the limit, and 65 °C was not run: issue 36
+  (below) took both up.
 
-* **`ph_linearity_error` without mismatch is thinnest hot, extracted: 1.17 mV at fs 85 °C 3.6 V, 1.10 mV at ff 85 °C (limit 2).**
+* **`ph_linearity_error` without mismatch, hot, extracted (issue 17's design): 1.17 mV at fs 85 °C 3.6 V, 1.10 mV at ff 85 °C (limit 2);
+  issue 36's design: 0.041 / 0.062 mV (the nulled offset and the multiplier).**
   The figure reads the end of each 5 s level, so the nominal hold drift is inside it (the
   extracted view's `mid` starts -0.17 mV off fg at ff 85 °C, schematic +0.03 mV).
   Before issue 17 it was 1.63 mV at ff 85 °C and 1.98 mV at fs 85 °C (extracted). The first
@@ -426,8 +596,9 @@ figure passes on both views but the staircase's sensitivity and linearity over t
 
 * **Pixel bias MC** 105.7-106.4 nA at the +3 sigma edge (limit 110): mirror mismatch plus a
   +1.3 % systematic from the diode's lower Vds; 3.6 nA margin.
-* **Sense-phase margin** 58.3 deg at ff_-40C_3v6 (13 deg margin): set by the (Cf+Cp)/Cf division
-  of the ISFET stage (eq. 4). Cc was doubled from 200 fF (45.6 deg) to get there.
+* **Sense-phase margin**: set by the (Cf+Cp+Cg)/Cf division of the ISFET stage (eq. 4). Cc went
+  200 -> 400 fF (45.6 -> 58.3 deg before the guard), and 400 -> 600 fF in issue 36 for the
+  passivation's ±20 % (issue 36 below).
 * **Gain** is measured against an ideal bench Cp; the absolute passivation capacitance (nitride
   thickness/permittivity over met5 is an assumption, ~+/-20 %) moves the real gain by the same
   amount, which the spec's conditions leave to the pH calibration.

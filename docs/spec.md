@@ -10,6 +10,8 @@ Rendered from `spec/spec.yaml` (the source). Loads, electrolyte model and corner
 | isfet_pixel | output_noise | 1 mVrms, 2 mHz - 3.5 Hz |  | 1 | mVrms | pixel_noise | schematic, extracted | ci | no |
 | isfet_pixel | leakage_drift | 1 mV/s |  | 1 | mV/s | pixel_leakage | schematic, extracted | ci | no |
 | isfet_pixel | leakage_drift_mc | 1 mV/s |  | 1 | mV/s | pixel_leakage | schematic, extracted | mc_drift (MC: max over the hold's <= 1 s windows of abs(mean) + 3 sigma (ddof=1) of the signed local slope) | no |
+| isfet_pixel | leakage_drift_mc_60s | 1 mV/s |  | 1 | mV/s | pixel_leakage | schematic, extracted | mc_drift (MC: max over the hold's <= 1 s windows of abs(mean) + 3 sigma (ddof=1) of the signed local slope) | no |
+| isfet_pixel | leakage_drift_mc_10min | 1 mV/s |  | 1 | mV/s | pixel_leakage | schematic, extracted | mc_lamp (MC: max over the hold's <= 1 s windows of abs(mean) + 3 sigma (ddof=1) of the signed local slope) | no |
 | classab_buffer | offset_3sigma | buffer 3-sigma offset 2 mV |  | 2 | mV | buffer_offset | schematic, extracted | mismatch (MC: abs(mean) + 3 sigma (ddof=1), worst of the input levels, per mismatch corner) | no |
 | classab_buffer | output_swing_low | output swing 0.2 V to 3.1 V |  | 0.2 | V | buffer_swing | schematic, extracted | ci | no |
 | classab_buffer | output_swing_high | output swing 0.2 V to 3.1 V | 3.1 |  | V | buffer_swing | schematic, extracted | ci | no |
