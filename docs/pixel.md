@@ -375,7 +375,7 @@ Cp at 0.8, 1 and 1.2x design.
   The staircase rows' CI figures sit close to their limits because the CI's 30 samples at this
   seed are a pessimistic draw. The same rows over 200 samples (four decks of 50, seeds
   20261216..19; `python -m axtrode.characterize --only pixel_ph_step --corner mc_tt_85C_3v3` on
-  79f037a's design, 2026-12-19):
+  7bc298f, 2026-12-19, 3.3 min on 2 cores):
 
   | row | schematic (mean, σ) | extracted (mean, σ) | limit |
   |---|---|---|---|
@@ -388,7 +388,7 @@ Cp at 0.8, 1 and 1.2x design.
 
   The rows hold the staircase's Monte Carlo at tt_mm 85 °C 3.3 V (spec). At the leakage-worst
   ff_mm 85 °C 3.6 V the same deck (`pixel._staircase_chunk(by_name("ff_85C_3v6"), net, 30,
-  20261216)`, CI's 30 samples, 82bf24f's netlists, 2026-12-19) gives -1.98 % / 1.80 mV on the
+  20261216)`, CI's 30 samples, 7bc298f's netlists, 2026-12-19) gives -1.98 % / 1.80 mV on the
   schematic and -2.49 % / 1.20 mV extracted: within both limits; not a row corner (CI's time).
 
   The drift against time, per-window |mean| + 3σ (mV/s, 1 s windows ending at; the 60 s row's
@@ -456,16 +456,17 @@ Cp at 0.8, 1 and 1.2x design.
   (the selected pixel's output slews to its rail with the multiplier's tiny currents inside:
   address 0 at ff -40 °C 3.6 V ran 576 s against 14 s).
 
-  *What each option gave* (schematic, tt_mm 85 °C, 30 samples, seed 20261216 on revision
-  ea9a85e's netlist, the guard design before the multiplier: `python -m
-  axtrode.benchlib.pixel_attempts --base ea9a85e landed cs_mult cs_mult_guard_20`, 2026-12-18;
-  drift |mean| + 3σ at 30 s / 60 s, mV/s):
+  *What each option gave* (schematic, tt_mm 85 °C, 30 samples, seed 20261216 on the guard
+  design before the multiplier, whose netlist is the fixture
+  tests/cases/pixel_attempts/guard_pixel.spice: `python -m axtrode.benchlib.pixel_attempts --base
+  tests/cases/pixel_attempts/guard_pixel.spice landed cs_mult cs_mult_guard_20` on 7bc298f,
+  2026-12-19, 9 min on 3 cores; drift |mean| + 3σ at 30 s / 60 s, mV/s, at tt_mm 85 °C 3.3 V):
 
   | option | sensitivity | linearity | drift 30 s / 60 s | verdict |
   |---|---|---|---|---|
   | issue 17's design | 5.25 % | 4.13 mV | 0.73 / 1.04 | – |
-  | nulling the mean of E (MG6 29.74 um at 30/10), Cc 600 fF (revision ea9a85e) | -4.26 % | 3.54 mV | 0.58 / 0.81 | kept (re-nulled at 20/10) |
-  | nulling the extracted start offset B: MQ L 0.5 -> 0.7 / 0.75 / 0.8 um (ea9a85e) | – | – | – | not taken: B moves +0.15 mV a 0.25 um of L on both views, and the views differ by 0.2 mV (the layout's clock coupling): extracted B -0.17/-0.24 -> -0.03/-0.07 mV at L 0.75, schematic +0.04 -> +0.18 mV |
+  | nulling the mean of E (MG6 29.74 um at 30/10), Cc 600 fF (the fixture's design) | -4.26 % | 3.54 mV | 0.58 / 0.81 | kept (re-nulled at 20/10) |
+  | nulling the extracted start offset B: MQ L 0.5 -> 0.7 / 0.75 / 0.8 um (the fixture's design) | – | – | – | not taken: B moves +0.15 mV a 0.25 um of L on both views, and the views differ by 0.2 mV (the layout's clock coupling): extracted B -0.17/-0.24 -> -0.03/-0.07 mV at L 0.75, schematic +0.04 -> +0.18 mV |
   | more Cs (6 pF, the issue's measurement) | 2.28 % (50: 2.57) | 1.80 mV (50: 2.05) | – / 0.56 | not buildable: Cs, Cf and Cc fill the MIM under and below the plate; a cap_mim_m3_2 over Cs has its top plate on met5, the sense plate (fg) |
   | larger guard 60/10, loads 3 x 2/16, Cs 4.5 pF (the issue's measurement) | -2.40 % | 1.90 mV | – | not buildable: twice the guard's FEOL, and a 4x pair oscillated in hold |
   | active multiplication, `cs_mult` (guard 30/10, beta 0.8) | -1.51 % | 1.23 mV | 0.23 / 0.40 | does not fit the height |
