@@ -103,38 +103,3 @@ runs:
       (ph_linearity_error 0.743 -> 0.649 mV, ph_sensitivity_error -0.201 -> -0.307 %, both passing),
       whose extracted netlist Magic wrote with the same elements under other names and order, as
       between earlier runs; 38 of 38 faults caught; unmet list 21 lines (15 open, 6 out of reach)
-  - commit: 82bf24f
-    date: 2026-12-19
-    command: "taskset -c 0,1 bash .ci/run"
-    cores: 2
-    fresh_clone: true
-    wall_min: 53.7
-    condition: >-
-      issue 36's design (the Cs multiplier, guard 20/10, Cc 600 fF; the 60 s hold rows, the loop
-      rows at three Cp, one more planted fault). Beside it: a single-core pixel staircase study
-      (~3 min) on core 6 at its start, and three single-core column power-up decks on cores 4-6
-      over ~10 of its last 20 minutes; 96.2 CPU-min by the streams' own count (bash times): layout
-      3.7, sign-off 3.8, unit tests 6.5, planted faults 10.9, schematic benches 23.8; ngspice 75.4
-      of all (docs/ci_budget.md)
-    result: >-
-      make test: PASSED; 553 figures, every fail recorded (isfet_column clock_coupling_excess out
-      of reach, isfet_diff psrr_10khz_mc open on issue 22); the pixel's staircase rows pass on both
-      views and their records are gone; 552 of 553 figures agree with the 4-core run of 9277757
-      (the same design; python -m axtrode.compare, 1 % of each figure's margin), 1 differs (the
-      extracted column's crosstalk at ss_85C_3v0, 0.288 -> 0.284 %, passing); 39 of 39 faults
-      caught; unmet list 16 lines (15 open, 1 out of reach), 0 not recorded, 0 stale
-  - commit: "6388447"
-    date: 2026-12-19
-    command: "taskset -c 0,1 bash .ci/run"
-    cores: 2
-    fresh_clone: true
-    wall_min: 54.7
-    condition: >-
-      82bf24f with its run record, docs, the datasheet and a sizing-report text; beside it for its
-      first ~12 minutes the 10-minute hold row's make characterize jobs (four ngspice decks on cores
-      2-7), then nothing but edits of text files; 103.8 CPU-min by the streams' own count (layout
-      3.8, sign-off 3.7, unit tests 6.2, planted faults 11.6, schematic benches 24.6)
-    result: >-
-      make test: PASSED; 553 figures, every fail recorded; all 553 agree with 82bf24f's run (495 to
-      the last digit; python -m axtrode.compare, 1 % of each figure's margin); 39 of 39 faults
-      caught; unmet list 16 lines (15 open, 1 out of reach), 0 not recorded, 0 stale

@@ -168,7 +168,7 @@ injection, common to both pixels (it is inside the reset level the readout subtr
 | pixel_switch_diode_pfet_gate_fg | ... `pfet` `fg fg out vdd` | pixel_ph_step ph_sensitivity_error at ff_85C_3v6 | CAUGHT (-100 %) |
 | pixel_switch_diode_pfet_gate_out | ... `pfet` `out out fg vdd` | pixel_ph_step ph_retention at ff_85C_3v6 | CAUGHT (41.8 mV; sensitivity -64 %, linearity 24 mV too) |
 | pixel_offset_cancel_off (issue 9) | `XMS4 vxg phi1b vx mid` -> `XMS4 vxg vss vx mid` (the guard buffer stays in unity gain in hold: no offset cancellation, Cs shorted) | pixel_leakage leakage_drift_mc (Monte Carlo, 30 samples) | CAUGHT (run 2026-12-17, `python -m axtrode.faults --only pixel`: the guard's own offset, uncancelled, fails 1 mV/s where the landed pixel passes) |
-| pixel_cs_multiplier_off (issue 36) | `XCs_k vxg y` -> `XCs_k vxg mid` (the Cs multiplier drives no plate: the stored offset comes back with Cs/g_j alone) | pixel_ph_step ph_linearity_error over the Monte Carlo at tt_mm 85 °C | CAUGHT (`bash .ci/run` on 82bf24f, 2026-12-19; alone by `python -m axtrode.faults --only pixel_cs_multiplier_off`, 34 s) |
+| pixel_cs_multiplier_off (issue 36) | `XCs_k vxg y` -> `XCs_k vxg mid` (the Cs multiplier drives no plate: the stored offset comes back with Cs/g_j alone) | pixel_ph_step ph_linearity_error over the Monte Carlo at tt_mm 85 °C | CAUGHT (`bash .ci/run` on c7e9d0e, 2026-12-19, 438 s beside the rest of the run; alone by `python -m axtrode.faults --only pixel_cs_multiplier_off` on c7e9d0e, 83 s on one core beside other decks) |
 | pixel_switch_well_to_vdd (extra) | `XMS1 fg phi1b mid mid` -> `XMS1 fg phi1b mid vdd` (MS1's drain diode on fg reverse-biased to vdd) | pixel_leakage leakage_drift at ff_85C_3v6 | CAUGHT |
 
 The brief's "switch replaced by a leaky diode-connected device" is planted as written (issue 9):
@@ -180,7 +180,7 @@ well-bias fault stays as an extra for the drift rows.
 
 ## Measured figures
 
-`bash .ci/run` on a fresh clone of 82bf24f (issue 36's design: the Cs multiplier, guard 20/10,
+`bash .ci/run` on a fresh clone of c7e9d0e (issue 36's design: the Cs multiplier, guard 20/10,
 Cc 600 fF), 2 cores, 2026-12-19 (`make test: PASSED`; README, spec/ci_runs.yaml); table generated
 from that run's `build/summary.json` by `python -m axtrode.benchlib.pixel`. The extracted view is
 the C-only `build/pex/isfet_pixel.spice` of its layout. Margin = distance to the nearest limit. MC
@@ -224,10 +224,10 @@ Cp at 0.8, 1 and 1.2x design.
 | leakage_drift | schematic | ss_85C_3v0 | 0.009305 | mV/s | -..1 | 1 mV/s | 0.9907 | PASS |
 | leakage_drift | schematic | ff_-40C_3v6 | 0.003246 | mV/s | -..1 | 1 mV/s | 0.9968 | PASS |
 | leakage_drift | schematic | ff_85C_3v6 | 0.004643 | mV/s | -..1 | 1 mV/s | 0.9954 | PASS |
-| leakage_drift | extracted | tt_27C_3v3 | 0.003059 | mV/s | -..1 | 1 mV/s | 0.9969 | PASS |
+| leakage_drift | extracted | tt_27C_3v3 | 0.003055 | mV/s | -..1 | 1 mV/s | 0.9969 | PASS |
 | leakage_drift | extracted | ss_85C_3v0 | 0.01798 | mV/s | -..1 | 1 mV/s | 0.982 | PASS |
-| leakage_drift | extracted | ff_-40C_3v6 | 0.004527 | mV/s | -..1 | 1 mV/s | 0.9955 | PASS |
-| leakage_drift | extracted | ff_85C_3v6 | 0.008949 | mV/s | -..1 | 1 mV/s | 0.9911 | PASS |
+| leakage_drift | extracted | ff_-40C_3v6 | 0.004535 | mV/s | -..1 | 1 mV/s | 0.9955 | PASS |
+| leakage_drift | extracted | ff_85C_3v6 | 0.009048 | mV/s | -..1 | 1 mV/s | 0.991 | PASS |
 | leakage_drift_mc | schematic | mc_ff_85C_3v6 | 0.2917 | mV/s | -..1 | 1 mV/s | 0.7083 | PASS |
 | leakage_drift_mc | schematic | mc_tt_85C_3v3 | 0.3119 | mV/s | -..1 | 1 mV/s | 0.6881 | PASS |
 | leakage_drift_mc | extracted | mc_ff_85C_3v6 | 0.1887 | mV/s | -..1 | 1 mV/s | 0.8113 | PASS |
@@ -281,10 +281,10 @@ Cp at 0.8, 1 and 1.2x design.
 | tracking_error | schematic | ss_85C_3v0 | 6e-05 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
 | tracking_error | schematic | ff_-40C_3v6 | 4e-05 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
 | tracking_error | schematic | ff_85C_3v6 | 0.00011 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
-| tracking_error | extracted | tt_27C_3v3 | 4e-05 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
-| tracking_error | extracted | ss_85C_3v0 | 0.0001 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
-| tracking_error | extracted | ff_-40C_3v6 | 3e-05 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
-| tracking_error | extracted | ff_85C_3v6 | 0.00012 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | extracted | tt_27C_3v3 | 7e-05 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | extracted | ss_85C_3v0 | 4e-05 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | extracted | ff_-40C_3v6 | 6e-05 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
+| tracking_error | extracted | ff_85C_3v6 | 8e-05 | mV | -..2 | (added: paper Fig. 4: both pixels track the same reaction) | 2 | PASS |
 | ph_sensitivity_error | schematic | tt_27C_3v3 | 0.01239 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.988 | PASS |
 | ph_sensitivity_error | schematic | ss_85C_3v0 | -0.03633 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.964 | PASS |
 | ph_sensitivity_error | schematic | ff_-40C_3v6 | 0.02634 | % | -3..3 | (added: paper Table IV: pH steps at 42.1 mV/pH) | 2.974 | PASS |
@@ -303,24 +303,24 @@ Cp at 0.8, 1 and 1.2x design.
 | ph_linearity_error | schematic | ff_85C_3v6 | 0.005586 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.994 | PASS |
 | ph_linearity_error | schematic | fs_85C_3v6 | 0.01384 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.986 | PASS |
 | ph_linearity_error | schematic | mc_tt_85C_3v3 | 1.858 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.1417 | PASS |
-| ph_linearity_error | extracted | tt_27C_3v3 | 0.03022 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.97 | PASS |
+| ph_linearity_error | extracted | tt_27C_3v3 | 0.03024 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.97 | PASS |
 | ph_linearity_error | extracted | ss_85C_3v0 | 0.175 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.825 | PASS |
-| ph_linearity_error | extracted | ff_-40C_3v6 | 0.04277 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.957 | PASS |
-| ph_linearity_error | extracted | ff_85C_3v6 | 0.06235 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.938 | PASS |
-| ph_linearity_error | extracted | fs_85C_3v6 | 0.04086 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.959 | PASS |
-| ph_linearity_error | extracted | mc_tt_85C_3v3 | 1.166 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.8341 | PASS |
+| ph_linearity_error | extracted | ff_-40C_3v6 | 0.04282 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.957 | PASS |
+| ph_linearity_error | extracted | ff_85C_3v6 | 0.06199 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.938 | PASS |
+| ph_linearity_error | extracted | fs_85C_3v6 | 0.04095 | mV | -..2 | (added: paper Fig. 12 calibration line) | 1.959 | PASS |
+| ph_linearity_error | extracted | mc_tt_85C_3v3 | 1.166 | mV | -..2 | (added: paper Fig. 12 calibration line) | 0.8342 | PASS |
 | ph_retention | schematic | tt_27C_3v3 | 0.0159 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.984 | PASS |
 | ph_retention | schematic | ss_85C_3v0 | 0.02264 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.977 | PASS |
 | ph_retention | schematic | ff_-40C_3v6 | 0.02122 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.979 | PASS |
 | ph_retention | schematic | ff_85C_3v6 | 0.006612 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.993 | PASS |
 | ph_retention | schematic | fs_85C_3v6 | 0.01086 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.989 | PASS |
 | ph_retention | schematic | mc_tt_85C_3v3 | 1.328 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 3.672 | PASS |
-| ph_retention | extracted | tt_27C_3v3 | 0.0125 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.988 | PASS |
-| ph_retention | extracted | ss_85C_3v0 | 0.07111 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.929 | PASS |
-| ph_retention | extracted | ff_-40C_3v6 | 0.018 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.982 | PASS |
-| ph_retention | extracted | ff_85C_3v6 | 0.02963 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.97 | PASS |
-| ph_retention | extracted | fs_85C_3v6 | 0.01549 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.985 | PASS |
-| ph_retention | extracted | mc_tt_85C_3v3 | 0.7787 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.221 | PASS |
+| ph_retention | extracted | tt_27C_3v3 | 0.01249 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.988 | PASS |
+| ph_retention | extracted | ss_85C_3v0 | 0.07098 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.929 | PASS |
+| ph_retention | extracted | ff_-40C_3v6 | 0.01785 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.982 | PASS |
+| ph_retention | extracted | ff_85C_3v6 | 0.02945 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.971 | PASS |
+| ph_retention | extracted | fs_85C_3v6 | 0.01563 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.984 | PASS |
+| ph_retention | extracted | mc_tt_85C_3v3 | 0.7788 | mV | -..5 | (added: brief row 5 (1 mV/s) over one 5 s level of the Table IV staircase) | 4.221 | PASS |
 
 ## Sizing prediction vs bench (tt, schematic)
 
@@ -357,8 +357,8 @@ Cp at 0.8, 1 and 1.2x design.
     hold drift (+0.17 of 1.04 mV/s at 60 s before).
   - **Cc 400 -> 600 fF** (three 200 fF units, no dummies) for the sense-phase margin at 1.2x Cp.
 
-  *Figures* (`bash .ci/run`'s CI form, 30 samples, seed 20261216: the run of 82bf24f on 2 cores,
-  2026-12-19, spec/ci_runs.yaml; a 4-core run of 9277757, the same design, gave the same figures):
+  *Figures* (`bash .ci/run`'s CI form, 30 samples, seed 20261216: the run of c7e9d0e on 2 cores,
+  2026-12-19, spec/ci_runs.yaml):
 
   | row | view | tt_mm 85 °C 3.3 V | ff_mm 85 °C 3.6 V | limit | issue 17's design |
   |---|---|---|---|---|---|
@@ -405,8 +405,10 @@ Cp at 0.8, 1 and 1.2x design.
 
   **10 minutes at 65 °C** (`leakage_drift_mc_10min`, held by `make characterize` at 200 samples:
   `python -m axtrode.characterize --only pixel_leakage --corner mc_tt_65C_3v3 --corner
-  mc_ff_65C_3v6` on 82bf24f's design, 2026-12-19, 35 min on 6 cores; every sample followed the
-  100 mV step, each figure within 3 % of the leak law):
+  mc_ff_65C_3v6` on c7e9d0e, 2026-12-19, on cores 2-7 beside a CI run: the schematic jobs 43 min;
+  the extracted decks of that call passed ngspice's 2400 s wall-clock limit on the loaded machine
+  (issue 19's item) and were re-run alone by the same command with `--view extracted`, 30 min;
+  every sample followed the 100 mV step, each figure within 3 % of the leak law):
 
   | view | corner | 1 s | 10 s | 60 s | 120 s | 300 s | 600 s | row figure |
   |---|---|---|---|---|---|---|---|---|
@@ -427,8 +429,8 @@ Cp at 0.8, 1 and 1.2x design.
 
   (The design without the multiplier, same decks: 0.110 / 0.112 schematic, 0.115 / 0.117 extracted.)
 
-  **Loop margins over Cp** (deg, the 4-core run of 9277757, whose margins the run of 82bf24f
-  repeats to the last digit; the row is the least of the three):
+  **Loop margins over Cp** (deg, the run of c7e9d0e above, its records' `per_cp_scale`; the row
+  is the least of the three):
 
   | view | corner | sense 0.8x / 1x / 1.2x Cp | reset 0.8x / 1x / 1.2x Cp |
   |---|---|---|---|
