@@ -103,3 +103,40 @@ runs:
       (ph_linearity_error 0.743 -> 0.649 mV, ph_sensitivity_error -0.201 -> -0.307 %, both passing),
       whose extracted netlist Magic wrote with the same elements under other names and order, as
       between earlier runs; 38 of 38 faults caught; unmet list 21 lines (15 open, 6 out of reach)
+  - commit: c7e9d0e
+    date: 2026-12-19
+    command: "taskset -c 0,1 bash .ci/run"
+    cores: 2
+    fresh_clone: true
+    wall_min: 118.3
+    condition: >-
+      issue 36's design (7bc298f: the Cs multiplier, guard 20/10, Cc 600 fF; the 60 s hold rows, the
+      loop rows at three Cp, one more planted fault) with its docs. Not alone: on cores 2-7 for its
+      first ~70 min the 10-minute row's make characterize jobs (up to ten ngspice decks of 50
+      pixels, 1.5-3 GB each), then a 30-sample study of the same decks (4 decks) and a planted-fault
+      re-run; 230.4 CPU-min by the streams' own count (layout 8.3, sign-off 16.1, unit tests 14.2,
+      planted faults 24.3, schematic benches 60.2); ngspice 186.9 of all
+    result: >-
+      make test: PASSED; 553 figures (551 pass, 2 fail, both recorded: isfet_column
+      clock_coupling_excess out of reach, isfet_diff psrr_10khz_mc open on issue 22); the pixel's
+      staircase and hold rows pass on both views; 39 of 39 faults caught; unmet list 16 lines (15
+      open, 1 out of reach), 0 not recorded, 0 stale
+  - commit: 388e0de
+    date: 2026-12-19
+    command: "taskset -c 0,1 bash .ci/run"
+    cores: 2
+    fresh_clone: true
+    wall_min: 110.7
+    condition: >-
+      c7e9d0e with its docs (text only). Alone for its first 72 minutes (to past its planted
+      faults' end), then two single-core ngspice study decks on cores 6,7, from +83 min the
+      datasheet's info benches (~3 min on cores 2-5) and a make characterize subset on cores 6,7;
+      212.6 CPU-min by the streams' own count (layout 5.6, sign-off 12.1, unit tests 11.6, planted
+      faults 21.5, schematic benches 51.6); ngspice 176.2 of all (docs/ci_budget.md). Its column
+      benches took 1.6-2.9x their wall of 1fa376a's run (extracted column_powerup 2757 s)
+    result: >-
+      make test: PASSED; 553 figures (551 pass, 2 fail, both recorded); against c7e9d0e's run 551
+      agree (433 to the last digit; python -m axtrode.compare, 1 % of each figure's margin) and 2
+      differ, both the extracted column at ss_85C_3v0, passing (crosstalk 0.297 -> 0.293 %,
+      row_switch_injection 0.004 -> 0.021); 39 of 39 faults caught; unmet list 16 lines (15 open,
+      1 out of reach), its ci_time read from the record before this run

@@ -124,15 +124,19 @@ fault and shows its check catches it; writes `build/faults.json`), `make datashe
 
 ### How CI is built to fit (issue 35)
 
-CI's demand is "ends within 60 minutes" (`spec/brief.yaml` `ci_time`): **met** by the last recorded
-run, 6388447 on 2 cores, 54.7 min (issue 36's design, the last run's first 12 min beside a
-characterization; 82bf24f 53.7 min, 3c251b5 before issue 36 50.4 min, 1fa376a 49.7 min, ac4c319
-59.7 min), so the unmet list prints it as met with its run. Issue 36 added 3.3 min: the
-pixel's Monte Carlo holds run 60 s instead of 30 s (both hold rows from one deck), the loop decks
-hold three Cp, one planted fault more, and the extracted column's power-up decks take longer
-(946 s of bench wall, the largest item: with address 0 the selected pixel's output slews to its
-rail with the multiplier's nA currents inside; relaxing the deck's trtol to 20 or taking trap
-integration cut one such deck by ~30 % in a trial, not taken). Issue 35 asks for 40 min on 2 cores with every figure's condition kept
+CI's demand is "ends within 60 minutes" (`spec/brief.yaml` `ci_time`): **not met** by the last
+recorded run, 388e0de on 2 cores (alone for its first 72 min), 110.7 min (issue 36's design; 3c251b5 before issue 36
+50.4 min, 1fa376a 49.7 min, ac4c319 59.7 min, all alone), so the unmet list prints it as open
+(spec/unmet.yaml; no open issue takes the CI time yet). Against 1fa376a's run the benches of the
+blocks issue 36 did not touch took about the same (buffer_offset 630 / 778 s against 626 / 543 s,
+buffer_loopgain 121 / 209 s against 144 / 136 s, schematic / extracted) but the layout stream took
+7.4 min against 5.4, and the benches that hold the new pixel took far longer: the extracted column's
+power-up decks 2757 s of bench wall against 946 s in the cut-off try's run of the same design
+(whose commit did not land), where the selected pixel's output slews to its rail with the
+multiplier's nA currents inside; the column's schematic scan 671 s against 425 s. Issue 36 also
+holds the pixel's Monte Carlo 60 s instead of 30 s (both hold rows from one deck), the loop decks
+at three Cp, and one planted fault more. Relaxing the power-up deck's trtol to 20 or taking trap
+integration cut one such deck by ~30 % in a trial of the cut-off try, not taken. Issue 35 asks for 40 min on 2 cores with every figure's condition kept
 (benches, views, corners, Monte Carlo samples, seeds, hold lengths, windows): **not reached**
 (below). What was changed, and what each was measured to do:
 
@@ -243,12 +247,12 @@ Every run: `bash .ci/run` on a fresh clone, `CI=true`, an empty HOME; on this 8-
 cores share one 8 MB L3 and one memory bus, so a run beside others is slower than alone; what ran
 beside is written with it (and in `spec/ci_runs.yaml`, whose last run is the CI-time figure on the
 unmet list). The issue's own measurement of d5d1521 alone: 72.0 min; ad157ba alone 60.4 min;
-ac4c319 (the same code, its record and a test mended) alone 59.7 min; 1fa376a alone 49.7 min; 3c251b5 (1fa376a with records, docs and two text strings) alone 50.4 min; 82bf24f (issue 36) 53.7 min; 6388447 (its records and docs) 54.7 min.
+ac4c319 (the same code, its record and a test mended) alone 59.7 min; 1fa376a alone 49.7 min; 3c251b5 (1fa376a with records, docs and two text strings) alone 50.4 min; issue 36's design: c7e9d0e beside ten characterization decks 118.3 min, 388e0de (its docs, alone for its first 72 min) 110.7 min.
 
 | run | cores | beside it | wall | CPU | result |
 |---|---|---|---|---|---|
-| **6388447** (82bf24f + its record, docs, datasheet), 2026-12-19 | 2 (0,1) | the 10-minute row's `make characterize` jobs (four decks on cores 2-7) for its first ~12 min | **54.7 min** | 103.8 CPU-min (layout 3.8, sign-off 3.7, unit tests 6.2, faults 11.6, schematic benches 24.6) | **PASSED**; 553 figures, all agree with 82bf24f's (495 to the last digit); 39 of 39 faults |
-| **82bf24f** (issue 36), 2026-12-19 | 2 (0,1) | a single-core study deck for its first ~3 min, three single-core column power-up decks on cores 4-6 for ~10 of its last 20 min | **53.7 min** | 96.2 CPU-min (layout 3.7, sign-off 3.8, unit tests 6.5, faults 10.9, schematic benches 23.8; ngspice 75.4) | **PASSED**; 553 figures (551 pass, 2 fail, both recorded); 552 agree with the 4-core run of 9277757 (same design), 1 differs (extracted column crosstalk at ss_85C_3v0, passing); 39 of 39 faults |
+| **388e0de** (c7e9d0e + its docs), 2026-12-19 | 2 (0,1) | **nothing** for its first 72 min; then two single-core study decks on cores 6,7, from +83 min the info benches (~3 min) and a `make characterize` subset on cores 6,7 | **110.7 min** | 212.6 CPU-min (layout 5.6, sign-off 12.1, unit tests 11.6, faults 21.5, schematic benches 51.6; ngspice 176.2) | **PASSED**; 553 figures (551 pass, 2 fail, both recorded); 551 agree with c7e9d0e's (433 to the last digit), 2 differ (the extracted column at ss_85C_3v0, passing); 39 of 39 faults |
+| c7e9d0e (issue 36's design, 7bc298f, with its docs), 2026-12-19 | 2 (0,1) | the 10-minute row's `make characterize` (up to ten 50-pixel ngspice decks on cores 2-7) for ~70 min, then a 4-deck study and a planted-fault re-run | 118.3 min | 230.4 CPU-min (layout 8.3, sign-off 16.1, unit tests 14.2, faults 24.3, schematic benches 60.2; ngspice 186.9) | **PASSED**; 553 figures (551 pass, 2 fail, both recorded); 39 of 39 faults; unmet list 16 lines (15 open, 1 out of reach) |
 | **3c251b5**, 2026-12-18 | 2 (0,1) | **nothing** (edits of text files) | **50.4 min** | 100.4 CPU-min (layout 4.2, sign-off 4.8, unit tests 7.6, faults 11.5, schematic benches 29.5) | **PASSED**; 549 figures (543 pass, 6 fail, every fail recorded); 547 agree with 1fa376a's (473 to the last digit), 2 differ: the extracted pixel staircase at ss_85C_3v0 (both passing), its extraction written by Magic under other element names and order, as between earlier runs; 38 of 38 faults |
 | **1fa376a**, 2026-12-18 | 2 (0,1) | **nothing** (edits of text files) | **49.7 min** | 98.8 CPU-min (ngspice 73.5 with the unit tests'; chain 59.1, unit tests 8.0, schematic benches 28.6, faults 11.1) | **PASSED**; 549 figures (543 pass, 6 fail, every fail recorded), all 549 agree with ac4c319's (466 to the last digit); 38 of 38 faults |
 | d5d1521 (before issue 35), 2026-12-18 | 2 (`taskset -c 0,1`) | unit tests, ngspice re-runs, a layout profile and two CI runs on other cores, in parts | 109.0 min | - | PASSED, 549 figures, 38 of 38 faults |

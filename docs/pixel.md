@@ -417,17 +417,21 @@ Cp at 0.8, 1 and 1.2x design.
   | extracted | tt_mm 65 °C 3.3 V | 0.006 | 0.007 | 0.010 | 0.015 | 0.030 | 0.049 | **0.049** |
   | extracted | ff_mm 65 °C 3.6 V | 0.006 | 0.006 | 0.009 | 0.014 | 0.027 | 0.045 | **0.045** |
 
-  The same decks at CI's 30 samples (`pixel.drift_mc` at the LAMP corners held 600.001 s,
-  2026-12-18, mV/s, windows ending at):
+  The same decks at CI's 30 samples (seed 20261216; `pixel.drift_mc(corner, net, 30, seed,
+  pixel.LAMP_HOLD_S)` then `pixel.drift_stats` on both views' netlists of c7e9d0e, 2026-12-19,
+  18 min on 4 cores; mV/s, windows ending at):
 
   | view | corner | 1 s | 10 s | 60 s | 120 s | 300 s | 600 s | row figure |
   |---|---|---|---|---|---|---|---|---|
   | schematic | tt_mm 65 °C 3.3 V | 0.006 | 0.006 | 0.013 | 0.024 | 0.050 | 0.084 | 0.084 |
   | schematic | ff_mm 65 °C 3.6 V | 0.005 | 0.006 | 0.012 | 0.021 | 0.047 | 0.077 | 0.077 |
   | extracted | tt_mm 65 °C 3.3 V | 0.006 | 0.007 | 0.010 | 0.016 | 0.030 | 0.050 | 0.050 |
-  | extracted | ff_mm 65 °C 3.6 V | 0.006 | 0.007 | 0.010 | 0.016 | 0.032 | 0.051 | 0.052 |
+  | extracted | ff_mm 65 °C 3.6 V | 0.006 | 0.007 | 0.010 | 0.016 | 0.032 | 0.051 | 0.051 |
 
-  (The design without the multiplier, same decks: 0.110 / 0.112 schematic, 0.115 / 0.117 extracted.)
+  (The design without the multiplier, the committed fixture tests/cases/pixel_attempts/guard_pixel.spice,
+  the same decks at 30 samples, schematic, tt / ff: 0.110 / 0.112 (`pixel.drift_mc(corner,
+  fixture, 30, 20261216, pixel.LAMP_HOLD_S)` on c7e9d0e, 2026-12-19, 9 min on 2 cores). Its extracted view is not
+  measured: its layout is not in this history.)
 
   **Loop margins over Cp** (deg, the run of c7e9d0e above, its records' `per_cp_scale`; the row
   is the least of the three):
