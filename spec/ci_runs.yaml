@@ -133,7 +133,7 @@ runs:
       datasheet's info benches (~3 min on cores 2-5) and a make characterize subset on cores 6,7;
       212.6 CPU-min by the streams' own count (layout 5.6, sign-off 12.1, unit tests 11.6, planted
       faults 21.5, schematic benches 51.6); ngspice 176.2 of all (docs/ci_budget.md). Its column
-      benches took 1.6-2.9x their wall of 1fa376a's run (extracted column_powerup 2757 s)
+      benches took 1.6-2.9x their earlier wall (extracted column_powerup 2757 s)
     result: >-
       make test: PASSED; 553 figures (551 pass, 2 fail, both recorded); against c7e9d0e's run 551
       agree (433 to the last digit; python -m axtrode.compare, 1 % of each figure's margin) and 2

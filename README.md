@@ -127,8 +127,8 @@ fault and shows its check catches it; writes `build/faults.json`), `make datashe
 CI's demand is "ends within 60 minutes" (`spec/brief.yaml` `ci_time`): **not met** by the last
 recorded run, 388e0de on 2 cores (alone for its first 72 min), 110.7 min (issue 36's design; 3c251b5 before issue 36
 50.4 min, 1fa376a 49.7 min, ac4c319 59.7 min, all alone), so the unmet list prints it as open
-(spec/unmet.yaml; no open issue takes the CI time yet). Against 1fa376a's run the benches of the
-blocks issue 36 did not touch took about the same (buffer_offset 630 / 778 s against 626 / 543 s,
+(spec/unmet.yaml; no open issue takes the CI time yet). Against 1fa376a's run the buffer's benches,
+which issue 36 did not touch, took 0.8-1.5x their wall (buffer_offset 630 / 778 s against 626 / 543 s,
 buffer_loopgain 121 / 209 s against 144 / 136 s, schematic / extracted) but the layout stream took
 7.4 min against 5.4, and the benches that hold the new pixel took far longer: the extracted column's
 power-up decks 2757 s of bench wall against 946 s in the cut-off try's run of the same design
