@@ -407,7 +407,8 @@ Cp at 0.8, 1 and 1.2x design.
   `python -m axtrode.characterize --only pixel_leakage --corner mc_tt_65C_3v3 --corner
   mc_ff_65C_3v6` on c7e9d0e, 2026-12-19, on cores 2-7 beside a CI run: the schematic jobs 43 min;
   the extracted decks of that call passed ngspice's 2400 s wall-clock limit on the loaded machine
-  (issue 19's item) and were re-run alone by the same command with `--view extracted`, 30 min;
+  (issue 19's item) and were re-run by the same command with `--view extracted`, 30 min, beside
+  that CI run's last 30 min;
   every sample followed the 100 mV step, each figure within 3 % of the leak law):
 
   | view | corner | 1 s | 10 s | 60 s | 120 s | 300 s | 600 s | row figure |
@@ -419,7 +420,7 @@ Cp at 0.8, 1 and 1.2x design.
 
   The same decks at CI's 30 samples (seed 20261216; `pixel.drift_mc(corner, net, 30, seed,
   pixel.LAMP_HOLD_S)` then `pixel.drift_stats` on both views' netlists of c7e9d0e, 2026-12-19,
-  18 min on 4 cores; mV/s, windows ending at):
+  22 min, two decks at a time on cores 4-7; mV/s, windows ending at):
 
   | view | corner | 1 s | 10 s | 60 s | 120 s | 300 s | 600 s | row figure |
   |---|---|---|---|---|---|---|---|---|
