@@ -11,7 +11,11 @@ reruns exactly the decks that include it, and a second run with nothing changed 
 
 Writes build/characterize/results/<bench>__<view>__<corner>.json (the results contract),
 build/characterize/summary.json (check in mode full), build/characterize/timing.json (wall time
-per job, for the README's cost table) and prints one progress line per finished job.
+per job, for the README's cost table) and prints one progress line per finished job. Last it
+merges this run's figures into the committed record spec/characterization.yaml (axtrode/fullform.py:
+each figure with its verdict, the run's command, commit, date, wall time and longest jobs, and the
+digests of the design's inputs and of each row's full form, taken when the run starts), which the
+unmet list reads in CI (`--no-record`: an exploratory run that leaves the record alone).
 """
 from __future__ import annotations
 
@@ -23,7 +27,7 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import check, corners, ngspice, results, simcache, spec
+from . import check, corners, fullform, ngspice, results, simcache, spec
 from .bench import discover
 from .paths import BUILD
 
@@ -64,6 +68,8 @@ def _run_job(job):
     corners.only([corner])
     simcache.stats.update(hit=0, miss=0, sim_s=0.0)
     b = next(x for x in discover() if x.name == bench)
+    # an earlier run's file of this job must not stand for this run's figures
+    (OUT / "results" / f"{bench}__{view}__{corner}.json").unlink(missing_ok=True)
     t = time.time()
     try:
         recs = b.run("full", view)
@@ -109,6 +115,8 @@ def main(argv=None) -> int:
     ap.add_argument("--only", action="append", help="benches whose name contains this")
     ap.add_argument("--corner", action="append", help="corners whose name contains this (a subset run)")
     ap.add_argument("--list", action="store_true", help="print the jobs and stop")
+    ap.add_argument("--no-record", action="store_true",
+                    help="leave spec/characterization.yaml alone (an exploratory run)")
     a = ap.parse_args(argv)
     views = a.view or ["extracted", "schematic"]
     jl = job_list(views, a.only, a.corner)
@@ -116,6 +124,10 @@ def main(argv=None) -> int:
         print("\n".join(" ".join(j) for j in jl))
         print(f"{len(jl)} jobs")
         return 0
+    # what the figures are made from, taken before the first job: a design edited during the run
+    # cannot be recorded as the one measured
+    made_from = None if a.no_record else fullform.stamp(
+        "python -m axtrode.characterize " + " ".join(argv if argv is not None else sys.argv[1:]))
     t0 = time.time()
     timing = run(jl, max(1, a.jobs))
     wall = time.time() - t0
@@ -132,6 +144,16 @@ def main(argv=None) -> int:
     print(f"characterize: {len(jl)} jobs in {_hms(wall)} on {a.jobs} workers, {sims} decks simulated, "
           f"{sum(t['decks_cached'] for t in timing)} from the cache; table: {OUT / 'check.txt'}")
     check.print_brief(summary)
+    if made_from:
+        mine = []
+        for b, v, c in jl:
+            p = OUT / "results" / f"{b}__{v}__{c}.json"
+            if p.is_file():
+                mine += json.loads(p.read_text())
+        longest = sorted(timing, key=lambda t: -t["wall_s"])[:5]
+        fullform.record_run(made_from, mine, rows, wall_min=round(wall / 60, 1), jobs=len(jl), workers=a.jobs,
+                            longest=[f"{t['bench']} {t['view']} {t['corner']}: {t['wall_s'] / 60:.1f} min" for t in longest])
+        print(f"characterize: figures recorded in {fullform.RECORD_FILE} (commit it)")
     return 0 if summary and all(s["pass"] for s in summary) else 1
 
 

@@ -1,6 +1,8 @@
 """Corner set loader: spec/corners.yaml is the one place corners are defined."""
 from __future__ import annotations
 
+import copy
+import os
 from dataclasses import dataclass
 from itertools import product
 
@@ -34,11 +36,27 @@ def corner_name(process: str, temp: float, vdd: float) -> str:
     return f"{process}_{int(round(temp))}C_{vdd:.1f}".replace(".", "v")
 
 
+_READ: dict = {}
+
+
+def _read(path) -> dict:
+    """The parsed file, read again only when its size or mtime changed (every row's corners are
+    asked for many times per command); each caller gets its own copy."""
+    st = os.stat(path)
+    key = (str(path), st.st_mtime_ns, st.st_size)
+    if key not in _READ:
+        with open(path) as f:
+            _READ[key] = yaml.safe_load(f)
+    return copy.deepcopy(_READ[key])
+
+
 def _load(path=CORNERS_FILE) -> dict:
     try:
-        data = yaml.safe_load(open(path))
+        data = _read(path)
     except (OSError, yaml.YAMLError) as e:
         raise CornerError(f"{path}: cannot read corner file: {e}") from e
+    if not isinstance(data, dict):
+        raise CornerError(f"{path}: must map the corner set's fields (process, ci, monte_carlo, ...)")
     for key in ("process", "temperature_C", "supply_V", "ci", "monte_carlo"):
         if key not in data:
             raise CornerError(f"{path}: missing field '{key}'")

@@ -68,6 +68,23 @@ class Row:
         m += [self.limit_max - value] if self.limit_max is not None else []
         return min(m) if m else None
 
+    @property
+    def ci_form(self) -> dict:
+        """The row's CI form (`ci:` in spec/spec.yaml): what CI holds of it where that is shorter
+        than the full run's form: `corners` (corner names or sets, as `corners`), `samples` (the
+        Monte Carlo samples CI draws, the first of the full run's), `why`. {} when CI holds the
+        row at the CI corner set and the CI samples of spec/corners.yaml."""
+        return dict(self.extra.get("ci") or {})
+
+    def short_in_ci(self) -> bool:
+        """Does CI hold less of this row than its own conditions name (a `ci` form, `ci_views`, or
+        a mode CI does not run)? Its full form is then held by make characterize alone."""
+        return bool(self.ci_form or self.extra.get("ci_views") or "ci" not in self.extra.get("modes", ("ci", "full")))
+
+    def ci_samples(self, default: int) -> int:
+        """The Monte Carlo samples CI draws for this row: its `ci.samples`, else `default`."""
+        return int(self.ci_form.get("samples", default))
+
     def views_in(self, mode: str = "ci") -> list:
         """The views a mode holds the row at: all of `views`, except that CI holds a row with
         `ci_views` (a Monte Carlo too long for CI on the extracted view) at those only."""
@@ -80,7 +97,8 @@ class Row:
     def required_corners(self, mode: str = "ci") -> list[str]:
         """Corner names at which this row must have a measurement in `mode` (ci or full)."""
         names = []
-        for c in self.corners:
+        form = self.ci_form.get("corners") if mode == "ci" else None
+        for c in form or self.corners:
             if c == "ci":
                 names += [k.name for k in ci_corners()]
             elif c == "full":
@@ -95,6 +113,8 @@ class Row:
                 names += ["mc_" + k.name for k in lamp_corners()]
             else:
                 names.append(c)
+        if form:
+            return list(dict.fromkeys(names))
         if mode == "full" and "ci" in self.corners:
             names += [k.name for k in full_corners()]
         return list(dict.fromkeys(names))
@@ -164,16 +184,29 @@ def load(path: Path | str = SPEC_FILE) -> list[Row]:
         modes = r.get("modes")
         if modes is not None and (not isinstance(modes, list) or not modes or not set(modes) <= {"ci", "full"}):
             raise SpecError(f"{path}: {where}: field 'modes': a non-empty subset of [ci, full] (the runs that hold the row), got {modes!r}")
+        ci = r.get("ci")
+        if ci is not None:
+            if not isinstance(ci, dict) or not ci or not set(ci) <= {"corners", "samples", "why"}:
+                raise SpecError(f"{path}: {where}: field 'ci': a mapping of corners, samples and why (the row's CI form), got {ci!r}")
+            if not str(ci.get("why", "")).strip():
+                raise SpecError(f"{path}: {where}: field 'ci.why': a CI form shorter than the row says why")
+            cc = ci.get("corners")
+            if cc is not None and (not isinstance(cc, list) or not cc or not all(isinstance(c, str) for c in cc)):
+                raise SpecError(f"{path}: {where}: field 'ci.corners': a non-empty list of corner names or sets, got {cc!r}")
+            n = ci.get("samples")
+            if n is not None and (isinstance(n, bool) or not isinstance(n, int) or n < 30):
+                raise SpecError(f"{path}: {where}: field 'ci.samples': a whole number >= 30 (the brief's CI Monte Carlo), got {n!r}")
         if known_corners is None:
             try:
                 known_corners = ({c.name for c in ci_corners() + full_corners()} |
                                  {"ci", "full", "mc", "mismatch", "mc_drift", "mc_lamp", "layout"})
             except CornerError as e:
                 raise SpecError(str(e)) from e
-        for c in r["corners"]:
-            # mc_<corner>: a fixed-seed Monte Carlo at that corner (its *_mm section)
-            if c not in known_corners and not (c.startswith("mc_") and c[3:] in known_corners):
-                raise SpecError(f"{path}: {where}: field 'corners': unknown corner {c!r}")
+        for fld, cs in (("corners", r["corners"]), ("ci.corners", (ci or {}).get("corners") or [])):
+            for c in cs:
+                # mc_<corner>: a fixed-seed Monte Carlo at that corner (its *_mm section)
+                if c not in known_corners and not (c.startswith("mc_") and c[3:] in known_corners):
+                    raise SpecError(f"{path}: {where}: field '{fld}': unknown corner {c!r}")
         key = (r["block"], r["parameter"])
         if key in seen:
             raise SpecError(f"{path}: {where}: duplicate row {key}")
@@ -181,6 +214,14 @@ def load(path: Path | str = SPEC_FILE) -> list[Row]:
         rows.append(Row(r["block"], r["parameter"], r["unit"], brief, lo, hi, str(r["conditions"]),
                         str(r["bench"]), list(views), list(r["corners"]), rev,
                         {k: v for k, v in r.items() if k not in REQUIRED and k != "limit"}))
+        if ci and ci.get("corners"):
+            try:
+                extra = set(rows[-1].required_corners("ci")) - set(rows[-1].required_corners("full"))
+            except CornerError as e:
+                raise SpecError(f"{path}: {where}: field 'ci.corners': {e}") from e
+            if extra:
+                raise SpecError(f"{path}: {where}: field 'ci.corners': {sorted(extra)} not in the row's full form "
+                                f"(a CI form holds part of what the full run holds)")
     missing = set(BRIEF_ROWS) - brief_seen
     if missing:
         raise SpecError(f"{path}: brief row(s) {sorted(missing)} missing: every row of the brief must stay")
@@ -253,6 +294,11 @@ def bench_corners(mode: str, bench: str | None = None, rows=None) -> list:
     make characterize found their thinnest margin): what the bench runs in that mode."""
     from . import corners as corners_mod
     cs = corners_mod.for_mode(mode)
+    mine = [r for r in (rows if rows is not None else load()) if r.bench == bench] if bench else []
+    if mode == "ci" and mine and all(r.ci_form.get("corners") for r in mine):
+        # every row of the bench names its CI corners: the bench runs those alone
+        names = {n for r in mine for n in r.required_corners("ci")}
+        cs = [c for c in cs if c.name in names]
     if bench:
         have = {c.name for c in cs}
         for r in rows if rows is not None else load():

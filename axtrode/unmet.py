@@ -22,7 +22,7 @@ from pathlib import Path
 
 import yaml
 
-from . import check, results, spec
+from . import check, digest, fullform, results, spec
 from .corners import CornerError, ci_corners, monte_carlo
 from .paths import BUILD, NETLIST, RESULTS, SPEC
 
@@ -130,6 +130,10 @@ def load_ci_runs(path: Path | str = CI_RUNS_FILE) -> list[dict]:
         w = r.get("wall_min")
         if isinstance(w, bool) or not isinstance(w, (int, float)) or not w > 0:
             raise UnmetError(f"{where}: field 'wall_min': the run's wall time in minutes, got {w!r}")
+        g = r.get("digest")
+        if not isinstance(g, str) or not re.fullmatch(rf"[0-9a-f]{{{digest.DIGITS}}}", g):
+            raise UnmetError(f"{where}: field 'digest': the run's CI digest (python -m axtrode.digest ci on its "
+                             f"commit, {digest.DIGITS} hex digits), got {g!r}")
     return runs
 
 
@@ -138,16 +142,26 @@ def last_ci_run(runs: list[dict]) -> dict:
     return max(enumerate(runs), key=lambda ir: (str(ir[1]["date"]), ir[0]))[1]
 
 
-def ci_time_status(d, path: Path | str = CI_RUNS_FILE) -> tuple[bool, str, float | None, dict | None]:
-    """(met, why / the run, the figure in minutes, the run) of a CI-time demand."""
+def ci_time_status(d, path: Path | str = CI_RUNS_FILE, current: str | None = None) -> dict:
+    """The CI-time demand `d` judged on the record: {ok, held, why, value, run}. Only a run of the
+    current tree counts (its CI digest equal to `current`, default HEAD's: axtrode/digest.py); with
+    none the demand is not measured on this design (held False: listed, never met)."""
     try:
-        run = last_ci_run(load_ci_runs(path))
-    except UnmetError as e:
-        return False, str(e), None, None
+        runs = load_ci_runs(path)
+        current = current or digest.ci()
+    except (UnmetError, digest.DigestError) as e:
+        return {"ok": False, "held": True, "why": str(e), "value": None, "run": None}
+    mine = [r for r in runs if r["digest"] == current]
+    if not mine:
+        last = last_ci_run(runs)
+        return {"ok": False, "held": False, "value": None, "run": None,
+                "why": (f"not measured on this design: no recorded 2-core run of CI digest {current} (the last, "
+                        f"{last['commit']} on {last['date']}, {last['wall_min']:g} min, is of {last['digest']})")}
+    run = last_ci_run(mine)
     ok = run["wall_min"] <= d["limit_max"]
     txt = (f"{run['wall_min']:g} min {'<=' if ok else '>'} {d['limit_max']:g} min: `{run['command']}` on a fresh "
-           f"clone of {run['commit']}, {run['date']}, {run['cores']} cores")
-    return ok, txt, float(run["wall_min"]), run
+           f"clone of {run['commit']} (CI digest {run['digest']}), {run['date']}, {run['cores']} cores")
+    return {"ok": ok, "held": True, "why": txt, "value": float(run["wall_min"]), "run": run}
 
 
 def _cell_netlist(cell: str) -> bool:
@@ -208,9 +222,9 @@ def demand_status(d, summary, faults, names, ci=None) -> tuple[bool, str, set, b
             other |= bool(w)
             continue
         if kind == "ci_runs":
-            ok, w, _, _ = ci or ci_time_status(d, SPEC.parent / n)
-            why += [] if ok else [w]
-            other |= not ok
+            st = ci or ci_time_status(d, SPEC.parent / n)
+            why += [] if st["ok"] else [st["why"]]
+            other |= not st["ok"]
             continue
         if n not in names[kind] or (kind == "cell" and not _cell_netlist(n)):
             why.append(f"{kind} {n} does not exist")
@@ -291,12 +305,17 @@ def load_record(path: Path | str = UNMET_FILE, demand_ids=None, row_keys=None) -
 
 
 # ---------------------------------------------------------------- the list
-def build(summary, demands, record, faults, names, require_faults: bool = False) -> dict:
-    """{'lines': [...], 'uncovered': [...], 'stale': [...]} from the figures, the demands and the record."""
+NOT_HELD = "not_held"      # a full form, or the CI time, not measured on this design: listed, never met
+
+
+def build(summary, demands, record, faults, names, require_faults: bool = False, full=(), ci_digest=None) -> dict:
+    """{'lines': [...], 'uncovered': [...], 'stale': [...]} from the figures, the demands and the record.
+    `full`: the full-form lines of the characterization record (fullform.lines); `ci_digest`: the
+    current tree's CI digest (default HEAD's), against which the CI-time record is read."""
     rec = {r["key"]: r for r in record}
     lines, failing_keys = [], set()
     # each CI-time demand's record read once: its verdict, figure and run
-    ci = {d["id"]: ci_time_status(d, SPEC.parent / n) for d in demands for k, n in d["implemented_by"]
+    ci = {d["id"]: ci_time_status(d, SPEC.parent / n, ci_digest) for d in demands for k, n in d["implemented_by"]
           if k == "ci_runs"}
     for s in summary:
         if s["pass"]:
@@ -311,6 +330,18 @@ def build(summary, demands, record, faults, names, require_faults: bool = False)
                       "limit_min": s["limit_min"], "limit_max": s["limit_max"], "brief": s["brief"],
                       "error": s.get("error"), "status": r["status"] if r else None,
                       "best": (r or {}).get("best"), "issue": (r or {}).get("issue")})
+    # the full forms (make characterize's record): a miss is a failing figure like any other; a
+    # row whose full form is not held on this design is listed, and no release holds it
+    for f in full:
+        if not f["held"]:
+            lines.append(dict(f, kind="full_form", status=NOT_HELD, best=None, issue=None))
+            continue
+        failing_keys.add(f["key"])
+        r = rec.get(f["key"])
+        if r and r.get("fails_at") is not None and f["corner"] not in r["fails_at"]:
+            r = None
+        lines.append(dict(f, kind="full_form", status=r["status"] if r else None, best=(r or {}).get("best"),
+                          issue=(r or {}).get("issue")))
     for d in demands:
         ok, why, rows_bad, other = demand_status(d, summary, faults, names, ci.get(d["id"]))
         if ok:
@@ -321,13 +352,15 @@ def build(summary, demands, record, faults, names, require_faults: bool = False)
         failing_keys.add(d["id"])
         r = rec.get(d["id"])
         status, issue = (r["status"], r.get("issue")) if r else (None, None)
+        if d["id"] in ci and not ci[d["id"]]["held"]:
+            status, issue = NOT_HELD, None       # no run of this tree recorded: listed, not gated
         if not r and not other and rows_bad and all(k in rec for k in rows_bad):
             # fails only through spec rows the record holds: their status (open if any is open)
             sts = [rec[k]["status"] for k in sorted(rows_bad)]
             status = "open" if "open" in sts else "out_of_reach"
             issue = ",".join(sorted({str(rec[k].get("issue")) for k in rows_bad if rec[k].get("issue")})) or None
             why += f" (recorded: {', '.join(sorted(rows_bad))})"
-        fig = ci[d["id"]][2] if d["id"] in ci else None
+        fig = ci[d["id"]]["value"] if d["id"] in ci else None
         lines.append({"kind": "demand", "key": d["id"], "block": "brief", "parameter": d["id"], "view": d["group"],
                       "corner": "-", "value": fig, "unit": d.get("unit"), "limit_min": None, "limit_max": d.get("limit_max"),
                       "brief": d["text"], "error": why, "status": status,
@@ -342,7 +375,7 @@ def build(summary, demands, record, faults, names, require_faults: bool = False)
                           "issue": r.get("issue")})
     uncovered = [l for l in lines if l["status"] is None and not l.get("not_run")]
     # a met demand with a figure (the CI time) is shown under the list with its run
-    met = [f"{d['id']}: {d['text']}: met, {ci[d['id']][1]}" for d in demands
+    met = [f"{d['id']}: {d['text']}: met, {ci[d['id']]['why']}" for d in demands
            if d["id"] not in failing_keys and d["id"] in ci]
     # a recorded row that passes everywhere now is stale (its figures all measured and passing)
     measured = {f"{s['block']}/{s['parameter']}" for s in summary} | {d["id"] for d in demands}
@@ -375,7 +408,8 @@ def render(result, out=None) -> None:
         print(hdr, file=out)
         print("-" * len(hdr), file=out)
     for l in sorted(lines, key=lambda l: (l["kind"] != "figure", l["block"], l["parameter"], l["view"], l["corner"])):
-        st = ("NOT RECORDED" if l["status"] is None and not l.get("not_run") else
+        st = ("not held" if l["status"] == NOT_HELD else
+              "NOT RECORDED" if l["status"] is None and not l.get("not_run") else
               "not run here" if l["status"] is None else l["status"] + (f" #{l['issue']}" if l.get("issue") else ""))
         fig = _fmt(l["value"]) + (f" {l['unit']}" if l["unit"] and l["value"] is not None else "")
         best = l.get("best") or {}
@@ -387,7 +421,8 @@ def render(result, out=None) -> None:
               f"{st:14} {brief}{extra}{why}"[:300], file=out)
     n_open = sum(l["status"] == "open" for l in lines)
     n_oor = sum(l["status"] == "out_of_reach" for l in lines)
-    print(f"\nunmet: {len(lines)} line(s): {n_open} open, {n_oor} out of reach, "
+    n_nh = sum(l["status"] == NOT_HELD for l in lines)
+    print(f"\nunmet: {len(lines)} line(s): {n_open} open, {n_oor} out of reach, {n_nh} not held on this design, "
           f"{len(result['uncovered'])} not recorded in spec/unmet.yaml, {len(result['stale'])} stale record(s)", file=out)
     for l in result["uncovered"]:
         print(f"  NOT RECORDED: {l['key']} [{l['view']}, {l['corner']}] (add it to spec/unmet.yaml or fix it)", file=out)
@@ -407,14 +442,19 @@ def read_faults(path: Path) -> dict | None:
 
 
 def run(mode="ci", results_dir=RESULTS, faults_file=BUILD / "faults.json", brief_file=BRIEF_FILE,
-        unmet_file=UNMET_FILE, spec_file=spec.SPEC_FILE, names=None, require_faults=False) -> dict:
+        unmet_file=UNMET_FILE, spec_file=spec.SPEC_FILE, names=None, require_faults=False,
+        record_file=fullform.RECORD_FILE) -> dict:
     rows = spec.load(spec_file)
     recs = results.read_all(Path(results_dir)) if Path(results_dir).is_dir() else []
     summary = check.collate(rows, recs, mode)
     demands = load_brief(brief_file)
     record = load_record(unmet_file, {d["id"] for d in demands}, {r.key for r in rows})
     names = names or _names(rows, mode)
-    return build(summary, demands, record, read_faults(Path(faults_file)), names, require_faults)
+    # CI holds the short forms; the full forms are make characterize's, read from its record (in
+    # the full run, MODE=full, the run's own figures are the full form)
+    full = (fullform.lines(rows, fullform.load(record_file), digest.design(), digest.rows(spec_file))
+            if mode == "ci" else [])
+    return build(summary, demands, record, read_faults(Path(faults_file)), names, require_faults, full)
 
 
 def main(argv=None) -> int:
@@ -431,7 +471,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         res = run(a.mode, a.results, a.faults, require_faults=a.require_faults)
-    except (spec.SpecError, UnmetError, CornerError, ValueError) as e:
+    except (spec.SpecError, UnmetError, CornerError, ValueError, digest.DigestError) as e:
         print(f"unmet: {e}", file=sys.stderr)
         return 2
     render(res)

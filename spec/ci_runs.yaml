@@ -1,11 +1,16 @@
 # The recorded fresh-clone runs of `bash .ci/run` on 2 cores (CI=true, an empty HOME, a fresh clone
-# with ../shared beside it, `taskset` to two cores): the figure of the brief's demand "CI ends within
-# 60 minutes" (spec/brief.yaml ci_time) is the last run here (latest date; on one date the one
-# written last). A recorded measurement, not a gate on seconds: nothing in CI times itself.
+# with ../shared beside it, `taskset` to two cores). The figure of the brief's demand "CI ends within
+# 60 minutes" (spec/brief.yaml ci_time) is the last run (latest date; on one date the one written
+# last) whose `digest` is the current tree's CI digest (`python -m axtrode.digest ci`: every committed
+# file but the records and prose, axtrode/digest.py); with none the demand is "not measured on this
+# design" on the unmet list (issue 42). A run's digest is that of its commit (`git ls-tree`), so a
+# record written in a later commit that changes only records and prose still belongs to that tree.
+# A recorded measurement, not a gate on seconds: nothing in CI times itself.
 # `condition` says what else ran on the machine (8 cores, one 8 MB L3 and one memory bus for all:
 # a run beside others is slower than alone); `result` is the run's own verdict.
 runs:
   - commit: d5d1521
+    digest: 93b47d8b6634e172
     date: 2026-12-18
     command: "taskset -c 0,1 bash .ci/run"
     cores: 2
@@ -16,6 +21,7 @@ runs:
       re-runs of its decks (5 cores, ~25 min), a layout profile and two more CI runs (2 cores each)
     result: "make test: PASSED; 549 figures; 38 of 38 faults caught"
   - commit: beacb01
+    digest: d88e837d451c8f4c
     date: 2026-12-18
     command: "taskset -c 4,5 bash .ci/run"
     cores: 2
@@ -27,6 +33,7 @@ runs:
       fault wrote the column's top cell alone into build/netlist while the bench read it; mended in
       7d9d9ec); the other 545 figures agree with d5d1521's (python -m axtrode.compare)
   - commit: 7d9d9ec
+    digest: 55b8e58d81b6d541
     date: 2026-12-18
     command: "taskset -c 0,1 bash .ci/run"
     cores: 2
@@ -42,6 +49,7 @@ runs:
       to the last digit) and 2 differ, both the extracted pixel staircase at ss_85C_3v0, whose
       extracted netlist Magic wrote in another order in this run (the same lines, sorted)
   - commit: ad157ba
+    digest: 6ffe6f660cdba4f0
     date: 2026-12-18
     command: "taskset -c 0,1 bash .ci/run"
     cores: 2
@@ -58,6 +66,7 @@ runs:
       2 are the extracted pixel staircase at ss_85C_3v0, which moves with the order Magic writes the
       pixel's parasitics in, as between those two runs); 38 of 38 faults caught
   - commit: ac4c319
+    digest: a4742e4199004a68
     date: 2026-12-18
     command: "taskset -c 0,1 bash .ci/run"
     cores: 2
@@ -73,6 +82,7 @@ runs:
       ad157ba's (446 to the last digit) and with d5d1521's (python -m axtrode.compare, 1 % of each
       figure's margin); 38 of 38 faults caught; unmet list 22 lines (16 open, 6 out of reach)
   - commit: 1fa376a
+    digest: 8d987e95d93e69c0
     date: 2026-12-18
     command: "taskset -c 0,1 bash .ci/run"
     cores: 2
@@ -88,6 +98,7 @@ runs:
       ac4c319's (466 to the last digit; python -m axtrode.compare, 1 % of each figure's margin); 38
       of 38 faults caught; unmet list 21 lines (15 open, 6 out of reach), 0 not recorded, 0 stale
   - commit: 3c251b5
+    digest: 6ee91f867f5d025c
     date: 2026-12-18
     command: "taskset -c 0,1 bash .ci/run"
     cores: 2
@@ -104,6 +115,7 @@ runs:
       whose extracted netlist Magic wrote with the same elements under other names and order, as
       between earlier runs; 38 of 38 faults caught; unmet list 21 lines (15 open, 6 out of reach)
   - commit: c7e9d0e
+    digest: c70063b2b6c604ce
     date: 2026-12-19
     command: "taskset -c 0,1 bash .ci/run"
     cores: 2
@@ -122,6 +134,7 @@ runs:
       staircase and hold rows pass on both views; 39 of 39 faults caught; unmet list 16 lines (15
       open, 1 out of reach), 0 not recorded, 0 stale
   - commit: 388e0de
+    digest: c70063b2b6c604ce
     date: 2026-12-19
     command: "taskset -c 0,1 bash .ci/run"
     cores: 2

@@ -12,6 +12,17 @@ import yaml
 from axtrode import check, release, results, spec, unmet
 
 
+# the CI digest the tests' records of CI runs carry; the current tree's is made this by the
+# fixture below (the digest itself: tests/test_digest.py, and the tests of a run of another tree here)
+RUN_DIGEST = "0123456789abcdef"
+_TREE_CI_DIGEST = unmet.digest.ci          # the real one, before the fixture replaces it
+
+
+@pytest.fixture(autouse=True)
+def _tree_digest(monkeypatch):
+    monkeypatch.setattr(unmet.digest, "ci", lambda *a, **k: RUN_DIGEST)
+
+
 @pytest.fixture(scope="module")
 def names():
     return unmet._names()
@@ -23,7 +34,8 @@ def demands(tmp_path_factory):
     tests of a figure's verdict hold every other demand met; the committed record has its own)."""
     f = tmp_path_factory.mktemp("ci_runs") / "ci_runs.yaml"
     f.write_text(yaml.safe_dump({"runs": [{"commit": "abc1234", "date": "2026-12-18", "command": "bash .ci/run",
-                                           "cores": 2, "fresh_clone": True, "wall_min": 30.0}]}))
+                                           "cores": 2, "fresh_clone": True, "wall_min": 30.0,
+                                           "digest": RUN_DIGEST}]}))
     return [dict(d, implemented_by=[(k, str(f) if k == "ci_runs" else n) for k, n in d["implemented_by"]])
             for d in unmet.load_brief()]
 
@@ -317,9 +329,9 @@ def _runs_file(tmp_path, runs, name="ci_runs.yaml"):
     return f
 
 
-def _run(wall, date="2026-12-18", commit="abc1234"):
+def _run(wall, date="2026-12-18", commit="abc1234", digest=RUN_DIGEST):
     return {"commit": commit, "date": date, "command": "bash .ci/run", "cores": 2, "fresh_clone": True,
-            "wall_min": wall}
+            "wall_min": wall, "digest": digest}
 
 
 def _ci_lines(path, names):
@@ -392,3 +404,53 @@ def test_a_ci_time_demand_needs_its_limit(tmp_path, lim):
     f.write_text(yaml.safe_dump({"ci": [d]}))
     with pytest.raises(unmet.UnmetError, match=r"brief.yaml: ci\[0\] \(ci_time\): field 'limit_max'"):
         unmet.load_brief(f)
+
+
+# ---------------------------------------------------------------- the CI time: only a run of this tree (issue 42)
+def test_a_run_of_another_tree_is_not_this_designs_ci_time(tmp_path, names):
+    """The record's only run is of another CI digest: the demand is listed as not measured on
+    this design (never met, not gated), whatever its wall time."""
+    res, lines = _ci_lines(_runs_file(tmp_path, [_run(30.0, digest="f" * 16)]), names)
+    assert len(lines) == 1 and lines[0]["status"] == unmet.NOT_HELD and lines[0]["value"] is None
+    assert "not measured on this design" in lines[0]["error"] and "f" * 16 in lines[0]["error"]
+    assert lines[0] not in res["uncovered"] and res["met"] == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("mine,other,met", [(30.0, 61.0, True), (61.0, 30.0, False)])
+def test_the_ci_time_is_the_latest_run_of_this_tree_not_the_latest_run(tmp_path, names, order, mine, other, met):
+    """An earlier run of this tree and a later one of another: the figure is this tree's, in
+    either order of the record."""
+    runs = [_run(mine, "2026-12-17", "aaaaaaa"), _run(other, "2026-12-18", "bbbbbbb", digest="f" * 16)]
+    res, lines = _ci_lines(_runs_file(tmp_path, runs[::-1] if order else runs), names)
+    assert (lines == []) == met
+    if met:
+        assert any("aaaaaaa" in m for m in res["met"])
+    else:
+        assert lines[0]["value"] == mine and lines[0] in res["uncovered"]
+
+
+@pytest.mark.parametrize("bad", [None, "", "0123456789abcde", "0123456789abcdefa", "0123456789ABCDEF", 1234])
+def test_a_ci_run_without_its_digest_names_the_field(tmp_path, names, bad):
+    run = _run(30.0)
+    if bad is None:
+        run.pop("digest")
+    else:
+        run["digest"] = bad
+    f = _runs_file(tmp_path, [run])
+    with pytest.raises(unmet.UnmetError, match=r"ci_runs.yaml: runs\[0\]: field 'digest'"):
+        unmet.load_ci_runs(f)
+    res, lines = _ci_lines(f, names)
+    assert lines and lines[0] in res["uncovered"]
+
+
+def test_the_committed_runs_carry_the_digest_of_their_commit():
+    """Each recorded run's digest is its commit's CI digest (git ls-tree of that commit), where
+    the commit is in this clone's history."""
+    from axtrode import digest
+    for r in unmet.load_ci_runs():
+        try:
+            files = digest.committed(rev=r["commit"])
+        except digest.DigestError:
+            continue          # a shallow clone without that commit
+        assert _TREE_CI_DIGEST(files=files) == r["digest"], r["commit"]
