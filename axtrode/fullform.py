@@ -17,6 +17,7 @@ A row held at the layout alone (sign-off, coupling) has no full form beyond what
 from __future__ import annotations
 
 import datetime
+import fcntl
 import subprocess
 from pathlib import Path
 
@@ -217,6 +218,10 @@ def dump(record: dict, path: Path | str = RECORD_FILE) -> None:
 def record_run(stamp_: dict, recs, rows=None, path: Path | str = RECORD_FILE, **run_extra) -> dict:
     """Merge one characterization's figures (made from `stamp_`) into the committed record."""
     rows = rows if rows is not None else spec.load()
-    rec = merge(load(path), dict(stamp_, **run_extra), rows, recs)
-    dump(rec, path)
+    path = Path(path)
+    # two characterizations that end together each read, merge and write: one at a time
+    with open(path.with_name(path.name + ".lock"), "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        rec = merge(load(path), dict(stamp_, **run_extra), rows, recs)
+        dump(rec, path)
     return rec
