@@ -85,6 +85,29 @@ class Row:
         """The Monte Carlo samples CI draws for this row: its `ci.samples`, else `default`."""
         return int(self.ci_form.get("samples", default))
 
+    def forms(self) -> dict:
+        """{'ci': text, 'full': text}: what CI holds of the row and what make characterize holds
+        (views, corners, Monte Carlo samples), from the row and spec/corners.yaml; equal texts when
+        the two hold the same."""
+        mc = monte_carlo()
+
+        def text(mode):
+            vs = self.views_in(mode)
+            if not vs:
+                return "not held"
+            cs = self.required_corners(mode)
+            plain = [c for c in cs if not c.startswith("mc_")]
+            mcs = [c for c in cs if c.startswith("mc_")]
+            n = (self.ci_samples(int(mc.get("offset_ci_samples", mc["ci_samples"]) if "mismatch" in self.corners
+                                     else mc["ci_samples"])) if mode == "ci" else int(mc["full_samples"]))
+            parts = [", ".join(vs)]
+            if plain:
+                parts.append(f"{len(plain)} corners" if len(plain) > 4 else ", ".join(plain))
+            if mcs:
+                parts.append(f"Monte Carlo {n} samples at " + ", ".join(c[3:] for c in mcs))
+            return "; ".join(parts)
+        return {"ci": text("ci"), "full": text("full")}
+
     def views_in(self, mode: str = "ci") -> list:
         """The views a mode holds the row at: all of `views`, except that CI holds a row with
         `ci_views` (a Monte Carlo too long for CI on the extracted view) at those only."""
@@ -278,13 +301,17 @@ def fmt(v) -> str:
 
 
 def table_markdown(rows: list[Row]) -> str:
-    out = ["| block | parameter | brief's figure | limit min | limit max | unit | bench | views | corners | revised |",
-           "|---|---|---|---|---|---|---|---|---|---|"]
+    out = ["| block | parameter | brief's figure | limit min | limit max | unit | bench | views | corners | "
+           "CI form (make test) | full form (make characterize) | revised |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         rev = f"yes: {r.revised['reason']}" if r.revised else "no"
+        f = r.forms()
+        why = f" ({r.ci_form['why']})" if r.ci_form.get("why") else ""
         out.append(f"| {r.block} | {r.parameter} | {r.brief_text} | {fmt(r.limit_min)} | "
                    f"{fmt(r.limit_max)} | {r.unit} | {r.bench} | {', '.join(r.views)} | "
-                   f"{', '.join(r.corners)}{' (MC: ' + r.extra['statistic'] + ')' if r.extra.get('statistic') else ''} | {rev} |")
+                   f"{', '.join(r.corners)}{' (MC: ' + r.extra['statistic'] + ')' if r.extra.get('statistic') else ''} | "
+                   f"{f['ci']}{why} | {'as CI' if f['full'] == f['ci'] else f['full']} | {rev} |")
     return "\n".join(out)
 
 

@@ -52,7 +52,23 @@ One list, printed by `make unmet` and as the last screen of `make test` and `mak
   layout faults in every laid-out block, the cells, the CI corners and the fixed-seed Monte Carlo,
   each naming the spec rows, benches, faults or cells that implement it (`implemented_by: []`: not
   built). `tests/test_unmet.py` fails when a named implementation does not exist;
-- every row recorded out of reach.
+- every row recorded out of reach;
+- every row whose **full form is not held on this design** (issue 42): CI holds each row in its
+  short form (the four CI corners, 30 Monte Carlo samples, and where the row says so a shorter `ci`
+  form, `ci_views` or no CI at all); `make characterize` holds its full form (45 corners, 200
+  samples, both views) and writes it to the committed record `spec/characterization.yaml`
+  (`axtrode/fullform.py`): per row and view each figure by corner with its verdict, the run
+  (command, commit, date, wall time, longest jobs) and two digests (`axtrode/digest.py`), the
+  design's inputs (netlist templates, kit-cell netlists, sizing, layout code, the full run's corners
+  and Monte Carlo, the specification's shared sections) and the row's own full form. A row with no
+  entry, an entry of another design or row form, or corners never measured is a line "full form
+  not held on this design" (listed, not gated: CI cannot hold the full forms; a release needs the
+  list empty of them); a recorded figure that fails is a line "full-form miss", and like any failing
+  figure CI fails on it unless `spec/unmet.yaml` records it. Each row's two forms are in
+  `docs/spec.md` (`spec.Row.forms`);
+- the CI-time demand, judged only on a recorded run of this tree: `spec/ci_runs.yaml` gives each
+  run's CI digest (`python -m axtrode.digest ci`: every committed file but the records and prose);
+  with no run of the current digest the demand is "not measured on this design" (listed, not gated).
 
 It is empty only when everything is met. `spec/unmet.yaml` is the project's record of each row not
 yet met, with its best figure so far (value, view, corner) and a status:
