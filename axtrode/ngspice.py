@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .corners import Corner
-from .paths import BUILD, model_lib
+from .paths import BUILD, ROOT, model_lib
 
 SIM = BUILD / "sim"
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -45,10 +45,104 @@ def corner_header(corner: Corner, mismatch: bool = False) -> str:
             f".param vdd_val={corner.vdd:g}\n")
 
 
-# a deck that runs longer is called hung and its figure FAILS. The slowest CI decks (the extracted
-# column scan, a 30-sample extracted buffer-offset chunk) take 2-3 min on a 2-core machine that
-# runs the planted faults beside them; the full mode's longest (5 s holds, 100-sample chunks) ~10x
-TIMEOUT = 2400
+# ---------------------------------------------------------------- counted bounds, never seconds
+# No wall-clock limit decides a figure (issues 19 and 42): a deck that runs away is stopped by a
+# count, so a slow or loaded machine cannot turn a figure into a failure. What can run away:
+#   - a transient's time points: the only count ngspice does not bound by itself. Bounded here:
+#     `stop after <max_time_points + 1>` (spec/sim_bounds.yaml) before every analysis command of
+#     the deck's .control blocks (a breakpoint belongs to the loaded circuit: mc_source loads a
+#     new one and drops it, so it is set again before each analysis). An analysis that
+#     reaches that count halts; ngspice -b then goes on with the deck's next lines and exits 0,
+#     so run() reads the halt from the output ("condition met: stop after N") and raises.
+#   - Newton iterations: ngspice's own counts (itl1 and gmin / source stepping at an operating
+#     point, itl4 per time point, the step cut to delmin, "Timestep too small"): a tool error.
+#   - Monte Carlo samples and sweeps: literal counts written in the deck (mc_control unrolls
+#     every sample; sweeps name their points).
+#   A .tran card outside .control is refused: batch mode runs it with no breakpoint (with a
+#   .control block present, batch mode runs a .tran card only on `run`, which gets the line).
+# A tool that never returns (a true hang, no progress at all) has no guard here: any limit in
+# seconds is one a loaded machine can reach in normal work (the extracted column's power-up deck
+# took 20 min alone and past 40 min on a loaded 2-core machine), and then the load decides the
+# figure. A hang instead never yields a figure or a pass: the bench never writes its records,
+# so `make`/CI does not finish and cannot print PASSED. stdin is /dev/null, so no tool can hang
+# waiting for input.
+BOUNDS_FILE = ROOT / "spec" / "sim_bounds.yaml"
+BOUND_FIELD = "max_time_points"
+
+
+def time_point_bound(path: Path | None = None) -> int:
+    """max_time_points of spec/sim_bounds.yaml: an int >= 1. A missing file, a missing or
+    garbled field raises SimError naming the file and the field (the run is then a tool error)."""
+    import yaml
+    path = Path(path or BOUNDS_FILE)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except OSError as e:
+        raise SimError(f"{path}: cannot read the counted bound {BOUND_FIELD}: {e}") from e
+    except yaml.YAMLError as e:
+        raise SimError(f"{path}: field {BOUND_FIELD}: the file is not valid YAML: {e}") from e
+    if not isinstance(data, dict) or BOUND_FIELD not in data:
+        raise SimError(f"{path}: field {BOUND_FIELD} missing")
+    v = data[BOUND_FIELD]
+    if isinstance(v, bool) or not isinstance(v, int) or v < 1:
+        raise SimError(f"{path}: field {BOUND_FIELD}: {v!r} is not a whole count >= 1")
+    return v
+
+
+# analysis commands of a .control block (first word of a line)
+_ANALYSIS_CMD = re.compile(r"(?i)^\s*(tran|dc|ac|op|noise|run|sens|tf|pz|disto|pss|sp)\b")
+_STOP_CMD = re.compile(r"(?i)^\s*stop\b")
+_UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_SPNUM = re.compile(r"(?i)^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?")
+
+
+def _spice_value(word: str) -> float | None:
+    m = _SPNUM.match(word)
+    return None if m is None else float(m.group(1)) * _UNITS.get((m.group(2) or "").lower(), 1.0)
+
+
+def bounded(deck: str, name: str = "deck", bound: int | None = None) -> str:
+    """The deck as ngspice runs it: `stop after <bound + 1>` before every analysis command of
+    its .control blocks, so an analysis of `bound` points completes and one that would take
+    more halts at bound + 1 (ngspice's `stop after N` fires at the N-th point, also when that
+    point is the last). The line is in the deck text, so the run cache keys on it. Refused
+    (SimError), since the bound could not hold: a deck that sets its own `stop`, a `.tran` card
+    with no .control block (batch mode runs it with no breakpoint), and a transient with a
+    start time above 0 (points before it are not counted)."""
+    bound = time_point_bound() if bound is None else bound
+    out, in_ctl, has_ctl = [], False, False
+    for line in deck.split("\n"):
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            in_ctl = has_ctl = True
+        elif low.startswith(".endc"):
+            in_ctl = False
+        elif in_ctl and _STOP_CMD.match(line):
+            raise SimError(f"{name}: the deck sets its own breakpoint ({line.strip()!r}); "
+                           f"the counted bound is {BOUNDS_FILE.name} {BOUND_FIELD}")
+        elif in_ctl and _ANALYSIS_CMD.match(line):
+            w = line.split()
+            if w[0].lower() == "tran":
+                args = [a for a in w[1:] if a.lower() != "uic"]
+                t0 = _spice_value(args[2]) if len(args) >= 3 else 0.0
+                if t0 is None or t0 != 0.0:
+                    raise SimError(f"{name}: {line.strip()!r}: a transient start time above 0 is not "
+                                   f"held by the time-point bound (points before it are not counted)")
+            out.append(f"stop after {bound + 1}")
+        out.append(line)
+    if not has_ctl and re.search(r"(?im)^\s*\.tran\b", deck):
+        raise SimError(f"{name}: a .tran card with no .control block runs without the time-point "
+                       f"bound: run the analysis from .control")
+    return "\n".join(out)
+
+
+def _shown(p: Path) -> str:
+    p = Path(p)
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
+
+
+_HALT = re.compile(r"(?i)condition met:\s*stop\s+after\s+(\d+)")
 
 
 # what every deck's folder holds as .spiceinit (and the cache keys on). num_threads=1: ngspice 45
@@ -68,8 +162,9 @@ SPARSE_SOLVER = ".option sparse\n"
 _NEEDS_SPARSE = re.compile(r"(?im)^\s*(\.?noise|\.ic)\s")
 
 
-def run(deck: str, name: str, timeout: int = TIMEOUT) -> tuple[dict, str]:
-    """Run one deck; return ({measurement: value}, stdout). Raises SimError on a tool error."""
+def _run(deck: str, name: str) -> tuple[dict, str]:
+    """Run one deck as given (run() adds the counted bound first); return ({measurement: value},
+    stdout). Raises SimError on a tool error."""
     m = _NEEDS_SPARSE.search(deck)
     if m and SPARSE_SOLVER.strip() not in deck:
         raise SimError(f"{name}: {m.group(1)} under KLU (.spiceinit): put ngspice.SPARSE_SOLVER in the deck")
@@ -83,24 +178,24 @@ def run(deck: str, name: str, timeout: int = TIMEOUT) -> tuple[dict, str]:
     so, se = d / ".stdout", d / ".stderr"
     try:
         with open(so, "w") as fo, open(se, "w") as fe:
-            p = subprocess.Popen(["ngspice", "-b", cir.name], cwd=d, stdout=fo, stderr=fe, env=env)
+            p = subprocess.Popen(["ngspice", "-b", cir.name], cwd=d, stdin=subprocess.DEVNULL,
+                                 stdout=fo, stderr=fe, env=env)
     except FileNotFoundError as e:
         raise SimError("ngspice not on PATH") from e
-    killed = threading.Event()
-    timer = threading.Timer(timeout, lambda: (killed.set(), p.kill()))
-    timer.start()
-    try:
-        # reaped here, not by Popen, for the child's own CPU time (the budget's per-deck figure)
-        _, status, ru = os.wait4(p.pid, 0)
-    finally:
-        timer.cancel()
+    # no timer (see "counted bounds" above); reaped here, not by Popen, for the child's own CPU
+    # time (the budget's per-deck figure)
+    _, status, ru = os.wait4(p.pid, 0)
     rc = os.waitstatus_to_exitcode(status)
     p.returncode = rc                  # reaped: Popen must not wait for it again
     last.cpu_s = ru.ru_utime + ru.ru_stime
-    if killed.is_set():
-        raise SimError(f"{cir}: ngspice timed out after {timeout} s")
     out = so.read_text(errors="replace") + "\n" + se.read_text(errors="replace")
     (d / f"{name}.out").write_text(out)
+    halt = _HALT.search(out)
+    if halt or re.search(r"(?i)simulation interrupted|pause requested", out):
+        n = int(halt.group(1)) if halt else None
+        past = f"reached {n} points, past the bound of {n - 1}" if n else "was halted"
+        raise SimError(f"tool error: {cir}: an analysis {past} ({_shown(BOUNDS_FILE)} {BOUND_FIELD}); "
+                       f"ngspice stopped it, no figure")
     if "KLU mode cannot create a new element" in out:      # an .ic KLU dropped: never a result
         raise SimError(f"{cir}: KLU dropped an .ic (the deck needs ngspice.SPARSE_SOLVER)")
     fatal = [l for l in out.splitlines() if re.search(r"(?i)\berror\b.*(unknown|could not|not found|syntax|fatal)|"
@@ -193,9 +288,23 @@ def derived_netlist(net: Path, tag: str, text: str, ident: str | None = None) ->
     return publish(d / f"{Path(net).stem}_{hashlib.sha1(ident.encode()).hexdigest()[:8]}_{tag}.spice", text)
 
 
-# every run goes through the content-addressed cache (axtrode/simcache.py; AXTRODE_SIMCACHE=0: off)
+# every run goes through the content-addressed cache (axtrode/simcache.py; AXTRODE_SIMCACHE=0: off),
+# keyed on the deck with its bound line: a result made under another bound is never returned
 from .simcache import cached as _cached  # noqa: E402
-run = _cached(run)
+_cached_run = _cached(_run)
+
+
+def run(deck: str, name: str) -> tuple[dict, str]:
+    """Run one deck under the counted bound (bounded()), through the cache; return ({measurement:
+    value}, stdout). Raises SimError on a tool error, a refused deck, or an analysis past the bound."""
+    return _cached_run(bounded(deck, name), name)
+
+
+def _run_uncached(deck: str, name: str) -> tuple[dict, str]:
+    return _run(bounded(deck, name), name)
+
+
+run.uncached = _run_uncached
 
 
 def get(meas: dict, key: str):
@@ -205,7 +314,6 @@ def get(meas: dict, key: str):
 
 # ------------------------------------------------------------------ fixed-seed Monte Carlo
 MC_WORKERS = 2
-MC_SAMPLE_TIMEOUT = 120      # s a Monte Carlo sample may take before its deck is called hung
 
 
 def mc_control(seed: int, samples, body) -> str:
@@ -227,9 +335,8 @@ def run_mc(deck_of, name: str, n: int, workers: int = MC_WORKERS) -> list[str]:
     """Run deck_of(samples) for the chunks of 0..n-1 in parallel; the outputs in sample order.
     The figures do not depend on `workers` (each sample carries its own seed)."""
     chunks = mc_chunks(n, workers)
-    # a deck's time grows with its samples (an extracted buffer op at -40 C: ~10 s a sample alone,
-    # 3-4x that on a loaded 2-core machine): the timeout is per sample, never below run()'s TIMEOUT
+    # each chunk's analyses are bounded by the time-point count (bounded()) and its samples by
+    # their literal count: no limit in seconds
     with ThreadPoolExecutor(max_workers=len(chunks)) as ex:
-        outs = list(ex.map(lambda jc: run(deck_of(jc[1]), f"{name}_{jc[0]}",
-                                          max(TIMEOUT, MC_SAMPLE_TIMEOUT * len(jc[1])))[1], enumerate(chunks)))
+        outs = list(ex.map(lambda jc: run(deck_of(jc[1]), f"{name}_{jc[0]}")[1], enumerate(chunks)))
     return outs

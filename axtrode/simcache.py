@@ -10,7 +10,9 @@ exactly what a fresh run leaves for the bench to read. So:
   - a changed netlist (or sizing, which changes the rendered netlist) changes the key;
   - a batch interrupted half-way resumes with only the decks that never finished (entries are
     written whole with a rename, so a killed run leaves no half entry).
-A run that raises (tool error, timeout) is not stored: it is retried next time.
+A run that raises (a tool error, an analysis past the counted bound) is not stored: it is retried
+next time. The counted bound is a line of the deck text ngspice.run hands over, so the key holds it:
+a result made under another bound is never returned.
 AXTRODE_SIMCACHE=0 turns the cache off.
 """
 from __future__ import annotations
@@ -86,13 +88,13 @@ def _files(d: Path) -> dict:
 
 
 def cached(run):
-    """Wrap ngspice.run(deck, name, timeout) -> (meas, out) with the cache."""
+    """Wrap a run(deck, name) -> (meas, out) with the cache."""
     from . import ngspice
 
     @functools.wraps(run)
-    def wrapper(deck: str, name: str, timeout: int = ngspice.TIMEOUT):
+    def wrapper(deck: str, name: str):
         if not enabled():
-            return run(deck, name, timeout)
+            return run(deck, name)
         d = ngspice.SIM / name
         d.mkdir(parents=True, exist_ok=True)
         k = key(deck, d, ngspice.SPICEINIT)
@@ -102,7 +104,7 @@ def cached(run):
         # cycle): one folder never holds two runs at once, and a deck that another bench, fault or
         # process is running with the same text waits for it and reads its entry, never runs twice
         with _locked(d / ".lock"), _locked(entry.parent / f".{k}.lock"):
-            return _lookup_or_run(run, deck, name, timeout, d, k, entry)
+            return _lookup_or_run(run, deck, name, d, k, entry)
 
     wrapper.uncached = run
     return wrapper
@@ -118,7 +120,7 @@ def _locked(path: Path):
             fcntl.flock(f, fcntl.LOCK_UN)
 
 
-def _lookup_or_run(run, deck, name, timeout, d, k, entry):
+def _lookup_or_run(run, deck, name, d, k, entry):
     if (entry / "result.json").is_file():
         r = json.loads((entry / "result.json").read_text())
         for f in (entry / "files").iterdir():
@@ -129,7 +131,7 @@ def _lookup_or_run(run, deck, name, timeout, d, k, entry):
         return r["meas"], r["out"]
     before = _files(d)
     t = time.time()
-    meas, out = run(deck, name, timeout)          # raises on tool error: nothing stored
+    meas, out = run(deck, name)                   # raises on tool error: nothing stored
     stats["miss"] += 1
     stats["sim_s"] += time.time() - t
     new = [n for n, m in _files(d).items() if before.get(n) != m]

@@ -26,8 +26,7 @@ def signed_off():
             if p.exists():
                 p.unlink()
         generate(only=[cell])
-        subprocess.run([sys.executable, "-m", "axtrode.signoff", "--cell", cell], cwd=ROOT,
-                       timeout=900)
+        subprocess.run([sys.executable, "-m", "axtrode.signoff", "--cell", cell], cwd=ROOT)   # no limit in seconds
         p = RESULTS / f"signoff_{cell}.json"
         assert p.exists(), f"sign-off wrote no results for {cell}"
         out[cell] = {r["parameter"]: r for r in json.loads(p.read_text())}

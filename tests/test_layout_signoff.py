@@ -29,7 +29,7 @@ def signoff_records():
     args = [sys.executable, "-m", "axtrode.signoff", "--jobs", "2"]
     for n in names:
         args += ["--cell", n]
-    subprocess.run(args, cwd=ROOT, timeout=1500)       # exit status checked via the records
+    subprocess.run(args, cwd=ROOT)       # exit status checked via the records; no limit in seconds
     recs = {}
     for n in names:
         p = KIT_RESULTS / f"signoff_{n}.json"

@@ -59,11 +59,11 @@ def test_interrupted_batch_resumes(sandbox, monkeypatch):
     real = ngspice.run.uncached
     calls = []
 
-    def dies_on_third(deck, name, timeout=900):
+    def dies_on_third(deck, name):
         calls.append(name)
         if len(calls) == 3:
             raise KeyboardInterrupt                              # the user's ^C mid-batch
-        return real(deck, name, timeout)
+        return real(deck, name)
 
     monkeypatch.setattr(ngspice, "run", simcache.cached(dies_on_third))
     with pytest.raises(KeyboardInterrupt):

@@ -223,7 +223,7 @@ def _scan_deck(c: Corner, net: Path):
 def run_waves(deck: str, name: str, wrfile: str, tend: float, vecs):
     """Run a transient deck that writes `vecs` to `wrfile` (wr_singlescale: time, then one column
     per vector); (t, {vector: array}); a transient that stops short of `tend` is an error."""
-    ngspice.run(deck, name, timeout=3000)
+    ngspice.run(deck, name)
     data = px._wr(ngspice.SIM / name / wrfile)
     t = data[:, 0]
     if t[-1] < tend * 0.999:

@@ -435,13 +435,13 @@ T_PARAMS = [("temperature_coefficient", "uV/C")]
 _NODE = re.compile(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$")
 
 
-def _two_pass(name: str, hdr: str, body: str, pairs, timeout=3000, temps=TEMPS, hold=HOLD_T, avg=None):
+def _two_pass(name: str, hdr: str, body: str, pairs, temps=TEMPS, hold=HOLD_T, avg=None):
     """Pass 1 (27 C reset op, every node printed) and pass 2 (.ic from pass 1, phi1 open, each
     temperature of TEMPS, HOLD_T s, outputs averaged over the last AVG_S). hdr(c, phi1_high)
     gives the deck head, body the circuit; pairs = [(out node, out_ref node)].
     Returns {temp: (out array, out_ref array)} and 'ripple_pp_max_mV'."""
     d1 = hdr(True) + body + ".control\nop\nprint all\n.endc\n.end\n"
-    _, out1 = ngspice.run(d1, f"{name}_1", timeout=timeout)
+    _, out1 = ngspice.run(d1, f"{name}_1")
     nodes = {k: v for k, v in _NODE.findall(out1)}
     for a, b in pairs:
         if a not in nodes or b not in nodes:
@@ -457,7 +457,7 @@ def _two_pass(name: str, hdr: str, body: str, pairs, timeout=3000, temps=TEMPS, 
             f"meas tran po{k}_{j} pp v({a}) {w}\nmeas tran pr{k}_{j} pp v({b}) {w}\n"
             for k, (a, b) in enumerate(pairs))
     d2 = hdr(False) + body + ic + ngspice.SPARSE_SOLVER + ".control\n" + ctl + ".endc\n.end\n"   # .ic: not under KLU
-    m, _ = ngspice.run(d2, f"{name}_2", timeout=timeout)
+    m, _ = ngspice.run(d2, f"{name}_2")
     res = {}
     for j, temp in enumerate(temps):
         o = [m.get(f"o{k}_{j}") for k in range(len(pairs))]

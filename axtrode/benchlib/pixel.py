@@ -1001,7 +1001,7 @@ def _reset_corner(c: Corner, net: Path, view: str, png: bool = False):
                 f".control\nset wr_singlescale\ntran 1u {tend:.9g} 0 5m\n"
                 f"wrdata rt.txt v(out1) v(out2) v(vphi1)\n.endc\n.end\n")
         deck = deck.replace("tran 1u", "tran 1u", 1)
-        ngspice.run(deck, f"pixel_reset_{c.name}{_tag(net)}", timeout=1200)
+        ngspice.run(deck, f"pixel_reset_{c.name}{_tag(net)}")
         data = _wr(d / "rt.txt")
         t, v1, v2 = data[:, 0], data[:, 1], data[:, 2]
         iend = int(np.searchsorted(t, T_RESET_END - 1e-6)) - 1

@@ -17,25 +17,26 @@ class ToolError(RuntimeError):
     pass
 
 
-def _run(cmd, cwd, timeout=600, log=None):
+def _run(cmd, cwd, log=None):
+    """Run a sign-off tool to its end. No limit in seconds (issues 19 and 42): a limit a loaded
+    machine can reach would let the load decide a count; the tools' work is bounded by the
+    layout they read. stdin is /dev/null, so a tool that asks for input (Magic after a script
+    error) reads end-of-file and exits instead of waiting."""
     env = dict(os.environ)
-    try:
-        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=env)
-    except subprocess.TimeoutExpired as e:
-        raise ToolError(f"{cmd[0]} timed out after {timeout}s") from e
+    p = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True, env=env)
     out = p.stdout + "\n" + p.stderr
     if log:
         Path(log).write_text(out)
     return p.returncode, out
 
 
-def _magic(script: str, workdir: Path, name: str, timeout=600, expect_bbox=None):
+def _magic(script: str, workdir: Path, name: str, expect_bbox=None):
     rc_file = pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
     workdir.mkdir(parents=True, exist_ok=True)
     tcl = workdir / f"{name}.tcl"
     tcl.write_text(script + "\nquit -noprompt\n")
     rc, out = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc_file), str(tcl)],
-                   workdir, timeout, log=workdir / f"{name}.log")
+                   workdir, log=workdir / f"{name}.log")
     if rc != 0:
         raise ToolError(f"magic {name} exited {rc}: {out[-800:]}")
     b = re.findall(r"AXBOX ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", out)

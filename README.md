@@ -241,6 +241,42 @@ measured:
   set-up), so the 720 samples of CI cost ~12 CPU-min however their decks are cut.
 Left untried: the router's A* in compiled code (the buffer drawn at another size for its mis-size
 fault costs 98 s of Python, most of it `_astar`).
+### Counted bounds, no limit in seconds (issue 42)
+
+No wall-clock limit decides a figure: a loaded machine can make a run slower, never a verdict.
+`ngspice.run` has no timer and no `timeout` parameter, the sign-off tools (Magic, KLayout, netgen)
+none, the tests none (`tests/test_counted_bounds.py` searches the tree for one). Every analysis of
+every deck is bounded by a count instead: `ngspice.run` writes `stop after <max_time_points + 1>`
+(`spec/sim_bounds.yaml`, today 300000) before each analysis command of the deck's `.control`
+blocks (again after each `mc_source`, which loads a new circuit and drops the breakpoint). Measured
+on ngspice 45 in batch mode: the analysis halts at that point, ngspice goes on with the deck and
+exits 0 ("condition met: stop after N", "tran simulation interrupted"), so `run()` reads the halt
+from the output and raises `SimError("tool error: <deck>: an analysis reached N points, past the
+bound of N-1 ...")`; the bench's figure is None with that error and `make check` FAILs it. An
+analysis of exactly the bound passes. The line is in the deck text, so the run cache keys on it.
+Refused as they could not be held: a deck that sets its own `stop`, a `.tran` card outside
+`.control`, a transient with a start time above 0 (its earlier points are not counted).
+Newton iterations are bounded by ngspice's own counts (itl1, gmin and source stepping, itl4 per
+time point, the step cut to delmin), Monte Carlo samples by their literal count in the deck. A true
+hang (no progress at all) has no guard: any limit in seconds is one a loaded machine reaches in
+normal work; a hang writes no record, so the run cannot end in PASSED. Every tool's stdin is
+/dev/null, so none waits for input.
+The bound is 10x the longest analysis the project runs. Time points counted on one core
+(2026-12-20, HEAD 5279205's design, `No. of Data Rows` of each deck's `.out`):
+
+| deck (corner) | schematic | extracted | tstop / max step |
+|---|---|---|---|
+| column power-up, address 7 and 0 (ff -40 C 3.6 V) | 483, 482 | 4013 (issue 42's count, address 0) | 400 |
+| column scan (ff 85 C 3.6 V) | 4628 | 4574 | 2925 |
+| column hold (ff 85 C 3.6 V) | 9938 | 9432 | 1565 |
+| pixel leakage Monte Carlo, 50 pixels, 60 s (ff 85 C 3.6 V) | 3115 | 3126 | 3015 |
+| pixel 10-minute hold, 1 pixel (tt 65 C 3.3 V; the full mode's row) | 30116 | 30134 | 30015 |
+| read-out drift, 2 pairs, 30 s (ff 85 C 3.6 V) | | 1627 | 1515 |
+
+The 10-minute row's 50-pixel deck (`make characterize` only) was not run; its 60 s twin took 3126
+points on a 3015-point grid. 300000 is ~10x the longest, 30134; a deck that reaches it has taken 10x
+the points of any real analysis. A bound is per analysis: a Monte Carlo deck's samples each get it.
+
 ### Runs
 
 Every run: `bash .ci/run` on a fresh clone, `CI=true`, an empty HOME; on this 8-core machine, whose
