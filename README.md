@@ -266,7 +266,7 @@ The bound is 10x the longest analysis the project runs. Time points counted on o
 
 | deck (corner) | schematic | extracted | tstop / max step |
 |---|---|---|---|
-| column power-up, address 7 and 0 (ff -40 C 3.6 V) | 483, 482 | 4013 (issue 42's count, address 0) | 400 |
+| column power-up, address 7 and 0 (ff -40 C 3.6 V) | 483, 482 | 485; address 0: 4013 (issue 42's count) | 400 |
 | column scan (ff 85 C 3.6 V) | 4628 | 4574 | 2925 |
 | column hold (ff 85 C 3.6 V) | 9938 | 9432 | 1565 |
 | pixel leakage Monte Carlo, 50 pixels, 60 s (ff 85 C 3.6 V) | 3115 | 3126 | 3015 |
