@@ -60,7 +60,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import column as colmod
-from .. import ngspice, results, stats
+from .. import ngspice, results, spec, stats
 from ..bench import Bench
 from .. import corners as corners_mod
 from ..corners import Corner, ci_corners
@@ -659,7 +659,7 @@ def hold_mc(corners: list, net: Path, ncol: int, seed: int) -> dict:
 def _hold_mc(net: Path, view: str, mode: str):
     mc = px.monte_carlo()
     ncol = _mc_columns(mode)
-    cs = [corners_mod.by_name(cn) for cn in px.drift_mc_corners()]
+    cs = [corners_mod.by_name(cn) for cn in mc_corners(mode)]
     got = hold_mc(cs, net, ncol, mc["seed"])
     out = []
     for c in cs:
@@ -696,7 +696,7 @@ def _hold_mc(net: Path, view: str, mode: str):
 def bench_hold_mc(mode: str, view: str, net: Path | None = None, corners=None) -> list:
     """The column's hold Monte Carlo rows (`corners` ignored: spec/corners.yaml's drift corners).
     CI holds the schematic view (spec row ci_views); make characterize both."""
-    names = ["mc_" + n for n in px.drift_mc_corners()]
+    names = ["mc_" + n for n in mc_corners(mode)]
     if not names:
         return []
     net = net or netlist_for(view)
@@ -706,6 +706,14 @@ def bench_hold_mc(mode: str, view: str, net: Path | None = None, corners=None) -
     if mode == "ci" and view not in spec_ci_views():
         return []
     return _hold_mc(net, view, mode)
+
+
+def mc_corners(mode: str) -> list[str]:
+    """The hold Monte Carlo's corners in `mode`: the row's (its CI form in CI), as restricted by
+    make characterize's job."""
+    from .. import spec
+    row = next(r for r in spec.load() if r.key == (BLOCK, MC_PARAM[0]))
+    return [n[3:] for n in row.required_corners(mode) if n.startswith("mc_") and corners_mod.wanted(n)]
 
 
 def spec_ci_views() -> list:
@@ -772,9 +780,11 @@ def _run_corners(fn, corners, *args):
     return px.run_corners(fn, corners, *args, workers=WORKERS)
 
 
-def _run(params, fn):
+def _run(params, fn, bench: str):
     def run(mode: str, view: str, net: Path | None = None, corners=None) -> list:
-        corners = corners or corners_mod.for_mode(mode)   # characterize: one corner a job
+        # the mode's corners as the bench's rows hold them (a row's CI form, spec `ci`); make
+        # characterize: one corner a job; a planted fault: its own corner
+        corners = corners or spec.bench_corners(mode, bench)
         net = net or netlist_for(view)
         if net is None:
             return [results.record(BLOCK, p, view, c.name, None, u, error="no extracted netlist")
@@ -787,10 +797,10 @@ def _scan_png(c, net, view):
     return _scan(c, net, view, png=(c.name == ci_corners()[0].name and view == "schematic"))
 
 
-bench_scan = _run(S_PARAMS, _scan_png)
-bench_scan_plain = _run(S_PARAMS, _scan)
-bench_powerup = _run(U_PARAMS, _powerup)
-bench_hold = _run(H_PARAMS, _hold)
+bench_scan = _run(S_PARAMS, _scan_png, "column_scan")
+bench_scan_plain = _run(S_PARAMS, _scan, "column_scan")
+bench_powerup = _run(U_PARAMS, _powerup, "column_powerup")
+bench_hold = _run(H_PARAMS, _hold, "column_hold")
 
 # both views: the extracted one on the signed-off column's parasitic netlist (build/pex/isfet_column.spice)
 VIEWS = ("schematic", "extracted")
