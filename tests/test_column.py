@@ -86,6 +86,32 @@ def test_powerup_bench_measures():
     assert recs and all(r["value"] is not None for r in recs), recs
 
 
+def test_powerup_deck_runs_under_sparse_with_its_condition(monkeypatch):
+    """Issue 42: the power-up decks run under Sparse 1.3 (under .spiceinit's KLU the extracted
+    column line's sub-ohm straps stalled Newton after the ramp: 20 min a deck); the row's
+    condition stays: supplies 0 -> VDD in 100 us, phi1 low, the address pins as ADDR_UP."""
+    from axtrode import ngspice
+    decks = {}
+
+    def fake(deck, name, timeout=None):
+        decks[name] = deck
+        raise ngspice.SimError("not run")
+    monkeypatch.setattr(cb.ngspice, "run", fake)
+    c = ci_corners()[0]
+    for a in cb.ADDR_UP:
+        with pytest.raises(ngspice.SimError):
+            cb._powerup_one(c, cb.netlist_for("schematic"), a)
+    assert cb.ADDR_UP == (7, 0) and cb.RAMP_S == 100e-6 and len(decks) == 2
+    ramp = f"pwl(0 0 {cb.RAMP_S:g} {c.vdd:g})"
+    for name, deck in decks.items():
+        body = deck.split(".control")[0]
+        assert ngspice.SPARSE_SOLVER.strip() in body, name
+        assert "vp1 vphi1 0 dc 0" in deck and all(f"{v} 0 {ramp}" in deck for v in ("vdd vdd", "vdec vdd_dec", "vbuf vdd_buf"))
+        a = 0 if name.endswith("_a0") else 7
+        for b in range(3):
+            assert (f"vadr{b} va{b} 0 {ramp}" if (a >> b) & 1 else f"vadr{b} va{b} 0 dc 0") in deck
+
+
 def test_window_slope_takes_the_largest_local_slope():
     """A hold whose drift steps from 0.2 to 1.5 mV/s half-way: one line through the whole hold
     gives ~0.85 mV/s; the largest 1 s local slope is the later 1.5 mV/s."""

@@ -720,6 +720,13 @@ RAMP_S = 100e-6
 # the address pins' two power-up extremes: every pin following the supply (address 7, row 8) and
 # every pin held low (address 0, row 1); the figures are the worse of the two
 ADDR_UP = (7, 0)
+# Sparse 1.3, not .spiceinit's KLU (issue 42): under KLU the extracted column line's wiring R
+# (col: 39 straps, down to 0.26 Ohm, on a net held only by the ~2 MOhm row switch and the buffer's
+# gate) makes Newton stall after the ramp: ~40 iterations a time point against ~6, the step cut to
+# 1/8 again and again (20-60 ns; ff -40 C address 0: 4000 points, 20 min). The same deck with the
+# col straps merged, or under Sparse, takes ~6 iterations a point and 1 us steps, with the same
+# figures and selb waveforms at the four CI corners, both views (docs/column.md, "Power-up decks").
+UP_SOLVER = ngspice.SPARSE_SOLVER
 
 
 def _powerup_one(c: Corner, net: Path, addr: int):
@@ -731,7 +738,7 @@ def _powerup_one(c: Corner, net: Path, addr: int):
     adr = "".join(f"vadr{b} va{b} 0 " + (f"{ramp}\n" if (addr >> b) & 1 else "dc 0\n") for b in range(3))
     clk = f"vp1 vphi1 0 dc 0\nvp1b vphi1b 0 {ramp}\n"
     vecs = ["v(vdd_dec)"] + [f"v(x1.xw.selb{k})" for k in range(1, ROWS + 1)]
-    deck = (header(c, net, sup) + clk + "vre re 0 dc 1.65\n" + adr + dut({}) +
+    deck = (header(c, net, sup) + clk + "vre re 0 dc 1.65\n" + adr + dut({}) + UP_SOLVER +
             f".control\nset wr_singlescale\ntran 0.5u {tend:g} 0 1u uic\n"
             f"wrdata up.txt {' '.join(vecs)}\n.endc\n.end\n")
     name = f"col_powerup_{c.name}{'' if addr == 7 else f'_a{addr}'}{_tag(net)}"
