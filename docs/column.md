@@ -87,6 +87,61 @@ until issue 16, as a line through three readings over ~25 ms: 0.075..0.26 mV/s h
 -40 C where leakage is nil and 0.004 / 0.156 mV/s at the tight tolerances, i.e. the method's noise,
 not a drift. The row is now `column_hold`'s, below.)
 
+### Power-up decks: the solver, not the circuit (issue 42)
+
+The extracted power-up decks crawled after the ramp (20-60 ns steps) at some corners and address
+states: `col_powerup_ff_-40C_3v6_a0_pex` 4324 points, 873 CPU-s; the schematic ones ~460 points,
+1 us steps. **Cause:** the KLU linear solver (`.spiceinit`, issue 35) on the extracted column
+line's wiring R. `col` carries 39 extresist straps down to 0.26 Ohm (~4 S) on a net held only by
+the selected ~2 MOhm row switch and the buffer's gate; under KLU, time points fail and the step is
+cut to 1/8 again and again (7.8 -> 15.6 -> 31 ns, fail at 62.5 ns, 7.8 ns ...), ~40 Newton
+iterations a point against ~6, and nodes that only leakage defines (the unselected NAND3s' stack
+nodes) jump by 0.1-0.2 V between points: the uV chatter of the selb lines and the nA of the
+decoder supply are that, not a loop ringing. Neither a pixel nor the buffer oscillates: with the
+solver changed, or the straps removed, the same nodes are smooth and the step 1 us. Raising
+`itl4` from 10 to 100 changed nothing (the same 23285 iterations): the failed points are not
+Newton's iteration limit. Variants of the ff_-40C address-0 extracted deck to 120 us (20 us after
+the ramp), one core each, 2026-12-20, ngspice 45 `-b` with `rusage all`, on 5279205's netlist:
+
+| variant (a copy of the deck / of build/pex/isfet_column.spice) | points (after the ramp) | Newton iterations | CPU s |
+|---|---|---|---|
+| as the bench (KLU, gear) | 549 (402) | 23285 | 105 |
+| KLU, `itl4=100` | 549 (402) | 23285 | 98 |
+| KLU, trap | 530 (406) | 23499 | 86 |
+| KLU, gmin 1e-12 | 594 (439) | 24989 | 100 |
+| KLU, wiring R on `col` only (the `out` straps merged) | 526 (375) | 22628 | 97 |
+| KLU, all wiring R in branch form (`ngspice.branch_resistors`) | 330 (29) | 11036 | 54 |
+| KLU, all wiring R removed (`col`/`out` straps merged) | 161 (26) | 943 | 6 |
+| **Sparse 1.3 (`.option sparse`)** | **161 (26)** | **938** | **5** |
+
+**Fix** (8cd5edc, `axtrode/benchlib/column.py` `UP_SOLVER`): the power-up deck carries
+`ngspice.SPARSE_SOLVER` (both views, one deck text); the condition is unchanged (supplies 0 -> VDD
+in 100 us, phi1 low, address 7 and 0, the same two figures; `tests/test_column.py` holds it). Each
+deck re-run by hand from build/sim/ (`taskset -c 2` or `3`, one deck a core, `rusage all`),
+before = 5279205's decks, after = 8cd5edc's, 2026-12-20; points = accepted time points (rejected):
+
+| deck | points before | CPU s before | points after | CPU s after |
+|---|---|---|---|---|
+| tt_27C_3v3_pex | 466 (54) | 13.3 | 468 (59) | 8.3 |
+| tt_27C_3v3_a0_pex | 1643 (484) | 336.8 | 472 (61) | 10.3 |
+| ss_85C_3v0_pex | 467 (39) | 15.4 | 466 (41) | 13.2 |
+| ss_85C_3v0_a0_pex | 1163 (307) | 210.0 | 466 (36) | 10.6 |
+| ff_-40C_3v6_pex | 486 (75) | 10.9 | 486 (82) | 17.3 |
+| ff_-40C_3v6_a0_pex | 4324 (1412) | 872.7 | 486 (69) | 19.1 |
+| ff_85C_3v6_pex | 928 (233) | 202.9 | 581 (80) | 33.8 |
+| ff_85C_3v6_a0_pex | 595 (80) | 36.9 | 587 (78) | 36.7 |
+| **8 extracted decks** | | **1699** | | **149** |
+| 8 schematic decks (tt/ss/ff_-40C/ff_85C, a7/a0) | 461-484 | 44 in all (4.6-6.5 each) | 457-488 | 48 in all (4.6-6.9 each) |
+
+Figures before/after: `powerup_rows_selected` 1 and `powerup_overlap` 1 at all four CI corners on
+both views, before and after, the addressed row selected at the end (row 8 at address 7, row 1 at
+address 0). The selb1..8 waveforms (compared on a 0.1 us grid): before/after differ by at most
+0.18 uV while VDD > 1 V in the ramp and 4.5 uV after it (extracted), 0.01 uV / 1 uV (schematic).
+Bench: `AXTRODE_SIMCACHE=0 taskset -c 2 .venv/bin/python -m axtrode.bench --mode ci --view
+extracted --only column_powerup` 253.5 s wall for 8 decks on one core (schematic 80.9 s), all 16
+records measured. The other extracted column decks (scan, hold) include the same straps under KLU;
+they were not re-examined here.
+
 What the small figures mean: the step error and read error are at the 10-100 uV level because
 the pixel outputs are static during the scan and the buffer reads them through a settled
 ~2 MOhm switch. The schematic has no column-line wiring capacitance: the
