@@ -723,7 +723,7 @@ ADDR_UP = (7, 0)
 # Sparse 1.3, not .spiceinit's KLU (issue 42): under KLU the extracted column line's wiring R
 # (col: 39 straps, down to 0.26 Ohm, on a net held only by the ~2 MOhm row switch and the buffer's
 # gate) makes Newton stall after the ramp: ~40 iterations a time point against ~6, the step cut to
-# 1/8 again and again (20-60 ns; ff -40 C address 0: 4000 points, 20 min). The same deck with the
+# 1/8 again and again (20-60 ns; ff -40 C address 0: 4324 points, 873 CPU-s). The same deck with the
 # col straps merged, or under Sparse, takes ~6 iterations a point and 1 us steps, with the same
 # figures and selb waveforms at the four CI corners, both views (docs/column.md, "Power-up decks").
 UP_SOLVER = ngspice.SPARSE_SOLVER

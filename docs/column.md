@@ -139,8 +139,10 @@ address 0). The selb1..8 waveforms (compared on a 0.1 us grid): before/after dif
 0.18 uV while VDD > 1 V in the ramp and 4.5 uV after it (extracted), 0.01 uV / 1 uV (schematic).
 Bench: `AXTRODE_SIMCACHE=0 taskset -c 2 .venv/bin/python -m axtrode.bench --mode ci --view
 extracted --only column_powerup` 253.5 s wall for 8 decks on one core (schematic 80.9 s), all 16
-records measured. The other extracted column decks (scan, hold) include the same straps under KLU;
-they were not re-examined here.
+records measured. The extracted scan (the same straps, started from an operating point, not from
+`uic`) does not suffer: at ff_-40C_3v6 under KLU 4697 points, 3.4 iterations a point, 64 CPU-s;
+under Sparse the same 4697 points and 15993 iterations, 95 CPU-s (2026-12-20, 5279205's deck by
+hand, one core each), so it stays on KLU. The extracted hold decks were not re-examined.
 
 What the small figures mean: the step error and read error are at the 10-100 uV level because
 the pixel outputs are static during the scan and the buffer reads them through a settled
