@@ -93,7 +93,7 @@ def test_powerup_deck_runs_under_sparse_with_its_condition(monkeypatch):
     from axtrode import ngspice
     decks = {}
 
-    def fake(deck, name, timeout=None):
+    def fake(deck, name):
         decks[name] = deck
         raise ngspice.SimError("not run")
     monkeypatch.setattr(cb.ngspice, "run", fake)
