@@ -117,6 +117,8 @@ def main(argv=None) -> int:
     ap.add_argument("--list", action="store_true", help="print the jobs and stop")
     ap.add_argument("--no-record", action="store_true",
                     help="leave spec/characterization.yaml alone (an exploratory run)")
+    ap.add_argument("--record", default=str(fullform.RECORD_FILE),
+                    help="the record to merge the figures into (default: spec/characterization.yaml)")
     a = ap.parse_args(argv)
     views = a.view or ["extracted", "schematic"]
     jl = job_list(views, a.only, a.corner)
@@ -151,9 +153,9 @@ def main(argv=None) -> int:
             if p.is_file():
                 mine += json.loads(p.read_text())
         longest = sorted(timing, key=lambda t: -t["wall_s"])[:5]
-        fullform.record_run(made_from, mine, rows, wall_min=round(wall / 60, 1), jobs=len(jl), workers=a.jobs,
+        fullform.record_run(made_from, mine, rows, a.record, wall_min=round(wall / 60, 1), jobs=len(jl), workers=a.jobs,
                             longest=[f"{t['bench']} {t['view']} {t['corner']}: {t['wall_s'] / 60:.1f} min" for t in longest])
-        print(f"characterize: figures recorded in {fullform.RECORD_FILE} (commit it)")
+        print(f"characterize: figures recorded in {a.record} (commit it)")
     return 0 if summary and all(s["pass"] for s in summary) else 1
 
 
