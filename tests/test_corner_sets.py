@@ -14,14 +14,15 @@ def _copy(tmp_path, edit):
     return f
 
 
-def test_offset_held_at_every_supply_in_full_and_each_sections_worst_in_ci():
+def test_offset_held_at_every_supply_in_full_and_its_short_form_in_ci():
     mc = corners.monte_carlo()
     full = corners.mismatch_corners("full")
     assert len(full) == len(mc["mismatch_corners"]) * len(mc["mismatch_supplies"])
     assert {corners.by_name(n).vdd for n in full} == {3.0, 3.3, 3.6}
     ci = corners.mismatch_corners("ci")
-    # one corner per process section, each from the full set
-    assert sorted(corners.by_name(n).process for n in ci) == sorted(corners.PROCESSES)
+    # CI's short form (issue 42): the sweep's largest figure (fs cold) and the section whose worst
+    # level is the other input pair's (sf hot), each at its worst supply, each from the full set
+    assert ci == ["fs_-40C_3v0", "sf_85C_3v0"]
     assert set(ci) <= set(full)
     row = next(r for r in spec.load() if r.key == ("classab_buffer", "offset_3sigma"))
     assert row.required_corners("full") == ["mc_" + n for n in full]
