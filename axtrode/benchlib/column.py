@@ -391,8 +391,15 @@ H_RESP_S = 0.3        # read the response this long after the hold (10 ms before
 # ff_85C_3v6), 0.2 % of its margin to the 1 mV/s limit; the Monte Carlo rows by 0.0003 mV/s (0.1 %);
 # at 1e-4 the ff Monte Carlo row moved 1.0 % of its margin (docs/column.md has the comparison)
 H_RELTOL = 5e-5
-H_OPTS = (px.LEAK_OPTS_ROBUST.replace("method=gear", "method=gear klu").replace("abstol=1e-16", "abstol=1e-15")
-          .replace("reltol=1e-5", f"reltol={H_RELTOL:g}"))
+
+
+def hold_opts(reltol: float = H_RELTOL) -> str:
+    """The hold deck's options at `reltol` (H_RELTOL in every bench; column_reltol compares others)."""
+    return (px.LEAK_OPTS_ROBUST.replace("method=gear", "method=gear klu").replace("abstol=1e-16", "abstol=1e-15")
+            .replace("reltol=1e-5", f"reltol={reltol:g}"))
+
+
+H_OPTS = hold_opts()
 # The extracted wiring R (on col and out only: driven nets, no floating node on them) stays a plain
 # conductance. The branch form the pixel's hold benches need on fg (ngspice.branch_resistors) made
 # this deck ~10x slower per solver point, and with KLU its operating point failed; the residual it
@@ -466,7 +473,7 @@ def row_nodes(net: Path) -> dict:
 
 
 def _hold_deck(c: Corner, net: Path, hold: float, slot: float, branch: bool = H_RBRANCH,
-               seed: int | None = None):
+               seed: int | None = None, reltol: float = H_RELTOL):
     """The hold deck (seed: the *_mm section and .option seed, a Monte Carlo column); every
     pixel output, mid and fg written."""
     seg, tend = hold_schedule(hold, slot)
@@ -477,7 +484,7 @@ def _hold_deck(c: Corner, net: Path, hold: float, slot: float, branch: bool = H_
     vecs = [f"v(x1.xw.pix{k})" for k in range(1, ROWS + 1)] + rn["mid"] + rn["fg"]
     mc = seed is not None
     # the extracted wiring R stays a plain conductance (H_RBRANCH); branch=True: branch form
-    deck = (header(c, net, opts=H_OPTS + (f".option seed={seed}\n" if mc else ""),
+    deck = (header(c, net, opts=hold_opts(reltol) + (f".option seed={seed}\n" if mc else ""),
                    inc=ngspice.branch_netlist(net) if branch else None, mismatch=mc) + px.clocks(c, [RESET]) +
             "vre re 0 dc 1.65\n" + address_pwl(seg, c.vdd) +
             dut({k: pwl for k in range(1, ROWS + 1)}) +
@@ -487,9 +494,9 @@ def _hold_deck(c: Corner, net: Path, hold: float, slot: float, branch: bool = H_
 
 
 def run_hold(c: Corner, net: Path, hold: float = H_HOLD_S, slot: float = H_SLOT, name: str | None = None,
-             branch: bool = H_RBRANCH, seed: int | None = None):
+             branch: bool = H_RBRANCH, seed: int | None = None, reltol: float = H_RELTOL):
     """Run the hold deck; returns (t, {vector: array}, seg) on the solver's points."""
-    deck, seg, tend, vecs = _hold_deck(c, net, hold, slot, branch, seed)
+    deck, seg, tend, vecs = _hold_deck(c, net, hold, slot, branch, seed, reltol)
     t, w = run_waves(deck, name or f"col_hold_{c.name}{_tag(net)}", "hold.txt", tend, vecs)
     return t, w, seg
 
@@ -535,7 +542,8 @@ def row_law(t, w, seg, nodes: dict, k_law: float, hold: float = H_HOLD_S) -> dic
     return out
 
 
-def hold_figures(t, w, seg, hold: float = H_HOLD_S, slot: float = H_SLOT) -> tuple[float | None, dict, str | None]:
+def hold_figures(t, w, seg, hold: float = H_HOLD_S, slot: float = H_SLOT,
+                 reltol: float = H_RELTOL) -> tuple[float | None, dict, str | None]:
     """(figure mV/s or None, detail, error) from the hold waveforms: per row, the largest |slope|
     over its fit windows (its own switch edges guarded); the worst row. None (with the error)
     when a pixel did not answer the pH step after the hold within 20 %."""
@@ -555,7 +563,7 @@ def hold_figures(t, w, seg, hold: float = H_HOLD_S, slot: float = H_SLOT) -> tup
                worst_row_windows_s=[[r3(a), r3(b)] for a, b in wins[kw]],
                window_s=H_WIN_S, hold_s=hold, guard_ms=H_GUARD_S * 1e3, grid_ms=H_GRID_S * 1e3,
                scan=f"Gray-code address order, {slot * 1e3:g} ms a row ({1 / (ROWS * slot):g} frames/s), "
-                    f"toggling through the hold", options=H_OPTS.strip(), tmax_ms=H_TMAX * 1e3,
+                    f"toggling through the hold", options=hold_opts(reltol).strip(), tmax_ms=H_TMAX * 1e3,
                solver="klu", wiring_R="plain conductance (col and out)",
                windows_note="1 s windows phased so each of the row's selections is at a window centre; "
                             f"samples within {H_GUARD_S * 1e3:g} ms of the row's own switch edges left out",
@@ -579,12 +587,13 @@ def law_k(c: Corner, net: Path, t, w, nodes: dict, tag: str) -> dict:
     return leaklaw.k_per_s(c, nodes["model"], vfg, f"col_law_{c.name}_{tag}")
 
 
-def _hold(c: Corner, net: Path, view: str):
+def _hold(c: Corner, net: Path, view: str, reltol: float = H_RELTOL, name: str | None = None):
+    """column_hold's record at one corner (reltol, name: column_reltol's comparison decks)."""
     def go():
-        t, w, seg = run_hold(c, net)
-        val, det, err = hold_figures(t, w, seg)
+        t, w, seg = run_hold(c, net, name=name, reltol=reltol)
+        val, det, err = hold_figures(t, w, seg, reltol=reltol)
         nodes = row_nodes(net)
-        law = law_k(c, net, t, w, nodes, _tag(net).strip("_") or "sch")
+        law = law_k(c, net, t, w, nodes, name or _tag(net).strip("_") or "sch")
         rl = row_law(t, w, seg, nodes, law["k_per_s"])
         lfig, pred = law_figure(rl)
         lerr = leaklaw.check(val, lfig) if err is None else None
