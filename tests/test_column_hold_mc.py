@@ -21,7 +21,7 @@ def test_law_figure_is_the_largest_row_not_the_least_in_both_orders():
 
 
 def _fake(monkeypatch, slopes, pred, resp=None):
-    def hold_mc(corners, net, ncol, seed):
+    def hold_mc(corners, net, ncol, seed, reltol=col.H_RELTOL):
         n = slopes.shape[1]
         r = np.full(n, col.H_STEP_MV) if resp is None else resp
         law = {"k_per_s": 0.33, "g_S": 9.4e-14, "vfg_V": 2.7, "cf_fF": 284.65}
@@ -57,7 +57,7 @@ def test_a_pixel_not_answering_the_step_is_unmeasured(monkeypatch):
 
 
 def test_a_failed_deck_is_a_fail_on_its_corner(monkeypatch):
-    def hold_mc(corners, net, ncol, seed):
+    def hold_mc(corners, net, ncol, seed, reltol=col.H_RELTOL):
         return {c.name: RuntimeError("deck died") for c in corners}
     monkeypatch.setattr(col, "hold_mc", hold_mc)
     recs = col._hold_mc("net", "schematic", "ci")

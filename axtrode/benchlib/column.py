@@ -618,14 +618,15 @@ def _mc_columns(mode: str) -> int:
     return -(-px._samples(mode) // ROWS)
 
 
-def _hold_mc_column(c: Corner, net: Path, seed: int):
+def _hold_mc_column(c: Corner, net: Path, seed: int, reltol: float = H_RELTOL):
     """One mismatched column seeded `seed`: per pixel (row order) its window slopes, step
     response, the law's predicted slopes and reset offset. Returns (slopes windows x pixels,
     responses, predicted windows x pixels, reset offsets, law)."""
-    name = f"col_hold_mc_{c.name}_{seed}{_tag(net)}"
-    t, w, seg = run_hold(c, net, name=name, seed=seed)
+    rt = "" if reltol == H_RELTOL else f"_rt{reltol:g}"      # column_reltol's decks: their own folders
+    name = f"col_hold_mc_{c.name}_{seed}{_tag(net)}{rt}"
+    t, w, seg = run_hold(c, net, name=name, seed=seed, reltol=reltol)
     nodes = row_nodes(net)
-    law = law_k(c, net, t, w, nodes, f"mc{seed}{_tag(net)}")
+    law = law_k(c, net, t, w, nodes, f"mc{seed}{_tag(net)}{rt}")
     rs = row_slopes(t, w, seg)
     rl = row_law(t, w, seg, nodes, law["k_per_s"])
     sl = [rs[k][0] for k in range(1, ROWS + 1)]
@@ -642,12 +643,12 @@ def _column_or_error(args):
         return e
 
 
-def hold_mc(corners: list, net: Path, ncol: int, seed: int) -> dict:
+def hold_mc(corners: list, net: Path, ncol: int, seed: int, reltol: float = H_RELTOL) -> dict:
     """The column hold Monte Carlo at each corner: ncol columns, column j seeded seed + j (the
     same draws at every corner); every column of every corner in one pool of WORKERS.
     {corner name: (slopes, responses, predicted, reset offsets, law) or the exception}."""
     from concurrent.futures import ProcessPoolExecutor
-    args = [(c, net, seed + j) for c in corners for j in range(ncol)]
+    args = [(c, net, seed + j, reltol) for c in corners for j in range(ncol)]
     if len(args) == 1 or WORKERS == 1:
         parts = [_column_or_error(a) for a in args]
     else:
@@ -665,11 +666,11 @@ def hold_mc(corners: list, net: Path, ncol: int, seed: int) -> dict:
     return out
 
 
-def _hold_mc(net: Path, view: str, mode: str):
+def _hold_mc(net: Path, view: str, mode: str, reltol: float = H_RELTOL):
     mc = px.monte_carlo()
     ncol = _mc_columns(mode)
     cs = [corners_mod.by_name(cn) for cn in px.drift_mc_corners()]
-    got = hold_mc(cs, net, ncol, mc["seed"])
+    got = hold_mc(cs, net, ncol, mc["seed"], reltol)
     out = []
     for c in cs:
         cn = c.name

@@ -8,7 +8,9 @@ solver points.
 
 The first reltol is the reference. Every deck runs fresh (the simulation cache is off unless
 --cache: the point is the CPU time) under its own name (col_hold_rt<reltol>_<corner>[_pex]), so
-the benches' own folders and records are untouched. Writes --out (default
+the benches' own folders and records are untouched. `--bench mc` (or both): column_hold_mc's CI
+form instead (schematic, its drift corners and columns; one reltol after the other, the bench's
+own pool of two), its CPU the whole bench's. Writes --out (default
 build/column_reltol.json: the records, CPU, points, command, commit, date; rewritten after every
 deck). `--report A.json [B.json ...]` prints the table of saved runs (e.g. the two views run
 apart) without simulating. Exit 1 when a deck failed or a figure moved more than --bound
@@ -75,7 +77,8 @@ def _job(args) -> dict:
         ngspice.run = run
     det = rec.get("detail") or {}
     step = det.get("step_response_mV") or {}
-    return dict(corner=corner, view=view, reltol=reltol, value=rec.get("value"), error=rec.get("error"),
+    return dict(parameter=cb.H_PARAMS[0][0], corner=corner, view=view, reltol=reltol, value=rec.get("value"),
+                error=rec.get("error"),
                 cpu_s=cpu.get(name), wall_s=round(time.time() - t, 1), points=_points(name),
                 worst_row=det.get("worst_row"), law=(det.get("law") or {}).get("figure_mV_per_s"),
                 step_mV=[min(step.values()), max(step.values())] if step else None, record=rec)
@@ -84,13 +87,14 @@ def _job(args) -> dict:
 def compare(runs: list, rows: dict, ref: float, other: float) -> list:
     """Per (view, corner): both values, the change (other - ref) and its percentage of the
     row's margin at the reference value. rows: {parameter: spec.Row}."""
-    by = {(r["view"], r["corner"], r["reltol"]): r for r in runs}
+    par = lambda r: r.get("parameter", cb.H_PARAMS[0][0])
+    by = {(par(r), r["view"], r["corner"], r["reltol"]): r for r in runs}
     out = []
-    for (view, corner, rt), a in by.items():
+    for (p, view, corner, rt), a in by.items():
         if rt != ref:
             continue
-        b = by.get((view, corner, other))
-        row = rows[cb.H_PARAMS[0][0]]
+        b = by.get((p, view, corner, other))
+        row = rows[p]
         va, vb = a["value"], (b or {}).get("value")
         d = None if va is None or vb is None else vb - va
         m = row.margin(va)
@@ -126,6 +130,29 @@ def _commit() -> str:
         return "?"
 
 
+def mc_runs(reltol: float) -> list:
+    """column_hold_mc's CI form (schematic, its drift corners, its columns) at `reltol`, run by
+    the bench's own pool; its CPU seconds are the whole bench's (every deck of both corners and
+    the workers): RUSAGE_CHILDREN counts them once the pool has reaped its workers."""
+    import resource
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t = time.time()
+    recs = cb._hold_mc(cb.netlist_for("schematic"), "schematic", "ci", reltol=reltol)
+    ru2 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = round(ru2.ru_utime + ru2.ru_stime - ru.ru_utime - ru.ru_stime, 1)
+    rt = "" if reltol == cb.H_RELTOL else f"_rt{reltol:g}"
+    seed, ncol = cb.px.monte_carlo()["seed"], cb._mc_columns("ci")
+    out = []
+    for r in recs:
+        pts = [_points(f"col_hold_mc_{r['corner'][3:]}_{seed + j}{rt}") for j in range(ncol)]
+        d = r.get("detail") or {}
+        out.append(dict(parameter=cb.MC_PARAM[0], corner=r["corner"], view="schematic", reltol=reltol,
+                        value=r["value"], error=r.get("error"), cpu_s=None, bench_cpu_s=cpu,
+                        wall_s=round(time.time() - t, 1), points=sum(p or 0 for p in pts), decks=ncol,
+                        step_mV=[d.get("step_response_min_mV"), d.get("step_response_max_mV")], record=r))
+    return out
+
+
 def report(runs: list, ref: float, other: float, bound: float) -> bool:
     """Print the table and the CPU sums; True when every figure stayed within `bound` % of its margin."""
     rows = {r.parameter: r for r in spec.load() if r.block == cb.BLOCK}
@@ -136,6 +163,10 @@ def report(runs: list, ref: float, other: float, bound: float) -> bool:
         views = sorted({r["view"] for r in sel})
         print(f"reltol {rt:g}: {len(sel)} decks, CPU {sum(r['cpu_s'] for r in sel):.0f} s in all; "
               + ", ".join(f"{v} {sum(r['cpu_s'] for r in sel if r['view'] == v):.0f} s" for v in views))
+        mc = [r for r in runs if r["reltol"] == rt and r.get("bench_cpu_s") is not None]
+        if mc:
+            print(f"  column_hold_mc (schematic, {sum(r['decks'] for r in mc)} decks): CPU {mc[0]['bench_cpu_s']:.0f} s, "
+                  f"wall {mc[0]['wall_s']:.0f} s")
     bad = [r for r in cmp if r["pct_of_margin"] is None or r["pct_of_margin"] > bound]
     worst = max((r["pct_of_margin"] for r in cmp if r["pct_of_margin"] is not None), default=None)
     print(f"largest change {_f(worst, '.2f')} % of margin; bound {bound:g} %: "
@@ -151,6 +182,8 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--bound", type=float, default=BOUND_PCT, help="%% of margin (default 1)")
     ap.add_argument("--cache", action="store_true", help="use the simulation cache (CPU times then stale)")
+    ap.add_argument("--bench", choices=("hold", "mc", "both"), default="hold",
+                    help="column_hold (default), column_hold_mc's CI form (schematic; each reltol in turn) or both")
     ap.add_argument("--out", default=str(OUT))
     ap.add_argument("--report", nargs="+", metavar="JSON", help="print the table of saved runs; no simulation")
     a = ap.parse_args(argv)
@@ -167,7 +200,8 @@ def main(argv=None) -> int:
     for v in views:
         cb.netlist_for(v)             # rendered once here, not by two workers at once
     # the slow view first, so the pool's slots stay busy to the end
-    jobs = [(c, v, r) for v in sorted(views, key=lambda v: v != "extracted") for c in corners for r in (ref, other)]
+    jobs = [(c, v, r) for v in sorted(views, key=lambda v: v != "extracted") for c in corners for r in (ref, other)
+            if a.bench != "mc"]
     t0 = time.time()
     cmd = "python -m axtrode.benchlib.column_reltol " + " ".join(argv if argv is not None else sys.argv[1:])
     meta = dict(command=cmd.strip(), commit=_commit(), date=datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
@@ -182,6 +216,14 @@ def main(argv=None) -> int:
             print(f"  {r['view']} {r['corner']} reltol {r['reltol']:g}: {r['value']} mV/s, CPU {r['cpu_s']} s, "
                   f"wall {r['wall_s']} s, {r['points']} points, step {r['step_mV']} mV {r['error'] or ''}", flush=True)
             with open(out, "w") as fo:     # after every deck: an interrupted study keeps what ran
+                json.dump(dict(meta, wall_s=round(time.time() - t0), runs=runs), fo, indent=1)
+    if a.bench != "hold":
+        for rt in (ref, other):
+            runs += mc_runs(rt)
+            for r in runs[-2:]:
+                print(f"  {r['parameter']} {r['corner']} reltol {rt:g}: {r['value']} mV/s, bench CPU {r['bench_cpu_s']} s, "
+                      f"{r['points']} points in {r['decks']} decks {r['error'] or ''}", flush=True)
+            with open(out, "w") as fo:
                 json.dump(dict(meta, wall_s=round(time.time() - t0), runs=runs), fo, indent=1)
     ok = report(runs, ref, other, a.bound)
     print(f"{out} (commit {meta['commit']}, {meta['date']}, wall {time.time() - t0:.0f} s)")
