@@ -386,10 +386,10 @@ H_RESP_S = 0.3        # read the response this long after the hold (10 ms before
 # 0.1075) but moved further from it
 # reltol 5e-5 (issue 35, CI cost): the solver's points sit at the address edges (~190 of every
 # edge's ~210 within 0.1 ms of it, 115 of them inside the 50 ns ramp, the decoder switching), and
-# the local truncation tolerance scales with reltol. At 5e-5 every deck of the bench took ~2/3 of the
-# points (14.2-15.1k -> 9.5-10.3k) and every figure moved by at most 0.0018 mV/s (schematic
-# ff_85C_3v6), 0.2 % of its margin to the 1 mV/s limit; the Monte Carlo rows by 0.0003 mV/s (0.1 %);
-# at 1e-4 the ff Monte Carlo row moved 1.0 % of its margin (docs/column.md has the comparison)
+# the local truncation tolerance scales with reltol: at 5e-5 ~2/3 of the points of 1e-5. Re-checked
+# on issue 36's pixel (issue 42, python -m axtrode.benchlib.column_reltol; docs/column.md): every
+# figure within 0.3 % of its margin of the tighter run, and the extracted deck at 1e-5 (and 2e-5)
+# stops at an address edge ("Timestep too small ... vchem8#branch") at 3 (1) of the 4 CI corners
 H_RELTOL = 5e-5
 
 

@@ -161,11 +161,12 @@ def report(runs: list, ref: float, other: float, bound: float) -> bool:
     for rt in (ref, other):
         sel = [r for r in runs if r["reltol"] == rt and r["cpu_s"] is not None]
         views = sorted({r["view"] for r in sel})
-        print(f"reltol {rt:g}: {len(sel)} decks, CPU {sum(r['cpu_s'] for r in sel):.0f} s in all; "
-              + ", ".join(f"{v} {sum(r['cpu_s'] for r in sel if r['view'] == v):.0f} s" for v in views))
+        if sel:
+            print(f"reltol {rt:g}: {len(sel)} decks, CPU {sum(r['cpu_s'] for r in sel):.0f} s in all; "
+                  + ", ".join(f"{v} {sum(r['cpu_s'] for r in sel if r['view'] == v):.0f} s" for v in views))
         mc = [r for r in runs if r["reltol"] == rt and r.get("bench_cpu_s") is not None]
         if mc:
-            print(f"  column_hold_mc (schematic, {sum(r['decks'] for r in mc)} decks): CPU {mc[0]['bench_cpu_s']:.0f} s, "
+            print(f"reltol {rt:g}: column_hold_mc (schematic, {sum(r['decks'] for r in mc)} decks): CPU {mc[0]['bench_cpu_s']:.0f} s, "
                   f"wall {mc[0]['wall_s']:.0f} s")
     bad = [r for r in cmp if r["pct_of_margin"] is None or r["pct_of_margin"] > bound]
     worst = max((r["pct_of_margin"] for r in cmp if r["pct_of_margin"] is not None), default=None)

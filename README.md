@@ -193,8 +193,10 @@ integration cut one such deck by ~30 % in a trial of the cut-off try, not taken.
   `ngspice.run` refuses a noise or `.ic` deck without it and fails a run whose output says KLU
   dropped an `.ic` (`tests/test_ngspice_solver.py`).
 - **The column's hold decks at reltol 5e-5** instead of 1e-5: ~2/3 of the solver points, every
-  `column_hold` and `column_hold_mc` figure within 0.2 % of its margin (the comparison on both
-  views, and why 1e-4 was not taken: `docs/column.md`).
+  `column_hold` and `column_hold_mc` figure within 0.2 % of its margin; re-checked on issue 36's
+  design (issue 42, `python -m axtrode.benchlib.column_reltol`): within 0.3 %, and at 1e-5 the
+  extracted deck stops at an address edge at 3 of the 4 CI corners (the comparisons, and why 1e-4
+  was not taken: `docs/column.md`).
 - **Sign-off once a cell**: `make test`'s chain signs off the six blocks (`signoff --blocks`); the
   ten kit cells are signed off by the unit tests (`tests/test_layout_signoff.py`, the same tools
   and counts), where they used to be signed off twice (~2.2 CPU-min).

@@ -170,35 +170,42 @@ with the sparse solver, ~95 ms with the wiring R in branch form), so 1 frame/s t
 ~6 min a deck. The switches keep toggling every 0.5 s; the max step (20 ms, the pixel's) is not
 what costs.
 
-**reltol 5e-5 (issue 35, CI cost).** The deck's points sit at the address edges: at reltol 1e-5
-(schematic, ff_85C_3v6) ~190 of each edge's ~210 points fall within 0.1 ms of it and 115 inside the
-50 ns ramp itself (the decoder switching), so the local truncation tolerance, which scales with
-reltol, sets the cost; the max step does not. Comparison run (2026-12-18, code of a8bb5db on the netlists
-and extraction of the CI run of 7d9d9ec, whose `build/results` are the reference; the same decks with
-only reltol changed, run by a study script outside the repo on cores 2-7 of this machine while a
-CI run used cores 0-1): every figure of `column_hold` (both views, the 4 CI corners) and
-`column_hold_mc` (schematic, both drift corners, 32 pixels):
+**reltol 5e-5 (issue 35, CI cost; re-checked on issue 36's design, issue 42).** The deck's points
+sit at the address edges: at reltol 1e-5 (schematic, ff_85C_3v6) ~190 of each edge's ~210 points
+fall within 0.1 ms of it and 115 inside the 50 ns ramp itself (the decoder switching), so the local
+truncation tolerance, which scales with reltol, sets the cost; the max step does not. Issue 35's
+comparison (pixel before issue 36, a script outside the repo) moved no figure more than 0.20 % of
+its margin; reltol 1e-4 moved the ff Monte Carlo row 1.01 %, past the 1 % bound. Re-run on this
+design (2026-12-20, `taskset -c 5,6 python -m axtrode.benchlib.column_reltol --view schematic`, then
+`--view extracted`, `--view extracted --reltol 2e-5 5e-5 --corner tt_27C_3v3 --corner ff_-40C_3v6
+--corner ff_85C_3v6` and `--bench mc`; commits 274b496 and 64a02d0, whose hold decks are the same,
+on the design of 5279205 and the extraction of a fresh `make` of it; fresh runs, cache off, 2 decks
+at a time on 2 cores, the machine's other 6 busy; `--report build/column_reltol_*.json` reprints
+it). mV/s, limit 1.0; % of margin = |change| / (1 - tighter value); CPU s of the hold deck alone:
 
-| row | view | corner | reltol 1e-5 | reltol 5e-5 | change | % of margin |
-|---|---|---|---|---|---|---|
-| unselected_drift | schematic | tt_27C_3v3 | 0.00478 | 0.00532 | +0.00054 | 0.05 |
-| unselected_drift | schematic | ss_85C_3v0 | 0.09774 | 0.09837 | +0.00063 | 0.07 |
-| unselected_drift | schematic | ff_-40C_3v6 | 0.00651 | 0.00538 | -0.00113 | 0.11 |
-| unselected_drift | schematic | ff_85C_3v6 | 0.09112 | 0.09292 | +0.00181 | 0.20 |
-| unselected_drift | extracted | tt_27C_3v3 | 0.00633 | 0.00637 | +0.00004 | 0.00 |
-| unselected_drift | extracted | ss_85C_3v0 | 0.10803 | 0.10926 | +0.00122 | 0.14 |
-| unselected_drift | extracted | ff_-40C_3v6 | 0.00445 | 0.00513 | +0.00068 | 0.07 |
-| unselected_drift | extracted | ff_85C_3v6 | 0.12368 | 0.12359 | -0.00010 | 0.01 |
-| unselected_drift_mc | schematic | mc_ff_85C_3v6 | 0.68156 | 0.68150 | -0.00006 | 0.02 |
-| unselected_drift_mc | schematic | mc_tt_85C_3v3 | 0.67516 | 0.67542 | +0.00026 | 0.08 |
+| row | view | corner | reltol 1e-5 | 5e-5 | change | % of margin | CPU s 1e-5 / 5e-5 | points 1e-5 / 5e-5 |
+|---|---|---|---|---|---|---|---|---|
+| unselected_drift | schematic | tt_27C_3v3 | 0.00373 | 0.00382 | +0.00009 | 0.01 | 95 / 43 | 14935 / 10081 |
+| unselected_drift | schematic | ss_85C_3v0 | 0.00397 | 0.00394 | -0.00003 | 0.00 | 100 / 70 | 13821 / 9315 |
+| unselected_drift | schematic | ff_-40C_3v6 | 0.00483 | 0.00500 | +0.00017 | 0.02 | 121 / 94 | 15032 / 10052 |
+| unselected_drift | schematic | ff_85C_3v6 | 0.00281 | 0.00336 | +0.00056 | 0.06 | 100 / 65 | 15030 / 9938 |
+| unselected_drift | extracted | tt_27C_3v3 | stopped at 4.0 s (2e-5: at 13.0 s) | 0.00702 | - | - | - / 196 | - / 9695 |
+| unselected_drift | extracted | ss_85C_3v0 | 0.01616 | 0.01607 | -0.00009 | 0.01 | 320 / 202 | 13516 / 9149 |
+| unselected_drift | extracted | ff_-40C_3v6 | stopped at 1.0 s; **2e-5: 0.00670** | 0.00949 | +0.00279 | 0.28 | 2e-5: 302 / 216 | 2e-5: 12062 / 9671 |
+| unselected_drift | extracted | ff_85C_3v6 | stopped at 0.5 s; **2e-5: 0.00915** | 0.00689 | -0.00226 | 0.23 | 2e-5: 212 / 194 | 2e-5: 11747 / 9432 |
+| unselected_drift_mc | schematic | mc_ff_85C_3v6 | 0.19105 | 0.19030 | -0.00075 | 0.09 | 855 / 570 (both rows: the bench's 8 decks) | 59849 / 39867 |
+| unselected_drift_mc | schematic | mc_tt_85C_3v3 | 0.19691 | 0.19671 | -0.00020 | 0.03 | (above) | 58473 / 39453 |
 
-Every figure moved by less than 1 % of its margin (the issue's bound), the largest 0.20 %. The
-decks took 9.5-10.3k points instead of 14.1-15.1k (~2/3 of the CPU time). reltol 1e-4 took 8.5k
-points but moved `unselected_drift_mc` at mc_ff_85C_3v6 by +0.0032 mV/s, 1.01 % of its margin
-(mc_tt_85C_3v3 +0.0027, 0.83 %; schematic ff_85C_3v6 +0.0023): past the bound, not taken. chgtol
-1e-13 / 1e-12 at reltol 1e-5 (the floor of the charge tolerance, which the small decoder nodes
-sit on) took 9.7k / 6.4k points and moved the schematic ff_85C_3v6 figure by +0.0027 / +0.0029
-mV/s: no better than reltol, not taken.
+**5e-5 stays.** Every figure that ran at both tolerances moved less than 0.3 % of its margin
+(largest: extracted ff_-40C_3v6 against 2e-5, 0.28 %; against 1e-5 the ff Monte Carlo row, 0.09 %);
+the drift figures are 0.003-0.016 mV/s (Monte Carlo 0.19-0.20), and every row followed the 100 mV
+step alike at both (schematic 99.99, extracted 98.34-98.76 mV). A restore is not possible as it
+stands: at 1e-5 the extracted deck stops at an address edge ("Timestep too small ... trouble with
+node vchem8#branch", the stall issue 18 met at abstol 1e-16: `H_OPTS` in
+`axtrode/benchlib/column.py`) at tt, ff_-40C and ff_85C, at 2e-5 at tt; 1e-5 would leave three
+extracted figures unmeasured. Cost at 1e-5 against 5e-5: 1.3-2.2x the CPU a schematic deck (416 s
+against 272 s for the four), 1.6x the extracted ss deck (2e-5: 1.4x and 1.1x at the ff corners); the
+Monte Carlo's CI form 855 against 570 CPU-s (8 decks).
 
 **Max step 50 ms tried, not taken (issue 35, 2026-12-18).** The same decks with only the max step
 changed from 20 ms to 50 ms (a study script outside the repo, code of ac4c319 on the netlists and
