@@ -85,14 +85,26 @@ def test_every_short_row_says_why_and_is_listed_in_docs_spec():
         assert r.forms()["ci"] in line and r.forms()["full"] in line
 
 
+COLUMN_FAULT_ROWS = ("scan_read_error", "scan_step_error", "row_switch_injection", "powerup_rows_selected")
+
+
+def _column_fault_corner_left_out(rows) -> list[str]:
+    from axtrode.faultlib import column_faults as cf
+    by = {r.parameter: r for r in rows if r.block == "isfet_column"}
+    return [p for p in COLUMN_FAULT_ROWS if cf.CORNER not in by[p].required_corners("ci")]
+
+
 def test_the_column_faults_corner_is_in_the_short_form_of_the_rows_they_read():
     """A planted column fault runs its check at one corner: that corner stays in the CI form of
     every row the check reads, so the short form still catches it (its FAIL is measured in CI's
     fault stream, python -m axtrode.faults)."""
-    from axtrode.faultlib import column_faults as cf
-    rows = {r.parameter: r for r in spec.load() if r.block == "isfet_column"}
-    for p in ("scan_read_error", "scan_step_error", "row_switch_injection", "powerup_rows_selected"):
-        assert cf.CORNER in rows[p].required_corners("ci"), p
+    assert _column_fault_corner_left_out(spec.load()) == []
+
+
+def test_a_short_form_without_the_faults_corner_fails_the_check(tmp_path):
+    """The check above on a spec whose column scan CI form leaves the faults' corner out."""
+    f = _spec_with(tmp_path, ("isfet_column", "scan_read_error"), {"corners": ["ff_85C_3v6"], "why": "w"})
+    assert _column_fault_corner_left_out(spec.load(f)) == ["scan_read_error"]
 
 
 def test_the_buffer_faults_run_the_ci_form_of_their_benches():
