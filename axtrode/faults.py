@@ -26,6 +26,9 @@ class Fault:
     plant_and_check: Callable[[], bool]
     substitution: str = ""           # documented edit that plants it
     ci: bool = True                  # run in CI (all are, unless stated why not)
+    # its clean check can read `make signoff`'s counts of the same files (block_faults): run after
+    # the others, by when `make test`'s chain has signed the blocks off beside this stream
+    reads_signoff: bool = False
 
 
 def discover() -> list[Fault]:
@@ -39,6 +42,7 @@ def main(argv=None) -> int:
     ap.add_argument("--list", action="store_true")
     a = ap.parse_args(argv)
     faults = [f for f in discover() if not a.only or any(s in f.name for s in a.only)]
+    faults.sort(key=lambda f: f.reads_signoff)          # stable: otherwise in discover()'s order
     if a.list:
         for f in faults:
             print(f"{f.name:40} {f.check:30} {f.substitution}")

@@ -282,12 +282,57 @@ def _clean_lvs(cell):
     return _lvs_run(*_write(_clean(cell), cell, "clean_lvs"), cell)
 
 
+# the sign-off steps whose counts decide each check on the clean block
+SIGNOFF_STEPS = {"ring": ("guard_ring",), "drc": ("drc_magic", "drc_klayout"), "lvs": ("lvs",), "lvsprop": ("lvs",)}
+
+
+def _signed_off(cell, check, gds, sch):
+    """The counts of `check` that `make signoff` recorded for the cell (build/results/
+    signoff_<cell>.json), when they were made from this very GDS and LVS schematic (the records'
+    made_from digests; the GDS's dates left out); None otherwise: no record, another layout or
+    schematic, or a step that did not run."""
+    from ..paths import RESULTS
+    from ..signoff import tools
+    try:
+        recs = {r["parameter"]: r for r in json.loads((RESULTS / f"signoff_{cell}.json").read_text())}
+    except (OSError, ValueError, TypeError, KeyError):
+        return None
+    want = {"gds": tools.gds_digest(gds), "schematic": tools.file_digest(sch)}
+    got = {}
+    for p in SIGNOFF_STEPS[check]:
+        r = recs.get(p)
+        if not isinstance(r, dict) or r.get("value") is None or (r.get("detail") or {}).get("made_from") != want:
+            return None
+        got[p] = r
+    return got
+
+
+def _verdict_of_records(check, recs):
+    """(caught, counts) of `check` from sign-off records, by the same rule as CHECKS/LVS_VERDICTS."""
+    if check == "ring":
+        n = int(recs["guard_ring"]["value"])
+        return n > 0, {"ring": n}
+    if check == "drc":
+        m, k = int(recs["drc_magic"]["value"]), int(recs["drc_klayout"]["value"])
+        return m > 0 and k > 0, {"drc_magic": m, "drc_klayout": k}
+    d = recs["lvs"].get("detail") or {}
+    return LVS_VERDICTS[check]({"count": int(recs["lvs"]["value"]), "errors": d.get("errors", []),
+                                "property_errors": d.get("property_errors", 0)})
+
+
 @functools.lru_cache(maxsize=None)
 def _clean_passes(cell, check) -> bool:
-    if check in LVS_VERDICTS:
+    # the same tool on the same files gives the same count: the sign-off's, when it signed off
+    # exactly this clean copy, is read instead of running Magic/KLayout/netgen on it again
+    gds, sch, d = _write(_clean(cell), cell, f"clean_{check}")
+    recs = _signed_off(cell, check, gds, sch)
+    if recs is not None:
+        caught, det = _verdict_of_records(check, recs)
+        det = {**det, "from": "make signoff's record of this GDS and schematic"}
+    elif check in LVS_VERDICTS:
         caught, det = LVS_VERDICTS[check](_clean_lvs(cell))
     else:
-        caught, det = CHECKS[check](*_write(_clean(cell), cell, f"clean_{check}"), cell)
+        caught, det = CHECKS[check](gds, sch, d, cell)
     LOG[(cell, f"clean_{check}")] = det
     return not caught
 
@@ -336,19 +381,21 @@ def faults_for(t: BlockTargets) -> list:
     return [
         Fault(f"{c}_guard_ring_removed", "guard-ring check (axtrode.signoff.ringcheck)",
               lambda: _plant(t, "guard_ring_removed", "ring", ring),
-              f"{c}: every tap rectangle of the {t.ring_what} deleted"),
+              f"{c}: every tap rectangle of the {t.ring_what} deleted", reads_signoff=True),
         Fault(f"{c}_spacing_cut", "DRC (Magic drc(full) and KLayout sky130A_mr.drc)",
               lambda: _plant(t, "spacing_cut", "drc", sp),
-              f"{c}: {t.spacing[0]} stub of {t.spacing[1]} drawn to half the spacing from {t.spacing[2]}"),
+              f"{c}: {t.spacing[0]} stub of {t.spacing[1]} drawn to half the spacing from {t.spacing[2]}",
+              reads_signoff=True),
         Fault(f"{c}_net_short", "LVS (netgen, strict parse)",
               lambda: _plant(t, "net_short", "lvs", sh),
-              f"{c}: {t.short[0]} stub of {t.short[1]} drawn into {t.short[2]}"),
+              f"{c}: {t.short[0]} stub of {t.short[1]} drawn into {t.short[2]}", reads_signoff=True),
         Fault(f"{c}_net_open", "LVS (netgen, strict parse)",
               lambda: _plant(t, "net_open", "lvs", op),
-              f"{c}: one wire of {t.open_nets[0]} deleted (the net falls in two)"),
+              f"{c}: one wire of {t.open_nets[0]} deleted (the net falls in two)", reads_signoff=True),
         Fault(f"{c}_device_missized", "LVS property check (netgen)",
               lambda: _plant(t, "device_missized", "lvsprop", None),
-              f"{c}: {t.missize_what or '.'.join(map(str, t.missize[:2]))} x{t.missize[2]:g} in the layout only"),
+              f"{c}: {t.missize_what or '.'.join(map(str, t.missize[:2]))} x{t.missize[2]:g} in the layout only",
+              reads_signoff=True),
     ]
 
 
@@ -410,7 +457,7 @@ BUFFER = BlockTargets("classab_buffer", ring_box=None, ring_what="", spacing=Non
                       missize=("buffer", "outn_w", 0.25), missize_what="output nfet XMON W (outn_w)")
 FAULTS.append(Fault("classab_buffer_output_nfet_missized", "LVS property check (netgen)",
                     lambda: _plant(BUFFER, "device_missized", "lvsprop", None),
-                    "classab_buffer: output nfet XMON W (outn_w) x0.25 in the layout only"))
+                    "classab_buffer: output nfet XMON W (outn_w) x0.25 in the layout only", reads_signoff=True))
 
 
 # the column (issue 11): a shorted column line. Two neighbouring pixel-output busses of the
@@ -425,7 +472,7 @@ def _column_faults():
     t = "isfet_column"
     return [Fault(f"{t}_line_short", "LVS (netgen, strict parse)",
                   lambda: _column_plant(),
-                  f"{t}: met2 stub of the column line pix1 drawn into its neighbour pix2")]
+                  f"{t}: met2 stub of the column line pix1 drawn into its neighbour pix2", reads_signoff=True)]
 
 
 def _column_plant():

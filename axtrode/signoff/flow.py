@@ -89,19 +89,26 @@ def signoff_cell(cell, gds: Path, schematic: Path, work: Path, resist="default",
         resist = PEX_NETS.get(cell)
     work.mkdir(parents=True, exist_ok=True)
     recs = []
+    if not Path(gds).is_file():
+        return [_rec(cell, p, None, error=f"no GDS {gds}") for p in steps]
+    # what each count was made from: a planted fault's clean check reads the count instead of
+    # running the tool again only when its clean copy has these digests (faultlib/block_faults.py)
+    try:
+        made_from = {"gds": tools.gds_digest(gds), "schematic": tools.file_digest(schematic)}
+    except Exception as e:  # noqa: BLE001  (an unreadable GDS: every tool below records its own error)
+        made_from = {"error": f"{type(e).__name__}: {e}"}
 
     def step(param, fn):
         try:
             r = fn()
             detail = {k: v for k, v in r.items() if k != "count"}
-            recs.append(_rec(cell, param, r["count"], **json.loads(json.dumps(detail, default=str))))
+            recs.append(_rec(cell, param, r["count"], made_from=made_from,
+                             **json.loads(json.dumps(detail, default=str))))
             return r
         except Exception as e:  # a tool failure is a record with value None, never a skip
             recs.append(_rec(cell, param, None, error=f"{type(e).__name__}: {e}"))
             return None
 
-    if not Path(gds).is_file():
-        return [_rec(cell, p, None, error=f"no GDS {gds}") for p in steps]
     if "drc_magic" in steps:
         step("drc_magic", lambda: tools.magic_drc(gds, cell, work / "drc_magic"))
     if "drc_klayout" in steps:

@@ -62,6 +62,33 @@ def gds_bbox(gds: Path, cell: str):
     return (b.left, b.bottom, b.right, b.top)
 
 
+def gds_digest(gds: Path) -> str:
+    """sha256 of a GDS stream without its BGNLIB/BGNSTR dates: two writes of one layout (the
+    layout's, a planted fault's clean copy) give one digest, any shape or name changed another."""
+    import hashlib
+    import struct
+    data = Path(gds).read_bytes()
+    h, i = hashlib.sha256(), 0
+    while i + 4 <= len(data):
+        n, rtype = struct.unpack_from(">HB", data, i)
+        if n < 4:                          # a record shorter than its header: not a GDS stream
+            raise ToolError(f"{gds}: GDS record of length {n} at byte {i}")
+        # BGNLIB (0x01) and BGNSTR (0x05): 12 date shorts only
+        h.update(data[i:i + 4] if rtype in (0x01, 0x05) else data[i:i + n])
+        if rtype == 0x04:                  # ENDLIB: what follows is padding
+            break
+        i += n
+    else:
+        raise ToolError(f"{gds}: no ENDLIB record")
+    return h.hexdigest()
+
+
+def file_digest(path: Path) -> str:
+    import hashlib
+    p = Path(path)
+    return hashlib.sha256(p.read_bytes()).hexdigest() if p.is_file() else "missing"
+
+
 def _gds_read(gds: Path, cell: str) -> str:
     # our GDS is flat (no cut instances), so no flatglob: `gds flatglob *` empties the top
     # cell (Magic then DRCs and extracts nothing); the box count below proves it is loaded
