@@ -219,3 +219,39 @@ def test_fault_figure_check_at_the_limit_runs_every_corner_and_passes(monkeypatc
     cs, ran = _fake_steps(monkeypatch, [10.0] * 5)
     ok, recs, fails = buffer_faults.figure_check(None, "t", loop=False, step=True, stop=True)
     assert ok and not fails and sorted(ran) == sorted(c.name for c in cs)
+
+
+@pytest.mark.parametrize("where", [0, 2, 4])
+@pytest.mark.parametrize("lead", [0, 3])
+def test_fault_figure_check_runs_the_named_corner_first_and_alone(monkeypatch, where, lead):
+    """`first` names one corner run alone before the batches: failing there, nothing else runs;
+    passing there, the batches follow over the rest and find the failing corner as without it."""
+    vals = [10.0] * 5
+    vals[where] = 9.99
+    cs, ran = _fake_steps(monkeypatch, vals)
+    ok, recs, fails = buffer_faults.figure_check(None, "t", loop=False, step=True, stop=True,
+                                                 first=("step", cs[lead].name))
+    assert not ok and fails == [f"peak_source_current@{cs[where].name}=9.99"]
+    assert ran[0] == cs[lead].name and ran.count(cs[lead].name) == 1
+    if where == lead:
+        assert ran == [cs[lead].name]
+    else:
+        rest = [c.name for c in cs if c.name != cs[lead].name]
+        k = rest.index(cs[where].name)
+        assert sorted(ran[1:]) == sorted(rest[:k // 2 * 2 + 2])
+
+
+def test_fault_figure_check_first_at_the_limit_runs_every_corner_once(monkeypatch):
+    cs, ran = _fake_steps(monkeypatch, [10.0] * 5)
+    ok, recs, fails = buffer_faults.figure_check(None, "t", loop=False, step=True, stop=True,
+                                                 first=("step", cs[2].name))
+    assert ok and not fails and sorted(ran) == sorted(c.name for c in cs)
+
+
+def test_fault_figure_check_first_must_be_a_corner_of_the_rows(monkeypatch):
+    cs, ran = _fake_steps(monkeypatch, [10.0] * 5)
+    with pytest.raises(ValueError, match="not a corner"):
+        buffer_faults.figure_check(None, "t", loop=False, step=True, stop=True, first=("step", "xx_0C_1v0"))
+    with pytest.raises(ValueError, match="not a corner"):     # the right corner, the wrong bench
+        buffer_faults.figure_check(None, "t", loop=False, step=True, stop=True, first=("loop", cs[0].name))
+    assert ran == []

@@ -9,7 +9,8 @@ min and max load, source/sink current), held against the spec rows exactly
 as `make check` holds them. Caught = every figure passed on the real netlist (every corner) and at
 least one failed (or was not measured) on the faulted one; the faulted netlist runs its corners
 in batches of the bench's workers and stops after the first batch with a failure (issue 35: the
-corners after it cost ~4 CPU-min of CI and cannot change the verdict).
+corners after it cost ~4 CPU-min of CI and cannot change the verdict), the corner it was measured
+to fail at first and alone (issue 42: one deck where a batch ran four).
 """
 from __future__ import annotations
 
@@ -37,12 +38,15 @@ def plant_w_div10(text: str, device: str = "XMOP") -> str:
     return plant_w_div(text, device, 10)
 
 
-def figure_check(net, tag, loop=True, step=True, lg=None, stop=False) -> tuple[bool, list, list]:
+def figure_check(net, tag, loop=True, step=True, lg=None, stop=False, first=None) -> tuple[bool, list, list]:
     """Loop gain (unless loop=False) and steps (unless step=False) on `net` at the rows' corners;
     (all held, records, failing descriptions). `lg`: (the open-loop copy to probe, its pins)
     (default: a copy written under build/faults/). stop: the corners in batches of bb.WORKERS, in
     the spec's order, ending after the first batch with a failing figure (a planted fault: one
-    failure decides it caught, the corners after it would spend CI time on a settled verdict)."""
+    failure decides it caught, the corners after it would spend CI time on a settled verdict).
+    first: with stop, a (kind, corner name) job run alone before the batches (where the fault was
+    measured to fail: one deck instead of a batch); the verdict is the same in any order, since
+    every corner still runs until one fails."""
     rows = {r.key: r for r in spec.load()}
     if loop:
         if lg is None:
@@ -63,9 +67,17 @@ def figure_check(net, tag, loop=True, step=True, lg=None, stop=False) -> tuple[b
         return [f"{r['parameter']}@{r['corner']}={r['value'] if r['value'] is None else round(r['value'], 3)}"
                 for r in rs if r.get("error") or not rows[(r["block"], r["parameter"])].holds(r["value"])]
 
-    recs, fails, size = [], [], bb.WORKERS if stop else max(1, len(jobs))
-    for i in range(0, len(jobs), size):
-        got = sum(bb.parallel(one, jobs[i:i + size]), [])
+    size = bb.WORKERS if stop else max(1, len(jobs))
+    batches = [jobs[i:i + size] for i in range(0, len(jobs), size)]
+    if stop and first is not None:
+        lead = [j for j in jobs if (j[0], j[1].name) == tuple(first)]
+        if not lead:          # a corner the rows no longer hold: an error (the fault is not caught), never a silent reorder
+            raise ValueError(f"{first}: not a corner of the {'/'.join(sorted({k for k, _ in jobs}))} rows")
+        rest = [j for j in jobs if j not in lead]
+        batches = [lead] + [rest[i:i + size] for i in range(0, len(rest), size)]
+    recs, fails = [], []
+    for batch in batches:
+        got = sum(bb.parallel(one, batch), [])
         recs += got
         fails += failing(got)
         if stop and fails:
@@ -86,14 +98,14 @@ def _real(loop, step):
     return ok, tuple(fails)
 
 
-def _make(device, k, loop=True, step=True):
+def _make(device, k, loop=True, step=True, first=None):
     def run() -> bool:
         real = bb.dut_netlist("schematic")
         bad = BUILD / "faults" / f"classab_buffer_{device.lower()}_div{k}.spice"
         bad.parent.mkdir(parents=True, exist_ok=True)
         bad.write_text(plant_w_div(real.read_text(), device, k))
         ok_real, real_fails = _real(loop, step)
-        ok_bad, recs, fails = figure_check(bad, f"fault_{device.lower()}_div{k}", loop, step, stop=True)
+        ok_bad, recs, fails = figure_check(bad, f"fault_{device.lower()}_div{k}", loop, step, stop=True, first=first)
         (BUILD / "faults" / f"buffer_{device.lower()}_div{k}.json").write_text(json.dumps(
             [{kk: r.get(kk) for kk in ("parameter", "corner", "value", "unit", "error")} for r in recs], indent=1))
         print(f"  buffer fault {device} W/{k}: real {'PASS' if ok_real else 'FAIL ' + ', '.join(real_fails)}, "
@@ -107,13 +119,20 @@ def _make(device, k, loop=True, step=True):
 # widths (CI run of d5d1521, 2026-12-18: only peak_source_current failed, at W/4 9.27 / 7.44 /
 # 7.52 uA at tt / ss_85C / sf_85C, at W/10 down to 3.81 uA; limit 10 uA), so the loop decks
 # spent CI time on figures measured to pass (the nfet faults' reason below, mirrored)
+# First, alone: a corner each fault was measured to fail at (2026-12-20, CI corners, batches of 2):
+# peak_source_current at tt_27C_3v3 (W/4 9.27 uA, W/10 6.34 uA; limit 10), where the batches ran tt
+# and ss_85C_3v0; gain_margin_min_load at sf_-40C_3v0 (W/4 9.33 dB, W/10 8.96 dB; limit 10), the
+# corner farthest past the limit, where the batches ran four corners to fail at ff_-40C_3v6 (9.75,
+# 9.30 dB). The other corners run only if the fault passes there
 FAULTS = [Fault(f"buffer_output_pfet_w_div{k}", "buffer steps vs spec (peak_source_current)",
-                _make("XMOP", k, loop=False), SUBST.format(dev="XMOP", k=k)) for k in (4, 10)]
+                _make("XMOP", k, loop=False, first=("step", "tt_27C_3v3")), SUBST.format(dev="XMOP", k=k))
+          for k in (4, 10)]
 # the nfet faults run the loop-gain bench only: with the step bench too, every step row passed on
 # both widths (2026-12-17, at the step rows' corners; only gain_margin_min_load failed), so the
 # steps would spend CI time on figures measured to pass
-FAULTS += [Fault(f"buffer_output_nfet_w_div{k}", "buffer loop gain vs spec", _make("XMON", k, step=False),
-                 SUBST.format(dev="XMON", k=k)) for k in (4, 10)]
+FAULTS += [Fault(f"buffer_output_nfet_w_div{k}", "buffer loop gain vs spec",
+                 _make("XMON", k, step=False, first=("loop", "sf_-40C_3v0")), SUBST.format(dev="XMON", k=k))
+           for k in (4, 10)]
 # The output nfet (XMON) at W/4 or W/10 keeps its drive (peak sink 36-124 uA at W/10 against the 10 uA
 # row; a 1 V falling step at max load settles in ~57 us at W, W/4 and W/10 alike: the large-signal
 # sink is the class-AB gate drive, not the device width). What it loses is small-signal: at the
