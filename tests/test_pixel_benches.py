@@ -1,5 +1,7 @@
 """Every pixel bench, short (ci) form: every record must carry a measured value. The pass/fail
 against the specification is `make check`'s job; this fails on a missing measurement."""
+from pathlib import Path
+
 import pytest
 
 from axtrode.benchlib import pixel
@@ -37,3 +39,24 @@ def test_drift_monte_carlo_is_reproducible(monkeypatch):
     b2, _ = pixel.drift_mc(c, net, 4, seed, hold=0.2)
     assert b1.shape == (1, 4) and (b1 == b2).all()     # windows x samples, the same to the last digit
     assert (a[:, :2] != a[:, 2:]).any()      # samples differ: mismatch is on
+
+
+def test_leakage_mc_runs_only_the_corners_asked(monkeypatch):
+    """bench_leakage_mc at given corners runs the drift Monte Carlo at those of them that are drift
+    corners only (a planted fault names the one it is caught at); without corners, at every one."""
+    from axtrode.benchlib import pixel as P
+    from axtrode.corners import by_name
+    ran = []
+    monkeypatch.setattr(P, "mc_jobs", lambda mode: [("tt_85C_3v3", P.MC_ROWS), ("ff_85C_3v6", P.MC_ROWS)])
+
+    def drift(c, *a, **k):
+        ran.append(c.name)
+        raise RuntimeError("stand-in")          # each corner then gives its rows as unmeasured
+    monkeypatch.setattr(P, "drift_mc", drift)
+    recs = P.bench_leakage_mc("ci", "schematic", net=Path("x.spice"), corners=[by_name("ff_85C_3v6")])
+    assert ran == ["ff_85C_3v6"] and {r["corner"] for r in recs} == {"mc_ff_85C_3v6"}
+    ran.clear()
+    assert P.bench_leakage_mc("ci", "schematic", net=Path("x.spice"), corners=[by_name("tt_27C_3v3")]) == []
+    assert ran == []
+    P.bench_leakage_mc("ci", "schematic", net=Path("x.spice"))
+    assert ran == ["tt_85C_3v3", "ff_85C_3v6"]

@@ -933,11 +933,14 @@ def mc_row_record(param: str, view: str, name: str, sl, r, law: dict, seed: int,
                           error=leaklaw.check(st["figure_mV_per_s"], law["figure_mV_per_s"]), **det)
 
 
-def _leak_mc(net: Path, view: str, mode: str):
+def _leak_mc(net: Path, view: str, mode: str, only=None):
+    """only: the corner names to run (None: every one of mc_jobs)."""
     mc = monte_carlo()
     n = _samples(mode)
     out = []
     for cn, rows in mc_jobs(mode):
+        if only is not None and cn not in only:
+            continue
         name = "mc_" + cn
         try:
             hold = rows[0][2]
@@ -1120,9 +1123,10 @@ bench_leakage_nominal = _simple(L_PARAMS, _leak_corner)  # no Monte Carlo (plant
 
 
 def bench_leakage_mc(mode: str, view: str, net: Path | None = None, corners=None) -> list:
-    """Only the hold-drift Monte Carlo rows (planted faults; `corners` is ignored: the drift
-    corners of spec/corners.yaml)."""
-    return _leak_mc(net or netlist_for(view), view, mode)
+    """Only the hold-drift Monte Carlo rows (planted faults) at `corners` among the drift corners of
+    spec/corners.yaml (None: all of them); a corner that is not one gives no record."""
+    only = None if corners is None else [c.name for c in corners]
+    return _leak_mc(net or netlist_for(view), view, mode, only)
 bench_stability = _simple(S_PARAMS, _stability_corner)
 bench_ph = _simple(P_PARAMS, _ph_corner, _ph_mc, P_PARAMS, bench="pixel_ph_step", mc_corners=ph_mc_corners)
 bench_ph_nominal = _simple(P_PARAMS, _ph_corner, bench="pixel_ph_step")  # no Monte Carlo (planted faults)

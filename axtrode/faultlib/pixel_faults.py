@@ -157,6 +157,9 @@ def cancel_off(text: str) -> str:
 
 
 def _cancel():
+    # at ff_85C_3v6 alone, one of the row's two drift corners: measured there (fixed-seed 30-sample
+    # Monte Carlo, 2026-12-20) the faulted pixel's figure is 1.45 mV/s against the 1 mV/s limit,
+    # the real one's 0.29; the faulted deck at tt_85C_3v3 cost as much again and decided nothing
     return _plant(cancel_off, P.bench_leakage_mc, "leakage_drift_mc", "ff_85C_3v6")
 
 
@@ -201,7 +204,7 @@ FAULTS = [
           f"XMS1-XMS3 -> one diode-connected {kind}_g5v0d10v5 (MS1's size) between fg and out, gate on {gate}")
     for kind, gate in DIODE_VARIANTS
 ] + [
-    Fault("pixel_offset_cancel_off", "pixel_leakage leakage_drift_mc (Monte Carlo)", _cancel,
+    Fault("pixel_offset_cancel_off", "pixel_leakage leakage_drift_mc (Monte Carlo, ff_85C_3v6)", _cancel,
           "XMS4 vxg phi1b vx mid -> XMS4 vxg vss vx mid (guard buffer in unity gain in hold too: no offset cancellation)"),
     Fault("pixel_cs_multiplier_off", "pixel_ph_step ph_linearity_error (Monte Carlo, tt_mm 85 C)", _mult,
           "XCs_k vxg y -> XCs_k vxg mid (issue 36: the Cs multiplier drives no plate)"),
