@@ -114,6 +114,7 @@ def main(argv=None) -> int:
                     help="views (default: extracted and schematic)")
     ap.add_argument("--only", action="append", help="benches whose name contains this")
     ap.add_argument("--corner", action="append", help="corners whose name contains this (a subset run)")
+    ap.add_argument("--no-mc", action="store_true", help="leave out the Monte Carlo jobs (a subset run)")
     ap.add_argument("--list", action="store_true", help="print the jobs and stop")
     ap.add_argument("--no-record", action="store_true",
                     help="leave spec/characterization.yaml alone (an exploratory run)")
@@ -121,7 +122,7 @@ def main(argv=None) -> int:
                     help="the record to merge the figures into (default: spec/characterization.yaml)")
     a = ap.parse_args(argv)
     views = a.view or ["extracted", "schematic"]
-    jl = job_list(views, a.only, a.corner)
+    jl = [j for j in job_list(views, a.only, a.corner) if not (a.no_mc and j[2].startswith("mc_"))]
     if a.list:
         print("\n".join(" ".join(j) for j in jl))
         print(f"{len(jl)} jobs")
