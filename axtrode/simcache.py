@@ -120,13 +120,24 @@ def _locked(path: Path):
             fcntl.flock(f, fcntl.LOCK_UN)
 
 
+def _replace_whole(dst: Path, data: bytes) -> None:
+    fd, tmp = tempfile.mkstemp(dir=dst.parent, prefix=f".{dst.name}.")
+    with os.fdopen(fd, "wb") as f:
+        f.write(data)
+    os.replace(tmp, dst)
+
+
 def _lookup_or_run(run, deck, name, d, k, entry):
     if (entry / "result.json").is_file():
         r = json.loads((entry / "result.json").read_text())
+        # each file replaced whole, never rewritten in place: a bench of another stream that ran
+        # this deck a moment ago may still be reading its waveforms from this folder, and a
+        # truncated read there once made a real netlist's figure fail (a planted fault's check
+        # then read NOT CAUGHT in a CI run, issue 42)
         for f in (entry / "files").iterdir():
-            shutil.copyfile(f, d / f.name)
-        (d / f"{name}.cir").write_text(deck)
-        (d / f"{name}.out").write_text(r["out"])
+            _replace_whole(d / f.name, f.read_bytes())
+        _replace_whole(d / f"{name}.cir", deck.encode())
+        _replace_whole(d / f"{name}.out", r["out"].encode())
         stats["hit"] += 1
         return r["meas"], r["out"]
     before = _files(d)

@@ -141,7 +141,10 @@ def _plant(subst, bench, param, corner):
     from ..unmet import load_record
     recorded = {r["key"]: r["status"] for r in load_record()}
     if recorded.get(f"isfet_pixel/{param}") != "open":
-        return False          # the real netlist fails a row that is not on the record: nothing is shown
+        # the real netlist fails a row that is not on the record: nothing is shown; say so
+        worst = [(r["corner"], r["value"], r.get("error")) for r in _REAL[key] if r["parameter"] == param]
+        print(f"  {param}: the real netlist FAILS here ({worst}), so the fault shows nothing", flush=True)
+        return False
     caught, why = open_row_caught(_row(param), _REAL[key], bad_recs, param)
     print(f"  {param} is recorded open (spec/unmet.yaml): {why}", flush=True)
     return caught
