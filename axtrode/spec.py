@@ -337,6 +337,14 @@ def bench_corners(mode: str, bench: str | None = None, rows=None) -> list:
     return cs
 
 
+def row_mc_corners(key: tuple, mode: str, rows=None) -> list[str]:
+    """The Monte Carlo corners (without the mc_ prefix) row `key` holds in `mode` (its CI form in
+    CI), as restricted by make characterize's job (corners.wanted)."""
+    from . import corners as corners_mod
+    row = next(r for r in (rows if rows is not None else load()) if r.key == key)
+    return [n[3:] for n in row.required_corners(mode) if n.startswith("mc_") and corners_mod.wanted(n)]
+
+
 def literal_mc_corners(bench: str, rows=None) -> list[str]:
     """The Monte Carlo corners (without the mc_ prefix) that the rows measured by `bench` name
     literally as mc_<corner> (the staircase at tt_mm 85 C): one place, the spec row."""

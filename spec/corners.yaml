@@ -42,10 +42,9 @@ monte_carlo:
   # make characterize holds all 15 (recorded in spec/characterization.yaml); CI holds mismatch_ci below
   mismatch_supplies: [3.0, 3.3, 3.6]
   # CI's short form (issue 42, CI's time): each section is worst at 3.0 V (by 0.01-0.02 mV, the sweep
-  # above), and CI holds two of the five there: fs cold, the largest figure of the sweep (the n pair
-  # alone near swing_high), and sf hot, the one section whose worst level is the other pair's
-  # (swing_low, p pair alone); tt, ss and ff at -40 C sit between them (1.611-1.640 mV)
-  mismatch_ci: [fs_-40C_3v0, sf_85C_3v0]
+  # above), and CI holds the section of the sweep's largest figure there, fs at -40 C (1.644 mV); the
+  # other four lie within 0.05 mV of it (1.598-1.640 mV at 3.0 V)
+  mismatch_ci: [fs_-40C_3v0]
   seed: 20261216           # fixed: op/ac samples draw `setseed seed+i; mc_source` (axtrode/ngspice.mc_control); the
                            # hold-drift decks (many pixels a deck) use `.option seed=seed+j` for deck j (benchlib/pixel.drift_mc)
   ci_samples: 30

@@ -63,16 +63,19 @@ def test_a_ci_form_of_thirty_samples_loads(tmp_path):
 def test_the_bench_runs_the_ci_form_and_the_full_run_every_corner():
     cs = [c.name for c in spec.bench_corners("ci", "column_hold")]
     row = next(r for r in spec.load() if r.key == HOLD)
-    assert cs == row.required_corners("ci") == ["ss_85C_3v0", "ff_85C_3v6"]
+    assert cs == row.required_corners("ci") == ["ss_85C_3v0"]
     assert len(spec.bench_corners("full", "column_hold")) == 45
     # a bench whose rows have no CI form runs the CI set
     assert len(spec.bench_corners("ci", "column_scan")) == 4
 
 
-def test_the_column_hold_monte_carlo_runs_its_ci_form():
+def test_the_hold_monte_carlos_run_their_ci_forms():
     from axtrode.benchlib import column as C
     assert C.mc_corners("ci") == ["tt_85C_3v3"]
     assert C.mc_corners("full") == ["ff_85C_3v6", "tt_85C_3v3"]
+    key = ("isfet_diff", "leakage_drift_mc")
+    assert spec.row_mc_corners(key, "ci") == ["ff_85C_3v6"]
+    assert spec.row_mc_corners(key, "full") == ["ff_85C_3v6", "tt_85C_3v3"]
 
 
 def test_every_short_row_says_why_and_is_listed_in_docs_spec():

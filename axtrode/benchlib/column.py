@@ -721,9 +721,7 @@ def bench_hold_mc(mode: str, view: str, net: Path | None = None, corners=None) -
 def mc_corners(mode: str) -> list[str]:
     """The hold Monte Carlo's corners in `mode`: the row's (its CI form in CI), as restricted by
     make characterize's job."""
-    from .. import spec
-    row = next(r for r in spec.load() if r.key == (BLOCK, MC_PARAM[0]))
-    return [n[3:] for n in row.required_corners(mode) if n.startswith("mc_") and corners_mod.wanted(n)]
+    return spec.row_mc_corners((BLOCK, MC_PARAM[0]), mode)
 
 
 def spec_ci_views() -> list:

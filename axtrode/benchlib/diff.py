@@ -695,7 +695,7 @@ def _drift_mc(nets, view: str, mode: str):
     mc = monte_carlo()
     n = _samples(mode)
     out = []
-    for cn in px.drift_mc_corners():
+    for cn in spec.row_mc_corners((BLOCK, D_PARAM[0]), mode):      # the row's (its CI form in CI)
         name = "mc_" + cn
         try:
             c = by_name(cn)
@@ -744,7 +744,7 @@ def _drift_mc(nets, view: str, mode: str):
 
 def bench_drift(mode: str, view: str, nets=None) -> list:
     nets = nets or pair_netlists(view)
-    names = ["mc_" + k for k in px.drift_mc_corners()]
+    names = ["mc_" + k for k in spec.row_mc_corners((BLOCK, D_PARAM[0]), mode)]
     if nets is None:
         return [_none(D_PARAM[0], view, nm, D_PARAM[1], "no extracted netlist") for nm in names]
     return _drift_mc(nets, view, mode)
