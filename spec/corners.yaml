@@ -42,9 +42,11 @@ monte_carlo:
   # make characterize holds all 15 (recorded in spec/characterization.yaml); CI holds mismatch_ci below
   mismatch_supplies: [3.0, 3.3, 3.6]
   # CI's short form (issue 42, CI's time): each section is worst at 3.0 V (by 0.01-0.02 mV, the sweep
-  # above), and CI holds the section of the sweep's largest figure there, fs at -40 C (1.644 mV); the
-  # other four lie within 0.05 mV of it (1.598-1.640 mV at 3.0 V)
-  mismatch_ci: [fs_-40C_3v0]
+  # above), and CI holds the two corners where a view's figure is largest in the full form
+  # (spec/characterization.yaml, make characterize on 59f195c, 2026-12-20, 200 samples): schematic
+  # fs_-40C_3v0 1.644 mV (the n pair alone near swing_high), extracted sf_85C_3v0 1.680 mV (the p
+  # pair alone at swing_low: the layout's own mismatch there); the other 13 corners lie below
+  mismatch_ci: [fs_-40C_3v0, sf_85C_3v0]
   seed: 20261216           # fixed: op/ac samples draw `setseed seed+i; mc_source` (axtrode/ngspice.mc_control); the
                            # hold-drift decks (many pixels a deck) use `.option seed=seed+j` for deck j (benchlib/pixel.drift_mc)
   ci_samples: 30

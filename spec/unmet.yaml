@@ -22,6 +22,12 @@ unmet:
        {tried: "clock pins at the pixel's right edge (its own router brings the clocks there), each joined by an li stub under a tied vss met1 strip; the output joins kept below the pixel's top band", gave: "0.162 fF (row 8 phi1-out: the clock busses ran down into the foot beside pix8's join)"},
        {tried: "a vss shield along the pixel's edge before the outputs, the pins raised 0.3 um and run 0.3 um past MS1's n-well, the clock busses starting at the first row", gave: "0.036 fF (row 8 phi1-out); 0.8 um strip overhang: m1.3b (wide met1) where the two strips merge"}]}
 
+  # ---- issue 42's characterization: the extracted column hold Monte Carlo at 200 samples (the full
+  # form, make characterize only) stops at an address edge in some mismatch draws
+  - {block: isfet_column, parameter: unselected_drift_mc, status: open, fails_at: [mc_ff_85C_3v6, mc_tt_85C_3v3],
+     best: {value: null, unit: mV/s, view: extracted, corner: mc_ff_85C_3v6},
+     why: "the full form's extracted columns: column 3 of mc_ff_85C_3v6 (seed 20261219) at 12.0 s and column 11 of mc_tt_85C_3v3 (seed 20261227) at 8.5 s stop with 'Timestep too small ... vchem8#branch' at an address edge, the failure docs/column.md describes for abstol 1e-16 (issue 18), here at 1e-15 with mismatch; the schematic's 25 columns run at both corners (0.198 / 0.196 mV/s, limit 1). CI holds the schematic view (ci_views). No issue takes it yet: one is needed (make characterize, spec/characterization.yaml)"}
+
   # ---- an added row whose limit hid its miss (0 dB), restored to 40 dB
   - {block: isfet_diff, parameter: psrr_10khz_mc, status: open, issue: 22, fails_at: [mc_tt_27C_3v3],
      best: {value: 14.43, unit: dB, view: schematic, corner: mc_tt_27C_3v3},

@@ -20,8 +20,8 @@ def test_offset_held_at_every_supply_in_full_and_its_short_form_in_ci():
     assert len(full) == len(mc["mismatch_corners"]) * len(mc["mismatch_supplies"])
     assert {corners.by_name(n).vdd for n in full} == {3.0, 3.3, 3.6}
     ci = corners.mismatch_corners("ci")
-    # CI's short form (issue 42): the section of the sweep's largest figure at its worst supply
-    assert ci == ["fs_-40C_3v0"]
+    # CI's short form (issue 42): each view's largest figure of the full form, at its worst supply
+    assert ci == ["fs_-40C_3v0", "sf_85C_3v0"]
     assert set(ci) <= set(full)
     row = next(r for r in spec.load() if r.key == ("classab_buffer", "offset_3sigma"))
     assert row.required_corners("full") == ["mc_" + n for n in full]
