@@ -74,7 +74,7 @@ def test_the_hold_monte_carlos_run_their_ci_forms():
     assert C.mc_corners("ci") == ["ff_85C_3v6", "tt_85C_3v3"]
     assert C.mc_corners("full") == ["ff_85C_3v6", "tt_85C_3v3"]
     key = ("isfet_diff", "leakage_drift_mc")
-    assert spec.row_mc_corners(key, "ci") == ["ff_85C_3v6"]
+    assert spec.row_mc_corners(key, "ci") == ["tt_85C_3v3"]
     assert spec.row_mc_corners(key, "full") == ["ff_85C_3v6", "tt_85C_3v3"]
 
 
