@@ -71,7 +71,7 @@ def test_the_bench_runs_the_ci_form_and_the_full_run_every_corner():
 
 def test_the_hold_monte_carlos_run_their_ci_forms():
     from axtrode.benchlib import column as C
-    assert C.mc_corners("ci") == ["ff_85C_3v6", "tt_85C_3v3"]
+    assert C.mc_corners("ci") == ["ff_85C_3v6"]
     assert C.mc_corners("full") == ["ff_85C_3v6", "tt_85C_3v3"]
     key = ("isfet_diff", "leakage_drift_mc")
     assert spec.row_mc_corners(key, "ci") == ["tt_85C_3v3"]
