@@ -28,6 +28,13 @@ unmet:
      best: {value: null, unit: mV/s, view: extracted, corner: mc_ff_85C_3v6},
      why: "the full form's extracted columns: column 3 of mc_ff_85C_3v6 (seed 20261219) at 12.0 s and column 11 of mc_tt_85C_3v3 (seed 20261227) at 8.5 s stop with 'Timestep too small ... vchem8#branch' at an address edge, the failure docs/column.md describes for abstol 1e-16 (issue 18), here at 1e-15 with mismatch; the schematic's 25 columns run at both corners (0.198 / 0.196 mV/s, limit 1). CI holds the schematic view (ci_views). No issue takes it yet: one is needed (make characterize, spec/characterization.yaml)"}
 
+  # ---- issue 42's characterization: the extracted and schematic column hold at -40 C (the full form,
+  # make characterize only; CI holds ss_85C_3v0) cannot be simulated at some corners
+  - {block: isfet_column, parameter: unselected_drift, status: open,
+     fails_at: [fs_-40C_3v0, fs_-40C_3v3, fs_-40C_3v6, ff_-40C_3v3, sf_-40C_3v3, ss_-40C_3v3],
+     best: {value: null, unit: mV/s, view: extracted, corner: fs_-40C_3v0},
+     why: "make characterize (spec/characterization.yaml): at fs -40 C (every supply, both views) and on the extracted view at ss -40 C 3.3 V the hold deck's operating point fails ('The operating point could not be simulated successfully', then 'Timestep too small'); at ff -40 C 3.3 V and sf -40 C 3.3 V (extracted) the transient stops at an address edge ('Timestep too small ... vchem8#branch', 4.5 s and 0.5 s), the failure docs/column.md describes for abstol 1e-16; the other 38 (extracted) and 42 (schematic) corners measure 0.003-0.016 mV/s against 1 mV/s. The extracted deck at ss_27C_3v3 had run 37 min (normally ~3) when the record was written and is not in it. No issue takes it yet: one is needed"}
+
   # ---- an added row whose limit hid its miss (0 dB), restored to 40 dB
   - {block: isfet_diff, parameter: psrr_10khz_mc, status: open, issue: 22, fails_at: [mc_tt_27C_3v3],
      best: {value: 14.43, unit: dB, view: schematic, corner: mc_tt_27C_3v3},

@@ -66,7 +66,8 @@ def test_the_bench_runs_the_ci_form_and_the_full_run_every_corner():
     assert cs == row.required_corners("ci") == ["ss_85C_3v0"]
     assert len(spec.bench_corners("full", "column_hold")) == 45
     # a bench whose rows have no CI form runs the CI set
-    assert len(spec.bench_corners("ci", "column_scan")) == 4
+    assert len(spec.bench_corners("ci", "column_powerup")) == 4
+    assert [c.name for c in spec.bench_corners("ci", "column_scan")] == ["tt_27C_3v3", "ss_85C_3v0"]
 
 
 def test_the_hold_monte_carlos_run_their_ci_forms():
