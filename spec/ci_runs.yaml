@@ -153,3 +153,36 @@ runs:
       differ, both the extracted column at ss_85C_3v0, passing (crosstalk 0.297 -> 0.293 %,
       row_switch_injection 0.004 -> 0.021); 39 of 39 faults caught; unmet list 16 lines (15 open,
       1 out of reach), its ci_time read from the record before this run
+  - commit: 6babf5d
+    digest: 1d2c3402c06de997
+    date: 2026-12-20
+    command: "taskset -c 0,1 bash .ci/run"
+    cores: 2
+    fresh_clone: true
+    wall_min: 42.6
+    condition: >-
+      not alone: the second run below (a fresh clone of the same commit on cores 4,5) ran beside it
+      from start to end (both started 14:33:45 and 14:33:51); nothing else ran but edits of text
+      files. 83.3 CPU-min by the streams' own count (bash times): layout 5.1, sign-off 10.2 (the
+      chain's, cumulative), unit tests 8.9, extracted benches ended 39:37, schematic benches 22.2,
+      planted faults 12.4; make test's own end at 42:18, the venv before it (docs/ci_budget.md)
+    result: >-
+      make test: PASSED; 502 figures (500 pass, 2 fail, both recorded: isfet_diff psrr_10khz_mc and
+      isfet_column clock_coupling_excess); 39 of 39 planted faults caught; unmet list 77 lines (26
+      open, 1 out of reach, 50 not held on this design, 0 not recorded, 0 stale)
+  - commit: 6babf5d
+    digest: 1d2c3402c06de997
+    date: 2026-12-20
+    command: "taskset -c 4,5 bash .ci/run"
+    cores: 2
+    fresh_clone: true
+    wall_min: 42.4
+    condition: >-
+      not alone: the run above (the same commit on cores 0,1) ran beside it from start to end;
+      nothing else. 83.3 CPU-min (layout 4.9, sign-off 10.0 cumulative, unit tests 8.6, extracted
+      benches ended 40:27, schematic benches 21.9, planted faults 12.4); make test's end at 42:02
+    result: >-
+      make test: PASSED; 502 figures (500 pass, the same 2 recorded fails); 501 agree with the run
+      above (python -m axtrode.compare, 407 to the last digit), 1 differs: the extracted column's
+      crosstalk at ss_85C_3v0, 0.283 / 0.291 mV (limit 0.5), each clone's extraction written by Magic
+      in its own order, as between earlier runs; 39 of 39 planted faults caught

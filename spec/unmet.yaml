@@ -40,10 +40,6 @@ unmet:
      best: {value: 14.43, unit: dB, view: schematic, corner: mc_tt_27C_3v3},
      why: "the two buffers' 10 kHz transfer mismatch near their output pole (hand analysis ~17 dB); no design change for it yet. 17.06 dB before issue 17's pixel change, 14.43 dB since (make test, 2026-12-17): not investigated; the guard buffer ties the pixel's mid to vdd through its pfet loads"}
 
-  # ---- CI's time: the last recorded run (spec/ci_runs.yaml) passes 60 minutes on 2 cores
-  - {demand: ci_time, status: open,
-     why: "the run of 388e0de on 2 cores (alone for its first 72 min) took 110.7 min (issue 36's design: the column's benches, which hold the new pixel, took 1.6x (schematic scan, against 1fa376a's run) to 2.9x (extracted power-up, against the cut-off try's run of the same design) their earlier wall; the buffer's 0.8-1.5x). No open issue takes the CI time: one is needed (README, What the flow costs)"}
-
   # ---- CI's planted layout faults not yet built (issue 19)
   - {demand: ci_fault_classab_buffer_short, status: open, issue: 19}
   - {demand: ci_fault_classab_buffer_open, status: open, issue: 19}

@@ -84,6 +84,9 @@ everywhere). `make release VERSION=vX.Y` (`axtrode/release.py`) tags a version o
 from the last `make test` holds nothing but `out_of_reach` rows, the list is newer than the spec, the
 record and the results, and the work tree is clean; otherwise it refuses and says why.
 
+`make characterize` holds every row's full form and merges what it measured into the committed
+record `spec/characterization.yaml` (above; `--record PATH` another file, `--no-record` none, `--no-mc`
+a subset without the Monte Carlo jobs); the unmet list reads that record in CI.
 `make characterize` (`JOBS=n`, default all cores) runs one job per (bench, view, corner): every bench
 on both views at each of the 45 corners, plus one job per Monte Carlo corner its spec rows ask for (the
 main MC corner, the offset row's five `*_mm` mismatch corners, the two hold-drift corners) at 200
@@ -138,12 +141,72 @@ fault and shows its check catches it; writes `build/faults.json`), `make datashe
 
 ## What the flow costs (wall time on this machine)
 
-### How CI is built to fit (issue 35)
+### CI within 45 minutes on 2 cores: short forms in CI, full forms recorded (issue 42)
 
-CI's demand is "ends within 60 minutes" (`spec/brief.yaml` `ci_time`): **not met** by the last
-recorded run, 388e0de on 2 cores (alone for its first 72 min), 110.7 min (issue 36's design; 3c251b5 before issue 36
-50.4 min, 1fa376a 49.7 min, ac4c319 59.7 min, all alone), so the unmet list prints it as open
-(spec/unmet.yaml; no open issue takes the CI time yet). Against 1fa376a's run the buffer's benches,
+RUNS_PARAGRAPH
+
+What changed, each measured:
+
+- **The extracted column power-up decks no longer crawl** (`axtrode/benchlib/column.py` `UP_SOLVER`,
+  docs/column.md "Power-up decks: the solver, not the circuit"). The cause was the solver, not the
+  circuit: under `.spiceinit`'s KLU the extracted column line's sub-ohm wiring straps (39 resistors
+  on `col`, down to 0.26 Ohm) made time points after the ramp fail and the step fall to 8-60 ns (~40
+  Newton iterations a point against ~6); no node's truncation error limited it and no pixel or buffer
+  oscillates (with the straps removed, or under Sparse 1.3, the same nodes are smooth at 1 us steps).
+  The power-up deck now runs under Sparse 1.3 on both views; the condition is unchanged (supplies
+  0 -> VDD in 100 us, phi1 low, both address states). The 8 extracted decks: 1699 -> 149 CPU-s, both
+  figures 1 at every corner before and after (each deck re-run by hand on one core, 2026-12-20).
+- **No wall-clock limit decides a figure** (section "Counted bounds" below): every analysis stops at
+  `spec/sim_bounds.yaml` `max_time_points` and a halt is a tool error; no timer anywhere.
+- **Short forms in CI, each named by its row** (`ci:` in `spec/spec.yaml`, the buffer offset's in
+  `spec/corners.yaml` `monte_carlo.mismatch_ci`; both forms of every row in `docs/spec.md`), each
+  taken only with its full form recorded on this design in `spec/characterization.yaml`, and each at
+  the corners where that record puts the row's largest figures: the buffer offset at fs_-40C_3v0 and
+  sf_85C_3v0 (of 15, 60 samples; the schematic's and the extracted view's largest), the column hold
+  at ss_85C_3v0 (of 45), its Monte Carlo at ff_mm 85 C (of 2, schematic), the column scan's nine rows
+  at tt_27C_3v3 and ss_85C_3v0 (of 45: typical, the planted column faults' corner, and slow-hot-low),
+  the read-out's drift Monte Carlo at tt_mm 85 C (of 2). A planted fault still runs where its check
+  fails (`tests/test_ci_forms.py`: the column faults' corner stays in the scan's and power-up's CI
+  forms, the buffer faults run their benches' CI forms; 39 of 39 caught in the runs below).
+- **The planted faults reuse the sign-off's clean counts** of the same GDS and schematic (digests in
+  the sign-off records) instead of running Magic, KLayout and netgen on the clean block again, and the
+  buffer output-device faults run first the corner they were measured to fail at: ~200 CPU-s.
+- **A cache hit replaces each file of a deck's folder whole** (`axtrode/simcache.py`): a trial run
+  read the real netlist's figure of `pixel_offset_cancel_off` failing (NOT CAUGHT) while another
+  stream's cache hit rewrote the same waveform file it was reading; re-run alone it was caught.
+- **The column hold's reltol 5e-5 re-checked on this design** (docs/column.md, `python -m
+  axtrode.benchlib.column_reltol`): every figure within 0.3 % of its margin of the 1e-5 one; at 1e-5
+  the extracted deck stops at an address edge at 3 of the 4 CI corners, so 5e-5 stays.
+
+The full forms recorded (`spec/characterization.yaml`, `make characterize` subsets on this design,
+2026-12-20, on the cores beside other work; design digest 1710512e45d8e79c):
+
+| run | what | wall | longest jobs |
+|---|---|---|---|
+| `--jobs 2 --only buffer_offset --corner mc_` (59f195c) | offset at its 15 mismatch corners x 200 samples, both views | 92.7 min on 2 cores | extracted mc_tt_-40C_3v3 8.7 min, mc_fs_-40C_3v3 8.3, mc_sf_85C_3v6 8.2 |
+| `--jobs 7 --only column_scan` (d706e81) | the scan's 9 rows at 45 corners, both views | 11.3 min on 7 cores | extracted sf_27C_3v3 1.7 min, ff_-40C_3v6 1.6 |
+| `--jobs 1 --only diff_drift --corner mc_` (054dbdc) | the read-out's drift at 2 corners x 200 pairs, both views | 39.9 min on 1 core | extracted mc_ff_85C_3v6 14.0 min, mc_tt_85C_3v3 13.6 |
+| column hold and its Monte Carlo (606317d, d706e81) | 45 corners both views; 2 corners x 200 samples both views | ~2.4 h on 3-5 cores | the Monte Carlo's extracted corners, 25 columns each |
+
+The column hold and its Monte Carlo ran first as one invocation (`--jobs 3 --only column_hold`, from
+~12:10 on cores 2-4), were stopped and run again split in two (`--only column_hold_mc --corner mc_`,
+`--only column_hold --no-mc`): the records' wall times of those (24.7, 0.9 and 0.0 min) are of the
+last invocations, which took the earlier one's finished decks from the cache. The extracted hold deck
+at ss_27C_3v3 had run 37 min (the others 1-4 min) when the record was written; it was stopped and is
+not in the record ("full form not held": 1 of 45 corners). What the record found: every figure of the
+buffer offset (largest 1.680 mV, limit 2), the scan (45 corners) and the read-out drift (largest 0.306
+mV/s, limit 1) passes; the column hold cannot be simulated at fs -40 C (both views), ff, sf and ss -40
+C 3.3 V (extracted), and its extracted Monte Carlo stops at an address edge in one column of each
+corner: recorded open in `spec/unmet.yaml`, no issue takes them yet. The other 48 rows' full forms are
+not held on this design (the unmet list says so, one line a row): a whole `make characterize` is 2443
+jobs, many CPU-hours, and did not fit this session.
+
+### How CI was built to fit before (issue 35)
+
+CI's demand is "ends within 60 minutes" (`spec/brief.yaml` `ci_time`): it was **not met** by the
+recorded run of issue 36's design, 388e0de on 2 cores (alone for its first 72 min), 110.7 min (issue 36's design; 3c251b5 before issue 36
+50.4 min, 1fa376a 49.7 min, ac4c319 59.7 min, all alone), so the unmet list printed it as open
+(issue 42 took it: above). Against 1fa376a's run the buffer's benches,
 which issue 36 did not touch, took 0.8-1.5x their wall (buffer_offset 630 / 778 s against 626 / 543 s,
 buffer_loopgain 121 / 209 s against 144 / 136 s, schematic / extracted) but the layout stream took
 7.4 min against 5.4, and the benches that hold the new pixel took far longer: the extracted column's
