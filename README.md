@@ -143,7 +143,18 @@ fault and shows its check catches it; writes `build/faults.json`), `make datashe
 
 ### CI within 45 minutes on 2 cores: short forms in CI, full forms recorded (issue 42)
 
-RUNS_PARAGRAPH
+CI's demand is "ends within 60 minutes" on 2 cores (`spec/brief.yaml` `ci_time`; the brief's aim
+and issue 42's target 45): **met** by the recorded runs of this tree (`spec/ci_runs.yaml`, CI digest
+1d2c3402c06de997): two fresh clones of 6babf5d, `bash .ci/run` with CI=true and an empty HOME, one
+on cores 0,1 and one on cores 4,5, **started together and each beside the other** from start to end
+(nothing else ran; not measured alone): **42.6 and 42.4 min**, both `make test: PASSED`, 83.3 CPU-min
+each (issue 36's design before: 110.7 min, 212.6 CPU-min, 388e0de). Streams of the first
+(`docs/ci_budget.md`): layout 6:22, sign-off 11:25, unit tests 24:44, extracted benches 39:37,
+schematic benches 41:05, planted faults 42:18. 502 figures, 500 pass, the 2 recorded fails; 501 agree
+between the two runs (the 1: the extracted column crosstalk at ss_85C_3v0, 0.283 / 0.291 mV, each
+clone's extraction in its own order); 39 of 39 planted faults caught. The CI-time figure is read only
+from a run of the current tree (`python -m axtrode.digest ci`): a commit that changes anything but the
+records and prose puts "not measured on this design" on the unmet list until its own run is recorded.
 
 What changed, each measured:
 
@@ -368,6 +379,8 @@ ac4c319 (the same code, its record and a test mended) alone 59.7 min; 1fa376a al
 
 | run | cores | beside it | wall | CPU | result |
 |---|---|---|---|---|---|
+| **6babf5d** (issue 42), 2026-12-20 | 2 (0,1) | the same command on a second fresh clone of 6babf5d on cores 4,5, start to end | **42.6 min** | 83.3 CPU-min (layout 5.1, sign-off 10.2 cumulative, unit tests 8.9, schematic benches 22.2, faults 12.4; ngspice 56.7) | **PASSED**; 502 figures (500 pass, 2 fail, both recorded); 39 of 39 faults; unmet list 77 lines (26 open, 1 out of reach, 50 not held on this design) |
+| **6babf5d** (issue 42), 2026-12-20 | 2 (4,5) | the run above, start to end | **42.4 min** | 83.3 CPU-min | **PASSED**; 502 figures, 501 agree with the run above (407 to the last digit), 1 differs (the extracted column crosstalk at ss_85C_3v0, each clone's extraction in its own order); 39 of 39 faults |
 | **388e0de** (c7e9d0e + its docs), 2026-12-19 | 2 (0,1) | **nothing** for its first 72 min; then two single-core study decks on cores 6,7, from +83 min the info benches (~3 min) and a `make characterize` subset on cores 6,7 | **110.7 min** | 212.6 CPU-min (layout 5.6, sign-off 12.1, unit tests 11.6, faults 21.5, schematic benches 51.6; ngspice 176.2) | **PASSED**; 553 figures (551 pass, 2 fail, both recorded); 551 agree with c7e9d0e's (433 to the last digit), 2 differ (the extracted column at ss_85C_3v0, passing); 39 of 39 faults |
 | c7e9d0e (issue 36's design, 7bc298f, with its docs), 2026-12-19 | 2 (0,1) | the 10-minute row's `make characterize` (up to ten 50-pixel ngspice decks on cores 2-7) for ~70 min, then a 4-deck study and a planted-fault re-run | 118.3 min | 230.4 CPU-min (layout 8.3, sign-off 16.1, unit tests 14.2, faults 24.3, schematic benches 60.2; ngspice 186.9) | **PASSED**; 553 figures (551 pass, 2 fail, both recorded); 39 of 39 faults; unmet list 16 lines (15 open, 1 out of reach) |
 | **3c251b5**, 2026-12-18 | 2 (0,1) | **nothing** (edits of text files) | **50.4 min** | 100.4 CPU-min (layout 4.2, sign-off 4.8, unit tests 7.6, faults 11.5, schematic benches 29.5) | **PASSED**; 549 figures (543 pass, 6 fail, every fail recorded); 547 agree with 1fa376a's (473 to the last digit), 2 differ: the extracted pixel staircase at ss_85C_3v0 (both passing), its extraction written by Magic under other element names and order, as between earlier runs; 38 of 38 faults |
