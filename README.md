@@ -409,8 +409,19 @@ benches 87:14.
 
 ### Scaling
 
-Not measured again for 1fa376a (its 2-core run is the last row above); the last 4-core measure is
-ac4c319's:
+Measured alone (issue 42): 6babf5d on 4 cores (`taskset -c 0-3 bash .ci/run`, CI=true, an empty HOME,
+a fresh clone, 2026-12-20, nothing else running): **24.4 min** (make test's own end 23:59, 84.2
+CPU-min), `make test: PASSED`, 39 of 39 faults, 502 figures (500 pass, the 2 recorded fails), 501
+agree with the first 2-core run (the 1: the extracted column crosstalk at ss_85C_3v0 again). 24.4 /
+42.4 = **58 %** of the 2-core time (the 2-core runs ran beside each other, so the ratio flatters 4
+cores a little). Streams: layout 5:53, sign-off 9:32, schematic benches 15:43, unit tests 16:48,
+extracted benches 21:32, planted faults 23:59. Where it stops scaling: the chain is serial (the
+layout one process, 5:53; the sign-off mostly two, to 9:32) and the extracted benches wait for it,
+so from 9:32 the chain's extracted benches (12 min) are the critical path; the unit tests are one
+pytest process (16:48), and the planted faults run one after another and ran on alone for the last
+2.5 min after the benches. More cores widen only the benches' corner pools.
+
+Before issue 42, the last 4-core measure was ac4c319's:
 
 Measured alone: ac4c319 on 4 cores (`taskset -c 0-3 bash .ci/run`, CI=true, fresh clone,
 2026-12-18; beside it only edits of text files and ~30 s of unit tests): **32.8 min** (117.6
