@@ -89,13 +89,17 @@ def _no_netlist(params, view, corners):
 # integrates charge (ngspice.branch_resistors): in conductance form its sub-ohm straps leak
 # ~1e-15 A of solver residual into the floating gate and stall Newton at abstol 1e-18. The noise
 # deck (small-signal only) keeps the plain R, whose thermal noise it needs.
-def header(c: Corner, net: Path, mismatch=False, gmin=None, r_branch=True) -> str:
+def header(c: Corner, net: Path, mismatch=False, gmin=None, r_branch=True, ramp_s: float | None = None) -> str:
+    """ramp_s: vdd and vref start at 0 and ramp linearly to their values in ramp_s seconds (the
+    power-up bench, benchlib/pixel_powerup); None: DC, as every other bench."""
     g = f".option gmin={gmin:g}\n" if gmin else ""
     inc = ngspice.branch_netlist(net) if r_branch else net
+    vref = c.vdd - sizes()['vref_below_vdd_V']
+    val = (lambda v: f"{v:g}") if ramp_s is None else (lambda v: f"pwl(0 0 {ramp_s:.9g} {v:g})")
     return (f"* isfet_pixel bench at {c.name}\n{ngspice.corner_header(c, mismatch)}{g}"
             f".include \"{inc}\"\n{_wrappers(net)}"
-            f"vdd vdd 0 {c.vdd:g}\nvss vss 0 0\n"
-            f"vref vref 0 {c.vdd - sizes()['vref_below_vdd_V']:g}\n")
+            f"vdd vdd 0 {val(c.vdd)}\nvss vss 0 0\n"
+            f"vref vref 0 {val(vref)}\n")
 
 
 PINS = ["vdd", "vss", "vref", "ibias", "phi1", "phi1b", "fg", "out"]
@@ -152,13 +156,16 @@ def cp_scales() -> list[float]:
 
 
 def pixel(k: int, vchem: str = "0", vtc: float = 0.0, phi1="vphi1", phi1b="vphi1b",
-          subckt=CELL, extra_pins="", cp_scale: float = 1.0) -> str:
-    """One pixel k with its electrolyte branch: re - Vchem - Vtc - Cp - fg_k (Cp at cp_scale x design)."""
+          subckt=CELL, extra_pins="", cp_scale: float = 1.0, ramp_s: float | None = None) -> str:
+    """One pixel k with its electrolyte branch: re - Vchem - Vtc - Cp - fg_k (Cp at cp_scale x design).
+    ramp_s: the bias current source ramps from 0 to its value in ramp_s seconds (power-up); None: DC."""
     cp = sizes()["cp_fF"] * cp_scale
+    ib = sizes()['ibias_nA']
+    ibv = f"dc {ib:g}n" if ramp_s is None else f"pwl(0 0 {ramp_s:.9g} {ib:g}n)"
     return (f"vchem{k} re a{k} {vchem}\n"
             f"vtc{k} a{k} e{k} dc {vtc:g}\n"
             f"cp{k} e{k} fg{k} {cp:g}f\n"
-            f"ib{k} 0 ibias{k} dc {sizes()['ibias_nA']:g}n\n"
+            f"ib{k} 0 ibias{k} {ibv}\n"
             f"x{k} vdd vss vref ibias{k} {phi1} {phi1b} fg{k} out{k} {extra_pins} {subckt}_w\n")
 
 

@@ -134,6 +134,7 @@ and keeps the plain R (thermal noise). `tests/test_floating_net_r.py` holds the 
 | pixel_stability | Tian/Middlebrook two-injection probe at the ISFET drain (loop-break copy made by connectivity), reset (phi1 high) and sense (inductor DC); issue 36: one deck holds a reset and a sense pixel at each bench Cp of `electrolyte.cp_scales` (0.8, 1, 1.2 x design), the row's figure is the least of the three, each in the record |
 | pixel_reset_track | two pixels with Vtc 0 and +20 mV: 100 mV disturbance, 200 us reset window (settling to 1 mV), then the paper's 2.6 pH in 8 s reaction (sigmoid); MC of the reset-level difference (op in reset per sample) |
 | pixel_ph_step | reset at pH 7, then the staircase 7 -> 5 -> 6 -> 7 -> 8 -> 9 of Table IV with **5 s a level** (hold settings, gmin 1e-22); each level read at its END so the drift is inside the figures; fitted mV/pH vs 42.1 x Cp/Cf, linearity (largest residual), retention (largest change over a level that followed a 1 pH step, 10 ms after the step to the level's end); **also over the fixed-seed Monte Carlo at tt_mm 85 C 3.3 V** (issue 16; up to 50 pixels a deck, deck j seeded seed + j): sensitivity mean +/- 3 sigma (edge farther from 0), linearity and retention mean + 3 sigma |
+| pixel_powerup | (`axtrode/benchlib/pixel_powerup.py`, issue 43) the hold-drift Monte Carlo's decks (options, `*_mm`, samples, decks of 50 seeded seed + j) started from power-up: vdd, vref, every ibias and `re` ramp 0 -> value in 10 us with phi1 high from t = 0 (following vdd), phi1 falls at 110 us; 60 s hold; phi1 high 100 us; 30 s hold; the 100 mV-worth pH step every sample must follow. The initial point is the .op at t = 0 with every source at 0 (all nodes 0; the waveform's t = 0 row is checked). `powerup_drift_mc`: the first hold's windows 10 ms..30 s after its phi1 opening; `reset_after_hold_drift_mc`: the second hold's, each hold read in time shifted so its opening sits at 1 ms (the windows of `leakage_drift_mc`); both with the law cross-check. One 90.3 s deck of 30 pixels a drift corner in CI, ~5200 time points |
 
 **The hold-drift law (issue 30).** Every hold-drift figure (`leakage_drift`, `leakage_drift_mc`,
 the info rows hold_drift_27/65/85C, leakage_drift_mc_60s and _10min) is measured twice: from the output's
@@ -333,6 +334,33 @@ Cp at 0.8, 1 and 1.2x design.
 | reset-level 3 sigma | 7.2 mV (Pelgrom, ISFET pair) | 7.2 mV (MC, 30 samples) |
 
 ## What misses, what is marginal, and why
+
+* **Issue 43 (part 1): the hold after power-up and after a reset that follows a hold. Both rows
+  fail on both views** (`pixel_powerup`, CI form: 30 samples, seed 20261216, 2026-12-20; per-window
+  |mean| + 3 sigma, mV/s; windows in s after phi1 opens; limit 1):
+
+  | row | view | corner | figure | worst window | first / last window | worst window mean / sigma | law |
+  |---|---|---|---|---|---|---|---|
+  | powerup_drift_mc | schematic | mc_ff_85C_3v6 | **5.40** | 0.009-1.009 | 5.40 / 5.15 | -1.49 / 1.31 | 6.00 |
+  | powerup_drift_mc | schematic | mc_tt_85C_3v3 | **4.55** | 0.009-1.009 | 4.55 / 4.14 | -1.44 / 1.04 | 4.99 |
+  | powerup_drift_mc | extracted | mc_ff_85C_3v6 | **6.67** | 0.009-1.009 | 6.67 / 6.33 | -1.57 / 1.70 | 7.64 |
+  | powerup_drift_mc | extracted | mc_tt_85C_3v3 | **5.59** | 0.009-1.009 | 5.59 / 5.05 | -1.50 / 1.36 | 6.33 |
+  | reset_after_hold_drift_mc | schematic | mc_ff_85C_3v6 | **2.86** | 0.009-1.009 | 2.86 / 2.65 | -0.78 / 0.69 | 2.96 |
+  | reset_after_hold_drift_mc | schematic | mc_tt_85C_3v3 | **1.64** | 0.009-1.009 | 1.64 / 1.53 | -0.52 / 0.38 | 1.68 |
+  | reset_after_hold_drift_mc | extracted | mc_ff_85C_3v6 | **3.55** | 0.009-1.009 | 3.55 / 3.27 | -0.75 / 0.94 | 3.70 |
+  | reset_after_hold_drift_mc | extracted | mc_tt_85C_3v3 | **2.21** | 0.009-1.009 | 2.21 / 2.03 | -0.49 / 0.57 | 2.28 |
+
+  Every sample followed the step (98.3-100.3 mV of 100) and the law agrees (within 13 %): the
+  output falls because `mid` sits ~4.5-4.7 mV above fg from the start of the hold (nominal, tt
+  85 C) and creeps back only slowly; the drift is largest in the first window and falls through
+  the 30 s. 100 us of reset after a 10 us ramp do not settle the Cs multiplier (its node `y`),
+  and 100 us after a 60 s hold do not either. Without mismatch (one pixel, tt 85 C 3.3 V) the
+  first hold drifts -1.45 mV/s (extracted; schematic -1.41) and the second -0.82 (-0.73). The
+  power-up state is sensitive to the ramp of `re`: with `re` at 1.65 V DC from t = 0 (the supplies
+  still ramping) the same nominal deck gives -2.18 mV/s in the first hold and -1.90 in the second
+  (mid - fg 7.3 mV): the spec's conditions ramp `re` with the supplies, and so does the bench.
+  One 90 s deck of 30 pixels on one core: 60-65 s (schematic), 123-134 s (extracted); 5190-5290
+  time points, far inside spec/sim_bounds.yaml's 300 000.
 
 * **Issue 36: the 60 s hold at 85 °C, the 10-minute hold at 65 °C, the Table IV staircase with
   mismatch, and the loop margins over the passivation's Cp ±20 %. All met on both views.**
