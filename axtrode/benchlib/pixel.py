@@ -694,30 +694,42 @@ def _staircase_chunk(c: Corner, net: Path, m: int, seed: int) -> dict:
 
 def _ph_mc(net: Path, view: str, mode: str):
     """The staircase over the fixed-seed Monte Carlo (issue 16: the hold drift under mismatch at
-    85 C is inside these figures): decks of MC_CHUNK pixels, deck j seeded seed + j."""
+    85 C is inside these figures) at each of its corners (issue 43: every process section at 85 C):
+    decks of MC_CHUNK pixels, deck j seeded seed + j; every corner's decks MC_WORKERS at a time."""
     mc = monte_carlo()
     n = _samples(mode)
-    out = []
-    for cn in [k for k in ph_mc_corners(mode, view) if corners_mod.wanted("mc_" + k)]:
-        name = "mc_" + cn
+    names = [k for k in ph_mc_corners(mode, view) if corners_mod.wanted("mc_" + k)]
+    jobs = [(cn, (by_name(cn), net, min(MC_CHUNK, n - i0), mc["seed"] + j))
+            for cn in names for j, i0 in enumerate(range(0, n, MC_CHUNK))]
+    parts: dict[str, list] = {cn: [] for cn in names}
+    failed: dict[str, str] = {}
+    if len(jobs) == 1:
         try:
-            c = by_name(cn)
-            args = [(c, net, min(MC_CHUNK, n - i0), mc["seed"] + j) for j, i0 in enumerate(range(0, n, MC_CHUNK))]
-            if len(args) == 1:
-                parts = [_staircase_chunk(*args[0])]
-            else:
-                with ProcessPoolExecutor(max_workers=MC_WORKERS) as ex:
-                    parts = list(ex.map(_staircase_chunk, *zip(*args)))
-            per = {p: [f for part in parts for f in part[p]] for p, _ in P_PARAMS}
-            for p, u in P_PARAMS:
-                fn, words = PH_MC_STAT[p]
-                x = np.array(per[p])
-                out.append(results.record(BLOCK, p, view, name, fn(x), u, statistic=words, samples=n, seed=mc["seed"],
-                                          mean=float(np.mean(x)), sigma=stats.sigma(x), worst_sample=float(x[np.argmax(np.abs(x))]),
-                                          values=[round(float(v), 5) for v in x], values_unit=f"{u} (each sample)",
-                                          sequence=list(PH_SEQ), level_s=PH_LEVEL_S))
-        except Exception as e:  # noqa: BLE001
-            out += [_none(p, view, name, u, f"{type(e).__name__}: {e}") for p, u in P_PARAMS]
+            parts[jobs[0][0]].append(_staircase_chunk(*jobs[0][1]))
+        except Exception as e:  # noqa: BLE001 -- a deck that did not run is no figure
+            failed[jobs[0][0]] = f"{type(e).__name__}: {e}"
+    elif jobs:
+        with ProcessPoolExecutor(max_workers=min(MC_WORKERS, len(jobs))) as ex:
+            futs = [(cn, ex.submit(_staircase_chunk, *a)) for cn, a in jobs]
+            for cn, f in futs:
+                try:
+                    parts[cn].append(f.result())
+                except Exception as e:  # noqa: BLE001
+                    failed.setdefault(cn, f"{type(e).__name__}: {e}")
+    out = []
+    for cn in names:
+        name = "mc_" + cn
+        if cn in failed:
+            out += [_none(p, view, name, u, failed[cn]) for p, u in P_PARAMS]
+            continue
+        per = {p: [f for part in parts[cn] for f in part[p]] for p, _ in P_PARAMS}
+        for p, u in P_PARAMS:
+            fn, words = PH_MC_STAT[p]
+            x = np.array(per[p])
+            out.append(results.record(BLOCK, p, view, name, fn(x), u, statistic=words, samples=n, seed=mc["seed"],
+                                      mean=float(np.mean(x)), sigma=stats.sigma(x), worst_sample=float(x[np.argmax(np.abs(x))]),
+                                      values=[round(float(v), 5) for v in x], values_unit=f"{u} (each sample)",
+                                      sequence=list(PH_SEQ), level_s=PH_LEVEL_S))
     return out
 
 
