@@ -13,17 +13,17 @@ pixel:
   guard_load_w: 1.0
   guard_load_l: 16.0
   guard_load_series: 3
-  unit_current_nA: 20.0
+  unit_current_nA: 25.0
   mirror_w: 2.0
   mirror_l: 11.0
   mirror_ad: 0.57
   mirror_as: 0.57
   mirror_pd: 4.57
   mirror_ps: 4.57
-  bias_m: 5
-  load_m: 5
+  bias_m: 4
+  load_m: 4
   tail_m: 1
-  guard_tail_m: 4
+  guard_tail_m: 6
   amp_tail_m: 1
   cs_y_units: 3
   amp_ma3_w: 1.0

@@ -54,7 +54,7 @@ AMP_MA3 = (1.0, 8.0)
 AMP_MA4 = (0.85, 8.0)              # beta 0.85: the diode MA5 carries ~15 % of MA2's current
 AMP_MA5 = (0.42, 15.0)
 AMP_MA5_SERIES = 2
-AMP_TAIL_NA = 20.0
+AMP_TAIL_NA = 25.0                 # one mirror unit (25 nA since issue 43)
 # guard pair MG5/MG6, each drawn as two 10/10 units (ABBA); 30/10 until issue 36, whose multiplier
 # took its height (20/10 with the multiplier: -1.64 % / 1.33 mV on the Table IV staircase with
 # mismatch against -4.26 % / 3.54 mV at 30/10 without, schematic, docs/pixel.md)
@@ -70,7 +70,13 @@ GUARD_W6 = 19.84               # its half unit 9.92 um keeps the drawn AD/AS exa
 GUARD_LOAD_W, GUARD_LOAD_L = 1.0, 16.0
 GUARD_LOAD_SERIES = 3              # pfets in series a side: L_eff 48 um (strong inversion: the
                                    # loads' share of the offset falls as 1/L_eff at any W)
-GUARD_TAIL_NA = 80.0               # 100 nA until issue 36: one mirror unit went to the multiplier
+# 100 nA until issue 36 (one unit went to the multiplier), 80 nA until issue 43. Issue 43: in hold
+# the guard's loop (vx -> mid -> Cs -> vxg, the multiplier beside it) kept 41.9 deg at ff -40 C
+# 3.6 V, Cp 0.8x (schematic; limit 45): MG5's gate couples the tail node's motion into fg, a
+# positive path the loop's gm outruns; 150 nA gives 46.8 deg there, and the loads' share of the
+# guard's offset falls as 1/sqrt(I) (strong inversion against a weak-inversion pair): sigma(E)
+# 1.16 -> 1.04 mV (docs/pixel.md, issue 43)
+GUARD_TAIL_NA = 150.0
 # MS4 opening (phi1b rising) puts its channel and overlap charge on vxg: with MS4 0.42/1.0 it was
 # +2.2 fC, -0.73 mV on mid at ff 85 C and where the hold starts. MS4 at L 0.75 and a compensating
 # nfet MQ (gate vxg, drain = source = phi1, bulk vss: its channel forms as phi1 falls and pulls
@@ -79,8 +85,11 @@ GUARD_TAIL_NA = 80.0               # 100 nA until issue 36: one mirror unit went
 MS4_L = 0.75
 QCOMP_W, QCOMP_L = 0.42, 0.5
 I_PIXEL_NA = 100.0         # ISFET bias (brief row 1)
-UNIT_NA = 20.0             # one nfet mirror unit (issue 17: W/L 2/11, four to a row; was 1/16 at 10 nA)
-TAIL_NA = 20.0             # OTA tail
+# one nfet mirror unit (issue 17: W/L 2/11, four to a row; was 1/16 at 10 nA). 20 nA until issue 43:
+# at 25 nA the reference diode and the ISFET load take four units each, not five, and the two freed
+# slots go to the guard's tail (six units); the 16 slots stay full
+UNIT_NA = 25.0
+TAIL_NA = 25.0             # OTA tail: one unit
 ISFET_W, ISFET_L = 10.0, 5.0
 MIRROR_W, MIRROR_L = 2.0, 11.0
 OTA_IN_W, OTA_IN_L = 4.0, 4.0

@@ -1,0 +1,69 @@
+"""Planted faults for the pixel's hold rows of issue 43, each a documented text substitution of
+the rendered real netlist, caught by its row's measured FAIL (pixel_faults._plant: the real
+netlist passes there and the faulted copy fails; on a row recorded open in spec/unmet.yaml the
+faulted figure must fail where the real one passes, or at >= 2x the real miss).
+
+(a) pixel_guard_tail_starved: the guard buffer's tail mirror XMNR keeps 2 of its units (an open
+    finger connection in the array would do the same): the guard's gm falls ~3x and its hold loop,
+    whose margin rests on that gm outrunning MG5's coupling of the tail node into fg, loses its
+    margin -> hold_loop_phase_margin (pixel_hold_loop, ff_-40C_3v6) must fail.
+(b) pixel_guard_pair_missized: MG6 drawn 10 % narrower than MG5 (a mis-sized device): a
+    systematic offset of ~n Ut ln(1/0.9) ~ 4 mV that Cs stores in reset and gives back as Cs
+    relaxes -> hold_endpoint_drift_mc (pixel_hold_endpoint, ff_mm 85 C 3.6 V) at >= 2x the real
+    figure (the row is recorded open).
+(c) pixel_multiplier_tail_missized: the Cs multiplier's tail XMNA drawn at a tenth of its width:
+    every current of the multiplier falls ~10x and its output y settles ~10x slower, past the
+    datasheet's reset length -> powerup_drift_mc_datasheet_reset (pixel_powerup, mc_ff_85C_3v6).
+"""
+from __future__ import annotations
+
+import re
+
+from ..benchlib import pixel_holdloop as HL
+from ..benchlib import pixel_powerup as PU
+from ..faults import Fault
+from .pixel_faults import _plant
+
+TAIL_KEPT = 2
+PAIR_RATIO = 0.9
+AMP_TAIL_W_DIV = 10
+
+
+def tail_starved(text: str) -> str:
+    out, k = re.subn(r"(?im)^(XMNR\s+gt\s+ibias\s+vss\s+vss\s.*)\bm=\d+\s+mult=\d+\s*$",
+                     rf"\1m={TAIL_KEPT} mult={TAIL_KEPT}", text)
+    if k != 1:
+        raise ValueError("pixel netlist: the guard's tail mirror 'XMNR gt ibias vss vss ... m=<n> mult=<n>' not found")
+    return out
+
+
+def pair_missized(text: str) -> str:
+    g5 = re.search(r"(?im)^XMG5\s.*\bw=(\S+)\s", text)
+    if not g5:
+        raise ValueError("pixel netlist: the guard pair's MG5 not found")
+    w6 = round(float(g5.group(1)) * PAIR_RATIO, 3)
+    out, k = re.subn(r"(?im)^(XMG6\s.*\bw=)\S+(\s)", rf"\g<1>{w6:g}\2", text)
+    if k != 1:
+        raise ValueError("pixel netlist: the guard pair's MG6 not found")
+    return out
+
+
+def amp_tail_missized(text: str) -> str:
+    m = re.search(r"(?im)^(XMNA\s+ta\s+ibias\s+vss\s+vss\s+\S+\s+)w=(\S+)", text)
+    if not m:
+        raise ValueError("pixel netlist: the multiplier's tail 'XMNA ta ibias vss vss ... w=<w>' not found")
+    w = float(m.group(2)) / AMP_TAIL_W_DIV
+    return text.replace(m.group(0), f"{m.group(1)}w={max(w, 0.42):g}", 1)
+
+
+FAULTS = [
+    Fault("pixel_guard_tail_starved", "pixel_hold_loop hold_loop_phase_margin at ff_-40C_3v6",
+          lambda: _plant(tail_starved, HL.bench_hold_loop, "hold_loop_phase_margin", "ff_-40C_3v6"),
+          f"XMNR gt ibias ... m=<n> -> m={TAIL_KEPT} (the guard's tail keeps {TAIL_KEPT} units)"),
+    Fault("pixel_guard_pair_missized", "pixel_hold_endpoint hold_endpoint_drift_mc (Monte Carlo, ff_mm 85 C)",
+          lambda: _plant(pair_missized, HL.bench_hold_endpoint, "hold_endpoint_drift_mc", "ff_85C_3v6"),
+          f"XMG6 w=<w6> -> w={PAIR_RATIO:g} x MG5's w (the guard pair mis-sized)"),
+    Fault("pixel_multiplier_tail_missized", "pixel_powerup powerup_drift_mc_datasheet_reset (Monte Carlo, ff_mm 85 C)",
+          lambda: _plant(amp_tail_missized, PU.bench_powerup, "powerup_drift_mc_datasheet_reset", "ff_85C_3v6"),
+          f"XMNA ta ibias ... w=<w> -> w=<w>/{AMP_TAIL_W_DIV} (the multiplier's tail mis-sized)"),
+]

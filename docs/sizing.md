@@ -12,13 +12,13 @@ fg -> out, and a T reset switch (MS2 out-mid, MS1 mid-fg with its own n-well on 
 MS3 ties `mid` to `vx`, the output of a unity-gain guard buffer whose input is fg itself, so MS1
 sees Vds ~ 0 and an unbiased drain junction, paper ref. [16]). The guard is offset-cancelled
 (issues 9, 17): the buffer's feedback input `vxg` (MG6's gate, nfet pair 20/10 a side,
-pfet loads 3 x 1/16 in series, 80 nA tail) sits on
+pfet loads 3 x 1/16 in series, 150 nA tail) sits on
 Cs = 6 x 15.66 um MIM (2999 fF) to `mid`; in reset MS4 closes the buffer into
 unity gain while `mid` is at the fg level, so Cs stores the buffer's own offset, and in hold the
 buffer drives `mid` to the sampled fg level. The upper row's 3 Cs units hang on `y`, the
 output of the Cs multiplier (issue 36): y = A (mid - vxg), nfet pair 2/4, pfet
 diode 1/8, mirror 0.85/8 into y, diode 2 x 0.42/15 on y,
-20 nA tail; the stored offset then leaks back ~(1 + A)/2 times slower. The OTA drives
+25 nA tail; the stored offset then leaks back ~(1 + A)/2 times slower. The OTA drives
 `out` directly (no in-pixel buffer: the column class-AB buffer follows; the Miller cap makes the
 OTA output the dominant pole in both phases).
 
@@ -43,15 +43,15 @@ Eq. 5 (gate cap added to Cp): Vn,o = 5.02 uVrms; eq. 6: Vn,i = 3.62 uVrms (limit
 ISFET size is set by matching, not noise). Pair mismatch sigma = 2.40 mV (AVt 12 mV um) ->
 reset-level 3 sigma 7.2 mV (limit 20 mV).
 
-**Bias.** nfet mirror units W/L 2/11, 20 nA each: reference 5 units,
-ISFET load 5, OTA tail 1 (20 nA), guard buffer tail 4 (80 nA), Cs multiplier tail 1 (20 nA).
-Quiescent from vdd ~ 220 nA (limit 400 nA; ibias is supplied by the reference, excluded).
+**Bias.** nfet mirror units W/L 2/11, 25 nA each: reference 4 units,
+ISFET load 4, OTA tail 1 (25 nA), guard buffer tail 6 (150 nA), Cs multiplier tail 1 (25 nA).
+Quiescent from vdd ~ 300 nA (limit 400 nA; ibias is supplied by the reference, excluded).
 `vref` is set by the benches at vdd - 1.0 V (about the ISFET's own Vsg at 100 nA).
 
-**Stability (eq. 3/4).** OTA gm1 = 0.2 uS, G_L1 = 0.419 nS; ISFET gm2 = 1.8 uS,
-A2 = 178. Cc = 3 x 9.85 um MIM = 600.0 fF. Unity-gain 5.31e+04 Hz; reset:
-p2 = 5.78e+05 Hz, RHP zero 4.78e+05 Hz -> PM ~ 78 deg; sense ((Cf+Cp)/Cf = 2.49):
-p2 = 5.01e+05 Hz, zero 1.92e+05 Hz -> PM ~ 68 deg (Rc = 0; estimates with guessed
+**Stability (eq. 3/4).** OTA gm1 = 0.251 uS, G_L1 = 0.517 nS; ISFET gm2 = 1.8 uS,
+A2 = 178. Cc = 3 x 9.85 um MIM = 600.0 fF. Unity-gain 6.67e+04 Hz; reset:
+p2 = 5.78e+05 Hz, RHP zero 4.78e+05 Hz -> PM ~ 75 deg; sense ((Cf+Cp)/Cf = 2.49):
+p2 = 5.01e+05 Hz, zero 1.92e+05 Hz -> PM ~ 63 deg (Rc = 0; estimates with guessed
 node parasitics 20-30 fF -- the stability bench is the authority).
 
 **Leakage (eq. 7-9).** Budget 1 mV/s x Cf = 285 aA. Switch MS1 W/L 0.42/1.0, AD = 0.1197 um^2,
@@ -141,9 +141,9 @@ Smallest 0.676 MOhm: 1.4x the requirement.
 | isfet_pixel | gain_error | 0.1182 | % | -3..3 | gain Cp/Cf within 3 % of design | +2.88 | eq. 2; 3-sigma Cf unit mismatch (Cp ideal in bench) |
 | isfet_pixel | output_noise | 0.005023 | mVrms | ..1 | 1 mVrms, 2 mHz - 3.5 Hz | +0.995 | eq. 5 with ISFET flicker (ngspice .noise) |
 | isfet_pixel | pixel_bias_current | 100 | nA | 90..110 | 100 nA | +10 | 1:1 mirror of ibias |
-| isfet_pixel | pixel_quiescent_current | 220 | nA | ..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | +180 | ISFET + OTA tail + guard buffer tail |
-| isfet_pixel | reset_phase_margin | 78.41 | deg | 45.. | (added: loop stability in reset (paper eq. 3-4)) | +33.4 | eq. 4, Cf -> inf (switch closed) |
-| isfet_pixel | sense_phase_margin | 68.49 | deg | 45.. | (added: loop stability in sense (paper eq. 3-4)) | +23.5 | eq. 4 |
+| isfet_pixel | pixel_quiescent_current | 300 | nA | ..400 | (added: budget split of brief row 2: pixel share of the 2 uA) | +100 | ISFET + OTA tail + guard buffer tail |
+| isfet_pixel | reset_phase_margin | 75.48 | deg | 45.. | (added: loop stability in reset (paper eq. 3-4)) | +30.5 | eq. 4, Cf -> inf (switch closed) |
+| isfet_pixel | sense_phase_margin | 63.28 | deg | 45.. | (added: loop stability in sense (paper eq. 3-4)) | +18.3 | eq. 4 |
 | isfet_pixel | reset_level_difference_3sigma | 7.2 | mV | ..20 | (added: two-pixel reset level with device mismatch) | +12.8 | Pelgrom, ISFET pair |
 | classab_buffer | offset_3sigma | 1.475 | mV | ..2 | buffer 3-sigma offset 2 mV | +0.525 | Pelgrom, pair + mirrors referred by gm ratio, worst CM edge |
 | classab_buffer | buffer_quiescent_current | 1.25 | uA | ..1.5 | (added: budget split of brief row 2: buffer share) | +0.25 | sum of ibias units + OUT_RATIO x I_u |
