@@ -7,7 +7,7 @@ pixel:
   isfet_pd: 10.56
   isfet_ps: 21.14
   guard_w: 20.0
-  guard_w6: 19.84
+  guard_w6: 19.76
   guard_l: 10.0
   guard_units: 2
   guard_load_w: 1.0
@@ -97,8 +97,8 @@ pixel:
   guard_lines: 'XMG5 o2 fg gt vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.7 as=5.7
     pd=41.14 ps=41.14
 
-    XMG6 vx vxg gt vss sky130_fd_pr__nfet_g5v0d10v5 w=19.84 l=10 ad=5.6544 as=5.6544
-    pd=40.82 ps=40.82
+    XMG6 vx vxg gt vss sky130_fd_pr__nfet_g5v0d10v5 w=19.76 l=10 ad=5.6316 as=5.6316
+    pd=40.66 ps=40.66
 
     XMGLa1 la1 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.285 as=0.285
     pd=2.57 ps=2.57

@@ -15,9 +15,9 @@ seed of spec/corners.yaml) at tt_mm 85 C 3.3 V:
     reset, 30 s hold);
   - the Table IV staircase over the same Monte Carlo (pixel._staircase_chunk), which the
     multiplier is there for (issue 36);
-  - `ring_mV`: one nominal pixel (tt 85 C) from the DC point of a reset, released at 0.1 ms, the
-    peak-to-peak of the guard's output vx over 0.5..1 ms of the hold: a loop that rings in hold
-    shows here (a settled loop gives ~0).
+  - `ring_mV`: one nominal pixel (tt 85 C) from power-up (pixel_powerup's ramp and 100 us reset),
+    the peak-to-peak of the guard's output vx over 0.5..1 ms of the hold: a loop that rings in hold
+    shows here (a settled loop gives ~0); one that rings is not held further.
 
   landed            the netlist as landed (the reference row)
   no_multiplier     every Cs unit on mid, MA1..MA5 and their tail removed, the tail unit back to
@@ -137,13 +137,18 @@ def _stair(args):
 
 
 def _ring(args):
-    """Peak-to-peak of vx over 0.5..1 ms of a hold that starts from a reset's DC point (0.1 ms)."""
+    """Peak-to-peak of vx over 0.5..1 ms of a hold that follows power-up (pixel_powerup's ramp:
+    supplies, ibias and re 0 -> value in 10 us, phi1 high until 110 us): a loop that rings there
+    would make the Monte Carlo decks crawl at the ringing's time step."""
     name, net = args
     c = by_name(CORNER)
-    run = f"pixel_reset_ring_{name}{px._tag(net)}"
-    deck = (px.header(c, net) + px.LEAK_OPTS_ROBUST + px.clocks(c, [(0, 0.1e-3)]) + "vre re 0 dc 1.65\n" +
-            px.pixel(1) + f".control\nset wr_singlescale\ntran 0.1u {RING_DECK_S:g} 0 1u\n"
-            "wrdata ring.txt v(x1.xw.vx)\n.endc\n.end\n")
+    run = f"pixel_reset_ring_pu_{name}{px._tag(net)}"
+    t_open = pu.RAMP_S + pu.RESET_S
+    clk = (f"vp1 vphi1 0 pwl(0 0 {pu.RAMP_S:g} {c.vdd:g} {t_open:g} {c.vdd:g} {t_open + pu.EDGE_S:g} 0)\n"
+           f"vp1b vphi1b 0 pwl(0 0 {t_open:g} 0 {t_open + pu.EDGE_S:g} {c.vdd:g})\n")
+    deck = (px.header(c, net, ramp_s=pu.RAMP_S) + px.LEAK_OPTS_ROBUST + clk +
+            f"vre re 0 pwl(0 0 {pu.RAMP_S:g} {pu.RE_V:g})\n" + px.pixel(1, ramp_s=pu.RAMP_S) +
+            f".control\nset wr_singlescale\ntran 0.1u {RING_DECK_S:g} 0 1u\nwrdata ring.txt v(x1.xw.vx)\n.endc\n.end\n")
     ngspice.run(deck, run)
     d = px._wr(px.SIM_DIR / run / "ring.txt")
     if d[-1, 0] < RING_DECK_S * 0.999:
@@ -192,6 +197,9 @@ def main(argv=None) -> int:
         print(f"pixel_reset_attempts: {e}", file=sys.stderr)
         return 2
     for n, r in res.items():
+        if n == "errors":
+            print("errors:", *r, sep="\n  ")
+            continue
         print(n, {k: (round(v, 3) if isinstance(v, float) else v) for k, v in r.items()})
     return 0
 

@@ -66,7 +66,10 @@ GUARD_UNITS = 2
 # Cs/g_j like the random part: the mean of the hold drift (+0.17 of 1.04 mV/s at 60 s, tt_mm 85 C).
 # In weak inversion a W ratio r moves the offset by n Ut ln r (PTAT, as the systematic part is):
 # 0.87 % nulled it at 30/10 and 100 nA; at 20/10 and 80 nA 0.8 % does (issue 36; docs/pixel.md)
-GUARD_W6 = 19.84               # its half unit 9.92 um keeps the drawn AD/AS exact at 4 decimals
+# Issue 43: at the 150 nA tail the Monte Carlo mean of E moved to -0.21 mV (tt_mm 85 C, 100 samples);
+# it moves +2.9 mV per um of MG6 narrower, so 19.76 um nulls the MEAN (not the nominal) of E, the
+# term |mean| + 3 sigma carries (the hold's end point); its half unit 9.88 um keeps AD/AS exact
+GUARD_W6 = 19.76
 GUARD_LOAD_W, GUARD_LOAD_L = 1.0, 16.0
 GUARD_LOAD_SERIES = 3              # pfets in series a side: L_eff 48 um (strong inversion: the
                                    # loads' share of the offset falls as 1/L_eff at any W)
