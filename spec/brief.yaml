@@ -63,6 +63,21 @@ faults:
      implemented_by: [{fault: layout_missing_guard_ring}, {fault: isfet_pixel_guard_ring_removed},
                       {fault: isfet_frontend_guard_ring_removed}]}
 
+row_faults:
+  # issue 43: a planted fault for each of its new rows, caught by that row's measured FAIL. A row the
+  # real pixel fails at every window of its hold cannot show a fault (pixel_faults._plant): its
+  # fault is not built while the row fails, and stands here and in spec/unmet.yaml
+  - {id: fault_hold_loop_margin, text: "hold_loop_phase_margin: a planted fault it catches",
+     implemented_by: [{fault: pixel_guard_tail_starved}]}
+  - {id: fault_hold_endpoint, text: "hold_endpoint_drift_mc: a planted fault it catches",
+     implemented_by: [{fault: pixel_guard_pair_missized}]}
+  - {id: fault_powerup_datasheet_reset, text: "powerup_drift_mc_datasheet_reset: a planted fault it catches",
+     implemented_by: [{fault: pixel_multiplier_tail_missized}]}
+  - {id: fault_powerup_100us, text: "powerup_drift_mc (the 100 us reset): a planted fault it catches",
+     implemented_by: []}
+  - {id: fault_reset_after_hold_100us, text: "reset_after_hold_drift_mc (the 100 us reset): a planted fault it catches",
+     implemented_by: []}
+
 ci_faults:
   # CI's planted faults, in every laid-out block: a key device mis-sized, a net shorted, a net
   # opened in the layout, a spacing cut

@@ -362,6 +362,91 @@ Cp at 0.8, 1 and 1.2x design.
   One 90 s deck of 30 pixels on one core: 60-65 s (schematic), 123-134 s (extracted); 5190-5290
   time points, far inside spec/sim_bounds.yaml's 300 000.
 
+* **Issue 43 (part 2): the hold loop's margin, the hold's end point, the staircase at every
+  process corner, and what the reset needs.**
+
+  *What landed* (sizing and layout; signed off as the rest, 56.4 x 68.5 um as before):
+  - **Mirror unit 25 nA** (was 20): the reference diode MNB and the ISFET load MN0 take four
+    units each (100 nA), the OTA tail one (25 nA), the Cs multiplier's tail one (25 nA), and the
+    two freed slots go to the guard's tail, six units, **150 nA** (was 80). The 16 slots stay full.
+  - **MG6 19.76 um** (was 19.84): at 150 nA the Monte Carlo mean of the guard's offset E moved to
+    -0.21 mV; 19.76 um brings it to +0.03 mV (tt_mm 85 C, 100 samples), the mean that
+    |mean| + 3 sigma carries, not the nominal.
+
+  *Why: the hold loop.* In hold the guard drives mid through MS3, and Cs (with the multiplier
+  beside it) closes its loop onto vxg. Its margin was 41.9 deg at ff -40 C 3.6 V, Cp 0.8 x
+  (schematic; 42.6 at Cp 1 x, the issue's 42.7). It does not come from the load mirror's pole
+  (the loads at W 0.5 moved it by 0.04 deg) but from the pair's gate area: MG5's gate is fg, and
+  the tail node gt, which follows vxg, couples into fg through it, a path of the opposite sign
+  that rises as Cp falls (the least margin is always at 0.8 x). A smaller pair (20/7: 47.4 deg,
+  20/5: 52.7 deg) or an ideal 0.3 pF on gt (46.3 deg, concept only) raise it, and so does more
+  gm, which outruns the coupling: 60 / 80 / 100 / 120 / 160 nA gave 39.6 / 41.9 / 43.9 / 45.5 /
+  48.1 deg. A smaller pair costs offset (20/7: sigma(E) 1.30 mV against 1.16); more current lowers
+  it (the loads, in strong inversion, carry a share that falls as 1/sqrt(I) against the
+  weak-inversion pair): 150 nA is the most the slots give.
+
+  | attempt (issue 36's design, schematic) | hold loop margin, ff -40 C 3.6 V, least over Cp | E mean / sigma, tt_mm 85 C, 100 samples (mV) | end point k (abs(mean) + 3 sigma) (mV/s) |
+  |---|---|---|---|
+  | issue 36's design | 41.94 | -0.065 / 1.158 | 1.168 |
+  | guard tail 60 nA | 39.64 | -0.018 / 1.230 | 1.223 |
+  | guard tail 100 nA | 43.89 | -0.107 / 1.111 | 1.135 |
+  | guard tail 120 nA | 45.53 | -0.147 / 1.077 | 1.115 |
+  | guard tail 160 nA (schematic only: no slot) | 48.15 | -0.226 / 1.033 | 1.098 |
+  | pair 20/7 | 47.39 | -0.115 / 1.300 | 1.325 |
+  | pair 20/5 | 52.71 | -0.187 / 1.465 | 1.512 |
+  | pair 40/5 (the gate area of 20/10) | 42.90 | -0.190 / 1.166 | 1.217 |
+  | loads W 0.5 | 41.91 | -0.316 / 1.170 | 1.263 |
+  | ideal 0.3 pF on gt (concept) | 46.30 | -0.065 / 1.158 | 1.168 |
+  | unit 25 nA, guard 150 nA (d1) | 46.83 | -0.206 / 1.042 | 1.100 |
+  | **d1 with MG6 19.76 um: landed** | **46.89** | **+0.025 / 1.043** | **1.041** |
+
+  `python -m axtrode.benchlib.pixel_guard_attempts` (base 5279205, issue 36's design), run
+  2026-12-20 on cores 6-7 beside other decks; k = 0.33 /s.
+
+  *What it cost* (schematic, 2026-12-20, `python -m axtrode.bench --block isfet_pixel` on this
+  design's netlists): the pixel's current 222 -> 302 nA (limit 400; the front-end's 2 uA row
+  keeps ~0.7 uA); the sense-phase margin 55.4 -> 46.9 deg at ff -40 C 3.6 V, Cp 1.2 x (the OTA
+  tail's 25 nA: the guard's current does not move it, 55.4 deg at 120 or 160 nA); the bias
+  current's Monte Carlo edge 108.2 -> 108.8 nA (limit 110: four units against four, not five
+  against five). The staircase with mismatch gained (tt_mm 85 C, schematic: -2.10 % / 1.86 mV ->
+  -1.73 % / 1.52 mV; ss_mm 85 C 3.0 V: -2.28 % / 1.99 mV -> -1.86 % / 1.61 mV).
+
+  *The hold's end point (hold_endpoint_drift_mc) misses.* Once Cs has relaxed, mid - fg is the
+  guard's own offset E, and the drift k E: 1 mV/s needs |mean| + 3 sigma of E <= 3.0 mV at
+  k = 0.33 /s, sigma(E) <= ~0.95 mV with the mean nulled (and the extracted view reads ~7 % more).
+  The pair alone, 20/10 a side, is 0.84 mV (11.9 mV um / sqrt(200 um^2)); the loads at 150 nA add
+  ~0.6 mV. The pair's area is the pixel's (its row is full, and a larger pair also lowers the hold
+  loop's margin: 40/5, the same area as 20/10, gave 42.9 deg). Best: 1.04 mV/s (schematic,
+  100 samples). On the unmet list with the table above.
+
+  *The reset (powerup_drift_mc, reset_after_hold_drift_mc at 100 us) misses.* The Cs multiplier's
+  node y must sit, when phi1 opens, where the multiplier puts it in hold, y0 - A E: a charge left
+  wrong on Cs_y comes back on mid as (y_end - y_eq)/(1 + A). After the supply ramp y sits above
+  that and comes down by the small current MA2 draws beyond MA4 and MA5 (~1 mV/us), then settles
+  with tau ~ A Cs_y / gm (A x 12 us on issue 36's design). Any reset path that sets y otherwise
+  (y tied to mid, to MA3's diode, or the multiplier's input tied to fg) leaves either the guard's
+  offset or the multiplier's own uncancelled. A faster multiplier is the only way, and the hold
+  asks the opposite: tau_hold = (Cs_mid + A Cs_y)/g_j while tau_reset = A Cs_y/gm, so at a 20 us
+  reset tau_hold <= Cs_mid/g_j + gm x 20 us/g_j, ~60 s at the multiplier's 25 nA (the staircase
+  wants ~85 s and more); and a faster multiplier lowers the hold loop's margin (tail 2x: 35.9 deg).
+  The attempts (tt_mm 85 C 3.3 V, schematic, 30 samples, on issue 36's design; mV/s, %, mV):
+
+  | attempt | powerup_drift_mc | reset_after_hold_drift_mc | staircase sensitivity / linearity |
+  |---|---|---|---|
+  | issue 36's design | 4.55 | 1.64 | -2.10 / 1.86 |
+  | no multiplier (every Cs unit on mid) | **0.64** | **0.64** | -4.68 / 3.92 (fails) |
+  | multiplier tail 2x (one unit from the guard) | 5.01 | 1.77 | -1.99 / 1.74 |
+  | multiplier tail 5x (+80 nA, no slot) | 4.26 | 1.42 | -1.48 / 1.27 |
+  | beta 0.70 (MA4 0.7/8) | 4.48 | 1.02 | -2.76 / 2.33 (fails) |
+  | beta 0.50, MA5 two 1/8 | 3.21 | 0.70 | -4.21 / 3.51 (fails) |
+  | y driven through an nfet source follower (2/4, 20 nA) | the guard rings after power-up (290 mV p-p on vx): not held | | |
+
+  `python -m axtrode.benchlib.pixel_reset_attempts` (the six first rows on 5279205's netlist,
+  2026-12-20; the follower on this design's). What the user can do, and the datasheet says: reset
+  longer. With the reset lengthened (issue 36's design, CI form, both corners): 0.3 ms 1.14-2.78,
+  1 ms 0.39-0.96, 3 ms 0.19-0.32, 10 ms 0.19-0.31 mV/s (the last two the hold's own drift). The
+  datasheet's reset length and its rows (`*_datasheet_reset`) are held below.
+
 * **Issue 36: the 60 s hold at 85 °C, the 10-minute hold at 65 °C, the Table IV staircase with
   mismatch, and the loop margins over the passivation's Cp ±20 %. All met on both views.**
 
