@@ -924,6 +924,56 @@ def column_rows_table(recs) -> list[str]:
     return out if got else []
 
 
+# ---------------------------------------------------------------- the pixel's reset length (issue 43)
+def _worst(summ, block, param):
+    """(largest value, its view, its corner, all measured and passing, figures measured, figures) of a
+    row over every view and corner in the summary; value None when none was measured."""
+    xs = [x for x in summ if (x["block"], x["parameter"]) == (block, param)]
+    vals = [x for x in xs if x["value"] is not None]
+    if not vals:
+        return None, None, None, False, 0, len(xs)
+    w = max(vals, key=lambda x: x["value"])
+    return w["value"], w["view"], w["corner"], all(x["pass"] for x in xs), len(vals), len(xs)
+
+
+def _drift(summ, param, unit="mV/s"):
+    v, view, corner, ok, n, m = _worst(summ, "isfet_pixel", param)
+    if v is None:
+        return ("not measured" if m else "not run"), False
+    short = f", {m - n} of {m} figures not measured" if n < m else ""
+    return f"{_f(v, 3)} {unit} ({view}, {corner}{short})", ok
+
+
+def pixel_reset_lines(summ) -> list[str]:
+    """The reset lengths a user must give the pixel (spec/spec.yaml pixel_reset, the one place they
+    are written) and what the results say of them: the output's settling (reset_settling_time), the
+    hold drift with the datasheet's lengths (the *_datasheet_reset rows) and with the 100 us window
+    (powerup_drift_mc, reset_after_hold_drift_mc). Every figure is the worst over the views and
+    corners in the summary; a garbled pixel_reset stops the page (spec.SpecError names the field)."""
+    from .benchlib import pixel_powerup as pu
+    rl = spec.pixel_reset()
+    sv, sview, scorner, _, _, sm = _worst(summ, "isfet_pixel", "reset_settling_time")
+    settle = (f"The output settles within {_f(sv, 3)} us ({sview}, {scorner}; reset_settling_time), but" if sv is not None
+              else f"The output's settling (reset_settling_time) is {'not measured' if sm else 'not run'};")
+    pu_rl, ok1 = _drift(summ, "powerup_drift_mc_datasheet_reset")
+    bt_rl, ok2 = _drift(summ, "reset_after_hold_drift_mc_datasheet_reset")
+    pu_w, ok3 = _drift(summ, "powerup_drift_mc")
+    bt_w, ok4 = _drift(summ, "reset_after_hold_drift_mc")
+    lim = next((r.limit_max for r in spec.load() if r.key == ("isfet_pixel", "powerup_drift_mc_datasheet_reset")), None)
+    w_us = f"{pu.RESET_S * 1e6:g} us" if pu.RESET_S == pu.RESET2_S else f"{pu.RESET_S * 1e6:g} / {pu.RESET2_S * 1e6:g} us"
+    verdict = lambda ok: "PASS" if ok else "**FAIL**"
+    temps = sorted({by_name(c).temp for c in monte_carlo()["drift_corners"]})
+    at = " / ".join(f"{t:g}" for t in temps) + " °C"
+    return [f"**Reset length.** After power-up (from the supplies reaching their values) hold phi1 high for at least "
+            f"**{rl['powerup_ms']:g} ms**; between measurements (the reset after a hold) for at least "
+            f"**{rl['between_ms']:g} ms** (`spec/spec.yaml` pixel_reset). {settle} the "
+            f"Cs multiplier's node `y` needs the longer reset. With these lengths the next hold at {at} drifts at most "
+            f"{pu_rl} after power-up and {bt_rl} after a {pu.HOLD1_S:g} s hold (powerup_drift_mc_datasheet_reset / "
+            f"reset_after_hold_drift_mc_datasheet_reset, abs(mean) + 3σ over the Monte Carlo, limit {_f(lim)} mV/s: "
+            f"{verdict(ok1 and ok2)}); with a {w_us} reset it drifts {pu_w} after power-up and {bt_w} after a hold "
+            f"(powerup_drift_mc / reset_after_hold_drift_mc: {'met' if ok3 and ok4 else '**FAIL**, unmet'}).", ""]
+
+
 # ---------------------------------------------------------------- page
 def page(rows, summ, notrun, recs, ci_recs, full_recs, info_recs, sources) -> str:
     typ = _typ()
@@ -963,7 +1013,10 @@ def page(rows, summ, notrun, recs, ci_recs, full_recs, info_recs, sources) -> st
             "(where it has run). Yield: the fraction of parts whose own value is inside the limit (|x| for a "
             "3σ / |mean| + 3σ row), Gaussian from mean and σ, and counted over the samples.", ""]
     for block in dict.fromkeys(r.block for r in rows):
-        out += [f"## {block} — {BLOCK_TITLE.get(block, block)}", "", "### Specification rows", ""]
+        out += [f"## {block} — {BLOCK_TITLE.get(block, block)}", ""]
+        if block == "isfet_pixel":
+            out += pixel_reset_lines(summ)
+        out += ["### Specification rows", ""]
         out += spec_table(block, rows, summ, notrun) + [""]
         mct, imgs = mc_table(block, rows, ci_recs, full_recs)
         if mct:

@@ -7,9 +7,10 @@
   record (spec/characterization.yaml) holds a row's full form on the current design only while
   its digest is this one.
 - `row(raw)`: one spec row's full form: the row's own fields without its CI form (`ci`,
-  `ci_views`, `modes`: how CI shortens the row, not what the full run holds). A row whose limit,
-  conditions, corners or views change is not held by an older record, and a change of one row
-  leaves the others' records standing.
+  `ci_views`, `modes`: how CI shortens the row, not what the full run holds), and the spec
+  sections the row names in `reads` (issue 43: `pixel_reset`, which only the *_datasheet_reset rows
+  read). A row whose limit, conditions, corners, views or read sections change is not held by an
+  older record, and a change of one row leaves the others' records standing.
 - `ci()`: every tracked file that can change what CI runs or how long it takes: the whole tree
   less the records written after a run (RECORDS) and prose (*.md, docs/), as committed at HEAD
   (git's blob ids: what a fresh clone holds). A recorded CI time is the figure of the CI-time
@@ -85,9 +86,13 @@ def design(root: Path = ROOT) -> str:
               [("spec/spec.yaml#shared", shared), ("spec/corners.yaml#full", full)])
 
 
-def row(raw: dict) -> str:
-    """The digest of one spec row's full form (its raw mapping from spec/spec.yaml)."""
+def row(raw: dict, sections: dict | None = None) -> str:
+    """The digest of one spec row's full form (its raw mapping from spec/spec.yaml) and of the
+    spec sections it `reads` (its bench reads them besides the row: the datasheet's reset lengths,
+    `pixel_reset`, for the *_datasheet_reset rows), taken from `sections` (the file's mapping)."""
     full = {k: v for k, v in raw.items() if k not in CI_FORM_KEYS}
+    if raw.get("reads"):
+        full["#reads"] = {k: (sections or {}).get(k) for k in raw["reads"]}
     return _h([("row", json.dumps(full, sort_keys=True, default=str).encode())])
 
 
@@ -98,7 +103,7 @@ def rows(spec_file: Path | None = None) -> dict:
         data = yaml.safe_load(spec_file.read_text())
     except (OSError, yaml.YAMLError) as e:
         raise DigestError(f"{spec_file}: cannot read the specification: {e}") from e
-    return {(r["block"], r["parameter"]): row(r) for r in data["parameters"]}
+    return {(r["block"], r["parameter"]): row(r, data) for r in data["parameters"]}
 
 
 def committed(root: Path = ROOT, rev: str = "HEAD") -> list[tuple[str, str]]:

@@ -5,6 +5,7 @@ downstream (check, datasheet) runs on a table that failed to load.
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -219,6 +220,11 @@ def load(path: Path | str = SPEC_FILE) -> list[Row]:
             n = ci.get("samples")
             if n is not None and (isinstance(n, bool) or not isinstance(n, int) or n < 30):
                 raise SpecError(f"{path}: {where}: field 'ci.samples': a whole number >= 30 (the brief's CI Monte Carlo), got {n!r}")
+        reads = r.get("reads")
+        if reads is not None and (not isinstance(reads, list) or not reads or
+                                  not all(isinstance(k, str) and k != "parameters" and k in data for k in reads)):
+            raise SpecError(f"{path}: {where}: field 'reads': a non-empty list of this file's top-level sections "
+                            f"the row's bench reads besides the row (part of the row's full form), got {reads!r}")
         if known_corners is None:
             try:
                 known_corners = ({c.name for c in ci_corners() + full_corners()} |
@@ -294,6 +300,36 @@ def buffer_input_levels(vdd: float, path: Path | str = SPEC_FILE) -> list[tuple[
 
 def electrolyte(path: Path | str = SPEC_FILE) -> dict:
     return yaml.safe_load(Path(path).read_text())["electrolyte"]
+
+
+PIXEL_RESET_FIELDS = ("powerup_ms", "between_ms")
+
+
+def pixel_reset(path: Path | str = SPEC_FILE) -> dict:
+    """The datasheet's reset lengths of the pixel (issue 43), `pixel_reset` of spec/spec.yaml, the
+    one place they are written: {powerup_ms, between_ms, why}: how long phi1 must stay high after
+    power-up and between measurements. The datasheet states them and the rows
+    *_datasheet_reset hold them (benchlib/pixel_powerup). A missing or garbled value is an error
+    naming the file and the field."""
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise SpecError(f"{path}: field 'pixel_reset': cannot read: {e}") from e
+    r = data.get("pixel_reset") if isinstance(data, dict) else None
+    if not isinstance(r, dict):
+        raise SpecError(f"{path}: field 'pixel_reset': missing, or not a mapping of "
+                        f"{', '.join(PIXEL_RESET_FIELDS)} (ms) and why, got {r!r}")
+    out = {}
+    for k in PIXEL_RESET_FIELDS:
+        v = r.get(k)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+            raise SpecError(f"{path}: field 'pixel_reset.{k}': a reset length in ms (a number > 0), got {v!r}")
+        out[k] = float(v)
+    if not str(r.get("why") or "").strip():
+        raise SpecError(f"{path}: field 'pixel_reset.why': say where the lengths come from")
+    out["why"] = str(r["why"])
+    return out
 
 
 def fmt(v) -> str:

@@ -27,7 +27,9 @@ table:
      implemented_by: [{row: isfet_pixel/output_noise}]}
   - {id: table_row_5, text: "drift from leakage 1 mV/s",
      implemented_by: [{row: isfet_pixel/leakage_drift}, {row: isfet_pixel/leakage_drift_mc}, {row: isfet_pixel/leakage_drift_mc_60s},
-                     {row: isfet_pixel/leakage_drift_mc_10min}]}
+                     {row: isfet_pixel/leakage_drift_mc_10min}, {row: isfet_pixel/hold_endpoint_drift_mc},
+                     {row: isfet_pixel/powerup_drift_mc}, {row: isfet_pixel/reset_after_hold_drift_mc},
+                     {row: isfet_pixel/powerup_drift_mc_datasheet_reset}, {row: isfet_pixel/reset_after_hold_drift_mc_datasheet_reset}]}
   - {id: table_row_6, text: "buffer 3-sigma offset 2 mV",
      implemented_by: [{row: classab_buffer/offset_3sigma}]}
   - {id: table_row_7, text: "output swing 0.2 V to 3.1 V",

@@ -103,3 +103,51 @@ def test_plots_come_from_bench_waveforms_and_skip_failed_runs(tmp_path, monkeypa
     assert p == tmp_path / "img" / "ds_pixel_hold.png" and p.is_file() and (tmp_path / "ds" / p.name).is_file()
 
 
+
+
+# ---------------------------------------------------------------- the pixel's reset length (issue 43)
+def _s(param, view, corner, value, ok):
+    return {"block": "isfet_pixel", "parameter": param, "view": view, "corner": corner, "value": value, "pass": ok}
+
+
+def test_the_pixel_section_states_the_reset_length_from_the_spec_and_the_results():
+    rl = spec.pixel_reset()
+    summ = [_s("reset_settling_time", "schematic", "tt_27C_3v3", 6.36, True),
+            _s("reset_settling_time", "extracted", "ss_85C_3v0", 6.216, True),
+            _s("powerup_drift_mc_datasheet_reset", "schematic", "mc_tt_85C_3v3", 0.3236, True),
+            _s("powerup_drift_mc_datasheet_reset", "extracted", "mc_ff_85C_3v6", 0.229, True),
+            _s("reset_after_hold_drift_mc_datasheet_reset", "schematic", "mc_tt_85C_3v3", 0.3127, True),
+            _s("powerup_drift_mc", "extracted", "mc_ff_85C_3v6", 6.67, False),
+            _s("powerup_drift_mc", "schematic", "mc_tt_85C_3v3", 4.55, False),
+            _s("reset_after_hold_drift_mc", "extracted", "mc_ff_85C_3v6", 3.55, False)]
+    text = "\n".join(datasheet.pixel_reset_lines(summ))
+    assert f"**{rl['powerup_ms']:g} ms**" in text and f"**{rl['between_ms']:g} ms**" in text and "pixel_reset" in text
+    assert "The output settles within 6.36 us (schematic, tt_27C_3v3; reset_settling_time), but the Cs multiplier" in text
+    assert "0.324 mV/s (schematic, mc_tt_85C_3v3)" in text and "0.313 mV/s (schematic, mc_tt_85C_3v3)" in text
+    assert "limit 1 mV/s: PASS" in text
+    assert ("with a 100 us reset it drifts 6.67 mV/s (extracted, mc_ff_85C_3v6) after power-up and "
+            "3.55 mV/s (extracted, mc_ff_85C_3v6) after a hold") in text
+    assert "**FAIL**, unmet" in text
+    # nothing measured: said so, never filled in
+    text = "\n".join(datasheet.pixel_reset_lines([]))
+    assert "reset_settling_time) is not run" in text and "PASS" not in text and "mV/s (" not in text
+
+
+def test_a_failing_or_unmeasured_datasheet_reset_row_is_a_fail_on_the_page():
+    summ = [_s("powerup_drift_mc_datasheet_reset", "schematic", "mc_tt_85C_3v3", 0.3, True),
+            _s("powerup_drift_mc_datasheet_reset", "extracted", "mc_ff_85C_3v6", None, False),
+            _s("reset_after_hold_drift_mc_datasheet_reset", "schematic", "mc_tt_85C_3v3", 1.2, False)]
+    text = "\n".join(datasheet.pixel_reset_lines(summ))
+    assert "1 of 2 figures not measured" in text and "limit 1 mV/s: **FAIL**" in text
+
+
+def test_a_garbled_pixel_reset_stops_the_page_naming_the_field(monkeypatch, tmp_path):
+    import yaml
+    data = yaml.safe_load(spec.SPEC_FILE.read_text())
+    data["pixel_reset"].pop("powerup_ms")
+    bad = tmp_path / "bad_spec.yaml"
+    bad.write_text(yaml.safe_dump(data, sort_keys=False))
+    real = spec.pixel_reset
+    monkeypatch.setattr(spec, "pixel_reset", lambda path=bad: real(path))
+    with pytest.raises(spec.SpecError, match=r"bad_spec\.yaml: field 'pixel_reset\.powerup_ms'"):
+        datasheet.pixel_reset_lines([])

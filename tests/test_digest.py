@@ -101,3 +101,15 @@ def test_a_missing_design_input_or_bad_revision_is_an_error_naming_it(tree):
         digest.design(tree)
     with pytest.raises(digest.DigestError, match="nosuchrev"):
         digest.committed(rev="nosuchrev")
+
+
+def test_the_datasheet_reset_moves_the_rows_that_read_it_only(tree):
+    """spec pixel_reset (issue 43) is part of the full form of the rows that name it in `reads`: a new
+    reset length leaves their records behind and every other row's, and the design digest, standing."""
+    spec_file = tree / "spec" / "spec.yaml"
+    design, rows = digest.design(tree), digest.rows(spec_file)
+    _edit_yaml(spec_file, lambda d: d["pixel_reset"].update(powerup_ms=d["pixel_reset"]["powerup_ms"] * 2))
+    moved = {k for k, v in digest.rows(spec_file).items() if v != rows[k]}
+    assert moved == {("isfet_pixel", "powerup_drift_mc_datasheet_reset"),
+                     ("isfet_pixel", "reset_after_hold_drift_mc_datasheet_reset")}
+    assert digest.design(tree) == design

@@ -1,9 +1,11 @@
-"""Issue 43 (part 1): the pixel's hold drift after power-up and after a reset that follows a hold
-(benchlib/pixel_powerup, spec rows powerup_drift_mc and reset_after_hold_drift_mc). No long
+"""Issue 43: the pixel's hold drift after power-up and after a reset that follows a hold
+(benchlib/pixel_powerup, spec rows powerup_drift_mc and reset_after_hold_drift_mc with the 100 us
+window, and the *_datasheet_reset rows with the datasheet's reset lengths, spec pixel_reset). No long
 simulation: the deck text is read, the waveforms are made up (ngspice.run and the waveform reader
 replaced), and one tiny deck (2 pixels, 2 s holds) checks that the deck runs from an unpowered t = 0."""
 import re
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -76,11 +78,12 @@ def test_the_deck_stays_far_inside_the_counted_bound():
 N = 4
 
 
-def _wave(a1=-2.1, a1_late=-0.4, a2=0.8, resp=100.0, n=N, spread=0.0):
+def _wave(a1=-2.1, a1_late=-0.4, a2=0.8, resp=100.0, n=N, spread=0.0, resets=(None, None)):
     """A made-up deck: the first hold's output falls a1 mV/s for 30 s after phi1 opens, then a1_late;
     the reset puts it back; the second hold rises a2 mV/s; then the step (resp mV). Before each hold
-    (the ramp, the resets) the output moves 50 mV/s, so a window offset by even 0.1 s is seen."""
-    tm = pu.timing()
+    (the ramp, the resets) the output moves 50 mV/s, so a window offset by even 0.1 s is seen.
+    resets: the deck's two reset windows (s; None: the 100 us of RESET_S / RESET2_S)."""
+    tm = pu.timing(*resets)
     t = np.unique(np.r_[np.arange(0.0, tm["t_end"], 1e-3), [tm["t_end"]],
                         tm["t_open1"] + np.array([0, 1e-6]), tm["t_open2"] + np.array([0, 1e-6])])
     vdd = C.vdd * np.minimum(t / pu.RAMP_S, 1.0)
@@ -122,22 +125,35 @@ def test_windows_are_not_read_from_time_zero():
 @pytest.fixture
 def fake(monkeypatch, tmp_path):
     """The bench with ngspice.run replaced and the waveform made up; the law k made up too."""
-    state = {"wave": _wave(spread=0.02)}
+    state = {"wave": _wave(spread=0.02), "rl_wave": _wave(a1=-0.3, a2=0.2, spread=0.02, resets=pu.datasheet_resets())}
     monkeypatch.setattr(px, "SIM_DIR", tmp_path)
     monkeypatch.setattr(pu.ngspice, "run", lambda deck, name, *a, **k: ({}, ""))
-    monkeypatch.setattr(px, "_wr", lambda path: state["wave"] if state["wave"] is not None else np.loadtxt(path))
+    # the datasheet-reset deck's folder carries its reset tag (pu.reset_tag): its own waveform
+    pick = lambda path: state["rl_wave"] if "_reset" in Path(path).parent.name else state["wave"]
+    monkeypatch.setattr(px, "_wr", lambda path: pick(path) if state["wave"] is not None else np.loadtxt(path))
     monkeypatch.setattr(px.leaklaw, "conductance", lambda c, model, vfg, name: 0.329 * px.sizes()["cf_fF"] * 1e-15)
     monkeypatch.setattr(px, "_samples", lambda mode: N)
     monkeypatch.setattr(px, "drift_mc_corners", lambda: ["tt_85C_3v3"])
     return state
 
 
-def test_the_bench_records_both_rows_with_their_detail(fake):
+def test_the_bench_records_all_four_rows_with_their_detail(fake):
     recs = pu.bench_powerup("ci", "schematic")
     assert [(r["parameter"], r["corner"]) for r in recs] == [
-        ("powerup_drift_mc", "mc_tt_85C_3v3"), ("reset_after_hold_drift_mc", "mc_tt_85C_3v3")]
-    first, second = recs
+        ("powerup_drift_mc", "mc_tt_85C_3v3"), ("reset_after_hold_drift_mc", "mc_tt_85C_3v3"),
+        ("powerup_drift_mc_datasheet_reset", "mc_tt_85C_3v3"), ("reset_after_hold_drift_mc_datasheet_reset", "mc_tt_85C_3v3")]
+    first, second, rl1, rl2 = recs
+    rl = spec.pixel_reset()
+    for r, slope in ((rl1, -0.3), (rl2, 0.2)):        # the datasheet-reset deck: its own holds, its own timing
+        x = slope * (1 + 0.02 * (np.arange(N) - N / 2))
+        assert r["value"] == pytest.approx(abs(np.mean(x)) + 3 * np.std(x, ddof=1), rel=1e-4)
+        rt = r["detail"]["reset_timing"]
+        assert rt["reset_us"] == pytest.approx(rl["powerup_ms"] * 1e3) and rt["second_reset_us"] == pytest.approx(rl["between_ms"] * 1e3)
+        assert r["detail"]["datasheet_reset"] == dict(powerup_ms=rl["powerup_ms"], between_ms=rl["between_ms"],
+                                                      source="spec/spec.yaml pixel_reset")
+        assert "_reset" in r["detail"]["decks"][0]["deck"]
     for r, slope in ((first, -2.1), (second, 0.8)):
+        assert "datasheet_reset" not in r["detail"] and "_reset" not in r["detail"]["decks"][0]["deck"]
         d = r["detail"]
         x = slope * (1 + 0.02 * (np.arange(N) - N / 2))
         want = abs(np.mean(x)) + 3 * np.std(x, ddof=1)
@@ -158,7 +174,7 @@ def test_a_sample_that_does_not_follow_the_step_leaves_both_rows_unmeasured(fake
     tm = pu.timing()
     w[:, 3 + N - 1] -= np.where(w[:, 0] > tm["t_step"] + pu.STEP_EDGE, 0.021, 0.0)   # 79 mV of 100
     fake["wave"] = w
-    recs = pu.bench_powerup("ci", "schematic")
+    recs = pu.bench_powerup("ci", "schematic")[:2]           # the 100 us deck's rows
     assert [r["value"] for r in recs] == [None, None]
     assert all("1 sample(s) not tracking" in r["error"] for r in recs)
 
@@ -175,7 +191,7 @@ def test_a_deck_that_cannot_be_read_is_no_figure(fake, broken):
         fake["wave"] = w
     else:
         fake["wave"] = w[:, :-1]
-    recs = pu.bench_powerup("ci", "schematic")
+    recs = pu.bench_powerup("ci", "schematic")[:2]           # the 100 us deck's rows
     assert [r["value"] for r in recs] == [None, None] and all(r["error"] for r in recs)
     want = {"missing": "pu.txt", "short": "stopped at", "powered": "did not start unpowered", "columns": "columns"}[broken]
     assert all(want in r["error"] for r in recs)
@@ -186,11 +202,12 @@ def test_no_extracted_netlist_is_no_figure(monkeypatch, tmp_path):
     recs = pu.bench_powerup("ci", "extracted")
     assert recs and all(r["value"] is None and "no extracted netlist" in r["error"] for r in recs)
     assert {r["corner"] for r in recs} == {"mc_" + c for c in corners.monte_carlo()["drift_corners"]}
+    assert {r["parameter"] for r in recs} == {p for p, _ in pu.ALL_PARAMS}
 
 
 # ---------------------------------------------------------------- the worst window and the limit
 @pytest.mark.parametrize("order", [1, -1])
-@pytest.mark.parametrize("param", [p for p, _ in pu.PARAMS])
+@pytest.mark.parametrize("param", [p for p, _ in pu.ALL_PARAMS])
 def test_the_worst_window_is_the_largest_in_either_order_and_the_limit_holds(param, order):
     """Per-window |mean| + 3 sigma rising (or falling) through the hold: the row takes the largest and
     names its window; a negative mean counts by its size; at the limit it passes, 1e-4 past it fails."""
@@ -202,7 +219,8 @@ def test_the_worst_window_is_the_largest_in_either_order_and_the_limit_holds(par
         law = lambda hold, dmid, vfg: {"figure_mV_per_s": worst}
         got = {"first": (sl, sl, 2.3), "second": (sl, sl, 2.3), "first60": np.repeat(sl, 2, axis=0),
                "resp": np.full(N, 100.0), "decks": []}
-        r = next(r for r in pu.records("schematic", "mc_x", 1, got, law) if r["parameter"] == param)
+        params = pu.PARAMS if param in dict(pu.PARAMS) else pu.RL_PARAMS
+        r = next(r for r in pu.records("schematic", "mc_x", 1, got, law, params) if r["parameter"] == param)
         at = nw - 1 if order == 1 else 0
         assert r["value"] == pytest.approx(worst) and ROWS[param].holds(r["value"]) is ok and r.get("error") is None
         assert r["detail"]["worst_window_s"] == [round(x, 4) for x in px.hold_windows(pu.ROW_END)[at]]
@@ -212,9 +230,13 @@ def test_the_worst_window_is_the_largest_in_either_order_and_the_limit_holds(par
 
 
 def test_the_rows_name_this_bench_and_its_timing():
-    for p, _ in pu.PARAMS:
+    for p, _ in pu.ALL_PARAMS:
         r = ROWS[p]
         assert r.bench == "pixel_powerup" and r.corners == ["mc_drift"] and set(r.views) == {"schematic", "extracted"}
+        assert r.limit_max == 1.0 and r.brief == {"row": 5, "text": "1 mV/s", "max": 1.0}
+    for p, _ in pu.RL_PARAMS:
+        assert ROWS[p].extra.get("reads") == ["pixel_reset"] and "pixel_reset." in ROWS[p].conditions
+        assert "pixel_reset" not in ROWS[p[:-len("_datasheet_reset")]].extra.get("reads", [])
     c = ROWS["powerup_drift_mc"].conditions
     assert "10 us" in c and "100 us after the ramp" in c and "60 s hold" in c and "10 ms..30 s" in c
     assert "100 us reset" in ROWS["reset_after_hold_drift_mc"].conditions and "30 s hold" in ROWS["reset_after_hold_drift_mc"].conditions
@@ -222,6 +244,84 @@ def test_the_rows_name_this_bench_and_its_timing():
     assert pu.ROW_END == pytest.approx(pu.OPEN_AT + 30.0)
     from axtrode.bench import discover
     assert [b.name for b in discover()].count("pixel_powerup") == 1
+
+
+# ---------------------------------------------------------------- the datasheet's reset lengths
+def test_the_datasheet_reset_is_spec_pixel_reset():
+    rl = spec.pixel_reset()
+    assert pu.datasheet_resets() == (pytest.approx(rl["powerup_ms"] * 1e-3), pytest.approx(rl["between_ms"] * 1e-3))
+    assert "pixel_reset" in open(pu.__file__).read() and "powerup_ms" in open(pu.__file__).read()
+
+
+def test_the_100_us_decks_are_those_of_the_rows_before_the_reset_length():
+    """The deck of powerup_drift_mc / reset_after_hold_drift_mc (no reset given) is byte for byte the
+    deck with RESET_S / RESET2_S given, and its name, clocks, step and end are ab9a33f's (the commit
+    that landed the bench), so its simulation cache and figures stand."""
+    net = px.netlist_for("schematic")
+    text, name, vecs = pu.deck(C, net, 3, 7)
+    assert (text, name, vecs) == pu.deck(C, net, 3, 7, 100e-6, 100e-6) == pu.deck(C, net, 3, 7, pu.RESET_S, pu.RESET2_S)
+    assert name == "pixel_powerup_mc_tt_85C_3v3_7_3" and pu.reset_tag() == "" and pu.reset_tag(1e-4, 1e-4) == ""
+    lines = text.splitlines()
+    for want in ["vp1 vphi1 0 pwl(0 0 1e-05 3.3 0.00011 3.3 0.000111 0 60.00011 0 60.000111 3.3 60.00021 3.3 60.000211 0)",
+                 "vp1b vphi1b 0 pwl(0 0 1e-05 0 0.00011 0 0.000111 3.3 60.00011 3.3 60.000111 0 60.00021 0 60.000211 3.3)",
+                 "tran 100u 90.30021 0 0.02"]:
+        assert want in lines
+    assert next(l for l in lines if l.startswith("vchem1 ")).startswith("vchem1 re a1 pwl(0 0 90.01021 0 90.01121 ")
+    assert pu.reset_timing() == pu.reset_timing(100e-6, 100e-6) and pu.reset_timing()["reset_us"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("resets", [None, (1e-3, 10e-3), (10e-3, 0.3e-3)])
+def test_the_deck_timing_with_the_datasheet_reset(resets):
+    """phi1 high for the first reset after the 10 us ramp, for the second after the 60 s hold; the
+    step after the 30 s second hold; the deck's name carries both lengths; every other line is the
+    100 us deck's (the same pixels, sources, options and saved vectors)."""
+    a, b = resets or pu.datasheet_resets()
+    net = px.netlist_for("schematic")
+    text, name, vecs = pu.deck(C, net, 3, 7, a, b)
+    base, base_name, base_vecs = pu.deck(C, net, 3, 7)
+    assert name == f"{base_name}_reset{a * 1e6:g}us_{b * 1e6:g}us" and vecs == base_vecs
+    t, v = _pwl(text, "vp1")
+    want = [(0, 0), (10e-6, C.vdd), (10e-6 + a, C.vdd), (11e-6 + a, 0), (10e-6 + a + 60, 0), (11e-6 + a + 60, C.vdd),
+            (10e-6 + a + 60 + b, C.vdd), (11e-6 + a + 60 + b, 0)]
+    assert np.allclose(t, [x for x, _ in want], rtol=0, atol=1e-12) and np.allclose(v, [y for _, y in want])
+    tb, vb = _pwl(text, "vp1b")
+    assert np.allclose(v + vb, C.vdd * np.minimum(tb / pu.RAMP_S, 1.0))
+    tm = pu.timing(a, b)
+    assert tm["t_open1"] == pytest.approx(10e-6 + a) and tm["t_open2"] == pytest.approx(10e-6 + a + 60 + b)
+    assert tm["shift2"] == pytest.approx(tm["t_open2"] - pu.OPEN_AT) and tm["hold1_end"] == pytest.approx(tm["t_on2"])
+    tc, _ = _pwl(text, "vchem2")
+    assert tc[1] == pytest.approx(tm["t_open2"] + 30 + 0.01)
+    tran = next(l for l in text.splitlines() if l.startswith("tran "))
+    assert float(tran.split()[2]) == pytest.approx(tm["t_end"]) and tm["t_end"] == pytest.approx(tm["t_open2"] + 30.3)
+    moved = ("vp1 ", "vp1b ", "vchem", "tran ")
+    keep = lambda x: [l for l in x.splitlines() if not l.startswith(moved)]
+    assert keep(text) == keep(base)
+    rt = pu.reset_timing(a, b)
+    assert rt["reset_us"] == pytest.approx(a * 1e6) and rt["second_reset_us"] == pytest.approx(b * 1e6)
+
+
+def test_parse_reads_each_hold_from_its_own_opening_with_the_datasheet_reset():
+    rs = (10e-3, 3e-3)
+    got = pu.parse(_wave(resets=rs), N, C.vdd, "rl", *rs)
+    assert np.allclose(got["first"][0], -2.1, atol=1e-6) and np.allclose(got["second"][0], 0.8, atol=1e-6)
+    with pytest.raises(ngspice.SimError, match="stopped at"):     # short of its own (longer) end
+        w = _wave(resets=rs)
+        pu.parse(w[w[:, 0] < pu.timing()["t_end"] - 0.5], N, C.vdd, "rl", *rs)
+
+
+def test_a_garbled_pixel_reset_leaves_the_datasheet_rows_unmeasured_naming_the_field(fake, monkeypatch, tmp_path):
+    import yaml
+    data = yaml.safe_load(spec.SPEC_FILE.read_text())
+    data["pixel_reset"]["between_ms"] = "ten"
+    bad = tmp_path / "bad_spec.yaml"
+    bad.write_text(yaml.safe_dump(data, sort_keys=False))
+    real = spec.pixel_reset
+    monkeypatch.setattr(pu.spec, "pixel_reset", lambda path=bad: real(path))
+    recs = pu.bench_powerup("ci", "schematic")
+    by = {r["parameter"]: r for r in recs}
+    assert by["powerup_drift_mc"]["value"] is not None and by["reset_after_hold_drift_mc"]["value"] is not None
+    for p, _ in pu.RL_PARAMS:
+        assert by[p]["value"] is None and "bad_spec.yaml" in by[p]["error"] and "pixel_reset.between_ms" in by[p]["error"]
 
 
 # ---------------------------------------------------------------- one tiny deck

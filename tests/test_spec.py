@@ -173,3 +173,40 @@ def test_buffer_input_levels_bad_input_names_file_and_field(tmp_path, levels, ex
     with pytest.raises(spec.SpecError) as e:
         spec.buffer_input_levels(3.0, bad)
     assert expect in str(e.value) and "bad_spec.yaml" in str(e.value) and "buffer_inputs.levels" in str(e.value)
+
+
+# ---------------------------------------------------------------- the pixel's reset lengths (issue 43)
+def _spec_with_reset(tmp_path, fn):
+    data = yaml.safe_load(spec.SPEC_FILE.read_text())
+    fn(data)
+    bad = tmp_path / "bad_spec.yaml"
+    bad.write_text(yaml.safe_dump(data, sort_keys=False))
+    return bad
+
+
+def test_pixel_reset_is_read_from_the_one_place():
+    raw = yaml.safe_load(spec.SPEC_FILE.read_text())["pixel_reset"]
+    got = spec.pixel_reset()
+    assert got["powerup_ms"] == raw["powerup_ms"] > 0 and got["between_ms"] == raw["between_ms"] > 0
+    assert got["why"].strip()
+    # the rows that hold it name it (their digest follows it: tests/test_digest.py)
+    readers = [r.parameter for r in spec.load() if "pixel_reset" in r.extra.get("reads", [])]
+    assert readers == ["powerup_drift_mc_datasheet_reset", "reset_after_hold_drift_mc_datasheet_reset"]
+
+
+@pytest.mark.parametrize("edit, field", [
+    (lambda d: d.pop("pixel_reset"), "pixel_reset"),
+    (lambda d: d.update(pixel_reset="10 ms"), "pixel_reset"),
+    (lambda d: d["pixel_reset"].pop("powerup_ms"), "pixel_reset.powerup_ms"),
+    (lambda d: d["pixel_reset"].update(powerup_ms="10 ms"), "pixel_reset.powerup_ms"),
+    (lambda d: d["pixel_reset"].update(between_ms=0), "pixel_reset.between_ms"),
+    (lambda d: d["pixel_reset"].update(between_ms=-1.0), "pixel_reset.between_ms"),
+    (lambda d: d["pixel_reset"].update(between_ms=True), "pixel_reset.between_ms"),
+    (lambda d: d["pixel_reset"].update(between_ms=float("nan")), "pixel_reset.between_ms"),
+    (lambda d: d["pixel_reset"].pop("why"), "pixel_reset.why"),
+])
+def test_a_garbled_or_missing_pixel_reset_names_the_file_and_field(tmp_path, edit, field):
+    bad = _spec_with_reset(tmp_path, edit)
+    with pytest.raises(spec.SpecError) as e:
+        spec.pixel_reset(bad)
+    assert "bad_spec.yaml" in str(e.value) and f"field '{field}'" in str(e.value)

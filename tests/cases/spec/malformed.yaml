@@ -40,3 +40,7 @@
   row: unselected_drift_mc
   set: {ci_views: []}
   expect: "field 'ci_views': must be a non-empty subset"
+- case: a row reading a spec section that does not exist
+  row: powerup_drift_mc_datasheet_reset
+  set: {reads: [pixel_resets]}
+  expect: "isfet_pixel/powerup_drift_mc_datasheet_reset): field 'reads'"

@@ -134,7 +134,7 @@ and keeps the plain R (thermal noise). `tests/test_floating_net_r.py` holds the 
 | pixel_stability | Tian/Middlebrook two-injection probe at the ISFET drain (loop-break copy made by connectivity), reset (phi1 high) and sense (inductor DC); issue 36: one deck holds a reset and a sense pixel at each bench Cp of `electrolyte.cp_scales` (0.8, 1, 1.2 x design), the row's figure is the least of the three, each in the record |
 | pixel_reset_track | two pixels with Vtc 0 and +20 mV: 100 mV disturbance, 200 us reset window (settling to 1 mV), then the paper's 2.6 pH in 8 s reaction (sigmoid); MC of the reset-level difference (op in reset per sample) |
 | pixel_ph_step | reset at pH 7, then the staircase 7 -> 5 -> 6 -> 7 -> 8 -> 9 of Table IV with **5 s a level** (hold settings, gmin 1e-22); each level read at its END so the drift is inside the figures; fitted mV/pH vs 42.1 x Cp/Cf, linearity (largest residual), retention (largest change over a level that followed a 1 pH step, 10 ms after the step to the level's end); **also over the fixed-seed Monte Carlo at tt_mm 85 C 3.3 V** (issue 16; up to 50 pixels a deck, deck j seeded seed + j): sensitivity mean +/- 3 sigma (edge farther from 0), linearity and retention mean + 3 sigma |
-| pixel_powerup | (`axtrode/benchlib/pixel_powerup.py`, issue 43) the hold-drift Monte Carlo's decks (options, `*_mm`, samples, decks of 50 seeded seed + j) started from power-up: vdd, vref, every ibias and `re` ramp 0 -> value in 10 us with phi1 high from t = 0 (following vdd), phi1 falls at 110 us; 60 s hold; phi1 high 100 us; 30 s hold; the 100 mV-worth pH step every sample must follow. The initial point is the .op at t = 0 with every source at 0 (all nodes 0; the waveform's t = 0 row is checked). `powerup_drift_mc`: the first hold's windows 10 ms..30 s after its phi1 opening; `reset_after_hold_drift_mc`: the second hold's, each hold read in time shifted so its opening sits at 1 ms (the windows of `leakage_drift_mc`); both with the law cross-check. One 90.3 s deck of 30 pixels a drift corner in CI, ~5200 time points |
+| pixel_powerup | (`axtrode/benchlib/pixel_powerup.py`, issue 43) the hold-drift Monte Carlo's decks (options, `*_mm`, samples, decks of 50 seeded seed + j) started from power-up: vdd, vref, every ibias and `re` ramp 0 -> value in 10 us with phi1 high from t = 0 (following vdd), phi1 falls at 110 us; 60 s hold; phi1 high 100 us; 30 s hold; the 100 mV-worth pH step every sample must follow. The initial point is the .op at t = 0 with every source at 0 (all nodes 0; the waveform's t = 0 row is checked). `powerup_drift_mc`: the first hold's windows 10 ms..30 s after its phi1 opening; `reset_after_hold_drift_mc`: the second hold's, each hold read in time shifted so its opening sits at 1 ms (the windows of `leakage_drift_mc`); both with the law cross-check. One 90.3 s deck of 30 pixels a drift corner in CI, ~5200 time points. **Issue 43, the datasheet's reset length:** a second deck per Monte Carlo chunk, the same but both phi1 windows lasting spec `pixel_reset` (powerup_ms after the ramp, between_ms after the 60 s hold; 3 ms each, read there, never retyped), gives `powerup_drift_mc_datasheet_reset` and `reset_after_hold_drift_mc_datasheet_reset`; the 100 us deck is byte for byte the one before (its name has no reset tag). `python -m axtrode.benchlib.pixel_powerup --view V --reset-ms 0.3 1 3 10` runs the sweep that chose the length |
 
 **The hold-drift law (issue 30).** Every hold-drift figure (`leakage_drift`, `leakage_drift_mc`,
 the info rows hold_drift_27/65/85C, leakage_drift_mc_60s and _10min) is measured twice: from the output's
@@ -334,6 +334,59 @@ Cp at 0.8, 1 and 1.2x design.
 | reset-level 3 sigma | 7.2 mV (Pelgrom, ISFET pair) | 7.2 mV (MC, 30 samples) |
 
 ## What misses, what is marginal, and why
+
+* **Issue 43: the datasheet's reset length. A reset of 3 ms after power-up and 3 ms between
+  measurements holds both drifts on both views** (spec `pixel_reset`, rows
+  `powerup_drift_mc_datasheet_reset` / `reset_after_hold_drift_mc_datasheet_reset`; the 100 us rows
+  below stay failing). The datasheet states the lengths from the spec and these rows' figures
+  (`axtrode/datasheet.py` pixel_reset_lines).
+
+  *The sweep* (`python -m axtrode.benchlib.pixel_powerup --view schematic|extracted --reset-ms 0.3 1
+  3 10`, CI form: 30 samples, seed 20261216, both resets lengthened alike, the rows' statistic,
+  mV/s, limit 1; the 0.1 ms lines are `pixel_powerup`'s 100 us rows; 2026-12-20, 2 shared cores,
+  two decks at a time; margin = 1 - the larger figure):
+
+  | view | corner | reset (ms) | powerup | reset after hold | law (powerup / after hold) | margin | deck wall (s) |
+  |---|---|---|---|---|---|---|---|
+  | schematic | mc_ff_85C_3v6 | 0.1 | **5.403** | **2.857** | 6.004 / 2.959 | -4.40 | 68 |
+  | schematic | mc_ff_85C_3v6 | 0.3 | **2.127** | 0.817 | 2.164 / 0.805 | -1.13 | 53 |
+  | schematic | mc_ff_85C_3v6 | 1 | 0.624 | 0.411 | 0.612 / 0.407 | +0.38 | 51 |
+  | schematic | mc_ff_85C_3v6 | 3 | 0.319 | 0.293 | 0.319 / 0.293 | +0.68 | 55 |
+  | schematic | mc_ff_85C_3v6 | 10 | 0.292 | 0.292 | 0.292 / 0.292 | +0.71 | 54 |
+  | schematic | mc_tt_85C_3v3 | 0.1 | **4.549** | **1.644** | 4.991 / 1.675 | -3.55 | 70 |
+  | schematic | mc_tt_85C_3v3 | 0.3 | **1.143** | 0.466 | 1.152 / 0.464 | -0.14 | 57 |
+  | schematic | mc_tt_85C_3v3 | 1 | 0.387 | 0.339 | 0.386 / 0.338 | +0.61 | 59 |
+  | schematic | mc_tt_85C_3v3 | 3 | 0.324 | 0.313 | 0.323 / 0.313 | +0.68 | 46 |
+  | schematic | mc_tt_85C_3v3 | 10 | 0.312 | 0.312 | 0.312 / 0.312 | +0.69 | 39 |
+  | extracted | mc_ff_85C_3v6 | 0.1 | **6.666** | **3.553** | 7.644 / 3.701 | -5.67 | 155 |
+  | extracted | mc_ff_85C_3v6 | 0.3 | **2.784** | **1.269** | 2.846 / 1.230 | -1.78 | 113 |
+  | extracted | mc_ff_85C_3v6 | 1 | 0.962 | 0.334 | 0.941 / 0.334 | +0.04 | 116 |
+  | extracted | mc_ff_85C_3v6 | 3 | 0.229 | 0.190 | 0.229 / 0.187 | +0.77 | 140 |
+  | extracted | mc_ff_85C_3v6 | 10 | 0.188 | 0.189 | 0.186 / 0.186 | +0.81 | 131 |
+  | extracted | mc_tt_85C_3v3 | 0.1 | **5.594** | **2.213** | 6.334 / 2.276 | -4.59 | 148 |
+  | extracted | mc_tt_85C_3v3 | 0.3 | **1.677** | 0.839 | 1.700 / 0.824 | -0.68 | 154 |
+  | extracted | mc_tt_85C_3v3 | 1 | 0.706 | 0.406 | 0.697 / 0.405 | +0.29 | 154 |
+  | extracted | mc_tt_85C_3v3 | 3 | 0.231 | 0.192 | 0.229 / 0.189 | +0.77 | 120 |
+  | extracted | mc_tt_85C_3v3 | 10 | 0.189 | 0.189 | 0.187 / 0.187 | +0.81 | 119 |
+
+  The length chosen is the shortest swept at which every figure passes on both views with at
+  least 0.2 mV/s of margin: 1 ms leaves the extracted power-up hold at 0.962 (margin 0.04), 3 ms
+  gives at most 0.324 (margin 0.68), so 3 ms, a length a user writes as it is. Every sample
+  followed the step and the law agrees at every length. At 10 ms both holds give the
+  `leakage_drift_mc` figures to the last digit (0.292 / 0.312 schematic, 0.189 extracted), whose
+  holds start from the reset's DC operating point: the reset has then forgotten how it began;
+  3 ms is within 0.04 mV/s of that. The reset after a hold needs less than the one after power-up
+  (1 ms would do there: 0.41 at most), but one length was swept for both, and the spec states the
+  two apart (`powerup_ms`, `between_ms`) so either can move alone.
+
+  *CI's cost.* The bench now runs two decks a drift corner (four a view in CI, two at a time on 2
+  cores). Uncached (`AXTRODE_SIMCACHE=0 python -m axtrode.bench --view V --bench pixel_powerup`,
+  `taskset -c 0,1`, shared host, 2026-12-20), each deck of 30 pixels: schematic 78.2 s (ff, 100 us),
+  81.4 s (ff, 3 ms), 72.3 s (tt, 100 us), 72.3 s (tt, 3 ms); extracted 148.0 / 140.9 / 143.9 /
+  140.8 s; the bench 163 s (schematic) and 297 s (extracted), about twice its one-deck-a-corner
+  time. The reset length itself costs nothing: the sweep's decks took the same 46-81 / 113-155 s at
+  every length. The datasheet deck's figures from the cached and the uncached runs agree to the
+  last digit, and the 100 us rows reproduce part 1's figures below exactly.
 
 * **Issue 43 (part 1): the hold after power-up and after a reset that follows a hold. Both rows
   fail on both views** (`pixel_powerup`, CI form: 30 samples, seed 20261216, 2026-12-20; per-window
