@@ -72,11 +72,11 @@ row_faults:
      implemented_by: [{fault: pixel_guard_tail_starved}]}
   - {id: fault_hold_endpoint, text: "hold_endpoint_drift_mc: a planted fault it catches",
      implemented_by: [{fault: pixel_guard_pair_missized}]}
-  - {id: fault_powerup_datasheet_reset, text: "powerup_drift_mc_datasheet_reset: a planted fault it catches",
+  - {id: fault_reset_after_hold_100us, text: "reset_after_hold_drift_mc (the 100 us reset): a planted fault it catches",
      implemented_by: [{fault: pixel_multiplier_tail_missized}]}
   - {id: fault_powerup_100us, text: "powerup_drift_mc (the 100 us reset): a planted fault it catches",
      implemented_by: []}
-  - {id: fault_reset_after_hold_100us, text: "reset_after_hold_drift_mc (the 100 us reset): a planted fault it catches",
+  - {id: fault_datasheet_reset, text: "powerup_drift_mc_datasheet_reset, reset_after_hold_drift_mc_datasheet_reset: a planted fault they catch",
      implemented_by: []}
 
 ci_faults:

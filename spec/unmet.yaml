@@ -35,6 +35,23 @@ unmet:
      best: {value: null, unit: mV/s, view: extracted, corner: fs_-40C_3v0},
      why: "make characterize (spec/characterization.yaml): at fs -40 C (every supply, both views) and on the extracted view at ss -40 C 3.3 V the hold deck's operating point fails ('The operating point could not be simulated successfully', then 'Timestep too small'); at ff -40 C 3.3 V and sf -40 C 3.3 V (extracted) the transient stops at an address edge ('Timestep too small ... vchem8#branch', 4.5 s and 0.5 s), the failure docs/column.md describes for abstol 1e-16; the other 38 (extracted) and 42 (schematic) corners measure 0.003-0.016 mV/s against 1 mV/s. The extracted deck at ss_27C_3v3 had run 37 min (normally ~3) when the record was written and is not in it. No issue takes it yet: one is needed"}
 
+  # ---- issue 43: holds that start where a user starts. The reset window of 100 us does not settle the Cs
+  # multiplier's node y; the datasheet's reset (3 ms, spec pixel_reset) does and its rows pass
+  - {block: isfet_pixel, parameter: powerup_drift_mc, status: open, fails_at: [mc_ff_85C_3v6, mc_tt_85C_3v3],
+     best: {value: 5.678, unit: mV/s, view: extracted, corner: mc_ff_85C_3v6},
+     why: "after the supply ramp the Cs multiplier's node y sits above where it settles in hold (y0 - A E) and comes down by MA2's small excess current (~1 mV/us), then settles with tau ~ A Cs_y / gm; 100 us leave mid 4-5 mV off fg (the drift k (mid - fg), k = 0.33 /s at 85 C). A reset path that sets y otherwise leaves the guard's or the multiplier's own offset uncancelled; a faster multiplier trades the hold (tau_hold <= Cs_mid/g_j + gm x t_reset/g_j) and the hold loop's margin (tail 2x: 35.9 deg). Attempts (docs/pixel.md issue 43, python -m axtrode.benchlib.pixel_reset_attempts): no multiplier 0.64 (the staircase then fails, -4.68 % / 3.92 mV), multiplier tail 2x 5.01, 5x 4.26, beta 0.70 4.48, beta 0.50 3.21, a source follower on y rings; this design's 25 nA multiplier and 150 nA guard as measured. The datasheet asks 3 ms (powerup_drift_mc_datasheet_reset passes). No issue takes it yet: one is needed"}
+  - {block: isfet_pixel, parameter: reset_after_hold_drift_mc, status: open, fails_at: [mc_ff_85C_3v6, mc_tt_85C_3v3],
+     best: {value: 2.42, unit: mV/s, view: extracted, corner: mc_ff_85C_3v6},
+     why: "the first hold moves y (it absorbs the charge Cs loses); 100 us do not bring it back (tau ~ A Cs_y / gm, A 2..190 over the Monte Carlo), so the second hold starts with part of the first one's mid - fg. Attempts as powerup_drift_mc's (beta 0.50 gave 0.70 but fails the staircase, -4.21 % / 3.51 mV). The datasheet asks 3 ms between measurements (reset_after_hold_drift_mc_datasheet_reset passes). No issue takes it yet: one is needed"}
+  - {block: isfet_pixel, parameter: hold_endpoint_drift_mc, status: open,
+     fails_at: [mc_tt_85C_3v3, mc_ss_85C_3v0, mc_ff_85C_3v6, mc_fs_85C_3v6, mc_sf_85C_3v0],
+     best: {value: 1.135, unit: mV/s, view: extracted, corner: mc_fs_85C_3v6},
+     why: "once Cs has relaxed mid - fg is the guard's own offset E and the drift k E: 1 mV/s needs |mean| + 3 sigma of E <= 3.0 mV (k = 0.33 /s at 85 C), sigma(E) <= ~0.95 mV with the mean nulled, and the extracted view reads ~7 % more. The pair alone (20/10 a side) gives 0.84 mV (11.9 mV um / sqrt(200 um^2)), the loads ~0.6 at 150 nA; the pair's row is full and a larger pair lowers the hold loop's margin (40/5, the gate area of 20/10: 42.9 deg). Attempts (docs/pixel.md issue 43, python -m axtrode.benchlib.pixel_guard_attempts, schematic, 100 samples): issue 36's design 1.168, guard tail 100 / 120 / 160 nA 1.135 / 1.115 / 1.098, pair 20/7 1.325, loads W 0.5 1.263, 150 nA 1.100, 150 nA with MG6 nulling the Monte Carlo mean (landed) 1.041. No issue takes it yet: one is needed"}
+  - {demand: fault_powerup_100us, status: open,
+     why: "the row fails at every window of its hold at both drift corners on the landed pixel (the first window is the worst), so a planted fault shows nothing by its FAIL (pixel_faults._plant). Built when the row passes"}
+  - {demand: fault_datasheet_reset, status: open,
+     why: "the rows at the datasheet's 3 ms reset pass with the real pixel (0.19-0.28 mV/s); no single fault of the Cs multiplier tried fails them: its tail at W/L 0.42/20 (~9x slower) 0.68 / 0.99 mV/s at tt / ff (schematic, powerup_drift_mc_datasheet_reset), MA4 at beta 0.95 or 1.0 0.22, MA5 removed 0.31 (the multiplier pins and the hold runs as without it, ~0.6 mV/s over 30 s), all six Cs units on y (the decks crawl: not held). 3 ms covers a multiplier 9x slower than drawn. No issue takes it yet: one is needed"}
+
   # ---- an added row whose limit hid its miss (0 dB), restored to 40 dB
   - {block: isfet_diff, parameter: psrr_10khz_mc, status: open, issue: 22, fails_at: [mc_tt_27C_3v3],
      best: {value: 14.43, unit: dB, view: schematic, corner: mc_tt_27C_3v3},

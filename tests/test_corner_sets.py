@@ -50,7 +50,9 @@ def test_supply_outside_the_corner_set_is_an_error(tmp_path):
 
 
 def test_staircase_monte_carlo_corner_from_its_rows():
-    assert spec.literal_mc_corners("pixel_ph_step") == ["tt_85C_3v3"]
+    # issue 43: every process section at 85 C with its supply, tt first (the rows' order)
+    want = ["tt_85C_3v3", "ss_85C_3v0", "ff_85C_3v6", "fs_85C_3v6", "sf_85C_3v0"]
+    assert spec.literal_mc_corners("pixel_ph_step") == want
     for p in ("ph_sensitivity_error", "ph_linearity_error", "ph_retention"):
         row = next(r for r in spec.load() if r.key == ("isfet_pixel", p))
-        assert "mc_tt_85C_3v3" in row.required_corners("ci")
+        assert all("mc_" + c in row.required_corners("ci") for c in want)

@@ -11,9 +11,14 @@ faulted figure must fail where the real one passes, or at >= 2x the real miss).
     systematic offset of ~n Ut ln(1/0.9) ~ 4 mV that Cs stores in reset and gives back as Cs
     relaxes -> hold_endpoint_drift_mc (pixel_hold_endpoint, ff_mm 85 C 3.6 V) at >= 2x the real
     figure (the row is recorded open).
-(c) pixel_multiplier_tail_missized: the Cs multiplier's tail XMNA drawn at a tenth of its width:
-    every current of the multiplier falls ~10x and its output y settles ~10x slower, past the
-    datasheet's reset length -> powerup_drift_mc_datasheet_reset (pixel_powerup, mc_ff_85C_3v6).
+(c) pixel_multiplier_tail_missized: the Cs multiplier's tail XMNA drawn at W/L 0.42/20 (the
+    least width, the longest length the kit's bins take) instead of its unit's 2/11: its current
+    falls ~9x and its output y settles ~9x slower, so a 60 s hold's charge is not cleared by the
+    next 100 us reset -> reset_after_hold_drift_mc (pixel_powerup, tt_mm 85 C 3.3 V, where the
+    real pixel meets it on the schematic: 0.95 mV/s, 30 samples, 2026-12-20; faulted 2.80).
+    The rows at the datasheet's 3 ms reset do not catch it (0.68 / 0.99 mV/s at tt / ff): 3 ms
+    covers a multiplier 9x slower; no single fault of the multiplier tried here fails them
+    (spec/unmet.yaml, demand fault_datasheet_reset).
 """
 from __future__ import annotations
 
@@ -26,7 +31,7 @@ from .pixel_faults import _plant
 
 TAIL_KEPT = 2
 PAIR_RATIO = 0.9
-AMP_TAIL_W_DIV = 10
+AMP_TAIL_WL = (0.42, 20.0)
 
 
 def tail_starved(text: str) -> str:
@@ -49,11 +54,11 @@ def pair_missized(text: str) -> str:
 
 
 def amp_tail_missized(text: str) -> str:
-    m = re.search(r"(?im)^(XMNA\s+ta\s+ibias\s+vss\s+vss\s+\S+\s+)w=(\S+)", text)
-    if not m:
-        raise ValueError("pixel netlist: the multiplier's tail 'XMNA ta ibias vss vss ... w=<w>' not found")
-    w = float(m.group(2)) / AMP_TAIL_W_DIV
-    return text.replace(m.group(0), f"{m.group(1)}w={max(w, 0.42):g}", 1)
+    out, k = re.subn(r"(?im)^(XMNA\s+ta\s+ibias\s+vss\s+vss\s+\S+\s+)w=\S+\s+l=\S+",
+                     rf"\g<1>w={AMP_TAIL_WL[0]:g} l={AMP_TAIL_WL[1]:g}", text)
+    if k != 1:
+        raise ValueError("pixel netlist: the multiplier's tail 'XMNA ta ibias vss vss ... w=<w> l=<l>' not found")
+    return out
 
 
 FAULTS = [
@@ -63,7 +68,7 @@ FAULTS = [
     Fault("pixel_guard_pair_missized", "pixel_hold_endpoint hold_endpoint_drift_mc (Monte Carlo, ff_mm 85 C)",
           lambda: _plant(pair_missized, HL.bench_hold_endpoint, "hold_endpoint_drift_mc", "ff_85C_3v6"),
           f"XMG6 w=<w6> -> w={PAIR_RATIO:g} x MG5's w (the guard pair mis-sized)"),
-    Fault("pixel_multiplier_tail_missized", "pixel_powerup powerup_drift_mc_datasheet_reset (Monte Carlo, ff_mm 85 C)",
-          lambda: _plant(amp_tail_missized, PU.bench_powerup, "powerup_drift_mc_datasheet_reset", "ff_85C_3v6"),
-          f"XMNA ta ibias ... w=<w> -> w=<w>/{AMP_TAIL_W_DIV} (the multiplier's tail mis-sized)"),
+    Fault("pixel_multiplier_tail_missized", "pixel_powerup reset_after_hold_drift_mc (Monte Carlo, tt_mm 85 C)",
+          lambda: _plant(amp_tail_missized, PU.bench_powerup, "reset_after_hold_drift_mc", "tt_85C_3v3"),
+          f"XMNA ta ibias ... w=2 l=11 -> w={AMP_TAIL_WL[0]:g} l={AMP_TAIL_WL[1]:g} (the multiplier's tail mis-sized)"),
 ]
