@@ -221,9 +221,14 @@ def build(text: str, name: str, where: str = "isfet_pixel netlist") -> str:
     return text
 
 
-def base_text() -> tuple[str, str]:
-    p = netlist.render(px.CELL)
-    return p.read_text(), str(p)
+# the design the study was made on (issue 36's, before issue 43 took the 25 nA unit and the 150 nA guard)
+BASE = "tests/cases/pixel_attempts/issue36_pixel.spice"   # 5279205 rendered (issue 36's design)
+
+
+def base_text(rev: str | None = BASE) -> tuple[str, str]:
+    """The rendered pixel netlist of revision `rev` (None: the work tree), as pixel_attempts renders it."""
+    from .pixel_attempts import base_text as rendered
+    return rendered(rev)
 
 
 def publish(name: str, text: str) -> Path:
@@ -418,10 +423,11 @@ def _run_jobs(jobs, workers):
         return list(ex.map(_job, jobs))
 
 
-def study(names: list[str], n: int, seed: int, workers: int, corners=CORNERS, sens_only: bool = False) -> dict:
+def study(names: list[str], n: int, seed: int, workers: int, corners=CORNERS, sens_only: bool = False,
+          base: str | None = BASE) -> dict:
     """{variant: {'sens': {corner: decompose()}, 'mc': {corner: (E, I_isfet)}, 'k_per_s': {corner: k},
     'null': {...}}} over `corners` (and BIAS_CORNER's Monte Carlo for the bias row)."""
-    text, where = base_text()
+    text, where = base_text(base)
     names = list(dict.fromkeys(["base"] + list(names)))          # base: the reference of the speed ratios
     texts = {nm: build(text, nm, where) for nm in names}          # every variant built before anything runs
     nets = {nm: publish(nm, t) for nm, t in texts.items()}
@@ -534,13 +540,15 @@ def main(argv=None) -> int:
                     help="drift: tt_85C_3v3, ff_85C_3v6 (default); endpoint: the five 85 C corners of hold_endpoint_drift_mc")
     ap.add_argument("--sens", action="store_true", help="the decomposition only (no Monte Carlo)")
     ap.add_argument("--workers", type=int, default=0, help="parallel decks (default: the cores this process may use)")
+    ap.add_argument("--base", default=BASE, help=f"git revision or rendered netlist whose pixel the variants change "
+                    f"(default {BASE}, the design the study was made on)")
     a = ap.parse_args(argv)
     if a.samples < 2:
         ap.error("--samples must be >= 2")
     names = a.names or (ENDPOINT_SET if a.corners == "endpoint" else list(VARIANTS) + COMBOS)
     seed = int(monte_carlo()["seed"])
     try:
-        res = study(names, a.samples, seed, a.workers or ngspice.cores(), CORNER_SETS[a.corners], a.sens)
+        res = study(names, a.samples, seed, a.workers or ngspice.cores(), CORNER_SETS[a.corners], a.sens, a.base)
     except GuardOffsetError as e:
         print(f"guard_offset: {e}", file=sys.stderr)
         return 2

@@ -40,7 +40,7 @@ from . import pixel_attempts as pa
 from . import pixel_holdloop as hl
 
 OUT = BUILD / "attempts"
-BASE = "5279205"
+BASE = "tests/cases/pixel_attempts/issue36_pixel.spice"   # 5279205 rendered (issue 36's design)
 PM_CORNER, E_CORNER, E_SAMPLES, K = "ff_-40C_3v6", "tt_85C_3v3", 100, 0.33
 
 

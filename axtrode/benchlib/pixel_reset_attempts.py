@@ -110,10 +110,14 @@ def variant(text: str, name: str, where: str = "isfet_pixel netlist") -> str:
 NAMES = ["landed", "no_multiplier", "mult_tail_x2", "mult_tail_x5", "beta_070", "beta_050_ma5", "y_follower"]
 
 
-def netlist_of(name: str) -> Path:
-    base = netlist.render(px.CELL)
+def netlist_of(name: str, rev: str | None = None) -> Path:
+    """The attempt's netlist from revision `rev` (a git revision or a rendered netlist file, as
+    pixel_attempts.base_text; None: the work tree)."""
+    from .pixel_attempts import base_text
+    text, where = base_text(rev)
     OUT.mkdir(parents=True, exist_ok=True)
-    return netlist.publish(OUT / f"isfet_pixel_reset_{name}.spice", variant(base.read_text(), name, str(base)))
+    tag = f"_{Path(rev).stem}" if rev else ""
+    return netlist.publish(OUT / f"isfet_pixel_reset_{name}{tag}.spice", variant(text, name, where))
 
 
 def _powerup(args):
@@ -161,11 +165,11 @@ RING_MAX_MV = 10.0   # a variant whose guard output rings more than this in hold
                     # its Monte Carlo decks would crawl at the ringing's time step (y_follower: 332 mV)
 
 
-def run(names, workers=None):
+def run(names, workers=None, rev=None):
     """{attempt: {figure: value}}: the ring deck of every attempt first; the hold and staircase
     Monte Carlo of those that do not ring. A deck that fails is written under `errors`."""
     workers = workers or max(1, ngspice.cores())
-    nets = {n: netlist_of(n) for n in names}
+    nets = {n: netlist_of(n, rev) for n in names}
     res = {n: {} for n in names}
     errors = []
 
@@ -190,9 +194,11 @@ def run(names, workers=None):
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m axtrode.benchlib.pixel_reset_attempts")
     ap.add_argument("names", nargs="*", help=f"attempts (default all): {', '.join(NAMES)}")
+    ap.add_argument("--base", help="git revision or rendered netlist whose pixel the attempts change (default: "
+                    "the work tree); the table of docs/pixel.md: tests/cases/pixel_attempts/issue36_pixel.spice")
     a = ap.parse_args(argv)
     try:
-        res = run(a.names or NAMES)
+        res = run(a.names or NAMES, rev=a.base)
     except AttemptError as e:
         print(f"pixel_reset_attempts: {e}", file=sys.stderr)
         return 2

@@ -453,8 +453,19 @@ Cp at 0.8, 1 and 1.2x design.
   | unit 25 nA, guard 150 nA (d1) | 46.83 | -0.206 / 1.042 | 1.100 |
   | **d1 with MG6 19.76 um: landed** | **46.89** | **+0.025 / 1.043** | **1.041** |
 
-  `python -m axtrode.benchlib.pixel_guard_attempts` (base 5279205, issue 36's design), run
+  `python -m axtrode.benchlib.pixel_guard_attempts` (base: the fixture
+  tests/cases/pixel_attempts/issue36_pixel.spice, 5279205 rendered, issue 36's design), run
   2026-12-20 on cores 6-7 beside other decks; k = 0.33 /s.
+
+  Where sigma(E) comes from (issue 36's design; each device's threshold moved +/-1 mV by
+  `delvto`, dE/dVt x sigma_Vt summed; `python -m axtrode.benchlib.guard_offset --sens`, 2026-12-20):
+  the pair MG5 + MG6 0.683 mV^2, the loads 0.614 (0.436 of it the drain-end device of each
+  stack), the tail ~1e-5; predicted sigma 1.139 mV against 1.127 over 200 samples (tt_mm 85 C).
+  The loads' share falls as 1/I_tail and 1/L^2, the pair's does not move with current. The same
+  study (200 samples, schematic, five 85 C corners) finds the in-region path the next issue can
+  take: MNR's units shortened (L 4.4: ~200 nA in the same slots) with MG6 re-nulled gives at
+  most 1.000 mV/s, and the pair 1 um taller (22/10, the pixel 69.8 of 70 um) 0.968; neither was
+  drawn, and neither has the extracted view's ~7 % nor the hold loop's margin measured.
 
   *What it cost* (schematic, 2026-12-20, `python -m axtrode.bench --block isfet_pixel` on this
   design's netlists): the pixel's current 222 -> 302 nA (limit 400; the front-end's 2 uA row
@@ -494,8 +505,9 @@ Cp at 0.8, 1 and 1.2x design.
   | beta 0.50, MA5 two 1/8 | 3.21 | 0.70 | -4.21 / 3.51 (fails) |
   | y driven through an nfet source follower (2/4, 20 nA) | the guard rings after power-up (290 mV p-p on vx): not held | | |
 
-  `python -m axtrode.benchlib.pixel_reset_attempts` (the six first rows on 5279205's netlist,
-  2026-12-20; the follower on this design's). What the user can do, and the datasheet says: reset
+  `python -m axtrode.benchlib.pixel_reset_attempts --base tests/cases/pixel_attempts/issue36_pixel.spice`
+  (the six first rows, 2026-12-20; the follower on this design's netlist, where the ring check
+  starts from power-up). What the user can do, and the datasheet says: reset
   longer. With the reset lengthened (issue 36's design, CI form, both corners): 0.3 ms 1.14-2.78,
   1 ms 0.39-0.96, 3 ms 0.19-0.32, 10 ms 0.19-0.31 mV/s (the last two the hold's own drift). The
   datasheet's reset length and its rows (`*_datasheet_reset`) are held below.
