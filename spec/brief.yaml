@@ -71,7 +71,7 @@ row_faults:
   - {id: fault_hold_loop_margin, text: "hold_loop_phase_margin: a planted fault it catches",
      implemented_by: [{fault: pixel_guard_tail_starved}]}
   - {id: fault_hold_endpoint, text: "hold_endpoint_drift_mc: a planted fault it catches",
-     implemented_by: [{fault: pixel_guard_pair_missized}]}
+     implemented_by: [{fault: pixel_reset_switch_missized}]}
   - {id: fault_reset_after_hold_100us, text: "reset_after_hold_drift_mc (the 100 us reset): a planted fault it catches",
      implemented_by: [{fault: pixel_multiplier_tail_missized}]}
   - {id: fault_powerup_100us, text: "powerup_drift_mc (the 100 us reset): a planted fault it catches",

@@ -61,16 +61,18 @@ def test_unknown_attempt_and_garbled_netlist_are_refused(text):
 
 
 def test_faults_change_one_device_each(text):
-    for fn, dev in ((hf.tail_starved, "XMNR"), (hf.pair_missized, "XMG6"), (hf.amp_tail_missized, "XMNA")):
+    for fn, dev in ((hf.tail_starved, "XMNR"), (hf.switch_missized, "XMS1"), (hf.amp_tail_missized, "XMNA")):
         a, b = _lines(text), _lines(fn(text))
         diff = [(x, y) for x, y in zip(a, b) if x != y]
         assert len(a) == len(b) and len(diff) == 1 and diff[0][1].startswith(dev), (fn.__name__, diff)
     assert re.search(rf"(?m)^XMNR .* m={hf.TAIL_KEPT} mult={hf.TAIL_KEPT}$", hf.tail_starved(text))
-    w5 = float(re.search(r"(?m)^XMG5 .*\bw=(\S+)", text).group(1))
-    assert float(re.search(r"(?m)^XMG6 .*\bw=(\S+)", hf.pair_missized(text)).group(1)) == pytest.approx(hf.PAIR_RATIO * w5, abs=1e-3)
+    w1 = float(re.search(r"(?m)^XMS1 .*\bw=(\S+)", text).group(1))
+    line = re.search(r"(?m)^XMS1 .*$", hf.switch_missized(text)).group(0)
+    assert float(re.search(r"\bw=(\S+)", line).group(1)) == pytest.approx(hf.MS1_W_TIMES * w1, abs=1e-3)
+    assert float(re.search(r"\bad=(\S+)", line).group(1)) == pytest.approx(hf.MS1_W_TIMES * w1 * hf.DIFF_LEN, abs=1e-3)
 
 
 def test_faults_refuse_a_netlist_without_their_device(text):
-    for fn, dev in ((hf.tail_starved, "XMNR"), (hf.pair_missized, "XMG6"), (hf.amp_tail_missized, "XMNA")):
+    for fn, dev in ((hf.tail_starved, "XMNR"), (hf.switch_missized, "XMS1"), (hf.amp_tail_missized, "XMNA")):
         with pytest.raises(ValueError, match="pixel netlist"):
             fn(re.sub(rf"(?m)^{dev} .*\n", "", text))

@@ -7,10 +7,13 @@ faulted figure must fail where the real one passes, or at >= 2x the real miss).
     finger connection in the array would do the same): the guard's gm falls ~3x and its hold loop,
     whose margin rests on that gm outrunning MG5's coupling of the tail node into fg, loses its
     margin -> hold_loop_phase_margin (pixel_hold_loop, ff_-40C_3v6) must fail.
-(b) pixel_guard_pair_missized: MG6 drawn 10 % narrower than MG5 (a mis-sized device): a
-    systematic offset of ~n Ut ln(1/0.9) ~ 4 mV that Cs stores in reset and gives back as Cs
-    relaxes -> hold_endpoint_drift_mc (pixel_hold_endpoint, ff_mm 85 C 3.6 V) at >= 2x the real
-    figure (the row is recorded open).
+(b) pixel_reset_switch_missized: MS1, the reset switch's fg-side device, drawn 4x wide (W 0.42 ->
+    1.68 um, its drain diffusion with it): its junction on fg, which sets k in the end point's
+    k E, leaks ~3x more -> hold_endpoint_drift_mc (pixel_hold_endpoint, ff_mm 85 C 3.6 V) at >= 2x
+    the real figure (the row is recorded open): 3.08 against 1.03 mV/s (schematic, 30 samples,
+    2026-12-20). A guard pair mis-sized instead (MG6 0.9x or 0.85x MG5) moves E by 4-8 mV, and the
+    600 s cross-check's fitted asymptote then no longer meets the op's E (the multiplier stretches
+    the relaxation past the transient): the record is unmeasured, not a FAIL.
 (c) pixel_multiplier_tail_missized: the Cs multiplier's tail XMNA drawn at W/L 0.42/20 (the
     least width, the longest length the kit's bins take) instead of its unit's 2/11: its current
     falls ~9x and its output y settles ~9x slower, so a 60 s hold's charge is not cleared by the
@@ -30,7 +33,8 @@ from ..faults import Fault
 from .pixel_faults import _plant
 
 TAIL_KEPT = 2
-PAIR_RATIO = 0.9
+MS1_W_TIMES = 4
+DIFF_LEN = 0.285      # um: the drawn drain/source length of the pixel's one-finger cores (sizing._diff)
 AMP_TAIL_WL = (0.42, 20.0)
 
 
@@ -42,15 +46,13 @@ def tail_starved(text: str) -> str:
     return out
 
 
-def pair_missized(text: str) -> str:
-    g5 = re.search(r"(?im)^XMG5\s.*\bw=(\S+)\s", text)
-    if not g5:
-        raise ValueError("pixel netlist: the guard pair's MG5 not found")
-    w6 = round(float(g5.group(1)) * PAIR_RATIO, 3)
-    out, k = re.subn(r"(?im)^(XMG6\s.*\bw=)\S+(\s)", rf"\g<1>{w6:g}\2", text)
-    if k != 1:
-        raise ValueError("pixel netlist: the guard pair's MG6 not found")
-    return out
+def switch_missized(text: str) -> str:
+    m = re.search(r"(?im)^(XMS1\s+fg\s+phi1b\s+mid\s+mid\s+sky130_fd_pr__pfet_g5v0d10v5)\s+w=(\S+)\s+l=(\S+)\s.*$", text)
+    if not m:
+        raise ValueError("pixel netlist: the reset switch 'XMS1 fg phi1b mid mid <pfet> w=<w> l=<l>' not found")
+    w = round(float(m.group(2)) * MS1_W_TIMES, 3)
+    ad, pd = round(w * DIFF_LEN, 4), round(2 * (w + DIFF_LEN), 4)
+    return text.replace(m.group(0), f"{m.group(1)} w={w:g} l={m.group(3)} ad={ad:g} as={ad:g} pd={pd:g} ps={pd:g}", 1)
 
 
 def amp_tail_missized(text: str) -> str:
@@ -65,9 +67,9 @@ FAULTS = [
     Fault("pixel_guard_tail_starved", "pixel_hold_loop hold_loop_phase_margin at ff_-40C_3v6",
           lambda: _plant(tail_starved, HL.bench_hold_loop, "hold_loop_phase_margin", "ff_-40C_3v6"),
           f"XMNR gt ibias ... m=<n> -> m={TAIL_KEPT} (the guard's tail keeps {TAIL_KEPT} units)"),
-    Fault("pixel_guard_pair_missized", "pixel_hold_endpoint hold_endpoint_drift_mc (Monte Carlo, ff_mm 85 C)",
-          lambda: _plant(pair_missized, HL.bench_hold_endpoint, "hold_endpoint_drift_mc", "ff_85C_3v6"),
-          f"XMG6 w=<w6> -> w={PAIR_RATIO:g} x MG5's w (the guard pair mis-sized)"),
+    Fault("pixel_reset_switch_missized", "pixel_hold_endpoint hold_endpoint_drift_mc (Monte Carlo, ff_mm 85 C)",
+          lambda: _plant(switch_missized, HL.bench_hold_endpoint, "hold_endpoint_drift_mc", "ff_85C_3v6"),
+          f"XMS1 fg phi1b mid mid pfet w=<w> -> w={MS1_W_TIMES} x <w>, AD/AS/PD/PS of the drawn diffusion (the reset switch mis-sized)"),
     Fault("pixel_multiplier_tail_missized", "pixel_powerup reset_after_hold_drift_mc (Monte Carlo, tt_mm 85 C)",
           lambda: _plant(amp_tail_missized, PU.bench_powerup, "reset_after_hold_drift_mc", "tt_85C_3v3"),
           f"XMNA ta ibias ... w=2 l=11 -> w={AMP_TAIL_WL[0]:g} l={AMP_TAIL_WL[1]:g} (the multiplier's tail mis-sized)"),

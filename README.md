@@ -21,6 +21,15 @@ One SKY130 IP block for a point-of-care pH reader:
 - **isfet_column** — 8 pixels sharing a column line through row switches, a static 3-to-8 decoder
   and the buffer, laid out at the pixel pitch (docs/column.md).
 
+**Using the pixel: the reset (issue 43).** Hold `phi1` high for **3 ms after power-up and 3 ms
+between measurements** (spec/spec.yaml `pixel_reset`, the one place; the datasheet's pixel section
+states it from there). The output settles within the 100 us reset window (`reset_settling_time`),
+but the Cs multiplier's node needs the longer reset: after 100 us the next hold drifts past 1 mV/s
+(rows `powerup_drift_mc`, `reset_after_hold_drift_mc`, recorded open), after 3 ms it drifts as any
+hold does (`*_datasheet_reset` rows). The hold's end point, the drift a hold tends to once its
+offset storage has relaxed (`hold_endpoint_drift_mc`), is 1.0-1.1 mV/s against 1: recorded open,
+with the attempts, in docs/pixel.md (issue 43).
+
 ## The two commands
 
 ```sh

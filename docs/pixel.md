@@ -171,6 +171,18 @@ injection, common to both pixels (it is inside the reset level the readout subtr
 | pixel_offset_cancel_off (issue 9) | `XMS4 vxg phi1b vx mid` -> `XMS4 vxg vss vx mid` (the guard buffer stays in unity gain in hold: no offset cancellation, Cs shorted) | pixel_leakage leakage_drift_mc (Monte Carlo, 30 samples) | CAUGHT (run 2026-12-17, `python -m axtrode.faults --only pixel`: the guard's own offset, uncancelled, fails 1 mV/s where the landed pixel passes) |
 | pixel_cs_multiplier_off (issue 36) | `XCs_k vxg y` -> `XCs_k vxg mid` (the Cs multiplier drives no plate: the stored offset comes back with Cs/g_j alone) | pixel_ph_step ph_linearity_error over the Monte Carlo at tt_mm 85 °C | CAUGHT (`bash .ci/run` on c7e9d0e, 2026-12-19, 438 s beside the rest of the run; alone by `python -m axtrode.faults --only pixel_cs_multiplier_off` on c7e9d0e, 83 s on one core beside other decks) |
 | pixel_switch_well_to_vdd (extra) | `XMS1 fg phi1b mid mid` -> `XMS1 fg phi1b mid vdd` (MS1's drain diode on fg reverse-biased to vdd) | pixel_leakage leakage_drift at ff_85C_3v6 | CAUGHT |
+| pixel_guard_tail_starved (issue 43) | `XMNR gt ibias ... m=6` -> `m=2` (the guard's tail keeps 2 of its 6 units) | pixel_hold_loop hold_loop_phase_margin at ff_-40C_3v6 | CAUGHT (`python -m axtrode.faults --only pixel_guard_tail_starved`, 2026-12-20: below the 45 deg the real pixel keeps, 46.9) |
+| pixel_reset_switch_missized (issue 43) | `XMS1 ... w=0.42` -> `w=1.68`, its drawn AD/AS/PD/PS with it (MS1 4x wide: its junction on fg, k, ~3x) | pixel_hold_endpoint hold_endpoint_drift_mc (Monte Carlo, ff_mm 85 C; the row is recorded open, so the faulted figure must fail at >= 2x the real one) | CAUGHT (3.08 against 1.03 mV/s, schematic, 30 samples, 2026-12-20) |
+| pixel_multiplier_tail_missized (issue 43) | `XMNA ta ibias ... w=2 l=11` -> `w=0.42 l=20` (the multiplier ~9x slower) | pixel_powerup reset_after_hold_drift_mc (Monte Carlo, tt_mm 85 C, where the real schematic pixel meets it: 0.95 mV/s) | CAUGHT (2.80 mV/s, 2026-12-20) |
+
+Issue 43's rows and their faults: `powerup_drift_mc` (the 100 us reset) fails at every window of
+both drift corners on the real pixel, so no fault can show by its FAIL; the rows at the
+datasheet's 3 ms reset catch no single fault of the multiplier tried (its tail 9x slower: 0.68 /
+0.99 mV/s at tt / ff; beta 0.95 or 1.0, or MA5 removed: the multiplier pins and the hold runs as
+without it, ~0.2-0.6 mV/s). Both stand on the unmet list (spec/brief.yaml `row_faults`). A guard
+pair mis-sized (MG6 0.9x or 0.85x MG5) was tried for the end point first: it moves E by 4-8 mV and
+the 600 s cross-check's fitted asymptote no longer meets the op's E, so that record is unmeasured,
+not a FAIL.
 
 The brief's "switch replaced by a leaky diode-connected device" is planted as written (issue 9):
 one diode-connected g5v0d10v5 between fg and out in place of the whole T switch, four variants.
