@@ -692,6 +692,27 @@ def _staircase_chunk(c: Corner, net: Path, m: int, seed: int) -> dict:
     return {p: [f[i] for f in figs] for i, (p, _) in enumerate(P_PARAMS)}
 
 
+def run_keyed(fn, jobs: list) -> tuple[dict, dict]:
+    """Run fn(*args) for every (key, args) of `jobs`, MC_WORKERS at a time: ({key: [results]},
+    {key: the first error}). A deck that did not run is no figure: its key's error is kept."""
+    done: dict = {k: [] for k, _ in jobs}
+    failed: dict = {}
+    if len(jobs) == 1:
+        try:
+            done[jobs[0][0]].append(fn(*jobs[0][1]))
+        except Exception as e:  # noqa: BLE001
+            failed[jobs[0][0]] = f"{type(e).__name__}: {e}"
+    elif jobs:
+        with ProcessPoolExecutor(max_workers=min(MC_WORKERS, len(jobs))) as ex:
+            futs = [(k, ex.submit(fn, *a)) for k, a in jobs]
+            for k, f in futs:
+                try:
+                    done[k].append(f.result())
+                except Exception as e:  # noqa: BLE001
+                    failed.setdefault(k, f"{type(e).__name__}: {e}")
+    return done, failed
+
+
 def _ph_mc(net: Path, view: str, mode: str):
     """The staircase over the fixed-seed Monte Carlo (issue 16: the hold drift under mismatch at
     85 C is inside these figures) at each of its corners (issue 43: every process section at 85 C):
@@ -701,21 +722,7 @@ def _ph_mc(net: Path, view: str, mode: str):
     names = [k for k in ph_mc_corners(mode, view) if corners_mod.wanted("mc_" + k)]
     jobs = [(cn, (by_name(cn), net, min(MC_CHUNK, n - i0), mc["seed"] + j))
             for cn in names for j, i0 in enumerate(range(0, n, MC_CHUNK))]
-    parts: dict[str, list] = {cn: [] for cn in names}
-    failed: dict[str, str] = {}
-    if len(jobs) == 1:
-        try:
-            parts[jobs[0][0]].append(_staircase_chunk(*jobs[0][1]))
-        except Exception as e:  # noqa: BLE001 -- a deck that did not run is no figure
-            failed[jobs[0][0]] = f"{type(e).__name__}: {e}"
-    elif jobs:
-        with ProcessPoolExecutor(max_workers=min(MC_WORKERS, len(jobs))) as ex:
-            futs = [(cn, ex.submit(_staircase_chunk, *a)) for cn, a in jobs]
-            for cn, f in futs:
-                try:
-                    parts[cn].append(f.result())
-                except Exception as e:  # noqa: BLE001
-                    failed.setdefault(cn, f"{type(e).__name__}: {e}")
+    parts, failed = run_keyed(_staircase_chunk, jobs)
     out = []
     for cn in names:
         name = "mc_" + cn

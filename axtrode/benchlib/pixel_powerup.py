@@ -42,7 +42,6 @@ VDD0_TOL_V of 0), V(vdd) when phi1 first opens, and that the transient reached i
 from __future__ import annotations
 
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -274,22 +273,7 @@ def run_decks(cns: list[str], net: Path, n: int, seed: int, variants: dict) -> t
     at a time: ({(corner, key): [chunk dicts]}, {(corner, key): first error})."""
     jobs = [((cn, key), (by_name(cn), net, min(px.MC_CHUNK, n - i0), seed + j, *rs))
             for cn in cns for key, rs in variants.items() for j, i0 in enumerate(range(0, n, px.MC_CHUNK))]
-    done: dict = {k: [] for k, _ in jobs}
-    failed: dict = {}
-    if len(jobs) == 1:
-        try:
-            done[jobs[0][0]].append(chunk(*jobs[0][1]))
-        except Exception as e:  # noqa: BLE001 -- a deck that did not run is no figure
-            failed[jobs[0][0]] = f"{type(e).__name__}: {e}"
-    elif jobs:
-        with ProcessPoolExecutor(max_workers=min(px.MC_WORKERS, len(jobs))) as ex:
-            futs = [(k, ex.submit(chunk, *a)) for k, a in jobs]
-            for k, f in futs:
-                try:
-                    done[k].append(f.result())
-                except Exception as e:  # noqa: BLE001
-                    failed.setdefault(k, f"{type(e).__name__}: {e}")
-    return done, failed
+    return px.run_keyed(chunk, jobs)
 
 
 def _corner_records(view, cn, net, seed, parts, params, resets, extra=None) -> list:
