@@ -14,7 +14,7 @@ tests `tests/test_pixel_*.py`.
  Cp (bench)  MP0 pfet 10/5 (ISFET)     XM3 XM4 pfet mirror (2/8)
  e ──||── fg ─┤                          |    |
           │   d ──────── XM1 (+) nfet 4/4   XM2 (−) ── vref
-          │   │  └─ XMN0 100 nA         └─tail 20 nA (XMNT)
+          │   │  └─ XMN0 100 nA         └─tail 25 nA (XMNT)
           │   └──||── Cc 3x MIM (600 fF) ─────────────── out
           ├──||── Cf 4x MIM 5.815 um (285 fF) ────────── out
           ├─ MS1 (own n-well = mid) ── mid ── MS2 ── out     (phi1b low = reset)
@@ -23,9 +23,9 @@ tests `tests/test_pixel_*.py`.
           │                         y ──────────||── Cs 3x MIM 15.66 um (1.5 pF) ── vxg
           │                         └─ Cs multiplier (issue 36): y = A (mid - vxg), MA1 (mid) /
           │                            MA2 (vxg) 2/4, MA3 1/8 diode, MA4 0.85/8 (beta 0.85),
-          │                            MA5 2 x 0.42/15 diode, 20 nA tail (XMNA)
-          └─ MG5 (+)  guard buffer: nfet pair MG5/MG6 20/10 (MG6 19.84), pfet loads 3 x 1/16 a side,
-                      80 nA tail (XMNR); MG6 (−) gate vxg, output vx. MS4 vxg-vx (phi1b low =
+          │                            MA5 2 x 0.42/15 diode, 25 nA tail (XMNA)
+          └─ MG5 (+)  guard buffer: nfet pair MG5/MG6 20/10 (MG6 19.76), pfet loads 3 x 1/16 a side,
+                      150 nA tail (XMNR); MG6 (−) gate vxg, output vx. MS4 vxg-vx (phi1b low =
                       reset, in MS1's n-well) closes it into unity gain in reset: Cs stores its
                       offset; in hold it drives mid (through MS3) to the SAMPLED fg level.
                       MQ (nfet 0.42/0.5, gate vxg, drain = source = phi1) takes back MS4's charge.
@@ -34,7 +34,7 @@ tests `tests/test_pixel_*.py`.
 * **ISFET MP0** `pfet_g5v0d10v5` W/L 10/5, source and bulk at vdd, gate = pin `fg` (the met5 plate's
   net; Cp is outside the cell, supplied by the bench). All four terminals are held: drain at `vref`
   by the loop, gate at its reset value, so there is no capacitive division of gm (paper II-B).
-* **OTA**: single stage, 5-transistor, nfet input pair 4/4, pfet mirror 2/8, 20 nA tail. The ISFET
+* **OTA**: single stage, 5-transistor, nfet input pair 4/4, pfet mirror 2/8, 25 nA tail (20 nA until issue 43). The ISFET
   drain goes to the **non-inverting** input: fg up -> ISFET current down -> drain down -> out down ->
   fg down: a negative loop. No in-pixel buffer (variant of Fig. 3): the OTA drives `out` directly,
   which sees only Cf, the column buffer's gate and (in reset) Cp; the colleague's class-AB buffer
@@ -53,10 +53,11 @@ tests `tests/test_pixel_*.py`.
   unity-gain follower of fg, so MS1 sees Vds ~ 0 and an unbiased drain junction (paper ref. [16]).
   **Guard buffer (issue 17; it replaced issue 9's replica pfet):** an nfet pair MG5 (gate fg) /
   MG6 (gate `vxg`), W/L 20/10 a side (30/10 until issue 36, whose multiplier took the height),
-  each drawn as two 10/10 units in an ABBA row with short end dummies, MG6 0.8 % narrower (19.84
-  um: it nulls the pair's systematic offset, issue 36 below); pfet mirror loads of three 1/16
+  each drawn as two 10/10 units in an ABBA row with short end dummies, MG6 1.2 % narrower (19.76
+  um: it nulls the Monte Carlo mean of the pair's offset at 150 nA, issue 43 below); pfet mirror loads of three 1/16
   devices in series a side (strong inversion: their share of the offset falls as 1/L_eff
-  whatever W); 80 nA tail (XMNR, four mirror units; five before issue 36). Its
+  whatever W); 150 nA tail (XMNR, six mirror units of 25 nA since issue 43; 80 nA, four of 20 nA,
+  in issue 36; 100 nA before). Its
   input is fg itself, a gate and no diffusion, so what it leaves is its own pair's offset
   (sigma ~1.0 mV), not the ISFET/replica/mirror mismatch the replica carried (2.6 mV).
   **Offset cancellation (issue 9, kept):** the feedback input `vxg` sits on Cs (six 15.66 um
@@ -72,7 +73,7 @@ tests `tests/test_pixel_*.py`.
   `mid` by q / (Cs_mid + A Cs_y), so tau grows by (1 + A)/2: A is 5 .. 190 over the Monte Carlo
   (tt_mm 85 °C, 30 samples; A = dy/d(mid - vxg) over a 60 s hold), tau 96 s and more. nfet pair
   MA1 (gate `mid`, drain `a`) / MA2 (gate `vxg`, drain `y`), each the OTA input's 2/4 half unit,
-  on XMNA, one 20 nA mirror unit taken from the guard's tail (quiescent current unchanged); pfet
+  on XMNA, one mirror unit (20 nA in issue 36, taken from the guard's tail; 25 nA since issue 43); pfet
   diode MA3 1/8 on `a`; MA4 0.85/8 mirrors it into `y` (mid up -> y up: non-inverting); the rest
   of MA2's current, ~15 %, flows in MA5, two 0.42/15 pfets in series as a diode, whose low
   current sets the gain (where mismatch starves it the gain only rises: y - ta stayed 1.05-1.62 V
@@ -85,10 +86,11 @@ tests `tests/test_pixel_*.py`.
   tt 27 C and ss -40 C (nominal, schematic). No well floats: `mid` stays driven (by the guard,
   low-Z). pfets because they leak ~100x less than nfets here. MS1's drain is the only
   diffusion on fg and doubles as the met5 plate's antenna diode.
-* **Bias**: nfet mirror of unit devices W/L 2/11 (20 nA each; four to a row, two rings: issue
-  17 freed the room for the guard, the units were 1/16 at 10 nA, three to a row, six rings)
-  from the `ibias` pin (100 nA reference from the bench): ISFET load 5 units, OTA tail 1, guard
-  tail 4, the Cs multiplier's tail 1 (XMNA; the guard had 5 before issue 36). Every device has
+* **Bias**: nfet mirror of unit devices W/L 2/11 (25 nA each since issue 43, 20 nA before; four
+  to a row, two rings: issue 17 freed the room for the guard, the units were 1/16 at 10 nA, three
+  to a row, six rings) from the `ibias` pin (100 nA reference from the bench) into a 4-unit
+  diode: ISFET load 4 units, OTA tail 1, guard tail 6, the Cs multiplier's tail 1 (XMNA); the 16
+  slots full (until issue 43: diode 5, load 5, OTA 1, guard 4, multiplier 1). Every device has
   AD/AS/PD/PS, and they are the DRAWN ones (issue 9): `axtrode/sizing/pixel.py:_diff` measures
   the layout generator's diffusion columns (perimeter with gate edges, as Magic extracts and
   BSIM4 perMod=1 expects); `tests/test_pixel_junctions.py` compares them with the extraction.
