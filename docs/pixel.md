@@ -495,7 +495,13 @@ Cp at 0.8, 1 and 1.2x design.
   The pair alone, 20/10 a side, is 0.84 mV (11.9 mV um / sqrt(200 um^2)); the loads at 150 nA add
   ~0.6 mV. The pair's area is the pixel's (its row is full, and a larger pair also lowers the hold
   loop's margin: 40/5, the same area as 20/10, gave 42.9 deg). Best: 1.04 mV/s (schematic,
-  100 samples). On the unmet list with the table above.
+  100 samples). On the unmet list with the table above. In CI's form (30 samples) on this design
+  (`python -m axtrode.bench --block isfet_pixel`, 2026-12-20): sigma(E) 0.97-0.98 mV (schematic),
+  0.99-1.00 (extracted), and the mean of those 30 draws +0.12..+0.22 mV (schematic; the 100-draw
+  mean is +0.03, so that is the 30 draws) and +0.32..+0.44 (extracted: the layout adds ~+0.22 mV
+  to the same draws): 1.008-1.040 and 1.091-1.135 mV/s over the five corners. Nulling MG6 on the
+  extracted mean would take ~0.07 mV/s off the extracted figure and leave both views at the
+  limit: sigma alone is 0.97-0.99 mV/s.
 
   *The reset (powerup_drift_mc, reset_after_hold_drift_mc at 100 us) misses.* The Cs multiplier's
   node y must sit, when phi1 opens, where the multiplier puts it in hold, y0 - A E: a charge left
