@@ -55,4 +55,8 @@ def test_staircase_monte_carlo_corner_from_its_rows():
     assert spec.literal_mc_corners("pixel_ph_step") == want
     for p in ("ph_sensitivity_error", "ph_linearity_error", "ph_retention"):
         row = next(r for r in spec.load() if r.key == ("isfet_pixel", p))
-        assert all("mc_" + c in row.required_corners("ci") for c in want)
+        assert all("mc_" + c in row.required_corners("full") for c in want)
+        # CI's form (issue 43, CI's time): tt and ss; the bench runs what the rows hold
+        assert [c for c in row.required_corners("ci") if c.startswith("mc_")] == ["mc_tt_85C_3v3", "mc_ss_85C_3v0"]
+    from axtrode.benchlib import pixel as px
+    assert px.ph_mc_corners("ci") == ["tt_85C_3v3", "ss_85C_3v0"] and px.ph_mc_corners("full") == want

@@ -138,7 +138,7 @@ def fake(monkeypatch, tmp_path):
 
 
 def test_the_bench_records_all_four_rows_with_their_detail(fake):
-    recs = pu.bench_powerup("ci", "schematic")
+    recs = pu.bench_powerup("full", "schematic")        # the full form: every row at every drift corner
     assert [(r["parameter"], r["corner"]) for r in recs] == [
         ("powerup_drift_mc", "mc_tt_85C_3v3"), ("reset_after_hold_drift_mc", "mc_tt_85C_3v3"),
         ("powerup_drift_mc_datasheet_reset", "mc_tt_85C_3v3"), ("reset_after_hold_drift_mc_datasheet_reset", "mc_tt_85C_3v3")]
@@ -174,7 +174,7 @@ def test_a_sample_that_does_not_follow_the_step_leaves_both_rows_unmeasured(fake
     tm = pu.timing()
     w[:, 3 + N - 1] -= np.where(w[:, 0] > tm["t_step"] + pu.STEP_EDGE, 0.021, 0.0)   # 79 mV of 100
     fake["wave"] = w
-    recs = pu.bench_powerup("ci", "schematic")[:2]           # the 100 us deck's rows
+    recs = pu.bench_powerup("full", "schematic")[:2]           # the 100 us deck's rows
     assert [r["value"] for r in recs] == [None, None]
     assert all("1 sample(s) not tracking" in r["error"] for r in recs)
 
@@ -191,7 +191,7 @@ def test_a_deck_that_cannot_be_read_is_no_figure(fake, broken):
         fake["wave"] = w
     else:
         fake["wave"] = w[:, :-1]
-    recs = pu.bench_powerup("ci", "schematic")[:2]           # the 100 us deck's rows
+    recs = pu.bench_powerup("full", "schematic")[:2]           # the 100 us deck's rows
     assert [r["value"] for r in recs] == [None, None] and all(r["error"] for r in recs)
     want = {"missing": "pu.txt", "short": "stopped at", "powered": "did not start unpowered", "columns": "columns"}[broken]
     assert all(want in r["error"] for r in recs)
@@ -199,7 +199,7 @@ def test_a_deck_that_cannot_be_read_is_no_figure(fake, broken):
 
 def test_no_extracted_netlist_is_no_figure(monkeypatch, tmp_path):
     monkeypatch.setattr(px, "PEX", tmp_path / "absent.spice")
-    recs = pu.bench_powerup("ci", "extracted")
+    recs = pu.bench_powerup("full", "extracted")
     assert recs and all(r["value"] is None and "no extracted netlist" in r["error"] for r in recs)
     assert {r["corner"] for r in recs} == {"mc_" + c for c in corners.monte_carlo()["drift_corners"]}
     assert {r["parameter"] for r in recs} == {p for p, _ in pu.ALL_PARAMS}
@@ -317,7 +317,7 @@ def test_a_garbled_pixel_reset_leaves_the_datasheet_rows_unmeasured_naming_the_f
     bad.write_text(yaml.safe_dump(data, sort_keys=False))
     real = spec.pixel_reset
     monkeypatch.setattr(pu.spec, "pixel_reset", lambda path=bad: real(path))
-    recs = pu.bench_powerup("ci", "schematic")
+    recs = pu.bench_powerup("full", "schematic")
     by = {r["parameter"]: r for r in recs}
     assert by["powerup_drift_mc"]["value"] is not None and by["reset_after_hold_drift_mc"]["value"] is not None
     for p, _ in pu.RL_PARAMS:
@@ -336,3 +336,17 @@ def test_a_tiny_deck_starts_unpowered_and_follows_the_step(monkeypatch, tmp_path
     assert got["vdd_t0_V"] == 0.0 and got["v_t0_max_abs_V"] < 1e-9 and got["vdd_at_open_V"] == pytest.approx(C.vdd)
     assert np.all(np.abs(got["resp"] - 100.0) < 20.0)
     assert got["first"][0].shape == (1, 2) and got["second"][0].shape == (1, 2)
+
+
+def test_ci_holds_each_row_at_its_ci_form(fake, monkeypatch):
+    """Issue 43's CI forms: the 100 us rows at ff_mm 85 C alone, the datasheet's rows at tt_mm 85 C
+    alone (spec rows' `ci`); explicit corners (a planted fault) run every kind there; `keys` one kind."""
+    monkeypatch.setattr(px, "drift_mc_corners", lambda: ["ff_85C_3v6", "tt_85C_3v3"])
+    got = [(r["parameter"], r["corner"]) for r in pu.bench_powerup("ci", "schematic")]
+    assert sorted(got) == sorted([("powerup_drift_mc", "mc_ff_85C_3v6"), ("reset_after_hold_drift_mc", "mc_ff_85C_3v6"),
+                                  ("powerup_drift_mc_datasheet_reset", "mc_tt_85C_3v3"),
+                                  ("reset_after_hold_drift_mc_datasheet_reset", "mc_tt_85C_3v3")])
+    from axtrode.corners import by_name
+    got = [(r["parameter"], r["corner"]) for r in pu.bench_powerup("ci", "schematic", corners=[by_name("tt_85C_3v3")],
+                                                                    keys=("window",))]
+    assert got == [("powerup_drift_mc", "mc_tt_85C_3v3"), ("reset_after_hold_drift_mc", "mc_tt_85C_3v3")]

@@ -674,8 +674,11 @@ def _ph_corner(c: Corner, net: Path, view: str):
 
 
 def ph_mc_corners(mode: str = "ci", view: str | None = None) -> list[str]:
-    """The staircase's Monte Carlo corners: the literal mc_<corner> names its spec rows carry."""
-    return spec.literal_mc_corners("pixel_ph_step")
+    """The staircase's Monte Carlo corners: the literal mc_<corner> names its spec rows hold in
+    `mode` (in CI their `ci` form: issue 43 holds tt and ss there, the five at 85 C in the full run)."""
+    full = spec.literal_mc_corners("pixel_ph_step")
+    held = {c[3:] for r in spec.load() if r.bench == "pixel_ph_step" for c in r.required_corners(mode)}
+    return [c for c in full if c in held]
 
 
 # the staircase's three figures over a Monte Carlo: (parameter, statistic, its words)
@@ -713,13 +716,13 @@ def run_keyed(fn, jobs: list) -> tuple[dict, dict]:
     return done, failed
 
 
-def _ph_mc(net: Path, view: str, mode: str):
+def _ph_mc(net: Path, view: str, mode: str, only=None):
     """The staircase over the fixed-seed Monte Carlo (issue 16: the hold drift under mismatch at
     85 C is inside these figures) at each of its corners (issue 43: every process section at 85 C):
     decks of MC_CHUNK pixels, deck j seeded seed + j; every corner's decks MC_WORKERS at a time."""
     mc = monte_carlo()
     n = _samples(mode)
-    names = [k for k in ph_mc_corners(mode, view) if corners_mod.wanted("mc_" + k)]
+    names = [k for k in ph_mc_corners(mode, view) if corners_mod.wanted("mc_" + k) and (only is None or k in only)]
     jobs = [(cn, (by_name(cn), net, min(MC_CHUNK, n - i0), mc["seed"] + j))
             for cn in names for j, i0 in enumerate(range(0, n, MC_CHUNK))]
     parts, failed = run_keyed(_staircase_chunk, jobs)
@@ -1105,7 +1108,8 @@ SIM_DIR = ngspice.SIM
 
 
 # ---------------------------------------------------------------- bench entry points
-def _simple(params, corner_fn, mc_fn=None, mc_param=None, extra=None, bench=None, mc_corners=None):
+def _simple(params, corner_fn, mc_fn=None, mc_param=None, extra=None, bench=None, mc_corners=None,
+            mc_by_corner=False):
     """A bench over its corners (spec.bench_corners: the mode's, plus those its rows name when
     `bench` is given), plus its Monte Carlo part (mc_param: (parameter, unit) or a list of them;
     mc_corners(mode, view): its Monte Carlo corners, default the main MC corner)."""
@@ -1113,6 +1117,7 @@ def _simple(params, corner_fn, mc_fn=None, mc_param=None, extra=None, bench=None
     mc_corners = mc_corners or (lambda mode, view: [monte_carlo()["corner"]])
 
     def run(mode: str, view: str, net: Path | None = None, corners=None) -> list:
+        explicit = corners is not None
         corners = spec.bench_corners(mode, bench) if corners is None else corners
         net = net or netlist_for(view)
         if net is None:
@@ -1124,7 +1129,9 @@ def _simple(params, corner_fn, mc_fn=None, mc_param=None, extra=None, bench=None
             return recs
         recs = run_corners(corner_fn, corners, net, view, *(extra or ()))
         if mc_fn and corners_mod.mc_wanted(mc_corners(mode, view)):
-            recs += mc_fn(net, view, mode)
+            # mc_by_corner: explicit corners (a planted fault's) also pick the Monte Carlo corners
+            recs += (mc_fn(net, view, mode, only={c.name for c in corners}) if mc_by_corner and explicit
+                     else mc_fn(net, view, mode))
         return recs
     return run
 
@@ -1154,7 +1161,8 @@ def bench_leakage_mc(mode: str, view: str, net: Path | None = None, corners=None
     only = None if corners is None else [c.name for c in corners]
     return _leak_mc(net or netlist_for(view), view, mode, only)
 bench_stability = _simple(S_PARAMS, _stability_corner)
-bench_ph = _simple(P_PARAMS, _ph_corner, _ph_mc, P_PARAMS, bench="pixel_ph_step", mc_corners=ph_mc_corners)
+bench_ph = _simple(P_PARAMS, _ph_corner, _ph_mc, P_PARAMS, bench="pixel_ph_step", mc_corners=ph_mc_corners,
+                   mc_by_corner=True)
 bench_ph_nominal = _simple(P_PARAMS, _ph_corner, bench="pixel_ph_step")  # no Monte Carlo (planted faults)
 bench_reset = _simple(R_PARAMS, _reset_corner_png, _reset_mc, ("reset_level_difference_3sigma", "mV"))
 

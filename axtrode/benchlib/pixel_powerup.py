@@ -268,12 +268,20 @@ def datasheet_resets() -> tuple[float, float]:
     return r["powerup_ms"] * 1e-3, r["between_ms"] * 1e-3
 
 
-def run_decks(cns: list[str], net: Path, n: int, seed: int, variants: dict) -> tuple[dict, dict]:
-    """Every deck of every corner and variant (variants: {key: (reset_s, reset2_s)}), px.MC_WORKERS
-    at a time: ({(corner, key): [chunk dicts]}, {(corner, key): first error})."""
-    jobs = [((cn, key), (by_name(cn), net, min(px.MC_CHUNK, n - i0), seed + j, *rs))
-            for cn in cns for key, rs in variants.items() for j, i0 in enumerate(range(0, n, px.MC_CHUNK))]
+def run_decks(pairs: list[tuple], net: Path, n: int, seed: int, variants: dict) -> tuple[dict, dict]:
+    """Every deck of every (corner, variant key) of `pairs` (variants: {key: (reset_s, reset2_s)}),
+    px.MC_WORKERS at a time: ({(corner, key): [chunk dicts]}, {(corner, key): first error})."""
+    jobs = [((cn, key), (by_name(cn), net, min(px.MC_CHUNK, n - i0), seed + j, *variants[key]))
+            for cn, key in pairs for j, i0 in enumerate(range(0, n, px.MC_CHUNK))]
     return px.run_keyed(chunk, jobs)
+
+
+def row_corners(mode: str, params) -> set:
+    """The drift corners (without mc_) at which the spec rows of `params` hold a figure in `mode`
+    (their CI form in CI: issue 43 holds the 100 us rows at ff_mm 85 C, the datasheet's at tt_mm)."""
+    names = {p for p, _ in params}
+    return {c[3:] for r in spec.load() if r.block == BLOCK and r.parameter in names
+            for c in r.required_corners(mode) if c.startswith("mc_")}
 
 
 def _corner_records(view, cn, net, seed, parts, params, resets, extra=None) -> list:
@@ -283,14 +291,18 @@ def _corner_records(view, cn, net, seed, parts, params, resets, extra=None) -> l
     return records(view, "mc_" + cn, seed, _join(parts), law_of, params, resets, extra)
 
 
-def bench_powerup(mode: str, view: str, net: Path | None = None, corners=None) -> list:
-    """The four rows at every drift corner: the 100 us rows (PARAMS, decks with RESET_S /
-    RESET2_S) and the datasheet-reset rows (RL_PARAMS, decks with spec pixel_reset's lengths);
-    every deck of every corner at px.MC_WORKERS at a time."""
+def bench_powerup(mode: str, view: str, net: Path | None = None, corners=None, keys=None) -> list:
+    """The 100 us rows (PARAMS, decks with RESET_S / RESET2_S) and the datasheet-reset rows
+    (RL_PARAMS, decks with spec pixel_reset's lengths) at the drift corners their rows hold in
+    `mode` (row_corners: each row's CI form in CI); given `corners` (a planted fault), both kinds
+    at those of them that are drift corners; `keys` ("window", "datasheet"): only those decks.
+    Every deck of every corner at px.MC_WORKERS at a time."""
     net = net or px.netlist_for(view)
     cns = corners_of(corners)
+    kinds = [(k, ps) for k, ps in (("window", PARAMS), ("datasheet", RL_PARAMS)) if keys is None or k in keys]
+    pairs = [(cn, k) for k, ps in kinds for cn in cns if corners is not None or cn in row_corners(mode, ps)]
     if net is None:
-        return sum((_none(view, cn, "no extracted netlist", ALL_PARAMS) for cn in cns), [])
+        return sum((_none(view, cn, "no extracted netlist", dict(kinds)[k]) for cn, k in pairs), [])
     variants, rl_err, rl_extra = {"window": (None, None)}, None, {}
     try:
         rl = datasheet_resets()
@@ -302,19 +314,19 @@ def bench_powerup(mode: str, view: str, net: Path | None = None, corners=None) -
         rl_err = f"SpecError: {e}"
     mc = monte_carlo()
     n, seed = px._samples(mode), mc["seed"]
-    done, failed = run_decks(cns, net, n, seed, variants)
+    done, failed = run_decks([(cn, k) for cn, k in pairs if k in variants], net, n, seed, variants)
     out = []
-    for cn in cns:
-        for key, params in (("window", PARAMS), ("datasheet", RL_PARAMS)):
-            err = rl_err if key == "datasheet" and rl_err else failed.get((cn, key))
-            if err:
-                out += _none(view, cn, err, params)
-                continue
-            try:
-                out += _corner_records(view, cn, net, seed, done[(cn, key)], params, variants[key],
-                                       rl_extra if key == "datasheet" else None)
-            except Exception as e:  # noqa: BLE001
-                out += _none(view, cn, f"{type(e).__name__}: {e}", params)
+    for cn, key in pairs:
+        params = dict(kinds)[key]
+        err = rl_err if key == "datasheet" and rl_err else failed.get((cn, key))
+        if err:
+            out += _none(view, cn, err, params)
+            continue
+        try:
+            out += _corner_records(view, cn, net, seed, done[(cn, key)], params, variants[key],
+                                   rl_extra if key == "datasheet" else None)
+        except Exception as e:  # noqa: BLE001
+            out += _none(view, cn, f"{type(e).__name__}: {e}", params)
     return out
 
 
@@ -329,7 +341,7 @@ def sweep(view: str, reset_ms: list[float], mode: str = "ci", net: Path | None =
     variants = {ms: (ms * 1e-3, ms * 1e-3) for ms in reset_ms}
     mc = monte_carlo()
     n, seed = px._samples(mode), mc["seed"]
-    done, failed = run_decks(cns, net, n, seed, variants)
+    done, failed = run_decks([(cn, ms) for cn in cns for ms in variants], net, n, seed, variants)
     out = []
     for cn in cns:
         for ms, rs in variants.items():

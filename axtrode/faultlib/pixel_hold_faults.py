@@ -63,6 +63,11 @@ def amp_tail_missized(text: str) -> str:
     return out
 
 
+def _window_decks(mode, view, net=None, corners=None):
+    """pixel_powerup's 100 us decks alone (the fault's row is one of theirs)."""
+    return PU.bench_powerup(mode, view, net, corners, keys=("window",))
+
+
 FAULTS = [
     Fault("pixel_guard_tail_starved", "pixel_hold_loop hold_loop_phase_margin at ff_-40C_3v6",
           lambda: _plant(tail_starved, HL.bench_hold_loop, "hold_loop_phase_margin", "ff_-40C_3v6"),
@@ -71,6 +76,6 @@ FAULTS = [
           lambda: _plant(switch_missized, HL.bench_hold_endpoint, "hold_endpoint_drift_mc", "ff_85C_3v6"),
           f"XMS1 fg phi1b mid mid pfet w=<w> -> w={MS1_W_TIMES} x <w>, AD/AS/PD/PS of the drawn diffusion (the reset switch mis-sized)"),
     Fault("pixel_multiplier_tail_missized", "pixel_powerup reset_after_hold_drift_mc (Monte Carlo, tt_mm 85 C)",
-          lambda: _plant(amp_tail_missized, PU.bench_powerup, "reset_after_hold_drift_mc", "tt_85C_3v3"),
+          lambda: _plant(amp_tail_missized, _window_decks, "reset_after_hold_drift_mc", "tt_85C_3v3"),
           f"XMNA ta ibias ... w=2 l=11 -> w={AMP_TAIL_WL[0]:g} l={AMP_TAIL_WL[1]:g} (the multiplier's tail mis-sized)"),
 ]

@@ -52,6 +52,11 @@ def _source_hash(cell: str, text: str) -> str:
     import hashlib
     here = Path(__file__).resolve().parent
     h = hashlib.sha1(text.encode())
+    if cell in CACHED_COMPOSITES:
+        # a composite draws the pixel and the buffer from their sizes, which its own netlist text
+        # does not carry (issue 43: a sizing change left a stale column and front-end in the cache)
+        for sub in ("isfet_pixel", "classab_buffer"):
+            h.update(netlist.text_of(sub).encode())
     own = {"common.py", _MODULE[cell]} | ({"pixel.py", "buffer.py"} if cell in CACHED_COMPOSITES else set())
     for f in sorted(here.parent.rglob("*.py")):
         if f.parent != here or f.name in own:

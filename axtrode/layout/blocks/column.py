@@ -250,12 +250,27 @@ def _strip(pix, px0):
     if xs[LEFT[-1]][1] + h4 + s4 > m4 + 1e-9:
         raise RouteError("strip", f"left met4 busses run into the pixel's met4 at x={m4:.2f}")
     x2 = math.ceil((max(r.x2 for r in pix.rects if r.layer == "met2") + px0 + s2 + h2) / g - 1e-9) * g
-    room = int(math.floor((WIDTH - h2 - x2) / p2 + 1e-9)) + 1        # tracks that fit
-    plan = list(STRIP)
-    while len(plan) > room and "" in plan:
-        plan.remove("")
-    if len(plan) > room:
-        plan = plan[:-1]                                              # the edge shield
+    # the clock roof (clock_roof) starts half a via2 pad left of the inner shield and must keep
+    # capm.othermet3.s from the pixel's capm and met3.s from its met3 (issue 43: the pixel's
+    # met2 ended 1.6 um further left and the strip, started from it, brought the roof over the
+    # Cs plates' edge); the strip starts far enough right for that
+    h3r = _pad_half("via2", "met3")
+    cap = max((r.x2 for r in pix.rects if r.layer == "capm"), default=-1e9) + px0 + R("capm.othermet3.s")
+    m3 = max((r.x2 for r in pix.rects if r.layer == "met3" and r.net != "vss"), default=-1e9) + px0 + R("met3.s")
+    for _ in range(2):                 # the plan (and so the inner shield's track) follows x2
+        room = int(math.floor((WIDTH - h2 - x2) / p2 + 1e-9)) + 1    # tracks that fit
+        plan = list(STRIP)
+        while len(plan) > room and "" in plan:
+            plan.remove("")
+        if len(plan) > room:
+            plan = plan[:-1]                                          # the edge shield
+        inner = plan.index("|", 1) if plan.count("|") > 1 else None
+        if inner is None:
+            break
+        x2_roof = math.ceil((max(cap, m3) + h3r - inner * p2) / g - 1e-9) * g
+        if x2_roof <= x2 + 1e-9:
+            break
+        x2 = x2_roof
     need = [n for n in STRIP if n not in ("", "|")]
     if len(plan) > room or "|" not in plan or any(n not in plan for n in need):
         raise RouteError("strip", f"busses do not fit the {WIDTH} um column ({room} tracks from x={x2:.2f})")
