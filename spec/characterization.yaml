@@ -67,6 +67,16 @@ runs:
   workers: 1
   longest: ['column_hold schematic ss_27C_3v3: 0.0 min', 'column_hold_mc schematic ss_27C_3v3: 0.0 min']
   id: 6
+- command: python -m axtrode.characterize --jobs 4 --only pixel_powerup --only pixel_hold --only pixel_ph_step --corner mc_
+  commit: 846cc6c
+  date: '2026-12-20'
+  design: 120c75437f551c7b
+  wall_min: 26.4
+  jobs: 24
+  workers: 4
+  longest: ['pixel_powerup extracted mc_tt_85C_3v3: 23.6 min', 'pixel_powerup extracted mc_ff_85C_3v6: 18.3 min', 'pixel_powerup schematic mc_tt_85C_3v3: 12.2 min', 'pixel_ph_step extracted mc_tt_85C_3v3:
+      8.8 min', 'pixel_ph_step extracted mc_ss_85C_3v0: 4.9 min']
+  id: 7
 rows:
   classab_buffer/offset_3sigma:
     row: c3ba5080328c8ee7
@@ -386,4 +396,108 @@ rows:
         run: 3
         design: 1710512e45d8e79c
         values: {mc_ff_85C_3v6: 0.23554447004137744, mc_tt_85C_3v3: 0.2487914118147919}
+        fail: []
+  isfet_pixel/hold_endpoint_drift_mc:
+    row: 87ef58d717ffc76b
+    views:
+      schematic:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 1.0354142175389278, mc_fs_85C_3v6: 1.0386531002364903, mc_sf_85C_3v0: 1.0084257651694317, mc_ss_85C_3v0: 1.014393918011352, mc_tt_85C_3v3: 1.0271081712217622}
+        fail: [mc_ff_85C_3v6, mc_fs_85C_3v6, mc_sf_85C_3v0, mc_ss_85C_3v0, mc_tt_85C_3v3]
+      extracted:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 0.971035132259992, mc_fs_85C_3v6: 0.9841865992122224, mc_sf_85C_3v0: 0.9420770354686094, mc_ss_85C_3v0: 0.956565287606017, mc_tt_85C_3v3: 0.9717057243445091}
+        fail: []
+  isfet_pixel/ph_linearity_error:
+    row: 51b643affd07f9c7
+    views:
+      schematic:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 1.0826610731194086, mc_fs_85C_3v6: 1.1909571971354838, mc_sf_85C_3v0: 1.0872888020936449, mc_ss_85C_3v0: 1.1759803988889452, mc_tt_85C_3v3: 1.091029253201011}
+        fail: []
+      extracted:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 1.028089380215478, mc_fs_85C_3v6: 1.1536336796065196, mc_sf_85C_3v0: 1.1613883924773776, mc_ss_85C_3v0: 1.267155677766456, mc_tt_85C_3v3: 1.1117739877312154}
+        fail: []
+  isfet_pixel/ph_retention:
+    row: 97dce6c13fa25bae
+    views:
+      schematic:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 0.7567619841530248, mc_fs_85C_3v6: 0.824945641055454, mc_sf_85C_3v0: 0.7516734703353696, mc_ss_85C_3v0: 0.8285903703703988, mc_tt_85C_3v3: 0.7742555471601584}
+        fail: []
+      extracted:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 0.6800342275360622, mc_fs_85C_3v6: 0.7553508833530127, mc_sf_85C_3v0: 0.701332567773213, mc_ss_85C_3v0: 0.7801587805182049, mc_tt_85C_3v3: 0.7151294739354968}
+        fail: []
+  isfet_pixel/ph_sensitivity_error:
+    row: 4d6dd55165359fee
+    views:
+      schematic:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: -1.2310383295512175, mc_fs_85C_3v6: -1.3694203516838943, mc_sf_85C_3v0: -1.2360650402547062, mc_ss_85C_3v0: -1.3738545117022658, mc_tt_85C_3v3: -1.2701774234230028}
+        fail: []
+      extracted:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: -2.2664684111335247, mc_fs_85C_3v6: -2.4220722262239125, mc_sf_85C_3v0: -2.3499137732583053, mc_ss_85C_3v0: -2.5028135082601697, mc_tt_85C_3v3: -2.356060498918444}
+        fail: []
+  isfet_pixel/powerup_drift_mc:
+    row: cc8991e70c38e1f8
+    views:
+      schematic:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 5.4088418978162665, mc_tt_85C_3v3: 4.291928101658678}
+        fail: [mc_ff_85C_3v6, mc_tt_85C_3v3]
+      extracted:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 5.547531266420525, mc_tt_85C_3v3: 4.36813691091018}
+        fail: [mc_ff_85C_3v6, mc_tt_85C_3v3]
+  isfet_pixel/powerup_drift_mc_datasheet_reset:
+    row: 304b75fabf4870bb
+    views:
+      schematic:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 0.18888100364032206, mc_tt_85C_3v3: 0.20054711252033428}
+        fail: []
+      extracted:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 0.17069547006929928, mc_tt_85C_3v3: 0.19389351197775315}
+        fail: []
+  isfet_pixel/reset_after_hold_drift_mc:
+    row: 288c32e625c06cf3
+    views:
+      schematic:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 2.871887671892746, mc_tt_85C_3v3: 2.063854491325751}
+        fail: [mc_ff_85C_3v6, mc_tt_85C_3v3]
+      extracted:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 2.948986716951779, mc_tt_85C_3v3: 2.042550759059269}
+        fail: [mc_ff_85C_3v6, mc_tt_85C_3v3]
+  isfet_pixel/reset_after_hold_drift_mc_datasheet_reset:
+    row: c577de1dfb811a79
+    views:
+      schematic:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 0.17767776534217047, mc_tt_85C_3v3: 0.18435464974571708}
+        fail: []
+      extracted:
+        run: 7
+        design: 120c75437f551c7b
+        values: {mc_ff_85C_3v6: 0.15902437233590763, mc_tt_85C_3v3: 0.17198356206674492}
         fail: []

@@ -22,19 +22,6 @@ unmet:
        {tried: "clock pins at the pixel's right edge (its own router brings the clocks there), each joined by an li stub under a tied vss met1 strip; the output joins kept below the pixel's top band", gave: "0.162 fF (row 8 phi1-out: the clock busses ran down into the foot beside pix8's join)"},
        {tried: "a vss shield along the pixel's edge before the outputs, the pins raised 0.3 um and run 0.3 um past MS1's n-well, the clock busses starting at the first row", gave: "0.036 fF (row 8 phi1-out); 0.8 um strip overhang: m1.3b (wide met1) where the two strips merge"}]}
 
-  # ---- issue 42's characterization: the extracted column hold Monte Carlo at 200 samples (the full
-  # form, make characterize only) stops at an address edge in some mismatch draws
-  - {block: isfet_column, parameter: unselected_drift_mc, status: open, fails_at: [mc_ff_85C_3v6, mc_tt_85C_3v3],
-     best: {value: null, unit: mV/s, view: extracted, corner: mc_ff_85C_3v6},
-     why: "the full form's extracted columns: column 3 of mc_ff_85C_3v6 (seed 20261219) at 12.0 s and column 11 of mc_tt_85C_3v3 (seed 20261227) at 8.5 s stop with 'Timestep too small ... vchem8#branch' at an address edge, the failure docs/column.md describes for abstol 1e-16 (issue 18), here at 1e-15 with mismatch; the schematic's 25 columns run at both corners (0.198 / 0.196 mV/s, limit 1). CI holds the schematic view (ci_views). No issue takes it yet: one is needed (make characterize, spec/characterization.yaml)"}
-
-  # ---- issue 42's characterization: the extracted and schematic column hold at -40 C (the full form,
-  # make characterize only; CI holds ss_85C_3v0) cannot be simulated at some corners
-  - {block: isfet_column, parameter: unselected_drift, status: open,
-     fails_at: [fs_-40C_3v0, fs_-40C_3v3, fs_-40C_3v6, ff_-40C_3v3, sf_-40C_3v3, ss_-40C_3v3],
-     best: {value: null, unit: mV/s, view: extracted, corner: fs_-40C_3v0},
-     why: "make characterize (spec/characterization.yaml): at fs -40 C (every supply, both views) and on the extracted view at ss -40 C 3.3 V the hold deck's operating point fails ('The operating point could not be simulated successfully', then 'Timestep too small'); at ff -40 C 3.3 V and sf -40 C 3.3 V (extracted) the transient stops at an address edge ('Timestep too small ... vchem8#branch', 4.5 s and 0.5 s), the failure docs/column.md describes for abstol 1e-16; the other 38 (extracted) and 42 (schematic) corners measure 0.003-0.016 mV/s against 1 mV/s. The extracted deck at ss_27C_3v3 had run 37 min (normally ~3) when the record was written and is not in it. No issue takes it yet: one is needed"}
-
   # ---- issue 43: holds that start where a user starts. The reset window of 100 us does not settle the Cs
   # multiplier's node y; the datasheet's reset (3 ms, spec pixel_reset) does and its rows pass
   - {block: isfet_pixel, parameter: powerup_drift_mc, status: open, fails_at: [mc_ff_85C_3v6, mc_tt_85C_3v3],
@@ -51,6 +38,11 @@ unmet:
      why: "the row fails at every window of its hold at both drift corners on the landed pixel (the first window is the worst), so a planted fault shows nothing by its FAIL (pixel_faults._plant). Built when the row passes"}
   - {demand: fault_datasheet_reset, status: open,
      why: "the rows at the datasheet's 3 ms reset pass with the real pixel (0.19-0.28 mV/s); no single fault of the Cs multiplier tried fails them: its tail at W/L 0.42/20 (~9x slower) 0.68 / 0.99 mV/s at tt / ff (schematic, powerup_drift_mc_datasheet_reset), MA4 at beta 0.95 or 1.0 0.22, MA5 removed 0.31 (the multiplier pins and the hold runs as without it, ~0.6 mV/s over 30 s), all six Cs units on y (the decks crawl: not held). 3 ms covers a multiplier 9x slower than drawn. No issue takes it yet: one is needed"}
+
+  # ---- issue 43's pixel in the differential read-out: the extracted temperature coefficient with mismatch
+  - {block: isfet_diff, parameter: temperature_coefficient_mc, status: open, fails_at: [mc_tt_27C_3v3],
+     best: {value: 114.4, unit: uV/C, view: extracted, corner: mc_tt_27C_3v3},
+     why: "bash .ci/run on 846cc6c (2026-12-20): 114.4 uV/C extracted (30 samples, slopes -92..+90), 8.9 schematic; 28.85 extracted on issue 36's pixel. Not investigated to the end; the likely cause: CI's form of the bench reads each temperature 0.3 ms after it is set (HOLD_MC_CI) with the pixels in reset, and issue 43's pixel, like issue 36's, needs its Cs multiplier's node settled (the datasheet's 3 ms reset, spec pixel_reset), which the extracted view's slower multiplier does not reach in 0.3 ms; the full form's 1.5 ms (HOLD_T) was not run on this design. No issue takes it yet: one is needed"}
 
   # ---- an added row whose limit hid its miss (0 dB), restored to 40 dB
   - {block: isfet_diff, parameter: psrr_10khz_mc, status: open, issue: 22, fails_at: [mc_tt_27C_3v3],
