@@ -532,6 +532,66 @@ Cp at 0.8, 1 and 1.2x design.
   1 ms 0.39-0.96, 3 ms 0.19-0.32, 10 ms 0.19-0.31 mV/s (the last two the hold's own drift). The
   datasheet's reset length and its rows (`*_datasheet_reset`) are held below.
 
+  *Issue 43's rows on the landed design.* CI's form, from `bash .ci/run` on a fresh clone of 846cc6c
+  (2 cores, 2026-12-20; that run's verdict FAILED on two things the record now holds, spec/ci_runs.yaml;
+  the pixel's figures are the design's): 30 samples, seed 20261216; margins to the limit.
+
+| row | view | corner | figure | limit | margin | result |
+|---|---|---|---|---|---|---|
+| powerup_drift_mc | schematic | mc_ff_85C_3v6 | 4.561 | -..1.0 | -3.561 | FAIL |
+| powerup_drift_mc | extracted | mc_ff_85C_3v6 | 5.678 | -..1.0 | -4.678 | FAIL |
+| reset_after_hold_drift_mc | schematic | mc_ff_85C_3v6 | 1.81 | -..1.0 | -0.81 | FAIL |
+| reset_after_hold_drift_mc | extracted | mc_ff_85C_3v6 | 2.42 | -..1.0 | -1.42 | FAIL |
+| powerup_drift_mc_datasheet_reset | schematic | mc_tt_85C_3v3 | 0.282 | -..1.0 | 0.718 | PASS |
+| powerup_drift_mc_datasheet_reset | extracted | mc_tt_85C_3v3 | 0.194 | -..1.0 | 0.806 | PASS |
+| reset_after_hold_drift_mc_datasheet_reset | schematic | mc_tt_85C_3v3 | 0.278 | -..1.0 | 0.722 | PASS |
+| reset_after_hold_drift_mc_datasheet_reset | extracted | mc_tt_85C_3v3 | 0.179 | -..1.0 | 0.821 | PASS |
+| hold_endpoint_drift_mc | schematic | mc_tt_85C_3v3 | 1.028 | -..1.0 | -0.028 | FAIL |
+| hold_endpoint_drift_mc | schematic | mc_ss_85C_3v0 | 1.016 | -..1.0 | -0.016 | FAIL |
+| hold_endpoint_drift_mc | schematic | mc_ff_85C_3v6 | 1.035 | -..1.0 | -0.035 | FAIL |
+| hold_endpoint_drift_mc | schematic | mc_fs_85C_3v6 | 1.04 | -..1.0 | -0.04 | FAIL |
+| hold_endpoint_drift_mc | schematic | mc_sf_85C_3v0 | 1.008 | -..1.0 | -0.008 | FAIL |
+| hold_endpoint_drift_mc | extracted | mc_tt_85C_3v3 | 1.123 | -..1.0 | -0.123 | FAIL |
+| hold_endpoint_drift_mc | extracted | mc_ss_85C_3v0 | 1.108 | -..1.0 | -0.108 | FAIL |
+| hold_endpoint_drift_mc | extracted | mc_ff_85C_3v6 | 1.119 | -..1.0 | -0.119 | FAIL |
+| hold_endpoint_drift_mc | extracted | mc_fs_85C_3v6 | 1.135 | -..1.0 | -0.135 | FAIL |
+| hold_endpoint_drift_mc | extracted | mc_sf_85C_3v0 | 1.091 | -..1.0 | -0.091 | FAIL |
+| hold_loop_phase_margin | schematic | tt_27C_3v3 | 47.639 | 45.0..- | 2.639 | PASS |
+| hold_loop_phase_margin | schematic | ss_85C_3v0 | 48.739 | 45.0..- | 3.739 | PASS |
+| hold_loop_phase_margin | schematic | ff_-40C_3v6 | 46.887 | 45.0..- | 1.887 | PASS |
+| hold_loop_phase_margin | schematic | ff_85C_3v6 | 47.57 | 45.0..- | 2.57 | PASS |
+| hold_loop_phase_margin | extracted | tt_27C_3v3 | 48.661 | 45.0..- | 3.661 | PASS |
+| hold_loop_phase_margin | extracted | ss_85C_3v0 | 49.82 | 45.0..- | 4.82 | PASS |
+| hold_loop_phase_margin | extracted | ff_-40C_3v6 | 47.533 | 45.0..- | 2.533 | PASS |
+| hold_loop_phase_margin | extracted | ff_85C_3v6 | 49.421 | 45.0..- | 4.421 | PASS |
+| ph_sensitivity_error | schematic | mc_tt_85C_3v3 | -1.874 | -3.0..3.0 | 1.126 | PASS |
+| ph_sensitivity_error | schematic | mc_ss_85C_3v0 | -2.018 | -3.0..3.0 | 0.982 | PASS |
+| ph_sensitivity_error | extracted | mc_tt_85C_3v3 | -2.411 | -3.0..3.0 | 0.589 | PASS |
+| ph_sensitivity_error | extracted | mc_ss_85C_3v0 | -2.529 | -3.0..3.0 | 0.471 | PASS |
+| ph_linearity_error | schematic | mc_tt_85C_3v3 | 1.677 | -..2.0 | 0.323 | PASS |
+| ph_linearity_error | schematic | mc_ss_85C_3v0 | 1.786 | -..2.0 | 0.214 | PASS |
+| ph_linearity_error | extracted | mc_tt_85C_3v3 | 1.136 | -..2.0 | 0.864 | PASS |
+| ph_linearity_error | extracted | mc_ss_85C_3v0 | 1.277 | -..2.0 | 0.723 | PASS |
+| ph_retention | schematic | mc_tt_85C_3v3 | 1.187 | -..5.0 | 3.813 | PASS |
+| ph_retention | schematic | mc_ss_85C_3v0 | 1.251 | -..5.0 | 3.749 | PASS |
+| ph_retention | extracted | mc_tt_85C_3v3 | 0.72 | -..5.0 | 4.28 | PASS |
+| ph_retention | extracted | mc_ss_85C_3v0 | 0.765 | -..5.0 | 4.235 | PASS |
+| sense_phase_margin | schematic | ff_-40C_3v6 | 46.847 | 45.0..- | 1.847 | PASS |
+| sense_phase_margin | extracted | ff_-40C_3v6 | 47.225 | 45.0..- | 2.225 | PASS |
+| pixel_bias_current | schematic | mc_tt_27C_3v3 | 108.834 | 90.0..110.0 | 1.166 | PASS |
+| pixel_bias_current | extracted | mc_tt_27C_3v3 | 108.145 | 90.0..110.0 | 1.855 | PASS |
+| pixel_quiescent_current | schematic | ff_-40C_3v6 | 303.25 | -..400.0 | 96.75 | PASS |
+| pixel_quiescent_current | extracted | ff_-40C_3v6 | 303.265 | -..400.0 | 96.735 | PASS |
+
+  The full forms, `python -m axtrode.characterize --only pixel_powerup --only pixel_hold --only
+  pixel_ph_step --corner mc_` on 846cc6c (200 samples, 2026-12-20, recorded in
+  spec/characterization.yaml): the 3 ms rows 0.159-0.201 mV/s at both drift corners and views; the
+  100 us rows 4.29-5.55 (power-up) and 2.04-2.95 mV/s (after a hold); the staircase at the five
+  85 C corners -1.23..-1.37 % / 1.08-1.19 mV (schematic), -2.27..-2.50 % / 1.03-1.27 mV
+  (extracted); the end point 1.008-1.039 mV/s (schematic) and 0.942-0.984 (extracted: at 200
+  draws the mean that made the 30-draw figure 1.09-1.14 is smaller). The 45-corner forms of the
+  hold loop's margin and of the staircase without mismatch were not run on this design.
+
 * **Issue 36: the 60 s hold at 85 °C, the 10-minute hold at 65 °C, the Table IV staircase with
   mismatch, and the loop margins over the passivation's Cp ±20 %. All met on both views.**
 
