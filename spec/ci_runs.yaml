@@ -186,3 +186,53 @@ runs:
       above (python -m axtrode.compare, 407 to the last digit), 1 differs: the extracted column's
       crosstalk at ss_85C_3v0, 0.283 / 0.291 mV (limit 0.5), each clone's extraction written by Magic
       in its own order, as between earlier runs; 39 of 39 planted faults caught
+  - commit: 971f92e
+    digest: 6ea6afc8d07b26dd
+    date: 2026-12-20
+    command: "taskset -c 0,1 bash .ci/run"
+    cores: 2
+    fresh_clone: true
+    wall_min: 55.7
+    condition: >-
+      not alone: for parts of it a make layout signoff (6 cores, 7.5 min) and scattered single decks
+      on the other cores; 105.4 CPU-min by the streams' count (the column's extracted benches did not
+      run: no extracted column)
+    result: >-
+      make test: FAILED; the column's layout stopped (RouteError: its clock roof ran onto the new
+      pixel's Cs plates; a stale layout cache had hidden it in the work tree), so the column had no
+      sign-off and no extracted benches; mended in 846cc6c (the strip starts far enough right; the
+      cache key of a composite reads the pixel's netlist)
+  - commit: 846cc6c
+    digest: 1923186a1860efa6
+    date: 2026-12-20
+    command: "taskset -c 0,1 bash .ci/run"
+    cores: 2
+    fresh_clone: true
+    wall_min: 59.7
+    condition: >-
+      not alone: make characterize of the new pixel rows ran beside it on 3-6 other cores for ~45 of
+      its 60 minutes (one memory bus for all); 115.7 CPU-min (layout 5.7, sign-off 12.2 cumulative,
+      unit tests 11.9, extracted benches ended 52:41, schematic benches 31.0, planted faults 17.4);
+      make test's end at 59:14
+    result: >-
+      make test: FAILED on the record alone: 534 figures (517 pass, 17 fail); the unmet gate found the
+      read-out's extracted temperature_coefficient_mc (114.4 uV/C) not recorded and issue 42's two
+      column full-form records stale (the design they named is gone), and so the two gate faults
+      (unmet_unrecorded_fail, unmet_stale_record) showed nothing: 40 of 42 faults caught. With the
+      record of ac16bcd (same CI digest) the gate passes on this run's build (python -m axtrode.unmet
+      --gate --require-faults: 0 not recorded, 0 stale) and both gate faults are caught
+  - commit: ac16bcd
+    digest: 1923186a1860efa6
+    date: 2026-12-20
+    command: "taskset -c 0,1 bash .ci/run"
+    cores: 2
+    fresh_clone: true
+    wall_min: 49.8
+    condition: >-
+      alone but for edits of text files and one 17 s datasheet regeneration on core 7; 94.8 CPU-min
+      (layout 5.0, sign-off 10.4 cumulative, unit tests 9.3, extracted benches ended 44:39,
+      schematic benches 24.5, planted faults 15.3); make test's end at 49:23
+    result: >-
+      make test: PASSED; 534 figures (517 pass, 17 fail, every fail recorded); 42 of 42 planted
+      faults caught; unmet list 126 lines (46 open, 1 out of reach, 79 not held on this design,
+      0 not recorded, 0 stale)

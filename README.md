@@ -150,6 +150,19 @@ fault and shows its check catches it; writes `build/faults.json`), `make datashe
 
 ## What the flow costs (wall time on this machine)
 
+### CI after issue 43
+
+Issue 43 added the pixel's hold rows (power-up and after-a-hold decks, the end point, the hold
+loop, the staircase at five corners) and three planted faults. To keep CI under the brief's 60
+minutes it holds some of them in a short form, each written in its row's `ci` (`docs/spec.md`):
+the staircase's Monte Carlo at tt and ss (ff, fs and sf at 85 C are `make characterize`'s), the
+100 us power-up rows at ff_mm 85 C, and the 3 ms rows at tt_mm 85 C. The full forms of those
+conditions, 200 samples, are recorded on this design (`spec/characterization.yaml`,
+`python -m axtrode.characterize --only pixel_powerup --only pixel_hold --only pixel_ph_step --corner mc_`).
+The recorded run of this tree (`spec/ci_runs.yaml`, CI digest 1923186a1860efa6): a fresh clone
+of ac16bcd on cores 0,1, alone (edits of text files beside it): **49.8 min**, `make test: PASSED`, 94.8 CPU-min, 534 figures (517 pass, 17 fail, every fail recorded), 42 of 42 planted faults caught. Issue 42's 45-minute target
+is no longer met (the brief's 60 is); `docs/ci_budget.md` shows where the time goes.
+
 ### CI within 45 minutes on 2 cores: short forms in CI, full forms recorded (issue 42)
 
 CI's demand is "ends within 60 minutes" on 2 cores (`spec/brief.yaml` `ci_time`; the brief's aim
